@@ -1,0 +1,29 @@
+# Leeward-Tank build
+
+KIT := ihp-sg13g2
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: all cells clean
+
+all: cells
+
+cells: $(NETLISTS)
+
+# Netlist each leaf cell as a subcircuit. xschem needs its user folder,
+# and an in-memory undo buffer when several run at once.
+build/cells/%.spice: cells/%.sch | build/cells
+	@mkdir -p $${HOME:-/tmp}/.xschem
+	PDK=$(KIT) PDK_ROOT=$(PDK_ROOT) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/cells -N $*.spice $< >build/cells/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; cat build/cells/$*.log; rm -f $@; exit 1; }
+	@! grep -n 'IS MISSING' $@ || { echo "netlist of $* lacks a symbol"; rm -f $@; exit 1; }
+
+build/cells:
+	mkdir -p $@
+
+clean:
+	rm -rf build

@@ -1,0 +1,198 @@
+# Bench support
+
+namespace eval sim {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable dir ""
+    variable header ""
+    variable netlist ""
+    variable corner ""
+
+    # Corners for design runs outside signoff, including the crossings of the
+    # specification's ranges. Under signoff the header of the run is used.
+    variable corners {
+        typ       {process tt vdd 1.2  temp 25  res typ cap typ hbt typ coil_q 11}
+        slow      {process ss vdd 1.14 temp 125 res wcs cap wcs hbt wcs coil_q 10}
+        fast      {process ff vdd 1.26 temp -40 res bcs cap bcs hbt bcs coil_q 12}
+        slow_cold {process ss vdd 1.14 temp -40 res wcs cap wcs hbt wcs coil_q 12}
+        fast_hot  {process ff vdd 1.14 temp 125 res bcs cap bcs hbt bcs coil_q 10}
+    }
+}
+
+# Start a bench: options --corner NAME and --dir FOLDER apply outside signoff
+proc sim::setup {argv} {
+    variable root
+    variable dir
+    variable header
+    variable netlist
+    variable corner
+    variable corners
+
+    set options [dict create --corner typ --dir ""]
+    foreach {key value} $argv {
+        if {![dict exists $options $key]} {
+            sim::fail "unknown option $key"
+        }
+        dict set options $key $value
+    }
+
+    if {[info exists ::env(SIGNOFF_HEADER)]} {
+        set dir $::env(SIGNOFF_DIR)
+        set header $::env(SIGNOFF_HEADER)
+        set netlist $::env(SIGNOFF_NETLIST)
+        set corner $::env(SIGNOFF_CORNER)
+        foreach path [list $header $netlist] {
+            if {![file readable $path]} {
+                sim::fail "signoff gave no readable $path"
+            }
+        }
+    } else {
+        set corner [dict get $options --corner]
+        if {![dict exists $corners $corner]} {
+            sim::fail "no design corner $corner"
+        }
+        set dir [dict get $options --dir]
+        if {$dir eq ""} {
+            set dir [file join $root build design [file rootname [file tail $::argv0]] $corner]
+        }
+        file mkdir $dir
+        set header [file join $dir header.spice]
+        set netlist [file join $dir cells.spice]
+        sim::write_header $header [dict get $corners $corner] $corner
+        sim::write_netlist $netlist
+        puts "design run at $corner in $dir, not a sign-off"
+    }
+    set dir [file normalize $dir]
+    sim::write_spiceinit [file join $dir .spiceinit]
+    return $dir
+}
+
+# Corner header, the same lines that signoff writes
+proc sim::write_header {path values name} {
+    set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set process [dict get $values process]
+    set lines [list "* $name"]
+    lappend lines ".lib $kit/cornerMOSlv.lib mos_$process"
+    lappend lines ".lib $kit/cornerMOShv.lib mos_$process"
+    lappend lines ".lib $kit/cornerRES.lib res_[dict get $values res]"
+    lappend lines ".lib $kit/cornerCAP.lib cap_[dict get $values cap]"
+    lappend lines ".lib $kit/cornerHBT.lib hbt_[dict get $values hbt]"
+    lappend lines ".lib $kit/cornerDIO.lib dio_$process"
+    lappend lines ".temp [dict get $values temp]"
+    lappend lines ".param vdd=[dict get $values vdd]"
+    lappend lines ".param coil_q=[dict get $values coil_q]"
+    lappend lines ".include \"[file join $sim::root spice models coil.spice]\""
+    sim::write $path [join $lines \n]\n
+}
+
+# Every netlisted leaf cell, for design runs
+proc sim::write_netlist {path} {
+    set text ""
+    foreach cell [lsort [glob -nocomplain -directory [file join $sim::root build cells] *.spice]] {
+        append text [sim::read $cell] \n
+    }
+    if {$text eq ""} {
+        sim::fail "no netlisted cells in build/cells; run make cells"
+    }
+    sim::write $path $text
+}
+
+proc sim::write_spiceinit {path} {
+    set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+    set lines {"set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10"}
+    foreach model {mosvar psp103 psp103_nqs r3_cmc} {
+        lappend lines "osdi $osdi/$model.osdi"
+    }
+    sim::write $path [join $lines \n]\n
+}
+
+# Lines that every deck starts with after its title
+proc sim::includes {args} {
+    variable header
+    variable netlist
+    variable root
+    set lines [list ".include \"$header\"" ".include \"$netlist\""]
+    foreach level $args {
+        switch -- $level {
+            stdcells {
+                lappend lines ".include \"[file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]\""
+            }
+            default {
+                lappend lines ".include \"[file join $root spice $level.spice]\""
+            }
+        }
+    }
+    return [join $lines \n]
+}
+
+# Run one deck in the bench folder and return its log
+proc sim::run {name text} {
+    variable dir
+    set deck [file join $dir $name.sp]
+    set log [file join $dir $name.log]
+    sim::write $deck $text
+    set started [clock milliseconds]
+    puts "running $name"
+    flush stdout
+    if {[catch {exec -ignorestderr sh -c "cd '$dir' && ngspice -b '$deck' >'$log' 2>&1"} message]} {
+        sim::fail "ngspice failed on $name: $message; see $log"
+    }
+    set output [sim::read $log]
+    foreach pattern {
+        {(?m)^Error[: ]}
+        {(?mi)fatal}
+        {(?m)simulation\(s\) aborted}
+        {(?m)Timestep too small}
+        {(?m)could not find a valid modelname}
+        {(?m)^\s*Warning: Missing}
+        {(?mi)unknown subckt}
+    } {
+        if {[regexp -- $pattern $output match]} {
+            sim::fail "$name: '$match' in $log"
+        }
+    }
+    puts [format "%s done in %.1f s" $name [expr {([clock milliseconds] - $started) / 1000.0}]]
+    return $output
+}
+
+# Values printed by ngspice as 'name = number'
+proc sim::values {log} {
+    set found [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+)(\s|$)} $line -> key value]
+            && [string is double -strict $value]} {
+            dict set found [string tolower $key] $value
+        }
+    }
+    return $found
+}
+
+proc sim::value {values key} {
+    set key [string tolower $key]
+    if {![dict exists $values $key]} {
+        sim::fail "no value $key in the simulation output"
+    }
+    return [dict get $values $key]
+}
+
+proc sim::figure {name value {format %.6g}} {
+    puts "$name = [format $format $value]"
+    flush stdout
+}
+
+proc sim::fail {message} {
+    puts stderr "bench failed: $message"
+    exit 1
+}
+
+proc sim::read {path} {
+    set handle [open $path r]
+    set text [::read $handle]
+    close $handle
+    return $text
+}
+
+proc sim::write {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
