@@ -6,6 +6,7 @@ namespace eval sim {
     variable header ""
     variable netlist ""
     variable corner ""
+    variable allow_redefinition 0
 
     # Corners for design runs outside signoff, including the crossings of the
     # specification's ranges. Under signoff the header of the run is used.
@@ -18,8 +19,9 @@ namespace eval sim {
     }
 }
 
-# Start a bench: options --corner NAME and --dir FOLDER apply outside signoff
-proc sim::setup {argv} {
+# Start a bench: options --corner NAME and --dir FOLDER apply outside signoff,
+# and a bench may add its own options with their defaults
+proc sim::setup {argv {extra {}}} {
     variable root
     variable dir
     variable header
@@ -27,7 +29,7 @@ proc sim::setup {argv} {
     variable corner
     variable corners
 
-    set options [dict create --corner typ --dir ""]
+    set options [dict merge [dict create --corner typ --dir ""] $extra]
     foreach {key value} $argv {
         if {![dict exists $options $key]} {
             sim::fail "unknown option $key"
@@ -63,7 +65,13 @@ proc sim::setup {argv} {
     }
     set dir [file normalize $dir]
     sim::write_spiceinit [file join $dir .spiceinit]
+    variable chosen $options
     return $dir
+}
+
+proc sim::option {name} {
+    variable chosen
+    return [dict get $chosen $name]
 }
 
 # Corner header, the same lines that signoff writes
@@ -137,7 +145,8 @@ proc sim::run {name text} {
         sim::fail "ngspice failed on $name: $message; see $log"
     }
     set output [sim::read $log]
-    foreach pattern {
+    variable allow_redefinition
+    set patterns {
         {(?m)^Error[: ]}
         {(?mi)fatal}
         {(?m)simulation\(s\) aborted}
@@ -145,7 +154,11 @@ proc sim::run {name text} {
         {(?m)could not find a valid modelname}
         {(?m)^\s*Warning: Missing}
         {(?mi)unknown subckt}
-    } {
+    }
+    if {!$allow_redefinition} {
+        lappend patterns {(?m)redefinition of \.subckt}
+    }
+    foreach pattern $patterns {
         if {[regexp -- $pattern $output match]} {
             sim::fail "$name: '$match' in $log"
         }

@@ -1,0 +1,34 @@
+* Leeward-Tank PLL top
+
+* vctrl is brought out as an analog test pin, so a bench can hold or watch it.
+.subckt pll ref band bank4 bank3 bank2 bank1 bank0 icp2 icp1 icp0 en_bias en_low en_high
++ loop_open vctrl clk_out clk_out_b clk_half fb_half vdd vss
+
+* bias
+xbias en_bias ib_gm_low ib_gm_high ib_divbuf ib_outbuf iref_cp vdd vss bias
+
+* oscillator, both sections
+xvco a_p a_n b_p b_n vctrl bank4 bank3 bank2 bank1 bank0 en_low en_high ib_gm_low ib_gm_high
++ vdd vss vco
+
+* feedback path
+xdivbuf a_p a_n b_p b_n band ib_divbuf div_clk vdd vss div_buffer
+xdivider div_clk band band band fb vdd vss divider
+
+* phase detector, pump and filter
+xpfd ref fb up up_b dn dn_b vdd vss pfd
+xpump up up_b dn dn_b vctrl icp2 icp1 icp0 loop_open iref_cp vdd vss charge_pump
+xfilter vctrl vss loop_filter
+
+* output
+xout a_p a_n b_p b_n band ib_outbuf clk_out clk_out_b vdd vss out_buffer
+
+* logic clock and counted feedback
+xref_half ref clk_half vdd vss clock_halver
+xfb_half fb fb_half vdd vss clock_halver
+
+* wire loads between blocks, estimated from block spacing
+cwire_fb fb vss 10f
+cwire_vctrl vctrl vss 20f
+cwire_ref ref vss 10f
+.ends pll
