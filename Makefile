@@ -7,9 +7,23 @@ XSCHEMRC := $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all cells clean
+.PHONY: all cells loop unit signoff test clean
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: cells
+
+# Main job: the locked loop at the typical corner
+loop: cells
+	signoff sim signoff/pll.toml loop --corner typ
+
+unit:
+	python3 -m pytest -v tests
+
+signoff: cells
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+test: cells unit signoff
 
 cells: $(NETLISTS)
 

@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading and hand
+calculation against the specification, and the plan was changed to the fixes
+below. A second reading of the plan added cases S1 to S3. No limit was eased.
+The last column says whether the test or run that covers a case has run in
+this repository yet, and where.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R1
+     - C1/C2 = 29/2.2 caps the phase margin at 60.3°. The half-period sampling
+       delay and 0.5 to 1 pF of varactor and pump load on vctrl take the slow
+       corner with Kvco +25% to 49 to 54°, under the 55° row.
+     - blocking
+     - C1 49 pF, C2 1.6 pF plus the measured vctrl load, R 5.9 kΩ, crossover
+       2.7 MHz. The model carries the delay and the measured vctrl load.
+     - Rows phase_margin_low and phase_margin_high need the model, which is
+       not built. The vctrl load is printed by the oscillator bench
+       (vctrl_cap_pf), which has run at typ.
+   * - R2
+     - Bandwidth was undefined. A 3.1 MHz crossover puts the closed-loop
+       −3 dB point at 4.8 MHz at typ and past 5 MHz at slow.
+     - serious
+     - Bandwidth is the open-loop unity-gain crossover, where the margin is
+       read, centred at 2.7 MHz. The model prints both figures.
+     - Rows bandwidth_low and bandwidth_high and the model's unit test are
+       not built.
+   * - R3
+     - A lock flag after four 256-cycle windows takes 8.19 µs against the
+       4 µs row.
+     - blocking
+     - Σ(count − 128) over 128-cycle windows from loop close, lock after 1 µs
+       and two windows with \|Σ\| ≤ 1, loss at \|Σ\| ≥ 3.
+     - Row lock_time and the logic bench cases are not built.
+   * - R4
+     - A binary search over 3.1% steps can end a full step from lock, and the
+       re-search returns the same code, so the sequencer hangs.
+     - blocking
+     - Neighbour comparison, bank step at most 1.8%, each code reaches 1.5%
+       on each side of the preset, lock-wait time-out, two re-searches.
+     - The oscillator bench prints the largest step and each code's reach,
+       run at typ. The logic cases are not built.
+   * - R5
+     - A TSPC ÷2 at slow reaches about 6.9 to 8 GHz against 7.69 GHz.
+     - blocking
+     - Prescaler bench first, at slow and slow-cold, 3.5 to 9 GHz. A CML ÷2
+       after three recorded attempts.
+     - Prescaler bench run at slow and slow-cold, results in the design
+       notes. Row divider_range is run by the divider bench.
+   * - R6
+     - A shared 1.25 mA tail puts 1.51 V (typ) and 1.60 V (fast) on the
+       gm_high gates, and gm_low needs gm/Id of 25 V⁻¹ at 125 °C.
+     - serious
+     - An own tail for each stage, gm_high at most 0.85 mA at fast, gm_low
+       start-up 2 to 2.8 times threshold.
+     - The oscillator bench prints the largest LV terminal voltage, run at
+       typ. Rows low_mode_start and high_mode_start need the start-up bench,
+       which is not built.
+   * - R7
+     - The low band's wrong mode gives fb at 469 to 530 MHz, past a 300 MHz
+       halver, whose dropped edges give counts inside the valid window.
+     - serious
+     - The clock halver works from 100 to 600 MHz at every corner.
+     - The divider bench runs N = 16 at 7.5 and 8.5 GHz and N = 30 at 3.5 and
+       4.4 GHz, counting fb_half. The logic case is not built.
+   * - R8
+     - The kit flip-flop's reset-to-output delay (242, 379, 162 ps) makes a
+       120 to 250 ps reset pulse unreachable.
+     - minor
+     - Reset pulse at least twice the pump switch turn-on at fast and at most
+       600 ps at slow.
+     - The PFD bench, run at the three corners and the crossings. Row
+       reference_spur is not built.
+   * - R9
+     - A settling run at the carrier rate takes 10 to 47 minutes a corner.
+     - blocking
+     - The settling run is its own bench, with the oscillator and divider as
+       one fitted phase accumulator. Every bench sets its minutes.
+     - Row lock_settling is not built. The CI time is printed by the CI
+       script.
+   * - R10
+     - A 40-cycle run is too short for the count-based lock detector, and no
+       other measure was named.
+     - serious
+     - A cycle is held when fb lies within 30 ps of ref and exactly 30
+       oscillator periods lie between fb edges. The sign is right when the
+       first pump charge and vctrl move reduce the error and the last five
+       cycles average under 10 ps.
+     - Rows lock_transistors_typ, lock_transistors and lock_correction, run
+       by the loop bench. Unit tests on synthetic edge lists, run in CI.
+   * - S1
+     - High band, slow corner: the binary search steps from the middle code
+       at 7.49 GHz to a code about 8.6 GHz high, past the divider's range.
+       Dropped edges read as a slow oscillator, so the search runs to the top
+       code and the PLL fails although a good code exists.
+     - blocking
+     - The search starts at the slowest code and steps up one code at a
+       time, stops at the first count of 256 or more, and keeps that code or
+       the one below, whichever is nearer 256.
+     - The logic is not built, so the rule stands in its pending row. The
+       divider bench prints the highest input at which the chain still
+       divides (chain_fmax_mhz).
+   * - S2
+     - The spur row is judged on schematics, while the specification binds it
+       to an extracted PFD and pump. Layout coupling that raises the spur
+       from −45 to −37 dBc would pass.
+     - serious
+     - The spur bench uses the PFD and pump netlists extracted in the same CI
+       run, with 10 mismatch samples, and fails if they are missing.
+     - The spur bench and the layouts are not built, so reference_spur stays
+       pending with this rule.
+   * - S3
+     - The agreement test passes a model whose loop gain is 50% high. With
+       the filter zero at 3.46 Mrad/s and loop gains of 13.8 and 9.2 Mrad/s
+       (crossovers 2.26 and 1.56 MHz), the 20 ps step errors differ by at
+       most 3.19 ps, at 88 ns, inside the 4 ps allowed.
+     - serious
+     - The loop gain is also fitted to the transistor step response, and
+       model_step_error_pct is the larger of the gain error and the waveform
+       error.
+     - The second-order step responses were computed from the loop
+       equations, which confirmed the case. The model is not built, so
+       model_agreement stays pending with this rule.

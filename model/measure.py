@@ -1,0 +1,257 @@
+# Loop measurement
+
+import argparse
+import sys
+
+import numpy as np
+
+COLUMNS = ("time", "ref", "fb", "osc_p", "osc_n", "vctrl", "vzero", "supply")
+HOLD_WINDOW = 30e-12
+SETTLED_ERROR = 10e-12
+SETTLED_CYCLES = 5
+SIGN_CYCLES = 2
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path, columns=COLUMNS):
+    if len(columns) != len(COLUMNS):
+        raise MeasureError(f"{len(columns)} column names given, {len(COLUMNS)} needed")
+
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    if not lines or not lines[0].split():
+        raise MeasureError(f"{path} has no header line")
+
+    # Map roles to columns
+    names = [name.lower() for name in lines[0].split()]
+    index = {}
+    for role, name in zip(COLUMNS, columns):
+        found = [i for i, known in enumerate(names) if known == name.lower()]
+        if not found:
+            raise MeasureError(f"{path} has no column {name}")
+        if len(found) > 1:
+            raise MeasureError(f"{path} has column {name} more than once")
+        index[role] = found[0]
+
+    # Parse rows
+    # Blank lines are accepted only after the last row, because a blank line
+    # inside a wrdata table starts a second data set.
+    rows = []
+    blank = 0
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            blank = blank or number
+            continue
+        if blank:
+            raise MeasureError(f"{path} line {blank}: blank line inside the table")
+        if len(fields) != len(names):
+            raise MeasureError(f"{path} line {number}: {len(fields)} fields, {len(names)} expected")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path} line {number}: cannot parse {line.strip()[:60]!r}") from None
+    if not rows:
+        raise MeasureError(f"{path} has no data rows")
+
+    # Check values and time order
+    data = np.array(rows)
+    bad = np.argwhere(~np.isfinite(data))
+    if bad.size:
+        row, column = bad[0]
+        raise MeasureError(f"{path} line {row + 2}: {names[column]} is not a finite number")
+    table = {role: data[:, index[role]] for role in COLUMNS}
+    backwards = np.flatnonzero(np.diff(table["time"]) < 0)
+    if backwards.size:
+        raise MeasureError(f"{path} line {backwards[0] + 3}: time runs backwards")
+    return table
+
+
+def rising_edges(time, value, level, arm):
+    # An edge counts only after the signal has been below arm since the last
+    # edge, so that chatter around the level is never taken as a second edge.
+    below = value < level
+    candidates = np.flatnonzero(below[:-1] & ~below[1:])
+    armed = np.maximum.accumulate(np.where(value < arm, np.arange(value.size), -1))
+    kept = []
+    last = -1
+    for i in candidates:
+        if armed[i] > last:
+            kept.append(i)
+            last = i
+    i = np.array(kept, dtype=int)
+
+    # Interpolate linearly between samples
+    t0, t1 = time[i], time[i + 1]
+    v0, v1 = value[i], value[i + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def measure_loop(table, vdd, ratio, c1, c2, cycles=40, start=0.0, kvco_sign=1, move=0.2e-3):
+    if vdd <= 0 or ratio < 1 or c1 < 0 or c2 < 0 or move <= 0:
+        raise MeasureError("vdd, ratio and move must be positive, c1 and c2 not negative")
+    if cycles < SETTLED_CYCLES:
+        raise MeasureError(f"at least {SETTLED_CYCLES} cycles are needed, {cycles} asked for")
+    if kvco_sign not in (1, -1):
+        raise MeasureError(f"Kvco sign must be 1 or -1, not {kvco_sign}")
+
+    time = table["time"]
+    if time.size < 2 or start >= time[-1]:
+        raise MeasureError("the window is empty")
+    window_start = max(start, time[0])
+
+    # Find edges and oscillator periods
+    # The oscillator arms at 5% of its median swing below zero, well above
+    # numerical ripple and well below any running tank.
+    ref = rising_edges(time, table["ref"], vdd / 2, 0.4 * vdd)
+    fb = rising_edges(time, table["fb"], vdd / 2, 0.4 * vdd)
+    swing = table["osc_p"] - table["osc_n"]
+    osc = rising_edges(time, swing, 0.0, -0.05 * np.median(np.abs(swing)))
+
+    ref = ref[ref >= window_start]
+    ref_cycles = ref.size
+    if ref.size < cycles:
+        raise MeasureError(f"{ref.size} ref edges in the window, {cycles} needed")
+    if fb.size < 2:
+        raise MeasureError(f"{fb.size} fb edges in the table, at least 2 needed")
+    if osc.size == 0:
+        raise MeasureError("no oscillator edges in the table")
+    ref = ref[:cycles]
+    period = np.median(np.diff(ref))
+
+    # Match each ref edge to its nearest fb edge
+    # The fb edge may come before the window start when fb leads, so every
+    # fb edge in the table is a candidate.
+    after = np.searchsorted(fb, ref)
+    match = np.empty(cycles, dtype=int)
+    for k, edge in enumerate(ref):
+        options = [i for i in (after[k] - 1, after[k]) if 0 <= i < fb.size]
+        nearest = min(options, key=lambda i: abs(fb[i] - edge))
+        distance = abs(fb[nearest] - edge)
+        if after[k] == fb.size and distance > time[-1] - edge:
+            raise MeasureError(f"the table ends before the fb edge of cycle {k + 1} can be found")
+        if after[k] == 0 and distance > edge - time[0]:
+            raise MeasureError(f"the table starts too late to find the fb edge of cycle {k + 1}")
+        match[k] = nearest
+    error = fb[match] - ref
+
+    # Count oscillator periods per fb interval
+    # Cycle 1 needs an earlier fb edge to count from. Rather than judge it on
+    # its error alone, the measure fails, and the window must start one
+    # reference cycle later.
+    if match[0] == 0:
+        raise MeasureError("cycle 1 has no earlier fb edge to count oscillator periods from, so the window must start later")
+    periods = np.searchsorted(osc, fb[1:], "right") - np.searchsorted(osc, fb[:-1], "right")
+    held = (np.abs(error) <= HOLD_WINDOW) & (periods[match - 1] == ratio)
+    held_cycles = cycles if held.all() else int(np.argmin(held))
+
+    # Count every fb interval up to the last cycle
+    # Extra or missing fb edges between matched ones are counted too.
+    count_errors = int(np.count_nonzero(periods[match[0] - 1:match[-1]] != ratio))
+
+    # Take the charge over the first two cycles
+    # Each cycle runs from half a period before its ref edge, so the pump
+    # pulses of both cycles fall inside whichever edge leads.
+    begin = max(ref[0] - period / 2, time[0])
+    end = ref[SIGN_CYCLES] - period / 2
+    vzero = np.interp([begin, end], time, table["vzero"])
+    vctrl = np.interp([begin, end], time, table["vctrl"])
+    charge = c1 * (vzero[1] - vzero[0]) + c2 * (vctrl[1] - vctrl[0])
+    wanted = np.sign(error[0]) * kvco_sign
+
+    # Find the first move of vctrl
+    away = np.flatnonzero((time >= begin) & (np.abs(table["vctrl"] - vctrl[0]) > move))
+    direction = int(np.sign(table["vctrl"][away[0]] - vctrl[0])) if away.size else 0
+
+    # Judge the sign
+    # A zero first error has no sign to correct, so it never counts as right.
+    settled_error = np.mean(np.abs(error[-SETTLED_CYCLES:]))
+    right_sign = int(charge * wanted > 0 and direction * wanted > 0 and settled_error < SETTLED_ERROR)
+
+    # Average the supply power
+    inside = time > window_start
+    t = np.concatenate(([window_start], time[inside]))
+    current = np.concatenate(([np.interp(window_start, time, table["supply"])], table["supply"][inside]))
+    span = t[-1] - t[0]
+    if span <= 0:
+        raise MeasureError("the window is empty")
+    mean_current = np.sum((current[1:] + current[:-1]) * np.diff(t)) / 2 / span
+
+    # Refuse a negative supply current, because an unflipped source current
+    # would otherwise pass any power limit.
+    if mean_current <= 0:
+        raise MeasureError(f"mean supply current is {mean_current:.4g} A, not drawn from the supply")
+
+    figures = {
+        "tran_ref_cycles": ref_cycles,
+        "tran_held_cycles": held_cycles,
+        "tran_count_errors": count_errors,
+        "tran_right_sign": right_sign,
+        "tran_error_first_ps": error[0] * 1e12,
+        "tran_error_last_mean_ps": settled_error * 1e12,
+        "tran_error_max_ps": np.max(np.abs(error)) * 1e12,
+        "tran_charge_fc": charge * 1e15,
+        "tran_vctrl_move": direction,
+        "tran_power_mw": mean_current * vdd * 1e3,
+    }
+    width = max(2, len(str(cycles)))
+    for k, value in enumerate(error, start=1):
+        figures[f"tran_error_ps_{k:0{width}d}"] = value * 1e12
+    return figures
+
+
+def format_figures(figures):
+    lines = []
+    for name, value in figures.items():
+        if isinstance(value, (int, np.integer)):
+            lines.append(f"{name} = {value}")
+        else:
+            lines.append(f"{name} = {value:.6g}")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.measure")
+    commands = parser.add_subparsers(dest="command", required=True)
+    loop = commands.add_parser("loop", help="closed-loop transistor run")
+    loop.add_argument("--table", required=True, help="ngspice wrdata table")
+    loop.add_argument("--vdd", type=float, required=True, help="supply voltage, V")
+    loop.add_argument("--ratio", type=int, required=True, help="division ratio N")
+    loop.add_argument("--c1", type=float, required=True, help="filter C1, F")
+    loop.add_argument("--c2", type=float, required=True, help="filter C2, F")
+    loop.add_argument("--columns", default=",".join(COLUMNS), help="column names in the order " + ",".join(COLUMNS))
+    loop.add_argument("--cycles", type=int, default=40)
+    loop.add_argument("--start-ns", type=float, default=0.0)
+    loop.add_argument("--kvco-sign", type=int, default=1, choices=(1, -1))
+    loop.add_argument("--move-mv", type=float, default=0.2, help="vctrl excursion taken as its first move")
+    options = parser.parse_args(argv)
+
+    try:
+        table = read_table(options.table, options.columns.split(","))
+        figures = measure_loop(
+            table,
+            vdd=options.vdd,
+            ratio=options.ratio,
+            c1=options.c1,
+            c2=options.c2,
+            cycles=options.cycles,
+            start=options.start_ns * 1e-9,
+            kvco_sign=options.kvco_sign,
+            move=options.move_mv * 1e-3,
+        )
+    except MeasureError as error:
+        print(f"measure failed: {error}", file=sys.stderr)
+        return 1
+
+    print("\n".join(format_figures(figures)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,417 @@
+# Loop measurement tests
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+VDD = 1.2
+RATIO = 30
+C1 = 49e-12
+C2 = 1.6e-12
+CYCLES = 40
+REF_PERIOD = 4e-9
+FIRST_EDGE = 2e-9
+START = 4e-9
+END = FIRST_EDGE + CYCLES * REF_PERIOD + 2e-9
+RISE = 30e-12
+OSC_LEAD = 40e-12
+VZERO_STEP = 2e-3
+VCTRL_STEP = 3e-3
+VZERO_TAU = 20e-9
+VCTRL_TAU = 5e-9
+SUPPLY = 20e-3
+PICO = 1e-12
+
+
+def decaying(first=20 * PICO, factor=0.85):
+    # Index 0 is the lead-in cycle before the window
+    steps = np.maximum(np.arange(CYCLES + 1) - 1, 0)
+    return first * factor**steps
+
+
+def square(time, edges):
+    wave = np.zeros_like(time)
+    for edge in edges:
+        wave += np.clip((time - edge + RISE / 2) / RISE, 0, 1)
+        wave -= np.clip((time - edge - REF_PERIOD / 2 + RISE / 2) / RISE, 0, 1)
+    return VDD * wave
+
+
+def make_run(errors=None, periods=None, fb_shift=None, vzero_step=VZERO_STEP,
+             vctrl_step=VCTRL_STEP, vctrl_dip=0.0, supply_scale=1.0):
+    errors = decaying() if errors is None else np.asarray(errors, dtype=float)
+    periods = np.full(CYCLES + 1, RATIO) if periods is None else periods
+    shift = np.zeros(CYCLES + 1) if fb_shift is None else fb_shift
+
+    # Build an uneven time grid
+    rng = np.random.default_rng(7)
+    steps = rng.uniform(1.5 * PICO, 4.5 * PICO, int(END / (1.5 * PICO)))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = time[time < END]
+
+    # Place ref and fb edges
+    ref_edges = FIRST_EDGE + REF_PERIOD * np.arange(CYCLES + 1)
+    fb_edges = ref_edges + errors
+
+    # Place oscillator edges, periods[k] of them before fb edge k
+    nominal = REF_PERIOD / RATIO
+    osc = list(fb_edges[0] - OSC_LEAD - nominal * np.arange(40, -1, -1))
+    for k in range(1, CYCLES + 1):
+        spacing = (fb_edges[k] - fb_edges[k - 1]) / periods[k]
+        osc += list(fb_edges[k - 1] - OSC_LEAD + spacing * np.arange(1, periods[k] + 1))
+    osc += list(fb_edges[-1] - OSC_LEAD + nominal * np.arange(1, 40))
+    phase = np.interp(time, osc, 2 * np.pi * np.arange(len(osc)))
+
+    # Shape the filter nodes after the first ref edge in the window
+    settle = np.clip(time - ref_edges[1], 0, None)
+    vzero = 0.6 + vzero_step * (1 - np.exp(-settle / VZERO_TAU))
+    vctrl = 0.6 + vctrl_step * (1 - np.exp(-settle / VCTRL_TAU))
+    vctrl -= vctrl_dip * np.clip(1 - np.abs(time - ref_edges[1] - 50 * PICO) / (50 * PICO), 0, 1)
+
+    ripple = 2e-3 * np.sin(2 * np.pi * time * 2e9)
+    return {
+        "time": time,
+        "ref": square(time, ref_edges),
+        "fb": square(time, fb_edges + shift),
+        "osc_p": 0.6 + 0.4 * np.sin(phase),
+        "osc_n": 0.6 - 0.4 * np.sin(phase),
+        "vctrl": vctrl,
+        "vzero": vzero,
+        "supply": supply_scale * (SUPPLY + ripple),
+    }
+
+
+def run_measure(run, **options):
+    settings = dict(vdd=VDD, ratio=RATIO, c1=C1, c2=C2, cycles=CYCLES, start=START)
+    settings.update(options)
+    return measure.measure_loop(run, **settings)
+
+
+def cycle_errors(figures):
+    return np.array([figures[f"tran_error_ps_{k:02d}"] for k in range(1, CYCLES + 1)])
+
+
+def with_cycle(values, cycle, value):
+    values = np.array(values, dtype=float)
+    values[cycle] = value
+    return values
+
+
+@pytest.fixture(scope="module")
+def clean():
+    return make_run()
+
+
+@pytest.fixture(scope="module")
+def clean_figures(clean):
+    return run_measure(clean)
+
+
+# Clean locked run
+
+def test_clean_run_holds_every_cycle(clean_figures):
+    assert clean_figures["tran_ref_cycles"] == CYCLES
+    assert clean_figures["tran_held_cycles"] == CYCLES
+    assert clean_figures["tran_count_errors"] == 0
+    assert clean_figures["tran_right_sign"] == 1
+    assert clean_figures["tran_vctrl_move"] == 1
+
+
+def test_clean_run_errors_match_edges(clean_figures):
+    expected = decaying()[1:] / PICO
+    assert cycle_errors(clean_figures) == pytest.approx(expected, abs=1e-6)
+    assert clean_figures["tran_error_first_ps"] == pytest.approx(20.0, abs=1e-6)
+    assert clean_figures["tran_error_last_mean_ps"] == pytest.approx(np.mean(expected[-5:]), abs=1e-6)
+    assert clean_figures["tran_error_max_ps"] == pytest.approx(20.0, abs=1e-6)
+
+
+def test_clean_run_charge(clean_figures):
+    # Two cycles from half a period before the first ref edge
+    span = 2 * REF_PERIOD - REF_PERIOD / 2
+    charge = C1 * VZERO_STEP * (1 - np.exp(-span / VZERO_TAU)) + C2 * VCTRL_STEP * (1 - np.exp(-span / VCTRL_TAU))
+    assert clean_figures["tran_charge_fc"] == pytest.approx(charge * 1e15, rel=1e-4)
+
+
+def test_clean_run_power(clean_figures):
+    assert clean_figures["tran_power_mw"] == pytest.approx(SUPPLY * VDD * 1e3, rel=1e-4)
+
+
+# Slips
+
+def test_missing_period_at_cycle_17():
+    figures = run_measure(make_run(periods=with_cycle(np.full(CYCLES + 1, RATIO), 17, RATIO - 1)))
+    assert abs(figures["tran_error_ps_17"]) < 30
+    assert figures["tran_held_cycles"] == 16
+    assert figures["tran_count_errors"] == 1
+
+
+@pytest.mark.parametrize("target, held", [(31, 16), (-31, 16), (29, 40), (-29, 40)])
+def test_displaced_fb_at_cycle_17(target, held):
+    errors = decaying()
+    shift = with_cycle(np.zeros(CYCLES + 1), 17, target * PICO - errors[17])
+    figures = run_measure(make_run(errors=errors, fb_shift=shift))
+    assert figures["tran_error_ps_17"] == pytest.approx(target, abs=1e-6)
+    assert figures["tran_held_cycles"] == held
+    assert figures["tran_count_errors"] == 0
+
+
+@pytest.mark.parametrize("slips, held, count_errors", [
+    ({17: RATIO - 1, 25: RATIO + 1}, 16, 2),
+    ({17: RATIO + 1, 25: RATIO - 1}, 16, 2),
+    ({25: RATIO - 1}, 24, 1),
+    ({1: RATIO + 1}, 0, 1),
+    ({40: RATIO - 1}, 39, 1),
+])
+def test_first_slip_ends_the_count(slips, held, count_errors):
+    periods = np.full(CYCLES + 1, RATIO)
+    for cycle, count in slips.items():
+        periods[cycle] = count
+    figures = run_measure(make_run(periods=periods))
+    assert figures["tran_held_cycles"] == held
+    assert figures["tran_count_errors"] == count_errors
+
+
+def test_extra_fb_edge_is_a_count_error(clean):
+    # Add a narrow pulse on fb while it is low, ahead of cycle 10
+    run = dict(clean)
+    middle = FIRST_EDGE + 9.75 * REF_PERIOD
+    run["fb"] = np.where(np.abs(clean["time"] - middle) < 100 * PICO, VDD, clean["fb"])
+    figures = run_measure(run)
+    assert figures["tran_held_cycles"] == 9
+    assert figures["tran_count_errors"] == 2
+
+
+# Sign
+
+def test_swapped_ref_and_fb_flip_the_errors(clean, clean_figures):
+    run = dict(clean, ref=clean["fb"], fb=clean["ref"])
+    figures = run_measure(run)
+    assert cycle_errors(figures) == pytest.approx(-cycle_errors(clean_figures), abs=1e-6)
+    assert figures["tran_error_first_ps"] == pytest.approx(-20.0, abs=1e-6)
+    assert figures["tran_held_cycles"] == CYCLES
+    assert figures["tran_right_sign"] == 0
+
+
+@pytest.mark.parametrize("case, options, right_sign", [
+    ("charge reversed", dict(vzero_step=-VZERO_STEP), 0),
+    ("vctrl dips first", dict(vctrl_dip=0.5e-3), 0),
+    ("both reversed", dict(vzero_step=-VZERO_STEP, vctrl_step=-VCTRL_STEP), 0),
+    ("fb early, both down", dict(errors=-decaying(), vzero_step=-VZERO_STEP, vctrl_step=-VCTRL_STEP), 1),
+    ("fb early, both up", dict(errors=-decaying()), 0),
+    ("no vctrl move", dict(vctrl_step=0.1e-3), 0),
+])
+def test_right_sign_needs_every_condition(case, options, right_sign):
+    print(f"case: {case}")
+    figures = run_measure(make_run(**options))
+    assert figures["tran_held_cycles"] == CYCLES
+    assert figures["tran_right_sign"] == right_sign
+
+
+def test_charge_alone_reversed_is_caught():
+    # vctrl still rises, so only the charge can fail the sign
+    figures = run_measure(make_run(vzero_step=-VZERO_STEP))
+    assert figures["tran_vctrl_move"] == 1
+    assert figures["tran_charge_fc"] < 0
+
+
+def test_negative_kvco_reverses_the_sign(clean):
+    assert run_measure(clean, kvco_sign=-1)["tran_right_sign"] == 0
+
+
+@pytest.mark.parametrize("settled, right_sign", [(9.9, 1), (10.1, 0), (-9.9, 1), (-10.1, 0)])
+def test_last_five_cycles_limit(settled, right_sign):
+    errors = decaying()
+    errors[-5:] = settled * PICO
+    figures = run_measure(make_run(errors=errors))
+    assert figures["tran_error_last_mean_ps"] == pytest.approx(abs(settled), abs=1e-6)
+    assert figures["tran_right_sign"] == right_sign
+
+
+def test_error_growing_the_wrong_way():
+    errors = 20 * PICO * 1.01 ** np.maximum(np.arange(CYCLES + 1) - 1, 0)
+    figures = run_measure(make_run(errors=errors))
+    assert figures["tran_held_cycles"] == CYCLES
+    assert figures["tran_right_sign"] == 0
+
+
+def test_last_five_use_magnitudes():
+    # Alternate signs so that a signed mean would be near zero
+    errors = decaying()
+    errors[-5:] = 12 * PICO * np.array([1, -1, 1, -1, 1])
+    figures = run_measure(make_run(errors=errors))
+    assert figures["tran_error_last_mean_ps"] == pytest.approx(12.0, abs=1e-6)
+    assert figures["tran_right_sign"] == 0
+
+
+# Worst error
+
+@pytest.mark.parametrize("early, late", [(-25, 15), (15, -25), (25, -15), (-15, 25)])
+def test_worst_error_either_order(early, late):
+    errors = with_cycle(with_cycle(decaying(), 10, early * PICO), 20, late * PICO)
+    figures = run_measure(make_run(errors=errors))
+    assert figures["tran_error_max_ps"] == pytest.approx(25.0, abs=1e-6)
+    assert figures["tran_held_cycles"] == CYCLES
+
+
+def test_first_error_is_the_first_window_cycle():
+    errors = with_cycle(decaying(), 0, 5 * PICO)
+    figures = run_measure(make_run(errors=errors))
+    assert figures["tran_error_first_ps"] == pytest.approx(20.0, abs=1e-6)
+
+
+# Power
+
+def test_doubled_supply_current_doubles_power(clean, clean_figures):
+    figures = run_measure(dict(clean, supply=2 * clean["supply"]))
+    assert figures["tran_power_mw"] == 2 * clean_figures["tran_power_mw"]
+
+
+def test_power_follows_the_supply_voltage(clean, clean_figures):
+    figures = run_measure(clean, vdd=1.26)
+    assert figures["tran_power_mw"] == pytest.approx(clean_figures["tran_power_mw"] * 1.05, rel=1e-9)
+    assert cycle_errors(figures) == pytest.approx(cycle_errors(clean_figures), abs=1e-6)
+
+
+def test_power_window_starts_at_start(clean, clean_figures):
+    # Current before the window is left out
+    supply = np.where(clean["time"] < START - 10 * PICO, 1.0, clean["supply"])
+    figures = run_measure(dict(clean, supply=supply))
+    assert figures["tran_power_mw"] == pytest.approx(clean_figures["tran_power_mw"], rel=1e-9)
+
+
+def test_negative_supply_current_fails(clean):
+    with pytest.raises(measure.MeasureError, match="supply"):
+        run_measure(dict(clean, supply=-clean["supply"]))
+
+
+# Failures inside the measure
+
+def test_no_fb_edge_before_cycle_1_fails(clean):
+    with pytest.raises(measure.MeasureError, match="earlier fb edge"):
+        run_measure(clean, start=0.0)
+
+
+def test_too_few_cycles_fails(clean):
+    with pytest.raises(measure.MeasureError, match="ref edges"):
+        run_measure(clean, cycles=CYCLES + 1)
+
+
+def test_flat_oscillator_fails(clean):
+    with pytest.raises(measure.MeasureError, match="oscillator"):
+        run_measure(dict(clean, osc_p=clean["osc_n"]))
+
+
+# Command line
+
+def write_table(path, run, names=measure.COLUMNS):
+    data = np.column_stack([run[name] for name in measure.COLUMNS])
+    header = "".join(f" {name:<17s}" for name in names)
+    np.savetxt(path, data, fmt="% .10e", delimiter=" ", header=header, comments="")
+    return path
+
+
+def command(table, *extra):
+    arguments = [sys.executable, "-m", "model.measure", "loop", "--table", str(table),
+                 "--vdd", str(VDD), "--ratio", str(RATIO), "--c1", str(C1), "--c2", str(C2),
+                 "--start-ns", str(START * 1e9), *extra]
+    return subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True, timeout=120)
+
+
+def parse_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+@pytest.fixture(scope="module")
+def table(clean, tmp_path_factory):
+    return write_table(tmp_path_factory.mktemp("loop") / "loop.txt", clean)
+
+
+def test_command_prints_the_figures(table, clean_figures):
+    result = command(table)
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    assert list(figures) == list(clean_figures)
+    assert figures["tran_held_cycles"] == CYCLES
+    assert figures["tran_right_sign"] == 1
+    assert figures["tran_power_mw"] == pytest.approx(clean_figures["tran_power_mw"], rel=1e-5)
+    assert cycle_errors(figures) == pytest.approx(cycle_errors(clean_figures), abs=1e-4)
+
+
+def test_command_maps_other_names(clean, tmp_path):
+    names = ("t", "v(ref)", "v(fb)", "v(tp)", "v(tn)", "v(vctrl)", "v(vz)", "i(vsupply)")
+    path = write_table(tmp_path / "named.txt", clean, names)
+    result = command(path, "--columns", ",".join(names))
+    assert result.returncode == 0, result.stderr
+    assert parse_figures(result.stdout)["tran_held_cycles"] == CYCLES
+
+
+def test_command_swapped_columns(table):
+    result = command(table, "--columns", "time,fb,ref,osc_p,osc_n,vctrl,vzero,supply")
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    assert figures["tran_error_first_ps"] == pytest.approx(-20.0, abs=1e-4)
+    assert figures["tran_right_sign"] == 0
+
+
+def damage(table, tmp_path, how):
+    lines = table.read_text().splitlines()
+    if how == "garbled":
+        lines[5000] = lines[5000][:20] + " 1.0e-3x" + lines[5000][28:]
+    elif how == "short row":
+        lines[5000] = " ".join(lines[5000].split()[:-1])
+    elif how == "nan":
+        fields = lines[5000].split()
+        fields[3] = "nan"
+        lines[5000] = " ".join(fields)
+    elif how == "truncated":
+        lines = lines[:len(lines) * 3 // 5]
+    elif how == "blank inside":
+        lines.insert(5000, "")
+    elif how == "no header":
+        lines = lines[1:]
+    elif how == "missing column":
+        lines = [" ".join(line.split()[:-1]) for line in lines]
+    elif how == "backwards":
+        lines[5000], lines[5001] = lines[5001], lines[5000]
+    path = tmp_path / "damaged.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("how", ["garbled", "short row", "nan", "truncated", "blank inside",
+                                 "no header", "missing column", "backwards"])
+def test_command_fails_on_damaged_table(table, tmp_path, how):
+    result = command(damage(table, tmp_path, how))
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert result.stderr.startswith("measure failed:")
+
+
+@pytest.mark.parametrize("extra, message", [
+    (("--columns", "time,ref,fb,osc_p,osc_n,vctrl,vzero,isupply"), "no column isupply"),
+    (("--start-ns", "500"), "empty"),
+    (("--cycles", "41"), "ref edges"),
+    (("--start-ns", "0"), "earlier fb edge"),
+])
+def test_command_fails_on_bad_options(table, extra, message):
+    result = command(table, *extra)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
+def test_command_fails_on_missing_file(tmp_path):
+    result = command(tmp_path / "absent.txt")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "cannot read" in result.stderr
