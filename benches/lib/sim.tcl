@@ -141,10 +141,13 @@ proc sim::run {name text} {
     set started [clock milliseconds]
     puts "running $name"
     flush stdout
-    if {[catch {exec -ignorestderr sh -c "cd '$dir' && ngspice -b '$deck' >'$log' 2>&1"} message]} {
-        sim::fail "ngspice failed on $name: $message; see $log"
+    # Keep stderr apart, because its notes can split a printed line
+    set errors [file join $dir $name.stderr]
+    if {[catch {exec -ignorestderr sh -c "cd '$dir' && ngspice -b '$deck' >'$log' 2>'$errors'"} message]} {
+        sim::fail "ngspice failed on $name: $message; see $log and $errors"
     }
     set output [sim::read $log]
+    set diagnostics "$output\n[sim::read $errors]"
     variable allow_redefinition
     set patterns {
         {(?m)^Error[: ]}
@@ -159,7 +162,7 @@ proc sim::run {name text} {
         lappend patterns {(?m)redefinition of \.subckt}
     }
     foreach pattern $patterns {
-        if {[regexp -- $pattern $output match]} {
+        if {[regexp -- $pattern $diagnostics match]} {
             sim::fail "$name: '$match' in $log"
         }
     }

@@ -1,0 +1,132 @@
+# PFD timing bench
+
+source [file join [file dirname [info script]] lib sim.tcl]
+sim::setup $argv
+
+set offsets {0 20 -20 100 -100 1000}
+
+# Build one transient deck for a phase offset in ps (positive: ref leads)
+proc pfd_deck {offset} {
+    set fb_delay [expr {1e-9 + $offset * 1e-12}]
+
+    # Read the switch turn-on only where up leads dn by 1 ns
+    set turnon ""
+    if {$offset == 1000} {
+        set turnon "meas tran icp_late avg i(vctrl) from=9.7n to=9.95n
+let icp_target = 0.9 * icp_late
+meas tran icp_reach when i(vctrl)=\$&icp_target rise=1 from=9n
+"
+    }
+    return [string map [list @INCLUDES@ [sim::includes stdcells] @FBDELAY@ $fb_delay @TURNON@ $turnon] {* pfd timing
+@INCLUDES@
+
+vdd vdd 0 {vdd}
+vddcp vddcp 0 {vdd}
+
+* reference and feedback clocks behind 100 ohm
+vref refsrc 0 pulse(0 {vdd} 1n 40p 40p 1.96n 4n)
+rref refsrc ref 100
+vfb fbsrc 0 pulse(0 {vdd} @FBDELAY@ 40p 40p 1.96n 4n)
+rfb fbsrc fb 100
+
+xpfd ref fb up up_b dn dn_b vdd 0 pfd
+
+* pump as the load, default code, vctrl held
+iref vddcp iref 20u
+vctrl vctrl 0 0.6
+vlo loop_open 0 0
+vc2 icp2 0 0
+vc1 icp1 0 {vdd}
+vc0 icp0 0 {vdd}
+xcp up up_b dn dn_b vctrl icp2 icp1 icp0 loop_open iref vddcp 0 charge_pump
+
+ehalf half 0 vdd 0 0.5
+
+.option method=gear
+.tran 1p 14n 0 2p
+
+.control
+run
+meas tran up_rise when v(up)=v(half) rise=1 from=8.5n
+meas tran up_fall when v(up)=v(half) fall=1 from=8.5n
+meas tran dn_rise when v(dn)=v(half) rise=1 from=8.5n
+meas tran dn_fall when v(dn)=v(half) fall=1 from=8.5n
+meas tran upb_fall when v(up_b)=v(half) fall=1 from=8.5n
+meas tran upb_rise when v(up_b)=v(half) rise=1 from=8.5n
+meas tran dnb_fall when v(dn_b)=v(half) fall=1 from=8.5n
+meas tran dnb_rise when v(dn_b)=v(half) rise=1 from=8.5n
+meas tran rst_fall when v(xpfd.rst_b)=v(half) fall=1 from=8.5n
+meas tran rst_rise when v(xpfd.rst_b)=v(half) rise=1 from=8.5n
+meas tran ref_cross when v(ref)=v(half) rise=1 from=8.5n
+meas tran fb_cross when v(fb)=v(half) rise=1 from=8.5n
+meas tran pfd_supply avg i(vdd) from=9n to=13n
+meas tran supply_voltage avg v(vdd) from=9n to=13n
+@TURNON@.endc
+.end
+}]
+}
+
+# Run every offset
+set edges [dict create]
+foreach offset $offsets {
+    set values [sim::values [sim::run pfd_$offset [pfd_deck $offset]]]
+    set keys {up_rise up_fall dn_rise dn_fall upb_fall dnb_fall upb_rise dnb_rise
+        rst_fall rst_rise ref_cross fb_cross pfd_supply supply_voltage}
+    if {$offset == 1000} {
+        lappend keys icp_late icp_reach
+    }
+    foreach key $keys {
+        dict set edges $offset $key [sim::value $values $key]
+    }
+}
+
+proc edge {offset key} {
+    return [dict get $::edges $offset $key]
+}
+
+proc ps {seconds} {
+    return [expr {$seconds * 1e12}]
+}
+
+proc width_difference {offset} {
+    set up [expr {[edge $offset up_fall] - [edge $offset up_rise]}]
+    set dn [expr {[edge $offset dn_fall] - [edge $offset dn_rise]}]
+    return [ps [expr {$up - $dn}]]
+}
+
+# Reset pulse and edge timing at zero offset
+set up_pulse [ps [expr {[edge 0 up_fall] - [edge 0 up_rise]}]]
+set dn_pulse [ps [expr {[edge 0 dn_fall] - [edge 0 dn_rise]}]]
+set reset_pulse [expr {max($up_pulse, $dn_pulse)}]
+sim::figure reset_pulse_ps $reset_pulse %.1f
+sim::figure up_pulse_ps $up_pulse %.1f
+sim::figure dn_pulse_ps $dn_pulse %.1f
+sim::figure reset_low_ps [ps [expr {[edge 0 rst_rise] - [edge 0 rst_fall]}]] %.1f
+sim::figure ref_to_up_ps [ps [expr {[edge 0 up_rise] - [edge 0 ref_cross]}]] %.1f
+sim::figure up_dn_skew_ps [ps [expr {[edge 0 up_rise] - [edge 0 dn_rise]}]] %.1f
+sim::figure up_lead_on_ps [ps [expr {[edge 0 upb_fall] - [edge 0 up_rise]}]] %.1f
+sim::figure up_lead_off_ps [ps [expr {[edge 0 upb_rise] - [edge 0 up_fall]}]] %.1f
+sim::figure dn_lead_on_ps [ps [expr {[edge 0 dnb_fall] - [edge 0 dn_rise]}]] %.1f
+sim::figure dn_lead_off_ps [ps [expr {[edge 0 dnb_rise] - [edge 0 dn_fall]}]] %.1f
+
+# Width difference against phase offset. A tested offset whose width
+# difference is under half the offset counts as dead.
+set dead_zone 0
+foreach offset {20 -20 100 -100} {
+    set difference [expr {[width_difference $offset] - [width_difference 0]}]
+    set name [string map {- m} "width_difference_${offset}_ps"]
+    sim::figure $name $difference %.1f
+    if {$difference * $offset < 0.5 * $offset * $offset} {
+        set dead_zone [expr {max($dead_zone, abs($offset))}]
+    }
+}
+
+sim::figure dead_zone_ps $dead_zone %.0f
+
+# Pump switch turn-on from up_b to 90% of the pump current
+set icp [expr {[edge 1000 icp_late] * 1e6}]
+set turn_on [ps [expr {[edge 1000 icp_reach] - [edge 1000 upb_fall]}]]
+sim::figure icp_up_ua $icp %.1f
+sim::figure switch_on_ps $turn_on %.1f
+sim::figure reset_over_switch_on [expr {$reset_pulse / $turn_on}] %.2f
+sim::figure pfd_power_uw [expr {-[edge 0 pfd_supply] * [edge 0 supply_voltage] * 1e6}] %.1f

@@ -1,0 +1,78 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -600 0 0 0 {name=p1 lab=ref}
+C {ipin.sym} -600 40 0 0 {name=p2 lab=fb}
+C {opin.sym} -600 80 0 0 {name=p3 lab=up}
+C {opin.sym} -600 120 0 0 {name=p4 lab=up_b}
+C {opin.sym} -600 160 0 0 {name=p5 lab=dn}
+C {opin.sym} -600 200 0 0 {name=p6 lab=dn_b}
+C {iopin.sym} -600 240 0 0 {name=p7 lab=vdd}
+C {iopin.sym} -600 280 0 0 {name=p8 lab=vss}
+T {phase detector flops} -100 -120 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 0 0 0 {name=xup VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -90 -20 0 0 {name=l1 lab=ref}
+C {lab_pin.sym} -90 0 0 0 {name=l2 lab=vdd}
+C {lab_pin.sym} -90 20 0 0 {name=l3 lab=rst_b}
+C {lab_pin.sym} 90 -20 0 1 {name=l4 lab=qup}
+C {lab_pin.sym} 90 0 0 1 {name=l5 lab=qup_b}
+T {D tied high, clocked by ref} -40 40 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 300 0 0 {name=xdn VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -90 280 0 0 {name=l6 lab=fb}
+C {lab_pin.sym} -90 300 0 0 {name=l7 lab=vdd}
+C {lab_pin.sym} -90 320 0 0 {name=l8 lab=rst_b}
+C {lab_pin.sym} 90 280 0 1 {name=l9 lab=qdn}
+C {lab_pin.sym} 90 300 0 1 {name=l10 lab=qdn_b}
+T {D tied high, clocked by fb} -40 340 0 0 0.15 0.15 {}
+T {reset with delay} 400 -120 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 500 150 0 0 {name=xrst VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 440 130 0 0 {name=l11 lab=qup}
+C {lab_pin.sym} 440 170 0 0 {name=l12 lab=qdn}
+C {lab_pin.sym} 560 150 0 1 {name=l13 lab=rst_n}
+T {both high starts the reset} 460 190 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 750 150 0 0 {name=xdly1 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 710 150 0 0 {name=l14 lab=rst_n}
+C {lab_pin.sym} 790 150 0 1 {name=l15 lab=rst_d}
+T {delay stage} 710 190 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 950 150 0 0 {name=xdly2 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 910 150 0 0 {name=l16 lab=rst_d}
+C {lab_pin.sym} 990 150 0 1 {name=l17 lab=rst_b}
+T {delay stage, keeps the reset low until both flops have cleared} 910 190 0 0 0.15 0.15 {}
+T {switch drivers} 400 380 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 500 500 0 0 {name=xupo VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 460 500 0 0 {name=l18 lab=qup_b}
+C {lab_pin.sym} 540 500 0 1 {name=l19 lab=up}
+T {drives the dummy-side PMOS switch} 460 540 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 750 500 0 0 {name=xupbo VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 710 500 0 0 {name=l20 lab=qup}
+C {lab_pin.sym} 790 500 0 1 {name=l21 lab=up_b}
+T {drives the output-side PMOS switch} 710 540 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 500 700 0 0 {name=xdno VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 460 700 0 0 {name=l22 lab=qdn}
+C {lab_pin.sym} 540 700 0 1 {name=l23 lab=dn}
+T {drives the output-side NMOS switch} 460 740 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 750 700 0 0 {name=xdnbo VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 710 700 0 0 {name=l24 lab=qdn_b}
+C {lab_pin.sym} 790 700 0 1 {name=l25 lab=dn_b}
+T {drives the dummy-side NMOS switch} 710 740 0 0 0.15 0.15 {}
+T {Q_N leads Q by one flop stage, so on both sides the dummy switch moves one stage before the output switch. The dn side takes buffers to keep that order.} 400 820 0 0 0.15 0.15 {}
+T {wire loads} 1100 380 0 0 0.25 0.25 {}
+C {capa.sym} 1150 500 0 0 {name=Cw0 m=1 value=5f}
+C {lab_pin.sym} 1150 470 0 1 {name=l26 lab=up}
+C {lab_pin.sym} 1150 530 0 1 {name=l27 lab=vss}
+T {wire load} 1190 540 0 0 0.15 0.15 {}
+C {capa.sym} 1270 500 0 0 {name=Cw1 m=1 value=5f}
+C {lab_pin.sym} 1270 470 0 1 {name=l28 lab=up_b}
+C {lab_pin.sym} 1270 530 0 1 {name=l29 lab=vss}
+T {wire load} 1310 540 0 0 0.15 0.15 {}
+C {capa.sym} 1390 500 0 0 {name=Cw2 m=1 value=5f}
+C {lab_pin.sym} 1390 470 0 1 {name=l30 lab=dn}
+C {lab_pin.sym} 1390 530 0 1 {name=l31 lab=vss}
+T {wire load} 1430 540 0 0 0.15 0.15 {}
+C {capa.sym} 1510 500 0 0 {name=Cw3 m=1 value=5f}
+C {lab_pin.sym} 1510 470 0 1 {name=l32 lab=dn_b}
+C {lab_pin.sym} 1510 530 0 1 {name=l33 lab=vss}
+T {wire load} 1550 540 0 0 0.15 0.15 {}
