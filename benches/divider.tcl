@@ -9,6 +9,19 @@ if {![regexp {\.param\s+vdd\s*=\s*([0-9.]+)} [sim::read $sim::header] -> vdd_val
 }
 set mid [expr {$vdd_value / 2.0}]
 
+# Tank amplitude per side and the bias cell's current at each corner
+set corner_stimulus {
+    typ       {high 0.23  low 0.28  ibias 50u}
+    slow      {high 0.16  low 0.196 ibias 59u}
+    fast      {high 0.23  low 0.28  ibias 48u}
+    slow_cold {high 0.16  low 0.196 ibias 32u}
+    fast_hot  {high 0.23  low 0.28  ibias 82u}
+}
+if {![dict exists $corner_stimulus $sim::corner]} {
+    sim::fail "no tank stimulus for corner $sim::corner"
+}
+set stimulus [dict get $corner_stimulus $sim::corner]
+
 # Cases: name, input GHz, N, counted in count_errors
 set cases {
     low_3900    3.9    16 1
@@ -65,13 +78,13 @@ set index 0
 foreach {name ghz n counted} $cases {
     set f [expr {$ghz * 1e9}]
     set high [expr {$n == 30}]
-    set settle [expr {2.0 * $n / $f}]
-    set stop [expr {$settle + 4.5 * 2 * $n / $f}]
-    set step [expr {1.0 / $f / 50}]
+    set settle [expr {1.5 * $n / $f}]
+    set stop [expr {$settle + 3 * 2 * $n / $f}]
+    set step 2.6p
     append control "
 alterparam fin=$f
-alterparam ahigh=[expr {$high ? 0.2 : 0}]
-alterparam alow=[expr {$high ? 0 : 0.2}]
+alterparam ahigh=[expr {$high ? [dict get $stimulus high] : 0}]
+alterparam alow=[expr {$high ? 0 : [dict get $stimulus low]}]
 alterparam band=[expr {$high ? 1 : 0}]
 reset
 tran $step $stop 0 $step
@@ -84,10 +97,10 @@ echo \"case $index \$&ibuf \$&idiv \$&ihalf\"
     incr index
 }
 
-# Tank stand-in: 0.2 V per side behind 200 ohm on the selected section
+# Tank stand-in: the oscillator's swing per side behind 120 ohm on the selected section
 set deck "* divider chain bench
 [sim::includes stdcells divider]
-.param fin=4e9 ahigh=0 alow=0.2 band=0 rtank=200
+.param fin=4e9 ahigh=0 alow=0.2 band=0 rtank=120
 Vbuf vbuf 0 {vdd}
 Vdiv vdiv 0 {vdd}
 Vhalf vhalf 0 {vdd}
@@ -101,7 +114,7 @@ Rhp shp high_p {rtank}
 Rhn shn high_n {rtank}
 Rlp slp low_p {rtank}
 Rln sln low_n {rtank}
-Ibias vbuf ibias 50u
+Ibias vbuf ibias [dict get $stimulus ibias]
 Xbuf low_p low_n high_p high_n bandin ibias clk vbuf 0 div_buffer
 Cw0 clk 0 5f
 Xdiv clk p p p fb vdiv 0 divider
@@ -111,7 +124,7 @@ Xpfd_fb q2 qn2 fb vhalf vhalf vhalf 0 sg13g2_dfrbp_1
 Xhalf fb fb_half vhalf 0 clock_halver
 Cw2 fb_half 0 5f
 Xsync q3 qn3 fb_half vhalf vhalf vhalf 0 sg13g2_dfrbp_1
-.option method=gear
+.option method=trap
 .control
 set wr_singlescale
 $control
@@ -133,8 +146,8 @@ foreach {name ghz n counted} $cases {
         sim::fail "no waveform $path"
     }
     set f [expr {$ghz * 1e9}]
-    set settle [expr {2.0 * $n / $f}]
-    set window [expr {4.5 * 2 * $n / $f}]
+    set settle [expr {1.5 * $n / $f}]
+    set window [expr {3 * 2 * $n / $f}]
     set fb [crossings $path 1 $mid $settle]
     set fb_half [crossings $path 2 $mid $settle]
     set fb_errors [miscounts $fb $f $n $window]

@@ -15,9 +15,11 @@ set ratio 30
 set target [expr {$ratio / $reference_period}]
 set preset 0.6
 set step_error 20e-12
-set warmup 8e-9
+set warmup 5e-9
 set cycles 40
-set pump_code {0 1 1}
+# Pump code 0 (about 100 uA), because the measured Kvco is near 850 MHz/V,
+# which puts the crossover near the planned 2.7 MHz
+set pump_code {0 0 0}
 set filter_c1 49e-12
 set filter_c2 1.6e-12
 set vdd [expr {[info exists ::env(SIGNOFF_VDD)] ? $::env(SIGNOFF_VDD) : 0}]
@@ -43,7 +45,7 @@ proc deck_start {title} {
         }
     }
     lappend lines [sim::includes {*}$levels pll]
-    lappend lines ".option method=gear reltol=1e-4"
+    lappend lines ".option method=trap"
     return [join $lines \n]
 }
 
@@ -105,83 +107,115 @@ proc frequency {times from to} {
     return [expr {([llength $inside] - 1) / ([lindex $inside end] - [lindex $inside 0])}]
 }
 
-# Oscillator with its loads, bank code or vctrl stepped
-proc oscillator_deck {name code_steps vctrl_value step} {
+# Oscillator with its loads, stepped through (code, vctrl) pairs
+proc oscillator_deck {name steps step} {
     global dir vdd
     set deck [deck_start "oscillator for the lock point"]
     append deck "\nvsupply vdd 0 {vdd}\n"
     append deck "[logic_levels "" 0]\n"
-    if {[llength $code_steps] > 1} {
-        foreach bit {4 3 2 1 0} {
-            set points {}
-            set time 0
-            foreach code $code_steps {
-                set level [expr {($code >> $bit) & 1 ? $vdd : 0}]
-                lappend points [format "%.5gn %g" [expr {$time * 1e9}] $level]
-                lappend points [format "%.5gn %g" [expr {($time + $step - 20e-12) * 1e9}] $level]
-                set time [expr {$time + $step}]
-            }
-            regsub "vbank$bit bank$bit 0 \\S+\n" $deck "vbank$bit bank$bit 0 pwl([join $points " "])\n" deck
-        }
+
+    # Step the bank bits and vctrl as the logic and a held filter would
+    set sources {}
+    foreach bit {4 3 2 1 0} {
+        dict set sources bank$bit {}
     }
-    append deck "vcontrol vctrl 0 $vctrl_value\n"
+    dict set sources vctrl {}
+    set time 0
+    foreach {code vctrl_value} $steps {
+        foreach bit {4 3 2 1 0} {
+            set level [expr {($code >> $bit) & 1 ? $vdd : 0}]
+            dict lappend sources bank$bit [format "%.5gn %g %.5gn %g" [expr {$time * 1e9}] $level \
+                [expr {($time + $step - 20e-12) * 1e9}] $level]
+        }
+        dict lappend sources vctrl [format "%.5gn %g %.5gn %g" [expr {$time * 1e9}] $vctrl_value \
+            [expr {($time + $step - 20e-12) * 1e9}] $vctrl_value]
+        set time [expr {$time + $step}]
+    }
+    foreach bit {4 3 2 1 0} {
+        regsub "vbank$bit bank$bit 0 \\S+\n" $deck "" deck
+        append deck "vbank$bit bank$bit 0 pwl([join [dict get $sources bank$bit] " "])\n"
+    }
+    append deck "vcontrol vctrl 0 pwl([join [dict get $sources vctrl] " "])\n"
+
     append deck "xbias en_bias ib_gm_low ib_gm_high ib_divbuf ib_outbuf iref_cp vdd 0 bias\n"
     append deck "xvco a_p a_n b_p b_n vctrl bank4 bank3 bank2 bank1 bank0 en_low en_high ib_gm_low ib_gm_high vdd 0 vco\n"
-    append deck "xdivbuf a_p a_n b_p b_n band ib_divbuf div_clk vdd 0 div_buffer\n"
+    append deck "xdivbuf a_p a_n b_p b_n band ib_divbuf div_p div_n vdd 0 div_buffer\n"
     append deck "xout a_p a_n b_p b_n band ib_outbuf clk_out clk_out_b vdd 0 out_buffer\n"
-    append deck "cout clk_out 0 100f\ncout_b clk_out_b 0 100f\n"
+    append deck "cout clk_out 0 100f\ncout_b clk_out_b 0 100f\ncdiv_p div_p 0 10f\ncdiv_n div_n 0 10f\n"
     append deck "[kick {}]\n"
-    set stop [expr {[llength $code_steps] * $step}]
     append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
-    append deck "tran 2p [format %.4gn [expr {$stop * 1e9}]]\n"
+    append deck "tran 2.6p [format %.4gn [expr {$time * 1e9}]]\n"
     append deck "let osc_p = v(b_p)\nlet osc_n = v(b_n)\n"
     append deck "wrdata [file join $dir $name.dat] osc_p osc_n\n.endc\n.end\n"
     sim::run $name $deck
-    return [crossings [file join $dir $name.dat] osc_p osc_n]
+
+    # Frequency of each step after it settles
+    set times [crossings [file join $dir $name.dat] osc_p osc_n]
+    set found {}
+    for {set index 0} {$index < [llength $steps] / 2} {incr index} {
+        lappend found [frequency $times [expr {$index * $step + 1.2e-9}] [expr {($index + 1) * $step - 0.1e-9}]]
+    }
+    return $found
 }
 
-# Start the high section away from rest, so no kick source is needed
+# Start both sections a little away from rest, so no kick source is needed.
+# The coil is a short at DC, so the offset sets its current at the start:
+# keep it small.
 proc kick {prefix} {
     global behavioural
     if {"vco" in $behavioural} {
         return ""
     }
-    return ".ic v(${prefix}b_p)={vdd+0.3} v(${prefix}b_n)={vdd-0.3}"
+    set lines {}
+    foreach section {a b} {
+        lappend lines "v(${prefix}${section}_p)={vdd+0.002} v(${prefix}${section}_n)={vdd-0.002}"
+    }
+    return ".ic [join $lines " "]"
 }
 
 # Pick the code the bank search ends on
+# A coarse sweep finds where the target lies, and a fine one picks the code
+# nearest to it at the preset, as the search does, and gives the gain there.
 set started [clock seconds]
-set codes {}
-for {set code 0} {$code < 32} {incr code} {
-    lappend codes $code
+set code_step 3e-9
+set coarse {0 0 8 16 24 31}
+set steps {}
+foreach code $coarse {
+    lappend steps $code $preset
 }
-set code_step 4e-9
-set times [oscillator_deck code_sweep $codes $preset $code_step]
-set best_code -1
+set frequencies [lrange [oscillator_deck code_coarse $steps $code_step] 1 end]
+set guess [lindex $coarse end]
+foreach code [lrange $coarse 1 end-1] next [lrange $coarse 2 end] \
+        upper [lrange $frequencies 0 end-1] lower [lrange $frequencies 1 end] {
+    puts [format "code %2d at preset: %.1f MHz" $code [expr {$upper / 1e6}]]
+    if {$upper >= $target && $lower < $target} {
+        set guess [expr {round($code + ($next - $code) * ($upper - $target) / ($upper - $lower))}]
+    }
+}
+set guess [expr {min(max($guess, 1), 30)}]
+
+set delta 0.05
+set steps [list [expr {$guess - 1}] $preset [expr {$guess - 1}] $preset $guess $preset [expr {$guess + 1}] $preset \
+    $guess [expr {$preset - $delta}] $guess [expr {$preset + $delta}]]
+lassign [oscillator_deck code_fine $steps $code_step] -> below centre above low_frequency high_frequency
+set best_code $guess
 set best_distance 1e30
-foreach code $codes {
-    set from [expr {$code * $code_step + 1.5e-9}]
-    set to [expr {($code + 1) * $code_step - 0.1e-9}]
-    set frequency [frequency $times $from $to]
+foreach code [list [expr {$guess - 1}] $guess [expr {$guess + 1}]] frequency [list $below $centre $above] {
     puts [format "code %2d at preset: %.1f MHz" $code [expr {$frequency / 1e6}]]
-    set distance [expr {abs($frequency - $target)}]
-    if {$distance < $best_distance} {
-        set best_distance $distance
+    if {abs($frequency - $target) < $best_distance} {
+        set best_distance [expr {abs($frequency - $target)}]
         set best_code $code
+        set best_frequency $frequency
     }
 }
 sim::figure tran_bank_code $best_code %d
 
-# Find vctrl for 7.5 GHz at that code
-set low_vctrl [expr {$preset - 0.05}]
-set high_vctrl [expr {$preset + 0.05}]
-set low_frequency [frequency [oscillator_deck vctrl_low [list $best_code] $low_vctrl 20e-9] 8e-9 20e-9]
-set high_frequency [frequency [oscillator_deck vctrl_high [list $best_code] $high_vctrl 20e-9] 8e-9 20e-9]
-set slope [expr {($high_frequency - $low_frequency) / ($high_vctrl - $low_vctrl)}]
+# Estimate vctrl for 7.5 GHz from the gain at the guess
+set slope [expr {($high_frequency - $low_frequency) / (2 * $delta)}]
 if {$slope <= 0} {
-    sim::fail "oscillator gain is not positive at code $best_code"
+    sim::fail "oscillator gain is not positive at code $guess"
 }
-set lock_vctrl [expr {$low_vctrl + ($target - $low_frequency) / $slope}]
+set lock_vctrl [expr {$preset + ($target - $best_frequency) / $slope}]
 puts [format "Kvco %.0f MHz/V, lock vctrl %.4f V" [expr {$slope / 1e6}] $lock_vctrl]
 
 # Whole PLL with its logic outputs tied at the chosen code
@@ -249,48 +283,64 @@ proc phase_run {name code vctrl_value stop} {
     append deck "[kick xpll.]\n"
     append deck ".ic v(xpll.xfilter.vzero)=$vctrl_value\n"
     append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
-    append deck "tran 2p [format %.4gn [expr {$stop * 1e9}]]\n"
+    append deck "tran 2.6p [format %.4gn [expr {$stop * 1e9}]]\n"
     append deck "let fb = v(xpll.fb)\n"
     append deck "wrdata [file join $dir $name.dat] fb\n.endc\n.end\n"
     sim::run $name $deck
     return [edges [file join $dir $name.dat] fb]
 }
 
-# Fit the phase of the feedback to a 4 ns grid after the warm-up
+# Fit the feedback edges after the warm-up to a 4 ns grid
 proc fit_phase {fb_edges} {
     global reference_period warmup
-    set offsets {}
-    set count 0
-    set previous ""
+    set kept {}
     foreach edge $fb_edges {
         if {$edge > $warmup} {
-            lappend offsets [expr {fmod($edge, $reference_period)}]
-            if {$previous ne ""} {
-                lappend periods [expr {$edge - $previous}]
-            }
-            set previous $edge
+            lappend kept $edge
         }
     }
-    if {[llength $offsets] < 3} {
+    if {[llength $kept] < 3} {
         sim::fail "too few feedback edges after the warm-up"
     }
-    set mean_period [expr {([lindex $fb_edges end] - $previous + [tcl::mathop::+ {*}$periods]) / [llength $periods]}]
-    return [list [expr {[tcl::mathop::+ {*}$offsets] / [llength $offsets]}] $mean_period]
+    set sum 0
+    set index 0
+    foreach edge $kept {
+        set sum [expr {$sum + $edge - $index * $reference_period}]
+        incr index
+    }
+    set phase [expr {$sum / [llength $kept]}]
+    set offset [expr {$phase - floor($phase / $reference_period) * $reference_period}]
+    set period [expr {([lindex $kept end] - [lindex $kept 0]) / ([llength $kept] - 1)}]
+    return [list $offset $period]
 }
 
-# Hold vctrl at the estimate and correct it once from the feedback period
-set phase_stop [expr {$warmup + 5 * $reference_period}]
+# Refine vctrl on the oscillator alone, then on the whole PLL
+# The trapezoidal rule shortens the period by about 0.1% at 50 steps a cycle,
+# and by a little less where events cut the steps, so the last correction is
+# made on the same deck as the loop run.
+for {set attempt 1} {$attempt <= 2} {incr attempt} {
+    set frequency [lindex [oscillator_deck refine_$attempt [list $best_code $lock_vctrl $best_code $lock_vctrl] 4e-9] 1]
+    set error [expr {$frequency / $target - 1}]
+    puts [format "oscillator %d: vctrl %.5f V, %.3f MHz, error %.2e" $attempt $lock_vctrl [expr {$frequency / 1e6}] $error]
+    if {abs($error) < 2e-5} {
+        break
+    }
+    set lock_vctrl [expr {$lock_vctrl - $error * $target / $slope}]
+}
+# The behavioural divider samples its input once a time step, so its edges
+# carry up to 2.6 ps of quantisation and its period is known only to 1e-3
+set tolerance [expr {"divider" in $behavioural ? 1e-3 : 2e-5}]
+set phase_stop [expr {$warmup + 3 * $reference_period}]
 for {set attempt 1} {$attempt <= 3} {incr attempt} {
-    set fb_edges [phase_run phase_$attempt $best_code $lock_vctrl $phase_stop]
-    lassign [fit_phase $fb_edges] offset period
+    lassign [fit_phase [phase_run phase_$attempt $best_code $lock_vctrl $phase_stop]] offset period
     set error [expr {$period / $reference_period - 1}]
-    puts [format "attempt %d: vctrl %.5f V, feedback period %.4f ns, error %.2e" $attempt $lock_vctrl [expr {$period * 1e9}] $error]
-    if {abs($error) < 5e-5} {
+    puts [format "whole PLL %d: vctrl %.5f V, feedback period %.5f ns, error %.2e" $attempt $lock_vctrl [expr {$period * 1e9}] $error]
+    if {abs($error) < $tolerance} {
         break
     }
     set lock_vctrl [expr {$lock_vctrl + $error * $target / $slope}]
 }
-if {abs($error) >= 5e-5} {
+if {abs($error) >= $tolerance} {
     sim::fail "the feedback period stays [format %.2e $error] off after three corrections"
 }
 sim::figure tran_lock_vctrl_v $lock_vctrl %.5f
@@ -314,7 +364,7 @@ append deck "[reference_source $reference_edges $stop]\n"
 append deck "[kick xpll.]\n"
 append deck ".ic v(vctrl)=$lock_vctrl v(xpll.xfilter.vzero)=$lock_vctrl\n"
 append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
-append deck "tran 2p [format %.4gn [expr {$stop * 1e9}]]\n"
+append deck "tran 2.6p [format %.4gn [expr {$stop * 1e9}]]\n"
 append deck "let ref = v(ref_pin)\nlet fb = v(xpll.fb)\nlet osc_p = v(xpll.b_p)\nlet osc_n = v(xpll.b_n)\n"
 append deck "let vzero = v(xpll.xfilter.vzero)\nlet supply = -i(vsupply)\n"
 append deck "wrdata [file join $dir loop.dat] ref fb osc_p osc_n vctrl vzero supply\n.endc\n.end\n"

@@ -12,8 +12,8 @@ xvco a_p a_n b_p b_n vctrl bank4 bank3 bank2 bank1 bank0 en_low en_high ib_gm_lo
 + vdd vss vco
 
 * feedback path
-xdivbuf a_p a_n b_p b_n band ib_divbuf div_clk vdd vss div_buffer
-xdivider div_clk band band band fb vdd vss divider
+xdivbuf a_p a_n b_p b_n band ib_divbuf div_p div_n vdd vss div_buffer
+xdivider div_p div_n band band band fb vdd vss divider
 
 * phase detector, pump and filter
 xpfd ref fb up up_b dn dn_b vdd vss pfd

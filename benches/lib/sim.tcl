@@ -56,6 +56,7 @@ proc sim::setup {argv {extra {}}} {
         if {$dir eq ""} {
             set dir [file join $root build design [file rootname [file tail $::argv0]] $corner]
         }
+        set dir [file normalize $dir]
         file mkdir $dir
         set header [file join $dir header.spice]
         set netlist [file join $dir cells.spice]

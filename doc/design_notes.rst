@@ -1,0 +1,96 @@
+Design notes
+============
+
+Each note gives a failure met while the first loop was built, its cause and
+its fix. Every figure comes from a schematic simulation in ngspice, from the
+bench named beside it, with no mismatch unless said otherwise.
+
+Bias
+----
+
+Off current of 2.9 µA
+   The OTA pair of the pump reference had its well tied to its source, so the
+   drain junction conducted with the cell off. The well now goes to vdd, and
+   the off current is 0.01 µA at typ (bias bench).
+
+Pump reference 4% high
+   The OTA's NMOS loads sat at very different drain voltages, which gave a
+   12 mV offset. Loads of 1/4 µm and a 2 µm pair cut it to 3.5 mV.
+
+Pump reference at 21.2 µA
+   The reference and output PMOS sat at different drain voltages. Both are now
+   4 µm long and the resistor 59 µm, which gives 19.96 µA at typ.
+
+Output buffer
+-------------
+
+First three cuts failed at 7.5 GHz
+   A resistive CML stage into a DC-coupled inverter chain with a cross-coupled
+   latch stopped toggling, an inverter chain without the latch had a gain near
+   one a stage, a PMOS-mirror converter reached only 0.5 V, and DC-coupled
+   input pairs fell into triode. The cell now couples the tank through
+   cap_cmim into two CML stages and drives each output with a self-biased
+   inverter held at its trip point, which holds the duty cycle at every corner
+   (48.6 to 52.4%, out_buffer bench at the three corners and both crossings).
+
+Output swing at 7.5 GHz is not rail to rail
+   The self-biased driver gives 0.26 V into 100 fF at typ and 0.08 V at
+   slow-cold. This is open: the output must be a full CMOS swing for the PHY,
+   so the driver needs a tapered chain or a lighter specified load.
+
+Phase detector and charge pump
+------------------------------
+
+Dummy node shared with the replica
+   With only up or only dn on, the whole pump current landed on the shared node,
+   the replica loop drove the PMOS gate line to the rail and up read 2.3 mA. The
+   dummy node now has its own buffer.
+
+Pump current 9% high
+   The reference diode ran at a lower drain voltage than the sources. Its
+   fingers are 5% wider, which gives 210 µA at code 3 at typ.
+
+Mismatch of 2.5% at code 0
+   The replica's NMOS switch ran at a higher current density than the main one.
+   Both switches were doubled (main 20 µm, replica 2 µm), giving 1.58%.
+
+Reset pulse of 591 ps at slow
+   inv_4 drivers loaded the flip-flop outputs and the delay ended in an inv_1.
+   inv_2 drivers and an inv_2 last delay stage give 528 ps at slow and 274 ps
+   at fast, 5.4 times the pump switch turn-on (pfd bench).
+
+Static phase offset of 31.7 ps
+   dn and dn_b were driven so that the steering order was opposite on the two
+   sides. buf_1 on the dn side brings the offset to 0.95 ps at typ and −5 ps at
+   slow.
+
+Pump at the fast-hot crossing
+   At ff, 1.14 V and 125 °C the up/down mismatch is 5.2% at code 0 and 3.4% at
+   code 1, the static offset −18.7 ps and the leakage with the loop open
+   6.5 µA (charge_pump bench). This is open: the disabled current groups need a
+   firmer cut-off, or the replica must scale with the code.
+
+Up and dn pulses offset by 90 ps
+   Each cycle carries a charge doublet of about 19 fC although the net charge
+   cancels. This is open until the spur bench judges it.
+
+Closed loop
+-----------
+
+Loop bench segmentation faults
+   ngspice crashed whenever an ``.ic`` was given while a behavioural stand-in
+   left a node with only a current source on it. The stand-ins now give every
+   such node a resistive path.
+
+First fb edge without a reference edge
+   The divider gives an fb edge within the first 100 ps, before the first
+   reference edge of the first deck, so dn stayed high for 4 ns and vctrl fell
+   to 0.29 V. The reference now has an edge on every fb edge from the start.
+
+Loop bench too slow
+   With only the oscillator on transistors, the 40-cycle run took 539 s and
+   the whole bench 879 s, because gear integration at reltol 1e-4 took steps
+   of 0.6 ps. Trapezoidal integration at the default tolerance halves the
+   steps and gives the oscillator frequency within 0.04% of the tight run,
+   where gear at the default tolerance is 0.2% low. The vctrl search also moved
+   from the whole PLL to the oscillator alone.

@@ -1,0 +1,58 @@
+# Leeward-Tank
+
+Leeward-Tank is the transmit clock of a serial-link PHY on IHP SG13G2. It is one integer-N charge-pump PLL that multiplies a 250 MHz reference by 16 or 30, to give 4.0 GHz or 7.5 GHz from a single LC oscillator, at 1.2 V ±5% and −40 to 125 °C. The oscillator has a switchless fourth-order resonator: two coil sections coupled through cap_cmim capacitors, whose two resonant modes are the two bands. You choose the band by enabling one of two cross-coupled NMOS negative-Gm stages, so no switch sits in the tank.
+
+This release is the first closed loop on first-cut transistors. It locks at 7.5 GHz at the typical corner. No block is polished or drawn yet, and the control logic, the phase-domain model and the layouts are not built (see [Open items](#open-items)).
+
+## Block diagram
+
+```
+ ref 250 MHz ──► pfd ──up/dn──► charge_pump ──► loop_filter ──vctrl──┐
+   │              ▲                  ▲                               ▼
+   │              │ fb 250 MHz       │ icp code          ┌──────────────────────────┐
+   │        div23 x3 (8..15)         │                   │ tank_low ═coil═ coupling │
+   │              ▲                  │                   │ tank_high ═coil═         │
+   │        prescaler ÷2 (TSPC)      │                   │ gm_low     gm_high       │
+   │              ▲                  │                   └──────────┬───────────────┘
+   │        div_buffer ◄─────────────┼──────── both tank sections ──┤
+   │                                 │                        out_buffer ──► clk_out, clk_out_b
+   ├► clock_halver ─► clk_half 125 MHz ─► control logic ◄─ fb_half ◄─ clock_halver ◄─ fb
+   │                                 band, bank, icp, enables, loop_open
+ bias (beta multiplier) ─► Gm tails, pump reference, buffer tails
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+You need the tools installed on the design machine (xschem, ngspice 45 with the kit's OSDI models, tclsh, Python 3 with NumPy) and the kit under `$PDK_ROOT/ihp-sg13g2`.
+
+| Command | What it does |
+|---|---|
+| `make loop` | Runs the main job: the closed loop on transistors at the typical corner, 40 reference cycles at 7.5 GHz from lock with a 20 ps phase step. |
+| `make test` | Netlists every cell, runs the unit tests, and runs `signoff run` on every configuration in `signoff/`. |
+| `.ci/run` | What CI runs: installs SciPy, Matplotlib and pytest from PyPI into `build/python`, then `make test`, then prints `signoff/pending` and its run time. |
+
+While designing, run one bench at one corner, for example `signoff sim signoff/pll.toml oscillator --corner typ`, or `tclsh benches/oscillator.tcl --corner slow_cold` for the crossings of the specification's ranges, which signoff does not run.
+
+## Sign-off
+
+The project needs the `signoff` command, which judges every row of the specification from the project's benches. Its last line is its verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. The limits in `signoff/pll.limits.toml` are a locked copy of the specification's rows and are never edited here.
+
+## Open items
+
+`signoff/pending` lists every row that is not met yet and every part of the specification that is not built, each with its reason. CI prints it on every run.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | xschem leaf cells, one block a file |
+| `spice/` | SPICE levels above the leaves (`vco`, `divider`, `pll`) and the coil model |
+| `benches/` | Tcl bench drivers and their shared library, and the behavioural stand-ins used while the loop was closed |
+| `model/` | Python measurement of the closed-loop run |
+| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `tests/` | unit tests |
+| `doc/` | datasheet, design review and design notes |
