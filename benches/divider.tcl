@@ -72,26 +72,31 @@ proc miscounts {times frequency ratio window} {
     return [expr {max(0, $expected - $good) + max(0, [llength $times] - 1 - $good)}]
 }
 
-# Run every case as one deck with its own tran
+# Run every case as one deck with its own tran. Each case starts from rest,
+# because the chain has no operating point with the prescaler output at its
+# trip point; the warm-up covers the tail and coupling-cap settling.
+set warmup 2e-9
+proc window {ghz n} {
+    return [expr {4.0 * $n / ($ghz * 1e9)}]
+}
 set control ""
 set index 0
 foreach {name ghz n counted} $cases {
     set f [expr {$ghz * 1e9}]
     set high [expr {$n == 30}]
-    set settle [expr {1.5 * $n / $f}]
-    set stop [expr {$settle + 3 * 2 * $n / $f}]
-    set step 2.6p
+    set stop [expr {$warmup + [window $ghz $n]}]
+    set step [format %.4g [expr {min(2.6e-12, 1.0 / (50 * $f))}]]
     append control "
 alterparam fin=$f
 alterparam ahigh=[expr {$high ? [dict get $stimulus high] : 0}]
 alterparam alow=[expr {$high ? 0 : [dict get $stimulus low]}]
 alterparam band=[expr {$high ? 1 : 0}]
 reset
-tran $step $stop 0 $step
-meas tran ibuf AVG i(vbuf) FROM=$settle
-meas tran idiv AVG i(vdiv) FROM=$settle
-meas tran ihalf AVG i(vhalf) FROM=$settle
-wrdata case$index v(fb) v(fb_half) v(clk)
+tran $step $stop 0 $step uic
+meas tran ibuf AVG i(vbuf) FROM=$warmup
+meas tran idiv AVG i(vdiv) FROM=$warmup
+meas tran ihalf AVG i(vhalf) FROM=$warmup
+wrdata case$index v(fb) v(fb_half) v(clk_p)
 echo \"case $index \$&ibuf \$&idiv \$&ihalf\"
 "
     incr index
@@ -115,15 +120,18 @@ Rhn shn high_n {rtank}
 Rlp slp low_p {rtank}
 Rln sln low_n {rtank}
 Ibias vbuf ibias [dict get $stimulus ibias]
-Xbuf low_p low_n high_p high_n bandin ibias clk vbuf 0 div_buffer
-Cw0 clk 0 5f
-Xdiv clk p p p fb vdiv 0 divider
+Xbuf low_p low_n high_p high_n bandin ibias clk_p clk_n vbuf 0 div_buffer
+Cw0p clk_p 0 5f
+Cw0n clk_n 0 5f
+Xdiv clk_p clk_n p p p fb vdiv 0 divider
 Cw1 fb 0 10f
 Xpfd_ref q1 qn1 fb vhalf vhalf vhalf 0 sg13g2_dfrbp_1
 Xpfd_fb q2 qn2 fb vhalf vhalf vhalf 0 sg13g2_dfrbp_1
 Xhalf fb fb_half vhalf 0 clock_halver
 Cw2 fb_half 0 5f
 Xsync q3 qn3 fb_half vhalf vhalf vhalf 0 sg13g2_dfrbp_1
+* Start the prescaler's master latch off its balance point, as noise does in silicon
+.ic v(xdiv.xprescaler.mp)=0.8 v(xdiv.xprescaler.mn)=1.1
 .option method=trap
 .control
 set wr_singlescale
@@ -146,10 +154,9 @@ foreach {name ghz n counted} $cases {
         sim::fail "no waveform $path"
     }
     set f [expr {$ghz * 1e9}]
-    set settle [expr {1.5 * $n / $f}]
-    set window [expr {3 * 2 * $n / $f}]
-    set fb [crossings $path 1 $mid $settle]
-    set fb_half [crossings $path 2 $mid $settle]
+    set window [window $ghz $n]
+    set fb [crossings $path 1 $mid $warmup]
+    set fb_half [crossings $path 2 $mid $warmup]
     set fb_errors [miscounts $fb $f $n $window]
     set half_errors [miscounts $fb_half $f [expr {2 * $n}] $window]
     if {[llength $fb_half] >= 2} {

@@ -178,7 +178,7 @@ proc kick {prefix} {
 # nearest to it at the preset, as the search does, and gives the gain there.
 set started [clock seconds]
 set code_step 3e-9
-set coarse {0 0 8 16 24 31}
+set coarse {0 0 10 20 31}
 set steps {}
 foreach code $coarse {
     lappend steps $code $preset
@@ -290,35 +290,40 @@ proc phase_run {name code vctrl_value stop} {
     return [edges [file join $dir $name.dat] fb]
 }
 
-# Fit the feedback edges after the warm-up to a 4 ns grid
+# Fit the feedback edges after the warm-up to a straight line
+# Returns the time of the first edge after the warm-up and the period.
 proc fit_phase {fb_edges} {
-    global reference_period warmup
+    global warmup
     set kept {}
     foreach edge $fb_edges {
         if {$edge > $warmup} {
             lappend kept $edge
         }
     }
-    if {[llength $kept] < 3} {
+    set count [llength $kept]
+    if {$count < 3} {
         sim::fail "too few feedback edges after the warm-up"
     }
-    set sum 0
+    set mean_index [expr {($count - 1) / 2.0}]
+    set mean_time [expr {[tcl::mathop::+ {*}$kept] / $count}]
+    set covariance 0
+    set variance 0
     set index 0
     foreach edge $kept {
-        set sum [expr {$sum + $edge - $index * $reference_period}]
+        set covariance [expr {$covariance + ($index - $mean_index) * ($edge - $mean_time)}]
+        set variance [expr {$variance + ($index - $mean_index) ** 2}]
         incr index
     }
-    set phase [expr {$sum / [llength $kept]}]
-    set offset [expr {$phase - floor($phase / $reference_period) * $reference_period}]
-    set period [expr {([lindex $kept end] - [lindex $kept 0]) / ([llength $kept] - 1)}]
-    return [list $offset $period]
+    set period [expr {$covariance / $variance}]
+    return [list [expr {$mean_time - $mean_index * $period}] $period]
 }
 
-# Refine vctrl on the oscillator alone, then on the whole PLL
+# Refine vctrl on the oscillator alone, then correct it once on the whole PLL
 # The trapezoidal rule shortens the period by about 0.1% at 50 steps a cycle,
-# and by a little less where events cut the steps, so the last correction is
-# made on the same deck as the loop run.
-for {set attempt 1} {$attempt <= 2} {incr attempt} {
+# and by less where fast edges in the divider cut the steps, so the whole PLL
+# runs a few 1e-4 faster than the oscillator alone at the same vctrl. One run
+# of the whole PLL with vctrl held measures that offset and the feedback phase.
+for {set attempt 1} {$attempt <= 3} {incr attempt} {
     set frequency [lindex [oscillator_deck refine_$attempt [list $best_code $lock_vctrl $best_code $lock_vctrl] 4e-9] 1]
     set error [expr {$frequency / $target - 1}]
     puts [format "oscillator %d: vctrl %.5f V, %.3f MHz, error %.2e" $attempt $lock_vctrl [expr {$frequency / 1e6}] $error]
@@ -327,23 +332,23 @@ for {set attempt 1} {$attempt <= 2} {incr attempt} {
     }
     set lock_vctrl [expr {$lock_vctrl - $error * $target / $slope}]
 }
-# The behavioural divider samples its input once a time step, so its edges
-# carry up to 2.6 ps of quantisation and its period is known only to 1e-3
-set tolerance [expr {"divider" in $behavioural ? 1e-3 : 2e-5}]
+if {abs($error) >= 2e-5} {
+    sim::fail "the oscillator stays [format %.2e $error] off 7.5 GHz after three corrections"
+}
+
 set phase_stop [expr {$warmup + 3 * $reference_period}]
-for {set attempt 1} {$attempt <= 3} {incr attempt} {
-    lassign [fit_phase [phase_run phase_$attempt $best_code $lock_vctrl $phase_stop]] offset period
-    set error [expr {$period / $reference_period - 1}]
-    puts [format "whole PLL %d: vctrl %.5f V, feedback period %.5f ns, error %.2e" $attempt $lock_vctrl [expr {$period * 1e9}] $error]
-    if {abs($error) < $tolerance} {
-        break
-    }
-    set lock_vctrl [expr {$lock_vctrl + $error * $target / $slope}]
+lassign [fit_phase [phase_run phase $best_code $lock_vctrl $phase_stop]] first_edge period
+set error [expr {$period / $reference_period - 1}]
+puts [format "whole PLL: vctrl %.5f V, feedback period %.5f ns, error %.2e" $lock_vctrl [expr {$period * 1e9}] $error]
+if {abs($error) > 2e-3} {
+    sim::fail "the whole PLL runs [format %.2e $error] off the oscillator alone"
 }
-if {abs($error) >= $tolerance} {
-    sim::fail "the feedback period stays [format %.2e $error] off after three corrections"
-}
+set lock_vctrl [expr {$lock_vctrl + $error * $target / $slope}]
 sim::figure tran_lock_vctrl_v $lock_vctrl %.5f
+
+# Move the first edge by what the corrected frequency gains from the start
+set first_edge [expr {$first_edge * $reference_period / $period}]
+set offset [expr {$first_edge - floor($first_edge / $reference_period) * $reference_period}]
 
 # Reference edges: aligned before the window, 20 ps early from its first cycle
 set first [expr {int(ceil(($warmup - $offset) / $reference_period))}]
@@ -357,6 +362,7 @@ for {set cycle 0} {$cycle <= $first + $cycles + 1} {incr cycle} {
 }
 set window_start [expr {[lindex $reference_edges $first] - 1e-9}]
 set stop [expr {[lindex $reference_edges end] + 0.5e-9}]
+puts [format "window starts at %.4f ns" [expr {$window_start * 1e9}]]
 
 # Close the loop from lock with the phase step
 set deck [pll_deck "40 reference cycles from lock with a phase step" $best_code]

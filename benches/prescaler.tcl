@@ -9,10 +9,23 @@ if {![regexp {\.param\s+vdd\s*=\s*([0-9.]+)} [sim::read $sim::header] -> vdd_val
 }
 set mid [expr {$vdd_value / 2.0}]
 
+# High-section swing per side and the bias cell's current at each corner
+set corner_stimulus {
+    typ       {high 0.23  ibias 50u}
+    slow      {high 0.161 ibias 59u}
+    fast      {high 0.23  ibias 48u}
+    slow_cold {high 0.161 ibias 32u}
+    fast_hot  {high 0.23  ibias 82u}
+}
+if {![dict exists $corner_stimulus $sim::corner]} {
+    sim::fail "no tank stimulus for corner $sim::corner"
+}
+set stimulus [dict get $corner_stimulus $sim::corner]
+
 # Sweep points in GHz, finer where the prescaler runs out
 set points {3.5 4.0 5.0 6.0 7.0 7.5 7.7 7.9 8.1 8.3 8.5 8.7 9.0}
 set swing_point 8.1
-set settle 3e-9
+set settle 2e-9
 
 # Rising crossings of one column pair of a wrdata file, after a start time
 proc crossings {path column threshold start} {
@@ -69,10 +82,12 @@ proc period_errors {times frequency ratio minimum} {
     return $errors
 }
 
-# Tank stand-in: 0.2 V per side (0.8 V peak-to-peak differential) behind 200 ohm
+# Tank stand-in: the high section's swing per side behind 120 ohm, low section idle.
+# Every point starts from rest, because the chain has no operating point with the
+# prescaler output at its trip point, and the master latch starts off balance.
 set deck "* prescaler speed bench
 [sim::includes]
-.param fin=4e9 amp=0.2 rtank=200
+.param fin=4e9 amp=[dict get $stimulus high] rtank=120
 Vbuf vbuf 0 {vdd}
 Vpre vpre 0 {vdd}
 Vdiv vdiv 0 {vdd}
@@ -82,15 +97,17 @@ Rhp shp high_p {rtank}
 Rhn shn high_n {rtank}
 Rlp vbuf low_p {rtank}
 Rln vbuf low_n {rtank}
-Ibias vbuf ibias 50u
-Xbuf low_p low_n high_p high_n vbuf ibias clk vbuf 0 div_buffer
-Cw0 clk 0 5f
-Xpre clk half vpre 0 prescaler
+Ibias vbuf ibias [dict get $stimulus ibias]
+Xbuf low_p low_n high_p high_n vbuf ibias clk_p clk_n vbuf 0 div_buffer
+Cw0p clk_p 0 5f
+Cw0n clk_n 0 5f
+Xpre clk_p clk_n half vpre 0 prescaler
 Cw1 half 0 5f
 Xd0 half vdiv vdiv mod0 third vdiv 0 div23
 Cw2 third 0 3f
 Xd1 third 0 vdiv mod1 sixth vdiv 0 div23
-.option method=gear
+.ic v(xpre.mp)=0.8 v(xpre.mn)=1.1
+.option method=trap
 .control
 set wr_singlescale
 let index = 0
@@ -100,10 +117,10 @@ foreach f [join $points e9\ ]e9
   let period = 1/\$f
   let stop = $settle + 64*period
   let step = period/50
-  tran \$&step \$&stop 0 \$&step
+  tran \$&step \$&stop 0 \$&step uic
   meas tran ibuf AVG i(vbuf) FROM=$settle
   meas tran ipre AVG i(vpre) FROM=$settle
-  wrdata wave\$&index v(clk) v(half) v(third)
+  wrdata wave\$&index v(clk_p) v(half) v(third) v(xpre.sp)-v(xpre.sn)
   echo \"point \$&index \$f \$&ibuf \$&ipre\"
   let index = index + 1
 end
@@ -127,15 +144,16 @@ foreach line [split $log \n] {
     lassign [extremes $path 1 $start] clock_low clock_high
     lassign [extremes $path 2 $start] half_low half_high
     set half_errors [period_errors [crossings $path 2 $mid $start] $f 2 20]
+    set core_ok [expr {[period_errors [crossings $path 4 0.0 $start] $f 2 20] == 0}]
     set third_errors [period_errors [crossings $path 3 $mid $start] $f 6 6]
     set swing_ok [expr {$half_high > 0.9 * $vdd_value && $half_low < 0.1 * $vdd_value}]
     set prescaler_ok [expr {$half_errors == 0 && $swing_ok}]
     set first_ok [expr {$prescaler_ok && $third_errors == 0}]
     set key [format %.4f [expr {$f / 1e9}]]
     dict set results $key [list $prescaler_ok $first_ok [expr {$clock_high - $clock_low}] \
-        [expr {-$ibuf * $vdd_value * 1e3}] [expr {-$ipre * $vdd_value * 1e3}] $clock_low $clock_high]
-    puts [format "  %5.2f GHz  prescaler %-4s (%d bad periods)  first 2/3 %-4s  clock %.2f to %.2f V" \
-        [expr {$f / 1e9}] [expr {$prescaler_ok ? "ok" : "FAIL"}] $half_errors \
+        [expr {-$ibuf * $vdd_value * 1e3}] [expr {-$ipre * $vdd_value * 1e3}] $clock_low $clock_high $core_ok]
+    puts [format "  %5.2f GHz  latches %-4s  prescaler %-4s (%d bad periods)  first 2/3 %-4s  clock %.2f to %.2f V" \
+        [expr {$f / 1e9}] [expr {$core_ok ? "ok" : "FAIL"}] [expr {$prescaler_ok ? "ok" : "FAIL"}] $half_errors \
         [expr {$first_ok ? "ok" : "FAIL"}] $clock_low $clock_high]
 }
 if {[dict size $results] != [llength $points]} {
@@ -162,6 +180,9 @@ proc range_of {results index} {
 lassign [range_of $results 0] low high
 sim::figure prescaler_fmin_mhz [expr {$low * 1000}] %.0f
 sim::figure prescaler_fmax_mhz [expr {$high * 1000}] %.0f
+lassign [range_of $results 7] low high
+sim::figure latch_fmin_mhz [expr {$low * 1000}] %.0f
+sim::figure latch_fmax_mhz [expr {$high * 1000}] %.0f
 lassign [range_of $results 1] low high
 sim::figure div23_first_fmin_mhz [expr {$low * 1000}] %.0f
 sim::figure div23_first_fmax_mhz [expr {$high * 1000}] %.0f

@@ -4,100 +4,218 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 -400 0 0 {name=p1 lab=in}
-C {opin.sym} 1200 -360 0 0 {name=p2 lab=out}
-C {iopin.sym} -400 -320 0 0 {name=p3 lab=vdd}
-C {iopin.sym} -400 -280 0 0 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=2.1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l1 lab=a}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=qb}
-C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {stacked pull-up, wide for the low phase} 30 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=M2 l=0.13u w=2.73u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 30 0 1 {name=l5 lab=n1}
-C {lab_pin.sym} 240 0 0 0 {name=l6 lab=in}
-C {lab_pin.sym} 280 -30 0 1 {name=l7 lab=a}
-C {lab_pin.sym} 280 0 0 1 {name=l8 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=M3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 -30 0 1 {name=l9 lab=n1}
-C {lab_pin.sym} 500 0 0 0 {name=l10 lab=qb}
-C {lab_pin.sym} 540 30 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 540 0 0 1 {name=l12 lab=vss}
-T {small, only loads qb} 550 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 30 0 1 {name=l13 lab=n2}
-C {lab_pin.sym} 760 0 0 0 {name=l14 lab=in}
-C {lab_pin.sym} 800 -30 0 1 {name=l15 lab=vdd}
-C {lab_pin.sym} 800 0 0 1 {name=l16 lab=vdd}
-T {precharges n2 within the low phase} 810 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M5 l=0.13u w=0.82u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 -30 0 1 {name=l17 lab=n2}
-C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=n1}
-C {lab_pin.sym} 1060 30 0 1 {name=l19 lab=n2s}
-C {lab_pin.sym} 1060 0 0 1 {name=l20 lab=vss}
-T {small to unload n1} 1070 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=M6 l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 -30 0 1 {name=l21 lab=n2s}
-C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=in}
-C {lab_pin.sym} 1320 30 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 1320 0 0 1 {name=l24 lab=vss}
-T {wide clocked foot for a fast evaluate} 1330 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M7 l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 230 0 1 {name=l25 lab=qb}
-C {lab_pin.sym} -20 200 0 0 {name=l26 lab=n2}
-C {lab_pin.sym} 20 170 0 1 {name=l27 lab=vdd}
-C {lab_pin.sym} 20 200 0 1 {name=l28 lab=vdd}
-T {lifts qb before the next precharge} 30 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 200 0 0 {name=M8 l=0.13u w=0.82u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 170 0 1 {name=l29 lab=qb}
-C {lab_pin.sym} 240 200 0 0 {name=l30 lab=in}
-C {lab_pin.sym} 280 230 0 1 {name=l31 lab=qbs}
-C {lab_pin.sym} 280 200 0 1 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 170 0 1 {name=l33 lab=qbs}
-C {lab_pin.sym} 500 200 0 0 {name=l34 lab=n2}
-C {lab_pin.sym} 540 230 0 1 {name=l35 lab=vss}
-C {lab_pin.sym} 540 200 0 1 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 200 0 0 {name=MOP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 230 0 1 {name=l37 lab=q}
-C {lab_pin.sym} 760 200 0 0 {name=l38 lab=qb}
-C {lab_pin.sym} 800 170 0 1 {name=l39 lab=vdd}
-C {lab_pin.sym} 800 200 0 1 {name=l40 lab=vdd}
-T {light load on qb} 810 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 200 0 0 {name=MON l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 170 0 1 {name=l41 lab=q}
-C {lab_pin.sym} 1020 200 0 0 {name=l42 lab=qb}
-C {lab_pin.sym} 1060 230 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 1060 200 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 200 0 0 {name=MDP l=0.13u w=3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 230 0 1 {name=l45 lab=out}
-C {lab_pin.sym} 1280 200 0 0 {name=l46 lab=q}
-C {lab_pin.sym} 1320 170 0 1 {name=l47 lab=vdd}
-C {lab_pin.sym} 1320 200 0 1 {name=l48 lab=vdd}
-T {drives the first 2/3 clock} 1330 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MDN l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 1 {name=l49 lab=out}
-C {lab_pin.sym} -20 400 0 0 {name=l50 lab=q}
-C {lab_pin.sym} 20 430 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 20 400 0 1 {name=l52 lab=vss}
-C {capa.sym} 260 400 0 0 {name=C1 value=0.3f m=1}
-C {lab_pin.sym} 260 370 0 0 {name=l53 lab=n1}
-C {lab_pin.sym} 260 430 0 0 {name=l54 lab=vss}
-T {wire load} 290 330 0 0 0.2 0.2 {}
-C {capa.sym} 520 400 0 0 {name=C2 value=0.3f m=1}
-C {lab_pin.sym} 520 370 0 0 {name=l55 lab=n2}
-C {lab_pin.sym} 520 430 0 0 {name=l56 lab=vss}
-T {wire load} 550 330 0 0 0.2 0.2 {}
-C {capa.sym} 780 400 0 0 {name=C3 value=0.5f m=1}
-C {lab_pin.sym} 780 370 0 0 {name=l57 lab=qb}
-C {lab_pin.sym} 780 430 0 0 {name=l58 lab=vss}
-T {wire load} 810 330 0 0 0.2 0.2 {}
-C {capa.sym} 1040 400 0 0 {name=C4 value=0.5f m=1}
-C {lab_pin.sym} 1040 370 0 0 {name=l59 lab=q}
-C {lab_pin.sym} 1040 430 0 0 {name=l60 lab=vss}
-T {wire load} 1070 330 0 0 0.2 0.2 {}
-C {capa.sym} 1300 400 0 0 {name=C5 value=3f m=1}
-C {lab_pin.sym} 1300 370 0 0 {name=l61 lab=out}
-C {lab_pin.sym} 1300 430 0 0 {name=l62 lab=vss}
-T {wire load} 1330 330 0 0 0.2 0.2 {}
+C {ipin.sym} -400 -400 0 0 {name=p1 lab=in_p}
+C {ipin.sym} -400 -360 0 0 {name=p2 lab=in_n}
+C {opin.sym} 1200 -320 0 0 {name=p3 lab=out}
+C {iopin.sym} -400 -280 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -400 -240 0 0 {name=p5 lab=vss}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RR w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 0 30 0 0 {name=l2 lab=rep}
+T {about 50 uA into the replica} 30 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=MR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 -30 0 1 {name=l3 lab=rep}
+C {lab_pin.sym} 240 0 0 0 {name=l4 lab=rep}
+C {lab_pin.sym} 280 30 0 1 {name=l5 lab=vss}
+C {lab_pin.sym} 280 0 0 1 {name=l6 lab=vss}
+T {one sixth of a clock device} 290 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=CCP w=6u l=6u model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 520 -30 0 0 {name=l7 lab=in_p}
+C {lab_pin.sym} 520 30 0 0 {name=l8 lab=ck}
+T {54 fF, about 3 times the clock gates} 550 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 780 0 0 0 {name=CCN w=6u l=6u model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 780 -30 0 0 {name=l9 lab=in_n}
+C {lab_pin.sym} 780 30 0 0 {name=l10 lab=ckb}
+T {54 fF, about 3 times the clock gates} 810 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=RCP w=0.5u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 -30 0 0 {name=l11 lab=rep}
+C {lab_pin.sym} 1040 30 0 0 {name=l12 lab=ck}
+T {5 kohm bias feed} 1070 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=RCN w=0.5u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 -30 0 0 {name=l13 lab=rep}
+C {lab_pin.sym} 1300 30 0 0 {name=l14 lab=ckb}
+T {5 kohm bias feed} 1330 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M1 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 170 0 1 {name=l15 lab=sm}
+C {lab_pin.sym} -20 200 0 0 {name=l16 lab=ck}
+C {lab_pin.sym} 20 230 0 1 {name=l17 lab=vss}
+C {lab_pin.sym} 20 200 0 1 {name=l18 lab=vss}
+T {0.35 mA at the replica density} 30 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 200 0 0 {name=M2 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 170 0 1 {name=l19 lab=hm}
+C {lab_pin.sym} 240 200 0 0 {name=l20 lab=ckb}
+C {lab_pin.sym} 280 230 0 1 {name=l21 lab=vss}
+C {lab_pin.sym} 280 200 0 1 {name=l22 lab=vss}
+T {0.35 mA at the replica density} 290 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=M3 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 170 0 1 {name=l23 lab=mp}
+C {lab_pin.sym} 500 200 0 0 {name=l24 lab=sp}
+C {lab_pin.sym} 540 230 0 1 {name=l25 lab=sm}
+C {lab_pin.sym} 540 200 0 1 {name=l26 lab=vss}
+T {sense pair, settles in a quarter period} 550 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 200 0 0 {name=M4 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 170 0 1 {name=l27 lab=mn}
+C {lab_pin.sym} 760 200 0 0 {name=l28 lab=sn}
+C {lab_pin.sym} 800 230 0 1 {name=l29 lab=sm}
+C {lab_pin.sym} 800 200 0 1 {name=l30 lab=vss}
+T {sense pair, settles in a quarter period} 810 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 200 0 0 {name=M5 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 170 0 1 {name=l31 lab=mn}
+C {lab_pin.sym} 1020 200 0 0 {name=l32 lab=mp}
+C {lab_pin.sym} 1060 230 0 1 {name=l33 lab=hm}
+C {lab_pin.sym} 1060 200 0 1 {name=l34 lab=vss}
+T {hold gain above 2 at slow} 1070 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 200 0 0 {name=M6 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 170 0 1 {name=l35 lab=mp}
+C {lab_pin.sym} 1280 200 0 0 {name=l36 lab=mn}
+C {lab_pin.sym} 1320 230 0 1 {name=l37 lab=hm}
+C {lab_pin.sym} 1320 200 0 1 {name=l38 lab=vss}
+T {hold gain above 2 at slow} 1330 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M7 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 1 {name=l39 lab=ss}
+C {lab_pin.sym} -20 400 0 0 {name=l40 lab=ckb}
+C {lab_pin.sym} 20 430 0 1 {name=l41 lab=vss}
+C {lab_pin.sym} 20 400 0 1 {name=l42 lab=vss}
+T {0.35 mA at the replica density} 30 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 400 0 0 {name=M8 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 370 0 1 {name=l43 lab=hs}
+C {lab_pin.sym} 240 400 0 0 {name=l44 lab=ck}
+C {lab_pin.sym} 280 430 0 1 {name=l45 lab=vss}
+C {lab_pin.sym} 280 400 0 1 {name=l46 lab=vss}
+T {0.35 mA at the replica density} 290 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 400 0 0 {name=M9 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 370 0 1 {name=l47 lab=sn}
+C {lab_pin.sym} 500 400 0 0 {name=l48 lab=mp}
+C {lab_pin.sym} 540 430 0 1 {name=l49 lab=ss}
+C {lab_pin.sym} 540 400 0 1 {name=l50 lab=vss}
+T {sense pair, settles in a quarter period} 550 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 400 0 0 {name=M10 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 370 0 1 {name=l51 lab=sp}
+C {lab_pin.sym} 760 400 0 0 {name=l52 lab=mn}
+C {lab_pin.sym} 800 430 0 1 {name=l53 lab=ss}
+C {lab_pin.sym} 800 400 0 1 {name=l54 lab=vss}
+T {sense pair, settles in a quarter period} 810 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 400 0 0 {name=M11 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 370 0 1 {name=l55 lab=sp}
+C {lab_pin.sym} 1020 400 0 0 {name=l56 lab=sn}
+C {lab_pin.sym} 1060 430 0 1 {name=l57 lab=hs}
+C {lab_pin.sym} 1060 400 0 1 {name=l58 lab=vss}
+T {hold gain above 2 at slow} 1070 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 400 0 0 {name=M12 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 370 0 1 {name=l59 lab=sn}
+C {lab_pin.sym} 1280 400 0 0 {name=l60 lab=sp}
+C {lab_pin.sym} 1320 430 0 1 {name=l61 lab=hs}
+C {lab_pin.sym} 1320 400 0 1 {name=l62 lab=vss}
+T {hold gain above 2 at slow} 1330 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R1 w=1u l=6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 570 0 0 {name=l63 lab=vdd}
+C {lab_pin.sym} 0 630 0 0 {name=l64 lab=mp}
+T {1.6 kohm, 0.45 V swing} 30 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 260 600 0 0 {name=R2 w=1u l=6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 260 570 0 0 {name=l65 lab=vdd}
+C {lab_pin.sym} 260 630 0 0 {name=l66 lab=mn}
+T {1.6 kohm, 0.45 V swing} 290 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 600 0 0 {name=R3 w=1u l=6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 570 0 0 {name=l67 lab=vdd}
+C {lab_pin.sym} 520 630 0 0 {name=l68 lab=sp}
+T {1.6 kohm, 0.45 V swing} 550 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 780 600 0 0 {name=R4 w=1u l=6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 780 570 0 0 {name=l69 lab=vdd}
+C {lab_pin.sym} 780 630 0 0 {name=l70 lab=sn}
+T {1.6 kohm, 0.45 V swing} 810 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 600 0 0 {name=CA w=5u l=5u model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 570 0 0 {name=l71 lab=sp}
+C {lab_pin.sym} 1040 630 0 0 {name=l72 lab=ip}
+T {40 fF, little loss into the inverter} 1070 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 600 0 0 {name=CB w=5u l=5u model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 570 0 0 {name=l73 lab=sn}
+C {lab_pin.sym} 1300 630 0 0 {name=l74 lab=sd}
+T {balances the load on sp} 1330 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RB w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 770 0 0 {name=l75 lab=sd}
+C {lab_pin.sym} 0 830 0 0 {name=l76 lab=vss}
+T {returns the balance cap} 30 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 260 800 0 0 {name=RF w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 260 770 0 0 {name=l77 lab=ap}
+C {lab_pin.sym} 260 830 0 0 {name=l78 lab=ip}
+T {10 kohm, self-bias at the trip point} 290 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 800 0 0 {name=MAP l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 830 0 1 {name=l79 lab=ap}
+C {lab_pin.sym} 500 800 0 0 {name=l80 lab=ip}
+C {lab_pin.sym} 540 770 0 1 {name=l81 lab=vdd}
+C {lab_pin.sym} 540 800 0 1 {name=l82 lab=vdd}
+T {first gain stage, light on sp} 550 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 800 0 0 {name=MAN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 770 0 1 {name=l83 lab=ap}
+C {lab_pin.sym} 760 800 0 0 {name=l84 lab=ip}
+C {lab_pin.sym} 800 830 0 1 {name=l85 lab=vss}
+C {lab_pin.sym} 800 800 0 1 {name=l86 lab=vss}
+T {first gain stage, light on sp} 810 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 800 0 0 {name=MEP l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 830 0 1 {name=l87 lab=e}
+C {lab_pin.sym} 1020 800 0 0 {name=l88 lab=ap}
+C {lab_pin.sym} 1060 770 0 1 {name=l89 lab=vdd}
+C {lab_pin.sym} 1060 800 0 1 {name=l90 lab=vdd}
+T {fan-out near 1 for gain at 4 GHz} 1070 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 800 0 0 {name=MEN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 770 0 1 {name=l91 lab=e}
+C {lab_pin.sym} 1280 800 0 0 {name=l92 lab=ap}
+C {lab_pin.sym} 1320 830 0 1 {name=l93 lab=vss}
+C {lab_pin.sym} 1320 800 0 1 {name=l94 lab=vss}
+T {fan-out near 1 for gain at 4 GHz} 1330 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MFP l=0.13u w=3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1030 0 1 {name=l95 lab=f}
+C {lab_pin.sym} -20 1000 0 0 {name=l96 lab=e}
+C {lab_pin.sym} 20 970 0 1 {name=l97 lab=vdd}
+C {lab_pin.sym} 20 1000 0 1 {name=l98 lab=vdd}
+T {fan-out 1.5} 30 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1000 0 0 {name=MFN l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 970 0 1 {name=l99 lab=f}
+C {lab_pin.sym} 240 1000 0 0 {name=l100 lab=e}
+C {lab_pin.sym} 280 1030 0 1 {name=l101 lab=vss}
+C {lab_pin.sym} 280 1000 0 1 {name=l102 lab=vss}
+T {fan-out 1.5} 290 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1000 0 0 {name=MGP l=0.13u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1030 0 1 {name=l103 lab=out}
+C {lab_pin.sym} 500 1000 0 0 {name=l104 lab=f}
+C {lab_pin.sym} 540 970 0 1 {name=l105 lab=vdd}
+C {lab_pin.sym} 540 1000 0 1 {name=l106 lab=vdd}
+T {drives the first 2/3 clock} 550 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1000 0 0 {name=MGN l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 970 0 1 {name=l107 lab=out}
+C {lab_pin.sym} 760 1000 0 0 {name=l108 lab=f}
+C {lab_pin.sym} 800 1030 0 1 {name=l109 lab=vss}
+C {lab_pin.sym} 800 1000 0 1 {name=l110 lab=vss}
+T {drives the first 2/3 clock} 810 930 0 0 0.2 0.2 {}
+C {capa.sym} 1040 1000 0 0 {name=C1 value=1f m=1}
+C {lab_pin.sym} 1040 970 0 0 {name=l111 lab=mp}
+C {lab_pin.sym} 1040 1030 0 0 {name=l112 lab=vss}
+T {wire load} 1070 930 0 0 0.2 0.2 {}
+C {capa.sym} 1300 1000 0 0 {name=C2 value=1f m=1}
+C {lab_pin.sym} 1300 970 0 0 {name=l113 lab=mn}
+C {lab_pin.sym} 1300 1030 0 0 {name=l114 lab=vss}
+T {wire load} 1330 930 0 0 0.2 0.2 {}
+C {capa.sym} 0 1200 0 0 {name=C3 value=1f m=1}
+C {lab_pin.sym} 0 1170 0 0 {name=l115 lab=sp}
+C {lab_pin.sym} 0 1230 0 0 {name=l116 lab=vss}
+T {wire load} 30 1130 0 0 0.2 0.2 {}
+C {capa.sym} 260 1200 0 0 {name=C4 value=1f m=1}
+C {lab_pin.sym} 260 1170 0 0 {name=l117 lab=sn}
+C {lab_pin.sym} 260 1230 0 0 {name=l118 lab=vss}
+T {wire load} 290 1130 0 0 0.2 0.2 {}
+C {capa.sym} 520 1200 0 0 {name=C5 value=1f m=1}
+C {lab_pin.sym} 520 1170 0 0 {name=l119 lab=ap}
+C {lab_pin.sym} 520 1230 0 0 {name=l120 lab=vss}
+T {wire load} 550 1130 0 0 0.2 0.2 {}
+C {capa.sym} 780 1200 0 0 {name=C6 value=3f m=1}
+C {lab_pin.sym} 780 1170 0 0 {name=l121 lab=out}
+C {lab_pin.sym} 780 1230 0 0 {name=l122 lab=vss}
+T {wire load} 810 1130 0 0 0.2 0.2 {}
+C {capa.sym} 1040 1200 0 0 {name=C7 value=2f m=1}
+C {lab_pin.sym} 1040 1170 0 0 {name=l123 lab=ck}
+C {lab_pin.sym} 1040 1230 0 0 {name=l124 lab=vss}
+T {wire load} 1070 1130 0 0 0.2 0.2 {}
+C {capa.sym} 1300 1200 0 0 {name=C8 value=2f m=1}
+C {lab_pin.sym} 1300 1170 0 0 {name=l125 lab=ckb}
+C {lab_pin.sym} 1300 1230 0 0 {name=l126 lab=vss}
+T {wire load} 1330 1130 0 0 0.2 0.2 {}

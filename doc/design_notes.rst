@@ -74,6 +74,32 @@ Up and dn pulses offset by 90 ps
    Each cycle carries a charge doublet of about 19 fC although the net charge
    cancels. This is open until the spur bench judges it.
 
+Divider
+-------
+
+TSPC prescaler at the slow corner
+   The TSPC ÷2 was sized first, as its own bench, with an ideal rail-to-rail
+   clock of 20 ps edges at the slow corner (ss, 1.14 V, 125 °C). Three attempts
+   were recorded: the baseline sizes (0.5 to 1.5 µm, one finger) divided up to
+   5.56 GHz, a width search with one finger reached 7.55 GHz, and multi-finger
+   devices with a second search reached 8.13 GHz, just over the 8.07 GHz that
+   7.69 GHz + 5% needs. The slow-cold corner was not run with the ideal clock.
+
+No rail-to-rail clock above 4.4 GHz
+   With the real div_buffer in front, the chain miscounted every input above
+   4.4 GHz even at typ (prescaler bench and divider bench, count_errors = 26).
+   The oscillator's high section swings only about ±0.23 V a node, and an
+   inverter biased at its trip point in this kit has a gain near one at
+   7.7 GHz, so no full-rate CML-to-CMOS converter gave more than 0.17 to
+   0.97 V, whatever its current (six variants up to 2.75 mA). The TSPC needs a
+   clock whose low level is under 0.2 V and whose edges are near 20 ps: a
+   0.2 to 1.0 V clock divides by three, and 40 ps edges stop it.
+
+Chained div23 cells fail gmin stepping
+   Three chained div23 cells with their modulus loop fail gmin stepping at the
+   operating point, and ngspice converges by source stepping. Each cell alone
+   solves. The dynamic nodes float while the clock is low.
+
 Closed loop
 -----------
 

@@ -1,8 +1,8 @@
 * Feedback divider, prescaler and 2/3 chain
 
-* Divide in by 2 x (8 + 4 p2 + 2 p1 + p0); fb is the last cell output
-.subckt divider in p2 p1 p0 fb vdd vss
-Xprescaler in half vdd vss prescaler
+* Divide in_p/in_n by 2 x (8 + 4 p2 + 2 p1 + p0), fb is the last cell output
+.subckt divider in_p in_n p2 p1 p0 fb vdd vss
+Xprescaler in_p in_n half vdd vss prescaler
 Cwire0 half vss 5f
 
 * First cell runs fastest and takes p0
