@@ -72,9 +72,8 @@ proc miscounts {times frequency ratio window} {
     return [expr {max(0, $expected - $good) + max(0, [llength $times] - 1 - $good)}]
 }
 
-# Run every case as one deck with its own tran. Each case starts from rest,
-# because the chain has no operating point with the prescaler output at its
-# trip point; the warm-up covers the tail and coupling-cap settling.
+# Run every case as one deck with its own tran, each from its operating point.
+# The warm-up lets the master latch leave its balance point and the chain settle.
 set warmup 2e-9
 proc window {ghz n} {
     return [expr {4.0 * $n / ($ghz * 1e9)}]
@@ -92,7 +91,7 @@ alterparam ahigh=[expr {$high ? [dict get $stimulus high] : 0}]
 alterparam alow=[expr {$high ? 0 : [dict get $stimulus low]}]
 alterparam band=[expr {$high ? 1 : 0}]
 reset
-tran $step $stop 0 $step uic
+tran $step $stop 0 $step
 meas tran ibuf AVG i(vbuf) FROM=$warmup
 meas tran idiv AVG i(vdiv) FROM=$warmup
 meas tran ihalf AVG i(vhalf) FROM=$warmup
@@ -130,8 +129,6 @@ Xpfd_fb q2 qn2 fb vhalf vhalf vhalf 0 sg13g2_dfrbp_1
 Xhalf fb fb_half vhalf 0 clock_halver
 Cw2 fb_half 0 5f
 Xsync q3 qn3 fb_half vhalf vhalf vhalf 0 sg13g2_dfrbp_1
-* Start the prescaler's master latch off its balance point, as noise does in silicon
-.ic v(xdiv.xprescaler.mp)=0.8 v(xdiv.xprescaler.mn)=1.1
 .option method=trap
 .control
 set wr_singlescale

@@ -83,8 +83,7 @@ proc period_errors {times frequency ratio minimum} {
 }
 
 # Tank stand-in: the high section's swing per side behind 120 ohm, low section idle.
-# Every point starts from rest, because the chain has no operating point with the
-# prescaler output at its trip point, and the master latch starts off balance.
+# Every point starts from its operating point.
 set deck "* prescaler speed bench
 [sim::includes]
 .param fin=4e9 amp=[dict get $stimulus high] rtank=120
@@ -103,10 +102,9 @@ Cw0p clk_p 0 5f
 Cw0n clk_n 0 5f
 Xpre clk_p clk_n half vpre 0 prescaler
 Cw1 half 0 5f
-Xd0 half vdiv vdiv mod0 third vdiv 0 div23
+Xd0 half vdiv vdiv mod0 third vdiv 0 div23_fast
 Cw2 third 0 3f
 Xd1 third 0 vdiv mod1 sixth vdiv 0 div23
-.ic v(xpre.mp)=0.8 v(xpre.mn)=1.1
 .option method=trap
 .control
 set wr_singlescale
@@ -117,7 +115,7 @@ foreach f [join $points e9\ ]e9
   let period = 1/\$f
   let stop = $settle + 64*period
   let step = period/50
-  tran \$&step \$&stop 0 \$&step uic
+  tran \$&step \$&stop 0 \$&step
   meas tran ibuf AVG i(vbuf) FROM=$settle
   meas tran ipre AVG i(vpre) FROM=$settle
   wrdata wave\$&index v(clk_p) v(half) v(third) v(xpre.sp)-v(xpre.sn)

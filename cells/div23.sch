@@ -165,13 +165,13 @@ C {lab_pin.sym} 760 800 0 0 {name=l110 lab=n2m}
 C {lab_pin.sym} 800 830 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} 800 800 0 1 {name=l112 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 800 0 0 {name=MMOP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 830 0 1 {name=l113 lab=mod_out}
+C {lab_pin.sym} 1060 830 0 1 {name=l113 lab=mr}
 C {lab_pin.sym} 1020 800 0 0 {name=l114 lab=mb}
 C {lab_pin.sym} 1060 770 0 1 {name=l115 lab=vdd}
 C {lab_pin.sym} 1060 800 0 1 {name=l116 lab=vdd}
-T {feeds the faster cell} 1070 730 0 0 0.2 0.2 {}
+T {feeds the retiming latch} 1070 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 800 0 0 {name=MMON l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 770 0 1 {name=l117 lab=mod_out}
+C {lab_pin.sym} 1320 770 0 1 {name=l117 lab=mr}
 C {lab_pin.sym} 1280 800 0 0 {name=l118 lab=mb}
 C {lab_pin.sym} 1320 830 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 1320 800 0 1 {name=l120 lab=vss}
@@ -191,3 +191,53 @@ C {capa.sym} 780 1000 0 0 {name=C4 value=2f m=1}
 C {lab_pin.sym} 780 970 0 0 {name=l127 lab=mod_out}
 C {lab_pin.sym} 780 1030 0 0 {name=l128 lab=vss}
 T {wire load} 810 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MLA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=l400 lab=vdd}
+C {lab_pin.sym} -20 1200 0 0 {name=l401 lab=mr}
+C {lab_pin.sym} 20 1230 0 1 {name=l402 lab=la}
+C {lab_pin.sym} 20 1200 0 1 {name=l403 lab=vdd}
+T {latch input, open while clk is low} 30 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 1200 0 0 {name=MLB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 1170 0 1 {name=l404 lab=la}
+C {lab_pin.sym} 240 1200 0 0 {name=l405 lab=clk}
+C {lab_pin.sym} 280 1230 0 1 {name=l406 lab=lx}
+C {lab_pin.sym} 280 1200 0 1 {name=l407 lab=vdd}
+T {same as MLA} 290 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1200 0 0 {name=MLC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1170 0 1 {name=l408 lab=lx}
+C {lab_pin.sym} 500 1200 0 0 {name=l409 lab=mr}
+C {lab_pin.sym} 540 1230 0 1 {name=l410 lab=vss}
+C {lab_pin.sym} 540 1200 0 1 {name=l411 lab=vss}
+T {discharges lx while clk is high} 550 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1200 0 0 {name=MLD l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 1170 0 1 {name=l412 lab=vdd}
+C {lab_pin.sym} 760 1200 0 0 {name=l413 lab=lx}
+C {lab_pin.sym} 800 1230 0 1 {name=l414 lab=lb}
+C {lab_pin.sym} 800 1200 0 1 {name=l415 lab=vdd}
+T {drives mod_out and its wire} 810 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1200 0 0 {name=MLE l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 1170 0 1 {name=l416 lab=lb}
+C {lab_pin.sym} 1020 1200 0 0 {name=l417 lab=clk}
+C {lab_pin.sym} 1060 1230 0 1 {name=l418 lab=mod_out}
+C {lab_pin.sym} 1060 1200 0 1 {name=l419 lab=vdd}
+T {same as MLD} 1070 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1200 0 0 {name=MLF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 1170 0 1 {name=l420 lab=mod_out}
+C {lab_pin.sym} 1280 1200 0 0 {name=l421 lab=lx}
+C {lab_pin.sym} 1320 1230 0 1 {name=l422 lab=vss}
+C {lab_pin.sym} 1320 1200 0 1 {name=l423 lab=vss}
+T {pulls mod_out low} 1330 1130 0 0 0.2 0.2 {}
+T {Retime mod_out to the falling clock edge. The faster cell then samples it one output period late, which gives the swallow loop a full output period instead of one clock.} 0 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1200 0 0 {name=MKA l=6u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 1170 0 1 {name=l500 lab=vdd}
+C {lab_pin.sym} 1540 1200 0 0 {name=l501 lab=vss}
+C {lab_pin.sym} 1580 1230 0 1 {name=l502 lab=ab}
+C {lab_pin.sym} 1580 1200 0 1 {name=l503 lab=vdd}
+T {holds ab high at DC, 0.3 uA} 1590 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 1200 0 0 {name=MKM l=6u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1840 1170 0 1 {name=l504 lab=vdd}
+C {lab_pin.sym} 1800 1200 0 0 {name=l505 lab=vss}
+C {lab_pin.sym} 1840 1230 0 1 {name=l506 lab=mb}
+C {lab_pin.sym} 1840 1200 0 1 {name=l507 lab=vdd}
+T {same as MKA} 1850 1130 0 0 0.2 0.2 {}
+T {Weak pull-ups give the stage-3 nodes a DC level while clk is low, so the chain has an operating point with every clock low.} 1560 1080 0 0 0.2 0.2 {}

@@ -219,3 +219,9 @@ C {capa.sym} 1300 1200 0 0 {name=C8 value=2f m=1}
 C {lab_pin.sym} 1300 1170 0 0 {name=l125 lab=ckb}
 C {lab_pin.sym} 1300 1230 0 0 {name=l126 lab=vss}
 T {wire load} 1330 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1600 0 0 {name=MED l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 1570 0 1 {name=l600 lab=e}
+C {lab_pin.sym} 1540 1600 0 0 {name=l601 lab=vdd}
+C {lab_pin.sym} 1580 1630 0 1 {name=l602 lab=vss}
+C {lab_pin.sym} 1580 1600 0 1 {name=l603 lab=vss}
+T {Pull e weakly low, so the converter output rests low at DC and the 2/3 cells have an operating point. About 1 uA, small beside the stage.} 1590 1530 0 0 0.2 0.2 {}

@@ -5,8 +5,8 @@
 Xprescaler in_p in_n half vdd vss prescaler
 Cwire0 half vss 5f
 
-* First cell runs fastest and takes p0
-Xcell0 half p0 mod1 mod0 out0 vdd vss div23
+* First cell runs at up to 4.05 GHz, so it is the faster variant
+Xcell0 half p0 mod1 mod0 out0 vdd vss div23_fast
 Cwire1 out0 vss 3f
 Cwire2 mod1 vss 2f
 Xcell1 out0 p1 mod2 mod1 out1 vdd vss div23
