@@ -16,6 +16,7 @@ set target [expr {$ratio / $reference_period}]
 set preset 0.6
 set step_error 20e-12
 set warmup 5e-9
+set settled 4e-9
 set cycles 40
 # Pump code 0 (about 100 uA), because the measured Kvco is near 850 MHz/V,
 # which puts the crossover near the planned 2.7 MHz
@@ -370,7 +371,10 @@ set first_edge [expr {$first_edge * $reference_period / $period}]
 set offset [expr {$first_edge - floor($first_edge / $reference_period) * $reference_period}]
 
 # Reference edges: aligned before the window, 20 ps early from its first cycle
-set first [expr {int(ceil(($warmup - $offset) / $reference_period))}]
+# The first counted cycle starts at the feedback edge before it, so that edge
+# must come after the tank has reached its amplitude, or the periods counted
+# in it would include the start-up.
+set first [expr {int(ceil(($settled - $offset) / $reference_period)) + 1}]
 set reference_edges {}
 for {set cycle 0} {$cycle <= $first + $cycles + 1} {incr cycle} {
     set edge [expr {$offset + $cycle * $reference_period}]

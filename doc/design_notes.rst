@@ -5,6 +5,52 @@ Each note gives a failure met while the first loop was built, its cause and
 its fix. Every figure comes from a schematic simulation in ngspice, from the
 bench named beside it, with no mismatch unless said otherwise.
 
+Oscillator
+----------
+
+Varactor quality factor near 20
+   The kit's rfmode model puts a fixed 40 Ω gate resistance on each instance,
+   so one multi-finger varactor had a Q near 20. Single-finger instances in
+   parallel give 30 to 45.
+
+Low mode at 4.8 GHz in the first AC run
+   The disabled gm_low's capacitance was overestimated. The section
+   capacitances are now solved from the two measured mode frequencies, and the
+   fixed cap_cmim values were refitted three times as the design changed.
+
+Large-signal frequency 2% above the small-signal one
+   The fixed capacitors were re-centred on the transient frequency.
+
+Reach below the preset of 1.3% with one varactor group
+   The C-V curve of the MOS varactor is an S centred near 0.65 V, so one group
+   gave 720 MHz/V at 0.6 V and too little range below it. A second group,
+   AC-coupled and biased 0.35 V below the tank, fills the bottom of the vctrl
+   window.
+
+Reach above the preset of 0.87% at slow
+   At 1.14 V the upper group's transition moves below the window. The upper
+   group grew from 19 to 35 units a side in the high section, which is why
+   Kvco is about twice the plan's (931 MHz/V in the high band at typ, 804 at
+   fast, 973 at slow). Kvco/N is nearly the same in both bands, so the pump
+   runs at its lowest code, about 100 µA, to keep the planned loop gain.
+
+False frequencies when a bank bit turned off
+   A switch node that turns off recharges through its weak pull-up for tens of
+   nanoseconds, which read as a code 0.1 to 0.2% slow and as a false 1.8 V of
+   oxide stress. The pull-downs are stronger and the oscillator bench visits
+   the codes in chains that only turn bits on.
+
+gm_high tail of 0.868 mA at fast
+   The mirror ratio went from 16.5 to 16, which gives 0.842 mA at fast.
+
+Start-up window of gm_high
+   The high section's impedance is only 330 to 400 Ω with 0.8 nH and a Q of 10
+   to 12, so the start-up gm ratio is 1.28 to 2.19 over the corners against the
+   2 to 2.8 of the plan, and gm_low's is short at slow (1.62 to 2.08). This is
+   open: it needs a larger coil in the high section or a higher tail, which the
+   oxide limit rules out. The rows on mode start-up need the start-up bench,
+   which is not built.
+
 Bias
 ----
 
@@ -74,6 +120,46 @@ Up and dn pulses offset by 90 ps
    Each cycle carries a charge doublet of about 19 fC although the net charge
    cancels. This is open until the spur bench judges it.
 
+Closing the loop block by block
+-------------------------------
+
+The loop was first closed on behavioural stand-ins (``benches/behavioural``),
+and the blocks were then swapped for their transistors one group at a time.
+Each step is a design run of the loop bench at typ: 40 reference cycles at
+7.5 GHz from lock with a 20 ps phase step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Blocks on transistors
+     - Held cycles
+     - Right sign
+     - First error (ps)
+     - Last five (ps)
+     - Power (mW)
+     - Bench time (s)
+   * - none
+     - 40
+     - 1
+     - 19.5
+     - 1.9
+     - stand-ins
+     - 9
+   * - oscillator
+     - 40
+     - 1
+     - 19.7
+     - 2.5
+     - 1.3
+     - 879
+   * - oscillator, bias, PFD, pump, filter, output buffer
+     - 40
+     - 1
+     - 20.9
+     - 0.8
+     - 6.0
+     - 812
+
 Divider
 -------
 
@@ -94,6 +180,35 @@ No rail-to-rail clock above 4.4 GHz
    0.97 V, whatever its current (six variants up to 2.75 mA). The TSPC needs a
    clock whose low level is under 0.2 V and whose edges are near 20 ps: a
    0.2 to 1.0 V clock divides by three, and 40 ps edges stop it.
+
+CML prescaler instead of the TSPC one
+   The plan allows a CML ÷2 after three recorded TSPC attempts, and it is now
+   the prescaler: two CML latches with a tail-less clock pair, clocked by the
+   band-selected CML buffer, then a CML-to-CMOS converter at half rate. The
+   latches divide up to 8.3 GHz at slow (prescaler bench). At typ and fast the
+   divider bench counts every band-edge case right (count_errors = 0). At slow
+   the converter after the latches lacks gain, so the prescaler output is right
+   only up to 5.0 GHz input, and the high band fails at slow (divider bench
+   at slow: count_errors = 8, chain_fmax_mhz = 4400). At slow-cold the
+   converter fails at every input, the low band too, although the latches
+   divide up to 9 GHz. This is open. Every gain stage tried between the
+   latches and the inverters either gave too little swing or loaded the slave
+   latch out of lock at 8.1 GHz. The next step is more clock swing from the
+   buffer (0.24 V a side at slow, 0.20 V at slow-cold), so that the latches
+   lock over a wider range with a heavier load.
+
+First 2/3 cell swallowed twice, so N = 30 gave 32
+   The second cell's modulus pulse ended 20 to 30 ps after the first cell's
+   next sampling edge at 3.85 GHz. Every 2/3 cell now retimes mod_out with a
+   latch that is open while its clock is low, which gives the modulus loop a
+   full output period of slack. The first cell is a faster variant,
+   div23_fast.
+
+No DC operating point in the divider
+   The TSPC stage nodes float while the clock is low, and the converter output
+   sat at its trip point. Weak pull-ups on the floating nodes and a weak
+   pull-down on the converter give every clock in the chain a low DC level, and
+   the operating point converges at every corner.
 
 Chained div23 cells fail gmin stepping
    Three chained div23 cells with their modulus loop fail gmin stepping at the
