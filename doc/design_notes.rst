@@ -231,7 +231,43 @@ First fb edge without a reference edge
 Loop bench too slow
    With only the oscillator on transistors, the 40-cycle run took 539 s and
    the whole bench 879 s, because gear integration at reltol 1e-4 took steps
-   of 0.6 ps. Trapezoidal integration at the default tolerance halves the
-   steps and gives the oscillator frequency within 0.04% of the tight run,
-   where gear at the default tolerance is 0.2% low. The vctrl search also moved
-   from the whole PLL to the oscillator alone.
+   of 0.6 ps. With every block on transistors each Newton iteration evaluates
+   about 480 PSP devices and 56 resistors in about 4 ms, so only the number of
+   time points can be cut. The bench now integrates with the trapezoidal rule
+   at 3.3 ps, 40 steps an oscillator cycle. That shortens the simulated period
+   by about 0.1%, the same in the oscillator-only runs and in the whole PLL to
+   within 3e-4, and the lock-point search removes it because its last
+   correction runs on the same deck as the loop. The whole bench took 819 s at
+   typ on an idle machine (design run).
+
+vctrl search on the whole PLL
+   The oscillator alone and the whole PLL run 2.6e-4 to 6e-4 apart at the same
+   vctrl, because the divider's fast edges shorten the time steps of the
+   whole PLL. The search refines vctrl on the oscillator alone, then corrects
+   it once from the feedback period of the whole PLL with vctrl held, and
+   moves the predicted feedback phase by what the corrected frequency gains
+   from the start.
+
+dn asserted at the operating point
+   The kit flip-flops of the phase detector are bistable, and the operating
+   point came out with dn high. The pump then drained vctrl until the first
+   reference edge, its dummy node railed at 1.18 V, and the recovery took the
+   loop 500 ps off lock. The loop bench now starts the phase detector with both
+   flip-flops cleared, as they are between edges in lock.
+
+First counted cycle started in the tank's start-up
+   The first window cycle counted its oscillator periods from a feedback edge
+   at 1.6 ns, when the tank was still growing from its 2 mV start, and the
+   small early swings were not counted, so the cycle read as a miscount. The
+   window now starts at the second feedback edge after 4 ns.
+
+Static phase offset of 15 ps and a first vctrl move downward
+   With every block on transistors at typ the 20 ps step is corrected within
+   about 10 cycles, but the loop then settles 15 ps early, so the last five
+   cycles average 15.1 ps against the 10 ps of the sign criterion, and vctrl
+   first dips in every cycle, because the dn pulse reaches the pump before the
+   up pulse (the 90 ps skew above). The likely cause of the offset, not yet
+   confirmed by a run, is the pump's up and down mismatch at its lowest code
+   acting over the 375 ps reset pulse: 4% of it gives 15 ps. This is open: the
+   pump bench must be run at code 0 in the loop's conditions, and the up path
+   needs a delay that matches the dn path.

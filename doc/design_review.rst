@@ -24,8 +24,9 @@ this repository yet, and where.
      - C1 49 pF, C2 1.6 pF plus the measured vctrl load, R 5.9 kΩ, crossover
        2.7 MHz. The model carries the delay and the measured vctrl load.
      - Rows phase_margin_low and phase_margin_high need the model, which is
-       not built. The vctrl load is printed by the oscillator bench
-       (vctrl_cap_pf), which has run at typ.
+       not built. The oscillator bench prints the vctrl load (1.23 to 1.55 pF
+       over the corners, above the 0.5 to 1 pF the fix assumed), and has run
+       at typ, slow and fast.
    * - R2
      - Bandwidth was undefined. A 3.1 MHz crossover puts the closed-loop
        −3 dB point at 4.8 MHz at typ and past 5 MHz at slow.
@@ -47,15 +48,19 @@ this repository yet, and where.
      - blocking
      - Neighbour comparison, bank step at most 1.8%, each code reaches 1.5%
        on each side of the preset, lock-wait time-out, two re-searches.
-     - The oscillator bench prints the largest step and each code's reach,
-       run at typ. The logic cases are not built.
+     - The oscillator bench prints the largest step (at most 0.80%) and each
+       code's reach, run at typ, slow and fast. The reach above the preset
+       misses 1.5% at slow-cold (1.14% in the high band). The logic cases are
+       not built.
    * - R5
      - A TSPC ÷2 at slow reaches about 6.9 to 8 GHz against 7.69 GHz.
      - blocking
      - Prescaler bench first, at slow and slow-cold, 3.5 to 9 GHz. A CML ÷2
        after three recorded attempts.
-     - Prescaler bench run at slow and slow-cold, results in the design
-       notes. Row divider_range is run by the divider bench.
+     - Prescaler bench run at slow and slow-cold. Three TSPC attempts were
+       recorded, and the prescaler became a CML ÷2, which still fails the high
+       band at slow and every input at slow-cold (design notes). Row
+       divider_range is run by the divider bench and is open at slow.
    * - R6
      - A shared 1.25 mA tail puts 1.51 V (typ) and 1.60 V (fast) on the
        gm_high gates, and gm_low needs gm/Id of 25 V⁻¹ at 125 °C.
@@ -63,22 +68,27 @@ this repository yet, and where.
      - An own tail for each stage, gm_high at most 0.85 mA at fast, gm_low
        start-up 2 to 2.8 times threshold.
      - The oscillator bench prints the largest LV terminal voltage, run at
-       typ. Rows low_mode_start and high_mode_start need the start-up bench,
-       which is not built.
+       typ, slow and fast: 1.48 V at typ, 1.56 V at fast, over the 1.5 V goal.
+       The start-up gm window is missed in the high band at every corner
+       (design notes). Rows low_mode_start and high_mode_start need the
+       start-up bench, which is not built.
    * - R7
      - The low band's wrong mode gives fb at 469 to 530 MHz, past a 300 MHz
        halver, whose dropped edges give counts inside the valid window.
      - serious
      - The clock halver works from 100 to 600 MHz at every corner.
      - The divider bench runs N = 16 at 7.5 and 8.5 GHz and N = 30 at 3.5 and
-       4.4 GHz, counting fb_half. The logic case is not built.
+       4.4 GHz, counting fb_half. At typ the 8.5 GHz case gives no fb_half
+       (4 errors), because the chain stops above 7.7 GHz. The halver works from
+       100 to 800 MHz at typ, slow and fast. The logic case is not built.
    * - R8
      - The kit flip-flop's reset-to-output delay (242, 379, 162 ps) makes a
        120 to 250 ps reset pulse unreachable.
      - minor
      - Reset pulse at least twice the pump switch turn-on at fast and at most
        600 ps at slow.
-     - The PFD bench, run at the three corners and the crossings. Row
+     - The PFD bench, run at the three corners and the crossings: 274 ps at
+       fast (5.4 times the switch turn-on) and 528 ps at slow. Row
        reference_spur is not built.
    * - R9
      - A settling run at the carrier rate takes 10 to 47 minutes a corner.
@@ -96,7 +106,8 @@ this repository yet, and where.
        first pump charge and vctrl move reduce the error and the last five
        cycles average under 10 ps.
      - Rows lock_transistors_typ, lock_transistors and lock_correction, run
-       by the loop bench. Unit tests on synthetic edge lists, run in CI.
+       by the loop bench at every corner. Unit tests on synthetic edge lists,
+       run in CI.
    * - S1
      - High band, slow corner: the binary search steps from the middle code
        at 7.49 GHz to a code about 8.6 GHz high, past the divider's range.

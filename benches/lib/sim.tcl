@@ -123,7 +123,10 @@ proc sim::includes {args} {
     foreach level $args {
         switch -- $level {
             stdcells {
-                lappend lines ".include \"[file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]\""
+                # Under signoff the netlist carries the kit cells it uses
+                if {![regexp -nocase {(?m)^\.subckt\s+sg13g2_} [sim::read $netlist]]} {
+                    lappend lines ".include \"[file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]\""
+                }
             }
             default {
                 lappend lines ".include \"[file join $root spice $level.spice]\""
