@@ -36,30 +36,6 @@ set cases {
     over_8600   8.6    30 0
 }
 
-# Rising crossings of one column of a wrdata file, after a start time
-proc crossings {path column threshold start} {
-    set times {}
-    set previous ""
-    set handle [open $path r]
-    while {[gets $handle line] >= 0} {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] <= $column} {
-            continue
-        }
-        set t [lindex $fields 0]
-        set v [lindex $fields $column]
-        if {$previous ne ""} {
-            lassign $previous t0 v0
-            if {$v0 < $threshold && $v >= $threshold && $t > $start} {
-                lappend times [expr {$t0 + ($threshold - $v0) * ($t - $t0) / ($v - $v0)}]
-            }
-        }
-        set previous [list $t $v]
-    }
-    close $handle
-    return $times
-}
-
 # Periods that miss ratio input periods, missing periods included
 proc miscounts {times frequency ratio window} {
     set expected [expr {int(floor($window * $frequency / $ratio + 1e-6)) - 1}]
@@ -152,8 +128,8 @@ foreach {name ghz n counted} $cases {
     }
     set f [expr {$ghz * 1e9}]
     set window [window $ghz $n]
-    set fb [crossings $path 1 $mid $warmup]
-    set fb_half [crossings $path 2 $mid $warmup]
+    set fb [sim::crossings $path 1 $mid $warmup]
+    set fb_half [sim::crossings $path 2 $mid $warmup]
     set fb_errors [miscounts $fb $f $n $window]
     set half_errors [miscounts $fb_half $f [expr {2 * $n}] $window]
     if {[llength $fb_half] >= 2} {
@@ -233,7 +209,7 @@ foreach mhz $points {
         sim::fail "no waveform $path"
     }
     set period [expr {1e-6 / $mhz}]
-    set edges [crossings $path 1 $mid [expr {2 * $period}]]
+    set edges [sim::crossings $path 1 $mid [expr {2 * $period}]]
     set errors [miscounts $edges [expr {$mhz * 1e6}] 2 [expr {8 * $period}]]
     puts [format "  halver at %4d MHz  miscounts %d" $mhz $errors]
     if {$errors == 0} {

@@ -27,30 +27,6 @@ set points {3.5 4.0 5.0 6.0 7.0 7.5 7.7 7.9 8.1 8.3 8.5 8.7 9.0}
 set swing_point 8.1
 set settle 2e-9
 
-# Rising crossings of one column pair of a wrdata file, after a start time
-proc crossings {path column threshold start} {
-    set times {}
-    set previous ""
-    set handle [open $path r]
-    while {[gets $handle line] >= 0} {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] <= $column} {
-            continue
-        }
-        set t [lindex $fields 0]
-        set v [lindex $fields $column]
-        if {$previous ne ""} {
-            lassign $previous t0 v0
-            if {$v0 < $threshold && $v >= $threshold && $t > $start} {
-                lappend times [expr {$t0 + ($threshold - $v0) * ($t - $t0) / ($v - $v0)}]
-            }
-        }
-        set previous [list $t $v]
-    }
-    close $handle
-    return $times
-}
-
 proc extremes {path column start} {
     set high -1e9
     set low 1e9
@@ -141,9 +117,9 @@ foreach line [split $log \n] {
     set start [expr {$settle}]
     lassign [extremes $path 1 $start] clock_low clock_high
     lassign [extremes $path 2 $start] half_low half_high
-    set half_errors [period_errors [crossings $path 2 $mid $start] $f 2 20]
-    set core_ok [expr {[period_errors [crossings $path 4 0.0 $start] $f 2 20] == 0}]
-    set third_errors [period_errors [crossings $path 3 $mid $start] $f 6 6]
+    set half_errors [period_errors [sim::crossings $path 2 $mid $start] $f 2 20]
+    set core_ok [expr {[period_errors [sim::crossings $path 4 0.0 $start] $f 2 20] == 0}]
+    set third_errors [period_errors [sim::crossings $path 3 $mid $start] $f 6 6]
     set swing_ok [expr {$half_high > 0.9 * $vdd_value && $half_low < 0.1 * $vdd_value}]
     set prescaler_ok [expr {$half_errors == 0 && $swing_ok}]
     set first_ok [expr {$prescaler_ok && $third_errors == 0}]

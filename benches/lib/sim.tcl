@@ -174,6 +174,30 @@ proc sim::run {name text} {
     return $output
 }
 
+# Rising crossings of column index COLUMN of a wrdata file, after a start time
+proc sim::crossings {path column threshold start} {
+    set times {}
+    set previous ""
+    set handle [open $path r]
+    while {[gets $handle line] >= 0} {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] <= $column} {
+            continue
+        }
+        set t [lindex $fields 0]
+        set v [lindex $fields $column]
+        if {$previous ne ""} {
+            lassign $previous t0 v0
+            if {$v0 < $threshold && $v >= $threshold && $t > $start} {
+                lappend times [expr {$t0 + ($threshold - $v0) * ($t - $t0) / ($v - $v0)}]
+            }
+        }
+        set previous [list $t $v]
+    }
+    close $handle
+    return $times
+}
+
 # Values printed by ngspice as 'name = number'
 proc sim::values {log} {
     set found [dict create]
