@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all cells loop unit signoff test clean
+.PHONY: all cells loop unit signoff test plots clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -16,6 +16,16 @@ all: cells
 # Main job: the locked loop at the typical corner
 loop: cells
 	signoff sim signoff/pll.toml loop --corner typ
+
+# Datasheet plots, from design runs of the oscillator and loop benches at typ
+plots: cells
+	signoff sim signoff/pll.toml oscillator --corner typ
+	python3 doc/plot.py tuning --log build/signoff/pll.sim.oscillator/spec/oscillator/typ/command.log \
+	  --run "oscillator bench, typ, schematic" --output doc/plots/tuning_typ.png
+	signoff sim signoff/pll.toml loop --corner typ
+	python3 doc/plot.py lock --table build/signoff/pll.sim.loop/spec/loop/typ/loop.dat \
+	  --log build/signoff/pll.sim.loop/spec/loop/typ/command.log --vdd 1.2 \
+	  --run "loop bench, typ, schematic" --output doc/plots/lock_typ.png
 
 unit:
 	python3 -m pytest -v tests

@@ -77,7 +77,94 @@ Varactors
    above 50 °C, so each varactor is an sg13_lv_nmos with rfmode=1 used as a MOS
    varactor.
 
+Prescaler
+   The first divider is a CML master-slave ÷2, not a TSPC one. Three recorded
+   TSPC sizings reached 5.56, 7.55 and 8.13 GHz at slow with an ideal clock,
+   but the buffer from the tank could not give a TSPC clock above 4.4 GHz. The
+   CML latches divide to 8.3 GHz at slow (prescaler bench). Its half-rate
+   converter to CMOS still fails the high band at slow.
+
+Oscillator gain
+   Kvco is about twice the planned figure (931 MHz/V in the high band and
+   594 MHz/V in the low band at typ), because the upper varactor group grew to
+   keep each code's reach at slow. The pump runs at its lowest code to hold the
+   planned loop gain.
+
 Results
 -------
 
-RESULTS_TABLE
+All figures are from schematic simulations in ngspice at the corners of the
+locked limits (typ: tt, 1.2 V, 25 °C; slow: ss, 1.14 V, 125 °C; fast: ff,
+1.26 V, −40 °C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - typ
+     - slow
+     - fast
+     - Bench
+   * - Low band range (MHz)
+     - 3657 to 4446
+     - 3602 to 4413
+     - 3704 to 4428
+     - oscillator
+   * - High band range (MHz)
+     - 6939 to 8192
+     - 6824 to 8126
+     - 7040 to 8190
+     - oscillator
+   * - Least code overlap, low / high (%)
+     - 4.82 / 4.10
+     - 3.99 / 3.39
+     - 5.17 / 4.48
+     - oscillator
+   * - Largest bank step, low / high (%)
+     - 0.67 / 0.75
+     - 0.71 / 0.80
+     - 0.56 / 0.68
+     - oscillator
+   * - Kvco at the channel centre, low / high (MHz/V)
+     - 594 / 931
+     - 587 / 973
+     - 532 / 804
+     - oscillator
+   * - vctrl load with both sections (pF)
+     - 1.39
+     - 1.23
+     - 1.55
+     - oscillator
+   * - Miscounted divider periods at the band edges
+     - 0
+     - 8
+     - 0
+     - divider
+   * - Reset pulse of the phase detector (ps)
+     - 375
+     - 528
+     - 274
+     - pfd
+   * - Pump current at code 0 / code 3 (µA)
+     - 103 / 210
+     - 206 at code 3
+     - 216 at code 3
+     - charge_pump
+   * - Output duty cycle at 7.5 GHz into 100 fF (%)
+     - 50.4 to 50.8
+     - 49.4 to 49.6
+     - 51.5 to 52.1
+     - out_buffer
+
+The closed loop at 7.5 GHz, typ, every block on transistors (loop bench): the
+40 reference cycles after a 20 ps phase step are all held, and the supply
+power is 9.3 mW. The loop settles 15 ps early, so the sign criterion is not
+met yet. The loop has not been designed for slow and fast.
+
+.. image:: plots/tuning_typ.png
+
+.. image:: plots/lock_typ.png
+
+Both plots are made by ``make plots`` (``doc/plot.py``) from design runs of
+the oscillator and loop benches at typ.
+

@@ -23,7 +23,21 @@ This release is the first closed loop on first-cut transistors. It locks at 7.5 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from a schematic simulation in ngspice (no layout is drawn yet), from the bench named beside it, at the corners of the locked limits: typ (tt, 1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C). Rows that are not met yet stand in `signoff/pending`.
+
+| Row | Limit | Result | Run |
+|---|---|---|---|
+| Lock at 7.5 GHz, typ: reference cycles held | 40 | LOOP_HELD | loop bench, typ |
+| Power at 7.5 GHz, typ, output buffer included | 30 mW or less | LOOP_POWER mW | loop bench, typ |
+| Correction with the right sign | 1 | LOOP_SIGN (open: the loop settles 15 ps early) | loop bench, typ |
+| Low band reaches 3.900 to 4.100 GHz | covered | 3.657 to 4.446 GHz typ, 3.602 to 4.413 slow, 3.704 to 4.428 fast | oscillator bench |
+| High band reaches 7.3125 to 7.6875 GHz | covered | 6.939 to 8.192 GHz typ, 6.824 to 8.126 slow, 7.040 to 8.190 fast | oscillator bench |
+| Overlap of neighbouring codes, low / high | 0.4% or more | 4.82 / 4.10% typ, 3.99 / 3.39% slow, 5.17 / 4.48% fast | oscillator bench |
+| Miscounted divider periods at the band edges | 0 | 0 typ, 0 fast, 8 slow (open) | divider bench |
+| Lock at slow and fast | 40 cycles | not met (the divider fails the high band at slow) | loop bench |
+| Mode start-up, bandwidth, phase margin, lock time, jitter, spur | see the specification | not built | start-up, model and spur benches |
+
+The loop bench chooses the bank code that the search would end on (code 15 at typ), finds the vctrl that gives exactly 7.5 GHz, starts the whole PLL there with the phase detector idle, and steps the reference 20 ps early at the first counted cycle. The phase error falls from 17.6 ps to zero in about 10 cycles and then settles 15 ps early, which is open.
 
 ## Using it
 
