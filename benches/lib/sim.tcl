@@ -162,8 +162,10 @@ proc sim::run {name text} {
         {(?m)^\s*Warning: Missing}
         {(?mi)unknown subckt}
     }
+    # The signoff netlist repeats a kit cell for every cell that uses it,
+    # which ngspice reads as a harmless redefinition
     if {!$allow_redefinition} {
-        lappend patterns {(?m)redefinition of \.subckt}
+        lappend patterns {(?m)redefinition of \.subckt (?!sg13g2_)}
     }
     foreach pattern $patterns {
         if {[regexp -- $pattern $diagnostics match]} {
