@@ -13,13 +13,11 @@ C {lab_pin.sym} 20 30 0 1 {name=l1 lab=a}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=qb}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {near minimum, 600 MHz is easy} 30 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 30 0 1 {name=l5 lab=n1}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=in}
 C {lab_pin.sym} 280 -30 0 1 {name=l7 lab=a}
 C {lab_pin.sym} 280 0 0 1 {name=l8 lab=vdd}
-T {same as its partner} 290 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=M3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 1 {name=l9 lab=n1}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=qb}
@@ -30,7 +28,6 @@ C {lab_pin.sym} 800 30 0 1 {name=l13 lab=n2}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=in}
 C {lab_pin.sym} 800 -30 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 800 0 0 1 {name=l16 lab=vdd}
-T {holds n2 for 5 ns at 100 MHz} 810 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 1 {name=l17 lab=n2}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=n1}
@@ -41,7 +38,6 @@ C {lab_pin.sym} 1320 -30 0 1 {name=l21 lab=n2s}
 C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=in}
 C {lab_pin.sym} 1320 30 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1320 0 0 1 {name=l24 lab=vss}
-T {same as its partner} 1330 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l25 lab=qb}
 C {lab_pin.sym} -20 200 0 0 {name=l26 lab=n2}
@@ -57,7 +53,6 @@ C {lab_pin.sym} 540 170 0 1 {name=l33 lab=qbs}
 C {lab_pin.sym} 500 200 0 0 {name=l34 lab=n2}
 C {lab_pin.sym} 540 230 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 540 200 0 1 {name=l36 lab=vss}
-T {same as its partner} 550 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 200 0 0 {name=MOP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 230 0 1 {name=l37 lab=q}
 C {lab_pin.sym} 760 200 0 0 {name=l38 lab=qb}
@@ -73,7 +68,6 @@ C {lab_pin.sym} 1320 230 0 1 {name=l45 lab=out}
 C {lab_pin.sym} 1280 200 0 0 {name=l46 lab=q}
 C {lab_pin.sym} 1320 170 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 1320 200 0 1 {name=l48 lab=vdd}
-T {drives the logic clock pin} 1330 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MDN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l49 lab=out}
 C {lab_pin.sym} -20 400 0 0 {name=l50 lab=q}
@@ -95,3 +89,16 @@ C {capa.sym} 1040 400 0 0 {name=C4 value=5f m=1}
 C {lab_pin.sym} 1040 370 0 0 {name=l59 lab=out}
 C {lab_pin.sym} 1040 430 0 0 {name=l60 lab=vss}
 T {wire load} 1070 330 0 0 0.2 0.2 {}
+T {stage-1 pull-up on qb, 1 um, 600 MHz is easy} 30 -70 0 0 0.2 0.2 {}
+T {clocked stage-1 pull-up, as M1} 290 -70 0 0 0.2 0.2 {}
+T {stage-1 pull-down, half of M1} 550 -70 0 0 0.2 0.2 {}
+T {stage-2 precharge, holds n2 for 5 ns at 100 MHz} 810 -70 0 0 0.2 0.2 {}
+T {stage-2 evaluate, 0.6 um} 1070 -70 0 0 0.2 0.2 {}
+T {stage-2 clocked foot, as M5} 1330 -70 0 0 0.2 0.2 {}
+T {stage-3 pull-up of qb, 1 um} 30 130 0 0 0.2 0.2 {}
+T {stage-3 clocked device, 0.6 um} 290 130 0 0 0.2 0.2 {}
+T {stage-3 foot, as M8} 550 130 0 0 0.2 0.2 {}
+T {inverts qb, 1 um} 810 130 0 0 0.2 0.2 {}
+T {pull-down, half of MOP} 1070 130 0 0 0.2 0.2 {}
+T {drives the logic clock pin} 1330 130 0 0 0.2 0.2 {}
+T {output pull-down, half of MDP} 30 330 0 0 0.2 0.2 {}

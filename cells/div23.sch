@@ -16,7 +16,6 @@ C {lab_pin.sym} 20 30 0 1 {name=l1 lab=pb}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=p}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {static program input} 30 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=MIN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 1 {name=l5 lab=pb}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=p}
@@ -27,49 +26,41 @@ C {lab_pin.sym} 540 30 0 1 {name=l9 lab=ua}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=ab}
 C {lab_pin.sym} 540 -30 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 540 0 0 1 {name=l12 lab=vdd}
-T {three-high pull-up, wide} 550 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=MA2 l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 30 0 1 {name=l13 lab=ub}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=mb}
 C {lab_pin.sym} 800 -30 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 800 0 0 1 {name=l16 lab=vdd}
-T {same as its partner} 810 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MA3 l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 30 0 1 {name=l17 lab=ua}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=pb}
 C {lab_pin.sym} 1060 -30 0 1 {name=l19 lab=ub}
 C {lab_pin.sym} 1060 0 0 1 {name=l20 lab=vdd}
-T {same as its partner} 1070 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MA0 l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 30 0 1 {name=l21 lab=n1a}
 C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=clk}
 C {lab_pin.sym} 1320 -30 0 1 {name=l23 lab=ua}
 C {lab_pin.sym} 1320 0 0 1 {name=l24 lab=vdd}
-T {same as its partner} 1330 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MA11 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l25 lab=n1a}
 C {lab_pin.sym} -20 200 0 0 {name=l26 lab=ab}
 C {lab_pin.sym} 20 230 0 1 {name=l27 lab=xa}
 C {lab_pin.sym} 20 200 0 1 {name=l28 lab=vss}
-T {two-high pull-down} 30 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 200 0 0 {name=MA12 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 170 0 1 {name=l29 lab=xa}
 C {lab_pin.sym} 240 200 0 0 {name=l30 lab=mb}
 C {lab_pin.sym} 280 230 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 280 200 0 1 {name=l32 lab=vss}
-T {same as its partner} 290 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MA13 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 170 0 1 {name=l33 lab=xa}
 C {lab_pin.sym} 500 200 0 0 {name=l34 lab=pb}
 C {lab_pin.sym} 540 230 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 540 200 0 1 {name=l36 lab=vss}
-T {same as its partner} 550 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 200 0 0 {name=MA4 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 230 0 1 {name=l37 lab=n2a}
 C {lab_pin.sym} 760 200 0 0 {name=l38 lab=clk}
 C {lab_pin.sym} 800 170 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 800 200 0 1 {name=l40 lab=vdd}
-T {sized for 4.25 GHz at slow} 810 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 200 0 0 {name=MA5 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 170 0 1 {name=l41 lab=n2a}
 C {lab_pin.sym} 1020 200 0 0 {name=l42 lab=n1a}
@@ -100,7 +91,6 @@ C {lab_pin.sym} 800 430 0 1 {name=l61 lab=out}
 C {lab_pin.sym} 760 400 0 0 {name=l62 lab=ab}
 C {lab_pin.sym} 800 370 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 800 400 0 1 {name=l64 lab=vdd}
-T {drives the next clock and flop M} 810 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 400 0 0 {name=MAON l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 370 0 1 {name=l65 lab=out}
 C {lab_pin.sym} 1020 400 0 0 {name=l66 lab=ab}
@@ -116,13 +106,11 @@ C {lab_pin.sym} 20 630 0 1 {name=l73 lab=um}
 C {lab_pin.sym} -20 600 0 0 {name=l74 lab=mod_in}
 C {lab_pin.sym} 20 570 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} 20 600 0 1 {name=l76 lab=vdd}
-T {same as its partner} 30 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 600 0 0 {name=MM0 l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 630 0 1 {name=l77 lab=n1m}
 C {lab_pin.sym} 240 600 0 0 {name=l78 lab=clk}
 C {lab_pin.sym} 280 570 0 1 {name=l79 lab=um}
 C {lab_pin.sym} 280 600 0 1 {name=l80 lab=vdd}
-T {same as its partner} 290 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 600 0 0 {name=MM11 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 570 0 1 {name=l81 lab=n1m}
 C {lab_pin.sym} 500 600 0 0 {name=l82 lab=out}
@@ -133,7 +121,6 @@ C {lab_pin.sym} 800 570 0 1 {name=l85 lab=xm}
 C {lab_pin.sym} 760 600 0 0 {name=l86 lab=mod_in}
 C {lab_pin.sym} 800 630 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 800 600 0 1 {name=l88 lab=vss}
-T {same as its partner} 810 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 600 0 0 {name=MM4 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 630 0 1 {name=l89 lab=n2m}
 C {lab_pin.sym} 1020 600 0 0 {name=l90 lab=clk}
@@ -169,7 +156,6 @@ C {lab_pin.sym} 1060 830 0 1 {name=l113 lab=mr}
 C {lab_pin.sym} 1020 800 0 0 {name=l114 lab=mb}
 C {lab_pin.sym} 1060 770 0 1 {name=l115 lab=vdd}
 C {lab_pin.sym} 1060 800 0 1 {name=l116 lab=vdd}
-T {feeds the retiming latch} 1070 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 800 0 0 {name=MMON l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 770 0 1 {name=l117 lab=mr}
 C {lab_pin.sym} 1280 800 0 0 {name=l118 lab=mb}
@@ -196,48 +182,78 @@ C {lab_pin.sym} 20 1170 0 1 {name=l400 lab=vdd}
 C {lab_pin.sym} -20 1200 0 0 {name=l401 lab=mr}
 C {lab_pin.sym} 20 1230 0 1 {name=l402 lab=la}
 C {lab_pin.sym} 20 1200 0 1 {name=l403 lab=vdd}
-T {latch input, open while clk is low} 30 1130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 1200 0 0 {name=MLB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 1170 0 1 {name=l404 lab=la}
 C {lab_pin.sym} 240 1200 0 0 {name=l405 lab=clk}
 C {lab_pin.sym} 280 1230 0 1 {name=l406 lab=lx}
 C {lab_pin.sym} 280 1200 0 1 {name=l407 lab=vdd}
-T {same as MLA} 290 1130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1200 0 0 {name=MLC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1170 0 1 {name=l408 lab=lx}
 C {lab_pin.sym} 500 1200 0 0 {name=l409 lab=mr}
 C {lab_pin.sym} 540 1230 0 1 {name=l410 lab=vss}
 C {lab_pin.sym} 540 1200 0 1 {name=l411 lab=vss}
-T {discharges lx while clk is high} 550 1130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 1200 0 0 {name=MLD l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 1170 0 1 {name=l412 lab=vdd}
 C {lab_pin.sym} 760 1200 0 0 {name=l413 lab=lx}
 C {lab_pin.sym} 800 1230 0 1 {name=l414 lab=lb}
 C {lab_pin.sym} 800 1200 0 1 {name=l415 lab=vdd}
-T {drives mod_out and its wire} 810 1130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1200 0 0 {name=MLE l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1170 0 1 {name=l416 lab=lb}
 C {lab_pin.sym} 1020 1200 0 0 {name=l417 lab=clk}
 C {lab_pin.sym} 1060 1230 0 1 {name=l418 lab=mod_out}
 C {lab_pin.sym} 1060 1200 0 1 {name=l419 lab=vdd}
-T {same as MLD} 1070 1130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1200 0 0 {name=MLF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1170 0 1 {name=l420 lab=mod_out}
 C {lab_pin.sym} 1280 1200 0 0 {name=l421 lab=lx}
 C {lab_pin.sym} 1320 1230 0 1 {name=l422 lab=vss}
 C {lab_pin.sym} 1320 1200 0 1 {name=l423 lab=vss}
-T {pulls mod_out low} 1330 1130 0 0 0.2 0.2 {}
 T {Retime mod_out to the falling clock edge. The faster cell then samples it one output period late, which gives the swallow loop a full output period instead of one clock.} 0 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1200 0 0 {name=MKA l=6u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 1170 0 1 {name=l500 lab=vdd}
 C {lab_pin.sym} 1540 1200 0 0 {name=l501 lab=vss}
 C {lab_pin.sym} 1580 1230 0 1 {name=l502 lab=ab}
 C {lab_pin.sym} 1580 1200 0 1 {name=l503 lab=vdd}
-T {holds ab high at DC, 0.3 uA} 1590 1130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1820 1200 0 0 {name=MKM l=6u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1840 1170 0 1 {name=l504 lab=vdd}
 C {lab_pin.sym} 1800 1200 0 0 {name=l505 lab=vss}
 C {lab_pin.sym} 1840 1230 0 1 {name=l506 lab=mb}
 C {lab_pin.sym} 1840 1200 0 1 {name=l507 lab=vdd}
-T {same as MKA} 1850 1130 0 0 0.2 0.2 {}
 T {Weak pull-ups give the stage-3 nodes a DC level while clk is low, so the chain has an operating point with every clock low.} 1560 1080 0 0 0.2 0.2 {}
+T {inverts the static p, minimum size} 30 -70 0 0 0.2 0.2 {}
+T {pull-down of the p inverter, minimum size} 290 -70 0 0 0.2 0.2 {}
+T {stage-1 pull-up on ab, 1.5 um for 4.25 GHz at slow} 550 -70 0 0 0.2 0.2 {}
+T {stage-1 pull-up on mb, as wide as MA1} 810 -70 0 0 0.2 0.2 {}
+T {swallow gate on pb, in series, as wide as MA1} 1070 -70 0 0 0.2 0.2 {}
+T {clocked stage-1 pull-up, 1.5 um to carry the stack} 1330 -70 0 0 0.2 0.2 {}
+T {stage-1 pull-down on ab, 0.8 um} 30 130 0 0 0.2 0.2 {}
+T {stage-1 pull-down on mb, as MA11} 290 130 0 0 0.2 0.2 {}
+T {swallow pull-down on pb, as MA11} 550 130 0 0 0.2 0.2 {}
+T {stage-2 precharge, 0.8 um for 4.25 GHz at slow} 810 130 0 0 0.2 0.2 {}
+T {stage-2 evaluate, 0.8 um} 1070 130 0 0 0.2 0.2 {}
+T {stage-2 clocked foot, 1 um to discharge n2a in half a period} 1330 130 0 0 0.2 0.2 {}
+T {stage-3 pull-up of ab, 1.2 um for its rising edge} 30 330 0 0 0.2 0.2 {}
+T {stage-3 clocked device, 0.7 um} 290 330 0 0 0.2 0.2 {}
+T {stage-3 foot, 0.8 um} 550 330 0 0 0.2 0.2 {}
+T {drives the next clock and flop M} 810 330 0 0 0.2 0.2 {}
+T {output pull-down, half of MAOP} 1070 330 0 0 0.2 0.2 {}
+T {flop M stage-1 pull-up on out, as MA1} 1330 330 0 0 0.2 0.2 {}
+T {stage-1 pull-up on mod_in, as MM1} 30 530 0 0 0.2 0.2 {}
+T {clocked stage-1 pull-up, 1.5 um to carry the stack} 290 530 0 0 0.2 0.2 {}
+T {stage-1 pull-down on out, 0.8 um} 550 530 0 0 0.2 0.2 {}
+T {stage-1 pull-down on mod_in, as MM11} 810 530 0 0 0.2 0.2 {}
+T {stage-2 precharge, as MA4} 1070 530 0 0 0.2 0.2 {}
+T {stage-2 evaluate, as MA5} 1330 530 0 0 0.2 0.2 {}
+T {stage-2 clocked foot, as MA6} 30 730 0 0 0.2 0.2 {}
+T {stage-3 pull-up of mb, as MA7} 290 730 0 0 0.2 0.2 {}
+T {stage-3 clocked device, as MA8} 550 730 0 0 0.2 0.2 {}
+T {stage-3 foot, as MA9} 810 730 0 0 0.2 0.2 {}
+T {1 um, feeds only the retiming latch} 1070 730 0 0 0.2 0.2 {}
+T {output pull-down, half of MMOP} 1330 730 0 0 0.2 0.2 {}
+T {latch input, open while clk is low} 30 1130 0 0 0.2 0.2 {}
+T {clocked series device, as MLA} 290 1130 0 0 0.2 0.2 {}
+T {discharges lx while clk is high} 550 1130 0 0 0.2 0.2 {}
+T {drives mod_out and its wire} 810 1130 0 0 0.2 0.2 {}
+T {clocked series device, as MLD} 1070 1130 0 0 0.2 0.2 {}
+T {pulls mod_out low} 1330 1130 0 0 0.2 0.2 {}
+T {holds ab high at DC, 0.3 uA} 1590 1130 0 0 0.2 0.2 {}
+T {holds mb high at DC, 0.3 uA} 1850 1130 0 0 0.2 0.2 {}

@@ -156,15 +156,17 @@ locked limits (typ: tt, 1.2 V, 25 °C; slow: ss, 1.14 V, 125 °C; fast: ff,
      - 51.5 to 52.1
      - out_buffer
 
-The closed loop at 7.5 GHz, typ, every block on transistors (loop bench): the
-40 reference cycles after a 20 ps phase step are all held, and the supply
-power is 9.3 mW. The loop settles 15 ps early, so the sign criterion is not
-met yet. The loop has not been designed for slow and fast.
+The closed loop at 7.5 GHz with every block on transistors (loop bench in
+``signoff run``) holds all 40 reference cycles after a 20 ps phase step at
+typ and at fast, and draws 9.3 mW at typ (11.3 mW at fast). At typ the loop
+settles 15 ps early, so the sign criterion is met at fast only. At slow the
+divider does not divide in the high band, so the loop cannot lock there.
 
 .. image:: plots/tuning_typ.png
 
 .. image:: plots/lock_typ.png
 
-Both plots are made by ``make plots`` (``doc/plot.py``) from design runs of
-the oscillator and loop benches at typ.
+Both plots are made by ``make plots`` (``doc/plot.py``) from runs of the
+oscillator and loop benches at typ. The lock plot shown is from the loop
+bench's run in ``signoff run``.
 

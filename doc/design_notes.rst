@@ -159,6 +159,17 @@ Each step is a design run of the loop bench at typ: 40 reference cycles at
      - 0.8
      - 6.0
      - 812
+   * - every block
+     - 40
+     - 0
+     - 14.5
+     - 14.8
+     - 9.3
+     - 527
+
+The last row is the loop bench in ``signoff run`` at typ. With every block on
+transistors the pump's first cycle moves vctrl 3.5 mV up before the window
+opens, so the first counted error is 14.5 ps, not 20 ps.
 
 Divider
 -------

@@ -32,7 +32,7 @@ def lock_transient(table_path, vdd, start_ns, output, run):
     upper.plot(np.arange(1, ref.size + 1), error_ps, "o-", markersize=3)
     upper.axhline(0, color="grey", linewidth=0.5)
     upper.set_ylabel("fb − ref (ps)")
-    upper.set_title(f"20 ps phase step at 7.5 GHz, {run}")
+    upper.set_title(f"20 ps phase step at 7.5 GHz, {run}", fontsize=9)
     inside = time >= ref[0] - 2e-9
     cycles = (time[inside] - ref[0]) / np.median(np.diff(ref)) + 1
     lower.plot(cycles, table["vctrl"][inside] * 1e3, linewidth=0.8)

@@ -27,17 +27,23 @@ Every figure below comes from a schematic simulation in ngspice (no layout is dr
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| Lock at 7.5 GHz, typ: reference cycles held | 40 | LOOP_HELD | loop bench, typ |
-| Power at 7.5 GHz, typ, output buffer included | 30 mW or less | LOOP_POWER mW | loop bench, typ |
-| Correction with the right sign | 1 | LOOP_SIGN (open: the loop settles 15 ps early) | loop bench, typ |
+| Lock at 7.5 GHz, typ: reference cycles held | 40 | 40 (40 at fast too) | loop bench, typ, in `signoff run` |
+| Power at 7.5 GHz, typ, output buffer included | 30 mW or less | 9.3 mW | loop bench, typ, in `signoff run` |
+| Correction with the right sign | 1 | 0 at typ (open: the loop settles 15 ps early), 1 at fast | loop bench, in `signoff run` |
 | Low band reaches 3.900 to 4.100 GHz | covered | 3.657 to 4.446 GHz typ, 3.602 to 4.413 slow, 3.704 to 4.428 fast | oscillator bench |
 | High band reaches 7.3125 to 7.6875 GHz | covered | 6.939 to 8.192 GHz typ, 6.824 to 8.126 slow, 7.040 to 8.190 fast | oscillator bench |
 | Overlap of neighbouring codes, low / high | 0.4% or more | 4.82 / 4.10% typ, 3.99 / 3.39% slow, 5.17 / 4.48% fast | oscillator bench |
 | Miscounted divider periods at the band edges | 0 | 0 typ, 0 fast, 8 slow (open) | divider bench |
-| Lock at slow and fast | 40 cycles | not met (the divider fails the high band at slow) | loop bench |
+| Lock at slow | 40 cycles | not met: the divider fails the high band at slow | loop bench |
 | Mode start-up, bandwidth, phase margin, lock time, jitter, spur | see the specification | not built | start-up, model and spur benches |
 
-The loop bench chooses the bank code that the search would end on (code 15 at typ), finds the vctrl that gives exactly 7.5 GHz, starts the whole PLL there with the phase detector idle, and steps the reference 20 ps early at the first counted cycle. The phase error falls from 17.6 ps to zero in about 10 cycles and then settles 15 ps early, which is open.
+The loop bench chooses the bank code that the search would end on (code 15 at typ), finds the vctrl that gives exactly 7.5 GHz, starts the whole PLL there with the phase detector idle, and steps the reference 20 ps early at the first counted cycle. The pump's first cycle moves vctrl 3.5 mV before the window opens, so the first counted error is 14.5 ps. The error then falls through zero in about 10 cycles and settles 15 ps early, which is open. The whole bench took 527 s at typ in the `signoff run` of the CI script.
+
+![Phase error and vctrl after the step](doc/plots/lock_typ.png)
+
+![Tuning range of every bank code](doc/plots/tuning_typ.png)
+
+Both plots are made by `make plots` (`doc/plot.py`, which needs Matplotlib) from runs at typ; the lock plot above is from the loop bench's run in `signoff run`.
 
 ## Using it
 
@@ -47,6 +53,7 @@ You need the tools installed on the design machine (xschem, ngspice 45 with the 
 |---|---|
 | `make loop` | Runs the main job: the closed loop on transistors at the typical corner, 40 reference cycles at 7.5 GHz from lock with a 20 ps phase step. |
 | `make test` | Netlists every cell, runs the unit tests, and runs `signoff run` on every configuration in `signoff/`. |
+| `make plots` | Remakes the datasheet plots from runs of the oscillator and loop benches at typ. |
 | `.ci/run` | What CI runs: installs SciPy, Matplotlib and pytest from PyPI into `build/python`, then `make test`, then prints `signoff/pending` and its run time. |
 
 While designing, run one bench at one corner, for example `signoff sim signoff/pll.toml oscillator --corner typ`, or `tclsh benches/oscillator.tcl --corner slow_cold` for the crossings of the specification's ranges, which signoff does not run.
