@@ -12,7 +12,7 @@ This release is the first closed loop on first-cut transistors. It locks at 7.5 
    │              │ fb 250 MHz       │ icp code          ┌──────────────────────────┐
    │        div23 x3 (8..15)         │                   │ tank_low ═coil═ coupling │
    │              ▲                  │                   │ tank_high ═coil═         │
-   │        prescaler ÷2 (TSPC)      │                   │ gm_low     gm_high       │
+   │        prescaler ÷2 (CML)       │                   │ gm_low     gm_high       │
    │              ▲                  │                   └──────────┬───────────────┘
    │        div_buffer ◄─────────────┼──────── both tank sections ──┤
    │                                 │                        out_buffer ──► clk_out, clk_out_b
