@@ -27,12 +27,7 @@ set filter_c2 1.6e-12
 # period by about 0.1%, which the lock-point search takes out because it runs
 # the same deck with the same steps.
 set step 3.3p
-set vdd [expr {[info exists ::env(SIGNOFF_VDD)] ? $::env(SIGNOFF_VDD) : 0}]
-
-# Read the supply of the corner from its header
-if {$vdd == 0} {
-    regexp {\.param vdd=([0-9.]+)} [sim::read $sim::header] -> vdd
-}
+set vdd [sim::vdd]
 
 proc deck_start {title} {
     global behavioural

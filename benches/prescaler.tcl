@@ -3,10 +3,7 @@
 source [file join [file dirname [info script]] lib sim.tcl]
 sim::setup $argv
 
-# Read the supply of the corner from its header
-if {![regexp {\.param\s+vdd\s*=\s*([0-9.]+)} [sim::read $sim::header] -> vdd_value]} {
-    sim::fail "no vdd in $sim::header"
-}
+set vdd_value [sim::vdd]
 set mid [expr {$vdd_value / 2.0}]
 
 # High-section swing per side and the bias cell's current at each corner

@@ -114,6 +114,15 @@ proc sim::write_spiceinit {path} {
     sim::write $path [join $lines \n]\n
 }
 
+# Supply of the corner, from its header
+proc sim::vdd {} {
+    variable header
+    if {![regexp {\.param\s+vdd\s*=\s*([0-9.]+)} [sim::read $header] -> value]} {
+        sim::fail "no vdd in $header"
+    }
+    return $value
+}
+
 # Lines that every deck starts with after its title
 proc sim::includes {args} {
     variable header
