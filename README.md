@@ -37,7 +37,7 @@ Every figure below comes from a schematic simulation in ngspice (no layout is dr
 | Lock at slow | 40 cycles | not met: the divider fails the high band at slow | loop bench |
 | Mode start-up, bandwidth, phase margin, lock time, jitter, spur | see the specification | not built | start-up, model and spur benches |
 
-The loop bench chooses the bank code that the search would end on (code 15 at typ), finds the vctrl that gives exactly 7.5 GHz, starts the whole PLL there with the phase detector idle, and steps the reference 20 ps early at the first counted cycle. The pump's first cycle moves vctrl 3.5 mV before the window opens, so the first counted error is 14.5 ps. The error then falls through zero in about 10 cycles and settles 15 ps early, which is open. The whole bench took 527 s at typ in the `signoff run` of the CI script.
+The loop bench chooses the bank code that the search would end on (code 15 at typ), finds the vctrl that gives exactly 7.5 GHz, starts the whole PLL there with the phase detector idle, and steps the reference 20 ps early at the first counted cycle. The pump's first cycle moves vctrl 3.5 mV before the window opens, so the first counted error is 14.5 ps. The error then falls through zero in about 10 cycles and settles 15 ps early, which is open. The whole bench took 527 s and 567 s at typ in two runs of the CI script, beside the other benches.
 
 ![Phase error and vctrl after the step](doc/plots/lock_typ.png)
 
