@@ -1,6 +1,7 @@
 # Charge pump bench
 
 source [file join [file dirname [info script]] lib sim.tcl]
+source [file join [file dirname [info script]] pump_fixture.tcl]
 sim::setup $argv
 
 set default_code 3
@@ -151,27 +152,12 @@ sim::figure leak_open_na [expr {max(abs([sim::value $open leak_up_na]), abs([sim
 
 # Build a transient deck with the PFD in front, phase offset in ps (positive: ref leads)
 proc charge_deck {offset} {
+    global default_code
     set fb_delay [expr {1e-9 + $offset * 1e-12}]
-    return [string map [list @INCLUDES@ [sim::includes stdcells] @FBDELAY@ $fb_delay] {* pump charge per cycle
+    return [string map [list @INCLUDES@ [sim::includes stdcells] @FIXTURE@ [pump_fixture $fb_delay $default_code]] {* pump charge per cycle
 @INCLUDES@
 
-vdd vdd 0 {vdd}
-vddcp vddcp 0 {vdd}
-
-* reference and feedback clocks behind 100 ohm
-vref refsrc 0 pulse(0 {vdd} 1n 40p 40p 1.96n 4n)
-rref refsrc ref 100
-vfb fbsrc 0 pulse(0 {vdd} @FBDELAY@ 40p 40p 1.96n 4n)
-rfb fbsrc fb 100
-xpfd ref fb up up_b dn dn_b vdd 0 pfd
-
-iref vddcp iref 20u
-vctrl vctrl 0 0.6
-vlo loop_open 0 0
-vc2 icp2 0 0
-vc1 icp1 0 {vdd}
-vc0 icp0 0 {vdd}
-xcp up up_b dn dn_b vctrl icp2 icp1 icp0 loop_open iref vddcp 0 charge_pump
+@FIXTURE@
 
 .option method=gear
 .tran 1p 13n 0 2p

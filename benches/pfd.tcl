@@ -1,6 +1,7 @@
 # PFD timing bench
 
 source [file join [file dirname [info script]] lib sim.tcl]
+source [file join [file dirname [info script]] pump_fixture.tcl]
 sim::setup $argv
 
 set offsets {0 20 -20 100 -100 1000}
@@ -17,28 +18,10 @@ let icp_target = 0.9 * icp_late
 meas tran icp_reach when i(vctrl)=\$&icp_target rise=1 from=9n
 "
     }
-    return [string map [list @INCLUDES@ [sim::includes stdcells] @FBDELAY@ $fb_delay @TURNON@ $turnon] {* pfd timing
+    return [string map [list @INCLUDES@ [sim::includes stdcells] @FIXTURE@ [pump_fixture $fb_delay 3] @TURNON@ $turnon] {* pfd timing
 @INCLUDES@
 
-vdd vdd 0 {vdd}
-vddcp vddcp 0 {vdd}
-
-* reference and feedback clocks behind 100 ohm
-vref refsrc 0 pulse(0 {vdd} 1n 40p 40p 1.96n 4n)
-rref refsrc ref 100
-vfb fbsrc 0 pulse(0 {vdd} @FBDELAY@ 40p 40p 1.96n 4n)
-rfb fbsrc fb 100
-
-xpfd ref fb up up_b dn dn_b vdd 0 pfd
-
-* pump as the load, default code, vctrl held
-iref vddcp iref 20u
-vctrl vctrl 0 0.6
-vlo loop_open 0 0
-vc2 icp2 0 0
-vc1 icp1 0 {vdd}
-vc0 icp0 0 {vdd}
-xcp up up_b dn dn_b vctrl icp2 icp1 icp0 loop_open iref vddcp 0 charge_pump
+@FIXTURE@
 
 ehalf half 0 vdd 0 0.5
 
