@@ -2,16 +2,20 @@ Design notes
 ============
 
 Each note gives a failure met while the first loop was built, its cause and
-its fix. Every figure comes from a schematic simulation in ngspice, from the
-bench named beside it, with no mismatch unless said otherwise.
+its fix. Every figure comes from a schematic simulation in ngspice with no
+mismatch. Unless a note names another run, a figure comes from a design run
+(``tclsh benches/NAME.tcl --corner C``) of the block bench of its section:
+the oscillator bench for the oscillator, the bias and out_buffer benches, the
+pfd and charge_pump benches, and the prescaler and divider benches. The
+corner is typ unless one is named.
 
 Oscillator
 ----------
 
 Varactor quality factor near 20
    The kit's rfmode model puts a fixed 40 Ω gate resistance on each instance,
-   so one multi-finger varactor had a Q near 20. Single-finger instances in
-   parallel give 30 to 45.
+   so one multi-finger varactor had a Q near 20 (AC runs of the tank at typ).
+   Single-finger instances in parallel give 30 to 45.
 
 Low mode at 4.8 GHz in the first AC run
    The disabled gm_low's capacitance was overestimated. The section
@@ -28,8 +32,8 @@ Reach below the preset of 1.3% with one varactor group
    window.
 
 Reach above the preset of 0.87% at slow
-   At 1.14 V the upper group's transition moves below the window. The upper
-   group grew from 19 to 35 units a side in the high section, which is why
+   At 1.14 V (slow) the upper group's transition moves below the window. The
+   upper group grew from 19 to 35 units a side in the high section, which is why
    Kvco is about twice the plan's (931 MHz/V in the high band at typ, 804 at
    fast, 973 at slow). Kvco/N is nearly the same in both bands, so the pump
    runs at its lowest code, about 100 µA, to keep the planned loop gain.
@@ -48,7 +52,8 @@ Start-up window of gm_high
    to 12, so the start-up gm ratio is 1.28 to 2.19 over the corners against the
    2 to 2.8 of the plan, and gm_low's is short at slow (1.62 to 2.08). This is
    open: it needs a larger coil in the high section or a higher tail, which the
-   oxide limit rules out. The rows on mode start-up need the start-up bench,
+   oxide limit rules out. The ratios are the oscillator bench's
+   gm_wanted_ratio figures at typ, slow and fast. The rows on mode start-up need the start-up bench,
    which is not built.
 
 Bias
@@ -98,7 +103,8 @@ Pump current 9% high
 
 Mismatch of 2.5% at code 0
    The replica's NMOS switch ran at a higher current density than the main one.
-   Both switches were doubled (main 20 µm, replica 2 µm), giving 1.58%.
+   Both switches were doubled (main 20 µm, replica 2 µm), giving 1.58%, the
+   worst over vctrl 0.3 to 0.9 V.
 
 Reset pulse of 591 ps at slow
    inv_4 drivers loaded the flip-flop outputs and the delay ended in an inv_1.
@@ -118,15 +124,18 @@ Pump at the fast-hot crossing
 
 Up and dn pulses offset by 90 ps
    Each cycle carries a charge doublet of about 19 fC although the net charge
-   cancels. This is open until the spur bench judges it.
+   cancels, and in the closed loop it makes vctrl dip first in every cycle
+   (see Closed loop). This is open.
 
 Closing the loop block by block
 -------------------------------
 
 The loop was first closed on behavioural stand-ins (``benches/behavioural``),
 and the blocks were then swapped for their transistors one group at a time.
-Each step is a design run of the loop bench at typ: 40 reference cycles at
-7.5 GHz from lock with a 20 ps phase step.
+Each step is a run of the loop bench at typ: 40 reference cycles at 7.5 GHz
+from lock with a 20 ps phase step. The second and third rows ran on earlier
+versions of the bench (gear at reltol 1e-4, then the trapezoidal rule at
+2.6 ps steps) and of the oscillator, and were not repeated.
 
 .. list-table::
    :header-rows: 1
@@ -215,6 +224,19 @@ First 2/3 cell swallowed twice, so N = 30 gave 32
    full output period of slack. The first cell is a faster variant,
    div23_fast.
 
+No division in the first CML prescaler
+   The master and slave latches had no inversion around their loop, so the
+   pair held its state. The master's sense drains were swapped.
+
+CML latch resting at its balance point
+   The hold gain of each latch was about one, so the latch followed the clock
+   and never held. The loads went to 1.6 kΩ and the cross-coupled pair was
+   widened, for a hold gain above two at slow.
+
+Buffer tail in triode
+   The 4 µm input pair needed 0.8 V of gate drive, which left the tail at
+   0.09 V. A 10 µm pair and tail units of 2/0.25 µm with a lower Vdsat fixed it.
+
 No DC operating point in the divider
    The TSPC stage nodes float while the clock is low, and the converter output
    sat at its trip point. Weak pull-ups on the floating nodes and a weak
@@ -277,8 +299,40 @@ Static phase offset of 15 ps and a first vctrl move downward
    about 10 cycles, but the loop then settles 15 ps early, so the last five
    cycles average 15.1 ps against the 10 ps of the sign criterion, and vctrl
    first dips in every cycle, because the dn pulse reaches the pump before the
-   up pulse (the 90 ps skew above). The likely cause of the offset, not yet
-   confirmed by a run, is the pump's up and down mismatch at its lowest code
-   acting over the 375 ps reset pulse: 4% of it gives 15 ps. This is open: the
-   pump bench must be run at code 0 in the loop's conditions, and the up path
-   needs a delay that matches the dn path.
+   up pulse (the 90 ps skew above). The charge_pump bench run once at code 0
+   (vctrl held at 0.6 V) gives the same static offset, −15.6 ps, with up and
+   down currents of 102.8 and 103.6 µA. That 0.8% mismatch accounts for about
+   3 ps over the 375 ps reset pulse, so most of the offset comes from the
+   switching at code 0, where the 90 ps skew between the up and dn pulses is
+   the largest asymmetry seen. At code 3 the same bench gives 0.95 ps. This is
+   open: the up path needs a delay that matches the dn path, and the offset
+   must be checked at code 0, the loop's code, rather than at code 3.
+
+Benches
+-------
+
+Printed values split by solver notes
+   ngspice writes notes on stderr, and with both streams in one log a note
+   could land inside a printed line, which lost a value. The bench library
+   keeps stderr in its own file and checks both for errors.
+
+Kit cells defined twice under signoff
+   The signoff netlist carries the kit cells that the listed cells use, once
+   for each such cell, and the loop bench also included the kit's whole cell
+   library. ngspice reported the redefinitions, which the bench library takes
+   as an error, so the first loop runs under signoff failed at once. The kit
+   library is now included only when the netlist has no kit cells, and a
+   repeated kit cell is accepted while a repeated cell of the project's own
+   still fails the run.
+
+Quantised edges of the behavioural divider
+   The behavioural divider samples its input once a time step, so its edges
+   carry up to 2.6 ps of error and its period is known only to 1e-3. The lock
+   point search on the behavioural divider accepts 1e-3 instead of 2e-5. Runs
+   under signoff never use the stand-ins.
+
+alter with a vector failed in the oscillator bench
+   ngspice would not take an alter whose value was a vector expression, so the
+   AC sweep over the codes sets parameters with alterparam and resets the
+   circuit instead.
+
