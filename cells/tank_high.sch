@@ -256,11 +256,11 @@ C {lab_pin.sym} 880 1540 0 0 {name=l148 lab=bank4}
 C {lab_pin.sym} 920 1570 0 1 {name=l149 lab=vss}
 C {lab_pin.sym} 920 1540 0 1 {name=l150 lab=vss}
 T {pulls y4 to ground when on, sized to settle the bit within 0.3 ns} 940 1470 0 0 0.2 0.2 {}
-C {capa.sym} 1200 1540 0 0 {name=CWP m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1200 1540 0 0 {name=CWP m=1 value=10f}
 C {lab_pin.sym} 1200 1510 0 0 {name=l151 lab=tank_p}
 C {lab_pin.sym} 1200 1570 0 0 {name=l152 lab=vss}
 T {wire load} 1240 1470 0 0 0.2 0.2 {}
-C {capa.sym} 1500 1540 0 0 {name=CWN m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1500 1540 0 0 {name=CWN m=1 value=10f}
 C {lab_pin.sym} 1500 1510 0 0 {name=l153 lab=tank_n}
 C {lab_pin.sym} 1500 1570 0 0 {name=l154 lab=vss}
 T {wire load} 1540 1470 0 0 0.2 0.2 {}

@@ -260,11 +260,11 @@ C {lab_pin.sym} 1180 1540 0 0 {name=l150 lab=bank4}
 C {lab_pin.sym} 1220 1570 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 1220 1540 0 1 {name=l152 lab=vss}
 T {pulls y4 to ground when on, sized to settle the bit within 0.3 ns} 1240 1470 0 0 0.2 0.2 {}
-C {capa.sym} 1500 1540 0 0 {name=CWP m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1500 1540 0 0 {name=CWP m=1 value=20f}
 C {lab_pin.sym} 1500 1510 0 0 {name=l153 lab=tank_p}
 C {lab_pin.sym} 1500 1570 0 0 {name=l154 lab=vss}
 T {wire load} 1540 1470 0 0 0.2 0.2 {}
-C {capa.sym} 0 1760 0 0 {name=CWN m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 0 1760 0 0 {name=CWN m=1 value=20f}
 C {lab_pin.sym} 0 1730 0 0 {name=l155 lab=tank_n}
 C {lab_pin.sym} 0 1790 0 0 {name=l156 lab=vss}
 T {wire load} 40 1690 0 0 0.2 0.2 {}
