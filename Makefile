@@ -7,18 +7,24 @@ XSCHEMRC := $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all cells loop unit signoff test plots clean
+.PHONY: all cells python loop unit signoff test plots clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# Python packages of the model and tests, installed into the build folder
+PYTHON_DEPS := build/python
+PYTHON_PACKAGES := scipy matplotlib pytest
+export PYTHONPATH := $(CURDIR)/$(PYTHON_DEPS)$(if $(PYTHONPATH),:$(PYTHONPATH))
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
 all: cells
 
 # Main job: the locked loop at the typical corner
-loop: cells
+loop: cells python
 	signoff sim signoff/pll.toml loop --corner typ
 
 # Datasheet plots, from design runs of the oscillator and loop benches at typ
-plots: cells
+plots: cells python
 	signoff sim signoff/pll.toml oscillator --corner typ
 	python3 doc/plot.py tuning --log build/signoff/pll.sim.oscillator/spec/oscillator/typ/command.log \
 	  --run "oscillator bench, typ, schematic" --output doc/plots/tuning_typ.png
@@ -27,15 +33,22 @@ plots: cells
 	  --log build/signoff/pll.sim.loop/spec/loop/typ/command.log --vdd 1.2 \
 	  --run "loop bench, typ, schematic" --output doc/plots/lock_typ.png
 
-unit:
+unit: python
 	python3 -m pytest -v tests
 
-signoff: cells
+signoff: cells python
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 test: cells unit signoff
 
 cells: $(NETLISTS)
+
+python: $(PYTHON_DEPS)/.installed
+
+$(PYTHON_DEPS)/.installed:
+	@echo "installing $(PYTHON_PACKAGES) into $(PYTHON_DEPS)"
+	python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check --target $(PYTHON_DEPS) $(PYTHON_PACKAGES)
+	touch $@
 
 # Netlist each leaf cell as a subcircuit. xschem needs its user folder,
 # and an in-memory undo buffer when several run at once.

@@ -52,9 +52,9 @@ You need the tools installed on the design machine (xschem, ngspice 45 with the 
 | Command | What it does |
 |---|---|
 | `make loop` | Runs the main job: the closed loop on transistors at the typical corner, 40 reference cycles at 7.5 GHz from lock with a 20 ps phase step. |
-| `make test` | Netlists every cell, runs the unit tests, and runs `signoff run` on every configuration in `signoff/`. |
+| `make test` | Installs SciPy, Matplotlib and pytest from PyPI into `build/python` (every target that runs Python uses them), netlists every cell, runs the unit tests, and runs `signoff run` on every configuration in `signoff/`. |
 | `make plots` | Remakes the datasheet plots from runs of the oscillator and loop benches at typ. |
-| `.ci/run` | What CI runs: installs SciPy, Matplotlib and pytest from PyPI into `build/python`, then `make test`, then prints `signoff/pending` and its run time. |
+| `.ci/run` | What CI runs: `make test`, then it prints `signoff/pending` and its run time. |
 
 While designing, run one bench at one corner, for example `signoff sim signoff/pll.toml oscillator --corner typ`, or `tclsh benches/oscillator.tcl --corner slow_cold` for the crossings of the specification's ranges, which signoff does not run.
 
