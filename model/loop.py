@@ -1,0 +1,581 @@
+# Phase-domain loop model
+
+import argparse
+import json
+import math
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.optimize import brentq, minimize_scalar
+
+from model.measure import MeasureError, format_figures
+
+BANDS = ("low", "high")
+WINDOW_CLOCKS = 128
+LOCK_WAIT_WINDOWS = 16
+CLOSE_PHASES = 8
+OPEN_CYCLES = 2
+GAIN_BOUNDS = (0.1, 10.0)
+GAIN_GRID = 49
+TIME_TOLERANCE = 1e-17
+
+TOP_KEYS = ("corner", "reference_hz", "preset_vctrl_v", "vctrl_min_v", "vctrl_max_v", "bands")
+BAND_KEYS = ("ratio", "code", "lock_vctrl_v", "kvco_hz_per_v", "f_preset_hz", "icp_up_a", "icp_dn_a",
+             "r_ohm", "c1_f", "c2_f", "c_load_f", "reset_pulse_s", "offset_s", "phase_window_s")
+RUN_KEYS = ("errors_ps", "step_ps", "vctrl_v", "vzero_v")
+
+
+@dataclass(frozen=True)
+class Band:
+    name: str
+    ratio: int
+    code: int
+    lock_vctrl: float
+    kvco: float
+    f_preset: float
+    icp_up: float
+    icp_dn: float
+    r: float
+    c1: float
+    c2: float
+    c_load: float
+    reset_pulse: float
+    offset: float
+    phase_window: float
+
+    @property
+    def icp(self):
+        return (self.icp_up + self.icp_dn) / 2
+
+
+@dataclass(frozen=True)
+class Loop:
+    corner: str
+    reference: float
+    preset_vctrl: float
+    vctrl_min: float
+    vctrl_max: float
+    bands: dict
+
+    @property
+    def period(self):
+        return 1 / self.reference
+
+    @property
+    def window(self):
+        # The logic clock is the reference halved
+        return WINDOW_CLOCKS * 2 * self.period
+
+
+# Parameters
+
+def read_json(path):
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    try:
+        return json.loads(text)
+    except json.JSONDecodeError as error:
+        raise MeasureError(f"{path} is not JSON: {error}") from None
+
+
+def finite(value, where, integer=False):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise MeasureError(f"{where} is not a number: {value!r}")
+    if not math.isfinite(value):
+        raise MeasureError(f"{where} is not a finite number: {value!r}")
+    if integer:
+        if value != int(value):
+            raise MeasureError(f"{where} is not an integer: {value!r}")
+        return int(value)
+    return float(value)
+
+
+def number(table, key, where, integer=False):
+    if not isinstance(table, dict):
+        raise MeasureError(f"{where} is not an object")
+    if key not in table:
+        raise MeasureError(f"{where} has no key {key}")
+    return finite(table[key], f"{where}.{key}", integer)
+
+
+def require(condition, message):
+    if not condition:
+        raise MeasureError(message)
+
+
+def read_band(table, name, reference):
+    where = f"bands.{name}"
+    values = {key: number(table, key, where, integer=key in ("ratio", "code")) for key in BAND_KEYS}
+    band = Band(
+        name=name,
+        ratio=values["ratio"],
+        code=values["code"],
+        lock_vctrl=values["lock_vctrl_v"],
+        kvco=values["kvco_hz_per_v"],
+        f_preset=values["f_preset_hz"],
+        icp_up=values["icp_up_a"],
+        icp_dn=values["icp_dn_a"],
+        r=values["r_ohm"],
+        c1=values["c1_f"],
+        c2=values["c2_f"],
+        c_load=values["c_load_f"],
+        reset_pulse=values["reset_pulse_s"],
+        offset=values["offset_s"],
+        phase_window=values["phase_window_s"],
+    )
+
+    require(band.ratio >= 1, f"{where}.ratio must be at least 1")
+    for key in ("kvco_hz_per_v", "f_preset_hz", "icp_up_a", "icp_dn_a", "r_ohm", "c1_f", "c2_f",
+                "reset_pulse_s", "phase_window_s"):
+        require(values[key] > 0, f"{where}.{key} must be positive")
+    require(band.c_load >= 0, f"{where}.c_load_f must not be negative")
+    require(band.reset_pulse < 1 / reference, f"{where}.reset_pulse_s must be shorter than the reference period")
+    require(abs(band.offset) < 0.5 / reference, f"{where}.offset_s must be under half a reference period")
+    return band
+
+
+def read_params(path):
+    table = read_json(path)
+    require(isinstance(table, dict), f"{path} does not hold an object")
+    for key in TOP_KEYS:
+        require(key in table, f"{path} has no key {key}")
+    require(isinstance(table["corner"], str), f"corner is not a string: {table['corner']!r}")
+    require(isinstance(table["bands"], dict), "bands is not an object")
+
+    reference = number(table, "reference_hz", "params")
+    require(reference > 0, "reference_hz must be positive")
+    bands = {}
+    for name in BANDS:
+        require(name in table["bands"], f"bands has no band {name}")
+        bands[name] = read_band(table["bands"][name], name, reference)
+
+    loop = Loop(
+        corner=table["corner"],
+        reference=reference,
+        preset_vctrl=number(table, "preset_vctrl_v", "params"),
+        vctrl_min=number(table, "vctrl_min_v", "params"),
+        vctrl_max=number(table, "vctrl_max_v", "params"),
+        bands=bands,
+    )
+    require(loop.vctrl_min < loop.preset_vctrl < loop.vctrl_max, "preset_vctrl_v must lie inside the vctrl window")
+
+    # Refuse a tuning line that stops the oscillator inside the window
+    for band in bands.values():
+        for vctrl in (loop.vctrl_min, loop.vctrl_max):
+            for f0, v0 in ((band.ratio * reference, band.lock_vctrl), (band.f_preset, loop.preset_vctrl)):
+                require(f0 + band.kvco * (vctrl - v0) > 0,
+                        f"bands.{band.name}: the tuning line reaches zero frequency inside the vctrl window")
+    return loop
+
+
+# Open loop
+
+def impedance(band, s):
+    # R in series with C1, in parallel with C2 and the vctrl load
+    shunt = band.c2 + band.c_load
+    return (1 + s * band.r * band.c1) / (s * (band.c1 + shunt) + s**2 * band.r * band.c1 * shunt)
+
+
+def open_loop(band, frequency, delay):
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    detector = band.icp / (2 * np.pi)
+    oscillator = 2 * np.pi * band.kvco / (band.ratio * s)
+    return detector * impedance(band, s) * oscillator * np.exp(-s * delay)
+
+
+def crossover(band, delay):
+    # |G| falls monotonically, so the unity-gain point is bracketed on a log axis
+    def log_gain(exponent):
+        return math.log(abs(open_loop(band, 10.0**exponent, 0.0)))
+
+    frequency = 10.0 ** brentq(log_gain, -3.0, 13.0, xtol=1e-13)
+    omega = 2 * np.pi * frequency
+    phase = np.angle(open_loop(band, frequency, 0.0)) - omega * delay
+    margin = 180.0 + math.degrees(phase)
+    return frequency, margin
+
+
+def closed_loop_3db(band, delay, frequency_crossover):
+    def level(frequency):
+        gain = open_loop(band, frequency, delay)
+        return np.abs(gain / (1 + gain))
+
+    # Find the first fall below -3 dB from low frequency
+    frequency = np.geomspace(frequency_crossover / 100, frequency_crossover * 100, 2001)
+    below = np.flatnonzero(level(frequency) < 1 / math.sqrt(2))
+    require(below.size and below[0] > 0, f"{band.name} band: no closed-loop -3 dB point found")
+    low, high = frequency[below[0] - 1], frequency[below[0]]
+    return brentq(lambda f: level(f) - 1 / math.sqrt(2), low, high, xtol=1e-6 * low)
+
+
+# Event simulation of the pump, filter and oscillator
+
+class EventLoop:
+    def __init__(self, loop, band, tuning, gain=1.0):
+        self.band = band
+        self.vctrl_min = loop.vctrl_min
+        self.vctrl_max = loop.vctrl_max
+        self.period = loop.period
+        self.f0, self.v0 = tuning
+
+        # Filter constants
+        self.shunt = band.c2 + band.c_load
+        self.total = band.c1 + self.shunt
+        self.tau = band.r * band.c1 * self.shunt / self.total
+        self.tau_zero = band.r * band.c1
+
+        # Pump currents
+        # The offset run measures this PFD and pump as they are, up and down
+        # mismatch included, so the reset pulse carries the whole charge that
+        # puts the lock point at offset_s and the mismatch is not added twice.
+        self.up_current = gain * band.icp_up
+        self.dn_current = gain * band.icp_dn
+        branch = self.up_current if band.offset > 0 else self.dn_current
+        offset_charge = -branch * band.offset
+        mismatch_charge = (self.up_current - self.dn_current) * band.reset_pulse
+        residual_charge = offset_charge - mismatch_charge
+        self.reset_current = (mismatch_charge + residual_charge) / band.reset_pulse
+
+        self.time = 0.0
+        self.vctrl = tuning[1]
+        self.vzero = tuning[1]
+        self.remaining = float(band.ratio)
+        self.closed_at = 0.0
+        self.next_ref = 0.0
+        self.up = self.dn = False
+        self.up_since = self.dn_since = None
+        self.reset_end = None
+        self.ref_edges = []
+        self.fb_edges = []
+        self.pulses = []
+
+    # Filter over one interval
+
+    def free(self, vctrl, vzero, current, t):
+        # Exact solution: the total charge ramps, vctrl - vzero relaxes with tau
+        charge = self.shunt * vctrl + self.band.c1 * vzero
+        final = current * self.band.r * self.band.c1 / self.total
+        decay = math.exp(-t / self.tau)
+        split = final + (vctrl - vzero - final) * decay
+        charge_area = charge * t + current * t * t / 2
+        split_area = final * t + (vctrl - vzero - final) * self.tau * (1 - decay)
+        v = (charge + current * t + self.band.c1 * split) / self.total
+        z = (charge + current * t - self.shunt * split) / self.total
+        area = (charge_area + self.band.c1 * split_area) / self.total
+        return v, z, area
+
+    def step(self, vctrl, vzero, current, t):
+        if current == 0 or t <= 0:
+            return self.free(vctrl, vzero, current, t)
+        side = 1.0 if current > 0 else -1.0
+        rail = self.vctrl_max if current > 0 else self.vctrl_min
+
+        # Find where vctrl meets the rail, if it does
+        pinned = side * (vctrl - rail) >= 0 and side * (current - (rail - vzero) / self.band.r) >= 0
+        if pinned:
+            reach, vzero_rail, area = 0.0, vzero, 0.0
+        else:
+            v, z, area = self.free(vctrl, vzero, current, t)
+            if side * (v - rail) <= 0:
+                return v, z, area
+
+            # A convex vctrl can dip before it rises, so search after its turn
+            start = 0.0
+            excess = vctrl - vzero - current * self.band.r * self.band.c1 / self.total
+            ratio = self.tau * current / (self.band.c1 * excess) if excess else 0.0
+            if 0 < ratio < 1:
+                start = min(-self.tau * math.log(ratio), t)
+            reach = brentq(lambda u: side * (self.free(vctrl, vzero, current, u)[0] - rail), start, t,
+                           xtol=TIME_TOLERANCE)
+            _, vzero_rail, area = self.free(vctrl, vzero, current, reach)
+
+        # Hold vctrl at the rail while C1 charges through R
+        rest = t - reach
+        z = rail + (vzero_rail - rail) * math.exp(-rest / self.tau_zero)
+        return rail, z, area + rail * rest
+
+    def advance(self, vctrl, vzero, current, t):
+        v, z, area = self.step(vctrl, vzero, current, t)
+        return self.f0 * t + self.band.kvco * (area - self.v0 * t), v, z
+
+    # Phase detector
+
+    def current(self):
+        if self.time < self.closed_at:
+            return 0.0
+        if self.reset_end is not None:
+            return self.reset_current
+        return self.up_current * self.up - self.dn_current * self.dn
+
+    def ref_edge(self):
+        t = self.next_ref
+        self.ref_edges.append(t)
+        self.next_ref = t + self.period
+
+        # An edge that finds its flip-flop set, reset pulse included, is lost
+        if not self.up:
+            self.up, self.up_since = True, t
+            if self.dn:
+                self.start_reset(t)
+
+    def fb_edge(self):
+        t = self.time
+        self.fb_edges.append(t)
+        self.remaining = float(self.band.ratio)
+        if not self.dn:
+            self.dn, self.dn_since = True, t
+            if self.up:
+                self.start_reset(t)
+
+    def start_reset(self, t):
+        self.pulses.append((self.up_since, self.dn_since))
+        self.reset_end = t + self.band.reset_pulse
+
+    def end_reset(self):
+        self.up = self.dn = False
+        self.up_since = self.dn_since = None
+        self.reset_end = None
+
+    # Main loop
+
+    def run(self, until):
+        while True:
+            current = self.current()
+            events = [self.next_ref, until]
+            if self.reset_end is not None:
+                events.append(self.reset_end)
+            if self.time < self.closed_at:
+                events.append(self.closed_at)
+            stop = min(events)
+            span = stop - self.time
+
+            # Fire an fb edge inside this interval
+            if self.remaining <= 0:
+                self.fb_edge()
+                continue
+            cycles, v, z = self.advance(self.vctrl, self.vzero, current, span)
+            if cycles >= self.remaining:
+                start = (self.vctrl, self.vzero)
+                reach = brentq(lambda u: self.advance(*start, current, u)[0] - self.remaining, 0.0, span,
+                               xtol=TIME_TOLERANCE)
+                _, self.vctrl, self.vzero = self.advance(*start, current, reach)
+                self.time += reach
+                self.remaining = 0.0
+                self.fb_edge()
+                continue
+            self.vctrl, self.vzero = v, z
+            self.remaining -= cycles
+            self.time = stop
+
+            # Scheduled events, in this order at a common instant
+            if self.reset_end is not None and self.time >= self.reset_end:
+                self.end_reset()
+            if self.time >= self.next_ref:
+                self.ref_edge()
+            if self.time >= until:
+                return
+
+    def phase_flag_spans(self):
+        # Spans over which one pulse has outlasted the other by the window
+        spans = [(min(up, dn) + self.band.phase_window, max(up, dn)) for up, dn in self.pulses]
+        if self.reset_end is None and self.up != self.dn:
+            since = self.up_since if self.up else self.dn_since
+            spans.append((since + self.band.phase_window, self.time))
+        return [(start, end) for start, end in spans if end > start]
+
+
+# Step response
+
+def step_response(loop, band, vctrl, vzero, first_error, cycles, gain=1.0):
+    require(loop.vctrl_min <= vctrl <= loop.vctrl_max and loop.vctrl_min <= vzero <= loop.vctrl_max,
+            "vctrl_v and vzero_v must lie inside the vctrl window")
+    require(abs(first_error) < loop.period / 2, "the first error must be under half a reference period")
+    model = EventLoop(loop, band, (band.ratio * loop.reference, band.lock_vctrl), gain)
+    model.vctrl, model.vzero = vctrl, vzero
+
+    # Start at the first edge, with the oscillator placed so that fb meets e_1
+    if first_error < 0:
+        model.time = first_error
+        model.remaining = 0.0
+    else:
+        model.remaining = model.advance(vctrl, vzero, model.up_current, first_error)[0]
+    model.closed_at = model.time
+
+    while len(model.fb_edges) < cycles or len(model.ref_edges) < cycles:
+        model.run(model.time + loop.period)
+    errors = np.array(model.fb_edges[:cycles]) - np.array(model.ref_edges[:cycles])
+    return errors, model
+
+
+# Acquisition and the lock rule
+
+def window_counts(edges, window, windows, parity):
+    halved = np.asarray(edges)[parity::2]
+    return np.histogram(halved, bins=window * np.arange(windows + 1))[0]
+
+
+def window_flags(spans, window, windows):
+    flags = np.zeros(windows, dtype=bool)
+    for start, end in spans:
+        first = max(int(start // window), 0)
+        last = min(int(math.ceil(end / window)), windows)
+        flags[first:last] = True
+    return flags
+
+
+def lock_window(counts, flags):
+    # Window 1 is blanking; lock needs two good windows running from window 2
+    total = 0
+    good = []
+    for k, (count, flag) in enumerate(zip(counts, flags), start=1):
+        total += int(count) - WINDOW_CLOCKS
+        good.append(k >= 2 and abs(total) <= 1 and not flag)
+        if k >= 3 and good[-1] and good[-2]:
+            return k
+    return None
+
+
+def lock_instant(edges, spans, window, windows):
+    # Worst of the two states of the fb halver
+    flags = window_flags(spans, window, windows)
+    found = [lock_window(window_counts(edges, window, windows, parity), flags) for parity in (0, 1)]
+    return None if None in found else max(found) * window
+
+
+def acquire_once(loop, band, phase):
+    model = EventLoop(loop, band, (band.f_preset, loop.preset_vctrl))
+    model.vctrl = model.vzero = loop.preset_vctrl
+
+    # Run the PFD open before the close, with the first fb edge after it at phase x Tref
+    start = -OPEN_CYCLES * loop.period
+    fb_period = band.ratio / band.f_preset
+    first_fb = phase * loop.period
+    last_fb = first_fb - math.ceil((first_fb - start) / fb_period) * fb_period
+    model.time = start
+    model.next_ref = start
+    model.remaining = band.ratio - (start - last_fb) * band.f_preset
+    model.closed_at = 0.0
+
+    window = loop.window
+    for windows in range(1, LOCK_WAIT_WINDOWS + 1):
+        model.run(windows * window)
+        edges = [t for t in model.fb_edges if t >= 0]
+        instant = lock_instant(edges, model.phase_flag_spans(), window, windows)
+        if instant is not None:
+            return instant
+    return math.inf
+
+
+def acquire(loop, band):
+    # Worst of fixed fb phases at the close
+    phases = np.arange(CLOSE_PHASES) / CLOSE_PHASES
+    return max(acquire_once(loop, band, phase) for phase in phases)
+
+
+# Figures
+
+def band_figures(loop, band):
+    delay = loop.period / 2
+    bandwidth, margin = crossover(band, delay)
+    corner = closed_loop_3db(band, delay, bandwidth)
+    return bandwidth, margin, corner, acquire(loop, band)
+
+
+def loop_figures(loop):
+    results = {name: band_figures(loop, band) for name, band in loop.bands.items()}
+    figures = {}
+    for name in BANDS:
+        figures[f"bw_{name}_mhz"] = results[name][0] / 1e6
+    for name in BANDS:
+        figures[f"pm_{name}_deg"] = results[name][1]
+    for name in BANDS:
+        figures[f"f3db_{name}_mhz"] = results[name][2] / 1e6
+    for name in BANDS:
+        figures[f"lock_time_{name}_us"] = results[name][3] * 1e6
+    figures["lock_time_us"] = max(figures[f"lock_time_{name}_us"] for name in BANDS)
+    figures["locked_bands"] = sum(math.isfinite(results[name][3]) for name in BANDS)
+    return figures
+
+
+# Comparison with the transistor step
+
+def read_run(path):
+    table = read_json(path)
+    require(isinstance(table, dict), f"{path} does not hold an object")
+    for key in RUN_KEYS:
+        require(key in table, f"{path} has no key {key}")
+    errors = table["errors_ps"]
+    require(isinstance(errors, list) and len(errors) >= 2, "errors_ps must be a list of at least 2 numbers")
+    values = [finite(value, f"errors_ps[{k}]") for k, value in enumerate(errors)]
+    step = number(table, "step_ps", "run")
+    require(step > 0, "step_ps must be positive")
+    return np.array(values) * 1e-12, step * 1e-12, number(table, "vctrl_v", "run"), number(table, "vzero_v", "run")
+
+
+def fit_gain(loop, band, errors, vctrl, vzero):
+    def cost(log_gain):
+        model, _ = step_response(loop, band, vctrl, vzero, errors[0], errors.size, math.exp(log_gain))
+        return float(np.sum((model - errors) ** 2)) / 1e-24
+
+    # Grid first, so that the refinement starts in the right valley
+    grid = np.linspace(math.log(GAIN_BOUNDS[0]), math.log(GAIN_BOUNDS[1]), GAIN_GRID)
+    costs = [cost(x) for x in grid]
+    best = int(np.argmin(costs))
+    require(0 < best < GAIN_GRID - 1,
+            f"the fitted gain lies at the search bound {math.exp(grid[best]):.3g}, so the loop gains differ too far")
+    result = minimize_scalar(cost, bounds=(grid[best - 1], grid[best + 1]), method="bounded",
+                             options={"xatol": 1e-7})
+    return math.exp(result.x)
+
+
+def compare(loop, band, errors, step, vctrl, vzero):
+    model, _ = step_response(loop, band, vctrl, vzero, errors[0], errors.size)
+    waveform = float(np.max(np.abs(model - errors))) / step * 100
+    gain = fit_gain(loop, band, errors, vctrl, vzero)
+    figures = {
+        "model_waveform_error_pct": waveform,
+        "model_gain_error_pct": abs(gain - 1) * 100,
+        "model_fitted_gain": gain,
+        "model_offset_ps": band.offset * 1e12,
+        "model_step_error_pct": max(waveform, abs(gain - 1) * 100),
+    }
+    width = max(2, len(str(errors.size)))
+    for k, value in enumerate(model, start=1):
+        figures[f"model_error_ps_{k:0{width}d}"] = value * 1e12
+    return figures
+
+
+# Command line
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.loop")
+    commands = parser.add_subparsers(dest="command", required=True)
+    figures = commands.add_parser("figures", help="bandwidth, phase margin and lock time of both bands")
+    figures.add_argument("--params", required=True, help="parameters file from the loop bench")
+    step = commands.add_parser("compare", help="phase-step response against a transistor run")
+    step.add_argument("--params", required=True, help="parameters file from the loop bench")
+    step.add_argument("--band", required=True, choices=BANDS)
+    step.add_argument("--run", required=True, help="transistor step run")
+    options = parser.parse_args(argv)
+
+    try:
+        loop = read_params(options.params)
+        if options.command == "figures":
+            result = loop_figures(loop)
+        else:
+            errors, step_size, vctrl, vzero = read_run(options.run)
+            result = compare(loop, loop.bands[options.band], errors, step_size, vctrl, vzero)
+    except MeasureError as error:
+        print(f"model failed: {error}", file=sys.stderr)
+        return 1
+
+    print("\n".join(format_figures(result)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

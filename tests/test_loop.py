@@ -1,0 +1,477 @@
+# Phase-domain model tests
+
+import json
+import math
+import subprocess
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import loop
+from model.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+EXAMPLE = ROOT / "tests" / "cases" / "loop_first_loop.json"
+REFERENCE = 250e6
+PERIOD = 1 / REFERENCE
+PICO = 1e-12
+
+
+def make_band(**changes):
+    values = dict(name="high", ratio=30, code=15, lock_vctrl=0.58, kvco=931e6, f_preset=7.51862e9,
+                  icp_up=103e-6, icp_dn=103e-6, r=5900.0, c1=49e-12, c2=1.6e-12, c_load=1.4e-12,
+                  reset_pulse=375e-12, offset=0.0, phase_window=200e-12)
+    values.update(changes)
+    return loop.Band(**values)
+
+
+def make_loop(**bands):
+    return loop.Loop(corner="typ", reference=REFERENCE, preset_vctrl=0.6, vctrl_min=0.3, vctrl_max=0.9,
+                     bands=bands)
+
+
+def parse_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+# Open loop
+
+@pytest.mark.parametrize("c1, c2, rounded", [(29e-12, 2.2e-12, 60.26), (13.2e-12, 1e-12, 60.28)])
+def test_margin_limit_of_third_order_loop(c1, c2, rounded):
+    # The margin of a loop without delay peaks at atan((b - 1) / (2 sqrt b)),
+    # b = 1 + C1/C2, at the geometric mean of its zero and pole
+    spread = 1 + c1 / c2
+    band = make_band(c1=c1, c2=c2, c_load=0.0, r=10e3, ratio=16, kvco=1e9)
+    zero = 1 / (band.r * band.c1)
+    omega = zero * math.sqrt(spread)
+    icp = band.ratio * omega**2 * (band.c1 + band.c2) / (band.kvco * math.sqrt(spread))
+    band = replace(band, icp_up=icp, icp_dn=icp)
+
+    frequency, margin = loop.crossover(band, delay=0.0)
+    print(f"C1/C2 {c1 / c2:.4f}: crossover {frequency / 1e6:.4f} MHz, margin {margin:.4f} deg")
+    assert frequency == pytest.approx(omega / (2 * math.pi), rel=1e-9)
+    assert margin == pytest.approx(math.degrees(math.atan((spread - 1) / (2 * math.sqrt(spread)))), abs=1e-6)
+    assert margin == pytest.approx(rounded, abs=0.005)
+
+    # Any other crossover gives less
+    for scale in (0.8, 1.25):
+        other = replace(band, icp_up=icp * scale**2, icp_dn=icp * scale**2)
+        assert loop.crossover(other, delay=0.0)[1] < margin - 0.5
+
+
+def second_order_band(damping=1.0, natural=2 * math.pi * 1e6):
+    # C2 and the load left out give the classic second-order loop
+    ratio, c1, kvco = 16, 49e-12, 1e9
+    icp = natural**2 * ratio * c1 / kvco
+    return make_band(ratio=ratio, c1=c1, c2=0.0, c_load=0.0, kvco=kvco, icp_up=icp, icp_dn=icp,
+                     r=2 * damping / (natural * c1)), natural
+
+
+def test_second_order_crossover_and_3db():
+    band, natural = second_order_band()
+    crossing = natural * math.sqrt(2 + math.sqrt(5))
+    corner = natural * math.sqrt(3 + math.sqrt(10))
+
+    frequency, margin = loop.crossover(band, delay=0.0)
+    print(f"crossover {frequency / 1e6:.4f} MHz, -3 dB {loop.closed_loop_3db(band, 0.0, frequency) / 1e6:.4f} MHz")
+    assert frequency == pytest.approx(crossing / (2 * math.pi), rel=1e-9)
+    assert margin == pytest.approx(math.degrees(math.atan(2 * crossing / natural)), abs=1e-6)
+    assert loop.closed_loop_3db(band, 0.0, frequency) == pytest.approx(corner / (2 * math.pi), rel=1e-5)
+
+
+@pytest.mark.parametrize("up_share", [1.0, 1.5, 0.5])
+def test_pump_current_is_the_mean_of_up_and_down(up_share):
+    band, _ = second_order_band()
+    split = replace(band, icp_up=band.icp_up * up_share, icp_dn=band.icp_dn * (2 - up_share))
+    assert loop.crossover(split, 0.0)[0] == pytest.approx(loop.crossover(band, 0.0)[0], rel=1e-9)
+
+
+def test_figures_carry_the_half_period_delay(monkeypatch):
+    monkeypatch.setattr(loop, "acquire", lambda lock, band: 3.072e-6)
+    band, _ = second_order_band()
+    figures = loop.loop_figures(make_loop(low=replace(band, name="low"), high=band))
+    frequency, margin = loop.crossover(band, 0.0)
+    assert figures["bw_high_mhz"] == pytest.approx(frequency / 1e6, rel=1e-9)
+    assert figures["pm_high_deg"] == pytest.approx(margin - math.degrees(math.pi * frequency * PERIOD), abs=1e-6)
+
+
+def test_sampling_delay_takes_its_phase():
+    band, _ = second_order_band()
+    frequency, margin = loop.crossover(band, delay=0.0)
+    delayed, delayed_margin = loop.crossover(band, delay=PERIOD / 2)
+    assert delayed == pytest.approx(frequency, rel=1e-9)
+    assert margin - delayed_margin == pytest.approx(math.degrees(2 * math.pi * frequency * PERIOD / 2), abs=1e-6)
+
+
+def test_vctrl_load_lowers_the_margin():
+    low_load = loop.crossover(make_band(c_load=0.5e-12), PERIOD / 2)[1]
+    high_load = loop.crossover(make_band(c_load=1.4e-12), PERIOD / 2)[1]
+    assert low_load > high_load
+
+
+# Step response
+
+def first_order_band(**changes):
+    # A huge C1 and a tiny C2 leave R alone, so each cycle's pump charge
+    # moves the phase by a = Kvco Icp R / (N fref) of its own width
+    values = dict(ratio=16, kvco=4e9, icp_up=10e-6, icp_dn=10e-6, r=25e3, c1=1e-6, c2=1e-18, c_load=0.0,
+                  lock_vctrl=0.6)
+    values.update(changes)
+    return make_band(**values)
+
+
+@pytest.mark.parametrize("first, icp_up, icp_dn", [
+    (20, 10e-6, 10e-6),
+    (-20, 10e-6, 10e-6),
+    (20, 10e-6, 5e-6),
+    (-20, 10e-6, 5e-6),
+])
+def test_first_order_limit(first, icp_up, icp_dn):
+    band = first_order_band(icp_up=icp_up, icp_dn=icp_dn)
+    branch = icp_up if first > 0 else icp_dn
+    gain = band.kvco * branch * band.r / (band.ratio * REFERENCE)
+
+    # A late fb edge ends its own up pulse, which has already sped the
+    # oscillator, so e(k+1) = e(k) / (1 + a). An early one starts the dn
+    # pulse, whose whole effect lands on the next cycle: e(k+1) = e(k) (1 - a).
+    errors, _ = loop.step_response(make_loop(high=band), band, 0.6, 0.6, first * PICO, 8)
+    factor = 1 / (1 + gain) if first > 0 else 1 - gain
+    expected = first * factor ** np.arange(8)
+    print("errors", np.round(errors / PICO, 4))
+    assert errors / PICO == pytest.approx(expected, abs=0.01)
+
+
+def test_first_order_offset_is_the_lock_point():
+    band = first_order_band(offset=5 * PICO)
+    gain = band.kvco * band.icp_up * band.r / (band.ratio * REFERENCE)
+    errors, _ = loop.step_response(make_loop(high=band), band, 0.6, 0.6, 20 * PICO, 8)
+    expected = 5 + 15 / (1 + gain) ** np.arange(8)
+    assert errors / PICO == pytest.approx(expected, abs=0.01)
+
+
+def test_second_cycle_by_hand():
+    # The up pulse's charge lands on C2 and the load, then shares with C1
+    band = make_band()
+    shunt = band.c2 + band.c_load
+    total = band.c1 + shunt
+    tau = band.r * band.c1 * shunt / total
+    charge = band.icp_up * 20 * PICO
+    area = charge / total * PERIOD + charge * (1 / shunt - 1 / total) * tau * (1 - math.exp(-PERIOD / tau))
+    second = 20 * PICO - band.kvco * area / (band.ratio * REFERENCE)
+
+    errors, model = loop.step_response(make_loop(high=band), band, band.lock_vctrl, band.lock_vctrl, 20 * PICO, 3)
+    print(f"second cycle {errors[1] / PICO:.4f} ps, by hand {second / PICO:.4f} ps")
+    assert errors[1] / PICO == pytest.approx(second / PICO, abs=0.003)
+    assert model.ref_edges[:3] == pytest.approx([0.0, PERIOD, 2 * PERIOD], abs=1e-18)
+
+
+def test_step_settles_without_drift():
+    # The integral node must stop moving once the error has gone
+    band = make_band(offset=3 * PICO, icp_dn=101e-6)
+    errors, model = loop.step_response(make_loop(high=band), band, band.lock_vctrl, band.lock_vctrl, 20 * PICO, 400)
+    tail = errors[-20:] / PICO
+    assert tail == pytest.approx(3.0, abs=0.01)
+    assert abs(np.mean(tail[::2]) - np.mean(tail[1::2])) < 1e-3
+    before = model.vzero
+    model.run(model.time + 50 * PERIOD)
+    assert abs(model.vzero - before) < 1e-6
+
+
+def test_vctrl_stays_inside_the_pump_window():
+    # A preset 10% away rails vctrl at the bottom of the window
+    band = make_band(f_preset=7.5e9 * 1.1)
+    lock = make_loop(high=band)
+    model = loop.EventLoop(lock, band, (band.f_preset, lock.preset_vctrl))
+    model.vctrl = model.vzero = lock.preset_vctrl
+    lowest = 1.0
+    for k in range(1, 400):
+        model.run(k * PERIOD)
+        lowest = min(lowest, model.vctrl)
+    assert lowest == pytest.approx(lock.vctrl_min, abs=1e-12)
+    assert model.vzero == pytest.approx(lock.vctrl_min, abs=5e-3)
+
+
+# Lock rule
+
+@pytest.mark.parametrize("case, counts, flagged, window", [
+    ("clean", [128] * 16, [], 3),
+    ("one ahead", [129] + [128] * 15, [], 3),
+    ("sampling jitter", [128, 129, 127, 129, 127] + [128] * 11, [], 3),
+    ("two ahead", [130] + [128] * 15, [], None),
+    ("drift", [128, 129, 129] + [128] * 13, [], None),
+    ("late window 3", [128, 128, 130, 126] + [128] * 12, [], 5),
+    ("flag in window 1", [128] * 16, [1], 3),
+    ("flag in window 2", [128] * 16, [2], 4),
+    ("flag in window 3", [128] * 16, [3], 5),
+    ("flag every window", [128] * 16, list(range(1, 17)), None),
+    ("late return", [131] + [128] * 10 + [125] + [128] * 4, [], 13),
+])
+def test_lock_rule(case, counts, flagged, window):
+    print(f"case: {case}")
+    flags = [k + 1 in flagged for k in range(len(counts))]
+    assert loop.lock_window(counts, flags) == window
+
+
+def test_window_counts_take_every_second_edge():
+    # An fb_half edge just after a window's end counts in the next window
+    window = 256 * PERIOD
+    edges = PERIOD * np.arange(1, 3 * 256 + 1)
+    for parity in (0, 1):
+        assert list(loop.window_counts(edges - PICO, window, 3, parity)) == [128, 128, 128]
+    assert list(loop.window_counts(edges + PICO, window, 3, 0)) == [128, 128, 128]
+    assert list(loop.window_counts(edges + PICO, window, 3, 1)) == [127, 128, 128]
+
+
+@pytest.mark.parametrize("extra, locked", [(3, (4, 3)), (-3, (3, 4))])
+def test_lock_instant_takes_the_worse_halver_state(extra, locked):
+    # fb runs three edges fast (or slow) in window 2 and back in window 3,
+    # which takes |S| to 2 in window 2 for one halver state only
+    window = 256 * PERIOD
+    edges = list(PERIOD * np.arange(1, 16 * 256 + 1) - PICO)
+    middle = 384 - 1
+    if extra > 0:
+        edges += [edges[middle] + PERIOD * (k + 1) / 4 for k in range(extra)]
+        del edges[640:640 + extra]
+    else:
+        del edges[middle:middle - extra]
+        edges += [edges[640] + PERIOD * (k + 1) / 4 for k in range(-extra)]
+    edges = sorted(edges)
+
+    found = [loop.lock_window(loop.window_counts(edges, window, 16, parity), [False] * 16) for parity in (0, 1)]
+    assert tuple(found) == locked
+    assert loop.lock_instant(edges, [], window, 16) == pytest.approx(4 * window)
+    assert loop.lock_instant(edges, [(window * 3.5, window * 3.6)], window, 16) == pytest.approx(6 * window)
+
+
+def test_edge_inside_the_reset_pulse_is_lost():
+    # fb 3.7 ns late: its reset pulse swallows the next ref edge, so the
+    # detector then sees fb 300 ps early
+    band = make_band(icp_up=1e-15, icp_dn=1e-15)
+    lock = make_loop(high=band)
+    frequency = band.ratio * REFERENCE
+    model = loop.EventLoop(lock, band, (frequency, band.lock_vctrl))
+    model.remaining = 3.7e-9 * frequency
+    model.run(9e-9)
+    assert np.array(model.pulses) == pytest.approx(np.array([(0.0, 3.7e-9), (8e-9, 7.7e-9)]), abs=1e-15)
+    spans = [(0.2e-9, 3.7e-9), (7.9e-9, 8e-9)]
+    assert np.array(model.phase_flag_spans()) == pytest.approx(np.array(spans), abs=1e-15)
+
+
+def test_window_flags_cover_each_span():
+    window = 1.0
+    assert list(loop.window_flags([(0.2, 0.3)], window, 4)) == [True, False, False, False]
+    assert list(loop.window_flags([(1.9, 3.1)], window, 4)) == [False, True, True, True]
+
+
+def test_example_locks_at_the_third_window():
+    band = make_band()
+    assert loop.acquire(make_loop(high=band), band) == pytest.approx(3 * 256 * PERIOD)
+
+
+def test_railed_loop_never_locks(monkeypatch):
+    monkeypatch.setattr(loop, "CLOSE_PHASES", 2)
+    band = make_band(f_preset=7.5e9 * 1.1)
+    assert loop.acquire(make_loop(high=band), band) == math.inf
+
+
+# Worst picks
+
+@pytest.mark.parametrize("low, high, worst, locked", [
+    (4.096, 3.072, 4.096, 2),
+    (3.072, 4.096, 4.096, 2),
+    (math.inf, 3.072, math.inf, 1),
+    (3.072, math.inf, math.inf, 1),
+])
+def test_lock_time_is_the_later_band(monkeypatch, low, high, worst, locked):
+    times = {"low": low * 1e-6, "high": high * 1e-6}
+    monkeypatch.setattr(loop, "acquire", lambda lock, band: times[band.name])
+    lock = make_loop(low=make_band(name="low", ratio=16, kvco=560e6), high=make_band())
+    figures = loop.loop_figures(lock)
+    assert figures["lock_time_low_us"] == pytest.approx(low)
+    assert figures["lock_time_high_us"] == pytest.approx(high)
+    assert figures["lock_time_us"] == pytest.approx(worst)
+    assert figures["locked_bands"] == locked
+
+
+@pytest.mark.parametrize("slow_phase", [0, 5])
+def test_lock_time_is_the_worst_phase(monkeypatch, slow_phase):
+    phases = np.arange(loop.CLOSE_PHASES) / loop.CLOSE_PHASES
+    monkeypatch.setattr(loop, "acquire_once",
+                        lambda lock, band, phase: 4.096e-6 if phase == phases[slow_phase] else 3.072e-6)
+    band = make_band()
+    assert loop.acquire(make_loop(high=band), band) == pytest.approx(4.096e-6)
+
+
+# Comparison
+
+def write_run(path, errors, vctrl=0.5804, vzero=0.5802):
+    path.write_text(json.dumps({"errors_ps": list(errors / PICO), "step_ps": 20,
+                                "vctrl_v": vctrl, "vzero_v": vzero}))
+    return path
+
+
+@pytest.mark.parametrize("gain", [1.3, 0.7, 2.0])
+def test_compare_recovers_the_gain(tmp_path, capsys, gain):
+    lock = loop.read_params(EXAMPLE)
+    band = replace(lock.bands["high"], offset=3 * PICO)
+    errors, _ = loop.step_response(lock, band, 0.5804, 0.5802, 20 * PICO, 40, gain)
+
+    # Write the band's offset into the parameters file
+    params = json.loads(EXAMPLE.read_text())
+    params["bands"]["high"]["offset_s"] = 3e-12
+    params_path = tmp_path / "params.json"
+    params_path.write_text(json.dumps(params))
+
+    status = loop.main(["compare", "--params", str(params_path), "--band", "high",
+                        "--run", str(write_run(tmp_path / "run.json", errors))])
+    output = capsys.readouterr()
+    assert status == 0, output.err
+    figures = parse_figures(output.out)
+    print({name: value for name, value in figures.items() if "error_ps" not in name})
+    assert figures["model_fitted_gain"] == pytest.approx(gain, abs=1e-3)
+    assert figures["model_gain_error_pct"] == pytest.approx(abs(gain - 1) * 100, abs=0.1)
+    assert figures["model_offset_ps"] == pytest.approx(3.0)
+    assert figures["model_step_error_pct"] >= figures["model_gain_error_pct"]
+    assert figures["model_step_error_pct"] >= figures["model_waveform_error_pct"]
+    assert figures["model_error_ps_01"] == pytest.approx(20.0, abs=1e-6)
+    assert len([name for name in figures if name.startswith("model_error_ps_")]) == 40
+
+
+def test_compare_of_the_model_itself(tmp_path, capsys):
+    lock = loop.read_params(EXAMPLE)
+    errors, _ = loop.step_response(lock, lock.bands["low"], 0.5804, 0.5802, -20 * PICO, 40)
+    status = loop.main(["compare", "--params", str(EXAMPLE), "--band", "low",
+                        "--run", str(write_run(tmp_path / "run.json", errors))])
+    figures = parse_figures(capsys.readouterr().out)
+    assert status == 0
+    assert figures["model_fitted_gain"] == pytest.approx(1.0, abs=1e-4)
+    assert figures["model_step_error_pct"] < 0.01
+
+
+def test_waveform_error_is_the_largest_cycle(tmp_path, capsys):
+    lock = loop.read_params(EXAMPLE)
+    errors, _ = loop.step_response(lock, lock.bands["high"], 0.5804, 0.5802, 20 * PICO, 40)
+    errors[12] += 3 * PICO
+    errors[30] -= 5 * PICO
+    loop.main(["compare", "--params", str(EXAMPLE), "--band", "high",
+               "--run", str(write_run(tmp_path / "run.json", errors))])
+    figures = parse_figures(capsys.readouterr().out)
+    assert figures["model_waveform_error_pct"] == pytest.approx(25.0, abs=0.01)
+
+
+# Inputs
+
+def damaged_params(tmp_path, how):
+    params = json.loads(EXAMPLE.read_text())
+    text = None
+    if how == "missing key":
+        del params["bands"]["high"]["kvco_hz_per_v"]
+    elif how == "missing band":
+        del params["bands"]["low"]
+    elif how == "not finite":
+        params["bands"]["low"]["c1_f"] = float("nan")
+    elif how == "string":
+        params["bands"]["high"]["r_ohm"] = "5.9k"
+    elif how == "fractional ratio":
+        params["bands"]["high"]["ratio"] = 30.5
+    elif how == "negative current":
+        params["bands"]["low"]["icp_dn_a"] = -1.03e-4
+    elif how == "preset outside":
+        params["preset_vctrl_v"] = 0.95
+    elif how == "bad json":
+        text = EXAMPLE.read_text()[:200]
+    path = tmp_path / "params.json"
+    path.write_text(text if text is not None else json.dumps(params))
+    return path
+
+
+@pytest.mark.parametrize("how, message", [
+    ("missing key", "no key kvco_hz_per_v"),
+    ("missing band", "no band low"),
+    ("not finite", "not a finite number"),
+    ("string", "not a number"),
+    ("fractional ratio", "not an integer"),
+    ("negative current", "must be positive"),
+    ("preset outside", "inside the vctrl window"),
+    ("bad json", "not JSON"),
+])
+def test_damaged_params_fail(tmp_path, capsys, how, message):
+    status = loop.main(["figures", "--params", str(damaged_params(tmp_path, how))])
+    output = capsys.readouterr()
+    assert status == 1
+    assert output.out == ""
+    assert output.err.startswith("model failed:")
+    assert message in output.err
+
+
+@pytest.mark.parametrize("run, message", [
+    ({"step_ps": 20, "vctrl_v": 0.58, "vzero_v": 0.58}, "no key errors_ps"),
+    ({"errors_ps": [20, float("nan")], "step_ps": 20, "vctrl_v": 0.58, "vzero_v": 0.58}, "not a finite number"),
+    ({"errors_ps": [20], "step_ps": 20, "vctrl_v": 0.58, "vzero_v": 0.58}, "at least 2"),
+    ({"errors_ps": [20, 19], "step_ps": 0, "vctrl_v": 0.58, "vzero_v": 0.58}, "step_ps must be positive"),
+    ({"errors_ps": [20, 19], "step_ps": 20, "vctrl_v": 0.95, "vzero_v": 0.58}, "inside the vctrl window"),
+])
+def test_damaged_run_fails(tmp_path, capsys, run, message):
+    path = tmp_path / "run.json"
+    path.write_text(json.dumps(run))
+    status = loop.main(["compare", "--params", str(EXAMPLE), "--band", "high", "--run", str(path)])
+    output = capsys.readouterr()
+    assert status == 1
+    assert output.out == ""
+    assert message in output.err
+
+
+def test_missing_files_fail(tmp_path, capsys):
+    assert loop.main(["figures", "--params", str(tmp_path / "absent.json")]) == 1
+    assert "cannot read" in capsys.readouterr().err
+    assert loop.main(["compare", "--params", str(EXAMPLE), "--band", "high",
+                      "--run", str(tmp_path / "absent.json")]) == 1
+    assert "cannot read" in capsys.readouterr().err
+
+
+def test_read_params_keeps_every_value():
+    lock = loop.read_params(EXAMPLE)
+    assert lock.bands["low"].ratio == 16 and lock.bands["high"].ratio == 30
+    assert lock.bands["high"].kvco == 931e6 and lock.bands["low"].kvco == 560e6
+    with pytest.raises(MeasureError):
+        loop.read_params(ROOT / "tests" / "cases" / "absent.json")
+
+
+# Command line
+
+def command(*arguments):
+    return subprocess.run([sys.executable, "-m", "model.loop", *arguments], cwd=ROOT,
+                          capture_output=True, text=True, timeout=120)
+
+
+def test_command_prints_the_example_figures():
+    result = command("figures", "--params", str(EXAMPLE))
+    assert result.returncode == 0, result.stderr
+    print(result.stdout)
+    figures = parse_figures(result.stdout)
+    assert list(figures) == ["bw_low_mhz", "bw_high_mhz", "pm_low_deg", "pm_high_deg", "f3db_low_mhz",
+                             "f3db_high_mhz", "lock_time_low_us", "lock_time_high_us", "lock_time_us",
+                             "locked_bands"]
+
+    # Mid-band asymptote: |G| = Icp Kvco R C1 / (2 pi f N (C1 + C2 + load))
+    for name, kvco, ratio in (("low", 560e6, 16), ("high", 931e6, 30)):
+        estimate = 103e-6 * kvco * 5900 * 49e-12 / (2 * math.pi * ratio * 52e-12)
+        assert figures[f"bw_{name}_mhz"] == pytest.approx(estimate / 1e6, rel=0.05)
+        assert figures[f"f3db_{name}_mhz"] > figures[f"bw_{name}_mhz"]
+        assert 55 < figures[f"pm_{name}_deg"] < 63
+    assert figures["lock_time_us"] == pytest.approx(3.072)
+    assert figures["locked_bands"] == 2
+
+
+def test_command_fails_on_a_missing_file(tmp_path):
+    result = command("figures", "--params", str(tmp_path / "absent.json"))
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr.startswith("model failed:")
