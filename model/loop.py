@@ -229,23 +229,20 @@ class EventLoop:
         self.tau_zero = band.r * band.c1
 
         # Pump currents
-        # The offset run measures this PFD and pump as they are, up and down
-        # mismatch included, so the reset pulse carries the whole charge that
-        # puts the lock point at offset_s and the mismatch is not added twice.
+        # The offset run measures this PFD and pump, up and down mismatch
+        # included, so the reset pulse carries the charge that puts the lock
+        # point at offset_s in place of the mismatch, which would count twice.
         self.up_current = gain * band.icp_up
         self.dn_current = gain * band.icp_dn
         branch = self.up_current if band.offset > 0 else self.dn_current
-        offset_charge = -branch * band.offset
-        mismatch_charge = (self.up_current - self.dn_current) * band.reset_pulse
-        residual_charge = offset_charge - mismatch_charge
-        self.reset_current = (mismatch_charge + residual_charge) / band.reset_pulse
+        self.reset_current = -branch * band.offset / band.reset_pulse
 
         self.time = 0.0
         self.vctrl = tuning[1]
         self.vzero = tuning[1]
         self.remaining = float(band.ratio)
         self.closed_at = 0.0
-        self.next_ref = 0.0
+        self.first_ref = 0.0
         self.up = self.dn = False
         self.up_since = self.dn_since = None
         self.reset_end = None
@@ -289,8 +286,8 @@ class EventLoop:
             ratio = self.tau * current / (self.band.c1 * excess) if excess else 0.0
             if 0 < ratio < 1:
                 start = min(-self.tau * math.log(ratio), t)
-            reach = brentq(lambda u: side * (self.free(vctrl, vzero, current, u)[0] - rail), start, t,
-                           xtol=TIME_TOLERANCE)
+            beyond = lambda u: side * (self.free(vctrl, vzero, current, u)[0] - rail)
+            reach = start if beyond(start) >= 0 else brentq(beyond, start, t, xtol=TIME_TOLERANCE)
             _, vzero_rail, area = self.free(vctrl, vzero, current, reach)
 
         # Hold vctrl at the rail while C1 charges through R
@@ -304,6 +301,10 @@ class EventLoop:
 
     # Phase detector
 
+    @property
+    def next_ref(self):
+        return self.first_ref + len(self.ref_edges) * self.period
+
     def current(self):
         if self.time < self.closed_at:
             return 0.0
@@ -314,7 +315,6 @@ class EventLoop:
     def ref_edge(self):
         t = self.next_ref
         self.ref_edges.append(t)
-        self.next_ref = t + self.period
 
         # An edge that finds its flip-flop set, reset pulse included, is lost
         if not self.up:
@@ -343,7 +343,7 @@ class EventLoop:
     # Main loop
 
     def run(self, until):
-        while True:
+        while self.time < until:
             current = self.current()
             events = [self.next_ref, until]
             if self.reset_end is not None:
@@ -376,8 +376,6 @@ class EventLoop:
                 self.end_reset()
             if self.time >= self.next_ref:
                 self.ref_edge()
-            if self.time >= until:
-                return
 
     def phase_flag_spans(self):
         # Spans over which one pulse has outlasted the other by the window
@@ -456,7 +454,7 @@ def acquire_once(loop, band, phase):
     first_fb = phase * loop.period
     last_fb = first_fb - math.ceil((first_fb - start) / fb_period) * fb_period
     model.time = start
-    model.next_ref = start
+    model.first_ref = start
     model.remaining = band.ratio - (start - last_fb) * band.f_preset
     model.closed_at = 0.0
 
@@ -472,8 +470,12 @@ def acquire_once(loop, band, phase):
 
 def acquire(loop, band):
     # Worst of fixed fb phases at the close
-    phases = np.arange(CLOSE_PHASES) / CLOSE_PHASES
-    return max(acquire_once(loop, band, phase) for phase in phases)
+    worst = 0.0
+    for phase in np.arange(CLOSE_PHASES) / CLOSE_PHASES:
+        worst = max(worst, acquire_once(loop, band, phase))
+        if math.isinf(worst):
+            break
+    return worst
 
 
 # Figures
