@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy import signal
 
 from model import loop
 from model.measure import MeasureError
@@ -170,6 +171,24 @@ def test_second_cycle_by_hand():
     print(f"second cycle {errors[1] / PICO:.4f} ps, by hand {second / PICO:.4f} ps")
     assert errors[1] / PICO == pytest.approx(second / PICO, abs=0.003)
     assert model.ref_edges[:3] == pytest.approx([0.0, PERIOD, 2 * PERIOD], abs=1e-18)
+
+
+@pytest.mark.parametrize("name", ["low", "high"])
+def test_event_model_follows_the_s_domain_loop(name):
+    # Phase-step error of the continuous loop, E = 1 / (1 + G), without delay
+    lock = loop.read_params(EXAMPLE)
+    band = lock.bands[name]
+    shunt = band.c2 + band.c_load
+    gain = np.array([band.r * band.c1, 1.0]) * band.icp * band.kvco / band.ratio
+    poles = np.array([band.r * band.c1 * shunt, band.c1 + shunt, 0.0, 0.0])
+    time = np.linspace(0, 60 * PERIOD, 6001)
+    _, response = signal.step(signal.lti(poles, np.polyadd(poles, gain)), T=time)
+    expected = 20 * np.interp(PERIOD * np.arange(60), time, response)
+
+    errors, _ = loop.step_response(lock, band, band.lock_vctrl, band.lock_vctrl, 20 * PICO, 60)
+    print("event", np.round(errors[::6] / PICO, 2))
+    print("s    ", np.round(expected[::6], 2))
+    assert errors / PICO == pytest.approx(expected, abs=1.0)
 
 
 def test_step_settles_without_drift():
