@@ -444,7 +444,7 @@ def lock_instant(edges, spans, window, windows):
     return None if None in found else max(found) * window
 
 
-def acquire_once(loop, band, phase):
+def preset_loop(loop, band, phase):
     model = EventLoop(loop, band, (band.f_preset, loop.preset_vctrl))
     model.vctrl = model.vzero = loop.preset_vctrl
 
@@ -457,7 +457,11 @@ def acquire_once(loop, band, phase):
     model.first_ref = start
     model.remaining = band.ratio - (start - last_fb) * band.f_preset
     model.closed_at = 0.0
+    return model
 
+
+def acquire_once(loop, band, phase):
+    model = preset_loop(loop, band, phase)
     window = loop.window
     for windows in range(1, LOCK_WAIT_WINDOWS + 1):
         model.run(windows * window)

@@ -283,6 +283,30 @@ def test_edge_inside_the_reset_pulse_is_lost():
     assert np.array(model.phase_flag_spans()) == pytest.approx(np.array(spans), abs=1e-15)
 
 
+def test_pulse_still_open_sets_the_flag():
+    # No fb edge at all: up stays on from the first ref edge
+    band = make_band()
+    model = loop.EventLoop(make_loop(high=band), band, (band.ratio * REFERENCE, band.lock_vctrl))
+    model.remaining = 1e9
+    model.run(10e-9)
+    assert model.pulses == []
+    assert np.array(model.phase_flag_spans()) == pytest.approx(np.array([(0.2e-9, 10e-9)]), abs=1e-15)
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.375, 0.875])
+def test_preset_places_the_first_fb_edge(phase):
+    # Keep the pump open to see the free-running edges
+    band = make_band()
+    model = loop.preset_loop(make_loop(high=band), band, phase)
+    model.closed_at = math.inf
+    model.run(2 * PERIOD)
+    edges = np.array(model.fb_edges)
+    fb_period = band.ratio / band.f_preset
+    assert edges[edges >= -1e-15][0] == pytest.approx(phase * PERIOD, abs=1e-15)
+    assert np.diff(edges) == pytest.approx(fb_period, abs=1e-15)
+    assert model.ref_edges[0] == pytest.approx(-loop.OPEN_CYCLES * PERIOD)
+
+
 def test_window_flags_cover_each_span():
     window = 1.0
     assert list(loop.window_flags([(0.2, 0.3)], window, 4)) == [True, False, False, False]
