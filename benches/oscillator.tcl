@@ -99,7 +99,14 @@ proc circuit {band bank_lines vctrl_source} {
         set level [expr {$name eq $enable ? 1 : 0}]
         lappend lines "v$name ${name}_drive 0 {$level*vdd}" "r$name ${name}_drive $name 200"
     }
-    lappend lines "iib_low 0 ib_low 50u" "iib_high 0 ib_high 50u"
+    lappend lines "ven_bias en_bias_drive 0 {vdd}" "ren_bias en_bias_drive en_bias 200"
+    lappend lines "xbias en_bias ib_low ib_high ib_divbuf ib_outbuf iref_cp vdd 0 bias"
+
+    # Buffer tails and the pump reference, each into its consumer's diode
+    foreach name {ib_divbuf ib_outbuf} {
+        lappend lines "xload_$name $name $name 0 0 sg13_lv_nmos w=10u l=0.5u ng=2"
+    }
+    lappend lines "xload_iref_cp iref_cp iref_cp 0 0 sg13_lv_nmos w=4u l=0.5u ng=1"
     lappend lines "xosc a_p a_n b_p b_n vctrl bank4 bank3 bank2 bank1 bank0 en_low en_high ib_low ib_high vdd 0 vco"
     foreach name {a_p a_n b_p b_n} {
         lappend lines "cload_$name $name 0 $buffer_load"

@@ -10,24 +10,24 @@ C {ipin.sym} -600 -280 0 0 {name=p3 lab=en}
 C {ipin.sym} -600 -240 0 0 {name=p4 lab=ibias}
 C {iopin.sym} -600 -200 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -600 -160 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=60u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=44u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=tank_p}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=tank_n}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=tail}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {cross-coupled pair, width for start-up gm with the tail held under 0.85 mA} 40 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2 l=0.13u w=60u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cross-coupled pair, narrow to leave the 1.2 nH section its tuning capacitance} 40 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2 l=0.13u w=44u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=tank_n}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=tank_p}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vss}
 T {cross-coupled pair, as M1} 340 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M3 l=0.5u w=32u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M3 l=0.5u w=22u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=gate}
 C {lab_pin.sym} 620 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=vss}
-T {tail, 16 times the diode for 0.81 mA, under 0.85 mA at fast} 640 -70 0 0 0.2 0.2 {}
+T {tail, 11 times the reference, 0.56 mA at typ} 640 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M4 l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=ibias}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=ibias}

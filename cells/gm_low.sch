@@ -15,19 +15,19 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=tank_p}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=tank_n}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=tail}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {cross-coupled pair, wide for gm at a tail that keeps the swing near 1.5 V} 40 -70 0 0 0.2 0.2 {}
+T {cross-coupled pair, wide for a high gm/Id at the start-up ratio} 40 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2 l=0.13u w=260u ng=130 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=tank_n}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=tank_p}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vss}
 T {cross-coupled pair, as M1} 340 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M3 l=0.5u w=60u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M3 l=0.5u w=46u ng=46 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=gate}
 C {lab_pin.sym} 620 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=vss}
-T {tail, 30 times the diode for 1.5 mA} 640 -70 0 0 0.2 0.2 {}
+T {tail, 23 times the reference, 1.18 mA at typ} 640 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M4 l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=ibias}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=ibias}

@@ -14,33 +14,33 @@ C {ipin.sym} -600 -120 0 0 {name=p7 lab=bank1}
 C {ipin.sym} -600 -80 0 0 {name=p8 lab=bank0}
 C {iopin.sym} -600 -40 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -600 0 0 0 {name=p10 lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 0 0 0 {name=MVP l=0.13u w=1u ng=1 m=35 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 0 0 0 {name=MVP l=0.13u w=1u ng=1 m=23 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vctrl}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=tank_p}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vctrl}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {upper varactor group, gate at the tank bias, sets Kvco above the preset; single fingers put the fixed gate resistance in parallel} 40 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 300 0 0 0 {name=MVN l=0.13u w=1u ng=1 m=35 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 300 0 0 0 {name=MVN l=0.13u w=1u ng=1 m=23 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=vctrl}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=tank_n}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=vctrl}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vss}
 T {upper varactor group, as MVP} 340 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CAP model=cap_cmim w=11.49e-6 l=11.49e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CAP model=cap_cmim w=9.38e-6 l=9.38e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l9 lab=tank_p}
 C {lab_pin.sym} 600 30 0 0 {name=l10 lab=gate_p}
 T {couples the lower group, about five times its capacitance} 640 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=CAN model=cap_cmim w=11.49e-6 l=11.49e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=CAN model=cap_cmim w=9.38e-6 l=9.38e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 0 {name=l11 lab=tank_n}
 C {lab_pin.sym} 900 30 0 0 {name=l12 lab=gate_n}
 T {as CAP} 940 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1200 0 0 0 {name=MV2P l=0.13u w=1u ng=1 m=10 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1200 0 0 0 {name=MV2P l=0.13u w=1u ng=1 m=7 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=vctrl}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=gate_p}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=vctrl}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=vss}
 T {lower varactor group, gate biased 0.35 V under the tank so its slope fills the bottom of the vctrl window} 1240 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1500 0 0 0 {name=MV2N l=0.13u w=1u ng=1 m=10 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1500 0 0 0 {name=MV2N l=0.13u w=1u ng=1 m=7 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l17 lab=vctrl}
 C {lab_pin.sym} 1480 0 0 0 {name=l18 lab=gate_n}
 C {lab_pin.sym} 1520 30 0 1 {name=l19 lab=vctrl}
@@ -66,15 +66,15 @@ C {sg13g2_pr/cap_cmim.sym} 1200 220 0 0 {name=CLOW model=cap_cmim w=18.20e-6 l=1
 C {lab_pin.sym} 1200 190 0 0 {name=l29 lab=vlow}
 C {lab_pin.sym} 1200 250 0 0 {name=l30 lab=vss}
 T {decouples the lower-group bias} 1240 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 220 0 0 {name=CP0 model=cap_cmim w=1.74e-6 l=1.74e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 220 0 0 {name=CP0 model=cap_cmim w=1.42e-6 l=1.42e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 190 0 0 {name=l31 lab=tank_p}
 C {lab_pin.sym} 1500 250 0 0 {name=l32 lab=x0}
-T {bit 0, 4.8 fF a side} 1540 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 440 0 0 {name=CN0 model=cap_cmim w=1.74e-6 l=1.74e-6 m=1 spiceprefix=X}
+T {bit 0, 3.2 fF a side} 1540 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 440 0 0 {name=CN0 model=cap_cmim w=1.42e-6 l=1.42e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 410 0 0 {name=l33 lab=tank_n}
 C {lab_pin.sym} 0 470 0 0 {name=l34 lab=y0}
 T {bit 0, as CP0} 40 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 440 0 0 {name=MS0 l=0.13u w=2.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 440 0 0 {name=MS0 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 410 0 1 {name=l35 lab=x0}
 C {lab_pin.sym} 280 440 0 0 {name=l36 lab=bank0}
 C {lab_pin.sym} 320 470 0 1 {name=l37 lab=y0}
@@ -104,15 +104,15 @@ C {lab_pin.sym} 1480 440 0 0 {name=l52 lab=bank0}
 C {lab_pin.sym} 1520 470 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 1520 440 0 1 {name=l54 lab=vss}
 T {pulls y0 to ground when on, sized to settle the bit within 0.3 ns} 1540 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 660 0 0 {name=CP1 model=cap_cmim w=2.48e-6 l=2.48e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 660 0 0 {name=CP1 model=cap_cmim w=2.02e-6 l=2.02e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 630 0 0 {name=l55 lab=tank_p}
 C {lab_pin.sym} 0 690 0 0 {name=l56 lab=x1}
-T {bit 1, 9.6 fF a side} 40 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 660 0 0 {name=CN1 model=cap_cmim w=2.48e-6 l=2.48e-6 m=1 spiceprefix=X}
+T {bit 1, 6.4 fF a side} 40 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 660 0 0 {name=CN1 model=cap_cmim w=2.02e-6 l=2.02e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 630 0 0 {name=l57 lab=tank_n}
 C {lab_pin.sym} 300 690 0 0 {name=l58 lab=y1}
 T {bit 1, as CP1} 340 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 660 0 0 {name=MS1 l=0.13u w=4.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 660 0 0 {name=MS1 l=0.13u w=2.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 630 0 1 {name=l59 lab=x1}
 C {lab_pin.sym} 580 660 0 0 {name=l60 lab=bank1}
 C {lab_pin.sym} 620 690 0 1 {name=l61 lab=y1}
@@ -142,15 +142,15 @@ C {lab_pin.sym} -20 880 0 0 {name=l76 lab=bank1}
 C {lab_pin.sym} 20 910 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 20 880 0 1 {name=l78 lab=vss}
 T {pulls y1 to ground when on, sized to settle the bit within 0.3 ns} 40 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 880 0 0 {name=CP2 model=cap_cmim w=3.52e-6 l=3.52e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 880 0 0 {name=CP2 model=cap_cmim w=2.87e-6 l=2.87e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 850 0 0 {name=l79 lab=tank_p}
 C {lab_pin.sym} 300 910 0 0 {name=l80 lab=x2}
-T {bit 2, 19.2 fF a side} 340 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 880 0 0 {name=CN2 model=cap_cmim w=3.52e-6 l=3.52e-6 m=1 spiceprefix=X}
+T {bit 2, 12.8 fF a side} 340 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 880 0 0 {name=CN2 model=cap_cmim w=2.87e-6 l=2.87e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 850 0 0 {name=l81 lab=tank_n}
 C {lab_pin.sym} 600 910 0 0 {name=l82 lab=y2}
 T {bit 2, as CP2} 640 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 880 0 0 {name=MS2 l=0.13u w=8.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 880 0 0 {name=MS2 l=0.13u w=5.7u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 850 0 1 {name=l83 lab=x2}
 C {lab_pin.sym} 880 880 0 0 {name=l84 lab=bank2}
 C {lab_pin.sym} 920 910 0 1 {name=l85 lab=y2}
@@ -180,15 +180,15 @@ C {lab_pin.sym} 280 1100 0 0 {name=l100 lab=bank2}
 C {lab_pin.sym} 320 1130 0 1 {name=l101 lab=vss}
 C {lab_pin.sym} 320 1100 0 1 {name=l102 lab=vss}
 T {pulls y2 to ground when on, sized to settle the bit within 0.3 ns} 340 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 1100 0 0 {name=CP3 model=cap_cmim w=5.01e-6 l=5.01e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 1100 0 0 {name=CP3 model=cap_cmim w=4.09e-6 l=4.09e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 1070 0 0 {name=l103 lab=tank_p}
 C {lab_pin.sym} 600 1130 0 0 {name=l104 lab=x3}
-T {bit 3, 38.4 fF a side} 640 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 1100 0 0 {name=CN3 model=cap_cmim w=5.01e-6 l=5.01e-6 m=1 spiceprefix=X}
+T {bit 3, 25.6 fF a side} 640 1030 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 1100 0 0 {name=CN3 model=cap_cmim w=4.09e-6 l=4.09e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 1070 0 0 {name=l105 lab=tank_n}
 C {lab_pin.sym} 900 1130 0 0 {name=l106 lab=y3}
 T {bit 3, as CP3} 940 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1100 0 0 {name=MS3 l=0.13u w=17.3u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1100 0 0 {name=MS3 l=0.13u w=11.5u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1070 0 1 {name=l107 lab=x3}
 C {lab_pin.sym} 1180 1100 0 0 {name=l108 lab=bank3}
 C {lab_pin.sym} 1220 1130 0 1 {name=l109 lab=y3}
@@ -200,7 +200,7 @@ C {lab_pin.sym} 1480 1100 0 0 {name=l112 lab=bank3}
 C {lab_pin.sym} 1520 1070 0 1 {name=l113 lab=vdd}
 C {lab_pin.sym} 1520 1100 0 1 {name=l114 lab=vdd}
 T {holds x3 at vdd when off, weak to keep the tank Q} 1540 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1320 0 0 {name=MNX3 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1320 0 0 {name=MNX3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1290 0 1 {name=l115 lab=x3}
 C {lab_pin.sym} -20 1320 0 0 {name=l116 lab=bank3}
 C {lab_pin.sym} 20 1350 0 1 {name=l117 lab=vss}
@@ -212,21 +212,21 @@ C {lab_pin.sym} 280 1320 0 0 {name=l120 lab=bank3}
 C {lab_pin.sym} 320 1290 0 1 {name=l121 lab=vdd}
 C {lab_pin.sym} 320 1320 0 1 {name=l122 lab=vdd}
 T {holds y3 at vdd when off, weak to keep the tank Q} 340 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1320 0 0 {name=MNY3 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1320 0 0 {name=MNY3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1290 0 1 {name=l123 lab=y3}
 C {lab_pin.sym} 580 1320 0 0 {name=l124 lab=bank3}
 C {lab_pin.sym} 620 1350 0 1 {name=l125 lab=vss}
 C {lab_pin.sym} 620 1320 0 1 {name=l126 lab=vss}
 T {pulls y3 to ground when on, sized to settle the bit within 0.3 ns} 640 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 1320 0 0 {name=CP4 model=cap_cmim w=7.10e-6 l=7.10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 1320 0 0 {name=CP4 model=cap_cmim w=5.80e-6 l=5.80e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 1290 0 0 {name=l127 lab=tank_p}
 C {lab_pin.sym} 900 1350 0 0 {name=l128 lab=x4}
-T {bit 4, 76.8 fF a side} 940 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 1320 0 0 {name=CN4 model=cap_cmim w=7.10e-6 l=7.10e-6 m=1 spiceprefix=X}
+T {bit 4, 51.2 fF a side} 940 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1320 0 0 {name=CN4 model=cap_cmim w=5.80e-6 l=5.80e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1290 0 0 {name=l129 lab=tank_n}
 C {lab_pin.sym} 1200 1350 0 0 {name=l130 lab=y4}
 T {bit 4, as CP4} 1240 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1320 0 0 {name=MS4 l=0.13u w=34.6u ng=17 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1320 0 0 {name=MS4 l=0.13u w=23.1u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1290 0 1 {name=l131 lab=x4}
 C {lab_pin.sym} 1480 1320 0 0 {name=l132 lab=bank4}
 C {lab_pin.sym} 1520 1350 0 1 {name=l133 lab=y4}
@@ -238,7 +238,7 @@ C {lab_pin.sym} -20 1540 0 0 {name=l136 lab=bank4}
 C {lab_pin.sym} 20 1510 0 1 {name=l137 lab=vdd}
 C {lab_pin.sym} 20 1540 0 1 {name=l138 lab=vdd}
 T {holds x4 at vdd when off, weak to keep the tank Q} 40 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1540 0 0 {name=MNX4 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1540 0 0 {name=MNX4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1510 0 1 {name=l139 lab=x4}
 C {lab_pin.sym} 280 1540 0 0 {name=l140 lab=bank4}
 C {lab_pin.sym} 320 1570 0 1 {name=l141 lab=vss}
@@ -250,7 +250,7 @@ C {lab_pin.sym} 580 1540 0 0 {name=l144 lab=bank4}
 C {lab_pin.sym} 620 1510 0 1 {name=l145 lab=vdd}
 C {lab_pin.sym} 620 1540 0 1 {name=l146 lab=vdd}
 T {holds y4 at vdd when off, weak to keep the tank Q} 640 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1540 0 0 {name=MNY4 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1540 0 0 {name=MNY4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1510 0 1 {name=l147 lab=y4}
 C {lab_pin.sym} 880 1540 0 0 {name=l148 lab=bank4}
 C {lab_pin.sym} 920 1570 0 1 {name=l149 lab=vss}

@@ -14,33 +14,33 @@ C {ipin.sym} -600 -120 0 0 {name=p7 lab=bank1}
 C {ipin.sym} -600 -80 0 0 {name=p8 lab=bank0}
 C {iopin.sym} -600 -40 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -600 0 0 0 {name=p10 lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 0 0 0 {name=MVP l=0.13u w=1u ng=1 m=156 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 0 0 0 {name=MVP l=0.13u w=1u ng=1 m=113 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vctrl}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=tank_p}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vctrl}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {upper varactor group, gate at the tank bias, sets Kvco above the preset; single fingers put the fixed gate resistance in parallel} 40 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 300 0 0 0 {name=MVN l=0.13u w=1u ng=1 m=156 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 300 0 0 0 {name=MVN l=0.13u w=1u ng=1 m=113 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=vctrl}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=tank_n}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=vctrl}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vss}
 T {upper varactor group, as MVP} 340 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CAP model=cap_cmim w=24.33e-6 l=24.33e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CAP model=cap_cmim w=20.74e-6 l=20.74e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l9 lab=tank_p}
 C {lab_pin.sym} 600 30 0 0 {name=l10 lab=gate_p}
 T {couples the lower group, about five times its capacitance} 640 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=CAN model=cap_cmim w=24.33e-6 l=24.33e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=CAN model=cap_cmim w=20.74e-6 l=20.74e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 0 {name=l11 lab=tank_n}
 C {lab_pin.sym} 900 30 0 0 {name=l12 lab=gate_n}
 T {as CAP} 940 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1200 0 0 0 {name=MV2P l=0.13u w=1u ng=1 m=45 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1200 0 0 0 {name=MV2P l=0.13u w=1u ng=1 m=33 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=vctrl}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=gate_p}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=vctrl}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=vss}
 T {lower varactor group, gate biased 0.35 V under the tank so its slope fills the bottom of the vctrl window} 1240 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1500 0 0 0 {name=MV2N l=0.13u w=1u ng=1 m=45 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1500 0 0 0 {name=MV2N l=0.13u w=1u ng=1 m=33 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l17 lab=vctrl}
 C {lab_pin.sym} 1480 0 0 0 {name=l18 lab=gate_n}
 C {lab_pin.sym} 1520 30 0 1 {name=l19 lab=vctrl}
@@ -66,19 +66,19 @@ C {sg13g2_pr/cap_cmim.sym} 1200 220 0 0 {name=CLOW model=cap_cmim w=18.20e-6 l=1
 C {lab_pin.sym} 1200 190 0 0 {name=l29 lab=vlow}
 C {lab_pin.sym} 1200 250 0 0 {name=l30 lab=vss}
 T {decouples the lower-group bias} 1240 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 220 0 0 {name=CF model=cap_cmim w=9.33e-6 l=9.33e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 220 0 0 {name=CF model=cap_cmim w=4.70e-6 l=4.70e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 190 0 0 {name=l31 lab=tank_p}
 C {lab_pin.sym} 1500 250 0 0 {name=l32 lab=tank_n}
-T {fixed part of the low section, 132 fF differential} 1540 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 440 0 0 {name=CP0 model=cap_cmim w=3.72e-6 l=3.72e-6 m=1 spiceprefix=X}
+T {fixed part of the low section, 33 fF differential} 1540 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 440 0 0 {name=CP0 model=cap_cmim w=3.17e-6 l=3.17e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 410 0 0 {name=l33 lab=tank_p}
 C {lab_pin.sym} 0 470 0 0 {name=l34 lab=x0}
-T {bit 0, 21.4 fF a side} 40 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 440 0 0 {name=CN0 model=cap_cmim w=3.72e-6 l=3.72e-6 m=1 spiceprefix=X}
+T {bit 0, 15.6 fF a side} 40 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 440 0 0 {name=CN0 model=cap_cmim w=3.17e-6 l=3.17e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 410 0 0 {name=l35 lab=tank_n}
 C {lab_pin.sym} 300 470 0 0 {name=l36 lab=y0}
 T {bit 0, as CP0} 340 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 440 0 0 {name=MS0 l=0.13u w=9.6u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 440 0 0 {name=MS0 l=0.13u w=7.0u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 410 0 1 {name=l37 lab=x0}
 C {lab_pin.sym} 580 440 0 0 {name=l38 lab=bank0}
 C {lab_pin.sym} 620 470 0 1 {name=l39 lab=y0}
@@ -108,15 +108,15 @@ C {lab_pin.sym} -20 660 0 0 {name=l54 lab=bank0}
 C {lab_pin.sym} 20 690 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 20 660 0 1 {name=l56 lab=vss}
 T {pulls y0 to ground when on, sized to settle the bit within 0.3 ns} 40 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 660 0 0 {name=CP1 model=cap_cmim w=5.29e-6 l=5.29e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 660 0 0 {name=CP1 model=cap_cmim w=4.51e-6 l=4.51e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 630 0 0 {name=l57 lab=tank_p}
 C {lab_pin.sym} 300 690 0 0 {name=l58 lab=x1}
-T {bit 1, 42.8 fF a side} 340 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 660 0 0 {name=CN1 model=cap_cmim w=5.29e-6 l=5.29e-6 m=1 spiceprefix=X}
+T {bit 1, 31.1 fF a side} 340 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 660 0 0 {name=CN1 model=cap_cmim w=4.51e-6 l=4.51e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 630 0 0 {name=l59 lab=tank_n}
 C {lab_pin.sym} 600 690 0 0 {name=l60 lab=y1}
 T {bit 1, as CP1} 640 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 660 0 0 {name=MS1 l=0.13u w=19.3u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 660 0 0 {name=MS1 l=0.13u w=14.0u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 630 0 1 {name=l61 lab=x1}
 C {lab_pin.sym} 880 660 0 0 {name=l62 lab=bank1}
 C {lab_pin.sym} 920 690 0 1 {name=l63 lab=y1}
@@ -128,7 +128,7 @@ C {lab_pin.sym} 1180 660 0 0 {name=l66 lab=bank1}
 C {lab_pin.sym} 1220 630 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 1220 660 0 1 {name=l68 lab=vdd}
 T {holds x1 at vdd when off, weak to keep the tank Q} 1240 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 660 0 0 {name=MNX1 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 660 0 0 {name=MNX1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 630 0 1 {name=l69 lab=x1}
 C {lab_pin.sym} 1480 660 0 0 {name=l70 lab=bank1}
 C {lab_pin.sym} 1520 690 0 1 {name=l71 lab=vss}
@@ -140,21 +140,21 @@ C {lab_pin.sym} -20 880 0 0 {name=l74 lab=bank1}
 C {lab_pin.sym} 20 850 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} 20 880 0 1 {name=l76 lab=vdd}
 T {holds y1 at vdd when off, weak to keep the tank Q} 40 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 880 0 0 {name=MNY1 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 880 0 0 {name=MNY1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 850 0 1 {name=l77 lab=y1}
 C {lab_pin.sym} 280 880 0 0 {name=l78 lab=bank1}
 C {lab_pin.sym} 320 910 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 320 880 0 1 {name=l80 lab=vss}
 T {pulls y1 to ground when on, sized to settle the bit within 0.3 ns} 340 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 880 0 0 {name=CP2 model=cap_cmim w=7.50e-6 l=7.50e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 880 0 0 {name=CP2 model=cap_cmim w=6.39e-6 l=6.39e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 850 0 0 {name=l81 lab=tank_p}
 C {lab_pin.sym} 600 910 0 0 {name=l82 lab=x2}
-T {bit 2, 85.6 fF a side} 640 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 880 0 0 {name=CN2 model=cap_cmim w=7.50e-6 l=7.50e-6 m=1 spiceprefix=X}
+T {bit 2, 62.2 fF a side} 640 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 880 0 0 {name=CN2 model=cap_cmim w=6.39e-6 l=6.39e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 850 0 0 {name=l83 lab=tank_n}
 C {lab_pin.sym} 900 910 0 0 {name=l84 lab=y2}
 T {bit 2, as CP2} 940 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 880 0 0 {name=MS2 l=0.13u w=38.5u ng=19 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 880 0 0 {name=MS2 l=0.13u w=28.0u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 850 0 1 {name=l85 lab=x2}
 C {lab_pin.sym} 1180 880 0 0 {name=l86 lab=bank2}
 C {lab_pin.sym} 1220 910 0 1 {name=l87 lab=y2}
@@ -166,7 +166,7 @@ C {lab_pin.sym} 1480 880 0 0 {name=l90 lab=bank2}
 C {lab_pin.sym} 1520 850 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 1520 880 0 1 {name=l92 lab=vdd}
 T {holds x2 at vdd when off, weak to keep the tank Q} 1540 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MNX2 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MNX2 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 1 {name=l93 lab=x2}
 C {lab_pin.sym} -20 1100 0 0 {name=l94 lab=bank2}
 C {lab_pin.sym} 20 1130 0 1 {name=l95 lab=vss}
@@ -178,21 +178,21 @@ C {lab_pin.sym} 280 1100 0 0 {name=l98 lab=bank2}
 C {lab_pin.sym} 320 1070 0 1 {name=l99 lab=vdd}
 C {lab_pin.sym} 320 1100 0 1 {name=l100 lab=vdd}
 T {holds y2 at vdd when off, weak to keep the tank Q} 340 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1100 0 0 {name=MNY2 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1100 0 0 {name=MNY2 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1070 0 1 {name=l101 lab=y2}
 C {lab_pin.sym} 580 1100 0 0 {name=l102 lab=bank2}
 C {lab_pin.sym} 620 1130 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 620 1100 0 1 {name=l104 lab=vss}
 T {pulls y2 to ground when on, sized to settle the bit within 0.3 ns} 640 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 1100 0 0 {name=CP3 model=cap_cmim w=10.63e-6 l=10.63e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 1100 0 0 {name=CP3 model=cap_cmim w=9.06e-6 l=9.06e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 1070 0 0 {name=l105 lab=tank_p}
 C {lab_pin.sym} 900 1130 0 0 {name=l106 lab=x3}
-T {bit 3, 171.3 fF a side} 940 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 1100 0 0 {name=CN3 model=cap_cmim w=10.63e-6 l=10.63e-6 m=1 spiceprefix=X}
+T {bit 3, 124.5 fF a side} 940 1030 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1100 0 0 {name=CN3 model=cap_cmim w=9.06e-6 l=9.06e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1070 0 0 {name=l107 lab=tank_n}
 C {lab_pin.sym} 1200 1130 0 0 {name=l108 lab=y3}
 T {bit 3, as CP3} 1240 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1100 0 0 {name=MS3 l=0.13u w=77.1u ng=39 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1100 0 0 {name=MS3 l=0.13u w=56.1u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1070 0 1 {name=l109 lab=x3}
 C {lab_pin.sym} 1480 1100 0 0 {name=l110 lab=bank3}
 C {lab_pin.sym} 1520 1130 0 1 {name=l111 lab=y3}
@@ -204,7 +204,7 @@ C {lab_pin.sym} -20 1320 0 0 {name=l114 lab=bank3}
 C {lab_pin.sym} 20 1290 0 1 {name=l115 lab=vdd}
 C {lab_pin.sym} 20 1320 0 1 {name=l116 lab=vdd}
 T {holds x3 at vdd when off, weak to keep the tank Q} 40 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1320 0 0 {name=MNX3 l=0.13u w=1.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1320 0 0 {name=MNX3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1290 0 1 {name=l117 lab=x3}
 C {lab_pin.sym} 280 1320 0 0 {name=l118 lab=bank3}
 C {lab_pin.sym} 320 1350 0 1 {name=l119 lab=vss}
@@ -216,21 +216,21 @@ C {lab_pin.sym} 580 1320 0 0 {name=l122 lab=bank3}
 C {lab_pin.sym} 620 1290 0 1 {name=l123 lab=vdd}
 C {lab_pin.sym} 620 1320 0 1 {name=l124 lab=vdd}
 T {holds y3 at vdd when off, weak to keep the tank Q} 640 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1320 0 0 {name=MNY3 l=0.13u w=1.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1320 0 0 {name=MNY3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1290 0 1 {name=l125 lab=y3}
 C {lab_pin.sym} 880 1320 0 0 {name=l126 lab=bank3}
 C {lab_pin.sym} 920 1350 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 920 1320 0 1 {name=l128 lab=vss}
 T {pulls y3 to ground when on, sized to settle the bit within 0.3 ns} 940 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 1320 0 0 {name=CP4 model=cap_cmim w=15.06e-6 l=15.06e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 1320 0 0 {name=CP4 model=cap_cmim w=12.84e-6 l=12.84e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1290 0 0 {name=l129 lab=tank_p}
 C {lab_pin.sym} 1200 1350 0 0 {name=l130 lab=x4}
-T {bit 4, 342.5 fF a side} 1240 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 1320 0 0 {name=CN4 model=cap_cmim w=15.06e-6 l=15.06e-6 m=1 spiceprefix=X}
+T {bit 4, 249.0 fF a side} 1240 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 1320 0 0 {name=CN4 model=cap_cmim w=12.84e-6 l=12.84e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 1290 0 0 {name=l131 lab=tank_n}
 C {lab_pin.sym} 1500 1350 0 0 {name=l132 lab=y4}
 T {bit 4, as CP4} 1540 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1540 0 0 {name=MS4 l=0.13u w=154.1u ng=77 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1540 0 0 {name=MS4 l=0.13u w=112.0u ng=56 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1510 0 1 {name=l133 lab=x4}
 C {lab_pin.sym} -20 1540 0 0 {name=l134 lab=bank4}
 C {lab_pin.sym} 20 1570 0 1 {name=l135 lab=y4}
@@ -242,7 +242,7 @@ C {lab_pin.sym} 280 1540 0 0 {name=l138 lab=bank4}
 C {lab_pin.sym} 320 1510 0 1 {name=l139 lab=vdd}
 C {lab_pin.sym} 320 1540 0 1 {name=l140 lab=vdd}
 T {holds x4 at vdd when off, weak to keep the tank Q} 340 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1540 0 0 {name=MNX4 l=0.13u w=3.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1540 0 0 {name=MNX4 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1510 0 1 {name=l141 lab=x4}
 C {lab_pin.sym} 580 1540 0 0 {name=l142 lab=bank4}
 C {lab_pin.sym} 620 1570 0 1 {name=l143 lab=vss}
@@ -254,7 +254,7 @@ C {lab_pin.sym} 880 1540 0 0 {name=l146 lab=bank4}
 C {lab_pin.sym} 920 1510 0 1 {name=l147 lab=vdd}
 C {lab_pin.sym} 920 1540 0 1 {name=l148 lab=vdd}
 T {holds y4 at vdd when off, weak to keep the tank Q} 940 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1540 0 0 {name=MNY4 l=0.13u w=3.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1540 0 0 {name=MNY4 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1510 0 1 {name=l149 lab=y4}
 C {lab_pin.sym} 1180 1540 0 0 {name=l150 lab=bank4}
 C {lab_pin.sym} 1220 1570 0 1 {name=l151 lab=vss}

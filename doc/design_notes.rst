@@ -48,13 +48,27 @@ gm_high tail of 0.868 mA at fast
    The mirror ratio went from 16.5 to 16, which gives 0.842 mA at fast.
 
 Start-up window of gm_high
-   The high section's impedance is only 330 to 400 Ω with 0.8 nH and a Q of 10
-   to 12, so the start-up gm ratio is 1.28 to 2.19 over the corners against the
-   2 to 2.8 of the plan, and gm_low's is short at slow (1.62 to 2.08). This is
-   open: it needs a larger coil in the high section or a higher tail, which the
-   oxide limit rules out. The ratios are the oscillator bench's
-   gm_wanted_ratio figures at typ, slow and fast. The rows on mode start-up need the start-up bench,
-   which is not built.
+   With 0.8 nH a half in both sections the high port was only 330 to 400 Ω,
+   so the start-up gm ratio of gm_high was 1.28 to 1.63 at slow, its
+   differential amplitude 0.27 V at slow, and the LV devices peaked at
+   1.56 V at fast (1.70 V while a bank bit switched). The specification
+   fixes only the coils' Q, so the sections were re-sized, and the
+   oscillator bench now takes its tail references from the bias cell, whose
+   current is 59 µA at slow and 47.6 µA at fast, instead of an ideal 50 µA.
+   The attempts are listed below with the oscillator bench's figures (design
+   runs, schematic).
+
+   Attempt 1: the high coil is 1.2 nH a half and the low coil 1.1 nH, every
+   varactor, bank capacitor and switch of each section is scaled by the
+   inverse of its coil, the coupling falls from 200 fF to 75 fF so that the
+   high section keeps room for its Gm pair, and the low fixed capacitor falls
+   to 33 fF. gm_high has a 44 µm pair on an 11 times tail (0.56 mA at typ)
+   and gm_low keeps its 260 µm pair on a 23 times tail (1.18 mA at typ, so
+   1.41 mW). All six tuning rows are met at typ, slow and fast. The low band
+   starts with a ratio of 2.05 to 2.64 at slow and the high band with 1.55 to
+   1.93, and the differential amplitude at slow is 0.43 to 0.64 V (low) and
+   0.39 to 0.59 V (high). The LV peak at fast is 1.57 V in both bands, 1.67
+   and 1.73 V while bank bits switch.
 
 Bias
 ----
