@@ -271,8 +271,13 @@ module pll_ctrl (
                 bank       <= SLOWEST_CODE;
             end else if (restart_request || band_change) begin
                 // Start afresh: stop the oscillator, then start it in the requested band
-                state         <= state == OFF ? BIAS : OSC_STOP;
-                timer         <= (state == OFF ? BIAS_CYCLES : STOP_CYCLES) - 9'd1;
+                if (state == OFF) begin
+                    state <= BIAS;
+                    timer <= BIAS_CYCLES - 9'd1;
+                end else begin
+                    state <= OSC_STOP;
+                    timer <= STOP_CYCLES - 9'd1;
+                end
                 en_bias       <= 1'b1;
                 en_low        <= 1'b0;
                 en_high       <= 1'b0;
