@@ -80,19 +80,27 @@ module pll_ctrl (
 
     assign reset_n = reset_sync[1];
 
-    // Count feedback edges in their own domain, Gray coded. The count is
-    // only ever used as a difference, so its release from reset may fall
-    // on any fb_half edge: from zero only the lowest bit can move.
-    logic [9:0] fb_count;
+    function automatic logic [9:0] gray_to_binary(input logic [9:0] gray);
+        logic [9:0] binary;
+        binary[9] = gray[9];
+        for (int i = 8; i >= 0; i--) begin
+            binary[i] = binary[i + 1] ^ gray[i];
+        end
+        return binary;
+    endfunction
+
+    // Count feedback edges in their own domain, Gray coded. Reset turns the
+    // Gm stages off, so no fb_half edge meets the release of this reset.
     logic [9:0] fb_gray;
+    logic [9:0] fb_next;
+
+    assign fb_next = gray_to_binary(fb_gray) + 10'd1;
 
     always_ff @(posedge fb_half or negedge rst_n) begin
         if (!rst_n) begin
-            fb_count <= 10'd0;
-            fb_gray  <= 10'd0;
+            fb_gray <= 10'd0;
         end else begin
-            fb_count <= fb_count + 10'd1;
-            fb_gray  <= (fb_count + 10'd1) ^ ((fb_count + 10'd1) >> 1);
+            fb_gray <= fb_next ^ (fb_next >> 1);
         end
     end
 
@@ -115,15 +123,6 @@ module pll_ctrl (
             flag_sync <= flag_meta;
         end
     end
-
-    function automatic logic [9:0] gray_to_binary(input logic [9:0] gray);
-        logic [9:0] binary;
-        binary[9] = gray[9];
-        for (int i = 8; i >= 0; i--) begin
-            binary[i] = binary[i + 1] ^ gray[i];
-        end
-        return binary;
-    endfunction
 
     // Measure between marks. A mark is set on the edge that bounds a
     // window. The Gray count and the flag reach the logic three edges
@@ -270,7 +269,7 @@ module pll_ctrl (
                 fail       <= 1'b0;
                 bank       <= SLOWEST_CODE;
             end else if (restart_request || band_change) begin
-                // Start afresh: stop the oscillator, then start it in the requested band
+                // Stop the oscillator, then start it afresh in the requested band
                 if (state == OFF) begin
                     state <= BIAS;
                     timer <= BIAS_CYCLES - 9'd1;
@@ -345,7 +344,7 @@ module pll_ctrl (
                         if (measure) begin
                             search_count <= window_count;
                             if (!count_valid) begin
-                                // Wrong mode or no oscillation: restart the oscillator once
+                                // Restart the oscillator once on a wrong mode or a dead one
                                 wrong_mode <= 1'b1;
                                 if (!restarted) begin
                                     state         <= OSC_STOP;
@@ -360,7 +359,7 @@ module pll_ctrl (
                                     fail_cause <= CAUSE_COUNT;
                                 end
                             end else if (window_count >= COUNT_TARGET) begin
-                                // First code at or above the target: keep the nearer of it and the slower one
+                                // Keep the nearer of the first code at or above the target and the slower one
                                 state <= CLOSE;
                                 timer <= SETTLE_CYCLES - 9'd1;
                                 if (slower_nearer) begin
@@ -418,7 +417,7 @@ module pll_ctrl (
                                         researches <= 2'd0;
                                         restarted  <= 1'b0;
                                     end else if (window >= LOCK_WINDOWS) begin
-                                        // Time-out: search again, or give up
+                                        // Search again after a time-out, or give up
                                         if (researches == RESEARCHES) begin
                                             state      <= FAIL;
                                             fail       <= 1'b1;
@@ -436,7 +435,7 @@ module pll_ctrl (
                                     end
                                 end else if (sum_next >= 15'sd3 || sum_next <= -15'sd3
                                              || (flag_late && flag_previous)) begin
-                                    // Loss of lock: search again
+                                    // Search again on a loss of lock
                                     state      <= SETTLE;
                                     timer      <= SETTLE_CYCLES - 9'd1;
                                     researches <= researches + 2'd1;

@@ -110,6 +110,7 @@ module pll_ctrl_tb;
     real start_error_ps;     // phase error when the loop closes
     bit  align_halves;       // close with fb_half rising on clk rising
     real jitter_ps;          // fb_half edge jitter, uniform
+    int  swallow;            // fb halver toggles to drop in the closed loop
     int  seed;
 
     // Model state
@@ -129,6 +130,7 @@ module pll_ctrl_tb;
         start_error_ps = 100.0;
         align_halves   = 1'b0;
         jitter_ps      = 0.0;
+        swallow        = 0;
         seed           = case_seed;
     endtask
 
@@ -222,7 +224,11 @@ module pll_ctrl_tb;
                     #(edge_time - $realtime);
                 end
                 if (running && !loop_open) begin
-                    fb_half = ~fb_half;
+                    if (swallow > 0) begin
+                        swallow = swallow - 1;
+                    end else begin
+                        fb_half = ~fb_half;
+                    end
 
                     // Pump charge into the filter
                     phase_error_ps = next_fb - paired_ref;
@@ -269,6 +275,7 @@ module pll_ctrl_tb;
     realtime close_time;
     realtime lock_time;
     realtime lock_delay;
+    realtime unlock_time;
     int      flagged_windows;
     int      odd_windows;
     int      locked_windows;
@@ -324,7 +331,10 @@ module pll_ctrl_tb;
         lock_time = $realtime;
         lock_delay = $realtime - close_time;
     end
-    always @(negedge locked) lock_falls = lock_falls + 1;
+    always @(negedge locked) begin
+        lock_falls = lock_falls + 1;
+        unlock_time = $realtime;
+    end
     always @(negedge loop_open) begin
         if (rst_n) begin
             closes = closes + 1;
@@ -505,6 +515,7 @@ module pll_ctrl_tb;
         int slow_code;
         int low_code;
         int falls;
+        int sum_before;
         realtime step_time;
 
         $display("logic bench: pll_ctrl around the loop model, oscillator table at typ");
@@ -664,6 +675,44 @@ module pll_ctrl_tb;
         lock_and_check(0, 1, "back in the low band");
         check(bank >= low_code - 1 && bank <= low_code + 1,
               $sformatf("low band code %0d again, or its neighbour (first %0d)", bank, low_code));
+        end_case();
+
+        // Edges of the lock rule: one flagged window, two flagged windows,
+        // and the sum moved by dropped feedback edges
+        begin_case("lock_rule_edges", 37);
+        apply_reset();
+        lock_and_check(0, 0, "low band");
+        falls = lock_falls;
+        @(posedge lock_clear);
+        wait_cycles(64);
+        cell_flag = 1'b1;
+        wait_cycles(3 * 128);
+        check(locked && lock_falls == falls, "one flagged window: still locked");
+        @(posedge lock_clear);
+        wait_cycles(64);
+        cell_flag = 1'b1;
+        @(posedge lock_clear);
+        wait_cycles(64);
+        cell_flag = 1'b1;
+        @(posedge lock_clear);
+        step_time = $realtime;
+        wait_cycles(8);
+        check(!locked && loop_open && lock_falls == falls + 1,
+              $sformatf("two flagged windows running: lock lost %0.0f ns after the second",
+                        (unlock_time - step_time) / 1.0e3));
+        clear_monitors();
+        lock_and_check(0, 0, "searched again");
+        falls = lock_falls;
+        read_register(ADDR_LOCK, value);
+        sum_before = $signed(value[7:0]);
+        swallow = 2;
+        wait_cycles(3 * 128);
+        read_register(ADDR_LOCK, value);
+        check(locked && lock_falls == falls && $signed(value[7:0]) == sum_before - 1,
+              $sformatf("one fb_half edge dropped: sum %0d to %0d, still locked", sum_before, $signed(value[7:0])));
+        swallow = 8;
+        wait_cycles(2 * 128 + 8);
+        check(!locked && loop_open, "four more dropped: sum past 3, lock lost");
         end_case();
 
         // Reset in the middle of a search
