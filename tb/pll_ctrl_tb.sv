@@ -230,7 +230,9 @@ module pll_ctrl_tb;
                         fb_half = ~fb_half;
                     end
 
-                    // Pump charge into the filter
+                    // Pump charge into the filter. The resistor's drop is taken as
+                    // its average over the reference period, which is enough to
+                    // close the logic's loops and is no model of the ripple.
                     phase_error_ps = next_fb - paired_ref;
                     icp_a = ICP_ZERO_A + ICP_STEP_A * icp;
                     v_integral = v_integral + icp_a * phase_error_ps * 1.0e-12 / FILTER_C1_F;
@@ -470,7 +472,7 @@ module pll_ctrl_tb;
         logic [15:0] value;
         string alternative;
         wait_for(20000, seen, UNTIL_LOCKED);
-        check(seen, $sformatf("%s: locked within 160 us of the start", label));
+        check(seen, $sformatf("%s: locked within 160 us", label));
         if (!seen) begin
             return;
         end
