@@ -278,6 +278,9 @@ module pll_ctrl_tb;
     realtime lock_time;
     realtime lock_delay;
     realtime unlock_time;
+    realtime release_time;
+    realtime wait_shortest;
+    realtime wait_longest;
     int      flagged_windows;
     int      odd_windows;
     int      locked_windows;
@@ -292,6 +295,8 @@ module pll_ctrl_tb;
         close_time        = 0;
         lock_time         = 0;
         lock_delay        = 0;
+        wait_shortest     = 0;
+        wait_longest      = 0;
         flagged_windows   = 0;
         odd_windows       = 0;
         locked_windows    = 0;
@@ -341,6 +346,17 @@ module pll_ctrl_tb;
         if (rst_n) begin
             closes = closes + 1;
             close_time = $realtime;
+        end
+    end
+
+    always @(posedge loop_open) begin
+        if (rst_n && closes > 0) begin
+            if (wait_shortest == 0 || $realtime - close_time < wait_shortest) begin
+                wait_shortest = $realtime - close_time;
+            end
+            if ($realtime - close_time > wait_longest) begin
+                wait_longest = $realtime - close_time;
+            end
         end
     end
 
@@ -403,6 +419,7 @@ module pll_ctrl_tb;
         @(negedge clk);
         #(1500);
         rst_n = 1'b1;
+        release_time = $realtime;
 
         // Registers take writes once the reset synchroniser has let go
         wait_cycles(3);
@@ -472,7 +489,8 @@ module pll_ctrl_tb;
         logic [15:0] value;
         string alternative;
         wait_for(20000, seen, UNTIL_LOCKED);
-        check(seen, $sformatf("%s: locked within 160 us", label));
+        check(seen, $sformatf("%s: locked within 160 us, %0.3f us after reset", label,
+                              ($realtime - release_time) / 1.0e6));
         if (!seen) begin
             return;
         end
@@ -573,6 +591,9 @@ module pll_ctrl_tb;
         check(value[9:8] == CAUSE_LOCK && value[STATUS_BANK_END] && value[7:6] == 2'd2,
               $sformatf("too slow: status 0x%04h gives no lock after two re-searches, bank end", value));
         check(closes == 3, $sformatf("too slow: loop closed %0d times, 3 expected", closes));
+        check(wait_shortest >= 16384000 && wait_longest <= 16384000 + 5 * 8000,
+              $sformatf("too slow: each lock wait lasted %0.3f to %0.3f us, 16 windows",
+                        wait_shortest / 1.0e6, wait_longest / 1.0e6));
         reset_model(15);
         clear_monitors();
         scale = 1.02 * 4000.0 / table_vc03[31];
