@@ -32,6 +32,8 @@ module pll_ctrl_tb;
     localparam int STATUS_LOCK_LOST  = 10;
     localparam int CAUSE_COUNT = 1;
     localparam int CAUSE_LOCK  = 2;
+    localparam int STATE_SETTLE = 4;
+    localparam int STATE_COUNT = 5;
     localparam int STATE_CHECK = 6;
     localparam int STATE_LOCKED = 9;
 
@@ -103,6 +105,7 @@ module pll_ctrl_tb;
 
     // Model settings, set by each case
     real scale;              // oscillator frequency factor
+    real extra_step;         // added to the bank steps near code 16, as a fraction of the frequency
     int  wrong_starts;       // starts of the Gm stage that come up in the other mode
     bit  dead;               // the oscillator never starts
     real rail_error;         // closed loop stuck at this fractional frequency error, 0 for none
@@ -111,7 +114,17 @@ module pll_ctrl_tb;
     bit  align_halves;       // close with fb_half rising on clk rising
     real jitter_ps;          // fb_half edge jitter, uniform
     int  swallow;            // fb halver toggles to drop in the closed loop
+    real lock_limit_ps;      // latest lock after closing
     int  seed;
+
+    // Frequency factor of a code, from the case's scale and the extra step
+    // between codes 13 and 19
+    function automatic real code_factor(input int code);
+        int offset;
+        offset = 16 - code;
+        offset = offset > 3 ? 3 : offset < -3 ? -3 : offset;
+        return scale * (1.0 + extra_step * offset);
+    endfunction
 
     // Model state
     bit  running = 1'b0;
@@ -123,6 +136,7 @@ module pll_ctrl_tb;
 
     task automatic reset_model(input int case_seed);
         scale          = 1.0;
+        extra_step     = 0.0;
         wrong_starts   = 0;
         dead           = 1'b0;
         rail_error     = 0.0;
@@ -131,6 +145,7 @@ module pll_ctrl_tb;
         align_halves   = 1'b0;
         jitter_ps      = 0.0;
         swallow        = 0;
+        lock_limit_ps  = 4.0e6;
         seed           = case_seed;
     endtask
 
@@ -161,9 +176,9 @@ module pll_ctrl_tb;
         int section;
         section = en_high ? 1 : 0;
         if (wrong_mode) begin
-            return scale * table_other[section * 32 + bank] * 1.0e6;
+            return code_factor(bank) * table_other[section * 32 + bank] * 1.0e6;
         end
-        return scale * osc_mhz(section, bank, vctrl) * 1.0e6;
+        return code_factor(bank) * osc_mhz(section, bank, vctrl) * 1.0e6;
     endfunction
 
     // lock_window cell: sticky flag, cleared while lock_clear is high
@@ -375,8 +390,8 @@ module pll_ctrl_tb;
             if (bank < fastest_code) begin
                 fastest_code = bank;
             end
-            if (scale * table_vc06[(en_high ? 32 : 0) + bank] > fastest_tried_mhz) begin
-                fastest_tried_mhz = scale * table_vc06[(en_high ? 32 : 0) + bank];
+            if (code_factor(bank) * table_vc06[(en_high ? 32 : 0) + bank] > fastest_tried_mhz) begin
+                fastest_tried_mhz = code_factor(bank) * table_vc06[(en_high ? 32 : 0) + bank];
             end
         end
         if (rst_n && dut.measure && (dut.state == STATE_LOCKED)) begin
@@ -387,6 +402,31 @@ module pll_ctrl_tb;
         end
         if (rst_n && dut.measure && !loop_open && dut.flag_late) begin
             flagged_windows = flagged_windows + 1;
+        end
+    end
+
+    // Every count starts 64 cycles after its code is set and lasts 256
+    realtime code_time;
+    realtime count_start;
+
+    always @(bank or posedge gm_on) begin
+        code_time = $realtime;
+    end
+
+    always @(posedge clk) begin
+        if (rst_n && dut.state == STATE_SETTLE && dut.timer == 9'd0) begin
+            count_start = $realtime;
+            if ($realtime - code_time < 64 * 8000) begin
+                failures = failures + 1;
+                case_failures = case_failures + 1;
+                $display("  FAIL  count started %0.0f cycles after the code was set, not 64",
+                         ($realtime - code_time) / 8000.0);
+            end
+        end
+        if (rst_n && dut.state == STATE_COUNT && dut.timer == 9'd0 && $realtime - count_start != 256 * 8000) begin
+            failures = failures + 1;
+            case_failures = case_failures + 1;
+            $display("  FAIL  count lasted %0.0f cycles, not 256", ($realtime - count_start) / 8000.0);
         end
     end
 
@@ -461,7 +501,7 @@ module pll_ctrl_tb;
         other_code = -1;
         count_slower = 0.0;
         for (int code = 31; code >= 0; code--) begin
-            count_now = 256.0 * scale * table_vc06[table_band * 32 + code] / (ratio(table_band) * 250.0);
+            count_now = 256.0 * code_factor(code) * table_vc06[table_band * 32 + code] / (ratio(table_band) * 250.0);
             if (count_now >= 256.0) begin
                 expected_code = code;
                 if (code != 31) begin
@@ -501,8 +541,9 @@ module pll_ctrl_tb;
         end
         check(code_right(bank), $sformatf("%s: code %0d, expected %0d%s", label, bank, expected_code,
                                           alternative));
-        check(lock_delay >= 3072000 && lock_delay <= 4000000,
-              $sformatf("%s: lock %0.3f us after closing, 3.072 to 4 us", label, lock_delay / 1.0e6));
+        check(lock_delay >= 3072000 && lock_delay <= lock_limit_ps,
+              $sformatf("%s: lock %0.3f us after closing, 3.072 to %0.3f us", label, lock_delay / 1.0e6,
+                        lock_limit_ps / 1.0e6));
         check(band == table_band && en_bias && en_low == !table_band && en_high == table_band && !loop_open,
               $sformatf("%s: band %0d, bias and Gm stage on, loop closed", label, band));
         check(icp == pump_code, $sformatf("%s: pump code %0d, expected %0d", label, icp, pump_code));
@@ -728,14 +769,72 @@ module pll_ctrl_tb;
         falls = lock_falls;
         read_register(ADDR_LOCK, value);
         sum_before = $signed(value[7:0]);
-        swallow = 2;
+        swallow = 2 * (sum_before + 2);
         wait_cycles(3 * 128);
         read_register(ADDR_LOCK, value);
-        check(locked && lock_falls == falls && $signed(value[7:0]) == sum_before - 1,
-              $sformatf("one fb_half edge dropped: sum %0d to %0d, still locked", sum_before, $signed(value[7:0])));
-        swallow = 8;
-        wait_cycles(2 * 128 + 8);
-        check(!locked && loop_open, "four more dropped: sum past 3, lock lost");
+        check(locked && lock_falls == falls && $signed(value[7:0]) == -2,
+              $sformatf("%0d fb_half edges dropped: sum %0d to %0d, still locked", sum_before + 2, sum_before,
+                        $signed(value[7:0])));
+        swallow = 2;
+        wait_cycles(128 + 8);
+        check(!locked && loop_open && lock_falls == falls + 1, "one more dropped: sum -3, lock lost");
+        end_case();
+
+        // Lock wait: a flag in the blanking window, a flag in window 2, and a
+        // sum held at -2 from window 2 on
+        begin_case("lock_wait_rules", 40);
+        apply_reset();
+        @(negedge loop_open);
+        wait_cycles(64);
+        cell_flag = 1'b1;
+        lock_and_check(0, 0, "flag in window 1");
+        check(lock_delay < 3200000, $sformatf("flag in window 1: locked %0.3f us after closing, as unflagged",
+                                              lock_delay / 1.0e6));
+        reset_model(41);
+        clear_monitors();
+        apply_reset();
+        @(negedge loop_open);
+        wait_cycles(128 + 64);
+        cell_flag = 1'b1;
+        lock_limit_ps = 4.2e6;
+        lock_and_check(0, 0, "flag in window 2");
+        check(lock_delay > 4000000 && lock_delay < 4200000,
+              $sformatf("flag in window 2: locked %0.3f us after closing, a window later", lock_delay / 1.0e6));
+        reset_model(42);
+        clear_monitors();
+        apply_reset();
+        @(negedge loop_open);
+        wait_cycles(128 + 8);
+        read_register(ADDR_LOCK, value);
+        sum_before = $signed(value[7:0]);
+        swallow = 2 * (sum_before + 2);
+        wait_for(20 * 128, seen, UNTIL_LOCKED);
+        check(!seen && loop_open && closes == 1,
+              $sformatf("sum %0d less %0d edges from window 2: no lock, lock wait timed out", sum_before,
+                        sum_before + 2));
+        lock_and_check(0, 0, "after the time-out");
+        check(closes == 2 && lock_rises == 1, $sformatf("locked on the second close (%0d)", closes));
+        end_case();
+
+        // Bank steps of about 2.2% near the target, three times the
+        // oscillator's, with the target at 0.3 and 0.7 of a step above a code
+        begin_case("coarse_bank_steps", 38);
+        fractions[0] = 0.3;
+        fractions[1] = 0.7;
+        slow_code = 16;
+        for (int index = 0; index < 2; index++) begin
+            reset_model(38 + index);
+            extra_step = 0.015;
+            scale = 7500.0 / (code_factor(slow_code) * table_vc06[32 + slow_code]
+                    + fractions[index] * (code_factor(slow_code - 1) * table_vc06[32 + slow_code - 1]
+                                          - code_factor(slow_code) * table_vc06[32 + slow_code]));
+            apply_reset();
+            write_register(ADDR_CONTROL, 16'h0003);
+            clear_monitors();
+            lock_and_check(1, 0, $sformatf("%0.1f of a coarse step from code %0d", fractions[index], slow_code));
+            check(bank == (fractions[index] > 0.5 ? slow_code - 1 : slow_code),
+                  $sformatf("%0.1f of a coarse step: kept the nearer code %0d", fractions[index], bank));
+        end
         end_case();
 
         // Reset in the middle of a search
