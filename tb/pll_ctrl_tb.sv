@@ -64,7 +64,7 @@ module pll_ctrl_tb;
         .loop_open(loop_open), .lock_clear(lock_clear), .locked(locked), .fail(fail)
     );
 
-    // Logic clock: the reference halved, so every clk edge is a reference edge
+    // The logic clock is the reference halved, so every clk edge is a reference edge
     always #(REF_PERIOD_PS) clk = ~clk;
 
     // Oscillator table, flat index band * 32 + code
