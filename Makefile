@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all cells python loop unit signoff test plots clean
+.PHONY: all cells python loop logic oscillator-table unit signoff test plots clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -22,6 +22,16 @@ all: cells
 # Main job: the locked loop at the typical corner
 loop: cells python
 	signoff sim signoff/pll.toml loop --corner typ
+
+# Control logic: lint, synthesis read, bench and reset test
+logic:
+	verilator --lint-only -Wall rtl/pll_ctrl.sv
+	yosys -q -p "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl"
+	signoff sim signoff/pll.toml logic
+
+# Oscillator table of the logic bench, from a run of the oscillator bench at typ
+oscillator-table: cells
+	tclsh tb/oscillator_table.tcl
 
 # Datasheet plots, from design runs of the oscillator and loop benches at typ
 plots: cells python
