@@ -40,7 +40,7 @@ C {sg13g2_pr/cap_cmim.sym} 1200 100 0 0 {name=C1g model=cap_cmim w=68.2u l=68.2u
 C {lab_pin.sym} 1200 70 0 1 {name=l16 lab=vzero}
 C {lab_pin.sym} 1200 130 0 1 {name=l17 lab=vss}
 T {C1 unit, 7 pF of seven} 1240 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} -200 100 0 0 {name=C2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -200 100 0 0 {name=C2 model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {lab_pin.sym} -200 70 0 1 {name=l18 lab=vctrl}
 C {lab_pin.sym} -200 130 0 1 {name=l19 lab=vss}
-T {C2, 0.6 pF, about 2 pF with the varactor load on vctrl} -160 140 0 0 0.15 0.15 {}
+T {C2, 1.0 pF, about 2 pF with the varactor load on vctrl} -160 140 0 0 0.15 0.15 {}
