@@ -98,10 +98,150 @@ First three cuts failed at 7.5 GHz
    inverter held at its trip point, which holds the duty cycle at every corner
    (48.6 to 52.4%, out_buffer bench at the three corners and both crossings).
 
-Output swing at 7.5 GHz is not rail to rail
-   The self-biased driver gives 0.26 V into 100 fF at typ and 0.08 V at
-   slow-cold. This is open: the output must be a full CMOS swing for the PHY,
-   so the driver needs a tapered chain or a lighter specified load.
+Bench drove the buffer harder than the oscillator does
+   The first out_buffer bench drove one tank section with an ideal sine of 0.8
+   and 1.2 V peak to peak (differential) behind 150 Ω and held the other
+   section at VDD. The oscillator gives less: 0.26 to 0.57 V differential peak
+   in the high band and 0.34 to 0.63 V in the low band, from slow-cold to
+   fast-hot, and its idle section swings by 0.02 to 0.04 V at the same
+   frequency. The bench now runs the oscillator cells, the bias cell and the
+   divider buffer as the PLL top connects them, holds vctrl at the 0.6 V
+   preset, takes the bank code nearest each carrier from a sweep of five codes,
+   and measures 12 whole output cycles after the tank has settled. Every
+   out_buffer figure below is from this bench (design runs, schematic, with the
+   oscillator of the 1.2 nH high coil) unless a note says otherwise.
+
+Output swing is not rail to rail
+   The self-biased driver holds the duty cycle but not the levels. The high
+   and low levels are the worst cycle of either output, as a share of VDD, and
+   the power is the cell's own supply current.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - 4.0 GHz high / low level (%)
+        - 4.0 GHz duty (%)
+        - 7.5 GHz high / low level (%)
+        - 7.5 GHz duty (%)
+        - Power at 7.5 GHz (mW)
+      * - typ
+        - 78.1 / 20.4
+        - 50.2 to 50.6
+        - 60.6 / 39.1
+        - 50.4 to 50.9
+        - 4.27
+      * - slow
+        - 72.6 / 25.1
+        - 49.1 to 50.0
+        - 57.4 / 41.5
+        - 48.4 to 49.6
+        - 3.88
+      * - fast
+        - 85.3 / 14.5
+        - 50.8 to 51.0
+        - 65.3 / 35.6
+        - 51.7 to 52.0
+        - 5.39
+      * - slow-cold
+        - 57.4 / 41.3
+        - 47.8 to 50.2
+        - 52.1 / 47.1
+        - 44.5 to 48.2
+        - 2.00
+      * - fast-hot
+        - 91.7 / 8.5
+        - 50.8 to 50.9
+        - 70.7 / 30.4
+        - 51.9 to 52.0
+        - 6.55
+
+   Only the low band at fast-hot reaches 10% of both rails. This is open, and
+   the attempts below show why.
+
+Inverter chains lose the clock at 7.5 GHz
+   Three chains after the CML stages were tried. The first two ran in decks of
+   the cell alone with an ideal sine behind 100 Ω at the tank pins (0.37 V
+   differential peak at typ, 0.24 V at slow-cold), the third in the
+   out_buffer bench with the previous oscillator (0.8 nH coils).
+
+   Attempt 1: an AC-coupled self-biased inverter (2 µm NMOS, PMOS 2.3 times
+   wider) after the second CML stage, then DC-coupled inverters of 3.5, 6 and
+   11 µm. The DC-coupled stages amplify the trip-point offset of the first, so
+   every output stayed at a rail at typ, slow and slow-cold. The first inverter
+   gave only 0.45 V peak to peak at typ and 0.13 V at slow-cold from 0.62 V and
+   0.38 V at its coupling capacitor.
+
+   Attempt 2: the first two inverters AC-coupled and self-biased, the rest
+   DC-coupled. The output swung between 1% and 44% of VDD at typ. Weak
+   cross-coupled inverters between the two chains (1 µm) latched them, and the
+   outputs stopped toggling.
+
+   Attempt 3: eight inverters, each AC-coupled and held at its trip point by a
+   resistor from its own output, tapered 1.3 a stage from 3 to 18 µm. The low
+   band met the levels at typ (103.6% and −2.4%, duty 50.7 to 51.0%, 10.0 mW),
+   but at slow its duty spread over 46.4 to 67.0%. In the high band the
+   search window at code 0 (7.97 GHz) left the chain dropping pulses, and it
+   did not recover at the carrier. Over 2.9 ns the third stage carried all 22
+   cycles at 0.28 to 1.00 V, the fifth 13 and the seventh 4. Gates biased from a
+   replica inverter dropped pulses from the third stage, and DC coupling after
+   the third or fourth stage dropped them from the fifth. The cell went back to
+   the self-biased driver.
+
+Kit inverters at 7.5 GHz
+   A five-stage ring of 2 µm inverters (PMOS 4.6 µm) gives a fanout-1 delay
+   of 24.0 ps at typ, 33.5 ps at slow, 32.1 ps at slow-cold and 17.6 ps at
+   fast, so half a period at 7.5 GHz (66.7 ps) is only two such delays at slow.
+   In an AC run the small-signal gain of a self-biased inverter at 7.5 GHz is
+   0.93 at fanout 1 and 0.56 at fanout 2 at typ (0.70 and 0.46 at slow), so no
+   inverter amplifies the 0.4 to 0.6 V that the CML stages give, and a chain
+   keeps switching only from a near-rail input. Fed an ideal rail-to-rail
+   square wave with 25 ps edges, five inverters tapered 1.7 a stage into
+   100 fF swing rail to rail at typ, but stop toggling at slow and reach only
+   3% to 80% of VDD at slow-cold with a gentler taper. These are design runs of
+   decks of the inverters alone. The levels at 7.5 GHz at slow and slow-cold
+   therefore need more than a tapered chain on this process.
+
+Loop filter
+-----------
+
+C1 over the whole C2 of 16
+   The vctrl load of both tank sections was 1.23 to 1.55 pF, not the 0.5 pF
+   first assumed, so with C2 at 1.6 pF C1 over the whole C2 was 16 instead of
+   25. The re-sized oscillator loads vctrl with 0.997, 0.883 and 1.105 pF at
+   typ, slow and fast (0.767 pF at slow-cold), the oscillator
+   bench's small-signal load at code 16 and 0.6 V with both sections and the
+   bias cell, here from a design run of that measurement alone. C2 is now a
+   25.8 µm square of cap_cmim, so C2 and the load make about 2 pF at every
+   corner, because cap_cmim moves against the varactors over the corners.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - C1 (pF)
+        - C2 (pF)
+        - vctrl load (pF)
+        - C1 over C2 and the load
+      * - typ
+        - 48.9
+        - 1.00
+        - 0.997
+        - 24.5
+      * - slow
+        - 53.8
+        - 1.10
+        - 0.883
+        - 27.1
+      * - fast
+        - 44.0
+        - 0.90
+        - 1.105
+        - 21.9
+
+   The capacitor values are from small-signal runs of cap_cmim at each
+   corner. The 20 fF vctrl wire and the pump's own output capacitance come on
+   top, so the loop sees a little more.
 
 Phase detector and charge pump
 ------------------------------
