@@ -209,11 +209,12 @@ C1 over the whole C2 of 16
    The vctrl load of both tank sections was 1.23 to 1.55 pF, not the 0.5 pF
    first assumed, so with C2 at 1.6 pF C1 over the whole C2 was 16 instead of
    25. The re-sized oscillator loads vctrl with 0.997, 0.883 and 1.105 pF at
-   typ, slow and fast (0.767 pF at slow-cold), the oscillator
-   bench's small-signal load at code 16 and 0.6 V with both sections and the
-   bias cell, here from a design run of that measurement alone. C2 is now a
-   25.8 µm square of cap_cmim, so C2 and the load make about 2 pF at every
-   corner, because cap_cmim moves against the varactors over the corners.
+   typ, slow and fast, the oscillator bench's vctrl_cap_pf (its small-signal
+   load at code 16 and 0.6 V, with both sections and the bias cell). C2 is
+   now a 25.8 µm square of cap_cmim, so C2 and the load make about 2 pF at
+   every corner, because cap_cmim moves against the varactors over the
+   corners. At slow-cold the same measurement in a design run gives
+   0.767 pF, and C1 over the whole C2 is 28.8.
 
    .. list-table::
       :header-rows: 1
@@ -239,8 +240,9 @@ C1 over the whole C2 of 16
         - 1.105
         - 21.9
 
-   The capacitor values are from small-signal runs of cap_cmim at each
-   corner. The 20 fF vctrl wire and the pump's own output capacitance come on
+   The typ and slow loads are from ``signoff sim`` runs of the oscillator
+   bench, and the capacitor values from small-signal design runs of cap_cmim
+   at each corner. The 20 fF vctrl wire and the pump's own output capacitance come on
    top, so the loop sees a little more.
 
 Phase detector and charge pump
