@@ -188,6 +188,12 @@ Inverter chains lose the clock at 7.5 GHz
    the third or fourth stage dropped them from the fifth. The cell went back to
    the self-biased driver.
 
+   Larger CML loads on the kept cell (about 720 Ω in both stages, in the
+   bench's decks at the chosen codes) lift the low band to 91.2% and 4.8% at
+   typ and 96.0% and 2.4% at fast, but leave slow at 74.7% and 19.8% and
+   spread the high band's duty at slow over 42.0 to 52.1%, so they were not
+   kept.
+
 Kit inverters at 7.5 GHz
    A five-stage ring of 2 µm inverters (PMOS 4.6 µm) gives a fanout-1 delay
    of 24.0 ps at typ, 33.5 ps at slow, 32.1 ps at slow-cold and 17.6 ps at
@@ -240,7 +246,7 @@ C1 over the whole C2 of 16
         - 1.105
         - 21.9
 
-   The typ and slow loads are from ``signoff sim`` runs of the oscillator
+   The loads at typ, slow and fast are from ``signoff sim`` runs of the oscillator
    bench, and the capacitor values from small-signal design runs of cap_cmim
    at each corner. The 20 fF vctrl wire and the pump's own output capacitance come on
    top, so the loop sees a little more.
