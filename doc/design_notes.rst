@@ -246,10 +246,10 @@ C1 over the whole C2 of 16
         - 1.105
         - 21.9
 
-   The loads at typ, slow and fast are from ``signoff sim`` runs of the oscillator
-   bench, and the capacitor values from small-signal design runs of cap_cmim
-   at each corner. The 20 fF vctrl wire and the pump's own output capacitance come on
-   top, so the loop sees a little more.
+   The loads at typ, slow and fast are from ``signoff sim`` runs of the
+   oscillator bench, and the capacitor values from small-signal design runs
+   of cap_cmim at each corner. The 20 fF vctrl wire and the pump's own output
+   capacitance come on top, so the loop sees a little more.
 
 Phase detector and charge pump
 ------------------------------
