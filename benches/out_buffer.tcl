@@ -26,12 +26,14 @@ proc deck {band title codes windows} {
     set settings [dict get $bands $band]
     set lines [list "* out_buffer, $band band, $title" [sim::includes vco]]
 
-    # Supplies and logic levels
+    # Supplies, and logic levels through the logic's output resistance
     lappend lines "vsupply vdd 0 {vdd}" "vbuffer vdd_buffer 0 {vdd}"
-    lappend lines "vband band 0 [expr {[dict get $settings band] ? "{vdd}" : 0}]"
-    lappend lines "ven_bias en_bias 0 {vdd}"
+    set levels [dict create band [dict get $settings band] en_bias 1]
     foreach name {en_low en_high} {
-        lappend lines "v$name $name 0 [expr {$name eq [dict get $settings enable] ? "{vdd}" : 0}]"
+        dict set levels $name [expr {$name eq [dict get $settings enable]}]
+    }
+    dict for {name level} $levels {
+        lappend lines "v$name ${name}_drive 0 [expr {$level ? "{vdd}" : 0}]" "r$name ${name}_drive $name 200"
     }
     lappend lines "vcontrol vctrl 0 $preset"
 
