@@ -16,6 +16,7 @@ WINDOW_CLOCKS = 128
 LOCK_WAIT_WINDOWS = 16
 CLOSE_PHASES = 8
 OPEN_CYCLES = 2
+LOCKED_DELAY_CLOCKS = 3
 GAIN_BOUNDS = (0.1, 10.0)
 GAIN_GRID = 49
 TIME_TOLERANCE = 1e-17
@@ -467,8 +468,10 @@ def acquire_once(loop, band, phase):
         model.run(windows * window)
         edges = [t for t in model.fb_edges if t >= 0]
         instant = lock_instant(edges, model.phase_flag_spans(), window, windows)
+
+        # The logic's locked output follows its own synchronisers
         if instant is not None:
-            return instant
+            return instant + LOCKED_DELAY_CLOCKS * 2 * loop.period
     return math.inf
 
 

@@ -314,8 +314,9 @@ def test_window_flags_cover_each_span():
 
 
 def test_example_locks_at_the_third_window():
+    # Third window, then three clock cycles of the logic's synchronisers
     band = make_band()
-    assert loop.acquire(make_loop(high=band), band) == pytest.approx(3 * 256 * PERIOD)
+    assert loop.acquire(make_loop(high=band), band) == pytest.approx((3 * 256 + 2 * 3) * PERIOD)
 
 
 def test_railed_loop_never_locks(monkeypatch):
@@ -509,7 +510,7 @@ def test_command_prints_the_example_figures():
         assert figures[f"bw_{name}_mhz"] == pytest.approx(estimate / 1e6, rel=0.05)
         assert figures[f"f3db_{name}_mhz"] > figures[f"bw_{name}_mhz"]
         assert 55 < figures[f"pm_{name}_deg"] < 63
-    assert figures["lock_time_us"] == pytest.approx(3.072)
+    assert figures["lock_time_us"] == pytest.approx(3.096)
     assert figures["locked_bands"] == 2
 
 
