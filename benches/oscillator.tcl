@@ -161,12 +161,14 @@ proc transient {band name chains} {
         lappend lines "meas tran supply_$index avg i(vdd) from=2n to=[format %g $stop]"
         lappend lines "let phase = (time - $first_window)/$window" "let fraction = phase - floor(phase)"
         lappend lines "let steady = (fraction gt $fraction) * (time gt $first_window) + (time gt $first_start) * (time lt $first_window)"
-        lappend lines "let running = time gt 1e-9"
+        lappend lines "let starting = (time gt 1e-9) * (time lt $first_start)"
+        lappend lines "let running = time gt $first_start"
         set pair_index 0
         foreach pair $pairs {
             set difference "abs([node [lindex $pair 0]]-[node [lindex $pair 1]])"
             lappend lines "let lv_${index}_$pair_index = vecmax($difference * steady)" "print lv_${index}_$pair_index"
             lappend lines "let lvs_${index}_$pair_index = vecmax($difference * running)" "print lvs_${index}_$pair_index"
+            lappend lines "let lvu_${index}_$pair_index = vecmax($difference * starting)" "print lvu_${index}_$pair_index"
             incr pair_index
         }
         lappend lines "destroy all"
@@ -181,11 +183,13 @@ proc transient {band name chains} {
     set results {}
     set lv_max 0
     set lv_switching 0
+    set lv_startup 0
     set supplies {}
     for {set index 0} {$index < [llength $chains]} {incr index} {
         for {set k 0} {$k < [llength $pairs]} {incr k} {
             set lv_max [expr {max($lv_max, [sim::value $values lv_${index}_$k])}]
             set lv_switching [expr {max($lv_switching, [sim::value $values lvs_${index}_$k])}]
+            set lv_startup [expr {max($lv_startup, [sim::value $values lvu_${index}_$k])}]
         }
         lappend supplies [expr {-[sim::value $values supply_$index]}]
 
@@ -206,7 +210,7 @@ proc transient {band name chains} {
         }
     }
     set supply [expr {[tcl::mathop::+ {*}$supplies] / [llength $supplies]}]
-    return [list results $results lv_max $lv_max lv_switching $lv_switching supply $supply]
+    return [list results $results lv_max $lv_max lv_switching $lv_switching lv_startup $lv_startup supply $supply]
 }
 
 # AC at the operating point of every code: thresholds at the enabled port
@@ -244,7 +248,7 @@ proc impedance_sweep {band vctrl} {
     foreach bit {3 2 1 0} {
         lappend lines "alterparam bit$bit=0"
     }
-    lappend lines "reset" "op" "let tail = @n.xosc.xgm_$tank.xm3.nsg13_lv_nmos\[ids\]" "print tail"
+    lappend lines "reset" "op" "let tail = @n.xosc.xgm_$tank.xm3.nsg13_lv_nmos\[ids\] + @n.xosc.xgm_$tank.xm9.nsg13_lv_nmos\[ids\]" "print tail"
     lappend lines "alter i${section}p ac = 0" "alter i${section}n ac = 0" "alter vvctrl ac = 1"
     lappend lines "ac lin 1 1e6 1e6" "let vctrl_cap = -imag(i(vvctrl))/(2*pi*1e6)" "print vctrl_cap"
     lappend lines ".endc" ".end"
@@ -263,6 +267,7 @@ foreach band {low high} {
     set other_amplitude [dict create]
     set lv_max 0
     set lv_switching 0
+    set lv_startup 0
     set supply 0
     foreach vctrl $vctrl_points {
         set run_chains {}
@@ -276,6 +281,7 @@ foreach band {low high} {
         set run [transient $band ${band}_vc[string map {. {}} $vctrl] $run_chains]
         set lv_max [expr {max($lv_max, [dict get $run lv_max])}]
         set lv_switching [expr {max($lv_switching, [dict get $run lv_switching])}]
+        set lv_startup [expr {max($lv_startup, [dict get $run lv_startup])}]
         if {$vctrl == 0.6} {
             set supply [dict get $run supply]
         }
@@ -391,8 +397,10 @@ foreach band {low high} {
 
     # Start-up ratio: the pair's gm over the conductance it must cancel at a
     # parallel resonance of the port, which is the real part of the port
-    # admittance there with that gm added back. A mode with no parallel
-    # resonance at this port cannot start from it and counts as 0.
+    # admittance there with that gm added back. The unwanted ratio is the gm
+    # over the least magnitude of that admittance within 8% of the other
+    # mode, which bounds it from above whether or not the port shows a
+    # resonance there.
     set values [impedance_sweep $band 0.6]
     set wanted_min ""
     set wanted_max ""
@@ -416,18 +424,17 @@ foreach band {low high} {
         set ratio [expr {$gm / ([lindex $nearest 1] + $gm)}]
         set wanted_min [expr {$wanted_min eq "" ? $ratio : min($wanted_min, $ratio)}]
         set wanted_max [expr {$wanted_max eq "" ? $ratio : max($wanted_max, $ratio)}]
-        foreach resonance $resonances {
-            if {$resonance ne $nearest} {
-                set threshold [expr {[lindex $resonance 1] + $gm}]
-                set unwanted [expr {$threshold > 0 ? $gm / $threshold : 1e3}]
-                set unwanted_max [expr {max($unwanted_max, $unwanted)}]
-            }
-        }
         set other [osc::read_table [file join $sim::dir ac_${band}_other_$tag.dat]]
         set other_peak [osc::peak_frequency [dict get $other frequency] [dict get $other z] {*}$other_window]
         if {$other_peak eq ""} {
             sim::fail "$band code $code: no impedance peak of the other mode"
         }
+        set least [osc::least_admittance [dict get $own frequency] [dict get $own yr] [dict get $own yi] $gm \
+            [expr {0.92 * $other_peak}] [expr {1.08 * $other_peak}]]
+        if {$least eq ""} {
+            sim::fail "$band code $code: no admittance near the other mode"
+        }
+        set unwanted_max [expr {max($unwanted_max, $least > 0 ? $gm / $least : 1e3)}]
         set wanted_name [expr {$band eq "low" ? "mode_low" : "mode_high"}]
         set other_name [expr {$band eq "low" ? "mode_high" : "mode_low"}]
         sim::figure ${band}_code${tag}_${wanted_name}_mhz [expr {$running / 1e6}] %.2f
@@ -457,5 +464,6 @@ foreach band {low high} {
     sim::figure ${band}_amp_other_section_max_v [tcl::mathfunc::max {*}$others] %.4f
     sim::figure ${band}_lv_vmax_v $lv_max %.4f
     sim::figure ${band}_lv_vmax_switching_v $lv_switching %.4f
+    sim::figure ${band}_lv_vmax_startup_v $lv_startup %.4f
     sim::figure ${band}_supply_ma [expr {$supply * 1e3}] %.4f
 }

@@ -138,6 +138,21 @@ proc osc::parallel_resonances {frequencies real_parts imaginary_parts} {
     return $found
 }
 
+# Least magnitude of an admittance, with a conductance added back, between
+# two frequencies
+proc osc::least_admittance {frequencies real_parts imaginary_parts added start stop} {
+    set least ""
+    foreach frequency $frequencies real $real_parts imaginary $imaginary_parts {
+        if {$frequency >= $start && $frequency <= $stop} {
+            set magnitude [expr {hypot($real + $added, $imaginary)}]
+            if {$least eq "" || $magnitude < $least} {
+                set least $magnitude
+            }
+        }
+    }
+    return $least
+}
+
 # Check the measures on signals with known answers before they are trusted
 proc osc::self_test {} {
     set times {}
@@ -183,6 +198,19 @@ proc osc::self_test {} {
     set peak_f [osc::peak_frequency $curve_f $curve_v 3e9 4e9]
     if {$peak_f eq "" || abs($peak_f - 3.4237e9) > 2e6} {
         sim::fail "peak frequency self-test gave '$peak_f' for 3.4237 GHz"
+    }
+    set admittance_f {}
+    set admittance_r {}
+    set admittance_i {}
+    for {set index 0} {$index <= 100} {incr index} {
+        set f [expr {3e9 + $index * 20e6}]
+        lappend admittance_f $f
+        lappend admittance_r -0.001
+        lappend admittance_i [expr {0.004 * ($f / 4e9 - 4e9 / $f)}]
+    }
+    set least [osc::least_admittance $admittance_f $admittance_r $admittance_i 0.003 3e9 5e9]
+    if {$least eq "" || abs($least - 0.002) > 1e-6} {
+        sim::fail "admittance self-test gave '$least' for 2 mS"
     }
     puts "measure self-test passed"
 }

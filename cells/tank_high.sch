@@ -14,13 +14,13 @@ C {ipin.sym} -600 -120 0 0 {name=p7 lab=bank1}
 C {ipin.sym} -600 -80 0 0 {name=p8 lab=bank0}
 C {iopin.sym} -600 -40 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -600 0 0 0 {name=p10 lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 0 0 0 {name=MVP l=0.13u w=1u ng=1 m=23 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 0 0 0 {name=MVP l=0.13u w=1u ng=1 m=24 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vctrl}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=tank_p}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vctrl}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {upper varactor group, gate at the tank bias, sets Kvco above the preset; single fingers put the fixed gate resistance in parallel} 40 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 300 0 0 0 {name=MVN l=0.13u w=1u ng=1 m=23 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 300 0 0 0 {name=MVN l=0.13u w=1u ng=1 m=24 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=vctrl}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=tank_n}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=vctrl}
@@ -76,7 +76,7 @@ C {lab_pin.sym} 0 470 0 0 {name=l34 lab=y0}
 T {bit 0, as CP0} 40 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 440 0 0 {name=MS0 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 410 0 1 {name=l35 lab=x0}
-C {lab_pin.sym} 280 440 0 0 {name=l36 lab=bank0}
+C {lab_pin.sym} 280 440 0 0 {name=l36 lab=gs0}
 C {lab_pin.sym} 320 470 0 1 {name=l37 lab=y0}
 C {lab_pin.sym} 320 440 0 1 {name=l38 lab=vss}
 T {bit 0 switch, on-resistance for Q near 27 at 7.5 GHz} 340 370 0 0 0.2 0.2 {}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 300 690 0 0 {name=l58 lab=y1}
 T {bit 1, as CP1} 340 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 660 0 0 {name=MS1 l=0.13u w=2.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 630 0 1 {name=l59 lab=x1}
-C {lab_pin.sym} 580 660 0 0 {name=l60 lab=bank1}
+C {lab_pin.sym} 580 660 0 0 {name=l60 lab=gs1}
 C {lab_pin.sym} 620 690 0 1 {name=l61 lab=y1}
 C {lab_pin.sym} 620 660 0 1 {name=l62 lab=vss}
 T {bit 1 switch, on-resistance for Q near 27 at 7.5 GHz} 640 590 0 0 0.2 0.2 {}
@@ -152,7 +152,7 @@ C {lab_pin.sym} 600 910 0 0 {name=l82 lab=y2}
 T {bit 2, as CP2} 640 810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 880 0 0 {name=MS2 l=0.13u w=5.7u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 850 0 1 {name=l83 lab=x2}
-C {lab_pin.sym} 880 880 0 0 {name=l84 lab=bank2}
+C {lab_pin.sym} 880 880 0 0 {name=l84 lab=gs2}
 C {lab_pin.sym} 920 910 0 1 {name=l85 lab=y2}
 C {lab_pin.sym} 920 880 0 1 {name=l86 lab=vss}
 T {bit 2 switch, on-resistance for Q near 27 at 7.5 GHz} 940 810 0 0 0.2 0.2 {}
@@ -190,7 +190,7 @@ C {lab_pin.sym} 900 1130 0 0 {name=l106 lab=y3}
 T {bit 3, as CP3} 940 1030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1100 0 0 {name=MS3 l=0.13u w=11.5u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1070 0 1 {name=l107 lab=x3}
-C {lab_pin.sym} 1180 1100 0 0 {name=l108 lab=bank3}
+C {lab_pin.sym} 1180 1100 0 0 {name=l108 lab=gs3}
 C {lab_pin.sym} 1220 1130 0 1 {name=l109 lab=y3}
 C {lab_pin.sym} 1220 1100 0 1 {name=l110 lab=vss}
 T {bit 3 switch, on-resistance for Q near 27 at 7.5 GHz} 1240 1030 0 0 0.2 0.2 {}
@@ -228,7 +228,7 @@ C {lab_pin.sym} 1200 1350 0 0 {name=l130 lab=y4}
 T {bit 4, as CP4} 1240 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1320 0 0 {name=MS4 l=0.13u w=23.1u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1290 0 1 {name=l131 lab=x4}
-C {lab_pin.sym} 1480 1320 0 0 {name=l132 lab=bank4}
+C {lab_pin.sym} 1480 1320 0 0 {name=l132 lab=gs4}
 C {lab_pin.sym} 1520 1350 0 1 {name=l133 lab=y4}
 C {lab_pin.sym} 1520 1320 0 1 {name=l134 lab=vss}
 T {bit 4 switch, on-resistance for Q near 27 at 7.5 GHz} 1540 1250 0 0 0.2 0.2 {}
@@ -264,3 +264,23 @@ C {capa.sym} 1500 1540 0 0 {name=CWN m=1 value=10f}
 C {lab_pin.sym} 1500 1510 0 0 {name=l153 lab=tank_n}
 C {lab_pin.sym} 1500 1570 0 0 {name=l154 lab=vss}
 T {wire load} 1540 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1980 0 0 {name=RS0 w=0.5e-6 l=205.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1950 0 0 {name=lrs0a lab=bank0}
+C {lab_pin.sym} 0 2010 0 0 {name=lrs0b lab=gs0}
+T {slows the switch gate to about 0.25 ns, so the pull-downs hold x0 and y0 down before the switch couples its gate edge in} 40 1910 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 1980 0 0 {name=RS1 w=0.5e-6 l=106.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 1950 0 0 {name=lrs1a lab=bank1}
+C {lab_pin.sym} 300 2010 0 0 {name=lrs1b lab=gs1}
+T {as RS0} 340 1910 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 1980 0 0 {name=RS2 w=0.5e-6 l=54.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 1950 0 0 {name=lrs2a lab=bank2}
+C {lab_pin.sym} 600 2010 0 0 {name=lrs2b lab=gs2}
+T {as RS0} 640 1910 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 1980 0 0 {name=RS3 w=0.5e-6 l=26.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 1950 0 0 {name=lrs3a lab=bank3}
+C {lab_pin.sym} 900 2010 0 0 {name=lrs3b lab=gs3}
+T {as RS0} 940 1910 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 1980 0 0 {name=RS4 w=0.5e-6 l=13.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 1950 0 0 {name=lrs4a lab=bank4}
+C {lab_pin.sym} 1200 2010 0 0 {name=lrs4b lab=gs4}
+T {as RS0} 1240 1910 0 0 0.2 0.2 {}

@@ -80,7 +80,7 @@ C {lab_pin.sym} 300 470 0 0 {name=l36 lab=y0}
 T {bit 0, as CP0} 340 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 440 0 0 {name=MS0 l=0.13u w=7.0u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 410 0 1 {name=l37 lab=x0}
-C {lab_pin.sym} 580 440 0 0 {name=l38 lab=bank0}
+C {lab_pin.sym} 580 440 0 0 {name=l38 lab=gs0}
 C {lab_pin.sym} 620 470 0 1 {name=l39 lab=y0}
 C {lab_pin.sym} 620 440 0 1 {name=l40 lab=vss}
 T {bit 0 switch, on-resistance for Q near 27 at 7.5 GHz} 640 370 0 0 0.2 0.2 {}
@@ -118,7 +118,7 @@ C {lab_pin.sym} 600 690 0 0 {name=l60 lab=y1}
 T {bit 1, as CP1} 640 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 660 0 0 {name=MS1 l=0.13u w=14.0u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 630 0 1 {name=l61 lab=x1}
-C {lab_pin.sym} 880 660 0 0 {name=l62 lab=bank1}
+C {lab_pin.sym} 880 660 0 0 {name=l62 lab=gs1}
 C {lab_pin.sym} 920 690 0 1 {name=l63 lab=y1}
 C {lab_pin.sym} 920 660 0 1 {name=l64 lab=vss}
 T {bit 1 switch, on-resistance for Q near 27 at 7.5 GHz} 940 590 0 0 0.2 0.2 {}
@@ -156,7 +156,7 @@ C {lab_pin.sym} 900 910 0 0 {name=l84 lab=y2}
 T {bit 2, as CP2} 940 810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 880 0 0 {name=MS2 l=0.13u w=28.0u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 850 0 1 {name=l85 lab=x2}
-C {lab_pin.sym} 1180 880 0 0 {name=l86 lab=bank2}
+C {lab_pin.sym} 1180 880 0 0 {name=l86 lab=gs2}
 C {lab_pin.sym} 1220 910 0 1 {name=l87 lab=y2}
 C {lab_pin.sym} 1220 880 0 1 {name=l88 lab=vss}
 T {bit 2 switch, on-resistance for Q near 27 at 7.5 GHz} 1240 810 0 0 0.2 0.2 {}
@@ -194,7 +194,7 @@ C {lab_pin.sym} 1200 1130 0 0 {name=l108 lab=y3}
 T {bit 3, as CP3} 1240 1030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1100 0 0 {name=MS3 l=0.13u w=56.1u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1070 0 1 {name=l109 lab=x3}
-C {lab_pin.sym} 1480 1100 0 0 {name=l110 lab=bank3}
+C {lab_pin.sym} 1480 1100 0 0 {name=l110 lab=gs3}
 C {lab_pin.sym} 1520 1130 0 1 {name=l111 lab=y3}
 C {lab_pin.sym} 1520 1100 0 1 {name=l112 lab=vss}
 T {bit 3 switch, on-resistance for Q near 27 at 7.5 GHz} 1540 1030 0 0 0.2 0.2 {}
@@ -232,7 +232,7 @@ C {lab_pin.sym} 1500 1350 0 0 {name=l132 lab=y4}
 T {bit 4, as CP4} 1540 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1540 0 0 {name=MS4 l=0.13u w=112.0u ng=56 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1510 0 1 {name=l133 lab=x4}
-C {lab_pin.sym} -20 1540 0 0 {name=l134 lab=bank4}
+C {lab_pin.sym} -20 1540 0 0 {name=l134 lab=gs4}
 C {lab_pin.sym} 20 1570 0 1 {name=l135 lab=y4}
 C {lab_pin.sym} 20 1540 0 1 {name=l136 lab=vss}
 T {bit 4 switch, on-resistance for Q near 27 at 7.5 GHz} 40 1470 0 0 0.2 0.2 {}
@@ -268,3 +268,23 @@ C {capa.sym} 0 1760 0 0 {name=CWN m=1 value=20f}
 C {lab_pin.sym} 0 1730 0 0 {name=l155 lab=tank_n}
 C {lab_pin.sym} 0 1790 0 0 {name=l156 lab=vss}
 T {wire load} 40 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1980 0 0 {name=RS0 w=0.5e-6 l=43.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1950 0 0 {name=lrs0a lab=bank0}
+C {lab_pin.sym} 0 2010 0 0 {name=lrs0b lab=gs0}
+T {slows the switch gate to about 0.25 ns, so the pull-downs hold x0 and y0 down before the switch couples its gate edge in} 40 1910 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 1980 0 0 {name=RS1 w=0.5e-6 l=22.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 1950 0 0 {name=lrs1a lab=bank1}
+C {lab_pin.sym} 300 2010 0 0 {name=lrs1b lab=gs1}
+T {as RS0} 340 1910 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 1980 0 0 {name=RS2 w=0.5e-6 l=11.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 1950 0 0 {name=lrs2a lab=bank2}
+C {lab_pin.sym} 600 2010 0 0 {name=lrs2b lab=gs2}
+T {as RS0} 640 1910 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 1980 0 0 {name=RS3 w=0.5e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 1950 0 0 {name=lrs3a lab=bank3}
+C {lab_pin.sym} 900 2010 0 0 {name=lrs3b lab=gs3}
+T {as RS0} 940 1910 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 1980 0 0 {name=RS4 w=0.5e-6 l=2.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 1950 0 0 {name=lrs4a lab=bank4}
+C {lab_pin.sym} 1200 2010 0 0 {name=lrs4b lab=gs4}
+T {as RS0} 1240 1910 0 0 0.2 0.2 {}

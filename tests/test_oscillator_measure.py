@@ -52,3 +52,40 @@ def test_missing_table_fails(tmp_path):
     result = run_tcl(f"osc::read_table {tmp_path / 'absent.dat'}", tmp_path)
     assert result.returncode != 0
     assert "no waveform file" in result.stderr
+
+
+def admittance_lists(conductance, capacitance, inductance):
+    frequencies, reals, imaginaries = [], [], []
+    for step in range(401):
+        frequency = 3e9 + step * 10e6
+        omega = 2 * math.pi * frequency
+        frequencies.append(frequency)
+        reals.append(conductance)
+        imaginaries.append(omega * capacitance - 1 / (omega * inductance))
+    return [" ".join(f"{v:.9e}" for v in values) for values in (frequencies, reals, imaginaries)]
+
+
+def test_least_admittance_is_the_conductance_at_resonance(tmp_path):
+    # 1.2 nH and 0.75 pF resonate at 5.306 GHz; -2 mS plus 5 mS added back leaves 3 mS
+    frequencies, reals, imaginaries = admittance_lists(-0.002, 0.75e-12, 1.2e-9)
+    body = f"puts [osc::least_admittance {{{frequencies}}} {{{reals}}} {{{imaginaries}}} 0.005 4e9 6e9]"
+    result = run_tcl(body, tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert abs(float(result.stdout.split()[-1]) - 0.003) < 2e-5
+
+
+def test_least_admittance_off_resonance_is_larger(tmp_path):
+    # Below the resonance the susceptance adds to the magnitude
+    frequencies, reals, imaginaries = admittance_lists(-0.002, 0.75e-12, 1.2e-9)
+    body = f"puts [osc::least_admittance {{{frequencies}}} {{{reals}}} {{{imaginaries}}} 0.005 3e9 4e9]"
+    result = run_tcl(body, tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert float(result.stdout.split()[-1]) > 0.01
+
+
+def test_least_admittance_outside_the_data_is_empty(tmp_path):
+    frequencies, reals, imaginaries = admittance_lists(-0.002, 0.75e-12, 1.2e-9)
+    body = f"puts \"<[osc::least_admittance {{{frequencies}}} {{{reals}}} {{{imaginaries}}} 0.005 9e9 10e9]>\""
+    result = run_tcl(body, tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "<>"
