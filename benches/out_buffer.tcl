@@ -14,7 +14,7 @@ set preset 0.6
 set search_codes {0 3 7 15 31}
 set start_window 6e-9
 set search_window 2e-9
-set settle 2e-9
+set settle 4e-9
 set cycles 12
 set vdd [sim::vdd]
 
