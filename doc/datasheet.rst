@@ -71,15 +71,15 @@ the loop crossover near the planned 2.7 MHz.
 
 The loop filter is a second-order network of rppd and cap_cmim: 5.9 kΩ in
 series with C1 (49 pF) from vctrl to ground, and C2 (1.0 pF) across them.
-The oscillator adds 0.88 to 1.10 pF of varactor load on vctrl over the
-corners, so the shunt capacitance is about 2 pF and C1 over it is 24.5 at
-typ, 27.1 at slow and 21.9 at fast. cap_cmim moves by ±10% over the corners
+The oscillator adds 0.89 to 1.11 pF of varactor load on vctrl over the
+corners, so the shunt capacitance is about 2 pF and C1 over it is 24.4 at
+typ, 27.0 at slow and 21.9 at fast. cap_cmim moves by ±10% over the corners
 and the varactor load moves the other way.
 
 The output buffer couples both tank sections through cap_cmim into two CML
 stages, in which the band pin selects the pair of the running section, and
 drives each output through an inverter held at its trip point by a resistor.
-It holds the duty cycle of each output within 48.4% to 52.0% at typ, slow and
+It holds the duty cycle of each output within 49.8% to 51.5% at typ, slow and
 fast, but into 100 fF its levels stay inside 10% of the rails at neither
 carrier (results below). Until that is met, clk_out and clk_out_b are not
 CMOS levels, so you must not drive a CMOS input from them directly.
@@ -339,24 +339,24 @@ locked limits (typ: tt, 1.2 V, 25 °C; slow: ss, 1.14 V, 125 °C; fast: ff,
      - 216 at code 3
      - charge_pump
    * - Output high / low level at 4.0 GHz into 100 fF (% of VDD)
-     - 78.1 / 20.4
-     - 72.6 / 25.1
-     - 85.3 / 14.5
+     - 77.3 / 21.4
+     - 72.9 / 26.0
+     - 84.3 / 15.7
      - out_buffer
    * - Output high / low level at 7.5 GHz into 100 fF (% of VDD)
-     - 60.6 / 39.1
-     - 57.4 / 41.5
-     - 65.3 / 35.6
+     - 63.8 / 35.6
+     - 61.0 / 38.3
+     - 68.7 / 32.0
      - out_buffer
    * - Output duty cycle at 4.0 GHz / 7.5 GHz (%)
-     - 50.2 to 50.6 / 50.4 to 50.9
-     - 49.1 to 50.0 / 48.4 to 49.6
-     - 50.8 to 51.0 / 51.7 to 52.0
+     - 50.5 to 50.6 / 50.5 to 50.6
+     - 50.0 to 50.3 / 49.8 to 50.3
+     - 50.9 to 51.0 / 51.4 to 51.5
      - out_buffer
    * - Output buffer power at 7.5 GHz (mW)
-     - 4.27
-     - 3.88
-     - 5.39
+     - 4.41
+     - 4.04
+     - 5.52
      - out_buffer
 
 The closed loop at 7.5 GHz with every block on transistors (loop bench in

@@ -101,15 +101,16 @@ First three cuts failed at 7.5 GHz
 Bench drove the buffer harder than the oscillator does
    The first out_buffer bench drove one tank section with an ideal sine of 0.8
    and 1.2 V peak to peak (differential) behind 150 Ω and held the other
-   section at VDD. The oscillator gives less: 0.26 to 0.57 V differential peak
-   in the high band and 0.34 to 0.63 V in the low band, from slow-cold to
-   fast-hot, and its idle section swings by 0.02 to 0.04 V at the same
+   section at VDD. The oscillator gives 0.44 to 0.81 V differential peak in
+   the high band and 0.33 to 0.61 V in the low band, from slow-cold to
+   fast-hot, and its idle section swings by 0.03 to 0.05 V at the same
    frequency. The bench now runs the oscillator cells, the bias cell and the
    divider buffer as the PLL top connects them, holds vctrl at the 0.6 V
    preset, takes the bank code nearest each carrier from a sweep of five codes,
-   and measures 12 whole output cycles after the tank has settled. Every
-   out_buffer figure below is from this bench (design runs, schematic, with the
-   oscillator of the 1.2 nH high coil) unless a note says otherwise.
+   and measures 12 whole output cycles from 4 ns after the code change, when
+   the tank amplitude has settled to within 1%. Every out_buffer figure below
+   is from this bench (design runs, schematic, with the oscillator whose tails
+   have legs on bank4 and bank3) unless a note says otherwise.
 
 Output swing is not rail to rail
    The self-biased driver holds the duty cycle but not the levels. The high
@@ -126,35 +127,35 @@ Output swing is not rail to rail
         - 7.5 GHz duty (%)
         - Power at 7.5 GHz (mW)
       * - typ
-        - 78.1 / 20.4
-        - 50.2 to 50.6
-        - 60.6 / 39.1
-        - 50.4 to 50.9
-        - 4.27
+        - 77.3 / 21.4
+        - 50.5 to 50.6
+        - 63.8 / 35.6
+        - 50.5 to 50.6
+        - 4.41
       * - slow
-        - 72.6 / 25.1
-        - 49.1 to 50.0
-        - 57.4 / 41.5
-        - 48.4 to 49.6
-        - 3.88
+        - 72.9 / 26.0
+        - 50.0 to 50.3
+        - 61.0 / 38.3
+        - 49.8 to 50.3
+        - 4.04
       * - fast
-        - 85.3 / 14.5
-        - 50.8 to 51.0
-        - 65.3 / 35.6
-        - 51.7 to 52.0
-        - 5.39
+        - 84.3 / 15.7
+        - 50.9 to 51.0
+        - 68.7 / 32.0
+        - 51.4 to 51.5
+        - 5.52
       * - slow-cold
-        - 57.4 / 41.3
-        - 47.8 to 50.2
-        - 52.1 / 47.1
-        - 44.5 to 48.2
-        - 2.00
+        - 57.9 / 41.6
+        - 50.1 to 50.6
+        - 53.6 / 46.0
+        - 49.3 to 50.2
+        - 2.07
       * - fast-hot
-        - 91.7 / 8.5
-        - 50.8 to 50.9
-        - 70.7 / 30.4
-        - 51.9 to 52.0
-        - 6.55
+        - 90.9 / 9.3
+        - 50.9 to 51.0
+        - 75.1 / 25.7
+        - 51.6 to 51.7
+        - 6.71
 
    Only the low band at fast-hot reaches 10% of both rails. This is open, and
    the attempts below show why.
@@ -214,13 +215,14 @@ Loop filter
 C1 over the whole C2 of 16
    The vctrl load of both tank sections was 1.23 to 1.55 pF, not the 0.5 pF
    first assumed, so with C2 at 1.6 pF C1 over the whole C2 was 16 instead of
-   25. The re-sized oscillator loads vctrl with 0.997, 0.883 and 1.105 pF at
-   typ, slow and fast, the oscillator bench's vctrl_cap_pf (its small-signal
-   load at code 16 and 0.6 V, with both sections and the bias cell). C2 is
-   now a 25.8 µm square of cap_cmim, so C2 and the load make about 2 pF at
-   every corner, because cap_cmim moves against the varactors over the
-   corners. At slow-cold the same measurement in a design run gives
-   0.767 pF, and C1 over the whole C2 is 28.8.
+   25. The re-sized oscillator loads vctrl with 1.003, 0.888 and 1.111 pF at
+   typ, slow and fast (0.772 pF at slow-cold), the small-signal load at code 16
+   and 0.6 V with both sections and the bias cell, as the oscillator bench
+   measures it for its vctrl_cap_pf. The bench itself gave 0.997, 0.883 and
+   1.105 pF before the tails got their bank legs. C2 is now a 25.8 µm square
+   of cap_cmim, so C2 and the load make about 2 pF at every corner, because
+   cap_cmim moves against the varactors over the corners. At slow-cold C1 over
+   the whole C2 is 28.7.
 
    .. list-table::
       :header-rows: 1
@@ -233,22 +235,21 @@ C1 over the whole C2 of 16
       * - typ
         - 48.9
         - 1.00
-        - 0.997
-        - 24.5
+        - 1.003
+        - 24.4
       * - slow
         - 53.8
         - 1.10
-        - 0.883
-        - 27.1
+        - 0.888
+        - 27.0
       * - fast
         - 44.0
         - 0.90
-        - 1.105
+        - 1.111
         - 21.9
 
-   The loads at typ, slow and fast are from ``signoff sim`` runs of the
-   oscillator bench, and the capacitor values from small-signal design runs
-   of cap_cmim at each corner. The 20 fF vctrl wire and the pump's own output
+   The loads and the capacitor values are from small-signal design runs at
+   each corner. The 20 fF vctrl wire and the pump's own output
    capacitance come on top, so the loop sees a little more.
 
 Phase detector and charge pump
