@@ -190,7 +190,8 @@ Inverter chains lose the clock at 7.5 GHz
    the self-biased driver.
 
    Larger CML loads on the kept cell (about 720 Ω in both stages, in the
-   bench's decks at the chosen codes) lift the low band to 91.2% and 4.8% at
+   bench's decks at the chosen codes, before the oscillator's tails got their
+   bank legs) lift the low band to 91.2% and 4.8% at
    typ and 96.0% and 2.4% at fast, but leave slow at 74.7% and 19.8% and
    spread the high band's duty at slow over 42.0 to 52.1%, so they were not
    kept.
