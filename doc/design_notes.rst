@@ -186,8 +186,11 @@ Inverter chains lose the clock at 7.5 GHz
    did not recover at the carrier. Over 2.9 ns the third stage carried all 22
    cycles at 0.28 to 1.00 V, the fifth 13 and the seventh 4. Gates biased from a
    replica inverter dropped pulses from the third stage, and DC coupling after
-   the third or fourth stage dropped them from the fifth. The cell went back to
-   the self-biased driver.
+   the third or fourth stage dropped them from the fifth. With the larger
+   high-band swing of the oscillator whose tails have bank legs, the same
+   chain gave 93.7% and 12.4% at 7.5 GHz at typ with the duty spread over
+   43.6 to 62.8% and 12.2 mW, and no whole cycle at slow (the bench's decks
+   at the chosen codes). The cell went back to the self-biased driver.
 
    Larger CML loads on the kept cell (about 720 Ω in both stages, in the
    bench's decks at the chosen codes, before the oscillator's tails got their
