@@ -194,10 +194,9 @@ Inverter chains lose the clock at 7.5 GHz
 
    Larger CML loads on the kept cell (about 720 Ω in both stages, in the
    bench's decks at the chosen codes, before the oscillator's tails got their
-   bank legs) lift the low band to 91.2% and 4.8% at
-   typ and 96.0% and 2.4% at fast, but leave slow at 74.7% and 19.8% and
-   spread the high band's duty at slow over 42.0 to 52.1%, so they were not
-   kept.
+   bank legs) lift the low band to 91.2% and 4.8% at typ and 96.0% and 2.4%
+   at fast, but leave slow at 74.7% and 19.8% and spread the high band's duty
+   at slow over 42.0 to 52.1%, so they were not kept.
 
 Kit inverters at 7.5 GHz
    A five-stage ring of 2 µm inverters (PMOS 4.6 µm) gives a fanout-1 delay
@@ -253,8 +252,8 @@ C1 over the whole C2 of 16
         - 21.9
 
    The loads and the capacitor values are from small-signal design runs at
-   each corner. The 20 fF vctrl wire and the pump's own output
-   capacitance come on top, so the loop sees a little more.
+   each corner. The 20 fF vctrl wire and the pump's own output capacitance
+   come on top, so the loop sees a little more.
 
 Phase detector and charge pump
 ------------------------------
