@@ -66,6 +66,16 @@ proc sim::setup {argv {extra {}}} {
     }
     set dir [file normalize $dir]
     sim::write_spiceinit [file join $dir .spiceinit]
+
+    # Put the project's Python packages on the path, as make does
+    set packages [file join $root build python]
+    if {[file isdirectory $packages]} {
+        if {[info exists ::env(PYTHONPATH)] && $::env(PYTHONPATH) ne ""} {
+            set ::env(PYTHONPATH) "$packages:$::env(PYTHONPATH)"
+        } else {
+            set ::env(PYTHONPATH) $packages
+        }
+    }
     variable chosen $options
     return $dir
 }
