@@ -459,6 +459,8 @@ foreach band {low high} {
         lappend amplitudes [dict get $amplitude $code 0.6]
         lappend others [dict get $other_amplitude $code 0.6]
     }
+    sim::figure ${band}_amp_code00_v [dict get $amplitude 0 0.6] %.4f
+    sim::figure ${band}_amp_code31_v [dict get $amplitude 31 0.6] %.4f
     sim::figure ${band}_amp_diff_min_v [tcl::mathfunc::min {*}$amplitudes] %.4f
     sim::figure ${band}_amp_diff_max_v [tcl::mathfunc::max {*}$amplitudes] %.4f
     sim::figure ${band}_amp_other_section_max_v [tcl::mathfunc::max {*}$others] %.4f

@@ -24,12 +24,12 @@ C {lab_pin.sym} 280 0 0 0 {name=l6 lab=tank_p}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vss}
 T {cross-coupled pair, as M1} 340 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M3 l=0.5u w=26u ng=26 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M3 l=0.5u w=26.6u ng=26 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=gate}
 C {lab_pin.sym} 620 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=vss}
-T {tail at code 0, 13 times the reference; bank4 and bank3 add legs} 640 -70 0 0 0.2 0.2 {}
+T {tail at code 0, 13 times the reference, with legs for bank4 and bank3} 640 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M4 l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=ibias}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=ibias}

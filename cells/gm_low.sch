@@ -29,7 +29,7 @@ C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=gate}
 C {lab_pin.sym} 620 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=vss}
-T {tail at code 0, 17 times the reference; bank4 and bank3 add legs} 640 -70 0 0 0.2 0.2 {}
+T {tail at code 0, 17 times the reference, with legs for bank4 and bank3} 640 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M4 l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=ibias}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=ibias}

@@ -69,6 +69,25 @@ code. In the high band the pump code is 0 (about 103 µA), because the measured
 oscillator gain is near 850 MHz/V, about twice the planned figure, which puts
 the loop crossover near the planned 2.7 MHz.
 
+Oscillator
+----------
+
+The enabled Gm stage starts the tank from rest in its own mode when the bias
+and the stage are enabled, with no kick from outside. Its start-up gm is at
+least twice what the wanted mode needs at the slow corner on every bank code,
+and less than a third of what the other mode needs at every corner. The tail
+grows with bank4 and bank3, so the start-up margin and the swing stay nearly
+even across the codes. The start-up testbench starts each band from a 10 ns
+supply ramp with mismatch on, and the other mode lies more than 100 dB under
+the wanted one in the settled spectrum.
+
+The tank is centred on vdd, so the highest voltage on an LV device is the
+crest of a tank node, vdd plus half the differential amplitude. At the fast
+corner (1.26 V) this exceeds the 1.5 V goal for LV devices: 1.53 V in the low
+band and 1.64 V in the high band. Holding the start-up margin at the slow
+corner sets the swing, and a smaller high-band swing would need an amplitude
+control loop, which is not in this release.
+
 Deviations from the specification's device list
 ------------------------------------------------
 

@@ -52,23 +52,81 @@ Start-up window of gm_high
    so the start-up gm ratio of gm_high was 1.28 to 1.63 at slow, its
    differential amplitude 0.27 V at slow, and the LV devices peaked at
    1.56 V at fast (1.70 V while a bank bit switched). The specification
-   fixes only the coils' Q, so the sections were re-sized, and the
-   oscillator bench now takes its tail references from the bias cell, whose
-   current is 59 µA at slow and 47.6 µA at fast, instead of an ideal 50 µA.
-   The attempts are listed below with the oscillator bench's figures (design
-   runs, schematic).
+   fixes only the coils' Q, so the sections were re-sized. The attempts are
+   listed below with the oscillator bench's figures (design runs,
+   schematic).
 
    Attempt 1: the high coil is 1.2 nH a half and the low coil 1.1 nH, every
    varactor, bank capacitor and switch of each section is scaled by the
    inverse of its coil, the coupling falls from 200 fF to 75 fF so that the
    high section keeps room for its Gm pair, and the low fixed capacitor falls
    to 33 fF. gm_high has a 44 µm pair on an 11 times tail (0.56 mA at typ)
-   and gm_low keeps its 260 µm pair on a 23 times tail (1.18 mA at typ, so
-   1.41 mW). All six tuning rows are met at typ, slow and fast. The low band
-   starts with a ratio of 2.05 to 2.64 at slow and the high band with 1.55 to
-   1.93, and the differential amplitude at slow is 0.43 to 0.64 V (low) and
-   0.39 to 0.59 V (high). The LV peak at fast is 1.57 V in both bands, 1.67
-   and 1.73 V while bank bits switch.
+   and gm_low keeps its 260 µm pair on a 23 times tail (1.18 mA at typ).
+   All six tuning rows are met at typ, slow and fast. The low band starts
+   with a ratio of 2.05 to 2.64 at slow and the high band with 1.55 to 1.93.
+   The differential amplitude at slow is 0.43 to 0.64 V (low) and 0.39 to
+   0.59 V (high). The LV peak at fast is 1.57 V in both bands, 1.67 and
+   1.73 V while bank bits switch.
+
+   Attempt 2: an amplitude loop in each Gm cell. Two source followers on the
+   tank nodes charge a peak detector, a replica follower at the tank's rest
+   level is the reference, and a differential pair takes up to 60% of the
+   tail reference away when the detector rises past a resistor's drop. It
+   held the high band at 0.45 V at fast on code 31, but it settled in 10 to
+   15 ns, far longer than the bench's 2 ns code windows, and its set level
+   fell at slow (0.26 V low band, 0.31 V high band on code 31) because the
+   follower's rectification loss grows with temperature. The loop was
+   withdrawn.
+
+   Attempt 3 (the design now): legs on the tail mirror, switched by bank4
+   and bank3, raise the tail on the codes whose bank capacitors lower the
+   tank resistance, so the ratio is nearly flat over the codes. The tails are
+   17 times the reference at code 0 with legs of 4.3 and 2.1 in gm_low, and
+   13.3 times with legs of 2.9 and 1.3 in gm_high. At slow the ratio is 2.06
+   to 2.23 (low) and 2.02 to 2.13 (high), and the differential amplitude
+   0.44 to 0.48 V and 0.66 to 0.71 V. At fast the LV peak is 1.53 V (low)
+   and 1.64 V (high), so the oxide goal of 1.5 V is still missed at fast.
+
+Start-up ratio against the oxide limit
+   The tank is centred on vdd, so the LV peak is the crest of a tank node,
+   vdd plus half the differential amplitude, and at fast (1.26 V) the
+   amplitude must stay under about 0.48 V. While the tail limits the swing,
+   the amplitude is 4/π times the tail current and the port resistance, and
+   the ratio is the pair's gm times the same resistance. Their quotient is
+   8/π over the pair's gm/Id at start-up, whatever the coil. The bias gives
+   59 µA at slow and 47.6 µA at fast (bias bench) while the coil's Q rises
+   from 10 to 12, so the amplitude at fast comes out a little above that at
+   slow. In attempt 3 a ratio of 2.06 at slow goes with 0.54 V at fast in
+   the low band, and 2.02 with 0.77 V in the high band. Holding 0.48 V at
+   fast would need about 12% more gm per unit of tail current from the low
+   pair and about 60% more from the high pair. The high pair cannot give it,
+   because a pair wide enough to work at that current density would take the
+   capacitance that the high section needs for its tuning range. The LV goal
+   at fast and the ratio at slow can be met together only by regulating the
+   amplitude with a loop that settles within a bank window, or by a tank
+   common mode below vdd. The ratio was kept, since the start-up rows and the
+   divider's swing depend on it.
+
+Large kick on a switch node when a bank bit turns on
+   The gate edge of a bank switch coupled into its x and y nodes, which sit
+   at vdd while the bit is off, and lifted them 0.1 V above the tank crest.
+   Each switch gate now has an rppd sized for 0.25 ns, so the pull-downs
+   hold x and y before the switch gate rises. The peak while bits switch at
+   fast fell from 1.64 to 1.54 V in the low band (design runs of attempt 3
+   before and after).
+
+Unwanted ratio of zero on every code
+   The ratio of the unwanted mode was taken at a parallel resonance of the
+   enabled port, and no port shows one at its unwanted mode, so the bench
+   printed 0. The bench now divides the gm by the least magnitude of the port
+   admittance within 8% of the other mode, which bounds the ratio from above
+   whether or not a resonance shows. It gives 0.24 to 0.27.
+
+Tail reference from an ideal source
+   The oscillator bench fed each Gm cell an ideal 50 µA, so it missed the
+   bias cell's spread over the corners (59 µA at slow, 47.6 µA at fast). The
+   bench now runs the bias cell, with the other outputs into their
+   consumers' diodes.
 
 Bias
 ----
