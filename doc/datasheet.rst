@@ -104,10 +104,9 @@ Prescaler
    converter to CMOS still fails the high band at slow.
 
 Oscillator gain
-   Kvco is about twice the planned figure (931 MHz/V in the high band and
-   594 MHz/V in the low band at typ), because the upper varactor group grew to
-   keep each code's reach at slow. The pump runs at its lowest code to hold the
-   planned loop gain.
+   Kvco is above the planned figure (651 MHz/V in the high band and 559 MHz/V
+   in the low band at the typ lock points), because the upper varactor group
+   grew to keep each code's reach at slow.
 
 Results
 -------
@@ -125,34 +124,84 @@ locked limits (typ: tt, 1.2 V, 25 °C; slow: ss, 1.14 V, 125 °C; fast: ff,
      - fast
      - Bench
    * - Low band range (MHz)
-     - 3657 to 4446
-     - 3602 to 4413
-     - 3704 to 4428
+     - 3689 to 4491
+     - 3669 to 4513
+     - 3702 to 4440
      - oscillator
    * - High band range (MHz)
-     - 6939 to 8192
-     - 6824 to 8126
-     - 7040 to 8190
+     - 7005 to 8121
+     - 6944 to 8108
+     - 7027 to 8060
      - oscillator
    * - Least code overlap, low / high (%)
-     - 4.82 / 4.10
-     - 3.99 / 3.39
-     - 5.17 / 4.48
+     - 4.77 / 3.33
+     - 4.16 / 2.96
+     - 4.95 / 3.27
      - oscillator
    * - Largest bank step, low / high (%)
-     - 0.67 / 0.75
-     - 0.71 / 0.80
-     - 0.56 / 0.68
+     - 0.61 / 0.91
+     - 0.65 / 1.00
+     - 0.54 / 0.87
      - oscillator
-   * - Kvco at the channel centre, low / high (MHz/V)
-     - 594 / 931
-     - 587 / 973
-     - 532 / 804
+   * - Least reach from vctrl 0.6 V, up / down, low band (%)
+     - 2.75 / 2.62
+     - 1.91 / 2.78
+     - 3.35 / 2.18
+     - oscillator
+   * - Least reach from vctrl 0.6 V, up / down, high band (%)
+     - 1.91 / 2.10
+     - 1.54 / 2.18
+     - 2.12 / 1.82
+     - oscillator
+   * - Kvco at the lock point, low band (MHz/V, code)
+     - 559 (18)
+     - 507 (18)
+     - 543 (15)
+     - oscillator
+   * - Kvco at the lock point, high band (MHz/V, code)
+     - 651 (16)
+     - 622 (15)
+     - 678 (15)
      - oscillator
    * - vctrl load with both sections (pF)
-     - 1.39
-     - 1.23
-     - 1.55
+     - 1.00
+     - 0.89
+     - 1.11
+     - oscillator
+   * - Differential amplitude, low band, code 0 / 31 (V)
+     - 0.46 / 0.47
+     - 0.48 / 0.46
+     - 0.48 / 0.53
+     - oscillator
+   * - Differential amplitude, high band, code 0 / 31 (V)
+     - 0.68 / 0.72
+     - 0.70 / 0.70
+     - 0.70 / 0.77
+     - oscillator
+   * - Start-up gm ratio over the codes, low / high
+     - 2.28 to 2.39 / 2.21 to 2.34
+     - 2.06 to 2.23 / 2.02 to 2.13
+     - 2.52 to 2.67 / 2.48 to 2.70
+     - oscillator
+   * - Start-up gm ratio of the other mode, largest, low / high
+     - 0.24 / 0.25
+     - 0.24 / 0.25
+     - 0.25 / 0.27
+     - oscillator
+   * - Highest LV terminal voltage, low / high (V)
+     - 1.45 / 1.56
+     - 1.40 / 1.50
+     - 1.53 / 1.64
+     - oscillator
+   * - Highest LV terminal voltage while bank bits switch, low / high (V)
+     - 1.46 / 1.59
+     - 1.40 / 1.53
+     - 1.54 / 1.65
+     - oscillator
+   * - Gm stage tail at code 16, low / high (mA)
+     - 1.08 / 0.81
+     - 1.22 / 0.92
+     - 1.07 / 0.80
      - oscillator
    * - Miscounted divider periods at the band edges
      - 0

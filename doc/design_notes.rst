@@ -128,6 +128,29 @@ Tail reference from an ideal source
    bench now runs the bias cell, with the other outputs into their
    consumers' diodes.
 
+Start-up from rest not settled after 500 cycles
+   The start-up testbench first judged the low band at slow unsettled after
+   514 cycles. The lower varactor group's gate bias is fed through about
+   40 kΩ onto its coupling capacitor, so it settles with a time constant near
+   35 ns and moves with the swing, and the amplitude drifts for about 150 ns
+   after the bias has started. The bench now starts with 640 cycles after the
+   bias's first 60 ns, and takes the amplitude as settled when the last 40
+   cycle peaks spread by less than 2% and their halves agree to 1%. The
+   settled amplitude is 10 to 15% under the oscillator bench's, whose windows
+   end 4 to 14 ns after the tank starts, and the settled frequency is 0.2 to
+   0.4% above it (start-up bench in signoff sim at slow, against the
+   oscillator bench's design run at slow, code 31).
+
+Crossings
+   At slow-cold (ss, 1.14 V, −40 °C, coil Q 12) the oscillator covers both
+   channels with overlaps of 4.38% (low) and 3.53% (high), and starts with
+   ratios of 2.20 and 2.10. The least reach above the preset is 1.29% (low)
+   and 1.23% (high), under the 1.5% that the bank search needs, because the
+   cold threshold and the low supply move the upper varactor group's
+   transition below the preset, so little of it is left above 0.6 V. This is
+   open. A larger upper group would mend
+   it at the cost of a higher Kvco at the other corners. Fast-hot was not run.
+
 Bias
 ----
 
