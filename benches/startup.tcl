@@ -163,7 +163,7 @@ set bands {
     high {section b other a enable en_high other_window {3.0e9 5.5e9} step 2.5e-12}
 }
 
-# Power-up ramp, time step and run length in cycles of the wanted mode
+# Power-up ramp, run length in cycles of the wanted mode, settling test
 set ramp 10e-9
 set record_cycles 160
 set settle_cycles 40

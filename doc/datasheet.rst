@@ -78,15 +78,16 @@ least twice what the wanted mode needs at the slow corner on every bank code,
 and less than a third of what the other mode needs at every corner. The tail
 grows with bank4 and bank3, so the start-up margin and the swing stay nearly
 even across the codes. The start-up testbench starts each band from a 10 ns
-supply ramp with mismatch on, and the other mode lies more than 100 dB under
+supply ramp with mismatch on, and the other mode lies more than 80 dB under
 the wanted one in the settled spectrum.
 
 The tank is centred on vdd, so the highest voltage on an LV device is the
 crest of a tank node, vdd plus half the differential amplitude. At the fast
 corner (1.26 V) this exceeds the 1.5 V goal for LV devices: 1.53 V in the low
-band and 1.64 V in the high band. Holding the start-up margin at the slow
-corner sets the swing, and a smaller high-band swing would need an amplitude
-control loop, which is not in this release.
+band and 1.64 V in the high band, and during power-up the high-band tank
+reaches 1.72 V. Holding the start-up margin at the slow corner sets the
+swing, and a smaller high-band swing would need an amplitude control loop,
+which is not in this release.
 
 Deviations from the specification's device list
 ------------------------------------------------
@@ -113,7 +114,9 @@ Results
 
 All figures are from schematic simulations in ngspice at the corners of the
 locked limits (typ: tt, 1.2 V, 25 °C; slow: ss, 1.14 V, 125 °C; fast: ff,
-1.26 V, −40 °C).
+1.26 V, −40 °C). The oscillator rows come from design runs of the oscillator
+testbench, and the start-up rows from ``signoff sim`` of the start-up
+testbench with five mismatch samples at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -203,6 +206,21 @@ locked limits (typ: tt, 1.2 V, 25 °C; slow: ss, 1.14 V, 125 °C; fast: ff,
      - 1.22 / 0.92
      - 1.07 / 0.80
      - oscillator
+   * - Other mode under the wanted one after start-up, five mismatch samples, low band (dB)
+     - 131.1 to 131.5
+     - 130.1 to 131.7
+     - 129.7 to 131.5
+     - startup
+   * - Other mode under the wanted one after start-up, five mismatch samples, high band (dB)
+     - 92.3 to 98.0
+     - 103.6 to 121.6
+     - 84.0 to 106.2
+     - startup
+   * - Highest tank node voltage during power-up, low / high (V)
+     - 1.42 / 1.54
+     - 1.34 / 1.43
+     - 1.58 / 1.72
+     - startup
    * - Miscounted divider periods at the band edges
      - 0
      - 8
