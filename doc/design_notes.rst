@@ -148,8 +148,17 @@ Crossings
    and 1.23% (high), under the 1.5% that the bank search needs, because the
    cold threshold and the low supply move the upper varactor group's
    transition below the preset, so little of it is left above 0.6 V. This is
-   open. A larger upper group would mend
-   it at the cost of a higher Kvco at the other corners. Fast-hot was not run.
+   open. A larger upper group would mend it at the cost of a higher Kvco at
+   the other corners.
+
+   At fast-hot (ff, 1.14 V, 125 °C, coil Q 10) both channels are covered with
+   overlaps of 3.97% and 2.69%, every reach is at least 1.70%, and the ratios
+   are 2.31 and 2.39. The bias gives more current hot, so the tails are 1.74
+   and 1.30 mA, the high band swings 0.80 to 0.91 V and its LV peak is
+   1.60 V. The low band's Kvco there is 409 MHz/V, 27% under typ, so over the
+   crossings Kvco leaves the ±20% window (design runs of the oscillator
+   testbench at slow_cold and fast_hot). A start-up testbench run at
+   slow-cold with seed 1 gave 131.9 dB (low) and 121.6 dB (high).
 
 Bias
 ----
