@@ -135,11 +135,13 @@ Start-up from rest not settled after 500 cycles
    35 ns and moves with the swing, and the amplitude drifts for about 150 ns
    after the bias has started. The bench now starts with 640 cycles after the
    bias's first 60 ns, and takes the amplitude as settled when the last 40
-   cycle peaks spread by less than 2% and their halves agree to 1%. The
-   settled amplitude is 10 to 15% under the oscillator bench's, whose windows
-   end 4 to 14 ns after the tank starts, and the settled frequency is 0.2 to
-   0.4% above it (start-up bench in signoff sim at slow, against the
-   oscillator bench's design run at slow, code 31).
+   cycle peaks spread by less than 2% and their halves agree to 1%. At slow
+   the settled amplitude of the wanted line is 12 to 21% under the peak that
+   the oscillator bench reads in windows ending 4 to 14 ns after the tank
+   starts, and at fast the two agree within 7%. The settled frequency is 0.2
+   to 0.4% above the oscillator bench's at slow (start-up bench in signoff
+   sim, five samples a corner, against the oscillator bench's design runs,
+   code 31).
 
 Crossings
    At slow-cold (ss, 1.14 V, −40 °C, coil Q 12) the oscillator covers both
