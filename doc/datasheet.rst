@@ -256,6 +256,25 @@ a band change, clearing enable or a reset leaves it.
 In the logic bench (RTL in Icarus, around a behavioural loop with the
 oscillator table of the oscillator bench at typ), lock came 49.6 µs after
 reset. A search that runs to code 0 takes about 88 µs.
+Oscillator
+----------
+
+The enabled Gm stage starts the tank from rest in its own mode when the bias
+and the stage are enabled, with no kick from outside. Its start-up gm is at
+least twice what the wanted mode needs at the slow corner on every bank code,
+and less than a third of what the other mode needs at every corner. The tail
+grows with bank4 and bank3, so the start-up margin and the swing stay nearly
+even across the codes. The start-up testbench starts each band from a 10 ns
+supply ramp with mismatch on, and the other mode lies more than 80 dB under
+the wanted one in the settled spectrum.
+
+The tank is centred on vdd, so the highest voltage on an LV device is the
+crest of a tank node, vdd plus half the differential amplitude. At the fast
+corner (1.26 V) this exceeds the 1.5 V goal for LV devices: 1.53 V in the low
+band and 1.64 V in the high band, and during power-up the high-band tank
+reaches 1.72 V. Holding the start-up margin at the slow corner sets the
+swing, and a smaller high-band swing would need an amplitude control loop,
+which is not in this release.
 
 Deviations from the specification's device list
 ------------------------------------------------
@@ -273,17 +292,18 @@ Prescaler
    converter to CMOS still fails the high band at slow.
 
 Oscillator gain
-   Kvco is about twice the planned figure (931 MHz/V in the high band and
-   594 MHz/V in the low band at typ), because the upper varactor group grew to
-   keep each code's reach at slow. The pump runs at its lowest code to hold the
-   planned loop gain.
+   Kvco is above the planned figure (651 MHz/V in the high band and 559 MHz/V
+   in the low band at the typ lock points), because the upper varactor group
+   grew to keep each code's reach at slow.
 
 Results
 -------
 
 All figures are from schematic simulations in ngspice at the corners of the
 locked limits (typ: tt, 1.2 V, 25 °C; slow: ss, 1.14 V, 125 °C; fast: ff,
-1.26 V, −40 °C).
+1.26 V, −40 °C). The oscillator rows come from design runs of the oscillator
+testbench, and the start-up rows from ``signoff sim`` of the start-up
+testbench with five mismatch samples at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -294,35 +314,100 @@ locked limits (typ: tt, 1.2 V, 25 °C; slow: ss, 1.14 V, 125 °C; fast: ff,
      - fast
      - Bench
    * - Low band range (MHz)
-     - 3657 to 4446
-     - 3602 to 4413
-     - 3704 to 4428
+     - 3689 to 4491
+     - 3669 to 4513
+     - 3702 to 4440
      - oscillator
    * - High band range (MHz)
-     - 6939 to 8192
-     - 6824 to 8126
-     - 7040 to 8190
+     - 7005 to 8121
+     - 6944 to 8108
+     - 7027 to 8060
      - oscillator
    * - Least code overlap, low / high (%)
-     - 4.82 / 4.10
-     - 3.99 / 3.39
-     - 5.17 / 4.48
+     - 4.77 / 3.33
+     - 4.16 / 2.96
+     - 4.95 / 3.27
      - oscillator
    * - Largest bank step, low / high (%)
-     - 0.67 / 0.75
-     - 0.71 / 0.80
-     - 0.56 / 0.68
+     - 0.61 / 0.91
+     - 0.65 / 1.00
+     - 0.54 / 0.87
      - oscillator
-   * - Kvco at the channel centre, low / high (MHz/V)
-     - 594 / 931
-     - 587 / 973
-     - 532 / 804
+   * - Least reach from vctrl 0.6 V, up / down, low band (%)
+     - 2.75 / 2.62
+     - 1.91 / 2.78
+     - 3.35 / 2.18
+     - oscillator
+   * - Least reach from vctrl 0.6 V, up / down, high band (%)
+     - 1.91 / 2.10
+     - 1.54 / 2.18
+     - 2.12 / 1.82
+     - oscillator
+   * - Kvco at the lock point, low band (MHz/V, code)
+     - 559 (18)
+     - 507 (18)
+     - 543 (15)
+     - oscillator
+   * - Kvco at the lock point, high band (MHz/V, code)
+     - 651 (16)
+     - 622 (15)
+     - 678 (15)
      - oscillator
    * - vctrl load with both sections (pF)
-     - 1.39
-     - 1.23
-     - 1.55
+     - 1.00
+     - 0.89
+     - 1.11
      - oscillator
+   * - Differential amplitude, low band, code 0 / 31 (V)
+     - 0.46 / 0.47
+     - 0.48 / 0.46
+     - 0.48 / 0.53
+     - oscillator
+   * - Differential amplitude, high band, code 0 / 31 (V)
+     - 0.68 / 0.72
+     - 0.70 / 0.70
+     - 0.70 / 0.77
+     - oscillator
+   * - Start-up gm ratio over the codes, low / high
+     - 2.28 to 2.39 / 2.21 to 2.34
+     - 2.06 to 2.23 / 2.02 to 2.13
+     - 2.52 to 2.67 / 2.48 to 2.70
+     - oscillator
+   * - Start-up gm ratio of the other mode, largest, low / high
+     - 0.24 / 0.25
+     - 0.24 / 0.25
+     - 0.25 / 0.27
+     - oscillator
+   * - Highest LV terminal voltage, low / high (V)
+     - 1.45 / 1.56
+     - 1.40 / 1.50
+     - 1.53 / 1.64
+     - oscillator
+   * - Highest LV terminal voltage while bank bits switch, low / high (V)
+     - 1.46 / 1.59
+     - 1.40 / 1.53
+     - 1.54 / 1.65
+     - oscillator
+   * - Gm stage tail at code 16, low / high (mA)
+     - 1.08 / 0.81
+     - 1.22 / 0.92
+     - 1.07 / 0.80
+     - oscillator
+   * - Other mode under the wanted one after start-up, five mismatch samples, low band (dB)
+     - 131.1 to 131.5
+     - 130.1 to 131.7
+     - 129.7 to 131.5
+     - startup
+   * - Other mode under the wanted one after start-up, five mismatch samples, high band (dB)
+     - 92.3 to 98.0
+     - 103.6 to 121.6
+     - 84.0 to 106.2
+     - startup
+   * - Highest tank node voltage during power-up, low / high (V)
+     - 1.42 / 1.54
+     - 1.34 / 1.43
+     - 1.58 / 1.72
+     - startup
    * - Miscounted divider periods at the band edges
      - 0
      - 8
