@@ -256,6 +256,7 @@ a band change, clearing enable or a reset leaves it.
 In the logic bench (RTL in Icarus, around a behavioural loop with the
 oscillator table of the oscillator bench at typ), lock came 49.6 µs after
 reset. A search that runs to code 0 takes about 88 µs.
+
 Oscillator
 ----------
 
