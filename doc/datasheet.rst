@@ -185,7 +185,7 @@ block of the same names.
      - PUMP
      - rw
      - [2:0] low-band pump code, [6:4] high-band pump code
-     - 0x0000
+     - 0x0010
    * - 2
      - STATUS
      - ro
@@ -218,8 +218,9 @@ The state codes are 0 off, 1 bias, 2 oscillator stop, 3 oscillator start,
 Start-up and calibration
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-After reset the logic starts on its own in the low band, with pump code 0 in
-both bands. To start in the high band, or with other pump codes, write PUMP
+After reset the logic starts on its own in the low band. The pump code is 0
+in the low band and 1 in the high band, which centres the bandwidth of each
+band over the corners with the measured oscillator gain. To start in the high band, or with other pump codes, write PUMP
 and then CONTROL within the first microsecond, while the bias settles.
 Writes are taken from the third rising edge of clk after rst_n rises. Hold
 rst_n low for at least 100 ns, so that the oscillator has stopped before the

@@ -170,7 +170,7 @@ module pll_ctrl (
             band_request    <= 1'b0;
             restart_request <= 1'b0;
             icp_low         <= 3'd0;
-            icp_high        <= 3'd0;
+            icp_high        <= 3'd1;
         end else begin
             restart_request <= 1'b0;
             if (reg_write) begin

@@ -614,7 +614,7 @@ module pll_ctrl_tb;
             apply_reset();
             write_register(ADDR_CONTROL, 16'h0003);
             clear_monitors();
-            lock_and_check(1, 0, $sformatf("%0.1f of the step from code %0d", fractions[index], slow_code));
+            lock_and_check(1, 1, $sformatf("%0.1f of the step from code %0d", fractions[index], slow_code));
             check(bank == (fractions[index] > 0.5 ? slow_code - 1 : slow_code),
                   $sformatf("%0.1f of the step: kept the nearer code %0d", fractions[index], bank));
         end
@@ -664,7 +664,7 @@ module pll_ctrl_tb;
             expected = 256.0 * table_other[table_band * 32 + 31] / (ratio(table_band) * 250.0);
             check(seen && value >= expected - 1.0 && value <= expected + 1.0,
                   $sformatf("band %0d: other mode counted %0d, expected %0.1f", table_band, value, expected));
-            lock_and_check(table_band, 0, $sformatf("band %0d after the restart", table_band));
+            lock_and_check(table_band, table_band, $sformatf("band %0d after the restart", table_band));
             check(gm_starts == 2, $sformatf("band %0d: Gm stage started %0d times, 2 expected", table_band,
                                             gm_starts));
             read_register(ADDR_STATUS, value);
@@ -706,7 +706,7 @@ module pll_ctrl_tb;
         begin_case("loss_of_lock", 20);
         apply_reset();
         write_register(ADDR_CONTROL, 16'h0003);
-        lock_and_check(1, 0, "before the step");
+        lock_and_check(1, 1, "before the step");
         first_code = bank;
         wait_cycles(5 * 128);
         step_time = $realtime;
@@ -715,7 +715,7 @@ module pll_ctrl_tb;
         check(seen, $sformatf("loss seen %0.3f us after a 3%% step", ($realtime - step_time) / 1.0e6));
         check(loop_open, "loop opened for a new search");
         clear_monitors();
-        lock_and_check(1, 0, "after the step");
+        lock_and_check(1, 1, "after the step");
         check(bank > first_code, $sformatf("new code %0d is slower than %0d", bank, first_code));
         read_register(ADDR_STATUS, value);
         check(value[STATUS_LOCK_LOST], $sformatf("status 0x%04h records the loss", value));
@@ -831,7 +831,7 @@ module pll_ctrl_tb;
             apply_reset();
             write_register(ADDR_CONTROL, 16'h0003);
             clear_monitors();
-            lock_and_check(1, 0, $sformatf("%0.1f of a coarse step from code %0d", fractions[index], slow_code));
+            lock_and_check(1, 1, $sformatf("%0.1f of a coarse step from code %0d", fractions[index], slow_code));
             check(bank == (fractions[index] > 0.5 ? slow_code - 1 : slow_code),
                   $sformatf("%0.1f of a coarse step: kept the nearer code %0d", fractions[index], bank));
         end
