@@ -4,7 +4,8 @@ source [file join [file dirname [info script]] lib sim.tcl]
 source [file join [file dirname [info script]] pump_fixture.tcl]
 sim::setup $argv
 
-set default_code 3
+# The loop runs at code 0 in both bands
+set default_code 0
 set sweep_points 13
 
 # Pump with bench sources on every input, vctrl held by a source
@@ -18,8 +19,8 @@ vdn dn 0 0
 vdnb dn_b 0 {vdd}
 vlo loop_open 0 0
 vc2 icp2 0 0
-vc1 icp1 0 {vdd}
-vc0 icp0 0 {vdd}
+vc1 icp1 0 0
+vc0 icp0 0 0
 vctrl vctrl 0 dc 0.6 ac 1
 xcp up up_b dn dn_b vctrl icp2 icp1 icp0 loop_open iref vddcp 0 charge_pump
 }
@@ -150,47 +151,161 @@ sim::figure preset_v [sim::value $open preset_v] %.4f
 sim::figure open_power_uw [sim::value $open open_power_uw] %.1f
 sim::figure leak_open_na [expr {max(abs([sim::value $open leak_up_na]), abs([sim::value $open leak_dn_na]))}] %.2f
 
-# Build a transient deck with the PFD in front, phase offset in ps (positive: ref leads)
-proc charge_deck {offset} {
+# Build a transient deck of the phase detector, pump and filter
+# Positive offsets delay the feedback. The table holds the PFD inputs, the
+# output switch gates and the pump current into the filter.
+proc charge_deck {name offset vctrl_start} {
     global default_code
-    set fb_delay [expr {1e-9 + $offset * 1e-12}]
-    return [string map [list @INCLUDES@ [sim::includes stdcells] @FIXTURE@ [pump_fixture $fb_delay $default_code]] {* pump charge per cycle
+    set offsets [lrepeat 5 [expr {$offset * 1e-12}]]
+    set table [file join $sim::dir $name.dat]
+    return [string map [list @INCLUDES@ [sim::includes stdcells] @FIXTURE@ [pump_fixture $offsets $default_code $vctrl_start] \
+        @TABLE@ $table] {* pump charge per cycle
 @INCLUDES@
 
 @FIXTURE@
 
-.option method=gear
-.tran 1p 13n 0 2p
+* Merge breakpoints closer than 0.1 ps; two such stopped a slow-corner run
+.option method=gear minbreak=0.1p
+.tran 1p 21n 0 2p
 
 .control
 run
-meas tran charge integ i(vctrl) from=8.8n to=12.8n
-meas tran pump_supply avg i(vddcp) from=8.8n to=12.8n
-meas tran supply_voltage avg v(vdd) from=8.8n to=12.8n
-meas tran vrep_max max v(xcp.vrep) from=8.8n to=12.8n
-meas tran vrep_min min v(xcp.vrep) from=8.8n to=12.8n
-meas tran vdum_max max v(xcp.vdum) from=8.8n to=12.8n
-meas tran vdum_min min v(xcp.vdum) from=8.8n to=12.8n
+meas tran pump_supply avg i(vddcp) from=12.8n to=20.8n
+meas tran supply_voltage avg v(vdd) from=12.8n to=20.8n
+meas tran vdum_max max v(xcp.vdum) from=12.8n to=20.8n
+meas tran vdum_min min v(xcp.vdum) from=12.8n to=20.8n
+set wr_singlescale
+set wr_vecnames
+let iprobe = v(vctrl) - v(vfilter)
+wrdata @TABLE@ ref fb up_b dn iprobe
 .endc
 .end
 }]
 }
 
-# Net charge per reference cycle
-foreach offset {0 20 -20} {
-    set values [sim::values [sim::run cp_charge_$offset [charge_deck $offset]]]
-    set name [string map {- m} $offset]
-    set charge($offset) [expr {[sim::value $values charge] * 1e15}]
-    sim::figure charge_${name}_fc $charge($offset) %.3f
-    if {$offset == 0} {
-        sim::figure vrep_ripple_mv [expr {1e3 * ([sim::value $values vrep_max] - [sim::value $values vrep_min])}] %.2f
-        sim::figure vdum_ripple_mv [expr {1e3 * ([sim::value $values vdum_max] - [sim::value $values vdum_min])}] %.2f
-        sim::figure pump_power_switching_uw [expr {-1e6 * [sim::value $values pump_supply] * [sim::value $values supply_voltage]}] %.1f
+# Read a wrdata table into a dict of columns
+proc read_table {path} {
+    set handle [open $path r]
+    set names [regexp -all -inline {\S+} [gets $handle]]
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    while {[gets $handle line] >= 0} {
+        foreach name $names value [regexp -all -inline {\S+} $line] {
+            dict lappend columns $name $value
+        }
+    }
+    close $handle
+    return $columns
+}
+
+# Crossings of a column through a level, rising or falling, after a time
+proc cross {columns name level direction start} {
+    set found {}
+    set last_time ""
+    foreach time [dict get $columns time] value [dict get $columns $name] {
+        if {$last_time ne "" && $time > $start} {
+            if {($direction eq "rise" && $last_value < $level && $value >= $level)
+                    || ($direction eq "fall" && $last_value > $level && $value <= $level)} {
+                lappend found [expr {$last_time + ($time - $last_time) * ($level - $last_value) / ($value - $last_value)}]
+            }
+        }
+        set last_time $time
+        set last_value $value
+    }
+    return $found
+}
+
+# Charge into the filter over one window, and its largest excursion
+proc window_charge {columns from to} {
+    set charge 0
+    set peak 0
+    set last_time ""
+    foreach time [dict get $columns time] current [dict get $columns iprobe] {
+        if {$last_time ne "" && $time > $from && $last_time < $to} {
+            set charge [expr {$charge + 0.5 * ($current + $last_current) * ($time - $last_time)}]
+            set peak [expr {max($peak, abs($charge))}]
+        }
+        set last_time $time
+        set last_current $current
+    }
+    return [list $charge $peak]
+}
+
+# Run one offset at one vctrl; returns the input error (fb minus ref) and
+# the charge, in ps and fC. The halvers on ref and fb change the input edges
+# on alternate cycles, so both are means over the last two cycles.
+proc charge_run {offset vctrl_start} {
+    global vdd
+    set name [string map {- m . p} "cp_charge_${offset}_$vctrl_start"]
+    set values [sim::values [sim::run $name [charge_deck $name $offset $vctrl_start]]]
+    set columns [read_table [file join $sim::dir $name.dat]]
+    set half [expr {$vdd / 2}]
+    set ref_edges [lrange [cross $columns ref $half rise 12.5e-9] 0 1]
+    set fb_edges [lrange [cross $columns fb $half rise 12.5e-9] 0 1]
+    if {[llength $ref_edges] < 2 || [llength $fb_edges] < 2} {
+        sim::fail "$name has too few reference or feedback edges in its last two cycles"
+    }
+    set result [dict create error 0 charge 0 peak 0 up_on 0 dn_on 0 skew 0]
+    foreach ref_edge $ref_edges fb_edge $fb_edges {
+        lassign [window_charge $columns [expr {$ref_edge - 1e-9}] [expr {$ref_edge + 3e-9}]] charge peak
+        set start [expr {$ref_edge - 0.5e-9}]
+        set upb_fall [lindex [cross $columns up_b $half fall $start] 0]
+        set upb_rise [lindex [cross $columns up_b $half rise $start] 0]
+        set dn_rise [lindex [cross $columns dn $half rise $start] 0]
+        set dn_fall [lindex [cross $columns dn $half fall $start] 0]
+        foreach {key value} [list error [expr {($fb_edge - $ref_edge) * 1e12}] charge [expr {$charge * 1e15}] \
+                peak [expr {$peak * 1e15}] up_on [expr {($upb_rise - $upb_fall) * 1e12}] \
+                dn_on [expr {($dn_fall - $dn_rise) * 1e12}] skew [expr {($upb_fall - $dn_rise) * 1e12}]] {
+            dict set result $key [expr {[dict get $result $key] + 0.5 * $value}]
+        }
+        lappend charges [expr {$charge * 1e15}]
+    }
+    dict set result even_odd [expr {[lindex $charges 1] - [lindex $charges 0]}]
+    dict set result power [expr {-1e6 * [sim::value $values pump_supply] * [sim::value $values supply_voltage]}]
+    dict set result vdum_ripple [expr {1e3 * ([sim::value $values vdum_max] - [sim::value $values vdum_min])}]
+    return $result
+}
+
+set vdd [sim::vdd]
+
+# Static offset: the input error at which the net charge is zero. A first
+# run with the sources aligned is followed by one at the zero it predicts,
+# and the offset is interpolated between the two.
+set nominal_gain 103e-6
+foreach vctrl_start {0.6 0.3 0.9} {
+    set first [charge_run 0 $vctrl_start]
+    set guess [expr {-[dict get $first error] - [dict get $first charge] * 1e-3 / ($nominal_gain * 1e6)}]
+    set guess [format %.1f $guess]
+    set second [charge_run $guess $vctrl_start]
+    set slope [expr {([dict get $second charge] - [dict get $first charge]) / ([dict get $second error] - [dict get $first error])}]
+    set offset [expr {[dict get $second error] - [dict get $second charge] / $slope}]
+    set suffix [expr {$vctrl_start == 0.6 ? "" : "_[string map {. {}} $vctrl_start]"}]
+    puts [format "vctrl %.1f V: %.1f ps gives %.3f fC, %.1f ps gives %.3f fC" $vctrl_start \
+        [dict get $first error] [dict get $first charge] [dict get $second error] [dict get $second charge]]
+    sim::figure static_offset${suffix}_ps $offset %.2f
+    sim::figure charge_gain${suffix}_ua [expr {$slope * 1e3}] %.1f
+    if {$vctrl_start == 0.6} {
+        set locked $second
     }
 }
 
-# Charge of a 20 ps error against the static pump current
-set expected [expr {0.5 * ([sim::value $sweep iup_mid_c$default_code] + [sim::value $sweep idn_mid_c$default_code]) * 20e-12 * 1e9}]
-sim::figure charge_20ps_expected_fc $expected %.3f
-sim::figure charge_20ps_gain [expr {($charge(20) - $charge(-20)) / (2 * $expected)}] %.3f
-sim::figure static_offset_ps [expr {$charge(0) / $expected * 20}] %.2f
+# Switch timing and the charge doublet at the lock point
+sim::figure charge_lock_fc [dict get $locked charge] %.3f
+sim::figure charge_peak_fc [dict get $locked peak] %.2f
+sim::figure up_on_ps [dict get $locked up_on] %.1f
+sim::figure dn_on_ps [dict get $locked dn_on] %.1f
+sim::figure switch_skew_ps [dict get $locked skew] %.1f
+sim::figure vdum_ripple_mv [dict get $locked vdum_ripple] %.2f
+sim::figure charge_even_odd_fc [dict get $locked even_odd] %.3f
+sim::figure pump_power_switching_uw [dict get $locked power] %.1f
+
+# Mismatch at code 0 and 0.6 V times the reset pulse
+set up [sim::value $sweep iup_mid_c$default_code]
+set dn [sim::value $sweep idn_mid_c$default_code]
+set mismatch [expr {abs($up - $dn) / (0.5 * ($up + $dn))}]
+set reset_pulse [expr {0.5 * ([dict get $locked up_on] + [dict get $locked dn_on])}]
+sim::figure match_loop_code_pct [expr {100 * $mismatch}] %.2f
+sim::figure reset_pulse_ps $reset_pulse %.1f
+sim::figure mismatch_reset_ps [expr {$mismatch * $reset_pulse}] %.2f

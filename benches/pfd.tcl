@@ -8,24 +8,24 @@ set offsets {0 20 -20 100 -100 1000}
 
 # Build one transient deck for a phase offset in ps (positive: ref leads)
 proc pfd_deck {offset} {
-    set fb_delay [expr {1e-9 + $offset * 1e-12}]
+    set offsets [lrepeat 4 [expr {$offset * 1e-12}]]
 
     # Read the switch turn-on only where up leads dn by 1 ns
     set turnon ""
     if {$offset == 1000} {
-        set turnon "meas tran icp_late avg i(vctrl) from=9.7n to=9.95n
+        set turnon "meas tran icp_late avg v(vctrl,vfilter) from=9.7n to=9.95n
 let icp_target = 0.9 * icp_late
-meas tran icp_reach when i(vctrl)=\$&icp_target rise=1 from=9n
+meas tran icp_reach when v(vctrl,vfilter)=\$&icp_target rise=1 from=9n
 "
     }
-    return [string map [list @INCLUDES@ [sim::includes stdcells] @FIXTURE@ [pump_fixture $fb_delay 3] @TURNON@ $turnon] {* pfd timing
+    return [string map [list @INCLUDES@ [sim::includes stdcells] @FIXTURE@ [pump_fixture $offsets 0 0.6] @TURNON@ $turnon] {* pfd timing
 @INCLUDES@
 
 @FIXTURE@
 
 ehalf half 0 vdd 0 0.5
 
-.option method=gear
+.option method=gear minbreak=0.1p
 .tran 1p 14n 0 2p
 
 .control
@@ -42,7 +42,7 @@ meas tran rst_fall when v(xpfd.rst_b)=v(half) fall=1 from=8.5n
 meas tran rst_rise when v(xpfd.rst_b)=v(half) rise=1 from=8.5n
 meas tran ref_cross when v(ref)=v(half) rise=1 from=8.5n
 meas tran fb_cross when v(fb)=v(half) rise=1 from=8.5n
-meas tran pfd_supply avg i(vdd) from=9n to=13n
+meas tran pfd_supply avg i(vddpfd) from=9n to=13n
 meas tran supply_voltage avg v(vdd) from=9n to=13n
 @TURNON@.endc
 .end

@@ -19,7 +19,7 @@ C {iopin.sym} -800 440 0 0 {name=p12 lab=vss}
 T {reference and bias} -400 560 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 700 0 0 {name=MNREF l=2u w=16.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 670 0 1 {name=l1 lab=iref}
-C {lab_pin.sym} -380 730 0 1 {name=l2 lab=vss}
+C {lab_pin.sym} -380 730 0 1 {name=l2 lab=fnref}
 C {lab_pin.sym} -420 700 0 0 {name=l3 lab=iref}
 C {lab_pin.sym} -380 700 0 1 {name=l4 lab=vss}
 T {iref diode, fingers 5% wider than the sources to offset their higher drain voltage} -340 740 0 0 0.15 0.15 {}
@@ -215,26 +215,26 @@ C {lab_pin.sym} 1400 3530 0 1 {name=l128 lab=vss}
 T {holds vdum through a phase error, about 2 pF} 1440 3540 0 0 0.15 0.15 {}
 T {replica branch} 1700 560 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 700 0 0 {name=MPR l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 670 0 1 {name=l129 lab=vdd}
+C {lab_pin.sym} 1720 670 0 1 {name=l129 lab=hpr}
 C {lab_pin.sym} 1720 730 0 1 {name=l130 lab=spr}
 C {lab_pin.sym} 1680 700 0 0 {name=l131 lab=vbp}
 C {lab_pin.sym} 1720 700 0 1 {name=l132 lab=vdd}
 T {4 fingers, 20 uA} 1760 740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 900 0 0 {name=MPRS l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 900 0 0 {name=MPRS l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 870 0 1 {name=l133 lab=spr}
 C {lab_pin.sym} 1720 930 0 1 {name=l134 lab=vrep}
 C {lab_pin.sym} 1680 900 0 0 {name=l135 lab=vss}
 C {lab_pin.sym} 1720 900 0 1 {name=l136 lab=vdd}
-T {always on, a tenth of the main switch} 1760 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1100 0 0 {name=MNRS l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {always on, at the main switch current density at code 0} 1760 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1100 0 0 {name=MNRS l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 1070 0 1 {name=l137 lab=vrep}
 C {lab_pin.sym} 1720 1130 0 1 {name=l138 lab=snr}
 C {lab_pin.sym} 1680 1100 0 0 {name=l139 lab=vdd}
 C {lab_pin.sym} 1720 1100 0 1 {name=l140 lab=vss}
-T {always on, a tenth of the main switch} 1760 1140 0 0 0.15 0.15 {}
+T {always on, at the main switch current density at code 0} 1760 1140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1300 0 0 {name=MNR l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 1270 0 1 {name=l141 lab=snr}
-C {lab_pin.sym} 1720 1330 0 1 {name=l142 lab=vss}
+C {lab_pin.sym} 1720 1330 0 1 {name=l142 lab=fnr}
 C {lab_pin.sym} 1680 1300 0 0 {name=l143 lab=iref}
 C {lab_pin.sym} 1720 1300 0 1 {name=l144 lab=vss}
 T {4 fingers, 20 uA} 1760 1340 0 0 0.15 0.15 {}
@@ -244,50 +244,50 @@ C {lab_pin.sym} 1950 1030 0 1 {name=l146 lab=vss}
 T {wire load} 1990 1040 0 0 0.15 0.15 {}
 T {pump sources, 5 uA fingers} 2300 560 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 700 0 0 {name=MPUb l=1u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 670 0 1 {name=l147 lab=vdd}
+C {lab_pin.sym} 2320 670 0 1 {name=l147 lab=hpb}
 C {lab_pin.sym} 2320 730 0 1 {name=l148 lab=sp}
 C {lab_pin.sym} 2280 700 0 0 {name=l149 lab=gpb}
 C {lab_pin.sym} 2320 700 0 1 {name=l150 lab=vdd}
 T {base 100 uA} 2360 740 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1300 0 0 {name=MNDb l=2u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 1270 0 1 {name=l151 lab=sn}
-C {lab_pin.sym} 2320 1330 0 1 {name=l152 lab=vss}
+C {lab_pin.sym} 2320 1330 0 1 {name=l152 lab=fnb}
 C {lab_pin.sym} 2280 1300 0 0 {name=l153 lab=gnb}
 C {lab_pin.sym} 2320 1300 0 1 {name=l154 lab=vss}
 T {base 100 uA} 2360 1340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 700 0 0 {name=MPU0 l=1u w=70u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 670 0 1 {name=l155 lab=vdd}
+C {lab_pin.sym} 2620 670 0 1 {name=l155 lab=hp0}
 C {lab_pin.sym} 2620 730 0 1 {name=l156 lab=sp}
 C {lab_pin.sym} 2580 700 0 0 {name=l157 lab=gp0}
 C {lab_pin.sym} 2620 700 0 1 {name=l158 lab=vdd}
 T {icp0, 35 uA} 2660 740 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1300 0 0 {name=MND0 l=2u w=28u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 1270 0 1 {name=l159 lab=sn}
-C {lab_pin.sym} 2620 1330 0 1 {name=l160 lab=vss}
+C {lab_pin.sym} 2620 1330 0 1 {name=l160 lab=fn0}
 C {lab_pin.sym} 2580 1300 0 0 {name=l161 lab=gn0}
 C {lab_pin.sym} 2620 1300 0 1 {name=l162 lab=vss}
 T {icp0, 35 uA} 2660 1340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 700 0 0 {name=MPU1 l=1u w=140u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2920 670 0 1 {name=l163 lab=vdd}
+C {lab_pin.sym} 2920 670 0 1 {name=l163 lab=hp1}
 C {lab_pin.sym} 2920 730 0 1 {name=l164 lab=sp}
 C {lab_pin.sym} 2880 700 0 0 {name=l165 lab=gp1}
 C {lab_pin.sym} 2920 700 0 1 {name=l166 lab=vdd}
 T {icp1, 70 uA} 2960 740 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 1300 0 0 {name=MND1 l=2u w=56u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2920 1270 0 1 {name=l167 lab=sn}
-C {lab_pin.sym} 2920 1330 0 1 {name=l168 lab=vss}
+C {lab_pin.sym} 2920 1330 0 1 {name=l168 lab=fn1}
 C {lab_pin.sym} 2880 1300 0 0 {name=l169 lab=gn1}
 C {lab_pin.sym} 2920 1300 0 1 {name=l170 lab=vss}
 T {icp1, 70 uA} 2960 1340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 700 0 0 {name=MPU2 l=1u w=280u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 670 0 1 {name=l171 lab=vdd}
+C {lab_pin.sym} 3220 670 0 1 {name=l171 lab=hp2}
 C {lab_pin.sym} 3220 730 0 1 {name=l172 lab=sp}
 C {lab_pin.sym} 3180 700 0 0 {name=l173 lab=gp2}
 C {lab_pin.sym} 3220 700 0 1 {name=l174 lab=vdd}
 T {icp2, 140 uA} 3260 740 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1300 0 0 {name=MND2 l=2u w=112u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 1270 0 1 {name=l175 lab=sn}
-C {lab_pin.sym} 3220 1330 0 1 {name=l176 lab=vss}
+C {lab_pin.sym} 3220 1330 0 1 {name=l176 lab=fn2}
 C {lab_pin.sym} 3180 1300 0 0 {name=l177 lab=gn2}
 C {lab_pin.sym} 3220 1300 0 1 {name=l178 lab=vss}
 T {icp2, 140 uA} 3260 1340 0 0 0.15 0.15 {}
@@ -534,3 +534,70 @@ C {lab_pin.sym} 1320 2380 0 1 {name=l329 lab=vctrl}
 C {lab_pin.sym} 1280 2350 0 0 {name=l330 lab=lo_b}
 C {lab_pin.sym} 1320 2350 0 1 {name=l331 lab=vdd}
 T {preset switch, PMOS half} 1360 2390 0 0 0.15 0.15 {}
+T {group headers and footers, open with the group so that a disabled group leaks through two stacked devices} 2300 200 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 350 0 0 {name=MPHb l=0.13u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 320 0 1 {name=l332 lab=vdd}
+C {lab_pin.sym} 2320 380 0 1 {name=l333 lab=hpb}
+C {lab_pin.sym} 2280 350 0 0 {name=l334 lab=loop_open}
+C {lab_pin.sym} 2320 350 0 1 {name=l335 lab=vdd}
+T {header, base, 4 um fingers at 2.5 uA/um, about 2 mV} 2360 390 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1550 0 0 {name=MNFb l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 1520 0 1 {name=l336 lab=fnb}
+C {lab_pin.sym} 2320 1580 0 1 {name=l337 lab=vss}
+C {lab_pin.sym} 2280 1550 0 0 {name=l338 lab=lo_b}
+C {lab_pin.sym} 2320 1550 0 1 {name=l339 lab=vss}
+T {footer, base, 2 um fingers at 5 uA/um} 2360 1590 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 350 0 0 {name=MPH0 l=0.13u w=14u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 320 0 1 {name=l340 lab=vdd}
+C {lab_pin.sym} 2620 380 0 1 {name=l341 lab=hp0}
+C {lab_pin.sym} 2580 350 0 0 {name=l342 lab=enb0}
+C {lab_pin.sym} 2620 350 0 1 {name=l343 lab=vdd}
+T {header, icp0, the base density} 2660 390 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1550 0 0 {name=MNF0 l=0.13u w=7u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 1520 0 1 {name=l344 lab=fn0}
+C {lab_pin.sym} 2620 1580 0 1 {name=l345 lab=vss}
+C {lab_pin.sym} 2580 1550 0 0 {name=l346 lab=en0}
+C {lab_pin.sym} 2620 1550 0 1 {name=l347 lab=vss}
+T {footer, icp0, the base density} 2660 1590 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 350 0 0 {name=MPH1 l=0.13u w=28u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2920 320 0 1 {name=l348 lab=vdd}
+C {lab_pin.sym} 2920 380 0 1 {name=l349 lab=hp1}
+C {lab_pin.sym} 2880 350 0 0 {name=l350 lab=enb1}
+C {lab_pin.sym} 2920 350 0 1 {name=l351 lab=vdd}
+T {header, icp1, the base density} 2960 390 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 1550 0 0 {name=MNF1 l=0.13u w=14u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 1520 0 1 {name=l352 lab=fn1}
+C {lab_pin.sym} 2920 1580 0 1 {name=l353 lab=vss}
+C {lab_pin.sym} 2880 1550 0 0 {name=l354 lab=en1}
+C {lab_pin.sym} 2920 1550 0 1 {name=l355 lab=vss}
+T {footer, icp1, the base density} 2960 1590 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 350 0 0 {name=MPH2 l=0.13u w=56u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 320 0 1 {name=l356 lab=vdd}
+C {lab_pin.sym} 3220 380 0 1 {name=l357 lab=hp2}
+C {lab_pin.sym} 3180 350 0 0 {name=l358 lab=enb2}
+C {lab_pin.sym} 3220 350 0 1 {name=l359 lab=vdd}
+T {header, icp2, the base density} 3260 390 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1550 0 0 {name=MNF2 l=0.13u w=28u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 1520 0 1 {name=l360 lab=fn2}
+C {lab_pin.sym} 3220 1580 0 1 {name=l361 lab=vss}
+C {lab_pin.sym} 3180 1550 0 0 {name=l362 lab=en2}
+C {lab_pin.sym} 3220 1550 0 1 {name=l363 lab=vss}
+T {footer, icp2, the base density} 3260 1590 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 350 0 0 {name=MPHR l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 320 0 1 {name=l364 lab=vdd}
+C {lab_pin.sym} 1720 380 0 1 {name=l365 lab=hpr}
+C {lab_pin.sym} 1680 350 0 0 {name=l366 lab=vss}
+C {lab_pin.sym} 1720 350 0 1 {name=l367 lab=vdd}
+T {replica header, always on, the base fingers and density} 1760 390 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1550 0 0 {name=MNFR l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 1520 0 1 {name=l368 lab=fnr}
+C {lab_pin.sym} 1720 1580 0 1 {name=l369 lab=vss}
+C {lab_pin.sym} 1680 1550 0 0 {name=l370 lab=vdd}
+C {lab_pin.sym} 1720 1550 0 1 {name=l371 lab=vss}
+T {replica footer, always on, the base fingers and density} 1760 1590 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 900 0 0 {name=MNFREF l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 870 0 1 {name=l372 lab=fnref}
+C {lab_pin.sym} -380 930 0 1 {name=l373 lab=vss}
+C {lab_pin.sym} -420 900 0 0 {name=l374 lab=vdd}
+C {lab_pin.sym} -380 900 0 1 {name=l375 lab=vss}
+T {iref diode footer, always on, as the source footers} -340 940 0 0 0.15 0.15 {}

@@ -42,37 +42,43 @@ C {lab_pin.sym} 910 150 0 0 {name=l16 lab=rst_d}
 C {lab_pin.sym} 990 150 0 1 {name=l17 lab=rst_b}
 T {delay stage, keeps the reset low until both flops have cleared} 910 190 0 0 0.15 0.15 {}
 T {switch drivers} 400 380 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 500 500 0 0 {name=xupo VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 460 500 0 0 {name=l18 lab=qup_b}
-C {lab_pin.sym} 540 500 0 1 {name=l19 lab=up}
-T {drives the dummy-side PMOS switch} 460 540 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 750 500 0 0 {name=xupbo VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 710 500 0 0 {name=l20 lab=qup}
-C {lab_pin.sym} 790 500 0 1 {name=l21 lab=up_b}
-T {drives the output-side PMOS switch} 710 540 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_buf_1.sym} 500 700 0 0 {name=xdno VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 460 700 0 0 {name=l22 lab=qdn}
-C {lab_pin.sym} 540 700 0 1 {name=l23 lab=dn}
-T {drives the output-side NMOS switch} 460 740 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_buf_1.sym} 750 700 0 0 {name=xdnbo VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 710 700 0 0 {name=l24 lab=qdn_b}
-C {lab_pin.sym} 790 700 0 1 {name=l25 lab=dn_b}
-T {drives the dummy-side NMOS switch} 710 740 0 0 0.15 0.15 {}
-T {Q_N leads Q by one flop stage, so on both sides the dummy switch moves one stage before the output switch. The dn side takes buffers to keep that order.} 400 820 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 500 500 0 0 {name=xupbo VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 460 500 0 0 {name=l18 lab=qup}
+C {lab_pin.sym} 540 500 0 1 {name=l19 lab=up_b}
+T {output-side PMOS switch, its rising edge ends the up charge} 460 540 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 500 600 0 0 {name=xupbo2 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 460 600 0 0 {name=l60 lab=qup}
+C {lab_pin.sym} 540 600 0 1 {name=l61 lab=up_b}
+T {with xupbo, a 1.5x driver that sets the up charge equal to the dn charge at vctrl 0.6 V} 460 640 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} 750 500 0 0 {name=xupo VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 690 480 0 0 {name=l20 lab=qup_b}
+C {lab_pin.sym} 690 520 0 0 {name=l21 lab=up_b}
+C {lab_pin.sym} 810 500 0 1 {name=l22 lab=up}
+T {dummy-side PMOS switch} 690 560 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_buf_2.sym} 500 700 0 0 {name=xdno VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 460 700 0 0 {name=l23 lab=qdn}
+C {lab_pin.sym} 540 700 0 1 {name=l24 lab=dn}
+T {output-side NMOS switch, its falling edge ends the dn charge} 460 740 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 750 700 0 0 {name=xdnbo VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 690 680 0 0 {name=l25 lab=qdn}
+C {lab_pin.sym} 690 720 0 0 {name=l26 lab=dn}
+C {lab_pin.sym} 810 700 0 1 {name=l27 lab=dn_b}
+T {dummy-side NMOS switch, the smallest nor so that it opens after the output-side PMOS switch closes} 690 760 0 0 0.15 0.15 {}
+T {Each dummy switch opens before its output switch closes and closes again only after the output switch has opened, which the gate enforces by reading the output switch's own gate. The source current is then never shared between the two paths, so each side's charge runs from the dummy switch opening to the output switch opening, two edges of the same direction and slope, and the charge does not move with vctrl.} 400 820 0 0 0.15 0.15 {}
 T {wire loads} 1100 380 0 0 0.25 0.25 {}
 C {capa.sym} 1150 500 0 0 {name=Cw0 m=1 value=5f}
-C {lab_pin.sym} 1150 470 0 1 {name=l26 lab=up}
-C {lab_pin.sym} 1150 530 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 1150 470 0 1 {name=l40 lab=up}
+C {lab_pin.sym} 1150 530 0 1 {name=l41 lab=vss}
 T {wire load} 1190 540 0 0 0.15 0.15 {}
 C {capa.sym} 1270 500 0 0 {name=Cw1 m=1 value=5f}
-C {lab_pin.sym} 1270 470 0 1 {name=l28 lab=up_b}
-C {lab_pin.sym} 1270 530 0 1 {name=l29 lab=vss}
+C {lab_pin.sym} 1270 470 0 1 {name=l42 lab=up_b}
+C {lab_pin.sym} 1270 530 0 1 {name=l43 lab=vss}
 T {wire load} 1310 540 0 0 0.15 0.15 {}
 C {capa.sym} 1390 500 0 0 {name=Cw2 m=1 value=5f}
-C {lab_pin.sym} 1390 470 0 1 {name=l30 lab=dn}
-C {lab_pin.sym} 1390 530 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 1390 470 0 1 {name=l44 lab=dn}
+C {lab_pin.sym} 1390 530 0 1 {name=l45 lab=vss}
 T {wire load} 1430 540 0 0 0.15 0.15 {}
 C {capa.sym} 1510 500 0 0 {name=Cw3 m=1 value=5f}
-C {lab_pin.sym} 1510 470 0 1 {name=l32 lab=dn_b}
-C {lab_pin.sym} 1510 530 0 1 {name=l33 lab=vss}
+C {lab_pin.sym} 1510 470 0 1 {name=l46 lab=dn_b}
+C {lab_pin.sym} 1510 530 0 1 {name=l47 lab=vss}
 T {wire load} 1550 540 0 0 0.15 0.15 {}
