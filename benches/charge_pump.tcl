@@ -156,7 +156,7 @@ sim::figure leak_open_na [expr {max(abs([sim::value $open leak_up_na]), abs([sim
 # output switch gates and the pump current into the filter.
 proc charge_deck {name offset vctrl_start} {
     global default_code
-    set offsets [lrepeat 5 [expr {$offset * 1e-12}]]
+    set offsets [lrepeat 7 [expr {$offset * 1e-12}]]
     set table [file join $sim::dir $name.dat]
     return [string map [list @INCLUDES@ [sim::includes stdcells] @FIXTURE@ [pump_fixture $offsets $default_code $vctrl_start] \
         @TABLE@ $table] {* pump charge per cycle
@@ -166,14 +166,14 @@ proc charge_deck {name offset vctrl_start} {
 
 * Merge breakpoints closer than 0.1 ps; two such stopped a slow-corner run
 .option method=gear minbreak=0.1p
-.tran 1p 21n 0 2p
+.tran 1p 29n 0 2p
 
 .control
 run
-meas tran pump_supply avg i(vddcp) from=12.8n to=20.8n
-meas tran supply_voltage avg v(vdd) from=12.8n to=20.8n
-meas tran vdum_max max v(xcp.vdum) from=12.8n to=20.8n
-meas tran vdum_min min v(xcp.vdum) from=12.8n to=20.8n
+meas tran pump_supply avg i(vddcp) from=20.8n to=28.8n
+meas tran supply_voltage avg v(vdd) from=20.8n to=28.8n
+meas tran vdum_max max v(xcp.vdum) from=20.8n to=28.8n
+meas tran vdum_min min v(xcp.vdum) from=20.8n to=28.8n
 set wr_singlescale
 set wr_vecnames
 let iprobe = v(vctrl) - v(vfilter)
@@ -235,15 +235,16 @@ proc window_charge {columns from to} {
 
 # Run one offset at one vctrl; returns the input error (fb minus ref) and
 # the charge, in ps and fC. The halvers on ref and fb change the input edges
-# on alternate cycles, so both are means over the last two cycles.
+# on alternate cycles, so both are means over the last two cycles, and the
+# drift is their change from the two cycles before.
 proc charge_run {offset vctrl_start} {
     global vdd
     set name [string map {- m . p} "cp_charge_${offset}_$vctrl_start"]
     set values [sim::values [sim::run $name [charge_deck $name $offset $vctrl_start]]]
     set columns [read_table [file join $sim::dir $name.dat]]
     set half [expr {$vdd / 2}]
-    set ref_edges [lrange [cross $columns ref $half rise 12.5e-9] 0 1]
-    set fb_edges [lrange [cross $columns fb $half rise 12.5e-9] 0 1]
+    set ref_edges [lrange [cross $columns ref $half rise 20.5e-9] 0 1]
+    set fb_edges [lrange [cross $columns fb $half rise 20.5e-9] 0 1]
     if {[llength $ref_edges] < 2 || [llength $fb_edges] < 2} {
         sim::fail "$name has too few reference or feedback edges in its last two cycles"
     }
@@ -263,6 +264,11 @@ proc charge_run {offset vctrl_start} {
         lappend charges [expr {$charge * 1e15}]
     }
     dict set result even_odd [expr {[lindex $charges 1] - [lindex $charges 0]}]
+    set earlier 0
+    foreach ref_edge $ref_edges {
+        set earlier [expr {$earlier + 0.5e15 * [lindex [window_charge $columns [expr {$ref_edge - 9e-9}] [expr {$ref_edge - 5e-9}]] 0]}]
+    }
+    dict set result drift [expr {[dict get $result charge] - $earlier}]
     dict set result power [expr {-1e6 * [sim::value $values pump_supply] * [sim::value $values supply_voltage]}]
     dict set result vdum_ripple [expr {1e3 * ([sim::value $values vdum_max] - [sim::value $values vdum_min])}]
     return $result
@@ -299,6 +305,7 @@ sim::figure dn_on_ps [dict get $locked dn_on] %.1f
 sim::figure switch_skew_ps [dict get $locked skew] %.1f
 sim::figure vdum_ripple_mv [dict get $locked vdum_ripple] %.2f
 sim::figure charge_even_odd_fc [dict get $locked even_odd] %.3f
+sim::figure charge_drift_fc [dict get $locked drift] %.3f
 sim::figure pump_power_switching_uw [dict get $locked power] %.1f
 
 # Mismatch at code 0 and 0.6 V times the reset pulse

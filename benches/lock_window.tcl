@@ -71,13 +71,13 @@ proc cycle_errors {path} {
     return $errors
 }
 
-# Ramp the error up by 20 ps a cycle in one direction. The window lies
+# Ramp the error up by 25 ps a cycle in one direction. The window lies
 # between the last cycle that left the flag clear and the first that set it.
 proc ramp {name sign} {
     global period half
     set offsets {}
-    for {set step 0} {$step < 24} {incr step} {
-        lappend offsets [expr {$sign * (20 + 20 * $step) * 1e-12 - ($sign < 0 ? 50e-12 : 0)}]
+    for {set step 0} {$step < 18} {incr step} {
+        lappend offsets [expr {$sign * (40 + 25 * $step) * 1e-12 - ($sign < 0 ? 50e-12 : 0)}]
     }
     sim::run $name [window_deck $name $offsets]
     set path [file join $sim::dir $name.dat]

@@ -13,9 +13,10 @@ proc pfd_deck {offset} {
     # Read the switch turn-on only where up leads dn by 1 ns
     set turnon ""
     if {$offset == 1000} {
-        set turnon "meas tran icp_late avg v(vctrl,vfilter) from=9.7n to=9.95n
+        set turnon "let iprobe = v(vctrl) - v(vfilter)
+meas tran icp_late avg iprobe from=9.7n to=9.95n
 let icp_target = 0.9 * icp_late
-meas tran icp_reach when v(vctrl,vfilter)=\$&icp_target rise=1 from=9n
+meas tran icp_reach when iprobe=\$&icp_target rise=1 from=9n
 "
     }
     return [string map [list @INCLUDES@ [sim::includes stdcells] @FIXTURE@ [pump_fixture $offsets 0 0.6] @TURNON@ $turnon] {* pfd timing

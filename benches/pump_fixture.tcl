@@ -85,7 +85,7 @@ xlf vfilter 0 loop_filter
 cwire_vctrl vfilter 0 20f
 xvco_load vfilter 0 cap_cmim w=30.5u l=30.5u m=1
 
-.ic v(vfilter)=$vctrl_start v(xlf.vzero)=$vctrl_start v(xcp.vdum)=$vctrl_start
+.ic v(vfilter)=$vctrl_start v(xlf.vzero)=$vctrl_start
 "
     foreach flop {xup xdn} {
         append text ".ic v(xpfd.$flop.net5)=0 v(xpfd.$flop.net2)={vdd}\n"
