@@ -72,26 +72,32 @@ proc ps {seconds} {
     return [expr {$seconds * 1e12}]
 }
 
+# Output switch pulses: up_b low and dn high
 proc width_difference {offset} {
-    set up [expr {[edge $offset up_fall] - [edge $offset up_rise]}]
+    set up [expr {[edge $offset upb_rise] - [edge $offset upb_fall]}]
     set dn [expr {[edge $offset dn_fall] - [edge $offset dn_rise]}]
     return [ps [expr {$up - $dn}]]
 }
 
-# Reset pulse and edge timing at zero offset
-set up_pulse [ps [expr {[edge 0 up_fall] - [edge 0 up_rise]}]]
+# Reset pulse: the output switch pulse of the later input, as both inputs
+# are never exactly aligned at the flip-flops
+set up_pulse [ps [expr {[edge 0 upb_rise] - [edge 0 upb_fall]}]]
 set dn_pulse [ps [expr {[edge 0 dn_fall] - [edge 0 dn_rise]}]]
-set reset_pulse [expr {max($up_pulse, $dn_pulse)}]
+set reset_pulse [expr {min($up_pulse, $dn_pulse)}]
 sim::figure reset_pulse_ps $reset_pulse %.1f
 sim::figure up_pulse_ps $up_pulse %.1f
 sim::figure dn_pulse_ps $dn_pulse %.1f
+sim::figure input_error_ps [ps [expr {[edge 0 fb_cross] - [edge 0 ref_cross]}]] %.1f
 sim::figure reset_low_ps [ps [expr {[edge 0 rst_rise] - [edge 0 rst_fall]}]] %.1f
-sim::figure ref_to_up_ps [ps [expr {[edge 0 up_rise] - [edge 0 ref_cross]}]] %.1f
-sim::figure up_dn_skew_ps [ps [expr {[edge 0 up_rise] - [edge 0 dn_rise]}]] %.1f
-sim::figure up_lead_on_ps [ps [expr {[edge 0 upb_fall] - [edge 0 up_rise]}]] %.1f
-sim::figure up_lead_off_ps [ps [expr {[edge 0 upb_rise] - [edge 0 up_fall]}]] %.1f
-sim::figure dn_lead_on_ps [ps [expr {[edge 0 dnb_fall] - [edge 0 dn_rise]}]] %.1f
-sim::figure dn_lead_off_ps [ps [expr {[edge 0 dnb_rise] - [edge 0 dn_fall]}]] %.1f
+sim::figure ref_to_up_b_ps [ps [expr {[edge 0 upb_fall] - [edge 0 ref_cross]}]] %.1f
+sim::figure output_skew_ps [ps [expr {[edge 0 upb_fall] - [edge 0 dn_rise]}]] %.1f
+
+# Each dummy switch must open before its output switch closes and close
+# after it opens: every one of these is positive
+sim::figure up_dummy_lead_ps [ps [expr {[edge 0 upb_fall] - [edge 0 up_rise]}]] %.1f
+sim::figure up_dummy_lag_ps [ps [expr {[edge 0 up_fall] - [edge 0 upb_rise]}]] %.1f
+sim::figure dn_dummy_lead_ps [ps [expr {[edge 0 dn_rise] - [edge 0 dnb_fall]}]] %.1f
+sim::figure dn_dummy_lag_ps [ps [expr {[edge 0 dnb_rise] - [edge 0 dn_fall]}]] %.1f
 
 # Width difference against phase offset. A tested offset whose width
 # difference is under half the offset counts as dead.

@@ -19,7 +19,7 @@ C {iopin.sym} -800 440 0 0 {name=p12 lab=vss}
 T {reference and bias} -400 560 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 700 0 0 {name=MNREF l=2u w=16.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 670 0 1 {name=l1 lab=iref}
-C {lab_pin.sym} -380 730 0 1 {name=l2 lab=fnref}
+C {lab_pin.sym} -380 730 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} -420 700 0 0 {name=l3 lab=iref}
 C {lab_pin.sym} -380 700 0 1 {name=l4 lab=vss}
 T {iref diode, fingers 5% wider than the sources to offset their higher drain voltage} -340 740 0 0 0.15 0.15 {}
@@ -595,9 +595,3 @@ C {lab_pin.sym} 1720 1580 0 1 {name=l369 lab=vss}
 C {lab_pin.sym} 1680 1550 0 0 {name=l370 lab=vdd}
 C {lab_pin.sym} 1720 1550 0 1 {name=l371 lab=vss}
 T {replica footer, always on, the base fingers and density} 1760 1590 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 900 0 0 {name=MNFREF l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 870 0 1 {name=l372 lab=fnref}
-C {lab_pin.sym} -380 930 0 1 {name=l373 lab=vss}
-C {lab_pin.sym} -420 900 0 0 {name=l374 lab=vdd}
-C {lab_pin.sym} -380 900 0 1 {name=l375 lab=vss}
-T {iref diode footer, always on, as the source footers} -340 940 0 0 0.15 0.15 {}

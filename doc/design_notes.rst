@@ -92,6 +92,16 @@ Output swing at 7.5 GHz is not rail to rail
 Phase detector and charge pump
 ------------------------------
 
+The first five notes come from the earlier benches, with vctrl held by a
+source and the pump at code 3. The rest come from the pump bench as it now
+stands (``tclsh benches/charge_pump.tcl``, schematic). There the phase
+detector is driven by the reference through 50 Ω and by the feedback from a
+kit inverter as strong as the last 2/3 cell, both loaded by their halvers and
+wires, and the pump at code 0 works into the loop_filter cell with the
+oscillator's vctrl load. The static offset is the input error (fb minus ref)
+at which the net charge of a cycle is zero. Until the note on the bench's
+settling, the bench ran three to five cycles with vdum started at vctrl.
+
 Dummy node shared with the replica
    With only up or only dn on, the whole pump current landed on the shared node,
    the replica loop drove the PMOS gate line to the rail and up read 2.3 mA. The
@@ -116,16 +126,106 @@ Static phase offset of 31.7 ps
    sides. buf_1 on the dn side brings the offset to 0.95 ps at typ and −5 ps at
    slow.
 
-Pump at the fast-hot crossing
-   At ff, 1.14 V and 125 °C the up/down mismatch is 5.2% at code 0 and 3.4% at
-   code 1, the static offset −18.7 ps and the leakage with the loop open
-   6.5 µA (charge_pump bench). This is open: the disabled current groups need a
-   firmer cut-off, or the replica must scale with the code.
+The 90 ps skew and the 15 ps offset of the closed loop
+   The 90 ps was read between up, which drives the dummy-side PMOS switch, and
+   dn, which drives the output-side NMOS switch. The output switches themselves
+   closed 82 ps apart, the PMOS one first, and the up output pulse was 36 ps
+   wider than the dn one. On the new bench at typ the old cells gave −4.2 ps at
+   vctrl 0.6 V but −37 ps at 0.3 V and +23 ps at 0.9 V, so the offset moved by
+   about 100 ps/V. The loop's lock vctrl at typ was not read here; a lock
+   point near 0.45 V would give its 15 ps. Each dummy switch closed again before its output switch had opened,
+   so at the end of every pulse the current split between the two paths by
+   their gate voltages against thresholds near vctrl − Vtp and vctrl + Vtn,
+   which move with vctrl.
 
-Up and dn pulses offset by 90 ps
-   Each cycle carries a charge doublet of about 19 fC although the net charge
-   cancels, and in the closed loop it makes vctrl dip first in every cycle
-   (see Closed loop). This is open.
+Removing the disabled current groups
+   Deleting the groups of codes 1 to 7 from the netlist, a test of whether
+   their drain capacitance on the switch nodes causes the offset, made it
+   worse (−31 ps at 0.6 V), so it was not kept.
+
+Break-before-make drivers
+   Each dummy switch is now opened before its output switch closes and closed
+   only after the output switch has opened. The dummy PMOS gate comes from a
+   nand2 of Q_N and up_b, and the dummy NMOS gate from a nor2 of Q and dn, so
+   the order holds at every corner because each gate reads the output
+   switch's own gate. With the replica switches sized as below, the offset
+   became 8.4, 8.4 and −1.4 ps at 0.3, 0.6 and 0.9 V at typ.
+
+Driver strengths
+   The charge balance was then set by the driver strengths, one change at a
+   time, at vctrl 0.6 V (offsets estimated from the charge and a 100 µA gain).
+   A nor2_1 on the dummy NMOS gate gave 3.1 ps at typ and 8.0 ps at fast; an
+   inv_1 on up_b gave 36 ps at fast; an inv_4 gave −7.4 ps at typ and −3.7 ps
+   at fast; an inv_2 with an inv_1 beside it gave −4.5, −2.4 and −0.3 ps at
+   typ, slow and fast and was kept. A nand2_1 on the dummy PMOS gate gave
+   −10.8 ps and a nand2_2 with a nand2_1 beside it 5.7 ps at typ.
+
+Mismatch times the reset pulse
+   The replica switches carried 20 µA in 2 µm, twice the density of the main
+   switches at code 0. At 4 µm the mismatch at code 0 and 0.6 V fell from
+   0.78% to 0.05% at typ. At slow it stayed at 0.63%, 3.6 ps over the
+   564 ps pulse, from the disabled groups (0.003% with them deleted).
+
+Disabled groups and the fast-hot leakage
+   Every group now has a PMOS header and an NMOS footer that open with it, so
+   a disabled group leaks through two stacked devices. The first headers had
+   5 µm fingers against a single 4 µm finger in the replica, and their few
+   millivolts moved the current by 0.7% at slow, and the current fell by 10%
+   because the reference diode had no footer. Headers and footers of equal
+   fingers and density in the sources and the replica, with a footer on the
+   reference diode too, gave 101.3 µA on both sides at slow and 0.03%
+   mismatch. The leakage with the loop open fell from 6.5 µA to 0.30 µA at
+   fast-hot and from 1014 nA to 56 nA at slow.
+
+Operating point at slow-cold
+   With the bias cell feeding the pump, the footer on the reference diode
+   stopped the operating point at slow-cold (gmin and source stepping
+   failed), and neither a wider footer nor one switched by lo_b helped. The
+   reference diode has no footer again, which costs about CURRENT of pump
+   current.
+
+Bench stops on a time step of 1e-24 s
+   A zero-volt ammeter between the pump and the filter, and clock sources whose
+   edges fell 1e-24 s from another breakpoint, stopped slow-corner transients.
+   The pump current is read across a 1 Ω route and the transients merge
+   breakpoints closer than 0.1 ps.
+
+Even and odd cycles
+   The halvers on ref and fb change the input edges on alternate cycles, and
+   the charge alternates by 0.19 fC at typ, 0.20 fC at slow and 0.18 fC at
+   fast (about 2 to 3 ps).
+   The bench takes the mean of two cycles.
+
+Static offset still open
+   The offset at vctrl 0.6 V is −5.2 ps at typ, −14.5 ps at slow and −0.2 ps
+   at fast (−17.4, −37.0 and 1.9 ps at 0.3 V, −0.8, −9.7 and 1.6 ps at
+   0.9 V), so the ±5 ps limit is missed at typ and slow after the three
+   recorded attempts above (break-before-make drivers, driver strengths,
+   group headers). The mismatch times the reset pulse is 0.19, 0.17 and
+   0.27 ps. A run of 15 cycles at slow, with vdum left to its own
+   operating point, shows the cause. Every millivolt of vdum below vctrl
+   takes about 0.27 fC a cycle from the filter, because the switch nodes move between the dummy and
+   output levels. The dummy buffer starts 3.4 mV low at slow and creeps
+   towards vctrl by about 0.2 mV a cycle as the kicks of the unaligned P and N
+   transitions rectify, so the charge of a cycle rises from 0.57 fC to
+   1.28 fC over 15 cycles. The bench prints that drift. The fix needs a dummy
+   buffer that holds vdum within 0.1 mV of vctrl through the kicks, or
+   aligned P and N dummy transitions, which the polarity of the flip-flop
+   outputs puts one gate apart.
+
+Phase window
+   The lock_window cell samples each side's switch gate with the other side's
+   gate delayed by the window, in a kit flip-flop that holds its own set state
+   until lock_clear. It reads up_b and dn_b, not up and dn,
+   because in lock up rises about 120 ps before dn while up_b and dn_b are one
+   gate deep on both sides. up_b still falls about 60 ps before dn_b, which
+   made the first cut (two dlygate4sd1 a side) open at 317 ps for up leading
+   and 453 ps for dn leading at typ (lock_window bench). A buf_1 on the up side
+   aligns the two. With one dlygate4sd1 a side the window was 250 ps at typ
+   and 188 to 217 ps at fast, and with two buf_1 a side it reached 365 ps at
+   slow for up leading alone. One buf_1 a side gives 290 to 365 ps at slow and
+   138 to 167 ps at fast, and errors of 30 ps in either direction never set
+   the flag.
 
 Closing the loop block by block
 -------------------------------
