@@ -92,8 +92,8 @@ sim::figure reset_low_ps [ps [expr {[edge 0 rst_rise] - [edge 0 rst_fall]}]] %.1
 sim::figure ref_to_up_b_ps [ps [expr {[edge 0 upb_fall] - [edge 0 ref_cross]}]] %.1f
 sim::figure output_skew_ps [ps [expr {[edge 0 upb_fall] - [edge 0 dn_rise]}]] %.1f
 
-# Each dummy switch must open before its output switch closes and close
-# after it opens: every one of these is positive
+# Order of each dummy switch against its output switch, at half the supply.
+# The switches act near vctrl - Vtp and vctrl + Vtn, further along each edge.
 sim::figure up_dummy_lead_ps [ps [expr {[edge 0 upb_fall] - [edge 0 up_rise]}]] %.1f
 sim::figure up_dummy_lag_ps [ps [expr {[edge 0 up_fall] - [edge 0 upb_rise]}]] %.1f
 sim::figure dn_dummy_lead_ps [ps [expr {[edge 0 dn_rise] - [edge 0 dnb_fall]}]] %.1f

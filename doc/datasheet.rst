@@ -69,6 +69,25 @@ code. In the high band the pump code is 0 (about 103 µA), because the measured
 oscillator gain is near 850 MHz/V, about twice the planned figure, which puts
 the loop crossover near the planned 2.7 MHz.
 
+Phase detector, pump and phase window
+-------------------------------------
+
+Each side of the pump steers its current between vctrl and a dummy node that
+a buffer holds at vctrl. The phase detector opens each dummy switch before
+the output switch closes and closes it only after the output switch has
+opened, so the charge of a pulse does not depend on how the current divides
+between two half-open switches. At code 0 the pump gives 98.5 µA each way at
+typ, and the up/down mismatch times the reset pulse is under 0.3 ps at every
+corner. The static phase offset at code 0 and vctrl 0.6 V is −4.6 ps at typ,
+−13.8 ps at slow and 0.1 ps at fast, so the ±5 ps of the
+specification is not met at slow (see the design notes).
+
+The lock_window cell beside the phase detector sets phase_flag on any
+reference cycle whose up and dn pulses differ by more than its window, 138 to
+365 ps over the corners and both directions. An error of 30 ps never sets it.
+The flag stays set until the control logic asserts lock_clear, synchronously
+to its 125 MHz clock, and the logic reads it through a two-flop synchroniser.
+
 Deviations from the specification's device list
 ------------------------------------------------
 
@@ -141,15 +160,35 @@ locked limits (typ: tt, 1.2 V, 25 °C; slow: ss, 1.14 V, 125 °C; fast: ff,
      - 0
      - divider
    * - Reset pulse of the phase detector (ps)
-     - 375
-     - 528
-     - 274
+     - 381
+     - RP_SLOW
+     - 278
      - pfd
-   * - Pump current at code 0 / code 3 (µA)
-     - 103 / 210
-     - 206 at code 3
-     - 216 at code 3
+   * - Reset pulse over the pump switch turn-on
+     - 4.28
+     - RS_SLOW
+     - 3.51
+     - pfd
+   * - Pump current at code 0, up / dn (µA)
+     - 98.5 / 98.5
+     - 96.5 / 96.5
+     - 100.6 / 100.5
      - charge_pump
+   * - Up/down mismatch at code 0 and vctrl 0.6 V times the reset pulse (ps)
+     - 0.20
+     - 0.20
+     - 0.28
+     - charge_pump
+   * - Static phase offset at code 0, vctrl 0.3 / 0.6 / 0.9 V (ps)
+     - −16.3 / −4.6 / 0.3
+     - −35.8 / −13.8 / −7.4
+     - 3.3 / 0.1 / 2.1
+     - charge_pump
+   * - Phase window, up leading / dn leading (ps)
+     - 200 / 230
+     - 290 / 365
+     - 138 / 167
+     - lock_window
    * - Output duty cycle at 7.5 GHz into 100 fF (%)
      - 50.4 to 50.8
      - 49.4 to 49.6

@@ -181,8 +181,10 @@ Operating point at slow-cold
    With the bias cell feeding the pump, the footer on the reference diode
    stopped the operating point at slow-cold (gmin and source stepping
    failed), and neither a wider footer nor one switched by lo_b helped. The
-   reference diode has no footer again, which costs about CURRENT of pump
-   current.
+   reference diode has no footer again, which lowers the pump current at
+   code 0 by 4.6%, to 98.5 µA at typ. At slow-cold the operating point still
+   fails with vctrl started at 0.3 V, so the bench stops there after its
+   0.6 V figure (−4.7 ps).
 
 Bench stops on a time step of 1e-24 s
    A zero-volt ammeter between the pump and the filter, and clock sources whose
@@ -197,21 +199,24 @@ Even and odd cycles
    The bench takes the mean of two cycles.
 
 Static offset still open
-   The offset at vctrl 0.6 V is −5.2 ps at typ, −14.5 ps at slow and −0.2 ps
-   at fast (−17.4, −37.0 and 1.9 ps at 0.3 V, −0.8, −9.7 and 1.6 ps at
-   0.9 V), so the ±5 ps limit is missed at typ and slow after the three
-   recorded attempts above (break-before-make drivers, driver strengths,
-   group headers). The mismatch times the reset pulse is 0.19, 0.17 and
-   0.27 ps. A run of 15 cycles at slow, with vdum left to its own
-   operating point, shows the cause. Every millivolt of vdum below vctrl
-   takes about 0.27 fC a cycle from the filter, because the switch nodes move between the dummy and
-   output levels. The dummy buffer starts 3.4 mV low at slow and creeps
-   towards vctrl by about 0.2 mV a cycle as the kicks of the unaligned P and N
-   transitions rectify, so the charge of a cycle rises from 0.57 fC to
-   1.28 fC over 15 cycles. The bench prints that drift. The fix needs a dummy
-   buffer that holds vdum within 0.1 mV of vctrl through the kicks, or
-   aligned P and N dummy transitions, which the polarity of the flip-flop
-   outputs puts one gate apart.
+   The offset at vctrl 0.6 V is −4.6 ps at typ, −13.8 ps at slow and 0.1 ps
+   at fast (−16.3, −35.8 and 3.3 ps at 0.3 V, 0.3, −7.4 and 2.1 ps at
+   0.9 V), so the ±5 ps limit is missed at slow, and typ has 0.4 ps of
+   margin, after the three recorded attempts above (break-before-make
+   drivers, driver strengths, group headers). The mismatch times the reset
+   pulse is 0.20, 0.20 and 0.28 ps. A run of 15 cycles at slow, with vdum
+   left to its own operating point (the 15-cycle run was made before the
+   reference diode lost its footer), shows the cause. Every millivolt of vdum
+   below vctrl takes about 0.27 fC a cycle from the filter, because the switch
+   nodes move between the dummy and output levels. The dummy buffer starts
+   3.4 mV low at slow and creeps towards vctrl by about 0.2 mV a cycle as the
+   kicks of the unaligned P and N transitions rectify, so the charge of a
+   cycle rises from 0.57 fC to 1.28 fC over 15 cycles. The bench runs seven
+   cycles and prints that drift (0.10 fC over two cycles at typ and slow), so
+   its offset at slow is likely to grow by a few picoseconds in a longer
+   run. The fix needs a dummy buffer that holds vdum within 0.1 mV of vctrl
+   through the kicks, or aligned P and N dummy transitions, which the
+   polarity of the flip-flop outputs puts one gate apart.
 
 Phase window
    The lock_window cell samples each side's switch gate with the other side's
@@ -225,7 +230,8 @@ Phase window
    and 188 to 217 ps at fast, and with two buf_1 a side it reached 365 ps at
    slow for up leading alone. One buf_1 a side gives 290 to 365 ps at slow and
    138 to 167 ps at fast, and errors of 30 ps in either direction never set
-   the flag.
+   the flag. These runs had the footer on the pump's reference diode, which
+   changes the pump current but not the switch gates that the window reads.
 
 Closing the loop block by block
 -------------------------------
