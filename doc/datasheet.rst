@@ -161,12 +161,12 @@ locked limits (typ: tt, 1.2 V, 25 °C; slow: ss, 1.14 V, 125 °C; fast: ff,
      - divider
    * - Reset pulse of the phase detector (ps)
      - 381
-     - RP_SLOW
+     - 536
      - 278
      - pfd
    * - Reset pulse over the pump switch turn-on
      - 4.28
-     - RS_SLOW
+     - 4.71
      - 3.51
      - pfd
    * - Pump current at code 0, up / dn (µA)

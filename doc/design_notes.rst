@@ -175,7 +175,9 @@ Disabled groups and the fast-hot leakage
    fingers and density in the sources and the replica, with a footer on the
    reference diode too, gave 101.3 µA on both sides at slow and 0.03%
    mismatch. The leakage with the loop open fell from 6.5 µA to 0.30 µA at
-   fast-hot and from 1014 nA to 56 nA at slow.
+   fast-hot and from 1014 nA to 56 nA at slow. At fast-hot the mismatch at
+   code 0 and 0.6 V is now 0.21%, 0.77 ps over the 369 ps pulse, and the
+   static offset −9.3 ps at 0.6 V (2.1 ps at 0.3 V, −9.9 ps at 0.9 V).
 
 Operating point at slow-cold
    With the bias cell feeding the pump, the footer on the reference diode
