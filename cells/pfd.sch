@@ -49,7 +49,7 @@ T {output-side PMOS switch, its rising edge ends the up charge} 460 540 0 0 0.15
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 500 600 0 0 {name=xupbo2 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 460 600 0 0 {name=l60 lab=qup}
 C {lab_pin.sym} 540 600 0 1 {name=l61 lab=up_b}
-T {with xupbo, a 1.5x driver that sets the up charge equal to the dn charge at vctrl 0.6 V} 460 640 0 0 0.15 0.15 {}
+T {with xupbo a 1.5x driver, the strength that balanced the up and dn charge best over the corners} 460 640 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_nand2_2.sym} 750 500 0 0 {name=xupo VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 690 480 0 0 {name=l20 lab=qup_b}
 C {lab_pin.sym} 690 520 0 0 {name=l21 lab=up_b}

@@ -79,12 +79,13 @@ opened, so the charge of a pulse does not depend on how the current divides
 between two half-open switches. At code 0 the pump gives 98.5 µA each way at
 typ, and the up/down mismatch times the reset pulse is under 0.3 ps at every
 corner. The static phase offset at code 0 and vctrl 0.6 V is −4.6 ps at typ,
-−13.8 ps at slow and 0.1 ps at fast, so the ±5 ps of the
-specification is not met at slow (see the design notes).
+−13.8 ps at slow and 0.1 ps at fast (pump bench, schematic), so the ±5 ps
+of the specification is not met at slow (see the design notes).
 
 The lock_window cell beside the phase detector sets phase_flag on any
 reference cycle whose up and dn pulses differ by more than its window, 138 to
-365 ps over the corners and both directions. An error of 30 ps never sets it.
+365 ps over the corners and both directions (lock_window bench, schematic).
+An error of 30 ps never sets it.
 The flag stays set until the control logic asserts lock_clear, synchronously
 to its 125 MHz clock, and the logic reads it through a two-flop synchroniser.
 
