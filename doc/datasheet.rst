@@ -168,7 +168,7 @@ locked limits (typ: tt, 1.2 V, 25 °C; slow: ss, 1.14 V, 125 °C; fast: ff,
    * - Reset pulse over the pump switch turn-on
      - 4.28
      - 4.71
-     - 3.51
+     - 3.38
      - pfd
    * - Pump current at code 0, up / dn (µA)
      - 98.5 / 98.5
