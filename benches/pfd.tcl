@@ -8,24 +8,25 @@ set offsets {0 20 -20 100 -100 1000}
 
 # Build one transient deck for a phase offset in ps (positive: ref leads)
 proc pfd_deck {offset} {
-    set fb_delay [expr {1e-9 + $offset * 1e-12}]
+    set offsets [lrepeat 4 [expr {$offset * 1e-12}]]
 
     # Read the switch turn-on only where up leads dn by 1 ns
     set turnon ""
     if {$offset == 1000} {
-        set turnon "meas tran icp_late avg i(vctrl) from=9.7n to=9.95n
+        set turnon "let iprobe = v(vctrl) - v(vfilter)
+meas tran icp_late avg iprobe from=9.7n to=9.95n
 let icp_target = 0.9 * icp_late
-meas tran icp_reach when i(vctrl)=\$&icp_target rise=1 from=9n
+meas tran icp_reach when iprobe=\$&icp_target rise=1 from=9n
 "
     }
-    return [string map [list @INCLUDES@ [sim::includes stdcells] @FIXTURE@ [pump_fixture $fb_delay 3] @TURNON@ $turnon] {* pfd timing
+    return [string map [list @INCLUDES@ [sim::includes stdcells] @FIXTURE@ [pump_fixture $offsets 0 0.6] @TURNON@ $turnon] {* pfd timing
 @INCLUDES@
 
 @FIXTURE@
 
 ehalf half 0 vdd 0 0.5
 
-.option method=gear
+.option method=gear minbreak=0.1p
 .tran 1p 14n 0 2p
 
 .control
@@ -42,7 +43,7 @@ meas tran rst_fall when v(xpfd.rst_b)=v(half) fall=1 from=8.5n
 meas tran rst_rise when v(xpfd.rst_b)=v(half) rise=1 from=8.5n
 meas tran ref_cross when v(ref)=v(half) rise=1 from=8.5n
 meas tran fb_cross when v(fb)=v(half) rise=1 from=8.5n
-meas tran pfd_supply avg i(vdd) from=9n to=13n
+meas tran pfd_supply avg i(vddpfd) from=9n to=13n
 meas tran supply_voltage avg v(vdd) from=9n to=13n
 @TURNON@.endc
 .end
@@ -71,26 +72,32 @@ proc ps {seconds} {
     return [expr {$seconds * 1e12}]
 }
 
+# Output switch pulses: up_b low and dn high
 proc width_difference {offset} {
-    set up [expr {[edge $offset up_fall] - [edge $offset up_rise]}]
+    set up [expr {[edge $offset upb_rise] - [edge $offset upb_fall]}]
     set dn [expr {[edge $offset dn_fall] - [edge $offset dn_rise]}]
     return [ps [expr {$up - $dn}]]
 }
 
-# Reset pulse and edge timing at zero offset
-set up_pulse [ps [expr {[edge 0 up_fall] - [edge 0 up_rise]}]]
+# Reset pulse: the output switch pulse of the later input, as both inputs
+# are never exactly aligned at the flip-flops
+set up_pulse [ps [expr {[edge 0 upb_rise] - [edge 0 upb_fall]}]]
 set dn_pulse [ps [expr {[edge 0 dn_fall] - [edge 0 dn_rise]}]]
-set reset_pulse [expr {max($up_pulse, $dn_pulse)}]
+set reset_pulse [expr {min($up_pulse, $dn_pulse)}]
 sim::figure reset_pulse_ps $reset_pulse %.1f
 sim::figure up_pulse_ps $up_pulse %.1f
 sim::figure dn_pulse_ps $dn_pulse %.1f
+sim::figure input_error_ps [ps [expr {[edge 0 fb_cross] - [edge 0 ref_cross]}]] %.1f
 sim::figure reset_low_ps [ps [expr {[edge 0 rst_rise] - [edge 0 rst_fall]}]] %.1f
-sim::figure ref_to_up_ps [ps [expr {[edge 0 up_rise] - [edge 0 ref_cross]}]] %.1f
-sim::figure up_dn_skew_ps [ps [expr {[edge 0 up_rise] - [edge 0 dn_rise]}]] %.1f
-sim::figure up_lead_on_ps [ps [expr {[edge 0 upb_fall] - [edge 0 up_rise]}]] %.1f
-sim::figure up_lead_off_ps [ps [expr {[edge 0 upb_rise] - [edge 0 up_fall]}]] %.1f
-sim::figure dn_lead_on_ps [ps [expr {[edge 0 dnb_fall] - [edge 0 dn_rise]}]] %.1f
-sim::figure dn_lead_off_ps [ps [expr {[edge 0 dnb_rise] - [edge 0 dn_fall]}]] %.1f
+sim::figure ref_to_up_b_ps [ps [expr {[edge 0 upb_fall] - [edge 0 ref_cross]}]] %.1f
+sim::figure output_skew_ps [ps [expr {[edge 0 upb_fall] - [edge 0 dn_rise]}]] %.1f
+
+# Order of each dummy switch against its output switch, at half the supply.
+# The switches act near vctrl - Vtp and vctrl + Vtn, further along each edge.
+sim::figure up_dummy_lead_ps [ps [expr {[edge 0 upb_fall] - [edge 0 up_rise]}]] %.1f
+sim::figure up_dummy_lag_ps [ps [expr {[edge 0 up_fall] - [edge 0 upb_rise]}]] %.1f
+sim::figure dn_dummy_lead_ps [ps [expr {[edge 0 dn_rise] - [edge 0 dnb_fall]}]] %.1f
+sim::figure dn_dummy_lag_ps [ps [expr {[edge 0 dnb_rise] - [edge 0 dn_fall]}]] %.1f
 
 # Width difference against phase offset. A tested offset whose width
 # difference is under half the offset counts as dead.

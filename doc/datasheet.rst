@@ -277,6 +277,25 @@ band and 1.64 V in the high band, and during power-up the high-band tank
 reaches 1.72 V. Holding the start-up margin at the slow corner sets the
 swing, and a smaller high-band swing would need an amplitude control loop,
 which is not in this release.
+Phase detector, pump and phase window
+-------------------------------------
+
+Each side of the pump steers its current between vctrl and a dummy node that
+a buffer holds at vctrl. The phase detector opens each dummy switch before
+the output switch closes and closes it only after the output switch has
+opened, so the charge of a pulse does not depend on how the current divides
+between two half-open switches. At code 0 the pump gives 98.5 µA each way at
+typ, and the up/down mismatch times the reset pulse is under 0.3 ps at every
+corner. The static phase offset at code 0 and vctrl 0.6 V is −4.6 ps at typ,
+−13.8 ps at slow and 0.1 ps at fast (pump bench, schematic), so the ±5 ps
+of the specification is not met at slow (see the design notes).
+
+The lock_window cell beside the phase detector sets phase_flag on any
+reference cycle whose up and dn pulses differ by more than its window, 138 to
+365 ps over the corners and both directions (lock_window bench, schematic).
+An error of 30 ps never sets it.
+The flag stays set until the control logic asserts lock_clear, synchronously
+to its 125 MHz clock, and the logic reads it through a two-flop synchroniser.
 
 Deviations from the specification's device list
 ------------------------------------------------
@@ -416,14 +435,29 @@ testbench with five mismatch samples at each corner.
      - 0
      - divider
    * - Reset pulse of the phase detector (ps)
-     - 375
-     - 528
-     - 274
+     - 381
+     - 536
+     - 278
      - pfd
-   * - Pump current at code 0 / code 3 (µA)
-     - 103 / 210
-     - 206 at code 3
-     - 216 at code 3
+   * - Reset pulse over the pump switch turn-on
+     - 4.28
+     - 4.71
+     - 3.38
+     - pfd
+   * - Pump current at code 0, up / dn (µA)
+     - 98.5 / 98.5
+     - 96.5 / 96.5
+     - 100.6 / 100.5
+     - charge_pump
+   * - Up/down mismatch at code 0 and vctrl 0.6 V times the reset pulse (ps)
+     - 0.20
+     - 0.20
+     - 0.28
+     - charge_pump
+   * - Static phase offset at code 0, vctrl 0.3 / 0.6 / 0.9 V (ps)
+     - −16.3 / −4.6 / 0.3
+     - −35.8 / −13.8 / −7.4
+     - 3.3 / 0.1 / 2.1
      - charge_pump
    * - Output high / low level at 4.0 GHz into 100 fF (% of VDD)
      - 77.3 / 21.4
@@ -444,6 +478,15 @@ testbench with five mismatch samples at each corner.
      - 4.41
      - 4.04
      - 5.52
+   * - Phase window, up leading / dn leading (ps)
+     - 200 / 230
+     - 290 / 365
+     - 138 / 167
+     - lock_window
+   * - Output duty cycle at 7.5 GHz into 100 fF (%)
+     - 50.4 to 50.8
+     - 49.4 to 49.6
+     - 51.5 to 52.1
      - out_buffer
 
 The closed loop at 7.5 GHz with every block on transistors (loop bench in
