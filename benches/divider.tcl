@@ -6,31 +6,117 @@ sim::setup $argv
 set vdd_value [sim::vdd]
 set mid [expr {$vdd_value / 2.0}]
 
-# Tank amplitude per side and the bias cell's current at each corner
-set corner_stimulus {
-    typ       {high 0.23  low 0.28  ibias 50u}
-    slow      {high 0.16  low 0.196 ibias 59u}
-    fast      {high 0.23  low 0.28  ibias 48u}
-    slow_cold {high 0.16  low 0.196 ibias 32u}
-    fast_hot  {high 0.23  low 0.28  ibias 82u}
+# Read a wrdata table with its header into a dict of columns
+proc read_table {path} {
+    if {![file readable $path]} {
+        sim::fail "no waveform $path"
+    }
+    set handle [open $path r]
+    set names [regexp -all -inline {\S+} [gets $handle]]
+    set table [dict create]
+    foreach name $names {
+        dict set table $name {}
+    }
+    while {[gets $handle line] >= 0} {
+        foreach name $names value [regexp -all -inline {\S+} $line] {
+            dict lappend table $name $value
+        }
+    }
+    close $handle
+    return $table
 }
-if {![dict exists $corner_stimulus $sim::corner]} {
-    sim::fail "no tank stimulus for corner $sim::corner"
-}
-set stimulus [dict get $corner_stimulus $sim::corner]
 
-# Cases: name, input GHz, N, counted in count_errors
+# Rising zero crossings of a list of values
+proc zero_crossings {times values} {
+    set found {}
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] \
+            v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        if {$v0 < 0 && $v1 >= 0} {
+            lappend found [expr {$t0 - $v0 * ($t1 - $t0) / ($v1 - $v0)}]
+        }
+    }
+    return $found
+}
+
+# Tank swing: the oscillator with the bias cell and both buffers on it, as in
+# the loop, at code 31 and vctrl 0.6 V, where the swing is smallest. The
+# selected section's swing per side, and the other section's share and phase,
+# set the tank stand-in of the cases below.
+set tank_stop 9e-9
+set tank_from 7.5e-9
+set tank [dict create]
+foreach {band section other} {high b a low a b} {
+    set high [expr {$band eq "high"}]
+    set deck "* tank swing, $band band
+[sim::includes stdcells vco]
+Vsupply vdd 0 {vdd}
+Ven_bias en_bias 0 {vdd}
+Vband band 0 [expr {$high ? "{vdd}" : 0}]
+Ven_low en_low 0 [expr {$high ? 0 : "{vdd}"}]
+Ven_high en_high 0 [expr {$high ? "{vdd}" : 0}]
+Vctrl vctrl 0 0.6
+Vbank bank 0 {vdd}
+Xbias en_bias ib_gm_low ib_gm_high ib_divbuf ib_outbuf iref_cp vdd 0 bias
+Rpump iref_cp 0 1k
+Xvco a_p a_n b_p b_n vctrl bank bank bank bank bank en_low en_high ib_gm_low ib_gm_high vdd 0 vco
+Xbuf a_p a_n b_p b_n band ib_divbuf div_p div_n vdd 0 div_buffer
+Xout a_p a_n b_p b_n band ib_outbuf clk_out clk_out_b vdd 0 out_buffer
+Cout clk_out 0 100f
+Cout_b clk_out_b 0 100f
+Xload div_p div_n half vdd 0 prescaler
+.ic v(a_p)={vdd+0.002} v(a_n)={vdd-0.002} v(b_p)={vdd+0.002} v(b_n)={vdd-0.002}
+.option method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+tran 2.5p $tank_stop 0 2.5p
+let va = v(a_p) - v(a_n)
+let vb = v(b_p) - v(b_n)
+wrdata tank_$band va vb
+.endc
+.end
+"
+    sim::run tank_$band $deck
+    set table [read_table [file join $sim::dir tank_$band]]
+    set times {}
+    set selected {}
+    set others {}
+    foreach t [dict get $table time] a [dict get $table va] b [dict get $table vb] {
+        if {$t >= $tank_from} {
+            lappend times $t
+            lappend selected [expr {$section eq "a" ? $a : $b}]
+            lappend others [expr {$section eq "a" ? $b : $a}]
+        }
+    }
+    set swing [expr {([tcl::mathfunc::max {*}$selected] - [tcl::mathfunc::min {*}$selected]) / 4.0}]
+    set ratio [expr {([tcl::mathfunc::max {*}$others] - [tcl::mathfunc::min {*}$others]) / 4.0 / $swing}]
+    set edges [zero_crossings $times $selected]
+    set other_edges [zero_crossings $times $others]
+    if {[llength $edges] < 3 || [llength $other_edges] < 1} {
+        sim::fail "the $band band does not oscillate"
+    }
+    set frequency [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+    set phase [expr {fmod(([lindex $other_edges 0] - [lindex $edges 0]) * $frequency * 360.0 + 720.0, 360.0)}]
+    dict set tank $band [dict create swing $swing ratio $ratio phase $phase]
+    sim::figure ${band}_band_tank_mhz [expr {$frequency / 1e6}] %.1f
+    sim::figure ${band}_band_tank_v $swing %.4f
+    sim::figure ${band}_band_other_ratio $ratio %.3f
+    sim::figure ${band}_band_other_phase_deg $phase %.0f
+}
+
+# Cases: name, input GHz, N, the mode's band, counted in count_errors.
+# A wrong mode is the other band's mode, read through the selected section.
 set cases {
-    low_3900    3.9    16 1
-    low_4100    4.1    16 1
-    high_7312   7.3125 30 1
-    high_7688   7.6875 30 1
-    wrong_low_7500  7.5 16 0
-    wrong_low_8500  8.5 16 0
-    wrong_high_3500 3.5 30 0
-    wrong_high_4400 4.4 30 0
-    over_8100   8.1    30 0
-    over_8600   8.6    30 0
+    low_3900        3.9    16 low  1
+    low_4100        4.1    16 low  1
+    high_7312       7.3125 30 high 1
+    high_7688       7.6875 30 high 1
+    wrong_low_7500  7.5    16 high 0
+    wrong_low_8500  8.5    16 high 0
+    wrong_high_3500 3.5    30 low  0
+    wrong_high_4400 4.4    30 low  0
+    over_8100       8.1    30 high 0
+    over_8600       8.6    30 high 0
 }
 
 # Periods that miss ratio input periods, missing periods included
@@ -48,59 +134,79 @@ proc miscounts {times frequency ratio window} {
 # Run every case as one deck with its own tran, each from its operating point.
 # The warm-up lets the master latch leave its balance point and the chain settle.
 set warmup 2e-9
-proc window {ghz n} {
+proc window {ghz n {name ""}} {
+    if {[string match wrong_* $name]} {
+        return 24e-9
+    }
     return [expr {4.0 * $n / ($ghz * 1e9)}]
 }
 set control ""
 set index 0
-foreach {name ghz n counted} $cases {
+foreach {name ghz n mode counted} $cases {
     set f [expr {$ghz * 1e9}]
     set high [expr {$n == 30}]
-    set stop [expr {$warmup + [window $ghz $n]}]
+    set shape [dict get $tank $mode]
+    set swing [dict get $shape swing]
+    set share [expr {$swing * [dict get $shape ratio]}]
+    set lag [expr {-[dict get $shape phase]}]
+    if {$mode eq "high"} {
+        lassign [list $swing 0 $share $lag] ahigh phigh alow plow
+    } else {
+        lassign [list $swing 0 $share $lag] alow plow ahigh phigh
+    }
+    set stop [expr {$warmup + [window $ghz $n $name]}]
     set step [format %.4g [expr {min(2.6e-12, 1.0 / (50 * $f))}]]
     append control "
 alterparam fin=$f
-alterparam ahigh=[expr {$high ? [dict get $stimulus high] : 0}]
-alterparam alow=[expr {$high ? 0 : [dict get $stimulus low]}]
+alterparam ahigh=$ahigh
+alterparam alow=$alow
+alterparam phigh=$phigh
+alterparam plow=$plow
 alterparam band=[expr {$high ? 1 : 0}]
 reset
 tran $step $stop 0 $step
 meas tran ibuf AVG i(vbuf) FROM=$warmup
-meas tran idiv AVG i(vdiv) FROM=$warmup
+meas tran ipre AVG i(vpre) FROM=$warmup
+meas tran ichain AVG i(vchain) FROM=$warmup
 meas tran ihalf AVG i(vhalf) FROM=$warmup
 wrdata case$index v(fb) v(fb_half) v(clk_p)
-echo \"case $index \$&ibuf \$&idiv \$&ihalf\"
+echo \"case $index \$&ibuf \$&ipre \$&ichain \$&ihalf\"
 "
     incr index
 }
 
-# Tank stand-in: the oscillator's swing per side behind 120 ohm on the selected section
+# Tank stand-in: both sections with the measured shape of the mode, behind
+# about the resistance of a section at resonance, and the bias cell as in the loop
 set deck "* divider chain bench
 [sim::includes stdcells divider]
-.param fin=4e9 ahigh=0 alow=0.2 band=0 rtank=120
+.param fin=4e9 ahigh=0 alow=0.2 phigh=0 plow=0 band=0 rtank=180
+Vbias vbias 0 {vdd}
 Vbuf vbuf 0 {vdd}
-Vdiv vdiv 0 {vdd}
+Vpre vpre 0 {vdd}
+Vchain vchain 0 {vdd}
 Vhalf vhalf 0 {vdd}
 Vband bandin 0 {band*vdd}
 Vp p 0 {band*vdd}
-Vhp shp 0 sin({vdd} {ahigh} {fin} 0 0 0)
-Vhn shn 0 sin({vdd} {ahigh} {fin} 0 0 180)
-Vlp slp 0 sin({vdd} {alow} {fin} 0 0 0)
-Vln sln 0 sin({vdd} {alow} {fin} 0 0 180)
+Vhp shp 0 sin({vdd} {ahigh} {fin} 0 0 {phigh})
+Vhn shn 0 sin({vdd} {ahigh} {fin} 0 0 {phigh+180})
+Vlp slp 0 sin({vdd} {alow} {fin} 0 0 {plow})
+Vln sln 0 sin({vdd} {alow} {fin} 0 0 {plow+180})
 Rhp shp high_p {rtank}
 Rhn shn high_n {rtank}
 Rlp slp low_p {rtank}
 Rln sln low_n {rtank}
-Ibias vbuf ibias [dict get $stimulus ibias]
+Xbias vbias 0 0 ibias 0 0 vbias 0 bias
 Xbuf low_p low_n high_p high_n bandin ibias clk_p clk_n vbuf 0 div_buffer
 Cw0p clk_p 0 5f
 Cw0n clk_n 0 5f
-Xdiv clk_p clk_n p p p fb vdiv 0 divider
-Cw1 fb 0 10f
+Xpre clk_p clk_n half vpre 0 prescaler
+Cw1 half 0 5f
+Xchain half p p p fb vchain 0 divider_chain
+Cw2 fb 0 10f
 Xpfd_ref q1 qn1 fb vhalf vhalf vhalf 0 sg13g2_dfrbp_1
 Xpfd_fb q2 qn2 fb vhalf vhalf vhalf 0 sg13g2_dfrbp_1
 Xhalf fb fb_half vhalf 0 clock_halver
-Cw2 fb_half 0 5f
+Cw3 fb_half 0 5f
 Xsync q3 qn3 fb_half vhalf vhalf vhalf 0 sg13g2_dfrbp_1
 .option method=trap
 .control
@@ -111,12 +217,14 @@ $control
 "
 set log [sim::run divider_cases $deck]
 
-# Count fb and fb_half periods against the input periods
+# Count fb and fb_half periods against the input periods. The logic counts
+# fb_half over 256 cycles of its 125 MHz clock, and takes 192 to 336 as valid.
 set count_errors 0
+set in_window 0
 set chain_pass [dict create]
 set index 0
-foreach {name ghz n counted} $cases {
-    if {![regexp -line "^case $index (\\S+) (\\S+) (\\S+)\$" $log -> ibuf idiv ihalf]} {
+foreach {name ghz n mode counted} $cases {
+    if {![regexp -line "^case $index (\\S+) (\\S+) (\\S+) (\\S+)\$" $log -> ibuf ipre ichain ihalf]} {
         sim::fail "no result line for case $name"
     }
     set path [file join $sim::dir case$index]
@@ -124,7 +232,7 @@ foreach {name ghz n counted} $cases {
         sim::fail "no waveform $path"
     }
     set f [expr {$ghz * 1e9}]
-    set window [window $ghz $n]
+    set window [window $ghz $n $name]
     set fb [sim::crossings $path 1 $mid $warmup]
     set fb_half [sim::crossings $path 2 $mid $warmup]
     set fb_errors [miscounts $fb $f $n $window]
@@ -134,28 +242,34 @@ foreach {name ghz n counted} $cases {
     } else {
         set half_mhz 0
     }
-    puts [format "  %-16s %7.4f GHz N=%d  fb miscounts %d  fb_half miscounts %d  fb_half %.2f MHz" \
-        $name $ghz $n $fb_errors $half_errors $half_mhz]
+    set count [expr {round($half_mhz * 1e6 * 256 / 125e6)}]
+    puts [format "  %-16s %7.4f GHz N=%d  fb miscounts %d  fb_half miscounts %d  fb_half %.2f MHz, count %d" \
+        $name $ghz $n $fb_errors $half_errors $half_mhz $count]
     sim::figure ${name}_errors [expr {$fb_errors + $half_errors}] %d
     if {$counted} {
         incr count_errors [expr {$fb_errors + $half_errors}]
     }
     if {[string match wrong_* $name]} {
-        sim::figure ${name}_fb_half_mhz $half_mhz %.2f
+        sim::figure ${name}_count $count %d
+        if {$count >= 192 && $count <= 336} {
+            incr in_window
+        }
     }
     if {$name eq "high_7688"} {
-        sim::figure chain_power_mw [expr {-$idiv * $vdd_value * 1e3}] %.3f
         sim::figure buffer_power_mw [expr {-$ibuf * $vdd_value * 1e3}] %.3f
+        sim::figure prescaler_power_mw [expr {-$ipre * $vdd_value * 1e3}] %.3f
+        sim::figure chain_power_mw [expr {-$ichain * $vdd_value * 1e3}] %.3f
         sim::figure halver_power_mw [expr {-$ihalf * $vdd_value * 1e3}] %.3f
     }
-    if {$n == 30} {
+    if {$n == 30 && $mode eq "high"} {
         dict set chain_pass $ghz [expr {$fb_errors + $half_errors == 0}]
     }
     incr index
 }
 sim::figure count_errors $count_errors %d
+sim::figure wrong_counts_in_window $in_window %d
 
-# Highest N = 30 input with every lower N = 30 point also correct
+# Highest high-band input with every lower one also correct
 set chain_fmax 0
 foreach ghz [lsort -real [dict keys $chain_pass]] {
     if {![dict get $chain_pass $ghz]} {
@@ -228,3 +342,69 @@ if {[llength $working] == 0} {
     }
     sim::figure halver_fmax_mhz $top %.0f
 }
+
+# Isolation of the fb halver: the last 2/3 cell drives fb into the phase
+# detector, the halver and the wire, as in the loop, and the delay from the
+# cell's clock to fb is compared between the halver's two states
+set isolation_stop 30e-9
+set deck "* fb halver isolation
+[sim::includes stdcells]
+Vh vh 0 {vdd}
+Vck src 0 pulse(0 {vdd} 0.3n 30p 30p 0.97n 2n)
+Rck src drive 100
+Xdrive ck drive vh 0 sg13g2_inv_2
+Xcell ck 0 vh mod fb vh 0 div23
+Cmod mod 0 2f
+Cw fb 0 10f
+Vref ref_src 0 pulse(0 {vdd} 0.1n 40p 40p 1.96n 4n)
+Rref ref_src ref 50
+Xpfd ref fb up up_b dn dn_b vh 0 pfd
+Cup up 0 5f
+Cupb up_b 0 5f
+Cdn dn 0 5f
+Cdnb dn_b 0 5f
+Xhalf fb fb_half vh 0 clock_halver
+Cw2 fb_half 0 5f
+Xsync q qn fb_half vh vh vh 0 sg13g2_dfrbp_1
+.option method=trap
+.control
+set wr_singlescale
+tran 1p $isolation_stop 0 1p
+wrdata isolation v(ck) v(fb) v(fb_half)
+.endc
+.end
+"
+sim::run isolation $deck
+set path [file join $sim::dir isolation]
+set clock_edges [sim::crossings $path 1 $mid 10e-9]
+set fb_edges [sim::crossings $path 2 $mid 10e-9]
+set delays {}
+foreach edge $fb_edges {
+    set before {}
+    foreach clock $clock_edges {
+        if {$clock < $edge} {
+            set before $clock
+        }
+    }
+    if {$before eq ""} {
+        continue
+    }
+    lappend delays [expr {$edge - $before}]
+}
+set half_edges [sim::crossings $path 3 $mid 10e-9]
+if {[llength $delays] < 6 || [llength $half_edges] < 2} {
+    sim::fail "isolation run gave [llength $delays] fb edges and [llength $half_edges] fb_half edges"
+}
+set sums {0 0}
+set counts {0 0}
+set index 0
+foreach delay $delays {
+    set parity [expr {$index % 2}]
+    lset sums $parity [expr {[lindex $sums $parity] + $delay}]
+    lset counts $parity [expr {[lindex $counts $parity] + 1}]
+    incr index
+}
+set even [expr {[lindex $sums 0] / [lindex $counts 0]}]
+set odd [expr {[lindex $sums 1] / [lindex $counts 1]}]
+puts [format "  fb delay %.3f ps on even edges, %.3f ps on odd edges" [expr {$even * 1e12}] [expr {$odd * 1e12}]]
+sim::figure halver_state_delay_ps [expr {abs($even - $odd) * 1e12}] %.3f

@@ -6,13 +6,16 @@ sim::setup $argv
 set vdd_value [sim::vdd]
 set mid [expr {$vdd_value / 2.0}]
 
-# High-section swing per side and the bias cell's current at each corner
+# Tank swing in the high band at each corner, per side, and the low
+# section's share of it. These are the smallest swings of the tank at code 31,
+# vctrl 0.6 V, with the bias cell and both buffers on it (the divider bench's
+# tank step prints them as high_band_tank_v and high_band_other_ratio).
 set corner_stimulus {
-    typ       {high 0.23  ibias 50u}
-    slow      {high 0.161 ibias 59u}
-    fast      {high 0.23  ibias 48u}
-    slow_cold {high 0.161 ibias 32u}
-    fast_hot  {high 0.23  ibias 82u}
+    typ       {high 0.166 other 0.122}
+    slow      {high 0.150 other 0.135}
+    fast      {high 0.195 other 0.111}
+    slow_cold {high 0.102 other 0.138}
+    fast_hot  {high 0.150 other 0.135}
 }
 if {![dict exists $corner_stimulus $sim::corner]} {
     sim::fail "no tank stimulus for corner $sim::corner"
@@ -55,11 +58,11 @@ proc period_errors {times frequency ratio minimum} {
     return $errors
 }
 
-# Tank stand-in: the high section's swing per side behind 120 ohm, low section idle.
-# Every point starts from its operating point.
+# Tank stand-in: both sections in phase behind their resistance at resonance,
+# and the bias cell as in the loop. Every point starts from its operating point.
 set deck "* prescaler speed bench
 [sim::includes]
-.param fin=4e9 amp=[dict get $stimulus high] rtank=120
+.param fin=4e9 amp=[dict get $stimulus high] other=[expr {[dict get $stimulus high] * [dict get $stimulus other]}] rtank=180
 Vbuf vbuf 0 {vdd}
 Vpre vpre 0 {vdd}
 Vdiv vdiv 0 {vdd}
@@ -67,9 +70,12 @@ Vhp shp 0 sin({vdd} {amp} {fin} 0 0 0)
 Vhn shn 0 sin({vdd} {amp} {fin} 0 0 180)
 Rhp shp high_p {rtank}
 Rhn shn high_n {rtank}
-Rlp vbuf low_p {rtank}
-Rln vbuf low_n {rtank}
-Ibias vbuf ibias [dict get $stimulus ibias]
+Vlp slp 0 sin({vdd} {other} {fin} 0 0 0)
+Vln sln 0 sin({vdd} {other} {fin} 0 0 180)
+Rlp slp low_p {rtank}
+Rln sln low_n {rtank}
+Vbias vbias 0 {vdd}
+Xbias vbias 0 0 ibias 0 0 vbias 0 bias
 Xbuf low_p low_n high_p high_n vbuf ibias clk_p clk_n vbuf 0 div_buffer
 Cw0p clk_p 0 5f
 Cw0n clk_n 0 5f

@@ -15,7 +15,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 30 0 1 {name=l5 lab=n1}
-C {lab_pin.sym} 240 0 0 0 {name=l6 lab=in}
+C {lab_pin.sym} 240 0 0 0 {name=l6 lab=ck}
 C {lab_pin.sym} 280 -30 0 1 {name=l7 lab=a}
 C {lab_pin.sym} 280 0 0 1 {name=l8 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=M3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -25,7 +25,7 @@ C {lab_pin.sym} 540 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 540 0 0 1 {name=l12 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=M4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 30 0 1 {name=l13 lab=n2}
-C {lab_pin.sym} 760 0 0 0 {name=l14 lab=in}
+C {lab_pin.sym} 760 0 0 0 {name=l14 lab=ck}
 C {lab_pin.sym} 800 -30 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 800 0 0 1 {name=l16 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -35,7 +35,7 @@ C {lab_pin.sym} 1060 30 0 1 {name=l19 lab=n2s}
 C {lab_pin.sym} 1060 0 0 1 {name=l20 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=M6 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 1 {name=l21 lab=n2s}
-C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=in}
+C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=ck}
 C {lab_pin.sym} 1320 30 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1320 0 0 1 {name=l24 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -45,7 +45,7 @@ C {lab_pin.sym} 20 170 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 20 200 0 1 {name=l28 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 200 0 0 {name=M8 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 170 0 1 {name=l29 lab=qb}
-C {lab_pin.sym} 240 200 0 0 {name=l30 lab=in}
+C {lab_pin.sym} 240 200 0 0 {name=l30 lab=ck}
 C {lab_pin.sym} 280 230 0 1 {name=l31 lab=qbs}
 C {lab_pin.sym} 280 200 0 1 {name=l32 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=M9 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -102,3 +102,11 @@ T {inverts qb, 1 um} 810 130 0 0 0.2 0.2 {}
 T {pull-down, half of MOP} 1070 130 0 0 0.2 0.2 {}
 T {drives the logic clock pin} 1330 130 0 0 0.2 0.2 {}
 T {output pull-down, half of MDP} 30 330 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 1300 400 0 0 {name=xiso VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1260 400 0 0 {name=l60 lab=in}
+C {lab_pin.sym} 1340 400 0 1 {name=l61 lab=ck}
+T {Isolates in from the TSPC, whose gate load changes with its state. Without it the fb edge at the phase detector moved with the halver's state.} 1240 330 0 0 0.2 0.2 {}
+C {capa.sym} 0 600 0 0 {name=C5 value=1f m=1}
+C {lab_pin.sym} 0 570 0 0 {name=l62 lab=ck}
+C {lab_pin.sym} 0 630 0 0 {name=l63 lab=vss}
+T {wire load} 30 530 0 0 0.2 0.2 {}
