@@ -11,11 +11,10 @@ set mid [expr {$vdd_value / 2.0}]
 # vctrl 0.6 V, with the bias cell and both buffers on it (the divider bench's
 # tank step prints them as high_band_tank_v and high_band_other_ratio).
 set corner_stimulus {
-    typ       {high 0.166 other 0.122}
-    slow      {high 0.150 other 0.135}
-    fast      {high 0.195 other 0.111}
-    slow_cold {high 0.102 other 0.138}
-    fast_hot  {high 0.150 other 0.135}
+    typ       {high 0.181 other 0.060}
+    slow      {high 0.170 other 0.067}
+    fast      {high 0.208 other 0.053}
+    slow_cold {high 0.115 other 0.069}
 }
 if {![dict exists $corner_stimulus $sim::corner]} {
     sim::fail "no tank stimulus for corner $sim::corner"

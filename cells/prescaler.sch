@@ -7,8 +7,8 @@ E {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=in_p}
 C {ipin.sym} -400 -360 0 0 {name=p2 lab=in_n}
 C {opin.sym} 1200 -320 0 0 {name=p3 lab=out}
-C {iopin.sym} -400 -280 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -400 -240 0 0 {name=p5 lab=vss}
+C {iopin.sym} -400 -320 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -400 -280 0 0 {name=p5 lab=vss}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RR w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=rep}
@@ -125,103 +125,181 @@ C {lab_pin.sym} 780 630 0 0 {name=l70 lab=sn}
 T {1.6 kohm, 0.45 V swing} 810 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 600 0 0 {name=CA w=5u l=5u model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 570 0 0 {name=l71 lab=sp}
-C {lab_pin.sym} 1040 630 0 0 {name=l72 lab=ip}
-T {40 fF, little loss into the inverter} 1070 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 600 0 0 {name=CB w=5u l=5u model=cap_cmim m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 570 0 0 {name=l73 lab=sn}
-C {lab_pin.sym} 1300 630 0 0 {name=l74 lab=sd}
-T {balances the load on sp} 1330 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RB w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 770 0 0 {name=l75 lab=sd}
-C {lab_pin.sym} 0 830 0 0 {name=l76 lab=vss}
-T {returns the balance cap} 30 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 800 0 0 {name=RF w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 260 770 0 0 {name=l77 lab=ap}
-C {lab_pin.sym} 260 830 0 0 {name=l78 lab=ip}
-T {10 kohm, self-bias at the trip point} 290 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 800 0 0 {name=MAP l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 830 0 1 {name=l79 lab=ap}
-C {lab_pin.sym} 500 800 0 0 {name=l80 lab=ip}
-C {lab_pin.sym} 540 770 0 1 {name=l81 lab=vdd}
-C {lab_pin.sym} 540 800 0 1 {name=l82 lab=vdd}
-T {first gain stage, light on sp} 550 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 800 0 0 {name=MAN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 770 0 1 {name=l83 lab=ap}
-C {lab_pin.sym} 760 800 0 0 {name=l84 lab=ip}
-C {lab_pin.sym} 800 830 0 1 {name=l85 lab=vss}
-C {lab_pin.sym} 800 800 0 1 {name=l86 lab=vss}
-T {first gain stage, light on sp} 810 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 800 0 0 {name=MEP l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 830 0 1 {name=l87 lab=e}
-C {lab_pin.sym} 1020 800 0 0 {name=l88 lab=ap}
-C {lab_pin.sym} 1060 770 0 1 {name=l89 lab=vdd}
-C {lab_pin.sym} 1060 800 0 1 {name=l90 lab=vdd}
-T {fan-out near 1 for gain at 4 GHz} 1070 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 800 0 0 {name=MEN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 770 0 1 {name=l91 lab=e}
-C {lab_pin.sym} 1280 800 0 0 {name=l92 lab=ap}
-C {lab_pin.sym} 1320 830 0 1 {name=l93 lab=vss}
-C {lab_pin.sym} 1320 800 0 1 {name=l94 lab=vss}
-T {fan-out near 1 for gain at 4 GHz} 1330 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MFP l=0.13u w=3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1030 0 1 {name=l95 lab=f}
-C {lab_pin.sym} -20 1000 0 0 {name=l96 lab=e}
-C {lab_pin.sym} 20 970 0 1 {name=l97 lab=vdd}
-C {lab_pin.sym} 20 1000 0 1 {name=l98 lab=vdd}
-T {fan-out 1.5} 30 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1000 0 0 {name=MFN l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 970 0 1 {name=l99 lab=f}
-C {lab_pin.sym} 240 1000 0 0 {name=l100 lab=e}
-C {lab_pin.sym} 280 1030 0 1 {name=l101 lab=vss}
-C {lab_pin.sym} 280 1000 0 1 {name=l102 lab=vss}
-T {fan-out 1.5} 290 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1000 0 0 {name=MGP l=0.13u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 1030 0 1 {name=l103 lab=out}
-C {lab_pin.sym} 500 1000 0 0 {name=l104 lab=f}
-C {lab_pin.sym} 540 970 0 1 {name=l105 lab=vdd}
-C {lab_pin.sym} 540 1000 0 1 {name=l106 lab=vdd}
-T {drives the first 2/3 clock} 550 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 1000 0 0 {name=MGN l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 970 0 1 {name=l107 lab=out}
-C {lab_pin.sym} 760 1000 0 0 {name=l108 lab=f}
-C {lab_pin.sym} 800 1030 0 1 {name=l109 lab=vss}
-C {lab_pin.sym} 800 1000 0 1 {name=l110 lab=vss}
-T {drives the first 2/3 clock} 810 930 0 0 0.2 0.2 {}
-C {capa.sym} 1040 1000 0 0 {name=C1 value=1f m=1}
-C {lab_pin.sym} 1040 970 0 0 {name=l111 lab=mp}
-C {lab_pin.sym} 1040 1030 0 0 {name=l112 lab=vss}
-T {wire load} 1070 930 0 0 0.2 0.2 {}
-C {capa.sym} 1300 1000 0 0 {name=C2 value=1f m=1}
-C {lab_pin.sym} 1300 970 0 0 {name=l113 lab=mn}
-C {lab_pin.sym} 1300 1030 0 0 {name=l114 lab=vss}
-T {wire load} 1330 930 0 0 0.2 0.2 {}
-C {capa.sym} 0 1200 0 0 {name=C3 value=1f m=1}
-C {lab_pin.sym} 0 1170 0 0 {name=l115 lab=sp}
-C {lab_pin.sym} 0 1230 0 0 {name=l116 lab=vss}
-T {wire load} 30 1130 0 0 0.2 0.2 {}
-C {capa.sym} 260 1200 0 0 {name=C4 value=1f m=1}
-C {lab_pin.sym} 260 1170 0 0 {name=l117 lab=sn}
-C {lab_pin.sym} 260 1230 0 0 {name=l118 lab=vss}
-T {wire load} 290 1130 0 0 0.2 0.2 {}
-C {capa.sym} 520 1200 0 0 {name=C5 value=1f m=1}
-C {lab_pin.sym} 520 1170 0 0 {name=l119 lab=ap}
-C {lab_pin.sym} 520 1230 0 0 {name=l120 lab=vss}
-T {wire load} 550 1130 0 0 0.2 0.2 {}
-C {capa.sym} 780 1200 0 0 {name=C6 value=3f m=1}
-C {lab_pin.sym} 780 1170 0 0 {name=l121 lab=out}
-C {lab_pin.sym} 780 1230 0 0 {name=l122 lab=vss}
-T {wire load} 810 1130 0 0 0.2 0.2 {}
-C {capa.sym} 1040 1200 0 0 {name=C7 value=2f m=1}
-C {lab_pin.sym} 1040 1170 0 0 {name=l123 lab=ck}
-C {lab_pin.sym} 1040 1230 0 0 {name=l124 lab=vss}
-T {wire load} 1070 1130 0 0 0.2 0.2 {}
-C {capa.sym} 1300 1200 0 0 {name=C8 value=2f m=1}
-C {lab_pin.sym} 1300 1170 0 0 {name=l125 lab=ckb}
-C {lab_pin.sym} 1300 1230 0 0 {name=l126 lab=vss}
-T {wire load} 1330 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1600 0 0 {name=MED l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1570 0 1 {name=l600 lab=e}
-C {lab_pin.sym} 1540 1600 0 0 {name=l601 lab=vdd}
-C {lab_pin.sym} 1580 1630 0 1 {name=l602 lab=vss}
-C {lab_pin.sym} 1580 1600 0 1 {name=l603 lab=vss}
-T {Pull e weakly low, so the converter output rests low at DC and the 2/3 cells have an operating point. About 1 uA, small beside the stage.} 1590 1530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1040 630 0 0 {name=l72 lab=g1}
+T {40 fF, little loss into the gate} 1070 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 600 0 0 {name=RA w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 570 0 0 {name=l73 lab=rep}
+C {lab_pin.sym} 1300 630 0 0 {name=l74 lab=g1}
+T {10 kohm bias feed} 1330 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MCA l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 770 0 1 {name=l75 lab=c1}
+C {lab_pin.sym} -20 800 0 0 {name=l76 lab=g1}
+C {lab_pin.sym} 20 830 0 1 {name=l77 lab=vss}
+C {lab_pin.sym} 20 800 0 1 {name=l78 lab=vss}
+T {Common source at the replica density, 0.2 mA at rest. An inverter at its trip point has a gain near one at 4 GHz at slow.} 30 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 260 800 0 0 {name=RLA w=1u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 260 770 0 0 {name=l79 lab=vdd}
+C {lab_pin.sym} 260 830 0 0 {name=l80 lab=c1}
+T {2.6 kohm, swings c1 from 0.3 V to 0.9 V at slow} 290 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 800 0 0 {name=CB w=5u l=5u model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 520 770 0 0 {name=l81 lab=sn}
+C {lab_pin.sym} 520 830 0 0 {name=l82 lab=gb}
+T {balances the load on sp} 550 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 780 800 0 0 {name=RB w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 780 770 0 0 {name=l83 lab=rep}
+C {lab_pin.sym} 780 830 0 0 {name=l84 lab=gb}
+T {10 kohm bias feed} 810 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 800 0 0 {name=MCB l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 770 0 1 {name=l85 lab=vss}
+C {lab_pin.sym} 1020 800 0 0 {name=l86 lab=gb}
+C {lab_pin.sym} 1060 830 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} 1060 800 0 1 {name=l88 lab=vss}
+T {gate load as MCA, no current} 1070 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 800 0 0 {name=CC w=5u l=5u model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 770 0 0 {name=l89 lab=c1}
+C {lab_pin.sym} 1300 830 0 0 {name=l90 lab=g2}
+T {40 fF, little loss into the gate} 1330 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=RC w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 970 0 0 {name=l91 lab=rep}
+C {lab_pin.sym} 0 1030 0 0 {name=l92 lab=g2}
+T {10 kohm bias feed} 30 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1000 0 0 {name=MCC l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 970 0 1 {name=l93 lab=c2}
+C {lab_pin.sym} 240 1000 0 0 {name=l94 lab=g2}
+C {lab_pin.sym} 280 1030 0 1 {name=l95 lab=vss}
+C {lab_pin.sym} 280 1000 0 1 {name=l96 lab=vss}
+T {second common source, 0.6 V in turns it fully on and off} 290 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 1000 0 0 {name=RLC w=1u l=7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 970 0 0 {name=l97 lab=vdd}
+C {lab_pin.sym} 520 1030 0 0 {name=l98 lab=c2}
+T {2.6 kohm} 550 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 780 1000 0 0 {name=CD w=5u l=5u model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 780 970 0 0 {name=l99 lab=c2}
+C {lab_pin.sym} 780 1030 0 0 {name=l100 lab=g3}
+T {40 fF, little loss into the gate} 810 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 1000 0 0 {name=RD w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 970 0 0 {name=l101 lab=rep}
+C {lab_pin.sym} 1040 1030 0 0 {name=l102 lab=g3}
+T {10 kohm bias feed} 1070 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1000 0 0 {name=MCD l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 970 0 1 {name=l103 lab=c3}
+C {lab_pin.sym} 1280 1000 0 0 {name=l104 lab=g3}
+C {lab_pin.sym} 1320 1030 0 1 {name=l105 lab=vss}
+C {lab_pin.sym} 1320 1000 0 1 {name=l106 lab=vss}
+T {third common source} 1330 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1200 0 0 {name=RLD w=1u l=7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1170 0 0 {name=l107 lab=vdd}
+C {lab_pin.sym} 0 1230 0 0 {name=l108 lab=c3}
+T {2.6 kohm} 30 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 260 1200 0 0 {name=CF w=5u l=5u model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 260 1170 0 0 {name=l109 lab=c3}
+C {lab_pin.sym} 260 1230 0 0 {name=l110 lab=g4}
+T {40 fF, little loss into the gate} 290 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 1200 0 0 {name=RG4 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 1170 0 0 {name=l111 lab=rep}
+C {lab_pin.sym} 520 1230 0 0 {name=l112 lab=g4}
+T {10 kohm bias feed} 550 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1200 0 0 {name=MCF l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 1170 0 1 {name=l113 lab=c4}
+C {lab_pin.sym} 760 1200 0 0 {name=l114 lab=g4}
+C {lab_pin.sym} 800 1230 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} 800 1200 0 1 {name=l116 lab=vss}
+T {fourth common source} 810 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 1200 0 0 {name=RLF w=1u l=7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 1170 0 0 {name=l117 lab=vdd}
+C {lab_pin.sym} 1040 1230 0 0 {name=l118 lab=c4}
+T {1.8 kohm} 1070 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1200 0 0 {name=MIP1 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 1230 0 1 {name=l119 lab=e}
+C {lab_pin.sym} 1280 1200 0 0 {name=l120 lab=c4}
+C {lab_pin.sym} 1320 1170 0 1 {name=l121 lab=vdd}
+C {lab_pin.sym} 1320 1200 0 1 {name=l122 lab=vdd}
+T {squares c4} 1330 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MIN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 1 {name=l123 lab=e}
+C {lab_pin.sym} -20 1400 0 0 {name=l124 lab=c4}
+C {lab_pin.sym} 20 1430 0 1 {name=l125 lab=vss}
+C {lab_pin.sym} 20 1400 0 1 {name=l126 lab=vss}
+T {squares c4} 30 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1400 0 0 {name=MED l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 1370 0 1 {name=l127 lab=e}
+C {lab_pin.sym} 240 1400 0 0 {name=l128 lab=vdd}
+C {lab_pin.sym} 280 1430 0 1 {name=l129 lab=vss}
+C {lab_pin.sym} 280 1400 0 1 {name=l130 lab=vss}
+T {Pulls e weakly low, so out rests low at DC and the 2/3 cells have an operating point. About 1 uA, small beside the stage.} 290 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1400 0 0 {name=MFP l=0.13u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1430 0 1 {name=l131 lab=f}
+C {lab_pin.sym} 500 1400 0 0 {name=l132 lab=e}
+C {lab_pin.sym} 540 1370 0 1 {name=l133 lab=vdd}
+C {lab_pin.sym} 540 1400 0 1 {name=l134 lab=vdd}
+T {taper to the clock driver} 550 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1400 0 0 {name=MFN l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 1370 0 1 {name=l135 lab=f}
+C {lab_pin.sym} 760 1400 0 0 {name=l136 lab=e}
+C {lab_pin.sym} 800 1430 0 1 {name=l137 lab=vss}
+C {lab_pin.sym} 800 1400 0 1 {name=l138 lab=vss}
+T {taper to the clock driver} 810 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1400 0 0 {name=MDP l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 1430 0 1 {name=l139 lab=out}
+C {lab_pin.sym} 1020 1400 0 0 {name=l140 lab=f}
+C {lab_pin.sym} 1060 1370 0 1 {name=l141 lab=vdd}
+C {lab_pin.sym} 1060 1400 0 1 {name=l142 lab=vdd}
+T {drives the first 2/3 clock} 1070 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1400 0 0 {name=MDN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 1370 0 1 {name=l143 lab=out}
+C {lab_pin.sym} 1280 1400 0 0 {name=l144 lab=f}
+C {lab_pin.sym} 1320 1430 0 1 {name=l145 lab=vss}
+C {lab_pin.sym} 1320 1400 0 1 {name=l146 lab=vss}
+T {drives the first 2/3 clock} 1330 1330 0 0 0.2 0.2 {}
+C {capa.sym} 0 1600 0 0 {name=C1 value=1f m=1}
+C {lab_pin.sym} 0 1570 0 0 {name=l147 lab=mp}
+C {lab_pin.sym} 0 1630 0 0 {name=l148 lab=vss}
+T {wire load} 30 1530 0 0 0.2 0.2 {}
+C {capa.sym} 260 1600 0 0 {name=C2 value=1f m=1}
+C {lab_pin.sym} 260 1570 0 0 {name=l149 lab=mn}
+C {lab_pin.sym} 260 1630 0 0 {name=l150 lab=vss}
+T {wire load} 290 1530 0 0 0.2 0.2 {}
+C {capa.sym} 520 1600 0 0 {name=C3 value=1f m=1}
+C {lab_pin.sym} 520 1570 0 0 {name=l151 lab=sp}
+C {lab_pin.sym} 520 1630 0 0 {name=l152 lab=vss}
+T {wire load} 550 1530 0 0 0.2 0.2 {}
+C {capa.sym} 780 1600 0 0 {name=C4 value=1f m=1}
+C {lab_pin.sym} 780 1570 0 0 {name=l153 lab=sn}
+C {lab_pin.sym} 780 1630 0 0 {name=l154 lab=vss}
+T {wire load} 810 1530 0 0 0.2 0.2 {}
+C {capa.sym} 1040 1600 0 0 {name=C5 value=1f m=1}
+C {lab_pin.sym} 1040 1570 0 0 {name=l155 lab=c1}
+C {lab_pin.sym} 1040 1630 0 0 {name=l156 lab=vss}
+T {wire load} 1070 1530 0 0 0.2 0.2 {}
+C {capa.sym} 1300 1600 0 0 {name=C6 value=1f m=1}
+C {lab_pin.sym} 1300 1570 0 0 {name=l157 lab=c2}
+C {lab_pin.sym} 1300 1630 0 0 {name=l158 lab=vss}
+T {wire load} 1330 1530 0 0 0.2 0.2 {}
+C {capa.sym} 0 1800 0 0 {name=C7 value=3f m=1}
+C {lab_pin.sym} 0 1770 0 0 {name=l159 lab=out}
+C {lab_pin.sym} 0 1830 0 0 {name=l160 lab=vss}
+T {wire load} 30 1730 0 0 0.2 0.2 {}
+C {capa.sym} 260 1800 0 0 {name=C8 value=2f m=1}
+C {lab_pin.sym} 260 1770 0 0 {name=l161 lab=ck}
+C {lab_pin.sym} 260 1830 0 0 {name=l162 lab=vss}
+T {wire load} 290 1730 0 0 0.2 0.2 {}
+C {capa.sym} 520 1800 0 0 {name=C9 value=2f m=1}
+C {lab_pin.sym} 520 1770 0 0 {name=l163 lab=ckb}
+C {lab_pin.sym} 520 1830 0 0 {name=l164 lab=vss}
+T {wire load} 550 1730 0 0 0.2 0.2 {}
+C {capa.sym} 780 1800 0 0 {name=C10 value=1f m=1}
+C {lab_pin.sym} 780 1770 0 0 {name=l165 lab=e}
+C {lab_pin.sym} 780 1830 0 0 {name=l166 lab=vss}
+T {wire load} 810 1730 0 0 0.2 0.2 {}
+C {capa.sym} 1040 1800 0 0 {name=C11 value=1f m=1}
+C {lab_pin.sym} 1040 1770 0 0 {name=l167 lab=c3}
+C {lab_pin.sym} 1040 1830 0 0 {name=l168 lab=vss}
+T {wire load} 1070 1730 0 0 0.2 0.2 {}
+C {capa.sym} 1300 1800 0 0 {name=C12 value=1f m=1}
+C {lab_pin.sym} 1300 1770 0 0 {name=l169 lab=f}
+C {lab_pin.sym} 1300 1830 0 0 {name=l170 lab=vss}
+T {wire load} 1330 1730 0 0 0.2 0.2 {}
+C {capa.sym} 0 2000 0 0 {name=C13 value=1f m=1}
+C {lab_pin.sym} 0 1970 0 0 {name=l171 lab=c4}
+C {lab_pin.sym} 0 2030 0 0 {name=l172 lab=vss}
+T {wire load} 30 1930 0 0 0.2 0.2 {}
