@@ -346,7 +346,7 @@ if {[llength $working] == 0} {
 # Isolation of the fb halver: the last 2/3 cell drives fb into the phase
 # detector, the halver and the wire, as in the loop, and the delay from the
 # cell's clock to fb is compared between the halver's two states
-set isolation_stop 30e-9
+set isolation_stop 34e-9
 set deck "* fb halver isolation
 [sim::includes stdcells]
 Vh vh 0 {vdd}
@@ -376,8 +376,8 @@ wrdata isolation v(ck) v(fb) v(fb_half)
 "
 sim::run isolation $deck
 set path [file join $sim::dir isolation]
-set clock_edges [sim::crossings $path 1 $mid 10e-9]
-set fb_edges [sim::crossings $path 2 $mid 10e-9]
+set clock_edges [sim::crossings $path 1 $mid 8e-9]
+set fb_edges [sim::crossings $path 2 $mid 8e-9]
 set delays {}
 foreach edge $fb_edges {
     set before {}
@@ -391,7 +391,7 @@ foreach edge $fb_edges {
     }
     lappend delays [expr {$edge - $before}]
 }
-set half_edges [sim::crossings $path 3 $mid 10e-9]
+set half_edges [sim::crossings $path 3 $mid 8e-9]
 if {[llength $delays] < 6 || [llength $half_edges] < 2} {
     sim::fail "isolation run gave [llength $delays] fb edges and [llength $half_edges] fb_half edges"
 }

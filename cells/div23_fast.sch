@@ -71,13 +71,13 @@ C {lab_pin.sym} 800 230 0 1 {name=l37 lab=n2a}
 C {lab_pin.sym} 760 200 0 0 {name=l38 lab=clk}
 C {lab_pin.sym} 800 170 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 800 200 0 1 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 200 0 0 {name=MA5 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {evaluates n2a early in the high half} 1070 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 200 0 0 {name=MA5 l=0.13u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Evaluates n2a early in the high half. Wider than the other stages, so a clock edge of 100 ps at slow still gives a clean evaluation.} 1070 130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1060 170 0 1 {name=l41 lab=n2a}
 C {lab_pin.sym} 1020 200 0 0 {name=l42 lab=n1a}
 C {lab_pin.sym} 1060 230 0 1 {name=l43 lab=n2as}
 C {lab_pin.sym} 1060 200 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 200 0 0 {name=MA6 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 200 0 0 {name=MA6 l=0.13u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {same as MA5} 1330 130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 170 0 1 {name=l45 lab=n2as}
 C {lab_pin.sym} 1280 200 0 0 {name=l46 lab=clk}
@@ -149,13 +149,13 @@ C {lab_pin.sym} 1060 630 0 1 {name=l89 lab=n2m}
 C {lab_pin.sym} 1020 600 0 0 {name=l90 lab=clk}
 C {lab_pin.sym} 1060 570 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 1060 600 0 1 {name=l92 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 600 0 0 {name=MM5 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 600 0 0 {name=MM5 l=0.13u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {same as MA5} 1330 530 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 570 0 1 {name=l93 lab=n2m}
 C {lab_pin.sym} 1280 600 0 0 {name=l94 lab=n1m}
 C {lab_pin.sym} 1320 630 0 1 {name=l95 lab=n2ms}
 C {lab_pin.sym} 1320 600 0 1 {name=l96 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MM6 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MM6 l=0.13u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {same as MA5} 30 730 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 770 0 1 {name=l97 lab=n2ms}
 C {lab_pin.sym} -20 800 0 0 {name=l98 lab=clk}

@@ -163,13 +163,13 @@ C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=RC w=0.5u l=19u model=rppd body=vss spic
 C {lab_pin.sym} 0 970 0 0 {name=l91 lab=rep}
 C {lab_pin.sym} 0 1030 0 0 {name=l92 lab=g2}
 T {10 kohm bias feed} 30 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1000 0 0 {name=MCC l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1000 0 0 {name=MCC l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 970 0 1 {name=l93 lab=c2}
 C {lab_pin.sym} 240 1000 0 0 {name=l94 lab=g2}
 C {lab_pin.sym} 280 1030 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 280 1000 0 1 {name=l96 lab=vss}
 T {second common source, 0.6 V in turns it fully on and off} 290 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 1000 0 0 {name=RLC w=1u l=7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 1000 0 0 {name=RLC w=1u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 970 0 0 {name=l97 lab=vdd}
 C {lab_pin.sym} 520 1030 0 0 {name=l98 lab=c2}
 T {2.6 kohm} 550 930 0 0 0.2 0.2 {}
@@ -181,13 +181,13 @@ C {sg13g2_pr/rppd.sym} 1040 1000 0 0 {name=RD w=0.5u l=19u model=rppd body=vss s
 C {lab_pin.sym} 1040 970 0 0 {name=l101 lab=rep}
 C {lab_pin.sym} 1040 1030 0 0 {name=l102 lab=g3}
 T {10 kohm bias feed} 1070 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1000 0 0 {name=MCD l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1000 0 0 {name=MCD l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 970 0 1 {name=l103 lab=c3}
 C {lab_pin.sym} 1280 1000 0 0 {name=l104 lab=g3}
 C {lab_pin.sym} 1320 1030 0 1 {name=l105 lab=vss}
 C {lab_pin.sym} 1320 1000 0 1 {name=l106 lab=vss}
 T {third common source} 1330 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1200 0 0 {name=RLD w=1u l=7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1200 0 0 {name=RLD w=1u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1170 0 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 0 1230 0 0 {name=l108 lab=c3}
 T {2.6 kohm} 30 1130 0 0 0.2 0.2 {}
@@ -199,13 +199,13 @@ C {sg13g2_pr/rppd.sym} 520 1200 0 0 {name=RG4 w=0.5u l=19u model=rppd body=vss s
 C {lab_pin.sym} 520 1170 0 0 {name=l111 lab=rep}
 C {lab_pin.sym} 520 1230 0 0 {name=l112 lab=g4}
 T {10 kohm bias feed} 550 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 1200 0 0 {name=MCF l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1200 0 0 {name=MCF l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 1170 0 1 {name=l113 lab=c4}
 C {lab_pin.sym} 760 1200 0 0 {name=l114 lab=g4}
 C {lab_pin.sym} 800 1230 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 800 1200 0 1 {name=l116 lab=vss}
 T {fourth common source} 810 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 1200 0 0 {name=RLF w=1u l=7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 1200 0 0 {name=RLF w=1u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 1170 0 0 {name=l117 lab=vdd}
 C {lab_pin.sym} 1040 1230 0 0 {name=l118 lab=c4}
 T {1.8 kohm} 1070 1130 0 0 0.2 0.2 {}
@@ -221,85 +221,101 @@ C {lab_pin.sym} -20 1400 0 0 {name=l124 lab=c4}
 C {lab_pin.sym} 20 1430 0 1 {name=l125 lab=vss}
 C {lab_pin.sym} 20 1400 0 1 {name=l126 lab=vss}
 T {squares c4} 30 1330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1400 0 0 {name=MED l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 1370 0 1 {name=l127 lab=e}
-C {lab_pin.sym} 240 1400 0 0 {name=l128 lab=vdd}
-C {lab_pin.sym} 280 1430 0 1 {name=l129 lab=vss}
-C {lab_pin.sym} 280 1400 0 1 {name=l130 lab=vss}
-T {Pulls e weakly low, so out rests low at DC and the 2/3 cells have an operating point. About 1 uA, small beside the stage.} 290 1330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1400 0 0 {name=MFP l=0.13u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 1430 0 1 {name=l131 lab=f}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 1400 0 0 {name=MFP l=0.13u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 1430 0 1 {name=l127 lab=f}
+C {lab_pin.sym} 240 1400 0 0 {name=l128 lab=e}
+C {lab_pin.sym} 280 1370 0 1 {name=l129 lab=vdd}
+C {lab_pin.sym} 280 1400 0 1 {name=l130 lab=vdd}
+T {taper to the clock driver, fan-out near 2 for sharp edges at slow} 290 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1400 0 0 {name=MFN l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1370 0 1 {name=l131 lab=f}
 C {lab_pin.sym} 500 1400 0 0 {name=l132 lab=e}
-C {lab_pin.sym} 540 1370 0 1 {name=l133 lab=vdd}
-C {lab_pin.sym} 540 1400 0 1 {name=l134 lab=vdd}
-T {taper to the clock driver} 550 1330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 1400 0 0 {name=MFN l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1430 0 1 {name=l133 lab=vss}
+C {lab_pin.sym} 540 1400 0 1 {name=l134 lab=vss}
+T {taper to the clock driver, fan-out near 2 for sharp edges at slow} 550 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1400 0 0 {name=MED l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 1370 0 1 {name=l135 lab=f}
-C {lab_pin.sym} 760 1400 0 0 {name=l136 lab=e}
+C {lab_pin.sym} 760 1400 0 0 {name=l136 lab=vdd}
 C {lab_pin.sym} 800 1430 0 1 {name=l137 lab=vss}
 C {lab_pin.sym} 800 1400 0 1 {name=l138 lab=vss}
-T {taper to the clock driver} 810 1330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1400 0 0 {name=MDP l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 1430 0 1 {name=l139 lab=out}
+T {Pulls f weakly low, so out rests low at DC and the 2/3 cells have an operating point. About 1 uA, small beside the stage.} 810 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1400 0 0 {name=MGP l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 1430 0 1 {name=l139 lab=g}
 C {lab_pin.sym} 1020 1400 0 0 {name=l140 lab=f}
 C {lab_pin.sym} 1060 1370 0 1 {name=l141 lab=vdd}
 C {lab_pin.sym} 1060 1400 0 1 {name=l142 lab=vdd}
-T {drives the first 2/3 clock} 1070 1330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1400 0 0 {name=MDN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 1370 0 1 {name=l143 lab=out}
+T {taper to the clock driver} 1070 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1400 0 0 {name=MGN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 1370 0 1 {name=l143 lab=g}
 C {lab_pin.sym} 1280 1400 0 0 {name=l144 lab=f}
 C {lab_pin.sym} 1320 1430 0 1 {name=l145 lab=vss}
 C {lab_pin.sym} 1320 1400 0 1 {name=l146 lab=vss}
-T {drives the first 2/3 clock} 1330 1330 0 0 0.2 0.2 {}
-C {capa.sym} 0 1600 0 0 {name=C1 value=1f m=1}
-C {lab_pin.sym} 0 1570 0 0 {name=l147 lab=mp}
-C {lab_pin.sym} 0 1630 0 0 {name=l148 lab=vss}
-T {wire load} 30 1530 0 0 0.2 0.2 {}
-C {capa.sym} 260 1600 0 0 {name=C2 value=1f m=1}
-C {lab_pin.sym} 260 1570 0 0 {name=l149 lab=mn}
-C {lab_pin.sym} 260 1630 0 0 {name=l150 lab=vss}
-T {wire load} 290 1530 0 0 0.2 0.2 {}
-C {capa.sym} 520 1600 0 0 {name=C3 value=1f m=1}
-C {lab_pin.sym} 520 1570 0 0 {name=l151 lab=sp}
-C {lab_pin.sym} 520 1630 0 0 {name=l152 lab=vss}
+T {taper to the clock driver} 1330 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MDP l=0.13u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1630 0 1 {name=l147 lab=out}
+C {lab_pin.sym} -20 1600 0 0 {name=l148 lab=g}
+C {lab_pin.sym} 20 1570 0 1 {name=l149 lab=vdd}
+C {lab_pin.sym} 20 1600 0 1 {name=l150 lab=vdd}
+T {drives the first 2/3 clock, whose TSPC stages need edges under 60 ps} 30 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1600 0 0 {name=MDN l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 1570 0 1 {name=l151 lab=out}
+C {lab_pin.sym} 240 1600 0 0 {name=l152 lab=g}
+C {lab_pin.sym} 280 1630 0 1 {name=l153 lab=vss}
+C {lab_pin.sym} 280 1600 0 1 {name=l154 lab=vss}
+T {drives the first 2/3 clock, whose TSPC stages need edges under 60 ps} 290 1530 0 0 0.2 0.2 {}
+C {capa.sym} 520 1600 0 0 {name=C1 value=1f m=1}
+C {lab_pin.sym} 520 1570 0 0 {name=l155 lab=mp}
+C {lab_pin.sym} 520 1630 0 0 {name=l156 lab=vss}
 T {wire load} 550 1530 0 0 0.2 0.2 {}
-C {capa.sym} 780 1600 0 0 {name=C4 value=1f m=1}
-C {lab_pin.sym} 780 1570 0 0 {name=l153 lab=sn}
-C {lab_pin.sym} 780 1630 0 0 {name=l154 lab=vss}
+C {capa.sym} 780 1600 0 0 {name=C2 value=1f m=1}
+C {lab_pin.sym} 780 1570 0 0 {name=l157 lab=mn}
+C {lab_pin.sym} 780 1630 0 0 {name=l158 lab=vss}
 T {wire load} 810 1530 0 0 0.2 0.2 {}
-C {capa.sym} 1040 1600 0 0 {name=C5 value=1f m=1}
-C {lab_pin.sym} 1040 1570 0 0 {name=l155 lab=c1}
-C {lab_pin.sym} 1040 1630 0 0 {name=l156 lab=vss}
+C {capa.sym} 1040 1600 0 0 {name=C3 value=1f m=1}
+C {lab_pin.sym} 1040 1570 0 0 {name=l159 lab=sp}
+C {lab_pin.sym} 1040 1630 0 0 {name=l160 lab=vss}
 T {wire load} 1070 1530 0 0 0.2 0.2 {}
-C {capa.sym} 1300 1600 0 0 {name=C6 value=1f m=1}
-C {lab_pin.sym} 1300 1570 0 0 {name=l157 lab=c2}
-C {lab_pin.sym} 1300 1630 0 0 {name=l158 lab=vss}
+C {capa.sym} 1300 1600 0 0 {name=C4 value=1f m=1}
+C {lab_pin.sym} 1300 1570 0 0 {name=l161 lab=sn}
+C {lab_pin.sym} 1300 1630 0 0 {name=l162 lab=vss}
 T {wire load} 1330 1530 0 0 0.2 0.2 {}
-C {capa.sym} 0 1800 0 0 {name=C7 value=3f m=1}
-C {lab_pin.sym} 0 1770 0 0 {name=l159 lab=out}
-C {lab_pin.sym} 0 1830 0 0 {name=l160 lab=vss}
+C {capa.sym} 0 1800 0 0 {name=C5 value=1f m=1}
+C {lab_pin.sym} 0 1770 0 0 {name=l163 lab=c1}
+C {lab_pin.sym} 0 1830 0 0 {name=l164 lab=vss}
 T {wire load} 30 1730 0 0 0.2 0.2 {}
-C {capa.sym} 260 1800 0 0 {name=C8 value=2f m=1}
-C {lab_pin.sym} 260 1770 0 0 {name=l161 lab=ck}
-C {lab_pin.sym} 260 1830 0 0 {name=l162 lab=vss}
+C {capa.sym} 260 1800 0 0 {name=C6 value=1f m=1}
+C {lab_pin.sym} 260 1770 0 0 {name=l165 lab=c2}
+C {lab_pin.sym} 260 1830 0 0 {name=l166 lab=vss}
 T {wire load} 290 1730 0 0 0.2 0.2 {}
-C {capa.sym} 520 1800 0 0 {name=C9 value=2f m=1}
-C {lab_pin.sym} 520 1770 0 0 {name=l163 lab=ckb}
-C {lab_pin.sym} 520 1830 0 0 {name=l164 lab=vss}
+C {capa.sym} 520 1800 0 0 {name=C7 value=3f m=1}
+C {lab_pin.sym} 520 1770 0 0 {name=l167 lab=out}
+C {lab_pin.sym} 520 1830 0 0 {name=l168 lab=vss}
 T {wire load} 550 1730 0 0 0.2 0.2 {}
-C {capa.sym} 780 1800 0 0 {name=C10 value=1f m=1}
-C {lab_pin.sym} 780 1770 0 0 {name=l165 lab=e}
-C {lab_pin.sym} 780 1830 0 0 {name=l166 lab=vss}
+C {capa.sym} 780 1800 0 0 {name=C8 value=2f m=1}
+C {lab_pin.sym} 780 1770 0 0 {name=l169 lab=ck}
+C {lab_pin.sym} 780 1830 0 0 {name=l170 lab=vss}
 T {wire load} 810 1730 0 0 0.2 0.2 {}
-C {capa.sym} 1040 1800 0 0 {name=C11 value=1f m=1}
-C {lab_pin.sym} 1040 1770 0 0 {name=l167 lab=c3}
-C {lab_pin.sym} 1040 1830 0 0 {name=l168 lab=vss}
+C {capa.sym} 1040 1800 0 0 {name=C9 value=2f m=1}
+C {lab_pin.sym} 1040 1770 0 0 {name=l171 lab=ckb}
+C {lab_pin.sym} 1040 1830 0 0 {name=l172 lab=vss}
 T {wire load} 1070 1730 0 0 0.2 0.2 {}
-C {capa.sym} 1300 1800 0 0 {name=C12 value=1f m=1}
-C {lab_pin.sym} 1300 1770 0 0 {name=l169 lab=f}
-C {lab_pin.sym} 1300 1830 0 0 {name=l170 lab=vss}
+C {capa.sym} 1300 1800 0 0 {name=C10 value=1f m=1}
+C {lab_pin.sym} 1300 1770 0 0 {name=l173 lab=e}
+C {lab_pin.sym} 1300 1830 0 0 {name=l174 lab=vss}
 T {wire load} 1330 1730 0 0 0.2 0.2 {}
-C {capa.sym} 0 2000 0 0 {name=C13 value=1f m=1}
-C {lab_pin.sym} 0 1970 0 0 {name=l171 lab=c4}
-C {lab_pin.sym} 0 2030 0 0 {name=l172 lab=vss}
+C {capa.sym} 0 2000 0 0 {name=C11 value=1f m=1}
+C {lab_pin.sym} 0 1970 0 0 {name=l175 lab=c3}
+C {lab_pin.sym} 0 2030 0 0 {name=l176 lab=vss}
 T {wire load} 30 1930 0 0 0.2 0.2 {}
+C {capa.sym} 260 2000 0 0 {name=C12 value=1f m=1}
+C {lab_pin.sym} 260 1970 0 0 {name=l177 lab=f}
+C {lab_pin.sym} 260 2030 0 0 {name=l178 lab=vss}
+T {wire load} 290 1930 0 0 0.2 0.2 {}
+C {capa.sym} 520 2000 0 0 {name=C13 value=1f m=1}
+C {lab_pin.sym} 520 1970 0 0 {name=l179 lab=c4}
+C {lab_pin.sym} 520 2030 0 0 {name=l180 lab=vss}
+T {wire load} 550 1930 0 0 0.2 0.2 {}
+C {capa.sym} 780 2000 0 0 {name=C14 value=1f m=1}
+C {lab_pin.sym} 780 1970 0 0 {name=l181 lab=g}
+C {lab_pin.sym} 780 2030 0 0 {name=l182 lab=vss}
+T {wire load} 810 1930 0 0 0.2 0.2 {}
