@@ -59,7 +59,8 @@ Vbank bank 0 {vdd}
 Xbias en_bias ib_gm_low ib_gm_high ib_divbuf ib_outbuf iref_cp vdd 0 bias
 Rpump iref_cp 0 1k
 Xvco a_p a_n b_p b_n vctrl bank bank bank bank bank en_low en_high ib_gm_low ib_gm_high vdd 0 vco
-Xbuf a_p a_n b_p b_n band ib_divbuf div_p div_n vdd 0 div_buffer
+Vsense ib_divbuf ib_buf 0
+Xbuf a_p a_n b_p b_n band ib_buf div_p div_n vdd 0 div_buffer
 Xout a_p a_n b_p b_n band ib_outbuf clk_out clk_out_b vdd 0 out_buffer
 Cout clk_out 0 100f
 Cout_b clk_out_b 0 100f
@@ -73,10 +74,12 @@ tran 2.5p $tank_stop 0 2.5p
 let va = v(a_p) - v(a_n)
 let vb = v(b_p) - v(b_n)
 wrdata tank_$band va vb
+meas tran ibias AVG i(vsense) FROM=$tank_from
 .endc
 .end
 "
-    sim::run tank_$band $deck
+    set values [sim::values [sim::run tank_$band $deck]]
+    set ibias [sim::value $values ibias]
     set table [read_table [file join $sim::dir tank_$band]]
     set times {}
     set selected {}
@@ -97,11 +100,12 @@ wrdata tank_$band va vb
     }
     set frequency [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
     set phase [expr {fmod(([lindex $other_edges 0] - [lindex $edges 0]) * $frequency * 360.0 + 720.0, 360.0)}]
-    dict set tank $band [dict create swing $swing ratio $ratio phase $phase]
+    dict set tank $band [dict create swing $swing ratio $ratio phase $phase ibias $ibias]
     sim::figure ${band}_band_tank_mhz [expr {$frequency / 1e6}] %.1f
     sim::figure ${band}_band_tank_v $swing %.4f
     sim::figure ${band}_band_other_ratio $ratio %.3f
     sim::figure ${band}_band_other_phase_deg $phase %.0f
+    sim::figure ${band}_band_buffer_bias_ua [expr {$ibias * 1e6}] %.2f
 }
 
 # Cases: name, input GHz, N, the mode's band, counted in count_errors.
@@ -131,12 +135,14 @@ proc miscounts {times frequency ratio window} {
     return [expr {max(0, $expected - $good) + max(0, [llength $times] - 1 - $good)}]
 }
 
-# Run every case as one deck with its own tran, each from its operating point.
-# The warm-up lets the master latch leave its balance point and the chain settle.
-set warmup 2e-9
+# Run every case as one deck with its own tran. The chain's dynamic nodes
+# have no operating point at slow with p = 0, so each case starts from a
+# 0.3 ns supply ramp. Counting starts at 8 ns, because the chain's first
+# periods after the ramp are irregular for up to 8 ns at slow-cold.
+set warmup 8e-9
 proc window {ghz n {name ""}} {
     if {[string match wrong_* $name]} {
-        return 24e-9
+        return 16e-9
     }
     return [expr {4.0 * $n / ($ghz * 1e9)}]
 }
@@ -155,7 +161,7 @@ foreach {name ghz n mode counted} $cases {
         lassign [list $swing 0 $share $lag] alow plow ahigh phigh
     }
     set stop [expr {$warmup + [window $ghz $n $name]}]
-    set step [format %.4g [expr {min(2.6e-12, 1.0 / (50 * $f))}]]
+    set step [format %.4g [expr {1.0 / (50 * $f)}]]
     append control "
 alterparam fin=$f
 alterparam ahigh=$ahigh
@@ -164,7 +170,7 @@ alterparam phigh=$phigh
 alterparam plow=$plow
 alterparam band=[expr {$high ? 1 : 0}]
 reset
-tran $step $stop 0 $step
+tran $step $stop 0 $step uic
 meas tran ibuf AVG i(vbuf) FROM=$warmup
 meas tran ipre AVG i(vpre) FROM=$warmup
 meas tran ichain AVG i(vchain) FROM=$warmup
@@ -176,15 +182,16 @@ echo \"case $index \$&ibuf \$&ipre \$&ichain \$&ihalf\"
 }
 
 # Tank stand-in: both sections with the measured shape of the mode, behind
-# about the resistance of a section at resonance, and the bias cell as in the loop
+# about the resistance of a section at resonance. The buffer's bias is the
+# bias cell's current in the tank step.
 set deck "* divider chain bench
 [sim::includes stdcells divider]
 .param fin=4e9 ahigh=0 alow=0.2 phigh=0 plow=0 band=0 rtank=180
-Vbias vbias 0 {vdd}
-Vbuf vbuf 0 {vdd}
-Vpre vpre 0 {vdd}
-Vchain vchain 0 {vdd}
-Vhalf vhalf 0 {vdd}
+Vbias vbias 0 pwl(0 0 0.3n {vdd})
+Vbuf vbuf 0 pwl(0 0 0.3n {vdd})
+Vpre vpre 0 pwl(0 0 0.3n {vdd})
+Vchain vchain 0 pwl(0 0 0.3n {vdd})
+Vhalf vhalf 0 pwl(0 0 0.3n {vdd})
 Vband bandin 0 {band*vdd}
 Vp p 0 {band*vdd}
 Vhp shp 0 sin({vdd} {ahigh} {fin} 0 0 {phigh})
@@ -195,7 +202,7 @@ Rhp shp high_p {rtank}
 Rhn shn high_n {rtank}
 Rlp slp low_p {rtank}
 Rln sln low_n {rtank}
-Xbias vbias 0 0 ibias 0 0 vbias 0 bias
+Ibias vbias ibias [format %.4g [dict get $tank high ibias]]
 Xbuf low_p low_n high_p high_n bandin ibias clk_p clk_n vbuf 0 div_buffer
 Cw0p clk_p 0 5f
 Cw0n clk_n 0 5f
@@ -218,7 +225,8 @@ $control
 set log [sim::run divider_cases $deck]
 
 # Count fb and fb_half periods against the input periods. The logic counts
-# fb_half over 256 cycles of its 125 MHz clock, and takes 192 to 336 as valid.
+# fb_half over 256 cycles of its 125 MHz clock and takes 192 to 336 as valid.
+# The count is taken from fb, which has twice the edges of fb_half in the window.
 set count_errors 0
 set in_window 0
 set chain_pass [dict create]
@@ -242,7 +250,12 @@ foreach {name ghz n mode counted} $cases {
     } else {
         set half_mhz 0
     }
-    set count [expr {round($half_mhz * 1e6 * 256 / 125e6)}]
+    if {[llength $fb] >= 2} {
+        set fb_mhz [expr {([llength $fb] - 1) / ([lindex $fb end] - [lindex $fb 0]) / 1e6}]
+    } else {
+        set fb_mhz 0
+    }
+    set count [expr {round($fb_mhz / 2 * 1e6 * 256 / 125e6)}]
     puts [format "  %-16s %7.4f GHz N=%d  fb miscounts %d  fb_half miscounts %d  fb_half %.2f MHz, count %d" \
         $name $ghz $n $fb_errors $half_errors $half_mhz $count]
     sim::figure ${name}_errors [expr {$fb_errors + $half_errors}] %d
@@ -346,10 +359,10 @@ if {[llength $working] == 0} {
 # Isolation of the fb halver: the last 2/3 cell drives fb into the phase
 # detector, the halver and the wire, as in the loop, and the delay from the
 # cell's clock to fb is compared between the halver's two states
-set isolation_stop 34e-9
+set isolation_stop 30e-9
 set deck "* fb halver isolation
 [sim::includes stdcells]
-Vh vh 0 {vdd}
+Vh vh 0 pwl(0 0 0.3n {vdd})
 Vck src 0 pulse(0 {vdd} 0.3n 30p 30p 0.97n 2n)
 Rck src drive 100
 Xdrive ck drive vh 0 sg13g2_inv_2
@@ -369,15 +382,15 @@ Xsync q qn fb_half vh vh vh 0 sg13g2_dfrbp_1
 .option method=trap
 .control
 set wr_singlescale
-tran 1p $isolation_stop 0 1p
+tran 1p $isolation_stop 0 1p uic
 wrdata isolation v(ck) v(fb) v(fb_half)
 .endc
 .end
 "
 sim::run isolation $deck
 set path [file join $sim::dir isolation]
-set clock_edges [sim::crossings $path 1 $mid 8e-9]
-set fb_edges [sim::crossings $path 2 $mid 8e-9]
+set clock_edges [sim::crossings $path 1 $mid 6e-9]
+set fb_edges [sim::crossings $path 2 $mid 6e-9]
 set delays {}
 foreach edge $fb_edges {
     set before {}
@@ -391,7 +404,7 @@ foreach edge $fb_edges {
     }
     lappend delays [expr {$edge - $before}]
 }
-set half_edges [sim::crossings $path 3 $mid 8e-9]
+set half_edges [sim::crossings $path 3 $mid 6e-9]
 if {[llength $delays] < 6 || [llength $half_edges] < 2} {
     sim::fail "isolation run gave [llength $delays] fb edges and [llength $half_edges] fb_half edges"
 }

@@ -225,11 +225,102 @@ CML prescaler instead of the TSPC one
    only up to 5.0 GHz input, and the high band fails at slow (divider bench
    at slow: count_errors = 8, chain_fmax_mhz = 4400). At slow-cold the
    converter fails at every input, the low band too, although the latches
-   divide up to 9 GHz. This is open. Every gain stage tried between the
-   latches and the inverters either gave too little swing or loaded the slave
-   latch out of lock at 8.1 GHz. The next step is more clock swing from the
-   buffer (0.24 V a side at slow, 0.20 V at slow-cold), so that the latches
-   lock over a wider range with a heavier load.
+   divide up to 9 GHz. The notes below take it from there.
+
+Tank stand-in stronger than the oscillator
+   The divider and prescaler benches drove only the selected section, with a
+   sine of 0.16 V a side at slow and 0.23 V at typ and fast behind 120 Ω, left
+   the other section idle and took the bias current from an ideal source. With
+   the bias cell and both buffers on it, the oscillator of the first loop gave
+   0.149 V a side at slow and 0.102 V at slow-cold in the high band at code 31,
+   where the swing is smallest, and its other section carried 12 to 14% of that
+   swing. The divider bench now runs the oscillator first, as in the loop, and
+   drives both sections with the measured swing, share and phase behind 180 Ω,
+   about a section's resistance at resonance, with the bias cell. With the
+   re-sized oscillator the tank step gives 0.181, 0.170, 0.208 and 0.115 V a
+   side in the high band at typ, slow, fast and slow-cold (divider bench, tank
+   step). The prescaler bench takes the same figures from a table.
+
+div_buffer gain near one at 8 GHz
+   The AC-coupled input lost about 30% into the gate of its pair, and one stage
+   of 1.2 mA into 420 Ω has a gain near one at 8 GHz at slow, so the buffer gave
+   0.16 V peak differential from a 0.20 V tank at slow-cold (a one-off run of
+   the oscillator with both buffers on it). The input pairs now sit on the tank
+   directly, whose common mode is the supply, and a second stage shared by both
+   bands follows (1 mA and 0.9 mA into 450 Ω). From a 0.150 V tank the clock at
+   8.1 GHz rose from 0.224 to 0.278 V peak to peak a side at slow, and from
+   0.137 to 0.155 V at slow-cold from 0.102 V (prescaler bench). That is less
+   than two stages promise, because each stage still has a gain near 1.2 there.
+
+Half-rate converter at the slow corner
+   With the tank swing of the oscillator the prescaler was right only up to
+   5.0 GHz at slow and at no input at slow-cold, although its latches divided
+   from 3.5 to 8.3 GHz (prescaler bench). At slow an inverter held at its trip
+   point has a gain near one at 4 GHz (a ring of five fan-out-one inverters runs
+   at 2.95 GHz, 34 ps a stage), and the slave latch swings only 0.3 to 0.4 V.
+   Four converters were tried, each in a transient run of the div_buffer, the
+   prescaler and two 2/3 cells with the prescaler bench's tank stand-in at slow
+   and 8.1 GHz (one-off decks, not kept):
+
+   1. Both latch outputs into AC-coupled self-biased inverters, with a weak
+      cross-coupled pair after them. The pair held its state.
+   2. PMOS inputs DC-coupled to the latch outputs into an NMOS mirror. The
+      mirror pole filtered the pull-down to its mean, and the output sat at
+      0.03 to 0.07 V at slow-cold.
+   3. A CML stage with 2 kΩ loads into an AC-coupled inverter. It gave 0.39 V
+      after the CML stage and 0.50 V after the inverter.
+   4. An NMOS pair with a tail into cross-coupled PMOS loads. With 1 µm PMOS
+      both outputs stayed low, and with 3 µm the pair held its state.
+
+   The converter is now four common-source NMOS stages with resistor loads,
+   each AC-coupled and biased from the latch's replica, which raise the swing
+   from 0.30 to 0.44, 0.61, 0.76 and 0.91 V at slow and 8.1 GHz, and then an
+   inverter chain tapered to the first 2/3 cell's clock. At the replica's
+   current density a common-source stage has a gain near 1.5 at 4 GHz at slow.
+   A self-biased inverter after the last stage gave less swing than a direct
+   connection, because its feedback resistor loads the stage before it, and a
+   larger first stage (6 µm) loaded the slave latch out of clean division.
+
+First 2/3 cell divided by four with the converter's clock
+   At slow the converter's edges take about 50 ps from 10 to 90%, and
+   div23_fast divided by 4 instead of 3 at 4.05 GHz once a clock edge took
+   80 ps from rail to rail (70 ps was clean, ideal clock behind 50 Ω, slow).
+   MA5, MA6, MM5 and MM6 went from 2 to 3 µm, which divides right with 100 ps
+   edges, and the converter's last driver grew to 20 and 10 µm.
+
+fb edge moved by the halver's state
+   The halver's TSPC input is a set of gates whose load changes with its state,
+   and it toggles on every fb edge, so the fb edge at the phase detector came
+   150.47 and 149.27 ps after the last 2/3 cell's clock on alternate edges
+   (isolation run of the divider bench at typ, with the previous cell). A kit
+   buf_1 inside the cell now drives the TSPC, and the same run gives 147.0051
+   and 147.0052 ps, a difference under 0.001 ps.
+
+Wrong mode of the high band counted inside the valid window
+   The bench's windows for the wrong modes were four fb periods of the case
+   frequency, in which fewer than two fb_half edges fell, so a prescaler that
+   did not follow its input read as fb_half 0 and a count of 0. The wrong-mode
+   cases now run 16 ns and take the count from fb. In the high band's wrong
+   mode the buffer reads section B, which carries only 6% of the low mode's
+   swing (0.013 V a side at typ). The prescaler then runs free near 6.8 GHz of
+   input, and the count is 230 and 231 at 3.5 and 4.4 GHz, inside the valid
+   window of 192 to 336 (divider bench at typ, wrong_counts_in_window = 2). A
+   free-running CML divider lands in the window of one band or the other over
+   most of its range. Two attempts to make the latches hold without a clock
+   were run at typ with 0.013 V at 3.5 GHz and at slow with 0.170 V at 8.1 GHz
+   (one-off decks as above): hold clock devices of 8 µm against 6 µm sense
+   devices still ran free near 5.25 GHz of input, which counts 336 at N = 16, and
+   12 µm divided the small input right but ran at 1.9 GHz instead of 4.05 GHz
+   at slow. This is open. A buffer that reads both sections in every band, or
+   an amplitude check that holds the prescaler on a small clock, would remove
+   it.
+
+Divider bench without an operating point at slow
+   With p = 0 the chain's dynamic nodes gave no operating point at slow
+   (gmin and source stepping failed), so every case now starts from a 0.3 ns
+   supply ramp and counts from 3 ns. The bias cell did not start under that
+   ramp, so the buffer takes the bias cell's current from the tank step
+   (58.8 µA at slow, 31.9 µA at slow-cold) from a current source.
 
 First 2/3 cell swallowed twice, so N = 30 gave 32
    The second cell's modulus pulse ended 20 to 30 ps after the first cell's
