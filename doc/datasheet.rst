@@ -253,9 +253,13 @@ Varactors
 Prescaler
    The first divider is a CML master-slave ÷2, not a TSPC one. Three recorded
    TSPC sizings reached 5.56, 7.55 and 8.13 GHz at slow with an ideal clock,
-   but the buffer from the tank could not give a TSPC clock above 4.4 GHz. The
-   CML latches divide to 8.3 GHz at slow (prescaler bench). Its half-rate
-   converter to CMOS still fails the high band at slow.
+   but the buffer from the tank could not give a TSPC clock above 4.4 GHz.
+   Four common-source stages and a tapered inverter chain convert the latches'
+   half-rate output to CMOS, because at slow an inverter has a gain near one at
+   4 GHz. With the oscillator's own swing the prescaler and the first 2/3 cell
+   divide 3.5 to 8.1 GHz at slow (prescaler bench, schematic). The prescaler
+   draws 3.3 mW at 7.5 GHz at typ (divider bench), above the 2.5 mW that the
+   power budget gives it.
 
 Oscillator gain
    Kvco is about twice the planned figure (931 MHz/V in the high band and

@@ -281,6 +281,21 @@ Half-rate converter at the slow corner
    connection, because its feedback resistor loads the stage before it, and a
    larger first stage (6 µm) loaded the slave latch out of clean division.
 
+   The stages draw their current at all times, so the prescaler takes 3.34 mW
+   at 7.5 GHz at typ and 2.50 mW at slow (divider bench), over the 2.5 mW that
+   the power budget gives it at typ. Two cuts were tried at slow and 8.1 GHz:
+   4 µm stages on 2.6 kΩ in place of 6 µm on 1.8 kΩ saved 0.26 mA and still
+   divide with the wider first 2/3 cell (prescaler bench at slow), and 3 µm
+   stages on 3.5 kΩ saved another 0.21 mA but miscounted (one-off deck). This
+   is open.
+
+Highest clean input at slow
+   The prescaler and the first 2/3 cell alone divide to 8.1 GHz at slow
+   (prescaler bench), but the whole chain at N = 30 miscounts at 8.1 GHz there
+   (divider bench at slow, over_8100_errors = 7), so the highest clean input
+   is 7688 MHz at slow and at slow-cold (divider bench, design run at
+   slow-cold). The cause is not found yet. This is open.
+
 First 2/3 cell divided by four with the converter's clock
    At slow the converter's edges take about 50 ps from 10 to 90%, and
    div23_fast divided by 4 instead of 3 at 4.05 GHz once a clock edge took
@@ -302,9 +317,10 @@ Wrong mode of the high band counted inside the valid window
    did not follow its input read as fb_half 0 and a count of 0. The wrong-mode
    cases now run 16 ns and take the count from fb. In the high band's wrong
    mode the buffer reads section B, which carries only 6% of the low mode's
-   swing (0.013 V a side at typ). The prescaler then runs free near 6.8 GHz of
-   input, and the count is 230 and 231 at 3.5 and 4.4 GHz, inside the valid
-   window of 192 to 336 (divider bench at typ, wrong_counts_in_window = 2). A
+   swing (0.013 V a side at typ). The prescaler then runs free near 6.7 GHz of
+   input at typ and 5.9 GHz at slow, and the count is 230 at typ and 202 to 203
+   at slow at both 3.5 and 4.4 GHz, inside the valid window of 192 to 336
+   (divider bench, wrong_counts_in_window = 2 at both corners). A
    free-running CML divider lands in the window of one band or the other over
    most of its range. Two attempts to make the latches hold without a clock
    were run at typ with 0.013 V at 3.5 GHz and at slow with 0.170 V at 8.1 GHz
@@ -318,9 +334,11 @@ Wrong mode of the high band counted inside the valid window
 Divider bench without an operating point at slow
    With p = 0 the chain's dynamic nodes gave no operating point at slow
    (gmin and source stepping failed), so every case now starts from a 0.3 ns
-   supply ramp and counts from 3 ns. The bias cell did not start under that
-   ramp, so the buffer takes the bias cell's current from the tank step
-   (58.8 µA at slow, 31.9 µA at slow-cold) from a current source.
+   supply ramp. The chain's first periods after the ramp are irregular, up to
+   8 ns at slow-cold, which first read as miscounts at 7.3125 GHz at slow and
+   7.6875 GHz at slow-cold, so counting starts at 8 ns. The bias cell did not
+   start under the ramp, so the buffer takes the bias cell's current from the
+   tank step (58.8 µA at slow, 31.9 µA at slow-cold) from a current source.
 
 First 2/3 cell swallowed twice, so N = 30 gave 32
    The second cell's modulus pulse ended 20 to 30 ps after the first cell's
