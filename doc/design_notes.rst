@@ -294,7 +294,11 @@ Highest clean input at slow
    (prescaler bench), but the whole chain at N = 30 miscounts at 8.1 GHz there
    (divider bench at slow, over_8100_errors = 7), so the highest clean input
    is 7688 MHz at slow and at slow-cold (divider bench, design run at
-   slow-cold). The cause is not found yet. This is open.
+   slow-cold). The fb periods there are 30.7 to 31.9 input periods, not whole
+   numbers, so the latches slip on their clock. They are at their limit at
+   8.1 GHz at slow, where the prescaler bench counts 8.1 GHz right and 8.3 GHz
+   wrong with a clock of 0.30 V peak to peak a side. More clock swing or
+   faster latches are needed. This is open.
 
 First 2/3 cell divided by four with the converter's clock
    At slow the converter's edges take about 50 ps from 10 to 90%, and
