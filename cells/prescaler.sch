@@ -140,7 +140,7 @@ T {Common source at the replica density, 0.2 mA at rest. An inverter at its trip
 C {sg13g2_pr/rppd.sym} 260 800 0 0 {name=RLA w=1u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 770 0 0 {name=l79 lab=vdd}
 C {lab_pin.sym} 260 830 0 0 {name=l80 lab=c1}
-T {2.6 kohm, swings c1 from 0.3 V to 0.9 V at slow} 290 730 0 0 0.2 0.2 {}
+T {2.6 kohm, 0.44 V at c1 at slow} 290 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 800 0 0 {name=CB w=5u l=5u model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 520 770 0 0 {name=l81 lab=sn}
 C {lab_pin.sym} 520 830 0 0 {name=l82 lab=gb}
@@ -168,7 +168,7 @@ C {lab_pin.sym} 280 970 0 1 {name=l93 lab=c2}
 C {lab_pin.sym} 240 1000 0 0 {name=l94 lab=g2}
 C {lab_pin.sym} 280 1030 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 280 1000 0 1 {name=l96 lab=vss}
-T {second common source, 0.6 V in turns it fully on and off} 290 930 0 0 0.2 0.2 {}
+T {second common source, gain near 1.4 at 4 GHz at slow} 290 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 520 1000 0 0 {name=RLC w=1u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 970 0 0 {name=l97 lab=vdd}
 C {lab_pin.sym} 520 1030 0 0 {name=l98 lab=c2}
@@ -208,7 +208,7 @@ T {fourth common source} 810 1130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1040 1200 0 0 {name=RLF w=1u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 1170 0 0 {name=l117 lab=vdd}
 C {lab_pin.sym} 1040 1230 0 0 {name=l118 lab=c4}
-T {1.8 kohm} 1070 1130 0 0 0.2 0.2 {}
+T {2.6 kohm} 1070 1130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1200 0 0 {name=MIP1 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 1230 0 1 {name=l119 lab=e}
 C {lab_pin.sym} 1280 1200 0 0 {name=l120 lab=c4}
