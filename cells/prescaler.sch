@@ -19,14 +19,14 @@ C {lab_pin.sym} 240 0 0 0 {name=l4 lab=rep}
 C {lab_pin.sym} 280 30 0 1 {name=l5 lab=vss}
 C {lab_pin.sym} 280 0 0 1 {name=l6 lab=vss}
 T {one sixth of a clock device} 290 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=CCP w=6u l=6u model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=CCP w=9u l=9u model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l7 lab=in_p}
 C {lab_pin.sym} 520 30 0 0 {name=l8 lab=ck}
-T {54 fF, about 3 times the clock gates} 550 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 0 0 0 {name=CCN w=6u l=6u model=cap_cmim m=1 spiceprefix=X}
+T {120 fF, about 6 times the clock gates, so the latches keep their clock to 8.2 GHz at slow} 550 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 780 0 0 0 {name=CCN w=9u l=9u model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 780 -30 0 0 {name=l9 lab=in_n}
 C {lab_pin.sym} 780 30 0 0 {name=l10 lab=ckb}
-T {54 fF, about 3 times the clock gates} 810 -70 0 0 0.2 0.2 {}
+T {120 fF, about 6 times the clock gates} 810 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=RCP w=0.5u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 -30 0 0 {name=l11 lab=rep}
 C {lab_pin.sym} 1040 30 0 0 {name=l12 lab=ck}
