@@ -256,10 +256,10 @@ Prescaler
    but the buffer from the tank could not give a TSPC clock above 4.4 GHz.
    Four common-source stages and a tapered inverter chain convert the latches'
    half-rate output to CMOS, because at slow an inverter has a gain near one at
-   4 GHz. With the oscillator's own swing the prescaler and the first 2/3 cell
-   divide 3.5 to 8.1 GHz at slow (prescaler bench, schematic). The prescaler
-   draws 3.3 mW at 7.5 GHz at typ (divider bench), above the 2.5 mW that the
-   power budget gives it.
+   4 GHz. With the oscillator's own swing the whole divider counts right from
+   3.5 GHz to 8.6 GHz at typ and fast, to 8.1 GHz at slow and to 7.69 GHz at
+   slow-cold (divider bench, schematic). The prescaler draws 3.36 mW at
+   7.5 GHz at typ, above the 2.5 mW that the power budget gives it.
 
 Oscillator gain
    Kvco is about twice the planned figure (931 MHz/V in the high band and

@@ -281,39 +281,27 @@ Half-rate converter at the slow corner
    connection, because its feedback resistor loads the stage before it, and a
    larger first stage (6 µm) loaded the slave latch out of clean division.
 
-   The stages draw their current at all times, so the prescaler takes 3.34 mW
-   at 7.5 GHz at typ and 2.50 mW at slow (divider bench), over the 2.5 mW that
+   The stages draw their current at all times, so the prescaler takes 3.36 mW
+   at 7.5 GHz at typ and 2.52 mW at slow (divider bench), over the 2.5 mW that
    the power budget gives it at typ. Two cuts were tried at slow and 8.1 GHz:
    4 µm stages on 2.6 kΩ in place of 6 µm on 1.8 kΩ saved 0.26 mA and still
    divide with the wider first 2/3 cell (prescaler bench at slow), and 3 µm
    stages on 3.5 kΩ saved another 0.21 mA but miscounted (one-off deck). This
    is open.
 
-Highest clean input at slow
-   The prescaler and the first 2/3 cell alone divide to 8.1 GHz at slow
-   (prescaler bench), but the whole chain at N = 30 miscounts at 8.1 GHz there
-   (divider bench at slow, over_8100_errors = 7), so the highest clean input
-   is 7688 MHz at slow and at slow-cold (divider bench, design run at
-   slow-cold). The fb periods there are 30.7 to 31.9 input periods, not whole
-   numbers, so the latches slip on their clock. They are at their limit at
-   8.1 GHz at slow, where the prescaler bench counts 8.1 GHz right and 8.3 GHz
-   wrong with a clock of 0.30 V peak to peak a side. More clock swing or
-   faster latches are needed. This is open.
-
-First 2/3 cell divided by four with the converter's clock
-   At slow the converter's edges take about 50 ps from 10 to 90%, and
-   div23_fast divided by 4 instead of 3 at 4.05 GHz once a clock edge took
-   80 ps from rail to rail (70 ps was clean, ideal clock behind 50 Ω, slow).
-   MA5, MA6, MM5 and MM6 went from 2 to 3 µm, which divides right with 100 ps
-   edges, and the converter's last driver grew to 20 and 10 µm.
-
-fb edge moved by the halver's state
-   The halver's TSPC input is a set of gates whose load changes with its state,
-   and it toggles on every fb edge, so the fb edge at the phase detector came
-   150.47 and 149.27 ps after the last 2/3 cell's clock on alternate edges
-   (isolation run of the divider bench at typ, with the previous cell). A kit
-   buf_1 inside the cell now drives the TSPC, and the same run gives 147.0051
-   and 147.0052 ps, a difference under 0.001 ps.
+Latches slipping at 8.1 GHz at slow
+   The prescaler and the first 2/3 cell alone divided to 8.1 GHz at slow
+   (prescaler bench), but the whole chain at N = 30 miscounted at 8.1 GHz at
+   slow and slow-cold (divider bench, over_8100_errors = 7). The fb periods
+   were 30.7 to 31.9 input periods, not whole numbers, so the latches slipped
+   on a clock of 0.22 V peak to peak at their gates, behind 54 fF coupling
+   capacitors. The capacitors are now 120 fF, which gives 0.25 V, and the
+   latches divide cleanly at 8.2 GHz at slow (one-off deck, 12 ns), where they
+   slipped before. The chain is right to 8.1 GHz at slow now (divider bench),
+   but at slow-cold, where the bias cell gives the buffer only 31.9 µA, the
+   chain still stops at 8.1 GHz and its highest clean input is 7688 MHz
+   (divider bench, design run at slow-cold). This is open. The buffer's tail
+   needs a reference that holds its current at cold, or more clock swing.
 
 Wrong mode of the high band counted inside the valid window
    The bench's windows for the wrong modes were four fb periods of the case
@@ -322,9 +310,10 @@ Wrong mode of the high band counted inside the valid window
    cases now run 16 ns and take the count from fb. In the high band's wrong
    mode the buffer reads section B, which carries only 6% of the low mode's
    swing (0.013 V a side at typ). The prescaler then runs free near 6.7 GHz of
-   input at typ and 5.9 GHz at slow, and the count is 230 at typ and 202 to 203
-   at slow at both 3.5 and 4.4 GHz, inside the valid window of 192 to 336
-   (divider bench, wrong_counts_in_window = 2 at both corners). A
+   input at typ and 5.9 GHz at slow, and at 3.5 and 4.4 GHz the count is 229
+   to 230 at typ, 202 at slow, 250 to 252 at fast and 211 to 212 at slow-cold,
+   inside the valid window of 192 to 336 (divider bench,
+   wrong_counts_in_window = 2 at every corner). A
    free-running CML divider lands in the window of one band or the other over
    most of its range. Two attempts to make the latches hold without a clock
    were run at typ with 0.013 V at 3.5 GHz and at slow with 0.170 V at 8.1 GHz
