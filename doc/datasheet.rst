@@ -256,8 +256,9 @@ Prescaler
    but the buffer from the tank could not give a TSPC clock above 4.4 GHz.
    Four common-source stages and a tapered inverter chain convert the latches'
    half-rate output to CMOS, because at slow an inverter has a gain near one at
-   4 GHz. With the oscillator's own swing the whole divider counts right from
-   3.5 GHz to 8.6 GHz at typ and fast, to 8.1 GHz at slow and to 7.69 GHz at
+   4 GHz. With the oscillator's own swing the whole divider counts every
+   band-edge case right at typ, slow, fast and slow-cold, and its highest clean
+   input is 8600 MHz at typ and fast, 8100 MHz at slow and 7688 MHz at
    slow-cold (divider bench, schematic). The prescaler draws 3.36 mW at
    7.5 GHz at typ, above the 2.5 mW that the power budget gives it.
 
