@@ -52,23 +52,115 @@ Start-up window of gm_high
    so the start-up gm ratio of gm_high was 1.28 to 1.63 at slow, its
    differential amplitude 0.27 V at slow, and the LV devices peaked at
    1.56 V at fast (1.70 V while a bank bit switched). The specification
-   fixes only the coils' Q, so the sections were re-sized, and the
-   oscillator bench now takes its tail references from the bias cell, whose
-   current is 59 µA at slow and 47.6 µA at fast, instead of an ideal 50 µA.
-   The attempts are listed below with the oscillator bench's figures (design
-   runs, schematic).
+   fixes only the coils' Q, so the sections were re-sized. The attempts are
+   listed below with the oscillator bench's figures (design runs,
+   schematic).
 
    Attempt 1: the high coil is 1.2 nH a half and the low coil 1.1 nH, every
    varactor, bank capacitor and switch of each section is scaled by the
    inverse of its coil, the coupling falls from 200 fF to 75 fF so that the
    high section keeps room for its Gm pair, and the low fixed capacitor falls
    to 33 fF. gm_high has a 44 µm pair on an 11 times tail (0.56 mA at typ)
-   and gm_low keeps its 260 µm pair on a 23 times tail (1.18 mA at typ, so
-   1.41 mW). All six tuning rows are met at typ, slow and fast. The low band
-   starts with a ratio of 2.05 to 2.64 at slow and the high band with 1.55 to
-   1.93, and the differential amplitude at slow is 0.43 to 0.64 V (low) and
-   0.39 to 0.59 V (high). The LV peak at fast is 1.57 V in both bands, 1.67
-   and 1.73 V while bank bits switch.
+   and gm_low keeps its 260 µm pair on a 23 times tail (1.18 mA at typ).
+   All six tuning rows are met at typ, slow and fast. The low band starts
+   with a ratio of 2.05 to 2.64 at slow and the high band with 1.55 to 1.93.
+   The differential amplitude at slow is 0.43 to 0.64 V (low) and 0.39 to
+   0.59 V (high). The LV peak at fast is 1.57 V in both bands, 1.67 and
+   1.73 V while bank bits switch.
+
+   Attempt 2: an amplitude loop in each Gm cell. Two source followers on the
+   tank nodes charge a peak detector, a replica follower at the tank's rest
+   level is the reference, and a differential pair takes up to 60% of the
+   tail reference away when the detector rises past a resistor's drop. It
+   held the high band at 0.45 V at fast on code 31, but it settled in 10 to
+   15 ns, far longer than the bench's 2 ns code windows, and its set level
+   fell at slow (0.26 V low band, 0.31 V high band on code 31) because the
+   follower's rectification loss grows with temperature. The loop was
+   withdrawn.
+
+   Attempt 3 (the design now): legs on the tail mirror, switched by bank4
+   and bank3, raise the tail on the codes whose bank capacitors lower the
+   tank resistance, so the ratio is nearly flat over the codes. The tails are
+   17 times the reference at code 0 with legs of 4.3 and 2.1 in gm_low, and
+   13.3 times with legs of 2.9 and 1.3 in gm_high. At slow the ratio is 2.06
+   to 2.23 (low) and 2.02 to 2.13 (high), and the differential amplitude
+   0.44 to 0.48 V and 0.66 to 0.71 V. At fast the LV peak is 1.53 V (low)
+   and 1.64 V (high), so the oxide goal of 1.5 V is still missed at fast.
+
+Start-up ratio against the oxide limit
+   The tank is centred on vdd, so the LV peak is the crest of a tank node,
+   vdd plus half the differential amplitude, and at fast (1.26 V) the
+   amplitude must stay under about 0.48 V. While the tail limits the swing,
+   the amplitude is 4/π times the tail current and the port resistance, and
+   the ratio is the pair's gm times the same resistance. Their quotient is
+   8/π over the pair's gm/Id at start-up, whatever the coil. The bias gives
+   59 µA at slow and 47.6 µA at fast (bias bench) while the coil's Q rises
+   from 10 to 12, so the amplitude at fast comes out a little above that at
+   slow. In attempt 3 a ratio of 2.06 at slow goes with 0.54 V at fast in
+   the low band, and 2.02 with 0.77 V in the high band. Holding 0.48 V at
+   fast would need about 12% more gm per unit of tail current from the low
+   pair and about 60% more from the high pair. The high pair cannot give it,
+   because a pair wide enough to work at that current density would take the
+   capacitance that the high section needs for its tuning range. The LV goal
+   at fast and the ratio at slow can be met together only by regulating the
+   amplitude with a loop that settles within a bank window, or by a tank
+   common mode below vdd. The ratio was kept, since the start-up rows and the
+   divider's swing depend on it.
+
+Large kick on a switch node when a bank bit turns on
+   The gate edge of a bank switch coupled into its x and y nodes, which sit
+   at vdd while the bit is off, and lifted them 0.1 V above the tank crest.
+   Each switch gate now has an rppd sized for 0.25 ns, so the pull-downs
+   hold x and y before the switch gate rises. The peak while bits switch at
+   fast fell from 1.64 to 1.54 V in the low band (design runs of attempt 3
+   before and after).
+
+Unwanted ratio of zero on every code
+   The ratio of the unwanted mode was taken at a parallel resonance of the
+   enabled port, and no port shows one at its unwanted mode, so the bench
+   printed 0. The bench now divides the gm by the least magnitude of the port
+   admittance within 8% of the other mode, which bounds the ratio from above
+   whether or not a resonance shows. It gives 0.24 to 0.27.
+
+Tail reference from an ideal source
+   The oscillator bench fed each Gm cell an ideal 50 µA, so it missed the
+   bias cell's spread over the corners (59 µA at slow, 47.6 µA at fast). The
+   bench now runs the bias cell, with the other outputs into their
+   consumers' diodes.
+
+Start-up from rest not settled after 500 cycles
+   The start-up testbench first judged the low band at slow unsettled after
+   514 cycles. The lower varactor group's gate bias is fed through about
+   40 kΩ onto its coupling capacitor, so it settles with a time constant near
+   35 ns and moves with the swing, and the amplitude drifts for about 150 ns
+   after the bias has started. The bench now starts with 640 cycles after the
+   bias's first 60 ns, and takes the amplitude as settled when the last 40
+   cycle peaks spread by less than 2% and their halves agree to 1%. At slow
+   the settled amplitude of the wanted line is 12 to 21% under the peak that
+   the oscillator bench reads in windows ending 4 to 14 ns after the tank
+   starts, and at fast the two agree within 7%. The settled frequency is 0.2
+   to 0.4% above the oscillator bench's at slow (start-up bench in signoff
+   sim, five samples a corner, against the oscillator bench's design runs,
+   code 31).
+
+Crossings
+   At slow-cold (ss, 1.14 V, −40 °C, coil Q 12) the oscillator covers both
+   channels with overlaps of 4.38% (low) and 3.53% (high), and starts with
+   ratios of 2.20 and 2.10. The least reach above the preset is 1.29% (low)
+   and 1.23% (high), under the 1.5% that the bank search needs, because the
+   cold threshold and the low supply move the upper varactor group's
+   transition below the preset, so little of it is left above 0.6 V. This is
+   open. A larger upper group would mend it at the cost of a higher Kvco at
+   the other corners.
+
+   At fast-hot (ff, 1.14 V, 125 °C, coil Q 10) both channels are covered with
+   overlaps of 3.97% and 2.69%, every reach is at least 1.70%, and the ratios
+   are 2.31 and 2.39. The bias gives more current hot, so the tails are 1.74
+   and 1.30 mA, the high band swings 0.80 to 0.91 V and its LV peak is
+   1.60 V. The low band's Kvco there is 409 MHz/V, 27% under typ, so over the
+   crossings Kvco leaves the ±20% window (design runs of the oscillator
+   testbench at slow_cold and fast_hot). A start-up testbench run at
+   slow-cold with seed 1 gave 131.9 dB (low) and 121.6 dB (high).
 
 Bias
 ----
@@ -98,10 +190,162 @@ First three cuts failed at 7.5 GHz
    inverter held at its trip point, which holds the duty cycle at every corner
    (48.6 to 52.4%, out_buffer bench at the three corners and both crossings).
 
-Output swing at 7.5 GHz is not rail to rail
-   The self-biased driver gives 0.26 V into 100 fF at typ and 0.08 V at
-   slow-cold. This is open: the output must be a full CMOS swing for the PHY,
-   so the driver needs a tapered chain or a lighter specified load.
+Bench drove the buffer harder than the oscillator does
+   The first out_buffer bench drove one tank section with an ideal sine of 0.8
+   and 1.2 V peak to peak (differential) behind 150 Ω and held the other
+   section at VDD. The oscillator gives 0.44 to 0.81 V differential peak in
+   the high band and 0.33 to 0.61 V in the low band, from slow-cold to
+   fast-hot, and its idle section swings by 0.03 to 0.05 V at the same
+   frequency. The bench now runs the oscillator cells, the bias cell and the
+   divider buffer as the PLL top connects them, holds vctrl at the 0.6 V
+   preset, takes the bank code nearest each carrier from a sweep of five codes,
+   and measures 12 whole output cycles from 4 ns after the code change, when
+   the tank amplitude has settled to within 1%. Every out_buffer figure below
+   is from this bench (design runs, schematic, with the oscillator whose tails
+   have legs on bank4 and bank3) unless a note says otherwise.
+
+Output swing is not rail to rail
+   The self-biased driver holds the duty cycle but not the levels. The high
+   and low levels are the worst cycle of either output, as a share of VDD, and
+   the power is the cell's own supply current.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - 4.0 GHz high / low level (%)
+        - 4.0 GHz duty (%)
+        - 7.5 GHz high / low level (%)
+        - 7.5 GHz duty (%)
+        - Power at 7.5 GHz (mW)
+      * - typ
+        - 77.3 / 21.4
+        - 50.5 to 50.6
+        - 63.8 / 35.6
+        - 50.5 to 50.6
+        - 4.41
+      * - slow
+        - 72.9 / 26.0
+        - 50.0 to 50.3
+        - 61.0 / 38.3
+        - 49.8 to 50.3
+        - 4.04
+      * - fast
+        - 84.3 / 15.7
+        - 50.9 to 51.0
+        - 68.7 / 32.0
+        - 51.4 to 51.5
+        - 5.52
+      * - slow-cold
+        - 57.9 / 41.6
+        - 50.1 to 50.6
+        - 53.6 / 46.0
+        - 49.3 to 50.2
+        - 2.07
+      * - fast-hot
+        - 90.9 / 9.3
+        - 50.9 to 51.0
+        - 75.1 / 25.7
+        - 51.6 to 51.7
+        - 6.71
+
+   Only the low band at fast-hot reaches 10% of both rails. This is open, and
+   the attempts below show why.
+
+Inverter chains lose the clock at 7.5 GHz
+   Three chains after the CML stages were tried. The first two ran in decks of
+   the cell alone with an ideal sine behind 100 Ω at the tank pins (0.37 V
+   differential peak at typ, 0.24 V at slow-cold), the third in the
+   out_buffer bench with the previous oscillator (0.8 nH coils).
+
+   Attempt 1: an AC-coupled self-biased inverter (2 µm NMOS, PMOS 2.3 times
+   wider) after the second CML stage, then DC-coupled inverters of 3.5, 6 and
+   11 µm. The DC-coupled stages amplify the trip-point offset of the first, so
+   every output stayed at a rail at typ, slow and slow-cold. The first inverter
+   gave only 0.45 V peak to peak at typ and 0.13 V at slow-cold from 0.62 V and
+   0.38 V at its coupling capacitor.
+
+   Attempt 2: the first two inverters AC-coupled and self-biased, the rest
+   DC-coupled. The output swung between 1% and 44% of VDD at typ. Weak
+   cross-coupled inverters between the two chains (1 µm) latched them, and the
+   outputs stopped toggling.
+
+   Attempt 3: eight inverters, each AC-coupled and held at its trip point by a
+   resistor from its own output, tapered 1.3 a stage from 3 to 18 µm. The low
+   band met the levels at typ (103.6% and −2.4%, duty 50.7 to 51.0%, 10.0 mW),
+   but at slow its duty spread over 46.4 to 67.0%. In the high band the
+   search window at code 0 (7.97 GHz) left the chain dropping pulses, and it
+   did not recover at the carrier. Over 2.9 ns the third stage carried all 22
+   cycles at 0.28 to 1.00 V, the fifth 13 and the seventh 4. Gates biased from a
+   replica inverter dropped pulses from the third stage, and DC coupling after
+   the third or fourth stage dropped them from the fifth. With the larger
+   high-band swing of the oscillator whose tails have bank legs, the same
+   chain gave 93.7% and 12.4% at 7.5 GHz at typ with the duty spread over
+   43.6 to 62.8% and 12.2 mW, and no whole cycle at slow (the bench's decks
+   at the chosen codes). The cell went back to the self-biased driver.
+
+   Larger CML loads on the kept cell (about 720 Ω in both stages, in the
+   bench's decks at the chosen codes, before the oscillator's tails got their
+   bank legs) lift the low band to 91.2% and 4.8% at typ and 96.0% and 2.4%
+   at fast, but leave slow at 74.7% and 19.8% and spread the high band's duty
+   at slow over 42.0 to 52.1%, so they were not kept.
+
+Kit inverters at 7.5 GHz
+   A five-stage ring of 2 µm inverters (PMOS 4.6 µm) gives a fanout-1 delay
+   of 24.0 ps at typ, 33.5 ps at slow, 32.1 ps at slow-cold and 17.6 ps at
+   fast, so half a period at 7.5 GHz (66.7 ps) is only two such delays at slow.
+   In an AC run the small-signal gain of a self-biased inverter at 7.5 GHz is
+   0.93 at fanout 1 and 0.56 at fanout 2 at typ (0.70 and 0.46 at slow), so no
+   inverter amplifies the 0.4 to 0.6 V that the CML stages give, and a chain
+   keeps switching only from a near-rail input. Fed an ideal rail-to-rail
+   square wave with 25 ps edges, five inverters tapered 1.7 a stage into
+   100 fF swing rail to rail at typ, but stop toggling at slow and reach only
+   3% to 80% of VDD at slow-cold with a gentler taper. These are design runs of
+   decks of the inverters alone. The levels at 7.5 GHz at slow and slow-cold
+   therefore need more than a tapered chain on this process.
+
+Loop filter
+-----------
+
+C1 over the whole C2 of 16
+   The vctrl load of both tank sections was 1.23 to 1.55 pF, not the 0.5 pF
+   first assumed, so with C2 at 1.6 pF C1 over the whole C2 was 16 instead of
+   25. The re-sized oscillator loads vctrl with 1.003, 0.888 and 1.111 pF at
+   typ, slow and fast (0.772 pF at slow-cold), the small-signal load at code 16
+   and 0.6 V with both sections and the bias cell, as the oscillator bench
+   measures it for its vctrl_cap_pf. The bench itself gave 0.997, 0.883 and
+   1.105 pF before the tails got their bank legs. C2 is now a 25.8 µm square
+   of cap_cmim, so C2 and the load make about 2 pF at every corner, because
+   cap_cmim moves against the varactors over the corners. At slow-cold C1 over
+   the whole C2 is 28.7.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - C1 (pF)
+        - C2 (pF)
+        - vctrl load (pF)
+        - C1 over C2 and the load
+      * - typ
+        - 48.9
+        - 1.00
+        - 1.003
+        - 24.4
+      * - slow
+        - 53.8
+        - 1.10
+        - 0.888
+        - 27.0
+      * - fast
+        - 44.0
+        - 0.90
+        - 1.111
+        - 21.9
+
+   The loads and the capacitor values are from small-signal design runs at
+   each corner. The 20 fF vctrl wire and the pump's own output capacitance
+   come on top, so the loop sees a little more.
 
 Phase detector and charge pump
 ------------------------------
