@@ -11,7 +11,11 @@ set mid [expr {$vdd_value / 2.0}]
 # vctrl 0.6 V, with the bias cell and both buffers on it (the divider bench's
 # tank step prints them as high_band_tank_v and high_band_other_ratio).
 set corner_stimulus {
-    typ       {high 0.181 other 0.060}
+    typ       {high 0.316 other 0.061}
+    slow      {high 0.303 other 0.068}
+    fast      {high 0.345 other 0.054}
+    slow_cold {high 0.213 other 0.070}
+}
     slow      {high 0.170 other 0.067}
     fast      {high 0.208 other 0.053}
     slow_cold {high 0.115 other 0.069}

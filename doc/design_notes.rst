@@ -481,7 +481,7 @@ Tank stand-in stronger than the oscillator
    swing. The divider bench now runs the oscillator first, as in the loop, and
    drives both sections with the measured swing, share and phase behind 180 Ω,
    about a section's resistance at resonance, with the bias cell. With the
-   re-sized oscillator the tank step gives 0.181, 0.170, 0.208 and 0.115 V a
+   latest oscillator the tank step gives 0.316, 0.303, 0.345 and 0.213 V a
    side in the high band at typ, slow, fast and slow-cold (divider bench, tank
    step). The prescaler bench takes the same figures from a table.
 
