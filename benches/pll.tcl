@@ -1,33 +1,64 @@
-# Closed-loop bench
+# Closed-loop benches
 
 source [file join [file dirname [info script]] lib sim.tcl]
 
 # Stand-ins for design runs only; signoff always runs every block on transistors
-set dir [sim::setup $argv {--behavioural ""}]
+set dir [sim::setup $argv {--stage loop --behavioural ""}]
+set stage [sim::option --stage]
+if {$stage ni {model loop}} {
+    sim::fail "--stage is model or loop, not $stage"
+}
 set behavioural [split [sim::option --behavioural] ,]
 if {[info exists ::env(SIGNOFF_HEADER)] && [llength $behavioural]} {
     sim::fail "behavioural blocks are for design runs only"
 }
+set started [clock milliseconds]
 
 # Loop settings
 set reference_period 4e-9
-set ratio 30
-set target [expr {$ratio / $reference_period}]
 set preset 0.6
+set vctrl_min 0.3
+set vctrl_max 0.9
 set step_error 20e-12
 set warmup 5e-9
 set settled 4e-9
 set cycles 40
-# Pump code 0 (about 100 uA), because the measured Kvco is near 850 MHz/V,
-# which puts the crossover near the planned 2.7 MHz
-set pump_code {0 0 0}
-set filter_c1 49e-12
-set filter_c2 1.6e-12
-# 40 steps an oscillator cycle. The trapezoidal rule then shortens the
-# period by about 0.1%, which the lock-point search takes out because it runs
-# the same deck with the same steps.
+
+# Bands as the logic sets them, with the reset value of each pump code
+set bands {
+    low  {ratio 16 band 0 en_low 1 en_high 0 pump_code 0}
+    high {ratio 30 band 1 en_low 0 en_high 1 pump_code 0}
+}
+set loop_band high
+
+# 40 steps an oscillator cycle in the high band. The trapezoidal rule then
+# shortens the period by about 0.1%, which the lock-point search takes out
+# because it runs the same deck with the same steps.
 set step 3.3p
 set vdd [sim::vdd]
+
+# Net and bench element of each pll port that the logic levels don't drive
+set pll_connections {
+    ref        {ref_pin {}}
+    loop_open  {loop_open {vloop_open loop_open 0 0}}
+    vctrl      {vctrl {}}
+    clk_out    {clk_out {cout clk_out 0 100f}}
+    clk_out_b  {clk_out_b {cout_b clk_out_b 0 100f}}
+    clk_half   {clk_half {cclk_half clk_half 0 5f}}
+    fb_half    {fb_half {cfb_half fb_half 0 5f}}
+    lock_clear {lock_clear {vlock_clear lock_clear 0 0}}
+    phase_flag {phase_flag {cphase_flag phase_flag 0 5f}}
+    vdd        {vdd {}}
+    vss        {0 {}}
+}
+
+proc band_value {band key} {
+    return [dict get $::bands $band $key]
+}
+
+proc target_hz {band} {
+    return [expr {[band_value $band ratio] / $::reference_period}]
+}
 
 proc deck_start {title} {
     global behavioural
@@ -45,25 +76,28 @@ proc deck_start {title} {
         }
     }
     lappend lines [sim::includes {*}$levels pll]
-    lappend lines ".option method=trap"
+    lappend lines ".option method=trap klu"
     return [join $lines \n]
 }
 
-# Logic outputs as the logic leaves them in the high band
-proc logic_levels {prefix code} {
-    global pump_code
+proc level {on} {
+    return [expr {$on ? "{vdd}" : 0}]
+}
+
+# Logic outputs as the logic leaves them in a band
+proc logic_levels {band code} {
     set lines {}
     foreach bit {4 3 2 1 0} {
-        set level [expr {($code >> $bit) & 1 ? "{vdd}" : 0}]
-        lappend lines "v${prefix}bank$bit ${prefix}bank$bit 0 $level"
+        lappend lines "vbank$bit bank$bit 0 [level [expr {($code >> $bit) & 1}]]"
     }
-    foreach bit {2 1 0} value $pump_code {
-        lappend lines "v${prefix}icp$bit ${prefix}icp$bit 0 [expr {$value ? "{vdd}" : 0}]"
+    set pump_code [band_value $band pump_code]
+    foreach bit {2 1 0} {
+        lappend lines "vicp$bit icp$bit 0 [level [expr {($pump_code >> $bit) & 1}]]"
     }
-    lappend lines "v${prefix}band ${prefix}band 0 {vdd}"
-    lappend lines "v${prefix}en_bias ${prefix}en_bias 0 {vdd}"
-    lappend lines "v${prefix}en_low ${prefix}en_low 0 0"
-    lappend lines "v${prefix}en_high ${prefix}en_high 0 {vdd}"
+    lappend lines "vband band 0 [level [band_value $band band]]"
+    lappend lines "ven_bias en_bias 0 {vdd}"
+    lappend lines "ven_low en_low 0 [level [band_value $band en_low]]"
+    lappend lines "ven_high en_high 0 [level [band_value $band en_high]]"
     return [join $lines \n]
 }
 
@@ -93,82 +127,150 @@ proc crossings {path column_a column_b} {
     return $found
 }
 
-# Mean frequency of the crossings between two times
-proc frequency {times from to} {
-    set inside {}
+# Crossings between two times
+proc inside {times from to} {
+    set kept {}
     foreach time $times {
         if {$time >= $from && $time <= $to} {
-            lappend inside $time
+            lappend kept $time
         }
     }
-    if {[llength $inside] < 5} {
+    if {[llength $kept] < 5} {
         sim::fail "too few oscillator periods between [expr {$from * 1e9}] and [expr {$to * 1e9}] ns"
     }
-    return [expr {([llength $inside] - 1) / ([lindex $inside end] - [lindex $inside 0])}]
+    return $kept
 }
 
-# Oscillator with its loads, stepped through (code, vctrl) pairs
-proc oscillator_deck {name steps step} {
-    global dir vdd
-    set deck [deck_start "oscillator for the lock point"]
-    append deck "\nvsupply vdd 0 {vdd}\n"
-    append deck "[logic_levels "" 0]\n"
+proc frequency {times from to} {
+    set kept [inside $times $from $to]
+    return [expr {([llength $kept] - 1) / ([lindex $kept end] - [lindex $kept 0])}]
+}
 
-    # Step the bank bits and vctrl as the logic and a held filter would
-    set sources {}
-    foreach bit {4 3 2 1 0} {
-        dict set sources bank$bit {}
+# Mean of a column over whole oscillator periods between two times, and the
+# column's change over them
+proc period_average {path column times from to} {
+    set kept [inside $times $from $to]
+    set begin [lindex $kept 0]
+    set end [lindex $kept end]
+    set handle [open $path r]
+    gets $handle header
+    set index [lsearch -exact [regexp -all -inline {\S+} $header] $column]
+    if {$index < 0} {
+        sim::fail "$path has no column $column"
     }
-    dict set sources vctrl {}
-    set time 0
-    foreach {code vctrl_value} $steps {
-        foreach bit {4 3 2 1 0} {
-            set level [expr {($code >> $bit) & 1 ? $vdd : 0}]
-            dict lappend sources bank$bit [format "%.5gn %g %.5gn %g" [expr {$time * 1e9}] $level \
-                [expr {($time + $step - 20e-12) * 1e9}] $level]
+    set area 0.0
+    set first ""
+    set last_time ""
+    while {[gets $handle line] >= 0} {
+        set fields [regexp -all -inline {\S+} $line]
+        set time [lindex $fields 0]
+        set value [lindex $fields $index]
+        if {$last_time ne "" && $time > $begin && $last_time < $end} {
+            set t0 [expr {max($last_time, $begin)}]
+            set t1 [expr {min($time, $end)}]
+            set slope [expr {($value - $last_value) / ($time - $last_time)}]
+            set v0 [expr {$last_value + $slope * ($t0 - $last_time)}]
+            set v1 [expr {$last_value + $slope * ($t1 - $last_time)}]
+            set area [expr {$area + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+            if {$first eq ""} {
+                set first $v0
+            }
+            set final $v1
         }
-        dict lappend sources vctrl [format "%.5gn %g %.5gn %g" [expr {$time * 1e9}] $vctrl_value \
-            [expr {($time + $step - 20e-12) * 1e9}] $vctrl_value]
-        set time [expr {$time + $step}]
+        set last_time $time
+        set last_value $value
     }
+    close $handle
+    return [list [expr {$area / ($end - $begin)}] [expr {$final - $first}] [expr {$end - $begin}]]
+}
+
+# Oscillator with its loads and the idle pump on vctrl, one transient from
+# its own operating point for each point (code, vctrl at the start, vctrl at
+# the end of a ramp)
+# A code change inside a transient takes far longer to settle than a start
+# from the operating point, because the switched capacitors' nodes are held
+# by weak devices, so every point starts afresh.
+set point_stop 5e-9
+set ramp_start 5e-9
+set ramp_stop 8e-9
+set settle_from 2.5e-9
+proc oscillator_deck {name band points {stop ""}} {
+    global dir vdd point_stop ramp_start ramp_stop
+    if {$stop eq ""} {
+        set stop $point_stop
+    }
+    set deck [deck_start "oscillator for the lock point, $band band"]
+    append deck "\nvsupply vdd 0 {vdd}\n"
+    append deck "[logic_levels $band 0]\n"
+
+    # Bank bits and vctrl from parameters, set for each point
+    append deck ".param bit4=0 bit3=0 bit2=0 bit1=0 bit0=0 vstart=0.6 vend=0.6\n"
     foreach bit {4 3 2 1 0} {
         regsub "vbank$bit bank$bit 0 \\S+\n" $deck "" deck
-        append deck "vbank$bit bank$bit 0 pwl([join [dict get $sources bank$bit] " "])\n"
+        append deck "vbank$bit bank$bit 0 {bit$bit*vdd}\n"
     }
-    append deck "vcontrol vctrl 0 pwl([join [dict get $sources vctrl] " "])\n"
+    append deck "vcontrol vctrl 0 pwl(0 {vstart} $ramp_start {vstart} $ramp_stop {vend})\n"
 
     append deck "xbias en_bias ib_gm_low ib_gm_high ib_divbuf ib_outbuf iref_cp vdd 0 bias\n"
     append deck "xvco a_p a_n b_p b_n vctrl bank4 bank3 bank2 bank1 bank0 en_low en_high ib_gm_low ib_gm_high vdd 0 vco\n"
     append deck "xdivbuf a_p a_n b_p b_n band ib_divbuf div_p div_n vdd 0 div_buffer\n"
     append deck "xout a_p a_n b_p b_n band ib_outbuf clk_out clk_out_b vdd 0 out_buffer\n"
     append deck "cout clk_out 0 100f\ncout_b clk_out_b 0 100f\ncdiv_p div_p 0 10f\ncdiv_n div_n 0 10f\n"
-    append deck "[kick {}]\n"
+    append deck "vloop_open loop_open 0 0\n"
+    append deck "xpump 0 vdd 0 vdd vctrl icp2 icp1 icp0 loop_open iref_cp vdd 0 charge_pump\n"
+    append deck "[kick {} 0.02]\n"
     append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
-    append deck "tran $::step [format %.4gn [expr {$time * 1e9}]]\n"
-    append deck "let osc_p = v(b_p)\nlet osc_n = v(b_n)\n"
-    append deck "wrdata [file join $dir $name.dat] osc_p osc_n\n.endc\n.end\n"
+    set section [expr {[band_value $band band] ? "b" : "a"}]
+    set paths {}
+    set index 0
+    foreach {code from to} $points {
+        foreach bit {4 3 2 1 0} {
+            append deck "alterparam bit$bit=[expr {($code >> $bit) & 1}]\n"
+        }
+        append deck "alterparam vstart=$from\nalterparam vend=$to\nreset\n"
+        append deck "tran $::step [format %.4gn [expr {$stop * 1e9}]]\n"
+        append deck "let osc_p = v(${section}_p)\nlet osc_n = v(${section}_n)\nlet control = i(vcontrol)\n"
+        set path [file join $dir ${name}_[incr index].dat]
+        append deck "wrdata $path osc_p osc_n vctrl control\ndestroy all\n"
+        lappend paths $path
+    }
+    append deck ".endc\n.end\n"
     sim::run $name $deck
+    return $paths
+}
 
-    # Frequency of each step after it settles
-    set times [crossings [file join $dir $name.dat] osc_p osc_n]
+# Settled frequency of each point, checked on both halves of its window
+proc point_frequencies {paths {to ""}} {
+    global settle_from point_stop
+    if {$to eq ""} {
+        set to $point_stop
+    }
+    set middle [expr {0.5 * ($settle_from + $to)}]
     set found {}
-    for {set index 0} {$index < [llength $steps] / 2} {incr index} {
-        lappend found [frequency $times [expr {$index * $step + 1.2e-9}] [expr {($index + 1) * $step - 0.1e-9}]]
+    foreach path $paths {
+        set times [crossings $path osc_p osc_n]
+        set early [frequency $times $settle_from $middle]
+        set late [frequency $times $middle $to]
+        if {abs($late / $early - 1) > 2e-4} {
+            sim::fail "[file tail $path]: the oscillator moves [format %.1e [expr {$late / $early - 1}]] within its window"
+        }
+        lappend found [frequency $times $settle_from $to]
     }
     return $found
 }
 
 # Start both sections a little away from rest, so no kick source is needed.
 # The coil is a short at DC, so the offset sets its current at the start:
-# keep it small.
-proc kick {prefix} {
+# keep it small. The oscillator points take 20 mV, which settles the
+# frequency a nanosecond sooner.
+proc kick {prefix {size 0.002}} {
     global behavioural
     if {"vco" in $behavioural} {
         return ""
     }
     set lines {}
     foreach section {a b} {
-        lappend lines "v(${prefix}${section}_p)={vdd+0.002} v(${prefix}${section}_n)={vdd-0.002}"
+        lappend lines "v(${prefix}${section}_p)={vdd+$size} v(${prefix}${section}_n)={vdd-$size}"
     }
     return ".ic [join $lines " "]"
 }
@@ -188,75 +290,414 @@ proc idle_detector {prefix} {
     return ".ic [join $lines " "]"
 }
 
-# Pick the code the bank search ends on
-# A coarse sweep finds where the target lies, and a fine one picks the code
-# nearest to it at the preset, as the search does, and gives the gain there.
-set started [clock seconds]
-set code_step 3e-9
-set coarse {0 0 10 20 31}
-set steps {}
-foreach code $coarse {
-    lappend steps $code $preset
-}
-set frequencies [lrange [oscillator_deck code_coarse $steps $code_step] 1 end]
-set guess [lindex $coarse end]
-foreach code [lrange $coarse 1 end-1] next [lrange $coarse 2 end] \
-        upper [lrange $frequencies 0 end-1] lower [lrange $frequencies 1 end] {
-    puts [format "code %2d at preset: %.1f MHz" $code [expr {$upper / 1e6}]]
-    if {$upper >= $target && $lower < $target} {
-        set guess [expr {round($code + ($next - $code) * ($upper - $target) / ($upper - $lower))}]
+# Choose the code the bank search ends on, and the lock point on it
+# The search steps up from the slowest code (31) and keeps the first code at
+# or above the target or the one below it, whichever is nearer. Counts are
+# taken here without their one-count quantisation. A coarse run finds where
+# the target lies, and a fine one applies the rule to its neighbours. Codes
+# slower than the fine run's are taken to stay below the target, since a
+# step between codes is negative only at a carry and then by far less than
+# a code's spacing (oscillator bench).
+proc search_code {band} {
+    global preset
+    set target [target_hz $band]
+    set delta 0.025
+    set coarse {31 20 10 0}
+    set points {}
+    foreach code $coarse {
+        lappend points $code $preset $preset
     }
-}
-set guess [expr {min(max($guess, 1), 30)}]
-
-set delta 0.05
-set steps [list [expr {$guess - 1}] $preset [expr {$guess - 1}] $preset $guess $preset [expr {$guess + 1}] $preset \
-    $guess [expr {$preset - $delta}] $guess [expr {$preset + $delta}]]
-lassign [oscillator_deck code_fine $steps $code_step] -> below centre above low_frequency high_frequency
-set best_code $guess
-set best_distance 1e30
-foreach code [list [expr {$guess - 1}] $guess [expr {$guess + 1}]] frequency [list $below $centre $above] {
-    puts [format "code %2d at preset: %.1f MHz" $code [expr {$frequency / 1e6}]]
-    if {abs($frequency - $target) < $best_distance} {
-        set best_distance [expr {abs($frequency - $target)}]
-        set best_code $code
-        set best_frequency $frequency
+    set frequencies [point_frequencies [oscillator_deck ${band}_code_coarse $band $points]]
+    foreach code $coarse frequency $frequencies {
+        puts [format "%s band code %2d at preset: %.2f MHz" $band $code [expr {$frequency / 1e6}]]
     }
-}
-sim::figure tran_bank_code $best_code %d
+    if {[lindex $frequencies 0] >= $target || [lindex $frequencies end] < $target} {
+        sim::fail "$band band codes 31 to 0 do not bracket [expr {$target / 1e6}] MHz at the preset"
+    }
+    foreach slow [lrange $coarse 0 end-1] fast [lrange $coarse 1 end] \
+            lower [lrange $frequencies 0 end-1] upper [lrange $frequencies 1 end] {
+        if {$lower < $target && $upper >= $target} {
+            set guess [expr {round($slow + ($fast - $slow) * ($target - $lower) / ($upper - $lower))}]
+        }
+    }
 
-# Estimate vctrl for 7.5 GHz from the gain at the guess
-set slope [expr {($high_frequency - $low_frequency) / (2 * $delta)}]
-if {$slope <= 0} {
-    sim::fail "oscillator gain is not positive at code $guess"
+    # Walk the fine run until the step from below target to above lies inside it
+    for {set attempt 1} {$attempt <= 3} {incr attempt} {
+        set guess [expr {min(max($guess, 1), 30)}]
+        set codes [list [expr {$guess + 1}] $guess [expr {$guess - 1}]]
+        set points {}
+        foreach code $codes {
+            lappend points $code $preset $preset
+        }
+        lappend points $guess [expr {$preset - $delta}] [expr {$preset - $delta}] \
+            $guess [expr {$preset + $delta}] [expr {$preset + $delta}]
+        set measured [point_frequencies [oscillator_deck ${band}_code_fine_$attempt $band $points]]
+        set fine [lrange $measured 0 2]
+        set gain [expr {([lindex $measured 4] - [lindex $measured 3]) / (2 * $delta)}]
+        foreach code $codes frequency $fine {
+            puts [format "%s band code %2d at preset: %.2f MHz" $band $code [expr {$frequency / 1e6}]]
+        }
+        if {[lindex $fine 0] >= $target} {
+            incr guess
+        } elseif {[lindex $fine end] < $target} {
+            incr guess -1
+        } else {
+            break
+        }
+    }
+    if {[lindex $fine 0] >= $target || [lindex $fine end] < $target} {
+        sim::fail "$band band: no step across the target near code $guess after three runs"
+    }
+    foreach below [lrange $codes 0 end-1] above [lrange $codes 1 end] \
+            f_below [lrange $fine 0 end-1] f_above [lrange $fine 1 end] {
+        if {$f_below < $target && $f_above >= $target} {
+            if {$target - $f_below < $f_above - $target} {
+                set chosen [list $below $f_below]
+            } else {
+                set chosen [list $above $f_above]
+            }
+            break
+        }
+    }
+    if {$gain <= 0} {
+        sim::fail "$band band: oscillator gain is not positive at code $guess"
+    }
+    lassign $chosen code f_preset
+    return [list $code $f_preset $gain]
 }
-set lock_vctrl [expr {$preset + ($target - $best_frequency) / $slope}]
-puts [format "Kvco %.0f MHz/V, lock vctrl %.4f V" [expr {$slope / 1e6}] $lock_vctrl]
 
-# Whole PLL with its logic outputs tied at the chosen code
-proc pll_deck {title code} {
+# Lock point, gain and vctrl load on the chosen code
+# A point either side of the estimate gives the gain, and the lock point
+# lies between them. The first point then ramps to the second, and the load
+# is the ramp's charge over whole oscillator periods, less the steady
+# current before it, over the change of vctrl.
+proc lock_point {band code f_preset guess_gain} {
+    global preset ramp_start ramp_stop settle_from
+    set target [target_hz $band]
+    set delta 0.025
+    set centre [expr {$preset + ($target - $f_preset) / $guess_gain}]
+    set low [expr {$centre - $delta}]
+    set high [expr {$centre + $delta}]
+    set ramp_path [oscillator_deck ${band}_ramp $band [list $code $low $high] [expr {$ramp_stop + 0.3e-9}]]
+    lassign [point_frequencies $ramp_path $ramp_start] f_low
+    lassign [point_frequencies [oscillator_deck ${band}_lock $band [list $code $high $high]]] f_high
+    set gain [expr {($f_high - $f_low) / (2 * $delta)}]
+    if {$gain <= 0} {
+        sim::fail "$band band: oscillator gain is not positive at code $code"
+    }
+    set lock [expr {$low + ($target - $f_low) / $gain}]
+    if {abs($lock - $centre) > $delta} {
+        sim::fail "$band band: the lock point [format %.4f $lock] V lies outside the gain points"
+    }
+
+    # Load from the ramp, current taken into the source
+    set path [lindex $ramp_path 0]
+    set times [crossings $path osc_p osc_n]
+    lassign [period_average $path control $times $settle_from $ramp_start] flat
+    lassign [period_average $path control $times [expr {$ramp_start + 0.2e-9}] [expr {$ramp_stop - 0.2e-9}]] ramp
+    lassign [period_average $path vctrl $times [expr {$ramp_start + 0.2e-9}] [expr {$ramp_stop - 0.2e-9}]] -> rise span
+    set load [expr {-($ramp - $flat) * $span / $rise}]
+    if {$load <= 0} {
+        sim::fail "$band band: vctrl load [format %.3g $load] F is not positive"
+    }
+    puts [format "%s band code %d: %.2f MHz at %.4f V, %.2f MHz at %.4f V, lock %.5f V" $band $code \
+        [expr {$f_low / 1e6}] $low [expr {$f_high / 1e6}] $high $lock]
+    return [list $lock $gain $load]
+}
+
+# Value of a SPICE number with its scale suffix
+proc spice_number {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(t|g|meg|k|m|u|n|p|f)?} $text -> mantissa suffix]} {
+        sim::fail "cannot read the SPICE number $text"
+    }
+    set scale [expr {$suffix eq "" ? 1 : [dict get $scales [string tolower $suffix]]}]
+    return [expr {$mantissa * $scale}]
+}
+
+# Capacitance on vctrl inside the pll level besides the blocks
+proc wire_load {} {
+    set total 0
+    set found 0
+    foreach line [split [sim::read [file join $sim::root spice pll.spice]] \n] {
+        if {[regexp -nocase {^c\S*\s+vctrl\s+vss\s+(\S+)\s*$} $line -> value]} {
+            set total [expr {$total + [spice_number $value]}]
+            incr found
+        }
+    }
+    if {!$found} {
+        sim::fail "no wire load on vctrl in spice/pll.spice"
+    }
+    return $total
+}
+
+# Pump currents at each band's lock point, and the filter from an AC run
+# The pump reference comes from the bias cell, as in the loop. Unused bias
+# outputs go to diode loads like the blocks they feed.
+proc block_values {locks} {
+    set deck "* pump currents and loop filter\n[sim::includes stdcells]\n"
+    append deck "vdd vdd 0 {vdd}\nven en_bias 0 {vdd}\nvloop_open loop_open 0 0\n"
+    append deck "xbias en_bias ib_gm_low ib_gm_high ib_divbuf ib_outbuf iref_cp vdd 0 bias\n"
+    foreach name {ib_gm_low ib_gm_high ib_divbuf ib_outbuf} {
+        append deck "xload_$name $name $name 0 0 sg13_lv_nmos w=10u l=0.5u ng=2\n"
+    }
+    append deck "vup up 0 0\nvup_b up_b 0 {vdd}\nvdn dn 0 0\nvdn_b dn_b 0 {vdd}\n"
+    append deck "vicp2 icp2 0 0\nvicp1 icp1 0 0\nvicp0 icp0 0 0\n"
+    append deck "vhold vctrl 0 0.6\n"
+    append deck "xpump up up_b dn dn_b vctrl icp2 icp1 icp0 loop_open iref_cp vdd 0 charge_pump\n"
+    append deck "vfilter filter 0 dc 0.6 ac 1\nxfilter filter 0 loop_filter\n"
+
+    # Hold vctrl at each lock point with up, then dn, asserted
+    set control {"op" "let vsupply = v(vdd)" "set supply = \$&vsupply"}
+    set prints {}
+    foreach band [dict keys $locks] {
+        set lock [dict get $locks $band]
+        set pump_code [band_value $band pump_code]
+        foreach bit {2 1 0} {
+            lappend control "alter vicp$bit dc = [expr {($pump_code >> $bit) & 1 ? "\$supply" : 0}]"
+        }
+        lappend control "alter vhold dc = $lock" "alter vfilter dc = $lock"
+        lappend control "alter vup dc = \$supply" "alter vup_b dc = 0" "op" \
+            "let icp_up_$band = vhold#branch" "set icp_up_$band = \$&icp_up_$band"
+        lappend control "alter vup dc = 0" "alter vup_b dc = \$supply"
+        lappend control "alter vdn dc = \$supply" "alter vdn_b dc = 0" "op" \
+            "let icp_dn_$band = -vhold#branch" "set icp_dn_$band = \$&icp_dn_$band"
+        lappend control "alter vdn dc = 0" "alter vdn_b dc = \$supply"
+
+        # Fit R, C1 and C2 exactly at one frequency near the loop bandwidth
+        lappend control "ac lin 1 3meg 3meg" \
+            "let z_current = vfilter#branch" \
+            "let z_node = v(xfilter.vzero)" \
+            "let omega = 2 * pi * 3e6" \
+            "let filter_r = real(1 - z_node) / real(-z_current)" \
+            "let filter_c2 = (imag(-z_current) + imag(z_node) / filter_r) / omega" \
+            "let filter_c1 = imag((1 - z_node) / z_node) / (filter_r * omega)" \
+            "set r_$band = \$&filter_r" "set c1_$band = \$&filter_c1" "set c2_$band = \$&filter_c2"
+        foreach name [list icp_up_$band icp_dn_$band r_$band c1_$band c2_$band] {
+            lappend prints "echo $name = \$$name"
+        }
+    }
+    append deck ".control\n[join [concat $control $prints] \n]\n.endc\n.end\n"
+    return [sim::values [sim::run blocks $deck]]
+}
+
+# Phase detector and pump at each band's lock point, two phase errors
+# Reference and feedback come through the reference's source impedance with
+# real edges, each with the halver load and wire of the pll level. Each copy
+# has its own bias cell, as one bias serves one pump.
+set offset_errors {-20 20}
+proc detector_values {locks} {
+    global offset_errors
+    set deck "* phase detector and pump, static offset\n[sim::includes stdcells]\n"
+    append deck "vdd vdd 0 {vdd}\nven en_bias 0 {vdd}\nvloop_open loop_open 0 0\nvlow low 0 0\nvhigh high 0 {vdd}\n"
+    append deck "vref ref_source 0 pulse(0 {vdd} 1n 40p 40p 1.96n 4n)\n"
+    set measures {}
+    foreach band [dict keys $locks] {
+        set pump_code [band_value $band pump_code]
+        set bits {}
+        foreach bit {2 1 0} {
+            lappend bits [expr {($pump_code >> $bit) & 1 ? "high" : "low"}]
+        }
+        foreach error $offset_errors {
+            set tag ${band}_[string map {- m} $error]
+            append deck "vfb_$tag fb_source_$tag 0 pulse(0 {vdd} [expr {1e-9 + $error * 1e-12}] 40p 40p 1.96n 4n)\n"
+            append deck "rref_$tag ref_source ref_$tag 50\nrfb_$tag fb_source_$tag fb_$tag 50\n"
+            foreach node [list ref_$tag fb_$tag] {
+                append deck "x${node}_half $node ${node}_half vdd 0 clock_halver\nc${node}_half ${node}_half 0 5f\n"
+                append deck "c${node}_wire $node 0 10f\n"
+            }
+            append deck "xpfd_$tag ref_$tag fb_$tag up_$tag up_b_$tag dn_$tag dn_b_$tag vdd 0 pfd\n"
+            append deck "xbias_$tag en_bias ib1_$tag ib2_$tag ib3_$tag ib4_$tag iref_$tag vdd 0 bias\n"
+            foreach index {1 2 3 4} {
+                append deck "xload${index}_$tag ib${index}_$tag ib${index}_$tag 0 0 sg13_lv_nmos w=10u l=0.5u ng=2\n"
+            }
+            append deck "vhold_$tag vctrl_$tag 0 [dict get $locks $band]\n"
+            append deck "xpump_$tag up_$tag up_b_$tag dn_$tag dn_b_$tag vctrl_$tag [join $bits] loop_open iref_$tag vdd 0 charge_pump\n"
+            lappend measures "meas tran charge_$tag integ i(vhold_$tag) from=8.8n to=12.8n"
+            if {$error == [lindex $offset_errors end]} {
+                foreach signal {up dn} {
+                    lappend measures "meas tran ${signal}_rise_$band when v(${signal}_$tag)=v(half) rise=1 from=8.5n"
+                    lappend measures "meas tran ${signal}_fall_$band when v(${signal}_$tag)=v(half) fall=1 from=8.5n"
+                }
+            }
+        }
+    }
+    append deck "ehalf half 0 vdd 0 0.5\n"
+    append deck ".option method=trap klu\n.tran 1p 13n 0 3.3p\n"
+    append deck ".control\nrun\n[join $measures \n]\n.endc\n.end\n"
+    return [sim::values [sim::run detector $deck]]
+}
+
+# Parameters of one band for the model
+proc band_parameters {band search lock blocks detector wire} {
+    global offset_errors
+    lassign $search code f_preset
+    lassign $lock lock_vctrl gain load
+    set up [sim::value $blocks icp_up_$band]
+    set dn [sim::value $blocks icp_dn_$band]
+    if {$up <= 0 || $dn <= 0} {
+        sim::fail "$band band: pump currents up [format %.3g $up] A and dn [format %.3g $dn] A are not both positive"
+    }
+
+    # Zero of the net charge against the phase error, by a straight fit
+    set sum_e 0.0
+    set sum_q 0.0
+    set sum_ee 0.0
+    set sum_eq 0.0
+    foreach error $offset_errors {
+        set charge [sim::value $detector charge_${band}_[string map {- m} $error]]
+        set seconds [expr {$error * 1e-12}]
+        set sum_e [expr {$sum_e + $seconds}]
+        set sum_q [expr {$sum_q + $charge}]
+        set sum_ee [expr {$sum_ee + $seconds * $seconds}]
+        set sum_eq [expr {$sum_eq + $seconds * $charge}]
+    }
+    set count [llength $offset_errors]
+    set slope [expr {($count * $sum_eq - $sum_e * $sum_q) / ($count * $sum_ee - $sum_e * $sum_e)}]
+    set intercept [expr {($sum_q - $slope * $sum_e) / $count}]
+    if {$slope <= 0} {
+        sim::fail "$band band: the net charge does not rise with a late feedback edge"
+    }
+    set offset [expr {-$intercept / $slope}]
+
+    # Reset pulse: both currents on together
+    set overlap [expr {min([sim::value $detector up_fall_$band], [sim::value $detector dn_fall_$band])
+        - max([sim::value $detector up_rise_$band], [sim::value $detector dn_rise_$band])}]
+    if {$overlap <= 0} {
+        sim::fail "$band band: up and dn never overlap"
+    }
+
+    sim::figure ${band}_code $code %d
+    sim::figure ${band}_f_preset_mhz [expr {$f_preset / 1e6}] %.3f
+    sim::figure ${band}_lock_vctrl_v $lock_vctrl %.5f
+    sim::figure ${band}_kvco_mhz_per_v [expr {$gain / 1e6}] %.1f
+    sim::figure ${band}_vctrl_load_pf [expr {($load + $wire) * 1e12}] %.4f
+    sim::figure ${band}_icp_up_ua [expr {$up * 1e6}] %.3f
+    sim::figure ${band}_icp_dn_ua [expr {$dn * 1e6}] %.3f
+    sim::figure ${band}_filter_r_kohm [expr {[sim::value $blocks r_$band] / 1e3}] %.4f
+    sim::figure ${band}_filter_c1_pf [expr {[sim::value $blocks c1_$band] * 1e12}] %.3f
+    sim::figure ${band}_filter_c2_pf [expr {[sim::value $blocks c2_$band] * 1e12}] %.4f
+    sim::figure ${band}_reset_pulse_ps [expr {$overlap * 1e12}] %.1f
+    sim::figure ${band}_detector_gain [expr {$slope / (0.5 * ($up + $dn))}] %.3f
+    sim::figure ${band}_offset_ps [expr {$offset * 1e12}] %.2f
+
+    return [dict create \
+        ratio [band_value $band ratio] code $code lock_vctrl_v $lock_vctrl kvco_hz_per_v $gain \
+        f_preset_hz $f_preset icp_up_a $up icp_dn_a $dn \
+        r_ohm [sim::value $blocks r_$band] c1_f [sim::value $blocks c1_$band] c2_f [sim::value $blocks c2_$band] \
+        c_load_f [expr {$load + $wire}] reset_pulse_s $overlap offset_s $offset phase_window_s $overlap]
+}
+
+proc json_number {value} {
+    if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
+        sim::fail "parameter $value is not a finite number"
+    }
+    return [format %.10g $value]
+}
+
+proc write_parameters {path corner parameters} {
+    global reference_period preset vctrl_min vctrl_max
+    set bands {}
+    foreach band [dict keys $parameters] {
+        set fields {}
+        dict for {key value} [dict get $parameters $band] {
+            lappend fields "      \"$key\": [json_number $value]"
+        }
+        lappend bands "    \"$band\": {\n[join $fields ",\n"]\n    }"
+    }
+    set text "{\n  \"corner\": \"$corner\",\n"
+    append text "  \"reference_hz\": [json_number [expr {1 / $reference_period}]],\n"
+    append text "  \"preset_vctrl_v\": [json_number $preset],\n"
+    append text "  \"vctrl_min_v\": [json_number $vctrl_min], \"vctrl_max_v\": [json_number $vctrl_max],\n"
+    append text "  \"bands\": {\n[join $bands ",\n"]\n  }\n}\n"
+    sim::write $path $text
+}
+
+# Run a Python step and print its figures, failing on any error
+proc python_step {what args} {
+    puts "running $what"
+    flush stdout
+    if {[catch {exec -ignorestderr python3 {*}$args 2>@1} output]} {
+        sim::fail "$what failed: $output"
+    }
+    puts $output
+    return [sim::values $output]
+}
+
+# Measure every block of both bands
+set searches {}
+set locks {}
+set lock_vctrls {}
+foreach band {low high} {
+    set search [search_code $band]
+    lassign $search code f_preset guess_gain
+    dict set searches $band $search
+    dict set locks $band [lock_point $band $code $f_preset $guess_gain]
+    dict set lock_vctrls $band [lindex [dict get $locks $band] 0]
+}
+set blocks [block_values $lock_vctrls]
+set detector [detector_values $lock_vctrls]
+set wire [wire_load]
+set parameters {}
+foreach band {low high} {
+    dict set parameters $band [band_parameters $band [dict get $searches $band] [dict get $locks $band] $blocks $detector $wire]
+}
+puts "phase window taken as the reset pulse until the lock_window cell is measured"
+set parameter_path [file join $dir parameters.json]
+write_parameters $parameter_path $sim::corner $parameters
+python_step "the phase-domain model" -m model.loop figures --params $parameter_path
+
+if {$stage eq "model"} {
+    sim::figure bench_seconds [expr {([clock milliseconds] - $started) / 1000.0}] %.0f
+    exit 0
+}
+
+# Ports of the pll level, in order, from its subcircuit line
+proc pll_ports {} {
+    set text [sim::read [file join $sim::root spice pll.spice]]
+    if {![regexp -nocase {(?n)^\.subckt\s+pll\s+(.*(?:\n\+.*)*)} $text -> ports]} {
+        sim::fail "spice/pll.spice has no pll subcircuit"
+    }
+    return [regexp -all -inline {[^\s+]+} $ports]
+}
+
+# Whole PLL with its logic outputs tied at a code
+# Every port of the pll level must have a net here, so a new port fails
+# the bench until it is given one.
+proc pll_deck {title band code} {
+    global pll_connections
+    set logic_nets {band bank4 bank3 bank2 bank1 bank0 icp2 icp1 icp0 en_bias en_low en_high}
     set deck [deck_start $title]
-    append deck "\nvsupply vdd 0 {vdd}\n"
-    append deck "[logic_levels "" $code]\n"
-    append deck "vloop_open loop_open 0 0\n"
-    append deck "xpll ref_pin band bank4 bank3 bank2 bank1 bank0 icp2 icp1 icp0 en_bias en_low en_high"
-    append deck " loop_open vctrl clk_out clk_out_b clk_half fb_half vdd 0 pll\n"
-    append deck "cout clk_out 0 100f\ncout_b clk_out_b 0 100f\n"
-    append deck "cclk_half clk_half 0 5f\ncfb_half fb_half 0 5f\n"
+    append deck "\nvsupply vdd 0 {vdd}\n[logic_levels $band $code]\n"
+    set nets {}
+    foreach port [pll_ports] {
+        if {$port in $logic_nets} {
+            lappend nets $port
+        } elseif {[dict exists $pll_connections $port]} {
+            lassign [dict get $pll_connections $port] net line
+            lappend nets $net
+            if {$line ne ""} {
+                append deck "$line\n"
+            }
+        } else {
+            sim::fail "pll port $port has no connection in the loop bench"
+        }
+    }
+    append deck "xpll [join $nets] pll\n"
     append deck "rsource ref_source ref_pin 50\n"
     return $deck
 }
 
 # Reference edges: a PWL with 40 ps ramps behind the source resistance
-proc reference_source {edges stop} {
+proc reference_source {edges} {
     global vdd reference_period
     set ramp 40e-12
     set points [list "0 0"]
     foreach edge $edges {
         set rise [expr {max($edge - $ramp / 2, 1e-12)}]
         set fall [expr {$rise + $reference_period / 2}]
-        foreach {time level} [list $rise 0 [expr {$rise + $ramp}] $vdd $fall $vdd [expr {$fall + $ramp}] 0] {
-            lappend points [format "%.6gp %g" [expr {$time * 1e12}] $level]
+        foreach {time high} [list $rise 0 [expr {$rise + $ramp}] $vdd $fall $vdd [expr {$fall + $ramp}] 0] {
+            lappend points [format "%.6gp %g" [expr {$time * 1e12}] $high]
         }
     }
     return "vreference ref_source 0 pwl([join $points " "])"
@@ -289,22 +730,6 @@ proc edges {path column} {
     return $found
 }
 
-# Run the loop open with vctrl held, for the phase of the feedback
-proc phase_run {name code vctrl_value stop} {
-    global dir
-    set deck [pll_deck "feedback phase with vctrl held" $code]
-    append deck "vhold vctrl 0 $vctrl_value\n"
-    append deck "vreference ref_source 0 0\n"
-    append deck "[kick xpll.]\n"
-    append deck ".ic v(xpll.xfilter.vzero)=$vctrl_value\n"
-    append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
-    append deck "tran $::step [format %.4gn [expr {$stop * 1e9}]]\n"
-    append deck "let fb = v(xpll.fb)\n"
-    append deck "wrdata [file join $dir $name.dat] fb\n.endc\n.end\n"
-    sim::run $name $deck
-    return [edges [file join $dir $name.dat] fb]
-}
-
 # Fit the feedback edges after the warm-up to a straight line
 # Returns the time of the first edge after the warm-up and the period.
 proc fit_phase {fb_edges} {
@@ -333,74 +758,211 @@ proc fit_phase {fb_edges} {
     return [list [expr {$mean_time - $mean_index * $period}] $period]
 }
 
-# Refine vctrl on the oscillator alone, then correct it once on the whole PLL
-# The trapezoidal rule shortens the period by about 0.1% at 50 steps a cycle,
-# and by less where fast edges in the divider cut the steps, so the whole PLL
-# runs a few 1e-4 faster than the oscillator alone at the same vctrl. One run
-# of the whole PLL with vctrl held measures that offset and the feedback phase.
+# Closed loop at 7.5 GHz from lock
+set band $loop_band
+set ratio [band_value $band ratio]
+set target [target_hz $band]
+set code [lindex [dict get $searches $band] 0]
+lassign [dict get $locks $band] lock_vctrl gain
+
+# Refine vctrl on the oscillator alone
 for {set attempt 1} {$attempt <= 3} {incr attempt} {
-    set frequency [lindex [oscillator_deck refine_$attempt [list $best_code $lock_vctrl $best_code $lock_vctrl] 5e-9] 1]
+    set frequency [point_frequencies [oscillator_deck refine_$attempt $band [list $code $lock_vctrl $lock_vctrl]]]
     set error [expr {$frequency / $target - 1}]
     puts [format "oscillator %d: vctrl %.5f V, %.3f MHz, error %.2e" $attempt $lock_vctrl [expr {$frequency / 1e6}] $error]
     if {abs($error) < 1e-4} {
         break
     }
-    set lock_vctrl [expr {$lock_vctrl - $error * $target / $slope}]
+    set lock_vctrl [expr {$lock_vctrl - $error * $target / $gain}]
 }
 if {abs($error) >= 1e-4} {
-    sim::fail "the oscillator stays [format %.2e $error] off 7.5 GHz after three corrections"
+    sim::fail "the oscillator stays [format %.2e $error] off [expr {$target / 1e6}] MHz after three corrections"
 }
 
+# Whole PLL with vctrl held, from the same start as the loop run
+proc held_run {name title vctrl_value edges stop measures} {
+    global band code dir step
+    set deck [pll_deck $title $band $code]
+    append deck "vhold vctrl 0 $vctrl_value\n[reference_source $edges]\n"
+    append deck "[kick xpll.]\n"
+    append deck ".ic v(xpll.xfilter.vzero)=$vctrl_value\n"
+    append deck "[idle_detector xpll.xpfd.]\n"
+    append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
+    append deck "tran $step [format %.4gn [expr {$stop * 1e9}]]\n"
+    append deck "[join $measures \n]\n"
+    append deck "let fb = v(xpll.fb)\nlet ref = v(ref_pin)\n"
+    append deck "wrdata [file join $dir $name.dat] fb ref\n.endc\n.end\n"
+    set values [sim::values [sim::run $name $deck]]
+    return [list [edges [file join $dir $name.dat] fb] [edges [file join $dir $name.dat] ref] $values]
+}
+
+# Feedback phase of the whole PLL with vctrl held
+# The oscillator alone and the whole PLL run a few 1e-4 apart at the same
+# vctrl, because the divider's fast edges shorten the time steps. This run
+# measures that offset, every feedback edge before the window, and the
+# delay of the reference pin behind its source.
 set phase_stop [expr {$warmup + 3 * $reference_period}]
-lassign [fit_phase [phase_run phase $best_code $lock_vctrl $phase_stop]] first_edge period
+set probe_edges {}
+for {set edge 1e-9} {$edge < $phase_stop - 1e-9} {set edge [expr {$edge + $reference_period}]} {
+    lappend probe_edges $edge
+}
+set held_vctrl $lock_vctrl
+lassign [held_run phase "feedback phase with vctrl held" $held_vctrl $probe_edges $phase_stop {}] phase_edges pin_edges
+if {[llength $pin_edges] != [llength $probe_edges]} {
+    sim::fail "[llength $pin_edges] reference pin edges for [llength $probe_edges] source edges"
+}
+set pin_delay [expr {([tcl::mathop::+ {*}$pin_edges] - [tcl::mathop::+ {*}$probe_edges]) / [llength $pin_edges]}]
+lassign [fit_phase $phase_edges] first_edge period
 set error [expr {$period / $reference_period - 1}]
-puts [format "whole PLL: vctrl %.5f V, feedback period %.5f ns, error %.2e" $lock_vctrl [expr {$period * 1e9}] $error]
+puts [format "whole PLL: vctrl %.5f V, feedback period %.5f ns, error %.2e, reference pin %.2f ps behind its source" \
+    $lock_vctrl [expr {$period * 1e9}] $error [expr {$pin_delay * 1e12}]]
 if {abs($error) > 2e-3} {
     sim::fail "the whole PLL runs [format %.2e $error] off the oscillator alone"
 }
-set lock_vctrl [expr {$lock_vctrl + $error * $target / $slope}]
+set lock_vctrl [expr {$lock_vctrl + $error * $target / $gain}]
+sim::figure tran_bank_code $code %d
 sim::figure tran_lock_vctrl_v $lock_vctrl %.5f
 
-# Move the first edge by what the corrected frequency gains from the start
-set first_edge [expr {$first_edge * $reference_period / $period}]
-set offset [expr {$first_edge - floor($first_edge / $reference_period) * $reference_period}]
-
-# Reference edges: aligned before the window, 20 ps early from its first cycle
-# The first counted cycle starts at the feedback edge before it, so that edge
-# must come after the tank has reached its amplitude, or the periods counted
-# in it would include the start-up.
-set first [expr {int(ceil(($settled - $offset) / $reference_period)) + 1}]
-set reference_edges {}
-for {set cycle 0} {$cycle <= $first + $cycles + 1} {incr cycle} {
-    set edge [expr {$offset + $cycle * $reference_period}]
-    if {$cycle >= $first} {
-        set edge [expr {$edge - $step_error}]
+# Static offset of the phase detector and pump in place
+# The held run is repeated, so its feedback edges are known, with each
+# reference edge set against its feedback edge: -20 ps for three cycles,
+# then +20 ps for three. The net charge into the held vctrl over the last
+# cycle of each group gives the zero by a straight line, with the loop's own
+# edges at both inputs. The feedback edge is slower than the reference edge,
+# which the short run of the block measurements doesn't have.
+set group 3
+set known {}
+foreach edge $phase_edges {
+    if {$edge > 0.5e-9} {
+        lappend known $edge
     }
-    lappend reference_edges $edge
 }
-set window_start [expr {[lindex $reference_edges $first] - 1e-9}]
-set stop [expr {[lindex $reference_edges end] + 0.5e-9}]
+set offset_edges {}
+set measures {}
+set settings {}
+foreach error {-20e-12 20e-12} {
+    for {set cycle 1} {$cycle <= $group} {incr cycle} {
+        set index [llength $offset_edges]
+        if {$index < [llength $known]} {
+            set feedback [lindex $known $index]
+        } else {
+            set feedback [expr {$first_edge + round(([lindex $known $index-1] - $first_edge) / $period + 1) * $period}]
+            lappend known $feedback
+        }
+        lappend offset_edges [expr {$feedback - $error - $pin_delay}]
+    }
+    set from [expr {[lindex $offset_edges end] - 0.5e-9}]
+    set tag [expr {$error < 0 ? "early" : "late"}]
+    lappend measures "meas tran charge_$tag integ i(vhold) from=[format %.5gn [expr {$from * 1e9}]] to=[format %.5gn [expr {($from + $reference_period) * 1e9}]]"
+    lappend settings $tag [lindex $offset_edges end]
+}
+set offset_stop [expr {[lindex $offset_edges end] + $reference_period - 0.4e-9}]
+lassign [held_run offset "phase detector and pump offset in place" $held_vctrl $offset_edges $offset_stop $measures] \
+    offset_fb offset_pins charges
+
+# Errors as measured at the phase detector inputs
+set points {}
+foreach {tag source_edge} $settings {
+    set pin [expr {$source_edge + $pin_delay}]
+    set nearest ""
+    foreach edge $offset_fb {
+        if {$nearest eq "" || abs($edge - $pin) < abs($nearest - $pin)} {
+            set nearest $edge
+        }
+    }
+    set pin_edge ""
+    foreach edge $offset_pins {
+        if {$pin_edge eq "" || abs($edge - $pin) < abs($pin_edge - $pin)} {
+            set pin_edge $edge
+        }
+    }
+    lappend points [expr {$nearest - $pin_edge}] [sim::value $charges charge_$tag]
+}
+lassign $points early_error early_charge late_error late_charge
+set slope [expr {($late_charge - $early_charge) / ($late_error - $early_error)}]
+if {$slope <= 0} {
+    sim::fail "in place, the net charge does not rise with a late feedback edge"
+}
+set offset [expr {$early_error - $early_charge / $slope}]
+sim::figure loop_offset_early_ps [expr {$early_error * 1e12}] %.2f
+sim::figure loop_offset_late_ps [expr {$late_error * 1e12}] %.2f
+sim::figure loop_offset_early_fc [expr {$early_charge * 1e15}] %.3f
+sim::figure loop_offset_late_fc [expr {$late_charge * 1e15}] %.3f
+sim::figure loop_offset_gain [expr {$slope / (0.5 * ([dict get $parameters $band icp_up_a] + [dict get $parameters $band icp_dn_a]))}] %.3f
+sim::figure loop_offset_ps [expr {$offset * 1e12}] %.2f
+
+# Reference edges
+# Before the window each reference edge meets its feedback edge, taken
+# from the held run and rescaled to the corrected frequency, at the static
+# offset, so the loop starts in lock. From the window on the edges follow
+# the fitted feedback phase, 20 ps early. The first counted cycle starts
+# at the feedback edge before it, which must come after the tank has reached
+# its amplitude.
+set scale [expr {$reference_period / $period}]
+set phase [expr {$first_edge * $scale}]
+set phase [expr {$phase - floor($phase / $reference_period) * $reference_period}]
+set first [expr {int(ceil(($settled - $phase) / $reference_period)) + 1}]
+set window_edge [expr {$phase + $first * $reference_period}]
+set reference_edges {}
+foreach edge $phase_edges {
+    set edge [expr {$edge * $scale}]
+    if {$edge < $window_edge - $reference_period / 2} {
+        lappend reference_edges [expr {$edge - $offset - $pin_delay}]
+    }
+}
+if {[llength $reference_edges] < $first} {
+    sim::fail "[llength $reference_edges] feedback edges before the window, [expr {$first}] expected"
+}
+for {set cycle $first} {$cycle < $first + $cycles} {incr cycle} {
+    lappend reference_edges [expr {$phase + $cycle * $reference_period - $offset - $pin_delay - $step_error}]
+}
+set window_start [expr {$window_edge - 1e-9}]
+set stop [expr {[lindex $reference_edges end] + 1e-9}]
 puts [format "window starts at %.4f ns" [expr {$window_start * 1e9}]]
 
 # Close the loop from lock with the phase step
-set deck [pll_deck "40 reference cycles from lock with a phase step" $best_code]
-append deck "[reference_source $reference_edges $stop]\n"
+set deck [pll_deck "40 reference cycles from lock with a phase step" $band $code]
+append deck "[reference_source $reference_edges]\n"
 append deck "[kick xpll.]\n"
 append deck ".ic v(vctrl)=$lock_vctrl v(xpll.xfilter.vzero)=$lock_vctrl\n"
 append deck "[idle_detector xpll.xpfd.]\n"
 append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
-append deck "tran $::step [format %.4gn [expr {$stop * 1e9}]]\n"
+append deck "tran $step [format %.4gn [expr {$stop * 1e9}]]\n"
+append deck "rusage all\n"
 append deck "let ref = v(ref_pin)\nlet fb = v(xpll.fb)\nlet osc_p = v(xpll.b_p)\nlet osc_n = v(xpll.b_n)\n"
 append deck "let vzero = v(xpll.xfilter.vzero)\nlet supply = -i(vsupply)\n"
 append deck "wrdata [file join $dir loop.dat] ref fb osc_p osc_n vctrl vzero supply\n.endc\n.end\n"
-sim::run loop $deck
+set loop_started [clock milliseconds]
+set log [sim::run loop $deck]
+set loop_seconds [expr {([clock milliseconds] - $loop_started) / 1000.0}]
 
-# Measure the held cycles, sign and power
-set command [list python3 -m model.measure loop --table [file join $dir loop.dat] --vdd $vdd \
-    --ratio $ratio --c1 $filter_c1 --c2 $filter_c2 --cycles $cycles \
-    --start-ns [format %.4f [expr {$window_start * 1e9}]]]
-if {[catch {exec -ignorestderr {*}$command 2>@1} output]} {
-    sim::fail "measurement failed: $output"
+# Split of the run's time, from ngspice's resource report
+sim::figure loop_run_s $loop_seconds %.1f
+foreach {name label} {
+    loop_analysis_s "Transient analysis time" loop_load_s "Transient load time"
+    loop_factor_s "Transient factor time" loop_solve_s "Transient solve time"
+    loop_truncation_s "Transient trunc time" loop_timepoints "Transient timepoints"
+    loop_iterations "Transient iterations" loop_rejected "Rejected timepoints"
+} {
+    if {![regexp -line "^$label\\s*=\\s*(\\S+)" $log -> value]} {
+        sim::fail "no '$label' in the resource report of the loop run"
+    }
+    sim::figure $name $value %.6g
 }
-puts $output
-puts [format "loop bench took %d s" [expr {[clock seconds] - $started}]]
+
+# Held cycles, sign, power and the state at the step
+set filter [dict get $parameters $band]
+set run_path [file join $dir run.json]
+python_step "the loop measurement" -m model.measure loop --table [file join $dir loop.dat] --vdd $vdd \
+    --ratio $ratio --c1 [dict get $filter c1_f] --c2 [expr {[dict get $filter c2_f] + [dict get $filter c_load_f]}] \
+    --cycles $cycles --start-ns [format %.4f [expr {$window_start * 1e9}]] \
+    --step-ps [expr {$step_error * 1e12}] --run-json $run_path
+
+# Model against the transistors, from the measured state, with the offset
+# measured in place
+dict set parameters $band offset_s $offset
+set comparison_path [file join $dir parameters_compare.json]
+write_parameters $comparison_path $sim::corner $parameters
+sim::figure model_offset_used_ps [expr {$offset * 1e12}] %.2f
+python_step "the model comparison" -m model.loop compare --params $comparison_path --band $band --run $run_path
+sim::figure bench_seconds [expr {([clock milliseconds] - $started) / 1000.0}] %.0f

@@ -1,6 +1,7 @@
 # Loop measurement
 
 import argparse
+import json
 import sys
 
 import numpy as np
@@ -10,6 +11,8 @@ HOLD_WINDOW = 30e-12
 SETTLED_ERROR = 10e-12
 SETTLED_CYCLES = 5
 SIGN_CYCLES = 2
+STATE_LEAD = 100e-12
+EVEN_ODD_CYCLES = 10
 
 
 class MeasureError(Exception):
@@ -96,8 +99,8 @@ def rising_edges(time, value, level, arm):
 def measure_loop(table, vdd, ratio, c1, c2, cycles=40, start=0.0, kvco_sign=1, move=0.2e-3):
     if vdd <= 0 or ratio < 1 or c1 < 0 or c2 < 0 or move <= 0:
         raise MeasureError("vdd, ratio and move must be positive, c1 and c2 not negative")
-    if cycles < SETTLED_CYCLES:
-        raise MeasureError(f"at least {SETTLED_CYCLES} cycles are needed, {cycles} asked for")
+    if cycles < max(SETTLED_CYCLES, EVEN_ODD_CYCLES):
+        raise MeasureError(f"at least {max(SETTLED_CYCLES, EVEN_ODD_CYCLES)} cycles are needed, {cycles} asked for")
     if kvco_sign not in (1, -1):
         raise MeasureError(f"Kvco sign must be 1 or -1, not {kvco_sign}")
 
@@ -114,6 +117,7 @@ def measure_loop(table, vdd, ratio, c1, c2, cycles=40, start=0.0, kvco_sign=1, m
     swing = table["osc_p"] - table["osc_n"]
     osc = rising_edges(time, swing, 0.0, -0.05 * np.median(np.abs(swing)))
 
+    ref_before = ref[ref < window_start]
     ref = ref[ref >= window_start]
     ref_cycles = ref.size
     if ref.size < cycles:
@@ -174,6 +178,26 @@ def measure_loop(table, vdd, ratio, c1, c2, cycles=40, start=0.0, kvco_sign=1, m
     settled_error = np.mean(np.abs(error[-SETTLED_CYCLES:]))
     right_sign = int(charge * wanted > 0 and direction * wanted > 0 and settled_error < SETTLED_ERROR)
 
+    # Errors before the window, each ref edge against its nearest fb edge
+    if ref_before.size == 0:
+        raise MeasureError("no ref edge before the window, so the start in lock cannot be judged")
+    after = np.clip(np.searchsorted(fb, ref_before), 1, fb.size - 1)
+    nearest = np.where(np.abs(fb[after] - ref_before) < np.abs(fb[after - 1] - ref_before), after, after - 1)
+    before_errors = fb[nearest] - ref_before
+
+    # Sample the filter just ahead of the first edge pair of the window
+    state_time = min(ref[0], fb[match[0]]) - STATE_LEAD
+    if state_time < time[0]:
+        raise MeasureError("the table starts after the state at the step")
+    state_vctrl = float(np.interp(state_time, time, table["vctrl"]))
+    state_vzero = float(np.interp(state_time, time, table["vzero"]))
+
+    # Compare even and odd cycles over the last ten
+    last = np.arange(cycles - EVEN_ODD_CYCLES, cycles)
+    even = error[last[(last + 1) % 2 == 0]]
+    odd = error[last[(last + 1) % 2 == 1]]
+    even_odd = np.mean(even) - np.mean(odd)
+
     # Average the supply power
     inside = time > window_start
     t = np.concatenate(([window_start], time[inside]))
@@ -199,11 +223,32 @@ def measure_loop(table, vdd, ratio, c1, c2, cycles=40, start=0.0, kvco_sign=1, m
         "tran_charge_fc": charge * 1e15,
         "tran_vctrl_move": direction,
         "tran_power_mw": mean_current * vdd * 1e3,
+        "tran_prewindow_cycles": int(ref_before.size),
+        "tran_prewindow_max_ps": np.max(np.abs(before_errors)) * 1e12,
+        "tran_prewindow_last_ps": before_errors[-1] * 1e12,
+        "tran_state_time_ns": state_time * 1e9,
+        "tran_state_vctrl_v": state_vctrl,
+        "tran_state_vzero_v": state_vzero,
+        "tran_vctrl_minus_vzero_mv": (state_vctrl - state_vzero) * 1e3,
+        "tran_even_odd_ps": even_odd * 1e12,
     }
     width = max(2, len(str(cycles)))
     for k, value in enumerate(error, start=1):
         figures[f"tran_error_ps_{k:0{width}d}"] = value * 1e12
     return figures
+
+
+def run_record(figures, cycles, step):
+    # Transistor response for the model comparison
+    if not np.isfinite(step) or step <= 0:
+        raise MeasureError(f"the step must be a positive number of ps, not {step}")
+    width = max(2, len(str(cycles)))
+    return {
+        "errors_ps": [float(figures[f"tran_error_ps_{k:0{width}d}"]) for k in range(1, cycles + 1)],
+        "step_ps": float(step),
+        "vctrl_v": float(figures["tran_state_vctrl_v"]),
+        "vzero_v": float(figures["tran_state_vzero_v"]),
+    }
 
 
 def format_figures(figures):
@@ -230,6 +275,8 @@ def main(argv=None):
     loop.add_argument("--start-ns", type=float, default=0.0)
     loop.add_argument("--kvco-sign", type=int, default=1, choices=(1, -1))
     loop.add_argument("--move-mv", type=float, default=0.2, help="vctrl excursion taken as its first move")
+    loop.add_argument("--run-json", help="write the errors and the state at the step here, for the model")
+    loop.add_argument("--step-ps", type=float, help="applied phase step, ps, for --run-json")
     options = parser.parse_args(argv)
 
     try:
@@ -245,6 +292,15 @@ def main(argv=None):
             kvco_sign=options.kvco_sign,
             move=options.move_mv * 1e-3,
         )
+        if options.run_json:
+            if options.step_ps is None:
+                raise MeasureError("--run-json needs --step-ps")
+            record = run_record(figures, options.cycles, options.step_ps)
+            try:
+                with open(options.run_json, "w") as handle:
+                    json.dump(record, handle, indent=1)
+            except OSError as error:
+                raise MeasureError(f"cannot write {options.run_json}: {error.strerror}") from None
     except MeasureError as error:
         print(f"measure failed: {error}", file=sys.stderr)
         return 1

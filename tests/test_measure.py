@@ -1,5 +1,6 @@
 # Loop measurement tests
 
+import json
 import subprocess
 import sys
 from pathlib import Path
@@ -44,7 +45,7 @@ def square(time, edges):
 
 
 def make_run(errors=None, periods=None, fb_shift=None, vzero_step=VZERO_STEP,
-             vctrl_step=VCTRL_STEP, vctrl_dip=0.0, supply_scale=1.0):
+             vctrl_step=VCTRL_STEP, vctrl_dip=0.0, supply_scale=1.0, vctrl_offset=0.0):
     errors = decaying() if errors is None else np.asarray(errors, dtype=float)
     periods = np.full(CYCLES + 1, RATIO) if periods is None else periods
     shift = np.zeros(CYCLES + 1) if fb_shift is None else fb_shift
@@ -71,7 +72,7 @@ def make_run(errors=None, periods=None, fb_shift=None, vzero_step=VZERO_STEP,
     # Shape the filter nodes after the first ref edge in the window
     settle = np.clip(time - ref_edges[1], 0, None)
     vzero = 0.6 + vzero_step * (1 - np.exp(-settle / VZERO_TAU))
-    vctrl = 0.6 + vctrl_step * (1 - np.exp(-settle / VCTRL_TAU))
+    vctrl = 0.6 + vctrl_offset + vctrl_step * (1 - np.exp(-settle / VCTRL_TAU))
     vctrl -= vctrl_dip * np.clip(1 - np.abs(time - ref_edges[1] - 50 * PICO) / (50 * PICO), 0, 1)
 
     ripple = 2e-3 * np.sin(2 * np.pi * time * 2e9)
@@ -265,6 +266,82 @@ def test_first_error_is_the_first_window_cycle():
     assert figures["tran_error_first_ps"] == pytest.approx(20.0, abs=1e-6)
 
 
+# Start in lock and the state at the step
+
+def test_prewindow_error_is_the_lead_in_cycle():
+    errors = with_cycle(decaying(), 0, -7 * PICO)
+    figures = run_measure(make_run(errors=errors))
+    assert figures["tran_prewindow_cycles"] == 1
+    assert figures["tran_prewindow_max_ps"] == pytest.approx(7.0, abs=1e-6)
+    assert figures["tran_prewindow_last_ps"] == pytest.approx(-7.0, abs=1e-6)
+
+
+def test_state_is_taken_ahead_of_the_first_pair(clean_figures):
+    # The first window ref edge leads its fb edge by the 20 ps error
+    assert clean_figures["tran_state_time_ns"] == pytest.approx((FIRST_EDGE + REF_PERIOD - 100 * PICO) * 1e9, abs=1e-9)
+    assert clean_figures["tran_state_vctrl_v"] == pytest.approx(0.6, abs=1e-12)
+    assert clean_figures["tran_vctrl_minus_vzero_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("offset", [2.6e-3, -2.6e-3])
+def test_vctrl_above_vzero_at_the_step(offset):
+    figures = run_measure(make_run(vctrl_offset=offset))
+    assert figures["tran_vctrl_minus_vzero_mv"] == pytest.approx(offset * 1e3, abs=1e-9)
+    assert figures["tran_state_vctrl_v"] - figures["tran_state_vzero_v"] == pytest.approx(offset, abs=1e-12)
+
+
+def test_swapped_filter_columns_flip_the_difference():
+    run = make_run(vctrl_offset=2.6e-3)
+    figures = run_measure(dict(run, vctrl=run["vzero"], vzero=run["vctrl"]))
+    assert figures["tran_vctrl_minus_vzero_mv"] == pytest.approx(-2.6, abs=1e-9)
+
+
+def test_state_before_the_table_fails(clean):
+    late = {name: values[clean["time"] > FIRST_EDGE + REF_PERIOD - 50 * PICO] for name, values in clean.items()}
+    with pytest.raises(measure.MeasureError):
+        run_measure(late, start=0.0)
+
+
+def test_missing_lead_in_cycle_fails(clean):
+    # Drop the ref pulse of the lead-in cycle and keep its fb edge
+    ref = np.where(clean["time"] < FIRST_EDGE + REF_PERIOD / 2, 0.0, clean["ref"])
+    with pytest.raises(measure.MeasureError, match="before the window"):
+        run_measure(dict(clean, ref=ref))
+
+
+# Even-odd pattern of the last ten cycles
+
+def alternating(even, odd, base=-15 * PICO):
+    errors = decaying()
+    cycle = np.arange(CYCLES + 1)
+    errors[-10:] = base + np.where(cycle[-10:] % 2 == 0, even, odd)
+    return errors
+
+
+@pytest.mark.parametrize("even, odd, expected", [
+    (0.6 * PICO, -0.6 * PICO, 1.2),
+    (-0.6 * PICO, 0.6 * PICO, -1.2),
+    (0.0, 0.0, 0.0),
+    (0.2 * PICO, 0.0, 0.2),
+])
+def test_even_odd_difference(even, odd, expected):
+    figures = run_measure(make_run(errors=alternating(even, odd)))
+    assert figures["tran_even_odd_ps"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_even_odd_of_a_steady_slope_is_one_step():
+    # A ramp of 0.1 ps a cycle gives even minus odd of one step, 0.1 ps
+    errors = decaying()
+    errors[-10:] = -10 * PICO + 0.1 * PICO * np.arange(10)
+    figures = run_measure(make_run(errors=errors))
+    assert figures["tran_even_odd_ps"] == pytest.approx(0.1, abs=1e-6)
+
+
+def test_even_odd_needs_ten_cycles(clean):
+    with pytest.raises(measure.MeasureError, match="cycles are needed"):
+        run_measure(clean, cycles=9)
+
+
 # Power
 
 def test_doubled_supply_current_doubles_power(clean, clean_figures):
@@ -408,6 +485,32 @@ def test_command_fails_on_bad_options(table, extra, message):
     assert result.returncode != 0
     assert result.stdout == ""
     assert message in result.stderr
+
+
+def test_command_writes_the_run_record(table, tmp_path, clean_figures):
+    path = tmp_path / "run.json"
+    result = command(table, "--run-json", str(path), "--step-ps", "20")
+    assert result.returncode == 0, result.stderr
+    record = json.loads(path.read_text())
+    assert sorted(record) == ["errors_ps", "step_ps", "vctrl_v", "vzero_v"]
+    assert record["errors_ps"] == pytest.approx(list(cycle_errors(clean_figures)), abs=1e-6)
+    assert record["step_ps"] == 20
+    assert record["vctrl_v"] == pytest.approx(0.6, abs=1e-9)
+
+
+@pytest.mark.parametrize("extra, message", [
+    (("--step-ps", "20"), "cannot write"),
+    ((), "needs --step-ps"),
+])
+def test_command_run_record_failures(table, tmp_path, extra, message):
+    result = command(table, "--run-json", str(tmp_path / "absent" / "run.json"), *extra)
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
+def test_zero_step_is_refused(clean_figures):
+    with pytest.raises(measure.MeasureError, match="positive"):
+        measure.run_record(clean_figures, CYCLES, 0.0)
 
 
 def test_command_fails_on_missing_file(tmp_path):
