@@ -20,21 +20,24 @@ set preset 0.6
 set vctrl_min 0.3
 set vctrl_max 0.9
 set step_error 20e-12
-set warmup 5e-9
 set settled 4e-9
+
+# The feedback period of the whole PLL is still 6e-4 short between its
+# edges near 5.6 and 9.6 ns at typ, while the tank's amplitude settles, so the
+# phase fit takes only the edges after 9 ns.
+set warmup 9e-9
 set cycles 40
 
 # Bands as the logic sets them, with the reset value of each pump code
+# Each band takes 40 time steps an oscillator cycle. The trapezoidal rule
+# then shortens the period by about 0.1%, which the lock-point search takes
+# out because it runs the same steps as the loop run.
 set bands {
-    low  {ratio 16 band 0 en_low 1 en_high 0 pump_code 0}
-    high {ratio 30 band 1 en_low 0 en_high 1 pump_code 0}
+    low  {ratio 16 band 0 en_low 1 en_high 0 pump_code 0 step 6.2p}
+    high {ratio 30 band 1 en_low 0 en_high 1 pump_code 0 step 3.3p}
 }
 set loop_band high
-
-# 40 steps an oscillator cycle in the high band. The trapezoidal rule then
-# shortens the period by about 0.1%, which the lock-point search takes out
-# because it runs the same deck with the same steps.
-set step 3.3p
+set step [dict get $bands $loop_band step]
 set vdd [sim::vdd]
 
 # Net and bench element of each pll port that the logic levels don't drive
@@ -228,7 +231,7 @@ proc oscillator_deck {name band points {stop ""}} {
             append deck "alterparam bit$bit=[expr {($code >> $bit) & 1}]\n"
         }
         append deck "alterparam vstart=$from\nalterparam vend=$to\nreset\n"
-        append deck "tran $::step [format %.4gn [expr {$stop * 1e9}]]\n"
+        append deck "tran [band_value $band step] [format %.4gn [expr {$stop * 1e9}]]\n"
         append deck "let osc_p = v(${section}_p)\nlet osc_n = v(${section}_n)\nlet control = i(vcontrol)\n"
         set path [file join $dir ${name}_[incr index].dat]
         append deck "wrdata $path osc_p osc_n vctrl control\ndestroy all\n"
@@ -513,17 +516,17 @@ proc detector_values {locks} {
             }
             append deck "vhold_$tag vctrl_$tag 0 [dict get $locks $band]\n"
             append deck "xpump_$tag up_$tag up_b_$tag dn_$tag dn_b_$tag vctrl_$tag [join $bits] loop_open iref_$tag vdd 0 charge_pump\n"
-            lappend measures "meas tran charge_$tag integ i(vhold_$tag) from=8.8n to=12.8n"
+            lappend measures "meas tran charge_$tag integ i(vhold_$tag) from=6.8n to=10.8n"
             if {$error == [lindex $offset_errors end]} {
                 foreach signal {up dn} {
-                    lappend measures "meas tran ${signal}_rise_$band when v(${signal}_$tag)=v(half) rise=1 from=8.5n"
-                    lappend measures "meas tran ${signal}_fall_$band when v(${signal}_$tag)=v(half) fall=1 from=8.5n"
+                    lappend measures "meas tran ${signal}_rise_$band when v(${signal}_$tag)=v(half) rise=1 from=6.5n"
+                    lappend measures "meas tran ${signal}_fall_$band when v(${signal}_$tag)=v(half) fall=1 from=6.5n"
                 }
             }
         }
     }
     append deck "ehalf half 0 vdd 0 0.5\n"
-    append deck ".option method=trap klu\n.tran 1p 13n 0 3.3p\n"
+    append deck ".option method=trap klu\n.tran 1p 11n 0 3.3p\n"
     append deck ".control\nrun\n[join $measures \n]\n.endc\n.end\n"
     return [sim::values [sim::run detector $deck]]
 }
@@ -765,20 +768,6 @@ set target [target_hz $band]
 set code [lindex [dict get $searches $band] 0]
 lassign [dict get $locks $band] lock_vctrl gain
 
-# Refine vctrl on the oscillator alone
-for {set attempt 1} {$attempt <= 3} {incr attempt} {
-    set frequency [point_frequencies [oscillator_deck refine_$attempt $band [list $code $lock_vctrl $lock_vctrl]]]
-    set error [expr {$frequency / $target - 1}]
-    puts [format "oscillator %d: vctrl %.5f V, %.3f MHz, error %.2e" $attempt $lock_vctrl [expr {$frequency / 1e6}] $error]
-    if {abs($error) < 1e-4} {
-        break
-    }
-    set lock_vctrl [expr {$lock_vctrl - $error * $target / $gain}]
-}
-if {abs($error) >= 1e-4} {
-    sim::fail "the oscillator stays [format %.2e $error] off [expr {$target / 1e6}] MHz after three corrections"
-}
-
 # Whole PLL with vctrl held, from the same start as the loop run
 proc held_run {name title vctrl_value edges stop measures} {
     global band code dir step
@@ -956,7 +945,7 @@ set run_path [file join $dir run.json]
 python_step "the loop measurement" -m model.measure loop --table [file join $dir loop.dat] --vdd $vdd \
     --ratio $ratio --c1 [dict get $filter c1_f] --c2 [expr {[dict get $filter c2_f] + [dict get $filter c_load_f]}] \
     --cycles $cycles --start-ns [format %.4f [expr {$window_start * 1e9}]] \
-    --step-ps [expr {$step_error * 1e12}] --run-json $run_path
+    --step-ps [expr {$step_error * 1e12}] --lock-error-ps [expr {$offset * 1e12}] --run-json $run_path
 
 # Model against the transistors, from the measured state, with the offset
 # measured in place

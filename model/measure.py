@@ -96,7 +96,7 @@ def rising_edges(time, value, level, arm):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def measure_loop(table, vdd, ratio, c1, c2, cycles=40, start=0.0, kvco_sign=1, move=0.2e-3):
+def measure_loop(table, vdd, ratio, c1, c2, cycles=40, start=0.0, kvco_sign=1, move=0.2e-3, lock_error=0.0):
     if vdd <= 0 or ratio < 1 or c1 < 0 or c2 < 0 or move <= 0:
         raise MeasureError("vdd, ratio and move must be positive, c1 and c2 not negative")
     if cycles < max(SETTLED_CYCLES, EVEN_ODD_CYCLES):
@@ -178,7 +178,8 @@ def measure_loop(table, vdd, ratio, c1, c2, cycles=40, start=0.0, kvco_sign=1, m
     settled_error = np.mean(np.abs(error[-SETTLED_CYCLES:]))
     right_sign = int(charge * wanted > 0 and direction * wanted > 0 and settled_error < SETTLED_ERROR)
 
-    # Errors before the window, each ref edge against its nearest fb edge
+    # Errors before the window, each ref edge against its nearest fb edge,
+    # taken from the error at which the loop is in lock
     if ref_before.size == 0:
         raise MeasureError("no ref edge before the window, so the start in lock cannot be judged")
     after = np.clip(np.searchsorted(fb, ref_before), 1, fb.size - 1)
@@ -224,7 +225,7 @@ def measure_loop(table, vdd, ratio, c1, c2, cycles=40, start=0.0, kvco_sign=1, m
         "tran_vctrl_move": direction,
         "tran_power_mw": mean_current * vdd * 1e3,
         "tran_prewindow_cycles": int(ref_before.size),
-        "tran_prewindow_max_ps": np.max(np.abs(before_errors)) * 1e12,
+        "tran_prewindow_max_ps": np.max(np.abs(before_errors - lock_error)) * 1e12,
         "tran_prewindow_last_ps": before_errors[-1] * 1e12,
         "tran_state_time_ns": state_time * 1e9,
         "tran_state_vctrl_v": state_vctrl,
@@ -275,6 +276,7 @@ def main(argv=None):
     loop.add_argument("--start-ns", type=float, default=0.0)
     loop.add_argument("--kvco-sign", type=int, default=1, choices=(1, -1))
     loop.add_argument("--move-mv", type=float, default=0.2, help="vctrl excursion taken as its first move")
+    loop.add_argument("--lock-error-ps", type=float, default=0.0, help="error in lock, the static offset, ps")
     loop.add_argument("--run-json", help="write the errors and the state at the step here, for the model")
     loop.add_argument("--step-ps", type=float, help="applied phase step, ps, for --run-json")
     options = parser.parse_args(argv)
@@ -291,6 +293,7 @@ def main(argv=None):
             start=options.start_ns * 1e-9,
             kvco_sign=options.kvco_sign,
             move=options.move_mv * 1e-3,
+            lock_error=options.lock_error_ps * 1e-12,
         )
         if options.run_json:
             if options.step_ps is None:

@@ -276,6 +276,14 @@ def test_prewindow_error_is_the_lead_in_cycle():
     assert figures["tran_prewindow_last_ps"] == pytest.approx(-7.0, abs=1e-6)
 
 
+@pytest.mark.parametrize("lock_error, expected", [(-7, 0.0), (0, 7.0), (7, 14.0)])
+def test_prewindow_error_from_the_lock_error(lock_error, expected):
+    errors = with_cycle(decaying(), 0, -7 * PICO)
+    figures = run_measure(make_run(errors=errors), lock_error=lock_error * PICO)
+    assert figures["tran_prewindow_max_ps"] == pytest.approx(expected, abs=1e-6)
+    assert figures["tran_prewindow_last_ps"] == pytest.approx(-7.0, abs=1e-6)
+
+
 def test_state_is_taken_ahead_of_the_first_pair(clean_figures):
     # The first window ref edge leads its fb edge by the 20 ps error
     assert clean_figures["tran_state_time_ns"] == pytest.approx((FIRST_EDGE + REF_PERIOD - 100 * PICO) * 1e9, abs=1e-9)
