@@ -30,11 +30,13 @@ set cycles 40
 
 # Bands as the logic sets them, with the reset value of each pump code
 # Each band takes 40 time steps an oscillator cycle. The trapezoidal rule
-# then shortens the period by about 0.1%, which the lock-point search takes
-# out because it runs the same steps as the loop run.
+# then moves the frequency by about 0.1%, which the lock-point search takes
+# out because it runs the same steps as the loop run. The gain estimate
+# only places the two points that measure the gain, and the bench fails
+# when the lock point falls outside them.
 set bands {
-    low  {ratio 16 band 0 en_low 1 en_high 0 pump_code 0 step 6.2p}
-    high {ratio 30 band 1 en_low 0 en_high 1 pump_code 0 step 3.3p}
+    low  {ratio 16 band 0 en_low 1 en_high 0 pump_code 0 step 6.2p gain_estimate 550e6}
+    high {ratio 30 band 1 en_low 0 en_high 1 pump_code 0 step 3.3p gain_estimate 900e6}
 }
 set loop_band high
 set step [dict get $bands $loop_band step]
@@ -304,8 +306,7 @@ proc idle_detector {prefix} {
 proc search_code {band} {
     global preset
     set target [target_hz $band]
-    set delta 0.025
-    set coarse {31 20 10 0}
+    set coarse {31 15 0}
     set points {}
     foreach code $coarse {
         lappend points $code $preset $preset
@@ -332,11 +333,7 @@ proc search_code {band} {
         foreach code $codes {
             lappend points $code $preset $preset
         }
-        lappend points $guess [expr {$preset - $delta}] [expr {$preset - $delta}] \
-            $guess [expr {$preset + $delta}] [expr {$preset + $delta}]
-        set measured [point_frequencies [oscillator_deck ${band}_code_fine_$attempt $band $points]]
-        set fine [lrange $measured 0 2]
-        set gain [expr {([lindex $measured 4] - [lindex $measured 3]) / (2 * $delta)}]
+        set fine [point_frequencies [oscillator_deck ${band}_code_fine_$attempt $band $points]]
         foreach code $codes frequency $fine {
             puts [format "%s band code %2d at preset: %.2f MHz" $band $code [expr {$frequency / 1e6}]]
         }
@@ -362,11 +359,8 @@ proc search_code {band} {
             break
         }
     }
-    if {$gain <= 0} {
-        sim::fail "$band band: oscillator gain is not positive at code $guess"
-    }
     lassign $chosen code f_preset
-    return [list $code $f_preset $gain]
+    return [list $code $f_preset]
 }
 
 # Lock point, gain and vctrl load on the chosen code
@@ -374,11 +368,11 @@ proc search_code {band} {
 # lies between them. The first point then ramps to the second, and the load
 # is the ramp's charge over whole oscillator periods, less the steady
 # current before it, over the change of vctrl.
-proc lock_point {band code f_preset guess_gain} {
+proc lock_point {band code f_preset} {
     global preset ramp_start ramp_stop settle_from
     set target [target_hz $band]
     set delta 0.025
-    set centre [expr {$preset + ($target - $f_preset) / $guess_gain}]
+    set centre [expr {$preset + ($target - $f_preset) / [band_value $band gain_estimate]}]
     set low [expr {$centre - $delta}]
     set high [expr {$centre + $delta}]
     set ramp_path [oscillator_deck ${band}_ramp $band [list $code $low $high] [expr {$ramp_stop + 0.3e-9}]]
@@ -633,9 +627,9 @@ set locks {}
 set lock_vctrls {}
 foreach band {low high} {
     set search [search_code $band]
-    lassign $search code f_preset guess_gain
+    lassign $search code f_preset
     dict set searches $band $search
-    dict set locks $band [lock_point $band $code $f_preset $guess_gain]
+    dict set locks $band [lock_point $band $code $f_preset]
     dict set lock_vctrls $band [lindex [dict get $locks $band] 0]
 }
 set blocks [block_values $lock_vctrls]
@@ -785,60 +779,50 @@ proc held_run {name title vctrl_value edges stop measures} {
     return [list [edges [file join $dir $name.dat] fb] [edges [file join $dir $name.dat] ref] $values]
 }
 
-# Feedback phase of the whole PLL with vctrl held
-# The oscillator alone and the whole PLL run a few 1e-4 apart at the same
-# vctrl, because the divider's fast edges shorten the time steps. This run
-# measures that offset, every feedback edge before the window, and the
-# delay of the reference pin behind its source.
-set phase_stop [expr {$warmup + 3 * $reference_period}]
+# Feedback edges of the whole PLL with vctrl held
+# This run gives the fb edges that the next one sets its reference against,
+# and the delay of the reference pin behind its source.
+set phase_stop 13e-9
 set probe_edges {}
 for {set edge 1e-9} {$edge < $phase_stop - 1e-9} {set edge [expr {$edge + $reference_period}]} {
     lappend probe_edges $edge
 }
 set held_vctrl $lock_vctrl
-lassign [held_run phase "feedback phase with vctrl held" $held_vctrl $probe_edges $phase_stop {}] phase_edges pin_edges
+lassign [held_run phase "feedback edges with vctrl held" $held_vctrl $probe_edges $phase_stop {}] phase_edges pin_edges
 if {[llength $pin_edges] != [llength $probe_edges]} {
     sim::fail "[llength $pin_edges] reference pin edges for [llength $probe_edges] source edges"
 }
 set pin_delay [expr {([tcl::mathop::+ {*}$pin_edges] - [tcl::mathop::+ {*}$probe_edges]) / [llength $pin_edges]}]
-lassign [fit_phase $phase_edges] first_edge period
-set error [expr {$period / $reference_period - 1}]
-puts [format "whole PLL: vctrl %.5f V, feedback period %.5f ns, error %.2e, reference pin %.2f ps behind its source" \
-    $lock_vctrl [expr {$period * 1e9}] $error [expr {$pin_delay * 1e12}]]
-if {abs($error) > 2e-3} {
-    sim::fail "the whole PLL runs [format %.2e $error] off the oscillator alone"
-}
-set lock_vctrl [expr {$lock_vctrl + $error * $target / $gain}]
-sim::figure tran_bank_code $code %d
-sim::figure tran_lock_vctrl_v $lock_vctrl %.5f
-
-# Static offset of the phase detector and pump in place
-# The held run is repeated, so its feedback edges are known, with each
-# reference edge set against its feedback edge: -20 ps for three cycles,
-# then +20 ps for three. The net charge into the held vctrl over the last
-# cycle of each group gives the zero by a straight line, with the loop's own
-# edges at both inputs. The feedback edge is slower than the reference edge,
-# which the short run of the block measurements doesn't have.
-set group 3
 set known {}
 foreach edge $phase_edges {
     if {$edge > 0.5e-9} {
         lappend known $edge
     }
 }
+if {[llength $known] < 2} {
+    sim::fail "[llength $known] feedback edges in the held run"
+}
+set rough_period [expr {[lindex $known end] - [lindex $known end-1]}]
+
+# Static offset of the phase detector and pump in place
+# The held run is repeated, so its feedback edges are known, with each
+# reference edge set against its feedback edge: 20 ps late for three
+# cycles, then 20 ps early for three. Later fb edges are extrapolated, and
+# the errors are read at the detector inputs. The net charge into the held
+# vctrl over the last cycle of each group gives the zero by a straight line,
+# with the loop's own edges at both inputs. The fb edge is slower than the
+# reference edge, which the short run of the block measurements doesn't have.
+set group 3
 set offset_edges {}
 set measures {}
 set settings {}
 foreach error {-20e-12 20e-12} {
     for {set cycle 1} {$cycle <= $group} {incr cycle} {
         set index [llength $offset_edges]
-        if {$index < [llength $known]} {
-            set feedback [lindex $known $index]
-        } else {
-            set feedback [expr {$first_edge + round(([lindex $known $index-1] - $first_edge) / $period + 1) * $period}]
-            lappend known $feedback
+        if {$index >= [llength $known]} {
+            lappend known [expr {[lindex $known end] + $rough_period}]
         }
-        lappend offset_edges [expr {$feedback - $error - $pin_delay}]
+        lappend offset_edges [expr {[lindex $known $index] - $error - $pin_delay}]
     }
     set from [expr {[lindex $offset_edges end] - 0.5e-9}]
     set tag [expr {$error < 0 ? "early" : "late"}]
@@ -879,6 +863,23 @@ sim::figure loop_offset_early_fc [expr {$early_charge * 1e15}] %.3f
 sim::figure loop_offset_late_fc [expr {$late_charge * 1e15}] %.3f
 sim::figure loop_offset_gain [expr {$slope / (0.5 * ([dict get $parameters $band icp_up_a] + [dict get $parameters $band icp_dn_a]))}] %.3f
 sim::figure loop_offset_ps [expr {$offset * 1e12}] %.2f
+
+# Feedback period of the held whole PLL
+# The oscillator alone and the whole PLL run a few 1e-4 apart at the same
+# vctrl, because the divider's fast edges shorten the time steps. The fb
+# edges of the longer held run, after the tank has settled, give the period
+# and so the correction of vctrl.
+set phase_edges $offset_fb
+lassign [fit_phase $phase_edges] first_edge period
+set error [expr {$period / $reference_period - 1}]
+puts [format "whole PLL: vctrl %.5f V, feedback period %.5f ns, error %.2e, reference pin %.2f ps behind its source" \
+    $held_vctrl [expr {$period * 1e9}] $error [expr {$pin_delay * 1e12}]]
+if {abs($error) > 2e-3} {
+    sim::fail "the whole PLL runs [format %.2e $error] off the oscillator alone"
+}
+set lock_vctrl [expr {$held_vctrl + $error * $target / $gain}]
+sim::figure tran_bank_code $code %d
+sim::figure tran_lock_vctrl_v $lock_vctrl %.5f
 
 # Reference edges
 # Before the window each reference edge meets its feedback edge, taken

@@ -308,6 +308,47 @@ Static phase offset of 15 ps and a first vctrl move downward
    open: the up path needs a delay that matches the dn path, and the offset
    must be checked at code 0, the loop's code, rather than at code 3.
 
+Bank code frequencies read after a code change
+   The first lock-point search stepped the bank code inside one transient and
+   read each code 1.2 ns after the change. A switch node that turns off
+   recharges through its weak pull-up for tens of nanoseconds, so code 15 of
+   the high band read 7498.4 MHz after code 16 and 7519.1 MHz after code 14,
+   against 7518.8 MHz once settled from its own operating point. Code 10 of the
+   low band read 4089.5 MHz against 4119.1 MHz. Every oscillator point of the
+   loop benches now starts from its own operating point with a 20 mV kick and
+   is read from 2.5 to 5 ns, and the bench fails when the two halves of that
+   window differ by more than 2e-4.
+
+Feedback period fitted during the tank's start-up
+   With vctrl held, the fb edges of the whole PLL came at 1.698, 5.594, 9.592
+   and 13.592 ns at typ, so the period between the second and third was still
+   6e-4 short while the tank's amplitude settled. The fit took the edges after
+   5 ns and set the lock point 2 mV low. The held run now lasts 21 ns and the
+   fit takes the edges after 9 ns.
+
+Disturbed start of the 40-cycle run (finding L4)
+   The first reference edge met an fb edge 113 ps late and left vctrl 2.6 mV
+   above vzero at the step. The reference edges before the window now sit on
+   the fb edges of the held run, rescaled to the corrected frequency and moved
+   by the static offset measured in place (next note), so the loop starts in
+   lock. The model is also given vctrl and vzero 100 ps ahead of the first
+   edge pair of the window, and the first error.
+
+Static phase offset set by the feedback edge (review finding P2)
+   The phase detector and pump run of the block measurements drives ref and fb
+   through 50 Ω with 40 ps ramps and gives +13.4 ps at typ, fb late in lock.
+   In the loop the fb edge takes 69 ps from 20 to 80% and the reference edge
+   24 ps. With the fb ramp of that run stretched to 110 ps, which gives 66 ps
+   from 20 to 80%, the same run gave −4.7 ps, and the whole PLL with vctrl held
+   and its own edges gives −16.1 ps, close to the −15 ps at which the first
+   loop settled. The loop bench therefore measures the offset in place: the
+   held run is repeated with the reference 20 ps late for three cycles and
+   20 ps early for three, against the known fb edges, and the zero of the net
+   charge into the held vctrl is the offset that the comparison carries. This
+   is open at the phase detector: its two inputs need edges of the same rate,
+   for example both through the same kit buffer, before the short run can
+   stand for the loop.
+
 Benches
 -------
 
