@@ -312,8 +312,10 @@ proc search_code {band} {
         lappend points $code $preset $preset
     }
     set frequencies [point_frequencies [oscillator_deck ${band}_code_coarse $band $points]]
+    set measured {}
     foreach code $coarse frequency $frequencies {
         puts [format "%s band code %2d at preset: %.2f MHz" $band $code [expr {$frequency / 1e6}]]
+        dict set measured $code $frequency
     }
     if {[lindex $frequencies 0] >= $target || [lindex $frequencies end] < $target} {
         sim::fail "$band band codes 31 to 0 do not bracket [expr {$target / 1e6}] MHz at the preset"
@@ -330,12 +332,22 @@ proc search_code {band} {
         set guess [expr {min(max($guess, 1), 30)}]
         set codes [list [expr {$guess + 1}] $guess [expr {$guess - 1}]]
         set points {}
+        set new {}
         foreach code $codes {
-            lappend points $code $preset $preset
+            if {![dict exists $measured $code]} {
+                lappend points $code $preset $preset
+                lappend new $code
+            }
         }
-        set fine [point_frequencies [oscillator_deck ${band}_code_fine_$attempt $band $points]]
-        foreach code $codes frequency $fine {
-            puts [format "%s band code %2d at preset: %.2f MHz" $band $code [expr {$frequency / 1e6}]]
+        if {[llength $new]} {
+            foreach code $new frequency [point_frequencies [oscillator_deck ${band}_code_fine_$attempt $band $points]] {
+                puts [format "%s band code %2d at preset: %.2f MHz" $band $code [expr {$frequency / 1e6}]]
+                dict set measured $code $frequency
+            }
+        }
+        set fine {}
+        foreach code $codes {
+            lappend fine [dict get $measured $code]
         }
         if {[lindex $fine 0] >= $target} {
             incr guess
@@ -949,8 +961,9 @@ python_step "the loop measurement" -m model.measure loop --table [file join $dir
     --step-ps [expr {$step_error * 1e12}] --lock-error-ps [expr {$offset * 1e12}] --run-json $run_path
 
 # Model against the transistors, from the measured state, with the offset
-# measured in place
+# measured in place and the lock point of the whole PLL
 dict set parameters $band offset_s $offset
+dict set parameters $band lock_vctrl_v $lock_vctrl
 set comparison_path [file join $dir parameters_compare.json]
 write_parameters $comparison_path $sim::corner $parameters
 sim::figure model_offset_used_ps [expr {$offset * 1e12}] %.2f

@@ -352,6 +352,54 @@ Static phase offset set by the feedback edge (review finding P2)
 Benches
 -------
 
+One script serves two benches. ``tclsh benches/pll.tcl --stage model``
+measures the blocks of both bands at the corner and runs the phase-domain
+model on them. ``--stage loop`` repeats those measurements, then measures the
+offset in place, runs 40 reference cycles on transistors from lock with a
+20 ps step and compares the model with them. No result passes from one bench
+to the other.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - What it gives
+   * - ``BAND_code_coarse``, ``BAND_code_fine_N``
+     - frequency at the preset of codes 31, 15 and 0, then of the neighbours
+       of the interpolated code, each from its own operating point
+   * - ``BAND_ramp``, ``BAND_lock``
+     - frequency 25 mV either side of the lock estimate (gain and lock
+       point), and the vctrl load from a 50 mV ramp
+   * - ``blocks``
+     - pump currents at each band's lock point (up, then dn asserted, bias
+       from the bias cell) and the filter fitted at 3 MHz
+   * - ``detector``
+     - phase detector and pump at each band's lock point with the feedback
+       20 ps early and late: net charge, reset pulse, offset
+   * - ``phase``, ``offset`` (loop only)
+     - whole PLL with vctrl held: fb edges, reference pin delay, the offset
+       in place and the fb period, from which vctrl is corrected
+   * - ``loop`` (loop only)
+     - the 40-cycle run, measured by ``python3 -m model.measure loop``
+
+Until the lock_window cell is measured, the model's phase window is the
+measured reset pulse of the phase detector, and the bench says so.
+
+Loop bench time (findings L5 and P5)
+   ngspice's rusage report of the 40-cycle run at typ (``signoff sim``, on the
+   shared design machine at a load of 7 to 8) gives 527.8 s, of which device
+   load 463.2 s (88%), factoring 20.8 s, solving 7.0 s and truncation 9.2 s,
+   over 51,332 time points and 182,912 Newton iterations, 3.6 a point and
+   2.5 ms of device load each. The steps sit at the 3.3 ps limit nearly all
+   the time, so the run's cost follows the device count and the iterations,
+   and neither is cut. KLU on the first 30 ns of the same deck took 81.5 s
+   against 94.4 s with the default solver and gave the same fb edges to within
+   1e-18 s. It halves the factor and solve times, and the rest of the
+   difference lies within the spread of load time on the shared machine. The
+   transient decks use KLU, and no deck runs ``.noise``. The run now ends 1 ns
+   after the 40th reference edge, 7.5 ns sooner. The bench prints the rusage
+   figures (``loop_*_s``) and its own time (``bench_seconds``) at every run.
+
 Printed values split by solver notes
    ngspice writes notes on stderr, and with both streams in one log a note
    could land inside a printed line, which lost a value. The bench library
