@@ -323,16 +323,29 @@ Feedback period fitted during the tank's start-up
    With vctrl held, the fb edges of the whole PLL came at 1.698, 5.594, 9.592
    and 13.592 ns at typ, so the period between the second and third was still
    6e-4 short while the tank's amplitude settled. The fit took the edges after
-   5 ns and set the lock point 2 mV low. The held run now lasts 21 ns and the
-   fit takes the edges after 9 ns.
+   5 ns and set the lock point 2 mV low. Fitted over the edges from 9 to 22 ns
+   the period is still 6.2e-5 short, because the tank's frequency keeps
+   falling by about 1e-4 over its first 20 ns (oscillator alone, code 15,
+   held for 60 ns). The loop run at the vctrl corrected by that fit (−0.5 mV)
+   settled as the model did with the oscillator's own lock point (model step
+   error 11.8%) and not with the corrected one (38.5%, the model overshooting
+   to −19 ps). The loop now runs at the oscillator's lock point, the held runs'
+   vctrl, and the held period is only printed (``tran_held_period_error``).
+   The difference of 2.6e-4 to 6e-4 between the oscillator alone and the
+   whole PLL in the note above may come in part from fits of the same
+   start-up edges. That was not checked further.
 
 Disturbed start of the 40-cycle run (finding L4)
    The first reference edge met an fb edge 113 ps late and left vctrl 2.6 mV
    above vzero at the step. The reference edges before the window now sit on
-   the fb edges of the held run, rescaled to the corrected frequency and moved
-   by the static offset measured in place (next note), so the loop starts in
-   lock. The model is also given vctrl and vzero 100 ps ahead of the first
-   edge pair of the window, and the first error.
+   the fb edges of the held run, moved by the static offset measured in place
+   (next note), so the loop starts in lock, and the model is given vctrl and
+   vzero 100 ps ahead of the first edge pair of the window and the first
+   error. In the loop bench at typ the pair just before the window meets
+   lock within 0.44 ps. The first pair, at 1.7 ns while the tank starts, is
+   18.7 ps off, because that fb edge moves with the start-up and vctrl is free
+   in the loop run but held in the held runs. Its charge leaves vctrl 0.60 mV
+   above vzero at the step. This is open.
 
 Static phase offset set by the feedback edge (review finding P2)
    The phase detector and pump run of the block measurements drives ref and fb
@@ -340,14 +353,26 @@ Static phase offset set by the feedback edge (review finding P2)
    In the loop the fb edge takes 69 ps from 20 to 80% and the reference edge
    24 ps. With the fb ramp of that run stretched to 110 ps, which gives 66 ps
    from 20 to 80%, the same run gave −4.7 ps, and the whole PLL with vctrl held
-   and its own edges gives −16.1 ps, close to the −15 ps at which the first
-   loop settled. The loop bench therefore measures the offset in place: the
+   and its own edges gives −16.3 ps (loop bench at typ), close to the −15 ps
+   at which the first loop settled. The loop bench therefore measures the offset in place: the
    held run is repeated with the reference 20 ps late for three cycles and
    20 ps early for three, against the known fb edges, and the zero of the net
    charge into the held vctrl is the offset that the comparison carries. This
    is open at the phase detector: its two inputs need edges of the same rate,
    for example both through the same kit buffer, before the short run can
    stand for the loop.
+
+Loop bench at typ after findings L4, L5, P2 and P5
+   ``signoff sim signoff/pll.toml loop --corner typ``, schematic, first-loop
+   cells: code 15, lock vctrl 0.57938 V, 40 cycles held, no count error,
+   first errors 2.81, 3.17, 1.06 and 1.29 ps, last five cycles 17.4 ps from
+   zero, static offset in place −16.27 ps, even-odd difference of the last ten
+   cycles 1.14 ps, power 9.33 mW. The model, started from the measured state
+   and carrying the offset, stays within 11.3% of the step (2.27 ps) in every
+   cycle, and the loop gain fitted with the offset held is 0.923 (7.7%), so
+   ``model_step_error_pct`` is 11.3. The sign row still fails because the loop
+   settles at the offset, and the even-odd pattern (finding L3) is nearly four
+   times the 0.3 ps allowed. The bench took 751 s.
 
 Benches
 -------
@@ -377,8 +402,8 @@ to the other.
      - phase detector and pump at each band's lock point with the feedback
        20 ps early and late: net charge, reset pulse, offset
    * - ``phase``, ``offset`` (loop only)
-     - whole PLL with vctrl held: fb edges, reference pin delay, the offset
-       in place and the fb period, from which vctrl is corrected
+     - whole PLL with vctrl held at the lock point: fb edges, reference pin
+       delay, the offset in place and the fb period
    * - ``loop`` (loop only)
      - the 40-cycle run, measured by ``python3 -m model.measure loop``
 
@@ -399,6 +424,9 @@ Loop bench time (findings L5 and P5)
    transient decks use KLU, and no deck runs ``.noise``. The run now ends 1 ns
    after the 40th reference edge, 7.5 ns sooner. The bench prints the rusage
    figures (``loop_*_s``) and its own time (``bench_seconds``) at every run.
+   Of the 751 s of the last run at typ, the 40-cycle run took 500 s, the two
+   held runs 105 s, the oscillator points of both bands 97 s and the phase
+   detector runs 44 s.
 
 Printed values split by solver notes
    ngspice writes notes on stderr, and with both streams in one log a note
