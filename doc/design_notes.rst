@@ -354,13 +354,13 @@ Static phase offset set by the feedback edge (review finding P2)
    24 ps. With the fb ramp of that run stretched to 110 ps, which gives 66 ps
    from 20 to 80%, the same run gave −4.7 ps, and the whole PLL with vctrl held
    and its own edges gives −16.3 ps (loop bench at typ), close to the −15 ps
-   at which the first loop settled. The loop bench therefore measures the offset in place: the
-   held run is repeated with the reference 20 ps late for three cycles and
-   20 ps early for three, against the known fb edges, and the zero of the net
-   charge into the held vctrl is the offset that the comparison carries. This
-   is open at the phase detector: its two inputs need edges of the same rate,
-   for example both through the same kit buffer, before the short run can
-   stand for the loop.
+   at which the first loop settled. The loop bench therefore measures the
+   offset in place. The held run is repeated with the reference 20 ps late
+   for three cycles and 20 ps early for three, against the known fb edges,
+   and the zero of the net charge into the held vctrl is the offset that the
+   comparison carries. This is open at the phase detector: its two inputs
+   need edges of the same rate, for example both through the same kit buffer,
+   before the short run can stand for the loop.
 
 Loop bench at typ after findings L4, L5, P2 and P5
    ``signoff sim signoff/pll.toml loop --corner typ``, schematic, first-loop
@@ -445,8 +445,9 @@ Kit cells defined twice under signoff
 Quantised edges of the behavioural divider
    The behavioural divider samples its input once a time step, so its edges
    carry up to 2.6 ps of error and its period is known only to 1e-3. The lock
-   point search on the behavioural divider accepts 1e-3 instead of 2e-5. Runs
-   under signoff never use the stand-ins.
+   point search on the behavioural divider accepted 1e-3 instead of 2e-5. The
+   loop bench no longer refines vctrl by iteration, and runs under signoff
+   never use the stand-ins.
 
 alter with a vector failed in the oscillator bench
    ngspice would not take an alter whose value was a vector expression, so the
