@@ -770,9 +770,8 @@ proc fit_phase {fb_edges} {
 # Closed loop at 7.5 GHz from lock
 set band $loop_band
 set ratio [band_value $band ratio]
-set target [target_hz $band]
 set code [lindex [dict get $searches $band] 0]
-lassign [dict get $locks $band] lock_vctrl gain
+set lock_vctrl [lindex [dict get $locks $band] 0]
 
 # Whole PLL with vctrl held, from the same start as the loop run
 proc held_run {name title vctrl_value edges stop measures} {
