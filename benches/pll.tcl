@@ -43,6 +43,7 @@ set step [dict get $bands $loop_band step]
 set vdd [sim::vdd]
 
 # Net and bench element of each pll port that the logic levels don't drive
+# lock_clear stays low, as the logic leaves it in lock.
 set pll_connections {
     ref        {ref_pin {}}
     loop_open  {loop_open {vloop_open loop_open 0 0}}
