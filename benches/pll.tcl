@@ -877,11 +877,11 @@ sim::figure loop_offset_gain [expr {$slope / (0.5 * ([dict get $parameters $band
 sim::figure loop_offset_ps [expr {$offset * 1e12}] %.2f
 
 # Feedback phase of the held whole PLL
-# The loop runs at the lock point of the oscillator alone, the held runs'
-# vctrl, so that its fb edges are those of the held runs from the start. The
-# held period is printed, not used to move vctrl: the fit spans 9 to 22 ns,
-# while the tank's frequency still falls by about 1e-4, and a correction
-# from it made the loop overshoot the lock point (see the design notes).
+# The fit spans 9 to 22 ns, while the tank's frequency still falls by about
+# 1e-4, so it is good to about 1e-4. A smaller error leaves the loop at the
+# oscillator's lock point, where its fb edges are those of the held runs
+# from the start. A larger one moves vctrl, and the model's lock point with
+# it (see the design notes).
 set phase_edges $offset_fb
 lassign [fit_phase $phase_edges] first_edge period
 set error [expr {$period / $reference_period - 1}]
@@ -891,22 +891,29 @@ if {abs($error) > 2e-3} {
     sim::fail "the whole PLL runs [format %.2e $error] off the oscillator alone"
 }
 set lock_vctrl $held_vctrl
+set scale 1.0
+if {abs($error) > 1e-4} {
+    set lock_vctrl [expr {$held_vctrl + $error * [target_hz $band] / [lindex [dict get $locks $band] 1]}]
+    set scale [expr {$reference_period / $period}]
+}
 sim::figure tran_bank_code $code %d
 sim::figure tran_lock_vctrl_v $lock_vctrl %.5f
 sim::figure tran_held_period_error $error %.3e
 
 # Reference edges
 # Before the window each reference edge meets its feedback edge from the
-# held run, moved by the static offset measured in place, so the loop
-# starts in lock. From the window on the edges follow the fitted feedback
+# held run, rescaled to a corrected frequency, moved by the static offset
+# measured in place, so the loop starts in lock. From the window on the edges follow the fitted feedback
 # phase at the reference period, 20 ps early. The first counted cycle starts
 # at the feedback edge before it, which must come after the tank has reached
 # its amplitude.
-set phase [expr {$first_edge - floor($first_edge / $reference_period) * $reference_period}]
+set phase [expr {$first_edge * $scale}]
+set phase [expr {$phase - floor($phase / $reference_period) * $reference_period}]
 set first [expr {int(ceil(($settled - $phase) / $reference_period)) + 1}]
 set window_edge [expr {$phase + $first * $reference_period}]
 set reference_edges {}
 foreach edge $phase_edges {
+    set edge [expr {$edge * $scale}]
     if {$edge < $window_edge - $reference_period / 2} {
         lappend reference_edges [expr {$edge - $offset - $pin_delay}]
     }
@@ -962,6 +969,7 @@ python_step "the loop measurement" -m model.measure loop --table [file join $dir
 # Model against the transistors, from the measured state, with the offset
 # measured in place
 dict set parameters $band offset_s $offset
+dict set parameters $band lock_vctrl_v $lock_vctrl
 set comparison_path [file join $dir parameters_compare.json]
 write_parameters $comparison_path $sim::corner $parameters
 sim::figure model_offset_used_ps [expr {$offset * 1e12}] %.2f
