@@ -329,8 +329,13 @@ Feedback period fitted during the tank's start-up
    held for 60 ns). The loop run at the vctrl corrected by that fit (−0.5 mV)
    settled as the model did with the oscillator's own lock point (model step
    error 11.8%) and not with the corrected one (38.5%, the model overshooting
-   to −19 ps). The loop now runs at the oscillator's lock point, the held runs'
-   vctrl, and the held period is only printed (``tran_held_period_error``).
+   to −19 ps). The fit is therefore taken as good to about 1e-4. Within that
+   the loop runs at the oscillator's lock point, the held runs' vctrl, and
+   beyond it vctrl and the model's lock point are both corrected. With the
+   oscillator cells of the high coil of 1.2 nH (a trial merge, loop bench at
+   typ) the held period is 4.4e-4 short. Left uncorrected the loop held only
+   20 cycles, and corrected it held all 40, while the model missed by 40.5%
+   with a fitted loop gain of 1.41, which is open.
    The difference of 2.6e-4 to 6e-4 between the oscillator alone and the
    whole PLL in the note above may come in part from fits of the same
    start-up edges. That was not checked further.
