@@ -776,8 +776,130 @@ Static phase offset of 15 ps and a first vctrl move downward
    open: the up path needs a delay that matches the dn path, and the offset
    must be checked at code 0, the loop's code, rather than at code 3.
 
+Bank code frequencies read after a code change
+   The first lock-point search stepped the bank code inside one transient and
+   read each code 1.2 ns after the change. A switch node that turns off
+   recharges through its weak pull-up for tens of nanoseconds, so code 15 of
+   the high band read 7498.4 MHz after code 16 and 7519.1 MHz after code 14,
+   against 7518.8 MHz once settled from its own operating point. Code 10 of the
+   low band read 4089.5 MHz against 4119.1 MHz. Every oscillator point of the
+   loop benches now starts from its own operating point with a 20 mV kick and
+   is read from 2.5 to 5 ns, and the bench fails when the two halves of that
+   window differ by more than 2e-4.
+
+Feedback period fitted during the tank's start-up
+   With vctrl held, the fb edges of the whole PLL came at 1.698, 5.594, 9.592
+   and 13.592 ns at typ, so the period between the second and third was still
+   6e-4 short while the tank's amplitude settled. The fit took the edges after
+   5 ns and set the lock point 2 mV low. Fitted over the edges from 9 to 22 ns
+   the period is still 6.2e-5 short, because the tank's frequency keeps
+   falling by about 1e-4 over its first 20 ns (oscillator alone, code 15,
+   held for 60 ns). The loop run at the vctrl corrected by that fit (−0.5 mV)
+   settled as the model did with the oscillator's own lock point (model step
+   error 11.8%) and not with the corrected one (38.5%, the model overshooting
+   to −19 ps). The fit is therefore taken as good to about 1e-4. Within that
+   the loop runs at the oscillator's lock point, the held runs' vctrl, and
+   beyond it vctrl and the model's lock point are both corrected. With the
+   oscillator cells of the high coil of 1.2 nH (a trial merge, loop bench at
+   typ) the held period is 4.4e-4 short. Left uncorrected the loop held only
+   20 cycles, and corrected it held all 40, while the model missed by 40.5%
+   with a fitted loop gain of 1.41, which is open.
+   The difference of 2.6e-4 to 6e-4 between the oscillator alone and the
+   whole PLL in the note above may come in part from fits of the same
+   start-up edges. That was not checked further.
+
+Disturbed start of the 40-cycle run (finding L4)
+   The first reference edge met an fb edge 113 ps late and left vctrl 2.6 mV
+   above vzero at the step. The reference edges before the window now sit on
+   the fb edges of the held run, moved by the static offset measured in place
+   (next note), so the loop starts in lock, and the model is given vctrl and
+   vzero 100 ps ahead of the first edge pair of the window and the first
+   error. In the loop bench at typ the pair just before the window meets
+   lock within 0.44 ps. The first pair, at 1.7 ns while the tank starts, is
+   18.7 ps off, because that fb edge moves with the start-up and vctrl is free
+   in the loop run but held in the held runs. Its charge leaves vctrl 0.60 mV
+   above vzero at the step. This is open.
+
+Static phase offset set by the feedback edge (review finding P2)
+   The phase detector and pump run of the block measurements drives ref and fb
+   through 50 Ω with 40 ps ramps and gives +13.4 ps at typ, fb late in lock.
+   In the loop the fb edge takes 69 ps from 20 to 80% and the reference edge
+   24 ps. With the fb ramp of that run stretched to 110 ps, which gives 66 ps
+   from 20 to 80%, the same run gave −4.7 ps, and the whole PLL with vctrl held
+   and its own edges gives −16.3 ps (loop bench at typ), close to the −15 ps
+   at which the first loop settled. The loop bench therefore measures the
+   offset in place. The held run is repeated with the reference 20 ps late
+   for three cycles and 20 ps early for three, against the known fb edges,
+   and the zero of the net charge into the held vctrl is the offset that the
+   comparison carries. This is open at the phase detector: its two inputs
+   need edges of the same rate, for example both through the same kit buffer,
+   before the short run can stand for the loop.
+
+Loop bench at typ after findings L4, L5, P2 and P5
+   ``signoff sim signoff/pll.toml loop --corner typ``, schematic, first-loop
+   cells: code 15, lock vctrl 0.57938 V, 40 cycles held, no count error,
+   first errors 2.81, 3.17, 1.06 and 1.29 ps, last five cycles 17.4 ps from
+   zero, static offset in place −16.27 ps, even-odd difference of the last ten
+   cycles 1.14 ps, power 9.33 mW. The model, started from the measured state
+   and carrying the offset, stays within 11.3% of the step (2.27 ps) in every
+   cycle, and the loop gain fitted with the offset held is 0.923 (7.7%), so
+   ``model_step_error_pct`` is 11.3. The sign row still fails because the loop
+   settles at the offset, and the even-odd pattern (finding L3) is nearly four
+   times the 0.3 ps allowed. The bench took 751 s.
+
 Benches
 -------
+
+One script serves two benches. ``tclsh benches/pll.tcl --stage model``
+measures the blocks of both bands at the corner and runs the phase-domain
+model on them. ``--stage loop`` repeats those measurements, then measures the
+offset in place, runs 40 reference cycles on transistors from lock with a
+20 ps step and compares the model with them. No result passes from one bench
+to the other.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - What it gives
+   * - ``BAND_code_coarse``, ``BAND_code_fine_N``
+     - frequency at the preset of codes 31, 15 and 0, then of the neighbours
+       of the interpolated code, each from its own operating point
+   * - ``BAND_ramp``, ``BAND_lock``
+     - frequency 25 mV either side of the lock estimate (gain and lock
+       point), and the vctrl load from a 50 mV ramp
+   * - ``blocks``
+     - pump currents at each band's lock point (up, then dn asserted, bias
+       from the bias cell) and the filter fitted at 3 MHz
+   * - ``detector``
+     - phase detector and pump at each band's lock point with the feedback
+       20 ps early and late: net charge, reset pulse, offset
+   * - ``phase``, ``offset`` (loop only)
+     - whole PLL with vctrl held at the lock point: fb edges, reference pin
+       delay, the offset in place and the fb period
+   * - ``loop`` (loop only)
+     - the 40-cycle run, measured by ``python3 -m model.measure loop``
+
+Until the lock_window cell is measured, the model's phase window is the
+measured reset pulse of the phase detector, and the bench says so.
+
+Loop bench time (findings L5 and P5)
+   ngspice's rusage report of the 40-cycle run at typ (``signoff sim``, on the
+   shared design machine at a load of 7 to 8) gives 527.8 s, of which device
+   load 463.2 s (88%), factoring 20.8 s, solving 7.0 s and truncation 9.2 s,
+   over 51,332 time points and 182,912 Newton iterations, 3.6 a point and
+   2.5 ms of device load each. The steps sit at the 3.3 ps limit nearly all
+   the time, so the run's cost follows the device count and the iterations,
+   and neither is cut. KLU on the first 30 ns of the same deck took 81.5 s
+   against 94.4 s with the default solver and gave the same fb edges to within
+   1e-18 s. It halves the factor and solve times, and the rest of the
+   difference lies within the spread of load time on the shared machine. The
+   transient decks use KLU, and no deck runs ``.noise``. The run now ends 1 ns
+   after the 40th reference edge, 7.5 ns sooner. The bench prints the rusage
+   figures (``loop_*_s``) and its own time (``bench_seconds``) at every run.
+   Of the 751 s of the last run at typ, the 40-cycle run took 500 s, the two
+   held runs 105 s, the oscillator points of both bands 97 s and the phase
+   detector runs 44 s.
 
 Printed values split by solver notes
    ngspice writes notes on stderr, and with both streams in one log a note
@@ -796,8 +918,9 @@ Kit cells defined twice under signoff
 Quantised edges of the behavioural divider
    The behavioural divider samples its input once a time step, so its edges
    carry up to 2.6 ps of error and its period is known only to 1e-3. The lock
-   point search on the behavioural divider accepts 1e-3 instead of 2e-5. Runs
-   under signoff never use the stand-ins.
+   point search on the behavioural divider accepted 1e-3 instead of 2e-5. The
+   loop bench no longer refines vctrl by iteration, and runs under signoff
+   never use the stand-ins.
 
 alter with a vector failed in the oscillator bench
    ngspice would not take an alter whose value was a vector expression, so the
