@@ -36,7 +36,7 @@ set cycles 40
 # when the lock point falls outside them.
 set bands {
     low  {ratio 16 band 0 en_low 1 en_high 0 pump_code 0 step 6.2p gain_estimate 550e6}
-    high {ratio 30 band 1 en_low 0 en_high 1 pump_code 0 step 3.3p gain_estimate 900e6}
+    high {ratio 30 band 1 en_low 0 en_high 1 pump_code 1 step 3.3p gain_estimate 900e6}
 }
 set loop_band high
 set step [dict get $bands $loop_band step]
@@ -937,7 +937,7 @@ append deck "[idle_detector xpll.xpfd.]\n"
 append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
 append deck "tran $step [format %.4gn [expr {$stop * 1e9}]]\n"
 append deck "rusage all\n"
-append deck "let ref = v(ref_pin)\nlet fb = v(xpll.fb)\nlet osc_p = v(xpll.b_p)\nlet osc_n = v(xpll.b_n)\n"
+append deck "let ref = v(xpll.ref_pfd)\nlet fb = v(xpll.fb_pfd)\nlet osc_p = v(xpll.b_p)\nlet osc_n = v(xpll.b_n)\n"
 append deck "let vzero = v(xpll.xfilter.vzero)\nlet supply = -i(vsupply)\n"
 append deck "wrdata [file join $dir loop.dat] ref fb osc_p osc_n vctrl vzero supply\n.endc\n.end\n"
 set loop_started [clock milliseconds]
