@@ -141,3 +141,129 @@ this repository yet, and where.
      - The second-order step responses were computed from the loop
        equations, which confirmed the case. The model is not built, so
        model_agreement stays pending with this rule.
+
+Review of the first closed loop
+-------------------------------
+
+The first closed loop on transistors was reviewed after it landed, by reading
+every cell's netlist, the loop deck, the bench scripts and the waveforms and
+figures of one whole CI run. The plan as revised after it was read once more
+by hand calculation (P1 to P5). The last column gives the test or run that
+covers each case and its state in this repository. A figure names its run and
+is from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - L1
+     - The divider had no margin: it miscounted at 8.1 GHz at typ, stopped
+       above 4.4 GHz at slow and failed everywhere at slow-cold, and the low
+       band's wrong mode at 8.5 GHz gave no fb_half.
+     - blocking
+     - A two-stage div_buffer on the tank, larger clock coupling in the CML
+       prescaler, a common-source half-rate converter, a stronger first 2/3
+       cell. The divider bench drives the buffer with the swing that the
+       oscillator gives at the corner.
+     - Divider bench: count_errors 0 at typ, slow and fast (row
+       divider_range), highest clean input 8600, 8100 and 8600 MHz, held by a
+       goal of 8100 MHz. Open: 7688 MHz at slow-cold, the high band's wrong
+       mode counted inside 192 to 336 at every corner, prescaler power
+       3.38 mW against 2.5 mW (signoff/pending).
+   * - L2
+     - Static phase offset of −15 ps at the loop's pump code, with a 19 fC
+       charge doublet each cycle.
+     - blocking
+     - The detector's drivers open each dummy switch before its output
+       switch, every current group has its own header and footer, the
+       replica runs at the main switches' density, and both detector inputs
+       pass through matched kit buffers in the PLL level.
+     - Pump bench at code 0, vctrl 0.6 V: −4.6, −13.8 and 0.1 ps at typ, slow
+       and fast, mismatch times reset pulse 0.20 to 0.28 ps, loop-open
+       leakage at fast-hot 0.30 µA (was 6.5 µA). The slow offset is open.
+       Loop bench: row lock_correction (see README).
+   * - L3
+     - The fb clock halver's changing input load put a 1.2 to 1.3 ps
+       even-odd pattern on the detector's fb edge.
+     - minor
+     - A kit buffer inside clock_halver drives its TSPC stage.
+     - Divider bench isolation run: 0.000 ps between the halver's states.
+       Loop bench prints the even-odd difference of the last ten cycles.
+   * - L4
+     - The 40-cycle run started disturbed, 113 ps from lock at the first
+       edge pair and 2.6 mV of vctrl − vzero at the step.
+     - serious
+     - The reference edges before the window sit on the held fb edges at the
+       offset measured in place, and the model starts from the state
+       measured at the window's start.
+     - Loop bench prints the pre-window error and vctrl − vzero at the step
+       (0.44 ps and 0.60 mV at typ on the first-loop cells).
+   * - L5
+     - The loop bench took 1052 to 1081 s a corner in CI.
+     - serious
+     - KLU for the transients, a shorter held run, fewer oscillator points, a
+       trimmed run end, each oscillator point from its own operating point.
+     - Profile of one 40-cycle run in the design notes (88% device load).
+       Bench times are printed in CI. Under 15 minutes is not secured.
+   * - L6
+     - The high section was starved: start-up ratio 1.28 at slow, 0.27 V of
+       swing, LV devices at 1.56 V at fast.
+     - serious
+     - Coils of 1.2 nH (high) and 1.1 nH (low), sections and coupling
+       re-solved, tails with legs on bank4 and bank3.
+     - Oscillator bench: start-up ratio 2.02 to 2.13 at slow (high band),
+       swing 0.70 V at slow. Start-up bench: rows low_mode_start and
+       high_mode_start met at typ, slow and fast with five mismatch samples.
+       Open: LV peak 1.53 and 1.64 V at fast against the 1.5 V goal.
+   * - L7
+     - The vctrl load made C1 over the whole C2 16, not 25.
+     - minor
+     - C2 is 1.0 pF, which with the re-sized oscillator's load (0.89 to
+       1.11 pF) makes about 2 pF.
+     - Rows phase_margin_low and phase_margin_high, from the model bench.
+   * - L8
+     - The output buffer gave 0.26 V at 7.5 GHz into 100 fF.
+     - serious
+     - Four recorded attempts with inverter chains lost the 7.5 GHz clock.
+       The self-biased driver is kept.
+     - out_buffer bench at every corner, duty held by project rows. Open: the
+       levels miss 10% of the rails (61.0% and 38.3% of VDD at 7.5 GHz at
+       slow).
+   * - P1
+     - The count-based lock rule accepts a loop stuck 0.2% off for 8 µs.
+     - blocking
+     - The lock_window cell sets a sticky phase flag, and the logic needs it
+       clear in two good windows.
+     - lock_window bench: window 200 to 230 ps at typ, 290 to 365 ps at slow,
+       138 to 167 ps at fast, never set by 30 ps. Logic bench cases railed at
+       0.2% and 0.6% never lock, true lock holds 1000 windows.
+   * - P2
+     - The comparison fails a sound loop that carries a legal static offset.
+     - serious
+     - The loop bench measures the offset in place and the model carries it
+       as a constant charge, with the gain fitted and the offset held.
+     - Row model_agreement, loop bench.
+   * - P3
+     - A 3% pump mismatch budget allows three times the ±5 ps offset.
+     - serious
+     - Mismatch times the reset pulse at most 2.5 ps.
+     - Pump bench: 0.20, 0.20 and 0.28 ps at typ, slow and fast.
+   * - P4
+     - The start-up window of 2 to 2.8 can't hold at slow and fast at once.
+     - serious
+     - Each bound is held where it binds.
+     - Oscillator bench: wanted ratio at least 2.02 at slow on every code,
+       other mode under 0.27 at fast. The LV goal at fast is open (L6).
+   * - P5
+     - The loop bench can't reach 12 minutes by the means named.
+     - serious
+     - The run is profiled, the bench held under 15 minutes where it can be,
+       and its time-out set from the slowest run.
+     - Profile in the design notes. signoff starts runs in the order of the
+       locked rows, so the loop benches can't be started first from the
+       project.
