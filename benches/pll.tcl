@@ -82,7 +82,11 @@ proc deck_start {title} {
         }
     }
     lappend lines [sim::includes {*}$levels pll]
-    lappend lines ".option method=trap klu"
+
+    # Give every node 10 Gohm to ground, because the whole PLL at slow and
+    # fast has no operating point without it (0.1 nA a volt, far below any
+    # leakage that the loop sees)
+    lappend lines ".option method=trap klu rshunt=1e10"
     return [join $lines \n]
 }
 

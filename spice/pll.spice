@@ -18,8 +18,8 @@ xdivider div_p div_n band band band fb vdd vss divider
 * phase detector, pump and filter
 * Both detector inputs pass through the same kit buffer, so the reference
 * and the divider's last cell reach the flip-flops with matched edges.
-xref_buffer ref ref_pfd vdd vss sg13g2_buf_2
-xfb_buffer fb fb_pfd vdd vss sg13g2_buf_2
+xref_buffer ref_pfd ref vdd vss sg13g2_buf_2
+xfb_buffer fb_pfd fb vdd vss sg13g2_buf_2
 xpfd ref_pfd fb_pfd up up_b dn dn_b vdd vss pfd
 xpump up up_b dn dn_b vctrl icp2 icp1 icp0 loop_open iref_cp vdd vss charge_pump
 xwindow up_b dn_b lock_clear phase_flag vdd vss lock_window
