@@ -606,7 +606,15 @@ module pll_ctrl_tb;
         begin_case("target_between_codes", 13);
         fractions[0] = 0.9;
         fractions[1] = 0.1;
+
+        // Take a code whose slower neighbour lies over two counts below it,
+        // because a neighbour within a count of the target may end the search
+        // as rightly as the code under test
         slow_code = 16;
+        while (slow_code > 1
+               && table_vc06[32 + slow_code] < table_vc06[32 + slow_code + 1] * (1.0 + 2.0 / 256.0)) begin
+            slow_code--;
+        end
         for (int index = 0; index < 2; index++) begin
             reset_model(13 + index);
             scale = 7500.0 / (table_vc06[32 + slow_code]
