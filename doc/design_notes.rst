@@ -775,6 +775,9 @@ Static phase offset of 15 ps and a first vctrl move downward
    the largest asymmetry seen. At code 3 the same bench gives 0.95 ps. This is
    open: the up path needs a delay that matches the dn path, and the offset
    must be checked at code 0, the loop's code, rather than at code 3.
+   The 90 ps compared the dummy-side PMOS gate with the output-side NMOS gate,
+   so it was the wrong reading. The cause and its fix are under Phase
+   detector and charge pump.
 
 Bank code frequencies read after a code change
    The first lock-point search stepped the bank code inside one transient and
@@ -846,6 +849,24 @@ Loop bench at typ after findings L4, L5, P2 and P5
    ``model_step_error_pct`` is 11.3. The sign row still fails because the loop
    settles at the offset, and the even-odd pattern (finding L3) is nearly four
    times the 0.3 ps allowed. The bench took 751 s.
+
+Detector input buffers wired output first
+   The kit's buffer cells take their output pin first (X, A, VDD, VSS). The
+   first cut of the matched buffers at the detector inputs put fb on a
+   buffer's output, which fought the last 2/3 cell. Between pulses fb sat near
+   0.5 V with a glitch, and the whole PLL read a 2 ns feedback period at typ
+   (loop bench, held run). The instances now follow the kit's port order, and
+   fb swings rail to rail with a 4.0 ns period.
+
+No operating point for the whole PLL at slow and fast
+   With the re-sized oscillator and divider, the whole PLL had no DC operating
+   point at slow. Gmin and source stepping failed, and with KLU the solution
+   diverged to a supply current of 1e209 A. Giving every node 10 GΩ to ground
+   (``rshunt=1e10``) lets it converge at 8.0 mA. Shunts of 1e12 Ω, gmin of
+   1e-10 with 100 gmin steps, 50 source steps and 500 operating-point
+   iterations did not (one operating-point run of the held deck at slow for
+   each). The shunts draw 0.1 nA a volt, far below any current that the loop
+   integrates.
 
 Benches
 -------
