@@ -4,8 +4,9 @@ source [file join [file dirname [info script]] lib sim.tcl]
 source [file join [file dirname [info script]] pump_fixture.tcl]
 sim::setup $argv
 
-# The loop runs at code 0 in both bands
+# The loop runs the low band at code 0 and the high band at code 1
 set default_code 0
+set high_code 1
 set sweep_points 13
 
 # Pump with bench sources on every input, vctrl held by a source
@@ -154,11 +155,10 @@ sim::figure leak_open_na [expr {max(abs([sim::value $open leak_up_na]), abs([sim
 # Build a transient deck of the phase detector, pump and filter
 # Positive offsets delay the feedback. The table holds the PFD inputs, the
 # output switch gates and the pump current into the filter.
-proc charge_deck {name offset vctrl_start} {
-    global default_code
+proc charge_deck {name offset vctrl_start code} {
     set offsets [lrepeat 7 [expr {$offset * 1e-12}]]
     set table [file join $sim::dir $name.dat]
-    return [string map [list @INCLUDES@ [sim::includes stdcells] @FIXTURE@ [pump_fixture $offsets $default_code $vctrl_start] \
+    return [string map [list @INCLUDES@ [sim::includes stdcells] @FIXTURE@ [pump_fixture $offsets $code $vctrl_start] \
         @TABLE@ $table] {* pump charge per cycle
 @INCLUDES@
 
@@ -237,10 +237,10 @@ proc window_charge {columns from to} {
 # the charge, in ps and fC. The halvers on ref and fb change the input edges
 # on alternate cycles, so both are means over the last two cycles, and the
 # drift is their change from the two cycles before.
-proc charge_run {offset vctrl_start} {
+proc charge_run {offset vctrl_start {code 0}} {
     global vdd
-    set name [string map {- m . p} "cp_charge_${offset}_$vctrl_start"]
-    set values [sim::values [sim::run $name [charge_deck $name $offset $vctrl_start]]]
+    set name [string map {- m . p} "cp_charge_c${code}_${offset}_$vctrl_start"]
+    set values [sim::values [sim::run $name [charge_deck $name $offset $vctrl_start $code]]]
     set columns [read_table [file join $sim::dir $name.dat]]
     set half [expr {$vdd / 2}]
     set ref_edges [lrange [cross $columns ref $half rise 20.5e-9] 0 1]
@@ -294,8 +294,22 @@ foreach vctrl_start {0.6 0.3 0.9} {
     sim::figure charge_gain${suffix}_ua [expr {$slope * 1e3}] %.1f
     if {$vctrl_start == 0.6} {
         set locked $second
+        set locked_zero [format %.1f [expr {$guess + $offset - [dict get $second error]}]]
+        set locked_slope $slope
     }
 }
+
+# Offset at the high band's code from one run at the code-0 zero, to keep
+# the bench inside its time. Its slope is the code-0 slope scaled by the pump
+# currents, which is close enough because the run lands near its own zero.
+set code0_current [expr {0.5 * ([sim::value $sweep iup_mid_c$default_code] + [sim::value $sweep idn_mid_c$default_code])}]
+set high_current [expr {0.5 * ([sim::value $sweep iup_mid_c$high_code] + [sim::value $sweep idn_mid_c$high_code])}]
+set high_slope [expr {$locked_slope * $high_current / $code0_current}]
+set high [charge_run $locked_zero 0.6 $high_code]
+set high_offset [expr {[dict get $high error] - [dict get $high charge] / $high_slope}]
+puts [format "code %d at vctrl 0.6 V: %.1f ps gives %.3f fC" $high_code [dict get $high error] [dict get $high charge]]
+sim::figure static_offset_code${high_code}_ps $high_offset %.2f
+sim::figure charge_drift_code${high_code}_fc [dict get $high drift] %.3f
 
 # Switch timing and the charge doublet at the lock point
 sim::figure charge_lock_fc [dict get $locked charge] %.3f
@@ -308,11 +322,14 @@ sim::figure charge_even_odd_fc [dict get $locked even_odd] %.3f
 sim::figure charge_drift_fc [dict get $locked drift] %.3f
 sim::figure pump_power_switching_uw [dict get $locked power] %.1f
 
-# Mismatch at code 0 and 0.6 V times the reset pulse
-set up [sim::value $sweep iup_mid_c$default_code]
-set dn [sim::value $sweep idn_mid_c$default_code]
-set mismatch [expr {abs($up - $dn) / (0.5 * ($up + $dn))}]
-set reset_pulse [expr {0.5 * ([dict get $locked up_on] + [dict get $locked dn_on])}]
-sim::figure match_loop_code_pct [expr {100 * $mismatch}] %.2f
-sim::figure reset_pulse_ps $reset_pulse %.1f
-sim::figure mismatch_reset_ps [expr {$mismatch * $reset_pulse}] %.2f
+# Mismatch at 0.6 V times the reset pulse, at both loop codes
+foreach code [list $default_code $high_code] run [list $locked $high] suffix [list "" _code$high_code] \
+        match_name [list match_loop_code_pct match_loop_code${high_code}_pct] {
+    set up [sim::value $sweep iup_mid_c$code]
+    set dn [sim::value $sweep idn_mid_c$code]
+    set mismatch [expr {abs($up - $dn) / (0.5 * ($up + $dn))}]
+    set reset_pulse [expr {0.5 * ([dict get $run up_on] + [dict get $run dn_on])}]
+    sim::figure $match_name [expr {100 * $mismatch}] %.2f
+    sim::figure reset_pulse${suffix}_ps $reset_pulse %.1f
+    sim::figure mismatch_reset${suffix}_ps [expr {$mismatch * $reset_pulse}] %.2f
+}
