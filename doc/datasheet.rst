@@ -285,10 +285,13 @@ a buffer holds at vctrl. The phase detector opens each dummy switch before
 the output switch closes and closes it only after the output switch has
 opened, so the charge of a pulse does not depend on how the current divides
 between two half-open switches. At code 0 the pump gives 98.5 µA each way at
-typ, and the up/down mismatch times the reset pulse is under 0.3 ps at every
-corner. The static phase offset at code 0 and vctrl 0.6 V is −4.6 ps at typ,
-−13.8 ps at slow and 0.1 ps at fast (pump bench, schematic), so the ±5 ps
-of the specification is not met at slow (see the design notes).
+typ and at code 1 133 µA. The up/down mismatch times the reset pulse is under
+0.3 ps at code 0 and at most 1.63 ps at code 1 over the corners. The static
+phase offset at vctrl 0.6 V is −3.4 ps at typ, −12.6 ps at slow and 1.4 ps
+at fast at code 0, and −12.8, −28.1 and −3.7 ps at code 1 (pump bench,
+schematic). The ±5 ps of the specification is therefore met only at typ and
+fast at code 0, so you should expect a static phase error of up to about
+30 ps in the high band until the pump is reworked (see the design notes).
 
 The lock_window cell beside the phase detector sets phase_flag on any
 reference cycle whose up and dn pulses differ by more than its window, 138 to
@@ -449,15 +452,35 @@ testbench with five mismatch samples at each corner.
      - 96.5 / 96.5
      - 100.6 / 100.5
      - charge_pump
-   * - Up/down mismatch at code 0 and vctrl 0.6 V times the reset pulse (ps)
-     - 0.20
-     - 0.20
-     - 0.28
+   * - Pump current at code 1, mean of up and dn (µA)
+     - 132.7
+     - 129.9
+     - 135.6
+     - charge_pump
+   * - Up/down mismatch at vctrl 0.6 V times the reset pulse, code 0 / 1 (ps)
+     - 0.20 / 0.90
+     - 0.20 / 1.63
+     - 0.28 / 0.50
      - charge_pump
    * - Static phase offset at code 0, vctrl 0.3 / 0.6 / 0.9 V (ps)
-     - −16.3 / −4.6 / 0.3
-     - −35.8 / −13.8 / −7.4
-     - 3.3 / 0.1 / 2.1
+     - −14.7 / −3.4 / 1.0
+     - −34.2 / −12.6 / −6.6
+     - 5.0 / 1.4 / 2.6
+     - charge_pump
+   * - Static phase offset at code 1, vctrl 0.6 V (ps)
+     - −12.8
+     - −28.1
+     - −3.7
+     - charge_pump
+   * - Pump power at code 0, static / switching at the lock point (µW)
+     - 199.2 / 174.6
+     - 185.3 / 138.3
+     - 214.8 / 222.0
+     - charge_pump
+   * - Pump leakage with the loop open (nA)
+     - 0.75
+     - 56.2
+     - 0.36
      - charge_pump
    * - Output high / low level at 4.0 GHz into 100 fF (% of VDD)
      - 77.3 / 21.4

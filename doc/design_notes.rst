@@ -355,7 +355,7 @@ source and the pump at code 3. The rest come from the pump bench as it now
 stands (``tclsh benches/charge_pump.tcl``, schematic). There the phase
 detector is driven by the reference through 50 Ω and by the feedback from a
 kit inverter as strong as the last 2/3 cell, both loaded by their halvers and
-wires, and the pump at code 0 works into the loop_filter cell with the
+wires, and the pump at code 0 (or 1) works into the loop_filter cell with the
 oscillator's vctrl load. The static offset is the input error (fb minus ref)
 at which the net charge of a cycle is zero. Until the note on the bench's
 settling, the bench ran three to five cycles with vdum started at vctrl.
@@ -477,6 +477,50 @@ Static offset still open
    run. The fix needs a dummy buffer that holds vdum within 0.1 mV of vctrl
    through the kicks, or aligned P and N dummy transitions, which the
    polarity of the flip-flop outputs puts one gate apart.
+
+Offset at the high band's code 1
+   The high band now runs at code 1 (130 µA at typ), so the bench also
+   prints the offset at code 1 and vctrl 0.6 V. It takes one run at the
+   code-0 zero and the code-0 charge gain scaled by the pump currents, which
+   keeps the bench to seven transients. In design runs of the pump bench
+   (schematic) the offset at code 1 is −12.8 ps at typ, −28.1 ps at slow and
+   −3.7 ps at fast, against −3.4, −12.6 and 1.4 ps at code 0. At slow and
+   zero input error the net charge of a cycle is 2.25 fC at code 1 against
+   0.73 fC at code 0, three times as much for 35% more current. An edge skew
+   would keep its picoseconds as the current grows, so most of the offset is
+   not a timing error of the drivers. The mismatch
+   times the reset pulse at code 1 is 0.90 ps at typ and 1.63 ps at slow
+   (0.29% over 560 ps).
+
+Holding vdum at vctrl
+   To test the buffer analysis above, a scratch copy of the pump had vctrl
+   drive vdum directly, through a controlled source in place of the buffer's
+   output stage and hold capacitor. This is a diagnostic, not a design.
+   Near the zero the offset at code 0 moved from −4.4 to −6.4 ps at typ
+   (vdum had been 1.8 mV low) and to about +5 ps at fast. At slow, in a
+   12-cycle run about 40 ps from the zero where vdum sat 7 mV low, the charge
+   of a cycle rose by 1.4 fC. Near the zero vdum sits about 1.3 mV low at
+   slow, which puts the slow offset near −17 ps with a perfect buffer. A
+   better dummy buffer therefore widens the spread over the corners, because
+   the buffer's own error pulls the offset towards zero at typ and slow. The
+   offset of the pump with an exact vdum is about −6, −17 and +5 ps at typ,
+   slow and fast, and that is what a fix must remove.
+
+Other tests at slow
+   Each of these was one transient near the zero, and none was kept. A 4 fF
+   load on dn or on up moved the charge of a cycle by 0.06 fC (about 1 ps),
+   so the slopes of the switch gates do not set the offset. Hold capacitors
+   of 2 pF on every enabled source gate line (gpb, gp0, gnb, gn0 and the
+   code-1 pair) gave 2.43 fC at code 1 against 2.25 fC at the same input
+   error, so kicks on the gate
+   lines are not the cause either. A 10 fF load on the reset delay (rst_d)
+   raised the code-1 charge from 1.22 to 1.48 fC. The reset pulse of that
+   run was not read, so this only suggests that the offset grows with the
+   overlap of the two output switches. The next step is to read the up and
+   down switch currents apart during the overlap, each through its own 1 Ω
+   route. At slow and zero input error the net charge is 1.4% of the charge
+   of one pulse at code 0 and 3.1% at code 1, against static mismatches of
+   0.04% and 0.29%.
 
 Phase window
    The lock_window cell samples each side's switch gate with the other side's
