@@ -522,6 +522,22 @@ Other tests at slow
    of one pulse at code 0 and 3.1% at code 1, against static mismatches of
    0.04% and 0.29%.
 
+Up and down currents apart
+   In a scratch copy with a 1 Ω route from each output switch to vctrl, one
+   run near the code-0 zero at each corner shows the shape of the two
+   pulses. The up switch current passes half its peak 67 ps before the dn
+   current at typ, 107 ps at slow and 43 ps at fast, and its pulse is wider
+   at half height by about 27, 70 and 16 ps. The charges still balance (41.4 fC a
+   side at typ, 49.6 and 48.9 fC at slow) because the dn current is higher
+   later in the pulse, by 3% over the last 270 ps of the overlap at slow.
+   The offset is thus a small difference between two pulses of different
+   shape. The skew grows with gate delay and its charge grows with the pump
+   current, which matches the slow corner and code 1 being worst. The next
+   design should align the turn-on of the output switches (up_b falling and
+   dn rising) at every corner, for example by taking both from the same
+   flip-flop output polarity through equal driver depths, before the dummy
+   buffer is touched again.
+
 Phase window
    The lock_window cell samples each side's switch gate with the other side's
    gate delayed by the window, in a kit flip-flop that holds its own set state
