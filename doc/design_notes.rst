@@ -539,7 +539,7 @@ Up and down currents apart
    buffer is touched again.
    A first try drove dn from the flip-flop's Q_N through an inv_2 in place
    of the buf_2 from Q. At the code-0 zero the charge of a cycle rose to
-   3.9 fC at typ and 4.5 fC at slow, about 45 ps and 75 ps further from zero,
+   3.9 fC at typ and 4.5 fC at slow, about 50 ps and 75 ps further from zero,
    because Q_N switches later than Q in the kit flip-flop. The skew has to
    be taken out on the up side, by delaying up_b, and that was not tried.
 
