@@ -65,9 +65,9 @@ Operation
 
 The control logic sets the band, the bank code and the pump code, enables the
 bias and one Gm stage, and holds ``loop_open`` while it searches for the bank
-code. In the high band the pump code is 0 (about 103 µA), because the measured
-oscillator gain is near 850 MHz/V, about twice the planned figure, which puts
-the loop crossover near the planned 2.7 MHz.
+code. The pump code is 0 (about 98 µA at typ) in the low band and 1 (about
+133 µA) in the high band, which holds the crossover of both bands between
+2.4 and 3.1 MHz over the corners with the measured oscillator gain.
 
 The loop filter is a second-order network of rppd and cap_cmim: 5.9 kΩ in
 series with C1 (49 pF) from vctrl to ground, and C2 (1.0 pF) across them.
@@ -439,8 +439,18 @@ testbench with five mismatch samples at each corner.
      - startup
    * - Miscounted divider periods at the band edges
      - 0
-     - 8
      - 0
+     - 0
+     - divider
+   * - Highest clean divider input (MHz)
+     - 8600
+     - 8100
+     - 8600
+     - divider
+   * - Power of div_buffer / prescaler / 2/3 chain at 7.5 GHz (mW)
+     - 2.17 / 3.38 / 0.52
+     - 2.19 / 2.54 / 0.44
+     - 2.35 / 4.28 / 0.60
      - divider
    * - Reset pulse of the phase detector (ps)
      - 381
@@ -506,16 +516,12 @@ testbench with five mismatch samples at each corner.
      - 4.41
      - 4.04
      - 5.52
+     - out_buffer
    * - Phase window, up leading / dn leading (ps)
      - 200 / 230
      - 290 / 365
      - 138 / 167
      - lock_window
-   * - Output duty cycle at 7.5 GHz into 100 fF (%)
-     - 50.4 to 50.8
-     - 49.4 to 49.6
-     - 51.5 to 52.1
-     - out_buffer
 
 The closed loop at 7.5 GHz with every block on transistors (loop bench in
 ``signoff run``) holds all 40 reference cycles after a 20 ps phase step at
