@@ -872,19 +872,13 @@ set slope [expr {($late_charge - $early_charge) / ($late_error - $early_error)}]
 if {$slope <= 0} {
     sim::fail "in place, the net charge does not rise with a late feedback edge"
 }
-set offset_in_place [expr {$early_error - $early_charge / $slope}]
+set offset [expr {$early_error - $early_charge / $slope}]
 sim::figure loop_offset_early_ps [expr {$early_error * 1e12}] %.2f
 sim::figure loop_offset_late_ps [expr {$late_error * 1e12}] %.2f
 sim::figure loop_offset_early_fc [expr {$early_charge * 1e15}] %.3f
 sim::figure loop_offset_late_fc [expr {$late_charge * 1e15}] %.3f
 sim::figure loop_offset_gain [expr {$slope / (0.5 * ([dict get $parameters $band icp_up_a] + [dict get $parameters $band icp_dn_a]))}] %.3f
-sim::figure loop_offset_ps [expr {$offset_in_place * 1e12}] %.2f
-
-# Take the static offset from the short detector and pump run at the lock
-# point. The charge read in place also carries the tank's own current into
-# the held vctrl, and at typ it put the offset at -18 ps while the loop
-# settled within 0.5 ps of lock.
-set offset [dict get $parameters $band offset_s]
+sim::figure loop_offset_ps [expr {$offset * 1e12}] %.2f
 
 # Feedback phase of the held whole PLL
 # The fit spans 9 to 22 ns, while the tank's frequency still falls by about
@@ -977,11 +971,13 @@ python_step "the loop measurement" -m model.measure loop --table [file join $dir
     --step-ps [expr {$step_error * 1e12}] --lock-error-ps [expr {$offset * 1e12}] --run-json $run_path
 
 # Model against the transistors, from the measured state, with the offset
-# of the detector and pump run
-dict set parameters $band offset_s $offset
+# of the short detector and pump run at the lock point. The offset in place
+# sets where the held loop sits before the window, but its charge also
+# carries the tank's own current into the held vctrl: at typ it read -18 ps
+# while the free loop settled within 0.5 ps of lock.
 dict set parameters $band lock_vctrl_v $lock_vctrl
 set comparison_path [file join $dir parameters_compare.json]
 write_parameters $comparison_path $sim::corner $parameters
-sim::figure model_offset_used_ps [expr {$offset * 1e12}] %.2f
+sim::figure model_offset_used_ps [expr {[dict get $parameters $band offset_s] * 1e12}] %.2f
 python_step "the model comparison" -m model.loop compare --params $comparison_path --band $band --run $run_path
 sim::figure bench_seconds [expr {([clock milliseconds] - $started) / 1000.0}] %.0f
