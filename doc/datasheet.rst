@@ -523,11 +523,70 @@ testbench with five mismatch samples at each corner.
      - 138 / 167
      - lock_window
 
-The closed loop at 7.5 GHz with every block on transistors (loop bench in
-``signoff run``) holds all 40 reference cycles after a 20 ps phase step at
-typ and at fast, and draws 9.3 mW at typ (11.3 mW at fast). At typ the loop
-settles 15 ps early, so the sign criterion is met at fast only. At slow the
-divider does not divide in the high band, so the loop cannot lock there.
+Loop
+----
+
+The loop figures come from ``signoff sim`` runs of the loop bench at each
+corner, with every block on transistors (schematic) and the phase-domain
+model fed by the block measurements of the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - typ
+     - slow
+     - fast
+     - Source
+   * - Bank code at the lock point, low / high band
+     - 18 / 16
+     - 19 / 16
+     - 16 / 16
+     - schematic
+   * - Bandwidth (open-loop crossover), low / high (MHz)
+     - 2.97 / 2.81
+     - 2.50 / 2.36
+     - 3.07 / 2.97
+     - model
+   * - Phase margin with the sampling delay, low / high (°)
+     - 65.1 / 65.1
+     - 66.4 / 66.7
+     - 64.0 / 63.9
+     - model
+   * - Lock time from a preset bank code (µs)
+     - 3.096
+     - 3.096
+     - 3.096
+     - model
+   * - Reference cycles held after a 20 ps step at 7.5 GHz
+     - 40
+     - 40
+     - 40
+     - schematic
+   * - Mean error of the last five cycles (ps)
+     - 0.41
+     - 14.6
+     - 0.38
+     - schematic
+   * - Model against the transistors on the step (%)
+     - 7.5
+     - 69.3
+     - 5.3
+     - schematic and model
+   * - Power at 7.5 GHz, output buffer included (mW)
+     - 12.2
+     - 11.0
+     - 14.6
+     - schematic
+
+The bandwidth is the open-loop unity-gain crossover, where the phase margin
+is read. The model carries the half-reference-period sampling delay, the
+measured pump currents, the filter fitted from an AC run and the vctrl load
+measured with both tank sections. The lock time runs from closing the loop on
+a preset bank code to the logic's ``locked`` output, through the lock rule of
+the control logic, at the worst of eight phases of the first feedback edge.
+At slow the loop has not settled within the 40 cycles: its error falls through
+zero at cycle 19 and is still drifting at cycle 40 (−15.4 ps). This is open.
 
 .. image:: plots/tuning_typ.png
 

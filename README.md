@@ -2,57 +2,69 @@
 
 Leeward-Tank is the transmit clock of a serial-link PHY on IHP SG13G2. It is one integer-N charge-pump PLL that multiplies a 250 MHz reference by 16 or 30, to give 4.0 GHz or 7.5 GHz from a single LC oscillator, at 1.2 V ±5% and −40 to 125 °C. The oscillator has a switchless fourth-order resonator: two coil sections coupled through cap_cmim capacitors, whose two resonant modes are the two bands. You choose the band by enabling one of two cross-coupled NMOS negative-Gm stages, so no switch sits in the tank.
 
-This release is the first closed loop on first-cut transistors. It locks at 7.5 GHz at the typical corner. No block is polished or drawn yet, and the control logic, the phase-domain model and the layouts are not built (see [Open items](#open-items)).
+This release calibrates itself and locks at every corner on transistors. The control logic searches the bank code, closes the loop and judges lock, the phase-domain model gives the bandwidth, phase margin and lock time of both bands, and the closed loop on transistors holds lock after a 20 ps phase step at typ, slow and fast. The PFD and pump are not drawn yet, and the jitter estimate, the reference spur, the settling run, the logic's flow and the planted faults are not built (see [Open items](#open-items)).
 
 ## Block diagram
 
 ```
- ref 250 MHz ──► pfd ──up/dn──► charge_pump ──► loop_filter ──vctrl──┐
-   │              ▲                  ▲                               ▼
-   │              │ fb 250 MHz       │ icp code          ┌──────────────────────────┐
-   │        div23 x3 (8..15)         │                   │ tank_low ═coil═ coupling │
-   │              ▲                  │                   │ tank_high ═coil═         │
-   │        prescaler ÷2 (CML)       │                   │ gm_low     gm_high       │
-   │              ▲                  │                   └──────────┬───────────────┘
-   │        div_buffer ◄─────────────┼──────── both tank sections ──┤
-   │                                 │                        out_buffer ──► clk_out, clk_out_b
-   ├► clock_halver ─► clk_half 125 MHz ─► control logic ◄─ fb_half ◄─ clock_halver ◄─ fb
-   │                                 band, bank, icp, enables, loop_open
+ ref 250 MHz ─► buf ─► pfd ──up/dn──► charge_pump ──► loop_filter ──vctrl──┐
+   │                    ▲      │            ▲                             ▼
+   │       fb ─► buf ───┘  lock_window      │ icp code       ┌──────────────────────────┐
+   │       ▲                   │ phase_flag │                │ tank_low ═coil═ coupling │
+   │  div23 x3 (8..15)         │            │                │ tank_high ═coil═         │
+   │       ▲                   │            │                │ gm_low     gm_high       │
+   │  prescaler ÷2 (CML)       │            │                └──────────┬───────────────┘
+   │       ▲                   │            │                           │
+   │  div_buffer ◄─────────────┼────────────┼──── both tank sections ───┤
+   │                           ▼            │                     out_buffer ──► clk_out, clk_out_b
+   ├► clock_halver ─► clk_half 125 MHz ─► pll_ctrl ◄─ fb_half ◄─ clock_halver ◄─ fb
+   │                                 band, bank, icp, enables, loop_open, lock_clear
  bias (beta multiplier) ─► Gm tails, pump reference, buffer tails
 ```
 
 ## Results
 
-Every figure below comes from a schematic simulation in ngspice (no layout is drawn yet), from the bench named beside it, at the corners of the locked limits: typ (tt, 1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C). Rows that are not met yet stand in `signoff/pending`.
+Every figure below comes from ngspice on schematics (no layout is drawn yet) or from the phase-domain model, from the bench named beside it, at the corners of the locked limits: typ (tt, 1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C). The loop and model figures are from `signoff sim` runs of the loop bench at each corner on the final cells; the block figures are from the block benches named in the datasheet. Rows that are not met stand in `signoff/pending`.
 
-| Row | Limit | Result | Run |
-|---|---|---|---|
-| Lock at 7.5 GHz, typ: reference cycles held | 40 | 40 (40 at fast too) | loop bench, typ, in `signoff run` |
-| Power at 7.5 GHz, typ, output buffer included | 30 mW or less | 9.3 mW | loop bench, typ, in `signoff run` |
-| Correction with the right sign | 1 | 0 at typ (open: the loop settles 15 ps early), 1 at fast | loop bench, in `signoff run` |
-| Low band reaches 3.900 to 4.100 GHz | covered | 3.657 to 4.446 GHz typ, 3.602 to 4.413 slow, 3.704 to 4.428 fast | oscillator bench |
-| High band reaches 7.3125 to 7.6875 GHz | covered | 6.939 to 8.192 GHz typ, 6.824 to 8.126 slow, 7.040 to 8.190 fast | oscillator bench |
-| Overlap of neighbouring codes, low / high | 0.4% or more | 4.82 / 4.10% typ, 3.99 / 3.39% slow, 5.17 / 4.48% fast | oscillator bench |
-| Miscounted divider periods at the band edges | 0 | 0 typ, 0 fast, 8 slow (open) | divider bench |
-| Lock at slow | 40 cycles | not met: the divider fails the high band at slow | loop bench |
-| Mode start-up, bandwidth, phase margin, lock time, jitter, spur | see the specification | not built | start-up, model and spur benches |
+| Row | Limit | typ | slow | fast | Run |
+|---|---|---|---|---|---|
+| Reference cycles held at 7.5 GHz after a 20 ps step, every block on transistors | 40 | 40 | 40 | 40 | loop bench, schematic |
+| Correction with the right sign, last five cycles under 10 ps | 1 | 1 (0.41 ps) | 0 (14.6 ps) | 1 (0.38 ps) | loop bench, schematic |
+| Power at 7.5 GHz, output buffer included | 30 mW or less at typ | 12.2 mW | 11.0 mW | 14.6 mW | loop bench, schematic |
+| Model against the transistors on the step | 20% or less | 7.5% | 69.3% | 5.3% | loop bench, schematic and model |
+| Bandwidth (crossover), low / high band | 2 to 5 MHz | 2.97 / 2.81 | 2.50 / 2.36 | 3.07 / 2.97 | loop bench, model |
+| Phase margin, low / high band | 55° or more | 65.1 / 65.1° | 66.4 / 66.7° | 64.0 / 63.9° | loop bench, model |
+| Lock time from a preset bank code | 4 µs or less | 3.096 µs | 3.096 µs | 3.096 µs | loop bench, model |
+| Bands in which the model locks | 2 | 2 | 2 | 2 | loop bench, model |
+| Even-odd difference of the last ten cycles | under 0.3 ps | −0.08 ps | −0.50 ps | −0.09 ps | loop bench, schematic |
+| Low band covers 3.900 to 4.100 GHz (MHz) | covered | 3689 to 4491 | 3669 to 4513 | 3702 to 4440 | oscillator bench, schematic |
+| High band covers 7.3125 to 7.6875 GHz (MHz) | covered | 7005 to 8121 | 6944 to 8108 | 7027 to 8060 | oscillator bench, schematic |
+| Overlap of neighbouring codes, low / high | 0.4% or more | 4.77 / 3.33% | 4.16 / 2.96% | 4.95 / 3.27% | oscillator bench, schematic |
+| Other mode after start-up, low / high band, worst of five mismatch samples | 20 dB or more under | 131.1 / 92.3 dB | 130.1 / 103.6 dB | 129.7 / 84.0 dB | startup bench, schematic |
+| Miscounted divider periods at the band edges | 0 | 0 | 0 | 0 | divider bench, schematic |
+| Highest clean divider input (project row) | 8100 MHz or more | 8600 | 8100 | 8600 | divider bench, schematic |
+| Output duty cycle, 4.0 / 7.5 GHz (project rows) | 45 to 55% | 50.5 to 50.6 / 50.5 to 50.6 | 50.0 to 50.3 / 49.8 to 50.3 | 50.9 to 51.0 / 51.4 to 51.5 | out_buffer bench, schematic |
+| Control logic bench: failed checks, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 18, 0 | | | logic bench (RTL, no corners) |
+| Jitter, spur, settling run, logic slack and routing | see the specification | not built | | | |
 
-The loop bench chooses the bank code that the search would end on (code 15 at typ), finds the vctrl that gives exactly 7.5 GHz, starts the whole PLL there with the phase detector idle, and steps the reference 20 ps early at the first counted cycle. The pump's first cycle moves vctrl 3.5 mV before the window opens, so the first counted error is 14.5 ps. The error then falls through zero in about 10 cycles and settles 15 ps early, which is open. The whole bench took 527 s and 567 s at typ in two runs of the CI script, beside the other benches.
+The loop bench finds the bank code that the search ends on and the vctrl that gives exactly 7.5 GHz on transistors, starts the whole PLL there with the reference edges on the held feedback edges, and steps the reference 20 ps early at the first counted cycle. At typ the first counted error is 24.6 ps, because the offset measured in place (−18 ps) sets where the held loop sits before the window. The error then falls smoothly and settles within 0.5 ps in about 30 cycles, with no even-odd pattern left. At fast the first error is 20.0 ps and the loop settles within 0.4 ps. At slow the first error is 14.6 ps, and the error falls through zero at cycle 19 and is still drifting at cycle 40 (−15.4 ps), towards the offset measured in place there (−41 ps), so the sign row fails at slow and the drift alone accounts for its even-odd figure. The comparison with the model carries the static offset of a short run of the same detector and pump at the lock point. The loop bench took 1199 to 1437 s a corner with the three corners side by side on a loaded machine. The logic's outputs stay tied to the rails in the loop decks, at the values that the logic sets in lock (band, bank code, pump code 1 in the high band, enables, `loop_open` low, `lock_clear` low), because no output of the logic changes within a 40-cycle run.
 
 ![Phase error and vctrl after the step](doc/plots/lock_typ.png)
 
 ![Tuning range of every bank code](doc/plots/tuning_typ.png)
 
-Both plots are made by `make plots` (`doc/plot.py`, which needs Matplotlib) from runs at typ; the lock plot above is from the loop bench's run in `signoff run`.
+Both plots are made by `make plots` (`doc/plot.py`, which needs Matplotlib). The tuning plot is from a `signoff sim` run of the oscillator bench at typ, and the lock plot from a `signoff sim` run of the loop bench at typ.
 
 ## Using it
 
-You need the tools installed on the design machine (xschem, ngspice 45 with the kit's OSDI models, tclsh, Python 3 with NumPy) and the kit under `$PDK_ROOT/ihp-sg13g2`.
+You need the tools installed on the design machine (xschem, ngspice 45 with the kit's OSDI models, tclsh, Icarus Verilog, Verilator, Yosys, Python 3 with NumPy) and the kit under `$PDK_ROOT/ihp-sg13g2`. The Makefile installs SciPy, Matplotlib and pytest from PyPI into `build/python` itself.
 
 | Command | What it does |
 |---|---|
-| `make loop` | Runs the main job: the closed loop on transistors at the typical corner, 40 reference cycles at 7.5 GHz from lock with a 20 ps phase step. |
-| `make test` | Installs SciPy, Matplotlib and pytest from PyPI into `build/python` (every target that runs Python uses them), netlists every cell, runs the unit tests, and runs `signoff run` on every configuration in `signoff/`. |
+| `make loop` | Runs the main job: the closed loop on transistors at the typical corner, 40 reference cycles at 7.5 GHz from lock with a 20 ps phase step, with the block measurements and the phase-domain model. |
+| `make test` | Installs the Python packages, netlists every cell, runs the unit tests, and runs `signoff run` on every configuration in `signoff/`. |
+| `make logic` | Lints the control logic with Verilator, reads it with Yosys, and runs its bench and reset test. |
+| `make oscillator-table` | Regenerates the logic bench's oscillator table from a run of the oscillator bench at typ. |
 | `make plots` | Remakes the datasheet plots from runs of the oscillator and loop benches at typ. |
 | `.ci/run` | What CI runs: `make test`, then it prints `signoff/pending` and its run time. |
 
@@ -71,9 +83,10 @@ The project needs the `signoff` command, which judges every row of the specifica
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem leaf cells, one block a file |
+| `rtl/`, `tb/` | control logic in SystemVerilog, its self-checking bench, reset test and oscillator table |
 | `spice/` | SPICE levels above the leaves (`vco`, `divider`, `pll`) and the coil model |
 | `benches/` | Tcl bench drivers and their shared library, and the behavioural stand-ins used while the loop was closed |
-| `model/` | Python measurement of the closed-loop run |
+| `model/` | phase-domain model of the loop and the measurement of the closed-loop run, in Python |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `tests/` | unit tests |
+| `tests/` | unit tests and their cases |
 | `doc/` | datasheet, design review and design notes |
