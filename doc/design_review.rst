@@ -186,14 +186,17 @@ is from the schematic.
      - Pump bench at code 0, vctrl 0.6 V: −4.6, −13.8 and 0.1 ps at typ, slow
        and fast, mismatch times reset pulse 0.20 to 0.28 ps, loop-open
        leakage at fast-hot 0.30 µA (was 6.5 µA). The slow offset is open.
-       Loop bench: row lock_correction (see README).
+       Loop bench, row lock_correction: the loop settles within 0.5 ps at typ
+       and fast, and is still drifting at slow after 40 cycles (open).
    * - L3
      - The fb clock halver's changing input load put a 1.2 to 1.3 ps
        even-odd pattern on the detector's fb edge.
      - minor
      - A kit buffer inside clock_halver drives its TSPC stage.
      - Divider bench isolation run: 0.000 ps between the halver's states.
-       Loop bench prints the even-odd difference of the last ten cycles.
+       Loop bench, even-odd difference of the last ten cycles: −0.08 ps at
+       typ and −0.09 ps at fast. At slow it reads −0.50 ps, which the
+       loop's drift over those cycles accounts for.
    * - L4
      - The 40-cycle run started disturbed, 113 ps from lock at the first
        edge pair and 2.6 mV of vctrl − vzero at the step.
@@ -201,15 +204,18 @@ is from the schematic.
      - The reference edges before the window sit on the held fb edges at the
        offset measured in place, and the model starts from the state
        measured at the window's start.
-     - Loop bench prints the pre-window error and vctrl − vzero at the step
-       (0.44 ps and 0.60 mV at typ on the first-loop cells).
+     - Loop bench prints the pre-window errors and vctrl − vzero at the
+       step: the last pre-window pair is 4.9, −5.3 and −0.2 ps from the held
+       point and vctrl − vzero −0.04, 0.12 and 0.46 mV at typ, slow and fast.
+       The model starts from the measured state.
    * - L5
      - The loop bench took 1052 to 1081 s a corner in CI.
      - serious
      - KLU for the transients, a shorter held run, fewer oscillator points, a
        trimmed run end, each oscillator point from its own operating point.
      - Profile of one 40-cycle run in the design notes (88% device load).
-       Bench times are printed in CI. Under 15 minutes is not secured.
+       The bench took 1199 to 1437 s a corner with the three corners side by
+       side on a loaded machine, so 15 minutes is not met (open).
    * - L6
      - The high section was starved: start-up ratio 1.28 at slow, 0.27 V of
        swing, LV devices at 1.56 V at fast.
@@ -247,7 +253,8 @@ is from the schematic.
      - serious
      - The loop bench measures the offset in place and the model carries it
        as a constant charge, with the gain fitted and the offset held.
-     - Row model_agreement, loop bench.
+     - Row model_agreement, loop bench: 7.5% at typ and 5.3% at fast, 69%
+       at slow, where the transistor loop has not settled (open).
    * - P3
      - A 3% pump mismatch budget allows three times the ±5 ps offset.
      - serious
