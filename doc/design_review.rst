@@ -23,25 +23,27 @@ this repository yet, and where.
      - blocking
      - C1 49 pF, C2 1.6 pF plus the measured vctrl load, R 5.9 kΩ, crossover
        2.7 MHz. The model carries the delay and the measured vctrl load.
-     - Rows phase_margin_low and phase_margin_high need the model, which is
-       not built. The oscillator bench prints the vctrl load (1.23 to 1.55 pF
-       over the corners, above the 0.5 to 1 pF the fix assumed), and has run
-       at typ, slow and fast.
+     - Rows phase_margin_low and phase_margin_high, from the model in the
+       loop and model benches: 63.9 to 66.7° over both bands at typ, slow and
+       fast, with C2 of 1.0 pF and the measured vctrl load (0.89 to 1.11 pF).
+       The model's unit test gives 60.26° for C1/C2 = 29/2.2.
    * - R2
      - Bandwidth was undefined. A 3.1 MHz crossover puts the closed-loop
        −3 dB point at 4.8 MHz at typ and past 5 MHz at slow.
      - serious
      - Bandwidth is the open-loop unity-gain crossover, where the margin is
        read, centred at 2.7 MHz. The model prints both figures.
-     - Rows bandwidth_low and bandwidth_high and the model's unit test are
-       not built.
+     - Rows bandwidth_low and bandwidth_high: 2.36 to 3.07 MHz over both
+       bands and the three corners (model). The model prints the −3 dB point
+       too, and a unit test checks both on a loop with known answers.
    * - R3
      - A lock flag after four 256-cycle windows takes 8.19 µs against the
        4 µs row.
      - blocking
      - Σ(count − 128) over 128-cycle windows from loop close, lock after 1 µs
        and two windows with \|Σ\| ≤ 1, loss at \|Σ\| ≥ 3.
-     - Row lock_time and the logic bench cases are not built.
+     - Row lock_time: 3.096 µs at typ, slow and fast (model, through the
+       logic's rule). The logic bench's cases on the lock rule pass.
    * - R4
      - A binary search over 3.1% steps can end a full step from lock, and the
        re-search returns the same code, so the sequencer hangs.
@@ -50,37 +52,41 @@ this repository yet, and where.
        on each side of the preset, lock-wait time-out, two re-searches.
      - The oscillator bench prints the largest step (at most 0.80%) and each
        code's reach, run at typ, slow and fast. The reach above the preset
-       misses 1.5% at slow-cold (1.14% in the high band). The logic cases are
-       not built.
+       misses 1.5% at slow-cold (1.23% in the high band with the re-sized
+       oscillator). The logic bench's cases with a target 0.9 of a step from
+       a code and with an unreachable target pass.
    * - R5
      - A TSPC ÷2 at slow reaches about 6.9 to 8 GHz against 7.69 GHz.
      - blocking
      - Prescaler bench first, at slow and slow-cold, 3.5 to 9 GHz. A CML ÷2
        after three recorded attempts.
      - Prescaler bench run at slow and slow-cold. Three TSPC attempts were
-       recorded, and the prescaler became a CML ÷2, which still fails the high
-       band at slow and every input at slow-cold (design notes). Row
-       divider_range is run by the divider bench and is open at slow.
+       recorded, and the prescaler became a CML ÷2. With its common-source
+       half-rate converter the divider reaches 8.1 GHz at slow and 8.6 GHz at
+       typ and fast, and row divider_range is met at the three corners. At
+       slow-cold it reaches 7688 MHz (open).
    * - R6
      - A shared 1.25 mA tail puts 1.51 V (typ) and 1.60 V (fast) on the
        gm_high gates, and gm_low needs gm/Id of 25 V⁻¹ at 125 °C.
      - serious
      - An own tail for each stage, gm_high at most 0.85 mA at fast, gm_low
        start-up 2 to 2.8 times threshold.
-     - The oscillator bench prints the largest LV terminal voltage, run at
-       typ, slow and fast: 1.48 V at typ, 1.56 V at fast, over the 1.5 V goal.
-       The start-up gm window is missed in the high band at every corner
-       (design notes). Rows low_mode_start and high_mode_start need the
-       start-up bench, which is not built.
+     - The oscillator bench prints the largest LV terminal voltage: 1.53 and
+       1.64 V at fast in the low and high band, over the 1.5 V goal (open).
+       The start-up gm ratio is at least 2.02 at slow on every code. Rows
+       low_mode_start and high_mode_start are met by the start-up bench at
+       typ, slow and fast with five mismatch samples.
    * - R7
      - The low band's wrong mode gives fb at 469 to 530 MHz, past a 300 MHz
        halver, whose dropped edges give counts inside the valid window.
      - serious
      - The clock halver works from 100 to 600 MHz at every corner.
      - The divider bench runs N = 16 at 7.5 and 8.5 GHz and N = 30 at 3.5 and
-       4.4 GHz, counting fb_half. At typ the 8.5 GHz case gives no fb_half
-       (4 errors), because the chain stops above 7.7 GHz. The halver works from
-       100 to 800 MHz at typ, slow and fast. The logic case is not built.
+       4.4 GHz, counting fb_half. The low band's wrong mode is counted right at
+       every corner, and the halver works from 100 to 800 MHz. The high
+       band's wrong mode gives counts of 202 to 251, inside the valid window,
+       because the prescaler runs free on its small swing (open). The logic
+       bench counts fb_half right from 117 to 266 MHz.
    * - R8
      - The kit flip-flop's reset-to-output delay (242, 379, 162 ps) makes a
        120 to 250 ps reset pulse unreachable.
@@ -117,9 +123,10 @@ this repository yet, and where.
      - The search starts at the slowest code and steps up one code at a
        time, stops at the first count of 256 or more, and keeps that code or
        the one below, whichever is nearer 256.
-     - The logic is not built, so the rule stands in its pending row. The
-       divider bench prints the highest input at which the chain still
-       divides (chain_fmax_mhz).
+     - The logic steps up from the slowest code. Its bench checks on every
+       case that no code faster than the channel's top is tried. The divider
+       bench prints the highest input at which the chain still divides
+       (chain_fmax_mhz, a project row of 8100 MHz).
    * - S2
      - The spur row is judged on schematics, while the specification binds it
        to an extracted PFD and pump. Layout coupling that raises the spur
@@ -138,9 +145,9 @@ this repository yet, and where.
      - The loop gain is also fitted to the transistor step response, and
        model_step_error_pct is the larger of the gain error and the waveform
        error.
-     - The second-order step responses were computed from the loop
-       equations, which confirmed the case. The model is not built, so
-       model_agreement stays pending with this rule.
+     - The loop bench fits the gain and reports the larger error. A model
+       unit test recovers a gain of 1.3 from errors that the model made.
+       Row model_agreement is open at slow (see L2 and P2).
 
 Review of the first closed loop
 -------------------------------
