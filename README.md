@@ -47,13 +47,13 @@ Every figure below comes from ngspice on schematics (no layout is drawn yet) or 
 | Control logic bench: failed checks, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 18, 0 | | | logic bench (RTL, no corners) |
 | Jitter, spur, settling run, logic slack and routing | see the specification | not built | | | |
 
-The loop bench finds the bank code that the search ends on and the vctrl that gives exactly 7.5 GHz on transistors, starts the whole PLL there with the reference edges on the held feedback edges, and steps the reference 20 ps early at the first counted cycle. At typ the first counted error is 24.6 ps, because the offset measured in place (−18 ps) sets where the held loop sits before the window. The error then falls smoothly and settles within 0.5 ps in about 30 cycles, with no even-odd pattern left. At fast the first error is 20.0 ps and the loop settles within 0.4 ps. At slow the first error is 14.6 ps, and the error falls through zero at cycle 19 and is still drifting at cycle 40 (−15.4 ps), towards the offset measured in place there (−41 ps), so the sign row fails at slow and the drift alone accounts for its even-odd figure. The comparison with the model carries the static offset of a short run of the same detector and pump at the lock point. The loop bench took 1199 to 1437 s a corner with the three corners side by side on a loaded machine. The logic's outputs stay tied to the rails in the loop decks, at the values that the logic sets in lock (band, bank code, pump code 1 in the high band, enables, `loop_open` low, `lock_clear` low), because no output of the logic changes within a 40-cycle run.
+The loop bench finds the bank code that the search ends on and the vctrl that gives exactly 7.5 GHz on transistors, starts the whole PLL there with the reference edges on the held feedback edges, and steps the reference 20 ps early at the first counted cycle. At typ the first counted error is 24.6 ps, because the offset measured in place (−18 ps) sets where the held loop sits before the window. The error then falls smoothly and settles within 0.5 ps in about 30 cycles, with no even-odd pattern left. At fast the first error is 20.0 ps and the loop settles within 0.4 ps. At slow the first error is 14.6 ps, and the error falls through zero at cycle 19 and is still drifting at cycle 40 (−15.4 ps), towards the offset measured in place there (−41 ps), so the sign row fails at slow and the drift alone accounts for its even-odd figure. The comparison with the model carries the static offset of a short run of the same detector and pump at the lock point. The loop bench took 1281 to 1450 s a corner in the CI script's `signoff run` on a clean clone, which took 2275 s in all. The logic's outputs stay tied to the rails in the loop decks, at the values that the logic sets in lock (band, bank code, pump code 1 in the high band, enables, `loop_open` low, `lock_clear` low), because no output of the logic changes within a 40-cycle run.
 
 ![Phase error and vctrl after the step](doc/plots/lock_typ.png)
 
 ![Tuning range of every bank code](doc/plots/tuning_typ.png)
 
-Both plots are made by `make plots` (`doc/plot.py`, which needs Matplotlib). The tuning plot is from a `signoff sim` run of the oscillator bench at typ, and the lock plot from a `signoff sim` run of the loop bench at typ.
+Both plots are made by `make plots` (`doc/plot.py`, which needs Matplotlib). The tuning plot is from a `signoff sim` run of the oscillator bench at typ, and the lock plot from the loop bench's typ run in the CI script's `signoff run`, which gave the same loop figures as the table.
 
 ## Using it
 
