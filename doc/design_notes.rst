@@ -933,6 +933,32 @@ No operating point for the whole PLL at slow and fast
    each). The shunts draw 0.1 nA a volt, far below any current that the loop
    integrates.
 
+High band bandwidth of 1.79 MHz at slow
+   With the re-sized oscillator the high band's gain at its slow lock point
+   fell to 628 MHz/V, and at pump code 0 (82 µA at slow) the model bench gave
+   a crossover of 1.79 MHz against the 2 MHz row. The high band now runs at
+   pump code 1, which the control logic sets from reset, and the loop bench
+   gives 2.36 MHz at slow and 2.97 MHz at fast with a margin of 63.9 to
+   66.7° (model).
+
+Window start from the detector run's offset
+   One version of the loop bench placed the reference edges before the window
+   at the offset of the short detector and pump run (−0.4 ps at slow, 1.2 ps
+   at fast) instead of the offset measured in place (−41 and −13 ps). The held
+   loop then sat 35 and 14 ps away from its own equilibrium at the last
+   pre-window pair, the first counted errors were 54 and 34 ps, past the
+   30 ps window, and no cycle counted as held (signoff sim at slow and fast).
+   The window's start stays at the offset in place, and only the model
+   comparison takes the detector run's offset, with which the model agrees
+   within 7.5% at typ and 5.3% at fast.
+
+Even-odd difference at slow
+   The loop bench reads −0.50 ps at slow against 0.3 ps, but the last ten
+   errors there fall by about 0.8 ps a cycle. With a quadratic trend removed
+   the even-odd difference of the same ten cycles is 0.005 ps (CI run at
+   slow), so the pattern of the first loop is gone and the figure shows the
+   drift.
+
 Benches
 -------
 
