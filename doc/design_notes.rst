@@ -781,6 +781,27 @@ Chained div23 cells fail gmin stepping
    operating point, and ngspice converges by source stepping. Each cell alone
    solves. The dynamic nodes float while the clock is low.
 
+Control logic
+-------------
+
+Register writes lost after reset
+   Writes in the first two clk cycles after rst_n rose were lost, because the
+   reset is released through two flip-flops. The design is kept, and the
+   datasheet says that writes are taken from the third rising edge.
+
+Unknown feedback count in the first bench case
+   The bench held rst_n low from time zero, which gives no reset edge in
+   simulation, so the feedback counter stayed unknown. The bench now drives a
+   real reset edge.
+
+Between-codes case after the oscillator table was regenerated
+   With the re-sized oscillator the high band's step from code 16 to code 17
+   is only 0.19%, less than one count, so a target 0.1 of a step above code 16
+   could end the search on code 17 as rightly as on 16, and the case failed
+   twice. The case now takes the first code at or below 16 whose slower
+   neighbour lies more than two counts away, and all 18 cases pass (logic
+   bench, RTL in Icarus).
+
 Closed loop
 -----------
 
