@@ -227,12 +227,12 @@ C {lab_pin.sym} 240 1400 0 0 {name=l128 lab=e}
 C {lab_pin.sym} 280 1370 0 1 {name=l129 lab=vdd}
 C {lab_pin.sym} 280 1400 0 1 {name=l130 lab=vdd}
 T {taper to the clock driver, fan-out near 2 for sharp edges at slow} 290 1330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1400 0 0 {name=MFN l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1400 0 0 {name=MFN l=0.13u w=1.7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1370 0 1 {name=l131 lab=f}
 C {lab_pin.sym} 500 1400 0 0 {name=l132 lab=e}
 C {lab_pin.sym} 540 1430 0 1 {name=l133 lab=vss}
 C {lab_pin.sym} 540 1400 0 1 {name=l134 lab=vss}
-T {taper to the clock driver, fan-out near 2 for sharp edges at slow} 550 1330 0 0 0.2 0.2 {}
+T {Weaker than half of MFP, with MDN, to centre the out duty between slow (0.56) and slow-cold (0.45). With 2 um it fell to 0.31 at slow-cold and the first 2/3 cell miscounted.} 550 1330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 1400 0 0 {name=MED l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 1370 0 1 {name=l135 lab=f}
 C {lab_pin.sym} 760 1400 0 0 {name=l136 lab=vdd}
@@ -257,12 +257,12 @@ C {lab_pin.sym} -20 1600 0 0 {name=l148 lab=g}
 C {lab_pin.sym} 20 1570 0 1 {name=l149 lab=vdd}
 C {lab_pin.sym} 20 1600 0 1 {name=l150 lab=vdd}
 T {drives the first 2/3 clock, whose TSPC stages need edges under 60 ps} 30 1530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1600 0 0 {name=MDN l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1600 0 0 {name=MDN l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1570 0 1 {name=l151 lab=out}
 C {lab_pin.sym} 240 1600 0 0 {name=l152 lab=g}
 C {lab_pin.sym} 280 1630 0 1 {name=l153 lab=vss}
 C {lab_pin.sym} 280 1600 0 1 {name=l154 lab=vss}
-T {drives the first 2/3 clock, whose TSPC stages need edges under 60 ps} 290 1530 0 0 0.2 0.2 {}
+T {0.4 of MDP, with MFN, for the out duty near one half at slow and slow-cold} 290 1530 0 0 0.2 0.2 {}
 C {capa.sym} 520 1600 0 0 {name=C1 value=1f m=1}
 C {lab_pin.sym} 520 1570 0 0 {name=l155 lab=mp}
 C {lab_pin.sym} 520 1630 0 0 {name=l156 lab=vss}
