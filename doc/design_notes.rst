@@ -717,8 +717,69 @@ Latches slipping at 8.1 GHz at slow
    slipped before. The chain is right to 8.1 GHz at slow now (divider bench),
    but at slow-cold, where the bias cell gives the buffer only 31.9 µA, the
    chain still stops at 8.1 GHz and its highest clean input is 7688 MHz
-   (divider bench, design run at slow-cold). This is open. The buffer's tail
-   needs a reference that holds its current at cold, or more clock swing.
+   (divider bench, design run at slow-cold). The buffer's low bias current
+   was taken as the cause, but the next note shows that it was not.
+
+Clock duty of the first 2/3 cell at slow-cold
+   More buffer current did not move the slow-cold limit. The divider bench's
+   case at 8.1 GHz was run with the buffer fed 32, 45, 55 and 65 µA, and the
+   clock at the prescaler rose from 0.41 to 0.76 V peak to peak differential,
+   but the chain miscounted at every current (one-off decks from the divider
+   bench at slow-cold). The latches and the common-source stages divided
+   cleanly at 32 µA, and the first 2/3 cell did not. Each inverter of the taper
+   after the last common-source stage bends the duty by 3 to 6%, and at
+   slow-cold the bends add up, so the prescaler output fell from a duty of
+   0.49 at c4 to 0.31 at out. Its high phase of 76 ps was too short for the
+   TSPC stages of div23_fast, and out reached only 1.02 V. At slow the same
+   taper gave 0.41, and the chain divided.
+
+   Narrower NMOS in the second inverter (MFN) and the driver (MDN) raise the
+   duty at both corners, but a duty near 0.7 at slow also miscounts, so the
+   sizes were centred between the two limits. The duty of out is taken at
+   VDD/2 at 8.1 GHz (one-off decks as above, with the tank swing and buffer
+   current of the divider bench at each corner).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - MFN / MDN width (µm)
+        - Duty at slow-cold
+        - Duty at slow
+      * - 2 / 10
+        - 0.31, miscounts
+        - 0.41
+      * - 2 / 8
+        - 0.35, miscounts
+        - 0.44
+      * - 2 / 7
+        - 0.38, miscounts
+        - 0.47
+      * - 1.8 / 8
+        - 0.41
+        - 0.52
+      * - 1.7 / 8 (kept)
+        - 0.45
+        - 0.56
+      * - 1.6 / 8
+        - 0.49
+        - 0.62
+      * - 1.4 / 10
+        - 0.50
+        - 0.68, miscounts
+      * - 1.4 / 6
+        - 0.55
+        - 0.72, miscounts
+
+   With 1.7 and 8 µm the duty is 0.52 at fast-hot, with a tank stand-in of
+   0.30 V a side that was not measured at that corner. Design runs of the
+   divider bench give a highest clean input of 8100 MHz at slow-cold and slow
+   and 8600 MHz at typ and fast, with count_errors = 0 at every corner. The
+   prescaler draws 3.34 mW at 7.5 GHz at typ (3.38 mW before), 2.51 mW at
+   slow, 4.24 mW at fast and 2.48 mW at slow-cold, because the two devices are
+   smaller. The bias cell is unchanged, and the buffer still runs on 31.9 µA
+   at slow-cold. The duty still moves by about 0.11 between slow-cold and
+   slow, which leaves 0.04 to 0.06 of duty to the nearest miscounting sizes at
+   either corner. The chain still miscounts at 8.6 GHz at slow and slow-cold.
 
 Wrong mode of the high band counted inside the valid window
    The bench's windows for the wrong modes were four fb periods of the case
