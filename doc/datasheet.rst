@@ -316,8 +316,8 @@ Prescaler
    half-rate output to CMOS, because at slow an inverter has a gain near one at
    4 GHz. With the oscillator's own swing the whole divider counts every
    band-edge case right at typ, slow, fast and slow-cold, and its highest clean
-   input is 8600 MHz at typ and fast, 8100 MHz at slow and 7688 MHz at
-   slow-cold (divider bench, schematic). The prescaler draws 3.36 mW at
+   input is 8600 MHz at typ and fast and 8100 MHz at slow and slow-cold
+   (divider bench, schematic). The prescaler draws 3.34 mW at
    7.5 GHz at typ, above the 2.5 mW that the power budget gives it.
 
 Oscillator gain
@@ -448,9 +448,9 @@ testbench with five mismatch samples at each corner.
      - 8600
      - divider
    * - Power of div_buffer / prescaler / 2/3 chain at 7.5 GHz (mW)
-     - 2.17 / 3.38 / 0.52
-     - 2.19 / 2.54 / 0.44
-     - 2.35 / 4.28 / 0.60
+     - 2.17 / 3.34 / 0.52
+     - 2.19 / 2.51 / 0.44
+     - 2.35 / 4.24 / 0.60
      - divider
    * - Reset pulse of the phase detector (ps)
      - 381

@@ -64,7 +64,8 @@ this repository yet, and where.
        recorded, and the prescaler became a CML ÷2. With its common-source
        half-rate converter the divider reaches 8.1 GHz at slow and 8.6 GHz at
        typ and fast, and row divider_range is met at the three corners. At
-       slow-cold it reaches 7688 MHz (open).
+       slow-cold it reaches 8100 MHz, once the prescaler's output taper holds
+       the first 2/3 cell's clock duty near one half.
    * - R6
      - A shared 1.25 mA tail puts 1.51 V (typ) and 1.60 V (fast) on the
        gm_high gates, and gm_low needs gm/Id of 25 V⁻¹ at 125 °C.
@@ -179,9 +180,9 @@ is from the schematic.
        oscillator gives at the corner.
      - Divider bench: count_errors 0 at typ, slow and fast (row
        divider_range), highest clean input 8600, 8100 and 8600 MHz, held by a
-       goal of 8100 MHz. Open: 7688 MHz at slow-cold, the high band's wrong
-       mode counted inside 192 to 336 at every corner, prescaler power
-       3.38 mW against 2.5 mW (signoff/pending).
+       goal of 8100 MHz, and 8100 MHz at slow-cold. Open: the high band's
+       wrong mode counted inside 192 to 336 at every corner, prescaler power
+       3.34 mW against 2.5 mW (signoff/pending).
    * - L2
      - Static phase offset of −15 ps at the loop's pump code, with a 19 fC
        charge doublet each cycle.
