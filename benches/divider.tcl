@@ -66,7 +66,7 @@ Cout clk_out 0 100f
 Cout_b clk_out_b 0 100f
 Xload div_p div_n half vdd 0 prescaler
 .ic v(a_p)={vdd+0.002} v(a_n)={vdd-0.002} v(b_p)={vdd+0.002} v(b_n)={vdd-0.002}
-.option method=trap
+.option method=trap klu
 .control
 set wr_singlescale
 set wr_vecnames
@@ -215,7 +215,8 @@ Xpfd_fb q2 qn2 fb vhalf vhalf vhalf 0 sg13g2_dfrbp_1
 Xhalf fb fb_half vhalf 0 clock_halver
 Cw3 fb_half 0 5f
 Xsync q3 qn3 fb_half vhalf vhalf vhalf 0 sg13g2_dfrbp_1
-.option method=trap
+.save v(fb) v(fb_half) v(clk_p) i(vbuf) i(vpre) i(vchain) i(vhalf)
+.option method=trap klu
 .control
 set wr_singlescale
 $control
@@ -317,7 +318,7 @@ Xdrive hin drive vh 0 sg13g2_inv_1
 Xhalf hin hout vh 0 clock_halver
 Cw hout 0 5f
 Xload q qn hout vh vh vh 0 sg13g2_dfrbp_1
-.option method=gear
+.option method=gear klu
 .control
 set wr_singlescale
 $control
@@ -379,7 +380,7 @@ Cdnb dn_b 0 5f
 Xhalf fb fb_half vh 0 clock_halver
 Cw2 fb_half 0 5f
 Xsync q qn fb_half vh vh vh 0 sg13g2_dfrbp_1
-.option method=trap
+.option method=trap klu
 .control
 set wr_singlescale
 tran 1p $isolation_stop 0 1p uic

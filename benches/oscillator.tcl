@@ -134,7 +134,7 @@ proc transient {band name chains} {
     }
     lappend lines ".save [join $saved { }]"
     lappend lines ".ic v(a_p)={vdd+0.002} v(a_n)={vdd-0.002} v(b_p)={vdd+0.002} v(b_n)={vdd-0.002}"
-    lappend lines ".option method=gear"
+    lappend lines ".option method=gear klu"
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames"
 
     # Steady windows are the measured spans, so bank switching is left out
@@ -213,10 +213,24 @@ proc transient {band name chains} {
     return [list results $results lv_max $lv_max lv_switching $lv_switching lv_startup $lv_startup supply $supply]
 }
 
-# AC at the operating point of every code: thresholds at the enabled port
-# and the peak of the other mode at the other port
-proc impedance_sweep {band vctrl} {
-    global bands codes
+# AC sweeps read only near the modes, on the points of one 5 MHz grid from
+# 2.5 to 10 GHz
+set grid_start 2.5e9
+set grid_step 5e6
+set grid_points 1501
+
+# Grid span that covers start to stop, with one point beyond each end
+proc grid_span {start stop} {
+    global grid_start grid_step grid_points
+    set first [expr {max(0, int(floor(($start - $grid_start) / $grid_step)) - 1)}]
+    set last [expr {min($grid_points - 1, int(ceil(($stop - $grid_start) / $grid_step)) + 1)}]
+    return [format "ac lin %d %.10g %.10g" [expr {$last - $first + 1}] \
+        [expr {$grid_start + $first * $grid_step}] [expr {$grid_start + $last * $grid_step}]]
+}
+
+# Circuit of the AC decks at one vctrl, with the code set by parameters
+proc impedance_circuit {band vctrl} {
+    global bands
     set section [dict get $bands $band section]
     set other [dict get $bands $band other]
     set bank_lines {}
@@ -225,35 +239,64 @@ proc impedance_sweep {band vctrl} {
     }
     set lines [circuit $band $bank_lines "dc $vctrl ac 0"]
     lappend lines ".param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0"
-    lappend lines "i${section}p 0 ${section}_p dc 0 ac 0.5" "i${section}n ${section}_n 0 dc 0 ac 0.5"
+    lappend lines "i${section}p 0 ${section}_p dc 0 ac 0" "i${section}n ${section}_n 0 dc 0 ac 0"
     lappend lines "i${other}p 0 ${other}_p dc 0 ac 0" "i${other}n ${other}_n 0 dc 0 ac 0"
-    lappend lines ".control"
+    lappend lines ".control" "set wr_singlescale" "set wr_vecnames"
+    return $lines
+}
+
+# Bank code by parameters; reset also clears every alter
+proc set_code {code} {
+    set lines {}
+    for {set bit 0} {$bit < 5} {incr bit} {
+        lappend lines "alterparam bit$bit=[expr {($code >> $bit) & 1}]"
+    }
+    lappend lines "reset"
+    return $lines
+}
+
+# First pass at every code: the other mode's impedance peak at the other
+# port and the pair's gm at the operating point of that AC run
+proc impedance_other {band vctrl window} {
+    global bands codes
+    set section [dict get $bands $band section]
+    set other [dict get $bands $band other]
     set tank $band
+    set lines [impedance_circuit $band $vctrl]
     for {set code 0} {$code < $codes} {incr code} {
-        for {set bit 0} {$bit < 5} {incr bit} {
-            lappend lines "alterparam bit$bit=[expr {($code >> $bit) & 1}]"
-        }
         set tag [format %02d $code]
-        lappend lines "reset" "op" "let gm_$tag = @n.xosc.xgm_$tank.xm1.nsg13_lv_nmos\[gm\]" "print gm_$tag"
-        lappend lines "alter i${section}p ac = 0.5" "alter i${section}n ac = 0.5" "alter i${other}p ac = 0" "alter i${other}n ac = 0"
-        lappend lines "ac lin 1501 2.5e9 10e9"
-        lappend lines "let y = 1/(v(${section}_p)-v(${section}_n))" "let yr = real(y)" "let yi = imag(y)"
-        lappend lines "set wr_singlescale" "set wr_vecnames" "wrdata ac_${band}_own_$tag.dat yr yi"
-        lappend lines "alter i${section}p ac = 0" "alter i${section}n ac = 0" "alter i${other}p ac = 0.5" "alter i${other}n ac = 0.5"
-        lappend lines "ac lin 1501 2.5e9 10e9"
+        lappend lines {*}[set_code $code] "alter i${other}p ac = 0.5" "alter i${other}n ac = 0.5" [grid_span {*}$window]
+        lappend lines "let gm_$tag = @n.xosc.xgm_$tank.xm1.nsg13_lv_nmos\[gm\]" "print gm_$tag"
         lappend lines "let z = mag(v(${other}_p)-v(${other}_n))" "wrdata ac_${band}_other_$tag.dat z"
     }
+
     # Small-signal load on vctrl at the middle code and the preset
-    lappend lines "alterparam bit4=1"
-    foreach bit {3 2 1 0} {
-        lappend lines "alterparam bit$bit=0"
-    }
-    lappend lines "reset" "op" "let tail = @n.xosc.xgm_$tank.xm3.nsg13_lv_nmos\[ids\] + @n.xosc.xgm_$tank.xm9.nsg13_lv_nmos\[ids\]" "print tail"
-    lappend lines "alter i${section}p ac = 0" "alter i${section}n ac = 0" "alter vvctrl ac = 1"
+    lappend lines {*}[set_code 16]
+    lappend lines "op" "let tail = @n.xosc.xgm_$tank.xm3.nsg13_lv_nmos\[ids\] + @n.xosc.xgm_$tank.xm9.nsg13_lv_nmos\[ids\]" "print tail"
+    lappend lines "alter vvctrl ac = 1"
     lappend lines "ac lin 1 1e6 1e6" "let vctrl_cap = -imag(i(vvctrl))/(2*pi*1e6)" "print vctrl_cap"
     lappend lines ".endc" ".end"
-    set log [sim::run ac_$band [join $lines \n]\n]
+    set log [sim::run ac_${band}_other [join $lines \n]\n]
     return [sim::values $log]
+}
+
+# Second pass: the admittance at the enabled port near the running
+# frequency of each code and near its other mode
+proc impedance_own {band vctrl spans} {
+    global bands codes
+    set section [dict get $bands $band section]
+    set lines [impedance_circuit $band $vctrl]
+    for {set code 0} {$code < $codes} {incr code} {
+        set tag [format %02d $code]
+        lappend lines {*}[set_code $code] "alter i${section}p ac = 0.5" "alter i${section}n ac = 0.5"
+        foreach part {own cross} span [dict get $spans $code] {
+            lappend lines [grid_span {*}$span]
+            lappend lines "let y = 1/(v(${section}_p)-v(${section}_n))" "let yr = real(y)" "let yi = imag(y)"
+            lappend lines "wrdata ac_${band}_${part}_$tag.dat yr yi"
+        }
+    }
+    lappend lines ".endc" ".end"
+    sim::run ac_${band}_own [join $lines \n]\n
 }
 
 foreach band {low high} {
@@ -401,11 +444,26 @@ foreach band {low high} {
     # over the least magnitude of that admittance within 8% of the other
     # mode, which bounds it from above whether or not the port shows a
     # resonance there.
-    set values [impedance_sweep $band 0.6]
+    set other_window [expr {$band eq "low" ? {5.5e9 9.5e9} : {3.0e9 5.5e9}}]
+    set values [impedance_other $band 0.6 $other_window]
+    set other_peaks {}
+    set spans [dict create]
+    for {set code 0} {$code < $codes} {incr code} {
+        set tag [format %02d $code]
+        set other [osc::read_table [file join $sim::dir ac_${band}_other_$tag.dat]]
+        set other_peak [osc::peak_frequency [dict get $other frequency] [dict get $other z] {*}$other_window]
+        if {$other_peak eq ""} {
+            sim::fail "$band code $code: no impedance peak of the other mode"
+        }
+        lappend other_peaks $other_peak
+        set running [dict get $frequency $code 0.6]
+        dict set spans $code [list [list [expr {0.88 * $running}] [expr {1.12 * $running}]] \
+            [list [expr {0.92 * $other_peak}] [expr {1.08 * $other_peak}]]]
+    }
+    impedance_own $band 0.6 $spans
     set wanted_min ""
     set wanted_max ""
     set unwanted_max 0
-    set other_window [expr {$band eq "low" ? {5.5e9 9.5e9} : {3.0e9 5.5e9}}]
     for {set code 0} {$code < $codes} {incr code} {
         set tag [format %02d $code]
         set gm [sim::value $values gm_$tag]
@@ -424,12 +482,9 @@ foreach band {low high} {
         set ratio [expr {$gm / ([lindex $nearest 1] + $gm)}]
         set wanted_min [expr {$wanted_min eq "" ? $ratio : min($wanted_min, $ratio)}]
         set wanted_max [expr {$wanted_max eq "" ? $ratio : max($wanted_max, $ratio)}]
-        set other [osc::read_table [file join $sim::dir ac_${band}_other_$tag.dat]]
-        set other_peak [osc::peak_frequency [dict get $other frequency] [dict get $other z] {*}$other_window]
-        if {$other_peak eq ""} {
-            sim::fail "$band code $code: no impedance peak of the other mode"
-        }
-        set least [osc::least_admittance [dict get $own frequency] [dict get $own yr] [dict get $own yi] $gm \
+        set other_peak [lindex $other_peaks $code]
+        set cross [osc::read_table [file join $sim::dir ac_${band}_cross_$tag.dat]]
+        set least [osc::least_admittance [dict get $cross frequency] [dict get $cross yr] [dict get $cross yi] $gm \
             [expr {0.92 * $other_peak}] [expr {1.08 * $other_peak}]]
         if {$least eq ""} {
             sim::fail "$band code $code: no admittance near the other mode"

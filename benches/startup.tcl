@@ -91,6 +91,37 @@ proc startup::cycle_peaks {times values crossings} {
     return $peaks
 }
 
+# Append samples to a waveform, with the crossings and cycle peaks that the
+# new samples add, as cycle_peaks gives them for the whole waveform
+proc startup::extend {wave times values} {
+    set known [llength [dict get $wave times]]
+    dict lappend wave times {*}$times
+    dict lappend wave values {*}$values
+    set all_times [dict get $wave times]
+    set all_values [dict get $wave values]
+    set from [expr {max($known - 1, 0)}]
+    set added [osc::rising_crossings [lrange $all_times $from end] [lrange $all_values $from end]]
+    if {[llength $added] == 0} {
+        return $wave
+    }
+
+    # Start at the sample before the last known crossing, which opens the
+    # first new cycle
+    set old [llength [dict get $wave crossings]]
+    set closed [expr {max($old - 1, 0)}]
+    dict lappend wave crossings {*}$added
+    set crossings [dict get $wave crossings]
+    set index $from
+    if {$old > 0} {
+        while {$index > 0 && [lindex $all_times $index] >= [lindex $crossings $closed]} {
+            incr index -1
+        }
+    }
+    dict lappend wave peaks {*}[startup::cycle_peaks [lrange $all_times $index end] [lrange $all_values $index end] \
+        [lrange $crossings $closed end]]
+    return $wave
+}
+
 # Settled when the last cycles' peaks spread by less than the tolerance and
 # their two halves agree to half of it
 proc startup::settled {peaks cycles tolerance} {
@@ -163,10 +194,13 @@ set bands {
     high {section b other a enable en_high other_window {3.0e9 5.5e9} step 2.5e-12}
 }
 
-# Power-up ramp, run length in cycles of the wanted mode, settling test
+# Power-up ramp, record and settling test in cycles of the wanted mode,
+# pause between tests, longest run
 set ramp 10e-9
 set record_cycles 160
 set settle_cycles 40
+set check_cycles 20
+set longest_cycles 2560
 set tolerance 0.02
 set start_level 0.05
 set buffer_load 15f
@@ -225,7 +259,7 @@ proc unwanted_frequency {band} {
 
 # Start from rest and run until the amplitude has settled
 proc start_band {band} {
-    global bands record_cycles settle_cycles tolerance start_level
+    global bands record_cycles settle_cycles check_cycles longest_cycles tolerance start_level
     set step [dict get $bands $band step]
     set section [dict get $bands $band section]
     set other [dict get $bands $band other]
@@ -233,51 +267,97 @@ proc start_band {band} {
     puts "$band band: unwanted mode near [format %.1f [expr {$unwanted / 1e6}]] MHz"
 
     # The bias takes about 40 ns at slow and the lower varactor group's gate
-    # bias settles with a time constant near 35 ns; each later try doubles
-    # the cycles
-    set cycles [expr {$record_cycles * 4}]
-    for {set try 0} {$try < 3} {incr try} {
-        set stop [expr {60e-9 + $cycles / ($band eq "low" ? 4.0e9 : 7.5e9)}]
-        set analysis [list ".option method=trap" ".save v(a_p) v(a_n) v(b_p) v(b_n) i(vdd)" ".control"]
-        lappend analysis [format "tran %g %g 0 %g" $step $stop $step]
-        lappend analysis "let vda = v(a_p)-v(a_n)" "let vdb = v(b_p)-v(b_n)"
-        lappend analysis "set wr_singlescale" "set wr_vecnames" "wrdata start_$band.dat vda vdb"
-        lappend analysis [format "meas tran supply avg i(vdd) from=%g to=%g" [expr {$stop - 10e-9}] $stop]
-        foreach name {a_p a_n b_p b_n} {
-            lappend analysis "meas tran node_$name max v($name)"
-        }
-        lappend analysis ".endc"
-        set values [sim::values [sim::run start_${band}_$try [deck $band $analysis]]]
-        set table [osc::read_table [file join $sim::dir start_$band.dat]]
-        set times [dict get $table time]
-        set wanted_wave [dict get $table vd$section]
-        set other_wave [dict get $table vd$other]
+    # bias settles with a time constant near 35 ns, so the run pauses every
+    # few cycles and stops once the amplitude has settled
+    set nominal [expr {$band eq "low" ? 4.0e9 : 7.5e9}]
+    set stop [expr {60e-9 + $longest_cycles / $nominal}]
+    set chunk [expr {int(round($check_cycles / $nominal / $step))}]
+    set give_up [expr {60e-9 + 4 * $record_cycles / $nominal}]
+    set name start_$band
+    sim::open_session $name [deck $band [list ".option method=trap klu" ".save v(a_p) v(a_n) v(b_p) v(b_n) i(vdd)"]]
+    sim::send "set wr_singlescale"
+    sim::send "set wr_vecnames"
+    set points $chunk
+    sim::send "stop after $points"
+    sim::send [format "tran %g %g 0 %g" $step $stop $step]
 
-        # Cycles after the first that reaches the start level
-        set crossings [osc::rising_crossings $times $wanted_wave]
-        set peaks [startup::cycle_peaks $times $wanted_wave $crossings]
-        set first ""
-        set index 0
-        foreach peak $peaks {
-            if {$peak > $start_level} {
-                set first $index
+    # Grow the waveform and its cycle peaks with each pause
+    set wave [dict create times {} values {} crossings {} peaks {}]
+    set first ""
+    set settled 0
+    while {1} {
+        set count [expr {int([sim::ask "length(time)"])}]
+        set known [llength [dict get $wave times]]
+        sim::send "setplot new"
+        sim::send "let part_time = tran1.time\[$known,[expr {$count - 1}]\]"
+        sim::send "let part_wanted = tran1.v(${section}_p)\[$known,[expr {$count - 1}]\] - tran1.v(${section}_n)\[$known,[expr {$count - 1}]\]"
+        sim::send "setscale part_time"
+        sim::send "wrdata $name.part.dat part_wanted"
+        sim::send "destroy"
+        sim::send "setplot tran1"
+        set part [osc::read_table [file join $sim::dir $name.part.dat]]
+        set wave [startup::extend $wave [dict get $part part_time] [dict get $part part_wanted]]
+        set times [dict get $wave times]
+        set crossings [dict get $wave crossings]
+        set peaks [dict get $wave peaks]
+        if {$first eq ""} {
+            set index 0
+            foreach peak $peaks {
+                if {$peak > $start_level} {
+                    set first $index
+                    puts "$band band: cycle $index reaches [format %.3f $start_level] V at [format %.1f [expr {[lindex $crossings $index] * 1e9}]] ns"
+                    break
+                }
+                incr index
+            }
+        }
+        if {$first ne ""} {
+            set running [lrange $peaks $first end]
+            if {[llength $running] >= $record_cycles && [startup::settled $running $settle_cycles $tolerance]} {
+                set settled 1
                 break
             }
-            incr index
         }
-        if {$first eq ""} {
-            puts "$band band did not start: the largest cycle peak is [format %.4f [tcl::mathfunc::max 0 {*}$peaks]] V"
-            return [list rejection 0]
-        }
-        set running [lrange $peaks $first end]
-        if {[startup::settled $running $settle_cycles $tolerance]} {
+        set reached [lindex $times end]
+        if {$reached > $stop - $step / 2 || ($first eq "" && $reached > $give_up)} {
             break
         }
-        puts "$band band not settled after [llength $running] cycles, running longer"
-        set cycles [expr {$cycles * 2}]
+        incr points $chunk
+        sim::send "stop after $points"
+        sim::send "resume"
     }
-    if {$try == 3} {
+    set end_time [lindex $times end]
+    sim::send "let vda = v(a_p)-v(a_n)"
+    sim::send "let vdb = v(b_p)-v(b_n)"
+    sim::send "wrdata $name.dat vda vdb"
+    set measures [list [format "meas tran supply avg i(vdd) from=%g to=%g" [expr {$end_time - 10e-9}] $end_time]]
+    foreach node {a_p a_n b_p b_n} {
+        lappend measures "meas tran node_$node max v($node)"
+    }
+    foreach measure $measures {
+        sim::send $measure
+    }
+    set values [sim::values [sim::close_session]]
+    file delete [file join $sim::dir $name.part.dat]
+
+    if {$first eq ""} {
+        puts "$band band did not start: the largest cycle peak is [format %.4f [tcl::mathfunc::max 0 {*}$peaks]] V"
+        return [list rejection 0]
+    }
+    if {!$settled} {
         sim::fail "$band band: amplitude still moving after [llength $running] cycles"
+    }
+    puts "$band band settled after [llength $running] cycles, at [format %.1f [expr {$end_time * 1e9}]] ns"
+
+    # Same measures on the whole waveform as written
+    set table [osc::read_table [file join $sim::dir $name.dat]]
+    set times [dict get $table time]
+    set wanted_wave [dict get $table vd$section]
+    set other_wave [dict get $table vd$other]
+    set crossings [osc::rising_crossings $times $wanted_wave]
+    set peaks [startup::cycle_peaks $times $wanted_wave $crossings]
+    if {![startup::settled [lrange $peaks $first end] $settle_cycles $tolerance]} {
+        sim::fail "$band band: the written waveform does not give the settled amplitude seen in the run"
     }
 
     # Spectrum of the last cycles of both sections

@@ -85,3 +85,72 @@ def test_resample_outside_the_wave_fails(tmp_path):
 def test_no_wanted_line_fails(tmp_path):
     result = run_tcl("startup::rejection_db 0 0.1", tmp_path)
     assert result.returncode != 0
+
+
+def test_waveform_grown_in_parts_gives_the_whole_peaks(tmp_path):
+    count = 6000
+    times = [k * STEP for k in range(count)]
+    values = [0.01 * math.exp(k / 1500) * math.sin(2 * math.pi * 4.1e9 * k * STEP + 0.3) for k in range(count)]
+    cuts = [0, 1, 37, 38, 500, 1234, 1300, 4000, count]
+    parts = []
+    for start, stop in zip(cuts[:-1], cuts[1:]):
+        part_times = " ".join(f"{t:.6e}" for t in times[start:stop])
+        part_values = " ".join(f"{v:.9e}" for v in values[start:stop])
+        parts.append(f"set wave [startup::extend $wave {{{part_times}}} {{{part_values}}}]")
+    body = (
+        "set wave [dict create times {} values {} crossings {} peaks {}]\n"
+        + "\n".join(parts)
+        + "\nset times [dict get $wave times]\nset values [dict get $wave values]\n"
+        "set crossings [osc::rising_crossings $times $values]\n"
+        "set peaks [startup::cycle_peaks $times $values $crossings]\n"
+        "puts [llength $peaks]\n"
+        "puts [expr {$crossings eq [dict get $wave crossings] && $peaks eq [dict get $wave peaks]}]"
+    )
+    result = run_tcl(body, tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert int(result.stdout.split()[-2]) > 50
+    assert last_number(result) == 1
+
+
+def test_paused_session_matches_one_run(tmp_path):
+    # A run paused by point count and resumed gives the waveform of one run
+    deck = (
+        "* rc\\nv1 a 0 sin(0 1 1e9 0 0)\\nr1 a b 1k\\nc1 b 0 1p\\n"
+        "r2 b c 2k\\nc2 c 0 0.5p\\n"
+    )
+    body = (
+        f"set sim::dir {tmp_path}\n"
+        f"set deck \"{deck}\"\n"
+        "sim::run whole \"$deck.control\\nset wr_singlescale\\ntran 1p 5n 0 1p\\nwrdata whole.dat v(c)\\n.endc\\n.end\\n\"\n"
+        "sim::open_session paused \"$deck.end\\n\"\n"
+        "sim::send \"set wr_singlescale\"\n"
+        "sim::send \"stop after 700\"\n"
+        "sim::send \"tran 1p 5n 0 1p\"\n"
+        "foreach points {1900 2500 3100} {\n"
+        "    sim::send \"stop after $points\"\n"
+        "    sim::send resume\n"
+        "}\n"
+        "puts \"paused at [sim::ask {length(time)}] points\"\n"
+        "sim::send \"delete all\"\n"
+        "sim::send resume\n"
+        "sim::send \"wrdata paused.dat v(c)\"\n"
+        "sim::close_session\n"
+    )
+    result = run_tcl(body, tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "paused at" in result.stdout
+    whole = (tmp_path / "whole.dat").read_text()
+    assert len(whole.splitlines()) > 4000
+    assert (tmp_path / "paused.dat").read_text() == whole
+
+
+def test_session_error_fails(tmp_path):
+    body = (
+        f"set sim::dir {tmp_path}\n"
+        "sim::open_session broken \"* rc\\nr1 a 0 1k\\n.end\\n\"\n"
+        "sim::send \"tran 1p 1n 0 1p\"\n"
+        "sim::send \"let x = nosuchvector + 1\"\n"
+    )
+    result = run_tcl(body, tmp_path)
+    assert result.returncode != 0
+    assert "bench failed" in result.stderr

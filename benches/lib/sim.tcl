@@ -261,3 +261,97 @@ proc sim::write {path text} {
     puts -nonewline $handle $text
     close $handle
 }
+
+# Errors in an ngspice log, as sim::run reads them
+proc sim::scan {name text} {
+    variable allow_redefinition
+    set patterns {
+        {(?m)^Error[: ]}
+        {(?mi)fatal}
+        {(?m)simulation\(s\) aborted}
+        {(?m)Timestep too small}
+        {(?m)could not find a valid modelname}
+        {(?m)^\s*Warning: Missing}
+        {(?mi)unknown subckt}
+    }
+    if {!$allow_redefinition} {
+        lappend patterns {(?m)redefinition of \.subckt (?!sg13g2_)}
+    }
+    foreach pattern $patterns {
+        if {[regexp -- $pattern $text match]} {
+            sim::fail "$name: '$match' in [file join $sim::dir $name.log]"
+        }
+    }
+}
+
+# Open ngspice on a deck in pipe mode, so that the bench can pause an
+# analysis with 'stop after', read what it has so far and resume it. A
+# pause by point count leaves the waveform exactly as one uninterrupted run
+# gives it, while 'stop when time' adds a breakpoint.
+proc sim::open_session {name text} {
+    variable dir
+    variable session
+    set deck [file join $dir $name.sp]
+    set errors [file join $dir $name.stderr]
+    sim::write $deck $text
+    puts "running $name"
+    flush stdout
+    set channel [open |[list sh -c "cd '$dir' && exec ngspice -p '$deck' 2>'$errors'"] r+]
+    fconfigure $channel -buffering line
+    set session [dict create name $name channel $channel log [open [file join $dir $name.log] w] \
+        errors $errors marker 0 started [clock milliseconds]]
+}
+
+# Send one command and return the lines that ngspice printed for it
+proc sim::send {command} {
+    variable session
+    set name [dict get $session name]
+    set channel [dict get $session channel]
+    set log [dict get $session log]
+    dict incr session marker
+    set marker "@@sync[dict get $session marker]"
+    puts $channel $command
+    puts $channel "echo $marker"
+    set lines {}
+    while {[gets $channel line] >= 0} {
+        puts $log $line
+        if {[string trim $line] eq $marker} {
+            sim::scan $name "[join $lines \n]\n[sim::read [dict get $session errors]]"
+            return $lines
+        }
+        if {![regexp {^ngspice \d+ -> } $line]} {
+            lappend lines $line
+        }
+    }
+    close $log
+    catch {close $channel}
+    sim::fail "ngspice ended during '$command' in $name; see [file join $sim::dir $name.log]"
+}
+
+# Value of a scalar expression in the running session
+proc sim::ask {expression} {
+    set lines [sim::send "print $expression"]
+    if {![regexp {=\s*([-+0-9.eE]+)\s*$} [lindex $lines end] -> value] || ![string is double -strict $value]} {
+        sim::fail "no value for $expression in [dict get $sim::session name]: $lines"
+    }
+    return $value
+}
+
+proc sim::close_session {} {
+    variable session
+    set name [dict get $session name]
+    set channel [dict get $session channel]
+    set log [dict get $session log]
+    puts $channel "quit"
+    while {[gets $channel line] >= 0} {
+        puts $log $line
+    }
+    close $log
+    if {[catch {close $channel} message]} {
+        sim::fail "ngspice failed on $name: $message"
+    }
+    set text "[sim::read [file join $sim::dir $name.log]]\n[sim::read [dict get $session errors]]"
+    sim::scan $name $text
+    puts [format "%s done in %.1f s" $name [expr {([clock milliseconds] - [dict get $session started]) / 1000.0}]]
+    return [sim::read [file join $sim::dir $name.log]]
+}
