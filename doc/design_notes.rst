@@ -143,6 +143,51 @@ Start-up from rest not settled after 500 cycles
    sim, five samples a corner, against the oscillator bench's design runs,
    code 31).
 
+Start-up bench time
+   The start-up testbench ran 640 cycles after the first 60 ns at every
+   corner and sample (145 ns high band, 220 ns low band), 4.0 to 4.8 minutes
+   a sample in the CI run. ngspice's rusage report of the high band at slow
+   gives 84% device load, two Newton iterations a point and every step at the
+   2.5 ps limit, so only the length of the run can fall. The bench now runs
+   ngspice in pipe mode, pauses every 20 cycles of the nominal frequency,
+   reads the new points and stops at the first pause where 160 cycles have
+   run since the start level and the last 40 cycle peaks pass the settling
+   test above. A sample takes 79 to 92 s at typ, 81 to 98 s at fast and
+   147 to 200 s at slow (design runs, seeds 1 to 5, schematic). At slow the
+   bias starts the tank only 64 to 84 ns after the supply and the test
+   passes 330 to 450 cycles later, so the runs still end at 123 to 131 ns
+   (high band) and 165 to 175 ns (low band).
+
+   The settling test passes while the envelope still drifts about 1.5% in
+   40 cycles, so the wanted amplitude reads 4 to 9% under the longer runs'
+   at slow and 9 to 16% over them at fast, where the start-up overshoot is
+   still decaying. The supply current and node peak move with it. The
+   rejection stays within the spread that one waveform gives for records
+   ending anywhere from 60 to 145 ns (84 to 97 dB, high band, fast, seed 1),
+   at 80.8 to 121.7 dB in every sample against the 20 dB row.
+
+Paused start-up run moved the waveform
+   The first pauses were set by time (stop when time), which adds a
+   breakpoint and a first-order step, and moved the tank voltage by 5.5 µV
+   within 30 ns of a test run. The pauses are now set by point count (stop
+   after), which gives the same waveform as one run to the last digit.
+   ngspice would not write a slice of the running plot with a single scale,
+   so each new part is copied into a plot of its own with its own time scale.
+
+Zero impedance in the trimmed AC sweep
+   The AC sweeps of the oscillator bench now cover only the points of the
+   5 MHz grid that the figures read: the other port over the other mode's
+   window, then the enabled port within 12% of each code's running frequency
+   and 8% of its other mode. The first cut set the AC currents once before
+   the loop over the codes, and the reset after each code change cleared
+   them, so the other port read zero and the bench failed with no impedance
+   peak. The currents are now set after each reset. With KLU on the
+   transients the figures equal the CI run's at typ and slow, and nine
+   vctrl 0.9 V frequencies at fast move by at most 0.05 MHz. The bench takes
+   6.9 minutes at slow, 8.0 at fast and 8.5 at typ (design runs), because
+   its three vctrl sweeps and the Kvco run are 85% of it and their 4 ns
+   starts and 2 ns code windows are what the figures are measured on.
+
 Crossings
    At slow-cold (ss, 1.14 V, −40 °C, coil Q 12) the oscillator covers both
    channels with overlaps of 4.38% (low) and 3.53% (high), and starts with
@@ -780,6 +825,16 @@ Chained div23 cells fail gmin stepping
    Three chained div23 cells with their modulus loop fail gmin stepping at the
    operating point, and ngspice converges by source stepping. Each cell alone
    solves. The dynamic nodes float while the clock is low.
+
+Divider bench time
+   The divider bench took 7.6 to 8.4 minutes in the CI run, of which the ten
+   count cases took 349 to 375 s and the isolation run 74 to 90 s. ngspice's
+   rusage report of the cases at slow gives 85 to 90% device load and 3.0 to
+   3.4 Newton iterations a point, at the step of 1/50 of the input period
+   that the counts are measured with. Factoring and solving are about 5%, so
+   KLU and saving only the vectors that are read leave the figures as they
+   were and the time nearly so: 6.1 minutes at slow and 6.5 at fast (design
+   runs), with the cases at 283 to 301 s and the isolation run at 61 s.
 
 Control logic
 -------------
