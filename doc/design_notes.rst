@@ -159,9 +159,9 @@ Start-up bench time
    (high band) and 165 to 175 ns (low band).
 
    The settling test passes while the envelope still drifts about 1.5% in
-   40 cycles, so the wanted amplitude reads 4 to 9% under the longer runs'
-   at slow and 9 to 16% over them at fast, where the start-up overshoot is
-   still decaying. The supply current and node peak move with it. The
+   40 cycles, so the wanted amplitude reads 5 to 8% under the longer runs'
+   at slow, up to 5% under at typ and 10 to 16% over them at fast, where the
+   start-up overshoot is still decaying. The supply current and node peak move with it. The
    rejection stays within the spread that one waveform gives for records
    ending anywhere from 60 to 145 ns (84 to 97 dB, high band, fast, seed 1),
    at 80.8 to 121.7 dB in every sample against the 20 dB row.
