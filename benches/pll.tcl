@@ -495,56 +495,276 @@ proc block_values {locks} {
     return [sim::values [sim::run blocks $deck]]
 }
 
-# Phase detector and pump at each band's lock point, two phase errors
-# Reference and feedback come through the reference's source impedance with
-# real edges, each with the halver load and wire of the pll level. Each copy
-# has its own bias cell, as one bias serves one pump.
-set offset_errors {-20 20}
-proc detector_values {locks} {
-    global offset_errors
-    set deck "* phase detector and pump, static offset\n[sim::includes stdcells]\n"
-    append deck "vdd vdd 0 {vdd}\nven en_bias 0 {vdd}\nvloop_open loop_open 0 0\nvlow low 0 0\nvhigh high 0 {vdd}\n"
-    append deck "vref ref_source 0 pulse(0 {vdd} 1n 40p 40p 1.96n 4n)\n"
-    set measures {}
-    foreach band [dict keys $locks] {
-        set pump_code [band_value $band pump_code]
-        set bits {}
-        foreach bit {2 1 0} {
-            lappend bits [expr {($pump_code >> $bit) & 1 ? "high" : "low"}]
+# Clock edges as a PWL list with 40 ps ramps, one rising edge at each time
+proc clock_points {edges high low} {
+    global reference_period
+    set points [list "0 $low"]
+    foreach edge $edges {
+        foreach {time level} [list $edge $low [expr {$edge + 40e-12}] $high \
+                [expr {$edge + $reference_period / 2}] $high [expr {$edge + $reference_period / 2 + 40e-12}] $low] {
+            lappend points [format "%.6gp %s" [expr {round($time * 1e13) / 10.0}] $level]
         }
-        foreach error $offset_errors {
-            set tag ${band}_[string map {- m} $error]
-            append deck "vfb_$tag fb_source_$tag 0 pulse(0 {vdd} [expr {1e-9 + $error * 1e-12}] 40p 40p 1.96n 4n)\n"
-            append deck "rref_$tag ref_source ref_$tag 50\nrfb_$tag fb_source_$tag fb_$tag 50\n"
-            foreach node [list ref_$tag fb_$tag] {
-                append deck "x${node}_half $node ${node}_half vdd 0 clock_halver\nc${node}_half ${node}_half 0 5f\n"
-                append deck "c${node}_wire $node 0 10f\n"
+    }
+    return [join $points " "]
+}
+
+# One phase detector and pump as the pll level has them, vctrl held
+# The reference comes from the shared source through 50 ohm, and the feedback
+# from a kit inverter as strong as the divider's last cell. Both pass through
+# the kit buffers of the pll level, with the halver and wire loads on their
+# inputs, and the lock_window cell loads up_b and dn_b. Each copy has its own
+# bias cell, as one bias serves one pump.
+proc detector_copy {tag band vctrl fb_edges} {
+    set bits {}
+    foreach bit {2 1 0} {
+        lappend bits [expr {([band_value $band pump_code] >> $bit) & 1 ? "high" : "low"}]
+    }
+    set lines [list "vfb_$tag fb_source_$tag 0 pwl([clock_points $fb_edges 0 {{vdd}}])"]
+    lappend lines "rfb_$tag fb_source_$tag fb_in_$tag 100" "xfb_drive_$tag fb_$tag fb_in_$tag vdd 0 sg13g2_inv_2"
+    lappend lines "rref_$tag ref_source ref_$tag 50"
+    foreach node [list ref_$tag fb_$tag] {
+        lappend lines "x${node}_half $node ${node}_half vdd 0 clock_halver" "c${node}_half ${node}_half 0 5f"
+        lappend lines "x${node}_buffer ${node}_pfd $node vdd 0 sg13g2_buf_2"
+    }
+
+    # The feedback wire also carries the last 2/3 cell's own load
+    lappend lines "cref_wire_$tag ref_$tag 0 10f" "cfb_wire_$tag fb_$tag 0 15f"
+    lappend lines "xpfd_$tag ref_${tag}_pfd fb_${tag}_pfd up_$tag up_b_$tag dn_$tag dn_b_$tag vdd 0 pfd"
+    lappend lines "xwindow_$tag up_b_$tag dn_b_$tag lock_clear flag_$tag vdd 0 lock_window" "cflag_$tag flag_$tag 0 5f"
+    lappend lines "xbias_$tag en_bias ib1_$tag ib2_$tag ib3_$tag ib4_$tag iref_$tag vdd 0 bias"
+    foreach index {1 2 3 4} {
+        lappend lines "xload${index}_$tag ib${index}_$tag ib${index}_$tag 0 0 sg13_lv_nmos w=10u l=0.5u ng=2"
+    }
+    lappend lines "vhold_$tag vctrl_$tag 0 $vctrl"
+    lappend lines "xpump_$tag up_$tag up_b_$tag dn_$tag dn_b_$tag vctrl_$tag [join $bits] loop_open iref_$tag vdd 0 charge_pump"
+    lappend lines [idle_detector xpfd_$tag.]
+    return [join $lines \n]
+}
+
+proc detector_deck_start {title edges clear} {
+    set deck "* $title\n[sim::includes stdcells]\n"
+    append deck "vdd vdd 0 {vdd}\nven en_bias 0 {vdd}\nvloop_open loop_open 0 0\nvlow low 0 0\nvhigh high 0 {vdd}\n"
+    append deck "vclear lock_clear 0 $clear\n"
+    append deck "vref ref_source 0 pwl([clock_points $edges {{vdd}} 0])\n"
+    return $deck
+}
+
+# Internal nodes of the charge pump cell, from its netlist
+# The pump's dummy node and its replica bias take about 25 reference cycles
+# to settle from the operating point, far longer than the loop run allows,
+# so the whole PLL starts from the pump state that the detector run settles
+# to, read at the end of a cycle when both switches are idle.
+proc pump_nodes {} {
+    set text [string tolower [sim::read $sim::netlist]]
+    if {![regexp -indices {(?n)^\.subckt\s+charge_pump\s} $text found]} {
+        sim::fail "the netlist has no charge_pump subcircuit"
+    }
+    set start [lindex $found 0]
+    set end [string first "\n.ends" $text $start]
+    set lines [split [string range $text $start $end] \n]
+    set ports [lrange [regexp -all -inline {\S+} [lindex $lines 0]] 2 end]
+    set body [join [lrange $lines 1 end] \n]
+    set nodes {}
+    foreach line [split $body \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields] || [string index [lindex $fields 0] 0] in {* . +}} {
+            continue
+        }
+        switch -- [string index [lindex $fields 0] 0] {
+            x {
+                set end [lsearch -glob $fields *=*]
+                if {$end < 0} {
+                    set end [llength $fields]
+                }
+                set connected [lrange $fields 1 [expr {$end - 2}]]
             }
-            append deck "xpfd_$tag ref_$tag fb_$tag up_$tag up_b_$tag dn_$tag dn_b_$tag vdd 0 pfd\n"
-            append deck "xbias_$tag en_bias ib1_$tag ib2_$tag ib3_$tag ib4_$tag iref_$tag vdd 0 bias\n"
-            foreach index {1 2 3 4} {
-                append deck "xload${index}_$tag ib${index}_$tag ib${index}_$tag 0 0 sg13_lv_nmos w=10u l=0.5u ng=2\n"
+            c - r {
+                set connected [lrange $fields 1 2]
             }
-            append deck "vhold_$tag vctrl_$tag 0 [dict get $locks $band]\n"
-            append deck "xpump_$tag up_$tag up_b_$tag dn_$tag dn_b_$tag vctrl_$tag [join $bits] loop_open iref_$tag vdd 0 charge_pump\n"
-            lappend measures "meas tran charge_$tag integ i(vhold_$tag) from=6.8n to=10.8n"
-            if {$error == [lindex $offset_errors end]} {
+            default {
+                continue
+            }
+        }
+        foreach node $connected {
+            if {$node ni $ports && $node ni $nodes && $node ne "0"} {
+                lappend nodes $node
+            }
+        }
+    }
+    return $nodes
+}
+
+# Settled static offset of the phase detector and pump at each band's lock point
+# The feedback runs at two fixed errors either side of the expected offset.
+# The pump's dummy node takes about 25 cycles to settle from the operating
+# point at slow, so the charge is read over the last two of 28 cycles, and
+# the mean of two cycles cancels the halvers' even-odd pattern. The same
+# pair four cycles earlier gives the drift that is left.
+set detector_errors {-30e-12 10e-12}
+set detector_cycles 28
+set feedback_lead 70e-12
+proc detector_values {locks} {
+    global detector_errors detector_cycles feedback_lead reference_period vdd
+    set edges {}
+    for {set cycle 0} {$cycle < $detector_cycles} {incr cycle} {
+        lappend edges [expr {1e-9 + $cycle * $reference_period}]
+    }
+    set deck [detector_deck_start "phase detector and pump, settled static offset" $edges 0]
+    set half [expr {$vdd / 2}]
+    set measures {}
+    set last [lindex $edges end]
+    set stop [expr {$last + $reference_period - 1e-9}]
+    foreach band [dict keys $locks] {
+        foreach error $detector_errors {
+            set tag ${band}_[expr {round($error * 1e12)}]
+            set tag [string map {- m} $tag]
+            set fb_edges {}
+            foreach edge $edges {
+                lappend fb_edges [expr {$edge + $error - $feedback_lead}]
+            }
+            append deck "[detector_copy $tag $band [dict get $locks $band] $fb_edges]\n"
+
+            # Charge and errors over the last two cycles and the two cycles before the last four
+            foreach {pair first} [list last [expr {$detector_cycles - 2}] early [expr {$detector_cycles - 6}]] {
+                set from [expr {[lindex $edges $first] - 1e-9}]
+                set to [expr {$from + 2 * $reference_period}]
+                lappend measures "meas tran charge_${pair}_$tag integ i(vhold_$tag) from=[format %.5gn [expr {$from * 1e9}]] to=[format %.5gn [expr {$to * 1e9}]]"
+                foreach node {ref fb} {
+                    foreach count {1 2} {
+                        lappend measures "meas tran ${node}${count}_${pair}_$tag when v(${node}_${tag}_pfd)=$half rise=$count from=[format %.5gn [expr {$from * 1e9}]]"
+                    }
+                }
+            }
+            foreach node [pump_nodes] {
+                lappend measures "meas tran state_${tag}_$node find v(xpump_$tag.$node) at=[format %.5gn [expr {($stop - 0.1e-9) * 1e9}]]"
+            }
+            if {$error == [lindex $detector_errors 0]} {
+                set from [format %.5gn [expr {([lindex $edges end-1] - 0.5e-9) * 1e9}]]
                 foreach signal {up dn} {
-                    lappend measures "meas tran ${signal}_rise_$band when v(${signal}_$tag)=v(half) rise=1 from=6.5n"
-                    lappend measures "meas tran ${signal}_fall_$band when v(${signal}_$tag)=v(half) fall=1 from=6.5n"
+                    foreach count {1 2} {
+                        lappend measures "meas tran ${signal}_rise${count}_$band when v(${signal}_$tag)=$half rise=$count from=$from"
+                        lappend measures "meas tran ${signal}_fall${count}_$band when v(${signal}_$tag)=$half fall=$count from=$from"
+                    }
                 }
             }
         }
     }
-    append deck "ehalf half 0 vdd 0 0.5\n"
-    append deck ".option method=trap klu\n.tran 1p 11n 0 3.3p\n"
-    append deck ".control\nrun\n[join $measures \n]\n.endc\n.end\n"
+    # Limit the step to 10 ps: the settled offset at slow came out 0.3 ps from
+    # a run at the loop's 3.3 ps, and 11 ps from one at 50 ps
+    append deck ".option method=trap klu\n"
+    append deck ".control\ntran 1p [format %.5gn [expr {$stop * 1e9}]] 0 10p\n[join $measures \n]\n.endc\n.end\n"
     return [sim::values [sim::run detector $deck]]
+}
+
+# Zero of the net charge against the phase error over one pair of cycles
+proc detector_zero {detector band pair} {
+    global detector_errors
+    set points {}
+    foreach error $detector_errors {
+        set tag [string map {- m} ${band}_[expr {round($error * 1e12)}]]
+        set measured 0.0
+        foreach count {1 2} {
+            set measured [expr {$measured + 0.5 * ([sim::value $detector fb${count}_${pair}_$tag] - [sim::value $detector ref${count}_${pair}_$tag])}]
+        }
+        lappend points $measured [expr {0.5 * [sim::value $detector charge_${pair}_$tag]}]
+    }
+    lassign $points e0 q0 e1 q1
+    set slope [expr {($q1 - $q0) / ($e1 - $e0)}]
+    if {$slope <= 0} {
+        sim::fail "$band band: the net charge does not rise with a late feedback edge"
+    }
+    return [list [expr {$e0 - $q0 / $slope}] $slope $e0 $e1]
+}
+
+# Phase window of the lock_window cell, at the loop band's code
+# Each copy meets one feedback edge at a fixed error from a cleared start,
+# up leading for a late feedback edge, and its flag is read after the reset.
+# The window lies between the largest error that leaves the flag clear and
+# the smallest that sets it. The first round spans 0.2 to 0.95 of the reset
+# pulse, and each later round splits both brackets into four.
+set window_rounds 3
+proc window_values {band vctrl reset_pulse} {
+    global reference_period feedback_lead vdd window_rounds
+    set half [expr {$vdd / 2}]
+    set brackets {}
+
+    # The leading edge must come after the clear, which ends at 0.54 ns
+    set test_edge 1.5e-9
+    for {set round 1} {$round <= $window_rounds} {incr round} {
+        set deck [detector_deck_start "phase window, round $round" [list $test_edge] "pwl(0 {vdd} 0.5n {vdd} 0.54n 0)"]
+        set copies {}
+        set largest 0
+        foreach direction {up dn} {
+            if {$round == 1} {
+                set offsets {}
+                foreach fraction {0.2 0.45 0.7 0.95} {
+                    lappend offsets [expr {$fraction * $reset_pulse}]
+                }
+            } else {
+                lassign [dict get $brackets $direction] below above
+                set offsets {}
+                foreach part {1 2 3} {
+                    lappend offsets [expr {[lindex $below 0] + ([lindex $above 0] - [lindex $below 0]) * $part / 4.0}]
+                }
+            }
+            foreach offset $offsets {
+                set tag w${direction}_[llength $copies]
+                set sign [expr {$direction eq "up" ? 1 : -1}]
+                append deck "[detector_copy $tag $band $vctrl [list [expr {$test_edge + $sign * $offset - $feedback_lead}]]]\n"
+                lappend copies $tag $direction $offset
+                set largest [expr {max($largest, $offset)}]
+            }
+        }
+        set stop [expr {$test_edge + $largest + $reset_pulse + 0.8e-9}]
+        set measures {}
+        foreach {tag direction offset} $copies {
+            foreach node {ref fb} {
+                lappend measures "meas tran ${node}_$tag when v(${node}_${tag}_pfd)=$half rise=1"
+            }
+            lappend measures "meas tran flag_$tag find v(flag_$tag) at=[format %.5gn [expr {$stop * 1e9}]]"
+        }
+        append deck ".option method=trap klu\n"
+        append deck ".control\ntran 1p [format %.5gn [expr {$stop * 1e9}]] 0 10p\n[join $measures \n]\n.endc\n.end\n"
+        set values [sim::values [sim::run window_$round $deck]]
+
+        # Narrow each bracket to its clear and set neighbours
+        foreach direction {up dn} {
+            lassign [expr {$round == 1 ? {{} {}} : [dict get $brackets $direction]}] below above
+            foreach {tag copy_direction offset} $copies {
+                if {$copy_direction ne $direction} {
+                    continue
+                }
+                set error [expr {abs([sim::value $values fb_$tag] - [sim::value $values ref_$tag])}]
+                set point [list $offset $error]
+                if {[sim::value $values flag_$tag] > $half} {
+                    if {$above eq "" || $offset < [lindex $above 0]} {
+                        set above $point
+                    }
+                } elseif {$below eq "" || $offset > [lindex $below 0]} {
+                    set below $point
+                }
+            }
+            if {$below eq "" || $above eq "" || [lindex $below 0] >= [lindex $above 0]} {
+                sim::fail "$direction leading: no clear and set errors bracket the window in round $round"
+            }
+            dict set brackets $direction [list $below $above]
+        }
+    }
+
+    set windows {}
+    foreach direction {up dn} {
+        lassign [dict get $brackets $direction] below above
+        set window [expr {0.5 * ([lindex $below 1] + [lindex $above 1])}]
+        sim::figure window_${direction}_ps [expr {$window * 1e12}] %.1f
+        sim::figure window_${direction}_bracket_ps [expr {([lindex $above 1] - [lindex $below 1]) * 1e12}] %.1f
+        lappend windows $window
+    }
+    return [tcl::mathfunc::min {*}$windows]
 }
 
 # Parameters of one band for the model
 proc band_parameters {band search lock blocks detector wire} {
-    global offset_errors
+    global detector_errors pump_states
     lassign $search code f_preset
     lassign $lock lock_vctrl gain load
     set up [sim::value $blocks icp_up_$band]
@@ -553,32 +773,36 @@ proc band_parameters {band search lock blocks detector wire} {
         sim::fail "$band band: pump currents up [format %.3g $up] A and dn [format %.3g $dn] A are not both positive"
     }
 
-    # Zero of the net charge against the phase error, by a straight fit
-    set sum_e 0.0
-    set sum_q 0.0
-    set sum_ee 0.0
-    set sum_eq 0.0
-    foreach error $offset_errors {
-        set charge [sim::value $detector charge_${band}_[string map {- m} $error]]
-        set seconds [expr {$error * 1e-12}]
-        set sum_e [expr {$sum_e + $seconds}]
-        set sum_q [expr {$sum_q + $charge}]
-        set sum_ee [expr {$sum_ee + $seconds * $seconds}]
-        set sum_eq [expr {$sum_eq + $seconds * $charge}]
+    # Settled offset, and what is left of the settling four cycles earlier
+    lassign [detector_zero $detector $band last] offset slope low_error high_error
+    lassign [detector_zero $detector $band early] early_offset
+    if {$offset < $low_error - 20e-12 || $offset > $high_error + 20e-12} {
+        sim::fail "$band band: the offset [format %.1f [expr {$offset * 1e12}]] ps lies far outside the errors of the detector run"
     }
-    set count [llength $offset_errors]
-    set slope [expr {($count * $sum_eq - $sum_e * $sum_q) / ($count * $sum_ee - $sum_e * $sum_e)}]
-    set intercept [expr {($sum_q - $slope * $sum_e) / $count}]
-    if {$slope <= 0} {
-        sim::fail "$band band: the net charge does not rise with a late feedback edge"
-    }
-    set offset [expr {-$intercept / $slope}]
 
-    # Reset pulse: both currents on together
-    set overlap [expr {min([sim::value $detector up_fall_$band], [sim::value $detector dn_fall_$band])
-        - max([sim::value $detector up_rise_$band], [sim::value $detector dn_rise_$band])}]
-    if {$overlap <= 0} {
-        sim::fail "$band band: up and dn never overlap"
+    # Pump state at the offset, for the start of the whole PLL
+    set state {}
+    set tags {}
+    foreach error $detector_errors {
+        lappend tags [string map {- m} ${band}_[expr {round($error * 1e12)}]]
+    }
+    lassign $tags low_tag high_tag
+    foreach node [pump_nodes] {
+        set low [sim::value $detector state_${low_tag}_$node]
+        set high [sim::value $detector state_${high_tag}_$node]
+        lappend state $node [expr {$low + ($high - $low) * ($offset - $low_error) / ($high_error - $low_error)}]
+    }
+    dict set pump_states $band $state
+
+    # Reset pulse: both currents on together, mean of two cycles
+    set overlap 0.0
+    foreach count {1 2} {
+        set pulse [expr {min([sim::value $detector up_fall${count}_$band], [sim::value $detector dn_fall${count}_$band])
+            - max([sim::value $detector up_rise${count}_$band], [sim::value $detector dn_rise${count}_$band])}]
+        if {$pulse <= 0} {
+            sim::fail "$band band: up and dn never overlap"
+        }
+        set overlap [expr {$overlap + 0.5 * $pulse}]
     }
 
     sim::figure ${band}_code $code %d
@@ -594,12 +818,14 @@ proc band_parameters {band search lock blocks detector wire} {
     sim::figure ${band}_reset_pulse_ps [expr {$overlap * 1e12}] %.1f
     sim::figure ${band}_detector_gain [expr {$slope / (0.5 * ($up + $dn))}] %.3f
     sim::figure ${band}_offset_ps [expr {$offset * 1e12}] %.2f
+    sim::figure ${band}_offset_drift_ps [expr {($offset - $early_offset) * 1e12}] %.2f
+    sim::figure ${band}_dummy_v [dict get $state vdum] %.4f
 
     return [dict create \
         ratio [band_value $band ratio] code $code lock_vctrl_v $lock_vctrl kvco_hz_per_v $gain \
         f_preset_hz $f_preset icp_up_a $up icp_dn_a $dn \
         r_ohm [sim::value $blocks r_$band] c1_f [sim::value $blocks c1_$band] c2_f [sim::value $blocks c2_$band] \
-        c_load_f [expr {$load + $wire}] reset_pulse_s $overlap offset_s $offset phase_window_s $overlap]
+        c_load_f [expr {$load + $wire}] reset_pulse_s $overlap offset_s $offset]
 }
 
 proc json_number {value} {
@@ -638,11 +864,13 @@ proc python_step {what args} {
     return [sim::values $output]
 }
 
-# Measure every block of both bands
+# Measure the blocks of the bands that the stage needs
+# The model takes both bands, and the step comparison only the loop's band.
+set measured_bands [expr {$stage eq "model" ? {low high} : [list $loop_band]}]
 set searches {}
 set locks {}
 set lock_vctrls {}
-foreach band {low high} {
+foreach band $measured_bands {
     set search [search_code $band]
     lassign $search code f_preset
     dict set searches $band $search
@@ -650,19 +878,39 @@ foreach band {low high} {
     dict set lock_vctrls $band [lindex [dict get $locks $band] 0]
 }
 set blocks [block_values $lock_vctrls]
+set split(blocks) [clock milliseconds]
 set detector [detector_values $lock_vctrls]
+set split(detector) [clock milliseconds]
 set wire [wire_load]
 set parameters {}
-foreach band {low high} {
+set pump_states {}
+foreach band $measured_bands {
     dict set parameters $band [band_parameters $band [dict get $searches $band] [dict get $locks $band] $blocks $detector $wire]
 }
-puts "phase window taken as the reset pulse until the lock_window cell is measured"
-set parameter_path [file join $dir parameters.json]
-write_parameters $parameter_path $sim::corner $parameters
-python_step "the phase-domain model" -m model.loop figures --params $parameter_path
+
+# Time split of the bench, in seconds
+proc print_split {names} {
+    global started split
+    set last $started
+    foreach name $names {
+        sim::figure time_${name}_s [expr {($split($name) - $last) / 1000.0}] %.1f
+        set last $split($name)
+    }
+    sim::figure bench_seconds [expr {([clock milliseconds] - $started) / 1000.0}] %.0f
+}
 
 if {$stage eq "model"} {
-    sim::figure bench_seconds [expr {([clock milliseconds] - $started) / 1000.0}] %.0f
+    set window [window_values $loop_band [dict get $lock_vctrls $loop_band] [dict get $parameters $loop_band reset_pulse_s]]
+    set split(window) [clock milliseconds]
+    sim::figure phase_window_ps [expr {$window * 1e12}] %.1f
+    foreach band $measured_bands {
+        dict set parameters $band phase_window_s $window
+    }
+    set parameter_path [file join $dir parameters.json]
+    write_parameters $parameter_path $sim::corner $parameters
+    python_step "the phase-domain model" -m model.loop figures --params $parameter_path
+    set split(model) [clock milliseconds]
+    print_split {blocks detector window model}
     exit 0
 }
 
@@ -778,18 +1026,28 @@ set ratio [band_value $band ratio]
 set code [lindex [dict get $searches $band] 0]
 set lock_vctrl [lindex [dict get $locks $band] 0]
 
+# Start of the pll level's pump at the detector run's settled state
+proc settled_pump {} {
+    global pump_states band
+    set lines {}
+    foreach {node value} [dict get $pump_states $band] {
+        lappend lines "v(xpll.xpump.$node)=[format %.6g $value]"
+    }
+    return ".ic [join $lines " "]"
+}
+
 # Whole PLL with vctrl held, from the same start as the loop run
 proc held_run {name title vctrl_value edges stop measures} {
     global band code dir step
     set deck [pll_deck $title $band $code]
     append deck "vhold vctrl 0 $vctrl_value\n[reference_source $edges]\n"
     append deck "[kick xpll.]\n"
-    append deck ".ic v(xpll.xfilter.vzero)=$vctrl_value\n"
+    append deck ".ic v(xpll.xfilter.vzero)=$vctrl_value\n[settled_pump]\n"
     append deck "[idle_detector xpll.xpfd.]\n"
     append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
     append deck "tran $step [format %.4gn [expr {$stop * 1e9}]]\n"
     append deck "[join $measures \n]\n"
-    append deck "let fb = v(xpll.fb)\nlet ref = v(ref_pin)\n"
+    append deck "let fb = v(xpll.fb_pfd)\nlet ref = v(xpll.ref_pfd)\n"
     append deck "wrdata [file join $dir $name.dat] fb ref\n.endc\n.end\n"
     set values [sim::values [sim::run $name $deck]]
     return [list [edges [file join $dir $name.dat] fb] [edges [file join $dir $name.dat] ref] $values]
@@ -797,16 +1055,21 @@ proc held_run {name title vctrl_value edges stop measures} {
 
 # Feedback edges of the whole PLL with vctrl held
 # This run gives the fb edges that the next one sets its reference against,
-# and the delay of the reference pin behind its source.
-set phase_stop 13e-9
+# and the delay from the reference source to the detector input. Two fb
+# edges are enough, because the next run measures its own errors, and the
+# first comes between 0.7 and 1.7 ns at the three corners. Later edges are
+# placed a reference period apart, since the interval between the first two
+# is up to 13 ps long while the tank starts.
+set phase_stop 7e-9
 set probe_edges {}
 for {set edge 1e-9} {$edge < $phase_stop - 1e-9} {set edge [expr {$edge + $reference_period}]} {
     lappend probe_edges $edge
 }
 set held_vctrl $lock_vctrl
 lassign [held_run phase "feedback edges with vctrl held" $held_vctrl $probe_edges $phase_stop {}] phase_edges pin_edges
+set split(phase) [clock milliseconds]
 if {[llength $pin_edges] != [llength $probe_edges]} {
-    sim::fail "[llength $pin_edges] reference pin edges for [llength $probe_edges] source edges"
+    sim::fail "[llength $pin_edges] reference edges at the detector for [llength $probe_edges] source edges"
 }
 set pin_delay [expr {([tcl::mathop::+ {*}$pin_edges] - [tcl::mathop::+ {*}$probe_edges]) / [llength $pin_edges]}]
 set known {}
@@ -818,7 +1081,6 @@ foreach edge $phase_edges {
 if {[llength $known] < 2} {
     sim::fail "[llength $known] feedback edges in the held run"
 }
-set rough_period [expr {[lindex $known end] - [lindex $known end-1]}]
 
 # Static offset of the phase detector and pump in place
 # The held run is repeated, so its feedback edges are known, with each
@@ -836,7 +1098,7 @@ foreach error {-20e-12 20e-12} {
     for {set cycle 1} {$cycle <= $group} {incr cycle} {
         set index [llength $offset_edges]
         if {$index >= [llength $known]} {
-            lappend known [expr {[lindex $known end] + $rough_period}]
+            lappend known [expr {[lindex $known end] + $reference_period}]
         }
         lappend offset_edges [expr {[lindex $known $index] - $error - $pin_delay}]
     }
@@ -848,6 +1110,7 @@ foreach error {-20e-12 20e-12} {
 set offset_stop [expr {[lindex $offset_edges end] + $reference_period - 0.4e-9}]
 lassign [held_run offset "phase detector and pump offset in place" $held_vctrl $offset_edges $offset_stop $measures] \
     offset_fb offset_pins charges
+set split(offset) [clock milliseconds]
 
 # Errors as measured at the phase detector inputs
 set points {}
@@ -889,7 +1152,7 @@ sim::figure loop_offset_ps [expr {$offset * 1e12}] %.2f
 set phase_edges $offset_fb
 lassign [fit_phase $phase_edges] first_edge period
 set error [expr {$period / $reference_period - 1}]
-puts [format "whole PLL: vctrl %.5f V, feedback period %.5f ns, error %.2e, reference pin %.2f ps behind its source" \
+puts [format "whole PLL: vctrl %.5f V, feedback period %.5f ns, error %.2e, reference at the detector %.2f ps after its source" \
     $held_vctrl [expr {$period * 1e9}] $error [expr {$pin_delay * 1e12}]]
 if {abs($error) > 2e-3} {
     sim::fail "the whole PLL runs [format %.2e $error] off the oscillator alone"
@@ -936,7 +1199,7 @@ puts [format "window starts at %.4f ns" [expr {$window_start * 1e9}]]
 set deck [pll_deck "40 reference cycles from lock with a phase step" $band $code]
 append deck "[reference_source $reference_edges]\n"
 append deck "[kick xpll.]\n"
-append deck ".ic v(vctrl)=$lock_vctrl v(xpll.xfilter.vzero)=$lock_vctrl\n"
+append deck ".ic v(vctrl)=$lock_vctrl v(xpll.xfilter.vzero)=$lock_vctrl\n[settled_pump]\n"
 append deck "[idle_detector xpll.xpfd.]\n"
 append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
 append deck "tran $step [format %.4gn [expr {$stop * 1e9}]]\n"
@@ -946,6 +1209,7 @@ append deck "let vzero = v(xpll.xfilter.vzero)\nlet supply = -i(vsupply)\n"
 append deck "wrdata [file join $dir loop.dat] ref fb osc_p osc_n vctrl vzero supply\n.endc\n.end\n"
 set loop_started [clock milliseconds]
 set log [sim::run loop $deck]
+set split(loop) [clock milliseconds]
 set loop_seconds [expr {([clock milliseconds] - $loop_started) / 1000.0}]
 
 # Split of the run's time, from ngspice's resource report
@@ -980,4 +1244,5 @@ set comparison_path [file join $dir parameters_compare.json]
 write_parameters $comparison_path $sim::corner $parameters
 sim::figure model_offset_used_ps [expr {[dict get $parameters $band offset_s] * 1e12}] %.2f
 python_step "the model comparison" -m model.loop compare --params $comparison_path --band $band --run $run_path
-sim::figure bench_seconds [expr {([clock milliseconds] - $started) / 1000.0}] %.0f
+set split(compare) [clock milliseconds]
+print_split {blocks detector phase offset loop compare}

@@ -108,9 +108,10 @@ def require(condition, message):
         raise MeasureError(message)
 
 
-def read_band(table, name, reference):
+def read_band(table, name, reference, window=True):
     where = f"bands.{name}"
-    values = {key: number(table, key, where, integer=key in ("ratio", "code")) for key in BAND_KEYS}
+    keys = [key for key in BAND_KEYS if window or key != "phase_window_s"]
+    values = {key: number(table, key, where, integer=key in ("ratio", "code")) for key in keys}
     band = Band(
         name=name,
         ratio=values["ratio"],
@@ -126,20 +127,21 @@ def read_band(table, name, reference):
         c_load=values["c_load_f"],
         reset_pulse=values["reset_pulse_s"],
         offset=values["offset_s"],
-        phase_window=values["phase_window_s"],
+        phase_window=values.get("phase_window_s"),
     )
 
     require(band.ratio >= 1, f"{where}.ratio must be at least 1")
     for key in ("kvco_hz_per_v", "f_preset_hz", "icp_up_a", "icp_dn_a", "r_ohm", "c1_f", "c2_f",
                 "reset_pulse_s", "phase_window_s"):
-        require(values[key] > 0, f"{where}.{key} must be positive")
+        require(values.get(key, 1) > 0, f"{where}.{key} must be positive")
     require(band.c_load >= 0, f"{where}.c_load_f must not be negative")
     require(band.reset_pulse < 1 / reference, f"{where}.reset_pulse_s must be shorter than the reference period")
     require(abs(band.offset) < 0.5 / reference, f"{where}.offset_s must be under half a reference period")
     return band
 
 
-def read_params(path):
+def read_params(path, names=BANDS, window=True):
+    # The step comparison needs only its own band and no phase window
     table = read_json(path)
     require(isinstance(table, dict), f"{path} does not hold an object")
     for key in TOP_KEYS:
@@ -150,9 +152,9 @@ def read_params(path):
     reference = number(table, "reference_hz", "params")
     require(reference > 0, "reference_hz must be positive")
     bands = {}
-    for name in BANDS:
+    for name in names:
         require(name in table["bands"], f"bands has no band {name}")
-        bands[name] = read_band(table["bands"][name], name, reference)
+        bands[name] = read_band(table["bands"][name], name, reference, window)
 
     loop = Loop(
         corner=table["corner"],
@@ -572,10 +574,10 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     try:
-        loop = read_params(options.params)
         if options.command == "figures":
-            result = loop_figures(loop)
+            result = loop_figures(read_params(options.params))
         else:
+            loop = read_params(options.params, (options.band,), window=False)
             errors, step_size, vctrl, vzero = read_run(options.run)
             result = compare(loop, loop.bands[options.band], errors, step_size, vctrl, vzero)
     except MeasureError as error:

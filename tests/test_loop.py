@@ -480,6 +480,38 @@ def test_missing_files_fail(tmp_path, capsys):
     assert "cannot read" in capsys.readouterr().err
 
 
+def test_compare_needs_only_its_own_band(tmp_path, capsys):
+    lock = loop.read_params(EXAMPLE)
+    errors, _ = loop.step_response(lock, lock.bands["high"], 0.5804, 0.5802, 20 * PICO, 40)
+    params = json.loads(EXAMPLE.read_text())
+    del params["bands"]["low"]
+    del params["bands"]["high"]["phase_window_s"]
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(params))
+    status = loop.main(["compare", "--params", str(path), "--band", "high",
+                        "--run", str(write_run(tmp_path / "run.json", errors))])
+    output = capsys.readouterr()
+    assert status == 0, output.err
+    assert parse_figures(output.out)["model_step_error_pct"] < 0.01
+
+
+def test_figures_need_the_phase_window(tmp_path, capsys):
+    params = json.loads(EXAMPLE.read_text())
+    del params["bands"]["low"]["phase_window_s"]
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(params))
+    assert loop.main(["figures", "--params", str(path)]) == 1
+    assert "no key phase_window_s" in capsys.readouterr().err
+
+
+def test_narrower_window_never_locks_sooner():
+    lock = loop.read_params(EXAMPLE)
+    band = lock.bands["high"]
+    wide = loop.acquire(lock, band)
+    narrow = loop.acquire(lock, replace(band, phase_window=band.phase_window / 2))
+    assert narrow >= wide
+
+
 def test_read_params_keeps_every_value():
     lock = loop.read_params(EXAMPLE)
     assert lock.bands["low"].ratio == 16 and lock.bands["high"].ratio == 30
