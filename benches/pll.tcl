@@ -721,7 +721,7 @@ proc window_values {band vctrl reset_pulse} {
             foreach node {ref fb} {
                 lappend measures "meas tran ${node}_$tag when v(${node}_${tag}_pfd)=$half rise=1"
             }
-            lappend measures "meas tran flag_$tag find v(flag_$tag) at=[format %.5gn [expr {$stop * 1e9}]]"
+            lappend measures "meas tran flag_$tag find v(flag_$tag) at=[format %.5gn [expr {($stop - 0.1e-9) * 1e9}]]"
         }
         append deck ".option method=trap klu\n"
         append deck ".control\ntran 1p [format %.5gn [expr {$stop * 1e9}]] 0 10p\n[join $measures \n]\n.endc\n.end\n"
@@ -1054,13 +1054,12 @@ proc held_run {name title vctrl_value edges stop measures} {
 }
 
 # Feedback edges of the whole PLL with vctrl held
-# This run gives the fb edges that the next one sets its reference against,
-# and the delay from the reference source to the detector input. Two fb
-# edges are enough, because the next run measures its own errors, and the
-# first comes between 0.7 and 1.7 ns at the three corners. Later edges are
-# placed a reference period apart, since the interval between the first two
-# is up to 13 ps long while the tank starts.
-set phase_stop 7e-9
+# This run gives the fb edges that the reference meets before the window,
+# the fb period and the delay from the reference source to the detector
+# input. It runs three reference periods past the warm-up, so that at least
+# three fb edges fall after it, and the pump's charge goes into the held
+# vctrl, so the edges do not depend on where the reference lies.
+set phase_stop [expr {$warmup + 3 * $reference_period}]
 set probe_edges {}
 for {set edge 1e-9} {$edge < $phase_stop - 1e-9} {set edge [expr {$edge + $reference_period}]} {
     lappend probe_edges $edge
@@ -1072,84 +1071,17 @@ if {[llength $pin_edges] != [llength $probe_edges]} {
     sim::fail "[llength $pin_edges] reference edges at the detector for [llength $probe_edges] source edges"
 }
 set pin_delay [expr {([tcl::mathop::+ {*}$pin_edges] - [tcl::mathop::+ {*}$probe_edges]) / [llength $pin_edges]}]
-set known {}
-foreach edge $phase_edges {
-    if {$edge > 0.5e-9} {
-        lappend known $edge
-    }
-}
-if {[llength $known] < 2} {
-    sim::fail "[llength $known] feedback edges in the held run"
-}
 
-# Static offset of the phase detector and pump in place
-# The held run is repeated, so its feedback edges are known, with each
-# reference edge set against its feedback edge: 20 ps late for three
-# cycles, then 20 ps early for three. Later fb edges are extrapolated, and
-# the errors are read at the detector inputs. The net charge into the held
-# vctrl over the last cycle of each group gives the zero by a straight line,
-# with the loop's own edges at both inputs. The fb edge is slower than the
-# reference edge, which the short run of the block measurements doesn't have.
-set group 3
-set offset_edges {}
-set measures {}
-set settings {}
-foreach error {-20e-12 20e-12} {
-    for {set cycle 1} {$cycle <= $group} {incr cycle} {
-        set index [llength $offset_edges]
-        if {$index >= [llength $known]} {
-            lappend known [expr {[lindex $known end] + $reference_period}]
-        }
-        lappend offset_edges [expr {[lindex $known $index] - $error - $pin_delay}]
-    }
-    set from [expr {[lindex $offset_edges end] - 0.5e-9}]
-    set tag [expr {$error < 0 ? "early" : "late"}]
-    lappend measures "meas tran charge_$tag integ i(vhold) from=[format %.5gn [expr {$from * 1e9}]] to=[format %.5gn [expr {($from + $reference_period) * 1e9}]]"
-    lappend settings $tag [lindex $offset_edges end]
-}
-set offset_stop [expr {[lindex $offset_edges end] + $reference_period - 0.4e-9}]
-lassign [held_run offset "phase detector and pump offset in place" $held_vctrl $offset_edges $offset_stop $measures] \
-    offset_fb offset_pins charges
-set split(offset) [clock milliseconds]
-
-# Errors as measured at the phase detector inputs
-set points {}
-foreach {tag source_edge} $settings {
-    set pin [expr {$source_edge + $pin_delay}]
-    set nearest ""
-    foreach edge $offset_fb {
-        if {$nearest eq "" || abs($edge - $pin) < abs($nearest - $pin)} {
-            set nearest $edge
-        }
-    }
-    set pin_edge ""
-    foreach edge $offset_pins {
-        if {$pin_edge eq "" || abs($edge - $pin) < abs($pin_edge - $pin)} {
-            set pin_edge $edge
-        }
-    }
-    lappend points [expr {$nearest - $pin_edge}] [sim::value $charges charge_$tag]
-}
-lassign $points early_error early_charge late_error late_charge
-set slope [expr {($late_charge - $early_charge) / ($late_error - $early_error)}]
-if {$slope <= 0} {
-    sim::fail "in place, the net charge does not rise with a late feedback edge"
-}
-set offset [expr {$early_error - $early_charge / $slope}]
-sim::figure loop_offset_early_ps [expr {$early_error * 1e12}] %.2f
-sim::figure loop_offset_late_ps [expr {$late_error * 1e12}] %.2f
-sim::figure loop_offset_early_fc [expr {$early_charge * 1e15}] %.3f
-sim::figure loop_offset_late_fc [expr {$late_charge * 1e15}] %.3f
-sim::figure loop_offset_gain [expr {$slope / (0.5 * ([dict get $parameters $band icp_up_a] + [dict get $parameters $band icp_dn_a]))}] %.3f
-sim::figure loop_offset_ps [expr {$offset * 1e12}] %.2f
+# The loop starts at the detector run's settled offset, with the pump in the
+# state that goes with it
+set offset [dict get $parameters $band offset_s]
 
 # Feedback phase of the held whole PLL
-# The fit spans 9 to 22 ns, while the tank's frequency still falls by about
+# The fit spans 9 to 21 ns, while the tank's frequency still falls by about
 # 1e-4, so it is good to about 1e-4. A smaller error leaves the loop at the
 # oscillator's lock point, where its fb edges are those of the held runs
 # from the start. A larger one moves vctrl, and the model's lock point with
 # it (see the design notes).
-set phase_edges $offset_fb
 lassign [fit_phase $phase_edges] first_edge period
 set error [expr {$period / $reference_period - 1}]
 puts [format "whole PLL: vctrl %.5f V, feedback period %.5f ns, error %.2e, reference at the detector %.2f ps after its source" \
@@ -1169,11 +1101,11 @@ sim::figure tran_held_period_error $error %.3e
 
 # Reference edges
 # Before the window each reference edge meets its feedback edge from the
-# held run, rescaled to a corrected frequency, moved by the static offset
-# measured in place, so the loop starts in lock. From the window on the edges follow the fitted feedback
-# phase at the reference period, 20 ps early. The first counted cycle starts
-# at the feedback edge before it, which must come after the tank has reached
-# its amplitude.
+# held run, rescaled to a corrected frequency, moved by the static offset,
+# so the loop starts in lock. From the window on the edges follow the fitted
+# feedback phase at the reference period, 20 ps early. The first counted
+# cycle starts at the feedback edge before it, which must come after the
+# tank has reached its amplitude.
 set phase [expr {$first_edge * $scale}]
 set phase [expr {$phase - floor($phase / $reference_period) * $reference_period}]
 set first [expr {int(ceil(($settled - $phase) / $reference_period)) + 1}]
@@ -1234,15 +1166,12 @@ python_step "the loop measurement" -m model.measure loop --table [file join $dir
     --cycles $cycles --start-ns [format %.4f [expr {$window_start * 1e9}]] \
     --step-ps [expr {$step_error * 1e12}] --lock-error-ps [expr {$offset * 1e12}] --run-json $run_path
 
-# Model against the transistors, from the measured state, with the offset
-# of the short detector and pump run at the lock point. The offset in place
-# sets where the held loop sits before the window, but its charge also
-# carries the tank's own current into the held vctrl: at typ it read -18 ps
-# while the free loop settled within 0.5 ps of lock.
+# Model against the transistors, from the measured state, with the settled
+# offset of the detector run
 dict set parameters $band lock_vctrl_v $lock_vctrl
 set comparison_path [file join $dir parameters_compare.json]
 write_parameters $comparison_path $sim::corner $parameters
 sim::figure model_offset_used_ps [expr {[dict get $parameters $band offset_s] * 1e12}] %.2f
 python_step "the model comparison" -m model.loop compare --params $comparison_path --band $band --run $run_path
 set split(compare) [clock milliseconds]
-print_split {blocks detector phase offset loop compare}
+print_split {blocks detector phase loop compare}
