@@ -980,15 +980,137 @@ Even-odd difference at slow
    slow), so the pattern of the first loop is gone and the figure shows the
    drift.
 
+Detector offset read before the pump had settled
+   The detector run of the loop bench read the net charge over its second
+   cycle only and gave −0.41 ps at slow, while the loop's error drifted
+   through zero to −15.4 ps at cycle 40 (CI run at slow). Run for 30 cycles
+   with the feedback at fixed errors, the same detector and pump move from
+   +0.9 ps over cycles 1 and 2 to −15.8 ps from cycle 25 on, and at typ from
+   +4.3 to −1.9 ps (design runs, high band at its lock point, schematic).
+   The pump's dummy node on its 2.6 pF and the replica bias settle that
+   slowly from the operating point. The detector run now lasts 28 cycles and
+   takes the mean of the last two, which cancels the halvers' even-odd
+   pattern. Both inputs pass through the kit buffers of the pll level, the
+   feedback from a kit inverter as strong as the last 2/3 cell, and the
+   lock_window cell loads up_b and dn_b. The same pair four cycles earlier
+   is printed as ``high_offset_drift_ps`` (−0.02 ps at slow, 0.30 ps at typ).
+
+Detector offset depending on the time step
+   With the step limited to 3.3, 10, 20 and 50 ps the settled offset at slow
+   came out −15.5, −15.8, −17.9 and −26.2 ps (detector runs of 30 cycles).
+   The detector run is limited to 10 ps.
+
+Loop run following the pump's settling
+   Started from the operating point, the pump of the whole PLL settles
+   during the 40 counted cycles, so the error follows its drift, which a model
+   with a constant offset can't follow. Presetting only the dummy node was
+   not enough, because the offset then still moved from −16.8 to −8.8 ps in
+   six cycles. The held runs and the loop run now start all 48 internal nodes
+   of the pump at the detector run's state at the end of its last cycle,
+   interpolated to the offset. From that state a detector run stays within
+   0.6 ps of its settled offset over eight cycles (slow).
+
+Held runs read before the detector buffers
+   After the kit buffers went in at the detector inputs, the held runs still
+   read ref and fb ahead of them, so the offset in place and the pre-window
+   errors were taken on another plane than the loop's errors. They are now
+   read at the detector inputs. With that and the settled pump the offset in
+   place came to −17.5 ps at slow and −0.5 ps at typ, against −41.4 and
+   −18.4 ps before, so most of what had been put down to the tank's current
+   into the held vctrl was the plane and the unsettled pump.
+
+Window start from the settled detector offset
+   With the pump settled and the errors read at the detector inputs, the
+   reference edges before the window now sit at the detector run's offset,
+   and the held run that measured the offset in place is dropped. The one
+   held run lasts three reference periods past the warm-up, so the fb period
+   is fitted over 9 to 21 ns.
+
+Loop bench with the settled offset
+   Design runs, schematic, high band, code 16:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - slow, in place kept
+        - slow
+        - typ, in place kept
+        - typ
+      * - detector offset (ps)
+        - −15.75
+        - −15.75
+        - −2.68
+        - TYP_B_OFFSET
+      * - offset in place (ps)
+        - −17.52
+        - not run
+        - −0.47
+        - not run
+      * - error at cycle 40 (ps)
+        - −15.84
+        - −15.79
+        - 1.26
+        - TYP_B_E40
+      * - exponential fit of cycles 15 to 40 (ps)
+        - −17.5
+        - −17.8
+        - 0.7
+        - TYP_B_FIT
+      * - held cycles
+        - 40
+        - 40
+        - 40
+        - TYP_B_HELD
+      * - largest pre-window error from lock (ps)
+        - 0.41
+        - 0.44
+        - 0.44
+        - TYP_B_PRE
+      * - first counted error (ps)
+        - 1.82
+        - 3.57
+        - 18.81
+        - TYP_B_FIRST
+      * - ``model_step_error_pct``
+        - 8.0
+        - 10.7
+        - 41.2
+        - TYP_B_MODEL
+      * - bench time (s)
+        - 1178
+        - 1039
+        - 1309
+        - TYP_B_TIME
+
+   At slow the detector offset lies within 2 ps of where the loop settles,
+   and the model follows the transistors within 10.7%. At typ the loop
+   settles at +1.2 ps, 3.9 ps from the detector offset, and the model, which
+   also undershoots by about 2 ps from the state at the step, misses by
+   41% (with the loop's own +1.24 ps it would miss by 11.7%). This is open.
+   The held vctrl of the detector run and its feedback driver are the two
+   differences from the loop that remain to be checked.
+
+Phase window of the model
+   The model and model bench took the detector's reset pulse as the phase
+   window. The model bench now measures the lock_window cell at the high
+   band's pump code. Each copy of the detector, with its pump and window,
+   meets one feedback edge from a cleared start, and the flag is read after
+   the reset. Three runs narrow the bracket, the first from 0.2 to 0.95 of the
+   reset pulse, each later one in quarters. The smaller of the up and dn
+   windows is the model's ``phase_window_s``. At typ the first run brackets
+   the window between 183 and 289 ps with up leading and between 199 and
+   305 ps with dn leading (model bench, design run).
+
 Benches
 -------
 
 One script serves two benches. ``tclsh benches/pll.tcl --stage model``
-measures the blocks of both bands at the corner and runs the phase-domain
-model on them. ``--stage loop`` repeats those measurements, then measures the
-offset in place, runs 40 reference cycles on transistors from lock with a
-20 ps step and compares the model with them. No result passes from one bench
-to the other.
+measures the blocks of both bands at the corner and the lock_window cell,
+and runs the phase-domain model on them. ``--stage loop`` measures the high
+band's blocks only, because the step comparison uses no other, then runs 40
+reference cycles on transistors from lock with a 20 ps step and compares the
+model with them. No result passes from one bench to the other.
 
 .. list-table::
    :header-rows: 1
@@ -1005,16 +1127,21 @@ to the other.
      - pump currents at each band's lock point (up, then dn asserted, bias
        from the bias cell) and the filter fitted at 3 MHz
    * - ``detector``
-     - phase detector and pump at each band's lock point with the feedback
-       20 ps early and late: net charge, reset pulse, offset
-   * - ``phase``, ``offset`` (loop only)
-     - whole PLL with vctrl held at the lock point: fb edges, reference pin
-       delay, the offset in place and the fb period
+     - phase detector and pump at each band's lock point and pump code, 28
+       cycles with the feedback 30 ps early and 10 ps late at the source:
+       settled offset, its drift, reset pulse and the settled pump state
+   * - ``window_1`` to ``window_3`` (model only)
+     - the lock_window cell's window with up and with dn leading
+   * - ``phase`` (loop only)
+     - whole PLL with vctrl held at the lock point for 21 ns: fb edges, the
+       delay from the reference source to the detector input, the fb period
    * - ``loop`` (loop only)
-     - the 40-cycle run, measured by ``python3 -m model.measure loop``
+     - the 40-cycle run from the settled pump, measured by
+       ``python3 -m model.measure loop``
 
-Until the lock_window cell is measured, the model's phase window is the
-measured reset pulse of the phase detector, and the bench says so.
+The bench prints its time split as ``time_NAME_s`` (oscillator points and
+blocks, detector, window or held run, loop run, model) and the whole as
+``bench_seconds``.
 
 Loop bench time (findings L5 and P5)
    ngspice's rusage report of the 40-cycle run at typ (``signoff sim``, on the
