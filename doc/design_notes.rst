@@ -1098,9 +1098,12 @@ Phase window of the model
    meets one feedback edge from a cleared start, and the flag is read after
    the reset. Three runs narrow the bracket, the first from 0.2 to 0.95 of the
    reset pulse, each later one in quarters. The smaller of the up and dn
-   windows is the model's ``phase_window_s``. At typ the first run brackets
-   the window between 183 and 289 ps with up leading and between 199 and
-   305 ps with dn leading (model bench, design run).
+   windows is the model's ``phase_window_s``. At typ the three runs give
+   212.9 ps with up leading and 228.1 ps with dn leading, each bracketed to
+   6.7 ps, where the lock_window bench gives 200 to 230 ps. The model's lock
+   time stays at 3.096 µs in both bands (model bench, design run at typ).
+   The detector and window runs take the model bench from about 4 to 8.6
+   minutes at typ (263 and 109 s of its 518 s).
 
 Benches
 -------
