@@ -1024,7 +1024,10 @@ Window start from the settled detector offset
    reference edges before the window now sit at the detector run's offset,
    and the held run that measured the offset in place is dropped. The one
    held run lasts three reference periods past the warm-up, so the fb period
-   is fitted over 9 to 21 ns.
+   is fitted over 9 to 21 ns. At slow and typ the pre-window errors stay
+   within 0.44 ps of lock and all 40 cycles are held (table below), and the
+   bench is about 140 s shorter. The run at fast had not finished when this
+   was written.
 
 Loop bench with the settled offset
    Design runs, schematic, high band, code 16:
@@ -1041,7 +1044,7 @@ Loop bench with the settled offset
         - −15.75
         - −15.75
         - −2.68
-        - TYP_B_OFFSET
+        - −2.68
       * - offset in place (ps)
         - −17.52
         - not run
@@ -1051,37 +1054,37 @@ Loop bench with the settled offset
         - −15.84
         - −15.79
         - 1.26
-        - TYP_B_E40
+        - 1.56
       * - exponential fit of cycles 15 to 40 (ps)
         - −17.5
         - −17.8
         - 0.7
-        - TYP_B_FIT
+        - 1.1
       * - held cycles
         - 40
         - 40
         - 40
-        - TYP_B_HELD
+        - 40
       * - largest pre-window error from lock (ps)
         - 0.41
         - 0.44
         - 0.44
-        - TYP_B_PRE
+        - 0.39
       * - first counted error (ps)
         - 1.82
         - 3.57
         - 18.81
-        - TYP_B_FIRST
+        - 16.72
       * - ``model_step_error_pct``
         - 8.0
         - 10.7
         - 41.2
-        - TYP_B_MODEL
+        - 43.9
       * - bench time (s)
         - 1178
         - 1039
         - 1309
-        - TYP_B_TIME
+        - 1036
 
    At slow the detector offset lies within 2 ps of where the loop settles,
    and the model follows the transistors within 10.7%. At typ the loop
@@ -1090,6 +1093,11 @@ Loop bench with the settled offset
    41% (with the loop's own +1.24 ps it would miss by 11.7%). This is open.
    The held vctrl of the detector run and its feedback driver are the two
    differences from the loop that remain to be checked.
+
+Window decks refused by ngspice
+   The first window runs stopped with ``find(AT) : out of interval``,
+   because the flag was read at the run's last time point, which rounding
+   put just past the end. The flag is now read 0.1 ns before the end.
 
 Phase window of the model
    The model and model bench took the detector's reset pulse as the phase
