@@ -1026,8 +1026,10 @@ Window start from the settled detector offset
    held run lasts three reference periods past the warm-up, so the fb period
    is fitted over 9 to 21 ns. At slow and typ the pre-window errors stay
    within 0.44 ps of lock and all 40 cycles are held (table below), and the
-   bench is about 140 s shorter. The run at fast had not finished when this
-   was written.
+   bench is about 140 s shorter. At fast it holds 40 cycles too, with the
+   pre-window errors within 0.31 ps and a first counted error of 18.6 ps,
+   and the detector offset is −1.22 ps against a last-five mean of 0.11 ps,
+   while the model misses by 31.1% (design run, 1057 s).
 
 Loop bench with the settled offset
    Design runs, schematic, high band, code 16:
