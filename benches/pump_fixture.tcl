@@ -17,8 +17,10 @@ proc clock_points {edges high low} {
 # The phase detector, pump and filter with the sources and loads of the loop.
 # The reference comes through 50 ohm with 40 ps ramps, as the loop bench
 # drives it, and the feedback from a kit inverter of the strength of the last
-# 2/3 cell's output. The reference edges are at 1 ns + k 4 ns, and each
-# feedback source edge follows its reference edge by the offset of its cycle.
+# 2/3 cell's output. Each then passes a kit buffer before the detector, as in
+# the loop top, and the input error is read before the buffers. The reference
+# edges are at 1 ns + k 4 ns, and each feedback source edge follows its
+# reference edge by the offset of its cycle.
 proc pump_fixture {offsets code vctrl_start {lock_window 1} {clear "0 {vdd} 0.5n {vdd} 0.54n 0"}} {
     set bits {}
     foreach bit {2 1 0} {
@@ -56,7 +58,10 @@ cfb_half fb_half 0 5f
 cwire_ref ref 0 10f
 cwire_fb fb 0 15f
 
-xpfd ref fb up up_b dn dn_b vddpfd 0 pfd
+* both detector inputs pass the kit buffer of the loop top
+xref_buffer ref_pfd ref vdd 0 sg13g2_buf_2
+xfb_buffer fb_pfd fb vdd 0 sg13g2_buf_2
+xpfd ref_pfd fb_pfd up up_b dn dn_b vddpfd 0 pfd
 "
     if {$lock_window} {
         append text "
