@@ -2,7 +2,7 @@
 
 source [file join [file dirname [info script]] lib sim.tcl]
 source [file join [file dirname [info script]] pump_fixture.tcl]
-sim::setup $argv
+sim::setup $argv {--cycles 24}
 
 # The loop runs the low band at code 0 and the high band at code 1
 set default_code 0
@@ -154,30 +154,33 @@ sim::figure leak_open_na [expr {max(abs([sim::value $open leak_up_na]), abs([sim
 
 # Build a transient deck of the phase detector, pump and filter
 # Positive offsets delay the feedback. The table holds the PFD inputs, the
-# output switch gates and the pump current into the filter.
-proc charge_deck {name offset vctrl_start code} {
-    set offsets [lrepeat 7 [expr {$offset * 1e-12}]]
+# output switch gates, the pump current into the filter and the dummy node.
+proc charge_deck {name offset vctrl_start code cycles} {
+    set offsets [lrepeat $cycles [expr {$offset * 1e-12}]]
     set table [file join $sim::dir $name.dat]
+    set stop [expr {1 + 4 * $cycles}]
+    set last [expr {$stop - 8.2}]
     return [string map [list @INCLUDES@ [sim::includes stdcells] @FIXTURE@ [pump_fixture $offsets $code $vctrl_start] \
-        @TABLE@ $table] {* pump charge per cycle
+        @TABLE@ $table @STOP@ ${stop}n @FROM@ ${last}n @TO@ [expr {$stop - 0.2}]n] {* pump charge per cycle
 @INCLUDES@
 
 @FIXTURE@
 
 * Merge breakpoints closer than 0.1 ps; two such stopped a slow-corner run
 .option method=gear minbreak=0.1p
-.tran 1p 29n 0 2p
+.tran 1p @STOP@ 0 2p
 
 .control
 run
-meas tran pump_supply avg i(vddcp) from=20.8n to=28.8n
-meas tran supply_voltage avg v(vdd) from=20.8n to=28.8n
-meas tran vdum_max max v(xcp.vdum) from=20.8n to=28.8n
-meas tran vdum_min min v(xcp.vdum) from=20.8n to=28.8n
+meas tran pump_supply avg i(vddcp) from=@FROM@ to=@TO@
+meas tran supply_voltage avg v(vdd) from=@FROM@ to=@TO@
+meas tran vdum_max max v(xcp.vdum) from=@FROM@ to=@TO@
+meas tran vdum_min min v(xcp.vdum) from=@FROM@ to=@TO@
 set wr_singlescale
 set wr_vecnames
 let iprobe = v(vctrl) - v(vfilter)
-wrdata @TABLE@ ref fb up_b dn iprobe
+let vdum_error = v(xcp.vdum) - v(vctrl)
+wrdata @TABLE@ ref fb up_b dn iprobe vdum_error
 .endc
 .end
 }]
@@ -233,18 +236,37 @@ proc window_charge {columns from to} {
     return [list $charge $peak]
 }
 
-# Run one offset at one vctrl; returns the input error (fb minus ref) and
-# the charge, in ps and fC. The halvers on ref and fb change the input edges
-# on alternate cycles, so both are means over the last two cycles, and the
-# drift is their change from the two cycles before.
-proc charge_run {offset vctrl_start {code 0}} {
+# Value of a column at a time
+proc sample {columns name at} {
+    set last_time ""
+    foreach time [dict get $columns time] value [dict get $columns $name] {
+        if {$time >= $at} {
+            if {$last_time eq ""} {
+                return $value
+            }
+            return [expr {$last_value + ($value - $last_value) * ($at - $last_time) / ($time - $last_time)}]
+        }
+        set last_time $time
+        set last_value $value
+    }
+    return $last_value
+}
+
+# Run one offset at one vctrl for a number of cycles; returns the input error
+# (fb minus ref) and the charge, in ps and fC. The halvers on ref and fb
+# change the input edges on alternate cycles, so both are means over the last
+# two cycles. The drift is the change of that mean from the two cycles
+# before, per cycle, and the dummy node error is read just before the last
+# reference edge.
+proc charge_run {offset vctrl_start code cycles} {
     global vdd
-    set name [string map {- m . p} "cp_charge_c${code}_${offset}_$vctrl_start"]
-    set values [sim::values [sim::run $name [charge_deck $name $offset $vctrl_start $code]]]
+    set name [string map {- m . p} "cp_charge_c${code}_${offset}_${vctrl_start}_$cycles"]
+    set values [sim::values [sim::run $name [charge_deck $name $offset $vctrl_start $code $cycles]]]
     set columns [read_table [file join $sim::dir $name.dat]]
     set half [expr {$vdd / 2}]
-    set ref_edges [lrange [cross $columns ref $half rise 20.5e-9] 0 1]
-    set fb_edges [lrange [cross $columns fb $half rise 20.5e-9] 0 1]
+    set first [expr {1e-9 + 4e-9 * ($cycles - 2) - 0.5e-9}]
+    set ref_edges [lrange [cross $columns ref $half rise $first] 0 1]
+    set fb_edges [lrange [cross $columns fb $half rise $first] 0 1]
     if {[llength $ref_edges] < 2 || [llength $fb_edges] < 2} {
         sim::fail "$name has too few reference or feedback edges in its last two cycles"
     }
@@ -268,7 +290,8 @@ proc charge_run {offset vctrl_start {code 0}} {
     foreach ref_edge $ref_edges {
         set earlier [expr {$earlier + 0.5e15 * [lindex [window_charge $columns [expr {$ref_edge - 9e-9}] [expr {$ref_edge - 5e-9}]] 0]}]
     }
-    dict set result drift [expr {[dict get $result charge] - $earlier}]
+    dict set result drift [expr {0.5 * ([dict get $result charge] - $earlier)}]
+    dict set result vdum_error [expr {1e3 * [sample $columns vdum_error [expr {[lindex $ref_edges 1] - 0.2e-9}]]}]
     dict set result power [expr {-1e6 * [sim::value $values pump_supply] * [sim::value $values supply_voltage]}]
     dict set result vdum_ripple [expr {1e3 * ([sim::value $values vdum_max] - [sim::value $values vdum_min])}]
     return $result
@@ -276,40 +299,44 @@ proc charge_run {offset vctrl_start {code 0}} {
 
 set vdd [sim::vdd]
 
-# Static offset: the input error at which the net charge is zero. A first
-# run with the sources aligned is followed by one at the zero it predicts,
-# and the offset is interpolated between the two.
-set nominal_gain 103e-6
-foreach vctrl_start {0.6 0.3 0.9} {
-    set first [charge_run 0 $vctrl_start]
-    set guess [expr {-[dict get $first error] - [dict get $first charge] * 1e-3 / ($nominal_gain * 1e6)}]
-    set guess [format %.1f $guess]
-    set second [charge_run $guess $vctrl_start]
-    set slope [expr {([dict get $second charge] - [dict get $first charge]) / ([dict get $second error] - [dict get $first error])}]
-    set offset [expr {[dict get $second error] - [dict get $second charge] / $slope}]
-    set suffix [expr {$vctrl_start == 0.6 ? "" : "_[string map {. {}} $vctrl_start]"}]
-    puts [format "vctrl %.1f V: %.1f ps gives %.3f fC, %.1f ps gives %.3f fC" $vctrl_start \
-        [dict get $first error] [dict get $first charge] [dict get $second error] [dict get $second charge]]
+# Static offset: the input error at which the net charge is zero, with the
+# charge read once the dummy node has settled. The dummy buffer and the
+# replica settle over about 20 cycles, so a short run at zero input offset
+# only finds the feedback path's delay and a first guess, and one long run
+# near that guess gives the offset. Near its zero the charge changes by the
+# pump current for each picosecond of error, so the offset is the run's
+# error less its charge over the current from the sweep.
+set short_cycles 3
+set settle_cycles [sim::option --cycles]
+proc pump_current {code point} {
+    global sweep
+    return [expr {0.5 * ([sim::value $sweep iup_${point}_c$code] + [sim::value $sweep idn_${point}_c$code])}]
+}
+proc settled_offset {run code point} {
+    return [expr {[dict get $run error] - 1e3 * [dict get $run charge] / [pump_current $code $point]}]
+}
+set short [charge_run 0 0.6 $default_code $short_cycles]
+set guess [format %.1f [expr {-[dict get $short error] - 1e3 * [dict get $short charge] / [pump_current $default_code mid]}]]
+puts [format "short run: %.1f ps gives %.3f fC, first guess %.1f ps" [dict get $short error] [dict get $short charge] $guess]
+
+set runs [dict create]
+foreach {code vctrl_start point suffix} [list $default_code 0.6 mid "" $high_code 0.6 mid _code$high_code \
+        $default_code 0.3 low _03 $default_code 0.9 high _09] {
+    set run [charge_run $guess $vctrl_start $code $settle_cycles]
+    set offset [settled_offset $run $code $point]
+    puts [format "code %d at vctrl %.1f V: %.1f ps gives %.3f fC after %d cycles, drift %.3f fC a cycle, vdum %+.2f mV" \
+        $code $vctrl_start [dict get $run error] [dict get $run charge] $settle_cycles [dict get $run drift] \
+        [dict get $run vdum_error]]
     sim::figure static_offset${suffix}_ps $offset %.2f
-    sim::figure charge_gain${suffix}_ua [expr {$slope * 1e3}] %.1f
-    if {$vctrl_start == 0.6} {
-        set locked $second
-        set locked_zero [format %.1f [expr {$guess + $offset - [dict get $second error]}]]
-        set locked_slope $slope
+    sim::figure charge_drift${suffix}_fc [dict get $run drift] %.3f
+    sim::figure vdum_error${suffix}_mv [dict get $run vdum_error] %.2f
+    dict set runs $suffix $run
+    if {$suffix eq ""} {
+        set guess [format %.1f [expr {$guess + $offset - [dict get $run error]}]]
     }
 }
-
-# Offset at the high band's code from one run at the code-0 zero, to keep
-# the bench inside its time. Its slope is the code-0 slope scaled by the pump
-# currents, which is close enough because the run lands near its own zero.
-set code0_current [expr {0.5 * ([sim::value $sweep iup_mid_c$default_code] + [sim::value $sweep idn_mid_c$default_code])}]
-set high_current [expr {0.5 * ([sim::value $sweep iup_mid_c$high_code] + [sim::value $sweep idn_mid_c$high_code])}]
-set high_slope [expr {$locked_slope * $high_current / $code0_current}]
-set high [charge_run $locked_zero 0.6 $high_code]
-set high_offset [expr {[dict get $high error] - [dict get $high charge] / $high_slope}]
-puts [format "code %d at vctrl 0.6 V: %.1f ps gives %.3f fC" $high_code [dict get $high error] [dict get $high charge]]
-sim::figure static_offset_code${high_code}_ps $high_offset %.2f
-sim::figure charge_drift_code${high_code}_fc [dict get $high drift] %.3f
+set locked [dict get $runs ""]
+set high [dict get $runs _code$high_code]
 
 # Switch timing and the charge doublet at the lock point
 sim::figure charge_lock_fc [dict get $locked charge] %.3f
@@ -317,9 +344,9 @@ sim::figure charge_peak_fc [dict get $locked peak] %.2f
 sim::figure up_on_ps [dict get $locked up_on] %.1f
 sim::figure dn_on_ps [dict get $locked dn_on] %.1f
 sim::figure switch_skew_ps [dict get $locked skew] %.1f
+sim::figure switch_skew_code${high_code}_ps [dict get $high skew] %.1f
 sim::figure vdum_ripple_mv [dict get $locked vdum_ripple] %.2f
 sim::figure charge_even_odd_fc [dict get $locked even_odd] %.3f
-sim::figure charge_drift_fc [dict get $locked drift] %.3f
 sim::figure pump_power_switching_uw [dict get $locked power] %.1f
 
 # Mismatch at 0.6 V times the reset pulse, at both loop codes

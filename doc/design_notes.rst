@@ -543,6 +543,112 @@ Up and down currents apart
    because Q_N switches later than Q in the kit flip-flop. The skew has to
    be taken out on the up side, by delaying up_b, and that was not tried.
 
+Offset still moving after seven cycles
+   The pump bench read the offset from cycles 6 and 7 while vdum was still
+   creeping. A 36-cycle run at slow and code 1, 28 ps from the zero, showed
+   the charge of a cycle rising from −0.18 fC at cycle 6 to 0.69 fC from
+   cycle 28 on, with vdum settling 6.5 mV above vctrl, so the settled offset
+   there was about −33 ps against the bench's −28 ps. With vdum held at
+   vctrl by a controlled source (a diagnostic in a scratch copy) the same run
+   gave −1.05 fC from cycle 3 on, with no drift, so the creep is the dummy
+   buffer's and every millivolt of vdum above vctrl puts about 0.27 fC a
+   cycle into the filter. The offset of the pump with an exact vdum was
+   −20 ps at slow and code 1. The bench now runs three cycles to find the
+   feedback path's delay and then one run of 16 cycles (``--cycles``) for
+   each code and vctrl near that zero, and takes the offset from the mean of
+   the last two cycles and the pump current of the sweep. It prints the drift
+   of the charge a cycle and vdum minus vctrl.
+
+Slopes of the edges that bound each charge
+   With the dummy and output switches opened in turn, each side's charge runs
+   from its dummy switch opening to its output switch opening, so the two
+   edges of each pair must have one slope for the switch thresholds, which
+   sit near 0.2 V for the PMOS and near VDD minus 0.2 V for the NMOS
+   switches, to drop out. The up pair was the nand2_2 on up against an inv_2
+   with an inv_1 on up_b, and the dn pair a nor2_1 on dn_b against the buf_2
+   on dn. An inv_2 alone on up_b and a nor2_2 on dn_b match them, and the
+   phase detector loses two devices (90). With vdum held at vctrl the offset
+   at code 1 is 3.4, 9.0 and 16.3 ps at slow, typ and fast, against −20 ps at
+   slow before. The pump fixture now also puts the loop top's buf_2 before
+   each detector input, which moved the slow figure by 4 ps.
+
+Driver strengths after the slopes were matched
+   Each of these ran at code 1 with vdum held at vctrl, four cycles at each
+   corner, and none narrowed the spread of about 12 ps from slow to fast,
+   because each moved every corner by about the same amount.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change from the matched drivers
+        - slow (ps)
+        - typ (ps)
+        - fast (ps)
+      * - none
+        - 3.4
+        - 9.0
+        - 16.3
+      * - inv_4 on up_b
+        - not run
+        - −3.8
+        - 4.8
+      * - nand2_1 on up
+        - not run
+        - 0.5
+        - 9.4
+      * - nor2_1 on dn_b
+        - not run
+        - 3.8
+        - 9.8
+      * - buf_4 on dn
+        - not run
+        - 8.1
+        - 13.7
+      * - buf_4 on dn, nor2_1 on dn_b
+        - −6.1
+        - 2.2
+        - 6.8
+      * - buf_8 on dn, nor2_1 on dn_b
+        - −7.2
+        - −0.1
+        - 3.8
+      * - buf_8 on dn
+        - 3.8
+        - 8.3
+        - 12.5
+      * - buf_16 on dn, nor2_1 on dn_b
+        - −14.2
+        - not run
+        - −1.7
+      * - buf_4 on dn, nand2_1 on up
+        - −8.1
+        - −0.5
+        - 6.8
+      * - inv_4 from Q_N on dn
+        - −62.0
+        - not run
+        - −14.3
+
+   Output switches of half the width moved typ from 9.0 to 11.3 ps, so
+   charge injection of the switches is not the spread either. The matched
+   drivers were kept, because with the dummy buffer's own error, which pulls
+   every corner negative, they sit closest to zero.
+
+Shorter reset pulse
+   Driving the flip-flop resets straight from the nand2 shortened the pulse
+   by 32 ps at slow and moved the charge at code 1 by 0.15 fC (about 1 ps),
+   so the overlap of the two pulses does not set the offset. It was not kept,
+   because without the delay stages the reset is released as soon as one
+   flip-flop clears.
+
+Stronger dummy buffer
+   Output transistors three times wider, which triples the buffer's
+   transconductance, made vdum settle within two cycles but left it 11 mV
+   below vctrl at slow from the mirrors' own error, and doubling the tails
+   as well pushed the PMOS tail into triode at slow. Neither was kept. The
+   buffer still settles over about 20 cycles and sits 1 to 3 mV above vctrl
+   at slow, which is now the larger part of the slow offset at code 1.
+
 Phase window
    The lock_window cell samples each side's switch gate with the other side's
    gate delayed by the window, in a kit flip-flop that holds its own set state
