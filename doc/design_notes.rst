@@ -649,6 +649,42 @@ Stronger dummy buffer
    buffer still settles over about 20 cycles and sits 1 to 3 mV above vctrl
    at slow, which is now the larger part of the slow offset at code 1.
 
+Offset with the matched drivers
+   The pump bench with 16-cycle runs (design runs, schematic) gives these
+   offsets. The slow run used a first version of the bench that left out a
+   factor of 1000 in the offset, and its figures here are taken from the
+   error, charge and pump current that it printed.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - code 0, 0.3 / 0.6 / 0.9 V (ps)
+        - code 1, 0.6 V (ps)
+        - drift at code 1 (fC a cycle)
+        - vdum − vctrl at code 1 (mV)
+      * - typ
+        - 11.0 / 11.8 / 9.2
+        - 2.5
+        - 0.032
+        - 2.19
+      * - slow
+        - 4.4 / 6.8 / 2.7
+        - −4.6
+        - 0.050
+        - 3.08
+
+   At code 1 the charge still rises by 0.05 fC a cycle at slow, so the
+   settled figure there is about 2 ps more negative. The high band's slow
+   offset is thus near −7 ps against about −33 ps settled before, but the
+   low band's code 0 is now 11.8 ps at typ and 6.8 ps at slow, outside the
+   ±5 ps limit. The mismatch times the reset pulse is 0.20 ps at code 0 and
+   0.93 ps (typ) and 1.65 ps (slow) at code 1, and the reset pulse 395 ps at
+   typ and 569 ps at slow. The offset stays open. The next step is a dummy
+   buffer whose error does not depend on the kicks, because the offset moves
+   by 0.27 fC a cycle for each millivolt of vdum error and vdum sits 2 to
+   9 mV from vctrl over 0.3 to 0.9 V.
+
 Phase window
    The lock_window cell samples each side's switch gate with the other side's
    gate delayed by the window, in a kit flip-flop that holds its own set state
@@ -663,6 +699,9 @@ Phase window
    138 to 167 ps at fast, and errors of 30 ps in either direction never set
    the flag. These runs had the footer on the pump's reference diode, which
    changes the pump current but not the switch gates that the window reads.
+   With the matched drivers (an inv_2 alone on up_b and a nor2_2 on dn_b)
+   the window is 208 to 222 ps at typ, 294 to 336 ps at slow and 144 to
+   161 ps at fast, and 30 ps errors never set the flag at any of the three.
 
 Closing the loop block by block
 -------------------------------
