@@ -45,7 +45,11 @@ T {switch drivers} 400 380 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 500 500 0 0 {name=xupbo VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 460 500 0 0 {name=l18 lab=qup}
 C {lab_pin.sym} 540 500 0 1 {name=l19 lab=up_b}
-T {output-side PMOS switch, its rising edge ends the up charge; the strength of xupo so that both edges of the up charge have one slope} 460 540 0 0 0.15 0.15 {}
+T {output-side PMOS switch, its rising edge ends the up charge} 460 540 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 500 600 0 0 {name=xupbo2 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 460 600 0 0 {name=l60 lab=qup}
+C {lab_pin.sym} 540 600 0 1 {name=l61 lab=up_b}
+T {with xupbo a 1.5x driver, the strength that balanced the up and dn charge best over the corners} 460 640 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_nand2_2.sym} 750 500 0 0 {name=xupo VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 690 480 0 0 {name=l20 lab=qup_b}
 C {lab_pin.sym} 690 520 0 0 {name=l21 lab=up_b}
@@ -55,11 +59,11 @@ C {sg13g2_stdcells/sg13g2_buf_2.sym} 500 700 0 0 {name=xdno VDD=vdd VSS=vss pref
 C {lab_pin.sym} 460 700 0 0 {name=l23 lab=qdn}
 C {lab_pin.sym} 540 700 0 1 {name=l24 lab=dn}
 T {output-side NMOS switch, its falling edge ends the dn charge} 460 740 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_nor2_2.sym} 750 700 0 0 {name=xdnbo VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 750 700 0 0 {name=xdnbo VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 690 680 0 0 {name=l25 lab=qdn}
 C {lab_pin.sym} 690 720 0 0 {name=l26 lab=dn}
 C {lab_pin.sym} 810 700 0 1 {name=l27 lab=dn_b}
-T {dummy-side NMOS switch, the pull-down of xdno so that both edges of the dn charge have one slope} 690 760 0 0 0.15 0.15 {}
+T {dummy-side NMOS switch, the smallest nor so that it opens after the output-side PMOS switch closes} 690 760 0 0 0.15 0.15 {}
 T {Each dummy switch opens before its output switch closes and closes again only after the output switch has opened, which the gate enforces by reading the output switch's own gate. The source current is then never shared between the two paths, so each side's charge runs from the dummy switch opening to the output switch opening, two edges of the same direction and slope, and the charge does not move with vctrl.} 400 820 0 0 0.15 0.15 {}
 T {wire loads} 1100 380 0 0 0.25 0.25 {}
 C {capa.sym} 1150 500 0 0 {name=Cw0 m=1 value=5f}
