@@ -566,8 +566,8 @@ Slopes of the edges that bound each charge
    sit near 0.2 V for the PMOS and near VDD minus 0.2 V for the NMOS
    switches, to drop out. The up pair was the nand2_2 on up against an inv_2
    with an inv_1 on up_b, and the dn pair a nor2_1 on dn_b against the buf_2
-   on dn. An inv_2 alone on up_b and a nor2_2 on dn_b match them, and the
-   phase detector loses two devices (90). With vdum held at vctrl the offset
+   on dn. An inv_2 alone on up_b and a nor2_2 on dn_b match them, and would take
+   two devices from the phase detector (90). With vdum held at vctrl the offset
    at code 1 is 3.4, 9.0 and 16.3 ps at slow, typ and fast, against −20 ps at
    slow before. The pump fixture now also puts the loop top's buf_2 before
    each detector input, which moved the slow figure by 4 ps.
@@ -631,8 +631,8 @@ Driver strengths after the slopes were matched
 
    Output switches of half the width moved typ from 9.0 to 11.3 ps, so
    charge injection of the switches is not the spread either. The matched
-   drivers were kept, because with the dummy buffer's own error, which pulls
-   every corner negative, they sit closest to zero.
+   drivers went on to the bench, because with the dummy buffer's own error,
+   which pulls every corner negative, they sat closest to zero at code 1.
 
 Shorter reset pulse
    Driving the flip-flop resets straight from the nand2 shortened the pulse
@@ -673,12 +673,21 @@ Offset with the matched drivers
         - −4.6
         - 0.050
         - 3.08
+      * - fast
+        - not run / 23.8 / not run
+        - 7.9
+        - −0.011
+        - 1.92
 
    At code 1 the charge still rises by 0.05 fC a cycle at slow, so the
    settled figure there is about 2 ps more negative. The high band's slow
    offset is thus near −7 ps against about −33 ps settled before, but the
-   low band's code 0 is now 11.8 ps at typ and 6.8 ps at slow, outside the
-   ±5 ps limit. The mismatch times the reset pulse is 0.20 ps at code 0 and
+   low band's code 0 is now 6.8, 11.8 and 23.8 ps at slow, typ and fast, and
+   code 1 is 7.9 ps at fast, all outside the ±5 ps limit. The matched drivers
+   were therefore not kept, and the cell went back to the inv_2 with an inv_1
+   on up_b and the nor2_1 on dn_b. The table above is from the matched
+   drivers, and the previous drivers have not yet been run on the 16-cycle
+   bench. The mismatch times the reset pulse is 0.20 ps at code 0 and
    0.93 ps (typ) and 1.65 ps (slow) at code 1, and the reset pulse 395 ps at
    typ and 569 ps at slow. The offset stays open. The next step is a dummy
    buffer whose error does not depend on the kicks, because the offset moves
@@ -699,9 +708,10 @@ Phase window
    138 to 167 ps at fast, and errors of 30 ps in either direction never set
    the flag. These runs had the footer on the pump's reference diode, which
    changes the pump current but not the switch gates that the window reads.
-   With the matched drivers (an inv_2 alone on up_b and a nor2_2 on dn_b)
-   the window is 208 to 222 ps at typ, 294 to 336 ps at slow and 144 to
+   With the matched drivers of the notes above (an inv_2 alone on up_b and a
+   nor2_2 on dn_b, not kept) the window was 208 to 222 ps at typ, 294 to 336 ps at slow and 144 to
    161 ps at fast, and 30 ps errors never set the flag at any of the three.
+   The kept drivers are those of the earlier runs above.
 
 Closing the loop block by block
 -------------------------------
