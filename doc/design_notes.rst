@@ -588,6 +588,157 @@ Up and down currents apart
    because Q_N switches later than Q in the kit flip-flop. The skew has to
    be taken out on the up side, by delaying up_b, and that was not tried.
 
+Offset still moving after seven cycles
+   The pump bench read the offset from cycles 6 and 7 while vdum was still
+   creeping. A 36-cycle run at slow and code 1, 28 ps from the zero, showed
+   the charge of a cycle rising from −0.18 fC at cycle 6 to 0.69 fC from
+   cycle 28 on, with vdum settling 6.5 mV above vctrl, so the settled offset
+   there was about −33 ps against the bench's −28 ps. With vdum held at
+   vctrl by a controlled source (a diagnostic in a scratch copy) the same run
+   gave −1.05 fC from cycle 3 on, with no drift, so the creep is the dummy
+   buffer's and every millivolt of vdum above vctrl puts about 0.27 fC a
+   cycle into the filter. The offset of the pump with an exact vdum was
+   −20 ps at slow and code 1. The bench now runs three cycles to find the
+   feedback path's delay and then one run of 16 cycles (``--cycles``) for
+   each code and vctrl near that zero, and takes the offset from the mean of
+   the last two cycles and the pump current of the sweep. It prints the drift
+   of the charge a cycle and vdum minus vctrl.
+
+Slopes of the edges that bound each charge
+   With the dummy and output switches opened in turn, each side's charge runs
+   from its dummy switch opening to its output switch opening, so the two
+   edges of each pair must have one slope for the switch thresholds, which
+   sit near 0.2 V for the PMOS and near VDD minus 0.2 V for the NMOS
+   switches, to drop out. The up pair was the nand2_2 on up against an inv_2
+   with an inv_1 on up_b, and the dn pair a nor2_1 on dn_b against the buf_2
+   on dn. An inv_2 alone on up_b and a nor2_2 on dn_b match them, and would take
+   two devices from the phase detector (90). With vdum held at vctrl the offset
+   at code 1 is 3.4, 9.0 and 16.3 ps at slow, typ and fast, against −20 ps at
+   slow before. The pump fixture now also puts the loop top's buf_2 before
+   each detector input, which moved the slow figure by 4 ps.
+
+Driver strengths after the slopes were matched
+   Each of these ran at code 1 with vdum held at vctrl, four cycles at each
+   corner, and none narrowed the spread of about 12 ps from slow to fast,
+   because each moved every corner by about the same amount.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change from the matched drivers
+        - slow (ps)
+        - typ (ps)
+        - fast (ps)
+      * - none
+        - 3.4
+        - 9.0
+        - 16.3
+      * - inv_4 on up_b
+        - not run
+        - −3.8
+        - 4.8
+      * - nand2_1 on up
+        - not run
+        - 0.5
+        - 9.4
+      * - nor2_1 on dn_b
+        - not run
+        - 3.8
+        - 9.8
+      * - buf_4 on dn
+        - not run
+        - 8.1
+        - 13.7
+      * - buf_4 on dn, nor2_1 on dn_b
+        - −6.1
+        - 2.2
+        - 6.8
+      * - buf_8 on dn, nor2_1 on dn_b
+        - −7.2
+        - −0.1
+        - 3.8
+      * - buf_8 on dn
+        - 3.8
+        - 8.3
+        - 12.5
+      * - buf_16 on dn, nor2_1 on dn_b
+        - −14.2
+        - not run
+        - −1.7
+      * - buf_4 on dn, nand2_1 on up
+        - −8.1
+        - −0.5
+        - 6.8
+      * - inv_4 from Q_N on dn
+        - −62.0
+        - not run
+        - −14.3
+
+   Output switches of half the width moved typ from 9.0 to 11.3 ps, so
+   charge injection of the switches is not the spread either. The matched
+   drivers went on to the bench, because with the dummy buffer's own error,
+   which pulls every corner negative, they sat closest to zero at code 1.
+
+Shorter reset pulse
+   Driving the flip-flop resets straight from the nand2 shortened the pulse
+   by 32 ps at slow and moved the charge at code 1 by 0.15 fC (about 1 ps),
+   so the overlap of the two pulses does not set the offset. It was not kept,
+   because without the delay stages the reset is released as soon as one
+   flip-flop clears.
+
+Stronger dummy buffer
+   Output transistors three times wider, which triples the buffer's
+   transconductance, made vdum settle within two cycles but left it 11 mV
+   below vctrl at slow from the mirrors' own error, and doubling the tails
+   as well pushed the PMOS tail into triode at slow. Neither was kept. The
+   buffer still settles over about 20 cycles and sits 1 to 3 mV above vctrl
+   at slow, which is now the larger part of the slow offset at code 1.
+
+Offset with the matched drivers
+   The pump bench with 16-cycle runs (design runs, schematic) gives these
+   offsets. The slow run used a first version of the bench that left out a
+   factor of 1000 in the offset, and its figures here are taken from the
+   error, charge and pump current that it printed.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - code 0, 0.3 / 0.6 / 0.9 V (ps)
+        - code 1, 0.6 V (ps)
+        - drift at code 1 (fC a cycle)
+        - vdum − vctrl at code 1 (mV)
+      * - typ
+        - 11.0 / 11.8 / 9.2
+        - 2.5
+        - 0.032
+        - 2.19
+      * - slow
+        - 4.4 / 6.8 / 2.7
+        - −4.6
+        - 0.050
+        - 3.08
+      * - fast
+        - not run / 23.8 / not run
+        - 7.9
+        - −0.011
+        - 1.92
+
+   At code 1 the charge still rises by 0.05 fC a cycle at slow, so the
+   settled figure there is about 2 ps more negative. The high band's slow
+   offset is thus near −7 ps against about −33 ps settled before, but the
+   low band's code 0 is now 6.8, 11.8 and 23.8 ps at slow, typ and fast, and
+   code 1 is 7.9 ps at fast, all outside the ±5 ps limit. The matched drivers
+   were therefore not kept, and the cell went back to the inv_2 with an inv_1
+   on up_b and the nor2_1 on dn_b. The table above is from the matched
+   drivers, and the previous drivers have not yet been run on the 16-cycle
+   bench. The mismatch times the reset pulse is 0.20 ps at code 0 and
+   0.93 ps (typ) and 1.65 ps (slow) at code 1, and the reset pulse 395 ps at
+   typ and 569 ps at slow. The offset stays open. The next step is a dummy
+   buffer whose error does not depend on the kicks, because the offset moves
+   by 0.27 fC a cycle for each millivolt of vdum error and vdum sits 2 to
+   9 mV from vctrl over 0.3 to 0.9 V.
+
 Phase window
    The lock_window cell samples each side's switch gate with the other side's
    gate delayed by the window, in a kit flip-flop that holds its own set state
@@ -602,6 +753,10 @@ Phase window
    138 to 167 ps at fast, and errors of 30 ps in either direction never set
    the flag. These runs had the footer on the pump's reference diode, which
    changes the pump current but not the switch gates that the window reads.
+   With the matched drivers of the notes above (an inv_2 alone on up_b and a
+   nor2_2 on dn_b, not kept) the window was 208 to 222 ps at typ, 294 to 336 ps at slow and 144 to
+   161 ps at fast, and 30 ps errors never set the flag at any of the three.
+   The kept drivers are those of the earlier runs above.
 
 Closing the loop block by block
 -------------------------------
