@@ -170,27 +170,7 @@ proc sim::run {name text} {
         sim::fail "ngspice failed on $name: $message; see $log and $errors"
     }
     set output [sim::read $log]
-    set diagnostics "$output\n[sim::read $errors]"
-    variable allow_redefinition
-    set patterns {
-        {(?m)^Error[: ]}
-        {(?mi)fatal}
-        {(?m)simulation\(s\) aborted}
-        {(?m)Timestep too small}
-        {(?m)could not find a valid modelname}
-        {(?m)^\s*Warning: Missing}
-        {(?mi)unknown subckt}
-    }
-    # The signoff netlist repeats a kit cell for every cell that uses it,
-    # which ngspice reads as a harmless redefinition
-    if {!$allow_redefinition} {
-        lappend patterns {(?m)redefinition of \.subckt (?!sg13g2_)}
-    }
-    foreach pattern $patterns {
-        if {[regexp -- $pattern $diagnostics match]} {
-            sim::fail "$name: '$match' in $log"
-        }
-    }
+    sim::scan $name "$output\n[sim::read $errors]"
     puts [format "%s done in %.1f s" $name [expr {([clock milliseconds] - $started) / 1000.0}]]
     return $output
 }
@@ -274,6 +254,8 @@ proc sim::scan {name text} {
         {(?m)^\s*Warning: Missing}
         {(?mi)unknown subckt}
     }
+    # The signoff netlist repeats a kit cell for every cell that uses it,
+    # which ngspice reads as a harmless redefinition
     if {!$allow_redefinition} {
         lappend patterns {(?m)redefinition of \.subckt (?!sg13g2_)}
     }
