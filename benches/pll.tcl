@@ -594,15 +594,53 @@ proc pump_nodes {} {
     return $nodes
 }
 
+# Lead of the feedback source over the reference source that brings both
+# edges to the phase detector's inputs together at the corner
+# The feedback passes a kit inverter that the reference does not, and its
+# delay moves by more than 20 ps between the corners, so a fixed lead would
+# leave the errors of the detector run far from a band's zero. One copy with
+# no lead runs three cycles, and the mean of the last two (the halvers'
+# even-odd pattern cancels) gives the lead.
+proc path_lead {band vctrl} {
+    global reference_period vdd
+    set edges {}
+    foreach cycle {0 1 2} {
+        lappend edges [expr {1e-9 + $cycle * $reference_period}]
+    }
+    set deck [detector_deck_start "phase detector paths, delay of the feedback path" $edges 0]
+    append deck "[detector_copy lead $band $vctrl $edges]\n"
+    set half [expr {$vdd / 2}]
+    set from [format %.5gn [expr {([lindex $edges 1] - 1e-9) * 1e9}]]
+    set measures {}
+    foreach node {ref fb} {
+        foreach count {1 2} {
+            lappend measures "meas tran ${node}${count} when v(${node}_lead_pfd)=$half rise=$count from=$from"
+        }
+    }
+    set stop [expr {[lindex $edges end] + $reference_period - 1e-9}]
+    append deck ".option method=trap klu\n"
+    append deck ".control\ntran 1p [format %.5gn [expr {$stop * 1e9}]] 0 10p\n[join $measures \n]\n.endc\n.end\n"
+    set values [sim::values [sim::run lead $deck]]
+    set lead 0.0
+    foreach count {1 2} {
+        set lead [expr {$lead + 0.5 * ([sim::value $values fb$count] - [sim::value $values ref$count])}]
+    }
+    if {$lead < 0 || $lead > 0.5 * $reference_period} {
+        sim::fail "the feedback path's delay over the reference path's, [format %.1f [expr {$lead * 1e12}]] ps, is outside 0 to half a reference period"
+    }
+    sim::figure feedback_lead_ps [expr {$lead * 1e12}] %.1f
+    return $lead
+}
+
 # Settled static offset of the phase detector and pump at each band's lock point
-# The feedback runs at two fixed errors either side of the expected offset.
+# The feedback runs at two fixed errors either side of the expected offset,
+# which lies between -16 and +6 ps over the corners, at the detector's inputs.
 # The pump's dummy node takes about 25 cycles to settle from the operating
 # point at slow, so the charge is read over the last two of 28 cycles, and
 # the mean of two cycles cancels the halvers' even-odd pattern. The same
 # pair four cycles earlier gives the drift that is left.
 set detector_errors {-30e-12 10e-12}
 set detector_cycles 28
-set feedback_lead 70e-12
 proc detector_values {locks} {
     global detector_errors detector_cycles feedback_lead reference_period vdd
     set edges {}
@@ -878,6 +916,7 @@ foreach band $measured_bands {
     dict set lock_vctrls $band [lindex [dict get $locks $band] 0]
 }
 set blocks [block_values $lock_vctrls]
+set feedback_lead [path_lead [lindex $measured_bands 0] [dict get $lock_vctrls [lindex $measured_bands 0]]]
 set split(blocks) [clock milliseconds]
 set detector [detector_values $lock_vctrls]
 set split(detector) [clock milliseconds]

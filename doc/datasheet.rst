@@ -286,12 +286,24 @@ the output switch closes and closes it only after the output switch has
 opened, so the charge of a pulse does not depend on how the current divides
 between two half-open switches. At code 0 the pump gives 98.5 µA each way at
 typ and at code 1 133 µA. The up/down mismatch times the reset pulse is under
-0.3 ps at code 0 and at most 1.63 ps at code 1 over the corners. The static
-phase offset at vctrl 0.6 V is −3.4 ps at typ, −12.6 ps at slow and 1.4 ps
-at fast at code 0, and −12.8, −28.1 and −3.7 ps at code 1 (pump bench,
-schematic). The ±5 ps of the specification is therefore met only at typ and
-fast at code 0, so you should expect a static phase error of up to about
-30 ps in the high band until the pump is reworked (see the design notes).
+0.3 ps at code 0 and at most 1.62 ps at code 1 over the corners. The pump
+bench, run for 24 cycles into the filter until the dummy node has settled,
+gives a static phase offset at vctrl 0.6 V of −8.46 ps at typ, −25.52 ps at
+slow and +3.67 ps at fast at code 0, and −14.95 and −32.18 ps at typ and slow
+at code 1 (signoff sim, schematic; code 1 at fast was not run). The phase
+detector run of the loop bench, with vctrl held at the lock point, gives
+−2.55, −15.98 and −1.06 ps at code 1, and the closed loop settles at +1.59,
+−15.91 and +0.16 ps at typ, slow and fast. The ±5 ps of the specification is
+therefore missed at slow, and the two benches still differ by 12 to 16 ps, so
+you should expect a static phase error of about 16 ps in the high band at the
+slow corner until the pump is reworked (see the design notes).
+
+Each output switch moves vctrl the wrong way before its current flows: as its
+gate swings, about 7 fC passes through the gate capacitance of the 20 µm
+switch, and the other switch puts it back 47 to 66 ps later. In every
+reference cycle vctrl dips by 1.5 to 2.9 mV (seen through a mean over half an
+oscillator period) before the up charge arrives, so the correction's first
+move has the wrong sign at every corner and row lock_correction is open.
 
 The lock_window cell beside the phase detector sets phase_flag on any
 reference cycle whose up and dn pulses differ by more than its window, 138 to
@@ -474,19 +486,24 @@ testbench with five mismatch samples at each corner.
      - charge_pump
    * - Up/down mismatch at vctrl 0.6 V times the reset pulse, code 0 / 1 (ps)
      - 0.20 / 0.90
-     - 0.20 / 1.63
-     - 0.28 / 0.50
+     - 0.20 / 1.62
+     - 0.28 / 0.50 (earlier pump bench)
      - charge_pump
-   * - Static phase offset at code 0, vctrl 0.3 / 0.6 / 0.9 V (ps)
-     - −14.7 / −3.4 / 1.0
-     - −34.2 / −12.6 / −6.6
-     - 5.0 / 1.4 / 2.6
+   * - Static phase offset at code 0 after 24 cycles, vctrl 0.3 / 0.6 / 0.9 V (ps)
+     - −15.03 / −8.46 / −5.67
+     - −34.91 / −25.52 / −23.39
+     - not run / 3.67 / not run
      - charge_pump
-   * - Static phase offset at code 1, vctrl 0.6 V (ps)
-     - −12.8
-     - −28.1
-     - −3.7
+   * - Static phase offset at code 1 after 24 cycles, vctrl 0.6 V (ps)
+     - −14.95
+     - −32.18
+     - not run
      - charge_pump
+   * - Static phase offset at code 1, held vctrl at the lock point, 28 cycles (ps)
+     - −2.55
+     - −15.98
+     - −1.06
+     - loop (detector run)
    * - Pump power at code 0, static / switching at the lock point (µW)
      - 199.2 / 174.6
      - 185.3 / 138.3

@@ -1367,6 +1367,63 @@ Loop bench with the settled offset
    The held vctrl of the detector run and its feedback driver are the two
    differences from the loop that remain to be checked.
 
+Detector run's errors off the low band's zero at fast
+   The detector run set its two feedback edges 30 ps early and 10 ps late
+   against a fixed lead of 70 ps for the kit inverter of the feedback path.
+   That inverter's delay over the reference path's is 86.7, 62.3 and 42.6 ps
+   at slow, typ and fast (model bench, ``feedback_lead_ps``), so at fast both
+   errors at the detector's inputs fell about 27 ps early, the low band's
+   zero (+4.1 ps) lay more than 20 ps above the later one, and the model
+   bench stopped on its guard in the CI run. The bench now measures the lead
+   at the corner in a three-cycle run of one detector copy before the
+   detector run, so the errors sit at −30 and +10 ps at the detector's
+   inputs at every corner. The model bench then met its six rows at typ,
+   slow and fast (``signoff sim``, schematic), with high-band offsets of
+   −2.55, −15.98 and −1.06 ps and low-band offsets of +6.65, +2.89 and
+   +4.11 ps at typ, slow and fast.
+
+First move of vctrl read from the tank's ripple
+   The loop measure took vctrl's first move as its first excursion of more
+   than 0.2 mV from the value half a reference period before the window.
+   Read from the loop benches' waveforms at typ, slow and fast (``signoff
+   sim``, schematic), vctrl carries a ripple of about ±1 mV at twice the
+   tank frequency through the varactor pair, so that excursion came about
+   2 ns before the first edge pair and its sign was the ripple's phase: +1 at
+   typ and slow and −1 at fast in the same runs. The measure now reads vctrl
+   and vzero through a mean over half an oscillator period, which takes out
+   that ripple (under 0.13 mV left before the window) and keeps a pump dip
+   of 100 ps, for the first move, the charge of the first two cycles and the
+   state at the step. Unit tests put a 1 mV ripple at four phases on a
+   clean run and on one whose vctrl dips first; the old measure failed six
+   of those eight cases.
+
+vctrl's first move against the error at every corner
+   Read through that mean, the same three waveforms first move vctrl down
+   by 1.5 to 2.9 mV, although the fb edge is 16.9 to 18.8 ps late and the
+   net charge of the first two cycles is +2.6 to +4.4 fC, so row
+   lock_correction is missed at every corner (re-measured from the loop
+   benches' tables of this session). A three-cycle run of one detector and
+   pump into the loop filter at typ, with the pump's switch currents probed,
+   shows the cause: as up_b falls, the 20 µm output PMOS switch draws about
+   120 µA from vctrl through its gate capacitance for some 40 ps, about
+   7 fC, before any up current flows, and the dn switch's rising gate puts
+   the same charge back 47 to 66 ps later. The leading switch's gate charge
+   always comes first and always has the wrong sign: with dn driven from
+   the dn flop's inverted output by one kit inverter, so that dn reaches the
+   pump before up_b, the first move is +1 for both a late and an early fb
+   edge of 18 ps (attempt 1). Compensating devices on vctrl, half the
+   switch's width with source and drain on vctrl, driven from up_b and dn
+   by kit inverters (attempt 2) or from up and dn_b through kit buffers
+   (attempt 3), switch 60 to 100 ps after the gate that they should cancel,
+   and the first move stays −1 with dips of 2.1 to 4.4 mV. A switch this
+   size can't have a gate charge under the 0.4 fC that the 0.2 mV move
+   allows, so the gate charge has to be cancelled by a compensating device
+   driven by a complement made in the phase detector beside each switch
+   drive, edge for edge, or kept off vctrl by switching the current
+   sources at their sources. Both change the PFD and pump ports, and belong
+   with the drawn PFD and pump. The three attempts are design runs with the
+   cells edited in a copy of the netlist; the cells are unchanged.
+
 Window decks refused by ngspice
    The first window runs stopped with ``find(AT) : out of interval``,
    because the flag was read at the run's last time point, which rounding
@@ -1410,10 +1467,14 @@ model with them. No result passes from one bench to the other.
    * - ``blocks``
      - pump currents at each band's lock point (up, then dn asserted, bias
        from the bias cell) and the filter fitted at 3 MHz
+   * - ``lead``
+     - one phase detector copy for three cycles with no lead at the
+       sources: the feedback path's delay over the reference path's
    * - ``detector``
      - phase detector and pump at each band's lock point and pump code, 28
-       cycles with the feedback 30 ps early and 10 ps late at the source:
-       settled offset, its drift, reset pulse and the settled pump state
+       cycles with the feedback 30 ps early and 10 ps late at the
+       detector's inputs: settled offset, its drift, reset pulse and the
+       settled pump state
    * - ``window_1`` to ``window_3`` (model only)
      - the lock_window cell's window with up and with dn leading
    * - ``phase`` (loop only)

@@ -148,7 +148,7 @@ this repository yet, and where.
        error.
      - The loop bench fits the gain and reports the larger error. A model
        unit test recovers a gain of 1.3 from errors that the model made.
-       Row model_agreement is open at slow (see L2 and P2).
+       Row model_agreement is open at typ and fast (see L2 and P2).
 
 Review of the first closed loop
 -------------------------------
@@ -191,20 +191,27 @@ is from the schematic.
        switch, every current group has its own header and footer, the
        replica runs at the main switches' density, and both detector inputs
        pass through matched kit buffers in the PLL level.
-     - Pump bench at code 0, vctrl 0.6 V: −4.6, −13.8 and 0.1 ps at typ, slow
-       and fast, mismatch times reset pulse 0.20 to 0.28 ps, loop-open
-       leakage at fast-hot 0.30 µA (was 6.5 µA). The slow offset is open.
-       Loop bench, row lock_correction: the loop settles within 0.5 ps at typ
-       and fast, and is still drifting at slow after 40 cycles (open).
+     - Pump bench with 24 settled cycles into the filter at vctrl 0.6 V
+       (signoff sim, this release's cells): code 0 −8.46 and −25.52 ps,
+       code 1 −14.95 and −32.18 ps at typ and slow; mismatch times reset
+       pulse 0.20 ps at code 0; loop-open leakage at fast-hot 0.30 µA (was
+       6.5 µA). The loop bench's detector run gives code 1 −2.55, −15.98
+       and −1.06 ps at the lock points (typ, slow, fast), and the loop
+       settles at +1.59, −15.91 and +0.16 ps, so the two benches differ by
+       12 to 16 ps and the offset at slow is open. Row lock_correction is
+       missed at every corner, because the leading switch's gate charge
+       (about 7 fC) moves vctrl the wrong way before the pump's current does
+       (design notes); the 19 fC doublet is that gate charge and its
+       opposite. Open, with three recorded attempts.
    * - L3
      - The fb clock halver's changing input load put a 1.2 to 1.3 ps
        even-odd pattern on the detector's fb edge.
      - minor
      - A kit buffer inside clock_halver drives its TSPC stage.
      - Divider bench isolation run: 0.000 ps between the halver's states.
-       Loop bench, even-odd difference of the last ten cycles: −0.08 ps at
-       typ and −0.09 ps at fast. At slow it reads −0.50 ps, which the
-       loop's drift over those cycles accounts for.
+       Loop bench, even-odd difference of the last ten cycles: −0.03,
+       −0.15 and −0.10 ps at typ, slow and fast (signoff sim runs of this
+       release).
    * - L4
      - The 40-cycle run started disturbed, 113 ps from lock at the first
        edge pair and 2.6 mV of vctrl − vzero at the step.
@@ -213,17 +220,20 @@ is from the schematic.
        offset measured in place, and the model starts from the state
        measured at the window's start.
      - Loop bench prints the pre-window errors and vctrl − vzero at the
-       step: the last pre-window pair is 4.9, −5.3 and −0.2 ps from the held
-       point and vctrl − vzero −0.04, 0.12 and 0.46 mV at typ, slow and fast.
-       The model starts from the measured state.
+       step. The pump starts from the detector run's settled state, and the
+       reference edges before the window sit at its offset: the pre-window
+       errors stay within 0.37, 0.42 and 0.38 ps of it, and vctrl − vzero is
+       0.20, 0.04 and 0.33 mV at typ, slow and fast (signoff sim runs of
+       this release, vctrl read through a mean over half an oscillator
+       period). The model starts from the measured state.
    * - L5
      - The loop bench took 1052 to 1081 s a corner in CI.
      - serious
      - KLU for the transients, a shorter held run, fewer oscillator points, a
        trimmed run end, each oscillator point from its own operating point.
      - Profile of one 40-cycle run in the design notes (88% device load).
-       The bench took 1199 to 1437 s a corner with the three corners side by
-       side on a loaded machine, so 15 minutes is not met (open).
+       The bench took 994 to 1153 s a corner with eight runs side by side
+       (signoff sim, this release), so 15 minutes is not met (open).
    * - L6
      - The high section was starved: start-up ratio 1.28 at slow, 0.27 V of
        swing, LV devices at 1.56 V at fast.
@@ -261,8 +271,12 @@ is from the schematic.
      - serious
      - The loop bench measures the offset in place and the model carries it
        as a constant charge, with the gain fitted and the offset held.
-     - Row model_agreement, loop bench: 7.5% at typ and 5.3% at fast, 69%
-       at slow, where the transistor loop has not settled (open).
+     - Row model_agreement, loop bench: the model carries the settled
+       offset of a 28-cycle detector run at the lock point and starts from
+       the measured state. 47.0% at typ, 11.2% at slow and 27.9% at fast
+       (signoff sim runs of this release), because the transistors settle
+       4.1 and 1.2 ps above that offset at typ and fast. Open, with four
+       recorded attempts.
    * - P3
      - A 3% pump mismatch budget allows three times the ±5 ps offset.
      - serious

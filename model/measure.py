@@ -96,6 +96,17 @@ def rising_edges(time, value, level, arm):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def period_mean(time, value, period):
+    # Mean of value over one period centred on each time point, from the
+    # running integral, so that a ripple at the period or its harmonics
+    # drops out; near the table's ends the window is cut to what is there.
+    integral = np.concatenate(([0.0], np.cumsum(0.5 * (value[1:] + value[:-1]) * np.diff(time))))
+    early = np.maximum(time - period / 2, time[0])
+    late = np.minimum(time + period / 2, time[-1])
+    span = late - early
+    return (np.interp(late, time, integral) - np.interp(early, time, integral)) / span
+
+
 def measure_loop(table, vdd, ratio, c1, c2, cycles=40, start=0.0, kvco_sign=1, move=0.2e-3, lock_error=0.0):
     if vdd <= 0 or ratio < 1 or c1 < 0 or c2 < 0 or move <= 0:
         raise MeasureError("vdd, ratio and move must be positive, c1 and c2 not negative")
@@ -159,19 +170,32 @@ def measure_loop(table, vdd, ratio, c1, c2, cycles=40, start=0.0, kvco_sign=1, m
     # Extra or missing fb edges between matched ones are counted too.
     count_errors = int(np.count_nonzero(periods[match[0] - 1:match[-1]] != ratio))
 
+    # Read the filter through a mean over half an oscillator period
+    # The tank puts a ripple of about 1 mV at twice its frequency on vctrl
+    # through the varactor pair, which is no move of the control voltage but
+    # would decide the first move and the charge on C2 by its phase. The
+    # half period takes that ripple out and keeps a pump dip of 100 ps.
+    osc_period = np.median(np.diff(osc)) if osc.size > 1 else 0.0
+    if osc_period > 0:
+        vctrl_mean = period_mean(time, table["vctrl"], osc_period / 2)
+        vzero_mean = period_mean(time, table["vzero"], osc_period / 2)
+    else:
+        vctrl_mean = table["vctrl"]
+        vzero_mean = table["vzero"]
+
     # Take the charge over the first two cycles
     # Each cycle runs from half a period before its ref edge, so the pump
     # pulses of both cycles fall inside whichever edge leads.
     begin = max(ref[0] - period / 2, time[0])
     end = ref[SIGN_CYCLES] - period / 2
-    vzero = np.interp([begin, end], time, table["vzero"])
-    vctrl = np.interp([begin, end], time, table["vctrl"])
+    vzero = np.interp([begin, end], time, vzero_mean)
+    vctrl = np.interp([begin, end], time, vctrl_mean)
     charge = c1 * (vzero[1] - vzero[0]) + c2 * (vctrl[1] - vctrl[0])
     wanted = np.sign(error[0]) * kvco_sign
 
     # Find the first move of vctrl
-    away = np.flatnonzero((time >= begin) & (np.abs(table["vctrl"] - vctrl[0]) > move))
-    direction = int(np.sign(table["vctrl"][away[0]] - vctrl[0])) if away.size else 0
+    away = np.flatnonzero((time >= begin) & (np.abs(vctrl_mean - vctrl[0]) > move))
+    direction = int(np.sign(vctrl_mean[away[0]] - vctrl[0])) if away.size else 0
 
     # Judge the sign
     # A zero first error has no sign to correct, so it never counts as right.
@@ -190,8 +214,8 @@ def measure_loop(table, vdd, ratio, c1, c2, cycles=40, start=0.0, kvco_sign=1, m
     state_time = min(ref[0], fb[match[0]]) - STATE_LEAD
     if state_time < time[0]:
         raise MeasureError("the table starts after the state at the step")
-    state_vctrl = float(np.interp(state_time, time, table["vctrl"]))
-    state_vzero = float(np.interp(state_time, time, table["vzero"]))
+    state_vctrl = float(np.interp(state_time, time, vctrl_mean))
+    state_vzero = float(np.interp(state_time, time, vzero_mean))
 
     # Compare even and odd cycles over the last ten
     last = np.arange(cycles - EVEN_ODD_CYCLES, cycles)

@@ -45,7 +45,8 @@ def square(time, edges):
 
 
 def make_run(errors=None, periods=None, fb_shift=None, vzero_step=VZERO_STEP,
-             vctrl_step=VCTRL_STEP, vctrl_dip=0.0, supply_scale=1.0, vctrl_offset=0.0):
+             vctrl_step=VCTRL_STEP, vctrl_dip=0.0, supply_scale=1.0, vctrl_offset=0.0,
+             vctrl_ripple=0.0, ripple_phase=0.0):
     errors = decaying() if errors is None else np.asarray(errors, dtype=float)
     periods = np.full(CYCLES + 1, RATIO) if periods is None else periods
     shift = np.zeros(CYCLES + 1) if fb_shift is None else fb_shift
@@ -74,6 +75,9 @@ def make_run(errors=None, periods=None, fb_shift=None, vzero_step=VZERO_STEP,
     vzero = 0.6 + vzero_step * (1 - np.exp(-settle / VZERO_TAU))
     vctrl = 0.6 + vctrl_offset + vctrl_step * (1 - np.exp(-settle / VCTRL_TAU))
     vctrl -= vctrl_dip * np.clip(1 - np.abs(time - ref_edges[1] - 50 * PICO) / (50 * PICO), 0, 1)
+
+    # The tank's ripple on vctrl runs at twice its frequency
+    vctrl += vctrl_ripple * np.sin(2 * phase + ripple_phase)
 
     ripple = 2e-3 * np.sin(2 * np.pi * time * 2e9)
     return {
@@ -212,6 +216,31 @@ def test_right_sign_needs_every_condition(case, options, right_sign):
     figures = run_measure(make_run(**options))
     assert figures["tran_held_cycles"] == CYCLES
     assert figures["tran_right_sign"] == right_sign
+
+
+@pytest.mark.parametrize("ripple_phase", [0.0, np.pi / 2, np.pi, 3 * np.pi / 2])
+def test_tank_ripple_does_not_decide_the_sign(ripple_phase):
+    # A 1 mV ripple at twice the tank frequency, five times the move threshold
+    figures = run_measure(make_run(vctrl_ripple=1e-3, ripple_phase=ripple_phase))
+    assert figures["tran_vctrl_move"] == 1
+    assert figures["tran_right_sign"] == 1
+    assert figures["tran_charge_fc"] == pytest.approx(run_measure(make_run())["tran_charge_fc"], abs=0.3)
+
+
+@pytest.mark.parametrize("ripple_phase", [0.0, np.pi / 2, np.pi, 3 * np.pi / 2])
+def test_dip_under_tank_ripple_still_caught(ripple_phase):
+    run = make_run(vctrl_dip=0.5e-3, vctrl_ripple=1e-3, ripple_phase=ripple_phase)
+    figures = run_measure(run)
+    assert figures["tran_vctrl_move"] == -1
+    assert figures["tran_right_sign"] == 0
+
+
+def test_period_mean_removes_a_sine_of_its_period():
+    time = np.linspace(0.0, 2e-9, 4001)
+    value = 0.6 + 1e-3 * np.sin(2 * np.pi * time / 66.7e-12 + 0.3)
+    mean = measure.period_mean(time, value, 66.7e-12)
+    inner = (time > 0.1e-9) & (time < 1.9e-9)
+    assert np.max(np.abs(mean[inner] - 0.6)) < 2e-6
 
 
 def test_charge_alone_reversed_is_caught():
