@@ -9,9 +9,10 @@ through cap_cmim capacitors, and its two modes are the two bands. You select
 the band by enabling one of two cross-coupled NMOS negative-Gm stages, so no
 switch sits in the tank.
 
-This is the first closed loop on first-cut transistors. Every figure below is
-from a schematic simulation in ngspice, and names the bench and corner that
-produced it.
+This release calibrates itself and holds lock at every corner on schematic
+transistors; the PFD and pump are not drawn yet. Every figure below is from a
+schematic simulation in ngspice or from the phase-domain model fed by one, and
+names the bench and corner that produced it.
 
 Pins
 ----
@@ -435,18 +436,18 @@ testbench with five mismatch samples at each corner.
      - 1.07 / 0.80
      - oscillator
    * - Other mode under the wanted one after start-up, five mismatch samples, low band (dB)
-     - 131.1 to 131.5
-     - 130.1 to 131.7
-     - 129.7 to 131.5
+     - 131.3 to 132.5
+     - 127.9 to 131.6
+     - 122.9 to 129.6
      - startup
    * - Other mode under the wanted one after start-up, five mismatch samples, high band (dB)
-     - 92.3 to 98.0
-     - 103.6 to 121.6
-     - 84.0 to 106.2
+     - 89.7 to 100.7
+     - 121.3 to 121.7
+     - 80.8 to 92.5
      - startup
    * - Highest tank node voltage during power-up, low / high (V)
-     - 1.42 / 1.54
-     - 1.34 / 1.43
+     - 1.42 / 1.53
+     - 1.33 / 1.41
      - 1.58 / 1.72
      - startup
    * - Miscounted divider periods at the band edges
@@ -543,9 +544,10 @@ testbench with five mismatch samples at each corner.
 Loop
 ----
 
-The loop figures come from ``signoff sim`` runs of the loop bench at each
-corner, with every block on transistors (schematic) and the phase-domain
-model fed by the block measurements of the same run.
+The loop figures come from the loop and model benches in the CI script's
+``signoff run`` on a clean clone of commit 8a4b4bc, at each corner, with every
+block on transistors (schematic) and the phase-domain model fed by the block
+measurements of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -581,14 +583,24 @@ model fed by the block measurements of the same run.
      - 40
      - schematic
    * - Mean error of the last five cycles (ps)
-     - 0.41
-     - 14.6
-     - 0.38
+     - 1.59
+     - 15.91
+     - 0.16
+     - schematic
+   * - Net charge of the first two cycles / first move of vctrl
+     - +3.32 fC / down
+     - +2.58 fC / down
+     - +4.43 fC / down
+     - schematic
+   * - Static offset of the detector run that the model carries (ps)
+     - −2.55
+     - −15.98
+     - −1.06
      - schematic
    * - Model against the transistors on the step (%)
-     - 7.5
-     - 69.3
-     - 5.3
+     - 47.0
+     - 11.2
+     - 27.9
      - schematic and model
    * - Power at 7.5 GHz, output buffer included (mW)
      - 12.2
@@ -602,14 +614,18 @@ measured pump currents, the filter fitted from an AC run and the vctrl load
 measured with both tank sections. The lock time runs from closing the loop on
 a preset bank code to the logic's ``locked`` output, through the lock rule of
 the control logic, at the worst of eight phases of the first feedback edge.
-At slow the loop has not settled within the 40 cycles: its error falls through
-zero at cycle 19 and is still drifting at cycle 40 (−15.4 ps). This is open.
+At slow the loop settles at −15.9 ps, the static offset of the pump at code 1
+there, and at typ and fast the transistors settle 4.1 and 1.2 ps above the
+offset that the model carries, so the model misses by 47.0% and 27.9%. At
+every corner vctrl first moves down after the step, against the error, because
+the leading output switch's gate charge comes before its current. These are
+open (``signoff/pending``).
 
 .. image:: plots/tuning_typ.png
 
 .. image:: plots/lock_typ.png
 
 Both plots are made by ``make plots`` (``doc/plot.py``) from runs of the
-oscillator and loop benches at typ. The lock plot shown is from the loop
-bench's run in ``signoff run``.
+oscillator and loop benches at typ. The lock plot shown is from a ``signoff
+sim`` run of the loop bench at typ whose errors match those of the CI run.
 

@@ -1399,10 +1399,11 @@ First move of vctrl read from the tank's ripple
 
 vctrl's first move against the error at every corner
    Read through that mean, the same three waveforms first move vctrl down
-   by 1.5 to 2.9 mV, although the fb edge is 16.9 to 18.8 ps late and the
-   net charge of the first two cycles is +2.6 to +4.4 fC, so row
-   lock_correction is missed at every corner (re-measured from the loop
-   benches' tables of this session). A three-cycle run of one detector and
+   by 1.5 to 2.9 mV, although the fb edge comes 19 to 20 ps later than
+   where the loop was held before the step and the net charge of the first
+   two cycles is +2.6 to +4.4 fC, so row lock_correction is missed at every
+   corner (re-measured from the loop benches' tables of this session; the CI
+   signoff run of commit 8a4b4bc gives the same figures). A three-cycle run of one detector and
    pump into the loop filter at typ, with the pump's switch currents probed,
    shows the cause: as up_b falls, the 20 µm output PMOS switch draws about
    120 µA from vctrl through its gate capacitance for some 40 ps, about

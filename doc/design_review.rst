@@ -232,8 +232,8 @@ is from the schematic.
      - KLU for the transients, a shorter held run, fewer oscillator points, a
        trimmed run end, each oscillator point from its own operating point.
      - Profile of one 40-cycle run in the design notes (88% device load).
-       The bench took 994 to 1153 s a corner with eight runs side by side
-       (signoff sim, this release), so 15 minutes is not met (open).
+       The bench took 1059 to 1189 s a corner in the CI script's signoff
+       run of commit 8a4b4bc, so 15 minutes is not met (open).
    * - L6
      - The high section was starved: start-up ratio 1.28 at slow, 0.27 V of
        swing, LV devices at 1.56 V at fast.
