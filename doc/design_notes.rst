@@ -1424,6 +1424,17 @@ vctrl's first move against the error at every corner
    sources at their sources. Both change the PFD and pump ports, and belong
    with the drawn PFD and pump. The three attempts are design runs with the
    cells edited in a copy of the netlist; the cells are unchanged.
+   Three further tries, also on copies, did no better. A complement for
+   each output switch made inside the pump from up_b and dn through a pass
+   gate beside a two-inverter drive, and the same with a cross-coupled
+   inverter pair in place of the pass gate, left the first move with one
+   sign for fb steps of +18 and −18 ps in the three-cycle run, whose pump has
+   not settled. A phase detector whose four drives come from each flop's Q
+   through one kit inverter and one kit buffer, all four edges within 15 ps
+   at zero error, with or without 6 µm compensating devices on up and dn_b,
+   first moved vctrl down for both signs in a 32-cycle run that holds the
+   offset for 30 cycles before the step (the trend of the last nanosecond
+   before the step taken out), with dips of 1.9 to 4.7 mV.
 
 Window decks refused by ngspice
    The first window runs stopped with ``find(AT) : out of interval``,
