@@ -1430,11 +1430,14 @@ vctrl's first move against the error at every corner
    inverter pair in place of the pass gate, left the first move with one
    sign for fb steps of +18 and −18 ps in the three-cycle run, whose pump has
    not settled. A phase detector whose four drives come from each flop's Q
-   through one kit inverter and one kit buffer, all four edges within 15 ps
-   at zero error, with or without 6 µm compensating devices on up and dn_b,
-   first moved vctrl down for both signs in a 32-cycle run that holds the
-   offset for 30 cycles before the step (the trend of the last nanosecond
-   before the step taken out), with dips of 1.9 to 4.7 mV.
+   through one kit inverter and one kit buffer puts all four edges within
+   17 ps of each other at zero error with inv_1 inverters; with 10 µm
+   compensating devices on up and dn_b it moved vctrl first against the
+   error for both steps in the three-cycle run. With inv_2 inverters (edges
+   within 55 ps), with or without 6 µm compensating devices, it first moved
+   vctrl down for both signs in a 32-cycle run that holds the offset for 30
+   cycles before the step (the trend of the last nanosecond before the step
+   taken out), with dips of 2.5 to 4.7 mV.
 
 Window decks refused by ngspice
    The first window runs stopped with ``find(AT) : out of interval``,
