@@ -175,13 +175,11 @@ def measure_loop(table, vdd, ratio, c1, c2, cycles=40, start=0.0, kvco_sign=1, m
     # through the varactor pair, which is no move of the control voltage but
     # would decide the first move and the charge on C2 by its phase. The
     # half period takes that ripple out and keeps a pump dip of 100 ps.
-    osc_period = np.median(np.diff(osc)) if osc.size > 1 else 0.0
-    if osc_period > 0:
-        vctrl_mean = period_mean(time, table["vctrl"], osc_period / 2)
-        vzero_mean = period_mean(time, table["vzero"], osc_period / 2)
-    else:
-        vctrl_mean = table["vctrl"]
-        vzero_mean = table["vzero"]
+    if osc.size < 2:
+        raise MeasureError("one oscillator edge in the table, so the tank's ripple can't be taken out of vctrl")
+    osc_period = np.median(np.diff(osc))
+    vctrl_mean = period_mean(time, table["vctrl"], osc_period / 2)
+    vzero_mean = period_mean(time, table["vzero"], osc_period / 2)
 
     # Take the charge over the first two cycles
     # Each cycle runs from half a period before its ref edge, so the pump

@@ -421,6 +421,13 @@ def test_flat_oscillator_fails(clean):
         run_measure(dict(clean, osc_p=clean["osc_n"]))
 
 
+def test_single_oscillator_edge_fails(clean):
+    # One rising crossing gives no oscillator period to take the ripple out with
+    step = 0.6 + 0.4 * np.tanh((clean["time"] - 20e-9) / 50e-12)
+    with pytest.raises(measure.MeasureError, match="one oscillator edge"):
+        run_measure(dict(clean, osc_p=step, osc_n=np.full_like(step, 0.6)))
+
+
 # Command line
 
 def write_table(path, run, names=measure.COLUMNS):
