@@ -541,6 +541,13 @@ proc detector_copy {tag band vctrl fb_edges} {
     return [join $lines \n]
 }
 
+# End of a phase detector deck: the transient to stop, with the step limited
+# to 10 ps (the settled offset at slow came out 0.3 ps from a run at the
+# loop's 3.3 ps, and 11 ps from one at 50 ps), and the measures
+proc detector_deck_end {stop measures} {
+    return ".option method=trap klu\n.control\ntran 1p [format %.5gn [expr {$stop * 1e9}]] 0 10p\n[join $measures \n]\n.endc\n.end\n"
+}
+
 proc detector_deck_start {title edges clear} {
     set deck "* $title\n[sim::includes stdcells]\n"
     append deck "vdd vdd 0 {vdd}\nven en_bias 0 {vdd}\nvloop_open loop_open 0 0\nvlow low 0 0\nvhigh high 0 {vdd}\n"
@@ -618,8 +625,7 @@ proc path_lead {band vctrl} {
         }
     }
     set stop [expr {[lindex $edges end] + $reference_period - 1e-9}]
-    append deck ".option method=trap klu\n"
-    append deck ".control\ntran 1p [format %.5gn [expr {$stop * 1e9}]] 0 10p\n[join $measures \n]\n.endc\n.end\n"
+    append deck [detector_deck_end $stop $measures]
     set values [sim::values [sim::run lead $deck]]
     set lead 0.0
     foreach count {1 2} {
@@ -634,7 +640,7 @@ proc path_lead {band vctrl} {
 
 # Settled static offset of the phase detector and pump at each band's lock point
 # The feedback runs at two fixed errors either side of the expected offset,
-# which lies between -16 and +6 ps over the corners, at the detector's inputs.
+# which lies between -16 and +7 ps over the corners, at the detector's inputs.
 # The pump's dummy node takes about 25 cycles to settle from the operating
 # point at slow, so the charge is read over the last two of 28 cycles, and
 # the mean of two cycles cancels the halvers' even-odd pattern. The same
@@ -687,10 +693,7 @@ proc detector_values {locks} {
             }
         }
     }
-    # Limit the step to 10 ps: the settled offset at slow came out 0.3 ps from
-    # a run at the loop's 3.3 ps, and 11 ps from one at 50 ps
-    append deck ".option method=trap klu\n"
-    append deck ".control\ntran 1p [format %.5gn [expr {$stop * 1e9}]] 0 10p\n[join $measures \n]\n.endc\n.end\n"
+    append deck [detector_deck_end $stop $measures]
     return [sim::values [sim::run detector $deck]]
 }
 
@@ -761,8 +764,7 @@ proc window_values {band vctrl reset_pulse} {
             }
             lappend measures "meas tran flag_$tag find v(flag_$tag) at=[format %.5gn [expr {($stop - 0.1e-9) * 1e9}]]"
         }
-        append deck ".option method=trap klu\n"
-        append deck ".control\ntran 1p [format %.5gn [expr {$stop * 1e9}]] 0 10p\n[join $measures \n]\n.endc\n.end\n"
+        append deck [detector_deck_end $stop $measures]
         set values [sim::values [sim::run window_$round $deck]]
 
         # Narrow each bracket to its clear and set neighbours
