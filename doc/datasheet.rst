@@ -301,9 +301,10 @@ slow corner until the pump is reworked (see the design notes).
 
 Each output switch moves vctrl the wrong way before its current flows: as its
 gate swings, about 7 fC passes through the gate capacitance of the 20 µm
-switch, and the other switch puts it back 47 to 66 ps later. In every
-reference cycle vctrl dips by 1.5 to 2.9 mV (seen through a mean over half an
-oscillator period) before the up charge arrives, so the correction's first
+switch, and the other switch puts back about as much 47 to 66 ps later.
+After the 20 ps step of the loop bench vctrl dips by 1.5 to 2.9 mV (seen
+through a mean over half an oscillator period) before the up charge arrives,
+and it dips in every reference cycle in lock too, so the correction's first
 move has the wrong sign at every corner and row lock_correction is open.
 
 The lock_window cell beside the phase detector sets phase_flag on any

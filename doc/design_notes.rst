@@ -1408,15 +1408,18 @@ vctrl's first move against the error at every corner
    shows the cause: as up_b falls, the 20 µm output PMOS switch draws about
    120 µA from vctrl through its gate capacitance for some 40 ps, about
    7 fC, before any up current flows, and the dn switch's rising gate puts
-   the same charge back 47 to 66 ps later. The leading switch's gate charge
-   always comes first and always has the wrong sign: with dn driven from
-   the dn flop's inverted output by one kit inverter, so that dn reaches the
-   pump before up_b, the first move is +1 for both a late and an early fb
-   edge of 18 ps (attempt 1). Compensating devices on vctrl, half the
-   switch's width with source and drain on vctrl, driven from up_b and dn
-   by kit inverters (attempt 2) or from up and dn_b through kit buffers
-   (attempt 3), switch 60 to 100 ps after the gate that they should cancel,
-   and the first move stays −1 with dips of 2.1 to 4.4 mV. A switch this
+   back a charge of about that size 47 to 66 ps later. The leading switch's
+   gate charge comes first and has the wrong sign. The three attempts ran in
+   that three-cycle run, whose pump has not settled from its operating
+   point. With dn driven from the dn flop's inverted output by an inv_2
+   beside an inv_1, so that dn reaches the pump before up_b, the first move
+   is +1 for both a late and an early fb edge of 18 ps, and with the inv_1
+   alone it is against the error for both (attempt 1). Compensating devices
+   on vctrl, half the switch's width with source and drain on vctrl, driven
+   from up_b and dn by kit inverters (attempt 2), or from up through a kit
+   buffer and from dn_b directly (attempt 3), switch 55 to 80 ps after the
+   gate that they should cancel, and the first move stays −1 with dips of
+   2.1 to 4.4 mV. A switch this
    size can't have a gate charge under the 0.4 fC that the 0.2 mV move
    allows, so the gate charge has to be cancelled by a compensating device
    driven by a complement made in the phase detector beside each switch
@@ -1434,7 +1437,8 @@ vctrl's first move against the error at every corner
    17 ps of each other at zero error with inv_1 inverters; with 10 µm
    compensating devices on up and dn_b it moved vctrl first against the
    error for both steps in the three-cycle run. With inv_2 inverters (edges
-   within 55 ps), with or without 6 µm compensating devices, it first moved
+   up to 55 ps apart in the three-cycle run), with or without 6 µm
+   compensating devices, it first moved
    vctrl down for both signs in a 32-cycle run that holds the offset for 30
    cycles before the step (the trend of the last nanosecond before the step
    taken out), with dips of 2.5 to 4.7 mV.

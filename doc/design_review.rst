@@ -201,8 +201,7 @@ is from the schematic.
        12 to 16 ps and the offset at slow is open. Row lock_correction is
        missed at every corner, because the leading switch's gate charge
        (about 7 fC) moves vctrl the wrong way before the pump's current does
-       (design notes); the 19 fC doublet is that gate charge and its
-       opposite. Open, with three recorded attempts.
+       (design notes). Open, with three recorded attempts.
    * - L3
      - The fb clock halver's changing input load put a 1.2 to 1.3 ps
        even-odd pattern on the detector's fb edge.

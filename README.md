@@ -47,7 +47,7 @@ Every figure below comes from ngspice on schematics (no layout is drawn yet) or 
 | Control logic bench: failed checks, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 18, 0 | | | logic bench (RTL, no corners) |
 | Jitter, spur, settling run, logic slack and routing | see the specification | not built | | | |
 
-The loop bench finds the bank code that the search ends on and the vctrl that gives exactly 7.5 GHz on transistors, starts the whole PLL there with the pump at the settled state of a 28-cycle run of the same phase detector and pump, and the reference edges before the window at that run's static offset (−2.55, −15.98 and −1.06 ps at typ, slow and fast), then steps the reference 20 ps early at the first counted cycle. The pre-window errors stay within 0.42 ps of that offset. The error then falls smoothly with no even-odd pattern left and settles at +1.59 ps at typ, +0.16 ps at fast and −15.9 ps at slow, where the pump's static offset at code 1 is that large. The pump's net charge over the first two cycles has the right sign at every corner, but vctrl first moves down by 1.5 to 2.9 mV, because the leading output switch draws about 7 fC through its gate before its current flows, so the sign row fails at every corner (design notes). vctrl is read through a mean over half an oscillator period, which takes out the tank's ripple of about ±1 mV. The comparison with the model carries the detector run's offset, so it misses by the 4.1 and 1.2 ps between that offset and where the transistors settle at typ and fast. The loop bench took 1059 to 1189 s a corner in that run, against the 15 minutes aimed at. The logic's outputs stay tied to the rails in the loop decks, at the values that the logic sets in lock (band, bank code, pump code 1 in the high band, enables, `loop_open` low, `lock_clear` low), because no output of the logic changes within a 40-cycle run.
+The loop bench finds the bank code that the search ends on and the vctrl that gives exactly 7.5 GHz on transistors, starts the whole PLL there with the pump at the settled state of a 28-cycle run of the same phase detector and pump, and the reference edges before the window at that run's static offset (−2.55, −15.98 and −1.06 ps at typ, slow and fast), then steps the reference 20 ps early at the first counted cycle. The pre-window errors stay within 0.42 ps of that offset. The error then falls smoothly with no even-odd pattern left and settles at +1.59 ps at typ (flat over the last five cycles), +0.16 ps at fast and −15.9 ps at slow, where the pump's static offset at code 1 is that large; at fast and slow it still moves by about 0.07 ps a cycle at cycle 40. The pump's net charge over the first two cycles has the right sign at every corner, but vctrl first moves down by 1.5 to 2.9 mV, because the leading output switch draws about 7 fC through its gate before its current flows, so the sign row fails at every corner (design notes). vctrl is read through a mean over half an oscillator period, which takes out the tank's ripple of about ±1 mV. The comparison with the model carries the detector run's offset, so it misses by the 4.1 and 1.2 ps between that offset and where the transistors settle at typ and fast. The loop bench took 1059 to 1189 s a corner in that run, against the 15 minutes aimed at. The logic's outputs stay tied to the rails in the loop decks, at the values that the logic sets in lock (band, bank code, pump code 1 in the high band, enables, `loop_open` low, `lock_clear` low), because no output of the logic changes within a 40-cycle run.
 
 ![Phase error and vctrl after the step](doc/plots/lock_typ.png)
 
