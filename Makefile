@@ -3,11 +3,13 @@
 KIT := ihp-sg13g2
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/$(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
+LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(basename $(notdir $(wildcard layout/*.tcl)))))
 
-.PHONY: all cells python loop logic oscillator-table unit signoff test plots clean
+.PHONY: all cells layout python loop logic oscillator-table unit signoff test plots clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -46,12 +48,14 @@ plots: cells python
 unit: python
 	python3 -m pytest -v tests
 
-signoff: cells python
+signoff: cells layout python
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 test: cells unit signoff
 
 cells: $(NETLISTS)
+
+layout: $(LAYOUTS)
 
 python: $(PYTHON_DEPS)/.installed
 
@@ -70,6 +74,15 @@ build/cells/%.spice: cells/%.sch | build/cells
 	@! grep -n 'IS MISSING' $@ || { echo "netlist of $* lacks a symbol"; rm -f $@; exit 1; }
 
 build/cells:
+	mkdir -p $@
+
+# Draw each block from its Magic script, which writes CELL.gds where it runs
+build/layout/%.gds: layout/%.tcl | build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< >$*.log 2>&1 </dev/null
+	@test -s $@ || { echo "layout of $* was not written"; tail -20 build/layout/$*.log; exit 1; }
+
+build/layout:
 	mkdir -p $@
 
 clean:
