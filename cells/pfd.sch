@@ -65,20 +65,3 @@ C {lab_pin.sym} 690 720 0 0 {name=l26 lab=dn}
 C {lab_pin.sym} 810 700 0 1 {name=l27 lab=dn_b}
 T {dummy-side NMOS switch, the smallest nor so that it opens after the output-side PMOS switch closes} 690 760 0 0 0.15 0.15 {}
 T {Each dummy switch opens before its output switch closes and closes again only after the output switch has opened, which the gate enforces by reading the output switch's own gate. The source current is then never shared between the two paths, so each side's charge runs from the dummy switch opening to the output switch opening, two edges of the same direction and slope, and the charge does not move with vctrl.} 400 820 0 0 0.15 0.15 {}
-T {wire loads} 1100 380 0 0 0.25 0.25 {}
-C {capa.sym} 1150 500 0 0 {name=Cw0 m=1 value=5f}
-C {lab_pin.sym} 1150 470 0 1 {name=l40 lab=up}
-C {lab_pin.sym} 1150 530 0 1 {name=l41 lab=vss}
-T {wire load} 1190 540 0 0 0.15 0.15 {}
-C {capa.sym} 1270 500 0 0 {name=Cw1 m=1 value=5f}
-C {lab_pin.sym} 1270 470 0 1 {name=l42 lab=up_b}
-C {lab_pin.sym} 1270 530 0 1 {name=l43 lab=vss}
-T {wire load} 1310 540 0 0 0.15 0.15 {}
-C {capa.sym} 1390 500 0 0 {name=Cw2 m=1 value=5f}
-C {lab_pin.sym} 1390 470 0 1 {name=l44 lab=dn}
-C {lab_pin.sym} 1390 530 0 1 {name=l45 lab=vss}
-T {wire load} 1430 540 0 0 0.15 0.15 {}
-C {capa.sym} 1510 500 0 0 {name=Cw3 m=1 value=5f}
-C {lab_pin.sym} 1510 470 0 1 {name=l46 lab=dn_b}
-C {lab_pin.sym} 1510 530 0 1 {name=l47 lab=vss}
-T {wire load} 1550 540 0 0 0.15 0.15 {}
