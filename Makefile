@@ -2,6 +2,7 @@
 
 KIT := ihp-sg13g2
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/$(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -9,7 +10,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(basename $(notdir $(wildcard layout/*.tcl)))))
 
-.PHONY: all cells layout python loop logic oscillator-table unit signoff test plots clean
+.PHONY: all cells layout layout-plots python loop logic oscillator-table unit signoff test plots clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -44,6 +45,11 @@ plots: cells python
 	python3 doc/plot.py lock --table build/signoff/pll.sim.loop/spec/loop/typ/loop.dat \
 	  --log build/signoff/pll.sim.loop/spec/loop/typ/command.log --vdd 1.2 \
 	  --run "loop bench, typ, schematic" --output doc/plots/lock_typ.png
+
+# Datasheet layout plots, from the drawn cells; klayout's Python module reads the GDS
+layout-plots: layout python
+	$(PYTHON_EXE) doc/layout_png.py build/layout/pfd.gds --output doc/plots/pfd_layout.png
+	$(PYTHON_EXE) doc/layout_png.py build/layout/charge_pump.gds --output doc/plots/charge_pump_layout.png
 
 unit: python
 	python3 -m pytest -v tests
