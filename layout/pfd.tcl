@@ -5,10 +5,10 @@
 # unflipped, so the ref and fb paths are the same drawing 7.56 um apart. The
 # reset chain sits in the middle row, between the two Q outputs, and its rst_b
 # trunk meets the two RESET_B pins from a point halfway between them.
-# ref and fb enter on Metal3 at the left edge over equal wires, and up, up_b,
-# dn and dn_b leave on Metal3 at the right edge, which faces the pump. up_b and
-# dn each also drive one gate inside, and up and dn_b none, so each pair is
-# drawn alike and the pump sees like loads on like switches.
+# ref and fb enter on Metal3 at the left edge over equal wires. up, up_b, dn
+# and dn_b leave on Metal3 at the right edge, which faces the pump, each on
+# its own track from its driver, with up and up_b above dn and dn_b as the
+# pump's PMOS and NMOS switches lie.
 # Signals run on Metal2 up and down and Metal3 across. Metal1 outside the
 # cells is only rail and the two D ties.
 
