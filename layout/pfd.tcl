@@ -7,8 +7,8 @@
 # trunk meets the two RESET_B pins from a point halfway between them.
 # ref and fb enter on Metal3 at the left edge over equal wires. up, up_b, dn
 # and dn_b leave on Metal3 at the right edge, which faces the pump, each on
-# its own track from its driver, with up and up_b above dn and dn_b as the
-# pump's PMOS and NMOS switches lie.
+# its own track from its driver, up and up_b in the top row and dn and dn_b
+# in the bottom row.
 # Signals run on Metal2 up and down and Metal3 across. Metal1 outside the
 # cells is only rail and the two D ties.
 
