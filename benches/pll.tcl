@@ -1044,9 +1044,10 @@ proc spur_stage {band locks blocks wire} {
         --start-ns [format %.6f [expr {$window_start * 1e9}]] --cycles $spur_window_cycles --vdd $vdd \
         --c1 [sim::value $blocks c1_$band] --release-ns [format %.6f [expr {$release * 1e9}]]]
 
-    # Settled loop: a phase error that drifts by 1 ps moves the reference
-    # ripple by about 2% at slow, and the sideband from the integrated
-    # phase must agree with the one from vctrl
+    # Settled loop
+    # A drift of the phase error by 1 ps moves the pump's charge at 250 MHz
+    # by about 0.1 fC, some 2% of the reference ripple at slow, and the
+    # sideband from the integrated phase must agree with the one from vctrl.
     if {abs([sim::value $figures error_drift_ps]) > 2.0} {
         sim::fail "the phase error drifts by [sim::value $figures error_drift_ps] ps over the spur's window"
     }
