@@ -295,18 +295,9 @@ proc idle_detector {prefix} {
     }
     set lines {}
     foreach flop {xup xdn} {
-        lappend lines "v(${prefix}[pfd_flop_net $flop net5])=0 v(${prefix}[pfd_flop_net $flop net2])={vdd}"
+        lappend lines "v(${prefix}[sim::inner_net pfd $flop net5])=0 v(${prefix}[sim::inner_net pfd $flop net2])={vdd}"
     }
     return ".ic [join $lines " "]"
-}
-
-# A flip-flop's inner net in the pfd cell: xup.net5 in the schematic, and
-# xup_net5 in signoff's flat extraction
-proc pfd_flop_net {flop net} {
-    if {[regexp -nocase "\\m${flop}_$net\\M" [sim::read $sim::netlist]]} {
-        return ${flop}_$net
-    }
-    return $flop.$net
 }
 
 # Choose the code the bank search ends on, and the lock point on it

@@ -142,10 +142,10 @@ proc sim::includes {args} {
     foreach level $args {
         switch -- $level {
             stdcells {
-                # Under signoff the netlist carries the kit cells it uses
-                if {![regexp -nocase {(?m)^\.subckt\s+sg13g2_} [sim::read $netlist]]} {
-                    lappend lines ".include \"[file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]\""
-                }
+                # Under signoff the netlist carries only the kit cells that its
+                # schematic cells use, and ngspice keeps the first definition
+                # of a cell, so the kit's library comes after it for the rest
+                lappend lines ".include \"[file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]\""
             }
             default {
                 lappend lines ".include \"[file join $root spice $level.spice]\""
@@ -336,4 +336,25 @@ proc sim::close_session {} {
     sim::scan $name $text
     puts [format "%s done in %.1f s" $name [expr {([clock milliseconds] - [dict get $session started]) / 1000.0}]]
     return [sim::read [file join $sim::dir $name.log]]
+}
+
+# Name of a net inside a kit cell of a block, as the netlist spells it
+# An extracted block is flat, so the net net5 of its instance xup is xup_net5
+# there, and xup.net5 in the schematic.
+proc sim::inner_net {block instance net} {
+    variable netlist
+    set text [string tolower [sim::read $netlist]]
+    if {![regexp -indices "(?n)^\\.subckt\\s+$block\\s" $text found]} {
+        sim::fail "the netlist has no $block subcircuit"
+    }
+    set start [lindex $found 0]
+    set body [string range $text $start [string first "\n.ends" $text $start]]
+    set flat [string tolower "${instance}_$net"]
+    if {[regexp "\[\\s\]$flat\[\\s\]" $body]} {
+        return ${instance}_$net
+    }
+    if {[regexp "(?n)^$instance\\s" $body]} {
+        return $instance.$net
+    }
+    sim::fail "no net $net of $instance in the $block subcircuit"
 }
