@@ -70,6 +70,7 @@ proc mos {name type w l nf x y side} {
     getcell $::gen($key) child 0 0 parent [f $x]um [f [expr {$y + $off}]]um
     identify $name
     set ::dev($name) [list $x $y $w $l $nf $side]
+    puts "placed $name at [f $x] [f $y]"
 }
 
 # Strips of a device: d (drains), s (sources) or a list of indices
@@ -111,6 +112,7 @@ proc gate {name net ch} {
     set xg [expr {$x + (0.5 - $nf / 2.0) * ($l + 0.38)}]
     set yb [expr {$y + $dir * ($w / 2.0 + 0.22)}]
     set yv [expr {$yb + $dir * 0.6}]
+    if {($t - $yv) * $dir < 0.3} { error "$name: gate track $net under its via" }
     set end [expr {$t + $dir * 0.15}]
     if {abs($end - $yv) < 0.8} { set end [expr {$yv + $dir * 0.8}] }
     rect metal1 [expr {$xg - 0.15}] $yb [expr {$xg + 0.15}] [expr {$yv + $dir * 0.15}]
@@ -120,9 +122,13 @@ proc gate {name net ch} {
     reach $ch $net $xg
 }
 
-# Metal4 spine joining a net's tracks in several channels
+# Metal4 spine joining a net's tracks in several channels, and reaching the
+# Metal5 links that ask for it
 proc spine {net x chans} {
     set ys {}
+    if {[info exists ::tie($net)]} {
+        foreach y $::tie($net) { lappend ys $y; cut via4 $x $y 0.2 0.2; rect metal5 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}] }
+    }
     foreach ch $chans {
         set t [ty $ch $net]
         lappend ys $t
@@ -133,17 +139,18 @@ proc spine {net x chans} {
     rect metal4 [expr {$x - 0.15}] [expr {[lindex $ys 0] - 0.15}] [expr {$x + 0.15}] [expr {[lindex $ys end] + 0.15}]
 }
 
-# Substrate or well tap strip under a supply track, tied up to it every 3 um
+# Substrate or well tap strip under a supply track, tied up to it at both
+# ends, clear of the gate stubs that end on the same track
 proc tap {kind x1 x2 ch net} {
     set y [ty $ch $net]
     if {$kind eq "p"} { set diff psubdiff; set cont psc } else { set diff nsubdiff; set cont nsc }
     rect $diff $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
     rect $cont [expr {$x1 + 0.15}] [expr {$y - 0.1}] [expr {$x2 - 0.15}] [expr {$y + 0.1}]
     rect metal1 [expr {$x1 + 0.1}] [expr {$y - 0.15}] [expr {$x2 - 0.1}] [expr {$y + 0.15}]
-    for {set x [expr {$x1 + 0.5}]} {$x < $x2 - 0.4} {set x [expr {$x + 3.0}]} {
+    foreach x [list [expr {$x1 + 0.6}] [expr {$x2 - 0.6}]] {
         cut via1 $x $y
         cut via2 $x $y
-        rect metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+        rect metal2 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
         reach $ch $net $x
     }
 }
@@ -159,8 +166,63 @@ proc pin {net ch x} {
 # Unit order of a current source row: half a row, mirrored about its centre
 proc mirror {half {centre {}}} { concat $half $centre [lreverse $half] }
 
+# Place devices left to right from x0, 0.8 um apart, diffusions aligned at
+# edge (their bottoms for gates up, their tops for gates down); each entry is
+# name type w l nf gate drain source, w being one finger's width
+proc devrow {devices type side edge x0 gch sdch} {
+    set x $x0
+    foreach {name w l nf g d s} $devices {
+        set half [expr {($nf * ($l + 0.38) + 0.3) / 2.0}]
+        set x [expr {$x + $half}]
+        set y [expr {$side eq "n" ? $edge + $w / 2.0 : $edge - $w / 2.0}]
+        mos $name $type $w $l $nf $x $y $side
+        gate $name $g $gch
+        sd $name d $d $sdch
+        sd $name s $s $sdch
+        set x [expr {$x + $half + 0.8}]
+    }
+    return $x
+}
+
+# Nets of a device list, in order of first use: gates, or drains and sources
+proc netsof {devices which} {
+    set nets {}
+    foreach {name w l nf g d s} $devices {
+        set use [expr {$which eq "g" ? [list $g] : [list $d $s]}]
+        foreach n $use { if {$n ni $nets} { lappend nets $n } }
+    }
+    return $nets
+}
+
+proc maxw {devices} {
+    set m 0
+    foreach {name w l nf g d s} $devices { if {$w > $m} { set m $w } }
+    return $m
+}
+
+# Kit gate with its origin at x y; pins are net x y, joined on Metal2 to
+# tracks of channel ch above the row
+proc stdcell {name cell x y ch pins} {
+    if {$cell ni [cellname list allcells]} { error "no kit cell $cell" }
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [f $x]um [f $y]um
+    identify $name
+    foreach {net px py} $pins {
+        set xp [expr {$x + $px}]
+        set yp [expr {$y + $py}]
+        cut via1 $xp $yp
+        set t [ty $ch $net]
+        rect metal2 [expr {$xp - 0.1}] [expr {$yp - 0.15}] [expr {$xp + 0.1}] [expr {$t + 0.15}]
+        cut via2 $xp $t
+        reach $ch $net $xp
+    }
+}
+
 if {[catch {
 
+# Kit gates, kept as drawn in the kit's GDS
+gds readonly true
+gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 load charge_pump
 box values 0 0 0 0
 
@@ -172,10 +234,10 @@ set rowb [mirror {B 2 1 2 B 0 2 R B 2 1 2 0 B 2 1 2 B}]
 set ndown {B {gnb fnb sn} 0 {gn0 fn0 sn} 1 {gn1 fn1 sn} 2 {gn2 fn2 sn} R {iref fnr snr} X {vss vss vss}}
 
 set top [chan nga 0 {vss en2 en1 en0 lo_b vdd iref gn2 gn1 gn0 gnb}]
-set yna [expr {$top + 0.6 + 2.4}]
+set yna [expr {$top + 1.3 + 2.0}]
 set top [chan nsd [expr {$yna + 2.0 + 0.7}] {fnr fn2 fn1 fn0 fnb vss sn snr vrep vdum vctrl}]
 set ynb [expr {$top + 0.7 + 2.0}]
-set top [chan ngb [expr {$ynb + 2.0 + 1.0}] {gnb gn0 gn1 gn2 iref dn dn_b vdd vss}]
+set top [chan ngb [expr {$ynb - 2.0 + max(4.0, double($nsw_w) / $nsw_nf) + 1.3}] {gnb gn0 gn1 gn2 iref dn dn_b vdd vss}]
 
 foreach {row y side gch} [list $rowa $yna s nga $rowb $ynb n ngb] {
     set units [concat X X $row X X]
@@ -192,8 +254,281 @@ foreach {row y side gch} [list $rowa $yna s nga $rowb $ynb n ngb] {
     }
 }
 
-tap p -1.0 128 nga vss
-tap p -1.0 128 ngb vss
+# Foot switches beside down row a, output switches and the replica switch
+# beside row b. The switch pair is split ABBA about one centre, and vctrl
+# keeps to the track next to the switch diffusion in nsd, with the switch
+# gates (dn, dn_b) on the far side of the row in ngb.
+set nfoot {
+    XMNFb 2 0.13 10 lo_b fnb vss
+    XMNF0 1.75 0.13 4 en0 fn0 vss
+    XMNF1 2 0.13 7 en1 fn1 vss
+    XMNF2 2 0.13 14 en2 fn2 vss
+    XMNFR 2 0.13 2 vdd fnr vss
+}
+set xend [devrow $nfoot sg13_lv_nmos s [expr {$yna + 2.0}] 127.5 nga nsd]
+set wsw [expr {double($nsw_w) / $nsw_nf}]
+set nhalf [expr {$nsw_nf / 2}]
+set nswitch [list \
+    XMNSWa $wsw $nsw_l $nhalf dn vctrl sn \
+    XMNSDa $wsw $nsw_l $nhalf dn_b vdum sn \
+    XMNSDb $wsw $nsw_l $nhalf dn_b vdum sn \
+    XMNSWb $wsw $nsw_l $nhalf dn vctrl sn \
+    XMNRS 4 0.13 1 vdd vrep snr]
+set xend [expr {max($xend, [devrow $nswitch sg13_lv_nmos n [expr {$ynb - 2.0}] 127.5 ngb nsd])}]
+tap p -1.5 [expr {$xend + 1.0}] nga vss
+tap p -1.5 [expr {$xend + 1.0}] ngb vss
+set xrow $xend
+
+# Middle rows: gate drives, amplifier, vdum buffer and precharge, NMOS row
+# below and PMOS row above; each amplifier's input pair stands side by side
+set mn {
+    XMTNNb 1 0.13 1 lo_b iref gnb
+    XMTNDb 0.5 0.13 1 loop_open gnb vss
+    XMTPNb 1 0.13 1 lo_b vbp gpb
+    XMTNN0 1 0.13 1 en0 iref gn0
+    XMTND0 0.5 0.13 1 enb0 gn0 vss
+    XMTPN0 1 0.13 1 en0 vbp gp0
+    XMTNN1 1 0.13 1 en1 iref gn1
+    XMTND1 0.5 0.13 1 enb1 gn1 vss
+    XMTPN1 1 0.13 1 en1 vbp gp1
+    XMTNN2 1 0.13 1 en2 iref gn2
+    XMTND2 0.5 0.13 1 enb2 gn2 vss
+    XMTPN2 1 0.13 1 en2 vbp gp2
+    XMNREF 4.2 2 4 iref iref vss
+    XMNPF 4 2 1 iref vbpf vss
+    XMNT 1 2 1 iref tn vss
+    XMN1 2 0.5 1 vrep pa tn
+    XMN2 2 0.5 1 vctrl pb tn
+    XMNA 0.5 2 1 na na vss
+    XMNB 0.5 2 1 nb nb vss
+    XMNX 0.5 2 1 nb pa vss
+    XMNO 0.5 2 1 na vbp vss
+    XMNTD 2 2 1 iref tnD vss
+    XMN1D 2 0.5 1 vctrl paD tnD
+    XMN2D 2 0.5 1 vdum pbD tnD
+    XMNAD 0.5 1 1 naD naD vss
+    XMNBD 0.5 1 1 nbD nbD vss
+    XMNXD 0.5 1 1 nbD paD vss
+    XMNOD 0.5 1 4 naD vdum vss
+    XMNPR 1 0.13 1 loop_open pbot vss
+    XMNPS 2 0.13 1 loop_open vctrl vpre
+}
+set mp {
+    XMTNPb 2 0.13 1 loop_open gnb iref
+    XMTPPb 2 0.13 1 loop_open gpb vbp
+    XMTPUb 1 0.13 1 lo_b gpb vdd
+    XMTNP0 2 0.13 1 enb0 gn0 iref
+    XMTPP0 2 0.13 1 enb0 gp0 vbp
+    XMTPU0 1 0.13 1 en0 gp0 vdd
+    XMTNP1 2 0.13 1 enb1 gn1 iref
+    XMTPP1 2 0.13 1 enb1 gp1 vbp
+    XMTPU1 1 0.13 1 en1 gp1 vdd
+    XMTNP2 2 0.13 1 enb2 gn2 iref
+    XMTPP2 2 0.13 1 enb2 gp2 vbp
+    XMTPU2 1 0.13 1 en2 gp2 vdd
+    XMPF 10 1 1 vbpf vbpf vdd
+    XMPT 5 2 1 vbpf tp vdd
+    XMP1 4 0.5 1 vrep na tp
+    XMP2 4 0.5 1 vctrl nb tp
+    XMPA 1 2 1 pa pa vdd
+    XMPB 1 2 1 pb pb vdd
+    XMPX 1 2 1 pb na vdd
+    XMPO 1 2 1 pa vbp vdd
+    XMPTD 5 1 1 vbpf tpD vdd
+    XMP1D 4 0.5 1 vctrl naD tpD
+    XMP2D 4 0.5 1 vdum nbD tpD
+    XMPAD 1 1 1 paD paD vdd
+    XMPBD 1 1 1 pbD pbD vdd
+    XMPXD 1 1 1 pbD naD vdd
+    XMPOD 1 1 4 paD vdum vdd
+    XMPPR 2 0.13 1 lo_b pt vdd
+    XMPPS 4 0.13 1 lo_b vctrl vpre
+}
+set y0 [expr {$top + 1.2}]
+set top [chan mng $y0 [concat vss [lreverse [netsof $mn g]]]]
+set ymn [expr {$top + 1.3 + [maxw $mn]}]
+set top [chan mnsd [expr {$ymn + 0.7}] [netsof $mn d]]
+set top [chan mpsd [expr {$top + 1.2}] [lreverse [netsof $mp d]]]
+set ymp [expr {$top + 0.7}]
+set top [chan mpg [expr {$ymp + [maxw $mp] + 1.3}] [concat [netsof $mp g] vdd]]
+devrow $mn sg13_lv_nmos s $ymn 0 mng mnsd
+set xmp [devrow $mp sg13_lv_pmos n $ymp 0 mpg mpsd]
+tap p -1.5 [expr {$xmp + 1.0}] mng vss
+tap n -1.5 [expr {$xmp + 1.0}] mpg vdd
+
+# The PMOS row is taller than the latch-up reach from the mpg tap, so a
+# second tap runs under it, tied at its right end to vdd in mpsd
+set yt [expr {$ymp - 1.0}]
+rect nsubdiff -1.0 [expr {$yt - 0.3}] [expr {$xmp + 1.0}] [expr {$yt + 0.3}]
+rect nsc -0.85 [expr {$yt - 0.1}] [expr {$xmp + 0.85}] [expr {$yt + 0.1}]
+rect metal1 -0.9 [expr {$yt - 0.15}] [expr {$xmp + 0.9}] [expr {$yt + 0.15}]
+set t [ty mpsd vdd]
+rect metal1 [expr {$xmp + 0.45}] [expr {$t - 0.2}] [expr {$xmp + 0.9}] $yt
+cut via1 [expr {$xmp + 0.675}] $t
+cut via2 [expr {$xmp + 0.675}] $t
+rect metal2 [expr {$xmp + 0.425}] [expr {$t - 0.15}] [expr {$xmp + 0.925}] [expr {$t + 0.15}]
+reach mpsd vdd [expr {$xmp + 0.675}]
+rect nwell -2.0 [expr {$ymp - 1.7}] [expr {$xmp + 1.5}] [expr {[ty mpg vdd] + 1.0}]
+
+# Gate logic, pins up to its own channel
+set ylg [expr {$top + 3.0}]
+set top [chan lg [expr {$ylg + 5.0}] {vss vdd loop_open lo_b icp0 enb0 en0 icp1 enb1 en1 icp2 enb2 en2}]
+set x 0
+foreach {name cell pins} {
+    xlo sg13g2_inv_1 {loop_open 0.4675 1.685 lo_b 0.97 2.5}
+    xen0 sg13g2_nand2_1 {icp0 1.435 1.685 lo_b 0.475 1.685 enb0 0.96 2.5}
+    xenp0 sg13g2_inv_1 {enb0 0.4675 1.685 en0 0.97 2.5}
+    xen1 sg13g2_nand2_1 {icp1 1.435 1.685 lo_b 0.475 1.685 enb1 0.96 2.5}
+    xenp1 sg13g2_inv_1 {enb1 0.4675 1.685 en1 0.97 2.5}
+    xen2 sg13g2_nand2_1 {icp2 1.435 1.685 lo_b 0.475 1.685 enb2 0.96 2.5}
+    xenp2 sg13g2_inv_1 {enb2 0.4675 1.685 en2 0.97 2.5}
+} {
+    stdcell $name $cell $x $ylg lg $pins
+    set x [expr {$x + ($cell eq "sg13g2_inv_1" ? 1.44 : 1.92)}]
+}
+rect metal1 -1.2 [expr {$ylg - 0.22}] 0 [expr {$ylg + 0.22}]
+rect metal1 -1.2 [expr {$ylg + 3.56}] 0 [expr {$ylg + 4.0}]
+foreach {net xs ys} [list vss -0.9 $ylg vdd -0.4 [expr {$ylg + 3.78}]] {
+    cut via1 $xs $ys
+    set t [ty lg $net]
+    rect metal2 [expr {$xs - 0.1}] [expr {$ys - 0.15}] [expr {$xs + 0.1}] [expr {$t + 0.15}]
+    cut via2 $xs $t
+    reach lg $net $xs
+}
+
+# Up sources, as the down rows; head switches beside row a, output
+# switches and the replica switch beside row b
+set pup {B {gpb hpb sp} 0 {gp0 hp0 sp} 1 {gp1 hp1 sp} 2 {gp2 hp2 sp} R {vbp hpr spr} X {vdd vdd vdd}}
+set top [chan pgb [expr {$top + 1.5}] {vdd vss up up_b vbp gp2 gp1 gp0 gpb}]
+set wpsw [expr {double($psw_w) / $psw_nf}]
+set ypb [expr {$top + 1.3 + max(10.0, $wpsw)}]
+set top [chan psd [expr {$ypb + 0.7}] {vctrl vdum vrep sp spr hpr hp2 hp1 hp0 hpb vdd}]
+set ypa [expr {$top + 0.7}]
+set top [chan pga [expr {$ypa + 10.0 + 1.3}] {gpb gp0 gp1 gp2 vbp loop_open enb0 enb1 enb2 vss vdd}]
+foreach {row edge side gch} [list $rowb $ypb s pgb $rowa $ypa n pga] {
+    set units [concat X X $row X X]
+    set x0 [expr {0.5 * $pitch * (41 - [llength $units])}]
+    set k 0
+    foreach u $units {
+        set name "P${side}$k"
+        set y [expr {$side eq "n" ? $edge + 5.0 : $edge - 5.0}]
+        mos $name sg13_lv_pmos 10 1 1 [expr {$x0 + $k * $pitch}] $y $side
+        lassign [dict get $pup $u] g s d
+        gate $name $g $gch
+        sd $name s $s psd
+        sd $name d $d psd
+        incr k
+    }
+}
+set phead {
+    XMPHb 4 0.13 10 loop_open hpb vdd
+    XMPH0 3.5 0.13 4 enb0 hp0 vdd
+    XMPH1 4 0.13 7 enb1 hp1 vdd
+    XMPH2 4 0.13 14 enb2 hp2 vdd
+    XMPHR 4 0.13 2 vss hpr vdd
+}
+set xend [devrow $phead sg13_lv_pmos n $ypa 127.5 pga psd]
+set phalf [expr {$psw_nf / 2}]
+set pswitch [list \
+    XMPSWa $wpsw $psw_l $phalf up_b vctrl sp \
+    XMPSDa $wpsw $psw_l $phalf up vdum sp \
+    XMPSDb $wpsw $psw_l $phalf up vdum sp \
+    XMPSWb $wpsw $psw_l $phalf up_b vctrl sp \
+    XMPRS 4 0.13 1 vss vrep spr]
+set xend [expr {max($xend, [devrow $pswitch sg13_lv_pmos s $ypb 127.5 pgb psd])}]
+tap n -1.5 [expr {$xend + 1.0}] pgb vdd
+tap n -1.5 [expr {$xend + 1.0}] pga vdd
+rect nwell -2.0 [expr {[ty pgb vdd] - 1.0}] [expr {$xend + 1.5}] [expr {[ty pga vdd] + 1.0}]
+set xrow [expr {max($xrow, $xend, $xmp)}]
+
+# Switch gates and the gate logic's inputs are labelled where they are
+# driven; every other net climbs a spine right of the rows
+pin up pgb [expr {[lindex [strips XMPSWa 0] 0] - 0.5}]
+pin up_b pgb [expr {[lindex [strips XMPSWa 0] 0] - 0.5}]
+pin dn ngb [expr {[lindex [strips XMNSWa 0] 0] - 0.5}]
+pin dn_b ngb [expr {[lindex [strips XMNSWa 0] 0] - 0.5}]
+foreach n {icp0 icp1 icp2} { pin $n lg -1.5 }
+
+# Spine order: vctrl first, nearest the switches
+set chans {}
+foreach key [array names span] {
+    lassign [split $key ,] ch net
+    dict lappend chans $net $ch
+}
+set spines [list vctrl]
+foreach net [lsort [dict keys $chans]] {
+    if {$net ne "vctrl" && ([llength [dict get $chans $net]] > 1 || $net in {pt pbot})} { lappend spines $net }
+}
+set xs0 [expr {$xrow + 3.0}]
+set k 0
+foreach net $spines {
+    set xsp($net) [expr {$xs0 + 0.8 * $k}]
+    incr k
+}
+set xdev [expr {$xs0 + 0.8 * $k + 3.0}]
+
+# Metal5 link from x y to a net's spine
+proc link {net x y {hw 0.3}} {
+    lappend ::tie($net) $y
+    rect metal5 [expr {$x + $hw}] [expr {$y - $hw}] $::xsp($net) [expr {$y + $hw}]
+}
+
+# Top plate strap on TopMetal1, down to Metal5 at the spine
+proc topstrap {net x y} {
+    set xs $::xsp($net)
+    lappend ::tie($net) $y
+    rect metal6 [expr {$xs - 1.0}] [expr {$y - 1.0}] $x [expr {$y + 1.0}]
+    rect via5 [expr {$xs - 0.5}] [expr {$y - 0.5}] [expr {$xs + 0.5}] [expr {$y + 0.5}]
+    rect metal5 [expr {$xs - 0.8}] [expr {$y - 0.8}] [expr {$xs + 0.8}] [expr {$y + 0.8}]
+}
+
+# MIM capacitors right of the spines. The vdum capacitor is 36 um square,
+# over the generator's 30 um limit, so its plates are painted here.
+set xc [expr {$xdev + 18.6}]
+set yc 18.6
+rect metal5 [expr {$xc - 18.6}] [expr {$yc - 18.6}] [expr {$xc + 18.6}] [expr {$yc + 18.6}]
+rect mimcap [expr {$xc - 18.0}] [expr {$yc - 18.0}] [expr {$xc + 18.0}] [expr {$yc + 18.0}]
+rect mimcapcontact [expr {$xc - 17.8}] [expr {$yc - 17.8}] [expr {$xc + 17.8}] [expr {$yc + 17.8}]
+link vss [expr {$xc - 18.0}] [expr {$yc - 12.0}] 1.0
+topstrap vdum $xc [expr {$yc + 8.0}]
+
+set yc2 [expr {$yc + 18.6 + 4.0 + 13.6}]
+set xc2 [expr {$xdev + 13.6}]
+box values [f [expr {$xc2 - 13.6}]]um [f [expr {$yc2 - 13.6}]]um [f [expr {$xc2 - 13.6}]]um [f [expr {$yc2 - 13.6}]]um
+magic::gencell sg13g2::cap_cmim XCC w 26 l 26
+link vrep [expr {$xc2 - 13.0}] [expr {$yc2 - 8.0}] 1.0
+topstrap vbp $xc2 [expr {$yc2 + 6.0}]
+
+# Precharge divider, two 1 x 38 um rppd side by side, offset so that their
+# pad links pass at different heights
+set yr [expr {$yc2 + 13.6 + 25.0}]
+foreach {name xr yoff ntop nbot} [list XRPT [expr {$xdev + 3.0}] 0 pt vpre XRPB [expr {$xdev + 8.0}] 2.0 vpre pbot] {
+    box values 0 0 0 0
+    magic::gencell sg13g2::rppd rtmp w 1 l 38 bar 0
+    select cell rtmp
+    set def [instance list celldef]
+    delete
+    set y [expr {$yr + $yoff}]
+    getcell $def child 0 0 parent [f $xr]um [f $y]um
+    identify $name
+    foreach {net yp} [list $ntop [expr {$y + 19.24}] $nbot [expr {$y - 19.24}]] {
+        cut via2 $xr $yp
+        rect metal3 [expr {$xr - 0.3}] [expr {$yp - 0.3}] [expr {$xr + 0.3}] [expr {$yp + 0.3}]
+        cut via3 $xr $yp
+        rect metal4 [expr {$xr - 0.3}] [expr {$yp - 0.3}] [expr {$xr + 0.3}] [expr {$yp + 0.3}]
+        cut via4 $xr $yp
+        link $net $xr $yp
+    }
+}
+
+foreach net $spines {
+    set cs {}
+    if {[dict exists $chans $net]} { set cs [dict get $chans $net] }
+    spine $net $xsp($net) $cs
+}
+foreach {net ch} {vctrl nsd loop_open pga iref ngb vdd pga vss nga} {
+    pin $net $ch $xsp($net)
+}
 
 tracks
 select top cell
