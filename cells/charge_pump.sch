@@ -238,10 +238,6 @@ C {lab_pin.sym} 1720 1330 0 1 {name=l142 lab=fnr}
 C {lab_pin.sym} 1680 1300 0 0 {name=l143 lab=iref}
 C {lab_pin.sym} 1720 1300 0 1 {name=l144 lab=vss}
 T {4 fingers, 20 uA} 1760 1340 0 0 0.15 0.15 {}
-C {capa.sym} 1950 1000 0 0 {name=CWR m=1 value=10f}
-C {lab_pin.sym} 1950 970 0 1 {name=l145 lab=vrep}
-C {lab_pin.sym} 1950 1030 0 1 {name=l146 lab=vss}
-T {wire load} 1990 1040 0 0 0.15 0.15 {}
 T {pump sources, 5 uA fingers} 2300 560 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 700 0 0 {name=MPUb l=1u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 670 0 1 {name=l147 lab=hpb}
@@ -316,14 +312,6 @@ C {lab_pin.sym} 3820 1130 0 1 {name=l192 lab=sn}
 C {lab_pin.sym} 3780 1100 0 0 {name=l193 lab=dn_b}
 C {lab_pin.sym} 3820 1100 0 1 {name=l194 lab=vss}
 T {dummy side, matches the output side} 3860 1140 0 0 0.15 0.15 {}
-C {capa.sym} 4050 800 0 0 {name=CWP m=1 value=5f}
-C {lab_pin.sym} 4050 770 0 1 {name=l195 lab=sp}
-C {lab_pin.sym} 4050 830 0 1 {name=l196 lab=vss}
-T {wire load} 4090 840 0 0 0.15 0.15 {}
-C {capa.sym} 4050 1200 0 0 {name=CWN m=1 value=5f}
-C {lab_pin.sym} 4050 1170 0 1 {name=l197 lab=sn}
-C {lab_pin.sym} 4050 1230 0 1 {name=l198 lab=vss}
-T {wire load} 4090 1240 0 0 0.15 0.15 {}
 T {current code, gated by loop_open} -400 1500 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -300 1650 0 0 {name=xlo VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -340 1650 0 0 {name=l199 lab=loop_open}
