@@ -9,8 +9,10 @@ set nsw_l 0.13
 set nsw_nf 4
 
 # Current source unit pitch, shared by the up and down arrays so that each
-# group's up and down units stand in the same columns
-set pitch 3.1
+# group's up and down units stand in the same columns. Rows a and b sit half
+# a pitch apart and share one strip channel, and 3.8 um keeps every drain
+# strip of one row at least 0.3 um clear of the other row's.
+set pitch 3.8
 
 proc f {v} { format %.3f [expr {round($v * 200.0) / 200.0}] }
 
@@ -70,7 +72,6 @@ proc mos {name type w l nf x y side} {
     getcell $::gen($key) child 0 0 parent [f $x]um [f [expr {$y + $off}]]um
     identify $name
     set ::dev($name) [list $x $y $w $l $nf $side]
-    puts "placed $name at [f $x] [f $y]"
 }
 
 # Strips of a device: d (drains), s (sources) or a list of indices
@@ -161,6 +162,25 @@ proc pin {net ch x} {
     box values [f [expr {$x - 0.1}]]um [f [expr {$y - 0.1}]]um [f [expr {$x + 0.1}]]um [f [expr {$y + 0.1}]]um
     label $net c metal3
     port make
+}
+
+# GDS of one cell holding an EXTBlock (111/0) box, read back with readonly
+# set. Magic leaves that layer out of the rppd it writes, and without it the
+# resistor is no device to LVS.
+proc extblock {file cell hw hh} {
+    set time [binary format S12 {125 1 1 0 0 0 125 1 1 0 0 0}]
+    set out [binary format SS 6 2][binary format S 600]
+    foreach {type data} [list 0x0102 $time 0x0206 "MARKER" \
+        0x0305 [binary format H* 3e4189374bc6a7ef3944b82fa09b5a51] 0x0502 $time 0x0606 $cell \
+        0x0800 "" 0x0d02 [binary format S 111] 0x0e02 [binary format S 0] \
+        0x1003 [binary format I10 [list -$hw -$hh $hw -$hh $hw $hh -$hw $hh -$hw -$hh]] \
+        0x1100 "" 0x0700 "" 0x0400 ""] {
+        if {[string length $data] % 2} { append data "\0" }
+        append out [binary format SS [expr {[string length $data] + 4}] $type] $data
+    }
+    set fd [open $file wb]
+    puts -nonewline $fd $out
+    close $fd
 }
 
 # Unit order of a current source row: half a row, mirrored about its centre
@@ -258,6 +278,7 @@ foreach {row y side gch} [list $rowa $yna s nga $rowb $ynb n ngb] {
 # beside row b. The switch pair is split ABBA about one centre, and vctrl
 # keeps to the track next to the switch diffusion in nsd, with the switch
 # gates (dn, dn_b) on the far side of the row in ngb.
+set xextra [expr {41 * $pitch + 1.0}]
 set nfoot {
     XMNFb 2 0.13 10 lo_b fnb vss
     XMNF0 1.75 0.13 4 en0 fn0 vss
@@ -265,7 +286,7 @@ set nfoot {
     XMNF2 2 0.13 14 en2 fn2 vss
     XMNFR 2 0.13 2 vdd fnr vss
 }
-set xend [devrow $nfoot sg13_lv_nmos s [expr {$yna + 2.0}] 127.5 nga nsd]
+set xend [devrow $nfoot sg13_lv_nmos s [expr {$yna + 2.0}] $xextra nga nsd]
 set wsw [expr {double($nsw_w) / $nsw_nf}]
 set nhalf [expr {$nsw_nf / 2}]
 set nswitch [list \
@@ -274,7 +295,7 @@ set nswitch [list \
     XMNSDb $wsw $nsw_l $nhalf dn_b vdum sn \
     XMNSWb $wsw $nsw_l $nhalf dn vctrl sn \
     XMNRS 4 0.13 1 vdd vrep snr]
-set xend [expr {max($xend, [devrow $nswitch sg13_lv_nmos n [expr {$ynb - 2.0}] 127.5 ngb nsd])}]
+set xend [expr {max($xend, [devrow $nswitch sg13_lv_nmos n [expr {$ynb - 2.0}] $xextra ngb nsd])}]
 tap p -1.5 [expr {$xend + 1.0}] nga vss
 tap p -1.5 [expr {$xend + 1.0}] ngb vss
 set xrow $xend
@@ -427,7 +448,7 @@ set phead {
     XMPH2 4 0.13 14 enb2 hp2 vdd
     XMPHR 4 0.13 2 vss hpr vdd
 }
-set xend [devrow $phead sg13_lv_pmos n $ypa 127.5 pga psd]
+set xend [devrow $phead sg13_lv_pmos n $ypa $xextra pga psd]
 set phalf [expr {$psw_nf / 2}]
 set pswitch [list \
     XMPSWa $wpsw $psw_l $phalf up_b vctrl sp \
@@ -435,7 +456,7 @@ set pswitch [list \
     XMPSDb $wpsw $psw_l $phalf up vdum sp \
     XMPSWb $wpsw $psw_l $phalf up_b vctrl sp \
     XMPRS 4 0.13 1 vss vrep spr]
-set xend [expr {max($xend, [devrow $pswitch sg13_lv_pmos s $ypb 127.5 pgb psd])}]
+set xend [expr {max($xend, [devrow $pswitch sg13_lv_pmos s $ypb $xextra pgb psd])}]
 tap n -1.5 [expr {$xend + 1.0}] pgb vdd
 tap n -1.5 [expr {$xend + 1.0}] pga vdd
 rect nwell -2.0 [expr {[ty pgb vdd] - 1.0}] [expr {$xend + 1.5}] [expr {[ty pga vdd] + 1.0}]
@@ -502,6 +523,8 @@ topstrap vbp $xc2 [expr {$yc2 + 6.0}]
 # Precharge divider, two 1 x 38 um rppd side by side, offset so that their
 # pad links pass at different heights
 set yr [expr {$yc2 + 13.6 + 25.0}]
+extblock rppd_extblock.gds rppd_extblock 680 19610
+gds read rppd_extblock.gds
 foreach {name xr yoff ntop nbot} [list XRPT [expr {$xdev + 3.0}] 0 pt vpre XRPB [expr {$xdev + 8.0}] 2.0 vpre pbot] {
     box values 0 0 0 0
     magic::gencell sg13g2::rppd rtmp w 1 l 38 bar 0
@@ -511,6 +534,8 @@ foreach {name xr yoff ntop nbot} [list XRPT [expr {$xdev + 3.0}] 0 pt vpre XRPB 
     set y [expr {$yr + $yoff}]
     getcell $def child 0 0 parent [f $xr]um [f $y]um
     identify $name
+    box values 0 0 0 0
+    getcell rppd_extblock child 0 0 parent [f $xr]um [f $y]um
     foreach {net yp} [list $ntop [expr {$y + 19.24}] $nbot [expr {$y - 19.24}]] {
         cut via2 $xr $yp
         rect metal3 [expr {$xr - 0.3}] [expr {$yp - 0.3}] [expr {$xr + 0.3}] [expr {$yp + 0.3}]
