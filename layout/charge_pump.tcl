@@ -204,6 +204,12 @@ proc devrow {devices type side edge x0 gch sdch} {
     return $x
 }
 
+proc rowlen {devices} {
+    set len 0
+    foreach {name w l nf g d s} $devices { set len [expr {$len + $nf * ($l + 0.38) + 1.1}] }
+    return $len
+}
+
 # Nets of a device list, in order of first use: gates, or drains and sources
 proc netsof {devices which} {
     set nets {}
@@ -301,7 +307,8 @@ tap p -1.5 [expr {$xend + 1.0}] ngb vss
 set xrow $xend
 
 # Middle rows: gate drives, amplifier, vdum buffer and precharge, NMOS row
-# below and PMOS row above; each amplifier's input pair stands side by side
+# below and PMOS row above, flush right so that the vctrl inputs sit near
+# the vctrl spine; each amplifier's input pair stands side by side
 set mn {
     XMTNNb 1 0.13 1 lo_b iref gnb
     XMTNDb 0.5 0.13 1 loop_open gnb vss
@@ -372,29 +379,30 @@ set top [chan mnsd [expr {$ymn + 0.7}] [netsof $mn d]]
 set top [chan mpsd [expr {$top + 1.2}] [lreverse [netsof $mp d]]]
 set ymp [expr {$top + 0.7}]
 set top [chan mpg [expr {$ymp + [maxw $mp] + 1.3}] [concat [netsof $mp g] vdd]]
-devrow $mn sg13_lv_nmos s $ymn 0 mng mnsd
-set xmp [devrow $mp sg13_lv_pmos n $ymp 0 mpg mpsd]
-tap p -1.5 [expr {$xmp + 1.0}] mng vss
-tap n -1.5 [expr {$xmp + 1.0}] mpg vdd
+set xm0 [expr {$xrow - max([rowlen $mn], [rowlen $mp])}]
+devrow $mn sg13_lv_nmos s $ymn $xm0 mng mnsd
+set xmp [devrow $mp sg13_lv_pmos n $ymp $xm0 mpg mpsd]
+tap p [expr {$xm0 - 1.5}] [expr {$xmp + 1.0}] mng vss
+tap n [expr {$xm0 - 1.5}] [expr {$xmp + 1.0}] mpg vdd
 
 # The PMOS row is taller than the latch-up reach from the mpg tap, so a
 # second tap runs under it, tied at its right end to vdd in mpsd
 set yt [expr {$ymp - 1.0}]
-rect nsubdiff -1.0 [expr {$yt - 0.3}] [expr {$xmp + 1.0}] [expr {$yt + 0.3}]
-rect nsc -0.85 [expr {$yt - 0.1}] [expr {$xmp + 0.85}] [expr {$yt + 0.1}]
-rect metal1 -0.9 [expr {$yt - 0.15}] [expr {$xmp + 0.9}] [expr {$yt + 0.15}]
+rect nsubdiff [expr {$xm0 - 1.0}] [expr {$yt - 0.3}] [expr {$xmp + 1.0}] [expr {$yt + 0.3}]
+rect nsc [expr {$xm0 - 0.85}] [expr {$yt - 0.1}] [expr {$xmp + 0.85}] [expr {$yt + 0.1}]
+rect metal1 [expr {$xm0 - 0.9}] [expr {$yt - 0.15}] [expr {$xmp + 0.9}] [expr {$yt + 0.15}]
 set t [ty mpsd vdd]
 rect metal1 [expr {$xmp + 0.45}] [expr {$t - 0.2}] [expr {$xmp + 0.9}] $yt
 cut via1 [expr {$xmp + 0.675}] $t
 cut via2 [expr {$xmp + 0.675}] $t
 rect metal2 [expr {$xmp + 0.425}] [expr {$t - 0.15}] [expr {$xmp + 0.925}] [expr {$t + 0.15}]
 reach mpsd vdd [expr {$xmp + 0.675}]
-rect nwell -2.0 [expr {$ymp - 1.7}] [expr {$xmp + 1.5}] [expr {[ty mpg vdd] + 1.0}]
+rect nwell [expr {$xm0 - 2.0}] [expr {$ymp - 1.7}] [expr {$xmp + 1.5}] [expr {[ty mpg vdd] + 1.0}]
 
 # Gate logic, pins up to its own channel
 set ylg [expr {$top + 3.0}]
 set top [chan lg [expr {$ylg + 5.0}] {vss vdd loop_open lo_b icp0 enb0 en0 icp1 enb1 en1 icp2 enb2 en2}]
-set x 0
+set x $xm0
 foreach {name cell pins} {
     xlo sg13g2_inv_1 {loop_open 0.4675 1.685 lo_b 0.97 2.5}
     xen0 sg13g2_nand2_1 {icp0 1.435 1.685 lo_b 0.475 1.685 enb0 0.96 2.5}
@@ -407,9 +415,9 @@ foreach {name cell pins} {
     stdcell $name $cell $x $ylg lg $pins
     set x [expr {$x + ($cell eq "sg13g2_inv_1" ? 1.44 : 1.92)}]
 }
-rect metal1 -1.2 [expr {$ylg - 0.22}] 0 [expr {$ylg + 0.22}]
-rect metal1 -1.2 [expr {$ylg + 3.56}] 0 [expr {$ylg + 4.0}]
-foreach {net xs ys} [list vss -0.9 $ylg vdd -0.4 [expr {$ylg + 3.78}]] {
+rect metal1 [expr {$xm0 - 1.2}] [expr {$ylg - 0.22}] $xm0 [expr {$ylg + 0.22}]
+rect metal1 [expr {$xm0 - 1.2}] [expr {$ylg + 3.56}] $xm0 [expr {$ylg + 4.0}]
+foreach {net xs ys} [list vss [expr {$xm0 - 0.9}] $ylg vdd [expr {$xm0 - 0.4}] [expr {$ylg + 3.78}]] {
     cut via1 $xs $ys
     set t [ty lg $net]
     rect metal2 [expr {$xs - 0.1}] [expr {$ys - 0.15}] [expr {$xs + 0.1}] [expr {$t + 0.15}]
@@ -468,25 +476,57 @@ pin up pgb [expr {[lindex [strips XMPSWa 0] 0] - 0.5}]
 pin up_b pgb [expr {[lindex [strips XMPSWa 0] 0] - 0.5}]
 pin dn ngb [expr {[lindex [strips XMNSWa 0] 0] - 0.5}]
 pin dn_b ngb [expr {[lindex [strips XMNSWa 0] 0] - 0.5}]
-foreach n {icp0 icp1 icp2} { pin $n lg -1.5 }
+foreach n {icp0 icp1 icp2} { pin $n lg [expr {$xm0 - 1.5}] }
 
-# Spine order: vctrl first, nearest the switches
+# Capacitors and resistors right of the rows; their plates and pads reach
+# the spines on Metal5 at these heights
+set xdev [expr {$xrow + 12.0}]
+set yc 18.6
+set yc2 [expr {$yc + 18.6 + 4.0 + 13.6}]
+set yr [expr {$yc2 + 13.6 + 25.0}]
+set ties [list vss [expr {$yc - 12.0}] vdum [expr {$yc + 8.0}] vrep [expr {$yc2 - 8.0}] \
+    vbp [expr {$yc2 + 6.0}] pt [expr {$yr + 19.24}] vpre [expr {$yr - 19.24}] \
+    vpre [expr {$yr + 21.24}] pbot [expr {$yr - 17.24}]]
+
+# Spines: vctrl right of the output switches, where it crosses none of the
+# switch gate lines; every other net at the middle of what it joins, moved
+# right past any spine it would touch
 set chans {}
 foreach key [array names span] {
     lassign [split $key ,] ch net
     dict lappend chans $net $ch
 }
-set spines [list vctrl]
+foreach {net y} $ties { dict lappend tieys $net $y }
+set xsp(vctrl) [expr {$xrow + 3.0}]
+set taken [list [list $xsp(vctrl) -1e9 1e9]]
+set spines {}
 foreach net [lsort [dict keys $chans]] {
-    if {$net ne "vctrl" && ([llength [dict get $chans $net]] > 1 || $net in {pt pbot})} { lappend spines $net }
+    if {$net eq "vctrl" || ([llength [dict get $chans $net]] < 2 && ![dict exists $tieys $net])} { continue }
+    set xs {}
+    set ys {}
+    foreach ch [dict get $chans $net] {
+        set xs [concat $xs $span($ch,$net)]
+        lappend ys [ty $ch $net]
+    }
+    if {[dict exists $tieys $net]} { set ys [concat $ys [dict get $tieys $net]] }
+    set ys [lsort -real $ys]
+    set y0 [expr {[lindex $ys 0] - 1.0}]
+    set y1 [expr {[lindex $ys end] + 1.0}]
+    set x [expr {round(20.0 * [tcl::mathop::+ {*}$xs] / [llength $xs]) / 20.0}]
+    set moved 1
+    while {$moved} {
+        set moved 0
+        foreach t $taken {
+            lassign $t tx ty0 ty1
+            if {abs($x - $tx) < 0.79 && $y0 < $ty1 && $y1 > $ty0} { set x [expr {$tx + 0.8}]; set moved 1 }
+        }
+    }
+    if {$x > $xdev - 2.0} { error "spine of $net runs into the capacitors" }
+    set xsp($net) $x
+    lappend taken [list $x $y0 $y1]
+    lappend spines $net
 }
-set xs0 [expr {$xrow + 3.0}]
-set k 0
-foreach net $spines {
-    set xsp($net) [expr {$xs0 + 0.8 * $k}]
-    incr k
-}
-set xdev [expr {$xs0 + 0.8 * $k + 3.0}]
+lappend spines vctrl
 
 # Metal5 link from x y to a net's spine
 proc link {net x y {hw 0.3}} {
@@ -506,14 +546,12 @@ proc topstrap {net x y} {
 # MIM capacitors right of the spines. The vdum capacitor is 36 um square,
 # over the generator's 30 um limit, so its plates are painted here.
 set xc [expr {$xdev + 18.6}]
-set yc 18.6
 rect metal5 [expr {$xc - 18.6}] [expr {$yc - 18.6}] [expr {$xc + 18.6}] [expr {$yc + 18.6}]
 rect mimcap [expr {$xc - 18.0}] [expr {$yc - 18.0}] [expr {$xc + 18.0}] [expr {$yc + 18.0}]
 rect mimcapcontact [expr {$xc - 17.8}] [expr {$yc - 17.8}] [expr {$xc + 17.8}] [expr {$yc + 17.8}]
 link vss [expr {$xc - 18.0}] [expr {$yc - 12.0}] 1.0
 topstrap vdum $xc [expr {$yc + 8.0}]
 
-set yc2 [expr {$yc + 18.6 + 4.0 + 13.6}]
 set xc2 [expr {$xdev + 13.6}]
 box values [f [expr {$xc2 - 13.6}]]um [f [expr {$yc2 - 13.6}]]um [f [expr {$xc2 - 13.6}]]um [f [expr {$yc2 - 13.6}]]um
 magic::gencell sg13g2::cap_cmim XCC w 26 l 26
@@ -522,7 +560,6 @@ topstrap vbp $xc2 [expr {$yc2 + 6.0}]
 
 # Precharge divider, two 1 x 38 um rppd side by side, offset so that their
 # pad links pass at different heights
-set yr [expr {$yc2 + 13.6 + 25.0}]
 extblock rppd_extblock.gds rppd_extblock 680 19610
 gds read rppd_extblock.gds
 foreach {name xr yoff ntop nbot} [list XRPT [expr {$xdev + 3.0}] 0 pt vpre XRPB [expr {$xdev + 8.0}] 2.0 vpre pbot] {
