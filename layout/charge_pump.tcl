@@ -486,7 +486,7 @@ set yc2 [expr {$yc + 18.6 + 4.0 + 13.6}]
 set yr [expr {$yc2 + 13.6 + 25.0}]
 set ties [list vss [expr {$yc - 12.0}] vdum [expr {$yc + 8.0}] vrep [expr {$yc2 - 8.0}] \
     vbp [expr {$yc2 + 6.0}] pt [expr {$yr + 19.24}] vpre [expr {$yr - 19.24}] \
-    vpre [expr {$yr + 21.24}] pbot [expr {$yr - 17.24}]]
+    vpre [expr {$yr + 21.24}] pbot [expr {$yr - 17.24}] vss $yr vss [expr {$yr + 2.0}]]
 
 # Spines: vctrl right of the output switches, where it crosses none of the
 # switch gate lines; every other net at the middle of what it joins, moved
@@ -528,6 +528,14 @@ foreach net [lsort [dict keys $chans]] {
 }
 lappend spines vctrl
 
+# Vias from Metal1 or Metal2 up to Metal5
+proc stack {x y from} {
+    for {set k $from} {$k <= 4} {incr k} {
+        rect metal$k [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+        cut via$k $x $y
+    }
+}
+
 # Metal5 link from x y to a net's spine
 proc link {net x y {hw 0.3}} {
     lappend ::tie($net) $y
@@ -559,7 +567,7 @@ link vrep [expr {$xc2 - 13.0}] [expr {$yc2 - 8.0}] 1.0
 topstrap vbp $xc2 [expr {$yc2 + 6.0}]
 
 # Precharge divider, two 1 x 38 um rppd side by side, offset so that their
-# pad links pass at different heights
+# pad links pass at different heights; each guard ring is tied to vss
 extblock rppd_extblock.gds rppd_extblock 680 19610
 gds read rppd_extblock.gds
 foreach {name xr yoff ntop nbot} [list XRPT [expr {$xdev + 3.0}] 0 pt vpre XRPB [expr {$xdev + 8.0}] 2.0 vpre pbot] {
@@ -573,13 +581,10 @@ foreach {name xr yoff ntop nbot} [list XRPT [expr {$xdev + 3.0}] 0 pt vpre XRPB 
     identify $name
     box values 0 0 0 0
     getcell rppd_extblock child 0 0 parent [f $xr]um [f $y]um
-    foreach {net yp} [list $ntop [expr {$y + 19.24}] $nbot [expr {$y - 19.24}]] {
-        cut via2 $xr $yp
-        rect metal3 [expr {$xr - 0.3}] [expr {$yp - 0.3}] [expr {$xr + 0.3}] [expr {$yp + 0.3}]
-        cut via3 $xr $yp
-        rect metal4 [expr {$xr - 0.3}] [expr {$yp - 0.3}] [expr {$xr + 0.3}] [expr {$yp + 0.3}]
-        cut via4 $xr $yp
-        link $net $xr $yp
+    foreach {net xp yp from} [list $ntop $xr [expr {$y + 19.24}] 2 $nbot $xr [expr {$y - 19.24}] 2 \
+        vss [expr {$xr - 1.06}] $y 1] {
+        stack $xp $yp $from
+        link $net $xp $yp
     }
 }
 
