@@ -280,10 +280,13 @@ foreach {row y side gch} [list $rowa $yna s nga $rowb $ynb n ngb] {
     }
 }
 
-# Foot switches beside down row a, output switches and the replica switch
-# beside row b. The switch pair is split ABBA about one centre, and vctrl
-# keeps to the track next to the switch diffusion in nsd, with the switch
-# gates (dn, dn_b) on the far side of the row in ngb.
+# Output switches and the replica switch beside down row b, foot switches
+# beside row a past them, so that no strip of one meets a strip of the
+# other in nsd. The output and dummy switches are split ABBA about one
+# centre between two dummies; vctrl keeps to the track next to the switch
+# diffusion in nsd, with the switch gates (dn, dn_b) on the far side of
+# the row in ngb. Added devices on vctrl go in the switch list as one more
+# line each.
 set xextra [expr {41 * $pitch + 1.0}]
 set nfoot {
     XMNFb 2 0.13 10 lo_b fnb vss
@@ -292,16 +295,19 @@ set nfoot {
     XMNF2 2 0.13 14 en2 fn2 vss
     XMNFR 2 0.13 2 vdd fnr vss
 }
-set xend [devrow $nfoot sg13_lv_nmos s [expr {$yna + 2.0}] $xextra nga nsd]
 set wsw [expr {double($nsw_w) / $nsw_nf}]
 set nhalf [expr {$nsw_nf / 2}]
+if {$nsw_nf % 2 || $psw_nf % 2} { error "switch finger counts must be even for the ABBA split" }
 set nswitch [list \
+    XMNSX1 $wsw $nsw_l 1 vss vss vss \
     XMNSWa $wsw $nsw_l $nhalf dn vctrl sn \
     XMNSDa $wsw $nsw_l $nhalf dn_b vdum sn \
     XMNSDb $wsw $nsw_l $nhalf dn_b vdum sn \
     XMNSWb $wsw $nsw_l $nhalf dn vctrl sn \
+    XMNSX2 $wsw $nsw_l 1 vss vss vss \
     XMNRS 4 0.13 1 vdd vrep snr]
-set xend [expr {max($xend, [devrow $nswitch sg13_lv_nmos n [expr {$ynb - 2.0}] $xextra ngb nsd])}]
+set xend [devrow $nswitch sg13_lv_nmos n [expr {$ynb - 2.0}] $xextra ngb nsd]
+set xend [devrow $nfoot sg13_lv_nmos s [expr {$yna + 2.0}] $xend nga nsd]
 tap p -1.5 [expr {$xend + 1.0}] nga vss
 tap p -1.5 [expr {$xend + 1.0}] ngb vss
 set xrow $xend
@@ -425,8 +431,10 @@ foreach {net xs ys} [list vss [expr {$xm0 - 0.9}] $ylg vdd [expr {$xm0 - 0.4}] [
     reach lg $net $xs
 }
 
-# Up sources, as the down rows; head switches beside row a, output
-# switches and the replica switch beside row b
+# Up sources, as the down rows; output switches and the replica switch
+# beside row b, head switches beside row a past them. The switch dummies'
+# strips climb to vdd at the top of psd, so no head strip may stand above
+# them.
 set pup {B {gpb hpb sp} 0 {gp0 hp0 sp} 1 {gp1 hp1 sp} 2 {gp2 hp2 sp} R {vbp hpr spr} X {vdd vdd vdd}}
 set top [chan pgb [expr {$top + 1.5}] {vdd vss up up_b vbp gp2 gp1 gp0 gpb}]
 set wpsw [expr {double($psw_w) / $psw_nf}]
@@ -456,15 +464,17 @@ set phead {
     XMPH2 4 0.13 14 enb2 hp2 vdd
     XMPHR 4 0.13 2 vss hpr vdd
 }
-set xend [devrow $phead sg13_lv_pmos n $ypa $xextra pga psd]
 set phalf [expr {$psw_nf / 2}]
 set pswitch [list \
+    XMPSX1 $wpsw $psw_l 1 vdd vdd vdd \
     XMPSWa $wpsw $psw_l $phalf up_b vctrl sp \
     XMPSDa $wpsw $psw_l $phalf up vdum sp \
     XMPSDb $wpsw $psw_l $phalf up vdum sp \
     XMPSWb $wpsw $psw_l $phalf up_b vctrl sp \
+    XMPSX2 $wpsw $psw_l 1 vdd vdd vdd \
     XMPRS 4 0.13 1 vss vrep spr]
-set xend [expr {max($xend, [devrow $pswitch sg13_lv_pmos s $ypb $xextra pgb psd])}]
+set xend [devrow $pswitch sg13_lv_pmos s $ypb $xextra pgb psd]
+set xend [devrow $phead sg13_lv_pmos n $ypa $xend pga psd]
 tap n -1.5 [expr {$xend + 1.0}] pgb vdd
 tap n -1.5 [expr {$xend + 1.0}] pga vdd
 rect nwell -2.0 [expr {[ty pgb vdd] - 1.0}] [expr {$xend + 1.5}] [expr {[ty pga vdd] + 1.0}]
