@@ -252,6 +252,12 @@ gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.
 load charge_pump
 box values 0 0 0 0
 
+# Floorplan, bottom to top: the down sources with their switches, the bias
+# and gate drive rows, the gate logic, and the up sources with theirs; the
+# capacitors and resistors stand to the right. Each device row sends its
+# gates to a Metal3 channel on one side and its strips to one on the other,
+# and Metal4 spines join a net's tracks across channels.
+
 # Down sources: two rows of 4/2 um units, each row symmetric about the same
 # centre so every group (b, 0, 1, 2) and the replica R share one centroid;
 # two dummies close each end
