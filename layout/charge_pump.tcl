@@ -188,7 +188,7 @@ proc mirror {half {centre {}}} { concat $half $centre [lreverse $half] }
 
 # Place devices left to right from x0, 0.8 um apart, diffusions aligned at
 # edge (their bottoms for gates up, their tops for gates down); each entry is
-# name type w l nf gate drain source, w being one finger's width
+# name w l nf gate drain source, w being one finger's width
 proc devrow {devices type side edge x0 gch sdch} {
     set x $x0
     foreach {name w l nf g d s} $devices {
