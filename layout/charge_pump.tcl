@@ -253,10 +253,10 @@ load charge_pump
 box values 0 0 0 0
 
 # Floorplan, bottom to top: the down sources with their switches, the bias
-# and gate drive rows, the gate logic, and the up sources with theirs; the
-# capacitors and resistors stand to the right. Each device row sends its
-# gates to a Metal3 channel on one side and its strips to one on the other,
-# and Metal4 spines join a net's tracks across channels.
+# and gate drive rows, the gate logic, and the up sources with theirs. The
+# capacitors and resistors fill the corner left of the bias rows. Each
+# device row sends its gates to a Metal3 channel on one side and its strips
+# to one on the other, and Metal4 spines join a net's tracks across channels.
 
 # Down sources: two rows of 4/2 um units, each row symmetric about the same
 # centre so every group (b, 0, 1, 2) and the replica R share one centroid;
@@ -494,12 +494,14 @@ pin dn ngb [expr {[lindex [strips XMNSWa 0] 0] - 0.5}]
 pin dn_b ngb [expr {[lindex [strips XMNSWa 0] 0] - 0.5}]
 foreach n {icp0 icp1 icp2} { pin $n lg [expr {$xm0 - 1.5}] }
 
-# Capacitors and resistors right of the rows; their plates and pads reach
-# the spines on Metal5 at these heights
-set xdev [expr {$xrow + 12.0}]
-set yc 18.6
-set yc2 [expr {$yc + 18.6 + 4.0 + 13.6}]
-set yr [expr {$yc2 + 13.6 + 25.0}]
+# Capacitors and resistors in the free corner left of the middle rows,
+# between the down and up sources; their plates and pads reach the spines
+# on Metal5 at these heights
+set ylo [expr {[ty ngb vss] + 3.0}]
+if {$ylo + 70.0 > [ty pgb vdd] - 2.0} { error "no room for the capacitors" }
+set yc [expr {$ylo + 18.6}]
+set yc2 [expr {$ylo + 40.2 + 13.6}]
+set yr [expr {$ylo + 21.5}]
 set ties [list vss [expr {$yc - 12.0}] vdum [expr {$yc + 8.0}] vrep [expr {$yc2 - 8.0}] \
     vbp [expr {$yc2 + 6.0}] pt [expr {$yr + 19.24}] vpre [expr {$yr - 19.24}] \
     vpre [expr {$yr + 21.24}] pbot [expr {$yr - 17.24}] vss $yr vss [expr {$yr + 2.0}]]
@@ -537,7 +539,7 @@ foreach net [lsort [dict keys $chans]] {
             if {abs($x - $tx) < 0.79 && $y0 < $ty1 && $y1 > $ty0} { set x [expr {$tx + 0.8}]; set moved 1 }
         }
     }
-    if {$x > $xdev - 2.0} { error "spine of $net runs into the capacitors" }
+    if {$x < 52.0} { error "spine of $net runs under the capacitors" }
     set xsp($net) $x
     lappend taken [list $x $y0 $y1]
     lappend spines $net
@@ -555,28 +557,28 @@ proc stack {x y from} {
 # Metal5 link from x y to a net's spine
 proc link {net x y {hw 0.3}} {
     lappend ::tie($net) $y
-    rect metal5 [expr {$x + $hw}] [expr {$y - $hw}] $::xsp($net) [expr {$y + $hw}]
+    rect metal5 [expr {$x - $hw}] [expr {$y - $hw}] $::xsp($net) [expr {$y + $hw}]
 }
 
 # Top plate strap on TopMetal1, down to Metal5 at the spine
 proc topstrap {net x y} {
     set xs $::xsp($net)
     lappend ::tie($net) $y
-    rect metal6 [expr {$xs - 1.0}] [expr {$y - 1.0}] $x [expr {$y + 1.0}]
+    rect metal6 [expr {min($x, $xs - 1.0)}] [expr {$y - 1.0}] [expr {max($x, $xs + 1.0)}] [expr {$y + 1.0}]
     rect via5 [expr {$xs - 0.5}] [expr {$y - 0.5}] [expr {$xs + 0.5}] [expr {$y + 0.5}]
     rect metal5 [expr {$xs - 0.8}] [expr {$y - 0.8}] [expr {$xs + 0.8}] [expr {$y + 0.8}]
 }
 
-# MIM capacitors right of the spines. The vdum capacitor is 36 um square,
-# over the generator's 30 um limit, so its plates are painted here.
-set xc [expr {$xdev + 18.6}]
+# MIM capacitors. The vdum capacitor is 36 um square, over the generator's
+# 30 um limit, so its plates are painted here.
+set xc 18.6
 rect metal5 [expr {$xc - 18.6}] [expr {$yc - 18.6}] [expr {$xc + 18.6}] [expr {$yc + 18.6}]
 rect mimcap [expr {$xc - 18.0}] [expr {$yc - 18.0}] [expr {$xc + 18.0}] [expr {$yc + 18.0}]
 rect mimcapcontact [expr {$xc - 17.8}] [expr {$yc - 17.8}] [expr {$xc + 17.8}] [expr {$yc + 17.8}]
 link vss [expr {$xc - 18.0}] [expr {$yc - 12.0}] 1.0
 topstrap vdum $xc [expr {$yc + 8.0}]
 
-set xc2 [expr {$xdev + 13.6}]
+set xc2 13.6
 box values [f [expr {$xc2 - 13.6}]]um [f [expr {$yc2 - 13.6}]]um [f [expr {$xc2 - 13.6}]]um [f [expr {$yc2 - 13.6}]]um
 magic::gencell sg13g2::cap_cmim XCC w 26 l 26
 link vrep [expr {$xc2 - 13.0}] [expr {$yc2 - 8.0}] 1.0
@@ -586,7 +588,7 @@ topstrap vbp $xc2 [expr {$yc2 + 6.0}]
 # pad links pass at different heights; each guard ring is tied to vss
 extblock rppd_extblock.gds rppd_extblock 680 19610
 gds read rppd_extblock.gds
-foreach {name xr yoff ntop nbot} [list XRPT [expr {$xdev + 3.0}] 0 pt vpre XRPB [expr {$xdev + 8.0}] 2.0 vpre pbot] {
+foreach {name xr yoff ntop nbot} [list XRPT 42.0 0 pt vpre XRPB 47.0 2.0 vpre pbot] {
     box values 0 0 0 0
     magic::gencell sg13g2::rppd rtmp w 1 l 38 bar 0
     select cell rtmp
