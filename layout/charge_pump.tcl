@@ -267,7 +267,9 @@ set ndown {B {gnb fnb sn} 0 {gn0 fn0 sn} 1 {gn1 fn1 sn} 2 {gn2 fn2 sn} R {iref f
 
 set top [chan nga 0 {vss en2 en1 en0 lo_b vdd iref gn2 gn1 gn0 gnb}]
 set yna [expr {$top + 1.3 + 2.0}]
-set top [chan nsd [expr {$yna + 2.0 + 0.7}] {fnr fn2 fn1 fn0 fnb vss sn snr vrep vdum vctrl}]
+# The replica's drain tracks (snr, spr) keep away from sn and sp, which
+# swing with every pump pulse
+set top [chan nsd [expr {$yna + 2.0 + 0.7}] {snr fnr fn2 fn1 fn0 fnb sn vss vrep vdum vctrl}]
 set ynb [expr {$top + 0.7 + 2.0}]
 set top [chan ngb [expr {$ynb - 2.0 + max(4.0, double($nsw_w) / $nsw_nf) + 1.3}] {gnb gn0 gn1 gn2 iref dn dn_b vdd vss}]
 
@@ -445,7 +447,7 @@ set pup {B {gpb hpb sp} 0 {gp0 hp0 sp} 1 {gp1 hp1 sp} 2 {gp2 hp2 sp} R {vbp hpr 
 set top [chan pgb [expr {$top + 1.5}] {vdd vss up up_b vbp gp2 gp1 gp0 gpb}]
 set wpsw [expr {double($psw_w) / $psw_nf}]
 set ypb [expr {$top + 1.3 + max(10.0, $wpsw)}]
-set top [chan psd [expr {$ypb + 0.7}] {vctrl vdum vrep sp spr hpr hp2 hp1 hp0 hpb vdd}]
+set top [chan psd [expr {$ypb + 0.7}] {vctrl vdum vrep vdd sp hp2 hp1 hp0 hpb hpr spr}]
 set ypa [expr {$top + 0.7}]
 set top [chan pga [expr {$ypa + 10.0 + 1.3}] {gpb gp0 gp1 gp2 vbp loop_open enb0 enb1 enb2 vss vdd}]
 foreach {row edge side gch} [list $rowb $ypb s pgb $rowa $ypa n pga] {
