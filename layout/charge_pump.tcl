@@ -488,8 +488,8 @@ tap n -1.5 [expr {$xend + 1.0}] pga vdd
 rect nwell -2.0 [expr {[ty pgb vdd] - 1.0}] [expr {$xend + 1.5}] [expr {[ty pga vdd] + 1.0}]
 set xrow [expr {max($xrow, $xend, $xmp)}]
 
-# Switch gates and the gate logic's inputs are labelled where they are
-# driven; every other net climbs a spine right of the rows
+# Switch gates and the gate logic's inputs are labelled on their tracks,
+# the other ports on their spines
 pin up pgb [expr {[lindex [strips XMPSWa 0] 0] - 0.5}]
 pin up_b pgb [expr {[lindex [strips XMPSWa 0] 0] - 0.5}]
 pin dn ngb [expr {[lindex [strips XMNSWa 0] 0] - 0.5}]
