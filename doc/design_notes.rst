@@ -1462,6 +1462,72 @@ Phase window of the model
    The detector and window runs take the model bench from about 4 to 8.6
    minutes at typ (263 and 109 s of its 518 s).
 
+Layouts
+-------
+
+Both layouts are drawn by Magic scripts (``layout/pfd.tcl`` and
+``layout/charge_pump.tcl``) and judged by ``signoff run
+signoff/pfd_pump.toml``: DRC in the kit's KLayout deck, LVS in netgen and
+capacitance extraction. Each note gives a failure met while drawing them.
+
+Fill cells as floating nets
+   The first phase detector filled its empty row space with the kit's fill
+   cells. Their poly connects to nothing, so the extraction had seven floating
+   nets tied to the circuit only by coupling capacitors, and a small deck with
+   such a node had no operating point. The layout now places no fill cells.
+   The middle row's rails come from the rows above and below it.
+Magic places nothing without a box
+   Under ``-dnull``, ``getcell`` and ``box position`` print "Box tool must be
+   present" and place nothing, with no Tcl error. Each script sets a box
+   right after ``load``. Magic reports many errors only as text, so the
+   script's exit code catches Tcl errors alone, and LVS proves the drawing.
+A procedure that hid a Magic command
+   A label procedure named ``port`` replaced Magic's own command, and the
+   device generator then failed with only "wrong # args" while the script
+   went on. Project procedures are named so that they clash with no Magic
+   command.
+Gate pads against drain strips
+   With gate vias on, the kit's MOS generator puts the Metal2 gate pads
+   0.15 µm from the Metal2 source and drain strips (M2.b). The pump's
+   devices are generated with ``viagate 0``, and the via to Metal2 sits on a
+   Metal1 stub 0.6 µm out from the contact bar. Stubs are 0.3 µm wide and at
+   least 0.8 µm long for Via1 enclosure (V1.c) and Metal2 area (M2.d).
+Tap ties beside gate stubs
+   Via stacks every 3 µm along the tap strips landed beside gate stubs on
+   the same supply track and broke M2.b, V2.b and the end rules. Each tap
+   strip is tied up only at its two ends, and the supply track is outermost
+   in its channel.
+Latch-up reach
+   The 10 µm PMOS row of the pump's bias stood more than 20 µm from the tap
+   in its gate channel (LU.a). A second n-tap strip runs under the row.
+The rppd without its marker
+   Magic wrote the rppd without EXTBlock (111/0), so LVS saw no resistors
+   although DRC passed. The script reads back a one-cell GDS holding a
+   111/0 box over each resistor. Magic leaves each resistor body as a node
+   with only capacitance on it, named by its position, which no bench uses.
+A short that DRC cannot see
+   At a 3.1 µm pitch, drain strips of the two up-source rows sharing one
+   channel overlapped. Overlapping shapes on one layer merge, so DRC passed
+   and only LVS found the short to vdd. The rows are now at a 3.8 µm pitch.
+Dummies on a supply
+   Switch dummies with drain and source on sn or sp were kept by LVS,
+   because only a device with every terminal on one net is dropped. Every
+   dummy is now tied wholly to vss or vdd.
+The MIM generator's limit
+   The ``cap_cmim`` generator clamps a side to 30 µm and silently shrank the
+   36 µm hold capacitor. Its layers are painted directly, and it extracts as
+   ``cap_cmim w=36 l=36``.
+Generator origin
+   With gate contacts on one side, the MOS generator centres a device on its
+   poly, 0.095 µm off the diffusion centre. The placement procedure shifts
+   each device by that amount.
+Inner nets after extraction
+   The extracted blocks are flat, so a flip-flop's inner net ``xup/net5``
+   becomes ``xup_net5``. The benches ask ``sim::inner_net`` for the name.
+   A flat block also no longer calls the kit cells, so the benches include
+   the kit's library after the netlist, where ngspice keeps the first
+   definition of each cell.
+
 Benches
 -------
 
