@@ -5,8 +5,8 @@ source [file join [file dirname [info script]] lib sim.tcl]
 # Stand-ins for design runs only; signoff always runs every block on transistors
 set dir [sim::setup $argv {--stage loop --behavioural ""}]
 set stage [sim::option --stage]
-if {$stage ni {model loop}} {
-    sim::fail "--stage is model or loop, not $stage"
+if {$stage ni {model loop settle}} {
+    sim::fail "--stage is model, loop or settle, not $stage"
 }
 set behavioural [split [sim::option --behavioural] ,]
 if {[info exists ::env(SIGNOFF_HEADER)] && [llength $behavioural]} {
@@ -416,7 +416,7 @@ proc lock_point {band code f_preset} {
     }
     puts [format "%s band code %d: %.2f MHz at %.4f V, %.2f MHz at %.4f V, lock %.5f V" $band $code \
         [expr {$f_low / 1e6}] $low [expr {$f_high / 1e6}] $high $lock]
-    return [list $lock $gain $load]
+    return [list $lock $gain $load [list $low $f_low $high $f_high]]
 }
 
 # Value of a SPICE number with its scale suffix
@@ -920,6 +920,225 @@ foreach band $measured_bands {
 set blocks [block_values $lock_vctrls]
 set feedback_lead [path_lead [lindex $measured_bands 0] [dict get $lock_vctrls [lindex $measured_bands 0]]]
 set split(blocks) [clock milliseconds]
+
+# Settling run from the preset
+# The oscillator and divider are one phase accumulator, fitted to the
+# oscillator points of the lock-point search at this corner, whose fb edges
+# pass through a kit inverter into the phase detector, pump, window, bias
+# and filter on transistors. It starts on the band's code with vctrl and the
+# filter's integral node at the preset and the fb edge late by
+# settle_error at the detector, and runs until settled or settle_cycles.
+set settle_error 150e-12
+set settle_cycles 600
+set settle_hold 20
+set settle_chunk_points 6000
+
+# Frequency points of the accumulator on the band's code, sorted by vctrl
+# The two lock-point runs give the gain around lock. The preset's own run is
+# added where it lies more than half their spacing outside them, so the
+# start's frequency is measured too and no segment is shorter than that.
+proc accumulator_points {search lock} {
+    global preset
+    lassign $search code f_preset
+    lassign $lock lock_vctrl gain load points
+    lassign $points low f_low high f_high
+    set spacing [expr {$high - $low}]
+    set table [list $low $f_low $high $f_high]
+    if {$preset < $low - $spacing / 2} {
+        set table [concat [list $preset $f_preset] $table]
+    } elseif {$preset > $high + $spacing / 2} {
+        lappend table $preset $f_preset
+    }
+    sim::figure settle_line_miss_at_preset_ppm [expr {($f_preset / ($f_low + $gain * ($preset - $low)) - 1) * 1e6}] %.0f
+    return $table
+}
+
+# Frequency of the fitted points at one vctrl, extended from the end segments
+proc accumulator_frequency {table vctrl} {
+    set count [expr {[llength $table] / 2}]
+    for {set index 0} {$index < $count - 2} {incr index} {
+        if {$vctrl < [lindex $table [expr {2 * $index + 2}]]} {
+            break
+        }
+    }
+    lassign [lrange $table [expr {2 * $index}] [expr {2 * $index + 3}]] v0 f0 v1 f1
+    return [expr {$f0 + ($f1 - $f0) * ($vctrl - $v0) / ($v1 - $v0)}]
+}
+
+# Storage nodes of the detector's flip-flops for a cleared start
+# A schematic netlist keeps each kit flip-flop as an instance (xup.net5), and
+# an extracted one flattens it into the pfd subcircuit (xup_net5).
+proc detector_start {prefix} {
+    set text [string tolower [sim::read $sim::netlist]]
+    if {![regexp -indices {(?n)^\.subckt\s+pfd\s} $text found]} {
+        sim::fail "the netlist has no pfd subcircuit"
+    }
+    set start [lindex $found 0]
+    set body [string range $text $start [string first "\n.ends" $text $start]]
+    set lines {}
+    foreach flop {xup xdn} {
+        if {[regexp "(?n)^$flop\\s" $body]} {
+            set separator .
+        } elseif {[regexp "\\m${flop}_net5\\M" $body] && [regexp "\\m${flop}_net2\\M" $body]} {
+            set separator _
+        } else {
+            sim::fail "the pfd subcircuit has neither a flip-flop $flop nor its nets ${flop}_net5 and ${flop}_net2"
+        }
+        lappend lines "v(${prefix}${flop}${separator}net5)=0 v(${prefix}${flop}${separator}net2)={vdd}"
+    }
+    return ".ic [join $lines " "]"
+}
+
+# Phase detector, pump, window, bias and filter with the accumulator
+# The code model's delays default to 1 ns, so they are set to 1 ps. Its
+# output falls when its phase crosses a whole fb cycle, and the kit inverter
+# turns that into the rising fb edge. The 100 ohm, the halvers, buffers and
+# wire loads are those of the detector runs.
+proc settle_deck {band table phase c_load wire ref_edges} {
+    global preset vdd
+    set ratio [band_value $band ratio]
+    set controls {}
+    set frequencies {}
+    foreach {vctrl frequency} $table {
+        lappend controls [format %.6f $vctrl]
+        lappend frequencies [format %.10g [expr {$frequency / $ratio}]]
+    }
+    set bits {}
+    foreach bit {2 1 0} {
+        lappend bits [expr {([band_value $band pump_code] >> $bit) & 1 ? "{vdd}" : 0}]
+    }
+    set deck "* settling from the preset, $band band, fitted phase accumulator\n[sim::includes stdcells]\n"
+    append deck "vdd vdd 0 {vdd}\nven en_bias 0 {vdd}\nvloop_open loop_open 0 0\nvclear lock_clear 0 0\n"
+    append deck "vref ref_source 0 pwl([clock_points $ref_edges {{vdd}} 0])\nrref ref_source ref 50\n"
+    append deck "aaccumulator vctrl fb_state accumulator\n"
+    append deck ".model accumulator d_osc(cntl_array=\[$controls\] freq_array=\[$frequencies\] duty_cycle=0.5\n"
+    append deck "+ init_phase=[format %.6f [expr {$phase * 360}]] rise_delay=1e-12 fall_delay=1e-12)\n"
+    append deck "abridge \[fb_state\] \[fb_source\] fb_bridge\n"
+    append deck ".model fb_bridge dac_bridge(out_low=0 out_high=$vdd t_rise=40e-12 t_fall=40e-12)\n"
+    append deck "rfb fb_source fb_in 100\nxfb_drive fb fb_in vdd 0 sg13g2_inv_2\n"
+    foreach node {ref fb} {
+        append deck "x${node}_half $node ${node}_half vdd 0 clock_halver\nc${node}_half ${node}_half 0 5f\n"
+        append deck "x${node}_buffer ${node}_pfd $node vdd 0 sg13g2_buf_2\n"
+    }
+    append deck "cref_wire ref 0 10f\ncfb_wire fb 0 15f\n"
+    append deck "xpfd ref_pfd fb_pfd up up_b dn dn_b vdd 0 pfd\n"
+    append deck "xwindow up_b dn_b lock_clear phase_flag vdd 0 lock_window\ncflag phase_flag 0 5f\n"
+    append deck "xbias en_bias ib1 ib2 ib3 ib4 iref vdd 0 bias\n"
+    foreach index {1 2 3 4} {
+        append deck "xload$index ib$index ib$index 0 0 sg13_lv_nmos w=10u l=0.5u ng=2\n"
+    }
+    append deck "xpump up up_b dn dn_b vctrl [join $bits] loop_open iref vdd 0 charge_pump\n"
+    append deck "xfilter vctrl 0 loop_filter\n"
+
+    # The oscillator's measured vctrl load and the pll level's wire
+    append deck "cvco_load vctrl 0 [format %.6g $c_load]\ncwire_vctrl vctrl 0 [format %.6g $wire]\n"
+    append deck ".ic v(vctrl)=$preset v(xfilter.vzero)=$preset\n[detector_start xpfd.]\n"
+    append deck ".option method=trap klu\n"
+    append deck ".save v(ref_pfd) v(fb_pfd) v(vctrl) v(xfilter.vzero) v(up) v(dn)\n.end\n"
+    return $deck
+}
+
+# Figures of the measure on the table so far, or none while it can't read
+# them yet (a cycle without both pulses while the loop still slips)
+# The figures of the finished run come from python_step, which fails.
+proc settle_progress {table} {
+    global vdd
+    if {[catch {exec -ignorestderr python3 -m model.measure settle --table $table --vdd $vdd 2>@1} output]} {
+        puts "settling: no figures yet ([string trim $output])"
+        return {}
+    }
+    return [sim::values $output]
+}
+
+if {$stage eq "settle"} {
+    set band $loop_band
+    set search [dict get $searches $band]
+    set lock [dict get $locks $band]
+    lassign $search code f_preset
+    lassign $lock lock_vctrl gain load
+    set wire [wire_load]
+    set table [accumulator_points $search $lock]
+
+    # Place the accumulator so that its first fb edge meets the first ref
+    # edge at the detector late by settle_error
+    # Its phase must start in the low half of a cycle, because the code
+    # model's first edge is always a rising one.
+    set fb_frequency [expr {[accumulator_frequency $table $preset] / [band_value $band ratio]}]
+    set first_ref 3e-9
+    set first_fb [expr {$first_ref + $settle_error - $feedback_lead}]
+    set phase [expr {1 - $fb_frequency * $first_fb}]
+    if {$phase < 0.02 || $phase > 0.48} {
+        sim::fail "the accumulator's start phase [format %.3f $phase] is outside its low half"
+    }
+    set ref_edges {}
+    for {set cycle 0} {$cycle < $settle_cycles + 1} {incr cycle} {
+        lappend ref_edges [expr {$first_ref + $cycle * $reference_period}]
+    }
+    set stop [expr {[lindex $ref_edges end] + $reference_period / 2}]
+
+    # Run in parts until the measure finds lock held for settle_hold cycles
+    set data [file join $dir settle.dat]
+    sim::open_session settle [settle_deck $band $table $phase $load $wire $ref_edges]
+    sim::send "set wr_singlescale"
+    sim::send "set wr_vecnames"
+    set points $settle_chunk_points
+    sim::send "stop after $points"
+    sim::send "tran 10p [format %.6gn [expr {$stop * 1e9}]] 0 50p"
+    while {1} {
+        set values {}
+        sim::send "let ref = v(ref_pfd)"
+        sim::send "let fb = v(fb_pfd)"
+        sim::send "let vzero = v(xfilter.vzero)"
+        sim::send "wrdata $data ref fb vctrl vzero up dn"
+        set reached [sim::ask "time\[length(time) - 1\]"]
+        if {$reached > $first_ref + ($settle_hold + 12) * $reference_period} {
+            set values [settle_progress $data]
+        }
+        if {[dict size $values]} {
+            puts [format "settling: %d cycles, error %.2f ps, vctrl %.5f V, held %d cycles" \
+                [expr {int([sim::value $values settle_run_cycles])}] [sim::value $values settle_final_error_ps] \
+                [sim::value $values settle_final_vctrl_v] [expr {int([sim::value $values settle_held_cycles])}]]
+            flush stdout
+            if {[sim::value $values settle_locked] == 1} {
+                break
+            }
+        }
+        if {$reached > $stop - $reference_period / 4} {
+            break
+        }
+        incr points $settle_chunk_points
+        sim::send "stop after $points"
+        sim::send "resume"
+    }
+    sim::close_session
+    set split(settle) [clock milliseconds]
+
+    # Settling figures and the model from the same start
+    set record [file join $dir settle_run.json]
+    set values [python_step "the settling measure" -m model.measure settle --table $data --vdd $vdd --run-json $record]
+    sim::figure settle_code $code %d
+    sim::figure settle_lock_vctrl_v $lock_vctrl %.5f
+    sim::figure settle_kvco_mhz_per_v [expr {$gain / 1e6}] %.1f
+    sim::figure settle_f_preset_mhz [expr {$f_preset / 1e6}] %.3f
+    sim::figure settle_run_s [expr {($split(settle) - $split(blocks)) / 1000.0}] %.1f
+
+    # The model takes the run's own settled offset and reset pulse, so it
+    # settles to the same error and the detector run is not needed
+    set up [sim::value $blocks icp_up_$band]
+    set dn [sim::value $blocks icp_dn_$band]
+    dict set parameters $band [dict create \
+        ratio [band_value $band ratio] code $code lock_vctrl_v $lock_vctrl kvco_hz_per_v $gain \
+        f_preset_hz $f_preset icp_up_a $up icp_dn_a $dn \
+        r_ohm [sim::value $blocks r_$band] c1_f [sim::value $blocks c1_$band] c2_f [sim::value $blocks c2_$band] \
+        c_load_f [expr {$load + $wire}] reset_pulse_s [expr {[sim::value $values settle_reset_pulse_ps] * 1e-12}] \
+        offset_s [expr {[sim::value $values settle_final_error_ps] * 1e-12}]]
+    set parameter_path [file join $dir parameters_settle.json]
+    write_parameters $parameter_path $sim::corner $parameters
+    python_step "the settling model" -m model.loop settle --params $parameter_path --band $band --run $record
+    sim::figure time_blocks_s [expr {($split(blocks) - $started) / 1000.0}] %.1f
+    sim::figure bench_seconds [expr {([clock milliseconds] - $started) / 1000.0}] %.0f
+    exit 0
+}
 set detector [detector_values $lock_vctrls]
 set split(detector) [clock milliseconds]
 set wire [wire_load]

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq, minimize_scalar
 
-from model.measure import MeasureError, format_figures
+from model.measure import SETTLE_HOLD, MeasureError, format_figures, nearest_errors, settling
 
 BANDS = ("low", "high")
 WINDOW_CLOCKS = 128
@@ -25,6 +25,9 @@ TOP_KEYS = ("corner", "reference_hz", "preset_vctrl_v", "vctrl_min_v", "vctrl_ma
 BAND_KEYS = ("ratio", "code", "lock_vctrl_v", "kvco_hz_per_v", "f_preset_hz", "icp_up_a", "icp_dn_a",
              "r_ohm", "c1_f", "c2_f", "c_load_f", "reset_pulse_s", "offset_s", "phase_window_s")
 RUN_KEYS = ("errors_ps", "step_ps", "vctrl_v", "vzero_v")
+SETTLE_RUN_KEYS = ("errors_ps", "settle_cycles")
+MODEL_SETTLE_SPAN = 4
+MODEL_SETTLE_MIN = 1000
 
 
 @dataclass(frozen=True)
@@ -391,14 +394,10 @@ class EventLoop:
 
 # Step response
 
-def step_response(loop, band, vctrl, vzero, first_error, cycles, gain=1.0):
-    require(loop.vctrl_min <= vctrl <= loop.vctrl_max and loop.vctrl_min <= vzero <= loop.vctrl_max,
-            "vctrl_v and vzero_v must lie inside the vctrl window")
-    require(abs(first_error) < loop.period / 2, "the first error must be under half a reference period")
-    model = EventLoop(loop, band, (band.ratio * loop.reference, band.lock_vctrl), gain)
+def start_at_first_edge(model, vctrl, vzero, first_error):
+    # Place the oscillator so that its fb edge meets the first ref edge, at
+    # time zero, by first_error
     model.vctrl, model.vzero = vctrl, vzero
-
-    # Start at the first edge, with the oscillator placed so that fb meets e_1
     if first_error < 0:
         model.time = first_error
         model.remaining = 0.0
@@ -406,6 +405,13 @@ def step_response(loop, band, vctrl, vzero, first_error, cycles, gain=1.0):
         model.remaining = model.advance(vctrl, vzero, model.up_current, first_error)[0]
     model.closed_at = model.time
 
+
+def step_response(loop, band, vctrl, vzero, first_error, cycles, gain=1.0):
+    require(loop.vctrl_min <= vctrl <= loop.vctrl_max and loop.vctrl_min <= vzero <= loop.vctrl_max,
+            "vctrl_v and vzero_v must lie inside the vctrl window")
+    require(abs(first_error) < loop.period / 2, "the first error must be under half a reference period")
+    model = EventLoop(loop, band, (band.ratio * loop.reference, band.lock_vctrl), gain)
+    start_at_first_edge(model, vctrl, vzero, first_error)
     while len(model.fb_edges) < cycles or len(model.ref_edges) < cycles:
         model.run(model.time + loop.period)
     errors = np.array(model.fb_edges[:cycles]) - np.array(model.ref_edges[:cycles])
@@ -560,6 +566,55 @@ def compare(loop, band, errors, step, vctrl, vzero):
     return figures
 
 
+# Settling from the preset
+
+def settle_response(loop, band, first_error, cycles):
+    # Preset vctrl on the tuning line through the preset point, as the
+    # settling run starts, with vctrl sampled half a period after each ref edge
+    require(abs(first_error) < loop.period / 2, "the first error must be under half a reference period")
+    model = EventLoop(loop, band, (band.f_preset, loop.preset_vctrl))
+    start_at_first_edge(model, loop.preset_vctrl, loop.preset_vctrl, first_error)
+    samples = []
+    for k in range(cycles):
+        model.run((k + 0.5) * loop.period)
+        samples.append(model.vctrl)
+    while len(model.fb_edges) < 2 or model.fb_edges[-1] < model.ref_edges[cycles - 1]:
+        model.run(model.time + loop.period)
+    errors = nearest_errors(np.array(model.ref_edges[:cycles]), np.array(model.fb_edges))
+    return errors, np.array(samples), model
+
+
+def read_settle_run(path):
+    table = read_json(path)
+    require(isinstance(table, dict), f"{path} does not hold an object")
+    for key in SETTLE_RUN_KEYS:
+        require(key in table, f"{path} has no key {key}")
+    errors = table["errors_ps"]
+    require(isinstance(errors, list) and len(errors) >= SETTLE_HOLD,
+            f"errors_ps must be a list of at least {SETTLE_HOLD} numbers")
+    values = [finite(value, f"errors_ps[{k}]") for k, value in enumerate(errors)]
+    settle_cycles = number(table, "settle_cycles", "run", integer=True)
+    require(0 <= settle_cycles <= len(values), "settle_cycles must lie inside the run")
+    return np.array(values) * 1e-12, settle_cycles
+
+
+def compare_settle(loop, band, errors, settle_cycles):
+    # The model runs four times as long, so that its final value is its lock
+    cycles = max(MODEL_SETTLE_SPAN * errors.size, MODEL_SETTLE_MIN)
+    model_errors, vctrl, _ = settle_response(loop, band, errors[0], cycles)
+    first, held, final_error, _ = settling(model_errors, vctrl)
+    require(held >= SETTLE_HOLD, f"the model does not settle within {cycles} cycles")
+    model_time = first * loop.period
+    run_time = settle_cycles * loop.period
+    return {
+        "model_settle_time_us": model_time * 1e6,
+        "model_settle_cycles": first,
+        "model_final_error_ps": final_error * 1e12,
+        "model_settle_difference_us": (run_time - model_time) * 1e6,
+        "model_settle_difference_pct": (run_time - model_time) / model_time * 100 if model_time > 0 else 0.0,
+    }
+
+
 # Command line
 
 def main(argv=None):
@@ -571,11 +626,19 @@ def main(argv=None):
     step.add_argument("--params", required=True, help="parameters file from the loop bench")
     step.add_argument("--band", required=True, choices=BANDS)
     step.add_argument("--run", required=True, help="transistor step run")
+    settle = commands.add_parser("settle", help="settling time from the preset against a transistor run")
+    settle.add_argument("--params", required=True, help="parameters file from the loop bench")
+    settle.add_argument("--band", required=True, choices=BANDS)
+    settle.add_argument("--run", required=True, help="settling run of the transistors")
     options = parser.parse_args(argv)
 
     try:
         if options.command == "figures":
             result = loop_figures(read_params(options.params))
+        elif options.command == "settle":
+            loop = read_params(options.params, (options.band,), window=False)
+            errors, settle_cycles = read_settle_run(options.run)
+            result = compare_settle(loop, loop.bands[options.band], errors, settle_cycles)
         else:
             loop = read_params(options.params, (options.band,), window=False)
             errors, step_size, vctrl, vzero = read_run(options.run)

@@ -13,15 +13,21 @@ SETTLED_CYCLES = 5
 SIGN_CYCLES = 2
 STATE_LEAD = 100e-12
 EVEN_ODD_CYCLES = 10
+SETTLE_COLUMNS = ("time", "ref", "fb", "vctrl", "vzero", "up", "dn")
+SETTLE_ERROR = 2e-12
+SETTLE_VCTRL = 0.5e-3
+SETTLE_DRIFT = 0.1e-3
+SETTLE_HOLD = 20
+FINAL_CYCLES = 10
 
 
 class MeasureError(Exception):
     pass
 
 
-def read_table(path, columns=COLUMNS):
-    if len(columns) != len(COLUMNS):
-        raise MeasureError(f"{len(columns)} column names given, {len(COLUMNS)} needed")
+def read_table(path, columns=COLUMNS, roles=COLUMNS):
+    if len(columns) != len(roles):
+        raise MeasureError(f"{len(columns)} column names given, {len(roles)} needed")
 
     try:
         with open(path) as handle:
@@ -34,7 +40,7 @@ def read_table(path, columns=COLUMNS):
     # Map roles to columns
     names = [name.lower() for name in lines[0].split()]
     index = {}
-    for role, name in zip(COLUMNS, columns):
+    for role, name in zip(roles, columns):
         found = [i for i, known in enumerate(names) if known == name.lower()]
         if not found:
             raise MeasureError(f"{path} has no column {name}")
@@ -69,7 +75,7 @@ def read_table(path, columns=COLUMNS):
     if bad.size:
         row, column = bad[0]
         raise MeasureError(f"{path} line {row + 2}: {names[column]} is not a finite number")
-    table = {role: data[:, index[role]] for role in COLUMNS}
+    table = {role: data[:, index[role]] for role in roles}
     backwards = np.flatnonzero(np.diff(table["time"]) < 0)
     if backwards.size:
         raise MeasureError(f"{path} line {backwards[0] + 3}: time runs backwards")
@@ -274,6 +280,117 @@ def run_record(figures, cycles, step):
     }
 
 
+# Settling run
+
+def nearest_errors(ref, fb):
+    # Each ref edge against its nearest fb edge
+    if fb.size < 2:
+        raise MeasureError(f"{fb.size} fb edges, at least 2 needed")
+    after = np.clip(np.searchsorted(fb, ref), 1, fb.size - 1)
+    nearest = np.where(np.abs(fb[after] - ref) < np.abs(fb[after - 1] - ref), after, after - 1)
+    return fb[nearest] - ref
+
+
+def settling(errors, vctrl, hold=SETTLE_HOLD):
+    # First cycle from which both the error and vctrl stay near their final
+    # values, the means of the last cycles, to the end of the record
+    errors = np.asarray(errors, dtype=float)
+    vctrl = np.asarray(vctrl, dtype=float)
+    if errors.size != vctrl.size:
+        raise MeasureError(f"{errors.size} errors and {vctrl.size} vctrl samples")
+    if errors.size < max(hold, FINAL_CYCLES):
+        raise MeasureError(f"{errors.size} cycles, at least {max(hold, FINAL_CYCLES)} needed")
+    final_error = float(np.mean(errors[-FINAL_CYCLES:]))
+    final_vctrl = float(np.mean(vctrl[-FINAL_CYCLES:]))
+    near = (np.abs(errors - final_error) <= SETTLE_ERROR) & (np.abs(vctrl - final_vctrl) <= SETTLE_VCTRL)
+    outside = np.flatnonzero(~near)
+    first = int(outside[-1]) + 1 if outside.size else 0
+    return first, errors.size - first, final_error, final_vctrl
+
+
+def drift(values, hold=SETTLE_HOLD):
+    # Change of a straight-line fit over the last cycles
+    tail = np.asarray(values[-hold:], dtype=float)
+    index = np.arange(tail.size)
+    return float(np.polyfit(index, tail, 1)[0] * (tail.size - 1))
+
+
+def reset_pulses(time, up, dn, ref, period, vdd):
+    # Overlap of up and dn in each cycle, the detector's reset pulse
+    level = vdd / 2
+    up_rise = rising_edges(time, up, level, 0.4 * vdd)
+    dn_rise = rising_edges(time, dn, level, 0.4 * vdd)
+    up_fall = rising_edges(time, vdd - up, level, 0.4 * vdd)
+    dn_fall = rising_edges(time, vdd - dn, level, 0.4 * vdd)
+    pulses = []
+    for edge in ref:
+        start, stop = edge - period / 2, edge + period / 2
+        rises = [edges[(edges >= start) & (edges < stop)] for edges in (up_rise, dn_rise)]
+        if not all(r.size for r in rises):
+            raise MeasureError(f"no up and dn pulse pair in the cycle at {edge * 1e9:.3f} ns")
+        begin = max(rises[0][0], rises[1][0])
+        falls = [edges[edges > r[0]] for edges, r in ((up_fall, rises[0]), (dn_fall, rises[1]))]
+        if not all(f.size for f in falls):
+            raise MeasureError(f"up or dn never falls after the cycle at {edge * 1e9:.3f} ns")
+        end = min(falls[0][0], falls[1][0])
+        if end <= begin:
+            raise MeasureError(f"up and dn do not overlap in the cycle at {edge * 1e9:.3f} ns")
+        pulses.append(end - begin)
+    return np.array(pulses)
+
+
+def measure_settle(table, vdd, hold=SETTLE_HOLD):
+    if vdd <= 0:
+        raise MeasureError("vdd must be positive")
+    time = table["time"]
+    ref = rising_edges(time, table["ref"], vdd / 2, 0.4 * vdd)
+    fb = rising_edges(time, table["fb"], vdd / 2, 0.4 * vdd)
+    if ref.size < 2:
+        raise MeasureError(f"{ref.size} ref edges in the table, at least 2 needed")
+    period = float(np.median(np.diff(ref)))
+
+    # Keep the cycles whose middle lies in the table
+    ref = ref[ref + period / 2 <= time[-1]]
+    errors = nearest_errors(ref, fb)
+
+    # Sample the filter half a period after each ref edge, between pulses
+    middle = ref + period / 2
+    vctrl = np.interp(middle, time, table["vctrl"])
+    vzero = np.interp(middle, time, table["vzero"])
+    first, held, final_error, final_vctrl = settling(errors, vctrl, hold)
+    vzero_drift = drift(vzero, hold)
+    locked = int(held >= hold and abs(final_error) <= HOLD_WINDOW and abs(vzero_drift) <= SETTLE_DRIFT)
+
+    # Reset pulse and even-odd pattern of the last cycles
+    pulse = reset_pulses(time, table["up"], table["dn"], ref[-FINAL_CYCLES:], period, vdd)
+    last = errors[-FINAL_CYCLES:]
+    even_odd = float(np.mean(last[::2]) - np.mean(last[1::2]))
+
+    figures = {
+        "settle_locked": locked,
+        "settle_time_us": (ref[first] - ref[0]) * 1e6 if first < ref.size else (ref[-1] - ref[0]) * 1e6,
+        "settle_cycles": first,
+        "settle_held_cycles": held,
+        "settle_run_cycles": int(ref.size),
+        "settle_first_error_ps": errors[0] * 1e12,
+        "settle_error_max_ps": float(np.max(np.abs(errors))) * 1e12,
+        "settle_final_error_ps": final_error * 1e12,
+        "settle_final_vctrl_v": final_vctrl,
+        "settle_vzero_drift_mv": vzero_drift * 1e3,
+        "settle_even_odd_ps": even_odd * 1e12,
+        "settle_reset_pulse_ps": float(np.mean(pulse)) * 1e12,
+    }
+    record = {
+        "errors_ps": [float(value) * 1e12 for value in errors],
+        "vctrl_v": [float(value) for value in vctrl],
+        "settle_cycles": first,
+        "held_cycles": held,
+        "offset_ps": final_error * 1e12,
+        "reset_pulse_ps": figures["settle_reset_pulse_ps"],
+    }
+    return figures, record
+
+
 def format_figures(figures):
     lines = []
     for name, value in figures.items():
@@ -301,8 +418,16 @@ def main(argv=None):
     loop.add_argument("--lock-error-ps", type=float, default=0.0, help="error in lock, the static offset, ps")
     loop.add_argument("--run-json", help="write the errors and the state at the step here, for the model")
     loop.add_argument("--step-ps", type=float, help="applied phase step, ps, for --run-json")
+    settle = commands.add_parser("settle", help="settling run from the preset")
+    settle.add_argument("--table", required=True, help="ngspice wrdata table")
+    settle.add_argument("--vdd", type=float, required=True, help="supply voltage, V")
+    settle.add_argument("--columns", default=",".join(SETTLE_COLUMNS),
+                        help="column names in the order " + ",".join(SETTLE_COLUMNS))
+    settle.add_argument("--run-json", help="write the errors and the final state here, for the model")
     options = parser.parse_args(argv)
 
+    if options.command == "settle":
+        return settle_main(options)
     try:
         table = read_table(options.table, options.columns.split(","))
         figures = measure_loop(
@@ -330,6 +455,27 @@ def main(argv=None):
         print(f"measure failed: {error}", file=sys.stderr)
         return 1
 
+    print("\n".join(format_figures(figures)))
+    return 0
+
+
+def write_json(path, record):
+    try:
+        with open(path, "w") as handle:
+            json.dump(record, handle, indent=1)
+    except OSError as error:
+        raise MeasureError(f"cannot write {path}: {error.strerror}") from None
+
+
+def settle_main(options):
+    try:
+        table = read_table(options.table, options.columns.split(","), SETTLE_COLUMNS)
+        figures, record = measure_settle(table, options.vdd)
+        if options.run_json:
+            write_json(options.run_json, record)
+    except MeasureError as error:
+        print(f"measure failed: {error}", file=sys.stderr)
+        return 1
     print("\n".join(format_figures(figures)))
     return 0
 
