@@ -928,6 +928,8 @@ set split(blocks) [clock milliseconds]
 # and filter on transistors. It starts on the band's code with vctrl and the
 # filter's integral node at the preset and the fb edge late by
 # settle_error at the detector, and runs until settled or settle_cycles.
+# The pump starts from its own operating point, so the settling of its dummy
+# node (about 25 cycles at slow) lies inside the run, which needs hundreds.
 set settle_error 150e-12
 set settle_cycles 600
 set settle_hold 20
@@ -1083,6 +1085,10 @@ if {$stage eq "settle"} {
     sim::send "set wr_vecnames"
     set points $settle_chunk_points
     sim::send "stop after $points"
+
+    # The code model makes ngspice lower trtol from 7 to 1 for the whole deck.
+    # That is kept, because trtol 7 moved the errors by up to 8 ps, and the
+    # 50 ps step limit keeps them within 0.7 ps of a run limited to 10 ps.
     sim::send "tran 10p [format %.6gn [expr {$stop * 1e9}]] 0 50p"
     while {1} {
         set values {}

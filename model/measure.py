@@ -16,7 +16,7 @@ EVEN_ODD_CYCLES = 10
 SETTLE_COLUMNS = ("time", "ref", "fb", "vctrl", "vzero", "up", "dn")
 SETTLE_ERROR = 2e-12
 SETTLE_VCTRL = 0.5e-3
-SETTLE_DRIFT = 0.1e-3
+SETTLE_DRIFT = 0.05e-3
 SETTLE_HOLD = 20
 FINAL_CYCLES = 10
 
@@ -377,6 +377,7 @@ def measure_settle(table, vdd, hold=SETTLE_HOLD):
         "settle_final_error_ps": final_error * 1e12,
         "settle_final_vctrl_v": final_vctrl,
         "settle_vzero_drift_mv": vzero_drift * 1e3,
+        "settle_error_drift_ps": drift(errors, hold) * 1e12,
         "settle_even_odd_ps": even_odd * 1e12,
         "settle_reset_pulse_ps": float(np.mean(pulse)) * 1e12,
     }

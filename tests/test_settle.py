@@ -107,6 +107,14 @@ def test_sloping_integral_node_is_not_locked():
     assert figures["settle_locked"] == 0
 
 
+def test_error_drift_is_the_fitted_change_over_the_hold():
+    errors = settled_at(37)
+    errors[-20:] += 0.05 * PICO * np.arange(20)
+    figures, _ = measure.measure_settle(make_settle(errors), VDD)
+    assert figures["settle_error_drift_ps"] == pytest.approx(0.95, abs=0.01)
+    assert figures["settle_locked"] == 1
+
+
 def test_settled_far_from_lock_is_not_locked():
     figures, _ = measure.measure_settle(make_settle(np.full(CYCLES, 45 * PICO)), VDD)
     assert figures["settle_cycles"] == 0
