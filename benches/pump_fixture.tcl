@@ -50,32 +50,13 @@ proc subckt_text {text name} {
     return [string range $text $start [expr {$end + 5}]]
 }
 
-# Body of the detector subcircuit in the netlist of the run
-proc detector_body {} {
-    set body [subckt_text [sim::read $sim::netlist] pfd]
-    if {$body eq ""} {
-        sim::fail "the netlist has no pfd subcircuit"
-    }
-    return $body
-}
-
 # Start the detector with both flip-flops cleared, as it is between edges
 # in lock. Its latches are bistable, and an operating point with dn high
-# drains vctrl and rails the dummy node. A schematic reaches the kit cell's
-# inner nets through its instance (xup.net5), and an extracted layout
-# carries them flattened into the detector (xup_net5).
+# drains vctrl and rails the dummy node.
 proc detector_start {instance} {
-    set body [detector_body]
     set nodes {}
     foreach flop {xup xdn} {
-        if {[regexp -nocase "(?n)^${flop}\\s.*\\msg13g2_dfrbp_1\\s*$" $body]} {
-            set separator .
-        } elseif {[regexp -nocase "\\m${flop}_net5\\M" $body]} {
-            set separator _
-        } else {
-            sim::fail "the pfd netlist has neither the flip-flop $flop nor its inner net ${flop}_net5"
-        }
-        lappend nodes "v($instance.$flop${separator}net5)=0" "v($instance.$flop${separator}net2)={vdd}"
+        lappend nodes "v($instance.[sim::inner_net pfd $flop net5])=0" "v($instance.[sim::inner_net pfd $flop net2])={vdd}"
     }
     return ".ic [join $nodes " "]"
 }
