@@ -1091,6 +1091,7 @@ set settle_error 150e-12
 set settle_cycles 600
 set settle_hold 20
 set settle_chunk_points 6000
+set settle_drift_mv 0.05
 
 # Frequency points of the accumulator on the band's code, sorted by vctrl
 # The two lock-point runs give the gain around lock. The preset's own run is
@@ -1238,7 +1239,15 @@ if {$stage eq "settle"} {
                 [expr {int([sim::value $values settle_run_cycles])}] [sim::value $values settle_final_error_ps] \
                 [sim::value $values settle_final_vctrl_v] [expr {int([sim::value $values settle_held_cycles])}]]
             flush stdout
+
+            # Stop once settled, locked or not: a loop that has settled
+            # outside the hold window stays there
             if {[sim::value $values settle_locked] == 1} {
+                break
+            }
+            if {[sim::value $values settle_held_cycles] >= $settle_hold
+                    && abs([sim::value $values settle_vzero_drift_mv]) <= $settle_drift_mv} {
+                puts "settling: settled outside the hold window"
                 break
             }
         }
