@@ -54,8 +54,18 @@ layout-plots: layout python
 unit: python
 	python3 -m pytest -v tests
 
+# Run every configuration at once, since the drawn blocks' run is short
+# beside the loop's, then print each log in turn
 signoff: cells layout python
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/signoff
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); rm -f build/signoff/$$name.status; echo "signoff run $$config"; \
+	  ( signoff run $$config >build/signoff/$$name.run.log 2>&1; echo $$? >build/signoff/$$name.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/signoff/$$name.run.log; \
+	  test "$$(cat build/signoff/$$name.status 2>/dev/null)" = 0 || { echo "signoff run $$config failed"; status=1; }; \
+	done; exit $$status
 
 test: cells unit signoff
 
