@@ -2,7 +2,7 @@
 
 source [file join [file dirname [info script]] lib sim.tcl]
 source [file join [file dirname [info script]] pump_fixture.tcl]
-sim::setup $argv {--cycles 28}
+sim::setup $argv {--cycles 48}
 
 # The high band's pump code, and the filter started at the offset's vctrl
 set code 1
@@ -20,7 +20,8 @@ set half [expr {$vdd / 2}]
 # cycle into the filter is zero. A loop settles exactly there, because any
 # other error moves vzero every cycle and with it the oscillator's phase.
 # Two copies run at errors either side of zero until the dummy node and the
-# replica have settled (about 25 cycles at slow from the operating point),
+# replica have settled (about 45 cycles at slow on the drawn pump, whose
+# dummy node creeps by 0.4 ps of offset a cycle at 28 cycles),
 # and the zero lies on the line through their mean charges over the last
 # two cycles, which also cancels the halvers' even-odd pattern. The same
 # line four cycles earlier shows what settling is left.

@@ -312,6 +312,12 @@ C {lab_pin.sym} 3820 1130 0 1 {name=l192 lab=sn}
 C {lab_pin.sym} 3780 1100 0 0 {name=l193 lab=dn_b}
 C {lab_pin.sym} 3820 1100 0 1 {name=l194 lab=vss}
 T {dummy side, matches the output side} 3860 1140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4100 1100 0 0 {name=MNSC l=0.13u w=19u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4120 1070 0 1 {name=l401 lab=vctrl}
+C {lab_pin.sym} 4120 1130 0 1 {name=l402 lab=vctrl}
+C {lab_pin.sym} 4080 1100 0 0 {name=l403 lab=dn_b}
+C {lab_pin.sym} 4120 1100 0 1 {name=l404 lab=vss}
+T {cancels the output switch's charge on vctrl, gate on dn_b, drain and source shorted; 19 um centres the drawn offset at code 1 over the corners (20 um gave +1.5, -6.2 and -2.5 ps at typ, slow and fast)} 4160 1140 0 0 0.15 0.15 {}
 T {current code, gated by loop_open} -400 1500 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -300 1650 0 0 {name=xlo VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -340 1650 0 0 {name=l199 lab=loop_open}

@@ -739,6 +739,65 @@ Offset with the matched drivers
    by 0.27 fC a cycle for each millivolt of vdum error and vdum sits 2 to
    9 mV from vctrl over 0.3 to 0.9 V.
 
+Offset bench
+   The offset bench (``benches/offset.tcl``) reads the offset as the loop
+   sees it: the error at the detector inputs at which the net charge of a
+   cycle into the loop filter is zero, with vctrl started at 0.6 V, the pump
+   at code 1 and the dummy node settled. Any other error moves vzero every
+   cycle, so the loop can settle only there. Two copies at −15 and +15 ps
+   give the zero, and the same line four cycles earlier gives the drift that
+   is left. The bench fails when that drift is over 1 ps.
+Pump bench against the detector run
+   The 12 to 16 ps between the two came from three things, found in runs of
+   the offset deck on the schematic. The pump bench read its errors before
+   the kit buffers, which delay fb more than ref by 17, 28 and 9 ps at typ,
+   slow and fast. A held vctrl puts the zero 4 to 5 ps below the filter's,
+   because the filter lets vctrl move with each pulse while the dummy node
+   cannot follow. The slow lock point (0.635 V) costs a further 3 ps.
+Schematic attempts at code 1
+   These ran on the schematic offset bench (design runs, slow / typ /
+   fast). vdum driven exactly from vctrl, a diagnostic only, gave +7.4 /
+   +9.3 / +9.0 ps against −7.5 / +1.8 / +4.6 ps, so the spread over the
+   corners had been the dummy buffer's error. Every buffer device four times
+   held vdum within 0.5 mV and gave +9.2 / +10.4 / +8.4 ps. An inv_4 beside
+   the inv_1 on up_b with 18 µm PMOS steering switches then gave −3.1 /
+   +1.6 / +1.9 ps, but code 0 stayed at +10.4 / +10.1 / +6.8 ps. A net
+   charge of about 3 fC a cycle on the dn side moved both codes together
+   under every switch and driver change tried, and its source was not found.
+Offset of the drawn blocks
+   The first drawn cells gave +32.3, +29.8 and +35.0 ps at typ, slow and
+   fast (offset bench, extracted), against +1.8, −7.5 and +4.6 ps on their
+   schematics. Runs of one cycle at typ on copies of the extracted netlist,
+   each with one set of capacitors removed, put about 14 ps of that on the
+   wiring of the steering nodes (sp 233 fF, sn 152 fF) and about 9 ps on the
+   detector's wiring, which is lighter than the 5 fF a net that the
+   schematic had carried. The wiring on vctrl had no effect.
+Charge-cancelling switch on vctrl
+   An NMOS with drain and source on vctrl and its gate on dn_b, which falls
+   as dn rises, moved the extracted offset by −17 to −21 ps at 10 µm at all
+   three corners (single-cycle runs), and 20 µm gave +1.5, −6.2 and −2.5 ps
+   in the offset bench. A PMOS partner on up made it worse (+44 ps at typ).
+   With the drawn pump the buffer's own error helps: four times the buffer
+   held vdum 3 mV below vctrl and gave +19.2, +29.3 and +7.0 ps, and twice
+   the buffer gave +12.9, +17.5 and +3.7 ps, so the buffer stays as it was.
+   The kept size, 19 µm, gives +4.08, −4.82 and +0.35 ps at typ, slow and
+   fast (signoff run of the drawn blocks, extracted). Its margin at slow is
+   0.2 ps.
+Other drawn attempts
+   The sizes of the schematic attempts above, drawn and extracted, gave
+   +35.1, +37.6 and +30.8 ps. A buf_1 on dn with 24 µm PMOS and 16 µm NMOS
+   steering switches gave −1.6, −9.7 and +8.0 ps, and the same with an inv_2
+   and an inv_1 on up_b and 30 µm PMOS switches +3.3, −1.0 and +11.4 ps, with
+   the mismatch times the reset pulse grown to 4.6 ps at slow. Switch widths
+   move every corner by about the same amount, so they could not close the
+   12 ps between slow and fast, and these were not kept. Removing the up
+   side's 34 ps break-before-make gap raised the offset by 54 ps at fast,
+   which shows that the charge the sources store on sp and sn while both
+   switches of a side are off reaches the output in full.
+Offset bench length
+   With the drawn pump the dummy node at slow still moved the offset by
+   1.7 ps over the last four of 28 cycles. It settles by 48 cycles (0.25 ps
+   over four cycles at 52), so the bench runs 48.
 Phase window
    The lock_window cell samples each side's switch gate with the other side's
    gate delayed by the window, in a kit flip-flop that holds its own set state

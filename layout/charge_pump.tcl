@@ -313,6 +313,7 @@ set nswitch [list \
     XMNSDb $wsw $nsw_l $nhalf dn_b vdum sn \
     XMNSWb $wsw $nsw_l $nhalf dn vctrl sn \
     XMNSX2 $wsw $nsw_l 1 vss vss vss \
+    XMNSC 4.75 $nsw_l 4 dn_b vctrl vctrl \
     XMNRS 4 0.13 1 vdd vrep snr]
 set xend [devrow $nswitch sg13_lv_nmos n [expr {$ynb - 2.0}] $xextra ngb nsd]
 set xend [devrow $nfoot sg13_lv_nmos s [expr {$yna + 2.0}] $xend nga nsd]
