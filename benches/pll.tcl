@@ -909,12 +909,14 @@ proc python_step {what args} {
 # integrator of the measured gain at the lock point stands in for the
 # oscillator and divider. The filter's integral node is first held at the
 # lock point while a servo moves the integrator's phase by the pump's own
-# charge, so the pump's dummy node settles (about 25 cycles at slow) at the
-# loop's static offset without the loop's slow type-II settling. vctrl
+# charge, so the pump's dummy node settles at the loop's static offset
+# without the loop's slow type-II settling. On the drawn pump the dummy
+# node at slow still moved the phase by 4 to 6 ps over the last four of 28
+# held cycles, so the hold lasts 56. vctrl
 # stays free with its ripple, because a held vctrl gave an offset 4 ps from
 # the free loop's. The hold is then released, and vctrl is read over a
 # whole, even number of reference cycles after a lead-in.
-set spur_hold_cycles 28
+set spur_hold_cycles 56
 set spur_lead_in_cycles 2
 set spur_window_cycles 12
 set spur_servo_step 0.5

@@ -1587,6 +1587,43 @@ Inner nets after extraction
    the kit's library after the netlist, where ngspice keeps the first
    definition of each cell.
 
+Loop on the drawn blocks
+------------------------
+
+These notes come from the CI script's signoff run of commit f678e8d, the
+first with the PFD and pump extracted in every loop bench.
+
+Step outside the hold window at typ
+   The loop bench steps the reference from the offset of its detector run,
+   which holds vctrl at the lock point. On the drawn blocks that offset is
+   +12.2, −8.4 and +10.0 ps, 8 to 12 ps from where the loop settles (+0.04
+   and +5.6 ps at typ and fast), where it had been 4 ps on the schematics.
+   At typ the first error after the step is therefore 32.0 ps, outside the
+   30 ps hold window, and the row counts no held cycle although the loop
+   settles with no count error. The fix is a detector run into the filter,
+   as the offset bench makes, and it is not yet built.
+Drift at slow
+   At slow the error rises from 11.7 to 21.0 ps over the 40 cycles, because
+   the pump starts from the state of a 28-cycle detector run whose dummy
+   node has not settled on the drawn pump (see Offset bench length).
+Spur bench settling
+   Every spur sample failed the bench's own check, a phase error that moves
+   by under 2 ps over the measured window: it moved by 5.7 to 8.5 ps, because
+   28 held cycles left the dummy node moving at slow. The hold is now 56
+   cycles.
+Bench times
+   The extracted blocks made the loop bench 1688 to 1860 s a corner, against
+   1059 to 1189 s on the schematics, and the model bench about 1070 s, so the
+   model bench timed out at typ after 18 minutes. The time-outs are now 47
+   minutes for the loop bench and 30 for the model bench. The whole script
+   took 2663 s.
+Settling outside the hold window
+   The first settle runs on the drawn blocks, before the charge-cancelling
+   switch, settled at +35 and +32 ps at typ and fast, outside the 30 ps hold
+   window, and ran on towards their 600-cycle limit and a time-out. The
+   bench now stops once the error and vctrl have held for 20 cycles, and
+   reports lock only within the window.
+
 Benches
 -------
 

@@ -135,8 +135,12 @@ this repository yet, and where.
      - serious
      - The spur bench uses the PFD and pump netlists extracted in the same CI
        run, with 10 mismatch samples, and fails if they are missing.
-     - The spur bench and the layouts are not built, so reference_spur stays
-       pending with this rule.
+     - The spur bench runs the PFD and pump as extracted in the same run,
+       with ten mismatch samples at slow, and fails when either is still a
+       schematic (a unit test covers the check). In the CI run of commit
+       f678e8d the samples gave −47.7 to −49.4 dBc, but every sample failed
+       the bench's settling check, so the row was not met there. The bench
+       now holds the loop for 56 cycles, and it has not yet run in CI.
    * - S3
      - The agreement test passes a model whose loop gain is 50% high. With
        the filter zero at 3.46 Mrad/s and loop gains of 13.8 and 9.2 Mrad/s
@@ -191,26 +195,24 @@ is from the schematic.
        switch, every current group has its own header and footer, the
        replica runs at the main switches' density, and both detector inputs
        pass through matched kit buffers in the PLL level.
-     - Pump bench with 24 settled cycles into the filter at vctrl 0.6 V
-       (signoff sim, this release's cells): code 0 −8.46 and −25.52 ps,
-       code 1 −14.95 and −32.18 ps at typ and slow; mismatch times reset
-       pulse 0.20 ps at code 0; loop-open leakage at fast-hot 0.30 µA (was
-       6.5 µA). The loop bench's detector run gives code 1 −2.55, −15.98
-       and −1.06 ps at the lock points (typ, slow, fast), and the loop
-       settles at +1.59, −15.91 and +0.16 ps, so the two benches differ by
-       12 to 16 ps and the offset at slow is open. Row lock_correction is
-       missed at every corner, because the leading switch's gate charge
-       (about 7 fC) moves vctrl the wrong way before the pump's current does
-       (design notes). Open, with three recorded attempts.
+     - The offset bench on the drawn PFD and pump (extracted) gives +4.08,
+       −4.82 and +0.35 ps at code 1 and vctrl 0.6 V at typ, slow and fast,
+       and row static_offset passes in ``signoff/pfd_pump.toml`` (CI run of
+       commit f678e8d). A 19 µm NMOS on vctrl gated by dn_b takes back the
+       output switch's charge (design notes). Code 0 has not been run on the
+       drawn blocks. Row lock_correction is missed at every corner, because
+       the leading switch's gate charge moves vctrl the wrong way before the
+       pump's current does. Open, with three recorded attempts.
    * - L3
      - The fb clock halver's changing input load put a 1.2 to 1.3 ps
        even-odd pattern on the detector's fb edge.
      - minor
      - A kit buffer inside clock_halver drives its TSPC stage.
      - Divider bench isolation run: 0.000 ps between the halver's states.
-       Loop bench, even-odd difference of the last ten cycles: −0.03,
-       −0.15 and −0.10 ps at typ, slow and fast (signoff sim runs of this
-       release).
+       Loop bench, even-odd difference of the last ten cycles: −0.13,
+       −0.46 and −0.12 ps at typ, slow and fast (CI run of commit f678e8d,
+       extracted PFD and pump). The spur bench prints the 125 MHz spur:
+       −93.7 to −96.1 dBc over ten samples at slow in that run.
    * - L4
      - The 40-cycle run started disturbed, 113 ps from lock at the first
        edge pair and 2.6 mV of vctrl − vzero at the step.
