@@ -597,8 +597,9 @@ corner, with every block on transistors, the PFD and the charge pump as
 their extracted layouts, and the phase-domain model fed by the block
 measurements of the same run. That run failed (``SIGNOFF FAIL``, 2663 s):
 the model bench timed out at typ, which left the typ model figures out, and
-the spur bench's settling check failed on every sample. Both benches have
-been changed since, and the whole CI script has not been run again. The
+the spur bench's settling check failed on every sample. The model bench's
+time-out and the spur bench's hold have been changed since, and the whole
+CI script has not been run again. The
 figures below are those that the run printed.
 
 .. list-table::
@@ -697,7 +698,9 @@ corner, and the model settles within 16% of it.
 The spur figures are those of the failed spur run. Each sample had settled
 its phase error only to within 5.7 to 8.5 ps over the measured window, more
 than the bench's 2 ps, because the pump's dummy node at slow still moved
-after 28 held cycles. The bench now holds 56 cycles.
+after 28 held cycles. With 56 held cycles two samples still moved by 4.9
+and 5.3 ps after the release, because the held offset lies about 13 ps from
+the free loop's, so the reference spur row is open with these figures.
 
 The step comparison starts from the static offset of a detector run with
 vctrl held at the lock point. On the drawn blocks that offset lies 8 to

@@ -1609,8 +1609,13 @@ Drift at slow
 Spur bench settling
    Every spur sample failed the bench's own check, a phase error that moves
    by under 2 ps over the measured window: it moved by 5.7 to 8.5 ps, because
-   28 held cycles left the dummy node moving at slow. The hold is now 56
-   cycles.
+   28 held cycles left the dummy node moving at slow. With 56 held cycles
+   the held state settled to within 0.9 ps over its last four cycles, but
+   two samples (``signoff sim``, slow) still moved by 4.9 and 5.3 ps after
+   the release, because the held offset lies about 13 ps from the free
+   loop's (−17.9 against −5.2 ps in the first sample). The hold stays at 56
+   cycles, and the release must start from the free loop's offset. The row
+   stays open.
 Bench times
    The extracted blocks made the loop bench 1688 to 1860 s a corner, against
    1059 to 1189 s on the schematics, and the model bench about 1070 s, so the

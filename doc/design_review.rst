@@ -139,8 +139,9 @@ this repository yet, and where.
        with ten mismatch samples at slow, and fails when either is still a
        schematic (a unit test covers the check). In the CI run of commit
        f678e8d the samples gave −47.7 to −49.4 dBc, but every sample failed
-       the bench's settling check, so the row was not met there. The bench
-       now holds the loop for 56 cycles, and it has not yet run in CI.
+       the bench's settling check, so the row was not met there. With the
+       hold lengthened to 56 cycles two samples still failed it (4.9 and
+       5.3 ps), and the row is open.
    * - S3
      - The agreement test passes a model whose loop gain is 50% high. With
        the filter zero at 3.46 Mrad/s and loop gains of 13.8 and 9.2 Mrad/s

@@ -2,7 +2,7 @@
 
 Leeward-Tank is the transmit clock of a serial-link PHY on IHP SG13G2. It is one integer-N charge-pump PLL that multiplies a 250 MHz reference by 16 or 30, to give 4.0 GHz or 7.5 GHz from a single LC oscillator, at 1.2 V ±5% and −40 to 125 °C. The oscillator has a switchless fourth-order resonator: two coil sections coupled through cap_cmim capacitors, whose two resonant modes are the two bands. You choose the band by enabling one of two cross-coupled NMOS negative-Gm stages, so no switch sits in the tank.
 
-This release calibrates itself and draws its PFD and charge pump. The control logic searches the bank code, closes the loop and judges lock, and the phase-domain model gives the bandwidth, phase margin and lock time of both bands. The PFD and pump are drawn in Magic, pass DRC and LVS, meet the ±5 ps static offset on their extracted netlists at every corner, and are simulated extracted in every loop bench. On them the loop settles from the preset at every corner, and the reference spur at slow lies near −48 dBc. The last CI run of the whole script failed and took 2663 s, against the 30 minutes aimed at: the model bench timed out at typ, the spur bench's settling check failed, and the 20 ps step at typ starts outside the 30 ps hold window (see [Results](#results)). The jitter estimate, the logic's flow and three planted faults are not built (see [Open items](#open-items)).
+This release calibrates itself and draws its PFD and charge pump. The control logic searches the bank code, closes the loop and judges lock, and the phase-domain model gives the bandwidth, phase margin and lock time of both bands. The PFD and pump are drawn in Magic, pass DRC and LVS, meet the ±5 ps static offset on their extracted netlists at every corner, and are simulated extracted in every loop bench. On them the loop settles from the preset at every corner, and the reference spur at slow lies near −48 dBc, although the spur bench's own settling check still fails. The last CI run of the whole script failed and took 2663 s, against the 30 minutes aimed at: the model bench timed out at typ, the spur bench's settling check failed, and the 20 ps step at typ starts outside the 30 ps hold window (see [Results](#results)). The jitter estimate, the logic's flow and three planted faults are not built (see [Open items](#open-items)).
 
 ## Block diagram
 
