@@ -596,7 +596,9 @@ CI script's ``signoff run`` on a clean clone of commit f678e8d, at each
 corner, with every block on transistors, the PFD and the charge pump as
 their extracted layouts, and the phase-domain model fed by the block
 measurements of the same run. That run failed (``SIGNOFF FAIL``, 2663 s):
-the model bench timed out at typ, which left the typ model figures out, and
+the model bench timed out at typ after 18 minutes, so its typ figures come
+from a ``signoff sim`` run of the model bench at typ on commit 53204c2, which
+took 1132 s alone on the machine, and
 the spur bench's settling check failed on every sample. The model bench's
 time-out and the spur bench's hold have been changed since, and the whole
 CI script has not been run again. The
@@ -616,17 +618,17 @@ figures below are those that the run printed.
      - 16
      - schematic
    * - Bandwidth (open-loop crossover), low / high (MHz)
-     - timed out
+     - 2.96 / 2.80 (signoff sim)
      - 2.49 / 2.35
      - 3.06 / 2.96
      - model
    * - Phase margin with the sampling delay, low / high (°)
-     - timed out
+     - 64.5 / 64.5 (signoff sim)
      - 65.8 / 66.1
      - 63.4 / 63.3
      - model
    * - Lock time from a preset bank code (µs)
-     - timed out
+     - 3.096 (signoff sim)
      - 3.096
      - 3.096
      - model

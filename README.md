@@ -24,7 +24,7 @@ This release calibrates itself and draws its PFD and charge pump. The control lo
 
 ## Results
 
-Every figure below comes from ngspice or from the phase-domain model, from the bench named beside it, at the corners of the locked limits: typ (tt, 1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C). The oscillator, divider, start-up and output figures are from schematics, and every loop figure is from the extracted PFD and pump with the other blocks as schematics. The loop figures come from the CI script's `signoff run` on a clean clone of commit f678e8d, which failed (SIGNOFF FAIL, 2663 s); `signoff/pfd_pump.toml` passed in the same run (SIGNOFF PASS). The oscillator, divider and logic rows of that run equal those of the earlier runs. Rows that are not met stand in `signoff/pending`.
+Every figure below comes from ngspice or from the phase-domain model, from the bench named beside it, at the corners of the locked limits: typ (tt, 1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C). The oscillator, divider, start-up and output figures are from schematics, and every loop figure is from the extracted PFD and pump with the other blocks as schematics. The loop figures come from the CI script's `signoff run` on a clean clone of commit f678e8d, which failed (SIGNOFF FAIL, 2663 s); `signoff/pfd_pump.toml` passed in the same run (SIGNOFF PASS). The oscillator, divider and logic rows of that run equal those of the earlier runs. The model bench timed out at typ in that run, so its typ figures come from a `signoff sim` run of the model bench at typ on commit 53204c2 (1132 s). Rows that are not met stand in `signoff/pending`.
 
 | Row | Limit | typ | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -36,9 +36,9 @@ Every figure below comes from ngspice or from the phase-domain model, from the b
 | Correction with the right sign | 1 | 0 | 0 | 0 | loop bench, extracted |
 | Power at 7.5 GHz, output buffer included | 30 mW or less at typ | 12.2 mW | 11.0 mW | 14.6 mW | loop bench, extracted |
 | Model against the transistors on the step | 20% or less | 49.4% | 57.7% | 64.1% | loop bench, extracted and model |
-| Bandwidth (crossover), low / high band | 2 to 5 MHz | timed out | 2.49 / 2.35 | 3.06 / 2.96 | model bench, model |
-| Phase margin, low / high band | 55° or more | timed out | 65.8 / 66.1° | 63.4 / 63.3° | model bench, model |
-| Lock time from a preset bank code | 4 µs or less | timed out | 3.096 µs | 3.096 µs | model bench, model |
+| Bandwidth (crossover), low / high band | 2 to 5 MHz | 2.96 / 2.80 (signoff sim) | 2.49 / 2.35 | 3.06 / 2.96 | model bench, model |
+| Phase margin, low / high band | 55° or more | 64.5 / 64.5° (signoff sim) | 65.8 / 66.1° | 63.4 / 63.3° | model bench, model |
+| Lock time from a preset bank code | 4 µs or less | 3.096 µs (signoff sim) | 3.096 µs | 3.096 µs | model bench, model |
 | Low band covers 3.900 to 4.100 GHz (MHz) | covered | 3689 to 4491 | 3669 to 4513 | 3702 to 4440 | oscillator bench, schematic |
 | High band covers 7.3125 to 7.6875 GHz (MHz) | covered | 7005 to 8121 | 6944 to 8108 | 7027 to 8060 | oscillator bench, schematic |
 | Overlap of neighbouring codes, low / high | 0.4% or more | 4.77 / 3.33% | 4.16 / 2.96% | 4.95 / 3.27% | oscillator bench, schematic |
