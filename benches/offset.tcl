@@ -118,15 +118,7 @@ $includes
 [pump_supplies $code]
 [pump_copy lead {0 0 0} $vctrl]
 [deck_end [expr {1e-9 + 3 * $period}] $measures]"
-set values [sim::values [sim::run offset_lead $deck]]
-set lead 0.0
-foreach count {1 2} {
-    set lead [expr {$lead + 0.5 * ([sim::value $values fb$count] - [sim::value $values ref$count])}]
-}
-if {$lead < 0 || $lead > 0.5 * $period} {
-    sim::fail "the feedback path's lead, [format %.1f [expr {$lead * 1e12}]] ps, is outside 0 to half a period"
-}
-sim::figure feedback_lead_ps [expr {$lead * 1e12}] %.1f
+set lead [sim::feedback_lead [sim::values [sim::run offset_lead $deck]] $period]
 
 # Run both probe copies until the pump has settled
 set copies {}

@@ -626,16 +626,7 @@ proc path_lead {band vctrl} {
     }
     set stop [expr {[lindex $edges end] + $reference_period - 1e-9}]
     append deck [detector_deck_end $stop $measures]
-    set values [sim::values [sim::run lead $deck]]
-    set lead 0.0
-    foreach count {1 2} {
-        set lead [expr {$lead + 0.5 * ([sim::value $values fb$count] - [sim::value $values ref$count])}]
-    }
-    if {$lead < 0 || $lead > 0.5 * $reference_period} {
-        sim::fail "the feedback path's delay over the reference path's, [format %.1f [expr {$lead * 1e12}]] ps, is outside 0 to half a reference period"
-    }
-    sim::figure feedback_lead_ps [expr {$lead * 1e12}] %.1f
-    return $lead
+    return [sim::feedback_lead [sim::values [sim::run lead $deck]] $reference_period]
 }
 
 # Settled static offset of the phase detector and pump at each band's lock point

@@ -358,3 +358,18 @@ proc sim::inner_net {block instance net} {
     }
     sim::fail "no net $net of $instance in the $block subcircuit"
 }
+
+# Lead of the feedback source that brings both edges to the phase detector
+# together, from the measures ref1, ref2, fb1 and fb2 of two cycles, whose
+# mean cancels the halvers' even-odd pattern
+proc sim::feedback_lead {values period} {
+    set lead 0.0
+    foreach count {1 2} {
+        set lead [expr {$lead + 0.5 * ([sim::value $values fb$count] - [sim::value $values ref$count])}]
+    }
+    if {$lead < 0 || $lead > 0.5 * $period} {
+        sim::fail "the feedback path's delay over the reference path's, [format %.1f [expr {$lead * 1e12}]] ps, is outside 0 to half a reference period"
+    }
+    sim::figure feedback_lead_ps [expr {$lead * 1e12}] %.1f
+    return $lead
+}
