@@ -2,361 +2,639 @@
 
 source [file join [file dirname [info script]] lib sim.tcl]
 source [file join [file dirname [info script]] pump_fixture.tcl]
-sim::setup $argv {--cycles 24}
+sim::setup $argv {--settle 2}
 
-# The loop runs the low band at code 0 and the high band at code 1
-set default_code 0
-set high_code 1
-set sweep_points 13
-
-# Pump with bench sources on every input, vctrl held by a source
-set pump_sources {
-vdd vdd 0 {vdd}
-vddcp vddcp 0 {vdd}
-iref vddcp iref 20u
-vup up 0 0
-vupb up_b 0 {vdd}
-vdn dn 0 0
-vdnb dn_b 0 {vdd}
-vlo loop_open 0 0
-vc2 icp2 0 0
-vc1 icp1 0 0
-vc0 icp0 0 0
-vctrl vctrl 0 dc 0.6 ac 1
-xcp up up_b dn dn_b vctrl icp2 icp1 icp0 loop_open iref vddcp 0 charge_pump
+# The loop runs the low band (4.0 GHz) at code 0 and the high band (7.5 GHz)
+# at code 1. vctrl is read through a mean over half an oscillator period.
+set codes {0 1}
+set half_period {0 125 1 66.7}
+set levels {0.3 0.6 0.9}
+set period 4e-9
+set first_edge 2e-9
+set ramp 40e-12
+set step 20e-12
+set gain_step 10e-12
+set held 3
+set settle [sim::option --settle]
+if {![string is integer -strict $settle] || $settle < 1} {
+    sim::fail "--settle must be a whole number of cycles, at least 1"
+}
+set vdd [sim::vdd]
+if {[info exists ::env(PYTHONPATH)] && $::env(PYTHONPATH) ne ""} {
+    set ::env(PYTHONPATH) "$sim::root:$::env(PYTHONPATH)"
+} else {
+    set ::env(PYTHONPATH) $sim::root
 }
 
-# Build the control lines of the DC sweeps, two plots a code
-proc sweep_control {} {
+set includes "[sim::includes stdcells]
+[fixture_includes {loop_filter bias lock_window clock_halver}]
+.include \"[file join $sim::root spice pump_fixture.spice]\""
+
+# Find the pump's inner nets by the names both its schematic and its drawn
+# netlist give them
+set pump_body [subckt_text [sim::read $sim::netlist] charge_pump]
+if {$pump_body eq ""} {
+    sim::fail "the netlist has no charge_pump subcircuit"
+}
+foreach net {sp sn vdum vrep vbp} {
+    if {![regexp -nocase "\[\\s\]$net\[\\s\]" $pump_body]} {
+        sim::fail "the charge_pump netlist has no net $net"
+    }
+}
+
+proc tag {code level} {
+    return c${code}v[string map {. {}} [format %.1f $level]]
+}
+
+proc nano {seconds} {
+    return [format %.6gn [expr {$seconds * 1e9}]]
+}
+
+proc pico {seconds} {
+    return [format %.1fp [expr {round($seconds * 1e13) / 10.0}]]
+}
+
+proc python {what args} {
+    puts "running $what"
+    flush stdout
+    if {[catch {exec -ignorestderr python3 -m model.pump {*}$args 2>@1} output]} {
+        sim::fail "$what failed: $output"
+    }
+    return [sim::values $output]
+}
+
+# Code bits as source lines, one node set for each code
+proc code_sources {} {
+    global codes
     set lines {}
-    lappend lines "op" "let vsup = v(vdd)" "set supply = \$&vsup" \
-        "let pump_power_uw = -1e6 * vddcp#branch * vsup" "set pump_power = \$&pump_power_uw"
-    lappend lines "ac lin 1 1meg 1meg" \
-        "let vctrl_cap_ff = abs(imag(vctrl#branch)) / (2 * pi * 1e6) * 1e15" "set vctrl_cap = \$&vctrl_cap_ff"
-    set prints {}
-    set plot 0
-    for {set code 0} {$code < 8} {incr code} {
-        foreach bit {0 1 2} {
-            if {($code >> $bit) & 1} {
-                lappend lines "alter vc$bit dc = \$supply"
-            } else {
-                lappend lines "alter vc$bit dc = 0"
-            }
+    foreach code $codes {
+        foreach bit {2 1 0} {
+            lappend lines "vicp${bit}_c$code icp${bit}_c$code 0 [expr {($code >> $bit) & 1 ? "{vdd}" : 0}]"
         }
-
-        # Sweep with up on, then with dn on
-        lappend lines "alter vup dc = \$supply" "alter vupb dc = 0" "alter vdn dc = 0" "alter vdnb dc = \$supply"
-        lappend lines "dc vctrl 0.3 0.9 0.05"
-        lappend lines "alter vup dc = 0" "alter vupb dc = \$supply" "alter vdn dc = \$supply" "alter vdnb dc = 0"
-        lappend lines "dc vctrl 0.3 0.9 0.05"
-        set up_plot dc[incr plot]
-        set dn_plot dc[incr plot]
-        lappend lines "let iup = 1e6 * $up_plot.vctrl#branch" "let idn = -1e6 * $dn_plot.vctrl#branch" \
-            "let mismatch = 200 * (iup - idn) / (iup + idn)"
-        lappend lines "let mismatch_c$code = vecmax(abs(mismatch))" \
-            "let iup_mid_c$code = iup\[6\]" "let idn_mid_c$code = idn\[6\]" \
-            "let iup_low_c$code = iup\[0\]" "let iup_high_c$code = iup\[12\]" \
-            "let idn_low_c$code = idn\[0\]" "let idn_high_c$code = idn\[12\]"
-        lappend prints "setplot $dn_plot" \
-            "print mismatch_c$code iup_mid_c$code idn_mid_c$code iup_low_c$code iup_high_c$code idn_low_c$code idn_high_c$code"
     }
-
-    # Loop filter values from one frequency
-    lappend lines "ac lin 1 10meg 10meg" \
-        "let z_current = vfilter#branch" \
-        "let z_node = v(xlf.vzero)" \
-        "let omega = 2 * pi * 10e6" \
-        "let filter_r = real(1 - z_node) / real(-z_current)" \
-        "let filter_c2 = (imag(-z_current) + imag(z_node) / filter_r) / omega" \
-        "let filter_c1 = imag((1 - z_node) / z_node) / (filter_r * omega)" \
-        "let filter_r_kohm = filter_r / 1e3" \
-        "let filter_c1_pf = filter_c1 * 1e12" \
-        "let filter_c2_pf = filter_c2 * 1e12"
-    foreach name {filter_r_kohm filter_c1_pf filter_c2_pf} {
-        lappend lines "set $name = \$&$name"
-    }
-    foreach name {pump_power vctrl_cap filter_r_kohm filter_c1_pf filter_c2_pf} {
-        lappend prints "echo $name = \$$name"
-    }
-
-    # Print after the last analysis, so that no solver note splits a line
-    return [join [concat $lines $prints] \n]
+    return [join $lines \n]
 }
 
-set deck "* charge pump sweeps
-[sim::includes stdcells]
-$pump_sources
-* loop filter alone, for its values
+# A clock edge source: a rising edge at each parameter expression, held for
+# half the period, with the fixture's ramps
+proc edge_source {name node edges high low} {
+    set points [list "0 $low"]
+    foreach edge $edges {
+        lappend points "{$edge} $low" "{$edge+ramp} $high" "{$edge+period/2} $high" "{$edge+period/2+ramp} $low"
+    }
+    return "$name $node 0 pwl([join $points " "])"
+}
+
+# Reference edges, and the feedback edges of one copy, whose offset is the
+# parameter offset_TAG and, from cycle FROM on, also step_TAG
+proc reference_edges {cycles} {
+    set edges {}
+    for {set k 0} {$k < $cycles} {incr k} {
+        lappend edges "first_edge+$k*period"
+    }
+    return $edges
+}
+
+proc feedback_edges {tag cycles from} {
+    set edges {}
+    for {set k 0} {$k < $cycles} {incr k} {
+        lappend edges "first_edge+$k*period+offset_$tag[expr {$k >= $from ? "+step_$tag" : ""}]"
+    }
+    return $edges
+}
+
+# Sources shared by every copy of a transient deck
+proc shared_sources {cycles} {
+    return "vdd vdd 0 {vdd}
+ven en_bias 0 {vdd}
+vlo loop_open 0 0
+vclear lock_clear 0 pwl(0 {vdd} 0.5n {vdd} 0.54n 0)
+[code_sources]
+[edge_source vref ref_source [reference_edges $cycles] {{vdd}} 0]"
+}
+
+# One fixture copy with its feedback source; the feedback source is inverted,
+# as the kit inverter in the fixture turns it round
+proc fixture_copy {tag code cycles from} {
+    return "[edge_source vfb_$tag fb_source_$tag [feedback_edges $tag $cycles $from] 0 {{vdd}}]
+xfix_$tag ref_source fb_source_$tag lock_clear icp2_c$code icp1_c$code icp0_c$code loop_open en_bias
++ ref_pfd_$tag fb_pfd_$tag up_$tag up_b_$tag dn_$tag dn_b_$tag vctrl_$tag flag_$tag vdd vdd vdd vdd 0 pump_fixture"
+}
+
+# Start a copy with the filter at LEVEL and the detector as the lead run
+# left it, both flip-flops cleared
+proc copy_start {tag level} {
+    global detector_state
+    set lines [list ".ic v(vctrl_$tag)=$level v(xfix_$tag.xlf.vzero)=$level"]
+    dict for {node value} $detector_state {
+        lappend lines ".ic v(xfix_$tag.xpfd.$node)=[format %.6g $value]"
+    }
+    return [join $lines \n]
+}
+
+proc transient {stop} {
+    return "* Merge breakpoints closer than 0.1 ps; two such stopped a slow-corner run
+.option method=trap klu minbreak=0.1p
+.control
+tran 1p [nano $stop] 0 20p"
+}
+
+# DC currents, static errors and the filter
+set dc_lines {}
+set dc_prints {}
+lappend dc_lines "op" "let vsupply = v(vdd)" "set supply = \$&vsupply"
+foreach code $codes {
+    foreach bit {2 1 0} {
+        lappend dc_lines "alter vicp$bit dc = [expr {($code >> $bit) & 1 ? "\$supply" : 0}]"
+    }
+
+    # Sweep with up on, then with dn on, then idle
+    lappend dc_lines "alter vup dc = \$supply" "alter vup_b dc = 0" "dc vhold 0.3 0.9 0.05" \
+        "let iup = vhold#branch" "set iup_c$code = ( \$&iup )"
+    lappend dc_lines "alter vup dc = 0" "alter vup_b dc = \$supply" "alter vdn dc = \$supply" "alter vdn_b dc = 0" \
+        "dc vhold 0.3 0.9 0.05" "let idn = -vhold#branch" "set idn_c$code = ( \$&idn )"
+    lappend dc_lines "alter vdn dc = 0" "alter vdn_b dc = \$supply" "dc vhold 0.3 0.9 0.3" \
+        "let vdum_error = v(xcp.vdum) - v(vctrl)" "let vrep_error = v(xcp.vrep) - v(vctrl)" \
+        "set vdum_c$code = ( \$&vdum_error )" "set vrep_c$code = ( \$&vrep_error )"
+    foreach name {iup idn vdum vrep} {
+        lappend dc_prints "echo ${name}_c${code}_list = \$${name}_c$code"
+    }
+}
+lappend dc_lines "ac lin 1 10meg 10meg" \
+    "let z_current = vfilter#branch" \
+    "let z_node = v(xlf.vzero)" \
+    "let omega = 2 * pi * 10e6" \
+    "let filter_r = real(1 - z_node) / real(-z_current)" \
+    "let filter_c2 = (imag(-z_current) + imag(z_node) / filter_r) / omega" \
+    "let filter_c1 = imag((1 - z_node) / z_node) / (filter_r * omega)"
+foreach name {filter_r filter_c1 filter_c2} {
+    lappend dc_lines "set $name = \$&$name"
+    lappend dc_prints "echo $name = \$$name"
+}
+
+# The loads on vctrl, as the fixture has them
+set loads {}
+foreach line [split [sim::read [file join $sim::root spice pump_fixture.spice]] \n] {
+    if {[regexp {^(cwire_vctrl|xvco_load)\s} $line]} {
+        lappend loads [regsub -all {\mvss\M} [regsub -all {\mvctrl\M} $line filter] 0]
+    }
+}
+if {[llength $loads] != 2} {
+    sim::fail "the fixture's vctrl wire and oscillator load were not found"
+}
+
+set deck "* pump DC currents, static errors and the filter
+$includes
+
+vdd vdd 0 {vdd}
+ven en_bias 0 {vdd}
+vlo loop_open 0 0
+vup up 0 0
+vup_b up_b 0 {vdd}
+vdn dn 0 0
+vdn_b dn_b 0 {vdd}
+vicp2 icp2 0 0
+vicp1 icp1 0 0
+vicp0 icp0 0 0
+vhold vctrl 0 0.6
+xbias en_bias 0 0 0 0 iref vdd 0 bias
+xcp up up_b dn dn_b vctrl icp2 icp1 icp0 loop_open iref vdd 0 charge_pump
+
+* filter with the fixture's loads
 vfilter filter 0 dc 0 ac 1
 xlf filter 0 loop_filter
+[join $loads \n]
 
 .control
-[sweep_control]
+[join $dc_lines \n]
+[join $dc_prints \n]
 .endc
 .end
 "
-set sweep [sim::values [sim::run cp_sweeps $deck]]
+set dc_log [sim::run pump_dc $deck]
+set dc [sim::values $dc_log]
 
-# Code table at vctrl 0.6 V and the worst mismatch
-set worst 0
-for {set code 0} {$code < 8} {incr code} {
-    set up [sim::value $sweep iup_mid_c$code]
-    set dn [sim::value $sweep idn_mid_c$code]
-    sim::figure icp_code${code}_ua [expr {0.5 * ($up + $dn)}] %.1f
-    sim::figure match_code${code}_pct [sim::value $sweep mismatch_c$code] %.2f
-    set worst [expr {max($worst, [sim::value $sweep mismatch_c$code])}]
+# Lists of the sweep points, 0.3 to 0.9 V in 50 mV steps
+proc dc_list {log name count} {
+    if {![regexp -line "^\\s*${name}_list\\s*=\\s*\\(?(\[^)\]*)\\)?\\s*$" $log -> text]} {
+        sim::fail "no $name in the DC run"
+    }
+    set values [regexp -all -inline {\S+} $text]
+    if {[llength $values] != $count} {
+        sim::fail "$name has [llength $values] points, $count expected"
+    }
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            sim::fail "$name holds '$value'"
+        }
+    }
+    return $values
 }
-sim::figure match_worst_pct $worst %.2f
-sim::figure icp_up_ua [sim::value $sweep iup_mid_c$default_code] %.1f
-sim::figure icp_dn_ua [sim::value $sweep idn_mid_c$default_code] %.1f
-foreach key {iup_low iup_high idn_low idn_high} {
-    sim::figure ${key}_ua [sim::value $sweep ${key}_c$default_code] %.1f
-}
-sim::figure vctrl_cap_ff [sim::value $sweep vctrl_cap] %.1f
-sim::figure pump_power_uw [sim::value $sweep pump_power] %.1f
-sim::figure filter_r_kohm [sim::value $sweep filter_r_kohm] %.3f
-sim::figure filter_c1_pf [sim::value $sweep filter_c1_pf] %.2f
-sim::figure filter_c2_pf [sim::value $sweep filter_c2_pf] %.3f
 
-# Loop open: preset with the filter as its load, and the pump's leakage at the preset
-set deck "* charge pump with the loop open
-[sim::includes stdcells]
+set c1 [sim::value $dc filter_c1]
+set c2 [expr {[sim::value $dc filter_c2]}]
+foreach code $codes {
+    set iup [dc_list $dc_log iup_c$code 13]
+    set idn [dc_list $dc_log idn_c$code 13]
+    set vdum_static [dc_list $dc_log vdum_c$code 3]
+    set vrep_static [dc_list $dc_log vrep_c$code 3]
+    set worst 0
+    foreach up $iup dn $idn {
+        if {$up <= 0 || $dn <= 0} {
+            sim::fail "the pump's up or dn current at code $code is not positive"
+        }
+        set worst [expr {max($worst, abs($up - $dn) / (0.5 * ($up + $dn)))}]
+    }
+    foreach level $levels index {0 6 12} static {0 1 2} {
+        set up [lindex $iup $index]
+        set dn [lindex $idn $index]
+        set name [tag $code $level]
+        dict set icp $name [expr {0.5 * ($up + $dn)}]
+        sim::figure icp_up_${name}_ua [expr {$up * 1e6}] %.2f
+        sim::figure icp_dn_${name}_ua [expr {$dn * 1e6}] %.2f
+        sim::figure vdum_static_${name}_mv [expr {[lindex $vdum_static $static] * 1e3}] %.3f
+        sim::figure vrep_static_${name}_mv [expr {[lindex $vrep_static $static] * 1e3}] %.3f
+    }
+    set up [lindex $iup 6]
+    set dn [lindex $idn 6]
+    dict set mismatch $code [expr {($up - $dn) / (0.5 * ($up + $dn))}]
+    sim::figure mismatch_c${code}_pct [expr {100 * [dict get $mismatch $code]}] %.3f
+    sim::figure mismatch_range_c${code}_pct [expr {100 * $worst}] %.3f
+}
+sim::figure filter_c1_pf [expr {$c1 * 1e12}] %.3f
+sim::figure vctrl_load_pf [expr {$c2 * 1e12}] %.4f
+
+# Dummy node and replica after vctrl steps of 5 mV, with the pump idle
+set step_lines {}
+set pairs {}
+set columns {}
+foreach code $codes {
+    foreach level $levels {
+        set name [tag $code $level]
+        set high [expr {$level + 0.005}]
+        lappend step_lines "vhold_$name vctrl_$name 0 pwl(0 $level 10n $level 10.1n $high 210n $high 210.1n $level)" \
+            "xbias_$name en_bias 0 0 0 0 iref_$name vdd 0 bias" \
+            "xcp_$name 0 vdd 0 vdd vctrl_$name icp2_c$code icp1_c$code icp0_c$code loop_open iref_$name vdd 0 charge_pump"
+        lappend columns "let ${name}_vctrl = v(vctrl_$name)" "let ${name}_vdum = v(xcp_$name.vdum)" \
+            "let ${name}_vrep = v(xcp_$name.vrep)"
+        lappend pairs ${name}_vdum:${name}_vctrl ${name}_vrep:${name}_vctrl
+    }
+}
+set table [file join $sim::dir pump_step.dat]
+set names {}
+foreach line $columns {
+    lappend names [lindex $line 1]
+}
+set deck "* dummy node and replica after vctrl steps
+$includes
+
 vdd vdd 0 {vdd}
-vddo vddo 0 {vdd}
-iref vddo iref 20u
-irefu vdd irefu 20u
-irefd vdd irefd 20u
-von on 0 {vdd}
-voff off 0 0
-xopen off on off on free on on off on iref vddo 0 charge_pump
-xlf free 0 loop_filter
+ven en_bias 0 {vdd}
+vlo loop_open 0 0
+[code_sources]
+[join $step_lines \n]
 
-* leakage with up or dn asserted, vctrl held at the preset
-eup heldu 0 free 0 1
-edn heldd 0 free 0 1
-xup on off off on heldu off on on on irefu vdd 0 charge_pump
-xdn off on on off heldd off on on on irefd vdd 0 charge_pump
-
+.option method=trap klu
 .control
-op
-let preset_v = v(free)
-let open_power_uw = -1e6 * vddo#branch * v(vdd)
-let leak_up_na = 1e9 * eup#branch
-let leak_dn_na = 1e9 * edn#branch
-print preset_v open_power_uw leak_up_na leak_dn_na
-.endc
-.end
-"
-set open [sim::values [sim::run cp_open $deck]]
-sim::figure preset_v [sim::value $open preset_v] %.4f
-sim::figure open_power_uw [sim::value $open open_power_uw] %.1f
-sim::figure leak_open_na [expr {max(abs([sim::value $open leak_up_na]), abs([sim::value $open leak_dn_na]))}] %.2f
-
-# Build a transient deck of the phase detector, pump and filter
-# Positive offsets delay the feedback. The table holds the PFD inputs, the
-# output switch gates, the pump current into the filter and the dummy node.
-proc charge_deck {name offset vctrl_start code cycles} {
-    set offsets [lrepeat $cycles [expr {$offset * 1e-12}]]
-    set table [file join $sim::dir $name.dat]
-    set stop [expr {1 + 4 * $cycles}]
-    set last [expr {$stop - 8.2}]
-    return [string map [list @INCLUDES@ [sim::includes stdcells] @FIXTURE@ [pump_fixture $offsets $code $vctrl_start] \
-        @TABLE@ $table @STOP@ ${stop}n @FROM@ ${last}n @TO@ [expr {$stop - 0.2}]n] {* pump charge per cycle
-@INCLUDES@
-
-@FIXTURE@
-
-* Merge breakpoints closer than 0.1 ps; two such stopped a slow-corner run
-.option method=gear minbreak=0.1p
-.tran 1p @STOP@ 0 2p
-
-.control
-run
-meas tran pump_supply avg i(vddcp) from=@FROM@ to=@TO@
-meas tran supply_voltage avg v(vdd) from=@FROM@ to=@TO@
-meas tran vdum_max max v(xcp.vdum) from=@FROM@ to=@TO@
-meas tran vdum_min min v(xcp.vdum) from=@FROM@ to=@TO@
+tran 10p 410n 0 200p
+[join $columns \n]
 set wr_singlescale
 set wr_vecnames
-let iprobe = v(vctrl) - v(vfilter)
-let vdum_error = v(xcp.vdum) - v(vctrl)
-wrdata @TABLE@ ref fb up_b dn iprobe vdum_error
+wrdata $table [join $names " "]
 .endc
 .end
-}]
+"
+sim::run pump_step $deck
+set settling [python "the step measurement" settle --table $table --pairs [join $pairs ,] --steps 10,210]
+foreach code $codes {
+    foreach level $levels {
+        set name [tag $code $level]
+        foreach node {vdum vrep} {
+            set time [sim::value $settling ${name}_${node}_settle_ns]
+            sim::figure ${node}_settle_${name}_ns $time %.2f
+            if {![sim::value $settling ${name}_${node}_settled]} {
+                puts "$node at code $code and vctrl $level V is not within 0.1 mV 200 ns after the step, so its figure is the run's bound"
+            }
+        }
+    }
 }
 
-# Read a wrdata table into a dict of columns
-proc read_table {path} {
-    set handle [open $path r]
-    set names [regexp -all -inline {\S+} [gets $handle]]
-    set columns [dict create]
+# Feedback path's lead, and the detector's state with both flip-flops
+# cleared and both inputs low, from a short run of one copy. The fixture's
+# flip-flops are bistable, so the copies of the later runs start from this
+# state rather than from an operating point of their own.
+set cycles 3
+set stop [expr {$first_edge + ($cycles - 1) * $period + 0.85 * $period}]
+set measures {}
+foreach node {ref fb} {
+    foreach count {1 2} {
+        lappend measures "meas tran ${node}$count when v(${node}_pfd_lead)=[expr {$vdd / 2}] rise=$count from=[nano [expr {$first_edge + $period - $period / 4}]]"
+    }
+}
+set raw [file join $sim::dir pump_lead.raw]
+set deck "* feedback lead and the detector's cleared state
+$includes
+
+.param period=[nano $period] first_edge=[nano $first_edge] ramp=[pico $ramp]
+.param offset_lead=0 step_lead=0
+[shared_sources $cycles]
+[fixture_copy lead 1 $cycles $cycles]
+.ic v(vctrl_lead)=0.6 v(xfix_lead.xlf.vzero)=0.6
+
+[transient $stop]
+[join $measures \n]
+
+* Run again, keeping only the last 0.1 ns, for a small state file
+tran 1p [nano $stop] [nano [expr {$stop - 0.1e-9}]] 20p
+set filetype=ascii
+write $raw
+.endc
+.end
+"
+set lead [sim::feedback_lead [sim::values [sim::run pump_lead $deck]] $period]
+set detector_state [python "the detector state" state --raw $raw --prefix xfix_lead.xpfd.]
+
+# Static offset at each code and vctrl, first estimate
+# Four cycles at the lead's zero error give each copy's charge, and near
+# the offset the charge changes by about the DC current for each picosecond.
+set cycles 4
+set offsets_tags {}
+set text ""
+set params {}
+foreach code $codes {
+    foreach level $levels {
+        set name [tag $code $level]
+        lappend offsets_tags $name
+        lappend params "offset_$name=[pico [expr {-$lead}]]" "step_$name=0"
+        append text "[fixture_copy $name $code $cycles $cycles]\n[copy_start $name $level]\n"
+    }
+}
+set table [file join $sim::dir pump_offsets.dat]
+set columns {}
+set names {}
+foreach name $offsets_tags {
+    foreach {column vector} [list ref v(ref_pfd_$name) fb v(fb_pfd_$name) vctrl v(vctrl_$name) vzero v(xfix_$name.xlf.vzero)] {
+        lappend columns "let ${name}_$column = $vector"
+        lappend names ${name}_$column
+    }
+}
+set deck "* static offset, first estimate
+$includes
+
+.param period=[nano $period] first_edge=[nano $first_edge] ramp=[pico $ramp]
+.param [join $params " "]
+[shared_sources $cycles]
+$text
+[transient [expr {$first_edge + ($cycles - 0.5) * $period + 0.1e-9}]]
+[join $columns \n]
+set wr_singlescale
+set wr_vecnames
+wrdata $table [join $names " "]
+.endc
+.end
+"
+sim::run pump_offsets $deck
+foreach code $codes {
+    set tags {}
+    foreach level $levels {
+        lappend tags [tag $code $level]
+    }
+    set first [python "the first offset measurement at code $code" cycles --table $table --tags [join $tags ,] \
+        --vdd $vdd --c1 $c1 --c2 $c2 --period [expr {$period * 1e9}] --half [dict get $half_period $code] \
+        --cycles $cycles --first 2]
+    foreach name $tags {
+        set error 0.0
+        set charge 0.0
+        foreach k {2 3} {
+            set error [expr {$error + 0.5e-12 * [sim::value $first ${name}_error_ps_$k]}]
+            set charge [expr {$charge + 0.5e-15 * [sim::value $first ${name}_charge_fc_$k]}]
+        }
+        dict set guess $name [expr {$error - $charge / [dict get $icp $name]}]
+        dict set source_lead $name [expr {$error + $lead}]
+    }
+}
+
+# Cycles from the estimated offset
+# Every copy settles for the same cycles at the estimated offset; then the
+# step copies move their feedback edge and hold it for three cycles. The
+# equilibrium copy stays.
+set cycles [expr {$settle + $held}]
+set copies {}
+foreach code $codes {
+    foreach level $levels {
+        set steps {eq 0}
+        if {$code == 1 || $level == 0.6} {
+            lappend steps p20 $step m20 [expr {-$step}]
+        }
+        if {$level == 0.6} {
+            lappend steps p10 $gain_step m10 [expr {-$gain_step}]
+        }
+        foreach {kind size} $steps {
+            lappend copies [list [tag $code $level]$kind $code $level $kind $size]
+        }
+    }
+}
+set text ""
+set params {}
+set columns {}
+set names {}
+foreach copy $copies {
+    lassign $copy name code level kind size
+    set base [tag $code $level]
+    lappend params "offset_$name=[pico [expr {[dict get $guess $base] - [dict get $source_lead $base]}]]" "step_$name=[pico $size]"
+    append text "[fixture_copy $name $code $cycles $settle]\n[copy_start $name $level]\n"
+    set vectors [list ref v(ref_pfd_$name) fb v(fb_pfd_$name) vctrl v(vctrl_$name) vzero v(xfix_$name.xlf.vzero)]
+    if {$kind eq "eq"} {
+        lappend vectors upb v(up_b_$name) dn v(dn_$name) sp v(xfix_$name.xcp.sp) sn v(xfix_$name.xcp.sn) \
+            vdum v(xfix_$name.xcp.vdum)
+    }
+    foreach {column vector} $vectors {
+        lappend columns "let ${name}_$column = $vector"
+        lappend names ${name}_$column
+    }
+}
+set table [file join $sim::dir pump_cycles.dat]
+set deck "* pump cycles about the static offset
+$includes
+
+.param period=[nano $period] first_edge=[nano $first_edge] ramp=[pico $ramp]
+.param [join $params "\n.param "]
+[shared_sources $cycles]
+$text
+[transient [expr {$first_edge + ($cycles - 0.5) * $period + 0.1e-9}]]
+[join $columns \n]
+set wr_singlescale
+set wr_vecnames
+wrdata $table [join $names " "]
+.endc
+.end
+"
+sim::run pump_cycles $deck
+set figures [dict create]
+foreach code $codes {
+    set tags {}
+    set detail {}
+    foreach copy $copies {
+        lassign $copy name copy_code - kind
+        if {$copy_code == $code} {
+            lappend tags $name
+            if {$kind eq "eq"} {
+                lappend detail $name
+            }
+        }
+    }
+    set figures [dict merge $figures [python "the cycle measurement at code $code" cycles --table $table \
+        --tags [join $tags ,] --detail [join $detail ,] --vdd $vdd --c1 $c1 --c2 $c2 \
+        --period [expr {$period * 1e9}] --half [dict get $half_period $code] --cycles $cycles \
+        --first $settle --step-cycle $settle]]
+}
+
+# Mean error and charge of a copy over the first two step cycles, which
+# cancels the halvers' even-odd pattern
+proc pair_point {name} {
+    global figures settle
+    set error 0.0
+    set charge 0.0
+    foreach k [list $settle [expr {$settle + 1}]] {
+        set error [expr {$error + 0.5e-12 * [sim::value $figures ${name}_error_ps_$k]}]
+        set charge [expr {$charge + 0.5e-15 * [sim::value $figures ${name}_charge_fc_$k]}]
+    }
+    return [list $error $charge]
+}
+
+proc slope_fit {names} {
+    set points {}
     foreach name $names {
-        dict set columns $name {}
+        lappend points {*}[pair_point $name]
     }
-    while {[gets $handle line] >= 0} {
-        foreach name $names value [regexp -all -inline {\S+} $line] {
-            dict lappend columns $name $value
-        }
+    set count [expr {[llength $points] / 2}]
+    set mean_error 0.0
+    set mean_charge 0.0
+    foreach {error charge} $points {
+        set mean_error [expr {$mean_error + $error / $count}]
+        set mean_charge [expr {$mean_charge + $charge / $count}]
     }
-    close $handle
-    return $columns
+    set sxx 0.0
+    set sxy 0.0
+    foreach {error charge} $points {
+        set sxx [expr {$sxx + ($error - $mean_error) ** 2}]
+        set sxy [expr {$sxy + ($error - $mean_error) * ($charge - $mean_charge)}]
+    }
+    if {$sxx <= 0} {
+        sim::fail "the errors of [join $names ", "] do not differ"
+    }
+    set slope [expr {$sxy / $sxx}]
+    if {$slope <= 0} {
+        sim::fail "the net charge of [join $names ", "] does not rise with a late feedback edge"
+    }
+    return [list $slope [expr {$mean_error - $mean_charge / $slope}]]
 }
 
-# Crossings of a column through a level, rising or falling, after a time
-proc cross {columns name level direction start} {
-    set found {}
-    set last_time ""
-    foreach time [dict get $columns time] value [dict get $columns $name] {
-        if {$last_time ne "" && $time > $start} {
-            if {($direction eq "rise" && $last_value < $level && $value >= $level)
-                    || ($direction eq "fall" && $last_value > $level && $value <= $level)} {
-                lappend found [expr {$last_time + ($time - $last_time) * ($level - $last_value) / ($value - $last_value)}]
+# Detector gain at vctrl 0.6 V: charge per second of error over the DC current
+set gains {}
+foreach code $codes {
+    set base [tag $code 0.6]
+    lassign [slope_fit [list ${base}eq ${base}p10 ${base}m10 ${base}p20 ${base}m20]] slope offset
+    dict set slopes $code $slope
+    set gain [expr {$slope / [dict get $icp $base]}]
+    lappend gains $gain
+    sim::figure detector_gain_c$code $gain %.4f
+}
+sim::figure detector_gain [tcl::mathfunc::min {*}$gains] %.4f
+
+# Static offset at each code and vctrl, from the line through the copies
+# there, or from the equilibrium copy and the gain at 0.6 V
+foreach code $codes {
+    foreach level $levels {
+        set base [tag $code $level]
+        set names {}
+        foreach copy $copies {
+            lassign $copy name copy_code copy_level
+            if {$copy_code == $code && $copy_level == $level} {
+                lappend names $name
             }
         }
-        set last_time $time
-        set last_value $value
-    }
-    return $found
-}
-
-# Charge into the filter over one window, and its largest excursion
-proc window_charge {columns from to} {
-    set charge 0
-    set peak 0
-    set last_time ""
-    foreach time [dict get $columns time] current [dict get $columns iprobe] {
-        if {$last_time ne "" && $time > $from && $last_time < $to} {
-            set charge [expr {$charge + 0.5 * ($current + $last_current) * ($time - $last_time)}]
-            set peak [expr {max($peak, abs($charge))}]
+        if {[llength $names] > 1} {
+            lassign [slope_fit $names] - offset
+        } else {
+            lassign [pair_point ${base}eq] error charge
+            set offset [expr {$error - $charge / [dict get $slopes $code]}]
         }
-        set last_time $time
-        set last_current $current
+        lassign [pair_point ${base}eq] error charge
+        sim::figure static_offset_${base}_ps [expr {$offset * 1e12}] %.2f
+        sim::figure offset_residual_${base}_ps [expr {($error - $offset) * 1e12}] %.2f
+        dict set static_offset $base $offset
     }
-    return [list $charge $peak]
 }
 
-# Value of a column at a time
-proc sample {columns name at} {
-    set last_time ""
-    foreach time [dict get $columns time] value [dict get $columns $name] {
-        if {$time >= $at} {
-            if {$last_time eq ""} {
-                return $value
-            }
-            return [expr {$last_value + ($value - $last_value) * ($at - $last_time) / ($time - $last_time)}]
+# Feedthrough, switch node and dummy node excursions, reset pulse, each the
+# worst of the equilibrium copy's cycles after settling
+proc worst {name quantity} {
+    global figures settle cycles
+    set values {}
+    for {set k $settle} {$k < $cycles} {incr k} {
+        lappend values [sim::value $figures ${name}_${quantity}_$k]
+    }
+    return [tcl::mathfunc::max {*}$values]
+}
+
+proc average {name quantity} {
+    global figures settle cycles
+    set total 0.0
+    for {set k $settle} {$k < $cycles} {incr k} {
+        set total [expr {$total + [sim::value $figures ${name}_${quantity}_$k]}]
+    }
+    return [expr {$total / ($cycles - $settle)}]
+}
+
+set feedthrough_row {}
+foreach code $codes {
+    foreach level $levels {
+        set base [tag $code $level]
+        set value [worst ${base}eq feedthrough_mv]
+        sim::figure pump_feedthrough_${base}_mv $value %.4f
+        if {$level == 0.6} {
+            lappend feedthrough_row $value
         }
-        set last_time $time
-        set last_value $value
-    }
-    return $last_value
-}
-
-# Run one offset at one vctrl for a number of cycles; returns the input error
-# (fb minus ref) and the charge, in ps and fC. The halvers on ref and fb
-# change the input edges on alternate cycles, so both are means over the last
-# two cycles. The drift is the change of that mean from the two cycles
-# before, per cycle, and the dummy node error is read just before the last
-# reference edge.
-proc charge_run {offset vctrl_start code cycles} {
-    global vdd
-    set name [string map {- m . p} "cp_charge_c${code}_${offset}_${vctrl_start}_$cycles"]
-    set values [sim::values [sim::run $name [charge_deck $name $offset $vctrl_start $code $cycles]]]
-    set columns [read_table [file join $sim::dir $name.dat]]
-    set half [expr {$vdd / 2}]
-    set first [expr {1e-9 + 4e-9 * ($cycles - 2) - 0.5e-9}]
-    set ref_edges [lrange [cross $columns ref $half rise $first] 0 1]
-    set fb_edges [lrange [cross $columns fb $half rise $first] 0 1]
-    if {[llength $ref_edges] < 2 || [llength $fb_edges] < 2} {
-        sim::fail "$name has too few reference or feedback edges in its last two cycles"
-    }
-    set result [dict create error 0 charge 0 peak 0 up_on 0 dn_on 0 skew 0]
-    foreach ref_edge $ref_edges fb_edge $fb_edges {
-        lassign [window_charge $columns [expr {$ref_edge - 1e-9}] [expr {$ref_edge + 3e-9}]] charge peak
-        set start [expr {$ref_edge - 0.5e-9}]
-        set upb_fall [lindex [cross $columns up_b $half fall $start] 0]
-        set upb_rise [lindex [cross $columns up_b $half rise $start] 0]
-        set dn_rise [lindex [cross $columns dn $half rise $start] 0]
-        set dn_fall [lindex [cross $columns dn $half fall $start] 0]
-        foreach {key value} [list error [expr {($fb_edge - $ref_edge) * 1e12}] charge [expr {$charge * 1e15}] \
-                peak [expr {$peak * 1e15}] up_on [expr {($upb_rise - $upb_fall) * 1e12}] \
-                dn_on [expr {($dn_fall - $dn_rise) * 1e12}] skew [expr {($upb_fall - $dn_rise) * 1e12}]] {
-            dict set result $key [expr {[dict get $result $key] + 0.5 * $value}]
+        foreach quantity {sp sn vdum} {
+            sim::figure ${quantity}_excursion_${base}_mv [worst ${base}eq ${quantity}_mv] %.3f
         }
-        lappend charges [expr {$charge * 1e15}]
-    }
-    dict set result even_odd [expr {[lindex $charges 1] - [lindex $charges 0]}]
-    set earlier 0
-    foreach ref_edge $ref_edges {
-        set earlier [expr {$earlier + 0.5e15 * [lindex [window_charge $columns [expr {$ref_edge - 9e-9}] [expr {$ref_edge - 5e-9}]] 0]}]
-    }
-    dict set result drift [expr {0.5 * ([dict get $result charge] - $earlier)}]
-    dict set result vdum_error [expr {1e3 * [sample $columns vdum_error [expr {[lindex $ref_edges 1] - 0.2e-9}]]}]
-    dict set result power [expr {-1e6 * [sim::value $values pump_supply] * [sim::value $values supply_voltage]}]
-    dict set result vdum_ripple [expr {1e3 * ([sim::value $values vdum_max] - [sim::value $values vdum_min])}]
-    return $result
-}
-
-set vdd [sim::vdd]
-
-# Static offset: the input error at which the net charge is zero, with the
-# charge read once the dummy node has settled. The dummy buffer and the
-# replica settle over about 20 cycles, so a short run at zero input offset
-# only finds the feedback path's delay and a first guess, and one long run
-# near that guess gives the offset. Near its zero the charge changes by the
-# pump current for each picosecond of error, so the offset is the run's
-# error less its charge over the current from the sweep.
-set short_cycles 3
-set settle_cycles [sim::option --cycles]
-proc pump_current {code point} {
-    global sweep
-    return [expr {0.5 * ([sim::value $sweep iup_${point}_c$code] + [sim::value $sweep idn_${point}_c$code])}]
-}
-proc settled_offset {run code point} {
-    return [expr {[dict get $run error] - 1e3 * [dict get $run charge] / [pump_current $code $point]}]
-}
-set short [charge_run 0 0.6 $default_code $short_cycles]
-set guess [format %.1f [expr {-[dict get $short error] - 1e3 * [dict get $short charge] / [pump_current $default_code mid]}]]
-puts [format "short run: %.1f ps gives %.3f fC, first guess %.1f ps" [dict get $short error] [dict get $short charge] $guess]
-
-set runs [dict create]
-foreach {code vctrl_start point suffix} [list $default_code 0.6 mid "" $high_code 0.6 mid _code$high_code \
-        $default_code 0.3 low _03 $default_code 0.9 high _09] {
-    set run [charge_run $guess $vctrl_start $code $settle_cycles]
-    set offset [settled_offset $run $code $point]
-    puts [format "code %d at vctrl %.1f V: %.1f ps gives %.3f fC after %d cycles, drift %.3f fC a cycle, vdum %+.2f mV" \
-        $code $vctrl_start [dict get $run error] [dict get $run charge] $settle_cycles [dict get $run drift] \
-        [dict get $run vdum_error]]
-    sim::figure static_offset${suffix}_ps $offset %.2f
-    sim::figure charge_drift${suffix}_fc [dict get $run drift] %.3f
-    sim::figure vdum_error${suffix}_mv [dict get $run vdum_error] %.2f
-    dict set runs $suffix $run
-    if {$suffix eq ""} {
-        set guess [format %.1f [expr {$guess + $offset - [dict get $run error]}]]
+        set pulse [average ${base}eq reset_ps]
+        sim::figure reset_pulse_${base}_ps $pulse %.1f
+        if {$level == 0.6} {
+            sim::figure mismatch_reset_c${code}_ps [expr {abs([dict get $mismatch $code]) * $pulse}] %.3f
+        }
+        set drift [expr {([sim::value $figures ${base}eq_charge_fc_[expr {$cycles - 1}]] \
+            - [sim::value $figures ${base}eq_charge_fc_$settle]) / ($cycles - 1 - $settle)}]
+        sim::figure charge_drift_${base}_fc $drift %.4f
     }
 }
-set locked [dict get $runs ""]
-set high [dict get $runs _code$high_code]
+sim::figure pump_feedthrough_mv [tcl::mathfunc::max {*}$feedthrough_row] %.4f
 
-# Switch timing and the charge doublet at the lock point
-sim::figure charge_lock_fc [dict get $locked charge] %.3f
-sim::figure charge_peak_fc [dict get $locked peak] %.2f
-sim::figure up_on_ps [dict get $locked up_on] %.1f
-sim::figure dn_on_ps [dict get $locked dn_on] %.1f
-sim::figure switch_skew_ps [dict get $locked skew] %.1f
-sim::figure switch_skew_code${high_code}_ps [dict get $high skew] %.1f
-sim::figure vdum_ripple_mv [dict get $locked vdum_ripple] %.2f
-sim::figure charge_even_odd_fc [dict get $locked even_odd] %.3f
-sim::figure pump_power_switching_uw [dict get $locked power] %.1f
-
-# Mismatch at 0.6 V times the reset pulse, at both loop codes
-foreach code [list $default_code $high_code] run [list $locked $high] suffix [list "" _code$high_code] \
-        match_name [list match_loop_code_pct match_loop_code${high_code}_pct] {
-    set up [sim::value $sweep iup_mid_c$code]
-    set dn [sim::value $sweep idn_mid_c$code]
-    set mismatch [expr {abs($up - $dn) / (0.5 * ($up + $dn))}]
-    set reset_pulse [expr {0.5 * ([dict get $run up_on] + [dict get $run dn_on])}]
-    sim::figure $match_name [expr {100 * $mismatch}] %.2f
-    sim::figure reset_pulse${suffix}_ps $reset_pulse %.1f
-    sim::figure mismatch_reset${suffix}_ps [expr {$mismatch * $reset_pulse}] %.2f
+# Step sign: the first move of vctrl and the net charge of the three held
+# cycles both take the sign of the step about the static offset
+set right 1
+foreach copy $copies {
+    lassign $copy name code level kind size
+    if {$kind ni {p20 m20}} {
+        continue
+    }
+    set base [tag $code $level]
+    set charge 0.0
+    for {set k $settle} {$k < $cycles} {incr k} {
+        set charge [expr {$charge + [sim::value $figures ${name}_charge_fc_$k]}]
+    }
+    set error [expr {[lindex [pair_point $name] 0] - [dict get $static_offset $base]}]
+    set move [sim::value $figures ${name}_first_move]
+    set wanted [expr {$size > 0 ? 1 : -1}]
+    if {$error * $wanted <= 0} {
+        sim::fail "the step of copy $name lies on the wrong side of the static offset"
+    }
+    set case [expr {$charge * $wanted > 0 && $move * $wanted > 0}]
+    puts [format "step %s: error %+.1f ps about the offset, first move %+d, net charge %+.3f fC, %s" \
+        $name [expr {$error * 1e12}] $move $charge [expr {$case ? "right" : "wrong"}]]
+    sim::figure step_charge_${name}_fc $charge %.3f
+    sim::figure step_move_$name $move %d
+    set right [expr {$right && $case}]
 }
+sim::figure pump_step_sign $right %d
