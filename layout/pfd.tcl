@@ -1,22 +1,84 @@
 # Phase detector layout
 
-# Three rows of kit cells, 20.16 um wide. The up flop and its switch drivers
-# sit in the top row and the dn flop and its drivers in the bottom row, both
-# unflipped, so the ref and fb paths are the same drawing 7.56 um apart. The
-# reset chain sits in the middle row, between the two Q outputs, and its rst_b
-# trunk meets the two RESET_B pins from a point halfway between them.
-# ref and fb enter on Metal3 at the left edge over equal wires. up, up_b, dn
-# and dn_b leave on Metal3 at the right edge, which faces the pump, each on
-# its own track from its driver, up and up_b in the top row and dn and dn_b
-# in the bottom row.
+# Three rows of kit cells. The up flop and its driver sit in the top row and
+# the dn flop and its driver in the bottom row, drawn by one procedure and
+# both unflipped, so every wire of one side is the same shape on the other.
+# The reset chain sits in the middle row, between the two Q outputs, and its
+# rst_b trunk meets the two RESET_B pins from a point halfway between them.
+# ref and fb enter on Metal3 at the left edge. up, up_b, dn and dn_b leave on
+# Metal3 at the right edge, which faces the pump.
 # Signals run on Metal2 up and down and Metal3 across. Metal1 outside the
 # cells is only rail and the two D ties.
+
+# Driver and reset chain cells
+set driver_cell sg13g2_inv_2
+set keeper_cell sg13g2_inv_1
+set chain_cells {xdly1 sg13g2_inv_1 xdly2 sg13g2_inv_2}
+
+# Kit cell widths, from the kit's LEF
+array set cell_width {
+    sg13g2_dfrbp_1 13.92
+    sg13g2_nand2_1 1.92
+    sg13g2_inv_1 1.44
+    sg13g2_inv_2 1.92
+    sg13g2_inv_4 2.88
+}
+
+# Via x on the A pin, at the pin height
+array set input_x {
+    sg13g2_inv_1 0.465
+    sg13g2_inv_2 0.445
+    sg13g2_inv_4 1.5
+}
+
+# Via x on the Y pin, away from the pin height
+array set output_x {
+    sg13g2_nand2_1 0.96
+    sg13g2_inv_1 0.97
+    sg13g2_inv_2 0.925
+    sg13g2_inv_4 0.905
+}
+
+# Via x on the Y pin at the pin height, where inv_2 and inv_4 widen
+array set output_pin_x {
+    sg13g2_nand2_1 0.96
+    sg13g2_inv_1 0.97
+    sg13g2_inv_2 1.3
+    sg13g2_inv_4 2.39
+}
+
+# Heights above a flop row's VSS rail
+set row_height 3.78
+set site 0.48
+set pin_y 1.685
+set clock_y 1.68
+set reset_y 1.74
+set track(out) 0.865
+set track(qb) 1.275
+set track(q) 2.095
+set track(out_b) 2.505
+
+# Nand input pin centres
+set nand_a_x 1.435
+set nand_b_x 0.475
+
+# Flop pin centres
+set clock_x 6.72
+set reset_x 2.45
+set q_x 13.455
+set qb_x 11.53
 
 proc um {value} {
     return [format "%.3fum" $value]
 }
 
 proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {
+        lassign [list $x2 $x1] x1 x2
+    }
+    if {$y1 > $y2} {
+        lassign [list $y2 $y1] y1 y2
+    }
     box [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
 }
@@ -27,12 +89,27 @@ proc place {name cell x y {orientation 0}} {
     identify $name
 }
 
+# Place cells side by side from x, and return the x of each
+proc place_row {x y orientation names_and_cells} {
+    set positions {}
+    foreach {name cell} $names_and_cells {
+        place $name $cell $x $y $orientation
+        dict set positions $name $x
+        set x [expr {$x + $::cell_width($cell)}]
+    }
+    dict set positions end $x
+    return $positions
+}
+
 # Wires run 0.15 um past the via centres at their ends, for the via end caps
 proc hwire {layer y x1 x2 {width 0.2}} {
     rect $layer [expr {$x1 - 0.15}] [expr {$y - $width / 2}] [expr {$x2 + 0.15}] [expr {$y + $width / 2}]
 }
 
 proc vwire {layer x y1 y2 {width 0.2}} {
+    if {$y1 > $y2} {
+        lassign [list $y2 $y1] y1 y2
+    }
     rect $layer [expr {$x - $width / 2}] [expr {$y1 - 0.15}] [expr {$x + $width / 2}] [expr {$y2 + 0.15}]
 }
 
@@ -45,14 +122,42 @@ proc via2 {x y} {
 }
 
 # Metal2 pad of a stacked via is 0.3 um by 0.5 um, above the Metal2 minimum area
-proc stack {x y {across 0}} {
-    if {$across} {
-        rect metal2 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
-    } else {
-        rect metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-    }
+proc stack {x y} {
+    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
     via1 $x $y
     via2 $x $y
+}
+
+# Drop from a Metal3 track to a Metal1 pin. A short drop runs 0.01 um further
+# at its ends to stay above the Metal2 minimum area.
+proc drop {x track_y pin_y} {
+    via2 $x $track_y
+    via1 $x $pin_y
+    set low [expr {min($track_y, $pin_y)}]
+    set high [expr {max($track_y, $pin_y)}]
+    set extra [expr {max(0.0, (0.73 - ($high - $low) - 0.3) / 2)}]
+    vwire metal2 $x [expr {$low - $extra}] [expr {$high + $extra}]
+}
+
+# Metal2 path between two rails through the given corners, with a Via1 at
+# each end
+proc strap {points} {
+    set last [expr {[llength $points] / 2 - 1}]
+    set segment 0
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        set start [expr {$segment == 0 ? 0.15 : 0.1}]
+        set end [expr {$segment == $last - 1 ? 0.15 : 0.1}]
+        if {$x1 == $x2} {
+            set sign [expr {$y2 > $y1 ? 1 : -1}]
+            rect metal2 [expr {$x1 - 0.1}] [expr {$y1 - $sign * $start}] [expr {$x1 + 0.1}] [expr {$y2 + $sign * $end}]
+        } else {
+            set sign [expr {$x2 > $x1 ? 1 : -1}]
+            rect metal2 [expr {$x1 - $sign * $start}] [expr {$y1 - 0.1}] [expr {$x2 + $sign * $end}] [expr {$y1 + 0.1}]
+        }
+        incr segment
+    }
+    via1 [lindex $points 0] [lindex $points 1]
+    via1 [lindex $points end-1] [lindex $points end]
 }
 
 proc pin {name layer x1 y1 x2 y2 index direction} {
@@ -62,125 +167,180 @@ proc pin {name layer x1 y1 x2 y2 index direction} {
     port class $direction
 }
 
+# Flop row: the flop, the cross-coupled keepers, then the two drivers at the
+# right edge. db and k2 drive the out track (up or dn), d and k1 the out_b
+# track. Both output tracks start at the same x, so their lengths match. The
+# Q track starts at q_start, left of both rows' nand drops, so it too is the
+# same in both rows.
+proc flop_row {side y q_start} {
+    global driver_cell keeper_cell track pin_y
+    set x [place_row 0 $y 0 [list \
+        x$side sg13g2_dfrbp_1 \
+        x${side}k1 $keeper_cell \
+        x${side}k2 $keeper_cell \
+        x${side}db $driver_cell \
+        x${side}d $driver_cell]]
+    set edge [dict get $x end]
+
+    set k1_in [expr {[dict get $x x${side}k1] + $::input_x($keeper_cell)}]
+    set k1_out [expr {[dict get $x x${side}k1] + $::output_x($keeper_cell)}]
+    set k2_in [expr {[dict get $x x${side}k2] + $::input_x($keeper_cell)}]
+    set k2_out [expr {[dict get $x x${side}k2] + $::output_x($keeper_cell)}]
+    set db_in [expr {[dict get $x x${side}db] + $::input_x($driver_cell)}]
+    set db_out [expr {[dict get $x x${side}db] + $::output_x($driver_cell)}]
+    set d_in [expr {[dict get $x x${side}d] + $::input_x($driver_cell)}]
+    set d_out [expr {[dict get $x x${side}d] + $::output_x($driver_cell)}]
+    set pin [expr {$y + $pin_y}]
+
+    # Tie D to the VDD stub above it
+    rect metal1 0.255 [expr {$y + 1.8}] 0.475 [expr {$y + 2.3}]
+
+    # Route the clock from the left edge
+    set clock [expr {$y + $::clock_y}]
+    hwire metal3 $clock 0.15 $::clock_x
+    stack $::clock_x $clock
+
+    # Route Q_N to the out driver. Its track runs on as far as Q's, so that
+    # each output track has a flop output beside it over the same length.
+    set qb [expr {$y + $track(qb)}]
+    stack $::qb_x $qb
+    hwire metal3 $qb $::qb_x $d_in
+    drop $db_in $qb $pin
+
+    # Route Q to the out_b driver
+    set q [expr {$y + $track(q)}]
+    stack $::q_x $q
+    hwire metal3 $q $q_start $d_in
+    drop $d_in $q $pin
+
+    # Route out from its driver and keepers to the pump
+    set start [expr {min($k1_in, $k1_out, $k2_in, $k2_out)}]
+    set out [expr {$y + $track(out)}]
+    hwire metal3 $out $start [expr {$edge - 0.15}]
+    drop $k1_in $out $pin
+    stack $k2_out $out
+    stack $db_out $out
+
+    # Route out_b from its driver and keepers to the pump
+    set out_b [expr {$y + $track(out_b)}]
+    hwire metal3 $out_b $start [expr {$edge - 0.15}]
+    stack $k1_out $out_b
+    drop $k2_in $out_b $pin
+    stack $d_out $out_b
+
+    return $edge
+}
+
 if {[catch {
     gds readonly true
     gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
     load pfd
     box values 0 0 0 0
 
-    # Place the dn row
-    place xdn sg13g2_dfrbp_1 0 0
-    place xdno sg13g2_buf_2 13.92 0
-    place xdnbo sg13g2_nor2_1 16.32 0
+    set middle [expr {2 * $row_height}]
+    set up_y $middle
 
-    # Place the reset row, flipped to share both rails. The kit's fill cells
-    # are left out, because their poly extracts as floating nets, which give
-    # ngspice a singular matrix at the operating point.
-    place xdly2 sg13g2_inv_2 11.04 7.56 v
-    place xdly1 sg13g2_inv_1 12.96 7.56 v
-    place xrst sg13g2_nand2_1 14.4 7.56 v
+    # Place the nand's A pin just left of the Q pin, so the drops from both
+    # Q tracks are the same length and clear of the keepers. The nand stays
+    # on the 0.48 um site grid, because its rail contacts merge with the dn
+    # row's and must line up with them.
+    set nand_x [expr {round(($q_x - 0.5 - $nand_a_x) / $site) * $site}]
+    set nand_a [expr {$nand_x + $nand_a_x}]
+    set nand_b [expr {$nand_x + $nand_b_x}]
+    set q_start [expr {min($nand_a, $nand_b)}]
 
-    # Place the up row
-    place xup sg13g2_dfrbp_1 0 7.56
-    place xupbo sg13g2_inv_2 13.92 7.56
-    place xupbo2 sg13g2_inv_1 15.84 7.56
-    place xupo sg13g2_nand2_2 17.28 7.56
+    # Place both flop rows
+    set edge [flop_row dn 0 $q_start]
+    flop_row up $up_y $q_start
 
-    # Draw the dn row's rails on to the right edge
-    rect metal1 18.24 -0.22 20.16 0.22
-    rect metal1 18.24 3.56 20.16 4.0
-
-    # Tie both D inputs to the VDD stub above them
-    rect metal1 0.255 1.8 0.475 2.3
-    rect metal1 0.255 9.36 0.475 9.86
-
-    # Join the rails with Metal2 straps at both sides
-    foreach {x y1 y2} {0.72 0 7.56  18.96 0 7.56  1.44 3.78 11.34  19.92 3.78 11.34} {
-        vwire metal2 $x $y1 $y2 0.3
-        via1 $x $y1
-        via1 $x $y2
+    # Place the reset row leftwards from the nand, flipped to share both
+    # rails. The kit's fill cells are left out, because their poly extracts
+    # as floating nets, which give ngspice a singular matrix at the
+    # operating point.
+    set chain [list xrst sg13g2_nand2_1 $nand_x]
+    set x $nand_x
+    foreach {name cell} $chain_cells {
+        set x [expr {$x - $cell_width($cell)}]
+        lappend chain $name $cell $x
+    }
+    foreach {name cell x} $chain {
+        place $name $cell $x $middle v
     }
 
-    # Route ref and fb to the clock pins
-    foreach y {1.68 9.24} {
-        hwire metal3 $y 0.15 6.72
-        stack 6.72 $y
+    # Drop qup and qdn to the nand
+    set input [expr {$middle - $pin_y}]
+    drop $nand_a [expr {$up_y + $track(q)}] $input
+    drop $nand_b $track(q) $input
+
+    # Chain the reset stages, alternating Metal3 at the pin height and
+    # Metal2 below it, with Metal2 into the last stage. The nand's drops
+    # block Metal2 beside it, so the chain must have an even number of
+    # inverters, which the reset polarity needs anyway.
+    set low [expr {$middle - 2.56}]
+    set links [expr {[llength $chain] / 3 - 1}]
+    for {set stage 0} {$stage < $links} {incr stage} {
+        lassign [lrange $chain [expr {3 * $stage}] [expr {3 * $stage + 2}]] from_name from from_x
+        lassign [lrange $chain [expr {3 * $stage + 3}] [expr {3 * $stage + 5}]] to_name to to_x
+        set to_in [expr {$to_x + $input_x($to)}]
+        if {($links - $stage) % 2 == 0} {
+            set from_out [expr {$from_x + $output_pin_x($from)}]
+            stack $from_out $input
+            hwire metal3 $input $to_in $from_out
+            stack $to_in $input
+        } else {
+            set from_out [expr {$from_x + $output_x($from)}]
+            via1 $from_out $low
+            hwire metal2 $low $to_in $from_out
+            vwire metal2 $to_in $low $input
+            via1 $to_in $input
+        }
     }
-
-    # Route qdn to its drivers and up to the nand
-    stack 13.455 1.68
-    stack 15.87 1.68
-    stack 16.835 1.68
-    hwire metal3 1.68 13.455 16.835
-    via2 14.875 1.68
-    vwire metal2 14.875 1.68 5.875
-    via1 14.875 5.875
-
-    # Route dn to the nor and to the pump
-    stack 15.025 0.9
-    hwire metal3 0.9 15.025 20.01
-    via2 17.73 0.9
-    vwire metal2 17.73 0.9 1.685
-    via1 17.73 1.685
-
-    # Route dn_b to the pump
-    stack 17.73 2.7
-    hwire metal3 2.7 17.73 20.01
-
-    # Route qup to its drivers and down to the nand
-    stack 13.455 9.245
-    stack 14.365 9.245
-    stack 16.31 9.245
-    hwire metal3 9.245 13.455 16.31
-    via2 15.835 9.245
-    vwire metal2 15.835 5.875 9.245
-    via1 15.835 5.875
-
-    # Route qup_b to the nand2_2
-    stack 11.53 9.83
-    hwire metal3 9.83 11.53 19.2
-    via2 19.2 9.83
-    vwire metal2 19.2 9.59 9.83 0.3
-    via1 19.2 9.59
-
-    # Route up_b from both inverters to the nand2_2 and to the pump
-    stack 14.845 8.4
-    stack 16.81 8.4
-    hwire metal3 8.4 14.845 20.01
-    via2 18.24 8.4
-    vwire metal2 18.24 8.4 9.23
-    via1 18.24 9.23
-
-    # Route up to the pump
-    stack 19.29 10.39 1
-    hwire metal3 10.39 19.29 20.01
-
-    # Route the reset chain
-    stack 13.43 5.875
-    stack 15.36 5.875
-    hwire metal3 5.875 13.43 15.36
-    via1 13.93 5.0
-    hwire metal2 5.0 11.485 13.93
-    vwire metal2 11.485 5.0 5.875
-    via1 11.485 5.875
 
     # Join rst_b halfway between the two RESET_B pins, so both flops clear together
-    via1 12.34 5.875
-    via2 12.34 5.52
-    vwire metal2 12.34 5.52 5.875 0.3
-    hwire metal3 5.52 2.45 12.34
-    via2 2.45 5.52
-    vwire metal2 2.45 1.74 9.3
-    via1 2.45 1.74
-    via1 2.45 9.3
+    lassign [lrange $chain end-2 end] last_name last last_x
+    set rst_b [expr {$last_x + $output_pin_x($last)}]
+    set down $reset_y
+    set up [expr {$up_y + $reset_y}]
+    set half [expr {($down + $up) / 2}]
+    via1 $rst_b $input
+    vwire metal2 $rst_b $half $input 0.3
+    via2 $rst_b $half
+    hwire metal3 $half $reset_x $rst_b
+    via2 $reset_x $half
+    vwire metal2 $reset_x $down $up
+    via1 $reset_x $down
+    via1 $reset_x $up
+
+    # Join the rails with Metal2 straps at both sides. On the right each
+    # flop row has its strap at the same x, past the drivers, and the two
+    # jog apart in the middle row, where nothing else is drawn.
+    set top [expr {3 * $row_height}]
+    set strap [expr {$edge - 0.53}]
+    strap [list 0.72 0 0.72 $middle]
+    strap [list 1.44 $row_height 1.44 $top]
+    strap [list \
+        $strap 0 \
+        $strap [expr {$row_height + 1.42}] \
+        [expr {$edge - 0.11}] [expr {$row_height + 1.42}] \
+        [expr {$edge - 0.11}] $middle]
+    strap [list \
+        $strap $top \
+        $strap [expr {$row_height + 2.42}] \
+        [expr {$strap - 0.5}] [expr {$row_height + 2.42}] \
+        [expr {$strap - 0.5}] $row_height]
 
     # Label the ports in the schematic's order
-    pin ref metal3 0 9.14 0.4 9.34 1 input
-    pin fb metal3 0 1.58 0.4 1.78 2 input
-    pin up metal3 19.76 10.29 20.16 10.49 3 output
-    pin up_b metal3 19.76 8.3 20.16 8.5 4 output
-    pin dn metal3 19.76 0.8 20.16 1.0 5 output
-    pin dn_b metal3 19.76 2.6 20.16 2.8 6 output
+    set right [expr {$edge - 0.4}]
+    foreach {name y index direction} [list \
+        ref [expr {$up_y + $clock_y}] 1 input \
+        fb $clock_y 2 input \
+        up [expr {$up_y + $track(out)}] 3 output \
+        up_b [expr {$up_y + $track(out_b)}] 4 output \
+        dn $track(out) 5 output \
+        dn_b $track(out_b) 6 output] {
+        set x1 [expr {$direction eq "input" ? 0 : $right}]
+        pin $name metal3 $x1 [expr {$y - 0.1}] [expr {$x1 + 0.4}] [expr {$y + 0.1}] $index $direction
+    }
     pin vdd metal1 0 3.68 0.4 3.88 7 inout
     pin vss metal1 0 -0.1 0.4 0.1 8 inout
 
