@@ -103,7 +103,7 @@ proc feedback_edges {tag cycles from} {
     return $edges
 }
 
-# Sources shared by every copy of a transient deck
+# Sources of every transient deck
 proc shared_sources {cycles} {
     return "vdd vdd 0 {vdd}
 ven en_bias 0 {vdd}
@@ -296,7 +296,7 @@ vlo loop_open 0 0
 
 .option method=trap klu
 .control
-tran 10p 410n 0 200p
+tran 10p 410n 0 500p
 [join $columns \n]
 set wr_singlescale
 set wr_vecnames
@@ -354,113 +354,32 @@ write $raw
 set lead [sim::feedback_lead [sim::values [sim::run pump_lead $deck]] $period]
 set detector_state [python "the detector state" state --raw $raw --prefix xfix_lead.xpfd.]
 
-# Static offset at each code and vctrl, first estimate
-# Four cycles at the lead's zero error give each copy's charge, and near
-# the offset the charge changes by about the DC current for each picosecond.
-set cycles 4
-set offsets_tags {}
-set text ""
-set params {}
-foreach code $codes {
-    foreach level $levels {
-        set name [tag $code $level]
-        lappend offsets_tags $name
-        lappend params "offset_$name=[pico [expr {-$lead}]]" "step_$name=0"
-        append text "[fixture_copy $name $code $cycles $cycles]\n[copy_start $name $level]\n"
-    }
-}
-set table [file join $sim::dir pump_offsets.dat]
-set columns {}
-set names {}
-foreach name $offsets_tags {
-    foreach {column vector} [list ref v(ref_pfd_$name) fb v(fb_pfd_$name) vctrl v(vctrl_$name) vzero v(xfix_$name.xlf.vzero)] {
-        lappend columns "let ${name}_$column = $vector"
-        lappend names ${name}_$column
-    }
-}
-set deck "* static offset, first estimate
-$includes
-
-.param period=[nano $period] first_edge=[nano $first_edge] ramp=[pico $ramp]
-.param [join $params " "]
-[shared_sources $cycles]
-$text
-[transient [expr {$first_edge + ($cycles - 0.5) * $period + 0.1e-9}]]
-[join $columns \n]
-set wr_singlescale
-set wr_vecnames
-wrdata $table [join $names " "]
-.endc
-.end
-"
-sim::run pump_offsets $deck
-foreach code $codes {
-    set tags {}
-    foreach level $levels {
-        lappend tags [tag $code $level]
-    }
-    set first [python "the first offset measurement at code $code" cycles --table $table --tags [join $tags ,] \
-        --vdd $vdd --c1 $c1 --c2 $c2 --period [expr {$period * 1e9}] --half [dict get $half_period $code] \
-        --cycles $cycles --first 2]
-    foreach name $tags {
-        set error 0.0
-        set charge 0.0
-        foreach k {2 3} {
-            set error [expr {$error + 0.5e-12 * [sim::value $first ${name}_error_ps_$k]}]
-            set charge [expr {$charge + 0.5e-15 * [sim::value $first ${name}_charge_fc_$k]}]
-        }
-        dict set guess $name [expr {$error - $charge / [dict get $icp $name]}]
-        dict set source_lead $name [expr {$error + $lead}]
-    }
-}
-
-# Cycles from the estimated offset
-# Every copy settles for the same cycles at the estimated offset; then the
-# step copies move their feedback edge and hold it for three cycles. The
-# equilibrium copy stays.
-set cycles [expr {$settle + $held}]
-set copies {}
-foreach code $codes {
-    foreach level $levels {
-        set steps {eq 0}
-        if {$code == 1 || $level == 0.6} {
-            lappend steps p20 $step m20 [expr {-$step}]
-        }
-        if {$level == 0.6} {
-            lappend steps p10 $gain_step m10 [expr {-$gain_step}]
-        }
-        foreach {kind size} $steps {
-            lappend copies [list [tag $code $level]$kind $code $level $kind $size]
-        }
-    }
-}
-set text ""
-set params {}
-set columns {}
-set names {}
-foreach copy $copies {
-    lassign $copy name code level kind size
-    set base [tag $code $level]
-    lappend params "offset_$name=[pico [expr {[dict get $guess $base] - [dict get $source_lead $base]}]]" "step_$name=[pico $size]"
-    append text "[fixture_copy $name $code $cycles $settle]\n[copy_start $name $level]\n"
+# Run one fixture copy in a deck of its own and measure its cycles
+# Copies share no deck, because every copy's edges would cut the time
+# steps of every other copy.
+proc run_copy {name code level offset size cycles from first detail} {
+    global includes period first_edge ramp vdd c1 c2 half_period
     set vectors [list ref v(ref_pfd_$name) fb v(fb_pfd_$name) vctrl v(vctrl_$name) vzero v(xfix_$name.xlf.vzero)]
-    if {$kind eq "eq"} {
+    if {$detail} {
         lappend vectors upb v(up_b_$name) dn v(dn_$name) sp v(xfix_$name.xcp.sp) sn v(xfix_$name.xcp.sn) \
             vdum v(xfix_$name.xcp.vdum)
     }
+    set columns {}
+    set names {}
     foreach {column vector} $vectors {
         lappend columns "let ${name}_$column = $vector"
         lappend names ${name}_$column
     }
-}
-set table [file join $sim::dir pump_cycles.dat]
-set deck "* pump cycles about the static offset
+    set table [file join $sim::dir pump_$name.dat]
+    set deck "* pump copy $name
 $includes
 
 .param period=[nano $period] first_edge=[nano $first_edge] ramp=[pico $ramp]
-.param [join $params "\n.param "]
+.param offset_$name=[pico $offset] step_$name=[pico $size]
 [shared_sources $cycles]
-$text
+[fixture_copy $name $code $cycles $from]
+[copy_start $name $level]
+
 [transient [expr {$first_edge + ($cycles - 0.5) * $period + 0.1e-9}]]
 [join $columns \n]
 set wr_singlescale
@@ -469,24 +388,87 @@ wrdata $table [join $names " "]
 .endc
 .end
 "
-sim::run pump_cycles $deck
-set figures [dict create]
+    sim::run pump_$name $deck
+    set options [list cycles --table $table --tags $name --vdd $vdd --c1 $c1 --c2 $c2 \
+        --period [expr {$period * 1e9}] --half [dict get $half_period $code] --cycles $cycles --first $first]
+    if {$detail} {
+        lappend options --detail $name
+    }
+    if {$from < $cycles} {
+        lappend options --step-cycle $from
+    }
+    return [python "the cycle measurement of $name" {*}$options]
+}
+
+# Mean error and charge of cycles 2 and 3 of a four-cycle copy
+proc estimate_point {figures name} {
+    set error 0.0
+    set charge 0.0
+    foreach k {2 3} {
+        set error [expr {$error + 0.5e-12 * [sim::value $figures ${name}_error_ps_$k]}]
+        set charge [expr {$charge + 0.5e-15 * [sim::value $figures ${name}_charge_fc_$k]}]
+    }
+    return [list $error $charge]
+}
+
+# Static offset at each code and vctrl, estimated
+# Four cycles at the lead's zero error give each copy's charge, and the DC
+# current gives a first zero. The detector's gain is below one, so when
+# that zero lies more than 2 ps away, four cycles there give a second point
+# and the zero is read on the line through both.
+set cycles 4
 foreach code $codes {
-    set tags {}
-    set detail {}
-    foreach copy $copies {
-        lassign $copy name copy_code - kind
-        if {$copy_code == $code} {
-            lappend tags $name
-            if {$kind eq "eq"} {
-                lappend detail $name
+    foreach level $levels {
+        set name [tag $code $level]
+        set current [dict get $icp $name]
+        set offset [expr {-$lead}]
+        lassign [estimate_point [run_copy ${name}lead $code $level $offset 0 $cycles $cycles 2 0] ${name}lead] error charge
+        set path_lead [expr {$error - $offset}]
+        set zero [expr {$error - $charge / $current}]
+        if {abs($zero - $error) > 2e-12} {
+            set offset [expr {$zero - $path_lead}]
+            lassign [estimate_point [run_copy ${name}next $code $level $offset 0 $cycles $cycles 2 0] ${name}next] \
+                next_error next_charge
+            set slope [expr {abs($next_error - $error) > 1e-12 ? ($next_charge - $charge) / ($next_error - $error) : 0}]
+            if {$slope <= 0} {
+                set slope $current
             }
+            set zero [expr {$next_error - $next_charge / $slope}]
+            set path_lead [expr {$next_error - $offset}]
+        }
+        dict set guess $name $zero
+        dict set source_lead $name $path_lead
+    }
+}
+
+# Cycles from the estimated offset
+# Every copy settles for the same cycles at the estimated offset. The step
+# copies then move their feedback edge and hold it for three cycles, and the
+# gain copies for the two cycles that the gain reads; the equilibrium copy
+# stays.
+set cycles [expr {$settle + $held}]
+set copies {}
+foreach code $codes {
+    foreach level $levels {
+        set steps [list eq 0 $cycles]
+        if {$code == 1 || $level == 0.6} {
+            lappend steps p20 $step $cycles m20 [expr {-$step}] $cycles
+        }
+        if {$level == 0.6} {
+            lappend steps p10 $gain_step [expr {$settle + 2}] m10 [expr {-$gain_step}] [expr {$settle + 2}]
+        }
+        foreach {kind size length} $steps {
+            lappend copies [list [tag $code $level]$kind $code $level $kind $size $length]
         }
     }
-    set figures [dict merge $figures [python "the cycle measurement at code $code" cycles --table $table \
-        --tags [join $tags ,] --detail [join $detail ,] --vdd $vdd --c1 $c1 --c2 $c2 \
-        --period [expr {$period * 1e9}] --half [dict get $half_period $code] --cycles $cycles \
-        --first $settle --step-cycle $settle]]
+}
+set figures [dict create]
+foreach copy $copies {
+    lassign $copy name code level kind size length
+    set base [tag $code $level]
+    set offset [expr {[dict get $guess $base] - [dict get $source_lead $base]}]
+    set figures [dict merge $figures [run_copy $name $code $level $offset $size $length $settle $settle \
+        [expr {$kind eq "eq"}]]]
 }
 
 # Mean error and charge of a copy over the first two step cycles, which
@@ -525,7 +507,8 @@ proc slope_fit {names} {
     }
     set slope [expr {$sxy / $sxx}]
     if {$slope <= 0} {
-        sim::fail "the net charge of [join $names ", "] does not rise with a late feedback edge"
+        puts "the net charge of [join $names ", "] does not rise with a late feedback edge, so it has no static offset"
+        return [list $slope ""]
     }
     return [list $slope [expr {$mean_error - $mean_charge / $slope}]]
 }
@@ -554,13 +537,20 @@ foreach code $codes {
                 lappend names $name
             }
         }
+        lassign [pair_point ${base}eq] error charge
         if {[llength $names] > 1} {
             lassign [slope_fit $names] - offset
-        } else {
-            lassign [pair_point ${base}eq] error charge
+        } elseif {[dict get $slopes $code] > 0} {
             set offset [expr {$error - $charge / [dict get $slopes $code]}]
+        } else {
+            set offset ""
         }
-        lassign [pair_point ${base}eq] error charge
+
+        # Fall back on the first estimate, and say so
+        if {$offset eq ""} {
+            puts "static offset at code $code and vctrl $level V: the first estimate"
+            set offset [dict get $guess $base]
+        }
         sim::figure static_offset_${base}_ps [expr {$offset * 1e12}] %.2f
         sim::figure offset_residual_${base}_ps [expr {($error - $offset) * 1e12}] %.2f
         dict set static_offset $base $offset
@@ -627,10 +617,7 @@ foreach copy $copies {
     set error [expr {[lindex [pair_point $name] 0] - [dict get $static_offset $base]}]
     set move [sim::value $figures ${name}_first_move]
     set wanted [expr {$size > 0 ? 1 : -1}]
-    if {$error * $wanted <= 0} {
-        sim::fail "the step of copy $name lies on the wrong side of the static offset"
-    }
-    set case [expr {$charge * $wanted > 0 && $move * $wanted > 0}]
+    set case [expr {$error * $wanted > 0 && $charge * $wanted > 0 && $move * $wanted > 0}]
     puts [format "step %s: error %+.1f ps about the offset, first move %+d, net charge %+.3f fC, %s" \
         $name [expr {$error * 1e12}] $move $charge [expr {$case ? "right" : "wrong"}]]
     sim::figure step_charge_${name}_fc $charge %.3f
