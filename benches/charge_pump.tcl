@@ -414,8 +414,9 @@ proc estimate_point {figures name} {
 # Static offset at each code and vctrl, estimated
 # Four cycles at the lead's zero error give each copy's charge, and the DC
 # current gives a first zero. The detector's gain is below one, so when
-# that zero lies more than 2 ps away, four cycles there give a second point
-# and the zero is read on the line through both.
+# that zero lies more than 3 ps away, four cycles there give a second point
+# and the zero is read on the line through both. A gain of 0.75 leaves at
+# most 1 ps from one point.
 set cycles 4
 foreach code $codes {
     foreach level $levels {
@@ -425,7 +426,7 @@ foreach code $codes {
         lassign [estimate_point [run_copy ${name}lead $code $level $offset 0 $cycles $cycles 2 0] ${name}lead] error charge
         set path_lead [expr {$error - $offset}]
         set zero [expr {$error - $charge / $current}]
-        if {abs($zero - $error) > 2e-12} {
+        if {abs($zero - $error) > 3e-12} {
             set offset [expr {$zero - $path_lead}]
             lassign [estimate_point [run_copy ${name}next $code $level $offset 0 $cycles $cycles 2 0] ${name}next] \
                 next_error next_charge
