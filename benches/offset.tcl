@@ -31,7 +31,7 @@ set half [expr {$vdd / 2}]
 # replica have settled, and the zero lies on the line through their mean
 # charges over the last two cycles, which also cancels the halvers'
 # even-odd pattern. The same line four cycles earlier shows what settling
-# is left. Every copy of one code shares a deck.
+# is left.
 set probe_errors {-15e-12 15e-12}
 set drift_limit 1e-12
 
@@ -121,20 +121,20 @@ $includes
 [deck_end [expr {1e-9 + 3 * $period}] $measures]"
 set lead [sim::feedback_lead [sim::values [sim::run offset_lead $deck]] $period]
 
-# Run both probe copies of every vctrl of one code until the pump has settled
+# Run each probe copy in its own deck until the pump has settled
+# Copies in one deck cut each other's time steps at every edge, which cost
+# several times the work of the same copies run one after another.
 set last_edge [expr {1e-9 + ($cycles - 1) * $period}]
 set stop [expr {$last_edge + $period - 1e-9}]
 proc probe_run {code starts} {
     global probe_errors cycles lead period last_edge stop half includes has_vdum
     set copies {}
-    set text ""
-    set measures {}
+    set values [dict create]
     foreach vctrl $starts {
         foreach error $probe_errors {
             set tag [string map {- m . p} v${vctrl}_e[expr {round($error * 1e12)}]]
             dict lappend copies $vctrl $tag $error
-            append text [pump_copy $tag [lrepeat $cycles [expr {$error - $lead}]] $vctrl]
-            lappend measures "let iprobe_$tag = v(vctrl_$tag) - v(vfilter_$tag)"
+            set measures [list "let iprobe_$tag = v(vctrl_$tag) - v(vfilter_$tag)"]
             foreach {pair first} [list last [expr {$cycles - 2}] early [expr {$cycles - 6}]] {
                 set from [expr {1e-9 + $first * $period - 1e-9}]
                 lappend measures "meas tran charge_${pair}_$tag integ iprobe_$tag from=[nano $from] to=[nano [expr {$from + 2 * $period}]]"
@@ -158,14 +158,15 @@ proc probe_run {code starts} {
             if {$has_vdum} {
                 lappend measures "meas tran vdum_end_$tag find v(xcp_$tag.vdum) at=$at"
             }
-        }
-    }
-    set deck "* static phase offset at code $code, phase detector and pump into the loop filter
+            set deck "* static phase offset at code $code, vctrl $vctrl V, phase detector and pump into the loop filter
 $includes
 [pump_supplies $code]
-$text
+[pump_copy $tag [lrepeat $cycles [expr {$error - $lead}]] $vctrl]
 [deck_end $stop $measures]"
-    return [list $copies [sim::values [sim::run offset_probes_code$code $deck]]]
+            set values [dict merge $values [sim::values [sim::run offset_code${code}_$tag $deck]]]
+        }
+    }
+    return [list $copies $values]
 }
 
 # Mean error and charge of each copy over a pair of cycles

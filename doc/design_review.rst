@@ -298,3 +298,103 @@ is from the schematic.
      - Profile in the design notes. signoff starts runs in the order of the
        locked rows, so the loop benches can't be started first from the
        project.
+
+Review of the loop on the drawn PFD and pump
+--------------------------------------------
+
+The loop was reviewed again after the control logic, the model, the three
+corners and the drawn PFD and pump had landed, from one whole CI run on a
+clean clone (4020 s), the netlists, the layout scripts and pictures, the
+benches and the model, and short schematic runs of the pump and detector.
+The plan as revised after it was read once more (Q1 to Q5). The last column
+gives the test or run that covers each case and its state here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+@PUMP_ROWS@
+   * - D6
+     - The model took the pump's DC current as the detector gain, while the
+       drawn blocks delivered 0.67 to 0.84 of it, which puts the slow high
+       band's crossover at 1.63 MHz.
+     - blocking
+     - The model takes the measured charge per picosecond at each band's
+       code.
+     - Open, the loop's equilibrium item. The pump bench prints the gain
+       (row detector_gain, @GAIN@).
+   * - D7
+     - The 40-cycle run started from a held-vctrl detector run 8 to 12 ps
+       from the free loop, so the first error at typ was 32 ps.
+     - blocking
+     - An equilibrium stage with vctrl free starts the whole PLL.
+     - Open, the loop's equilibrium item.
+   * - D8
+     - The spur bench's hold and release can't pass its own settling check.
+     - serious
+     - Each sample starts from its own equilibrium, with no hold.
+     - Open, the loop's equilibrium item.
+   * - D9
+     - The lock time of 3.096 µs is the earliest the lock rule can give, and
+       a 2.5% preset error makes it 4.12 µs.
+     - serious
+     - The lock time is printed for the largest preset error the search can
+       leave, with the measured gain.
+     - Open, the loop's equilibrium item.
+   * - D10
+     - The loop benches are one 1578-line Tcl file, the fixture is written
+       four times, and the bank search runs in every bench.
+     - serious
+     - One file a bench, fixtures as SPICE subcircuits, one search deck, no
+       run that no row uses.
+     - Open, the loop's equilibrium item. The pump bench's fixture is the
+       first SPICE subcircuit deck (``spice/pump_fixture.spice``).
+   * - D11
+     - The high band's wrong mode counts inside the valid window, so the
+       logic never flags it.
+     - blocking
+     - Every lock-wait time-out restarts the oscillator, and a search that
+       ends at the fastest code without a rising count is the wrong mode.
+     - Open, the logic item.
+   * - D12
+     - The clock crossing is not verified: a binary counter passes every
+       check.
+     - serious
+     - A crossing case with per-bit delays and randomised samples, and a
+       maximum delay on the crossing in the flow.
+     - Open, the logic item.
+   * - D13
+     - The logic bench passes or fails on its start phase and leaves
+       features unchecked.
+     - serious
+     - A continuous-phase close model, several start phases, the corners'
+       tables, and a watchdog on every wait.
+     - Open, the logic item.
+   * - Q1
+     - CI under 30 minutes can't be reached by the cuts named, since the
+       oscillator, divider and start-up benches alone take about 9,400
+       core-seconds.
+     - serious
+     - A measured budget of every bench against 14,400 core-seconds, with
+       the cut each takes.
+     - Open, the loop's equilibrium item (ci_time in ``signoff/pending``).
+@Q23_ROWS@
+   * - Q4
+     - A false path on the synchroniser's first stage lets a Gray bit arrive
+       a nanosecond late with every check clean.
+     - serious
+     - A maximum delay from each Gray flop to its first synchroniser flop,
+       with the synchroniser kept through synthesis.
+     - Open, the logic item.
+   * - Q5
+     - No item built the output buffer's CMOS levels.
+     - serious
+     - CMOS levels at 4.0 GHz at every corner, and at 7.5 GHz an analysis of
+       FO4 at slow against the half period with three recorded attempts.
+     - Open, the jitter and output buffer item (out_buffer_levels in
+       ``signoff/pending``).
