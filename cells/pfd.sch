@@ -40,36 +40,36 @@ T {delay stage} 710 190 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 950 150 0 0 {name=xdly2 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 910 150 0 0 {name=l16 lab=rst_d}
 C {lab_pin.sym} 990 150 0 1 {name=l17 lab=rst_b}
-T {delay stage, keeps the reset low until both flops have cleared} 910 190 0 0 0.15 0.15 {}
+T {delay stage, keeps the reset low until both flops have cleared; with the inv_4 drivers the reset pulse stays under 600 ps at slow} 910 190 0 0 0.15 0.15 {}
 T {switch drivers} 400 380 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 500 500 0 0 {name=xupd VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 500 500 0 0 {name=xupd VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 460 500 0 0 {name=l18 lab=qup}
 C {lab_pin.sym} 540 500 0 1 {name=l19 lab=up_b}
 T {output PMOS switch and the dummy side's partner} 460 540 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 750 500 0 0 {name=xupdb VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 750 500 0 0 {name=xupdb VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 710 500 0 0 {name=l20 lab=qup_b}
 C {lab_pin.sym} 790 500 0 1 {name=l21 lab=up}
 T {dummy-side PMOS switch and the output's partner} 710 540 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1000 470 0 0 {name=xupk1 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 1000 470 0 0 {name=xupk1 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 960 470 0 0 {name=l22 lab=up}
 C {lab_pin.sym} 1040 470 0 1 {name=l23 lab=up_b}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1000 530 0 0 {name=xupk2 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 1000 530 0 0 {name=xupk2 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 960 530 0 0 {name=l24 lab=up_b}
 C {lab_pin.sym} 1040 530 0 1 {name=l25 lab=up}
-T {half the drivers' strength, pulls the two edges to cross near mid-rail} 960 570 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 500 700 0 0 {name=xdnd VDD=vdd VSS=vss prefix=sg13g2_ }
+T {as strong as the drivers, to pull the two edges together; a latch four times the drivers' strength did not flip} 960 570 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 500 700 0 0 {name=xdnd VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 460 700 0 0 {name=l26 lab=qdn}
 C {lab_pin.sym} 540 700 0 1 {name=l27 lab=dn_b}
 T {dummy-side NMOS switch and the output's partner} 460 740 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 750 700 0 0 {name=xdndb VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 750 700 0 0 {name=xdndb VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 710 700 0 0 {name=l28 lab=qdn_b}
 C {lab_pin.sym} 790 700 0 1 {name=l29 lab=dn}
 T {output NMOS switch and the dummy side's partner} 710 740 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1000 670 0 0 {name=xdnk1 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 1000 670 0 0 {name=xdnk1 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 960 670 0 0 {name=l30 lab=dn}
 C {lab_pin.sym} 1040 670 0 1 {name=l31 lab=dn_b}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1000 730 0 0 {name=xdnk2 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 1000 730 0 0 {name=xdnk2 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 960 730 0 0 {name=l32 lab=dn_b}
 C {lab_pin.sym} 1040 730 0 1 {name=l33 lab=dn}
 T {as on the up side} 960 770 0 0 0.15 0.15 {}
-T {Both sides are the same cells. Each flop drives one inverter from Q and one from Q_N, so the two flops carry equal loads, and each steering pair takes true complements whose crossing the latch holds near mid-rail. The pump's source then always has a path, into vctrl or into the dummy node.} 400 820 0 0 0.15 0.15 {}
+T {Both sides are the same cells. Each flop drives one inverter from Q and one from Q_N, so the two flops carry equal loads, and each steering pair takes true complements whose crossing the latch holds near mid-rail. Note that at a mid-rail crossing both switches of a pair are briefly off, because the PMOS switches conduct only well below mid-rail and the NMOS switches well above it, so sp and sn still move at each edge.} 400 820 0 0 0.15 0.15 {}
