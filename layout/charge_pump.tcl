@@ -1,18 +1,84 @@
 # Charge pump layout
 
-# Output and dummy switch sizes (total width, length, fingers)
-set psw_w 20
-set psw_l 0.13
-set psw_nf 4
-set nsw_w 20
-set nsw_l 0.13
-set nsw_nf 4
-
-# Current source unit pitch, shared by the up and down arrays so that each
-# group's up and down units stand in the same columns. Rows a and b sit half
-# a pitch apart and share one strip channel, and 3.8 um keeps every drain
-# strip of one row at least 0.3 um clear of the other row's.
+# Current source units: device, finger width and length. Rows a and b of an
+# array sit half a pitch apart and share one strip channel, and 3.8 um keeps
+# every drain strip of one row at least 0.3 um clear of the other row's.
+set up_unit {sg13_lv_pmos 10 1}
+set down_unit {sg13_lv_nmos 4 2}
 set pitch 3.8
+
+# Unit nets by letter: gate, source, drain. R marks the replica's units,
+# tied off like the end dummies X until the replica branch is drawn.
+set up_codes {B {gpb hpb sp} 0 {gp0 hp0 sp} R {vdd vdd vdd} X {vdd vdd vdd}}
+set down_codes {B {gnb fnb sn} 0 {gn0 fn0 sn} R {vss vss vss} X {vss vss vss}}
+
+# Unit order, the same for the up and down arrays so that a group's up and
+# down units share columns. Each row reads the same both ways about the
+# array's centre, and row a has the centre unit.
+set row_a {B 0 B B R B B 0 B B R B B 0 B}
+set row_b {B B 0 B R B 0 B B 0 B R B 0 B B}
+set end_dummies 2
+
+# Device tables, one device a line: name, finger width, length, fingers,
+# gate, drain, source
+
+# Footer and header switches, in row a's line left of the arrays
+set footers {
+    XMNFb 2 0.13 10 lo_b fnb vss
+    XMNF0 1.75 0.13 4 en0 fn0 vss
+}
+set headers {
+    XMPHb 4 0.13 10 loop_open hpb vdd
+    XMPH0 3.5 0.13 4 enb0 hp0 vdd
+}
+
+# Source gate drive, reference diode and vctrl preset
+set drive_n {
+    XMTNNb 1 0.13 1 lo_b iref gnb
+    XMTNDb 0.5 0.13 1 loop_open gnb vss
+    XMTPNb 1 0.13 1 lo_b vbp gpb
+    XMTNN0 1 0.13 1 en0 iref gn0
+    XMTND0 0.5 0.13 1 enb0 gn0 vss
+    XMTPN0 1 0.13 1 en0 vbp gp0
+    XMNREF 4.2 2 4 iref iref vss
+    XMNPR 1 0.13 1 loop_open pbot vss
+    XMNPS 2 0.13 1 loop_open vctrl vpre
+}
+set drive_p {
+    XMTNPb 2 0.13 1 loop_open gnb iref
+    XMTPPb 2 0.13 1 loop_open gpb vbp
+    XMTPUb 1 0.13 1 lo_b gpb vdd
+    XMTNP0 2 0.13 1 enb0 gn0 iref
+    XMTPP0 2 0.13 1 enb0 gp0 vbp
+    XMTPU0 1 0.13 1 en0 gp0 vdd
+    XMPPR 2 0.13 1 lo_b pt vdd
+    XMPPS 4 0.13 1 lo_b vctrl vpre
+}
+
+# Code gating: kit cell, width, and pins as net x y
+set logic {
+    xlo sg13g2_inv_1 1.44 {loop_open 0.4675 1.685 lo_b 0.97 2.5}
+    xen0 sg13g2_nand2_1 1.92 {icp0 1.435 1.685 lo_b 0.475 1.685 enb0 0.96 2.5}
+    xenp0 sg13g2_inv_1 1.44 {enb0 0.4675 1.685 en0 0.97 2.5}
+}
+
+# Preset divider: rppd width and length, then name, top net, bottom net
+set divider_size {1 38}
+set divider {
+    XRPT pt vpre
+    XRPB vpre pbot
+}
+
+# Areas kept for the blocks still being designed: width and height. A 0
+# takes the height of the band between the arrays, or the width of the
+# column right of them.
+set reserved {
+    switches {26 0}
+    replica {22 0}
+    amplifiers {0 0}
+    cc {28 28}
+    cdum {38 38}
+}
 
 proc f {v} { format %.3f [expr {round($v * 200.0) / 200.0}] }
 
@@ -183,9 +249,6 @@ proc extblock {file cell hw hh} {
     close $fd
 }
 
-# Unit order of a current source row: half a row, mirrored about its centre
-proc mirror {half {centre {}}} { concat $half $centre [lreverse $half] }
-
 # Place devices left to right from x0, 0.8 um apart, diffusions aligned at
 # edge (their bottoms for gates up, their tops for gates down); each entry is
 # name w l nf gate drain source, w being one finger's width
@@ -244,7 +307,57 @@ proc stdcell {name cell x y ch pins} {
     }
 }
 
+# Place the units of one array row, end dummies included, centred on xc
+proc unitrow {prefix row codes unit xc edge side gch sdch} {
+    lassign $unit type w l
+    set units [concat [lrepeat $::end_dummies X] $row [lrepeat $::end_dummies X]]
+    set x0 [expr {$xc - 0.5 * $::pitch * ([llength $units] - 1)}]
+    set y [expr {$side eq "n" ? $edge + $w / 2.0 : $edge - $w / 2.0}]
+    set k 0
+    foreach u $units {
+        set name "$prefix$k"
+        mos $name $type $w $l 1 [expr {$x0 + $k * $::pitch}] $y $side
+        lassign [dict get $codes $u] g s d
+        gate $name $g $gch
+        sd $name s $s $sdch
+        sd $name d $d $sdch
+        incr k
+    }
+}
+
+# Nets of an array's units: gates, or sources and drains
+proc codenets {codes which} {
+    set nets {}
+    foreach {u list} $codes {
+        lassign $list g s d
+        set use [expr {$which eq "g" ? [list $g] : [list $s $d]}]
+        foreach n $use { if {$n ni $nets} { lappend nets $n } }
+    }
+    return $nets
+}
+
+proc unique {nets} {
+    set out {}
+    foreach n $nets { if {$n ni $out} { lappend out $n } }
+    return $out
+}
+
+# Reserved area, kept in ::area as x1 y1 x2 y2
+proc reserve {name x1 y1 x2 y2} {
+    if {$x2 - $x1 < 1.0 || $y2 - $y1 < 1.0} { error "no room for the $name area" }
+    set ::area($name) [list $x1 $y1 $x2 $y2]
+}
+
 if {[catch {
+
+# Check the tables
+foreach row [list $row_a $row_b] {
+    if {$row ne [lreverse $row]} { error "unit row $row is not symmetric" }
+}
+if {[llength $row_a] % 2 != 1 || [llength $row_b] % 2 != 0} { error "row a needs a centre unit and row b none" }
+foreach codes [list $up_codes $down_codes] {
+    foreach u [concat $row_a $row_b] { if {![dict exists $codes $u]} { error "no nets for unit $u" } }
+}
 
 # Kit gates, kept as drawn in the kit's GDS
 gds readonly true
@@ -252,277 +365,154 @@ gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.
 load charge_pump
 box values 0 0 0 0
 
-# Floorplan, bottom to top: the down sources with their switches, the bias
-# and gate drive rows, the gate logic, and the up sources with theirs. The
-# capacitors and resistors fill the corner left of the bias rows. Each
-# device row sends its gates to a Metal3 channel on one side and its strips
-# to one on the other, and Metal4 spines join a net's tracks across channels.
+# Floorplan in three bands: the down array at the bottom, the up array at
+# the top, and between them the gate drive and logic, the switch block at
+# the arrays' centroid, and the replica. The capacitors and amplifiers
+# stand in a column right of the arrays, the preset divider in one left
+# of them. Each device row sends its gates to a Metal3 channel on one side
+# and its strips to one on the other, and Metal4 spines join a net's
+# tracks across channels.
 
-# Down sources: two rows of 4/2 um units, each row symmetric about the same
-# centre so every group (b, 0, 1, 2) and the replica R share one centroid;
-# two dummies close each end
-set rowa [mirror {2 B 1 2 B 2 1 R 2 B 0 2 1 B 2 2 1 B} 0]
-set rowb [mirror {B 2 1 2 B 0 2 R B 2 1 2 0 B 2 1 2 B}]
-set ndown {B {gnb fnb sn} 0 {gn0 fn0 sn} 1 {gn1 fn1 sn} 2 {gn2 fn2 sn} R {iref fnr snr} X {vss vss vss}}
+# Columns: footers and headers, then the arrays about xc
+set xa 0.0
+set nrow [expr {[llength $row_b] + 2 * $end_dummies}]
+set xc [expr {$xa + max([rowlen $footers], [rowlen $headers]) + 2.0 + 0.5 * $pitch * ($nrow - 1)}]
+set xarr [expr {$xc + 0.5 * $pitch * ($nrow - 1) + 2.0}]
+set xtap [expr {$xa - 1.5}]
+set xdiv [expr {$xtap - 9.5}]
+set xleft $xdiv
+lassign $down_unit dtype dw dl
+lassign $up_unit utype uw ul
 
-set top [chan nga 0 {vss en2 en1 en0 lo_b vdd iref gn2 gn1 gn0 gnb}]
-set yna [expr {$top + 1.3 + 2.0}]
-# The replica's drain tracks (snr, spr) keep away from sn and sp, which
-# swing with every pump pulse
-set top [chan nsd [expr {$yna + 2.0 + 0.7}] {snr fnr fn2 fn1 fn0 fnb sn vss vrep vdum vctrl}]
-set ynb [expr {$top + 0.7 + 2.0}]
-set top [chan ngb [expr {$ynb - 2.0 + max(4.0, double($nsw_w) / $nsw_nf) + 1.3}] {gnb gn0 gn1 gn2 iref dn dn_b vdd vss}]
+# Down array: row a gates down to nga, row b gates up to ngb. The switch
+# gate lines dn and dn_b run in ngb, a tap track away from the unit gates.
+set top [chan nga 0 [unique [concat vss [netsof $footers g] [lreverse [codenets $down_codes g]]]]]
+set yna [expr {$top + 1.3 + $dw}]
+set top [chan nsd [expr {$yna + 0.7}] [unique [concat sn [codenets $down_codes d] [netsof $footers d]]]]
+set ynb [expr {$top + 0.7}]
+set top [chan ngb [expr {$ynb + $dw + 1.3}] [unique [concat [codenets $down_codes g] vss dn dn_b]]]
+unitrow Na $row_a $down_codes $down_unit $xc $yna s nga nsd
+unitrow Nb $row_b $down_codes $down_unit $xc $ynb n ngb nsd
+devrow $footers sg13_lv_nmos s $yna $xa nga nsd
+tap p $xtap [expr {$xarr + 1.0}] nga vss
+tap p $xtap [expr {$xarr + 1.0}] ngb vss
+set ymid0 [expr {$top + 1.2}]
 
-foreach {row y side gch} [list $rowa $yna s nga $rowb $ynb n ngb] {
-    set units [concat X X $row X X]
-    set x0 [expr {0.5 * $pitch * (41 - [llength $units])}]
-    set k 0
-    foreach u $units {
-        set name "N${side}$k"
-        mos $name sg13_lv_nmos 4 2 1 [expr {$x0 + $k * $pitch}] $y $side
-        lassign [dict get $ndown $u] g s d
-        gate $name $g $gch
-        sd $name s $s nsd
-        sd $name d $d nsd
-        incr k
-    }
-}
-
-# Output switches and the replica switch beside down row b, foot switches
-# beside row a past them, so that no strip of one meets a strip of the
-# other in nsd. The output and dummy switches are split ABBA about one
-# centre between two dummies; vctrl keeps to the track next to the switch
-# diffusion in nsd, with the switch gates (dn, dn_b) on the far side of
-# the row in ngb. Added devices on vctrl go in the switch list as one more
-# line each.
-set xextra [expr {41 * $pitch + 1.0}]
-set nfoot {
-    XMNFb 2 0.13 10 lo_b fnb vss
-    XMNF0 1.75 0.13 4 en0 fn0 vss
-    XMNF1 2 0.13 7 en1 fn1 vss
-    XMNF2 2 0.13 14 en2 fn2 vss
-    XMNFR 2 0.13 2 vdd fnr vss
-}
-set wsw [expr {double($nsw_w) / $nsw_nf}]
-set nhalf [expr {$nsw_nf / 2}]
-if {$nsw_nf % 2 || $psw_nf % 2} { error "switch finger counts must be even for the ABBA split" }
-set nswitch [list \
-    XMNSX1 $wsw $nsw_l 1 vss vss vss \
-    XMNSWa $wsw $nsw_l $nhalf dn vctrl sn \
-    XMNSDa $wsw $nsw_l $nhalf dn_b vdum sn \
-    XMNSDb $wsw $nsw_l $nhalf dn_b vdum sn \
-    XMNSWb $wsw $nsw_l $nhalf dn vctrl sn \
-    XMNSX2 $wsw $nsw_l 1 vss vss vss \
-    XMNSC 4.75 $nsw_l 4 dn_b vctrl vctrl \
-    XMNRS 4 0.13 1 vdd vrep snr]
-set xend [devrow $nswitch sg13_lv_nmos n [expr {$ynb - 2.0}] $xextra ngb nsd]
-set xend [devrow $nfoot sg13_lv_nmos s [expr {$yna + 2.0}] $xend nga nsd]
-tap p -1.5 [expr {$xend + 1.0}] nga vss
-tap p -1.5 [expr {$xend + 1.0}] ngb vss
-set xrow $xend
-
-# Middle rows: gate drives, amplifier, vdum buffer and precharge, NMOS row
-# below and PMOS row above, flush right so that the vctrl inputs sit near
-# the vctrl spine; each amplifier's input pair stands side by side
-set mn {
-    XMTNNb 1 0.13 1 lo_b iref gnb
-    XMTNDb 0.5 0.13 1 loop_open gnb vss
-    XMTPNb 1 0.13 1 lo_b vbp gpb
-    XMTNN0 1 0.13 1 en0 iref gn0
-    XMTND0 0.5 0.13 1 enb0 gn0 vss
-    XMTPN0 1 0.13 1 en0 vbp gp0
-    XMTNN1 1 0.13 1 en1 iref gn1
-    XMTND1 0.5 0.13 1 enb1 gn1 vss
-    XMTPN1 1 0.13 1 en1 vbp gp1
-    XMTNN2 1 0.13 1 en2 iref gn2
-    XMTND2 0.5 0.13 1 enb2 gn2 vss
-    XMTPN2 1 0.13 1 en2 vbp gp2
-    XMNREF 4.2 2 4 iref iref vss
-    XMNPF 4 2 1 iref vbpf vss
-    XMNT 1 2 1 iref tn vss
-    XMN1 2 0.5 1 vrep pa tn
-    XMN2 2 0.5 1 vctrl pb tn
-    XMNA 0.5 2 1 na na vss
-    XMNB 0.5 2 1 nb nb vss
-    XMNX 0.5 2 1 nb pa vss
-    XMNO 0.5 2 1 na vbp vss
-    XMNTD 2 2 1 iref tnD vss
-    XMN1D 2 0.5 1 vctrl paD tnD
-    XMN2D 2 0.5 1 vdum pbD tnD
-    XMNAD 0.5 1 1 naD naD vss
-    XMNBD 0.5 1 1 nbD nbD vss
-    XMNXD 0.5 1 1 nbD paD vss
-    XMNOD 0.5 1 4 naD vdum vss
-    XMNPR 1 0.13 1 loop_open pbot vss
-    XMNPS 2 0.13 1 loop_open vctrl vpre
-}
-set mp {
-    XMTNPb 2 0.13 1 loop_open gnb iref
-    XMTPPb 2 0.13 1 loop_open gpb vbp
-    XMTPUb 1 0.13 1 lo_b gpb vdd
-    XMTNP0 2 0.13 1 enb0 gn0 iref
-    XMTPP0 2 0.13 1 enb0 gp0 vbp
-    XMTPU0 1 0.13 1 en0 gp0 vdd
-    XMTNP1 2 0.13 1 enb1 gn1 iref
-    XMTPP1 2 0.13 1 enb1 gp1 vbp
-    XMTPU1 1 0.13 1 en1 gp1 vdd
-    XMTNP2 2 0.13 1 enb2 gn2 iref
-    XMTPP2 2 0.13 1 enb2 gp2 vbp
-    XMTPU2 1 0.13 1 en2 gp2 vdd
-    XMPF 10 1 1 vbpf vbpf vdd
-    XMPT 5 2 1 vbpf tp vdd
-    XMP1 4 0.5 1 vrep na tp
-    XMP2 4 0.5 1 vctrl nb tp
-    XMPA 1 2 1 pa pa vdd
-    XMPB 1 2 1 pb pb vdd
-    XMPX 1 2 1 pb na vdd
-    XMPO 1 2 1 pa vbp vdd
-    XMPTD 5 1 1 vbpf tpD vdd
-    XMP1D 4 0.5 1 vctrl naD tpD
-    XMP2D 4 0.5 1 vdum nbD tpD
-    XMPAD 1 1 1 paD paD vdd
-    XMPBD 1 1 1 pbD pbD vdd
-    XMPXD 1 1 1 pbD naD vdd
-    XMPOD 1 1 4 paD vdum vdd
-    XMPPR 2 0.13 1 lo_b pt vdd
-    XMPPS 4 0.13 1 lo_b vctrl vpre
-}
-set y0 [expr {$top + 1.2}]
-set top [chan mng $y0 [concat vss [lreverse [netsof $mn g]]]]
-set ymn [expr {$top + 1.3 + [maxw $mn]}]
-set top [chan mnsd [expr {$ymn + 0.7}] [netsof $mn d]]
-set top [chan mpsd [expr {$top + 1.2}] [lreverse [netsof $mp d]]]
+# Middle band, left: gate drive NMOS row, then the PMOS row with the logic
+# beside it, both pinned to the mpg channel above
+set xlg [expr {$xa + 1.2}]
+set wlg 0.0
+foreach {name cell width pins} $logic { set wlg [expr {$wlg + $width}] }
+set xm0 [expr {$xlg + $wlg + 3.5}]
+set top [chan mng [expr {$ymid0 + 0.6}] [concat vss [lreverse [netsof $drive_n g]]]]
+set ymn [expr {$top + 1.3 + [maxw $drive_n]}]
+set top [chan mnsd [expr {$ymn + 0.7}] [netsof $drive_n d]]
+set top [chan mpsd [expr {$top + 1.2}] [lreverse [netsof $drive_p d]]]
 set ymp [expr {$top + 0.7}]
-set top [chan mpg [expr {$ymp + [maxw $mp] + 1.3}] [concat [netsof $mp g] vdd]]
-set xm0 [expr {$xrow - max([rowlen $mn], [rowlen $mp])}]
-devrow $mn sg13_lv_nmos s $ymn $xm0 mng mnsd
-set xmp [devrow $mp sg13_lv_pmos n $ymp $xm0 mpg mpsd]
-tap p [expr {$xm0 - 1.5}] [expr {$xmp + 1.0}] mng vss
+set lgnets {}
+foreach {name cell width pins} $logic { foreach {net px py} $pins { lappend lgnets $net } }
+set top [chan mpg [expr {$ymp + [maxw $drive_p] + 1.3}] \
+    [unique [concat [netsof $drive_p g] $lgnets icp1 icp2 vss vdd]]]
+set xmn [devrow $drive_n sg13_lv_nmos s $ymn $xm0 mng mnsd]
+set xmp [devrow $drive_p sg13_lv_pmos n $ymp $xm0 mpg mpsd]
+tap p [expr {$xm0 - 1.5}] [expr {$xmn + 1.0}] mng vss
 tap n [expr {$xm0 - 1.5}] [expr {$xmp + 1.0}] mpg vdd
-
-# The PMOS row is taller than the latch-up reach from the mpg tap, so a
-# second tap runs under it, tied at its right end to vdd in mpsd
-set yt [expr {$ymp - 1.0}]
-rect nsubdiff [expr {$xm0 - 1.0}] [expr {$yt - 0.3}] [expr {$xmp + 1.0}] [expr {$yt + 0.3}]
-rect nsc [expr {$xm0 - 0.85}] [expr {$yt - 0.1}] [expr {$xmp + 0.85}] [expr {$yt + 0.1}]
-rect metal1 [expr {$xm0 - 0.9}] [expr {$yt - 0.15}] [expr {$xmp + 0.9}] [expr {$yt + 0.15}]
-set t [ty mpsd vdd]
-rect metal1 [expr {$xmp + 0.45}] [expr {$t - 0.2}] [expr {$xmp + 0.9}] $yt
-cut via1 [expr {$xmp + 0.675}] $t
-cut via2 [expr {$xmp + 0.675}] $t
-rect metal2 [expr {$xmp + 0.425}] [expr {$t - 0.15}] [expr {$xmp + 0.925}] [expr {$t + 0.15}]
-reach mpsd vdd [expr {$xmp + 0.675}]
 rect nwell [expr {$xm0 - 2.0}] [expr {$ymp - 1.7}] [expr {$xmp + 1.5}] [expr {[ty mpg vdd] + 1.0}]
 
-# Gate logic, pins up to its own channel
-set ylg [expr {$top + 3.0}]
-set top [chan lg [expr {$ylg + 5.0}] {vss vdd loop_open lo_b icp0 enb0 en0 icp1 enb1 en1 icp2 enb2 en2}]
-set x $xm0
-foreach {name cell pins} {
-    xlo sg13g2_inv_1 {loop_open 0.4675 1.685 lo_b 0.97 2.5}
-    xen0 sg13g2_nand2_1 {icp0 1.435 1.685 lo_b 0.475 1.685 enb0 0.96 2.5}
-    xenp0 sg13g2_inv_1 {enb0 0.4675 1.685 en0 0.97 2.5}
-    xen1 sg13g2_nand2_1 {icp1 1.435 1.685 lo_b 0.475 1.685 enb1 0.96 2.5}
-    xenp1 sg13g2_inv_1 {enb1 0.4675 1.685 en1 0.97 2.5}
-    xen2 sg13g2_nand2_1 {icp2 1.435 1.685 lo_b 0.475 1.685 enb2 0.96 2.5}
-    xenp2 sg13g2_inv_1 {enb2 0.4675 1.685 en2 0.97 2.5}
-} {
-    stdcell $name $cell $x $ylg lg $pins
-    set x [expr {$x + ($cell eq "sg13g2_inv_1" ? 1.44 : 1.92)}]
+# Logic, with its rails tied at the left end to the vss and vdd tracks
+set x $xlg
+foreach {name cell width pins} $logic {
+    stdcell $name $cell $x $ymp mpg $pins
+    set x [expr {$x + $width}]
 }
-rect metal1 [expr {$xm0 - 1.2}] [expr {$ylg - 0.22}] $xm0 [expr {$ylg + 0.22}]
-rect metal1 [expr {$xm0 - 1.2}] [expr {$ylg + 3.56}] $xm0 [expr {$ylg + 4.0}]
-foreach {net xs ys} [list vss [expr {$xm0 - 0.9}] $ylg vdd [expr {$xm0 - 0.4}] [expr {$ylg + 3.78}]] {
+rect metal1 [expr {$xlg - 1.2}] [expr {$ymp - 0.22}] $xlg [expr {$ymp + 0.22}]
+rect metal1 [expr {$xlg - 1.2}] [expr {$ymp + 3.56}] $xlg [expr {$ymp + 4.0}]
+foreach {net xs ys} [list vss [expr {$xlg - 0.9}] $ymp vdd [expr {$xlg - 0.4}] [expr {$ymp + 3.78}]] {
     cut via1 $xs $ys
-    set t [ty lg $net]
+    set t [ty mpg $net]
     rect metal2 [expr {$xs - 0.1}] [expr {$ys - 0.15}] [expr {$xs + 0.1}] [expr {$t + 0.15}]
     cut via2 $xs $t
-    reach lg $net $xs
+    reach mpg $net $xs
 }
+set ymid1 [expr {[ty mpg vdd] + 2.0}]
 
-# Up sources, as the down rows; output switches and the replica switch
-# beside row b, head switches beside row a past them. The switch dummies'
-# strips climb to vdd at the top of psd, so no head strip may stand above
-# them.
-set pup {B {gpb hpb sp} 0 {gp0 hp0 sp} 1 {gp1 hp1 sp} 2 {gp2 hp2 sp} R {vbp hpr spr} X {vdd vdd vdd}}
-set top [chan pgb [expr {$top + 1.5}] {vdd vss up up_b vbp gp2 gp1 gp0 gpb}]
-set wpsw [expr {double($psw_w) / $psw_nf}]
-set ypb [expr {$top + 1.3 + max(10.0, $wpsw)}]
-set top [chan psd [expr {$ypb + 0.7}] {vctrl vdum vrep vdd sp hp2 hp1 hp0 hpb hpr spr}]
+# Up array: row b gates down to pgb, row a gates up to pga. The switch gate
+# lines up and up_b run in pgb below the tap track.
+set top [chan pgb $ymid1 [unique [concat up up_b vdd [lreverse [codenets $up_codes g]]]]]
+set ypb [expr {$top + 1.3 + $uw}]
+set top [chan psd [expr {$ypb + 0.7}] [unique [concat sp [codenets $up_codes d] [netsof $headers d]]]]
 set ypa [expr {$top + 0.7}]
-set top [chan pga [expr {$ypa + 10.0 + 1.3}] {gpb gp0 gp1 gp2 vbp loop_open enb0 enb1 enb2 vss vdd}]
-foreach {row edge side gch} [list $rowb $ypb s pgb $rowa $ypa n pga] {
-    set units [concat X X $row X X]
-    set x0 [expr {0.5 * $pitch * (41 - [llength $units])}]
-    set k 0
-    foreach u $units {
-        set name "P${side}$k"
-        set y [expr {$side eq "n" ? $edge + 5.0 : $edge - 5.0}]
-        mos $name sg13_lv_pmos 10 1 1 [expr {$x0 + $k * $pitch}] $y $side
-        lassign [dict get $pup $u] g s d
-        gate $name $g $gch
-        sd $name s $s psd
-        sd $name d $d psd
-        incr k
-    }
+set top [chan pga [expr {$ypa + $uw + 1.3}] [unique [concat [codenets $up_codes g] [netsof $headers g] vdd]]]
+unitrow Pb $row_b $up_codes $up_unit $xc $ypb s pgb psd
+unitrow Pa $row_a $up_codes $up_unit $xc $ypa n pga psd
+devrow $headers sg13_lv_pmos n $ypa $xa pga psd
+tap n $xtap [expr {$xarr + 1.0}] pgb vdd
+tap n $xtap [expr {$xarr + 1.0}] pga vdd
+rect nwell [expr {$xtap - 0.5}] [expr {[ty pgb vdd] - 1.0}] [expr {$xarr + 1.5}] [expr {[ty pga vdd] + 1.0}]
+set ytop [expr {[ty pga vdd] + 1.0}]
+
+# Middle band, centre and right: the switch block on the arrays' centroid
+# and the replica past it, toward vctrl's exit
+set yb0 [expr {$ymid0 + 0.3}]
+set yb1 [expr {[ty pgb up] - 0.6}]
+set xs0 [expr {max($xmn + 1.0, $xmp + 2.5)}]
+set xs1 [expr {2.0 * $xc - $xs0}]
+foreach {name width} [list switches [expr {$xs1 - $xs0}] replica [expr {$xarr - $xs1 - 1.5}]] {
+    set need [lindex [dict get $reserved $name] 0]
+    if {$width < $need} { error "$name area [f $width] um wide, under its [f $need] um" }
 }
-set phead {
-    XMPHb 4 0.13 10 loop_open hpb vdd
-    XMPH0 3.5 0.13 4 enb0 hp0 vdd
-    XMPH1 4 0.13 7 enb1 hp1 vdd
-    XMPH2 4 0.13 14 enb2 hp2 vdd
-    XMPHR 4 0.13 2 vss hpr vdd
+reserve switches $xs0 $yb0 $xs1 $yb1
+reserve replica [expr {$xs1 + 1.5}] $yb0 $xarr $yb1
+
+# Right column: the Miller capacitor at the bottom, the amplifiers above
+# it, and the vdum capacitor at the top
+lassign [dict get $reserved cc] wcc hcc
+lassign [dict get $reserved cdum] wcd hcd
+set wamp [lindex [dict get $reserved amplifiers] 0]
+set xcol [expr {$xarr + 3.0}]
+set xright [expr {$xcol + max($wcc, $wamp, $wcd)}]
+if {$wamp == 0} { set wamp [expr {$xright - $xcol}] }
+reserve cc [expr {$xright - $wcc}] 0 $xright $hcc
+reserve cdum [expr {$xright - $wcd}] [expr {$ytop - $hcd}] $xright $ytop
+reserve amplifiers [expr {$xright - $wamp}] [expr {$hcc + 1.0}] $xright [expr {$ytop - $hcd - 1.0}]
+
+# Divider column left of the footers and logic
+lassign $divider_size rw rl
+set yr [expr {$rl / 2.0 + 2.0}]
+
+# Switch gates and the gate logic's inputs come in on the left
+foreach net {up up_b} { pin $net pgb [expr {$xleft + 0.3}]; reach pgb $net $xs0 }
+foreach net {dn dn_b} { pin $net ngb [expr {$xleft + 0.3}]; reach ngb $net $xs0 }
+foreach net {icp0 icp1 icp2} { pin $net mpg [expr {$xleft + 0.3}] }
+
+# Divider pads and rings reach their spines on Metal5 at these heights
+set ties {}
+set yoff 0.0
+foreach {name ntop nbot} $divider {
+    set y [expr {$yr + $yoff}]
+    lappend ties $ntop [expr {$y + $rl / 2.0 + 0.24}] $nbot [expr {$y - $rl / 2.0 - 0.24}] vss $y
+    set yoff [expr {$yoff + 2.0}]
 }
-set phalf [expr {$psw_nf / 2}]
-set pswitch [list \
-    XMPSX1 $wpsw $psw_l 1 vdd vdd vdd \
-    XMPSWa $wpsw $psw_l $phalf up_b vctrl sp \
-    XMPSDa $wpsw $psw_l $phalf up vdum sp \
-    XMPSDb $wpsw $psw_l $phalf up vdum sp \
-    XMPSWb $wpsw $psw_l $phalf up_b vctrl sp \
-    XMPSX2 $wpsw $psw_l 1 vdd vdd vdd \
-    XMPRS 4 0.13 1 vss vrep spr]
-set xend [devrow $pswitch sg13_lv_pmos s $ypb $xextra pgb psd]
-set xend [devrow $phead sg13_lv_pmos n $ypa $xend pga psd]
-tap n -1.5 [expr {$xend + 1.0}] pgb vdd
-tap n -1.5 [expr {$xend + 1.0}] pga vdd
-rect nwell -2.0 [expr {[ty pgb vdd] - 1.0}] [expr {$xend + 1.5}] [expr {[ty pga vdd] + 1.0}]
-set xrow [expr {max($xrow, $xend, $xmp)}]
+set yout [expr {0.5 * ($yb0 + $yb1)}]
+foreach {net y} $ties {
+    if {abs($y - $yout) < 1.0} { error "vctrl exit at [f $yout] meets the divider's $net link" }
+}
+lappend ties vctrl $yout
 
-# Switch gates and the gate logic's inputs are labelled on their tracks,
-# the other ports on their spines
-pin up pgb [expr {[lindex [strips XMPSWa 0] 0] - 0.5}]
-pin up_b pgb [expr {[lindex [strips XMPSWa 0] 0] - 0.5}]
-pin dn ngb [expr {[lindex [strips XMNSWa 0] 0] - 0.5}]
-pin dn_b ngb [expr {[lindex [strips XMNSWa 0] 0] - 0.5}]
-foreach n {icp0 icp1 icp2} { pin $n lg [expr {$xm0 - 1.5}] }
-
-# Capacitors and resistors in the free corner left of the middle rows,
-# between the down and up sources; their plates and pads reach the spines
-# on Metal5 at these heights
-set ylo [expr {[ty ngb vss] + 3.0}]
-if {$ylo + 70.0 > [ty pgb vdd] - 2.0} { error "no room for the capacitors" }
-set yc [expr {$ylo + 18.6}]
-set yc2 [expr {$ylo + 40.2 + 13.6}]
-set yr [expr {$ylo + 21.5}]
-set ties [list vss [expr {$yc - 12.0}] vdum [expr {$yc + 8.0}] vrep [expr {$yc2 - 8.0}] \
-    vbp [expr {$yc2 + 6.0}] pt [expr {$yr + 19.24}] vpre [expr {$yr - 19.24}] \
-    vpre [expr {$yr + 21.24}] pbot [expr {$yr - 17.24}] vss $yr vss [expr {$yr + 2.0}]]
-
-# Spines: vctrl right of the output switches, where it crosses none of the
-# switch gate lines; every other net at the middle of what it joins, moved
-# right past any spine it would touch
+# Spines: every net at the middle of what it joins, moved right past any
+# spine it would touch, and moved out of the switch and replica areas to
+# their left. The centroid's spine is kept for sn and sp.
 set chans {}
 foreach key [array names span] {
     lassign [split $key ,] ch net
     dict lappend chans $net $ch
 }
 foreach {net y} $ties { dict lappend tieys $net $y }
-set xsp(vctrl) [expr {$xrow + 3.0}]
-set taken [list [list $xsp(vctrl) -1e9 1e9]]
+set taken [list [list $xc -1e9 1e9]]
 set spines {}
 foreach net [lsort [dict keys $chans]] {
-    if {$net eq "vctrl" || ([llength [dict get $chans $net]] < 2 && ![dict exists $tieys $net])} { continue }
+    if {$net in {sn sp}} { continue }
+    if {[llength [dict get $chans $net]] < 2 && ![dict exists $tieys $net]} { continue }
     set xs {}
     set ys {}
     foreach ch [dict get $chans $net] {
@@ -534,20 +524,28 @@ foreach net [lsort [dict keys $chans]] {
     set y0 [expr {[lindex $ys 0] - 1.0}]
     set y1 [expr {[lindex $ys end] + 1.0}]
     set x [expr {round(20.0 * [tcl::mathop::+ {*}$xs] / [llength $xs]) / 20.0}]
+    set step 0.8
     set moved 1
     while {$moved} {
         set moved 0
         foreach t $taken {
             lassign $t tx ty0 ty1
-            if {abs($x - $tx) < 0.79 && $y0 < $ty1 && $y1 > $ty0} { set x [expr {$tx + 0.8}]; set moved 1 }
+            if {abs($x - $tx) < 0.79 && $y0 < $ty1 && $y1 > $ty0} { set x [expr {$tx + $step}]; set moved 1 }
+        }
+        foreach name {switches replica} {
+            lassign $area($name) ax1 ay1 ax2 ay2
+            if {$x > $ax1 - 0.5 && $x < $ax2 + 0.5 && $y0 < $ay2 && $y1 > $ay1} {
+                set x [expr {[lindex $area(switches) 0] - 0.8}]
+                set step -0.8
+                set moved 1
+            }
         }
     }
-    if {$x < 52.0} { error "spine of $net runs under the capacitors" }
     set xsp($net) $x
+    puts [format "spine %-10s x %7.2f  y %7.2f to %7.2f" $net $x $y0 $y1]
     lappend taken [list $x $y0 $y1]
     lappend spines $net
 }
-lappend spines vctrl
 
 # Vias from Metal1 or Metal2 up to Metal5
 proc stack {x y from} {
@@ -560,40 +558,19 @@ proc stack {x y from} {
 # Metal5 link from x y to a net's spine
 proc link {net x y {hw 0.3}} {
     lappend ::tie($net) $y
-    rect metal5 [expr {$x - $hw}] [expr {$y - $hw}] $::xsp($net) [expr {$y + $hw}]
-}
-
-# Top plate strap on TopMetal1, down to Metal5 at the spine
-proc topstrap {net x y} {
     set xs $::xsp($net)
-    lappend ::tie($net) $y
-    rect metal6 [expr {min($x, $xs - 1.0)}] [expr {$y - 1.0}] [expr {max($x, $xs + 1.0)}] [expr {$y + 1.0}]
-    rect via5 [expr {$xs - 0.5}] [expr {$y - 0.5}] [expr {$xs + 0.5}] [expr {$y + 0.5}]
-    rect metal5 [expr {$xs - 0.8}] [expr {$y - 0.8}] [expr {$xs + 0.8}] [expr {$y + 0.8}]
+    rect metal5 [expr {min($x - $hw, $xs - 0.3)}] [expr {$y - $hw}] [expr {max($x + $hw, $xs + 0.3)}] [expr {$y + $hw}]
 }
 
-# MIM capacitors. The vdum capacitor is 36 um square, over the generator's
-# 30 um limit, so its plates are painted here.
-set xc 18.6
-rect metal5 [expr {$xc - 18.6}] [expr {$yc - 18.6}] [expr {$xc + 18.6}] [expr {$yc + 18.6}]
-rect mimcap [expr {$xc - 18.0}] [expr {$yc - 18.0}] [expr {$xc + 18.0}] [expr {$yc + 18.0}]
-rect mimcapcontact [expr {$xc - 17.8}] [expr {$yc - 17.8}] [expr {$xc + 17.8}] [expr {$yc + 17.8}]
-link vss [expr {$xc - 18.0}] [expr {$yc - 12.0}] 1.0
-topstrap vdum $xc [expr {$yc + 8.0}]
-
-set xc2 13.6
-box values [f [expr {$xc2 - 13.6}]]um [f [expr {$yc2 - 13.6}]]um [f [expr {$xc2 - 13.6}]]um [f [expr {$yc2 - 13.6}]]um
-magic::gencell sg13g2::cap_cmim XCC w 26 l 26
-link vrep [expr {$xc2 - 13.0}] [expr {$yc2 - 8.0}] 1.0
-topstrap vbp $xc2 [expr {$yc2 + 6.0}]
-
-# Precharge divider, two 1 x 38 um rppd side by side, offset so that their
-# pad links pass at different heights; each guard ring is tied to vss
-extblock rppd_extblock.gds rppd_extblock 680 19610
+# Preset divider, two rppd side by side, offset so that their pad links
+# pass at different heights; each guard ring is tied to vss
+extblock rppd_extblock.gds rppd_extblock 680 [expr {int(round(($rl / 2.0 + 0.61) * 1000))}]
 gds read rppd_extblock.gds
-foreach {name xr yoff ntop nbot} [list XRPT 42.0 0 pt vpre XRPB 47.0 2.0 vpre pbot] {
+set xr [expr {$xdiv + 2.0}]
+set yoff 0.0
+foreach {name ntop nbot} $divider {
     box values 0 0 0 0
-    magic::gencell sg13g2::rppd rtmp w 1 l 38 bar 0
+    magic::gencell sg13g2::rppd rtmp w $rw l $rl bar 0
     select cell rtmp
     set def [instance list celldef]
     delete
@@ -602,24 +579,66 @@ foreach {name xr yoff ntop nbot} [list XRPT 42.0 0 pt vpre XRPB 47.0 2.0 vpre pb
     identify $name
     box values 0 0 0 0
     getcell rppd_extblock child 0 0 parent [f $xr]um [f $y]um
-    foreach {net xp yp from} [list $ntop $xr [expr {$y + 19.24}] 2 $nbot $xr [expr {$y - 19.24}] 2 \
+    foreach {net xp yp from} [list $ntop $xr [expr {$y + $rl / 2.0 + 0.24}] 2 $nbot $xr [expr {$y - $rl / 2.0 - 0.24}] 2 \
         vss [expr {$xr - 1.06}] $y 1] {
         stack $xp $yp $from
         link $net $xp $yp
     }
+    set xr [expr {$xr + 5.0}]
+    set yoff [expr {$yoff + 2.0}]
 }
+
+# sn and sp rise from the arrays' strip channels to the switch area on
+# Metal4 at the centroid
+foreach {net ch yend} [list sn nsd $yb0 sp psd $yb1] {
+    set t [ty $ch $net]
+    cut via3 $xc $t
+    reach $ch $net $xc
+    rect metal4 [expr {$xc - 0.15}] [expr {min($t - 0.15, $yend)}] [expr {$xc + 0.15}] [expr {max($t + 0.15, $yend)}]
+}
+
+# Substrate ring around the switch area, tied down to the vss track in ngb
+set x1 [lindex $area(switches) 0]
+set x2 [lindex $area(switches) 2]
+set y1 $yb0
+set y2 $yb1
+foreach {rx1 ry1 rx2 ry2} [list $x1 $y1 $x2 [expr {$y1 + 0.6}] $x1 [expr {$y2 - 0.6}] $x2 $y2 \
+    $x1 $y1 [expr {$x1 + 0.6}] $y2 [expr {$x2 - 0.6}] $y1 $x2 $y2] {
+    rect psubdiff $rx1 $ry1 $rx2 $ry2
+    rect psc [expr {$rx1 + 0.15}] [expr {$ry1 + 0.15}] [expr {$rx2 - 0.15}] [expr {$ry2 - 0.15}]
+    rect metal1 [expr {$rx1 + 0.1}] [expr {$ry1 + 0.1}] [expr {$rx2 - 0.1}] [expr {$ry2 - 0.1}]
+}
+set t [ty ngb vss]
+foreach x [list [expr {$x1 + 1.5}] [expr {$x2 - 1.5}]] {
+    cut via1 $x [expr {$y1 + 0.3}]
+    rect metal2 [expr {$x - 0.1}] [expr {$t - 0.15}] [expr {$x + 0.1}] [expr {$y1 + 0.45}]
+    cut via2 $x $t
+    reach ngb vss $x
+}
+
+# vctrl leaves on the right edge on Metal5
+lappend ::tie(vctrl) $yout
+rect metal5 $xsp(vctrl) [expr {$yout - 0.3}] $xright [expr {$yout + 0.3}]
+box values [f [expr {$xright - 0.3}]]um [f [expr {$yout - 0.3}]]um [f $xright]um [f [expr {$yout + 0.3}]]um
+label vctrl c metal5
+port make
 
 foreach net $spines {
     set cs {}
     if {[dict exists $chans $net]} { set cs [dict get $chans $net] }
     spine $net $xsp($net) $cs
 }
-foreach {net ch} {vctrl nsd loop_open pga iref ngb vdd pga vss nga} {
+foreach {net ch} {loop_open pga iref mnsd vdd pga vss nga} {
     pin $net $ch $xsp($net)
 }
-
 tracks
+
+# Report the floorplan
 select top cell
+foreach name [lsort [array names area]] {
+    lassign $area($name) x1 y1 x2 y2
+    puts [format "area %-10s x %7.2f to %7.2f  y %7.2f to %7.2f  %6.1f x %5.1f um" $name $x1 $x2 $y1 $y2 [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+}
 gds write charge_pump.gds
 
 } err]} {
