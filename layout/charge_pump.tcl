@@ -69,14 +69,14 @@ set divider {
     XRPB vpre pbot
 }
 
-# Areas kept for the blocks still being designed: width and height. A 0
-# takes the height of the band between the arrays, or the width of the
+# Areas kept for the blocks still being designed: least width and height.
+# A 0 takes the height of the band between the arrays, or the width of the
 # column right of them.
 set reserved {
     switches {26 0}
     replica {22 0}
     amplifiers {0 0}
-    cc {28 28}
+    cc {0 21}
     cdum {38 38}
 }
 
@@ -373,7 +373,7 @@ box values 0 0 0 0
 # and its strips to one on the other, and Metal4 spines join a net's
 # tracks across channels.
 
-# Columns: footers and headers, then the arrays about xc
+# Set the columns: divider, footers and headers, then the arrays about xc
 set xa 0.0
 set nrow [expr {[llength $row_b] + 2 * $end_dummies}]
 set xc [expr {$xa + max([rowlen $footers], [rowlen $headers]) + 2.0 + 0.5 * $pitch * ($nrow - 1)}]
@@ -381,11 +381,12 @@ set xarr [expr {$xc + 0.5 * $pitch * ($nrow - 1) + 2.0}]
 set xtap [expr {$xa - 1.5}]
 set xdiv [expr {$xtap - 9.5}]
 set xleft $xdiv
-lassign $down_unit dtype dw dl
-lassign $up_unit utype uw ul
+set dw [lindex $down_unit 1]
+set uw [lindex $up_unit 1]
 
-# Down array: row a gates down to nga, row b gates up to ngb. The switch
-# gate lines dn and dn_b run in ngb, a tap track away from the unit gates.
+# Draw the down array. Row a gates down to nga and row b up to ngb. The
+# switch gate lines dn and dn_b run in ngb, a tap track away from the
+# unit gates.
 set top [chan nga 0 [unique [concat vss [netsof $footers g] [lreverse [codenets $down_codes g]]]]]
 set yna [expr {$top + 1.3 + $dw}]
 set top [chan nsd [expr {$yna + 0.7}] [unique [concat sn [codenets $down_codes d] [netsof $footers d]]]]
@@ -398,8 +399,8 @@ tap p $xtap [expr {$xarr + 1.0}] nga vss
 tap p $xtap [expr {$xarr + 1.0}] ngb vss
 set ymid0 [expr {$top + 1.2}]
 
-# Middle band, left: gate drive NMOS row, then the PMOS row with the logic
-# beside it, both pinned to the mpg channel above
+# Draw the middle band's left end: the gate drive NMOS row, then the PMOS
+# row with the logic beside it, both pinned to the mpg channel above
 set xlg [expr {$xa + 1.2}]
 set wlg 0.0
 foreach {name cell width pins} $logic { set wlg [expr {$wlg + $width}] }
@@ -419,7 +420,7 @@ tap p [expr {$xm0 - 1.5}] [expr {$xmn + 1.0}] mng vss
 tap n [expr {$xm0 - 1.5}] [expr {$xmp + 1.0}] mpg vdd
 rect nwell [expr {$xm0 - 2.0}] [expr {$ymp - 1.7}] [expr {$xmp + 1.5}] [expr {[ty mpg vdd] + 1.0}]
 
-# Logic, with its rails tied at the left end to the vss and vdd tracks
+# Place the logic and tie its rails at the left end to the vss and vdd tracks
 set x $xlg
 foreach {name cell width pins} $logic {
     stdcell $name $cell $x $ymp mpg $pins
@@ -436,8 +437,8 @@ foreach {net xs ys} [list vss [expr {$xlg - 0.9}] $ymp vdd [expr {$xlg - 0.4}] [
 }
 set ymid1 [expr {[ty mpg vdd] + 2.0}]
 
-# Up array: row b gates down to pgb, row a gates up to pga. The switch gate
-# lines up and up_b run in pgb below the tap track.
+# Draw the up array. Row b gates down to pgb and row a up to pga. The
+# switch gate lines up and up_b run in pgb below the tap track.
 set top [chan pgb $ymid1 [unique [concat up up_b vdd [lreverse [codenets $up_codes g]]]]]
 set ypb [expr {$top + 1.3 + $uw}]
 set top [chan psd [expr {$ypb + 0.7}] [unique [concat sp [codenets $up_codes d] [netsof $headers d]]]]
@@ -451,8 +452,8 @@ tap n $xtap [expr {$xarr + 1.0}] pga vdd
 rect nwell [expr {$xtap - 0.5}] [expr {[ty pgb vdd] - 1.0}] [expr {$xarr + 1.5}] [expr {[ty pga vdd] + 1.0}]
 set ytop [expr {[ty pga vdd] + 1.0}]
 
-# Middle band, centre and right: the switch block on the arrays' centroid
-# and the replica past it, toward vctrl's exit
+# Reserve the switch block on the arrays' centroid and the replica past it,
+# toward vctrl's exit
 set yb0 [expr {$ymid0 + 0.3}]
 set yb1 [expr {[ty pgb up] - 0.6}]
 set xs0 [expr {max($xmn + 1.0, $xmp + 2.5)}]
@@ -464,23 +465,24 @@ foreach {name width} [list switches [expr {$xs1 - $xs0}] replica [expr {$xarr - 
 reserve switches $xs0 $yb0 $xs1 $yb1
 reserve replica [expr {$xs1 + 1.5}] $yb0 $xarr $yb1
 
-# Right column: the Miller capacitor at the bottom, the amplifiers above
-# it, and the vdum capacitor at the top
+# Reserve the right column: the Miller capacitor at the bottom, the
+# amplifiers above it, and the vdum capacitor at the top
 lassign [dict get $reserved cc] wcc hcc
 lassign [dict get $reserved cdum] wcd hcd
 set wamp [lindex [dict get $reserved amplifiers] 0]
 set xcol [expr {$xarr + 3.0}]
 set xright [expr {$xcol + max($wcc, $wamp, $wcd)}]
 if {$wamp == 0} { set wamp [expr {$xright - $xcol}] }
+if {$wcc == 0} { set wcc [expr {$xright - $xcol}] }
 reserve cc [expr {$xright - $wcc}] 0 $xright $hcc
 reserve cdum [expr {$xright - $wcd}] [expr {$ytop - $hcd}] $xright $ytop
 reserve amplifiers [expr {$xright - $wamp}] [expr {$hcc + 1.0}] $xright [expr {$ytop - $hcd - 1.0}]
 
-# Divider column left of the footers and logic
+# Place the divider column left of the footers and logic
 lassign $divider_size rw rl
 set yr [expr {$rl / 2.0 + 2.0}]
 
-# Switch gates and the gate logic's inputs come in on the left
+# Bring the switch gates and the logic's inputs in on the left
 foreach net {up up_b} { pin $net pgb [expr {$xleft + 0.3}]; reach pgb $net $xs0 }
 foreach net {dn dn_b} { pin $net ngb [expr {$xleft + 0.3}]; reach ngb $net $xs0 }
 foreach net {icp0 icp1 icp2} { pin $net mpg [expr {$xleft + 0.3}] }
@@ -588,8 +590,8 @@ foreach {name ntop nbot} $divider {
     set yoff [expr {$yoff + 2.0}]
 }
 
-# sn and sp rise from the arrays' strip channels to the switch area on
-# Metal4 at the centroid
+# Raise sn and sp from the strip channels to the switch area on Metal4
+# at the centroid
 foreach {net ch yend} [list sn nsd $yb0 sp psd $yb1] {
     set t [ty $ch $net]
     cut via3 $xc $t
@@ -597,7 +599,7 @@ foreach {net ch yend} [list sn nsd $yb0 sp psd $yb1] {
     rect metal4 [expr {$xc - 0.15}] [expr {min($t - 0.15, $yend)}] [expr {$xc + 0.15}] [expr {max($t + 0.15, $yend)}]
 }
 
-# Substrate ring around the switch area, tied down to the vss track in ngb
+# Ring the switch area with substrate taps tied down to vss in ngb
 set x1 [lindex $area(switches) 0]
 set x2 [lindex $area(switches) 2]
 set y1 $yb0
@@ -616,7 +618,7 @@ foreach x [list [expr {$x1 + 1.5}] [expr {$x2 - 1.5}]] {
     reach ngb vss $x
 }
 
-# vctrl leaves on the right edge on Metal5
+# Take vctrl out on the right edge on Metal5
 lappend ::tie(vctrl) $yout
 rect metal5 $xsp(vctrl) [expr {$yout - 0.3}] $xright [expr {$yout + 0.3}]
 box values [f [expr {$xright - 0.3}]]um [f [expr {$yout - 0.3}]]um [f $xright]um [f [expr {$yout + 0.3}]]um
@@ -633,7 +635,7 @@ foreach {net ch} {loop_open pga iref mnsd vdd pga vss nga} {
 }
 tracks
 
-# Report the floorplan
+# Report the reserved areas
 select top cell
 foreach name [lsort [array names area]] {
     lassign $area($name) x1 y1 x2 y2
