@@ -492,13 +492,26 @@ set ties {}
 set yoff 0.0
 foreach {name ntop nbot} $divider {
     set y [expr {$yr + $yoff}]
-    lappend ties $ntop [expr {$y + $rl / 2.0 + 0.24}] $nbot [expr {$y - $rl / 2.0 - 0.24}] vss $y
+    lappend ties $ntop [expr {$y + $rl / 2.0 + 0.24}] $nbot [expr {$y - $rl / 2.0 - 0.24}] \
+        vss [expr {$y - $rl / 2.0 + 4.0}]
     set yoff [expr {$yoff + 2.0}]
 }
-set yout [expr {0.5 * ($yb0 + $yb1)}]
+
+# Keep the divider's via stacks off the input tracks that cross its column
 foreach {net y} $ties {
-    if {abs($y - $yout) < 1.0} { error "vctrl exit at [f $yout] meets the divider's $net link" }
+    foreach {ch pin} {pgb up pgb up_b ngb dn ngb dn_b mpg icp0 mpg icp1 mpg icp2} {
+        if {abs($y - [ty $ch $pin]) < 0.8} { error "divider's $net stack meets the $pin track" }
+    }
 }
+# Take vctrl out near the band's middle, clear of the divider's links
+set ymiddle [expr {0.5 * ($yb0 + $yb1)}]
+foreach shift {0 1 -1 2 -2 3 -3 4 -4} {
+    set yout [expr {$ymiddle + $shift}]
+    set clear 1
+    foreach {net y} $ties { if {abs($y - $yout) < 1.0} { set clear 0 } }
+    if {$clear} { break }
+}
+if {!$clear} { error "no room for the vctrl exit between the divider's links" }
 lappend ties vctrl $yout
 
 # Spines: every net at the middle of what it joins, moved right past any
@@ -582,7 +595,7 @@ foreach {name ntop nbot} $divider {
     box values 0 0 0 0
     getcell rppd_extblock child 0 0 parent [f $xr]um [f $y]um
     foreach {net xp yp from} [list $ntop $xr [expr {$y + $rl / 2.0 + 0.24}] 2 $nbot $xr [expr {$y - $rl / 2.0 - 0.24}] 2 \
-        vss [expr {$xr - 1.06}] $y 1] {
+        vss [expr {$xr - 1.06}] [expr {$y - $rl / 2.0 + 4.0}] 1] {
         stack $xp $yp $from
         link $net $xp $yp
     }
