@@ -7,52 +7,107 @@ set up_unit {sg13_lv_pmos 10 1}
 set down_unit {sg13_lv_nmos 4 2}
 set pitch 3.8
 
-# Unit nets by letter: gate, source, drain. R marks the replica's units,
-# tied off like the end dummies X until the replica branch is drawn.
-set up_codes {B {gpb hpb sp} 0 {gp0 hp0 sp} R {vdd vdd vdd} X {vdd vdd vdd}}
-set down_codes {B {gnb fnb sn} 0 {gn0 fn0 sn} R {vss vss vss} X {vss vss vss}}
+# Unit nets by letter: gate, source, drain. B is the base group, 0 the icp0
+# group, R the replica and X a dummy.
+set up_codes {B {vbp hpb sp} 0 {vbp hp0 sp0} R {vbp hpr spr} X {vdd vdd vdd}}
+set down_codes {B {iref fnb sn} 0 {iref fn0 sn0} R {iref fnr snr} X {vss vss vss}}
 
 # Unit order, the same for the up and down arrays so that a group's up and
 # down units share columns. Each row reads the same both ways about the
 # array's centre, and row a has the centre unit.
-set row_a {B 0 B B R B B 0 B B R B B 0 B}
-set row_b {B B 0 B R B 0 B B 0 B R B 0 B B}
+set row_a {B 0 B R B B R 0 B X B 0 R B B R B 0 B}
+set row_b {B R B 0 B B 0 R B B R 0 B B 0 B R B}
 set end_dummies 2
 
 # Device tables, one device a line: name, finger width, length, fingers,
-# gate, drain, source
+# gate, drain, source, and for PMOS the well's net. Consecutive PMOS on one
+# well net share a well.
 
-# Footer and header switches, in row a's line left of the arrays
+# Footers and headers, in the arrays' outer rows left of the units
 set footers {
     XMNFb 2 0.13 10 lo_b fnb vss
-    XMNF0 1.75 0.13 4 en0 fn0 vss
+    XMNF0 2 0.13 4 en0 fn0 vss
+    XMNFR 2 0.13 4 vdd fnr vss
 }
 set headers {
-    XMPHb 4 0.13 10 loop_open hpb vdd
-    XMPH0 3.5 0.13 4 enb0 hp0 vdd
+    XMPHb 4 0.13 10 loop_open hpb vdd vdd
+    XMPH0 4 0.13 4 enb0 hp0 vdd vdd
+    XMPHR 4 0.13 4 vss hpr vdd vdd
 }
 
-# Source gate drive, reference diode and vctrl preset
+# Reference diode and vctrl preset, left of the switch block
 set drive_n {
-    XMTNNb 1 0.13 1 lo_b iref gnb
-    XMTNDb 0.5 0.13 1 loop_open gnb vss
-    XMTPNb 1 0.13 1 lo_b vbp gpb
-    XMTNN0 1 0.13 1 en0 iref gn0
-    XMTND0 0.5 0.13 1 enb0 gn0 vss
-    XMTPN0 1 0.13 1 en0 vbp gp0
     XMNREF 4.2 2 4 iref iref vss
     XMNPR 1 0.13 1 loop_open pbot vss
     XMNPS 2 0.13 1 loop_open vctrl vpre
 }
 set drive_p {
-    XMTNPb 2 0.13 1 loop_open gnb iref
-    XMTPPb 2 0.13 1 loop_open gpb vbp
-    XMTPUb 1 0.13 1 lo_b gpb vdd
-    XMTNP0 2 0.13 1 enb0 gn0 iref
-    XMTPP0 2 0.13 1 enb0 gp0 vbp
-    XMTPU0 1 0.13 1 en0 gp0 vdd
-    XMPPR 2 0.13 1 lo_b pt vdd
-    XMPPS 4 0.13 1 lo_b vctrl vpre
+    XMPPR 2 0.13 1 lo_b pt vdd vdd
+    XMPPS 4 0.13 1 lo_b vctrl vpre vdd
+}
+
+# Steering switches, mirrored about the block's centre: output side left,
+# dummy side right
+set switch_n {
+    XMNCW 0.15 0.13 7 dn_b vctrl vctrl
+    XMNSW0 0.3 0.13 2 dn vctrl sn0
+    XMNSW 0.3 0.13 5 dn vctrl sn
+    XMNSD 0.3 0.13 5 dn_b vdum sn
+    XMNSD0 0.3 0.13 2 dn_b vdum sn0
+    XMNCD 0.15 0.13 7 dn vdum vdum
+}
+set switch_p {
+    XMPCW 0.4 0.13 7 up vctrl vctrl vctrl
+    XMPSW0 0.8 0.13 2 up_b vctrl sp0 sp0
+    XMPSW 0.8 0.13 5 up_b vctrl sp sp
+    XMPSD 0.8 0.13 5 up vdum sp sp
+    XMPSD0 0.8 0.13 2 up vdum sp0 sp0
+    XMPCD 0.4 0.13 7 up_b vdum vdum vdum
+}
+
+# Replica amplifier and the replica's switches, right of the switch block.
+# Each pair stands side by side, mirrored about the input pair.
+set replica_n {
+    XMNT 4.2 2 1 iref tn vss
+    XMNO 1 1 1 na vbp vss
+    XMNA 1 1 1 na na vss
+    XMN1 2 0.5 1 vrep pa tn
+    XMN2 2 0.5 1 vctrl pb tn
+    XMNB 1 1 1 nb nb vss
+    XMNX 1 1 1 nb pa vss
+    XMNRS 0.3 0.13 2 vdd vrep snr
+}
+set replica_p {
+    XMPT 5 1 1 vbpf tp vdd vdd
+    XMPO 2 1 1 pa vbp vdd vdd
+    XMPA 2 1 1 pa pa vdd vdd
+    XMP1 4 0.5 1 vrep na tp vdd
+    XMP2 4 0.5 1 vctrl nb tp vdd
+    XMPB 2 1 1 pb pb vdd vdd
+    XMPX 2 1 1 pb na vdd vdd
+    XMPRS 0.8 0.13 2 vss vrep spr spr
+}
+
+# Dummy-node buffer and the tail bias, in the column right of the arrays
+set buffer_n {
+    XMNPF 4.2 2 2 iref vbpf vss
+    XMNTD 4.2 2 2 iref tnD vss
+    XMNOD 2 1 4 naD vdum vss
+    XMNAD 2 1 1 naD naD vss
+    XMN1D 4 0.5 1 vctrl paD tnD
+    XMN2D 4 0.5 1 vdum pbD tnD
+    XMNBD 2 1 1 nbD nbD vss
+    XMNXD 2 1 1 nbD paD vss
+}
+set buffer_p {
+    XMPF 5 1 2 vbpf vbpf vdd vdd
+    XMPTD 5 1 2 vbpf tpD vdd vdd
+    XMPOD 4 1 4 paD vdum vdd vdd
+    XMPAD 4 1 1 paD paD vdd vdd
+    XMP1D 8 0.5 1 vctrl naD tpD vdd
+    XMP2D 8 0.5 1 vdum nbD tpD vdd
+    XMPBD 4 1 1 pbD pbD vdd vdd
+    XMPXD 4 1 1 pbD naD vdd vdd
 }
 
 # Code gating: kit cell, width, and pins as net x y
@@ -69,16 +124,15 @@ set divider {
     XRPB vpre pbot
 }
 
-# Areas kept for the blocks still being designed: least width and height.
-# A 0 takes the height of the band between the arrays, or the width of the
-# column right of them.
-set reserved {
-    switches {26 0}
-    replica {22 0}
-    amplifiers {0 0}
-    cc {0 21}
-    cdum {38 38}
+# MIM capacitors: name, side, top plate net, bottom plate net, bottom to top
+# in the right column above the buffer
+set capacitors {
+    XCDUM 26 vdum vss
+    XCC 26 vbp vrep
 }
+
+# Gap between wells on different nets
+set well_gap 1.8
 
 proc f {v} { format %.3f [expr {round($v * 200.0) / 200.0}] }
 
@@ -93,13 +147,16 @@ proc cut {layer x y {hw 0.1} {hh 0.1}} {
     rect $layer [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]
 }
 
-# Channels: one Metal3 track a net, 0.6 um apart, from y0 upwards
-proc chan {name y0 nets} {
+# Channels: one Metal3 track a net, 0.6 um apart, from y0 upwards. A
+# channel belongs to a column (side): A for the arrays' full-width
+# channels, L, S, R or C for the columns of the middle band and the right.
+proc chan {name y0 nets side} {
     set k 0
     foreach net $nets {
         set ::track($name,$net) [expr {$y0 + 0.6 * $k}]
         incr k
     }
+    set ::side($name) $side
     return [expr {$y0 + 0.6 * ($k - 1)}]
 }
 
@@ -140,6 +197,10 @@ proc mos {name type w l nf x y side} {
     set ::dev($name) [list $x $y $w $l $nf $side]
 }
 
+# Finger pitch. Under 0.3 um the generator dogbones the diffusion at each
+# contact and moves the contacts 0.06 um further from the gate.
+proc fpitch {w l} { expr {$w < 0.295 ? $l + 0.44 : $l + 0.38} }
+
 # Strips of a device: d (drains), s (sources) or a list of indices
 proc strips {name which} {
     lassign $::dev($name) x y w l nf side
@@ -151,7 +212,7 @@ proc strips {name which} {
         for {set i 1} {$i <= $nf} {incr i 2} { lappend which $i }
     }
     set xs {}
-    foreach i $which { lappend xs [expr {$x + ($i - $nf / 2.0) * ($l + 0.38)}] }
+    foreach i $which { lappend xs [expr {$x + ($i - $nf / 2.0) * [fpitch $w $l]}] }
     return $xs
 }
 
@@ -161,8 +222,10 @@ proc sd {name which net ch} {
     set t [ty $ch $net]
     if {($t > $y) == ($side eq "n")} { error "$name: $net track on the gate side" }
     set dir [expr {$t > $y ? 1 : -1}]
-    set y0 [expr {$y + $dir * ($w / 2.0 - 0.1)}]
+    set y0 [expr {$y + $dir * max($w / 2.0 - 0.1, 0.0)}]
     foreach xs [strips $name $which] {
+        # Narrow fingers' contacts hold too little Metal1 alone
+        if {$w < 0.6} { rect metal1 [expr {$xs - 0.1}] $y [expr {$xs + 0.1}] [expr {$y + $dir * 0.5}] }
         rect metal2 [expr {$xs - 0.1}] $y0 [expr {$xs + 0.1}] [expr {$t + $dir * 0.15}]
         cut via2 $xs $t
         reach $ch $net $xs
@@ -176,7 +239,7 @@ proc gate {name net ch} {
     set t [ty $ch $net]
     set dir [expr {$side eq "n" ? 1 : -1}]
     if {($t - $y) * $dir < 0} { error "$name: gate track $net on the strip side" }
-    set xg [expr {$x + (0.5 - $nf / 2.0) * ($l + 0.38)}]
+    set xg [expr {$x + (0.5 - $nf / 2.0) * [fpitch $w $l]}]
     set yb [expr {$y + $dir * ($w / 2.0 + 0.22)}]
     set yv [expr {$yb + $dir * 0.6}]
     if {($t - $yv) * $dir < 0.3} { error "$name: gate track $net under its via" }
@@ -189,25 +252,8 @@ proc gate {name net ch} {
     reach $ch $net $xg
 }
 
-# Metal4 spine joining a net's tracks in several channels, and reaching the
-# Metal5 links that ask for it
-proc spine {net x chans} {
-    set ys {}
-    if {[info exists ::tie($net)]} {
-        foreach y $::tie($net) { lappend ys $y; cut via4 $x $y 0.2 0.2; rect metal5 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}] }
-    }
-    foreach ch $chans {
-        set t [ty $ch $net]
-        lappend ys $t
-        cut via3 $x $t
-        reach $ch $net $x
-    }
-    set ys [lsort -real $ys]
-    rect metal4 [expr {$x - 0.15}] [expr {[lindex $ys 0] - 0.15}] [expr {$x + 0.15}] [expr {[lindex $ys end] + 0.15}]
-}
-
-# Substrate or well tap strip under a supply track, tied up to it at both
-# ends, clear of the gate stubs that end on the same track
+# Substrate or well tap strip under a channel track, tied up to it at both
+# ends
 proc tap {kind x1 x2 ch net} {
     set y [ty $ch $net]
     if {$kind eq "p"} { set diff psubdiff; set cont psc } else { set diff nsubdiff; set cont nsc }
@@ -249,16 +295,17 @@ proc extblock {file cell hw hh} {
     close $fd
 }
 
-# Place devices left to right from x0, 0.8 um apart, diffusions aligned at
-# edge (their bottoms for gates up, their tops for gates down); each entry is
-# name w l nf gate drain source, w being one finger's width
-proc devrow {devices type side edge x0 gch sdch} {
+proc width_of {w l nf} { expr {$nf * [fpitch $w $l] + 0.3} }
+
+# Place NMOS left to right from x0, 0.8 um apart, diffusions aligned at edge
+# (their bottoms for gates up, their tops for gates down)
+proc nrow {devices side edge x0 gch sdch} {
     set x $x0
     foreach {name w l nf g d s} $devices {
-        set half [expr {($nf * ($l + 0.38) + 0.3) / 2.0}]
+        set half [expr {[width_of $w $l $nf] / 2.0}]
         set x [expr {$x + $half}]
         set y [expr {$side eq "n" ? $edge + $w / 2.0 : $edge - $w / 2.0}]
-        mos $name $type $w $l $nf $x $y $side
+        mos $name sg13_lv_nmos $w $l $nf $x $y $side
         gate $name $g $gch
         sd $name d $d $sdch
         sd $name s $s $sdch
@@ -267,25 +314,84 @@ proc devrow {devices type side edge x0 gch sdch} {
     return $x
 }
 
-proc rowlen {devices} {
+# Place a PMOS row, gates up, one well a run of devices on the same well
+# net, each well tapped under its net's track in the strip channel. The
+# wells stand well_gap apart.
+proc prow {devices edge x0 gch sdch} {
+    set x [expr {$x0 + 1.45}]
+    set groups {}
+    set last ""
+    foreach {name w l nf g d s well} $devices {
+        if {$well ne $last} {
+            if {$last ne ""} {
+                lappend groups [list $last $gx0 [expr {$x - 0.8}]]
+                set x [expr {$x - 0.8 + 2.9 + $::well_gap}]
+            }
+            set gx0 $x
+            set last $well
+        }
+        set half [expr {[width_of $w $l $nf] / 2.0}]
+        set x [expr {$x + $half}]
+        mos $name sg13_lv_pmos $w $l $nf $x [expr {$edge + $w / 2.0}] n
+        gate $name $g $gch
+        sd $name d $d $sdch
+        sd $name s $s $sdch
+        set ::top_of($name) [expr {$edge + $w}]
+        set x [expr {$x + $half + 0.8}]
+    }
+    lappend groups [list $last $gx0 [expr {$x - 0.8}]]
+    set wmax 0
+    foreach {name w l nf g d s well} $devices { if {$w > $wmax} { set wmax $w } }
+    foreach group $groups {
+        lassign $group net gx0 gx1
+        tap n [expr {$gx0 - 1.1}] [expr {$gx1 + 1.1}] $sdch $net
+        rect nwell [expr {$gx0 - 1.45}] [expr {[ty $sdch $net] - 0.55}] [expr {$gx1 + 1.45}] [expr {$edge + $wmax + 0.6}]
+    }
+    return [expr {$x - 0.8 + 1.45}]
+}
+
+proc rowlen {devices stride} {
     set len 0
-    foreach {name w l nf g d s} $devices { set len [expr {$len + $nf * ($l + 0.38) + 1.1}] }
+    foreach entry [chunks $devices $stride] {
+        lassign $entry name w l nf
+        set len [expr {$len + [width_of $w $l $nf] + 0.8}]
+    }
     return $len
 }
 
-# Nets of a device list, in order of first use: gates, or drains and sources
-proc netsof {devices which} {
+# Width a PMOS row takes in prow, wells included
+proc prowlen {devices} {
+    set len 2.9
+    set last ""
+    foreach {name w l nf g d s well} $devices {
+        if {$last ne "" && $well ne $last} { set len [expr {$len + 2.9 + $::well_gap}] }
+        set len [expr {$len + [width_of $w $l $nf] + 0.8}]
+        set last $well
+    }
+    return [expr {$len - 0.8}]
+}
+
+proc chunks {devices stride} {
+    set out {}
+    for {set i 0} {$i < [llength $devices]} {incr i $stride} { lappend out [lrange $devices $i [expr {$i + $stride - 1}]] }
+    return $out
+}
+
+# Nets of a device list, in order of first use: gates (g), or drains and
+# sources (d), or wells (w)
+proc netsof {devices stride which} {
     set nets {}
-    foreach {name w l nf g d s} $devices {
-        set use [expr {$which eq "g" ? [list $g] : [list $d $s]}]
+    foreach entry [chunks $devices $stride] {
+        lassign $entry name w l nf g d s well
+        switch $which { g { set use [list $g] } d { set use [list $d $s] } w { set use [list $well] } }
         foreach n $use { if {$n ni $nets} { lappend nets $n } }
     }
     return $nets
 }
 
-proc maxw {devices} {
+proc maxw {devices stride} {
     set m 0
-    foreach {name w l nf g d s} $devices { if {$w > $m} { set m $w } }
+    foreach entry [chunks $devices $stride] { if {[lindex $entry 1] > $m} { set m [lindex $entry 1] } }
     return $m
 }
 
@@ -336,16 +442,45 @@ proc codenets {codes which} {
     return $nets
 }
 
+proc dget {d key default} {
+    if {[dict exists $d $key]} { return [dict get $d $key] }
+    return $default
+}
+
 proc unique {nets} {
     set out {}
     foreach n $nets { if {$n ni $out} { lappend out $n } }
     return $out
 }
 
-# Reserved area, kept in ::area as x1 y1 x2 y2
-proc reserve {name x1 y1 x2 y2} {
-    if {$x2 - $x1 < 1.0 || $y2 - $y1 < 1.0} { error "no room for the $name area" }
-    set ::area($name) [list $x1 $y1 $x2 $y2]
+# Vias from Metal1 or Metal2 up to Metal5
+proc stack {x y from} {
+    for {set k $from} {$k <= 4} {incr k} {
+        rect metal$k [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+        cut via$k $x $y
+    }
+}
+
+# Metal4 spine at x joining a net's tracks in several channels, with a via
+# to Metal5 at each height in ys
+proc spine {net x chans ys} {
+    set all $ys
+    foreach y $ys { cut via4 $x $y 0.2 0.2; rect metal5 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}] }
+    foreach ch $chans {
+        set t [ty $ch $net]
+        lappend all $t
+        cut via3 $x $t
+        reach $ch $net $x
+    }
+    set all [lsort -real $all]
+    rect metal4 [expr {$x - 0.15}] [expr {[lindex $all 0] - 0.15}] [expr {$x + 0.15}] [expr {[lindex $all end] + 0.15}]
+}
+
+# Top plate strap on TopMetal1 from x y to a spine at xs, down to Metal5
+proc topstrap {x y xs} {
+    rect metal6 [expr {min($x, $xs - 1.0)}] [expr {$y - 1.0}] [expr {max($x, $xs + 1.0)}] [expr {$y + 1.0}]
+    rect via5 [expr {$xs - 0.5}] [expr {$y - 0.5}] [expr {$xs + 0.5}] [expr {$y + 0.5}]
+    rect metal5 [expr {$xs - 0.8}] [expr {$y - 0.8}] [expr {$xs + 0.8}] [expr {$y + 0.8}]
 }
 
 if {[catch {
@@ -358,6 +493,12 @@ if {[llength $row_a] % 2 != 1 || [llength $row_b] % 2 != 0} { error "row a needs
 foreach codes [list $up_codes $down_codes] {
     foreach u [concat $row_a $row_b] { if {![dict exists $codes $u]} { error "no nets for unit $u" } }
 }
+foreach table {footers drive_n switch_n replica_n buffer_n} {
+    if {[llength [set $table]] % 7} { error "table $table needs 7 fields a device" }
+}
+foreach table {headers drive_p switch_p replica_p buffer_p} {
+    if {[llength [set $table]] % 8} { error "table $table needs 8 fields a device" }
+}
 
 # Kit gates, kept as drawn in the kit's GDS
 gds readonly true
@@ -365,19 +506,22 @@ gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.
 load charge_pump
 box values 0 0 0 0
 
-# Floorplan in three bands: the down array at the bottom, the up array at
-# the top, and between them the gate drive and logic, the switch block at
-# the arrays' centroid, and the replica. The capacitors and amplifiers
-# stand in a column right of the arrays, the preset divider in one left
-# of them. Each device row sends its gates to a Metal3 channel on one side
-# and its strips to one on the other, and Metal4 spines join a net's
-# tracks across channels.
+# Floorplan. The down array is at the bottom and the up array at the top,
+# both full width. Between them stand three columns: the reference diode,
+# preset devices and logic (L), the switch block on the arrays' centroid
+# (S) and the replica amplifier with the replica switches (R). Right of
+# the arrays a column (C) holds the dummy-node buffer with both capacitors
+# above it, and the preset divider stands left of everything. Each device
+# row sends its gates to a Metal3 channel on one side and its strips to
+# one on the other. Metal4 spines join a net's tracks within a column and
+# to the nearest array channel, and Metal5 buses join what no array
+# channel joins.
 
 # Set the columns: divider, footers and headers, then the arrays about xc
 set xa 0.0
-set nrow [expr {[llength $row_b] + 2 * $end_dummies}]
-set xc [expr {$xa + max([rowlen $footers], [rowlen $headers]) + 2.0 + 0.5 * $pitch * ($nrow - 1)}]
-set xarr [expr {$xc + 0.5 * $pitch * ($nrow - 1) + 2.0}]
+set nunits [expr {max([llength $row_a], [llength $row_b]) + 2 * $end_dummies}]
+set xc [expr {$xa + max([rowlen $footers 7], [prowlen $headers]) + 2.0 + 0.5 * $pitch * ($nunits - 1)}]
+set xarr [expr {$xc + 0.5 * $pitch * ($nunits - 1) + 2.0}]
 set xtap [expr {$xa - 1.5}]
 set xdiv [expr {$xtap - 9.5}]
 set xleft $xdiv
@@ -385,40 +529,42 @@ set dw [lindex $down_unit 1]
 set uw [lindex $up_unit 1]
 
 # Draw the down array. Row a gates down to nga and row b up to ngb. The
-# switch gate lines dn and dn_b run in ngb, a tap track away from the
-# unit gates.
-set top [chan nga 0 [unique [concat vss [netsof $footers g] [lreverse [codenets $down_codes g]]]]]
+# switch gate lines dn and dn_b run in ngb.
+set top [chan nga 0 [unique [concat vss [netsof $footers 7 g] [lreverse [codenets $down_codes g]]]] A]
 set yna [expr {$top + 1.3 + $dw}]
-set top [chan nsd [expr {$yna + 0.7}] [unique [concat sn [codenets $down_codes d] [netsof $footers d]]]]
+set top [chan nsd [expr {$yna + 0.7}] [unique [concat sn sn0 snr [codenets $down_codes d] [netsof $footers 7 d]]] A]
 set ynb [expr {$top + 0.7}]
-set top [chan ngb [expr {$ynb + $dw + 1.3}] [unique [concat [codenets $down_codes g] vss dn dn_b]]]
+set top [chan ngb [expr {$ynb + $dw + 1.3}] [unique [concat [codenets $down_codes g] vss dn dn_b]] A]
 unitrow Na $row_a $down_codes $down_unit $xc $yna s nga nsd
 unitrow Nb $row_b $down_codes $down_unit $xc $ynb n ngb nsd
-devrow $footers sg13_lv_nmos s $yna $xa nga nsd
+nrow $footers s $yna $xa nga nsd
 tap p $xtap [expr {$xarr + 1.0}] nga vss
 tap p $xtap [expr {$xarr + 1.0}] ngb vss
 set ymid0 [expr {$top + 1.2}]
 
-# Draw the middle band's left end: the gate drive NMOS row, then the PMOS
-# row with the logic beside it, both pinned to the mpg channel above
+# Size the switch block and its guard ring about xc
+set wsw [expr {max([prowlen $switch_p], [rowlen $switch_n 7])}]
+set xs0 [expr {$xc - 0.5 * $wsw - 1.3}]
+set xs1 [expr {$xc + 0.5 * $wsw + 1.3}]
+
+# Column L: the NMOS row, then the PMOS row with the logic beside it
 set xlg [expr {$xa + 1.2}]
 set wlg 0.0
 foreach {name cell width pins} $logic { set wlg [expr {$wlg + $width}] }
 set xm0 [expr {$xlg + $wlg + 3.5}]
-set top [chan mng [expr {$ymid0 + 0.6}] [concat vss [lreverse [netsof $drive_n g]]]]
-set ymn [expr {$top + 1.3 + [maxw $drive_n]}]
-set top [chan mnsd [expr {$ymn + 0.7}] [netsof $drive_n d]]
-set top [chan mpsd [expr {$top + 1.2}] [lreverse [netsof $drive_p d]]]
+set top [chan mng [expr {$ymid0 + 0.6}] [unique [concat vss [lreverse [netsof $drive_n 7 g]]]] L]
+set ymn [expr {$top + 1.3 + [maxw $drive_n 7]}]
+set top [chan mnsd [expr {$ymn + 0.7}] [netsof $drive_n 7 d] L]
+set top [chan mpsd [expr {$top + 1.2}] [netsof $drive_p 8 d] L]
 set ymp [expr {$top + 0.7}]
 set lgnets {}
 foreach {name cell width pins} $logic { foreach {net px py} $pins { lappend lgnets $net } }
-set top [chan mpg [expr {$ymp + [maxw $drive_p] + 1.3}] \
-    [unique [concat [netsof $drive_p g] $lgnets icp1 icp2 vss vdd]]]
-set xmn [devrow $drive_n sg13_lv_nmos s $ymn $xm0 mng mnsd]
-set xmp [devrow $drive_p sg13_lv_pmos n $ymp $xm0 mpg mpsd]
+set ltop [chan mpg [expr {$ymp + [maxw $drive_p 8] + 1.3}] \
+    [unique [concat [netsof $drive_p 8 g] $lgnets icp1 icp2 vss vdd]] L]
+set xmn [nrow $drive_n s $ymn $xm0 mng mnsd]
+set xmp [prow $drive_p $ymp $xm0 mpg mpsd]
 tap p [expr {$xm0 - 1.5}] [expr {$xmn + 1.0}] mng vss
-tap n [expr {$xm0 - 1.5}] [expr {$xmp + 1.0}] mpg vdd
-rect nwell [expr {$xm0 - 2.0}] [expr {$ymp - 1.7}] [expr {$xmp + 1.5}] [expr {[ty mpg vdd] + 1.0}]
+if {max($xmn + 1.0, $xmp) > $xs0 - 1.5} { error "column L runs into the switch block" }
 
 # Place the logic and tie its rails at the left end to the vss and vdd tracks
 set x $xlg
@@ -435,147 +581,272 @@ foreach {net xs ys} [list vss [expr {$xlg - 0.9}] $ymp vdd [expr {$xlg - 0.4}] [
     cut via2 $xs $t
     reach mpg $net $xs
 }
-set ymid1 [expr {[ty mpg vdd] + 2.0}]
+
+# Column S: NMOS switches over a vss track whose tap is the guard ring's
+# bottom side, then the PMOS switches in their own wells
+set top [chan Sng [expr {$ymid0 + 0.6}] {vss dn dn_b} S]
+set ysn [expr {$top + 1.3 + [maxw $switch_n 7]}]
+set top [chan Snsd [expr {$ysn + 0.7}] [netsof $switch_n 7 d] S]
+set top [chan Spsd [expr {$top + 1.2}] [netsof $switch_p 8 d] S]
+set ysp [expr {$top + 0.7}]
+set stop [chan Spg [expr {$ysp + [maxw $switch_p 8] + 1.3}] [netsof $switch_p 8 g] S]
+nrow $switch_n s $ysn [expr {$xc - 0.5 * [rowlen $switch_n 7] + 0.4}] Sng Snsd
+prow $switch_p $ysp [expr {$xc - 0.5 * [prowlen $switch_p]}] Spg Spsd
+set yr1 [expr {$stop + 1.2}]
+tap p $xs0 $xs1 Sng vss
+set yr0 [expr {[ty Sng vss] - 0.3}]
+foreach {rx1 ry1 rx2 ry2} [list $xs0 [expr {$yr1 - 0.6}] $xs1 $yr1 \
+    $xs0 $yr0 [expr {$xs0 + 0.6}] $yr1 [expr {$xs1 - 0.6}] $yr0 $xs1 $yr1] {
+    rect psubdiff $rx1 $ry1 $rx2 $ry2
+    rect psc [expr {$rx1 + 0.15}] [expr {$ry1 + 0.15}] [expr {$rx2 - 0.15}] [expr {$ry2 - 0.15}]
+    rect metal1 [expr {$rx1 + 0.1}] [expr {$ry1 + 0.1}] [expr {$rx2 - 0.1}] [expr {$ry2 - 0.1}]
+}
+
+# Column R: the replica amplifier's NMOS row and its PMOS row, with the
+# replica switches at their ends
+set xr0 [expr {$xs1 + 2.5}]
+set top [chan Rng [expr {$ymid0 + 0.6}] [unique [concat vss [netsof $replica_n 7 g]]] R]
+set yrn [expr {$top + 1.3 + [maxw $replica_n 7]}]
+set top [chan Rnsd [expr {$yrn + 0.7}] [netsof $replica_n 7 d] R]
+set top [chan Rpsd [expr {$top + 1.2}] [netsof $replica_p 8 d] R]
+set yrp [expr {$top + 0.7}]
+set rtop [chan Rpg [expr {$yrp + [maxw $replica_p 8] + 1.3}] [netsof $replica_p 8 g] R]
+set xrn [nrow $replica_n s $yrn $xr0 Rng Rnsd]
+set xrp [prow $replica_p $yrp [expr {$xr0 - 1.45}] Rpg Rpsd]
+tap p [expr {$xr0 - 1.5}] [expr {$xrn + 1.0}] Rng vss
+set xrend [expr {max($xrn + 1.0, $xrp)}]
 
 # Draw the up array. Row b gates down to pgb and row a up to pga. The
 # switch gate lines up and up_b run in pgb below the tap track.
-set top [chan pgb $ymid1 [unique [concat up up_b vdd [lreverse [codenets $up_codes g]]]]]
+set ymid1 [expr {max($ltop, $yr1, $rtop) + 1.2}]
+set top [chan pgb $ymid1 [unique [concat up up_b vdd [lreverse [codenets $up_codes g]]]] A]
 set ypb [expr {$top + 1.3 + $uw}]
-set top [chan psd [expr {$ypb + 0.7}] [unique [concat sp [codenets $up_codes d] [netsof $headers d]]]]
+set top [chan psd [expr {$ypb + 0.7}] [unique [concat sp sp0 spr [codenets $up_codes d] [netsof $headers 8 d]]] A]
 set ypa [expr {$top + 0.7}]
-set top [chan pga [expr {$ypa + $uw + 1.3}] [unique [concat [codenets $up_codes g] [netsof $headers g] vdd]]]
+set top [chan pga [expr {$ypa + $uw + 1.3}] [unique [concat [lsearch -all -inline -not [codenets $up_codes g] vdd] \
+    [netsof $headers 8 g] vdd]] A]
 unitrow Pb $row_b $up_codes $up_unit $xc $ypb s pgb psd
 unitrow Pa $row_a $up_codes $up_unit $xc $ypa n pga psd
-devrow $headers sg13_lv_pmos n $ypa $xa pga psd
+prow $headers $ypa [expr {$xa - 1.45}] pga psd
 tap n $xtap [expr {$xarr + 1.0}] pgb vdd
 tap n $xtap [expr {$xarr + 1.0}] pga vdd
 rect nwell [expr {$xtap - 0.5}] [expr {[ty pgb vdd] - 1.0}] [expr {$xarr + 1.5}] [expr {[ty pga vdd] + 1.0}]
 set ytop [expr {[ty pga vdd] + 1.0}]
 
-# Reserve the switch block on the arrays' centroid and the replica past it,
-# toward vctrl's exit
-set yb0 [expr {$ymid0 + 0.3}]
-set yb1 [expr {[ty pgb up] - 0.6}]
-set xs0 [expr {max($xmn + 1.0, $xmp + 2.5)}]
-set xs1 [expr {2.0 * $xc - $xs0}]
-foreach {name width} [list switches [expr {$xs1 - $xs0}] replica [expr {$xarr - $xs1 - 1.5}]] {
-    set need [lindex [dict get $reserved $name] 0]
-    if {$width < $need} { error "$name area [f $width] um wide, under its [f $need] um" }
+# Column C: the buffer's NMOS and PMOS rows from the bottom, the vdum
+# capacitor above them and the Miller capacitor above that, both flush
+# right so that the spines that reach their plates pass left of them
+set xcol [expr {max($xarr + 1.5, $xrend) + 2.0}]
+set xcr0 [expr {$xcol + 3.5}]
+set top [chan Cng 0.6 [unique [concat vss [netsof $buffer_n 7 g]]] C]
+set ycn [expr {$top + 1.3 + [maxw $buffer_n 7]}]
+set top [chan Cnsd [expr {$ycn + 0.7}] [netsof $buffer_n 7 d] C]
+set top [chan Cpsd [expr {$top + 1.2}] [netsof $buffer_p 8 d] C]
+set ycp [expr {$top + 0.7}]
+set ctop [chan Cpg [expr {$ycp + [maxw $buffer_p 8] + 1.3}] [netsof $buffer_p 8 g] C]
+set xcn [nrow $buffer_n s $ycn $xcr0 Cng Cnsd]
+set xcp [prow $buffer_p $ycp [expr {$xcr0 - 1.45}] Cpg Cpsd]
+tap p [expr {$xcr0 - 1.5}] [expr {$xcn + 1.0}] Cng vss
+set capw 27.2
+set xright [expr {max($xcn + 1.0, $xcp, $xcol + 3.0 + $capw)}]
+set xcap0 [expr {$xright - $capw}]
+set ycap [expr {$ctop + 1.5}]
+set capties {}
+foreach {name size ntop nbot} $capacitors {
+    set cx [expr {$xcap0 + 0.5 * $capw}]
+    set cy [expr {$ycap + 0.5 * $capw}]
+    set capat($name) [list $cx $cy $size $ntop $nbot]
+    lappend capties $nbot [expr {$cy - 8.0}] $ntop [expr {$cy + 6.0}]
+    set ycap [expr {$ycap + $capw + 1.0}]
 }
-reserve switches $xs0 $yb0 $xs1 $yb1
-reserve replica [expr {$xs1 + 1.5}] $yb0 $xarr $yb1
-
-# Reserve the right column: the Miller capacitor at the bottom, the
-# amplifiers above it, and the vdum capacitor at the top
-lassign [dict get $reserved cc] wcc hcc
-lassign [dict get $reserved cdum] wcd hcd
-set wamp [lindex [dict get $reserved amplifiers] 0]
-set xcol [expr {$xarr + 3.0}]
-set xright [expr {$xcol + max($wcc, $wamp, $wcd)}]
-if {$wamp == 0} { set wamp [expr {$xright - $xcol}] }
-if {$wcc == 0} { set wcc [expr {$xright - $xcol}] }
-reserve cc [expr {$xright - $wcc}] 0 $xright $hcc
-reserve cdum [expr {$xright - $wcd}] [expr {$ytop - $hcd}] $xright $ytop
-reserve amplifiers [expr {$xright - $wamp}] [expr {$hcc + 1.0}] $xright [expr {$ytop - $hcd - 1.0}]
+set ytop [expr {max($ytop, $ycap - 1.0)}]
 
 # Place the divider column left of the footers and logic
 lassign $divider_size rw rl
 set yr [expr {$rl / 2.0 + 2.0}]
 
 # Bring the switch gates and the logic's inputs in on the left
-foreach net {up up_b} { pin $net pgb [expr {$xleft + 0.3}]; reach pgb $net $xs0 }
-foreach net {dn dn_b} { pin $net ngb [expr {$xleft + 0.3}]; reach ngb $net $xs0 }
+foreach net {up up_b} { pin $net pgb [expr {$xleft + 0.3}] }
+foreach net {dn dn_b} { pin $net ngb [expr {$xleft + 0.3}] }
 foreach net {icp0 icp1 icp2} { pin $net mpg [expr {$xleft + 0.3}] }
 
-# Divider pads and rings reach their spines on Metal5 at these heights
-set ties {}
-set yoff 0.0
-foreach {name ntop nbot} $divider {
-    set y [expr {$yr + $yoff}]
-    lappend ties $ntop [expr {$y + $rl / 2.0 + 0.24}] $nbot [expr {$y - $rl / 2.0 - 0.24}] \
-        vss [expr {$y - $rl / 2.0 + 4.0}]
-    set yoff [expr {$yoff + 2.0}]
-}
-
-# Keep the divider's via stacks off the input tracks that cross its column
-foreach {net y} $ties {
-    foreach {ch pin} {pgb up pgb up_b ngb dn ngb dn_b mpg icp0 mpg icp1 mpg icp2} {
-        if {abs($y - [ty $ch $pin]) < 0.8} { error "divider's $net stack meets the $pin track" }
+# Divider pads and rings reach their spines on Metal5 at these heights,
+# moved up until the via stacks stay off the input tracks that cross the
+# divider's column
+set inputs {pgb up pgb up_b ngb dn ngb dn_b mpg icp0 mpg icp1 mpg icp2}
+for {set k 0} {$k < 40} {incr k} {
+    set ties {}
+    set yoff 0.0
+    foreach {name ntop nbot} $divider {
+        set y [expr {$yr + $yoff}]
+        lappend ties $ntop [expr {$y + $rl / 2.0 + 0.24}] $nbot [expr {$y - $rl / 2.0 - 0.24}] \
+            vss [expr {$y - $rl / 2.0 + 4.0}]
+        set yoff [expr {$yoff + 2.0}]
     }
-}
-# Take vctrl out near the band's middle, clear of the divider's links
-set ymiddle [expr {0.5 * ($yb0 + $yb1)}]
-foreach shift {0 1 -1 2 -2 3 -3 4 -4} {
-    set yout [expr {$ymiddle + $shift}]
     set clear 1
-    foreach {net y} $ties { if {abs($y - $yout) < 1.0} { set clear 0 } }
+    foreach {net y} $ties {
+        foreach {ch pin} $inputs { if {abs($y - [ty $ch $pin]) < 0.8} { set clear 0 } }
+    }
     if {$clear} { break }
+    set yr [expr {$yr + 0.3}]
 }
-if {!$clear} { error "no room for the vctrl exit between the divider's links" }
-lappend ties vctrl $yout
+if {!$clear} { error "no height for the divider clear of the input tracks" }
 
-# Spines: every net at the middle of what it joins, moved right past any
-# spine it would touch, and moved out of the switch and replica areas to
-# their left. The centroid's spine is kept for sn and sp.
+# Plan the spines: for every net one in each column it uses, joined to
+# the nearest array channel on that net, and one in column L joining the
+# array channels when there are several. Column C joins no array channel.
 set chans {}
 foreach key [array names span] {
     lassign [split $key ,] ch net
-    dict lappend chans $net $ch
+    if {$ch ni [dget $chans $net {}]} { dict lappend chans $net $ch }
 }
-foreach {net y} $ties { dict lappend tieys $net $y }
-set taken [list [list $xc -1e9 1e9]]
-set spines {}
+proc mean_y {net chs} {
+    set sum 0.0
+    foreach ch $chs { set sum [expr {$sum + [ty $ch $net]}] }
+    return [expr {$sum / [llength $chs]}]
+}
+set plan {}
 foreach net [lsort [dict keys $chans]] {
-    if {$net in {sn sp}} { continue }
-    if {[llength [dict get $chans $net]] < 2 && ![dict exists $tieys $net]} { continue }
-    set xs {}
-    set ys {}
-    foreach ch [dict get $chans $net] {
-        set xs [concat $xs $span($ch,$net)]
-        lappend ys [ty $ch $net]
+    set bycol {}
+    foreach ch [dict get $chans $net] { dict lappend bycol $side($ch) $ch }
+    set arr [dget $bycol A {}]
+    if {[llength $arr] >= 2} { dict set plan $net:A [list $net L $arr 1] }
+    foreach col {L S R C} {
+        if {![dict exists $bycol $col]} { continue }
+        set chs [dict get $bycol $col]
+        set joined 0
+        if {$col ne "C" && [llength $arr]} {
+            set ym [mean_y $net $chs]
+            set near [lindex $arr 0]
+            foreach ch $arr { if {abs([ty $ch $net] - $ym) < abs([ty $near $net] - $ym)} { set near $ch } }
+            lappend chs $near
+            set joined 1
+        }
+        dict set plan $net:$col [list $net $col $chs $joined]
     }
-    if {[dict exists $tieys $net]} { set ys [concat $ys [dict get $tieys $net]] }
+}
+
+# Heights where each spine meets Metal5: divider ties in column L, the
+# capacitors' plates in columns R and C
+foreach {net y} $ties { dict lappend tiey $net:L $y }
+foreach {net y} $capties {
+    set id [expr {[dict exists $plan $net:C] ? "$net:C" : "$net:R"}]
+    dict lappend tiey $id $y
+}
+foreach id [dict keys $tiey] {
+    if {![dict exists $plan $id]} { lassign [split $id :] net col; dict set plan $id [list $net $col {} 0] }
+}
+
+# Buses: a net whose spines are not all joined through the arrays gets a
+# Metal5 bus through those that are not, and through its rightmost spine
+# that is
+set order {A 0 L 1 S 2 R 3 C 4}
+set buses {}
+foreach net [lsort [dict keys $chans]] {
+    set loose {}
+    set joined {}
+    foreach id [dict keys $plan] {
+        lassign [dict get $plan $id] n col chs j
+        if {$n ne $net} { continue }
+        if {$j || $col eq "A"} { lappend joined $id } else { lappend loose $id }
+    }
+    if {[llength $loose] + ([llength $joined] > 0) < 2} { continue }
+    set members $loose
+    if {[llength $joined]} {
+        set best [lindex $joined 0]
+        foreach id $joined {
+            if {[dict get $order [lindex [split $id :] 1]] > [dict get $order [lindex [split $best :] 1]]} { set best $id }
+        }
+        lappend members $best
+    }
+    dict set buses $net $members
+}
+if {![dict exists $buses vctrl]} { error "vctrl has no bus to take it out" }
+
+# Bus heights, below the capacitors and clear of every tie and each other
+set used {}
+foreach {net y} [concat $ties $capties] { lappend used $y }
+set ybus [expr {$ctop + 0.6}]
+foreach net [dict keys $buses] {
+    while {1} {
+        set clear 1
+        foreach y $used { if {abs($y - $ybus) < 1.2} { set clear 0 } }
+        if {$clear} { break }
+        set ybus [expr {$ybus - 1.2}]
+    }
+    if {$ybus < 1.0} { error "no room for the $net bus" }
+    dict set busy $net $ybus
+    lappend used $ybus
+    foreach id [dict get $buses $net] { dict lappend tiey $id $ybus }
+}
+
+# Regions where each column's spines may stand
+set region(A) [list [expr {$xa + 0.5}] [expr {$xs0 - 0.8}]]
+set region(L) $region(A)
+set region(S) [list [expr {$xs0 + 1.0}] [expr {$xs1 - 1.0}]]
+set region(R) [list [expr {$xs1 + 1.0}] [expr {$xcol - 1.0}]]
+set region(C) [list [expr {$xcol + 0.3}] [expr {$xright - 0.3}]]
+
+# Place the spines, those that reach the capacitors first
+set ids [lsort [dict keys $plan]]
+set first {}
+set rest {}
+foreach id $ids {
+    set ys [dget $tiey $id {}]
+    set high 0
+    foreach y $ys { if {$y > $ctop + 1.0} { set high 1 } }
+    lassign [dict get $plan $id] net col chs j
+    if {[llength $chs] < 2 && ![llength $ys]} { dict unset plan $id; continue }
+    if {$high && $col eq "C"} { lappend first $id } else { lappend rest $id }
+}
+set taken {}
+foreach id [concat $first $rest] {
+    lassign [dict get $plan $id] net col chs j
+    set ys [dget $tiey $id {}]
+    set xs {}
+    foreach ch $chs {
+        lappend ys [ty $ch $net]
+        if {$side($ch) ne "A" || [llength $chs] == 1} { set xs [concat $xs $span($ch,$net)] }
+    }
+    if {![llength $xs]} { foreach ch $chs { set xs [concat $xs $span($ch,$net)] } }
     set ys [lsort -real $ys]
-    set y0 [expr {[lindex $ys 0] - 1.0}]
-    set y1 [expr {[lindex $ys end] + 1.0}]
-    set x [expr {round(20.0 * [tcl::mathop::+ {*}$xs] / [llength $xs]) / 20.0}]
-    set step 0.8
-    set moved 1
-    while {$moved} {
-        set moved 0
+    set y0 [expr {[lindex $ys 0] - 0.8}]
+    set y1 [expr {[lindex $ys end] + 0.8}]
+    lassign $region($col) lo hi
+    if {$id in $first} { set hi [expr {$xcap0 - 1.3}] }
+    set x0 [expr {round(20.0 * [tcl::mathop::+ {*}$xs] / [llength $xs]) / 20.0}]
+    set x0 [expr {min(max($x0, $lo), $hi)}]
+    set found 0
+    for {set k 0} {$k < 400} {incr k} {
+        set x [expr {$x0 + 0.8 * (($k + 1) / 2) * ($k % 2 ? 1 : -1)}]
+        if {$x < $lo || $x > $hi} { continue }
+        set clear 1
         foreach t $taken {
             lassign $t tx ty0 ty1
-            if {abs($x - $tx) < 0.79 && $y0 < $ty1 && $y1 > $ty0} { set x [expr {$tx + $step}]; set moved 1 }
+            if {abs($x - $tx) < 0.79 && $y0 < $ty1 && $y1 > $ty0} { set clear 0; break }
         }
-        foreach name {switches replica} {
-            lassign $area($name) ax1 ay1 ax2 ay2
-            if {$x > $ax1 - 0.5 && $x < $ax2 + 0.5 && $y0 < $ay2 && $y1 > $ay1} {
-                set x [expr {[lindex $area(switches) 0] - 0.8}]
-                set step -0.8
-                set moved 1
-            }
-        }
+        if {$clear} { set found 1; break }
     }
-    set xsp($net) $x
-    puts [format "spine %-10s x %7.2f  y %7.2f to %7.2f" $net $x $y0 $y1]
+    if {!$found} { error "no room for the spine of $id" }
+    set xsp($id) $x
     lappend taken [list $x $y0 $y1]
-    lappend spines $net
+    puts [format "spine %-12s x %7.2f  y %7.2f to %7.2f" $id $x $y0 $y1]
 }
 
-# Vias from Metal1 or Metal2 up to Metal5
-proc stack {x y from} {
-    for {set k $from} {$k <= 4} {incr k} {
-        rect metal$k [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-        cut via$k $x $y
-    }
+# Draw the buses, vctrl's out to the right edge
+dict for {net members} $buses {
+    set y [dict get $busy $net]
+    set xs {}
+    foreach id $members { lappend xs $xsp($id) }
+    set xs [lsort -real $xs]
+    set x2 [expr {$net eq "vctrl" ? $xright : [lindex $xs end] + 0.3}]
+    rect metal5 [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    puts [format "bus   %-12s y %7.2f  x %7.2f to %7.2f" $net $y [lindex $xs 0] $x2]
 }
-
-# Metal5 link from x y to a net's spine
-proc link {net x y {hw 0.3}} {
-    lappend ::tie($net) $y
-    set xs $::xsp($net)
-    rect metal5 [expr {min($x - $hw, $xs - 0.3)}] [expr {$y - $hw}] [expr {max($x + $hw, $xs + 0.3)}] [expr {$y + $hw}]
-}
+set yout [dict get $busy vctrl]
+box values [f [expr {$xright - 0.3}]]um [f [expr {$yout - 0.3}]]um [f $xright]um [f [expr {$yout + 0.3}]]um
+label vctrl c metal5
+port make
 
 # Preset divider, two rppd side by side, offset so that their pad links
 # pass at different heights; each guard ring is tied to vss
@@ -597,62 +868,49 @@ foreach {name ntop nbot} $divider {
     foreach {net xp yp from} [list $ntop $xr [expr {$y + $rl / 2.0 + 0.24}] 2 $nbot $xr [expr {$y - $rl / 2.0 - 0.24}] 2 \
         vss [expr {$xr - 1.06}] [expr {$y - $rl / 2.0 + 4.0}] 1] {
         stack $xp $yp $from
-        link $net $xp $yp
+        rect metal5 [expr {$xp - 0.3}] [expr {$yp - 0.3}] [expr {$xsp($net:L) + 0.3}] [expr {$yp + 0.3}]
     }
     set xr [expr {$xr + 5.0}]
     set yoff [expr {$yoff + 2.0}]
 }
 
-# Raise sn and sp from the strip channels to the switch area on Metal4
-# at the centroid
-foreach {net ch yend} [list sn nsd $yb0 sp psd $yb1] {
-    set t [ty $ch $net]
-    cut via3 $xc $t
-    reach $ch $net $xc
-    rect metal4 [expr {$xc - 0.15}] [expr {min($t - 0.15, $yend)}] [expr {$xc + 0.15}] [expr {max($t + 0.15, $yend)}]
+# Capacitors: bottom plate linked on Metal5 left to its spine, top plate
+# strapped on TopMetal1 to its own
+foreach {name size ntop nbot} $capacitors {
+    lassign $capat($name) cx cy
+    box values [f [expr {$cx - 0.5 * $capw}]]um [f [expr {$cy - 0.5 * $capw}]]um [f [expr {$cx - 0.5 * $capw}]]um [f [expr {$cy - 0.5 * $capw}]]um
+    magic::gencell sg13g2::cap_cmim $name w $size l $size
+    foreach {net y} [list $nbot [expr {$cy - 8.0}] $ntop [expr {$cy + 6.0}]] {
+        set id [expr {[info exists xsp($net:C)] ? "$net:C" : "$net:R"}]
+        if {$net eq $nbot} {
+            rect metal5 [expr {$xsp($id) - 0.3}] [expr {$y - 1.0}] [expr {$cx - 0.5 * $capw + 2.0}] [expr {$y + 1.0}]
+        } else {
+            topstrap $cx $y $xsp($id)
+        }
+    }
 }
 
-# Ring the switch area with substrate taps tied down to vss in ngb
-set x1 [lindex $area(switches) 0]
-set x2 [lindex $area(switches) 2]
-set y1 $yb0
-set y2 $yb1
-foreach {rx1 ry1 rx2 ry2} [list $x1 $y1 $x2 [expr {$y1 + 0.6}] $x1 [expr {$y2 - 0.6}] $x2 $y2 \
-    $x1 $y1 [expr {$x1 + 0.6}] $y2 [expr {$x2 - 0.6}] $y1 $x2 $y2] {
-    rect psubdiff $rx1 $ry1 $rx2 $ry2
-    rect psc [expr {$rx1 + 0.15}] [expr {$ry1 + 0.15}] [expr {$rx2 - 0.15}] [expr {$ry2 - 0.15}]
-    rect metal1 [expr {$rx1 + 0.1}] [expr {$ry1 + 0.1}] [expr {$rx2 - 0.1}] [expr {$ry2 - 0.1}]
+# Draw the spines and label the supply and bias pins on them
+foreach id [dict keys $plan] {
+    lassign [dict get $plan $id] net col chs j
+    spine $net $xsp($id) $chs [dget $tiey $id {}]
 }
-set t [ty ngb vss]
-foreach x [list [expr {$x1 + 1.5}] [expr {$x2 - 1.5}]] {
-    cut via1 $x [expr {$y1 + 0.3}]
-    rect metal2 [expr {$x - 0.1}] [expr {$t - 0.15}] [expr {$x + 0.1}] [expr {$y1 + 0.45}]
-    cut via2 $x $t
-    reach ngb vss $x
-}
-
-# Take vctrl out on the right edge on Metal5
-lappend ::tie(vctrl) $yout
-rect metal5 $xsp(vctrl) [expr {$yout - 0.3}] $xright [expr {$yout + 0.3}]
-box values [f [expr {$xright - 0.3}]]um [f [expr {$yout - 0.3}]]um [f $xright]um [f [expr {$yout + 0.3}]]um
-label vctrl c metal5
-port make
-
-foreach net $spines {
-    set cs {}
-    if {[dict exists $chans $net]} { set cs [dict get $chans $net] }
-    spine $net $xsp($net) $cs
-}
-foreach {net ch} {loop_open pga iref mnsd vdd pga vss nga} {
-    pin $net $ch $xsp($net)
+foreach {net ch id} {loop_open pga loop_open:L iref mnsd iref:L vdd pga vdd:A vss nga vss:A} {
+    pin $net $ch $xsp($id)
 }
 tracks
 
-# Report the reserved areas
+# Report the floorplan
 select top cell
-foreach name [lsort [array names area]] {
-    lassign $area($name) x1 y1 x2 y2
-    puts [format "area %-10s x %7.2f to %7.2f  y %7.2f to %7.2f  %6.1f x %5.1f um" $name $x1 $x2 $y1 $y2 [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+foreach {name x1 y1 x2 y2} [list \
+    "down array" $xtap 0 [expr {$xarr + 1.0}] $ymid0 \
+    "column L" $xa $ymid0 $xs0 $ymid1 \
+    "switches" $xs0 $yr0 $xs1 $yr1 \
+    "column R" [expr {$xs1 + 1.0}] $ymid0 $xrend $ymid1 \
+    "up array" $xtap $ymid1 [expr {$xarr + 1.0}] [expr {[ty pga vdd] + 1.0}] \
+    "buffer" $xcol 0 $xright $ctop \
+    "capacitors" $xcap0 [expr {$ctop + 1.5}] $xright [expr {$ycap - 1.0}]] {
+    puts [format "block %-11s x %7.2f to %7.2f  y %7.2f to %7.2f  %6.1f x %5.1f um" $name $x1 $x2 $y1 $y2 [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 }
 gds write charge_pump.gds
 
