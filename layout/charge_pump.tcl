@@ -17,7 +17,7 @@ set down_codes {B {iref fnb sn} 0 {iref fn0 sn0} R {iref fnr snr} X {vss vss vss
 # array's centre, and row a has the centre unit.
 set row_a {B 0 B R B B R 0 B X B 0 R B B R B 0 B}
 set row_b {B R B 0 B B 0 R B B R 0 B B 0 B R B}
-set end_dummies 2
+set end_dummies 1
 
 # Device tables, one device a line: name, finger width, length, fingers,
 # gate, drain, source, and for PMOS the well's net. Consecutive PMOS on one
@@ -88,24 +88,29 @@ set replica_p {
     XMPRS 0.8 0.13 2 vss vrep spr spr
 }
 
-# Dummy-node buffer and the tail bias, in the column right of the arrays
+# Dummy-node buffer and the tail bias, in the column right of the arrays,
+# two rows a type with each matched pair in one row
 set buffer_n {
     XMNPF 4.2 2 2 iref vbpf vss
     XMNTD 4.2 2 2 iref tnD vss
-    XMNOD 2 1 4 naD vdum vss
-    XMNAD 2 1 1 naD naD vss
     XMN1D 4 0.5 1 vctrl paD tnD
     XMN2D 4 0.5 1 vdum pbD tnD
-    XMNBD 2 1 1 nbD nbD vss
-    XMNXD 2 1 1 nbD paD vss
 }
 set buffer_p {
     XMPF 5 1 2 vbpf vbpf vdd vdd
     XMPTD 5 1 2 vbpf tpD vdd vdd
-    XMPOD 4 1 4 paD vdum vdd vdd
-    XMPAD 4 1 1 paD paD vdd vdd
     XMP1D 8 0.5 1 vctrl naD tpD vdd
     XMP2D 8 0.5 1 vdum nbD tpD vdd
+}
+set mirror_n {
+    XMNOD 2 1 4 naD vdum vss
+    XMNAD 2 1 1 naD naD vss
+    XMNBD 2 1 1 nbD nbD vss
+    XMNXD 2 1 1 nbD paD vss
+}
+set mirror_p {
+    XMPOD 4 1 4 paD vdum vdd vdd
+    XMPAD 4 1 1 paD paD vdd vdd
     XMPBD 4 1 1 pbD pbD vdd vdd
     XMPXD 4 1 1 pbD naD vdd vdd
 }
@@ -124,11 +129,11 @@ set divider {
     XRPB vpre pbot
 }
 
-# MIM capacitors: name, side, top plate net, bottom plate net, bottom to top
-# in the right column above the buffer
+# MIM capacitors over the up array, left to right: name, side, then top
+# and bottom plate nets, each with the column of the spine it joins
 set capacitors {
-    XCDUM 26 vdum vss
-    XCC 26 vbp vrep
+    XCDUM 26 vdum S vss A
+    XCC 26 vbp R vrep R
 }
 
 # Gap between wells on different nets
@@ -483,6 +488,22 @@ proc topstrap {x y xs} {
     rect metal5 [expr {$xs - 0.8}] [expr {$y - 0.8}] [expr {$xs + 0.8}] [expr {$y + 0.8}]
 }
 
+# An NMOS row with gates down and a PMOS row with gates up above it, each
+# with its gate and strip channels, from x0 y0 in column col. Returns the
+# right end and the top track.
+proc rowpair {prefix col x0 y0 ntable ptable} {
+    set top [chan ${prefix}ng [expr {$y0 + 0.6}] [unique [concat vss [netsof $ntable 7 g]]] $col]
+    set yn [expr {$top + 1.3 + [maxw $ntable 7]}]
+    set top [chan ${prefix}nsd [expr {$yn + 0.7}] [netsof $ntable 7 d] $col]
+    set top [chan ${prefix}psd [expr {$top + 1.2}] [netsof $ptable 8 d] $col]
+    set yp [expr {$top + 0.7}]
+    set top [chan ${prefix}pg [expr {$yp + [maxw $ptable 8] + 1.3}] [netsof $ptable 8 g] $col]
+    set xn [nrow $ntable s $yn $x0 ${prefix}ng ${prefix}nsd]
+    set xp [prow $ptable $yp [expr {$x0 - 1.45}] ${prefix}pg ${prefix}psd]
+    tap p [expr {$x0 - 1.5}] [expr {$xn + 1.0}] ${prefix}ng vss
+    return [list [expr {max($xn + 1.0, $xp)}] $top]
+}
+
 if {[catch {
 
 # Check the tables
@@ -604,17 +625,7 @@ foreach {rx1 ry1 rx2 ry2} [list $xs0 [expr {$yr1 - 0.6}] $xs1 $yr1 \
 
 # Column R: the replica amplifier's NMOS row and its PMOS row, with the
 # replica switches at their ends
-set xr0 [expr {$xs1 + 2.5}]
-set top [chan Rng [expr {$ymid0 + 0.6}] [unique [concat vss [netsof $replica_n 7 g]]] R]
-set yrn [expr {$top + 1.3 + [maxw $replica_n 7]}]
-set top [chan Rnsd [expr {$yrn + 0.7}] [netsof $replica_n 7 d] R]
-set top [chan Rpsd [expr {$top + 1.2}] [netsof $replica_p 8 d] R]
-set yrp [expr {$top + 0.7}]
-set rtop [chan Rpg [expr {$yrp + [maxw $replica_p 8] + 1.3}] [netsof $replica_p 8 g] R]
-set xrn [nrow $replica_n s $yrn $xr0 Rng Rnsd]
-set xrp [prow $replica_p $yrp [expr {$xr0 - 1.45}] Rpg Rpsd]
-tap p [expr {$xr0 - 1.5}] [expr {$xrn + 1.0}] Rng vss
-set xrend [expr {max($xrn + 1.0, $xrp)}]
+lassign [rowpair R R [expr {$xs1 + 2.5}] $ymid0 $replica_n $replica_p] xrend rtop
 
 # Draw the up array. Row b gates down to pgb and row a up to pga. The
 # switch gate lines up and up_b run in pgb below the tap track.
@@ -633,33 +644,28 @@ tap n $xtap [expr {$xarr + 1.0}] pga vdd
 rect nwell [expr {$xtap - 0.5}] [expr {[ty pgb vdd] - 1.0}] [expr {$xarr + 1.5}] [expr {[ty pga vdd] + 1.0}]
 set ytop [expr {[ty pga vdd] + 1.0}]
 
-# Column C: the buffer's NMOS and PMOS rows from the bottom, the vdum
-# capacitor above them and the Miller capacitor above that, both flush
-# right so that the spines that reach their plates pass left of them
+# Column C: the buffer's two row pairs from the bottom
 set xcol [expr {max($xarr + 1.5, $xrend) + 2.0}]
-set xcr0 [expr {$xcol + 3.5}]
-set top [chan Cng 0.6 [unique [concat vss [netsof $buffer_n 7 g]]] C]
-set ycn [expr {$top + 1.3 + [maxw $buffer_n 7]}]
-set top [chan Cnsd [expr {$ycn + 0.7}] [netsof $buffer_n 7 d] C]
-set top [chan Cpsd [expr {$top + 1.2}] [netsof $buffer_p 8 d] C]
-set ycp [expr {$top + 0.7}]
-set ctop [chan Cpg [expr {$ycp + [maxw $buffer_p 8] + 1.3}] [netsof $buffer_p 8 g] C]
-set xcn [nrow $buffer_n s $ycn $xcr0 Cng Cnsd]
-set xcp [prow $buffer_p $ycp [expr {$xcr0 - 1.45}] Cpg Cpsd]
-tap p [expr {$xcr0 - 1.5}] [expr {$xcn + 1.0}] Cng vss
+lassign [rowpair C1 C [expr {$xcol + 3.5}] 0 $buffer_n $buffer_p] xc1 top
+lassign [rowpair C2 C [expr {$xcol + 3.5}] [expr {$top + 0.6}] $mirror_n $mirror_p] xc2 ctop
+set xright [expr {max($xc1, $xc2) + 0.5}]
+
+# Capacitors over the up array, flush with its right end. Their bottom
+# plates link on Metal5, their top plates strap on TopMetal1, each to a
+# spine beside them.
 set capw 27.2
-set xright [expr {max($xcn + 1.0, $xcp, $xcol + 3.0 + $capw)}]
-set xcap0 [expr {$xright - $capw}]
-set ycap [expr {$ctop + 1.5}]
+set xcap [expr {$xarr + 1.0 - $capw * [llength $capacitors] / 6 - 1.0 * ([llength $capacitors] / 6 - 1)}]
+set ycap0 [expr {$ytop - 0.5 - $capw}]
 set capties {}
-foreach {name size ntop nbot} $capacitors {
-    set cx [expr {$xcap0 + 0.5 * $capw}]
-    set cy [expr {$ycap + 0.5 * $capw}]
-    set capat($name) [list $cx $cy $size $ntop $nbot]
-    lappend capties $nbot [expr {$cy - 8.0}] $ntop [expr {$cy + 6.0}]
-    set ycap [expr {$ycap + $capw + 1.0}]
+set caps {}
+foreach {name size ntop tcol nbot bcol} $capacitors {
+    set cx [expr {$xcap + 0.5 * $capw}]
+    set cy [expr {$ycap0 + 0.5 * $capw}]
+    set capat($name) [list $cx $cy]
+    lappend capties $nbot:$bcol [expr {$cy - 8.0}] $ntop:$tcol [expr {$cy + 6.0}]
+    lappend caps [list $xcap [expr {$xcap + $capw}]]
+    set xcap [expr {$xcap + $capw + 1.0}]
 }
-set ytop [expr {max($ytop, $ycap - 1.0)}]
 
 # Place the divider column left of the footers and logic
 lassign $divider_size rw rl
@@ -729,10 +735,7 @@ foreach net [lsort [dict keys $chans]] {
 # Heights where each spine meets Metal5: divider ties in column L, the
 # capacitors' plates in columns R and C
 foreach {net y} $ties { dict lappend tiey $net:L $y }
-foreach {net y} $capties {
-    set id [expr {[dict exists $plan $net:C] ? "$net:C" : "$net:R"}]
-    dict lappend tiey $id $y
-}
+foreach {id y} $capties { dict lappend tiey $id $y }
 foreach id [dict keys $tiey] {
     if {![dict exists $plan $id]} { lassign [split $id :] net col; dict set plan $id [list $net $col {} 0] }
 }
@@ -766,7 +769,7 @@ if {![dict exists $buses vctrl]} { error "vctrl has no bus to take it out" }
 # Bus heights, below the capacitors and clear of every tie and each other
 set used {}
 foreach {net y} [concat $ties $capties] { lappend used $y }
-set ybus [expr {$ctop + 0.6}]
+set ybus [expr {$ymid1 - 1.2}]
 foreach net [dict keys $buses] {
     while {1} {
         set clear 1
@@ -794,10 +797,10 @@ set rest {}
 foreach id $ids {
     set ys [dget $tiey $id {}]
     set high 0
-    foreach y $ys { if {$y > $ctop + 1.0} { set high 1 } }
+    foreach y $ys { if {$y > $ycap0 - 1.0} { set high 1 } }
     lassign [dict get $plan $id] net col chs j
     if {[llength $chs] < 2 && ![llength $ys]} { dict unset plan $id; continue }
-    if {$high && $col eq "C"} { lappend first $id } else { lappend rest $id }
+    if {$high} { lappend first $id } else { lappend rest $id }
 }
 set taken {}
 foreach id [concat $first $rest] {
@@ -813,7 +816,6 @@ foreach id [concat $first $rest] {
     set y0 [expr {[lindex $ys 0] - 0.8}]
     set y1 [expr {[lindex $ys end] + 0.8}]
     lassign $region($col) lo hi
-    if {$id in $first} { set hi [expr {$xcap0 - 1.3}] }
     set x0 [expr {round(20.0 * [tcl::mathop::+ {*}$xs] / [llength $xs]) / 20.0}]
     set x0 [expr {min(max($x0, $lo), $hi)}]
     set found 0
@@ -821,6 +823,9 @@ foreach id [concat $first $rest] {
         set x [expr {$x0 + 0.8 * (($k + 1) / 2) * ($k % 2 ? 1 : -1)}]
         if {$x < $lo || $x > $hi} { continue }
         set clear 1
+        if {$id in $first} {
+            foreach cap $caps { if {$x > [lindex $cap 0] - 1.3 && $x < [lindex $cap 1] + 1.3} { set clear 0 } }
+        }
         foreach t $taken {
             lassign $t tx ty0 ty1
             if {abs($x - $tx) < 0.79 && $y0 < $ty1 && $y1 > $ty0} { set clear 0; break }
@@ -874,20 +879,17 @@ foreach {name ntop nbot} $divider {
     set yoff [expr {$yoff + 2.0}]
 }
 
-# Capacitors: bottom plate linked on Metal5 left to its spine, top plate
-# strapped on TopMetal1 to its own
-foreach {name size ntop nbot} $capacitors {
+# Capacitors: each plate reaches its spine on the near side
+foreach {name size ntop tcol nbot bcol} $capacitors {
     lassign $capat($name) cx cy
-    box values [f [expr {$cx - 0.5 * $capw}]]um [f [expr {$cy - 0.5 * $capw}]]um [f [expr {$cx - 0.5 * $capw}]]um [f [expr {$cy - 0.5 * $capw}]]um
+    set x0 [expr {$cx - 0.5 * $capw}]
+    set y0 [expr {$cy - 0.5 * $capw}]
+    box values [f $x0]um [f $y0]um [f $x0]um [f $y0]um
     magic::gencell sg13g2::cap_cmim $name w $size l $size
-    foreach {net y} [list $nbot [expr {$cy - 8.0}] $ntop [expr {$cy + 6.0}]] {
-        set id [expr {[info exists xsp($net:C)] ? "$net:C" : "$net:R"}]
-        if {$net eq $nbot} {
-            rect metal5 [expr {$xsp($id) - 0.3}] [expr {$y - 1.0}] [expr {$cx - 0.5 * $capw + 2.0}] [expr {$y + 1.0}]
-        } else {
-            topstrap $cx $y $xsp($id)
-        }
-    }
+    set xs $xsp($nbot:$bcol)
+    set edge [expr {$xs < $cx ? $x0 + 2.0 : $x0 + $capw - 2.0}]
+    rect metal5 [expr {$xs - 0.3}] [expr {$cy - 9.0}] $edge [expr {$cy - 7.0}]
+    topstrap $cx [expr {$cy + 6.0}] $xsp($ntop:$tcol)
 }
 
 # Draw the spines and label the supply and bias pins on them
@@ -909,7 +911,7 @@ foreach {name x1 y1 x2 y2} [list \
     "column R" [expr {$xs1 + 1.0}] $ymid0 $xrend $ymid1 \
     "up array" $xtap $ymid1 [expr {$xarr + 1.0}] [expr {[ty pga vdd] + 1.0}] \
     "buffer" $xcol 0 $xright $ctop \
-    "capacitors" $xcap0 [expr {$ctop + 1.5}] $xright [expr {$ycap - 1.0}]] {
+    "capacitors" [expr {$xcap - [llength $capacitors] / 6 * ($capw + 1.0)}] $ycap0 [expr {$xcap - 1.0}] [expr {$ycap0 + $capw}]] {
     puts [format "block %-11s x %7.2f to %7.2f  y %7.2f to %7.2f  %6.1f x %5.1f um" $name $x1 $x2 $y1 $y2 [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 }
 gds write charge_pump.gds
