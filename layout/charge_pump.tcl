@@ -650,11 +650,15 @@ lassign [rowpair C1 C [expr {$xcol + 3.5}] 0 $buffer_n $buffer_p] xc1 top
 lassign [rowpair C2 C [expr {$xcol + 3.5}] [expr {$top + 0.6}] $mirror_n $mirror_p] xc2 ctop
 set xright [expr {max($xc1, $xc2) + 0.5}]
 
-# Capacitors over the up array, flush with its right end. Their bottom
-# plates link on Metal5, their top plates strap on TopMetal1, each to a
-# spine beside them.
+# Capacitors at the top right, flush with the buffer column's right edge,
+# so that the Miller capacitor's plate covers no unit. Their bottom plates
+# link on Metal5 and their top plates strap on TopMetal1, each to a spine
+# beside them. The gap between them holds two spines and keeps a strap
+# clear of the next top plate.
 set capw 27.2
-set xcap [expr {$xarr + 1.0 - $capw * [llength $capacitors] / 6 - 1.0 * ([llength $capacitors] / 6 - 1)}]
+set capgap 6.0
+set ncap [expr {[llength $capacitors] / 6}]
+set xcap [expr {$xright - $capw * $ncap - $capgap * ($ncap - 1)}]
 set ycap0 [expr {$ytop - 0.5 - $capw}]
 set capties {}
 set caps {}
@@ -664,7 +668,7 @@ foreach {name size ntop tcol nbot bcol} $capacitors {
     set capat($name) [list $cx $cy]
     lappend capties $nbot:$bcol [expr {$cy - 8.0}] $ntop:$tcol [expr {$cy + 6.0}]
     lappend caps [list $xcap [expr {$xcap + $capw}]]
-    set xcap [expr {$xcap + $capw + 1.0}]
+    set xcap [expr {$xcap + $capw + $capgap}]
 }
 
 # Place the divider column left of the footers and logic
@@ -802,6 +806,8 @@ foreach id $ids {
     if {[llength $chs] < 2 && ![llength $ys]} { dict unset plan $id; continue }
     if {$high} { lappend first $id } else { lappend rest $id }
 }
+set straps {}
+foreach {name size ntop tcol nbot bcol} $capacitors { lappend straps $ntop:$tcol }
 set taken {}
 foreach id [concat $first $rest] {
     lassign [dict get $plan $id] net col chs j
@@ -819,12 +825,13 @@ foreach id [concat $first $rest] {
     set x0 [expr {round(20.0 * [tcl::mathop::+ {*}$xs] / [llength $xs]) / 20.0}]
     set x0 [expr {min(max($x0, $lo), $hi)}]
     set found 0
-    for {set k 0} {$k < 400} {incr k} {
-        set x [expr {$x0 + 0.8 * (($k + 1) / 2) * ($k % 2 ? 1 : -1)}]
+    for {set k 0} {$k < 800} {incr k} {
+        set x [expr {$x0 + 0.4 * (($k + 1) / 2) * ($k % 2 ? 1 : -1)}]
         if {$x < $lo || $x > $hi} { continue }
         set clear 1
         if {$id in $first} {
-            foreach cap $caps { if {$x > [lindex $cap 0] - 1.3 && $x < [lindex $cap 1] + 1.3} { set clear 0 } }
+            set margin [expr {$id in $straps ? 2.7 : 1.3}]
+            foreach cap $caps { if {$x > [lindex $cap 0] - $margin && $x < [lindex $cap 1] + $margin} { set clear 0 } }
         }
         foreach t $taken {
             lassign $t tx ty0 ty1
@@ -911,7 +918,7 @@ foreach {name x1 y1 x2 y2} [list \
     "column R" [expr {$xs1 + 1.0}] $ymid0 $xrend $ymid1 \
     "up array" $xtap $ymid1 [expr {$xarr + 1.0}] [expr {[ty pga vdd] + 1.0}] \
     "buffer" $xcol 0 $xright $ctop \
-    "capacitors" [expr {$xcap - [llength $capacitors] / 6 * ($capw + 1.0)}] $ycap0 [expr {$xcap - 1.0}] [expr {$ycap0 + $capw}]] {
+    "capacitors" [expr {$xright - $capw * $ncap - $capgap * ($ncap - 1)}] $ycap0 $xright [expr {$ycap0 + $capw}]] {
     puts [format "block %-11s x %7.2f to %7.2f  y %7.2f to %7.2f  %6.1f x %5.1f um" $name $x1 $x2 $y1 $y2 [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 }
 gds write charge_pump.gds
