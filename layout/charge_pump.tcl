@@ -550,12 +550,13 @@ set dw [lindex $down_unit 1]
 set uw [lindex $up_unit 1]
 
 # Draw the down array. Row a gates down to nga and row b up to ngb. The
-# switch gate lines dn and dn_b run in ngb.
+# switch gate lines dn and dn_b run in ngb between vss and vdd tracks, so
+# that each has a supply beside it over its whole length.
 set top [chan nga 0 [unique [concat vss [netsof $footers 7 g] [lreverse [codenets $down_codes g]]]] A]
 set yna [expr {$top + 1.3 + $dw}]
 set top [chan nsd [expr {$yna + 0.7}] [unique [concat sn sn0 snr [codenets $down_codes d] [netsof $footers 7 d]]] A]
 set ynb [expr {$top + 0.7}]
-set top [chan ngb [expr {$ynb + $dw + 1.3}] [unique [concat [codenets $down_codes g] vss dn dn_b]] A]
+set top [chan ngb [expr {$ynb + $dw + 1.3}] [unique [concat [codenets $down_codes g] vss dn dn_b vdd]] A]
 unitrow Na $row_a $down_codes $down_unit $xc $yna s nga nsd
 unitrow Nb $row_b $down_codes $down_unit $xc $ynb n ngb nsd
 nrow $footers s $yna $xa nga nsd
@@ -628,9 +629,9 @@ foreach {rx1 ry1 rx2 ry2} [list $xs0 [expr {$yr1 - 0.6}] $xs1 $yr1 \
 lassign [rowpair R R [expr {$xs1 + 2.5}] $ymid0 $replica_n $replica_p] xrend rtop
 
 # Draw the up array. Row b gates down to pgb and row a up to pga. The
-# switch gate lines up and up_b run in pgb below the tap track.
+# switch gate lines up and up_b run in pgb between vss and vdd tracks.
 set ymid1 [expr {max($ltop, $yr1, $rtop) + 1.2}]
-set top [chan pgb $ymid1 [unique [concat up up_b vdd [lreverse [codenets $up_codes g]]]] A]
+set top [chan pgb $ymid1 [unique [concat vss up up_b vdd [lreverse [codenets $up_codes g]]]] A]
 set ypb [expr {$top + 1.3 + $uw}]
 set top [chan psd [expr {$ypb + 0.7}] [unique [concat sp sp0 spr [codenets $up_codes d] [netsof $headers 8 d]]] A]
 set ypa [expr {$top + 0.7}]
@@ -678,12 +679,13 @@ set yr [expr {$rl / 2.0 + 2.0}]
 # Bring the switch gates and the logic's inputs in on the left
 foreach net {up up_b} { pin $net pgb [expr {$xleft + 0.3}] }
 foreach net {dn dn_b} { pin $net ngb [expr {$xleft + 0.3}] }
+foreach ch {pgb ngb} { foreach net {vss vdd} { reach $ch $net [expr {$xleft + 0.3}] } }
 foreach net {icp0 icp1 icp2} { pin $net mpg [expr {$xleft + 0.3}] }
 
 # Divider pads and rings reach their spines on Metal5 at these heights,
 # moved up until the via stacks stay off the input tracks that cross the
 # divider's column
-set inputs {pgb up pgb up_b ngb dn ngb dn_b mpg icp0 mpg icp1 mpg icp2}
+set inputs {pgb up pgb up_b pgb vss pgb vdd ngb dn ngb dn_b ngb vss ngb vdd mpg icp0 mpg icp1 mpg icp2}
 for {set k 0} {$k < 40} {incr k} {
     set ties {}
     set yoff 0.0
@@ -796,6 +798,11 @@ set region(C) [list [expr {$xcol + 0.3}] [expr {$xright - 0.3}]]
 
 # Place the spines, those that reach the capacitors first
 set ids [lsort [dict keys $plan]]
+
+# The switch gate lines' spines stand mirrored about the block's centre
+set prefer [dict create up:S [expr {$xc - 0.4}] up_b:S [expr {$xc + 0.4}] \
+    dn_b:S [expr {$xc - 0.4}] dn:S [expr {$xc + 0.4}]]
+set gates {}
 set first {}
 set rest {}
 foreach id $ids {
@@ -804,12 +811,12 @@ foreach id $ids {
     foreach y $ys { if {$y > $ycap0 - 1.0} { set high 1 } }
     lassign [dict get $plan $id] net col chs j
     if {[llength $chs] < 2 && ![llength $ys]} { dict unset plan $id; continue }
-    if {$high} { lappend first $id } else { lappend rest $id }
+    if {$high} { lappend first $id } elseif {[dict exists $prefer $id]} { lappend gates $id } else { lappend rest $id }
 }
 set straps {}
 foreach {name size ntop tcol nbot bcol} $capacitors { lappend straps $ntop:$tcol }
 set taken {}
-foreach id [concat $first $rest] {
+foreach id [concat $first $gates $rest] {
     lassign [dict get $plan $id] net col chs j
     set ys [dget $tiey $id {}]
     set xs {}
@@ -823,6 +830,7 @@ foreach id [concat $first $rest] {
     set y1 [expr {[lindex $ys end] + 0.8}]
     lassign $region($col) lo hi
     set x0 [expr {round(20.0 * [tcl::mathop::+ {*}$xs] / [llength $xs]) / 20.0}]
+    if {[dict exists $prefer $id]} { set x0 [dict get $prefer $id] }
     set x0 [expr {min(max($x0, $lo), $hi)}]
     set found 0
     for {set k 0} {$k < 800} {incr k} {
@@ -843,6 +851,12 @@ foreach id [concat $first $rest] {
     set xsp($id) $x
     lappend taken [list $x $y0 $y1]
     puts [format "spine %-12s x %7.2f  y %7.2f to %7.2f" $id $x $y0 $y1]
+}
+
+# Run the shield tracks as far as the switch gate lines they flank
+foreach {ch a b} {pgb up up_b ngb dn dn_b} {
+    set xe [expr {max($xsp($a:S), $xsp($b:S)) + 0.3}]
+    foreach net {vss vdd} { reach $ch $net $xe }
 }
 
 # Draw the buses, vctrl's out to the right edge
