@@ -47,7 +47,8 @@ set drive_p {
 }
 
 # Steering switches, mirrored about the block's centre: output side left,
-# dummy side right
+# dummy side right. The icp0 group's PMOS switches have a row of their own
+# so that each switch well is one piece.
 set switch_n {
     XMNCW 0.15 0.13 7 dn_b vctrl vctrl
     XMNSW0 0.3 0.13 2 dn vctrl sn0
@@ -58,11 +59,13 @@ set switch_n {
 }
 set switch_p {
     XMPCW 0.4 0.13 7 up vctrl vctrl vctrl
-    XMPSW0 0.8 0.13 2 up_b vctrl sp0 sp0
     XMPSW 0.8 0.13 5 up_b vctrl sp sp
     XMPSD 0.8 0.13 5 up vdum sp sp
-    XMPSD0 0.8 0.13 2 up vdum sp0 sp0
     XMPCD 0.4 0.13 7 up_b vdum vdum vdum
+}
+set switch_p0 {
+    XMPSW0 0.8 0.13 2 up_b vctrl sp0 sp0
+    XMPSD0 0.8 0.13 2 up vdum sp0 sp0
 }
 
 # Replica amplifier and the replica's switches, right of the switch block.
@@ -565,7 +568,7 @@ tap p $xtap [expr {$xarr + 1.0}] ngb vss
 set ymid0 [expr {$top + 1.2}]
 
 # Size the switch block and its guard ring about xc
-set wsw [expr {max([prowlen $switch_p], [rowlen $switch_n 7])}]
+set wsw [expr {max([prowlen $switch_p], [prowlen $switch_p0], [rowlen $switch_n 7])}]
 set xs0 [expr {$xc - 0.5 * $wsw - 1.3}]
 set xs1 [expr {$xc + 0.5 * $wsw + 1.3}]
 
@@ -605,18 +608,25 @@ foreach {net xs ys} [list vss [expr {$xlg - 0.9}] $ymp vdd [expr {$xlg - 0.4}] [
 }
 
 # Column S: NMOS switches over a vss track whose tap is the guard ring's
-# bottom side, then the PMOS switches in their own wells
-set top [chan Sng [expr {$ymid0 + 0.6}] {vss dn dn_b} S]
+# bottom side, then the PMOS switches in their own wells, two rows. The
+# ring's track stands 1.2 um off the dn lines, so that dn sees no more
+# of it than dn_b does.
+set top [chan Sr [expr {$ymid0 + 0.6}] {vss} S]
+set top [chan Sng [expr {$top + 1.8}] {dn dn_b} S]
 set ysn [expr {$top + 1.3 + [maxw $switch_n 7]}]
 set top [chan Snsd [expr {$ysn + 0.7}] [netsof $switch_n 7 d] S]
 set top [chan Spsd [expr {$top + 1.2}] [netsof $switch_p 8 d] S]
 set ysp [expr {$top + 0.7}]
-set stop [chan Spg [expr {$ysp + [maxw $switch_p 8] + 1.3}] [netsof $switch_p 8 g] S]
+set top [chan Spg [expr {$ysp + [maxw $switch_p 8] + 1.3}] [netsof $switch_p 8 g] S]
+set top [chan Sp0sd [expr {$top + 1.2}] [netsof $switch_p0 8 d] S]
+set ysp0 [expr {$top + 0.7}]
+set stop [chan Sp0g [expr {$ysp0 + [maxw $switch_p0 8] + 1.3}] [netsof $switch_p0 8 g] S]
 nrow $switch_n s $ysn [expr {$xc - 0.5 * [rowlen $switch_n 7] + 0.4}] Sng Snsd
 prow $switch_p $ysp [expr {$xc - 0.5 * [prowlen $switch_p]}] Spg Spsd
+prow $switch_p0 $ysp0 [expr {$xc - 0.5 * [prowlen $switch_p0]}] Sp0g Sp0sd
 set yr1 [expr {$stop + 1.2}]
-tap p $xs0 $xs1 Sng vss
-set yr0 [expr {[ty Sng vss] - 0.3}]
+tap p $xs0 $xs1 Sr vss
+set yr0 [expr {[ty Sr vss] - 0.3}]
 foreach {rx1 ry1 rx2 ry2} [list $xs0 [expr {$yr1 - 0.6}] $xs1 $yr1 \
     $xs0 $yr0 [expr {$xs0 + 0.6}] $yr1 [expr {$xs1 - 0.6}] $yr0 $xs1 $yr1] {
     rect psubdiff $rx1 $ry1 $rx2 $ry2
@@ -816,7 +826,7 @@ foreach id $ids {
 set straps {}
 foreach {name size ntop tcol nbot bcol} $capacitors { lappend straps $ntop:$tcol }
 set taken {}
-foreach id [concat $first $gates $rest] {
+foreach id [concat $gates $first $rest] {
     lassign [dict get $plan $id] net col chs j
     set ys [dget $tiey $id {}]
     set xs {}
