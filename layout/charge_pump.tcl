@@ -47,25 +47,24 @@ set drive_p {
 }
 
 # Steering switches, mirrored about the block's centre: output side left,
-# dummy side right. The icp0 group's PMOS switches have a row of their own
-# so that each switch well is one piece.
+# dummy side right. Each output switch and its dummy are interleaved on
+# one diffusion (A the output, B the dummy). The icp0 group's switches have
+# rows of their own, so that each switch well is one piece.
+set switch_n0 {
+    XMNSW0/XMNSD0 0.3 0.13 ABBA dn/dn_b vctrl/vdum sn0
+}
 set switch_n {
     XMNCW 0.15 0.13 7 dn_b vctrl vctrl
-    XMNSW0 0.3 0.13 2 dn vctrl sn0
-    XMNSW 0.3 0.13 5 dn vctrl sn
-    XMNSD 0.3 0.13 5 dn_b vdum sn
-    XMNSD0 0.3 0.13 2 dn_b vdum sn0
+    XMNSW/XMNSD 0.3 0.13 ABBAABBAAB dn/dn_b vctrl/vdum sn
     XMNCD 0.15 0.13 7 dn vdum vdum
 }
 set switch_p {
     XMPCW 0.4 0.13 7 up vctrl vctrl vctrl
-    XMPSW 0.8 0.13 5 up_b vctrl sp sp
-    XMPSD 0.8 0.13 5 up vdum sp sp
+    XMPSW/XMPSD 0.8 0.13 ABBAABBAAB up_b/up vctrl/vdum sp sp
     XMPCD 0.4 0.13 7 up_b vdum vdum vdum
 }
 set switch_p0 {
-    XMPSW0 0.8 0.13 2 up_b vctrl sp0 sp0
-    XMPSD0 0.8 0.13 2 up vdum sp0 sp0
+    XMPSW0/XMPSD0 0.8 0.13 ABBA up_b/up vctrl/vdum sp0 sp0
 }
 
 # Replica amplifier and the replica's switches, right of the switch block.
@@ -187,12 +186,12 @@ proc tracks {} {
 
 # Place a kit MOSFET with its diffusion centred at x y; side n or s holds the
 # gate contacts, and the source and drain strips leave on the other side
-proc mos {name type w l nf x y side} {
-    set key [list $type $w $l $nf $side]
+proc mos {name type w l nf x y side {conn 1}} {
+    set key [list $type $w $l $nf $side $conn]
     if {![info exists ::gen($key)]} {
         box values 0 0 0 0
         magic::gencell sg13g2::$type gentmp w $w l $l nf $nf topc [expr {$side eq "n"}] \
-            botc [expr {$side eq "s"}] conn_gates 1 guard 0 viagate 0
+            botc [expr {$side eq "s"}] conn_gates $conn guard 0 viagate 0
         select cell gentmp
         set ::gen($key) [instance list celldef]
         delete
@@ -242,12 +241,12 @@ proc sd {name which net ch} {
 
 # Run the first finger's gate contact out to a channel track. The via to
 # Metal2 stands 0.6 um off the contact bar, clear of the drain strips.
-proc gate {name net ch} {
+proc gate {name net ch {finger 0}} {
     lassign $::dev($name) x y w l nf side
     set t [ty $ch $net]
     set dir [expr {$side eq "n" ? 1 : -1}]
     if {($t - $y) * $dir < 0} { error "$name: gate track $net on the strip side" }
-    set xg [expr {$x + (0.5 - $nf / 2.0) * [fpitch $w $l]}]
+    set xg [expr {$x + ($finger + 0.5 - $nf / 2.0) * [fpitch $w $l]}]
     set yb [expr {$y + $dir * ($w / 2.0 + 0.22)}]
     set yv [expr {$yb + $dir * 0.6}]
     if {($t - $yv) * $dir < 0.3} { error "$name: gate track $net under its via" }
@@ -303,7 +302,37 @@ proc extblock {file cell hw hh} {
     close $fd
 }
 
-proc width_of {w l nf} { expr {$nf * [fpitch $w $l] + 0.3} }
+# Fingers of a table entry: a number, or an interleave pattern such as
+# ABBA, one letter a finger
+proc nfin {nf} { expr {[string is integer $nf] ? $nf : [string length $nf]} }
+
+proc width_of {w l nf} { expr {[nfin $nf] * [fpitch $w $l] + 0.3} }
+
+# Place a device, or an interleaved pair: names, gates and drains of a
+# pair are written A/B, and its pattern gives each finger's device. Both
+# devices of a pair share the source strips, so every drain strip must
+# have one device on both sides.
+proc place {name type w l nf g d s x y side gch sdch} {
+    if {[string first / $name] < 0} {
+        mos $name $type $w $l $nf $x $y $side
+        gate $name $g $gch
+        sd $name d $d $sdch
+        sd $name s $s $sdch
+        return
+    }
+    set n [string length $nf]
+    mos $name $type $w $l $n $x $y $side 0
+    set gates [dict create A [lindex [split $g /] 0] B [lindex [split $g /] 1]]
+    set drains [dict create A [lindex [split $d /] 0] B [lindex [split $d /] 1]]
+    for {set i 0} {$i < $n} {incr i} { gate $name [dict get $gates [string index $nf $i]] $gch $i }
+    for {set k 0} {$k <= $n} {incr k} {
+        if {$k % 2} { sd $name [list $k] $s $sdch; continue }
+        set left [string index $nf [expr {$k - 1}]]
+        set right [string index $nf $k]
+        if {$k > 0 && $k < $n && $left ne $right} { error "$name: drain strip $k between $left and $right" }
+        sd $name [list $k] [dict get $drains [expr {$k > 0 ? $left : $right}]] $sdch
+    }
+}
 
 # Place NMOS left to right from x0, 0.8 um apart, diffusions aligned at edge
 # (their bottoms for gates up, their tops for gates down)
@@ -313,10 +342,7 @@ proc nrow {devices side edge x0 gch sdch} {
         set half [expr {[width_of $w $l $nf] / 2.0}]
         set x [expr {$x + $half}]
         set y [expr {$side eq "n" ? $edge + $w / 2.0 : $edge - $w / 2.0}]
-        mos $name sg13_lv_nmos $w $l $nf $x $y $side
-        gate $name $g $gch
-        sd $name d $d $sdch
-        sd $name s $s $sdch
+        place $name sg13_lv_nmos $w $l $nf $g $d $s $x $y $side $gch $sdch
         set x [expr {$x + $half + 0.8}]
     }
     return $x
@@ -340,11 +366,7 @@ proc prow {devices edge x0 gch sdch} {
         }
         set half [expr {[width_of $w $l $nf] / 2.0}]
         set x [expr {$x + $half}]
-        mos $name sg13_lv_pmos $w $l $nf $x [expr {$edge + $w / 2.0}] n
-        gate $name $g $gch
-        sd $name d $d $sdch
-        sd $name s $s $sdch
-        set ::top_of($name) [expr {$edge + $w}]
+        place $name sg13_lv_pmos $w $l $nf $g $d $s $x [expr {$edge + $w / 2.0}] n $gch $sdch
         set x [expr {$x + $half + 0.8}]
     }
     lappend groups [list $last $gx0 [expr {$x - 0.8}]]
@@ -391,7 +413,7 @@ proc netsof {devices stride which} {
     set nets {}
     foreach entry [chunks $devices $stride] {
         lassign $entry name w l nf g d s well
-        switch $which { g { set use [list $g] } d { set use [list $d $s] } w { set use [list $well] } }
+        switch $which { g { set use [split $g /] } d { set use [concat [split $d /] [list $s]] } w { set use [list $well] } }
         foreach n $use { if {$n ni $nets} { lappend nets $n } }
     }
     return $nets
@@ -517,10 +539,10 @@ if {[llength $row_a] % 2 != 1 || [llength $row_b] % 2 != 0} { error "row a needs
 foreach codes [list $up_codes $down_codes] {
     foreach u [concat $row_a $row_b] { if {![dict exists $codes $u]} { error "no nets for unit $u" } }
 }
-foreach table {footers drive_n switch_n replica_n buffer_n} {
+foreach table {footers drive_n switch_n0 switch_n replica_n buffer_n mirror_n} {
     if {[llength [set $table]] % 7} { error "table $table needs 7 fields a device" }
 }
-foreach table {headers drive_p switch_p replica_p buffer_p} {
+foreach table {headers drive_p switch_p switch_p0 replica_p buffer_p mirror_p} {
     if {[llength [set $table]] % 8} { error "table $table needs 8 fields a device" }
 }
 
@@ -568,7 +590,7 @@ tap p $xtap [expr {$xarr + 1.0}] ngb vss
 set ymid0 [expr {$top + 1.2}]
 
 # Size the switch block and its guard ring about xc
-set wsw [expr {max([prowlen $switch_p], [prowlen $switch_p0], [rowlen $switch_n 7])}]
+set wsw [expr {max([prowlen $switch_p], [prowlen $switch_p0], [rowlen $switch_n 7], [rowlen $switch_n0 7])}]
 set xs0 [expr {$xc - 0.5 * $wsw - 1.3}]
 set xs1 [expr {$xc + 0.5 * $wsw + 1.3}]
 
@@ -607,12 +629,15 @@ foreach {net xs ys} [list vss [expr {$xlg - 0.9}] $ymp vdd [expr {$xlg - 0.4}] [
     reach mpg $net $xs
 }
 
-# Column S: NMOS switches over a vss track whose tap is the guard ring's
-# bottom side, then the PMOS switches in their own wells, two rows. The
-# ring's track stands 1.2 um off the dn lines, so that dn sees no more
-# of it than dn_b does.
+# Column S: two NMOS rows over a vss track whose tap is the guard ring's
+# bottom side, then two PMOS rows with the switches in their own wells.
+# The ring's track stands 1.2 um off the dn lines, so that dn sees no
+# more of it than dn_b does.
 set top [chan Sr [expr {$ymid0 + 0.6}] {vss} S]
-set top [chan Sng [expr {$top + 1.8}] {dn dn_b} S]
+set top [chan Sn0g [expr {$top + 1.8}] {dn dn_b} S]
+set ysn0 [expr {$top + 1.3 + [maxw $switch_n0 7]}]
+set top [chan Sn0sd [expr {$ysn0 + 0.7}] [netsof $switch_n0 7 d] S]
+set top [chan Sng [expr {$top + 1.2}] {dn dn_b} S]
 set ysn [expr {$top + 1.3 + [maxw $switch_n 7]}]
 set top [chan Snsd [expr {$ysn + 0.7}] [netsof $switch_n 7 d] S]
 set top [chan Spsd [expr {$top + 1.2}] [netsof $switch_p 8 d] S]
@@ -621,6 +646,7 @@ set top [chan Spg [expr {$ysp + [maxw $switch_p 8] + 1.3}] [netsof $switch_p 8 g
 set top [chan Sp0sd [expr {$top + 1.2}] [netsof $switch_p0 8 d] S]
 set ysp0 [expr {$top + 0.7}]
 set stop [chan Sp0g [expr {$ysp0 + [maxw $switch_p0 8] + 1.3}] [netsof $switch_p0 8 g] S]
+nrow $switch_n0 s $ysn0 [expr {$xc - 0.5 * [rowlen $switch_n0 7] + 0.4}] Sn0g Sn0sd
 nrow $switch_n s $ysn [expr {$xc - 0.5 * [rowlen $switch_n 7] + 0.4}] Sng Snsd
 prow $switch_p $ysp [expr {$xc - 0.5 * [prowlen $switch_p]}] Spg Spsd
 prow $switch_p0 $ysp0 [expr {$xc - 0.5 * [prowlen $switch_p0]}] Sp0g Sp0sd
