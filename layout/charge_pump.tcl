@@ -48,23 +48,24 @@ set drive_p {
 
 # Steering switches, mirrored about the block's centre: output side left,
 # dummy side right. Each output switch and its dummy are interleaved on
-# one diffusion (A the output, B the dummy). The icp0 group's switches have
-# rows of their own, so that each switch well is one piece.
+# one diffusion (A the output, B the dummy) between end dummies. The icp0
+# group's switches have rows of their own, so that each switch well is one
+# piece.
 set switch_n0 {
-    XMNSW0/XMNSD0 0.3 0.13 ABBA dn/dn_b vctrl/vdum sn0
+    XMNSW0/XMNSD0 0.3 0.13 -ABBA- dn/dn_b vctrl/vdum sn0
 }
 set switch_n {
     XMNCW 0.15 0.13 7 dn_b vctrl vctrl
-    XMNSW/XMNSD 0.3 0.13 ABBAABBAAB dn/dn_b vctrl/vdum sn
+    XMNSW/XMNSD 0.3 0.13 -ABBAABBAAB- dn/dn_b vctrl/vdum sn
     XMNCD 0.15 0.13 7 dn vdum vdum
 }
 set switch_p {
     XMPCW 0.4 0.13 7 up vctrl vctrl vctrl
-    XMPSW/XMPSD 0.8 0.13 ABBAABBAAB up_b/up vctrl/vdum sp sp
+    XMPSW/XMPSD 0.8 0.13 -ABBAABBAAB- up_b/up vctrl/vdum sp sp
     XMPCD 0.4 0.13 7 up_b vdum vdum vdum
 }
 set switch_p0 {
-    XMPSW0/XMPSD0 0.8 0.13 ABBA up_b/up vctrl/vdum sp0 sp0
+    XMPSW0/XMPSD0 0.8 0.13 -ABBA- up_b/up vctrl/vdum sp0 sp0
 }
 
 # Replica amplifier and the replica's switches, right of the switch block.
@@ -309,9 +310,11 @@ proc nfin {nf} { expr {[string is integer $nf] ? $nf : [string length $nf]} }
 proc width_of {w l nf} { expr {[nfin $nf] * [fpitch $w $l] + 0.3} }
 
 # Place a device, or an interleaved pair: names, gates and drains of a
-# pair are written A/B, and its pattern gives each finger's device. Both
-# devices of a pair share the source strips, so every drain strip must
-# have one device on both sides.
+# pair are written A/B, and its pattern gives each finger's device, a dash
+# being an end dummy. Both devices share the source strips, so every drain
+# strip must have one device on both sides. A dummy takes the drain net of
+# its neighbour on its gate and both strips; its gate is tied on Metal1 to
+# its outer strip.
 proc place {name type w l nf g d s x y side gch sdch} {
     if {[string first / $name] < 0} {
         mos $name $type $w $l $nf $x $y $side
@@ -321,16 +324,30 @@ proc place {name type w l nf g d s x y side gch sdch} {
         return
     }
     set n [string length $nf]
+    set core [string trim $nf -]
+    set lead [expr {[string first [string index $core 0] $nf]}]
+    set last [expr {$lead + [string length $core]}]
     mos $name $type $w $l $n $x $y $side 0
     set gates [dict create A [lindex [split $g /] 0] B [lindex [split $g /] 1]]
     set drains [dict create A [lindex [split $d /] 0] B [lindex [split $d /] 1]]
-    for {set i 0} {$i < $n} {incr i} { gate $name [dict get $gates [string index $nf $i]] $gch $i }
+    set pitch [fpitch $w $l]
+    set dir [expr {$side eq "n" ? 1 : -1}]
+    for {set i 0} {$i < $n} {incr i} {
+        set letter [string index $nf $i]
+        if {$letter ne "-"} { gate $name [dict get $gates $letter] $gch $i; continue }
+        set xg [expr {$x + ($i + 0.5 - $n / 2.0) * $pitch}]
+        set xo [expr {$i < $lead ? $xg - 0.5 * $pitch : $xg + 0.5 * $pitch}]
+        set yb [expr {$y + $dir * ($w / 2.0 + 0.22)}]
+        rect metal1 [expr {min($xo, $xg) - 0.15}] $yb [expr {max($xo, $xg) + 0.15}] [expr {$yb + $dir * 0.3}]
+        rect metal1 [expr {$xo - 0.15}] [expr {$y + $dir * ($w / 2.0 - 0.1)}] [expr {$xo + 0.15}] $yb
+    }
     for {set k 0} {$k <= $n} {incr k} {
-        if {$k % 2} { sd $name [list $k] $s $sdch; continue }
-        set left [string index $nf [expr {$k - 1}]]
-        set right [string index $nf $k]
-        if {$k > 0 && $k < $n && $left ne $right} { error "$name: drain strip $k between $left and $right" }
-        sd $name [list $k] [dict get $drains [expr {$k > 0 ? $left : $right}]] $sdch
+        set c [expr {min(max($k, $lead), $last) - $lead}]
+        if {$c % 2} { sd $name [list $k] $s $sdch; continue }
+        set left [string index $core [expr {$c - 1}]]
+        set right [string index $core $c]
+        if {$c > 0 && $c < [string length $core] && $left ne $right} { error "$name: drain strip $k between $left and $right" }
+        sd $name [list $k] [dict get $drains [expr {$c > 0 ? $left : $right}]] $sdch
     }
 }
 
