@@ -132,7 +132,7 @@ set divider {
     XRPB vpre pbot
 }
 
-# MIM capacitors over the up array, left to right: name, side, then top
+# MIM capacitors at the top right, left to right: name, side, then top
 # and bottom plate nets, each with the column of the spine it joins
 set capacitors {
     XCDUM 26 vdum S vss A
@@ -240,8 +240,9 @@ proc sd {name which net ch} {
     }
 }
 
-# Run the first finger's gate contact out to a channel track. The via to
-# Metal2 stands 0.6 um off the contact bar, clear of the drain strips.
+# Run a finger's gate contact (the first by default) out to a channel
+# track. The via to Metal2 stands 0.6 um off the contact bar, clear of the
+# drain strips.
 proc gate {name net ch {finger 0}} {
     lassign $::dev($name) x y w l nf side
     set t [ty $ch $net]
@@ -425,12 +426,12 @@ proc chunks {devices stride} {
 }
 
 # Nets of a device list, in order of first use: gates (g), or drains and
-# sources (d), or wells (w)
+# sources (d)
 proc netsof {devices stride which} {
     set nets {}
     foreach entry [chunks $devices $stride] {
-        lassign $entry name w l nf g d s well
-        switch $which { g { set use [split $g /] } d { set use [concat [split $d /] [list $s]] } w { set use [list $well] } }
+        lassign $entry name w l nf g d s
+        set use [expr {$which eq "g" ? [split $g /] : [concat [split $d /] [list $s]]}]
         foreach n $use { if {$n ni $nets} { lappend nets $n } }
     }
     return $nets
@@ -492,6 +493,13 @@ proc codenets {codes which} {
 proc dget {d key default} {
     if {[dict exists $d $key]} { return [dict get $d $key] }
     return $default
+}
+
+# Mean height of a net's tracks in some channels
+proc mean_y {net chs} {
+    set sum 0.0
+    foreach ch $chs { set sum [expr {$sum + [ty $ch $net]}] }
+    return [expr {$sum / [llength $chs]}]
 }
 
 proc unique {nets} {
@@ -765,11 +773,6 @@ foreach key [array names span] {
     lassign [split $key ,] ch net
     if {$ch ni [dget $chans $net {}]} { dict lappend chans $net $ch }
 }
-proc mean_y {net chs} {
-    set sum 0.0
-    foreach ch $chs { set sum [expr {$sum + [ty $ch $net]}] }
-    return [expr {$sum / [llength $chs]}]
-}
 set plan {}
 foreach net [lsort [dict keys $chans]] {
     set bycol {}
@@ -791,8 +794,8 @@ foreach net [lsort [dict keys $chans]] {
     }
 }
 
-# Heights where each spine meets Metal5: divider ties in column L, the
-# capacitors' plates in columns R and C
+# Heights where each spine meets Metal5: divider ties in column L, and
+# the capacitors' plates at the spines their table names
 foreach {net y} $ties { dict lappend tiey $net:L $y }
 foreach {id y} $capties { dict lappend tiey $id $y }
 foreach id [dict keys $tiey] {
@@ -849,10 +852,10 @@ set region(S) [list [expr {$xs0 + 1.0}] [expr {$xs1 - 1.0}]]
 set region(R) [list [expr {$xs1 + 1.0}] [expr {$xcol - 1.0}]]
 set region(C) [list [expr {$xcol + 0.3}] [expr {$xright - 0.3}]]
 
-# Place the spines, those that reach the capacitors first
+# Place the spines: first the switch gate lines', mirrored about the
+# block's centre, then those that reach the capacitors, which stand clear
+# of every plate, then the rest
 set ids [lsort [dict keys $plan]]
-
-# The switch gate lines' spines stand mirrored about the block's centre
 set prefer [dict create up:S [expr {$xc - 0.4}] up_b:S [expr {$xc + 0.4}] \
     dn_b:S [expr {$xc - 0.4}] dn:S [expr {$xc + 0.4}]]
 set gates {}
