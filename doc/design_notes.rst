@@ -395,427 +395,128 @@ C1 over the whole C2 of 16
 Phase detector and charge pump
 ------------------------------
 
-The first five notes come from the earlier benches, with vctrl held by a
-source and the pump at code 3. The rest come from the pump bench as it now
-stands (``tclsh benches/charge_pump.tcl``, schematic). There the phase
-detector is driven by the reference through 50 Ω and by the feedback from a
-kit inverter as strong as the last 2/3 cell, both loaded by their halvers and
-wires, and the pump at code 0 (or 1) works into the loop_filter cell with the
-oscillator's vctrl load. The static offset is the input error (fb minus ref)
-at which the net charge of a cycle is zero. Until the note on the bench's
-settling, the bench ran three to five cycles with vdum started at vctrl.
+The pump was redesigned after the drawn blocks were reviewed (findings D1
+to D5). The notes below come from design runs on the schematic
+(``benches/pfd.tcl``, ``benches/charge_pump.tcl`` and
+``benches/offset.tcl``, 12-cycle runs where named), unless they name a
+signoff run of the drawn blocks.
 
-Dummy node shared with the replica
-   With only up or only dn on, the whole pump current landed on the shared node,
-   the replica loop drove the PMOS gate line to the rail and up read 2.3 mA. The
-   dummy node now has its own buffer.
+Earlier pump
+   The first pump steered each side between vctrl and a dummy node with
+   20 µm switches sized for code 7, and its detector opened each dummy switch
+   before the output switch closed, through a nand2 on one side and a nor2 on
+   the other. Its offset was walked into the limit by driver strengths and,
+   once drawn, by a 19 µm NMOS on vctrl sized to centre the extracted offset
+   at code 1 (+4.08, −4.82 and +0.35 ps at typ, slow and fast). That device,
+   the unlike drivers and the code 2 to 7 current groups are gone. The
+   lessons kept from it are these: the charge that the sources store on sp
+   and sn while both switches of a side are off reaches the output in full,
+   every millivolt of dummy-node error moved the charge of a cycle by about
+   0.27 fC, and the offset of the drawn cells was 25 to 30 ps from their
+   schematic's, about 14 ps of it on the 233 fF and 152 fF of wiring on sp
+   and sn.
 
-Pump current 9% high
-   The reference diode ran at a lower drain voltage than the sources. Its
-   fingers are 5% wider, which gives 210 µA at code 3 at typ.
+Switch segments a group
+   With one switch pair for both groups the DC up/down mismatch at 0.6 V was
+   0.6%. Each current group now has its own switch pair at one switch finger
+   for four source fingers, as the replica has, and the mismatch is 0.07% at
+   both codes (0.22% over 0.3 to 0.9 V at typ, 0.84% at slow), 0.28 ps over
+   the reset pulse at code 1 and typ.
 
-Mismatch of 2.5% at code 0
-   The replica's NMOS switch ran at a higher current density than the main one.
-   Both switches were doubled (main 20 µm, replica 2 µm), giving 1.58%, the
-   worst over vctrl 0.3 to 0.9 V.
+Complements from one inverter a side
+   Each flip-flop's Q and Q_N drove one inv_2 to the two gates of a steering
+   pair, with a cross-coupled inv_1 pair between them. The two edges of a
+   pair crossed 10 to 47 ps apart at typ. A latch weaker than the drivers
+   barely aligns them, and one four times stronger than the drivers did not
+   flip, so the latch is now as strong as the drivers of a node together.
 
-Reset pulse of 591 ps at slow
-   inv_4 drivers loaded the flip-flop outputs and the delay ended in an inv_1.
-   inv_2 drivers and an inv_2 last delay stage give 528 ps at slow and 274 ps
-   at fast, 5.4 times the pump switch turn-on (pfd bench).
+Lead of Q_N over Q
+   With inv_4 drivers and an inv_4 latch the offset at code 1 and 0.6 V was
+   −37.2, −52.7 and −28.3 ps at typ, slow and fast (offset bench). The kit
+   flip-flop makes Q_N one inverter before Q, and the PMOS output switch
+   (up_b) and the NMOS output switch (dn) must come from opposite flop
+   outputs because of their polarities, so whatever is left of that lead at
+   the switches widens the up pulse against the dn pulse. In the last cycle
+   at typ dn turned off 22 ps before up at the switch thresholds, 2.8 fC of
+   the 5.2 fC a cycle. The offset was very sensitive to it: an inv_4 input
+   added to each Q_N moved the offset from −37 to about +42 ps, and a weaker
+   Q_N driver changed the skews but not the offset. Each node is now driven
+   by an inv_2 from one flop output and a buf_2 from the other, so both
+   nodes of a pair sit on average one stage after Q at the set and at the
+   reset edge alike, with an inv_4 latch. The offset at code 1 and 0.6 V is
+   −2.1, +0.2 and −0.1 ps at typ, slow and fast (12 cycles), the reset pulse
+   386, 544 and 280 ps and the switch turn-on 26, 38 and 18 ps. The same
+   cells with an inv_2 latch gave −15.6 ps and with inv_4 and buf_4 drivers
+   −18.3 ps at typ, so the latch must match the two drivers of a node.
 
-Static phase offset of 31.7 ps
-   dn and dn_b were driven so that the steering order was opposite on the two
-   sides. buf_1 on the dn side brings the offset to 0.95 ps at typ and −5 ps at
-   slow.
+vctrl excursion within a cycle
+   In the pump's own equilibrium at code 1 and 0.6 V vctrl dips 1.0 mV
+   (pump bench, typ), against the 0.5 mV of the project's row. The dip
+   comes at the start of each pulse. Both switches of a pair pass mid-rail
+   together, so sn falls about 100 mV and sp rises about 40 mV, and their
+   recovery is drawn from vctrl through the output switches, about 2.4 fC.
+   The charge returns at the pulse's end into the dummy node, which dips
+   2 mV. Cross-coupled nor2 gates on the up side and nand2 gates on the dn
+   side, which lower the PMOS pair's crossing and raise the NMOS pair's,
+   moved sn by only 5 mV and gave 1.53 mV with −20 ps of offset. inv_4 and
+   buf_4 drivers with an inv_8 latch gave 1.00 mV. The recorded attempts
+   are the first redesign (2.76 mV at typ), the matched drivers (1.00 mV)
+   and the crossing latches (1.53 mV), so the row is open. A cascode
+   between the sources and the switches would leave sp and sn with a few
+   femtofarads instead of the source arrays' drains, and it would also
+   raise the sources' output resistance that limits the dummy buffer.
 
-The 90 ps skew and the 15 ps offset of the closed loop
-   The 90 ps was read between up, which drives the dummy-side PMOS switch, and
-   dn, which drives the output-side NMOS switch. The output switches themselves
-   closed 82 ps apart, the PMOS one first, and the up output pulse was 36 ps
-   wider than the dn one. On the new bench at typ the old cells gave −4.2 ps at
-   vctrl 0.6 V but −37 ps at 0.3 V and +23 ps at 0.9 V, so the offset moved by
-   about 100 ps/V. The loop's lock vctrl at typ was not read here; a lock
-   point near 0.45 V would give its 15 ps. Each dummy switch closed again before its output switch had opened,
-   so at the end of every pulse the current split between the two paths by
-   their gate voltages against thresholds near vctrl − Vtp and vctrl + Vtn,
-   which move with vctrl.
+Dummy-node buffer and replica
+   The class-AB dummy buffer has 10 µA tails and a four-times output stage.
+   Its loop gain is about 26 dB at 0.6 V and 7 to 24 dB at the ends of the
+   range, because the sources' current moves about 35% a volt with their
+   drain voltage, and the fold mirrors add a systematic error, so vdum sits
+   +6.3, −2.8 and −11.8 mV from vctrl at 0.3, 0.6 and 0.9 V at typ and takes
+   34 to 55 ns to come within 0.1 mV after a kick (pump bench). Within one
+   reference cycle is not met. The replica loop has 72 to 74 dB of gain, a
+   unity-gain frequency of 7.5 to 14.8 MHz and 53 to 61° of margin at slow,
+   typ and fast (AC run at 0.6 V), and vrep sits 5 to 14 mV above vctrl,
+   because vbp sits away from the mirror diodes' voltages.
 
-Removing the disabled current groups
-   Deleting the groups of codes 1 to 7 from the netlist, a test of whether
-   their drain capacitance on the switch nodes causes the offset, made it
-   worse (−31 ps at 0.6 V), so it was not kept.
-
-Break-before-make drivers
-   Each dummy switch is now opened before its output switch closes and closed
-   only after the output switch has opened. The dummy PMOS gate comes from a
-   nand2 of Q_N and up_b, and the dummy NMOS gate from a nor2 of Q and dn, so
-   the order holds at every corner because each gate reads the output
-   switch's own gate. With the replica switches sized as below, the offset
-   became 8.4, 8.4 and −1.4 ps at 0.3, 0.6 and 0.9 V at typ.
-
-Driver strengths
-   The charge balance was then set by the driver strengths, one change at a
-   time, at vctrl 0.6 V (offsets estimated from the charge and a 100 µA gain).
-   A nor2_1 on the dummy NMOS gate gave 3.1 ps at typ and 8.0 ps at fast; an
-   inv_1 on up_b gave 36 ps at fast; an inv_4 gave −7.4 ps at typ and −3.7 ps
-   at fast; an inv_2 with an inv_1 beside it gave −4.5, −2.4 and −0.3 ps at
-   typ, slow and fast and was kept. A nand2_1 on the dummy PMOS gate gave
-   −10.8 ps and a nand2_2 with a nand2_1 beside it 5.7 ps at typ.
-
-Mismatch times the reset pulse
-   The replica switches carried 20 µA in 2 µm, twice the density of the main
-   switches at code 0. At 4 µm the mismatch at code 0 and 0.6 V fell from
-   0.78% to 0.05% at typ. At slow it stayed at 0.63%, 3.6 ps over the
-   564 ps pulse, from the disabled groups (0.003% with them deleted).
-
-Disabled groups and the fast-hot leakage
-   Every group now has a PMOS header and an NMOS footer that open with it, so
-   a disabled group leaks through two stacked devices. The first headers had
-   5 µm fingers against a single 4 µm finger in the replica, and their few
-   millivolts moved the current by 0.7% at slow, and the current fell by 10%
-   because the reference diode had no footer. Headers and footers of equal
-   fingers and density in the sources and the replica, with a footer on the
-   reference diode too, gave 101.3 µA on both sides at slow and 0.03%
-   mismatch. The leakage with the loop open fell from 6.5 µA to 0.30 µA at
-   fast-hot and from 1014 nA to 56 nA at slow. At fast-hot the mismatch at
-   code 0 and 0.6 V is now 0.21%, 0.77 ps over the 369 ps pulse, and the
-   static offset −9.3 ps at 0.6 V (2.1 ps at 0.3 V, −9.9 ps at 0.9 V).
-
-Operating point at slow-cold
-   With the bias cell feeding the pump, the footer on the reference diode
-   stopped the operating point at slow-cold (gmin and source stepping
-   failed), and neither a wider footer nor one switched by lo_b helped. The
-   reference diode has no footer again, which lowers the pump current at
-   code 0 by 4.6%, to 98.5 µA at typ. At slow-cold the operating point still
-   fails with vctrl started at 0.3 V, so the bench stops there after its
-   0.6 V figure (−4.7 ps).
+Code 0 current
+   Code 0 gives 90.8 µA at typ, not the 98 µA of the earlier pump, because
+   the narrow NMOS switch holds sn near 0.35 V, where the NMOS sources lose
+   current. The loop and the model use the measured currents.
 
 Bench stops on a time step of 1e-24 s
-   A zero-volt ammeter between the pump and the filter, and clock sources whose
-   edges fell 1e-24 s from another breakpoint, stopped slow-corner transients.
-   The pump current is read across a 1 Ω route and the transients merge
-   breakpoints closer than 0.1 ps.
+   A zero-volt ammeter between the pump and the filter, and clock sources
+   whose edges fell 1e-24 s from another breakpoint, stopped slow-corner
+   transients. The offset bench reads the pump current across a 1 Ω route,
+   and the transients merge breakpoints closer than 0.1 ps.
 
 Even and odd cycles
-   The halvers on ref and fb change the input edges on alternate cycles, and
-   the charge alternates by 0.19 fC at typ, 0.20 fC at slow and 0.18 fC at
-   fast (about 2 to 3 ps).
-   The bench takes the mean of two cycles.
+   The halvers on ref and fb change the input edges on alternate cycles, by
+   about 0.2 fC of charge, so the benches take the mean of two cycles.
 
-Static offset still open
-   The offset at vctrl 0.6 V is −4.6 ps at typ, −13.8 ps at slow and 0.1 ps
-   at fast (−16.3, −35.8 and 3.3 ps at 0.3 V, 0.3, −7.4 and 2.1 ps at
-   0.9 V), so the ±5 ps limit is missed at slow, and typ has 0.4 ps of
-   margin, after the three recorded attempts above (break-before-make
-   drivers, driver strengths, group headers). The mismatch times the reset
-   pulse is 0.20, 0.20 and 0.28 ps. A run of 15 cycles at slow, with vdum
-   left to its own operating point (the 15-cycle run was made before the
-   reference diode lost its footer), shows the cause. Every millivolt of vdum
-   below vctrl takes about 0.27 fC a cycle from the filter, because the switch
-   nodes move between the dummy and output levels. The dummy buffer starts
-   3.4 mV low at slow and creeps towards vctrl by about 0.2 mV a cycle as the
-   kicks of the unaligned P and N transitions rectify, so the charge of a
-   cycle rises from 0.57 fC to 1.28 fC over 15 cycles. The bench runs seven
-   cycles and prints that drift (0.10 fC over two cycles at typ and slow), so
-   its offset at slow is likely to grow by a few picoseconds in a longer
-   run. The fix needs a dummy buffer that holds vdum within 0.1 mV of vctrl
-   through the kicks, or aligned P and N dummy transitions, which the
-   polarity of the flip-flop outputs puts one gate apart.
-
-Offset at the high band's code 1
-   The high band now runs at code 1 (130 µA at typ), so the bench also
-   prints the offset at code 1 and vctrl 0.6 V. It takes one run at the
-   code-0 zero and the code-0 charge gain scaled by the pump currents, which
-   keeps the bench to seven transients. In design runs of the pump bench
-   (schematic) the offset at code 1 is −12.8 ps at typ, −28.1 ps at slow and
-   −3.7 ps at fast, against −3.4, −12.6 and 1.4 ps at code 0. At slow and
-   zero input error the net charge of a cycle is 2.25 fC at code 1 against
-   0.73 fC at code 0, three times as much for 35% more current. An edge skew
-   would keep its picoseconds as the current grows, so most of the offset is
-   not a timing error of the drivers. The mismatch
-   times the reset pulse at code 1 is 0.90 ps at typ and 1.63 ps at slow
-   (0.29% over 560 ps).
-
-Holding vdum at vctrl
-   To test the buffer analysis above, a scratch copy of the pump had vctrl
-   drive vdum directly, through a controlled source in place of the buffer's
-   output stage and hold capacitor. This is a diagnostic, not a design.
-   Near the zero the offset at code 0 moved from −4.4 to −6.4 ps at typ
-   (vdum had been 1.8 mV low) and to about +5 ps at fast. At slow, in a
-   12-cycle run about 40 ps from the zero where vdum sat 7 mV low, the charge
-   of a cycle rose by 1.4 fC. Near the zero vdum sits about 1.3 mV low at
-   slow, which puts the slow offset near −17 ps with a perfect buffer. A
-   better dummy buffer therefore widens the spread over the corners, because
-   the buffer's own error pulls the offset towards zero at typ and slow. The
-   offset of the pump with an exact vdum is about −6, −17 and +5 ps at typ,
-   slow and fast, and that is what a fix must remove.
-
-Other tests at slow
-   Each of these was one transient near the zero, and none was kept. A 4 fF
-   load on dn or on up moved the charge of a cycle by 0.06 fC (about 1 ps),
-   so the slopes of the switch gates do not set the offset. Hold capacitors
-   of 2 pF on every enabled source gate line (gpb, gp0, gnb, gn0 and the
-   code-1 pair) gave 2.43 fC at code 1 against 2.25 fC at the same input
-   error, so kicks on the gate
-   lines are not the cause either. A 10 fF load on the reset delay (rst_d)
-   raised the code-1 charge from 1.22 to 1.48 fC. The reset pulse of that
-   run was not read, so this only suggests that the offset grows with the
-   overlap of the two output switches. The next step is to read the up and
-   down switch currents apart during the overlap, each through its own 1 Ω
-   route. At slow and zero input error the net charge is 1.4% of the charge
-   of one pulse at code 0 and 3.1% at code 1, against static mismatches of
-   0.04% and 0.29%.
-
-Up and down currents apart
-   In a scratch copy with a 1 Ω route from each output switch to vctrl, one
-   run near the code-0 zero at each corner shows the shape of the two
-   pulses. The up switch current passes half its peak 67 ps before the dn
-   current at typ, 107 ps at slow and 43 ps at fast, and its pulse is wider
-   at half height by about 27, 70 and 16 ps. The charges still balance (41.4 fC a
-   side at typ, 49.6 and 48.9 fC at slow) because the dn current is higher
-   later in the pulse, by 3% over the last 270 ps of the overlap at slow.
-   The offset is thus a small difference between two pulses of different
-   shape. The skew grows with gate delay and its charge grows with the pump
-   current, which matches the slow corner and code 1 being worst. The next
-   design should align the turn-on of the output switches (up_b falling and
-   dn rising) at every corner, for example by taking both from the same
-   flip-flop output polarity through equal driver depths, before the dummy
-   buffer is touched again.
-   A first try drove dn from the flip-flop's Q_N through an inv_2 in place
-   of the buf_2 from Q. At the code-0 zero the charge of a cycle rose to
-   3.9 fC at typ and 4.5 fC at slow, about 50 ps and 75 ps further from zero,
-   because Q_N switches later than Q in the kit flip-flop. The skew has to
-   be taken out on the up side, by delaying up_b, and that was not tried.
-
-Offset still moving after seven cycles
-   The pump bench read the offset from cycles 6 and 7 while vdum was still
-   creeping. A 36-cycle run at slow and code 1, 28 ps from the zero, showed
-   the charge of a cycle rising from −0.18 fC at cycle 6 to 0.69 fC from
-   cycle 28 on, with vdum settling 6.5 mV above vctrl, so the settled offset
-   there was about −33 ps against the bench's −28 ps. With vdum held at
-   vctrl by a controlled source (a diagnostic in a scratch copy) the same run
-   gave −1.05 fC from cycle 3 on, with no drift, so the creep is the dummy
-   buffer's and every millivolt of vdum above vctrl puts about 0.27 fC a
-   cycle into the filter. The offset of the pump with an exact vdum was
-   −20 ps at slow and code 1. The bench now runs three cycles to find the
-   feedback path's delay and then one run of 16 cycles (``--cycles``) for
-   each code and vctrl near that zero, and takes the offset from the mean of
-   the last two cycles and the pump current of the sweep. It prints the drift
-   of the charge a cycle and vdum minus vctrl.
-
-Slopes of the edges that bound each charge
-   With the dummy and output switches opened in turn, each side's charge runs
-   from its dummy switch opening to its output switch opening, so the two
-   edges of each pair must have one slope for the switch thresholds, which
-   sit near 0.2 V for the PMOS and near VDD minus 0.2 V for the NMOS
-   switches, to drop out. The up pair was the nand2_2 on up against an inv_2
-   with an inv_1 on up_b, and the dn pair a nor2_1 on dn_b against the buf_2
-   on dn. An inv_2 alone on up_b and a nor2_2 on dn_b match them, and would take
-   two devices from the phase detector (90). With vdum held at vctrl the offset
-   at code 1 is 3.4, 9.0 and 16.3 ps at slow, typ and fast, against −20 ps at
-   slow before. The pump fixture now also puts the loop top's buf_2 before
-   each detector input, which moved the slow figure by 4 ps.
-
-Driver strengths after the slopes were matched
-   Each of these ran at code 1 with vdum held at vctrl, four cycles at each
-   corner, and none narrowed the spread of about 12 ps from slow to fast,
-   because each moved every corner by about the same amount.
-
-   .. list-table::
-      :header-rows: 1
-
-      * - Change from the matched drivers
-        - slow (ps)
-        - typ (ps)
-        - fast (ps)
-      * - none
-        - 3.4
-        - 9.0
-        - 16.3
-      * - inv_4 on up_b
-        - not run
-        - −3.8
-        - 4.8
-      * - nand2_1 on up
-        - not run
-        - 0.5
-        - 9.4
-      * - nor2_1 on dn_b
-        - not run
-        - 3.8
-        - 9.8
-      * - buf_4 on dn
-        - not run
-        - 8.1
-        - 13.7
-      * - buf_4 on dn, nor2_1 on dn_b
-        - −6.1
-        - 2.2
-        - 6.8
-      * - buf_8 on dn, nor2_1 on dn_b
-        - −7.2
-        - −0.1
-        - 3.8
-      * - buf_8 on dn
-        - 3.8
-        - 8.3
-        - 12.5
-      * - buf_16 on dn, nor2_1 on dn_b
-        - −14.2
-        - not run
-        - −1.7
-      * - buf_4 on dn, nand2_1 on up
-        - −8.1
-        - −0.5
-        - 6.8
-      * - inv_4 from Q_N on dn
-        - −62.0
-        - not run
-        - −14.3
-
-   Output switches of half the width moved typ from 9.0 to 11.3 ps, so
-   charge injection of the switches is not the spread either. The matched
-   drivers went on to the bench, because with the dummy buffer's own error,
-   which pulls every corner negative, they sat closest to zero at code 1.
-
-Shorter reset pulse
-   Driving the flip-flop resets straight from the nand2 shortened the pulse
-   by 32 ps at slow and moved the charge at code 1 by 0.15 fC (about 1 ps),
-   so the overlap of the two pulses does not set the offset. It was not kept,
-   because without the delay stages the reset is released as soon as one
-   flip-flop clears.
-
-Stronger dummy buffer
-   Output transistors three times wider, which triples the buffer's
-   transconductance, made vdum settle within two cycles but left it 11 mV
-   below vctrl at slow from the mirrors' own error, and doubling the tails
-   as well pushed the PMOS tail into triode at slow. Neither was kept. The
-   buffer still settles over about 20 cycles and sits 1 to 3 mV above vctrl
-   at slow, which is now the larger part of the slow offset at code 1.
-
-Offset with the matched drivers
-   The pump bench with 16-cycle runs (design runs, schematic) gives these
-   offsets. The slow run used a first version of the bench that left out a
-   factor of 1000 in the offset, and its figures here are taken from the
-   error, charge and pump current that it printed.
-
-   .. list-table::
-      :header-rows: 1
-
-      * - Corner
-        - code 0, 0.3 / 0.6 / 0.9 V (ps)
-        - code 1, 0.6 V (ps)
-        - drift at code 1 (fC a cycle)
-        - vdum − vctrl at code 1 (mV)
-      * - typ
-        - 11.0 / 11.8 / 9.2
-        - 2.5
-        - 0.032
-        - 2.19
-      * - slow
-        - 4.4 / 6.8 / 2.7
-        - −4.6
-        - 0.050
-        - 3.08
-      * - fast
-        - not run / 23.8 / not run
-        - 7.9
-        - −0.011
-        - 1.92
-
-   At code 1 the charge still rises by 0.05 fC a cycle at slow, so the
-   settled figure there is about 2 ps more negative. The high band's slow
-   offset is thus near −7 ps against about −33 ps settled before, but the
-   low band's code 0 is now 6.8, 11.8 and 23.8 ps at slow, typ and fast, and
-   code 1 is 7.9 ps at fast, all outside the ±5 ps limit. The matched drivers
-   were therefore not kept, and the cell went back to the inv_2 with an inv_1
-   on up_b and the nor2_1 on dn_b. The table above is from the matched
-   drivers, and the previous drivers have not yet been run on the 16-cycle
-   bench. The mismatch times the reset pulse is 0.20 ps at code 0 and
-   0.93 ps (typ) and 1.65 ps (slow) at code 1, and the reset pulse 395 ps at
-   typ and 569 ps at slow. The offset stays open. The next step is a dummy
-   buffer whose error does not depend on the kicks, because the offset moves
-   by 0.27 fC a cycle for each millivolt of vdum error and vdum sits 2 to
-   9 mV from vctrl over 0.3 to 0.9 V.
+Copies in one deck
+   The pump and offset benches first ran their copies side by side in one
+   deck, where every copy's edges cut every other copy's time steps. Six
+   copies of four cycles took 108 s and 18 copies of five cycles 941 s,
+   against 9 s for one copy of seven cycles, so each copy now runs in its
+   own deck.
 
 Offset bench
-   The offset bench (``benches/offset.tcl``) reads the offset as the loop
-   sees it: the error at the detector inputs at which the net charge of a
-   cycle into the loop filter is zero, with vctrl started at 0.6 V, the pump
-   at code 1 and the dummy node settled. Any other error moves vzero every
-   cycle, so the loop can settle only there. Two copies at −15 and +15 ps
-   give the zero, and the same line four cycles earlier gives the drift that
-   is left. The bench fails when that drift is over 1 ps.
-Pump bench against the detector run
-   The 12 to 16 ps between the two came from three things, found in runs of
-   the offset deck on the schematic. The pump bench read its errors before
-   the kit buffers, which delay fb more than ref by 17, 28 and 9 ps at typ,
-   slow and fast. A held vctrl puts the zero 4 to 5 ps below the filter's,
-   because the filter lets vctrl move with each pulse while the dummy node
-   cannot follow. The slow lock point (0.635 V) costs a further 3 ps.
-Schematic attempts at code 1
-   These ran on the schematic offset bench (design runs, slow / typ /
-   fast). vdum driven exactly from vctrl, a diagnostic only, gave +7.4 /
-   +9.3 / +9.0 ps against −7.5 / +1.8 / +4.6 ps, so the spread over the
-   corners had been the dummy buffer's error. Every buffer device four times
-   held vdum within 0.5 mV and gave +9.2 / +10.4 / +8.4 ps. An inv_4 beside
-   the inv_1 on up_b with 18 µm PMOS steering switches then gave −3.1 /
-   +1.6 / +1.9 ps, but code 0 stayed at +10.4 / +10.1 / +6.8 ps. A net
-   charge of about 3 fC a cycle on the dn side moved both codes together
-   under every switch and driver change tried, and its source was not found.
-Offset of the drawn blocks
-   The first drawn cells gave +32.3, +29.8 and +35.0 ps at typ, slow and
-   fast (offset bench, extracted), against +1.8, −7.5 and +4.6 ps on their
-   schematics. Runs of one cycle at typ on copies of the extracted netlist,
-   each with one set of capacitors removed, put about 14 ps of that on the
-   wiring of the steering nodes (sp 233 fF, sn 152 fF) and about 9 ps on the
-   detector's wiring, which is lighter than the 5 fF a net that the
-   schematic had carried. The wiring on vctrl had no effect.
-Charge-cancelling switch on vctrl
-   An NMOS with drain and source on vctrl and its gate on dn_b, which falls
-   as dn rises, moved the extracted offset by −17 to −21 ps at 10 µm at all
-   three corners (single-cycle runs), and 20 µm gave +1.5, −6.2 and −2.5 ps
-   in the offset bench. A PMOS partner on up made it worse (+44 ps at typ).
-   With the drawn pump the buffer's own error helps: four times the buffer
-   held vdum 3 mV below vctrl and gave +19.2, +29.3 and +7.0 ps, and twice
-   the buffer gave +12.9, +17.5 and +3.7 ps, so the buffer stays as it was.
-   The kept size, 19 µm, gives +4.08, −4.82 and +0.35 ps at typ, slow and
-   fast (signoff run of the drawn blocks, extracted). Its margin at slow is
-   0.2 ps.
-Other drawn attempts
-   The sizes of the schematic attempts above, drawn and extracted, gave
-   +35.1, +37.6 and +30.8 ps. A buf_1 on dn with 24 µm PMOS and 16 µm NMOS
-   steering switches gave −1.6, −9.7 and +8.0 ps, and the same with an inv_2
-   and an inv_1 on up_b and 30 µm PMOS switches +3.3, −1.0 and +11.4 ps, with
-   the mismatch times the reset pulse grown to 4.6 ps at slow. Switch widths
-   move every corner by about the same amount, so they could not close the
-   12 ps between slow and fast, and these were not kept. Removing the up
-   side's 34 ps break-before-make gap raised the offset by 54 ps at fast,
-   which shows that the charge the sources store on sp and sn while both
-   switches of a side are off reaches the output in full.
-Offset bench length
-   With the drawn pump the dummy node at slow still moved the offset by
-   1.7 ps over the last four of 28 cycles. It settles by 48 cycles (0.25 ps
-   over four cycles at 52), so the bench runs 48.
+   The offset bench reads the offset as the loop sees it: the error at the
+   detector inputs at which the net charge of a cycle into the loop filter
+   is zero, with vctrl started at 0.3, 0.6 or 0.9 V and the pump at code 0
+   or 1. Any other error moves vzero every cycle, so the loop can settle
+   only there. Two copies at −15 and +15 ps give the zero, and the same line
+   four cycles earlier gives the drift that is left. The bench fails when
+   the drift at 0.6 V is over 1 ps. With the redesigned dummy buffer and
+   replica it settles in 16 cycles, against 48 for the earlier pump.
+
 Phase window
-   The lock_window cell samples each side's switch gate with the other side's
-   gate delayed by the window, in a kit flip-flop that holds its own set state
-   until lock_clear. It reads up_b and dn_b, not up and dn,
-   because in lock up rises about 120 ps before dn while up_b and dn_b are one
-   gate deep on both sides. up_b still falls about 60 ps before dn_b, which
-   made the first cut (two dlygate4sd1 a side) open at 317 ps for up leading
-   and 453 ps for dn leading at typ (lock_window bench). A buf_1 on the up side
-   aligns the two. With one dlygate4sd1 a side the window was 250 ps at typ
-   and 188 to 217 ps at fast, and with two buf_1 a side it reached 365 ps at
-   slow for up leading alone. One buf_1 a side gives 290 to 365 ps at slow and
-   138 to 167 ps at fast, and errors of 30 ps in either direction never set
-   the flag. These runs had the footer on the pump's reference diode, which
-   changes the pump current but not the switch gates that the window reads.
-   With the matched drivers of the notes above (an inv_2 alone on up_b and a
-   nor2_2 on dn_b, not kept) the window was 208 to 222 ps at typ, 294 to 336 ps at slow and 144 to
-   161 ps at fast, and 30 ps errors never set the flag at any of the three.
-   The kept drivers are those of the earlier runs above.
+   The lock_window cell samples each side's switch gate with the other
+   side's gate delayed by the window, in a kit flip-flop that holds its set
+   state until lock_clear. It reads up_b and dn_b. With the redesigned
+   drivers the window is 183 to 272 ps at typ, 269 to 361 ps at slow and
+   119 to 186 ps at fast over both directions, and an error of 30 ps never
+   sets the flag (lock_window bench).
 
 Closing the loop block by block
 -------------------------------
