@@ -1,18 +1,19 @@
 # Phase detector layout
 
-# Three rows of kit cells. The up flop and its driver sit in the top row and
-# the dn flop and its driver in the bottom row, drawn by one procedure and
+# Three rows of kit cells. The up flop and its drivers sit in the top row and
+# the dn flop and its drivers in the bottom row, drawn by one procedure and
 # both unflipped, so every wire of one side is the same shape on the other.
-# The reset chain sits in the middle row, between the two Q outputs, and its
+# The reset chain sits in the middle row, under the two Q outputs, and its
 # rst_b trunk meets the two RESET_B pins from a point halfway between them.
 # ref and fb enter on Metal3 at the left edge. up, up_b, dn and dn_b leave on
 # Metal3 at the right edge, which faces the pump.
 # Signals run on Metal2 up and down and Metal3 across. Metal1 outside the
 # cells is only rail and the two D ties.
 
-# Driver and reset chain cells
-set driver_cell sg13g2_inv_2
-set keeper_cell sg13g2_inv_1
+# Driver, keeper and reset chain cells
+set inverter_cell sg13g2_inv_2
+set buffer_cell sg13g2_buf_2
+set keeper_cell sg13g2_inv_4
 set chain_cells {xdly1 sg13g2_inv_1 xdly2 sg13g2_inv_2}
 
 # Kit cell widths, from the kit's LEF
@@ -22,6 +23,9 @@ array set cell_width {
     sg13g2_inv_1 1.44
     sg13g2_inv_2 1.92
     sg13g2_inv_4 2.88
+    sg13g2_inv_8 4.8
+    sg13g2_buf_2 2.4
+    sg13g2_buf_4 3.84
 }
 
 # Via x on the A pin, at the pin height
@@ -29,22 +33,27 @@ array set input_x {
     sg13g2_inv_1 0.465
     sg13g2_inv_2 0.445
     sg13g2_inv_4 1.5
+    sg13g2_inv_8 1.5
+    sg13g2_buf_2 1.945
+    sg13g2_buf_4 2.925
 }
 
-# Via x on the Y pin, away from the pin height
+# Via x on the output pin, away from the pin height
 array set output_x {
     sg13g2_nand2_1 0.96
     sg13g2_inv_1 0.97
     sg13g2_inv_2 0.925
-    sg13g2_inv_4 0.905
 }
 
-# Via x on the Y pin at the pin height, where inv_2 and inv_4 widen
+# Via x on the output pin at the pin height, where the wider cells widen
 array set output_pin_x {
     sg13g2_nand2_1 0.96
     sg13g2_inv_1 0.97
     sg13g2_inv_2 1.3
     sg13g2_inv_4 2.39
+    sg13g2_inv_8 3.4
+    sg13g2_buf_2 1.0
+    sg13g2_buf_4 0.66
 }
 
 # Heights above a flop row's VSS rail
@@ -53,10 +62,10 @@ set site 0.48
 set pin_y 1.685
 set clock_y 1.68
 set reset_y 1.74
-set track(out) 0.865
+set track(out) 0.185
 set track(qb) 1.275
 set track(q) 2.095
-set track(out_b) 2.505
+set track(out_b) 3.185
 
 # Nand input pin centres
 set nand_a_x 1.435
@@ -167,30 +176,36 @@ proc pin {name layer x1 y1 x2 y2 index direction} {
     port class $direction
 }
 
-# Flop row: the flop, the cross-coupled keepers, then the two drivers at the
-# right edge. db and k2 drive the out track (up or dn), d and k1 the out_b
-# track. Both output tracks start at the same x, so their lengths match. The
-# Q track starts at q_start, left of both rows' nand drops, so it too is the
-# same in both rows.
+# Flop row: the flop, the two keepers, then the four drivers at the right
+# edge. Each output node has an inverter from one flop output and a buffer
+# from the other. Every driver and keeper pin is reached by a drop to the pin
+# height, so out and out_b each get four drops of one length, and Q and Q_N
+# each get two. The Q and Q_N tracks run over the same span, from q_start to
+# the last driver input, so the two carry the same Metal3, and every output
+# drop crosses one of them. The output tracks run beside the rails, 1.09 um
+# from the Q and Q_N tracks. At the 0.21 um spacing they first had, each
+# flop output coupled about 3 fF to the node that its inverter drives, in
+# Magic's extraction.
 proc flop_row {side y q_start} {
-    global driver_cell keeper_cell track pin_y
+    global inverter_cell buffer_cell keeper_cell track pin_y
     set x [place_row 0 $y 0 [list \
         x$side sg13g2_dfrbp_1 \
         x${side}k1 $keeper_cell \
         x${side}k2 $keeper_cell \
-        x${side}db $driver_cell \
-        x${side}d $driver_cell]]
+        x${side}db $inverter_cell \
+        x${side}d $inverter_cell \
+        x${side}bd $buffer_cell \
+        x${side}bdb $buffer_cell]]
     set edge [dict get $x end]
-
-    set k1_in [expr {[dict get $x x${side}k1] + $::input_x($keeper_cell)}]
-    set k1_out [expr {[dict get $x x${side}k1] + $::output_x($keeper_cell)}]
-    set k2_in [expr {[dict get $x x${side}k2] + $::input_x($keeper_cell)}]
-    set k2_out [expr {[dict get $x x${side}k2] + $::output_x($keeper_cell)}]
-    set db_in [expr {[dict get $x x${side}db] + $::input_x($driver_cell)}]
-    set db_out [expr {[dict get $x x${side}db] + $::output_x($driver_cell)}]
-    set d_in [expr {[dict get $x x${side}d] + $::input_x($driver_cell)}]
-    set d_out [expr {[dict get $x x${side}d] + $::output_x($driver_cell)}]
     set pin [expr {$y + $pin_y}]
+
+    # Find each cell's input and output via
+    foreach {name cell} [list k1 $keeper_cell k2 $keeper_cell \
+            db $inverter_cell d $inverter_cell \
+            bd $buffer_cell bdb $buffer_cell] {
+        set in($name) [expr {[dict get $x x$side$name] + $::input_x($cell)}]
+        set out($name) [expr {[dict get $x x$side$name] + $::output_pin_x($cell)}]
+    }
 
     # Tie D to the VDD stub above it
     rect metal1 0.255 [expr {$y + 1.8}] 0.475 [expr {$y + 2.3}]
@@ -200,33 +215,35 @@ proc flop_row {side y q_start} {
     hwire metal3 $clock 0.15 $::clock_x
     stack $::clock_x $clock
 
-    # Route Q_N to the out driver. Its track runs on as far as Q's, so that
-    # each output track has a flop output beside it over the same length.
-    set qb [expr {$y + $track(qb)}]
-    stack $::qb_x $qb
-    hwire metal3 $qb $::qb_x $d_in
-    drop $db_in $qb $pin
-
-    # Route Q to the out_b driver
+    # Route Q and Q_N over the same span to their drivers
+    set q_end [expr {max($in(d), $in(bdb), $in(db), $in(bd))}]
     set q [expr {$y + $track(q)}]
     stack $::q_x $q
-    hwire metal3 $q $q_start $d_in
-    drop $d_in $q $pin
+    hwire metal3 $q $q_start $q_end
+    drop $in(d) $q $pin
+    drop $in(bdb) $q $pin
+    set qb [expr {$y + $track(qb)}]
+    stack $::qb_x $qb
+    hwire metal3 $qb $q_start $q_end
+    drop $in(db) $qb $pin
+    drop $in(bd) $qb $pin
 
-    # Route out from its driver and keepers to the pump
-    set start [expr {min($k1_in, $k1_out, $k2_in, $k2_out)}]
-    set out [expr {$y + $track(out)}]
-    hwire metal3 $out $start [expr {$edge - 0.15}]
-    drop $k1_in $out $pin
-    stack $k2_out $out
-    stack $db_out $out
-
-    # Route out_b from its driver and keepers to the pump
+    # Route out and out_b from the first keeper pin to the pump
+    set start [expr {min($in(k1), $out(k1), $in(k2), $out(k2))}]
+    set out_y [expr {$y + $track(out)}]
     set out_b [expr {$y + $track(out_b)}]
+    hwire metal3 $out_y $start [expr {$edge - 0.15}]
     hwire metal3 $out_b $start [expr {$edge - 0.15}]
-    stack $k1_out $out_b
-    drop $k2_in $out_b $pin
-    stack $d_out $out_b
+
+    # Drop out to its drivers and keepers
+    foreach x [list $out(db) $out(bdb) $out(k2) $in(k1)] {
+        drop $x $out_y $pin
+    }
+
+    # Drop out_b to its drivers and keepers
+    foreach x [list $out(d) $out(bd) $out(k1) $in(k2)] {
+        drop $x $out_b $pin
+    }
 
     return $edge
 }
@@ -240,14 +257,14 @@ if {[catch {
     set middle [expr {2 * $row_height}]
     set up_y $middle
 
-    # Place the nand's A pin just left of the Q pin, so the drops from both
-    # Q tracks are the same length and clear of the keepers. The nand stays
-    # on the 0.48 um site grid, because its rail contacts merge with the dn
-    # row's and must line up with them.
-    set nand_x [expr {round(($q_x - 0.5 - $nand_a_x) / $site) * $site}]
+    # Place the nand's B pin just left of the Q_N via, so that the Q track
+    # reaches both nand drops over the span that the Q_N track has anyway.
+    # The nand stays on the 0.48 um site grid, because its rail contacts
+    # merge with the dn row's and must line up with them.
+    set nand_x [expr {floor(($qb_x - $nand_b_x) / $site) * $site}]
     set nand_a [expr {$nand_x + $nand_a_x}]
     set nand_b [expr {$nand_x + $nand_b_x}]
-    set q_start [expr {min($nand_a, $nand_b)}]
+    set q_start [expr {min($nand_a, $nand_b, $qb_x)}]
 
     # Place both flop rows
     set edge [flop_row dn 0 $q_start]
@@ -267,7 +284,7 @@ if {[catch {
         place $name $cell $x $middle v
     }
 
-    # Drop qup and qdn to the nand
+    # Drop qup and qdn to the nand. Both drops are one row long.
     set input [expr {$middle - $pin_y}]
     drop $nand_a [expr {$up_y + $track(q)}] $input
     drop $nand_b $track(q) $input
@@ -311,18 +328,19 @@ if {[catch {
     via1 $reset_x $down
     via1 $reset_x $up
 
-    # Join the rails with Metal2 straps at both sides. On the right each
-    # flop row has its strap at the same x, past the drivers, and the two
-    # jog apart in the middle row, where nothing else is drawn.
+    # Join the rails with Metal2 straps at the left edge and between the Q
+    # via and the keepers. The second pair crosses the Q and Q_N tracks alike
+    # and no output track. Each flop row has its strap at the same x, and the
+    # two jog apart in the middle row, right of the nand.
     set top [expr {3 * $row_height}]
-    set strap [expr {$edge - 0.53}]
+    set strap [expr {round(($q_x + 0.985) * 100) / 100.0}]
     strap [list 0.72 0 0.72 $middle]
     strap [list 1.44 $row_height 1.44 $top]
     strap [list \
         $strap 0 \
         $strap [expr {$row_height + 1.42}] \
-        [expr {$edge - 0.11}] [expr {$row_height + 1.42}] \
-        [expr {$edge - 0.11}] $middle]
+        [expr {$strap + 0.5}] [expr {$row_height + 1.42}] \
+        [expr {$strap + 0.5}] $middle]
     strap [list \
         $strap $top \
         $strap [expr {$row_height + 2.42}] \
