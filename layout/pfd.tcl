@@ -43,6 +43,7 @@ array set output_x {
     sg13g2_nand2_1 0.96
     sg13g2_inv_1 0.97
     sg13g2_inv_2 0.925
+    sg13g2_inv_4 0.905
 }
 
 # Via x on the output pin at the pin height, where the wider cells widen
@@ -328,24 +329,27 @@ if {[catch {
     via1 $reset_x $down
     via1 $reset_x $up
 
-    # Join the rails with Metal2 straps at the left edge and between the Q
-    # via and the keepers. The second pair crosses the Q and Q_N tracks alike
-    # and no output track. Each flop row has its strap at the same x, and the
-    # two jog apart in the middle row, right of the nand.
+    # Join the rails with Metal2 straps at the left edge and midway between
+    # the Q via and the first keeper via, where the second pair crosses the Q
+    # and Q_N tracks alike and no output track. Each flop row has its strap
+    # at the same x, and the two jog apart in the middle row, the VSS strap
+    # towards the nand and the VDD strap away from it. Narrow keepers leave
+    # room for the strap only at its least spacing from the Q via.
     set top [expr {3 * $row_height}]
-    set strap [expr {round(($q_x + 0.985) * 100) / 100.0}]
+    set keeper_via [expr {$cell_width(sg13g2_dfrbp_1) + min($input_x($keeper_cell), $output_pin_x($keeper_cell))}]
+    set strap [expr {max($q_x + 0.47, round(($q_x + $keeper_via) * 100) / 200.0)}]
     strap [list 0.72 0 0.72 $middle]
     strap [list 1.44 $row_height 1.44 $top]
     strap [list \
         $strap 0 \
         $strap [expr {$row_height + 1.42}] \
-        [expr {$strap + 0.5}] [expr {$row_height + 1.42}] \
-        [expr {$strap + 0.5}] $middle]
+        [expr {$strap - 0.5}] [expr {$row_height + 1.42}] \
+        [expr {$strap - 0.5}] $middle]
     strap [list \
         $strap $top \
         $strap [expr {$row_height + 2.42}] \
-        [expr {$strap - 0.5}] [expr {$row_height + 2.42}] \
-        [expr {$strap - 0.5}] $row_height]
+        [expr {$strap + 0.5}] [expr {$row_height + 2.42}] \
+        [expr {$strap + 0.5}] $row_height]
 
     # Label the ports in the schematic's order
     set right [expr {$edge - 0.4}]
