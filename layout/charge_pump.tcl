@@ -142,6 +142,16 @@ set capacitors {
 # Gap between wells on different nets
 set well_gap 1.8
 
+# Track step of the switch gate channels. The two lines of a pair swing in
+# opposite directions, so their tracks stand 2.1 um apart rather than at
+# the 0.3 um space.
+set gate_step 2.4
+
+# Switch gate lines from the left edge, bottom up, and their spacing on
+# Metal5
+set gate_lines {dn up dn_b up_b}
+set gate_pitch 4.5
+
 proc f {v} { format %.3f [expr {round($v * 200.0) / 200.0}] }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -155,17 +165,18 @@ proc cut {layer x y {hw 0.1} {hh 0.1}} {
     rect $layer [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]
 }
 
-# Channels: one Metal3 track a net, 0.6 um apart, from y0 upwards. A
-# channel belongs to a column (side): A for the arrays' full-width
-# channels, L, S, R or C for the columns of the middle band and the right.
-proc chan {name y0 nets side} {
+# Channels: one Metal3 track a net, step apart (0.6 um unless given), from
+# y0 upwards. A channel belongs to a column (side): A for the arrays'
+# full-width channels, L, S, R or C for the columns of the middle band and
+# the right.
+proc chan {name y0 nets side {step 0.6}} {
     set k 0
     foreach net $nets {
-        set ::track($name,$net) [expr {$y0 + 0.6 * $k}]
+        set ::track($name,$net) [expr {$y0 + $step * $k}]
         incr k
     }
     set ::side($name) $side
-    return [expr {$y0 + 0.6 * ($k - 1)}]
+    return [expr {$y0 + $step * ($k - 1)}]
 }
 
 proc ty {ch net} {
@@ -335,7 +346,20 @@ proc place {name type w l nf g d s x y side gch sdch} {
     set dir [expr {$side eq "n" ? 1 : -1}]
     for {set i 0} {$i < $n} {incr i} {
         set letter [string index $nf $i]
-        if {$letter ne "-"} { gate $name [dict get $gates $letter] $gch $i; continue }
+        if {$letter ne "-"} {
+            # Join a run of fingers of one device on Metal1 and take it out
+            # from the run's centre, so that the two devices' risers stand
+            # further apart
+            set j $i
+            while {[string index $nf [expr {$j + 1}]] eq $letter} { incr j }
+            set yb [expr {$y + $dir * ($w / 2.0 + 0.22)}]
+            set xi [expr {$x + ($i + 0.5 - $n / 2.0) * $pitch}]
+            set xj [expr {$x + ($j + 0.5 - $n / 2.0) * $pitch}]
+            rect metal1 [expr {$xi - 0.15}] $yb [expr {$xj + 0.15}] [expr {$yb + $dir * 0.3}]
+            gate $name [dict get $gates $letter] $gch [expr {($i + $j) / 2.0}]
+            set i $j
+            continue
+        }
         set xg [expr {$x + ($i + 0.5 - $n / 2.0) * $pitch}]
         set xo [expr {$i < $lead ? $xg - 0.5 * $pitch : $xg + 0.5 * $pitch}]
         set yb [expr {$y + $dir * ($w / 2.0 + 0.22)}]
@@ -599,14 +623,12 @@ set xleft $xdiv
 set dw [lindex $down_unit 1]
 set uw [lindex $up_unit 1]
 
-# Draw the down array. Row a gates down to nga and row b up to ngb. The
-# switch gate lines dn and dn_b run in ngb between vss and vdd tracks, so
-# that each has a supply beside it over its whole length.
+# Draw the down array. Row a gates down to nga and row b up to ngb.
 set top [chan nga 0 [unique [concat vss [netsof $footers 7 g] [lreverse [codenets $down_codes g]]]] A]
 set yna [expr {$top + 1.3 + $dw}]
 set top [chan nsd [expr {$yna + 0.7}] [unique [concat sn sn0 snr [codenets $down_codes d] [netsof $footers 7 d]]] A]
 set ynb [expr {$top + 0.7}]
-set top [chan ngb [expr {$ynb + $dw + 1.3}] [unique [concat [codenets $down_codes g] vss dn dn_b vdd]] A]
+set top [chan ngb [expr {$ynb + $dw + 1.3}] [unique [concat [codenets $down_codes g] vss]] A]
 unitrow Na $row_a $down_codes $down_unit $xc $yna s nga nsd
 unitrow Nb $row_b $down_codes $down_unit $xc $ynb n ngb nsd
 nrow $footers s $yna $xa nga nsd
@@ -659,18 +681,18 @@ foreach {net xs ys} [list vss [expr {$xlg - 0.9}] $ymp vdd [expr {$xlg - 0.4}] [
 # The ring's track stands 1.2 um off the dn lines, so that dn sees no
 # more of it than dn_b does.
 set top [chan Sr [expr {$ymid0 + 0.6}] {vss} S]
-set top [chan Sn0g [expr {$top + 1.8}] {dn dn_b} S]
+set top [chan Sn0g [expr {$top + 1.8}] {dn dn_b} S $gate_step]
 set ysn0 [expr {$top + 1.3 + [maxw $switch_n0 7]}]
 set top [chan Sn0sd [expr {$ysn0 + 0.7}] [netsof $switch_n0 7 d] S]
-set top [chan Sng [expr {$top + 1.2}] {dn dn_b} S]
+set top [chan Sng [expr {$top + 1.2}] {dn dn_b} S $gate_step]
 set ysn [expr {$top + 1.3 + [maxw $switch_n 7]}]
 set top [chan Snsd [expr {$ysn + 0.7}] [netsof $switch_n 7 d] S]
 set top [chan Spsd [expr {$top + 1.2}] [netsof $switch_p 8 d] S]
 set ysp [expr {$top + 0.7}]
-set top [chan Spg [expr {$ysp + [maxw $switch_p 8] + 1.3}] [netsof $switch_p 8 g] S]
+set top [chan Spg [expr {$ysp + [maxw $switch_p 8] + 1.3}] [netsof $switch_p 8 g] S $gate_step]
 set top [chan Sp0sd [expr {$top + 1.2}] [netsof $switch_p0 8 d] S]
 set ysp0 [expr {$top + 0.7}]
-set stop [chan Sp0g [expr {$ysp0 + [maxw $switch_p0 8] + 1.3}] [netsof $switch_p0 8 g] S]
+set stop [chan Sp0g [expr {$ysp0 + [maxw $switch_p0 8] + 1.3}] [netsof $switch_p0 8 g] S $gate_step]
 nrow $switch_n0 s $ysn0 [expr {$xc - 0.5 * [rowlen $switch_n0 7] + 0.4}] Sn0g Sn0sd
 nrow $switch_n s $ysn [expr {$xc - 0.5 * [rowlen $switch_n 7] + 0.4}] Sng Snsd
 prow $switch_p $ysp [expr {$xc - 0.5 * [prowlen $switch_p]}] Spg Spsd
@@ -689,10 +711,9 @@ foreach {rx1 ry1 rx2 ry2} [list $xs0 [expr {$yr1 - 0.6}] $xs1 $yr1 \
 # replica switches at their ends
 lassign [rowpair R R [expr {$xs1 + 2.5}] $ymid0 $replica_n $replica_p] xrend rtop
 
-# Draw the up array. Row b gates down to pgb and row a up to pga. The
-# switch gate lines up and up_b run in pgb between vss and vdd tracks.
+# Draw the up array. Row b gates down to pgb and row a up to pga.
 set ymid1 [expr {max($ltop, $yr1, $rtop) + 1.2}]
-set top [chan pgb $ymid1 [unique [concat vss up up_b vdd [lreverse [codenets $up_codes g]]]] A]
+set top [chan pgb $ymid1 [unique [concat vdd [lreverse [codenets $up_codes g]]]] A]
 set ypb [expr {$top + 1.3 + $uw}]
 set top [chan psd [expr {$ypb + 0.7}] [unique [concat sp sp0 spr [codenets $up_codes d] [netsof $headers 8 d]]] A]
 set ypa [expr {$top + 0.7}]
@@ -703,7 +724,7 @@ unitrow Pa $row_a $up_codes $up_unit $xc $ypa n pga psd
 prow $headers $ypa [expr {$xa - 1.45}] pga psd
 tap n $xtap [expr {$xarr + 1.0}] pgb vdd
 tap n $xtap [expr {$xarr + 1.0}] pga vdd
-rect nwell [expr {$xtap - 0.5}] [expr {[ty pgb vdd] - 1.0}] [expr {$xarr + 1.5}] [expr {[ty pga vdd] + 1.0}]
+rect nwell [expr {$xtap - 0.5}] [expr {[ty pgb vdd] - 0.6}] [expr {$xarr + 1.5}] [expr {[ty pga vdd] + 1.0}]
 set ytop [expr {[ty pga vdd] + 1.0}]
 
 # Column C: the buffer's two row pairs from the bottom
@@ -737,16 +758,19 @@ foreach {name size ntop tcol nbot bcol} $capacitors {
 lassign $divider_size rw rl
 set yr [expr {$rl / 2.0 + 2.0}]
 
-# Bring the switch gates and the logic's inputs in on the left
-foreach net {up up_b} { pin $net pgb [expr {$xleft + 0.3}] }
-foreach net {dn dn_b} { pin $net ngb [expr {$xleft + 0.3}] }
-foreach ch {pgb ngb} { foreach net {vss vdd} { reach $ch $net [expr {$xleft + 0.3}] } }
+# Bring the logic's inputs in on the left. The switch gate lines come in
+# on Metal5 over column L, each alone at its own height.
 foreach net {icp0 icp1 icp2} { pin $net mpg [expr {$xleft + 0.3}] }
+set k 0
+foreach net $gate_lines {
+    dict set gatey $net [expr {$ymid0 + 3.0 + $gate_pitch * $k}]
+    incr k
+}
 
 # Divider pads and rings reach their spines on Metal5 at these heights,
 # moved up until the via stacks stay off the input tracks that cross the
 # divider's column
-set inputs {pgb up pgb up_b pgb vss pgb vdd ngb dn ngb dn_b ngb vss ngb vdd mpg icp0 mpg icp1 mpg icp2}
+set inputs {mpg icp0 mpg icp1 mpg icp2}
 for {set k 0} {$k < 40} {incr k} {
     set ties {}
     set yoff 0.0
@@ -759,6 +783,7 @@ for {set k 0} {$k < 40} {incr k} {
     set clear 1
     foreach {net y} $ties {
         foreach {ch pin} $inputs { if {abs($y - [ty $ch $pin]) < 0.8} { set clear 0 } }
+        dict for {gnet gy} $gatey { if {abs($y - $gy) < $gate_pitch} { set clear 0 } }
     }
     if {$clear} { break }
     set yr [expr {$yr + 0.3}]
@@ -798,6 +823,7 @@ foreach net [lsort [dict keys $chans]] {
 # the capacitors' plates at the spines their table names
 foreach {net y} $ties { dict lappend tiey $net:L $y }
 foreach {id y} $capties { dict lappend tiey $id $y }
+dict for {net y} $gatey { dict lappend tiey $net:S $y }
 foreach id [dict keys $tiey] {
     if {![dict exists $plan $id]} { lassign [split $id :] net col; dict set plan $id [list $net $col {} 0] }
 }
@@ -830,7 +856,7 @@ if {![dict exists $buses vctrl]} { error "vctrl has no bus to take it out" }
 
 # Bus heights, below the capacitors and clear of every tie and each other
 set used {}
-foreach {net y} [concat $ties $capties] { lappend used $y }
+foreach {net y} [concat $ties $capties $gatey] { lappend used $y }
 set ybus [expr {$ymid1 - 1.2}]
 foreach net [dict keys $buses] {
     while {1} {
@@ -852,12 +878,13 @@ set region(S) [list [expr {$xs0 + 1.0}] [expr {$xs1 - 1.0}]]
 set region(R) [list [expr {$xs1 + 1.0}] [expr {$xcol - 1.0}]]
 set region(C) [list [expr {$xcol + 0.3}] [expr {$xright - 0.3}]]
 
-# Place the spines: first the switch gate lines', mirrored about the
-# block's centre, then those that reach the capacitors, which stand clear
-# of every plate, then the rest
+# Place the spines: first the switch gate lines', at the switch block's
+# left end, then those that reach the capacitors, which stand clear of
+# every plate, then the rest
 set ids [lsort [dict keys $plan]]
-set prefer [dict create up:S [expr {$xc - 0.4}] up_b:S [expr {$xc + 0.4}] \
-    dn_b:S [expr {$xc - 0.4}] dn:S [expr {$xc + 0.4}]]
+set xg [lindex $region(S) 0]
+set prefer [dict create dn_b:S $xg dn:S [expr {$xg + $gate_pitch}] \
+    up_b:S $xg up:S [expr {$xg + 1.5 * $gate_pitch}]]
 set gates {}
 set first {}
 set rest {}
@@ -909,10 +936,12 @@ foreach id [concat $gates $first $rest] {
     puts [format "spine %-12s x %7.2f  y %7.2f to %7.2f" $id $x $y0 $y1]
 }
 
-# Run the shield tracks as far as the switch gate lines they flank
-foreach {ch a b} {pgb up up_b ngb dn dn_b} {
-    set xe [expr {max($xsp($a:S), $xsp($b:S)) + 0.3}]
-    foreach net {vss vdd} { reach $ch $net $xe }
+# Run each switch gate line on Metal5 from its pin to its spine
+dict for {net y} $gatey {
+    rect metal5 $xleft [expr {$y - 0.1}] $xsp($net:S) [expr {$y + 0.1}]
+    box values [f $xleft]um [f [expr {$y - 0.1}]]um [f [expr {$xleft + 0.2}]]um [f [expr {$y + 0.1}]]um
+    label $net c metal5
+    port make
 }
 
 # Draw the buses, vctrl's out to the right edge
