@@ -147,8 +147,8 @@ set well_gap 1.8
 # the 0.3 um space.
 set gate_step 2.4
 
-# Switch gate lines from the left edge, bottom up, and their spacing on
-# Metal5
+# Switch gate lines on Metal5 from the left edge, bottom up, and their
+# spacing. The two lines of a pair never stand side by side.
 set gate_lines {dn up dn_b up_b}
 set gate_pitch 4.5
 
@@ -678,13 +678,14 @@ foreach {net xs ys} [list vss [expr {$xlg - 0.9}] $ymp vdd [expr {$xlg - 0.4}] [
 
 # Column S: two NMOS rows over a vss track whose tap is the guard ring's
 # bottom side, then two PMOS rows with the switches in their own wells.
-# The ring's track stands 1.2 um off the dn lines, so that dn sees no
-# more of it than dn_b does.
+# The order of a pair's gate tracks is swapped between the two rows of a
+# type, so that each line has one track beside its row and one beside the
+# next channel.
 set top [chan Sr [expr {$ymid0 + 0.6}] {vss} S]
 set top [chan Sn0g [expr {$top + 1.8}] {dn dn_b} S $gate_step]
 set ysn0 [expr {$top + 1.3 + [maxw $switch_n0 7]}]
 set top [chan Sn0sd [expr {$ysn0 + 0.7}] [netsof $switch_n0 7 d] S]
-set top [chan Sng [expr {$top + 1.2}] {dn dn_b} S $gate_step]
+set top [chan Sng [expr {$top + 1.2}] {dn_b dn} S $gate_step]
 set ysn [expr {$top + 1.3 + [maxw $switch_n 7]}]
 set top [chan Snsd [expr {$ysn + 0.7}] [netsof $switch_n 7 d] S]
 set top [chan Spsd [expr {$top + 1.2}] [netsof $switch_p 8 d] S]
@@ -763,7 +764,7 @@ set yr [expr {$rl / 2.0 + 2.0}]
 foreach net {icp0 icp1 icp2} { pin $net mpg [expr {$xleft + 0.3}] }
 set k 0
 foreach net $gate_lines {
-    dict set gatey $net [expr {$ymid0 + 3.0 + $gate_pitch * $k}]
+    dict set gatey $net [expr {$ymid0 + 4.5 + $gate_pitch * $k}]
     incr k
 }
 
@@ -879,12 +880,15 @@ set region(R) [list [expr {$xs1 + 1.0}] [expr {$xcol - 1.0}]]
 set region(C) [list [expr {$xcol + 0.3}] [expr {$xright - 0.3}]]
 
 # Place the spines: first the switch gate lines', at the switch block's
-# left end, then those that reach the capacitors, which stand clear of
+# left end, and the switch nodes', sp and sp0 apart on either side of the
+# centre, then those that reach the capacitors, which stand clear of
 # every plate, then the rest
 set ids [lsort [dict keys $plan]]
 set xg [lindex $region(S) 0]
 set prefer [dict create dn_b:S $xg dn:S [expr {$xg + $gate_pitch}] \
-    up_b:S $xg up:S [expr {$xg + 1.5 * $gate_pitch}]]
+    up_b:S $xg up:S [expr {$xg + 1.5 * $gate_pitch}] \
+    sp:S [expr {$xc - 1.2}] sn:S [expr {$xc - 1.2}] sp0:S [expr {$xc + 1.2}] sn0:S [expr {$xc + 1.2}] \
+    vdum:S [expr {$xc + 2.8}]]
 set gates {}
 set first {}
 set rest {}
