@@ -14,7 +14,7 @@
 set inverter_cell sg13g2_inv_4
 set buffer_cell sg13g2_buf_4
 set keeper_cell sg13g2_inv_8
-set chain_cells {xdly1 sg13g2_inv_2 xdly2 sg13g2_inv_4}
+set chain_cells {xdly1 sg13g2_inv_1 xdly2 sg13g2_inv_2}
 
 # Kit cell widths, from the kit's LEF
 array set cell_width {
