@@ -9,10 +9,11 @@ through cap_cmim capacitors, and its two modes are the two bands. You select
 the band by enabling one of two cross-coupled NMOS negative-Gm stages, so no
 switch sits in the tank.
 
-This release calibrates itself and holds lock at every corner on schematic
-transistors; the PFD and pump are not drawn yet. Every figure below is from a
-schematic simulation in ngspice or from the phase-domain model fed by one, and
-names the bench and corner that produced it.
+This release calibrates itself, and its PFD and charge pump are drawn and
+simulated extracted in every loop bench. Every figure below is from a
+simulation in ngspice or from the phase-domain model fed by one, and names
+the bench and corner that produced it and whether the PFD and pump were
+schematic or extracted.
 
 Pins
 ----
@@ -35,7 +36,8 @@ Pins
        frequency
    * - icp2 … icp0
      - in
-     - pump current code, about 103 µA at 0 to 351 µA at 7 in 35 µA steps
+     - pump current code: icp0 selects about 91 µA (0) or 127 µA (1) at typ;
+       icp2 and icp1 are not connected
    * - en_bias
      - in
      - enables the bias
@@ -66,9 +68,10 @@ Operation
 
 The control logic sets the band, the bank code and the pump code, enables the
 bias and one Gm stage, and holds ``loop_open`` while it searches for the bank
-code. The pump code is 0 (about 98 µA at typ) in the low band and 1 (about
-133 µA) in the high band, which holds the crossover of both bands between
-2.4 and 3.1 MHz over the corners with the measured oscillator gain.
+code. The pump code is 0 (about 91 µA at typ) in the low band and 1 (about
+127 µA) in the high band, which holds the crossover of both bands between
+2.2 and 2.9 MHz over the corners with the measured oscillator gain and the
+measured detector gain.
 
 The loop filter is a second-order network of rppd and cap_cmim: 5.9 kΩ in
 series with C1 (49 pF) from vctrl to ground, and C2 (1.0 pF) across them.
@@ -282,37 +285,104 @@ Phase detector, pump and phase window
 -------------------------------------
 
 Each side of the pump steers its current between vctrl and a dummy node that
-a buffer holds at vctrl. The phase detector opens each dummy switch before
-the output switch closes and closes it only after the output switch has
-opened, so the charge of a pulse does not depend on how the current divides
-between two half-open switches. A 19 µm NMOS with its drain and source on
-vctrl and its gate on dn_b takes back the charge that the output switches
-and the layout's wiring on the steering nodes leave on vctrl in every
-cycle. At code 0 the pump gives 98.5 µA each way at typ and at code 1
-133 µA.
+a class-AB buffer holds at vctrl. The base group (code 0) and the icp0 group
+(code 1 adds it) each have their own pair of steering switches, at one
+switch finger for four source fingers, and the replica branch that sets the
+PMOS sources' gate has the same density. Every output switch has a
+half-width partner with its drain and source on vctrl, gated by the
+switch's complement, which takes back the charge that the switch's channel
+and gate overlap put on vctrl at each edge. The dummy-side switches have the
+same partners on the dummy node, so the four gate lines carry equal loads.
+The PMOS switches sit in wells of their own, tied to their sources.
+
+The phase detector drives each steering pair with true complements. Each
+node is driven by an inverter from one flip-flop output and a buffer from
+the other, so both nodes of a pair sit on average one stage after Q at the
+set and at the reset edge, and a cross-coupled pair as strong as both
+drivers holds their crossing together. The kit flip-flop makes Q_N one
+inverter before Q, and the PMOS and NMOS output switches must come from
+opposite outputs, so without this the up pulse was 15 to 25 ps wider than
+the dn pulse at the switch thresholds.
+
+The pump has two codes, set by icp0: 90.8 µA (code 0) and 127.1 µA
+(code 1) each way at typ and vctrl 0.6 V (pump bench, schematic). icp2 and
+icp1 are inputs of the cell that drive nothing. The up/down mismatch is
+0.07% at 0.6 V and at most 0.22% over 0.3 to 0.9 V at typ.
 
 The static phase offset is the error at the detector inputs at which the
 net charge of a cycle into the loop filter is zero, so it is where a locked
-loop settles. On the drawn PFD and pump at code 1 (the high band's) and
-vctrl 0.6 V it is +4.08 ps at typ, −4.82 ps at slow and +0.35 ps at fast
-(offset bench, extracted, signoff run of the drawn blocks), inside the
-±5 ps of the specification with 0.2 ps to spare at slow. The up/down
-mismatch times the reset pulse is 0.83, 1.62 and 0.45 ps there. The low
-band's code 0 has not been run on the drawn blocks; on the schematics it sat
-near +10 ps at every corner (see the design notes).
+loop settles. On the drawn PFD and pump at vctrl 0.6 V it is within the
+specification's ±5 ps at both bands' codes and every corner (offset bench,
+extracted, CI run of commit 0b1cf4c):
 
-Each output switch moves vctrl the wrong way before its current flows: as its
-gate swings, about 7 fC passes through the gate capacitance of the 20 µm
-switch, and the other switch puts back about as much 47 to 66 ps later.
-After the 20 ps step of the loop bench vctrl dips by 1.5 to 2.9 mV (seen
-through a mean over half an oscillator period) before the up charge arrives,
-and it dips in every reference cycle in lock too, so the correction's first
-move has the wrong sign at every corner and row lock_correction is open.
+.. list-table::
+   :header-rows: 1
+
+   * - Static phase offset (ps)
+     - typ
+     - slow
+     - fast
+   * - Code 1 (high band), vctrl 0.3 / 0.6 / 0.9 V
+     - +6.79 / +0.38 / +7.87
+     - +0.36 / +1.89 / +17.98
+     - +9.60 / +2.30 / +3.67
+   * - Code 0 (low band), vctrl 0.3 / 0.6 / 0.9 V
+     - +4.13 / +1.37 / +17.64
+     - −2.21 / +3.58 / +38.28
+     - +7.04 / +3.09 / +9.80
+
+Away from 0.6 V the offset grows, most at 0.9 V and slow, where the dummy
+node sits about 16 mV below vctrl. The up/down mismatch times the reset
+pulse at 0.6 V is 0.33 to 0.55 ps over both codes and the corners. The
+overlap of the two output switches in lock is 452, 646 and 320 ps at typ,
+slow and fast, so the 600 ps budget at slow is missed.
+
+The pump bench runs one PFD, pump and filter from the pump's own
+equilibrium at both codes and vctrl 0.3, 0.6 and 0.9 V. On the drawn blocks
+(CI run of commit 0b1cf4c, extracted) it gives these figures at code 1 and
+0.6 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - typ
+     - slow
+     - fast
+   * - Net charge per picosecond of error over the DC current, least of both codes
+     - 0.936
+     - 0.938
+     - 0.987
+   * - vctrl excursion within a cycle, through a half-period mean (mV)
+     - 0.527
+     - 0.562
+     - 0.298
+   * - Excursion of sp / sn / vdum in a cycle (mV)
+     - 35 / 75 / 1.1
+     - 36 / 78 / 1.2
+     - 34 / 69 / 1.3
+   * - vdum − vctrl / vrep − vctrl, static (mV)
+     - −2.8 / +6.3
+     - −4.3 / +7.5
+     - −1.4 / +6.1
+   * - vdum / vrep within 0.1 mV after a kick (ns)
+     - 57 / 74
+     - 82 / 81
+     - 54 / 56
+
+A ±20 ps step held for three cycles moves vctrl first and nets its charge
+the error's way at vctrl 0.3, 0.6 and 0.9 V at every corner. The vctrl
+excursion misses the 0.5 mV of the project's row at typ and slow. It comes
+at the start of each pulse, where both switches of a pair pass mid-rail
+together, so sn falls and sp rises, and their recovery is drawn from vctrl.
+The same dip makes vctrl's first move after the loop bench's step go the
+wrong way. The dummy node does not settle within one reference cycle.
 
 The lock_window cell beside the phase detector sets phase_flag on any
-reference cycle whose up and dn pulses differ by more than its window, 138 to
-365 ps over the corners and both directions (lock_window bench, schematic).
-An error of 30 ps never sets it.
+reference cycle whose up and dn pulses differ by more than its window, 119 to
+361 ps over the corners and both directions, and an error of 30 ps never
+sets it (lock_window bench, schematic, with the x2 drivers of the redesigned
+detector; it has not run again with the x4 drivers).
 The flag stays set until the control logic asserts lock_clear, synchronously
 to its 125 MHz clock, and the logic reads it through a two-flop synchroniser.
 
@@ -333,25 +403,34 @@ kit's KLayout deck, LVS in netgen and extraction.
      - Size (µm)
      - Area (µm²)
      - Extracted wiring capacitance (fF)
+     - Devices in the extracted netlist
    * - pfd
-     - 20.64 × 11.95
-     - 246.6
-     - 53.4
+     - 37.44 × 11.95
+     - 447.4
+     - 96.0
+     - kit cells, flattened
    * - charge_pump
-     - 202.9 × 158.4
-     - 32141
-     - 2237
+     - 129.76 × 84.73
+     - 10995
+     - 911.2
+     - 246 transistors, 2 cap_cmim, 2 rppd
 
 The PFD is three rows of kit cells: the up flip-flop and its drivers on top,
-the dn flip-flop and its drivers at the bottom, both drawn alike so that the
-ref and fb paths match, and the reset chain between them. up, up_b, dn and
-dn_b leave on the side that faces the pump. In the pump each group's up and
-down sources share one centroid with the replica's, the output and dummy
-switches of each side are interleaved between dummies, and vctrl runs on the
-strip side of the switch rows, away from the switch gate lines (0.3 fF to dn
-and to up_b). The steering nodes carry 233 fF (sp) and 152 fF (sn) of
-wiring, most of it to the head and foot switch nodes beside them, which the
-offset above includes.
+the dn flip-flop and its drivers at the bottom, drawn alike so that the ref
+and fb paths match, and the reset chain between them. Q and Q_N of each
+flip-flop run over the same span to their two drivers, and up, up_b, dn and
+dn_b leave on the side that faces the pump on matched tracks.
+
+In the pump the up and down source arrays hold the base, icp0 and replica
+units in two interleaved rows each, with one common centroid and end
+dummies. The switch block sits at that centroid inside a substrate ring,
+each output switch interleaved with its dummy-side switch on one diffusion,
+so sp and sn are short: 72.7 fF and 43.5 fF of wiring, against 233 fF and
+152 fF in the pump that this one replaces, and 45.6 fF and 32.0 fF on the
+icp0 group's sp0 and sn0. The four switch gate lines enter on Metal5 apart
+from each other and carry 10.1 to 11.1 fF each, with about 2 fF between the
+two lines of a pair. The amplifiers sit to the right, and the two cap_cmim
+capacitors over the arrays' corner.
 
 .. image:: plots/pfd_layout.png
 
@@ -512,56 +591,26 @@ testbench with five mismatch samples at each corner.
      - 2.19 / 2.51 / 0.44
      - 2.35 / 4.24 / 0.60
      - divider
-   * - Reset pulse of the phase detector (ps)
-     - 381
-     - 536
-     - 278
-     - pfd
-   * - Reset pulse over the pump switch turn-on
-     - 4.28
-     - 4.71
-     - 3.38
-     - pfd
-   * - Pump current at code 0, up / dn (µA)
-     - 98.5 / 98.5
-     - 96.5 / 96.5
-     - 100.6 / 100.5
-     - charge_pump
-   * - Pump current at code 1, mean of up and dn (µA)
-     - 132.7
-     - 129.9
-     - 135.6
-     - charge_pump
-   * - Up/down mismatch at vctrl 0.6 V times the reset pulse, code 0 / 1 (ps)
-     - 0.20 / 0.90
-     - 0.20 / 1.62
-     - 0.28 / 0.50 (earlier pump bench)
-     - charge_pump
-   * - Static phase offset at code 0 after 24 cycles, vctrl 0.3 / 0.6 / 0.9 V (ps)
-     - −15.03 / −8.46 / −5.67
-     - −34.91 / −25.52 / −23.39
-     - not run / 3.67 / not run
-     - charge_pump
-   * - Static phase offset at code 1 after 24 cycles, vctrl 0.6 V (ps)
-     - −14.95
-     - −32.18
-     - not run
-     - charge_pump
-   * - Static phase offset at code 1, held vctrl at the lock point, 28 cycles (ps)
-     - −2.55
-     - −15.98
-     - −1.06
-     - loop (detector run)
-   * - Pump power at code 0, static / switching at the lock point (µW)
-     - 199.2 / 174.6
-     - 185.3 / 138.3
-     - 214.8 / 222.0
-     - charge_pump
-   * - Pump leakage with the loop open (nA)
-     - 0.75
-     - 56.2
-     - 0.36
-     - charge_pump
+   * - Overlap of both output switches in lock, code 1 (ps)
+     - 452
+     - 646
+     - 320
+     - offset, extracted
+   * - Pump current at code 0, up / dn at vctrl 0.6 V (µA)
+     - 90.8 / 90.7
+     - 75.3 / 75.2
+     - 110.4 / 110.3
+     - pump, extracted
+   * - Pump current at code 1, up / dn at vctrl 0.6 V (µA)
+     - 127.1 / 127.0
+     - 105.3 / 105.3
+     - 154.6 / 154.5
+     - pump, extracted
+   * - Up/down mismatch at vctrl 0.6 V times the overlap, code 0 / 1 (ps)
+     - 0.33 / 0.33
+     - 0.55 / 0.47
+     - 0.33 / 0.33
+     - offset, extracted
    * - Output high / low level at 4.0 GHz into 100 fF (% of VDD)
      - 77.3 / 21.4
      - 72.9 / 26.0
@@ -583,26 +632,19 @@ testbench with five mismatch samples at each corner.
      - 5.52
      - out_buffer
    * - Phase window, up leading / dn leading (ps)
-     - 200 / 230
-     - 290 / 365
-     - 138 / 167
-     - lock_window
+     - 272 / 183
+     - 361 / 269
+     - 186 / 119
+     - lock_window, schematic, x2 drivers
 
 Loop
 ----
 
 The loop figures come from the loop, model, settle and spur benches in the
-CI script's ``signoff run`` on a clean clone of commit f678e8d, at each
+CI script's ``signoff run`` on a clean clone of commit 0b1cf4c, at each
 corner, with every block on transistors, the PFD and the charge pump as
 their extracted layouts, and the phase-domain model fed by the block
-measurements of the same run. That run failed (``SIGNOFF FAIL``, 2663 s):
-the model bench timed out at typ after 18 minutes, so its typ figures come
-from a ``signoff sim`` run of the model bench at typ on commit 53204c2, which
-took 1132 s alone on the machine, and
-the spur bench's settling check failed on every sample. The model bench's
-time-out and the spur bench's hold have been changed since, and the whole
-CI script has not been run again. The
-figures below are those that the run printed.
+measurements of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -612,74 +654,69 @@ figures below are those that the run printed.
      - slow
      - fast
      - Source
-   * - Bank code at the lock point, high band
-     - 16
-     - 16
-     - 16
-     - schematic
    * - Bandwidth (open-loop crossover), low / high (MHz)
-     - 2.96 / 2.80 (signoff sim)
-     - 2.49 / 2.35
-     - 3.06 / 2.96
+     - 2.75 / 2.71
+     - 2.29 / 2.24
+     - 2.87 / 2.87
      - model
    * - Phase margin with the sampling delay, low / high (°)
-     - 64.5 / 64.5 (signoff sim)
-     - 65.8 / 66.1
-     - 63.4 / 63.3
+     - 65.1 / 65.0
+     - 66.3 / 66.5
+     - 63.8 / 63.7
      - model
+   * - Detector gain, charge per picosecond over the DC current, low / high
+     - 1.035 / 1.040
+     - 1.000 / 0.997
+     - 0.989 / 0.999
+     - extracted PFD and pump (detector run)
    * - Lock time from a preset bank code (µs)
-     - 3.096 (signoff sim)
+     - 3.096
      - 3.096
      - 3.096
      - model
-   * - Settling from the preset vctrl with the fb edge 150 ps late: time / cycles
-     - 0.984 µs / 246
-     - 1.228 µs / 307
-     - 0.680 µs / 170
+   * - Settling from the preset vctrl: time / cycles
+     - 0.872 µs / 218
+     - 1.252 µs / 313
+     - 0.800 µs / 200
      - extracted PFD and pump, fitted oscillator
    * - The model's settling time from the same start (µs)
-     - 0.900
+     - 0.912
      - 1.344
-     - 0.804
+     - 0.796
      - model
-   * - Settled static error of the settling run (ps)
-     - +6.4
-     - −8.5
-     - −0.2
-     - extracted PFD and pump, fitted oscillator
    * - Reference cycles held within 30 ps after a 20 ps step at 7.5 GHz
-     - 0
+     - 40
      - 40
      - 40
      - extracted PFD and pump
    * - First error after the step / mean of the last five cycles (ps)
-     - 32.0 / 0.04
-     - 11.7 / 21.0
-     - 29.2 / 5.6
+     - 19.3 / 2.6
+     - 21.9 / 4.5
+     - 20.2 / 6.0
+     - extracted PFD and pump
+   * - Net charge of the first two cycles (fC) / first move of vctrl
+     - +5.0 / down
+     - +4.2 / down
+     - +6.9 / down
      - extracted PFD and pump
    * - Static offset of the detector run that the model carries (ps)
-     - +12.2
-     - −8.4
-     - +10.0
+     - +0.12
+     - +2.72
+     - +0.72
      - extracted PFD and pump
    * - Model against the transistors on the step (%)
-     - 49.4
-     - 57.7
-     - 64.1
+     - 15.0
+     - 76.1
+     - 50.2
      - extracted and model
    * - Power at 7.5 GHz, output buffer included (mW)
-     - 12.2
-     - 11.0
-     - 14.6
+     - 12.5
+     - 11.3
+     - 15.0
      - extracted PFD and pump
    * - Reference spur at 250 MHz, ten mismatch samples (dBc)
      - not run
-     - −47.7 to −49.4
-     - not run
-     - extracted PFD and pump, phase integrator
-   * - Spur at 125 MHz, ten mismatch samples (dBc)
-     - not run
-     - −93.7 to −96.1
+     - −68.7 to −88.1 (nine samples)
      - not run
      - extracted PFD and pump, phase integrator
 
@@ -695,23 +732,21 @@ accumulator fitted to the oscillator's points at the lock code, whose
 feedback edge passes a kit inverter, and runs the drawn PFD and pump with
 the transistor filter from the preset vctrl of 0.6 V until the error and
 vctrl have held within 2 ps and 0.5 mV for 20 cycles. It locks at every
-corner, and the model settles within 16% of it.
+corner, and the model settles within 8% of it.
 
-The spur figures are those of the failed spur run. Each sample had settled
-its phase error only to within 5.7 to 8.5 ps over the measured window, more
-than the bench's 2 ps, because the pump's dummy node at slow still moved
-after 28 held cycles. With 56 held cycles two samples still moved by 4.9
-and 5.3 ps after the release, because the held offset lies about 13 ps from
-the free loop's, so the reference spur row is open with these figures.
-
-The step comparison starts from the static offset of a detector run with
-vctrl held at the lock point. On the drawn blocks that offset lies 8 to
-12 ps from where the loop settles, so at typ the step puts the first error
-at 32 ps, outside the 30 ps hold window, and the model misses the
-transistors by about 50%. The offset bench, which lets vctrl move into the
-filter, gives +4.1, −4.8 and +0.4 ps. After the step vctrl still first
-moves down at typ and fast, because the leading output switch's gate charge
-comes before its current. These are open (``signoff/pending``).
+After the 20 ps step the loop holds every cycle within 30 ps with the right
+count at every corner, and the pump's net charge takes the error's sign, but
+vctrl first dips before the step's charge arrives. The dip is the pump's own
+at the start of each pulse, where the switch nodes' recovery is drawn from
+vctrl (see the pump above), so row lock_correction stays open. The model
+misses the transistors at slow and fast, because the step starts from a
+detector run with vctrl held, and the transistors still drift towards their
+own rest point through the 40 cycles (at slow the error passes through zero
+and is at −4.9 ps and moving at cycle 40). One sample of the spur run,
+whose spur is near −118 dBc, failed the bench's own check that the spur from
+vctrl and from the integrated phase agree within 1 dB, so row
+reference_spur is open although every sample's figure is far under
+−40 dBc. These rows are listed in ``signoff/pending``.
 
 .. image:: plots/tuning_typ.png
 

@@ -466,6 +466,26 @@ vctrl excursion within a cycle
    femtofarads instead of the source arrays' drains, and it would also
    raise the sources' output resistance that limits the dummy buffer.
 
+Offset of the drawn blocks
+   On the first drawing of the redesigned pump, with inv_2 and buf_2
+   drivers, the offset at code 1 and 0.6 V was +8.35, +12.29 and +7.24 ps
+   at typ, slow and fast, and +11.4, +17.8 and +8.6 ps at code 0 (signoff
+   run of the drawn blocks, extracted). Design runs of the offset bench at
+   typ and code 1, each with one part of the extraction, put the drawn PFD
+   at −0.7 ps and the drawn pump at +9.0 ps of that. With the pump's
+   wiring capacitors on its four switch gate lines removed the offset was
+   −0.7 ps, without those on sp, sn, sp0 and sn0 +3.5 ps, and without
+   those on vctrl and vdum +6.7 ps. Each gate line carried 28 to 30 fF, 14 fF
+   of it to its complement beside it, which slowed the drivers' edges. inv_4
+   and buf_4 drivers with an inv_8 latch took the offset on that drawing to
+   +2.4, +4.9 and +1.1 ps (schematic PFD), and the gate lines were redrawn
+   apart on Metal5 at 10.1 to 11.1 fF with about 2 fF within a pair. Then
+   the offset was +0.19, +1.77 and +2.06 ps at code 1 and +1.24, +3.53 and
+   +2.76 ps at code 0 (signoff sim runs of the offset bench on the drawn
+   blocks, with an inv_2 and inv_4 reset delay that was not kept). The
+   offset at 0.9 V is larger, up to +39 ps at code 0 and slow, where the
+   dummy node sits about 16 mV below vctrl (pump bench).
+
 Dummy-node buffer and replica
    The class-AB dummy buffer has 10 µA tails and a four-times output stage.
    Its loop gain is about 26 dB at 0.6 V and 7 to 24 dB at the ends of the
@@ -513,10 +533,11 @@ Offset bench
 Phase window
    The lock_window cell samples each side's switch gate with the other
    side's gate delayed by the window, in a kit flip-flop that holds its set
-   state until lock_clear. It reads up_b and dn_b. With the redesigned
-   drivers the window is 183 to 272 ps at typ, 269 to 361 ps at slow and
-   119 to 186 ps at fast over both directions, and an error of 30 ps never
-   sets the flag (lock_window bench).
+   state until lock_clear. It reads up_b and dn_b. With the inv_2 and buf_2
+   drivers of the redesign the window is 183 to 272 ps at typ, 269 to 361 ps
+   at slow and 119 to 186 ps at fast over both directions, and an error of
+   30 ps never sets the flag (lock_window bench). It has not run again with
+   the kept inv_4 and buf_4 drivers.
 
 Closing the loop block by block
 -------------------------------
@@ -1281,6 +1302,25 @@ Generator origin
    With gate contacts on one side, the MOS generator centres a device on its
    poly, 0.095 µm off the diffusion centre. The placement procedure shifts
    each device by that amount.
+Gate lines beside their complements
+   The redrawn pump first ran its four switch gate lines from the left edge
+   to the switch block in shared Metal3 channels, each pair side by side
+   with a supply track beside each line: 28 to 30 fF a line, 14 fF of it
+   between the two lines of a pair, which moved the offset by about +8 ps
+   (see Offset of the drawn blocks). The lines now run alone on Metal5,
+   4.5 µm apart in the order dn, up, dn_b, up_b, at 10.1 to 11.1 fF with
+   about 2 fF within a pair, most of that left in the interleaved switch
+   rows themselves.
+One device a finger
+   Magic extracts each finger as its own device, so the redrawn pump has
+   246 transistors for the schematic's 216 fingers and 8 in its kit cells,
+   plus 18 dummies, against 354 in the earlier pump.
+Q against Q_N in the detector
+   Q and Q_N of each flip-flop run over the same span to their two drivers,
+   but Q also feeds the reset nand, which leaves it about 1.0 fF heavier
+   than Q_N (5.1 against 4.1 fF with the x2 drivers). The same holds on
+   both flip-flops.
+
 Inner nets after extraction
    The extracted blocks are flat, so a flip-flop's inner net ``xup/net5``
    becomes ``xup_net5``. The benches ask ``sim::inner_net`` for the name.

@@ -94,16 +94,17 @@ this repository yet, and where.
      - minor
      - Reset pulse at least twice the pump switch turn-on at fast and at most
        600 ps at slow.
-     - The PFD bench, run at the three corners and the crossings: 274 ps at
-       fast (5.4 times the switch turn-on) and 528 ps at slow. Row
-       reference_spur is not built.
+     - Offset bench on the redrawn blocks, extracted: 320 ps at fast and
+       646 ps at slow (Q2). Row reference_spur uses the measured pulse and is
+       open (spur bench, one sample's own check).
    * - R9
      - A settling run at the carrier rate takes 10 to 47 minutes a corner.
      - blocking
      - The settling run is its own bench, with the oscillator and divider as
        one fitted phase accumulator. Every bench sets its minutes.
-     - Row lock_settling is not built. The CI time is printed by the CI
-       script.
+     - Row lock_settling: the settle bench locks from the preset at typ,
+       slow and fast in 0.87, 1.25 and 0.80 µs (CI run of commit 0b1cf4c,
+       extracted PFD and pump). The CI time is printed by the CI script.
    * - R10
      - A 40-cycle run is too short for the count-based lock detector, and no
        other measure was named.
@@ -113,8 +114,9 @@ this repository yet, and where.
        first pump charge and vctrl move reduce the error and the last five
        cycles average under 10 ps.
      - Rows lock_transistors_typ, lock_transistors and lock_correction, run
-       by the loop bench at every corner. Unit tests on synthetic edge lists,
-       run in CI.
+       by the loop bench at every corner: 40 cycles held at typ, slow and
+       fast (CI run of commit 0b1cf4c), lock_correction open (L2). Unit
+       tests on synthetic edge lists, run in CI.
    * - S1
      - High band, slow corner: the binary search steps from the middle code
        at 7.49 GHz to a code about 8.6 GHz high, past the divider's range.
@@ -192,18 +194,17 @@ is from the schematic.
      - Static phase offset of −15 ps at the loop's pump code, with a 19 fC
        charge doublet each cycle.
      - blocking
-     - The detector's drivers open each dummy switch before its output
-       switch, every current group has its own header and footer, the
-       replica runs at the main switches' density, and both detector inputs
-       pass through matched kit buffers in the PLL level.
-     - The offset bench on the drawn PFD and pump (extracted) gives +4.08,
-       −4.82 and +0.35 ps at code 1 and vctrl 0.6 V at typ, slow and fast,
-       and row static_offset passes in ``signoff/pfd_pump.toml`` (CI run of
-       commit f678e8d). A 19 µm NMOS on vctrl gated by dn_b takes back the
-       output switch's charge (design notes). Code 0 has not been run on the
-       drawn blocks. Row lock_correction is missed at every corner, because
-       the leading switch's gate charge moves vctrl the wrong way before the
-       pump's current does. Open, with three recorded attempts.
+     - Redesigned pump and detector (D1 to D5): each current group with its
+       own switch pair, matched complements from one driver a side, narrow
+       switches with half-width partners, and both detector inputs behind
+       matched kit buffers in the PLL level.
+     - Offset bench on the redrawn PFD and pump (extracted, CI run of
+       commit 0b1cf4c): +0.38, +1.89 and +2.30 ps at code 1 and +1.37,
+       +3.58 and +3.09 ps at code 0, vctrl 0.6 V, at typ, slow and fast,
+       rows static_offset and static_offset_low met. Row lock_correction:
+       the first two cycles' charge takes the error's sign at every
+       corner, but vctrl first dips at the start of the pulse (D3), so it
+       stays open.
    * - L3
      - The fb clock halver's changing input load put a 1.2 to 1.3 ps
        even-odd pattern on the detector's fb edge.
@@ -318,7 +319,63 @@ gives the test or run that covers each case and its state here.
      - Severity
      - Fix
      - Test or run, and status
-@PUMP_ROWS@
+   * - D1
+     - A 19 µm NMOS on vctrl, gated by dn_b with drain and source on vctrl,
+       was sized to centre the extracted offset at code 1 and dipped vctrl
+       by 7.8 mV every cycle.
+     - blocking
+     - Removed, with the unlike drivers and the code 2 to 7 groups. Each
+       output switch has a half-width partner on its own complement instead.
+     - The netlist has no such device. Offset bench, extracted: +0.38,
+       +1.89 and +2.30 ps at code 1 and vctrl 0.6 V at typ, slow and fast,
+       row static_offset met (CI run of commit 0b1cf4c). Closed.
+   * - D2
+     - The break-before-make drivers left each side's source without a path
+       for 82 to 294 ps at the end of every pulse.
+     - blocking
+     - One driver a side of the same cells, giving each steering pair true
+       complements whose crossing a latch holds together. Each node is
+       driven one stage after one flop output and two after the other, to
+       cancel the lead of Q_N over Q (design notes).
+     - Pump bench, extracted (CI run of commit 0b1cf4c): sp, sn and vdum
+       move by 34 to 36 mV, 69 to 78 mV and 1.1 to 1.3 mV a cycle, because
+       both switches of a pair still pass mid-rail together; their recovery
+       is the vctrl excursion of D3. Reset pulse of 452, 646 and 320 ps at
+       typ, slow and fast (offset bench). Fix made; the switch-node
+       recovery is open with D3.
+   * - D3
+     - The 20 µm output switches carried five times the charge of a 20 ps
+       error at each edge, so vctrl first moved the wrong way.
+     - blocking
+     - Narrow switches sized for codes 0 and 1, the PMOS switches in wells
+       tied to their sources, half-width partners on their complements.
+     - Pump bench, extracted: row pump_step_sign met at every corner, row
+       detector_gain met at every corner (0.936 to 0.987). Row
+       pump_feedthrough 0.527, 0.562 and 0.298 mV at typ, slow and fast,
+       open at typ and slow.
+   * - D4
+     - The replica and dummy-node buffer ran on about 1.2 µA tails and took
+       20 reference cycles to settle.
+     - serious
+     - A class-AB dummy buffer with 10 µA tails and a four-times output
+       stage, and a replica loop of 7.5 to 14.8 MHz with 53 to 61° of
+       margin (AC run, design notes).
+     - Pump bench, extracted (CI run of commit 0b1cf4c): vdum comes within
+       0.1 mV in 54 to 82 ns and sits 1.4 to 4.3 mV below vctrl at 0.6 V,
+       so one reference cycle is not met (design notes, Dummy-node buffer
+       and replica; dummy_buffer in ``signoff/pending``). Open.
+   * - D5
+     - The drawn pump was 32,141 µm² with 233 fF on sp and 152 fF on sn, and
+       code 0 had never run extracted.
+     - serious
+     - Redrawn: a compact common-centroid array, the switch block at its
+       centroid in a substrate ring, the amplifiers apart.
+     - 10,995 µm², sp 72.7 fF and sn 43.5 fF, 246 transistors against 354
+       (datasheet, Layout). Offset bench at codes 0 and 1 and vctrl 0.3, 0.6
+       and 0.9 V, extracted: +1.37, +3.58 and +3.09 ps at code 0 and
+       0.6 V, row static_offset_low met, and up to +38 ps at 0.9 V and slow
+       (CI run of commit 0b1cf4c, datasheet). The dummy node at 0.9 V is
+       open with D4.
    * - D6
      - The model took the pump's DC current as the detector gain, while the
        drawn blocks delivered 0.67 to 0.84 of it, which puts the slow high
@@ -326,8 +383,8 @@ gives the test or run that covers each case and its state here.
      - blocking
      - The model takes the measured charge per picosecond at each band's
        code.
-     - Open, the loop's equilibrium item. The pump bench prints the gain
-       (row detector_gain, @GAIN@).
+     - Open, the loop's equilibrium item. The pump bench's row
+       detector_gain is met at every corner (0.936 to 0.987).
    * - D7
      - The 40-cycle run started from a held-vctrl detector run 8 to 12 ps
        from the free loop, so the first error at typ was 32 ps.
@@ -383,7 +440,26 @@ gives the test or run that covers each case and its state here.
      - A measured budget of every bench against 14,400 core-seconds, with
        the cut each takes.
      - Open, the loop's equilibrium item (ci_time in ``signoff/pending``).
-@Q23_ROWS@
+   * - Q2
+     - A reset pulse of 150 to 300 ps can't be had with the kit flip-flop,
+       whose own reset path takes 379 ps at slow.
+     - serious
+     - The pulse is bounded where each side binds: at least twice the
+       switches' turn-on at fast and at most 600 ps at slow.
+     - Offset bench, extracted (CI run of commit 0b1cf4c): the switches'
+       overlap is 452, 646 and 320 ps at typ, slow and fast, against a
+       turn-on of 18 to 38 ps with the x2 drivers (pfd bench, schematic),
+       so the lower bound holds, and 600 ps at slow is missed with the x4
+       drivers (reset_pulse in ``signoff/pending``). Open.
+   * - Q3
+     - A 0.5 mV feedthrough bound read at zero error fails a sound pump.
+     - serious
+     - The feedthrough is the within-cycle peak about the cycle's mean in the
+       pump's own equilibrium, drift removed: a row at 0.6 V, printed at 0.3
+       and 0.9 V, and the ±20 ps sign check a row at all three.
+     - Pump bench, extracted (CI run of commit 0b1cf4c): row pump_step_sign
+       met at every corner, row pump_feedthrough 0.527, 0.562 and 0.298 mV
+       at typ, slow and fast, open at typ and slow.
    * - Q4
      - A false path on the synchroniser's first stage lets a Gray bit arrive
        a nanosecond late with every check clean.

@@ -2,7 +2,7 @@
 
 Leeward-Tank is the transmit clock of a serial-link PHY on IHP SG13G2. It is one integer-N charge-pump PLL that multiplies a 250 MHz reference by 16 or 30, to give 4.0 GHz or 7.5 GHz from a single LC oscillator, at 1.2 V ±5% and −40 to 125 °C. The oscillator has a switchless fourth-order resonator: two coil sections coupled through cap_cmim capacitors, whose two resonant modes are the two bands. You choose the band by enabling one of two cross-coupled NMOS negative-Gm stages, so no switch sits in the tank.
 
-This release calibrates itself and draws its PFD and charge pump. The control logic searches the bank code, closes the loop and judges lock, and the phase-domain model gives the bandwidth, phase margin and lock time of both bands. The PFD and pump are drawn in Magic, pass DRC and LVS, meet the ±5 ps static offset on their extracted netlists at every corner, and are simulated extracted in every loop bench. On them the loop settles from the preset at every corner, and the reference spur at slow lies near −48 dBc, although the spur bench's own settling check still fails. The last CI run of the whole script failed and took 2663 s, against the 30 minutes aimed at: the model bench timed out at typ, the spur bench's settling check failed, and the 20 ps step at typ starts outside the 30 ps hold window (see [Results](#results)). The jitter estimate, the logic's flow and three planted faults are not built (see [Open items](#open-items)).
+This release calibrates itself and draws its PFD and charge pump. The control logic searches the bank code, closes the loop and judges lock, and the phase-domain model gives the bandwidth, phase margin and lock time of both bands. The PFD and pump are redesigned and redrawn: each steering pair of the pump is driven by true complements from one driver a side, the switches are sized for the two codes that the loop uses and have half-width partners that take back their charge, and the pump is a third of its earlier area. Drawn and extracted, they meet the ±5 ps static offset at both bands' codes at every corner, and every loop bench simulates them extracted. On them the loop holds every cycle within 30 ps after the 20 ps step at every corner and settles from the preset, and `.ci/run` passed on a clean clone in 3333 s (SIGNOFF OPEN for the PLL, SIGNOFF PASS for the drawn blocks), against the 30 minutes aimed at. The pump's within-cycle vctrl excursion misses its 0.5 mV row at typ and slow, and the same start-of-pulse dip makes vctrl's first move after the step go the wrong way (see [Results](#results)). The jitter estimate, the logic's flow and three planted faults are not built (see [Open items](#open-items)).
 
 ## Block diagram
 
@@ -24,21 +24,25 @@ This release calibrates itself and draws its PFD and charge pump. The control lo
 
 ## Results
 
-Every figure below comes from ngspice or from the phase-domain model, from the bench named beside it, at the corners of the locked limits: typ (tt, 1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C). The oscillator, divider, start-up and output figures are from schematics, and every loop figure is from the extracted PFD and pump with the other blocks as schematics. The loop figures come from the CI script's `signoff run` on a clean clone of commit f678e8d, which failed (SIGNOFF FAIL, 2663 s); `signoff/pfd_pump.toml` passed in the same run (SIGNOFF PASS). The oscillator, divider and logic rows of that run equal those of the earlier runs. The model bench timed out at typ in that run, so its typ figures come from a `signoff sim` run of the model bench at typ on commit 53204c2 (1132 s). Rows that are not met stand in `signoff/pending`.
+Every figure below comes from ngspice or from the phase-domain model, from the bench named beside it, at the corners of the locked limits: typ (tt, 1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C). The oscillator, divider, start-up and output figures are from schematics, and every loop, pump and offset figure is from the extracted PFD and pump with the other blocks as schematics. The figures come from the CI script's `signoff run` on a clean clone of commit 0b1cf4c (3333 s): `signoff/pll.toml` gave SIGNOFF OPEN and `signoff/pfd_pump.toml` SIGNOFF PASS. Rows that are not met stand in `signoff/pending`.
 
 | Row | Limit | typ | slow | fast | Run |
 |---|---|---|---|---|---|
-| Static phase offset at code 1, vctrl 0.6 V | ±5 ps | +4.08 ps | −4.82 ps | +0.35 ps | offset bench, extracted |
+| Static phase offset at code 1 (high band), vctrl 0.6 V | ±5 ps | +0.38 ps | +1.89 ps | +2.30 ps | offset bench, extracted |
+| Static phase offset at code 0 (low band), vctrl 0.6 V | ±5 ps | +1.37 ps | +3.58 ps | +3.09 ps | offset bench, extracted |
 | PFD and pump: DRC, LVS, layout fault | clean, match, caught | clean, match, caught | | | `signoff/pfd_pump.toml` |
-| Settling from the preset reaches and holds lock | 1 | 1 (0.98 µs) | 1 (1.23 µs) | 1 (0.68 µs) | settle bench, extracted, fitted oscillator |
-| Reference spur at 7.5 GHz, ten mismatch samples | −40 dBc or less | | −47.7 to −49.4 dBc (bench check failed) | | spur bench, extracted |
-| Reference cycles held within 30 ps after a 20 ps step | 40 | 0 | 40 | 40 | loop bench, extracted |
+| Pump charge per ps of error over its DC current, least of both codes | 0.9 or more | 0.936 | 0.938 | 0.987 | pump bench, extracted |
+| vctrl excursion within a cycle in the pump's equilibrium, code 1, 0.6 V | 0.5 mV or less | 0.527 mV | 0.562 mV | 0.298 mV | pump bench, extracted |
+| ±20 ps steps move vctrl and net charge the error's way, 0.3 to 0.9 V | 1 | 1 | 1 | 1 | pump bench, extracted |
+| Settling from the preset reaches and holds lock | 1 | 1 (0.87 µs) | 1 (1.25 µs) | 1 (0.80 µs) | settle bench, extracted, fitted oscillator |
+| Reference spur at 7.5 GHz, ten mismatch samples | −40 dBc or less | | −68.7 to −88.1 dBc (one sample's bench check failed) | | spur bench, extracted |
+| Reference cycles held within 30 ps after a 20 ps step | 40 | 40 | 40 | 40 | loop bench, extracted |
 | Correction with the right sign | 1 | 0 | 0 | 0 | loop bench, extracted |
-| Power at 7.5 GHz, output buffer included | 30 mW or less at typ | 12.2 mW | 11.0 mW | 14.6 mW | loop bench, extracted |
-| Model against the transistors on the step | 20% or less | 49.4% | 57.7% | 64.1% | loop bench, extracted and model |
-| Bandwidth (crossover), low / high band | 2 to 5 MHz | 2.96 / 2.80 (signoff sim) | 2.49 / 2.35 | 3.06 / 2.96 | model bench, model |
-| Phase margin, low / high band | 55° or more | 64.5 / 64.5° (signoff sim) | 65.8 / 66.1° | 63.4 / 63.3° | model bench, model |
-| Lock time from a preset bank code | 4 µs or less | 3.096 µs (signoff sim) | 3.096 µs | 3.096 µs | model bench, model |
+| Power at 7.5 GHz, output buffer included | 30 mW or less at typ | 12.5 mW | 11.3 mW | 15.0 mW | loop bench, extracted |
+| Model against the transistors on the step | 20% or less | 15.0% | 76.1% | 50.2% | loop bench, extracted and model |
+| Bandwidth (crossover), low / high band | 2 to 5 MHz | 2.75 / 2.71 | 2.29 / 2.24 | 2.87 / 2.87 | model bench, model |
+| Phase margin, low / high band | 55° or more | 65.1 / 65.0° | 66.3 / 66.5° | 63.8 / 63.7° | model bench, model |
+| Lock time from a preset bank code | 4 µs or less | 3.096 µs | 3.096 µs | 3.096 µs | model bench, model |
 | Low band covers 3.900 to 4.100 GHz (MHz) | covered | 3689 to 4491 | 3669 to 4513 | 3702 to 4440 | oscillator bench, schematic |
 | High band covers 7.3125 to 7.6875 GHz (MHz) | covered | 7005 to 8121 | 6944 to 8108 | 7027 to 8060 | oscillator bench, schematic |
 | Overlap of neighbouring codes, low / high | 0.4% or more | 4.77 / 3.33% | 4.16 / 2.96% | 4.95 / 3.27% | oscillator bench, schematic |
@@ -46,7 +50,7 @@ Every figure below comes from ngspice or from the phase-domain model, from the b
 | Control logic bench: failed checks, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 18, 0 | | | logic bench (RTL, no corners) |
 | Jitter, logic slack and routing | see the specification | not built | | | |
 
-The loop bench finds the bank code and the vctrl that gives exactly 7.5 GHz on transistors, starts the whole PLL there with the pump at the state of a 28-cycle detector run, and steps the reference 20 ps early. On the drawn blocks that detector run, which holds vctrl, puts the offset 8 to 12 ps from where the loop settles, so at typ the first error is 32 ps, outside the 30 ps hold window, although the loop then settles at +0.04 ps with no count error. The model, which carries that offset, misses the transistors by 49 to 64%. The offset bench, which lets vctrl move into the filter, is the measure to carry (design notes). The settle bench runs the drawn PFD and pump with the transistor filter and a phase accumulator fitted to the oscillator from the preset vctrl, and locks in 0.68 to 1.23 µs. The spur bench holds the loop in lock with a phase integrator of the measured gain and reads the ripple of vctrl at 250 and 125 MHz.
+The pump steers each side between vctrl and a dummy node. Its phase detector drives every steering pair with true complements from one driver a side, each node driven one stage after one flip-flop output and two after the other, so the kit flip-flop's lead of Q_N over Q no longer widens one pulse. The switches are sized for codes 0 and 1, each current group has its own switch pair, and each switch has a half-width partner gated by its complement. At each pulse's start both switches of a pair still pass mid-rail together, and the switch nodes' recovery, drawn from vctrl, is the 0.53 to 0.56 mV excursion and vctrl's wrong first move after the step. The model comparison starts from a detector run with vctrl held, from which the transistors drift at slow and fast, which the next item mends. The spur bench's check that its two spur estimates agree within 1 dB failed on one sample whose spur is near −118 dBc.
 
 ![Phase error and vctrl after the step](doc/plots/lock_typ.png)
 
