@@ -1369,6 +1369,16 @@ Settling outside the hold window
    window, and ran on towards their 600-cycle limit and a time-out. The
    bench now stops once the error and vctrl have held for 20 cycles, and
    reports lock only within the window.
+Loop on the redrawn pump
+   In the CI script's signoff run of commit 0b1cf4c the redrawn pump has 246
+   transistors in its extracted netlist against 354 before, and the
+   40-cycle transient of the loop bench took 1312, 1163 and 1253 s at typ,
+   slow and fast, against 1430 to 1619 s in the whole CI run before the
+   redesign. Device load is still 87% of it (1146 of 1310 s at typ). The
+   whole bench took 1929 to 2153 s a corner, of which the held detector
+   run is about 370 s. The loop now holds 40 cycles at every corner, and
+   at slow the error passes through zero and is at −4.9 ps and moving at
+   cycle 40, away from the detector run's +2.7 ps.
 
 Benches
 -------
