@@ -301,8 +301,9 @@ the other, so both nodes of a pair sit on average one stage after Q at the
 set and at the reset edge, and a cross-coupled pair as strong as both
 drivers holds their crossing together. The kit flip-flop makes Q_N one
 inverter before Q, and the PMOS and NMOS output switches must come from
-opposite outputs, so without this the up pulse was 15 to 25 ps wider than
-the dn pulse at the switch thresholds.
+opposite outputs. With one inverter a node, dn turned off 22 ps before up
+at the switch thresholds at typ, and the offset was −28 to −53 ps over the
+corners (schematic, design notes).
 
 The pump has two codes, set by icp0: 90.8 µA (code 0) and 127.1 µA
 (code 1) each way at typ and vctrl 0.6 V (pump bench, schematic). icp2 and
