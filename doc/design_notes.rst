@@ -493,10 +493,61 @@ Dummy-node buffer and replica
    drain voltage, and the fold mirrors add a systematic error, so vdum sits
    +6.3, −2.8 and −11.8 mV from vctrl at 0.3, 0.6 and 0.9 V at typ and takes
    34 to 55 ns to come within 0.1 mV after a kick (pump bench). Within one
-   reference cycle is not met. The replica loop has 72 to 74 dB of gain, a
+   reference cycle is not met. The static error is nearly the same at
+   codes 0 and 1 (−2.84 and −2.81 mV at 0.6 V, −12.18 and −11.80 mV at
+   0.9 V, pump bench at typ), although code 1 loads vdum with about 40%
+   more source conductance, so most of it is the buffer's own systematic
+   offset. The replica loop has 72 to 74 dB of gain, a
    unity-gain frequency of 7.5 to 14.8 MHz and 53 to 61° of margin at slow,
    typ and fast (AC run at 0.6 V), and vrep sits 5 to 14 mV above vctrl,
    because vbp sits away from the mirror diodes' voltages.
+
+Two-stage dummy buffer
+   Three two-stage buffers were tried in place of the dummy buffer, each
+   with its input pairs and diode loads kept ahead of a class-AB output
+   stage. They ran in design runs of the pump bench's DC and step decks at
+   code 1 on the schematic, with the 5 mV steps 100 ns apart rather than
+   200 ns, and the third also in the whole pump bench at typ and slow. None
+   was kept, so the drawn buffer stands and its row stays open.
+
+   In the first, each diode load drove a one-times mirror into one of two
+   high-impedance nodes, a floating PMOS and NMOS pair between the nodes
+   set about 100 µA in the output stage, and a Miller capacitor ran from
+   vdum to each node. vdum sat −2.62, −1.21 and +1.24 mV from vctrl at 0.3,
+   0.6 and 0.9 V at typ. The cross mirrors, which fold one pair's current
+   onto the other pair's diode, have their drains 0.2 to 0.3 V from their
+   own diodes' voltage, and the current error this leaves is the offset.
+
+   The second put a cascode on each cross mirror, biased from the floating
+   pair's bias stacks. The static error fell to −0.19, −0.16 and −0.15 mV,
+   but the step took 22, 31 and 17 ns at typ. The loop had 63.6 dB of gain
+   and 39° of margin at 61 MHz (AC run at 0.6 V, typ), because Miller
+   capacitors of about 0.15 pF are small beside the output gates and the
+   1 pF dummy capacitor, so the output pole sits near the crossover. A
+   faster variant with 0.5 µm mirrors, 20 µA tails and 0.13 µm output
+   devices moved the mirror drains 0.1 to 0.4 V off their diodes and sat
+   +1.03 mV off at 0.6 V.
+
+   The third added 16 kΩ in series with each Miller capacitor (an ideal
+   resistor in these runs) and cut the dummy capacitor to 14 × 14 µm. The
+   margin was 70° at 116 MHz at typ, 82° at 53 MHz at slow and 43° at
+   212 MHz at fast (AC runs at 0.6 V). At code 1 and 0.6 V the pump bench
+   gave −0.13 mV and 31.6 ns at typ and −0.25 mV and 42.6 ns at slow (the
+   step decks gave −0.17 mV and 23.8 ns at fast). With vbp held at its
+   operating point the step at typ settled in 11.6 ns (step decks), so
+   most of the tail is the replica loop moving vbp after the step: the
+   sources' current at vdum follows for 30 to 60 ns, and the buffer's gain
+   at those frequencies does not hold vdum within 0.1 mV against it. What
+   is left is a ring of about 1 mV 6 ns after the step, which was not
+   traced. The smaller capacitor also raised vdum's excursion in
+   equilibrium from 2.3 to 6.6 mV at typ, and the bench's offset estimate
+   at code 1 and 0.9 V moved from +1.5 to −13.7 ps. These runs do not
+   separate how much of that shift comes from the excursion and how much
+   from the static error that the drawn buffer leaves at 0.9 V, which had
+   been offsetting another error there. The next step is a replica
+   loop whose vbp barely moves after a vctrl step, or a buffer whose
+   output impedance stays under about 300 Ω up to the replica's bandwidth,
+   with the ring found and removed.
 
 Code 0 current
    Code 0 gives 90.8 µA at typ, not the 98 µA of the earlier pump, because
