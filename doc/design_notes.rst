@@ -505,9 +505,10 @@ Dummy-node buffer and replica
 Two-stage dummy buffer
    Three two-stage buffers were tried in place of the dummy buffer, each
    with its input pairs and diode loads kept ahead of a class-AB output
-   stage. They ran in design runs of the pump bench's DC and step decks at
-   code 1 on the schematic, with the 5 mV steps 100 ns apart rather than
-   200 ns, and the third also in the whole pump bench at typ and slow. None
+   stage. They ran on the schematic at code 1 in design decks built like
+   the pump bench's DC and step decks (the static error at the operating
+   point, the 5 mV steps 100 ns apart rather than 200 ns), and the third
+   also in the whole pump bench at typ and slow. None
    was kept, so the drawn buffer stands and its row stays open.
 
    In the first, each diode load drove a one-times mirror into one of two
