@@ -4,7 +4,7 @@ import argparse
 import json
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy.optimize import brentq, minimize_scalar
@@ -23,11 +23,22 @@ TIME_TOLERANCE = 1e-17
 
 TOP_KEYS = ("corner", "reference_hz", "preset_vctrl_v", "vctrl_min_v", "vctrl_max_v", "bands")
 BAND_KEYS = ("ratio", "code", "lock_vctrl_v", "kvco_hz_per_v", "f_preset_hz", "icp_up_a", "icp_dn_a",
-             "r_ohm", "c1_f", "c2_f", "c_load_f", "reset_pulse_s", "offset_s", "phase_window_s")
+             "detector_gain", "r_ohm", "c1_f", "c2_f", "c_load_f", "reset_pulse_s", "offset_s", "phase_window_s",
+             "bank_step_hz")
+FIGURE_KEYS = ("phase_window_s", "bank_step_hz")
+KEY_MEANING = {
+    "detector_gain": "the slope of the pump's net charge against the phase error over its mean DC current",
+    "bank_step_hz": "the larger frequency step from the chosen bank code to its neighbours at the preset",
+}
 RUN_KEYS = ("errors_ps", "step_ps", "vctrl_v", "vzero_v")
 SETTLE_RUN_KEYS = ("errors_ps", "settle_cycles")
 MODEL_SETTLE_SPAN = 4
 MODEL_SETTLE_MIN = 1000
+
+# The tank's budget lets Kvco lie 20% under its centre at a lock point, so the
+# worst preset is the half bank step that the search leaves, taken over a
+# tuning slope that much flatter than the measured one.
+KVCO_SPREAD = 0.2
 
 
 @dataclass(frozen=True)
@@ -40,6 +51,7 @@ class Band:
     f_preset: float
     icp_up: float
     icp_dn: float
+    detector_gain: float
     r: float
     c1: float
     c2: float
@@ -47,10 +59,21 @@ class Band:
     reset_pulse: float
     offset: float
     phase_window: float
+    bank_step: float = None
 
     @property
     def icp(self):
         return (self.icp_up + self.icp_dn) / 2
+
+    @property
+    def detector_icp(self):
+        # Current that the detector and pump deliver per unit of phase error
+        return self.icp * self.detector_gain
+
+    @property
+    def worst_preset_error(self):
+        # Same vctrl travel on the measured slope as the half step on the flattest
+        return self.bank_step / 2 / (1 - KVCO_SPREAD)
 
 
 @dataclass(frozen=True)
@@ -111,9 +134,12 @@ def require(condition, message):
         raise MeasureError(message)
 
 
-def read_band(table, name, reference, window=True):
+def read_band(table, name, reference, figures=True):
     where = f"bands.{name}"
-    keys = [key for key in BAND_KEYS if window or key != "phase_window_s"]
+    keys = [key for key in BAND_KEYS if figures or key not in FIGURE_KEYS]
+    for key in keys:
+        if isinstance(table, dict) and key not in table and key in KEY_MEANING:
+            raise MeasureError(f"{where} has no key {key}, {KEY_MEANING[key]}")
     values = {key: number(table, key, where, integer=key in ("ratio", "code")) for key in keys}
     band = Band(
         name=name,
@@ -124,6 +150,7 @@ def read_band(table, name, reference, window=True):
         f_preset=values["f_preset_hz"],
         icp_up=values["icp_up_a"],
         icp_dn=values["icp_dn_a"],
+        detector_gain=values["detector_gain"],
         r=values["r_ohm"],
         c1=values["c1_f"],
         c2=values["c2_f"],
@@ -131,20 +158,26 @@ def read_band(table, name, reference, window=True):
         reset_pulse=values["reset_pulse_s"],
         offset=values["offset_s"],
         phase_window=values.get("phase_window_s"),
+        bank_step=values.get("bank_step_hz"),
     )
 
     require(band.ratio >= 1, f"{where}.ratio must be at least 1")
-    for key in ("kvco_hz_per_v", "f_preset_hz", "icp_up_a", "icp_dn_a", "r_ohm", "c1_f", "c2_f",
-                "reset_pulse_s", "phase_window_s"):
+    for key in ("kvco_hz_per_v", "f_preset_hz", "icp_up_a", "icp_dn_a", "detector_gain", "r_ohm", "c1_f", "c2_f",
+                "reset_pulse_s", "phase_window_s", "bank_step_hz"):
         require(values.get(key, 1) > 0, f"{where}.{key} must be positive")
     require(band.c_load >= 0, f"{where}.c_load_f must not be negative")
+    if figures:
+        miss = abs(band.f_preset - band.ratio * reference)
+        require(miss <= band.bank_step / 2 * (1 + 1e-9),
+                f"{where}.f_preset_hz lies {miss / 1e6:.3f} MHz from the target, more than half of bank_step_hz")
     require(band.reset_pulse < 1 / reference, f"{where}.reset_pulse_s must be shorter than the reference period")
     require(abs(band.offset) < 0.5 / reference, f"{where}.offset_s must be under half a reference period")
     return band
 
 
-def read_params(path, names=BANDS, window=True):
-    # The step comparison needs only its own band and no phase window
+def read_params(path, names=BANDS, figures=True):
+    # The step and settling comparisons need only their own band, with no
+    # phase window and no bank step
     table = read_json(path)
     require(isinstance(table, dict), f"{path} does not hold an object")
     for key in TOP_KEYS:
@@ -157,7 +190,7 @@ def read_params(path, names=BANDS, window=True):
     bands = {}
     for name in names:
         require(name in table["bands"], f"bands has no band {name}")
-        bands[name] = read_band(table["bands"][name], name, reference, window)
+        bands[name] = read_band(table["bands"][name], name, reference, figures)
 
     loop = Loop(
         corner=table["corner"],
@@ -188,7 +221,7 @@ def impedance(band, s):
 
 def open_loop(band, frequency, delay):
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    detector = band.icp / (2 * np.pi)
+    detector = band.detector_icp / (2 * np.pi)
     oscillator = 2 * np.pi * band.kvco / (band.ratio * s)
     return detector * impedance(band, s) * oscillator * np.exp(-s * delay)
 
@@ -234,12 +267,12 @@ class EventLoop:
         self.tau = band.r * band.c1 * self.shunt / self.total
         self.tau_zero = band.r * band.c1
 
-        # Pump currents
+        # Pump currents, scaled by the measured detector gain
         # The offset run measures this PFD and pump, up and down mismatch
         # included, so the reset pulse carries the charge that puts the lock
         # point at offset_s in place of the mismatch, which would count twice.
-        self.up_current = gain * band.icp_up
-        self.dn_current = gain * band.icp_dn
+        self.up_current = gain * band.detector_gain * band.icp_up
+        self.dn_current = gain * band.detector_gain * band.icp_dn
         branch = self.up_current if band.offset > 0 else self.dn_current
         self.reset_current = -branch * band.offset / band.reset_pulse
 
@@ -493,13 +526,24 @@ def acquire(loop, band):
     return worst
 
 
+def acquire_worst_preset(loop, band):
+    # Worst preset on either side of the target
+    target = band.ratio * loop.reference
+    worst = 0.0
+    for side in (1, -1):
+        worst = max(worst, acquire(loop, replace(band, f_preset=target + side * band.worst_preset_error)))
+        if math.isinf(worst):
+            break
+    return worst
+
+
 # Figures
 
 def band_figures(loop, band):
     delay = loop.period / 2
     bandwidth, margin = crossover(band, delay)
     corner = closed_loop_3db(band, delay, bandwidth)
-    return bandwidth, margin, corner, acquire(loop, band)
+    return bandwidth, margin, corner, acquire(loop, band), acquire_worst_preset(loop, band)
 
 
 def loop_figures(loop):
@@ -513,8 +557,15 @@ def loop_figures(loop):
         figures[f"f3db_{name}_mhz"] = results[name][2] / 1e6
     for name in BANDS:
         figures[f"lock_time_{name}_us"] = results[name][3] * 1e6
-    figures["lock_time_us"] = max(figures[f"lock_time_{name}_us"] for name in BANDS)
-    figures["locked_bands"] = sum(math.isfinite(results[name][3]) for name in BANDS)
+    for name in BANDS:
+        band = loop.bands[name]
+        figures[f"worst_preset_{name}_pct"] = band.worst_preset_error / (band.ratio * loop.reference) * 100
+    for name in BANDS:
+        figures[f"lock_time_worst_preset_{name}_us"] = results[name][4] * 1e6
+
+    # The lock time row takes the later of both presets in both bands
+    figures["lock_time_us"] = max(max(results[name][3:5]) for name in BANDS) * 1e6
+    figures["locked_bands"] = sum(all(map(math.isfinite, results[name][3:5])) for name in BANDS)
     return figures
 
 
@@ -636,11 +687,11 @@ def main(argv=None):
         if options.command == "figures":
             result = loop_figures(read_params(options.params))
         elif options.command == "settle":
-            loop = read_params(options.params, (options.band,), window=False)
+            loop = read_params(options.params, (options.band,), figures=False)
             errors, settle_cycles = read_settle_run(options.run)
             result = compare_settle(loop, loop.bands[options.band], errors, settle_cycles)
         else:
-            loop = read_params(options.params, (options.band,), window=False)
+            loop = read_params(options.params, (options.band,), figures=False)
             errors, step_size, vctrl, vzero = read_run(options.run)
             result = compare(loop, loop.bands[options.band], errors, step_size, vctrl, vzero)
     except MeasureError as error:

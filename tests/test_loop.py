@@ -23,8 +23,8 @@ PICO = 1e-12
 
 def make_band(**changes):
     values = dict(name="high", ratio=30, code=15, lock_vctrl=0.58, kvco=931e6, f_preset=7.51862e9,
-                  icp_up=103e-6, icp_dn=103e-6, r=5900.0, c1=49e-12, c2=1.6e-12, c_load=1.4e-12,
-                  reset_pulse=375e-12, offset=0.0, phase_window=200e-12)
+                  icp_up=103e-6, icp_dn=103e-6, detector_gain=1.0, r=5900.0, c1=49e-12, c2=1.6e-12,
+                  c_load=1.4e-12, reset_pulse=375e-12, offset=0.0, phase_window=200e-12, bank_step=68e6)
     values.update(changes)
     return loop.Band(**values)
 
@@ -117,6 +117,50 @@ def test_vctrl_load_lowers_the_margin():
     assert low_load > high_load
 
 
+def crossover_by_formula(band):
+    # |G|^2 = K^2 (1 + w^2 T1^2) / (w^4 (1 + w^2 tau^2)) with K = Icp g Kvco / (N Ct),
+    # a cubic in w^2 with one positive root
+    total = band.c1 + band.c2 + band.c_load
+    gain = band.icp * band.detector_gain * band.kvco / (band.ratio * total)
+    zero = band.r * band.c1
+    pole = zero * (band.c2 + band.c_load) / total
+    roots = np.roots([pole**2, 1.0, -(gain * zero) ** 2, -gain**2])
+    square = max(root.real for root in roots if abs(root.imag) < 1e-9 * abs(root) and root.real > 0)
+    omega = math.sqrt(square)
+    margin = math.degrees(math.atan(omega * zero) - math.atan(omega * pole))
+    return omega / (2 * math.pi), margin
+
+
+@pytest.mark.parametrize("detector_gain", [1.0, 0.5, 0.936])
+def test_detector_gain_sets_the_crossover_by_the_loop_equation(detector_gain):
+    band = make_band(detector_gain=detector_gain)
+    frequency, margin = loop.crossover(band, 0.0)
+    expected, expected_margin = crossover_by_formula(band)
+    print(f"gain {detector_gain}: crossover {frequency / 1e6:.4f} MHz, margin {margin:.3f} deg")
+    assert frequency == pytest.approx(expected, rel=1e-9)
+    assert margin == pytest.approx(expected_margin, abs=1e-6)
+
+
+def test_half_the_detector_gain_halves_the_crossover_square_below_the_zero():
+    # Far below the zero and the pole, |G| = K / w^2
+    band = make_band(r=1.0, c2=0.0, c_load=0.0)
+    full = loop.crossover(band, 0.0)[0]
+    half = loop.crossover(replace(band, detector_gain=0.5), 0.0)[0]
+    assert (half / full) ** 2 == pytest.approx(0.5, rel=1e-4)
+    assert half < 0.01 / (2 * math.pi * band.r * band.c1)
+
+
+def test_half_the_detector_gain_lowers_the_example_crossover():
+    lock = loop.read_params(EXAMPLE)
+    for band in lock.bands.values():
+        half = replace(band, detector_gain=0.5)
+        frequency, margin = loop.crossover(half, PERIOD / 2)
+        expected, expected_margin = crossover_by_formula(half)
+        assert frequency == pytest.approx(expected, rel=1e-9)
+        assert margin == pytest.approx(expected_margin - math.degrees(math.pi * expected * PERIOD), abs=1e-6)
+        assert 0.5 * loop.crossover(band, 0.0)[0] < frequency < math.sqrt(0.5) * loop.crossover(band, 0.0)[0]
+
+
 # Step response
 
 def first_order_band(**changes):
@@ -147,6 +191,14 @@ def test_first_order_limit(first, icp_up, icp_dn):
     expected = first * factor ** np.arange(8)
     print("errors", np.round(errors / PICO, 4))
     assert errors / PICO == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("detector_gain", [0.5, 0.936])
+def test_first_order_limit_takes_the_detector_gain(detector_gain):
+    band = first_order_band(detector_gain=detector_gain)
+    gain = band.kvco * band.icp_up * detector_gain * band.r / (band.ratio * REFERENCE)
+    errors, _ = loop.step_response(make_loop(high=band), band, 0.6, 0.6, 20 * PICO, 8)
+    assert errors / PICO == pytest.approx(20 / (1 + gain) ** np.arange(8), abs=0.01)
 
 
 def test_first_order_offset_is_the_lock_point():
@@ -319,6 +371,47 @@ def test_example_locks_at_the_third_window():
     assert loop.acquire(make_loop(high=band), band) == pytest.approx((3 * 256 + 2 * 3) * PERIOD)
 
 
+def test_lock_time_rises_with_the_preset_error():
+    # At 3.5% the lock point lies 18 mV inside the vctrl window, so vctrl
+    # rails during the pull-in and the first good windows come later
+    band = make_band(f_preset=7.5e9)
+    lock = make_loop(high=band)
+    errors = (0.0, 0.01, 0.02, 0.03, 0.035)
+    for side in (1, -1):
+        series = [loop.acquire(lock, replace(band, f_preset=7.5e9 * (1 + side * error))) for error in errors]
+        print(side, [round(time * 1e6, 3) for time in series])
+        assert all(later >= earlier for earlier, later in zip(series, series[1:]))
+        assert series[0] == pytest.approx((3 * 256 + 2 * 3) * PERIOD)
+        assert series[-1] > series[0] + 128 * PERIOD
+
+
+def test_worst_preset_is_half_a_step_over_the_kvco_spread(monkeypatch):
+    presets = []
+
+    def acquire(lock, band):
+        presets.append(band.f_preset)
+        return 3.096e-6 + abs(band.f_preset / 7.5e9 - 1) * 1e-4
+
+    monkeypatch.setattr(loop, "acquire", acquire)
+    band = make_band(f_preset=7.51e9, bank_step=60e6)
+    figures = loop.loop_figures(make_loop(low=replace(band, name="low"), high=band))
+    worst = 30e6 / (1 - loop.KVCO_SPREAD)
+    assert presets[:3] == pytest.approx([7.51e9, 7.5e9 + worst, 7.5e9 - worst])
+    assert figures["worst_preset_high_pct"] == pytest.approx(worst / 7.5e9 * 100)
+    assert figures["lock_time_high_us"] == pytest.approx(3.096 + 0.01 / 7.5 * 100)
+    assert figures["lock_time_worst_preset_high_us"] == pytest.approx(3.096 + worst / 7.5e9 * 100)
+    assert figures["lock_time_us"] == pytest.approx(figures["lock_time_worst_preset_high_us"])
+
+
+def test_worst_preset_that_never_locks_fails_the_band(monkeypatch):
+    monkeypatch.setattr(loop, "acquire", lambda lock, band: 3.096e-6 if band.f_preset == 7.51e9 else math.inf)
+    band = make_band(f_preset=7.51e9)
+    figures = loop.loop_figures(make_loop(low=replace(band, name="low"), high=band))
+    assert figures["lock_time_high_us"] == pytest.approx(3.096)
+    assert figures["lock_time_us"] == math.inf
+    assert figures["locked_bands"] == 0
+
+
 def test_railed_loop_never_locks(monkeypatch):
     monkeypatch.setattr(loop, "CLOSE_PHASES", 2)
     band = make_band(f_preset=7.5e9 * 1.1)
@@ -429,6 +522,16 @@ def damaged_params(tmp_path, how):
         params["bands"]["low"]["icp_dn_a"] = -1.03e-4
     elif how == "preset outside":
         params["preset_vctrl_v"] = 0.95
+    elif how == "missing detector gain":
+        del params["bands"]["high"]["detector_gain"]
+    elif how == "zero detector gain":
+        params["bands"]["low"]["detector_gain"] = 0.0
+    elif how == "infinite detector gain":
+        params["bands"]["high"]["detector_gain"] = float("inf")
+    elif how == "missing bank step":
+        del params["bands"]["low"]["bank_step_hz"]
+    elif how == "preset beyond half a step":
+        params["bands"]["high"]["bank_step_hz"] = 30e6
     elif how == "bad json":
         text = EXAMPLE.read_text()[:200]
     path = tmp_path / "params.json"
@@ -444,6 +547,11 @@ def damaged_params(tmp_path, how):
     ("fractional ratio", "not an integer"),
     ("negative current", "must be positive"),
     ("preset outside", "inside the vctrl window"),
+    ("missing detector gain", "bands.high has no key detector_gain, the slope of the pump's net charge"),
+    ("zero detector gain", "bands.low.detector_gain must be positive"),
+    ("infinite detector gain", "bands.high.detector_gain is not a finite number"),
+    ("missing bank step", "bands.low has no key bank_step_hz"),
+    ("preset beyond half a step", "more than half of bank_step_hz"),
     ("bad json", "not JSON"),
 ])
 def test_damaged_params_fail(tmp_path, capsys, how, message):
@@ -486,6 +594,7 @@ def test_compare_needs_only_its_own_band(tmp_path, capsys):
     params = json.loads(EXAMPLE.read_text())
     del params["bands"]["low"]
     del params["bands"]["high"]["phase_window_s"]
+    del params["bands"]["high"]["bank_step_hz"]
     path = tmp_path / "params.json"
     path.write_text(json.dumps(params))
     status = loop.main(["compare", "--params", str(path), "--band", "high",
@@ -493,6 +602,22 @@ def test_compare_needs_only_its_own_band(tmp_path, capsys):
     output = capsys.readouterr()
     assert status == 0, output.err
     assert parse_figures(output.out)["model_step_error_pct"] < 0.01
+
+
+@pytest.mark.parametrize("command_name", ["compare", "settle"])
+def test_comparisons_need_the_detector_gain(tmp_path, capsys, command_name):
+    params = json.loads(EXAMPLE.read_text())
+    del params["bands"]["high"]["detector_gain"]
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(params))
+    run = tmp_path / "run.json"
+    run.write_text(json.dumps({"errors_ps": [20.0] * 30, "settle_cycles": 0, "step_ps": 20,
+                               "vctrl_v": 0.58, "vzero_v": 0.58}))
+    status = loop.main([command_name, "--params", str(path), "--band", "high", "--run", str(run)])
+    output = capsys.readouterr()
+    assert status == 1
+    assert output.out == ""
+    assert "bands.high has no key detector_gain" in output.err
 
 
 def test_figures_need_the_phase_window(tmp_path, capsys):
@@ -533,8 +658,9 @@ def test_command_prints_the_example_figures():
     print(result.stdout)
     figures = parse_figures(result.stdout)
     assert list(figures) == ["bw_low_mhz", "bw_high_mhz", "pm_low_deg", "pm_high_deg", "f3db_low_mhz",
-                             "f3db_high_mhz", "lock_time_low_us", "lock_time_high_us", "lock_time_us",
-                             "locked_bands"]
+                             "f3db_high_mhz", "lock_time_low_us", "lock_time_high_us", "worst_preset_low_pct",
+                             "worst_preset_high_pct", "lock_time_worst_preset_low_us",
+                             "lock_time_worst_preset_high_us", "lock_time_us", "locked_bands"]
 
     # Mid-band asymptote: |G| = Icp Kvco R C1 / (2 pi f N (C1 + C2 + load))
     for name, kvco, ratio in (("low", 560e6, 16), ("high", 931e6, 30)):
@@ -542,6 +668,7 @@ def test_command_prints_the_example_figures():
         assert figures[f"bw_{name}_mhz"] == pytest.approx(estimate / 1e6, rel=0.05)
         assert figures[f"f3db_{name}_mhz"] > figures[f"bw_{name}_mhz"]
         assert 55 < figures[f"pm_{name}_deg"] < 63
+    assert figures["worst_preset_high_pct"] == pytest.approx(68e6 / 2 / 0.8 / 7.5e9 * 100)
     assert figures["lock_time_us"] == pytest.approx(3.096)
     assert figures["locked_bands"] == 2
 
