@@ -1379,6 +1379,86 @@ Loop on the redrawn pump
    run is about 370 s. The loop now holds 40 cycles at every corner, and
    at slow the error passes through zero and is at −4.9 ps and moving at
    cycle 40, away from the detector run's +2.7 ps.
+Model detector gain (finding D6)
+   The model took the pump's DC current as the detector gain, but the drawn
+   detector and pump put less charge on vctrl per picosecond of error. The
+   model now reads ``detector_gain`` for each band, the slope of the net
+   charge against the error with vctrl free over the mean DC current, and
+   scales the pump currents by it in the open-loop gain and in the event
+   model. The crossover, the margin, the −3 dB point, the lock time and the
+   step and settling comparisons all take it, and the fitted loop gain of
+   the step comparison is now relative to it. A parameters file without a
+   finite, positive ``detector_gain`` fails, so every bench that runs the
+   model (loop, model and settle) must write it. The model bench as of
+   commit b9acd42 writes none, so with this model it fails at its model
+   step (``signoff sim`` of the model bench at typ, extracted PFD and pump).
+
+   The table gives the model's figures with the pump bench's gains (least
+   of both codes, CI run of commit 0b1cf4c, extracted), each taken for both
+   bands. The typ column takes the rest of its parameters from the
+   parameters file of that ``signoff sim`` run. The slow and fast columns take the same file with that CI
+   run's pump currents, reset pulse, offset and phase window, C1 over the
+   shunt capacitance moved as the datasheet gives, and Kvco and R fitted so
+   that the model at a gain of 1 gives the CI run's crossover and margin
+   (the margin of the slow high band to within 0.15°). The fitted Kvco and
+   R stand in for the corner's whole loop gain and zero and are not
+   measurements.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Model, low / high band
+        - typ
+        - slow
+        - fast
+      * - Detector gain
+        - 0.936
+        - 0.938
+        - 0.987
+      * - Crossover at a gain of 1 (MHz)
+        - 2.75 / 2.71
+        - 2.29 / 2.24
+        - 2.87 / 2.87
+      * - Crossover with the measured gain (MHz)
+        - 2.58 / 2.54
+        - 2.16 / 2.11
+        - 2.84 / 2.84
+      * - Phase margin with the measured gain (°)
+        - 65.2 / 65.0
+        - 66.2 / 66.4
+        - 63.8 / 63.7
+
+   The slow high band keeps 0.11 MHz above the 2 MHz row. If its Kvco lay
+   20% under the measured one, the edge of the tank's budget, the crossover
+   would be 1.72 MHz, and R raised by 20% (5.9 to about 7.1 kΩ) would bring
+   it back to 2.0 MHz with 66.5° of margin, while fast with Kvco 20% over
+   would reach 3.9 MHz and 60.5°. The pump has no code above 1, since icp1 and
+   icp2 drive nothing, so the same recovery from the current alone needs a
+   new current group of about 18%.
+Lock time at the worst preset (finding D9)
+   The lock time row read 3.096 µs, the earliest that the lock rule gives,
+   for the preset that one search happened to leave. The search leaves the
+   preset within half a bank step of the target, and the tank's budget lets
+   Kvco lie 20% under its centre at a lock point, so vctrl may have to
+   travel half a step over a slope 20% flatter than the measured one. The
+   model takes that travel on the measured slope, a preset error of half a
+   bank step over 0.8, on each side of the target, with the measured
+   detector gain. It prints ``lock_time_worst_preset_BAND_us`` beside the
+   searched preset's ``lock_time_BAND_us``, and ``lock_time_us``, the figure
+   of row lock_time, is the later of the two in both bands. A band counts in
+   ``locked_bands`` only when both presets lock. ``bank_step_hz`` is the
+   larger step from the chosen code to its neighbours at the preset.
+
+   With the parameters of the table above, the worst preset is 0.28 / 0.50%
+   at typ (bank steps of 18.1 and 60.4 MHz about codes 18 and 16 in that
+   run's search) and 0.41 / 0.625% and 0.34 / 0.54% at slow and fast (the
+   largest bank steps of the oscillator bench), and the lock time is
+   3.096 µs in both bands at every corner, also with Kvco 20% under the
+   measured one. Of preset errors of 1.0, 1.5, 2.0 and 2.5% on each side,
+   the lock time first rises at 2.0% in the slow high band (4.12 µs) and at
+   2.5% in the fast high band, where the pull-in rails vctrl, about three
+   times the worst preset. Row lock_time therefore holds on the worst
+   preset, and the lock rule stays as it is.
 
 Benches
 -------

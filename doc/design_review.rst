@@ -382,9 +382,16 @@ gives the test or run that covers each case and its state here.
        band's crossover at 1.63 MHz.
      - blocking
      - The model takes the measured charge per picosecond at each band's
-       code.
-     - Open, the loop's equilibrium item. The pump bench's row
-       detector_gain is met at every corner (0.936 to 0.987).
+       code (key ``detector_gain``, required) in every figure.
+     - Model done: unit tests check the crossover and margin against the
+       loop equation at gains of 1, 0.936 and 0.5. With the pump bench's
+       gains the crossover is 2.11 to 2.84 MHz and the margin 63.7 to 66.4°
+       over both bands and the corners (model, with the parameters of a
+       model bench run at typ and corner files built from the CI run of
+       commit 0b1cf4c, design notes, Model detector gain). Open until the
+       benches write the gain and a CI run gives rows bandwidth_low and
+       bandwidth_high with it. The pump bench's row detector_gain is met at
+       every corner (0.936 to 0.987).
    * - D7
      - The 40-cycle run started from a held-vctrl detector run 8 to 12 ps
        from the free loop, so the first error at typ was 32 ps.
@@ -401,8 +408,14 @@ gives the test or run that covers each case and its state here.
        a 2.5% preset error makes it 4.12 µs.
      - serious
      - The lock time is printed for the largest preset error the search can
-       leave, with the measured gain.
-     - Open, the loop's equilibrium item.
+       leave, half a bank step over 0.8 for the Kvco spread, with the
+       measured gain, and row lock_time is judged on it.
+     - Model done: 3.096 µs at the worst preset (0.28 to 0.63%) in both
+       bands at every corner, and the lock time first rises at a 2.0%
+       preset error (model, the same parameters as D6, design notes, Lock
+       time at the worst preset). A unit test checks that the lock time
+       rises with the preset error. Open until the model bench writes
+       ``bank_step_hz`` and a CI run gives the row.
    * - D10
      - The loop benches are one 1578-line Tcl file, the fixture is written
        four times, and the bank search runs in every bench.
