@@ -1512,6 +1512,21 @@ Lock time at the worst preset (finding D9)
    times the worst preset. Row lock_time therefore holds on the worst
    preset, and the lock rule stays as it is.
 
+Free loop from the preset
+   The settle stage was run once past lock, to 249 cycles at typ and 275 at
+   slow from the preset with a 150 ps first error (design runs with
+   ``signoff sim`` of a copy of the settle bench that stops only after 240
+   cycles, extracted PFD and pump). The error falls through the loop's slow
+   tail, the filter zero's time constant of about 70 reference cycles. At
+   typ the mean over 20 cycles is −6.6 ps at cycle 150, −2.9 ps at cycle
+   190 and −1.2 ps at cycle 250, still moving about 0.03 ps a cycle, with
+   vzero at 0.5942 V. At slow it is +34.9, +14.2 and +6.8 ps at cycles 150,
+   210 and 270, still moving about 0.1 ps a cycle. The held detector run put
+   the offset at +0.12 and +2.72 ps at typ and slow, so the free loop's rest
+   lies within a few picoseconds of it, but a free run from the preset needs
+   several hundred cycles to show it. An equilibrium run that starts at the
+   lock point, a few picoseconds from rest, settles far sooner.
+
 Benches
 -------
 
