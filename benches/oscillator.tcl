@@ -213,22 +213,53 @@ proc transient {band name chains} {
     return [list results $results lv_max $lv_max lv_switching $lv_switching lv_startup $lv_startup supply $supply]
 }
 
-# AC sweeps read only near the modes, on the points of one 5 MHz grid from
-# 2.5 to 10 GHz
+# Small-signal sweeps read only near the modes, on the points of one 5 MHz
+# grid from 2.5 to 10 GHz
 set grid_start 2.5e9
 set grid_step 5e6
 set grid_points 1501
 
-# Grid span that covers start to stop, with one point beyond each end
-proc grid_span {start stop} {
+# First and last grid index that cover start to stop, with one point beyond
+# each end
+proc grid_indices {start stop} {
     global grid_start grid_step grid_points
     set first [expr {max(0, int(floor(($start - $grid_start) / $grid_step)) - 1)}]
     set last [expr {min($grid_points - 1, int(ceil(($stop - $grid_start) / $grid_step)) + 1)}]
-    return [format "ac lin %d %.10g %.10g" [expr {$last - $first + 1}] \
+    return [list $first $last]
+}
+
+# Sweep over grid indices first to last, for ac or sp
+proc grid_sweep {first last} {
+    global grid_start grid_step
+    return [format "lin %d %.10g %.10g" [expr {$last - $first + 1}] \
         [expr {$grid_start + $first * $grid_step}] [expr {$grid_start + $last * $grid_step}]]
 }
 
-# Circuit of the AC decks at one vctrl, with the code set by parameters
+# Rows of a table whose frequency lies on grid indices first to last
+proc table_rows {table first last} {
+    global grid_start grid_step
+    set low [expr {$grid_start + ($first - 0.5) * $grid_step}]
+    set high [expr {$grid_start + ($last + 0.5) * $grid_step}]
+    set rows [dict create]
+    foreach name [dict keys $table] {
+        dict set rows $name {}
+    }
+    set index 0
+    foreach frequency [dict get $table frequency] {
+        if {$frequency > $low && $frequency < $high} {
+            foreach name [dict keys $table] {
+                dict lappend rows $name [lindex [dict get $table $name] $index]
+            }
+        }
+        incr index
+    }
+    return $rows
+}
+
+# Circuit of the small-signal decks at one vctrl, with the code set by
+# parameters. Port 1 is the enabled section and port 2 the other one; both
+# are 0 V at DC and a tank node pair rests at the same DC level, so the
+# ports leave the operating point as it was.
 proc impedance_circuit {band vctrl} {
     global bands
     set section [dict get $bands $band section]
@@ -239,8 +270,8 @@ proc impedance_circuit {band vctrl} {
     }
     set lines [circuit $band $bank_lines "dc $vctrl ac 0"]
     lappend lines ".param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0"
-    lappend lines "i${section}p 0 ${section}_p dc 0 ac 0" "i${section}n ${section}_n 0 dc 0 ac 0"
-    lappend lines "i${other}p 0 ${other}_p dc 0 ac 0" "i${other}n ${other}_n 0 dc 0 ac 0"
+    lappend lines "vport_own ${section}_p ${section}_n dc 0 ac 0 portnum 1 z0 50"
+    lappend lines "vport_other ${other}_p ${other}_n dc 0 ac 0 portnum 2 z0 50"
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames"
     return $lines
 }
@@ -255,48 +286,38 @@ proc set_code {code} {
     return $lines
 }
 
-# First pass at every code: the other mode's impedance peak at the other
-# port and the pair's gm at the operating point of that AC run
-proc impedance_other {band vctrl window} {
+# One S-parameter sweep a code, from its own operating point, over the
+# other mode's window and within 12% of the code's running frequency: the
+# other port's impedance (half of Z22, as a 0.5 A drive gives it), the
+# enabled port's admittance (twice 1/Z11) and the pair's gm. One sweep
+# solves both ports on one operating point and one factorisation a point.
+proc impedance {band vctrl window running} {
     global bands codes
-    set section [dict get $bands $band section]
-    set other [dict get $bands $band other]
     set tank $band
     set lines [impedance_circuit $band $vctrl]
+    set sweeps [dict create]
     for {set code 0} {$code < $codes} {incr code} {
         set tag [format %02d $code]
-        lappend lines {*}[set_code $code] "alter i${other}p ac = 0.5" "alter i${other}n ac = 0.5" [grid_span {*}$window]
+        set own [grid_indices [expr {0.88 * [dict get $running $code]}] [expr {1.12 * [dict get $running $code]}]]
+        set span [grid_indices {*}$window]
+        set first [expr {min([lindex $own 0], [lindex $span 0])}]
+        set last [expr {max([lindex $own 1], [lindex $span 1])}]
+        dict set sweeps $code [list $first $last {*}$own]
+        lappend lines {*}[set_code $code] "sp [grid_sweep $first $last]"
         lappend lines "let gm_$tag = @n.xosc.xgm_$tank.xm1.nsg13_lv_nmos\[gm\]" "print gm_$tag"
-        lappend lines "let z = mag(v(${other}_p)-v(${other}_n))" "wrdata ac_${band}_other_$tag.dat z"
+        lappend lines "let z = 0.5*mag(Z_2_2)" "let y = 2/Z_1_1" "let yr = real(y)" "let yi = imag(y)"
+        lappend lines "wrdata ac_${band}_$tag.dat z yr yi"
     }
 
-    # Small-signal load on vctrl at the middle code and the preset
+    # Small-signal load on vctrl and the tail at the middle code and the
+    # preset, both from the operating point of one AC run
     lappend lines {*}[set_code 16]
-    lappend lines "op" "let tail = @n.xosc.xgm_$tank.xm3.nsg13_lv_nmos\[ids\] + @n.xosc.xgm_$tank.xm9.nsg13_lv_nmos\[ids\]" "print tail"
     lappend lines "alter vvctrl ac = 1"
     lappend lines "ac lin 1 1e6 1e6" "let vctrl_cap = -imag(i(vvctrl))/(2*pi*1e6)" "print vctrl_cap"
+    lappend lines "let tail = @n.xosc.xgm_$tank.xm3.nsg13_lv_nmos\[ids\] + @n.xosc.xgm_$tank.xm9.nsg13_lv_nmos\[ids\]" "print tail"
     lappend lines ".endc" ".end"
-    set log [sim::run ac_${band}_other [join $lines \n]\n]
-    return [sim::values $log]
-}
-
-# Second pass: the admittance at the enabled port near the running
-# frequency of each code and near its other mode
-proc impedance_own {band vctrl spans} {
-    global bands codes
-    set section [dict get $bands $band section]
-    set lines [impedance_circuit $band $vctrl]
-    for {set code 0} {$code < $codes} {incr code} {
-        set tag [format %02d $code]
-        lappend lines {*}[set_code $code] "alter i${section}p ac = 0.5" "alter i${section}n ac = 0.5"
-        foreach part {own cross} span [dict get $spans $code] {
-            lappend lines [grid_span {*}$span]
-            lappend lines "let y = 1/(v(${section}_p)-v(${section}_n))" "let yr = real(y)" "let yi = imag(y)"
-            lappend lines "wrdata ac_${band}_${part}_$tag.dat yr yi"
-        }
-    }
-    lappend lines ".endc" ".end"
-    sim::run ac_${band}_own [join $lines \n]\n
+    set log [sim::run ac_$band [join $lines \n]\n]
+    return [list [sim::values $log] $sweeps]
 }
 
 foreach band {low high} {
@@ -445,29 +466,24 @@ foreach band {low high} {
     # mode, which bounds it from above whether or not the port shows a
     # resonance there.
     set other_window [expr {$band eq "low" ? {5.5e9 9.5e9} : {3.0e9 5.5e9}}]
-    set values [impedance_other $band 0.6 $other_window]
-    set other_peaks {}
-    set spans [dict create]
+    set presets [dict create]
     for {set code 0} {$code < $codes} {incr code} {
-        set tag [format %02d $code]
-        set other [osc::read_table [file join $sim::dir ac_${band}_other_$tag.dat]]
-        set other_peak [osc::peak_frequency [dict get $other frequency] [dict get $other z] {*}$other_window]
-        if {$other_peak eq ""} {
-            sim::fail "$band code $code: no impedance peak of the other mode"
-        }
-        lappend other_peaks $other_peak
-        set running [dict get $frequency $code 0.6]
-        dict set spans $code [list [list [expr {0.88 * $running}] [expr {1.12 * $running}]] \
-            [list [expr {0.92 * $other_peak}] [expr {1.08 * $other_peak}]]]
+        dict set presets $code [dict get $frequency $code 0.6]
     }
-    impedance_own $band 0.6 $spans
+    lassign [impedance $band 0.6 $other_window $presets] values sweeps
     set wanted_min ""
     set wanted_max ""
     set unwanted_max 0
     for {set code 0} {$code < $codes} {incr code} {
         set tag [format %02d $code]
         set gm [sim::value $values gm_$tag]
-        set own [osc::read_table [file join $sim::dir ac_${band}_own_$tag.dat]]
+        set table [osc::read_table [file join $sim::dir ac_${band}_$tag.dat]]
+        lassign [dict get $sweeps $code] first last own_first own_last
+        set other_peak [osc::peak_frequency [dict get $table frequency] [dict get $table z] {*}$other_window]
+        if {$other_peak eq ""} {
+            sim::fail "$band code $code: no impedance peak of the other mode"
+        }
+        set own [table_rows $table $own_first $own_last]
         set resonances [osc::parallel_resonances [dict get $own frequency] [dict get $own yr] [dict get $own yi]]
         set running [dict get $frequency $code 0.6]
         set nearest ""
@@ -482,9 +498,13 @@ foreach band {low high} {
         set ratio [expr {$gm / ([lindex $nearest 1] + $gm)}]
         set wanted_min [expr {$wanted_min eq "" ? $ratio : min($wanted_min, $ratio)}]
         set wanted_max [expr {$wanted_max eq "" ? $ratio : max($wanted_max, $ratio)}]
-        set other_peak [lindex $other_peaks $code]
-        set cross [osc::read_table [file join $sim::dir ac_${band}_cross_$tag.dat]]
-        set least [osc::least_admittance [dict get $cross frequency] [dict get $cross yr] [dict get $cross yi] $gm \
+
+        # Check that the sweep holds the whole span about the other mode
+        lassign [grid_indices [expr {0.92 * $other_peak}] [expr {1.08 * $other_peak}]] cross_first cross_last
+        if {$cross_first < $first || $cross_last > $last} {
+            sim::fail "$band code $code: the sweep does not cover 8% about the other mode at [format %.1f [expr {$other_peak / 1e6}]] MHz"
+        }
+        set least [osc::least_admittance [dict get $table frequency] [dict get $table yr] [dict get $table yi] $gm \
             [expr {0.92 * $other_peak}] [expr {1.08 * $other_peak}]]
         if {$least eq ""} {
             sim::fail "$band code $code: no admittance near the other mode"

@@ -27,30 +27,49 @@ proc startup::resample {times values start step count} {
     return $samples
 }
 
-# Sinusoid amplitude at one frequency, Blackman-Harris window
-proc startup::line_amplitude {samples step frequency} {
+# Blackman-Harris window applied to the samples, with the window's sum
+proc startup::windowed {samples} {
     set count [llength $samples]
     set pi [expr {acos(-1)}]
-    set real 0.0
-    set imaginary 0.0
+    set weighted {}
     set gain 0.0
     set k 0
     foreach value $samples {
         set x [expr {2 * $pi * $k / ($count - 1)}]
         set window [expr {0.35875 - 0.48829 * cos($x) + 0.14128 * cos(2 * $x) - 0.01168 * cos(3 * $x)}]
-        set phase [expr {2 * $pi * $frequency * $k * $step}]
-        set real [expr {$real + $window * $value * cos($phase)}]
-        set imaginary [expr {$imaginary - $window * $value * sin($phase)}]
+        lappend weighted [expr {$window * $value}]
         set gain [expr {$gain + $window}]
         incr k
     }
+    return [list $weighted $gain]
+}
+
+# Sinusoid amplitude at one frequency of windowed samples
+proc startup::windowed_amplitude {weighted gain step frequency} {
+    set pi [expr {acos(-1)}]
+    set real 0.0
+    set imaginary 0.0
+    set k 0
+    foreach value $weighted {
+        set phase [expr {2 * $pi * $frequency * $k * $step}]
+        set real [expr {$real + $value * cos($phase)}]
+        set imaginary [expr {$imaginary - $value * sin($phase)}]
+        incr k
+    }
     return [expr {2.0 * hypot($real, $imaginary) / $gain}]
+}
+
+# Sinusoid amplitude at one frequency, Blackman-Harris window
+proc startup::line_amplitude {samples step frequency} {
+    lassign [startup::windowed $samples] weighted gain
+    return [startup::windowed_amplitude $weighted $gain $step $frequency]
 }
 
 # Largest line in a band of frequencies, scanned at a quarter of the
 # resolution, leaving out the window's main lobe around the given harmonics
 proc startup::largest_line {samples step low high {excluded {}} {guard 5}} {
     set resolution [expr {1.0 / ([llength $samples] * $step)}]
+    lassign [startup::windowed $samples] weighted gain
     set largest 0.0
     set at ""
     for {set frequency $low} {$frequency <= $high} {set frequency [expr {$frequency + $resolution / 4}]} {
@@ -63,7 +82,7 @@ proc startup::largest_line {samples step low high {excluded {}} {guard 5}} {
         if {$skip} {
             continue
         }
-        set amplitude [startup::line_amplitude $samples $step $frequency]
+        set amplitude [startup::windowed_amplitude $weighted $gain $step $frequency]
         if {$amplitude > $largest} {
             set largest $amplitude
             set at $frequency
