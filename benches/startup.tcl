@@ -265,7 +265,7 @@ proc unwanted_frequency {band} {
     global bands
     set other [dict get $bands $band other]
     set analysis [list "i${other}p 0 ${other}_p dc 0 ac 0.5" "i${other}n ${other}_n 0 dc 0 ac 0.5" ".control"]
-    lappend analysis "op" "ac lin 2001 2.5e9 10e9" "let z = mag(v(${other}_p)-v(${other}_n))"
+    lappend analysis "ac lin 2001 2.5e9 10e9" "let z = mag(v(${other}_p)-v(${other}_n))"
     lappend analysis "set wr_singlescale" "set wr_vecnames" "wrdata ac_$band.dat z" ".endc"
     sim::run ac_$band [deck $band $analysis 0]
     set table [osc::read_table [file join $sim::dir ac_$band.dat]]
