@@ -1469,3 +1469,85 @@ alter with a vector failed in the oscillator bench
    AC sweep over the codes sets parameters with alterparam and resets the
    circuit instead.
 
+
+Work of the oscillator, divider and start-up benches
+   These three benches were about 29% of the CI run's work, and every run
+   they make was read for the row or datasheet line that uses it. The cuts
+   below leave every figure that the benches still print exactly as it was
+   (all 304 of the oscillator bench, the divider bench's 31 and the 16 of
+   each start-up sample at typ, and the divider bench's at slow). The times
+   are single ``signoff sim ... --corner C -j 1`` runs on the schematics on
+   the shared design machine at a load of 4 to 6, of commit b9acd42
+   before and of commit 597f6e6 after.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Corners and samples
+        - Before at typ (s)
+        - After at typ (s)
+        - Cut
+      * - oscillator
+        - typ, slow, fast
+        - 431
+        - 397
+        - one S-parameter sweep a code in place of three AC sweeps
+      * - divider
+        - typ, slow, fast
+        - 409 (slow 385)
+        - 296 (slow 284)
+        - the halver's range and isolation runs move to a design bench
+      * - startup
+        - typ, slow, fast, five samples each
+        - 398 (five samples)
+        - 386 (five samples)
+        - the spectrum's window is computed once a scan, and one operating
+          point goes
+
+   The oscillator bench's AC part took three sweeps a code (the other port
+   over the other mode's window, then the enabled port near the running
+   frequency and near the other mode), each with its own operating point at
+   about 0.16 s. One ``sp`` sweep with a port on each section now covers
+   the other mode's window and the running frequency's span on the same
+   5 MHz grid, and solves both ports on one operating point. The open-circuit
+   Z11 and Z22 are what the zero-current sources gave before, so the
+   other-mode peak, each code's resonance, gm and both start-up ratios come
+   out to the last printed digit, and the AC part fell from 58 to 32 s at
+   typ. At slow the old and new AC parts, run alone as design runs on the
+   same running frequencies, gave the same 266 figures in 48 and 29 s. The
+   tail at code 16 is read from the operating point of the vctrl AC run
+   instead of a separate ``op``.
+
+   The rest of the oscillator bench is its transients (363 s at typ), and
+   none of them can go. Each of the three vctrl sweeps gives a band edge or
+   the overlap of a row, and with the Kvco run every datasheet line on reach,
+   steps, Kvco, amplitude and LV stress. Ten chains are the fewest that
+   reach all 32 codes with bits only turning on. In the high band gear's
+   truncation error sets the step (1.8 ps on average against the 2.5 ps
+   limit). One chain run with the trapezoidal rule took 23% fewer points,
+   but every frequency came out 0.16% higher (12 MHz at 7.9 GHz), which is
+   the method's error and not noise, so gear stays. The frequency in a
+   chain's 4 ns start still falls by about 1.5 MHz over its last 1.2 ns, so
+   a shorter start would move the figures too.
+
+   The divider bench's halver range (3 s) and fb halver isolation run
+   (101 s at typ, 1 ps steps over 30 ns) gave figures that no row or
+   datasheet line uses, so they now run only as a design run of
+   ``benches/halver.tcl``, and the divider bench no longer lists the phase
+   detector. Its ten count cases (274 s at typ) stay as they were. Each
+   case's 8 ns warm-up and four fb periods are what the count is judged on,
+   the high-band cases set ``chain_fmax_mhz``, and the wrong-mode counts
+   feed the datasheet's mode check and the open list.
+
+   A start-up sample spends 93% of its time in its two transients. A batch
+   run of the same high-band deck to the same end took 33.6 s against the
+   33.5 s of the paused run, so the pauses cost nothing, and device load is
+   87% of it with nearly every step on the 2.5 ps limit. At typ the tank
+   reaches 50 mV only 35 to 40 ns after the supply ramp starts, and the
+   record of 160 cycles and the settling test set the rest of the run, so the
+   only cuts lie outside ngspice. The low band's line scan spent 2.8 s of Tcl
+   recomputing the window for every line (sample 1 at typ, its analysis run
+   again), and now takes 1.1 s with the same sums. The AC run had an ``op``
+   before its ``ac``, which computes the same operating point again, so the
+   ``op`` goes.

@@ -77,7 +77,7 @@ You need the tools installed on the design machine (xschem, ngspice 45 with the 
 | `make layout-plots` | Remakes the datasheet's pictures of both layouts. |
 | `.ci/run` | What CI runs: `make test`, then it prints `signoff/pending` and its run time. |
 
-While designing, run one bench at one corner, for example `signoff sim signoff/pll.toml oscillator --corner typ`, or `tclsh benches/oscillator.tcl --corner slow_cold` for the crossings of the specification's ranges, which signoff does not run.
+While designing, run one bench at one corner, for example `signoff sim signoff/pll.toml oscillator --corner typ`, or `tclsh benches/oscillator.tcl --corner slow_cold` for the crossings of the specification's ranges, which signoff does not run. The clock halver's range and the fb halver's isolation run only as such a design run, `tclsh benches/halver.tcl --corner typ`, because no row uses them.
 
 ## Sign-off
 
