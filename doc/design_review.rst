@@ -210,8 +210,8 @@ is from the schematic.
        even-odd pattern on the detector's fb edge.
      - minor
      - A kit buffer inside clock_halver drives its TSPC stage.
-     - Isolation run, then in the divider bench and now in the halver
-       bench, a design run: 0.000 ps between the halver's states.
+     - Isolation run of the divider bench, since moved to the halver
+       bench as a design run: 0.000 ps between the halver's states.
        Loop bench, even-odd difference of the last ten cycles: −0.13,
        −0.46 and −0.12 ps at typ, slow and fast (CI run of commit f678e8d,
        extracted PFD and pump). The spur bench prints the 125 MHz spur:
