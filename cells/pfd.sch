@@ -27,20 +27,12 @@ C {lab_pin.sym} -90 320 0 0 {name=l8 lab=rst_b}
 C {lab_pin.sym} 90 280 0 1 {name=l9 lab=qdn}
 C {lab_pin.sym} 90 300 0 1 {name=l10 lab=qdn_b}
 T {D tied high, clocked by fb} -40 340 0 0 0.15 0.15 {}
-T {reset with delay} 400 -120 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 500 150 0 0 {name=xrst VDD=vdd VSS=vss prefix=sg13g2_ }
+T {reset} 400 -120 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} 500 150 0 0 {name=xrst VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 440 130 0 0 {name=l11 lab=qup}
 C {lab_pin.sym} 440 170 0 0 {name=l12 lab=qdn}
-C {lab_pin.sym} 560 150 0 1 {name=l13 lab=rst_n}
-T {both high starts the reset} 460 190 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 750 150 0 0 {name=xdly1 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 710 150 0 0 {name=l14 lab=rst_n}
-C {lab_pin.sym} 790 150 0 1 {name=l15 lab=rst_d}
-T {delay stage} 710 190 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 950 150 0 0 {name=xdly2 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 910 150 0 0 {name=l16 lab=rst_d}
-C {lab_pin.sym} 990 150 0 1 {name=l17 lab=rst_b}
-T {delay stage, keeps the reset low until both flops have cleared} 910 190 0 0 0.15 0.15 {}
+C {lab_pin.sym} 560 150 0 1 {name=l13 lab=rst_b}
+T {both high starts the reset. It drives both RESET_B pins with no delay stage, since the flops' own reset path outlasts the switches' turn-on more than tenfold. x2 for a sharp RESET_B edge, which the flops' weak reset PMOS needs; 45 ps shorter pulse than x1 at slow} 460 190 0 0 0.15 0.15 {}
 T {switch drivers} 400 380 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 500 500 0 0 {name=xupd VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 460 500 0 0 {name=l18 lab=qup}

@@ -3,23 +3,26 @@
 # Three rows of kit cells. The up flop and its drivers sit in the top row and
 # the dn flop and its drivers in the bottom row, drawn by one procedure and
 # both unflipped, so every wire of one side is the same shape on the other.
-# The reset chain sits in the middle row, under the two Q outputs, and its
+# The reset nand sits in the middle row, under the two Q outputs, and its
 # rst_b trunk meets the two RESET_B pins from a point halfway between them.
 # ref and fb enter on Metal3 at the left edge. up, up_b, dn and dn_b leave on
 # Metal3 at the right edge, which faces the pump.
 # Signals run on Metal2 up and down and Metal3 across. Metal1 outside the
 # cells is only rail and the two D ties.
 
-# Driver, keeper and reset chain cells
+# Driver, keeper and reset cells. The chain of delay inverters after the
+# nand is empty, since the nand drives RESET_B itself.
 set inverter_cell sg13g2_inv_4
 set buffer_cell sg13g2_buf_4
 set keeper_cell sg13g2_inv_8
-set chain_cells {xdly1 sg13g2_inv_1 xdly2 sg13g2_inv_2}
+set reset_cell sg13g2_nand2_2
+set chain_cells {}
 
 # Kit cell widths, from the kit's LEF
 array set cell_width {
     sg13g2_dfrbp_1 13.92
     sg13g2_nand2_1 1.92
+    sg13g2_nand2_2 2.88
     sg13g2_inv_1 1.44
     sg13g2_inv_2 1.92
     sg13g2_inv_4 2.88
@@ -41,6 +44,7 @@ array set input_x {
 # Via x on the output pin, away from the pin height
 array set output_x {
     sg13g2_nand2_1 0.96
+    sg13g2_nand2_2 1.44
     sg13g2_inv_1 0.97
     sg13g2_inv_2 0.925
     sg13g2_inv_4 0.905
@@ -49,6 +53,7 @@ array set output_x {
 # Via x on the output pin at the pin height, where the wider cells widen
 array set output_pin_x {
     sg13g2_nand2_1 0.96
+    sg13g2_nand2_2 1.44
     sg13g2_inv_1 0.97
     sg13g2_inv_2 1.3
     sg13g2_inv_4 2.39
@@ -68,9 +73,11 @@ set track(qb) 1.275
 set track(q) 2.095
 set track(out_b) 3.185
 
-# Nand input pin centres
-set nand_a_x 1.435
-set nand_b_x 0.475
+# Nand input vias, x and height in the cell. The nand2_2's A pin lies
+# above the other pins' height.
+array set nand_a_x {sg13g2_nand2_1 1.435 sg13g2_nand2_2 1.92}
+array set nand_a_y {sg13g2_nand2_1 1.685 sg13g2_nand2_2 1.855}
+array set nand_b_x {sg13g2_nand2_1 0.475 sg13g2_nand2_2 0.96}
 
 # Flop pin centres
 set clock_x 6.72
@@ -262,9 +269,9 @@ if {[catch {
     # reaches both nand drops over the span that the Q_N track has anyway.
     # The nand stays on the 0.48 um site grid, because its rail contacts
     # merge with the dn row's and must line up with them.
-    set nand_x [expr {floor(($qb_x - $nand_b_x) / $site) * $site}]
-    set nand_a [expr {$nand_x + $nand_a_x}]
-    set nand_b [expr {$nand_x + $nand_b_x}]
+    set nand_x [expr {floor(($qb_x - $nand_b_x($reset_cell)) / $site) * $site}]
+    set nand_a [expr {$nand_x + $nand_a_x($reset_cell)}]
+    set nand_b [expr {$nand_x + $nand_b_x($reset_cell)}]
     set q_start [expr {min($nand_a, $nand_b, $qb_x)}]
 
     # Place both flop rows
@@ -275,7 +282,7 @@ if {[catch {
     # rails. The kit's fill cells are left out, because their poly extracts
     # as floating nets, which give ngspice a singular matrix at the
     # operating point.
-    set chain [list xrst sg13g2_nand2_1 $nand_x]
+    set chain [list xrst $reset_cell $nand_x]
     set x $nand_x
     foreach {name cell} $chain_cells {
         set x [expr {$x - $cell_width($cell)}]
@@ -287,13 +294,14 @@ if {[catch {
 
     # Drop qup and qdn to the nand. Both drops are one row long.
     set input [expr {$middle - $pin_y}]
-    drop $nand_a [expr {$up_y + $track(q)}] $input
+    drop $nand_a [expr {$up_y + $track(q)}] [expr {$middle - $nand_a_y($reset_cell)}]
     drop $nand_b $track(q) $input
 
     # Chain the reset stages, alternating Metal3 at the pin height and
     # Metal2 below it, with Metal2 into the last stage. The nand's drops
     # block Metal2 beside it, so the chain must have an even number of
-    # inverters, which the reset polarity needs anyway.
+    # inverters, which the reset polarity needs anyway. With none, rst_b
+    # leaves the nand's own output.
     set low [expr {$middle - 2.56}]
     set links [expr {[llength $chain] / 3 - 1}]
     for {set stage 0} {$stage < $links} {incr stage} {
