@@ -73,10 +73,11 @@ set track(qb) 1.275
 set track(q) 2.095
 set track(out_b) 3.185
 
-# Nand input vias, x and height in the cell. The nand2_2's A pin lies
-# above the other pins' height.
+# Nand input vias, x and height in the cell. The nand2_2's A via sits in
+# the middle of the pin's upright part, since at the other pins' height it
+# would lie in the pin's corner with too little Metal1 endcap (V1.c1).
 array set nand_a_x {sg13g2_nand2_1 1.435 sg13g2_nand2_2 1.92}
-array set nand_a_y {sg13g2_nand2_1 1.685 sg13g2_nand2_2 1.855}
+array set nand_a_y {sg13g2_nand2_1 1.685 sg13g2_nand2_2 2.025}
 array set nand_b_x {sg13g2_nand2_1 0.475 sg13g2_nand2_2 0.96}
 
 # Flop pin centres
