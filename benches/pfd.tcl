@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] lib sim.tcl]
 source [file join [file dirname [info script]] pump_fixture.tcl]
 sim::setup $argv
 
-set offsets {0 20 -20 100 -100 1000}
+set offsets {0 1 -1 5 -5 20 -20 100 -100 1000}
 
 # Build one transient deck for a phase offset in ps (positive: ref leads)
 proc pfd_deck {offset} {
@@ -45,6 +45,10 @@ meas tran ref_cross when v(ref)=v(half) rise=1 from=8.5n
 meas tran fb_cross when v(fb)=v(half) rise=1 from=8.5n
 meas tran pfd_supply avg i(vddpfd) from=9n to=13n
 meas tran supply_voltage avg v(vdd) from=9n to=13n
+let iprobe = v(vctrl) - v(vfilter)
+meas tran charge integ iprobe from=8.5n to=12.5n
+meas tran qup_idle max v(xpfd.qup) from=11n to=12.9n
+meas tran qdn_idle max v(xpfd.qdn) from=11n to=12.9n
 @TURNON@.endc
 .end
 }]
@@ -55,7 +59,7 @@ set edges [dict create]
 foreach offset $offsets {
     set values [sim::values [sim::run pfd_$offset [pfd_deck $offset]]]
     set keys {up_rise up_fall dn_rise dn_fall upb_fall dnb_fall upb_rise dnb_rise
-        rst_fall rst_rise ref_cross fb_cross pfd_supply supply_voltage}
+        rst_fall rst_rise ref_cross fb_cross pfd_supply supply_voltage charge qup_idle qdn_idle}
     if {$offset == 1000} {
         lappend keys icp_late icp_reach
     }
@@ -112,6 +116,26 @@ foreach offset {20 -20 100 -100} {
 }
 
 sim::figure dead_zone_ps $dead_zone %.0f
+
+# Net charge of the third cycle against the aligned case. Each small error
+# must move it by the error's sign, so the loop sees errors of 1 and 5 ps
+# about its offset.
+set wrong_sign 0
+foreach offset {1 -1 5 -5 20 -20} {
+    set change [expr {([edge $offset charge] - [edge 0 charge]) * 1e15}]
+    sim::figure [string map {- m} "charge_change_${offset}_fc"] $change %.4f
+    if {$change * $offset <= 0} {
+        incr wrong_sign
+    }
+}
+sim::figure charge_wrong_sign $wrong_sign %d
+
+# Both flop outputs low between edges, so neither flop was left half reset
+set idle 0.0
+foreach offset {0 1 -1 5 -5 20 -20 100 -100} {
+    set idle [expr {max($idle, [edge $offset qup_idle], [edge $offset qdn_idle])}]
+}
+sim::figure q_idle_max_mv [expr {$idle * 1e3}] %.1f
 
 # Pump switch turn-on from up_b to 90% of the pump current
 set icp [expr {[edge 1000 icp_late] * 1e6}]
