@@ -13,20 +13,20 @@ C {opin.sym} -600 200 0 0 {name=p6 lab=dn_b}
 C {iopin.sym} -600 240 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -600 280 0 0 {name=p8 lab=vss}
 T {phase detector flops} -100 -120 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_2.sym} 0 0 0 0 {name=xup VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 0 0 0 {name=xup VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -90 -20 0 0 {name=l1 lab=ref}
 C {lab_pin.sym} -90 0 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} -90 20 0 0 {name=l3 lab=rst_b}
 C {lab_pin.sym} 90 -20 0 1 {name=l4 lab=qup}
 C {lab_pin.sym} 90 0 0 1 {name=l5 lab=qup_b}
-T {D tied high, clocked by ref. x2 outputs, because Q's rise starts the reset and its fall ends the pulse, into the x4 drivers and the Q tracks} -40 40 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_2.sym} 0 300 0 0 {name=xdn VDD=vdd VSS=vss prefix=sg13g2_ }
+T {D tied high, clocked by ref} -40 40 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 300 0 0 {name=xdn VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -90 280 0 0 {name=l6 lab=fb}
 C {lab_pin.sym} -90 300 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} -90 320 0 0 {name=l8 lab=rst_b}
 C {lab_pin.sym} 90 280 0 1 {name=l9 lab=qdn}
 C {lab_pin.sym} 90 300 0 1 {name=l10 lab=qdn_b}
-T {D tied high, clocked by fb, as xup} -40 340 0 0 0.15 0.15 {}
+T {D tied high, clocked by fb} -40 340 0 0 0.15 0.15 {}
 T {reset} 400 -120 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_nand2_2.sym} 500 150 0 0 {name=xrst VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 440 130 0 0 {name=l11 lab=qup}

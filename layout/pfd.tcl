@@ -16,13 +16,11 @@ set inverter_cell sg13g2_inv_4
 set buffer_cell sg13g2_buf_4
 set keeper_cell sg13g2_inv_8
 set reset_cell sg13g2_nand2_2
-set flop_cell sg13g2_dfrbp_2
 set chain_cells {}
 
 # Kit cell widths, from the kit's LEF
 array set cell_width {
     sg13g2_dfrbp_1 13.92
-    sg13g2_dfrbp_2 14.4
     sg13g2_nand2_1 1.92
     sg13g2_nand2_2 2.88
     sg13g2_inv_1 1.44
@@ -82,17 +80,11 @@ array set nand_a_x {sg13g2_nand2_1 1.435 sg13g2_nand2_2 1.92}
 array set nand_a_y {sg13g2_nand2_1 1.685 sg13g2_nand2_2 2.025}
 array set nand_b_x {sg13g2_nand2_1 0.475 sg13g2_nand2_2 0.96}
 
-# Flop pin centres. The dfrbp_2's Q pin is too narrow at the Q track's
-# height, so its via sits higher on the pin and drops to the track.
+# Flop pin centres
 set clock_x 6.72
 set reset_x 2.45
-array set q_pin_x {sg13g2_dfrbp_1 13.455 sg13g2_dfrbp_2 13.215}
-array set q_pin_y {sg13g2_dfrbp_1 2.095 sg13g2_dfrbp_2 2.5}
-set q_x $q_pin_x($flop_cell)
+set q_x 13.455
 set qb_x 11.53
-
-# Right edge of the D tie, inside the VDD stub of each flop
-array set tie_right {sg13g2_dfrbp_1 0.475 sg13g2_dfrbp_2 0.47}
 
 proc um {value} {
     return [format "%.3fum" $value]
@@ -204,9 +196,9 @@ proc pin {name layer x1 y1 x2 y2 index direction} {
 # flop output coupled about 3 fF to the node that its inverter drives, in
 # Magic's extraction.
 proc flop_row {side y q_start} {
-    global inverter_cell buffer_cell keeper_cell flop_cell track pin_y
+    global inverter_cell buffer_cell keeper_cell track pin_y
     set x [place_row 0 $y 0 [list \
-        x$side $flop_cell \
+        x$side sg13g2_dfrbp_1 \
         x${side}k1 $keeper_cell \
         x${side}k2 $keeper_cell \
         x${side}db $inverter_cell \
@@ -225,7 +217,7 @@ proc flop_row {side y q_start} {
     }
 
     # Tie D to the VDD stub above it
-    rect metal1 0.255 [expr {$y + 1.8}] $::tie_right($flop_cell) [expr {$y + 2.3}]
+    rect metal1 0.255 [expr {$y + 1.8}] 0.475 [expr {$y + 2.3}]
 
     # Route the clock from the left edge
     set clock [expr {$y + $::clock_y}]
@@ -235,12 +227,7 @@ proc flop_row {side y q_start} {
     # Route Q and Q_N over the same span to their drivers
     set q_end [expr {max($in(d), $in(bdb), $in(db), $in(bd))}]
     set q [expr {$y + $track(q)}]
-    set q_pin [expr {$y + $::q_pin_y($flop_cell)}]
-    if {$q_pin == $q} {
-        stack $::q_x $q
-    } else {
-        drop $::q_x $q $q_pin
-    }
+    stack $::q_x $q
     hwire metal3 $q $q_start $q_end
     drop $in(d) $q $pin
     drop $in(bdb) $q $pin
@@ -358,7 +345,7 @@ if {[catch {
     # towards the nand and the VDD strap away from it. Narrow keepers leave
     # room for the strap only at its least spacing from the Q via.
     set top [expr {3 * $row_height}]
-    set keeper_via [expr {$cell_width($flop_cell) + min($input_x($keeper_cell), $output_pin_x($keeper_cell))}]
+    set keeper_via [expr {$cell_width(sg13g2_dfrbp_1) + min($input_x($keeper_cell), $output_pin_x($keeper_cell))}]
     set strap [expr {max($q_x + 0.47, round(($q_x + $keeper_via) * 100) / 200.0)}]
     strap [list 0.72 0 0.72 $middle]
     strap [list 1.44 $row_height 1.44 $top]
