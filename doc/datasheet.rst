@@ -314,7 +314,7 @@ The static phase offset is the error at the detector inputs at which the
 net charge of a cycle into the loop filter is zero, so it is where a locked
 loop settles. On the drawn PFD and pump at vctrl 0.6 V it is within the
 specification's ±5 ps at both bands' codes and every corner (offset bench,
-extracted, CI run of commit 0b1cf4c):
+extracted, signoff run of ``signoff/pfd_pump.toml`` at commit 4c551f5):
 
 .. list-table::
    :header-rows: 1
@@ -324,19 +324,21 @@ extracted, CI run of commit 0b1cf4c):
      - slow
      - fast
    * - Code 1 (high band), vctrl 0.3 / 0.6 / 0.9 V
-     - +6.79 / +0.38 / +7.87
-     - +0.36 / +1.89 / +17.98
-     - +9.60 / +2.30 / +3.67
+     - +8.99 / +0.33 / +6.65
+     - +1.57 / +1.22 / +16.30
+     - +10.12 / +0.94 / +1.38
    * - Code 0 (low band), vctrl 0.3 / 0.6 / 0.9 V
-     - +4.13 / +1.37 / +17.64
-     - −2.21 / +3.58 / +38.28
-     - +7.04 / +3.09 / +9.80
+     - +6.60 / +1.14 / +16.23
+     - −0.73 / +2.68 / +35.90
+     - +7.67 / +1.45 / +6.70
 
 Away from 0.6 V the offset grows, most at 0.9 V and slow, where the dummy
 node sits about 16 mV below vctrl. The up/down mismatch times the reset
-pulse at 0.6 V is 0.33 to 0.55 ps over both codes and the corners. The
-overlap of the two output switches in lock is 452, 646 and 320 ps at typ,
-slow and fast, so the 600 ps budget at slow is missed.
+pulse at 0.6 V is 0.31 to 0.52 ps over both codes and the corners. The
+overlap of the two output switches in lock is 427, 611 and 303 ps at typ,
+slow and fast, so the 600 ps budget at slow is missed by 11 ps. The
+nand2_2 that drives both RESET_B pins has no delay after it, and most of
+the pulse is the kit flip-flop's own reset path.
 
 The pump bench runs one PFD, pump and filter from the pump's own
 equilibrium at both codes and vctrl 0.3, 0.6 and 0.9 V. On the drawn blocks
@@ -382,8 +384,8 @@ wrong way. The dummy node does not settle within one reference cycle.
 The lock_window cell beside the phase detector sets phase_flag on any
 reference cycle whose up and dn pulses differ by more than its window, 119 to
 361 ps over the corners and both directions, and an error of 30 ps never
-sets it (lock_window bench, schematic, with the x2 drivers of the redesigned
-detector; it has not run again with the x4 drivers).
+sets it (lock_window bench, design runs on the schematic at commit 84908c0,
+in 25 ps steps).
 The flag stays set until the control logic asserts lock_clear, synchronously
 to its 125 MHz clock, and the logic reads it through a two-flop synchroniser.
 
@@ -408,7 +410,7 @@ kit's KLayout deck, LVS in netgen and extraction.
    * - pfd
      - 37.44 × 11.95
      - 447.4
-     - 96.0
+     - 94.7
      - kit cells, flattened
    * - charge_pump
      - 129.76 × 84.73
@@ -418,7 +420,7 @@ kit's KLayout deck, LVS in netgen and extraction.
 
 The PFD is three rows of kit cells: the up flip-flop and its drivers on top,
 the dn flip-flop and its drivers at the bottom, drawn alike so that the ref
-and fb paths match, and the reset chain between them. Q and Q_N of each
+and fb paths match, and the reset nand between them. Q and Q_N of each
 flip-flop run over the same span to their two drivers, and up, up_b, dn and
 dn_b leave on the side that faces the pump on matched tracks.
 
@@ -593,10 +595,10 @@ testbench with five mismatch samples at each corner.
      - 2.35 / 4.24 / 0.60
      - divider
    * - Overlap of both output switches in lock, code 1 (ps)
-     - 452
-     - 646
-     - 320
-     - offset, extracted
+     - 427
+     - 611
+     - 303
+     - offset, extracted, commit 4c551f5
    * - Pump current at code 0, up / dn at vctrl 0.6 V (µA)
      - 90.8 / 90.7
      - 75.3 / 75.2
@@ -608,10 +610,10 @@ testbench with five mismatch samples at each corner.
      - 154.6 / 154.5
      - pump, extracted
    * - Up/down mismatch at vctrl 0.6 V times the overlap, code 0 / 1 (ps)
-     - 0.33 / 0.33
-     - 0.55 / 0.47
-     - 0.33 / 0.33
-     - offset, extracted
+     - 0.31 / 0.31
+     - 0.52 / 0.45
+     - 0.31 / 0.31
+     - offset, extracted, commit 4c551f5
    * - Output high / low level at 4.0 GHz into 100 fF (% of VDD)
      - 77.3 / 21.4
      - 72.9 / 26.0
@@ -633,10 +635,10 @@ testbench with five mismatch samples at each corner.
      - 5.52
      - out_buffer
    * - Phase window, up leading / dn leading (ps)
-     - 272 / 183
+     - 247 / 183
      - 361 / 269
      - 186 / 119
-     - lock_window, schematic, x2 drivers
+     - lock_window, schematic
 
 Loop
 ----

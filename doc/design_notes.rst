@@ -482,9 +482,71 @@ Offset of the drawn blocks
    apart on Metal5 at 10.1 to 11.1 fF with about 2 fF within a pair. Then
    the offset was +0.19, +1.77 and +2.06 ps at code 1 and +1.24, +3.53 and
    +2.76 ps at code 0 (signoff sim runs of the offset bench on the drawn
-   blocks, with an inv_2 and inv_4 reset delay that was not kept). The
-   offset at 0.9 V is larger, up to +39 ps at code 0 and slow, where the
+   blocks, with an inv_2 and inv_4 reset delay that was not kept). With
+   the nand2_2 reset it is +0.33, +1.22 and +0.94 ps at code 1 and +1.14,
+   +2.68 and +1.45 ps at code 0 (signoff run of commit 4c551f5). The
+   offset at 0.9 V is larger, up to +36 ps at code 0 and slow, where the
    dummy node sits about 16 mV below vctrl (pump bench).
+
+Reset pulse at slow
+   With the x4 drivers the overlap of both output switches in lock was 452,
+   646 and 320 ps at typ, slow and fast on the drawn blocks (offset bench,
+   CI signoff run of commit 0b1cf4c), against at most 600 ps at slow. The
+   reset was a nand2_1 with an inv_1 and inv_2 delay into both RESET_B
+   pins. In the aligned case of the pfd bench at slow (schematic, nand2_1
+   alone, that case's deck with the flops' inner nodes measured) the later
+   flop's Q rose 304 ps after its clock, RESET_B fell
+   136 ps later and Q fell 421 ps after that. Most of the pulse is the kit
+   flip-flop's own reset path. RESET_B turns on a 0.42 µm PMOS that pulls
+   the master latch's node up against the NMOS path that RESET_B is turning
+   off, so the flop resets more slowly on a slow RESET_B edge. The extracted
+   rst_b carries 9.2 fF, much of it inside the kit cells, and 9 fF on rst_b
+   lengthened the schematic's pulse by 59 ps.
+
+   The nand2_2 now drives both RESET_B pins with no delay inverters. The
+   attempts below give the pulse of the later input in the aligned case of
+   the pfd bench at slow on the schematic. The first, second and fourth
+   rows are runs of the bench. The others ran that case's deck with the
+   reset gate or the flops swapped and the named capacitors added.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Reset path
+        - Pulse (ps)
+      * - nand2_1, inv_1 and inv_2 (before)
+        - 573
+      * - nand2_1 alone
+        - 546
+      * - or2_1 / or2_2 from both Q_N
+        - 548 / 564
+      * - nand2_2 alone (kept)
+        - 501
+      * - nand2_2, 9 fF on rst_b
+        - 560
+      * - two nand2_2, 11 fF on rst_b and 1 fF more on each Q
+        - 553
+      * - nor2_1 from both Q_N and an inv_4, 9 fF on rst_b
+        - 613
+      * - nand2_2, 9 fF on rst_b, 7 fF on each Q and 5.7 fF on each Q_N,
+          dfrbp_1 / dfrbp_2
+        - 605 / 561
+
+   On the drawn blocks the kept nand2_2 gives 427.1, 610.5 and 302.7 ps at
+   typ, slow and fast (offset bench, signoff run of commit 4c551f5), so the
+   slow corner misses by 10.5 ps, and the lower bound, twice the switches'
+   17.7 ps turn-on at fast, holds. An inv_2 and inv_4 delay had given
+   654 ps at slow. dfrbp_2 flops with the nand2_2 met the budget, at
+   401.7, 569.1 and 287.6 ps, but their stronger outputs upset the balance
+   of Q and Q_N that the drivers are built on. The offset at 0.6 V moved
+   to −4.97, −0.70 and −3.88 ps at code 1 and −4.41, +0.55 and −3.26 ps at
+   code 0 (offset bench on the drawn blocks of commit 36d358b, a signoff
+   run at typ and signoff sim runs at slow and fast). The offset at typ
+   sits 0.03 ps inside the limit, so the dfrbp_1 flops were kept. Both flops
+   reset fully at every corner. Their outputs stay within 0.3 mV of ground
+   between edges, and errors of ±1 and ±5 ps move the net charge of a cycle
+   by ±0.074 and ±0.372 fC at slow, ±0.094 and ±0.470 fC at typ and ±0.119
+   and ±0.588 fC at fast, in proportion to the error (pfd bench, schematic).
 
 Dummy-node buffer and replica
    The class-AB dummy buffer has 10 µA tails and a four-times output stage.
@@ -533,11 +595,15 @@ Offset bench
 Phase window
    The lock_window cell samples each side's switch gate with the other
    side's gate delayed by the window, in a kit flip-flop that holds its set
-   state until lock_clear. It reads up_b and dn_b. With the inv_2 and buf_2
-   drivers of the redesign the window is 183 to 272 ps at typ, 269 to 361 ps
-   at slow and 119 to 186 ps at fast over both directions, and an error of
-   30 ps never sets the flag (lock_window bench). It has not run again with
-   the kept inv_4 and buf_4 drivers.
+   state until lock_clear. It reads up_b and dn_b. With the inv_4 and buf_4
+   drivers and the nand2_2 reset the window is 183 to 247 ps at typ, 269 to
+   361 ps at slow and 119 to 186 ps at fast over both directions, and an
+   error of 30 ps never sets the flag (lock_window bench, design runs on the
+   schematic at commit 84908c0). The bench ramps the error in 25 ps steps,
+   so each figure is the middle of a 25 ps step. The flag stayed clear at
+   106 ps at fast and set at 374 ps at slow, so the window lies within 100
+   to 400 ps at every corner. The inv_2 and buf_2 drivers of the redesign
+   gave the same figures at slow and fast and 272 ps up at typ.
 
 Closing the loop block by block
 -------------------------------

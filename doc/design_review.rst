@@ -94,8 +94,8 @@ this repository yet, and where.
      - minor
      - Reset pulse at least twice the pump switch turn-on at fast and at most
        600 ps at slow.
-     - Offset bench on the redrawn blocks, extracted: 320 ps at fast and
-       646 ps at slow (Q2). Row reference_spur uses the measured pulse and is
+     - Offset bench on the redrawn blocks, extracted (signoff run of
+       commit 4c551f5): 303 ps at fast and 611 ps at slow (Q2). Row reference_spur uses the measured pulse and is
        open (spur bench, one sample's own check).
    * - R9
      - A settling run at the carrier rate takes 10 to 47 minutes a corner.
@@ -340,8 +340,9 @@ gives the test or run that covers each case and its state here.
      - Pump bench, extracted (CI run of commit 0b1cf4c): sp, sn and vdum
        move by 34 to 36 mV, 69 to 78 mV and 1.1 to 1.3 mV a cycle, because
        both switches of a pair still pass mid-rail together; their recovery
-       is the vctrl excursion of D3. Reset pulse of 452, 646 and 320 ps at
-       typ, slow and fast (offset bench). Fix made; the switch-node
+       is the vctrl excursion of D3. Reset pulse of 427, 611 and 303 ps at
+       typ, slow and fast (offset bench, signoff run of commit 4c551f5).
+       Fix made; the switch-node
        recovery is open with D3.
    * - D3
      - The 20 µm output switches carried five times the charge of a 20 ps
@@ -446,11 +447,11 @@ gives the test or run that covers each case and its state here.
      - serious
      - The pulse is bounded where each side binds: at least twice the
        switches' turn-on at fast and at most 600 ps at slow.
-     - Offset bench, extracted (CI run of commit 0b1cf4c): the switches'
-       overlap is 452, 646 and 320 ps at typ, slow and fast, against a
-       turn-on of 18 to 38 ps with the x2 drivers (pfd bench, schematic),
-       so the lower bound holds, and 600 ps at slow is missed with the x4
-       drivers (reset_pulse in ``signoff/pending``). Open.
+     - Offset bench, extracted (signoff run of commit 4c551f5): with a
+       nand2_2 into both RESET_B pins and no delay the switches' overlap is
+       427, 611 and 303 ps at typ, slow and fast, against a turn-on of 18 to
+       38 ps (pfd bench, schematic), so the lower bound holds, and 600 ps at
+       slow is missed by 11 ps (reset_pulse in ``signoff/pending``). Open.
    * - Q3
      - A 0.5 mV feedthrough bound read at zero error fails a sound pump.
      - serious
