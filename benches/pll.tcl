@@ -5,8 +5,8 @@ source [file join [file dirname [info script]] lib sim.tcl]
 # Stand-ins for design runs only; signoff always runs every block on transistors
 set dir [sim::setup $argv {--stage loop --behavioural ""}]
 set stage [sim::option --stage]
-if {$stage ni {model loop spur settle}} {
-    sim::fail "--stage is model, loop, spur or settle, not $stage"
+if {$stage ni {model loop spur settle equilibrium}} {
+    sim::fail "--stage is model, loop, spur, settle or equilibrium, not $stage"
 }
 set behavioural [split [sim::option --behavioural] ,]
 if {[info exists ::env(SIGNOFF_HEADER)] && [llength $behavioural]} {
@@ -20,13 +20,15 @@ set preset 0.6
 set vctrl_min 0.3
 set vctrl_max 0.9
 set step_error 20e-12
-set settled 4e-9
 
-# The feedback period of the whole PLL is still 6e-4 short between its
-# edges near 5.6 and 9.6 ns at typ, while the tank's amplitude settles, so the
-# phase fit takes only the edges after 9 ns.
-set warmup 9e-9
+# The tank warms up for 20 ns before the window, and the phase fit takes
+# only the held run's edges after 12 ns, because the feedback period of the
+# whole PLL is still 6e-4 short near 5.6 to 9.6 ns at typ while the tank's
+# amplitude settles
+set settled 20e-9
+set warmup 12e-9
 set cycles 40
+set prestep_drift_limit 0.1
 
 # Bands as the logic sets them, with the reset value of each pump code
 # Each band takes 40 time steps an oscillator cycle. The trapezoidal rule
@@ -308,7 +310,7 @@ proc idle_detector {prefix} {
 # slower than the fine run's are taken to stay below the target, since a
 # step between codes is negative only at a carry and then by far less than
 # a code's spacing (oscillator bench).
-proc search_code {band} {
+proc search_code {band {bank_step 1}} {
     global preset
     set target [target_hz $band]
     set coarse {31 15 0}
@@ -377,7 +379,32 @@ proc search_code {band} {
         }
     }
     lassign $chosen code f_preset
-    return [list $code $f_preset]
+
+    if {!$bank_step} {
+        return [list $code $f_preset 0.0]
+    }
+
+    # Bank step: the larger spacing to the chosen code's neighbours at the
+    # preset, from the runs above; a neighbour that they left out gets a run
+    set missing {}
+    foreach neighbour [list [expr {$code - 1}] [expr {$code + 1}]] {
+        if {$neighbour >= 0 && $neighbour <= 31 && ![dict exists $measured $neighbour]} {
+            lappend missing $neighbour $preset $preset
+        }
+    }
+    if {[llength $missing]} {
+        foreach {neighbour from to} $missing frequency [point_frequencies [oscillator_deck ${band}_code_neighbour $band $missing]] {
+            puts [format "%s band code %2d at preset: %.2f MHz" $band $neighbour [expr {$frequency / 1e6}]]
+            dict set measured $neighbour $frequency
+        }
+    }
+    set bank_step 0.0
+    foreach neighbour [list [expr {$code - 1}] [expr {$code + 1}]] {
+        if {[dict exists $measured $neighbour]} {
+            set bank_step [expr {max($bank_step, abs([dict get $measured $neighbour] - $f_preset))}]
+        }
+    }
+    return [list $code $f_preset $bank_step]
 }
 
 # Lock point, gain and vctrl load on the chosen code
@@ -461,6 +488,20 @@ proc block_values {locks} {
     append deck "xpump up up_b dn dn_b vctrl icp2 icp1 icp0 loop_open iref_cp vdd 0 charge_pump\n"
     append deck "vfilter filter 0 dc 0.6 ac 1\nxfilter filter 0 loop_filter\n"
 
+    # The same filter with the detector fixture's vctrl loads, for the
+    # charge that the fixture puts on vctrl
+    set loads 0
+    foreach line [split [sim::read [file join $sim::root spice pump_fixture.spice]] \n] {
+        if {[regexp {^(cwire_vctrl|xvco_load)\s} $line]} {
+            append deck "[regsub {^(\S+)} [regsub -all {\mvss\M} [regsub -all {\mvctrl\M} $line filter_fixture] 0] {\1_fixture}]\n"
+            incr loads
+        }
+    }
+    if {$loads != 2} {
+        sim::fail "the fixture's vctrl wire and oscillator load were not found in spice/pump_fixture.spice"
+    }
+    append deck "vfilter_fixture filter_fixture 0 dc 0.6 ac 1\nxfilter_fixture filter_fixture 0 loop_filter\n"
+
     # Hold vctrl at each lock point with up, then dn, asserted
     set control {"op" "let vsupply = v(vdd)" "set supply = \$&vsupply"}
     set prints {}
@@ -486,8 +527,10 @@ proc block_values {locks} {
             "let filter_r = real(1 - z_node) / real(-z_current)" \
             "let filter_c2 = (imag(-z_current) + imag(z_node) / filter_r) / omega" \
             "let filter_c1 = imag((1 - z_node) / z_node) / (filter_r * omega)" \
-            "set r_$band = \$&filter_r" "set c1_$band = \$&filter_c1" "set c2_$band = \$&filter_c2"
-        foreach name [list icp_up_$band icp_dn_$band r_$band c1_$band c2_$band] {
+            "set r_$band = \$&filter_r" "set c1_$band = \$&filter_c1" "set c2_$band = \$&filter_c2" \
+            "let fixture_c2 = (imag(-vfilter_fixture#branch) + imag(v(xfilter_fixture.vzero)) / filter_r) / omega" \
+            "set c2_fixture = \$&fixture_c2"
+        foreach name [list icp_up_$band icp_dn_$band r_$band c1_$band c2_$band c2_fixture] {
             lappend prints "echo $name = \$$name"
         }
     }
@@ -556,51 +599,6 @@ proc detector_deck_start {title edges clear} {
     return $deck
 }
 
-# Internal nodes of the charge pump cell, from its netlist
-# The pump's dummy node and its replica bias take about 25 reference cycles
-# to settle from the operating point, far longer than the loop run allows,
-# so the whole PLL starts from the pump state that the detector run settles
-# to, read at the end of a cycle when both switches are idle.
-proc pump_nodes {} {
-    set text [string tolower [sim::read $sim::netlist]]
-    if {![regexp -indices {(?n)^\.subckt\s+charge_pump\s} $text found]} {
-        sim::fail "the netlist has no charge_pump subcircuit"
-    }
-    set start [lindex $found 0]
-    set end [string first "\n.ends" $text $start]
-    set lines [split [string range $text $start $end] \n]
-    set ports [lrange [regexp -all -inline {\S+} [lindex $lines 0]] 2 end]
-    set body [join [lrange $lines 1 end] \n]
-    set nodes {}
-    foreach line [split $body \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {![llength $fields] || [string index [lindex $fields 0] 0] in {* . +}} {
-            continue
-        }
-        switch -- [string index [lindex $fields 0] 0] {
-            x {
-                set end [lsearch -glob $fields *=*]
-                if {$end < 0} {
-                    set end [llength $fields]
-                }
-                set connected [lrange $fields 1 [expr {$end - 2}]]
-            }
-            c - r {
-                set connected [lrange $fields 1 2]
-            }
-            default {
-                continue
-            }
-        }
-        foreach node $connected {
-            if {$node ni $ports && $node ni $nodes && $node ne "0"} {
-                lappend nodes $node
-            }
-        }
-    }
-    return $nodes
-}
-
 # Lead of the feedback source over the reference source that brings both
 # edges to the phase detector's inputs together at the corner
 # The feedback passes a kit inverter that the reference does not, and its
@@ -627,85 +625,6 @@ proc path_lead {band vctrl} {
     set stop [expr {[lindex $edges end] + $reference_period - 1e-9}]
     append deck [detector_deck_end $stop $measures]
     return [sim::feedback_lead [sim::values [sim::run lead $deck]] $reference_period]
-}
-
-# Settled static offset of the phase detector and pump at each band's lock point
-# The feedback runs at two fixed errors either side of the expected offset,
-# which lies between -16 and +7 ps over the corners, at the detector's inputs.
-# The pump's dummy node takes about 25 cycles to settle from the operating
-# point at slow, so the charge is read over the last two of 28 cycles, and
-# the mean of two cycles cancels the halvers' even-odd pattern. The same
-# pair four cycles earlier gives the drift that is left.
-set detector_errors {-30e-12 10e-12}
-set detector_cycles 28
-proc detector_values {locks} {
-    global detector_errors detector_cycles feedback_lead reference_period vdd
-    set edges {}
-    for {set cycle 0} {$cycle < $detector_cycles} {incr cycle} {
-        lappend edges [expr {1e-9 + $cycle * $reference_period}]
-    }
-    set deck [detector_deck_start "phase detector and pump, settled static offset" $edges 0]
-    set half [expr {$vdd / 2}]
-    set measures {}
-    set last [lindex $edges end]
-    set stop [expr {$last + $reference_period - 1e-9}]
-    foreach band [dict keys $locks] {
-        foreach error $detector_errors {
-            set tag ${band}_[expr {round($error * 1e12)}]
-            set tag [string map {- m} $tag]
-            set fb_edges {}
-            foreach edge $edges {
-                lappend fb_edges [expr {$edge + $error - $feedback_lead}]
-            }
-            append deck "[detector_copy $tag $band [dict get $locks $band] $fb_edges]\n"
-
-            # Charge and errors over the last two cycles and the two cycles before the last four
-            foreach {pair first} [list last [expr {$detector_cycles - 2}] early [expr {$detector_cycles - 6}]] {
-                set from [expr {[lindex $edges $first] - 1e-9}]
-                set to [expr {$from + 2 * $reference_period}]
-                lappend measures "meas tran charge_${pair}_$tag integ i(vhold_$tag) from=[format %.5gn [expr {$from * 1e9}]] to=[format %.5gn [expr {$to * 1e9}]]"
-                foreach node {ref fb} {
-                    foreach count {1 2} {
-                        lappend measures "meas tran ${node}${count}_${pair}_$tag when v(${node}_${tag}_pfd)=$half rise=$count from=[format %.5gn [expr {$from * 1e9}]]"
-                    }
-                }
-            }
-            foreach node [pump_nodes] {
-                lappend measures "meas tran state_${tag}_$node find v(xpump_$tag.$node) at=[format %.5gn [expr {($stop - 0.1e-9) * 1e9}]]"
-            }
-            if {$error == [lindex $detector_errors 0]} {
-                set from [format %.5gn [expr {([lindex $edges end-1] - 0.5e-9) * 1e9}]]
-                foreach signal {up dn} {
-                    foreach count {1 2} {
-                        lappend measures "meas tran ${signal}_rise${count}_$band when v(${signal}_$tag)=$half rise=$count from=$from"
-                        lappend measures "meas tran ${signal}_fall${count}_$band when v(${signal}_$tag)=$half fall=$count from=$from"
-                    }
-                }
-            }
-        }
-    }
-    append deck [detector_deck_end $stop $measures]
-    return [sim::values [sim::run detector $deck]]
-}
-
-# Zero of the net charge against the phase error over one pair of cycles
-proc detector_zero {detector band pair} {
-    global detector_errors
-    set points {}
-    foreach error $detector_errors {
-        set tag [string map {- m} ${band}_[expr {round($error * 1e12)}]]
-        set measured 0.0
-        foreach count {1 2} {
-            set measured [expr {$measured + 0.5 * ([sim::value $detector fb${count}_${pair}_$tag] - [sim::value $detector ref${count}_${pair}_$tag])}]
-        }
-        lappend points $measured [expr {0.5 * [sim::value $detector charge_${pair}_$tag]}]
-    }
-    lassign $points e0 q0 e1 q1
-    set slope [expr {($q1 - $q0) / ($e1 - $e0)}]
-    if {$slope <= 0} {
-        sim::fail "$band band: the net charge does not rise with a late feedback edge"
-    }
-    return [list [expr {$e0 - $q0 / $slope}] $slope $e0 $e1]
 }
 
 # Phase window of the lock_window cell, at the loop band's code
@@ -791,72 +710,6 @@ proc window_values {band vctrl reset_pulse} {
         lappend windows $window
     }
     return [tcl::mathfunc::min {*}$windows]
-}
-
-# Parameters of one band for the model
-proc band_parameters {band search lock blocks detector wire} {
-    global detector_errors pump_states
-    lassign $search code f_preset
-    lassign $lock lock_vctrl gain load
-    set up [sim::value $blocks icp_up_$band]
-    set dn [sim::value $blocks icp_dn_$band]
-    if {$up <= 0 || $dn <= 0} {
-        sim::fail "$band band: pump currents up [format %.3g $up] A and dn [format %.3g $dn] A are not both positive"
-    }
-
-    # Settled offset, and what is left of the settling four cycles earlier
-    lassign [detector_zero $detector $band last] offset slope low_error high_error
-    lassign [detector_zero $detector $band early] early_offset
-    if {$offset < $low_error - 20e-12 || $offset > $high_error + 20e-12} {
-        sim::fail "$band band: the offset [format %.1f [expr {$offset * 1e12}]] ps lies far outside the errors of the detector run"
-    }
-
-    # Pump state at the offset, for the start of the whole PLL
-    set state {}
-    set tags {}
-    foreach error $detector_errors {
-        lappend tags [string map {- m} ${band}_[expr {round($error * 1e12)}]]
-    }
-    lassign $tags low_tag high_tag
-    foreach node [pump_nodes] {
-        set low [sim::value $detector state_${low_tag}_$node]
-        set high [sim::value $detector state_${high_tag}_$node]
-        lappend state $node [expr {$low + ($high - $low) * ($offset - $low_error) / ($high_error - $low_error)}]
-    }
-    dict set pump_states $band $state
-
-    # Reset pulse: both currents on together, mean of two cycles
-    set overlap 0.0
-    foreach count {1 2} {
-        set pulse [expr {min([sim::value $detector up_fall${count}_$band], [sim::value $detector dn_fall${count}_$band])
-            - max([sim::value $detector up_rise${count}_$band], [sim::value $detector dn_rise${count}_$band])}]
-        if {$pulse <= 0} {
-            sim::fail "$band band: up and dn never overlap"
-        }
-        set overlap [expr {$overlap + 0.5 * $pulse}]
-    }
-
-    sim::figure ${band}_code $code %d
-    sim::figure ${band}_f_preset_mhz [expr {$f_preset / 1e6}] %.3f
-    sim::figure ${band}_lock_vctrl_v $lock_vctrl %.5f
-    sim::figure ${band}_kvco_mhz_per_v [expr {$gain / 1e6}] %.1f
-    sim::figure ${band}_vctrl_load_pf [expr {($load + $wire) * 1e12}] %.4f
-    sim::figure ${band}_icp_up_ua [expr {$up * 1e6}] %.3f
-    sim::figure ${band}_icp_dn_ua [expr {$dn * 1e6}] %.3f
-    sim::figure ${band}_filter_r_kohm [expr {[sim::value $blocks r_$band] / 1e3}] %.4f
-    sim::figure ${band}_filter_c1_pf [expr {[sim::value $blocks c1_$band] * 1e12}] %.3f
-    sim::figure ${band}_filter_c2_pf [expr {[sim::value $blocks c2_$band] * 1e12}] %.4f
-    sim::figure ${band}_reset_pulse_ps [expr {$overlap * 1e12}] %.1f
-    sim::figure ${band}_detector_gain [expr {$slope / (0.5 * ($up + $dn))}] %.3f
-    sim::figure ${band}_offset_ps [expr {$offset * 1e12}] %.2f
-    sim::figure ${band}_offset_drift_ps [expr {($offset - $early_offset) * 1e12}] %.2f
-    sim::figure ${band}_dummy_v [dict get $state vdum] %.4f
-
-    return [dict create \
-        ratio [band_value $band ratio] code $code lock_vctrl_v $lock_vctrl kvco_hz_per_v $gain \
-        f_preset_hz $f_preset icp_up_a $up icp_dn_a $dn \
-        r_ohm [sim::value $blocks r_$band] c1_f [sim::value $blocks c1_$band] c2_f [sim::value $blocks c2_$band] \
-        c_load_f [expr {$load + $wire}] reset_pulse_s $overlap offset_s $offset]
 }
 
 proc json_number {value} {
@@ -1052,7 +905,7 @@ set searches {}
 set locks {}
 set lock_vctrls {}
 foreach band $measured_bands {
-    set search [search_code $band]
+    set search [search_code $band [expr {$stage in {model loop}}]]
     lassign $search code f_preset
     dict set searches $band $search
     dict set locks $band [lock_point $band $code $f_preset]
@@ -1090,7 +943,7 @@ set settle_drift_mv 0.05
 # The two lock-point runs give the gain around lock. The preset's own run is
 # added where it lies more than half their spacing outside them, so the
 # start's frequency is measured too and no segment is shorter than that.
-proc accumulator_points {search lock} {
+proc accumulator_points {search lock {report 0}} {
     global preset
     lassign $search code f_preset
     lassign $lock lock_vctrl gain load points
@@ -1102,7 +955,9 @@ proc accumulator_points {search lock} {
     } elseif {$preset > $high + $spacing / 2} {
         lappend table $preset $f_preset
     }
-    sim::figure settle_line_miss_at_preset_ppm [expr {($f_preset / ($f_low + $gain * ($preset - $low)) - 1) * 1e6}] %.0f
+    if {$report} {
+        sim::figure settle_line_miss_at_preset_ppm [expr {($f_preset / ($f_low + $gain * ($preset - $low)) - 1) * 1e6}] %.0f
+    }
     return $table
 }
 
@@ -1122,9 +977,11 @@ proc accumulator_frequency {table vctrl} {
 # The code model's delays default to 1 ns, so they are set to 1 ps. Its
 # output falls when its phase crosses a whole fb cycle, and the kit inverter
 # turns that into the rising fb edge. The 100 ohm, the halvers, buffers and
-# wire loads are those of the detector runs.
-proc settle_deck {band table phase c_load wire ref_edges} {
-    global preset vdd
+# wire loads are those of the detector runs. Instances and nets take the
+# pll level's names, so that a state read here names the same nodes there.
+# An empty save list keeps every node.
+proc settle_deck {title band table phase c_load wire ref_edges start saves} {
+    global vdd
     set ratio [band_value $band ratio]
     set controls {}
     set frequencies {}
@@ -1136,7 +993,7 @@ proc settle_deck {band table phase c_load wire ref_edges} {
     foreach bit {2 1 0} {
         lappend bits [expr {([band_value $band pump_code] >> $bit) & 1 ? "{vdd}" : 0}]
     }
-    set deck "* settling from the preset, $band band, fitted phase accumulator\n[sim::includes stdcells]\n"
+    set deck "* $title, $band band, fitted phase accumulator\n[sim::includes stdcells]\n"
     append deck "vdd vdd 0 {vdd}\nven en_bias 0 {vdd}\nvloop_open loop_open 0 0\nvclear lock_clear 0 0\n"
     append deck "vref ref_source 0 pwl([clock_points $ref_edges {{vdd}} 0])\nrref ref_source ref 50\n"
     append deck "aaccumulator vctrl fb_state accumulator\n"
@@ -1145,25 +1002,29 @@ proc settle_deck {band table phase c_load wire ref_edges} {
     append deck "abridge \[fb_state\] \[fb_source\] fb_bridge\n"
     append deck ".model fb_bridge dac_bridge(out_low=0 out_high=$vdd t_rise=40e-12 t_fall=40e-12)\n"
     append deck "rfb fb_source fb_in 100\nxfb_drive fb fb_in vdd 0 sg13g2_inv_2\n"
-    foreach node {ref fb} {
-        append deck "x${node}_half $node ${node}_half vdd 0 clock_halver\nc${node}_half ${node}_half 0 5f\n"
+    foreach {node half} {ref clk_half fb fb_half} {
+        append deck "x${node}_half $node $half vdd 0 clock_halver\nc$half $half 0 5f\n"
         append deck "x${node}_buffer ${node}_pfd $node vdd 0 sg13g2_buf_2\n"
     }
     append deck "cref_wire ref 0 10f\ncfb_wire fb 0 15f\n"
     append deck "xpfd ref_pfd fb_pfd up up_b dn dn_b vdd 0 pfd\n"
     append deck "xwindow up_b dn_b lock_clear phase_flag vdd 0 lock_window\ncflag phase_flag 0 5f\n"
-    append deck "xbias en_bias ib1 ib2 ib3 ib4 iref vdd 0 bias\n"
-    foreach index {1 2 3 4} {
-        append deck "xload$index ib$index ib$index 0 0 sg13_lv_nmos w=10u l=0.5u ng=2\n"
+    set outputs {ib_gm_low ib_gm_high ib_divbuf ib_outbuf}
+    append deck "xbias en_bias [join $outputs] iref_cp vdd 0 bias\n"
+    foreach output $outputs {
+        append deck "xload_$output $output $output 0 0 sg13_lv_nmos w=10u l=0.5u ng=2\n"
     }
-    append deck "xpump up up_b dn dn_b vctrl [join $bits] loop_open iref vdd 0 charge_pump\n"
+    append deck "xpump up up_b dn dn_b vctrl [join $bits] loop_open iref_cp vdd 0 charge_pump\n"
     append deck "xfilter vctrl 0 loop_filter\n"
 
     # The oscillator's measured vctrl load and the pll level's wire
     append deck "cvco_load vctrl 0 [format %.6g $c_load]\ncwire_vctrl vctrl 0 [format %.6g $wire]\n"
-    append deck ".ic v(vctrl)=$preset v(xfilter.vzero)=$preset\n[idle_detector xpfd.]\n"
+    append deck ".ic v(vctrl)=$start v(xfilter.vzero)=$start\n[idle_detector xpfd.]\n"
     append deck ".option method=trap klu\n"
-    append deck ".save v(ref_pfd) v(fb_pfd) v(vctrl) v(xfilter.vzero) v(up) v(dn)\n.end\n"
+    if {[llength $saves]} {
+        append deck ".save [join $saves]\n"
+    }
+    append deck ".end\n"
     return $deck
 }
 
@@ -1186,7 +1047,7 @@ if {$stage eq "settle"} {
     lassign $search code f_preset
     lassign $lock lock_vctrl gain load
     set wire [wire_load]
-    set table [accumulator_points $search $lock]
+    set table [accumulator_points $search $lock 1]
 
     # Place the accumulator so that its first fb edge meets the first ref
     # edge at the detector late by settle_error
@@ -1207,7 +1068,8 @@ if {$stage eq "settle"} {
 
     # Run in parts until the measure finds lock held for settle_hold cycles
     set data [file join $dir settle.dat]
-    sim::open_session settle [settle_deck $band $table $phase $load $wire $ref_edges]
+    sim::open_session settle [settle_deck "settling from the preset" $band $table $phase $load $wire $ref_edges \
+        $preset {v(ref_pfd) v(fb_pfd) v(vctrl) v(xfilter.vzero) v(up) v(dn)}]
     sim::send "set wr_singlescale"
     sim::send "set wr_vecnames"
     set points $settle_chunk_points
@@ -1280,13 +1142,345 @@ if {$stage eq "settle"} {
     sim::figure bench_seconds [expr {([clock milliseconds] - $started) / 1000.0}] %.0f
     exit 0
 }
-set detector [detector_values $lock_vctrls]
-set split(detector) [clock milliseconds]
+# Equilibrium of the drawn detector, pump, window, bias and filter
+# The settling deck runs from the lock point, vctrl free, with the first fb
+# edge on the first reference edge at the detector, until over the last
+# equilibrium_fit cycles the error moves under 0.05 ps a cycle and vzero
+# under 2 uV a cycle. Both slopes come from a line with an even-odd term,
+# so the halvers' pattern is not taken for a drift. Every node is kept, and
+# the state is read at each asked lead before a reference edge at the
+# source, where both switches are idle, for a run whose first reference
+# edge comes that lead after its start.
+set equilibrium_limit 400
+set equilibrium_fit 12
+set equilibrium_chunk_points 5000
+set equilibrium_error_drift 0.05
+set equilibrium_vzero_drift 2.0
+
+# Nodes of the state: the blocks and halvers by their instances, and the
+# nets between them
+set state_instances {xpfd xpump xwindow xfilter xbias xref_half xfb_half xref_buffer xfb_buffer}
+set state_nets {up up_b dn dn_b vctrl iref_cp phase_flag ref_pfd fb_pfd clk_half fb_half}
+
+proc equilibrium {name band table c_load wire start leads} {
+    global reference_period feedback_lead dir vdd state_instances state_nets equilibrium_limit \
+        equilibrium_fit equilibrium_chunk_points equilibrium_error_drift equilibrium_vzero_drift
+    set started [clock milliseconds]
+
+    # Accumulator phase, which must start in the low half of a cycle
+    set fb_frequency [expr {[accumulator_frequency $table $start] / [band_value $band ratio]}]
+    set first_ref 3e-9
+    set phase [expr {1 - $fb_frequency * ($first_ref - $feedback_lead)}]
+    if {$phase < 0.02 || $phase > 0.48} {
+        sim::fail "the accumulator's start phase [format %.3f $phase] is outside its low half"
+    }
+    set ref_edges {}
+    for {set cycle 0} {$cycle <= $equilibrium_limit} {incr cycle} {
+        lappend ref_edges [expr {$first_ref + $cycle * $reference_period}]
+    }
+    set stop [expr {[lindex $ref_edges end] + $reference_period / 2}]
+
+    # Run in parts until both slopes are under their limits
+    set data [file join $dir $name.dat]
+    set columns {ref_pfd fb_pfd vctrl xfilter.vzero up dn}
+    sim::open_session $name [settle_deck "equilibrium from the lock point" $band $table $phase $c_load $wire \
+        $ref_edges $start {}]
+    sim::send "set wr_singlescale"
+    sim::send "set wr_vecnames"
+    set points $equilibrium_chunk_points
+    sim::send "stop after $points"
+    sim::send "tran 10p [format %.6gn [expr {$stop * 1e9}]] 0 50p"
+    set settled 0
+    while {1} {
+        sim::send "wrdata $data [join $columns]"
+        set reached [sim::ask "time\[length(time) - 1\]"]
+        if {$reached > $first_ref + 2 * $equilibrium_fit * $reference_period} {
+            set values [python_values -m model.measure equilibrium --table $data --vdd $vdd \
+                --cycles $equilibrium_fit --columns time,[join $columns ,]]
+            puts [format "equilibrium: %d cycles, offset %.3f ps, error %+.4f ps and vzero %+.3f uV a cycle" \
+                [expr {int([sim::value $values eq_cycles])}] [sim::value $values eq_offset_ps] \
+                [sim::value $values eq_error_drift_ps] [sim::value $values eq_vzero_drift_uv]]
+            flush stdout
+            if {abs([sim::value $values eq_error_drift_ps]) < $equilibrium_error_drift
+                    && abs([sim::value $values eq_vzero_drift_uv]) < $equilibrium_vzero_drift} {
+                set settled 1
+                break
+            }
+        }
+        if {$reached > $stop - $reference_period / 4} {
+            break
+        }
+        incr points $equilibrium_chunk_points
+        sim::send "stop after $points"
+        sim::send "resume"
+    }
+    if {!$settled} {
+        sim::close_session
+        sim::fail "$band band: no equilibrium within $equilibrium_limit cycles"
+    }
+
+    # Nodes of the state, from the vectors that the run keeps
+    set nodes {}
+    foreach line [sim::send "display"] {
+        if {[regexp {^\s*(\S+)\s*:\s*voltage} $line -> node] && [string first # $node] < 0} {
+            set node [string tolower $node]
+            if {$node in $state_nets || [lindex [split $node .] 0] in $state_instances && [string first . $node] > 0} {
+                lappend nodes $node
+            }
+        }
+    }
+    if {[llength $nodes] < 20} {
+        sim::fail "$band band: only [llength $nodes] nodes of the blocks in the equilibrium run"
+    }
+
+    # Read each state at its lead before the last reference edge that allows it
+    set offset [expr {[sim::value $values eq_offset_ps] * 1e-12}]
+    set states {}
+    foreach lead $leads {
+        set read ""
+        foreach edge $ref_edges {
+            set time [expr {$edge + 20e-12 - $lead}]
+            if {$time > $reached - 10e-12} {
+                break
+            }
+            set read $time
+        }
+        if {$read eq "" || $read < $first_ref} {
+            sim::fail "$band band: no reference edge to read the equilibrium state before"
+        }
+        set measures {}
+        set index 0
+        foreach node $nodes {
+            lappend measures "meas tran state_[incr index] find v($node) at=[format %.6gn [expr {$read * 1e9}]]"
+        }
+        set found [sim::values [join [sim::send [join $measures \n]] \n]]
+        set state {}
+        set index 0
+        foreach node $nodes {
+            lappend state $node [sim::value $found state_[incr index]]
+        }
+        lappend states $state
+    }
+    sim::close_session
+
+    sim::figure ${name}_cycles [sim::value $values eq_cycles] %d
+    sim::figure ${name}_s [expr {([clock milliseconds] - $started) / 1000.0}] %.1f
+    sim::figure ${name}_offset_ps [sim::value $values eq_offset_ps] %.3f
+    sim::figure ${name}_error_drift_ps [sim::value $values eq_error_drift_ps] %.4f
+    sim::figure ${name}_vzero_drift_uv [sim::value $values eq_vzero_drift_uv] %.3f
+    sim::figure ${name}_even_odd_ps [sim::value $values eq_even_odd_ps] %.3f
+    sim::figure ${name}_vctrl_v [sim::value $values eq_vctrl_v] %.6f
+    sim::figure ${name}_vzero_v [sim::value $values eq_vzero_v] %.6f
+    sim::figure ${name}_reset_pulse_ps [sim::value $values eq_reset_pulse_ps] %.1f
+    sim::figure ${name}_nodes [llength $nodes] %d
+    return [dict create offset_s $offset reset_pulse_s [expr {[sim::value $values eq_reset_pulse_ps] * 1e-12}] \
+        cycles [sim::value $values eq_cycles] states $states]
+}
+
+# .ic lines of a state, a few nodes a line
+proc state_lines {pairs} {
+    set lines {}
+    for {set index 0} {$index < [llength $pairs]} {incr index 8} {
+        lappend lines ".ic [join [lrange $pairs $index [expr {$index + 7}]] " "]"
+    }
+    return [join $lines \n]
+}
+
+# State of the equilibrium at the whole PLL's nodes; the pll level's ports
+# keep their names in the bench
+proc pll_state {state vctrl} {
+    set ports {vctrl phase_flag clk_half fb_half}
+    set pairs {}
+    dict set state vctrl $vctrl
+    foreach {node value} $state {
+        set name [expr {$node in $ports ? $node : "xpll.$node"}]
+        lappend pairs "v($name)=[format %.8g $value]"
+    }
+    return [state_lines $pairs]
+}
+
+# State of the equilibrium at one fixture copy's nodes
+# The fixture's bias shorts its unused outputs, so the bias is left to the
+# operating point, which sets it as the equilibrium had it.
+proc fixture_state {state tag} {
+    set ports {ref_pfd fb_pfd up up_b dn dn_b vctrl}
+    set renamed {xpump xcp xfilter xlf clk_half ref_half phase_flag flag}
+    set pairs {}
+    foreach {node value} $state {
+        set instance [lindex [split $node .] 0]
+        if {$instance eq "xbias" || $node eq "iref_cp"} {
+            continue
+        }
+        if {$node in $ports} {
+            set name ${node}_$tag
+        } elseif {$node eq "phase_flag"} {
+            set name flag_$tag
+        } elseif {[dict exists $renamed $instance]} {
+            set name xfix_$tag.[dict get $renamed $instance][string range $node [string length $instance] end]
+        } else {
+            set name xfix_$tag.$node
+        }
+        lappend pairs "v($name)=[format %.8g $value]"
+    }
+    return [state_lines $pairs]
+}
+
+# Detector gain with vctrl free at a band's code and lock point
+# Each copy of the detector fixture starts in the equilibrium's state and
+# meets one reference cycle at the settled offset, then two at an error
+# about it. The mean of the two, which cancels the halvers' even-odd
+# pattern, gives a point of net charge against error, and the slope of the
+# points over the mean DC current is the gain. Copies run one a deck, as
+# every copy's edges would cut the others' time steps.
+set gain_errors {-20e-12 -10e-12 10e-12 20e-12}
+set gain_first_edge 2e-9
+proc detector_gain {band offset start blocks} {
+    global gain_errors gain_first_edge reference_period feedback_lead vdd dir
+    set ref_edges {}
+    foreach cycle {0 1 2} {
+        lappend ref_edges [expr {$gain_first_edge + $cycle * $reference_period}]
+    }
+    set stop [expr {[lindex $ref_edges end] + $reference_period / 2 + 0.1e-9}]
+    set half_period [expr {0.5e12 / ([band_value $band ratio] / $reference_period)}]
+    set bits {}
+    foreach bit {2 1 0} {
+        lappend bits "vicp$bit icp$bit 0 [level [expr {([band_value $band pump_code] >> $bit) & 1}]]"
+    }
+    set points {}
+    foreach error $gain_errors {
+        set tag g[string map {- m} [expr {round($error * 1e12)}]]
+        set fb_edges {}
+        foreach edge $ref_edges cycle {0 1 2} {
+            lappend fb_edges [expr {$edge + $offset + ($cycle ? $error : 0) - $feedback_lead}]
+        }
+        set table [file join $dir ${band}_gain_$tag.dat]
+        set deck "* detector gain, $band band, [expr {round($error * 1e12)}] ps about the offset
+[sim::includes stdcells]
+.include \"[file join $sim::root spice pump_fixture.spice]\"
+vdd vdd 0 {vdd}
+ven en_bias 0 {vdd}
+vloop_open loop_open 0 0
+vclear lock_clear 0 0
+[join $bits \n]
+vref ref_source 0 pwl([clock_points $ref_edges {{vdd}} 0])
+vfb fb_source_$tag 0 pwl([clock_points $fb_edges 0 {{vdd}}])
+xfix_$tag ref_source fb_source_$tag lock_clear icp2 icp1 icp0 loop_open en_bias
++ ref_pfd_$tag fb_pfd_$tag up_$tag up_b_$tag dn_$tag dn_b_$tag vctrl_$tag flag_$tag vdd vdd vdd vdd 0 pump_fixture
+[fixture_state $start $tag]
+.option method=trap klu
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p [format %.6gn [expr {$stop * 1e9}]] 0 10p
+let ${tag}_ref = v(ref_pfd_$tag)
+let ${tag}_fb = v(fb_pfd_$tag)
+let ${tag}_vctrl = v(vctrl_$tag)
+let ${tag}_vzero = v(xfix_$tag.xlf.vzero)
+wrdata $table ${tag}_ref ${tag}_fb ${tag}_vctrl ${tag}_vzero
+.endc
+.end
+"
+        sim::run ${band}_gain_$tag $deck
+        set figures [python_values -m model.pump cycles --table $table --tags $tag --vdd $vdd \
+            --c1 [sim::value $blocks c1_$band] --c2 [sim::value $blocks c2_fixture] \
+            --period [expr {$reference_period * 1e9}] --half $half_period --cycles 3]
+        set measured 0.0
+        set charge 0.0
+        foreach cycle {1 2} {
+            set measured [expr {$measured + 0.5e-12 * [sim::value $figures ${tag}_error_ps_$cycle]}]
+            set charge [expr {$charge + 0.5e-15 * [sim::value $figures ${tag}_charge_fc_$cycle]}]
+        }
+        puts [format "%s band, %+.0f ps: error %+.2f ps, net charge %+.3f fC a cycle" $band [expr {$error * 1e12}] \
+            [expr {$measured * 1e12}] [expr {$charge * 1e15}]]
+        lappend points $measured $charge
+    }
+
+    # Least-squares slope of charge against error
+    set count [expr {[llength $points] / 2}]
+    set mean_error 0.0
+    set mean_charge 0.0
+    foreach {error charge} $points {
+        set mean_error [expr {$mean_error + $error / $count}]
+        set mean_charge [expr {$mean_charge + $charge / $count}]
+    }
+    set sxx 0.0
+    set sxy 0.0
+    foreach {error charge} $points {
+        set sxx [expr {$sxx + ($error - $mean_error) ** 2}]
+        set sxy [expr {$sxy + ($error - $mean_error) * ($charge - $mean_charge)}]
+    }
+    set slope [expr {$sxy / $sxx}]
+    set current [expr {0.5 * ([sim::value $blocks icp_up_$band] + [sim::value $blocks icp_dn_$band])}]
+    if {$slope <= 0} {
+        sim::fail "$band band: the net charge does not rise with a late feedback edge"
+    }
+    return [expr {$slope / $current}]
+}
+
+# Run a Python step whose figures the bench reads but does not print
+proc python_values {args} {
+    if {[catch {exec -ignorestderr python3 {*}$args 2>@1} output]} {
+        sim::fail "python3 $args failed: $output"
+    }
+    return [sim::values $output]
+}
+
+# Parameters of one band for the model
+proc band_parameters {band search lock blocks wire state detector_gain} {
+    lassign $search code f_preset bank_step
+    lassign $lock lock_vctrl gain load
+    set up [sim::value $blocks icp_up_$band]
+    set dn [sim::value $blocks icp_dn_$band]
+    if {$up <= 0 || $dn <= 0} {
+        sim::fail "$band band: pump currents up [format %.3g $up] A and dn [format %.3g $dn] A are not both positive"
+    }
+    sim::figure ${band}_code $code %d
+    sim::figure ${band}_f_preset_mhz [expr {$f_preset / 1e6}] %.3f
+    sim::figure ${band}_bank_step_mhz [expr {$bank_step / 1e6}] %.3f
+    sim::figure ${band}_lock_vctrl_v $lock_vctrl %.5f
+    sim::figure ${band}_kvco_mhz_per_v [expr {$gain / 1e6}] %.1f
+    sim::figure ${band}_vctrl_load_pf [expr {($load + $wire) * 1e12}] %.4f
+    sim::figure ${band}_icp_up_ua [expr {$up * 1e6}] %.3f
+    sim::figure ${band}_icp_dn_ua [expr {$dn * 1e6}] %.3f
+    sim::figure ${band}_filter_r_kohm [expr {[sim::value $blocks r_$band] / 1e3}] %.4f
+    sim::figure ${band}_filter_c1_pf [expr {[sim::value $blocks c1_$band] * 1e12}] %.3f
+    sim::figure ${band}_filter_c2_pf [expr {[sim::value $blocks c2_$band] * 1e12}] %.4f
+    sim::figure ${band}_reset_pulse_ps [expr {[dict get $state reset_pulse_s] * 1e12}] %.1f
+    sim::figure ${band}_offset_ps [expr {[dict get $state offset_s] * 1e12}] %.3f
+    sim::figure ${band}_detector_gain $detector_gain %.4f
+    return [dict create \
+        ratio [band_value $band ratio] code $code lock_vctrl_v $lock_vctrl kvco_hz_per_v $gain \
+        f_preset_hz $f_preset icp_up_a $up icp_dn_a $dn \
+        r_ohm [sim::value $blocks r_$band] c1_f [sim::value $blocks c1_$band] c2_f [sim::value $blocks c2_$band] \
+        c_load_f [expr {$load + $wire}] reset_pulse_s [dict get $state reset_pulse_s] \
+        offset_s [dict get $state offset_s] detector_gain $detector_gain bank_step_hz $bank_step]
+}
+
 set wire [wire_load]
-set parameters {}
-set pump_states {}
-foreach band $measured_bands {
-    dict set parameters $band [band_parameters $band [dict get $searches $band] [dict get $locks $band] $blocks $detector $wire]
+
+# Equilibrium alone, for design runs: the loop band from its lock point
+if {$stage eq "equilibrium"} {
+    set band $loop_band
+    lassign [dict get $locks $band] lock_vctrl gain load
+    set table [accumulator_points [dict get $searches $band] [dict get $locks $band]]
+    set state [equilibrium equilibrium $band $table $load $wire $lock_vctrl [list [expr {$gain_first_edge + 20e-12}]]]
+    sim::figure bench_seconds [expr {([clock milliseconds] - $started) / 1000.0}] %.0f
+    exit 0
+}
+
+# Each band's equilibrium, its detector gain and its parameters for the model
+if {$stage eq "model"} {
+    set parameters {}
+    foreach band $measured_bands {
+        lassign [dict get $locks $band] lock_vctrl gain load
+        set table [accumulator_points [dict get $searches $band] [dict get $locks $band]]
+        set lead [expr {$gain_first_edge + 20e-12}]
+        set state [equilibrium ${band}_equilibrium $band $table $load $wire $lock_vctrl [list $lead]]
+        set detector_gain [detector_gain $band [dict get $state offset_s] [lindex [dict get $state states] 0] $blocks]
+        dict set parameters $band [band_parameters $band [dict get $searches $band] [dict get $locks $band] \
+            $blocks $wire $state $detector_gain]
+    }
+    set split(equilibrium) [clock milliseconds]
 }
 
 # Time split of the bench, in seconds
@@ -1311,7 +1505,7 @@ if {$stage eq "model"} {
     write_parameters $parameter_path $sim::corner $parameters
     python_step "the phase-domain model" -m model.loop figures --params $parameter_path
     set split(model) [clock milliseconds]
-    print_split {blocks detector window model}
+    print_split {blocks equilibrium window model}
     exit 0
 }
 
@@ -1427,29 +1621,23 @@ set ratio [band_value $band ratio]
 set code [lindex [dict get $searches $band] 0]
 set lock_vctrl [lindex [dict get $locks $band] 0]
 
-# Start of the pll level's pump at the detector run's settled state
-proc settled_pump {} {
-    global pump_states band
-    set lines {}
-    foreach {node value} [dict get $pump_states $band] {
-        lappend lines "v(xpll.xpump.$node)=[format %.6g $value]"
-    }
-    return ".ic [join $lines " "]"
-}
-
-# Whole PLL with vctrl held, from the same start as the loop run
+# Whole PLL with vctrl held and the pump open
+# With loop_open high the pump's sources are off and its switch ties vctrl
+# to the preset, so the holding source takes only a steady current and the
+# charge that the varactors push onto vctrl while the tank's amplitude builds.
 proc held_run {name title vctrl_value edges stop measures} {
     global band code dir step
     set deck [pll_deck $title $band $code]
+    regsub {(?n)^vloop_open loop_open 0 0$} $deck "vloop_open loop_open 0 {vdd}" deck
     append deck "vhold vctrl 0 $vctrl_value\n[reference_source $edges]\n"
     append deck "[kick xpll.]\n"
-    append deck ".ic v(xpll.xfilter.vzero)=$vctrl_value\n[settled_pump]\n"
+    append deck ".ic v(xpll.xfilter.vzero)=$vctrl_value\n"
     append deck "[idle_detector xpll.xpfd.]\n"
     append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
     append deck "tran $step [format %.4gn [expr {$stop * 1e9}]]\n"
     append deck "[join $measures \n]\n"
-    append deck "let fb = v(xpll.fb_pfd)\nlet ref = v(xpll.ref_pfd)\n"
-    append deck "wrdata [file join $dir $name.dat] fb ref\n.endc\n.end\n"
+    append deck "let fb = v(xpll.fb_pfd)\nlet ref = v(xpll.ref_pfd)\nlet hold = i(vhold)\n"
+    append deck "wrdata [file join $dir $name.dat] fb ref hold\n.endc\n.end\n"
     set values [sim::values [sim::run $name $deck]]
     return [list [edges [file join $dir $name.dat] fb] [edges [file join $dir $name.dat] ref] $values]
 }
@@ -1457,10 +1645,10 @@ proc held_run {name title vctrl_value edges stop measures} {
 # Feedback edges of the whole PLL with vctrl held
 # This run gives the fb edges that the reference meets before the window,
 # the fb period and the delay from the reference source to the detector
-# input. It runs three reference periods past the warm-up, so that at least
-# three fb edges fall after it, and the pump's charge goes into the held
-# vctrl, so the edges do not depend on where the reference lies.
-set phase_stop [expr {$warmup + 3 * $reference_period}]
+# input. It runs a reference period past the window's earliest edge, and
+# the pump's charge goes into the held vctrl, so the edges do not depend on
+# where the reference lies.
+set phase_stop [expr {$settled + $reference_period + 1e-9}]
 set probe_edges {}
 for {set edge 1e-9} {$edge < $phase_stop - 1e-9} {set edge [expr {$edge + $reference_period}]} {
     lappend probe_edges $edge
@@ -1473,16 +1661,17 @@ if {[llength $pin_edges] != [llength $probe_edges]} {
 }
 set pin_delay [expr {([tcl::mathop::+ {*}$pin_edges] - [tcl::mathop::+ {*}$probe_edges]) / [llength $pin_edges]}]
 
-# The loop starts at the detector run's settled offset, with the pump in the
-# state that goes with it
-set offset [dict get $parameters $band offset_s]
+# Start-up charge of the varactors, read after the warm-up
+set startup [python_values -m model.measure charge --table [file join $dir phase.dat] --column hold \
+    --from-ns [expr {$warmup * 1e9}] --to-ns [expr {($phase_stop - 0.1e-9) * 1e9}]]
+set startup_charge [expr {[sim::value $startup startup_charge_fc] * 1e-15}]
+set startup_lag [expr {[sim::value $startup startup_lag_ns] * 1e-9}]
+sim::figure tran_startup_charge_fc [expr {$startup_charge * 1e15}] %.3f
+sim::figure tran_startup_lag_ns [expr {$startup_lag * 1e9}] %.3f
 
-# Feedback phase of the held whole PLL
-# The fit spans 9 to 21 ns, while the tank's frequency still falls by about
-# 1e-4, so it is good to about 1e-4. A smaller error leaves the loop at the
-# oscillator's lock point, where its fb edges are those of the held runs
-# from the start. A larger one moves vctrl, and the model's lock point with
-# it (see the design notes).
+# Feedback phase of the held whole PLL, and the lock point corrected by it
+# The fit takes the edges after the warm-up, while the tank's frequency
+# still falls slowly, and the correction is always made.
 lassign [fit_phase $phase_edges] first_edge period
 set error [expr {$period / $reference_period - 1}]
 puts [format "whole PLL: vctrl %.5f V, feedback period %.5f ns, error %.2e, reference at the detector %.2f ps after its source" \
@@ -1490,27 +1679,45 @@ puts [format "whole PLL: vctrl %.5f V, feedback period %.5f ns, error %.2e, refe
 if {abs($error) > 2e-3} {
     sim::fail "the whole PLL runs [format %.2e $error] off the oscillator alone"
 }
-set lock_vctrl $held_vctrl
-set scale 1.0
-if {abs($error) > 1e-4} {
-    set lock_vctrl [expr {$held_vctrl + $error * [target_hz $band] / [lindex [dict get $locks $band] 1]}]
-    set scale [expr {$reference_period / $period}]
-}
+set lock_vctrl [expr {$held_vctrl + $error * [target_hz $band] / [lindex [dict get $locks $band] 1]}]
+set scale [expr {$reference_period / $period}]
 sim::figure tran_bank_code $code %d
 sim::figure tran_lock_vctrl_v $lock_vctrl %.5f
 sim::figure tran_held_period_error $error %.3e
 
-# Reference edges
-# Before the window each reference edge meets its feedback edge from the
-# held run, rescaled to a corrected frequency, moved by the static offset,
-# so the loop starts in lock. From the window on the edges follow the fitted
-# feedback phase at the reference period, 20 ps early. The first counted
-# cycle starts at the feedback edge before it, which must come after the
-# tank has reached its amplitude.
+# Window of the run
+# The first counted cycle starts a nanosecond before the window's first
+# reference edge, which comes once the tank has warmed up for settled.
 set phase [expr {$first_edge * $scale}]
 set phase [expr {$phase - floor($phase / $reference_period) * $reference_period}]
-set first [expr {int(ceil(($settled - $phase) / $reference_period)) + 1}]
+set first [expr {int(ceil(($settled + 1e-9 - $phase) / $reference_period))}]
 set window_edge [expr {$phase + $first * $reference_period}]
+set pll_lead [expr {[lindex $phase_edges 0] * $scale - $pin_delay}]
+if {$pll_lead <= 0} {
+    sim::fail "the first feedback edge comes before the reference can meet it"
+}
+
+# Equilibrium of the loop's blocks with the accumulator scaled to the whole
+# PLL, read for the whole PLL's start and for the detector fixture's
+lassign [dict get $locks $band] - gain load
+set wire [wire_load]
+set table {}
+foreach {vctrl frequency} [accumulator_points [dict get $searches $band] [dict get $locks $band]] {
+    lappend table $vctrl [expr {$frequency * $scale}]
+}
+set state [equilibrium equilibrium $band $table $load $wire $lock_vctrl [list $pll_lead [expr {$gain_first_edge + 20e-12}]]]
+set offset [dict get $state offset_s]
+set split(equilibrium) [clock milliseconds]
+set detector_gain [detector_gain $band $offset [lindex [dict get $state states] 1] $blocks]
+set parameters [dict create $band [band_parameters $band [dict get $searches $band] [dict get $locks $band] \
+    $blocks $wire $state $detector_gain]]
+set split(gain) [clock milliseconds]
+
+# Reference edges
+# Before the window each reference edge meets its feedback edge from the
+# held run, rescaled to the corrected frequency, moved by the equilibrium's
+# offset, so the loop starts where it rests. From the window on the edges
+# follow the fitted feedback phase at the reference period, 20 ps early.
 set reference_edges {}
 foreach edge $phase_edges {
     set edge [expr {$edge * $scale}]
@@ -1519,7 +1726,7 @@ foreach edge $phase_edges {
     }
 }
 if {[llength $reference_edges] < $first} {
-    sim::fail "[llength $reference_edges] feedback edges before the window, [expr {$first}] expected"
+    sim::fail "[llength $reference_edges] feedback edges before the window, $first expected"
 }
 for {set cycle $first} {$cycle < $first + $cycles} {incr cycle} {
     lappend reference_edges [expr {$phase + $cycle * $reference_period - $offset - $pin_delay - $step_error}]
@@ -1528,12 +1735,24 @@ set window_start [expr {$window_edge - 1e-9}]
 set stop [expr {[lindex $reference_edges end] + 1e-9}]
 puts [format "window starts at %.4f ns" [expr {$window_start * 1e9}]]
 
-# Close the loop from lock with the phase step
-set deck [pll_deck "40 reference cycles from lock with a phase step" $band $code]
+# Close the loop with the phase step, every node of the loop's blocks and
+# halvers in the equilibrium's state
+# vctrl starts low by the varactors' start-up charge over the capacitance
+# on vctrl at the tank's full swing, so that it reaches its equilibrium as
+# the amplitude settles. While vctrl is low the filter's resistor returns
+# part of that charge from vzero, which the start takes out too: the
+# charge's lag over R C2 to first order.
+set shunt [expr {[dict get $parameters $band c2_f] + [dict get $parameters $band c_load_f]}]
+set leak [expr {$startup_lag / ([dict get $parameters $band r_ohm] * $shunt)}]
+if {$leak >= 0.5} {
+    sim::fail "the varactors' start-up charge comes too late against R C2 to be taken out at the start"
+}
+set vctrl_start [expr {[dict get [lindex [dict get $state states] 0] vctrl] - $startup_charge / $shunt / (1 - $leak)}]
+sim::figure tran_vctrl_start_v $vctrl_start %.6f
+set deck [pll_deck "40 reference cycles from the equilibrium with a phase step" $band $code]
 append deck "[reference_source $reference_edges]\n"
 append deck "[kick xpll.]\n"
-append deck ".ic v(vctrl)=$lock_vctrl v(xpll.xfilter.vzero)=$lock_vctrl\n[settled_pump]\n"
-append deck "[idle_detector xpll.xpfd.]\n"
+append deck "[pll_state [lindex [dict get $state states] 0] $vctrl_start]\n"
 append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
 append deck "tran $step [format %.4gn [expr {$stop * 1e9}]]\n"
 append deck "rusage all\n"
@@ -1559,20 +1778,27 @@ foreach {name label} {
     sim::figure $name $value %.6g
 }
 
-# Held cycles, sign, power and the state at the step
+# Held cycles, sign, power, the cycles before the step and the state at it
 set filter [dict get $parameters $band]
 set run_path [file join $dir run.json]
-python_step "the loop measurement" -m model.measure loop --table [file join $dir loop.dat] --vdd $vdd \
+set measured [python_step "the loop measurement" -m model.measure loop --table [file join $dir loop.dat] --vdd $vdd \
     --ratio $ratio --c1 [dict get $filter c1_f] --c2 [expr {[dict get $filter c2_f] + [dict get $filter c_load_f]}] \
     --cycles $cycles --start-ns [format %.4f [expr {$window_start * 1e9}]] \
-    --step-ps [expr {$step_error * 1e12}] --lock-error-ps [expr {$offset * 1e12}] --run-json $run_path
+    --step-ps [expr {$step_error * 1e12}] --lock-error-ps [expr {$offset * 1e12}] --run-json $run_path]
+set drift [sim::value $measured tran_prestep_drift_ps]
 
 # Model against the transistors, from the measured state, with the settled
-# offset of the detector run
+# error of the cycles before the step as its offset
 dict set parameters $band lock_vctrl_v $lock_vctrl
+dict set parameters $band offset_s [expr {[sim::value $measured tran_prestep_offset_ps] * 1e-12}]
 set comparison_path [file join $dir parameters_compare.json]
 write_parameters $comparison_path $sim::corner $parameters
 sim::figure model_offset_used_ps [expr {[dict get $parameters $band offset_s] * 1e12}] %.2f
 python_step "the model comparison" -m model.loop compare --params $comparison_path --band $band --run $run_path
 set split(compare) [clock milliseconds]
-print_split {blocks detector phase loop compare}
+print_split {blocks phase equilibrium gain loop compare}
+
+# The start must be the loop's own rest
+if {abs($drift) > $prestep_drift_limit} {
+    sim::fail "the cycles before the step move [format %.3f $drift] ps a cycle, more than $prestep_drift_limit"
+}

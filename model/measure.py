@@ -19,6 +19,8 @@ SETTLE_VCTRL = 0.5e-3
 SETTLE_DRIFT = 0.05e-3
 SETTLE_HOLD = 20
 FINAL_CYCLES = 10
+PRESTEP_CYCLES = 4
+EQUILIBRIUM_CYCLES = 12
 
 
 class MeasureError(Exception):
@@ -214,6 +216,7 @@ def measure_loop(table, vdd, ratio, c1, c2, cycles=40, start=0.0, kvco_sign=1, m
     nearest = np.where(np.abs(fb[after] - ref_before) < np.abs(fb[after - 1] - ref_before), after, after - 1)
     before_errors = fb[nearest] - ref_before
 
+
     # Sample the filter just ahead of the first edge pair of the window
     state_time = min(ref[0], fb[match[0]]) - STATE_LEAD
     if state_time < time[0]:
@@ -261,6 +264,14 @@ def measure_loop(table, vdd, ratio, c1, c2, cycles=40, start=0.0, kvco_sign=1, m
         "tran_vctrl_minus_vzero_mv": (state_vctrl - state_vzero) * 1e3,
         "tran_even_odd_ps": even_odd * 1e12,
     }
+
+    # Drift and settled error of the last cycles before the step, each from
+    # pairs of cycles so that the halvers' even-odd pattern cancels; a run
+    # with fewer lead-in cycles has neither, and the bench then fails
+    if before_errors.size >= PRESTEP_CYCLES:
+        last_pair = np.mean(before_errors[-2:])
+        figures["tran_prestep_offset_ps"] = last_pair * 1e12
+        figures["tran_prestep_drift_ps"] = (last_pair - np.mean(before_errors[-4:-2])) / 2 * 1e12
     width = max(2, len(str(cycles)))
     for k, value in enumerate(error, start=1):
         figures[f"tran_error_ps_{k:0{width}d}"] = value * 1e12
@@ -392,6 +403,72 @@ def measure_settle(table, vdd, hold=SETTLE_HOLD):
     return figures, record
 
 
+def even_odd_line(values):
+    # Straight line with an even-odd term, fitted by least squares: the
+    # slope a cycle, the line's value at the last cycle and the pattern's size
+    values = np.asarray(values, dtype=float)
+    index = np.arange(values.size)
+    basis = np.column_stack((np.ones(values.size), index, np.where(index % 2, -1.0, 1.0)))
+    (level, slope, pattern), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return float(slope), float(level + slope * index[-1]), float(2 * pattern)
+
+
+def measure_equilibrium(table, vdd, cycles=EQUILIBRIUM_CYCLES):
+    # Error and vzero over the last cycles of a free loop, for its stop rule
+    if vdd <= 0:
+        raise MeasureError("vdd must be positive")
+    if cycles < 4 or cycles % 2:
+        raise MeasureError(f"the fit needs an even number of at least 4 cycles, not {cycles}")
+    time = table["time"]
+    ref = rising_edges(time, table["ref"], vdd / 2, 0.4 * vdd)
+    fb = rising_edges(time, table["fb"], vdd / 2, 0.4 * vdd)
+    if ref.size < 2:
+        raise MeasureError(f"{ref.size} ref edges in the table, at least 2 needed")
+    period = float(np.median(np.diff(ref)))
+
+    # Keep the cycles whose middle lies in the table
+    ref = ref[ref + period / 2 <= time[-1]]
+    if ref.size < cycles:
+        raise MeasureError(f"{ref.size} whole cycles in the table, {cycles} needed")
+    errors = nearest_errors(ref, fb)
+    vzero = np.interp(ref + period / 2, time, table["vzero"])
+    vctrl = np.interp(ref + period / 2, time, table["vctrl"])
+    error_slope, offset, even_odd = even_odd_line(errors[-cycles:])
+    vzero_slope, _, _ = even_odd_line(vzero[-cycles:])
+    pulse = reset_pulses(time, table["up"], table["dn"], ref[-cycles:], period, vdd)
+    return {
+        "eq_cycles": int(ref.size),
+        "eq_last_ref_ns": float(ref[-1]) * 1e9,
+        "eq_error_drift_ps": error_slope * 1e12,
+        "eq_vzero_drift_uv": vzero_slope * 1e6,
+        "eq_offset_ps": offset * 1e12,
+        "eq_even_odd_ps": even_odd * 1e12,
+        "eq_error_max_ps": float(np.max(np.abs(errors))) * 1e12,
+        "eq_vctrl_v": float(np.mean(vctrl[-2:])),
+        "eq_vzero_v": float(np.mean(vzero[-2:])),
+        "eq_reset_pulse_ps": float(np.mean(pulse)) * 1e12,
+    }
+
+
+def startup_charge(time, current, start, stop, step=1e-12):
+    # Charge that a held node's source takes apart from its steady current:
+    # the intercept of a straight line fitted to the running charge between
+    # start and stop, on an even grid so that ripple averages out. The lag is
+    # how long the charge comes after the table's start: the time integral
+    # of the part not yet delivered, over the whole.
+    if not time[0] < start < stop <= time[-1]:
+        raise MeasureError("the fit's span does not lie in the table")
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
+    grid = np.arange(start, stop, step)
+    slope, intercept = np.polyfit(grid, np.interp(grid, time, charge), 1)
+    if intercept == 0:
+        raise MeasureError("no start-up charge to take a lag from")
+    early = np.arange(time[0], start, step)
+    delivered = (np.interp(early, time, charge) - slope * (early - time[0])) / intercept
+    lag = float(np.sum(1 - delivered) * step)
+    return float(intercept), float(slope), lag
+
+
 def format_figures(figures):
     lines = []
     for name, value in figures.items():
@@ -425,10 +502,41 @@ def main(argv=None):
     settle.add_argument("--columns", default=",".join(SETTLE_COLUMNS),
                         help="column names in the order " + ",".join(SETTLE_COLUMNS))
     settle.add_argument("--run-json", help="write the errors and the final state here, for the model")
+    equilibrium = commands.add_parser("equilibrium", help="drift of a free loop over its last cycles")
+    equilibrium.add_argument("--table", required=True, help="ngspice wrdata table")
+    equilibrium.add_argument("--vdd", type=float, required=True, help="supply voltage, V")
+    equilibrium.add_argument("--cycles", type=int, default=EQUILIBRIUM_CYCLES, help="cycles of the fit, even")
+    equilibrium.add_argument("--columns", default=",".join(SETTLE_COLUMNS),
+                             help="column names in the order " + ",".join(SETTLE_COLUMNS))
+    charge = commands.add_parser("charge", help="start-up charge into a held node")
+    charge.add_argument("--table", required=True, help="ngspice wrdata table")
+    charge.add_argument("--column", required=True, help="the holding source's current, into the node's side")
+    charge.add_argument("--from-ns", type=float, required=True)
+    charge.add_argument("--to-ns", type=float, required=True)
     options = parser.parse_args(argv)
 
+    if options.command == "charge":
+        try:
+            table = read_table(options.table, ("time", options.column), ("time", "current"))
+            total, steady, lag = startup_charge(table["time"], table["current"], options.from_ns * 1e-9,
+                                                options.to_ns * 1e-9)
+        except MeasureError as error:
+            print(f"measure failed: {error}", file=sys.stderr)
+            return 1
+        print(f"startup_charge_fc = {total * 1e15:.6g}\nsteady_current_ua = {steady * 1e6:.6g}\n"
+              f"startup_lag_ns = {lag * 1e9:.6g}")
+        return 0
     if options.command == "settle":
         return settle_main(options)
+    if options.command == "equilibrium":
+        try:
+            table = read_table(options.table, options.columns.split(","), SETTLE_COLUMNS)
+            figures = measure_equilibrium(table, options.vdd, options.cycles)
+        except MeasureError as error:
+            print(f"measure failed: {error}", file=sys.stderr)
+            return 1
+        print("\n".join(format_figures(figures)))
+        return 0
     try:
         table = read_table(options.table, options.columns.split(","))
         figures = measure_loop(

@@ -305,6 +305,25 @@ def test_prewindow_error_is_the_lead_in_cycle():
     assert figures["tran_prewindow_last_ps"] == pytest.approx(-7.0, abs=1e-6)
 
 
+def test_one_lead_in_cycle_gives_no_prestep_drift():
+    figures = run_measure(make_run())
+    assert "tran_prestep_drift_ps" not in figures
+    assert "tran_prestep_offset_ps" not in figures
+
+
+def test_prestep_drift_and_offset_from_pairs():
+    # Window from cycle 4 on, so that four cycles lead in; an even-odd
+    # pattern of 1 ps on a slope of 0.2 ps a cycle
+    errors = decaying()
+    errors[:4] = -3 * PICO + 0.2 * PICO * np.arange(4) + np.array([0.5, -0.5, 0.5, -0.5]) * PICO
+    table = make_run(errors=errors)
+    figures = measure.measure_loop(table, vdd=VDD, ratio=RATIO, c1=C1, c2=C2, cycles=CYCLES - 3,
+                                   start=FIRST_EDGE + 3.5 * REF_PERIOD)
+    assert figures["tran_prewindow_cycles"] == 4
+    assert figures["tran_prestep_drift_ps"] == pytest.approx(0.2, abs=1e-6)
+    assert figures["tran_prestep_offset_ps"] == pytest.approx(-3 + 0.2 * 2.5, abs=1e-6)
+
+
 @pytest.mark.parametrize("lock_error, expected", [(-7, 0.0), (0, 7.0), (7, 14.0)])
 def test_prewindow_error_from_the_lock_error(lock_error, expected):
     errors = with_cycle(decaying(), 0, -7 * PICO)
@@ -562,3 +581,22 @@ def test_command_fails_on_missing_file(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "cannot read" in result.stderr
+
+
+# Start-up charge into a held node
+
+def test_startup_charge_is_the_intercept_of_the_running_charge():
+    time = np.linspace(0, 30e-9, 30001)
+    steady = 0.4e-6
+    burst = 3e-15 / 1e-9 * ((time > 0.5e-9) & (time < 1.5e-9))
+    ripple = 20e-6 * np.cos(2 * np.pi * 15e9 * time)
+    total, slope, lag = measure.startup_charge(time, steady + burst + ripple, 12e-9, 29e-9)
+    assert total == pytest.approx(3e-15, rel=0.02)
+    assert slope == pytest.approx(steady, rel=0.01)
+    assert lag == pytest.approx(1e-9, rel=0.02)
+
+
+def test_startup_charge_outside_the_table_fails():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(measure.MeasureError, match="span"):
+        measure.startup_charge(time, np.zeros_like(time), 5e-9, 12e-9)

@@ -258,3 +258,29 @@ def test_damaged_settle_run_fails(tmp_path, capsys, run, message):
     path.write_text(json.dumps(run))
     assert loop.main(["settle", "--params", str(EXAMPLE), "--band", "high", "--run", str(path)]) == 1
     assert message in capsys.readouterr().err
+
+
+# Equilibrium stop rule
+
+def test_equilibrium_takes_the_even_odd_pattern_for_no_drift():
+    pattern = np.where(np.arange(CYCLES) % 2, -0.5 * PICO, 0.5 * PICO)
+    figures = measure.measure_equilibrium(make_settle(errors=OFFSET + pattern), VDD)
+    assert figures["eq_error_drift_ps"] == pytest.approx(0.0, abs=1e-3)
+    assert abs(figures["eq_even_odd_ps"]) == pytest.approx(1.0, abs=1e-3)
+    assert figures["eq_offset_ps"] == pytest.approx(OFFSET / PICO, abs=1e-3)
+
+
+def test_equilibrium_slopes_of_error_and_vzero():
+    index = np.arange(CYCLES)
+    errors = OFFSET + 0.1 * PICO * index
+    vzero = FINAL_VCTRL + 3e-6 * index
+    figures = measure.measure_equilibrium(make_settle(errors=errors, vzero=vzero), VDD)
+    assert figures["eq_error_drift_ps"] == pytest.approx(0.1, abs=1e-3)
+    assert figures["eq_vzero_drift_uv"] == pytest.approx(3.0, abs=1e-2)
+    assert figures["eq_offset_ps"] == pytest.approx(errors[-1] / PICO, abs=1e-3)
+    assert figures["eq_reset_pulse_ps"] == pytest.approx(RESET / PICO, abs=1.0)
+
+
+def test_equilibrium_needs_an_even_fit():
+    with pytest.raises(MeasureError, match="even number"):
+        measure.measure_equilibrium(make_settle(), VDD, cycles=11)
