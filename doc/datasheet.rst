@@ -645,7 +645,11 @@ The loop figures come from the loop, model, settle and spur benches in the
 CI script's ``signoff run`` on a clean clone of commit 0b1cf4c, at each
 corner, with every block on transistors, the PFD and the charge pump as
 their extracted layouts, and the phase-domain model fed by the block
-measurements of the same run.
+measurements of the same run. The rows of the 40-cycle run and the high
+band's detector gain come instead from ``signoff sim`` runs of the loop
+bench at each corner at commit 3505701, which start the loop in its own
+equilibrium, and the low band's detector gain from a ``signoff sim`` run of
+the model bench at typ.
 
 .. list-table::
    :header-rows: 1
@@ -665,11 +669,12 @@ measurements of the same run.
      - 66.3 / 66.5
      - 63.8 / 63.7
      - model
-   * - Detector gain, charge per picosecond over the DC current, low / high
-     - 1.035 / 1.040
-     - 1.000 / 0.997
-     - 0.989 / 0.999
-     - extracted PFD and pump (detector run)
+   * - Detector gain with vctrl free, charge per picosecond over the DC
+       current, low / high
+     - 0.958 / 0.974
+     - not run / 0.932
+     - not run / 0.978
+     - extracted PFD and pump, from the loop's equilibrium
    * - Lock time from a preset bank code (µs)
      - 3.096
      - 3.096
@@ -691,24 +696,29 @@ measurements of the same run.
      - 40
      - extracted PFD and pump
    * - First error after the step / mean of the last five cycles (ps)
-     - 19.3 / 2.6
-     - 21.9 / 4.5
-     - 20.2 / 6.0
+     - 20.3 / 0.3
+     - 21.5 / 0.3
+     - 20.1 / 2.2
      - extracted PFD and pump
    * - Net charge of the first two cycles (fC) / first move of vctrl
-     - +5.0 / down
-     - +4.2 / down
-     - +6.9 / down
+     - +5.2 / down
+     - +4.0 / down
+     - +6.6 / down
      - extracted PFD and pump
-   * - Static offset of the detector run that the model carries (ps)
-     - +0.12
-     - +2.72
-     - +0.72
+   * - Settled error before the step, which the model carries (ps)
+     - +0.24
+     - +1.46
+     - −0.03
+     - extracted PFD and pump
+   * - Drift of the cycles before the step (ps a cycle)
+     - +0.084
+     - −0.012
+     - +0.044
      - extracted PFD and pump
    * - Model against the transistors on the step (%)
-     - 15.0
-     - 76.1
-     - 50.2
+     - 9.0
+     - 16.4
+     - 3.0
      - extracted and model
    * - Power at 7.5 GHz, output buffer included (mW)
      - 12.5
@@ -735,15 +745,19 @@ the transistor filter from the preset vctrl of 0.6 V until the error and
 vctrl have held within 2 ps and 0.5 mV for 20 cycles. It locks at every
 corner, and the model settles within 8% of it.
 
-After the 20 ps step the loop holds every cycle within 30 ps with the right
-count at every corner, and the pump's net charge takes the error's sign, but
-vctrl first dips before the step's charge arrives. The dip is the pump's own
-at the start of each pulse, where the switch nodes' recovery is drawn from
-vctrl (see the pump above), so row lock_correction stays open. The model
-misses the transistors at slow and fast, because the step starts from a
-detector run with vctrl held, and the transistors still drift towards their
-own rest point through the 40 cycles (at slow the error passes through zero
-and is at −4.9 ps and moving at cycle 40). One sample of the spur run,
+The 40-cycle run starts in the loop's own equilibrium: the drawn PFD and
+pump, the lock window, the bias and the filter run against a phase
+accumulator fitted to the oscillator and divider until the error and vzero
+stop moving, and every node of those blocks and both halvers starts the
+whole PLL, whose tank warms up for 20 ns before the counted window. The
+loop bench fails when the cycles before the step move more than 0.1 ps a
+cycle. After the 20 ps step the loop holds every cycle within 30 ps with
+the right count at every corner, the pump's net charge takes the error's
+sign, and the model, carrying the settled error before the step, agrees
+within 20%. vctrl still first dips before the step's charge arrives. The
+dip is the pump's own at the start of each pulse, where the switch nodes'
+recovery is drawn from vctrl (see the pump above), so row lock_correction
+stays open. One sample of the spur run,
 whose spur is near −118 dBc, failed the bench's own check that the spur from
 vctrl and from the integrated phase agree within 1 dB, so row
 reference_spur is open although every sample's figure is far under

@@ -1379,51 +1379,164 @@ Loop on the redrawn pump
    run is about 370 s. The loop now holds 40 cycles at every corner, and
    at slow the error passes through zero and is at −4.9 ps and moving at
    cycle 40, away from the detector run's +2.7 ps.
+Equilibrium start (finding D7)
+   The 40-cycle run now starts where the loop rests. The equilibrium stage
+   runs the drawn PFD and pump, the lock window, the bias and the transistor
+   filter against the settle bench's phase accumulator, its frequencies
+   scaled by the whole PLL's held feedback period, from the corrected lock
+   point with vctrl free. It stops once, over its last 12 cycles, the error
+   moves under 0.05 ps a cycle and vzero under 2 µV a cycle, each fitted as
+   a line with an even-odd term so that the halvers' pattern is not taken
+   for a drift, and it fails after 400 cycles. Every node of those blocks,
+   of both halvers and of the kit buffers before the detector (195 nodes on
+   the extracted blocks) is then read at the same time before a reference
+   edge as the whole PLL's start lies before its first one, where both
+   switches are idle, and starts the whole PLL as ``.ic``. The window opens
+   after at least 20 ns of the tank's warm-up, the lock point is always
+   corrected from the held run's period, and the model carries the settled
+   error of the last four cycles before the step, from pairs of cycles. The
+   held-vctrl detector run is gone. The table gives the ``signoff sim`` runs
+   of the loop bench at each corner at commit 3505701, extracted PFD and
+   pump.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - typ
+        - slow
+        - fast
+      * - Equilibrium: cycles, time (s)
+        - 30, 72
+        - 31, 67
+        - 28, 71
+      * - Equilibrium offset, error and vzero slope at its stop
+        - −0.14 ps, −0.043 ps, −0.57 µV
+        - +1.50 ps, +0.001 ps, −0.62 µV
+        - −0.42 ps, −0.006 ps, +0.26 µV
+      * - Held period error of the whole PLL, lock point corrected to
+        - −4.5e-5, 0.59357 V
+        - −7.0e-5, 0.63422 V
+        - −8.4e-5, 0.63617 V
+      * - Settled error before the step (ps), its drift (ps a cycle)
+        - +0.24, +0.084
+        - +1.46, −0.012
+        - −0.03, +0.044
+      * - Held cycles, first error (ps), mean of the last five (ps)
+        - 40, 20.33, 0.33
+        - 40, 21.49, 0.33
+        - 40, 20.06, 2.23
+      * - Net charge of the first two cycles (fC), first move of vctrl
+        - +5.15, down
+        - +4.04, down
+        - +6.56, down
+      * - Model against the transistors: waveform, gain (fitted gain)
+        - 7.4%, 9.0% (0.910)
+        - 8.8%, 16.4% (1.164)
+        - 3.0%, 1.0% (0.990)
+      * - Detector gain with vctrl free, bank step (MHz)
+        - 0.974, 60.4
+        - 0.932, 67.3
+        - 0.978, 58.7
+      * - Time: blocks, held run, equilibrium, gain, 40 cycles (s)
+        - 159, 152, 72, 49, 1065
+        - 126, 149, 68, 53, 943
+        - 139, 154, 71, 45, 1059
+      * - Whole bench (s)
+        - 1499
+        - 1339
+        - 1469
+
+   The loop rests within 1.5 ps of zero at every corner. Rows
+   lock_transistors_typ, lock_transistors and model_agreement are met at
+   every corner. Row lock_correction is missed at every corner on the first
+   move alone: at each pulse's start vctrl dips 0.31 mV (typ and slow) and
+   0.49 mV (fast) below its level at the cycle's start, read through the
+   half-oscillator-period mean, 180 to 400 ps after the reference edge and
+   before the step's charge shows. That dip is the pump's feedthrough (see
+   Phase detector and charge pump); the net charge and the last five cycles
+   take the error's sign and size. The even-odd difference of the last ten
+   cycles is 0.14, 0.21 and 0.11 ps.
+   In the model bench (``signoff sim`` at typ, commit 3505701) each band
+   runs its own equilibrium (30 cycles in 70 and 73 s, offsets +0.16 and
+   +0.21 ps) and detector gain: 0.958 for the low band at pump code 0 and
+   0.974 for the high band at code 1, with bank steps of 18.1 and 60.4 MHz.
+   The bench took 677 s, against 949 to 1023 s with the held detector run.
+   The model bench was not run at slow or fast.
+Varactor charge at the tank's start
+   The first ``signoff sim`` run at typ with the equilibrium start, before
+   the fix below, failed its own drift check at −0.219 ps a cycle (model
+   gain error 24.3%). vctrl, read through the half-period mean, rose about
+   1.6 mV above vzero within 2.5 ns while the tank's swing grew from its
+   2 mV kick to 1.26 V, and then fell back over R C2 (a schematic design
+   run at typ showed the same). As the swing grows the varactors push
+   charge onto vctrl, which a held vctrl never shows. The held run now opens
+   the pump (``loop_open`` high), so its vctrl source takes only a steady
+   current and that charge: 5.3, 4.1 and 5.9 fC at typ, slow and fast.
+   vctrl starts low by that charge over C2 and the vctrl load, divided by
+   one less its lag (1.0, 1.3 and 0.8 ns) over R C2, because the resistor
+   returns part of it from vzero while vctrl is low. The drift fell to the
+   figures above (in a 10-cycle schematic run at typ, from −0.186 to
+   −0.074 ps a cycle). About 0.07 to 0.2 mV of vctrl over vzero is still
+   left at the step, and at fast vzero climbs about 3 µV a cycle through
+   the cycles before the step, above the equilibrium's own stop rule,
+   although the error there moves only 0.04 ps a cycle. Its cause (the
+   correction's first-order lag, or a DC current of the oscillator on vctrl
+   that the equilibrium's linear load lacks) was not traced.
 
 Benches
 -------
 
-One script serves two benches. ``tclsh benches/pll.tcl --stage model``
-measures the blocks of both bands at the corner and the lock_window cell,
-and runs the phase-domain model on them. ``--stage loop`` measures the high
-band's blocks only, because the step comparison uses no other, then runs 40
-reference cycles on transistors from lock with a 20 ps step and compares the
-model with them. No result passes from one bench to the other.
+One script serves the loop, model, settle and spur benches.
+``tclsh benches/pll.tcl --stage model`` measures the blocks of both bands at
+the corner, runs each band's equilibrium and detector gain and the
+lock_window cell, and runs the phase-domain model on them. ``--stage loop``
+measures the high band's blocks only, because the step comparison uses no
+other, then runs 40 reference cycles on transistors from the loop's own
+equilibrium with a 20 ps step and compares the model with them.
+``--stage equilibrium`` runs the high band's equilibrium alone, for design
+runs. No result passes from one bench to another.
 
 .. list-table::
    :header-rows: 1
 
    * - Deck
      - What it gives
-   * - ``BAND_code_coarse``, ``BAND_code_fine_N``
+   * - ``BAND_code_coarse``, ``BAND_code_fine_N``, ``BAND_code_neighbour``
      - frequency at the preset of codes 31, 15 and 0, then of the neighbours
-       of the interpolated code, each from its own operating point
+       of the interpolated code, each from its own operating point; the
+       chosen code's neighbours give the bank step (model and loop only)
    * - ``BAND_ramp``, ``BAND_lock``
      - frequency 25 mV either side of the lock estimate (gain and lock
        point), and the vctrl load from a 50 mV ramp
    * - ``blocks``
      - pump currents at each band's lock point (up, then dn asserted, bias
-       from the bias cell) and the filter fitted at 3 MHz
+       from the bias cell), the filter fitted at 3 MHz, and the filter's C2
+       with the detector fixture's vctrl loads
    * - ``lead``
      - one phase detector copy for three cycles with no lead at the
        sources: the feedback path's delay over the reference path's
-   * - ``detector``
-     - phase detector and pump at each band's lock point and pump code, 28
-       cycles with the feedback 30 ps early and 10 ps late at the
-       detector's inputs: settled offset, its drift, reset pulse and the
-       settled pump state
+   * - ``phase`` (loop only)
+     - whole PLL with vctrl held at the lock point and the pump open for
+       25 ns: fb edges, the delay from the reference source to the detector
+       input, the fb period, and the varactors' start-up charge on vctrl
+   * - ``equilibrium``, ``BAND_equilibrium``
+     - the detector, pump, window, bias and filter against the fitted phase
+       accumulator, vctrl free, until settled: offset, reset pulse and every
+       node of those blocks and both halvers at a fixed point of the cycle
+   * - ``BAND_gain_g10`` and the like
+     - one detector fixture copy started in the equilibrium's state, one
+       cycle at the offset and two at 10 or 20 ps either side: the detector
+       gain with vctrl free
    * - ``window_1`` to ``window_3`` (model only)
      - the lock_window cell's window with up and with dn leading
-   * - ``phase`` (loop only)
-     - whole PLL with vctrl held at the lock point for 21 ns: fb edges, the
-       delay from the reference source to the detector input, the fb period
    * - ``loop`` (loop only)
-     - the 40-cycle run from the settled pump, measured by
+     - the 40-cycle run from the equilibrium, measured by
        ``python3 -m model.measure loop``
 
 The bench prints its time split as ``time_NAME_s`` (oscillator points and
-blocks, detector, window or held run, loop run, model) and the whole as
-``bench_seconds``.
+blocks, held run, equilibrium, detector gain, loop run, window, model,
+comparison) and the whole as ``bench_seconds``.
 
 Loop bench time (findings L5 and P5)
    ngspice's rusage report of the 40-cycle run at typ (``signoff sim``, on the

@@ -36,10 +36,11 @@ Every figure below comes from ngspice or from the phase-domain model, from the b
 | ±20 ps steps move vctrl and net charge the error's way, 0.3 to 0.9 V | 1 | 1 | 1 | 1 | pump bench, extracted |
 | Settling from the preset reaches and holds lock | 1 | 1 (0.87 µs) | 1 (1.25 µs) | 1 (0.80 µs) | settle bench, extracted, fitted oscillator |
 | Reference spur at 7.5 GHz, ten mismatch samples | −40 dBc or less | | −68.7 to −88.1 dBc (one sample's bench check failed) | | spur bench, extracted |
-| Reference cycles held within 30 ps after a 20 ps step | 40 | 40 | 40 | 40 | loop bench, extracted |
-| Correction with the right sign | 1 | 0 | 0 | 0 | loop bench, extracted |
+| Reference cycles held within 30 ps after a 20 ps step | 40 | 40 | 40 | 40 | loop bench from the equilibrium (signoff sim, commit 3505701), extracted |
+| Correction with the right sign | 1 | 0 | 0 | 0 | loop bench from the equilibrium (signoff sim, commit 3505701), extracted |
+| Drift of the cycles before the step | 0.1 ps a cycle or less | +0.084 | −0.012 | +0.044 | loop bench from the equilibrium (signoff sim, commit 3505701), extracted |
 | Power at 7.5 GHz, output buffer included | 30 mW or less at typ | 12.5 mW | 11.3 mW | 15.0 mW | loop bench, extracted |
-| Model against the transistors on the step | 20% or less | 15.0% | 76.1% | 50.2% | loop bench, extracted and model |
+| Model against the transistors on the step | 20% or less | 9.0% | 16.4% | 3.0% | loop bench from the equilibrium (signoff sim, commit 3505701), extracted and model |
 | Bandwidth (crossover), low / high band | 2 to 5 MHz | 2.75 / 2.71 | 2.29 / 2.24 | 2.87 / 2.87 | model bench, model |
 | Phase margin, low / high band | 55° or more | 65.1 / 65.0° | 66.3 / 66.5° | 63.8 / 63.7° | model bench, model |
 | Lock time from a preset bank code | 4 µs or less | 3.096 µs | 3.096 µs | 3.096 µs | model bench, model |
@@ -50,7 +51,7 @@ Every figure below comes from ngspice or from the phase-domain model, from the b
 | Control logic bench: failed checks, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 18, 0 | | | logic bench (RTL, no corners) |
 | Jitter, logic slack and routing | see the specification | not built | | | |
 
-The pump steers each side between vctrl and a dummy node. Its phase detector drives every steering pair with true complements from one driver a side, each node driven one stage after one flip-flop output and two after the other, so the kit flip-flop's lead of Q_N over Q no longer widens one pulse. The switches are sized for codes 0 and 1, each current group has its own switch pair, and each switch has a half-width partner gated by its complement. At each pulse's start both switches of a pair still pass mid-rail together, and the switch nodes' recovery, drawn from vctrl, is the 0.53 to 0.56 mV excursion and vctrl's wrong first move after the step. The model comparison starts from a detector run with vctrl held, from which the transistors drift at slow and fast, which the next item mends. The spur bench's check that its two spur estimates agree within 1 dB failed on one sample whose spur is near −118 dBc.
+The pump steers each side between vctrl and a dummy node. Its phase detector drives every steering pair with true complements from one driver a side, each node driven one stage after one flip-flop output and two after the other, so the kit flip-flop's lead of Q_N over Q no longer widens one pulse. The switches are sized for codes 0 and 1, each current group has its own switch pair, and each switch has a half-width partner gated by its complement. At each pulse's start both switches of a pair still pass mid-rail together, and the switch nodes' recovery, drawn from vctrl, is the 0.53 to 0.56 mV excursion and vctrl's wrong first move after the step. The 40-cycle run starts in the loop's own equilibrium, so the cycles before the step move under 0.1 ps a cycle and the model agrees within 20% at every corner (signoff sim runs of the loop bench at commit 3505701). The spur bench's check that its two spur estimates agree within 1 dB failed on one sample whose spur is near −118 dBc.
 
 ![Phase error and vctrl after the step](doc/plots/lock_typ.png)
 
