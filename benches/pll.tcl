@@ -310,7 +310,7 @@ proc idle_detector {prefix} {
 # slower than the fine run's are taken to stay below the target, since a
 # step between codes is negative only at a carry and then by far less than
 # a code's spacing (oscillator bench).
-proc search_code {band {bank_step 1}} {
+proc search_code {band {with_step 1}} {
     global preset
     set target [target_hz $band]
     set coarse {31 15 0}
@@ -380,7 +380,7 @@ proc search_code {band {bank_step 1}} {
     }
     lassign $chosen code f_preset
 
-    if {!$bank_step} {
+    if {!$with_step} {
         return [list $code $f_preset 0.0]
     }
 

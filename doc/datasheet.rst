@@ -648,8 +648,8 @@ their extracted layouts, and the phase-domain model fed by the block
 measurements of the same run. The rows of the 40-cycle run and the high
 band's detector gain come instead from ``signoff sim`` runs of the loop
 bench at each corner at commit 3505701, which start the loop in its own
-equilibrium, and the low band's detector gain from a ``signoff sim`` run of
-the model bench at typ.
+equilibrium, and the low band's detector gain from ``signoff sim`` runs of
+the model bench at each corner at the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -672,8 +672,8 @@ the model bench at typ.
    * - Detector gain with vctrl free, charge per picosecond over the DC
        current, low / high
      - 0.958 / 0.974
-     - not run / 0.932
-     - not run / 0.978
+     - 0.930 / 0.932
+     - 0.971 / 0.978
      - extracted PFD and pump, from the loop's equilibrium
    * - Lock time from a preset bank code (µs)
      - 3.096

@@ -1457,12 +1457,50 @@ Equilibrium start (finding D7)
    Phase detector and charge pump); the net charge and the last five cycles
    take the error's sign and size. The even-odd difference of the last ten
    cycles is 0.14, 0.21 and 0.11 ps.
-   In the model bench (``signoff sim`` at typ, commit 3505701) each band
-   runs its own equilibrium (30 cycles in 70 and 73 s, offsets +0.16 and
-   +0.21 ps) and detector gain: 0.958 for the low band at pump code 0 and
-   0.974 for the high band at code 1, with bank steps of 18.1 and 60.4 MHz.
-   The bench took 677 s, against 949 to 1023 s with the held detector run.
-   The model bench was not run at slow or fast.
+   In the model bench each band runs its own equilibrium from the
+   oscillator's lock point and its detector gain. The table gives the
+   ``signoff sim`` runs of the model bench at commit 3505701, low band at
+   pump code 0 / high band at code 1.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - typ
+        - slow
+        - fast
+      * - Equilibrium cycles, low / high
+        - 30 / 30
+        - 32 / 31
+        - 28 / 28
+      * - Equilibrium offset (ps), low / high
+        - +0.16 / +0.21
+        - +2.22 / +1.14
+        - +0.53 / −0.42
+      * - Reset pulse (ps)
+        - 452
+        - 648
+        - 322
+      * - Detector gain with vctrl free, low / high
+        - 0.958 / 0.974
+        - 0.930 / 0.932
+        - 0.971 / 0.978
+      * - Bank step at the preset (MHz), low / high
+        - 18.1 / 60.4
+        - 21.4 / 67.3
+        - 16.4 / 58.7
+      * - Time: blocks, both equilibria and gains, window (s)
+        - 235, 247, 195
+        - 198, 228, 188
+        - 229, 225, 191
+      * - Whole bench (s)
+        - 677
+        - 614
+        - 646
+
+   The gain's copies carry the fixture's own vctrl load (1.4 pF and its
+   wire), not each band's measured load. The model bench took 949 to
+   1023 s with the held detector run in the CI run of commit 0b1cf4c.
 Varactor charge at the tank's start
    The first ``signoff sim`` run at typ with the equilibrium start, before
    the fix below, failed its own drift check at −0.219 ps a cycle (model
