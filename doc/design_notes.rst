@@ -1518,9 +1518,12 @@ Varactor charge at the tank's start
    −0.074 ps a cycle). About 0.07 to 0.2 mV of vctrl over vzero is still
    left at the step, and at fast vzero climbs about 3 µV a cycle through
    the cycles before the step, above the equilibrium's own stop rule,
-   although the error there moves only 0.04 ps a cycle. Its cause (the
-   correction's first-order lag, or a DC current of the oscillator on vctrl
-   that the equilibrium's linear load lacks) was not traced.
+   although the error there moves only 0.04 ps a cycle. There vctrl stays
+   0.15 mV above vzero from 12 ns on, after the swing has settled within
+   0.1% (0.07 mV at typ), so in the whole PLL a steady current of about
+   30 nA enters vctrl that the equilibrium's linear vctrl load does not
+   carry. The varactors' gate current is the likely source; it was not
+   measured, and the equilibrium stage does not yet carry it.
 
 Benches
 -------
