@@ -648,10 +648,12 @@ CI script's ``signoff run`` on a clean clone of commit 0b1cf4c, at each
 corner, with every block on transistors, the PFD and the charge pump as
 their extracted layouts, and the phase-domain model fed by the block
 measurements of the same run. The rows of the 40-cycle run and the high
-band's detector gain come instead from ``signoff sim`` runs of the loop
-bench at each corner at commit 3505701, which start the loop in its own
-equilibrium, and the low band's detector gain from ``signoff sim`` runs of
-the model bench at each corner at the same commit.
+model against the transistors come instead from ``signoff sim`` runs of the
+loop bench at each corner at commit 3505701, which start the loop in its own
+equilibrium, compared again with the model of the measured detector gain.
+The bandwidth, phase margin, detector gain and lock time come from
+``signoff sim`` runs of the model bench at each corner at commit a0c7e37,
+with the phase detector's shorter reset.
 
 .. list-table::
    :header-rows: 1
@@ -662,22 +664,22 @@ the model bench at each corner at the same commit.
      - fast
      - Source
    * - Bandwidth (open-loop crossover), low / high (MHz)
-     - 2.75 / 2.71
-     - 2.29 / 2.24
-     - 2.87 / 2.87
+     - 2.68 / 2.68
+     - 2.18 / 2.13
+     - 2.85 / 2.86
      - model
    * - Phase margin with the sampling delay, low / high (°)
      - 65.1 / 65.0
-     - 66.3 / 66.5
+     - 66.4 / 66.5
      - 63.8 / 63.7
      - model
    * - Detector gain with vctrl free, charge per picosecond over the DC
        current, low / high
-     - 0.958 / 0.974
-     - 0.930 / 0.932
-     - 0.971 / 0.978
-     - extracted PFD and pump, from the loop's equilibrium
-   * - Lock time from a preset bank code (µs)
+     - 0.975 / 0.990
+     - 0.946 / 0.947
+     - 0.989 / 0.993
+     - extracted PFD and pump, from each band's equilibrium
+   * - Lock time from the searched and the worst preset bank code (µs)
      - 3.096
      - 3.096
      - 3.096
@@ -718,9 +720,9 @@ the model bench at each corner at the same commit.
      - +0.044
      - extracted PFD and pump
    * - Model against the transistors on the step (%)
-     - 9.0
-     - 16.4
-     - 3.0
+     - 7.0
+     - 24.8
+     - 2.8
      - extracted and model
    * - Power at 7.5 GHz, output buffer included (mW)
      - 12.5
@@ -755,8 +757,10 @@ whole PLL, whose tank warms up for 20 ns before the counted window. The
 loop bench fails when the cycles before the step move more than 0.1 ps a
 cycle. After the 20 ps step the loop holds every cycle within 30 ps with
 the right count at every corner, the pump's net charge takes the error's
-sign, and the model, carrying the settled error before the step, agrees
-within 20%. vctrl still first dips before the step's charge arrives. The
+sign. The model, carrying the settled error before the step and the
+measured detector gain, agrees within 7% at typ and 3% at fast, but at
+slow the transistor loop settles about a quarter faster than the model, so
+row model_agreement is open there. vctrl still first dips before the step's charge arrives. The
 dip is the pump's own at the start of each pulse, where the switch nodes'
 recovery is drawn from vctrl (see the pump above), so row lock_correction
 stays open. One sample of the spur run,

@@ -24,12 +24,12 @@ This release calibrates itself and draws its PFD and charge pump. The control lo
 
 ## Results
 
-Every figure below comes from ngspice or from the phase-domain model, from the bench named beside it, at the corners of the locked limits: typ (tt, 1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C). The oscillator, divider, start-up and output figures are from schematics, and every loop, pump and offset figure is from the extracted PFD and pump with the other blocks as schematics. The figures come from the CI script's `signoff run` on a clean clone of commit 0b1cf4c (3333 s): `signoff/pll.toml` gave SIGNOFF OPEN and `signoff/pfd_pump.toml` SIGNOFF PASS. Rows that are not met stand in `signoff/pending`.
+Every figure below comes from ngspice or from the phase-domain model, from the bench named beside it, at the corners of the locked limits: typ (tt, 1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C). The oscillator, divider, start-up and output figures are from schematics, and every loop, pump and offset figure is from the extracted PFD and pump with the other blocks as schematics. The figures come from the CI script's `signoff run` on a clean clone of commit 0b1cf4c (3333 s): `signoff/pll.toml` gave SIGNOFF OPEN and `signoff/pfd_pump.toml` SIGNOFF PASS, except where a row names a later run. Rows that are not met stand in `signoff/pending`.
 
 | Row | Limit | typ | slow | fast | Run |
 |---|---|---|---|---|---|
-| Static phase offset at code 1 (high band), vctrl 0.6 V | ±5 ps | +0.38 ps | +1.89 ps | +2.30 ps | offset bench, extracted |
-| Static phase offset at code 0 (low band), vctrl 0.6 V | ±5 ps | +1.37 ps | +3.58 ps | +3.09 ps | offset bench, extracted |
+| Static phase offset at code 1 (high band), vctrl 0.6 V | ±5 ps | +0.33 ps | +1.22 ps | +0.94 ps | offset bench, extracted (signoff run of `signoff/pfd_pump.toml`, commit 4c551f5) |
+| Static phase offset at code 0 (low band), vctrl 0.6 V | ±5 ps | +1.14 ps | +2.68 ps | +1.45 ps | offset bench, extracted (signoff run of `signoff/pfd_pump.toml`, commit 4c551f5) |
 | PFD and pump: DRC, LVS, layout fault | clean, match, caught | clean, match, caught | | | `signoff/pfd_pump.toml` |
 | Pump charge per ps of error over its DC current, least of both codes | 0.9 or more | 0.936 | 0.938 | 0.987 | pump bench, extracted |
 | vctrl excursion within a cycle in the pump's equilibrium, code 1, 0.6 V | 0.5 mV or less | 0.527 mV | 0.562 mV | 0.298 mV | pump bench, extracted |
@@ -40,10 +40,10 @@ Every figure below comes from ngspice or from the phase-domain model, from the b
 | Correction with the right sign | 1 | 0 | 0 | 0 | loop bench from the equilibrium (signoff sim, commit 3505701), extracted |
 | Drift of the cycles before the step | 0.1 ps a cycle or less | +0.084 | −0.012 | +0.044 | loop bench from the equilibrium (signoff sim, commit 3505701), extracted |
 | Power at 7.5 GHz, output buffer included | 30 mW or less at typ | 12.5 mW | 11.3 mW | 15.0 mW | loop bench, extracted |
-| Model against the transistors on the step | 20% or less | 9.0% | 16.4% | 3.0% | loop bench from the equilibrium (signoff sim, commit 3505701), extracted and model |
-| Bandwidth (crossover), low / high band | 2 to 5 MHz | 2.75 / 2.71 | 2.29 / 2.24 | 2.87 / 2.87 | model bench, model |
-| Phase margin, low / high band | 55° or more | 65.1 / 65.0° | 66.3 / 66.5° | 63.8 / 63.7° | model bench, model |
-| Lock time from a preset bank code | 4 µs or less | 3.096 µs | 3.096 µs | 3.096 µs | model bench, model |
+| Model against the transistors on the step | 20% or less | 7.0% | 24.8% | 2.8% | loop bench from the equilibrium (signoff sim, commit 3505701), extracted, compared again with the model of the measured detector gain |
+| Bandwidth (crossover) with the measured detector gain, low / high band | 2 to 5 MHz | 2.68 / 2.68 | 2.18 / 2.13 | 2.85 / 2.86 | model bench (signoff sim, commit a0c7e37), model |
+| Phase margin, low / high band | 55° or more | 65.1 / 65.0° | 66.4 / 66.5° | 63.8 / 63.7° | model bench (signoff sim, commit a0c7e37), model |
+| Lock time, searched and worst preset (half a bank step over 0.8) | 4 µs or less | 3.096 µs | 3.096 µs | 3.096 µs | model bench (signoff sim, commit a0c7e37), model |
 | Low band covers 3.900 to 4.100 GHz (MHz) | covered | 3689 to 4491 | 3669 to 4513 | 3702 to 4440 | oscillator bench, schematic |
 | High band covers 7.3125 to 7.6875 GHz (MHz) | covered | 7005 to 8121 | 6944 to 8108 | 7027 to 8060 | oscillator bench, schematic |
 | Overlap of neighbouring codes, low / high | 0.4% or more | 4.77 / 3.33% | 4.16 / 2.96% | 4.95 / 3.27% | oscillator bench, schematic |
@@ -51,7 +51,7 @@ Every figure below comes from ngspice or from the phase-domain model, from the b
 | Control logic bench: failed checks, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 18, 0 | | | logic bench (RTL, no corners) |
 | Jitter, logic slack and routing | see the specification | not built | | | |
 
-The pump steers each side between vctrl and a dummy node. Its phase detector drives every steering pair with true complements from one driver a side, each node driven one stage after one flip-flop output and two after the other, so the kit flip-flop's lead of Q_N over Q no longer widens one pulse. The switches are sized for codes 0 and 1, each current group has its own switch pair, and each switch has a half-width partner gated by its complement. At each pulse's start both switches of a pair still pass mid-rail together, and the switch nodes' recovery, drawn from vctrl, is the 0.53 to 0.56 mV excursion and vctrl's wrong first move after the step. The 40-cycle run starts in the loop's own equilibrium, so the cycles before the step move under 0.1 ps a cycle and the model agrees within 20% at every corner (signoff sim runs of the loop bench at commit 3505701). The spur bench's check that its two spur estimates agree within 1 dB failed on one sample whose spur is near −118 dBc.
+The pump steers each side between vctrl and a dummy node. Its phase detector drives every steering pair with true complements from one driver a side, each node driven one stage after one flip-flop output and two after the other, so the kit flip-flop's lead of Q_N over Q no longer widens one pulse. The switches are sized for codes 0 and 1, each current group has its own switch pair, and each switch has a half-width partner gated by its complement. At each pulse's start both switches of a pair still pass mid-rail together, and the switch nodes' recovery, drawn from vctrl, is the 0.53 to 0.56 mV excursion and vctrl's wrong first move after the step. The 40-cycle run starts in the loop's own equilibrium, so the cycles before the step move under 0.1 ps a cycle (signoff sim runs of the loop bench at commit 3505701). With the measured detector gain in the model, the transistor loop settles about a quarter faster than the model at slow, so row model_agreement is open there. The spur bench's check that its two spur estimates agree within 1 dB failed on one sample whose spur is near −118 dBc.
 
 ![Phase error and vctrl after the step](doc/plots/lock_typ.png)
 
