@@ -748,23 +748,6 @@ proc python_step {what args} {
     return [sim::values $output]
 }
 
-# Reference spur in lock at 7.5 GHz
-# The phase detector, pump and filter run on transistors, and a phase
-# integrator of the measured gain at the lock point stands in for the
-# oscillator and divider. The filter's integral node is first held at the
-# lock point while a servo moves the integrator's phase by the pump's own
-# charge, so the pump's dummy node settles at the loop's static offset
-# without the loop's slow type-II settling. On the drawn pump the dummy
-# node at slow still moved the phase by 4 to 6 ps over the last four of 28
-# held cycles, so the hold lasts 56. vctrl
-# stays free with its ripple, because a held vctrl gave an offset 4 ps from
-# the free loop's. The hold is then released, and vctrl is read over a
-# whole, even number of reference cycles after a lead-in.
-set spur_hold_cycles 56
-set spur_lead_in_cycles 2
-set spur_window_cycles 12
-set spur_servo_step 0.5
-
 # Extracted phase detector and pump
 # Under signoff both must be the flat extraction of their layouts, which
 # model.spur tells from the schematic (signoff gives every kit MOS device of
@@ -782,116 +765,6 @@ proc spur_extraction {} {
     }
     puts $output
     sim::figure pfd_pump_extracted 1 %d
-}
-
-# Deck of the spur run
-# The reference comes from the shared source through 50 ohm, and the
-# integrator's feedback drives a kit inverter as strong as the divider's
-# last cell, with the halvers, wires and kit buffers of the pll level.
-proc spur_deck {band lock_vctrl gain load current edges release stop} {
-    global reference_period feedback_lead spur_servo_step dir vdd
-    set f_lock [target_hz $band]
-    set bits {}
-    foreach bit {2 1 0} {
-        lappend bits "vicp$bit icp$bit 0 [level [expr {([band_value $band pump_code] >> $bit) & 1}]]"
-    }
-    set deck "* reference spur in lock, $band band\n[sim::includes stdcells]\n"
-    append deck "vdd vdd 0 {vdd}\nven en_bias 0 {vdd}\nvloop_open loop_open 0 0\nvclear lock_clear 0 0\n"
-    append deck "[join $bits \n]\n"
-    append deck "vref ref_source 0 pwl([clock_points $edges {{vdd}} 0])\nrref ref_source ref_pin 50\n"
-
-    # Oscillator as a phase integrator, its time lead over the lock
-    # frequency in ps. While the servo node is high the integral node is
-    # held through 1 ohm, and the servo adds the pump's current, scaled to
-    # take out half of the error each cycle. The servo reads the pump
-    # through 1 ohm, as the pump bench does, because the filter's charge
-    # reaches the held node only over R C2, about three cycles, and a servo
-    # on it rang.
-    set kvco_term [expr {$gain * 1e12 / $f_lock}]
-    set servo_term [expr {$spur_servo_step / ($current * 1e-12)}]
-    append deck "vservo servo 0 pwl(0 1 [format %.6gn [expr {$release * 1e9}]] 1 [format %.6gn [expr {($release + 0.1e-9) * 1e9}]] 0)\n"
-    append deck "bhold xfilter.vzero 0 i = (v(xfilter.vzero) - $lock_vctrl) * v(servo)\n"
-    append deck [format "blead 0 osc_lead i = (v(vctrl) - %s) * %.8g + (v(pump_out) - v(vctrl)) * %.8g * v(servo)\n" \
-        $lock_vctrl $kvco_term $servo_term]
-    append deck "clead osc_lead 0 1\n"
-
-    # Divided phase: an fb source edge each reference period, leading the
-    # reference by the feedback path's delay, moved by the oscillator's lead
-    set first [expr {[lindex $edges 0] - $feedback_lead}]
-    append deck [format "bfb fb_source 0 v = %s / 2 * (1 - tanh(50 * sin(6.283185307179586 * (time - %.8g + v(osc_lead) * 1e-12) / %.8g)))\n" \
-        $vdd $first $reference_period]
-    append deck "rfb fb_source fb_in 100\nxfb_drive fb_pin fb_in vdd 0 sg13g2_inv_2\n"
-
-    # Loads and buffers of ref and fb, phase detector, window and pump
-    foreach node {ref fb} {
-        append deck "x${node}_half ${node}_pin ${node}_half vdd 0 clock_halver\nc${node}_half ${node}_half 0 5f\n"
-        append deck "x${node}_buffer ${node}_pfd ${node}_pin vdd 0 sg13g2_buf_2\n"
-    }
-    append deck "cref_wire ref_pin 0 10f\ncfb_wire fb_pin 0 15f\n"
-    append deck "xpfd ref_pfd fb_pfd up up_b dn dn_b vdd 0 pfd\n"
-    append deck "xwindow up_b dn_b lock_clear phase_flag vdd 0 lock_window\ncflag phase_flag 0 5f\n"
-    append deck "xbias en_bias ib1 ib2 ib3 ib4 iref vdd 0 bias\n"
-    foreach index {1 2 3 4} {
-        append deck "xload$index ib$index ib$index 0 0 sg13_lv_nmos w=10u l=0.5u ng=2\n"
-    }
-    append deck "xpump up up_b dn dn_b pump_out icp2 icp1 icp0 loop_open iref vdd 0 charge_pump\nrprobe pump_out vctrl 1\n"
-
-    # Filter, and the oscillator's measured vctrl load with the wire of the pll level
-    append deck "xfilter vctrl 0 loop_filter\ncvco_load vctrl 0 [format %.6g $load]\n"
-    append deck ".ic v(vctrl)=$lock_vctrl v(xfilter.vzero)=$lock_vctrl v(osc_lead)=0\n"
-    append deck "[idle_detector xpfd.]\n"
-
-    # Step limited to 10 ps, as in the detector runs
-    append deck ".option method=trap klu\n.control\nset wr_singlescale\nset wr_vecnames\n"
-    append deck "tran 1p [format %.6gn [expr {$stop * 1e9}]] 0 10p\n"
-    append deck "let ref = v(ref_pfd)\nlet fb = v(fb_pfd)\nlet vzero = v(xfilter.vzero)\nlet lead = v(osc_lead)\n"
-    append deck "wrdata [file join $dir spur.dat] ref fb vctrl vzero lead\n.endc\n.end\n"
-    return $deck
-}
-
-# Spur run and its figures
-proc spur_stage {band locks blocks wire} {
-    global reference_period spur_hold_cycles spur_lead_in_cycles spur_window_cycles dir vdd split
-    lassign [dict get $locks $band] lock_vctrl gain load
-    set current [expr {0.5 * ([sim::value $blocks icp_up_$band] + [sim::value $blocks icp_dn_$band])}]
-    if {$current <= 0} {
-        sim::fail "$band band: pump current [format %.3g $current] A is not positive"
-    }
-
-    # Reference edges through the window; the release and the window start
-    # fall half a period before an edge, where both switches are idle
-    set total [expr {$spur_hold_cycles + $spur_lead_in_cycles + $spur_window_cycles}]
-    set edges {}
-    for {set cycle 0} {$cycle < $total} {incr cycle} {
-        lappend edges [expr {1e-9 + $cycle * $reference_period}]
-    }
-    set release [expr {[lindex $edges $spur_hold_cycles] - $reference_period / 2}]
-    set window_start [expr {[lindex $edges [expr {$spur_hold_cycles + $spur_lead_in_cycles}]] - $reference_period / 2}]
-    set stop [expr {$window_start + $spur_window_cycles * $reference_period + 0.1e-9}]
-
-    sim::figure kvco_mhz_per_v [expr {$gain / 1e6}] %.1f
-    sim::figure lock_vctrl_v $lock_vctrl %.5f
-    sim::figure vctrl_load_pf [expr {($load + $wire) * 1e12}] %.4f
-    sim::figure icp_ua [expr {$current * 1e6}] %.3f
-    sim::run spur [spur_deck $band $lock_vctrl $gain [expr {$load + $wire}] $current $edges $release $stop]
-    set split(spur) [clock milliseconds]
-
-    set figures [python_step "the spur measurement" -m model.spur figures --table [file join $dir spur.dat] \
-        --kvco $gain --reference-hz [expr {1 / $reference_period}] --ratio [band_value $band ratio] \
-        --start-ns [format %.6f [expr {$window_start * 1e9}]] --cycles $spur_window_cycles --vdd $vdd \
-        --c1 [sim::value $blocks c1_$band] --release-ns [format %.6f [expr {$release * 1e9}]]]
-
-    # Settled loop
-    # A drift of the phase error by 1 ps moves the pump's charge at 250 MHz
-    # by about 0.1 fC, some 2% of the reference ripple at slow, and the
-    # sideband from the integrated phase must agree with the one from vctrl.
-    if {abs([sim::value $figures error_drift_ps]) > 2.0} {
-        sim::fail "the phase error drifts by [sim::value $figures error_drift_ps] ps over the spur's window"
-    }
-    if {abs([sim::value $figures ref_spur_dbc] - [sim::value $figures ref_spur_phase_dbc]) > 1.0} {
-        sim::fail "the reference spur from vctrl and from the integrated phase differ by more than 1 dB"
-    }
-    return $figures
 }
 
 if {$stage eq "spur"} {
@@ -914,15 +787,6 @@ foreach band $measured_bands {
 set blocks [block_values $lock_vctrls]
 set feedback_lead [path_lead [lindex $measured_bands 0] [dict get $lock_vctrls [lindex $measured_bands 0]]]
 set split(blocks) [clock milliseconds]
-
-# The spur stage needs no detector run, because its servo finds the offset
-if {$stage eq "spur"} {
-    spur_stage $loop_band $locks $blocks [wire_load]
-    sim::figure time_blocks_s [expr {($split(blocks) - $started) / 1000.0}] %.1f
-    sim::figure time_spur_s [expr {($split(spur) - $split(blocks)) / 1000.0}] %.1f
-    sim::figure bench_seconds [expr {([clock milliseconds] - $started) / 1000.0}] %.0f
-    exit 0
-}
 
 # Settling run from the preset
 # The oscillator and divider are one phase accumulator, fitted to the
@@ -1476,6 +1340,145 @@ if {$stage eq "settle"} {
     write_parameters $parameter_path $sim::corner $parameters
     python_step "the settling model" -m model.loop settle --params $parameter_path --band $band --run $record
     sim::figure time_blocks_s [expr {($split(blocks) - $started) / 1000.0}] %.1f
+    sim::figure bench_seconds [expr {([clock milliseconds] - $started) / 1000.0}] %.0f
+    exit 0
+}
+
+# Reference spur in lock at 7.5 GHz, from the loop's own equilibrium
+# The equilibrium deck runs from the lock point with vctrl free and nothing
+# held, so every sample settles with its own mismatch. Once the error and
+# vzero slopes pass the equilibrium's limits, the same run goes on through
+# a lead-in and a window of whole, even reference cycles that start half a
+# period before an edge, where both switches are idle. An observer
+# integrates the accumulator's phase lead for the cross-check; it drives
+# nothing. Its 100 ns leak keeps a small vctrl offset from ramping the
+# node, and moves its amplitude at 125 MHz by under 1e-4.
+set spur_lead_in_cycles 2
+set spur_window_cycles 12
+set spur_slope_limit 0.1
+
+proc spur_stage {band search lock blocks wire} {
+    global reference_period feedback_lead dir vdd equilibrium_limit equilibrium_fit equilibrium_chunk_points \
+        equilibrium_error_drift equilibrium_vzero_drift spur_lead_in_cycles spur_window_cycles spur_slope_limit
+    lassign $lock lock_vctrl gain load
+    set table [accumulator_points $search $lock]
+    set started [clock milliseconds]
+
+    # Accumulator phase, which must start in the low half of a cycle
+    set fb_frequency [expr {[accumulator_frequency $table $lock_vctrl] / [band_value $band ratio]}]
+    set first_ref 3e-9
+    set phase [expr {1 - $fb_frequency * ($first_ref - $feedback_lead)}]
+    if {$phase < 0.02 || $phase > 0.48} {
+        sim::fail "the accumulator's start phase [format %.3f $phase] is outside its low half"
+    }
+    set limit [expr {$equilibrium_limit + $spur_lead_in_cycles + $spur_window_cycles + 1}]
+    set ref_edges {}
+    for {set cycle 0} {$cycle <= $limit} {incr cycle} {
+        lappend ref_edges [expr {$first_ref + $cycle * $reference_period}]
+    }
+    set stop [expr {[lindex $ref_edges end] + $reference_period / 2}]
+
+    # Equilibrium deck with the phase observer
+    set f_lock [target_hz $band]
+    set observer "blead 0 lead i = (v(vctrl) - $lock_vctrl) * [format %.8g [expr {$gain * 1e3 / $f_lock}]]\n"
+    append observer "clead lead 0 1n\nrlead lead 0 100\n.ic v(lead)=0\n"
+    set deck [settle_deck "reference spur from the lock point" $band $table $phase $load $wire $ref_edges \
+        $lock_vctrl {v(ref_pfd) v(fb_pfd) v(vctrl) v(xfilter.vzero) v(up) v(dn) v(lead)}]
+    if {![regsub {\.end\n$} $deck "$observer.end\n" deck]} {
+        sim::fail "the equilibrium deck has no .end line"
+    }
+
+    # Run in parts until settled, then on to the window's end
+    set data [file join $dir spur.dat]
+    set columns {ref fb vctrl vzero up dn lead}
+    sim::open_session spur $deck
+    sim::send "set wr_singlescale"
+    sim::send "set wr_vecnames"
+    set points $equilibrium_chunk_points
+    sim::send "stop after $points"
+    sim::send "tran 10p [format %.6gn [expr {$stop * 1e9}]] 0 50p"
+    set window_start ""
+    while {1} {
+        sim::send "let ref = v(ref_pfd)"
+        sim::send "let fb = v(fb_pfd)"
+        sim::send "let vzero = v(xfilter.vzero)"
+        sim::send "wrdata $data [join $columns]"
+        set reached [sim::ask "time\[length(time) - 1\]"]
+        if {$window_start ne ""} {
+            if {$reached >= $window_stop} {
+                break
+            }
+        } elseif {$reached > $first_ref + 2 * $equilibrium_fit * $reference_period} {
+            set values [python_values -m model.measure equilibrium --table $data --vdd $vdd \
+                --cycles $equilibrium_fit --columns time,ref,fb,vctrl,vzero,up,dn]
+            puts [format "spur: %d cycles, offset %.3f ps, error %+.4f ps and vzero %+.3f uV a cycle" \
+                [expr {int([sim::value $values eq_cycles])}] [sim::value $values eq_offset_ps] \
+                [sim::value $values eq_error_drift_ps] [sim::value $values eq_vzero_drift_uv]]
+            flush stdout
+            if {abs([sim::value $values eq_error_drift_ps]) < $equilibrium_error_drift
+                    && abs([sim::value $values eq_vzero_drift_uv]) < $equilibrium_vzero_drift} {
+                set settled $values
+                foreach edge $ref_edges {
+                    if {$edge > $reached} {
+                        break
+                    }
+                }
+                set index [expr {[lsearch -exact $ref_edges $edge] + $spur_lead_in_cycles}]
+                set window_start [expr {[lindex $ref_edges $index] - $reference_period / 2}]
+                set window_stop [expr {$window_start + $spur_window_cycles * $reference_period + 0.1e-9}]
+                if {$window_stop > $stop} {
+                    break
+                }
+                puts [format "spur: settled, window from %.3f ns" [expr {$window_start * 1e9}]]
+                flush stdout
+            }
+        }
+        if {$reached > $stop - $reference_period / 4} {
+            break
+        }
+        incr points $equilibrium_chunk_points
+        sim::send "stop after $points"
+        sim::send "resume"
+    }
+    sim::close_session
+    if {$window_start eq "" || $reached < $window_stop} {
+        sim::fail "$band band: no equilibrium and window within $limit cycles"
+    }
+
+    sim::figure kvco_mhz_per_v [expr {$gain / 1e6}] %.1f
+    sim::figure lock_vctrl_v $lock_vctrl %.5f
+    sim::figure vctrl_load_pf [expr {($load + $wire) * 1e12}] %.4f
+    sim::figure icp_ua [expr {0.5e6 * ([sim::value $blocks icp_up_$band] + [sim::value $blocks icp_dn_$band])}] %.3f
+    sim::figure spur_equilibrium_cycles [sim::value $settled eq_cycles] %d
+    sim::figure spur_equilibrium_error_drift_ps [sim::value $settled eq_error_drift_ps] %.4f
+    sim::figure spur_equilibrium_vzero_drift_uv [sim::value $settled eq_vzero_drift_uv] %.3f
+    sim::figure spur_equilibrium_offset_ps [sim::value $settled eq_offset_ps] %.3f
+    sim::figure time_spur_run_s [expr {([clock milliseconds] - $started) / 1000.0}] %.1f
+
+    set figures [python_step "the spur measurement" -m model.spur figures --table $data \
+        --kvco $gain --reference-hz [expr {1 / $reference_period}] --ratio [band_value $band ratio] \
+        --start-ns [format %.6f [expr {$window_start * 1e9}]] --cycles $spur_window_cycles --vdd $vdd \
+        --c1 [sim::value $blocks c1_$band]]
+
+    # Judge settling by the error's slope over the window
+    set slope [expr {[sim::value $figures error_drift_ps] / $spur_window_cycles}]
+    sim::figure spur_settle_slope_ps $slope %.4f
+    if {abs($slope) > $spur_slope_limit} {
+        sim::fail "the phase error moves [format %.3f $slope] ps a cycle over the spur's window"
+    }
+
+    # Compare both estimates only above their numerical floor (model.spur)
+    if {[sim::value $figures ref_spur_compared] == 1
+            && abs([sim::value $figures ref_spur_dbc] - [sim::value $figures ref_spur_phase_dbc]) > 1.0} {
+        sim::fail "the reference spur from vctrl and from the integrated phase differ by more than 1 dB"
+    }
+}
+
+if {$stage eq "spur"} {
+    spur_stage $loop_band [dict get $searches $loop_band] [dict get $locks $loop_band] $blocks $wire
+    set split(spur) [clock milliseconds]
+    sim::figure time_blocks_s [expr {($split(blocks) - $started) / 1000.0}] %.1f
+    sim::figure time_spur_s [expr {($split(spur) - $split(blocks)) / 1000.0}] %.1f
     sim::figure bench_seconds [expr {([clock milliseconds] - $started) / 1000.0}] %.0f
     exit 0
 }

@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 COLUMNS = ("time", "ref", "fb", "vctrl", "vzero", "lead")
+COMPARE_MARGIN_DB = 25.0
 MOS_MODEL = re.compile(r"sg13_(lv|hv)_(n|p)mos")
 
 
@@ -211,6 +212,29 @@ def spur_figures(table, kvco, reference_hz, ratio, start, cycles, vdd, c1, relea
         figures[f"{spur}_phase_dbc"] = phase_sideband_dbc(ratio * reference_hz, lead)
         figures[f"ripple_{suffix}_uv"] = amplitude * 1e6
 
+    # Numerical floor of both estimates at the reference
+    # A settled loop repeats every two reference cycles, so the window's
+    # bins off the multiples of half the reference hold only what the
+    # time steps, the interpolation and the drift's residue leave. The
+    # largest of the four bins beside the reference is each estimate's
+    # floor. An error of that size can add to a spur in any phase, so two
+    # estimates agree within 1 dB, each within 0.5 dB, only where the spur
+    # lies at least 25 dB (a ratio of 1 / (10^(0.5/20) - 1)) over the floor.
+    floors = []
+    for column, convert in (("vctrl", lambda a: sideband_dbc(kvco, a, reference_hz)),
+                            ("lead", lambda a: phase_sideband_dbc(ratio * reference_hz, a * 1e-12))):
+        worst = 0.0
+        for bin_offset in (-2, -1, 1, 2):
+            frequency = reference_hz * (1 + bin_offset / cycles)
+            amplitude, _ = fourier_amplitude(time, table[column], frequency, start, stop, block=2 * period)
+            worst = max(worst, amplitude)
+        floors.append(convert(worst))
+    figures["ref_spur_floor_dbc"] = floors[0]
+    figures["ref_spur_phase_floor_dbc"] = floors[1]
+    floor = max(floors)
+    above = min(figures["ref_spur_dbc"], figures["ref_spur_phase_dbc"]) - floor
+    figures["ref_spur_compared"] = 1 if above >= COMPARE_MARGIN_DB else 0
+
     # Phase error over the span: mean, drift of a line fit, even-odd pattern
     # The drift is fitted to the means of cycle pairs, which the halvers'
     # even-odd pattern leaves alone
@@ -240,7 +264,7 @@ def spur_figures(table, kvco, reference_hz, ratio, start, cycles, vdd, c1, relea
     return figures
 
 
-FORMATS = {"error_cycles": "%d"}
+FORMATS = {"error_cycles": "%d", "ref_spur_compared": "%d"}
 
 
 def print_figures(figures):
