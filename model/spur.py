@@ -194,7 +194,7 @@ def line_fit(x, y):
     return slope, intercept
 
 
-def spur_figures(table, kvco, reference_hz, ratio, start, cycles, vdd, c1, release=None):
+def spur_figures(table, kvco, reference_hz, ratio, start, cycles, vdd, c1):
     if cycles < 2 or cycles % 2:
         raise SpurError(f"the span must hold an even number of reference cycles, not {cycles}")
     period = 1 / reference_hz
@@ -247,14 +247,6 @@ def spur_figures(table, kvco, reference_hz, ratio, start, cycles, vdd, c1, relea
     figures["even_odd_ps"] = (errors[0::2].mean() - errors[1::2].mean()) * 1e12
     figures["error_cycles"] = len(errors)
 
-    # Servo's offset over the last four held cycles, and its move from the four before
-    if release is not None:
-        _, held = cycle_errors(table, vdd / 2, release - 8 * period, release)
-        if len(held) != 8:
-            raise SpurError(f"{len(held)} reference edges in the last eight held cycles")
-        figures["hold_offset_ps"] = held[4:].mean() * 1e12
-        figures["hold_drift_ps"] = (held[4:].mean() - held[:4].mean()) * 1e12
-
     # Integral node: a steady slope is a DC current into C1
     inside = (time >= start) & (time <= stop)
     slope, _ = line_fit(time[inside], table["vzero"][inside])
@@ -287,7 +279,6 @@ def main(argv=None):
     figures.add_argument("--cycles", type=int, required=True)
     figures.add_argument("--vdd", type=float, required=True)
     figures.add_argument("--c1", type=float, required=True)
-    figures.add_argument("--release-ns", type=float, help="end of the held run")
     arguments = parser.parse_args(argv)
 
     try:
@@ -304,8 +295,7 @@ def main(argv=None):
         else:
             table = read_table(arguments.table)
             print_figures(spur_figures(table, arguments.kvco, arguments.reference_hz, arguments.ratio,
-                                       arguments.start_ns * 1e-9, arguments.cycles, arguments.vdd, arguments.c1,
-                                       None if arguments.release_ns is None else arguments.release_ns * 1e-9))
+                                       arguments.start_ns * 1e-9, arguments.cycles, arguments.vdd, arguments.c1))
     except SpurError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -94,7 +94,7 @@ def test_figures_of_a_synthetic_run():
     half = 0.02 * REFERENCE / 2 / KVCO / 100
     table = synthetic_table(ripple, half, -16e-12, 0.2e-12)
     start = 1e-9 + 20 * PERIOD - PERIOD / 2
-    figures = spur.spur_figures(table, KVCO, REFERENCE, RATIO, start, 16, VDD, C1, release=start - 4 * PERIOD)
+    figures = spur.spur_figures(table, KVCO, REFERENCE, RATIO, start, 16, VDD, C1)
     assert figures["ref_spur_dbc"] == pytest.approx(-60.0, abs=0.01)
     assert figures["spur_half_dbc"] == pytest.approx(-80.0, abs=0.01)
     assert figures["ref_spur_phase_dbc"] == pytest.approx(-60.0, abs=0.01)
@@ -102,9 +102,20 @@ def test_figures_of_a_synthetic_run():
     assert figures["offset_ps"] == pytest.approx(-16.0, abs=0.01)
     assert figures["even_odd_ps"] == pytest.approx(0.4, abs=0.01)
     assert figures["error_drift_ps"] == pytest.approx(0.0, abs=0.05)
-    assert figures["hold_offset_ps"] == pytest.approx(-16.0, abs=0.01)
+    assert figures["ref_spur_floor_dbc"] < -100
+    assert figures["ref_spur_compared"] == 1
     assert figures["error_cycles"] == 16
     assert figures["filter_dc_current_na"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_spur_at_the_floor_is_not_compared():
+    table = synthetic_table(1e-12, 0.0, 0.0, 0.0)
+    noise = np.random.default_rng(5).normal(0.0, 1e-7, table["time"].size)
+    table["vctrl"] = table["vctrl"] + noise
+    start = 1e-9 + 20 * PERIOD - PERIOD / 2
+    figures = spur.spur_figures(table, KVCO, REFERENCE, RATIO, start, 16, VDD, C1)
+    assert figures["ref_spur_dbc"] < figures["ref_spur_floor_dbc"] + spur.COMPARE_MARGIN_DB
+    assert figures["ref_spur_compared"] == 0
 
 
 def test_odd_cycle_count_fails():
