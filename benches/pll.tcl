@@ -1351,15 +1351,19 @@ if {$stage eq "settle"} {
 # a lead-in and a window of whole, even reference cycles that start half a
 # period before an edge, where both switches are idle. An observer
 # integrates the accumulator's phase lead for the cross-check; it drives
-# nothing. Its 100 ns leak keeps a small vctrl offset from ramping the
-# node, and moves its amplitude at 125 MHz by under 1e-4.
+# nothing. It leaks with a 10 ns time constant, so a small vctrl offset
+# settles the node before the window instead of ramping it, and the
+# measure divides its known gain out (0.992 at 125 MHz). A 100 ns leak
+# left its start-up tail in the window, 18 dB over its floor at slow.
+set spur_observer_tau 10e-9
 set spur_lead_in_cycles 2
 set spur_window_cycles 12
 set spur_slope_limit 0.1
 
 proc spur_stage {band search lock blocks wire} {
     global reference_period feedback_lead dir vdd equilibrium_limit equilibrium_fit equilibrium_chunk_points \
-        equilibrium_error_drift equilibrium_vzero_drift spur_lead_in_cycles spur_window_cycles spur_slope_limit
+        equilibrium_error_drift equilibrium_vzero_drift spur_lead_in_cycles spur_window_cycles spur_slope_limit \
+        spur_observer_tau
     lassign $lock lock_vctrl gain load
     set table [accumulator_points $search $lock]
     set started [clock milliseconds]
@@ -1381,7 +1385,7 @@ proc spur_stage {band search lock blocks wire} {
     # Equilibrium deck with the phase observer
     set f_lock [target_hz $band]
     set observer "blead 0 lead i = (v(vctrl) - $lock_vctrl) * [format %.8g [expr {$gain * 1e3 / $f_lock}]]\n"
-    append observer "clead lead 0 1n\nrlead lead 0 100\n.ic v(lead)=0\n"
+    append observer "clead lead 0 1n\nrlead lead 0 [format %.6g [expr {$spur_observer_tau / 1e-9}]]\n.ic v(lead)=0\n"
     set deck [settle_deck "reference spur from the lock point" $band $table $phase $load $wire $ref_edges \
         $lock_vctrl {v(ref_pfd) v(fb_pfd) v(vctrl) v(xfilter.vzero) v(up) v(dn) v(lead)}]
     if {![regsub {\.end\n$} $deck "$observer.end\n" deck]} {
@@ -1458,7 +1462,7 @@ proc spur_stage {band search lock blocks wire} {
     set figures [python_step "the spur measurement" -m model.spur figures --table $data \
         --kvco $gain --reference-hz [expr {1 / $reference_period}] --ratio [band_value $band ratio] \
         --start-ns [format %.6f [expr {$window_start * 1e9}]] --cycles $spur_window_cycles --vdd $vdd \
-        --c1 [sim::value $blocks c1_$band]]
+        --c1 [sim::value $blocks c1_$band] --lead-tau-ns [expr {$spur_observer_tau * 1e9}]]
 
     # Judge settling by the error's slope over the window
     set slope [expr {[sim::value $figures error_drift_ps] / $spur_window_cycles}]

@@ -194,7 +194,16 @@ def line_fit(x, y):
     return slope, intercept
 
 
-def spur_figures(table, kvco, reference_hz, ratio, start, cycles, vdd, c1):
+def observer_gain(frequency, lead_tau):
+    """Amplitude of a leaky integrator of time constant LEAD_TAU against an
+    ideal one, at FREQUENCY."""
+    if lead_tau is None:
+        return 1.0
+    wt = 2 * math.pi * frequency * lead_tau
+    return wt / math.sqrt(1 + wt**2)
+
+
+def spur_figures(table, kvco, reference_hz, ratio, start, cycles, vdd, c1, lead_tau=None):
     if cycles < 2 or cycles % 2:
         raise SpurError(f"the span must hold an even number of reference cycles, not {cycles}")
     period = 1 / reference_hz
@@ -208,6 +217,7 @@ def spur_figures(table, kvco, reference_hz, ratio, start, cycles, vdd, c1):
     for suffix, frequency, spur in (("ref", reference_hz, "ref_spur"), ("half", reference_hz / 2, "spur_half")):
         amplitude, _ = fourier_amplitude(time, table["vctrl"], frequency, start, stop, block=2 * period)
         lead, _ = fourier_amplitude(time, table["lead"] * 1e-12, frequency, start, stop, block=2 * period)
+        lead /= observer_gain(frequency, lead_tau)
         figures[f"{spur}_dbc"] = sideband_dbc(kvco, amplitude, frequency)
         figures[f"{spur}_phase_dbc"] = phase_sideband_dbc(ratio * reference_hz, lead)
         figures[f"ripple_{suffix}_uv"] = amplitude * 1e6
@@ -227,6 +237,8 @@ def spur_figures(table, kvco, reference_hz, ratio, start, cycles, vdd, c1):
         for bin_offset in (-2, -1, 1, 2):
             frequency = reference_hz * (1 + bin_offset / cycles)
             amplitude, _ = fourier_amplitude(time, table[column], frequency, start, stop, block=2 * period)
+            if column == "lead":
+                amplitude /= observer_gain(frequency, lead_tau)
             worst = max(worst, amplitude)
         floors.append(convert(worst))
     figures["ref_spur_floor_dbc"] = floors[0]
@@ -279,6 +291,7 @@ def main(argv=None):
     figures.add_argument("--cycles", type=int, required=True)
     figures.add_argument("--vdd", type=float, required=True)
     figures.add_argument("--c1", type=float, required=True)
+    figures.add_argument("--lead-tau-ns", type=float, help="time constant of a leaky phase observer")
     arguments = parser.parse_args(argv)
 
     try:
@@ -295,7 +308,8 @@ def main(argv=None):
         else:
             table = read_table(arguments.table)
             print_figures(spur_figures(table, arguments.kvco, arguments.reference_hz, arguments.ratio,
-                                       arguments.start_ns * 1e-9, arguments.cycles, arguments.vdd, arguments.c1))
+                                       arguments.start_ns * 1e-9, arguments.cycles, arguments.vdd, arguments.c1,
+                                       None if arguments.lead_tau_ns is None else arguments.lead_tau_ns * 1e-9))
     except SpurError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
