@@ -1738,6 +1738,51 @@ Free loop from the preset
    lies within a few picoseconds of it, but a free run from the preset needs
    several hundred cycles to show it. An equilibrium run that starts at the
    lock point, a few picoseconds from rest, settles far sooner.
+Settle stage without the detector gain
+   Once the model required ``detector_gain`` for each band, the settle
+   bench failed at its model step, because its parameters came from the
+   settling run alone. The settle stage now runs the loop band's
+   equilibrium from the lock point and the detector fixture's four copies
+   from its state, as the loop stage does, and passes the measured gain to
+   the model. The settling run keeps only the few vectors that its measure
+   reads, so its own settled state can't start the copies. In a ``signoff
+   sim`` run of the settle bench at typ (commit 12e2ef6, extracted PFD and
+   pump) the gain is 0.990, the equilibrium took 66 s over 29 cycles and
+   the copies 44 s. The loop settles in 0.928 µs (232 cycles) from a
+   150 ps first error and the model in 0.912 µs from the same start, and
+   the whole bench took 858 s. The time-out is 39 minutes, 1.5 times the
+   review's slowest settle run of 1437 s with these 110 s added.
+Spur from each sample's equilibrium (finding D8)
+   The spur stage held the filter's integral node for 56 cycles and then
+   released it, so every sample started from the held offset, about 13 ps
+   from the free loop's. It now runs the equilibrium deck from the lock
+   point with nothing held, so each sample settles with its own mismatch,
+   and stops when the equilibrium's own rule is met (error under 0.05 ps
+   and vzero under 2 µV a cycle over 12 cycles). The same run then goes on
+   through two cycles and a window of 12, which starts half a period
+   before a reference edge, and the spur is read over that window. A
+   sample fails if its error moves more than 0.1 ps a cycle over the
+   window. The integrated phase of the cross-check comes from an observer
+   beside the accumulator, a leaky integrator of vctrl's lead over the lock
+   point with a 10 ns time constant, whose gain the measure divides out. A
+   100 ns leak left its start-up tail in the window. The simulated
+   observer matches an exact integration of the run's own vctrl samples.
+Cross-check floor of the spur
+   Sample 4 of ten at slow failed the 1 dB agreement of the two spur
+   estimates with a spur near −118 dBc, where neither estimate is above
+   its numerical floor. A loop at rest repeats every two reference cycles,
+   so in a window of 12 cycles the bins at one and two twelfths of the
+   reference either side of it hold only what the time steps, the
+   interpolation and the residue of the drift removal leave. The largest
+   of those four bins is each estimate's floor. Such an error can add in
+   any phase, so both estimates agree within 1 dB (each within 0.5 dB) only
+   where the spur lies at least 25 dB over the larger floor, and the check
+   is made there alone. The phase estimate's floor is the higher one,
+   because integration raises the loop's slow motion against the ripple:
+   in sample 1 of the run below it was −88.4 dBc against −99.8 dBc from
+   vctrl, so that sample's −73.8 dBc spur was not compared (the estimates
+   read −73.8 and −74.0 dBc). In sample 2 both floors lay under −107 dBc
+   and the estimates, −67.2 and −67.2 dBc, were compared.
 
 Benches
 -------
