@@ -1746,7 +1746,7 @@ Settle stage without the detector gain
    from its state, as the loop stage does, and passes the measured gain to
    the model. The settling run keeps only the few vectors that its measure
    reads, so its own settled state can't start the copies. In a ``signoff
-   sim`` run of the settle bench at typ (commit 12e2ef6, extracted PFD and
+   sim`` run of the settle bench at typ (commit 1d8dc2a, extracted PFD and
    pump) the gain is 0.990, the equilibrium took 66 s over 29 cycles and
    the copies 44 s. The loop settles in 0.928 µs (232 cycles) from a
    150 ps first error and the model in 0.912 µs from the same start, and
