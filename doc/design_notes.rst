@@ -1767,6 +1767,14 @@ Spur from each sample's equilibrium (finding D8)
    point with a 10 ns time constant, whose gain the measure divides out. A
    100 ns leak left its start-up tail in the window. The simulated
    observer matches an exact integration of the run's own vctrl samples.
+   In a ``signoff sim`` run of the spur bench at slow with ten samples
+   (commit 12e2ef6, extracted PFD and pump) every sample passed, the spur
+   at 250 MHz read −87.3 to −67.2 dBc and at 125 MHz −102.7 to −76.8 dBc,
+   the samples rested after 31 to 298 cycles at offsets of −16.4 to
+   +32.4 ps, the window's slope was −0.030 to +0.096 ps a cycle, and a
+   sample took 245 to 714 s. Samples 3 and 8 rest at +32.4 and +29.4 ps,
+   at or past the 30 ps hold window, which the spur row does not judge.
+   The time-out is 18 minutes, 1.5 times the slowest sample.
 Cross-check floor of the spur
    Sample 4 of ten at slow failed the 1 dB agreement of the two spur
    estimates with a spur near −118 dBc, where neither estimate is above
@@ -1781,8 +1789,9 @@ Cross-check floor of the spur
    because integration raises the loop's slow motion against the ripple:
    in sample 1 of the run below it was −88.4 dBc against −99.8 dBc from
    vctrl, so that sample's −73.8 dBc spur was not compared (the estimates
-   read −73.8 and −74.0 dBc). In sample 2 both floors lay under −107 dBc
-   and the estimates, −67.2 and −67.2 dBc, were compared.
+   read −73.8 and −74.0 dBc). The check was made in samples 2, 6 and 9,
+   where the estimates read −67.2 and −67.2, −67.4 and −67.4, and −71.9
+   and −71.8 dBc.
 
 Benches
 -------
