@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 COLUMNS = ("time", "ref", "fb", "vctrl", "vzero", "lead")
+COMPARE_MARGIN_DB = 25.0
 MOS_MODEL = re.compile(r"sg13_(lv|hv)_(n|p)mos")
 
 
@@ -193,7 +194,16 @@ def line_fit(x, y):
     return slope, intercept
 
 
-def spur_figures(table, kvco, reference_hz, ratio, start, cycles, vdd, c1, release=None):
+def observer_gain(frequency, lead_tau):
+    """Amplitude of a leaky integrator of time constant LEAD_TAU against an
+    ideal one, at FREQUENCY."""
+    if lead_tau is None:
+        return 1.0
+    wt = 2 * math.pi * frequency * lead_tau
+    return wt / math.sqrt(1 + wt**2)
+
+
+def spur_figures(table, kvco, reference_hz, ratio, start, cycles, vdd, c1, lead_tau=None):
     if cycles < 2 or cycles % 2:
         raise SpurError(f"the span must hold an even number of reference cycles, not {cycles}")
     period = 1 / reference_hz
@@ -207,9 +217,35 @@ def spur_figures(table, kvco, reference_hz, ratio, start, cycles, vdd, c1, relea
     for suffix, frequency, spur in (("ref", reference_hz, "ref_spur"), ("half", reference_hz / 2, "spur_half")):
         amplitude, _ = fourier_amplitude(time, table["vctrl"], frequency, start, stop, block=2 * period)
         lead, _ = fourier_amplitude(time, table["lead"] * 1e-12, frequency, start, stop, block=2 * period)
+        lead /= observer_gain(frequency, lead_tau)
         figures[f"{spur}_dbc"] = sideband_dbc(kvco, amplitude, frequency)
         figures[f"{spur}_phase_dbc"] = phase_sideband_dbc(ratio * reference_hz, lead)
         figures[f"ripple_{suffix}_uv"] = amplitude * 1e6
+
+    # Numerical floor of both estimates at the reference
+    # A settled loop repeats every two reference cycles, so the window's
+    # bins off the multiples of half the reference hold only what the
+    # time steps, the interpolation and the drift's residue leave. The
+    # largest of the four bins beside the reference is each estimate's
+    # floor. An error of that size can add to a spur in any phase, so two
+    # estimates agree within 1 dB, each within 0.5 dB, only where the spur
+    # lies at least 25 dB (a ratio of 1 / (10^(0.5/20) - 1)) over the floor.
+    floors = []
+    for column, convert in (("vctrl", lambda a: sideband_dbc(kvco, a, reference_hz)),
+                            ("lead", lambda a: phase_sideband_dbc(ratio * reference_hz, a * 1e-12))):
+        worst = 0.0
+        for bin_offset in (-2, -1, 1, 2):
+            frequency = reference_hz * (1 + bin_offset / cycles)
+            amplitude, _ = fourier_amplitude(time, table[column], frequency, start, stop, block=2 * period)
+            if column == "lead":
+                amplitude /= observer_gain(frequency, lead_tau)
+            worst = max(worst, amplitude)
+        floors.append(convert(worst))
+    figures["ref_spur_floor_dbc"] = floors[0]
+    figures["ref_spur_phase_floor_dbc"] = floors[1]
+    floor = max(floors)
+    above = min(figures["ref_spur_dbc"], figures["ref_spur_phase_dbc"]) - floor
+    figures["ref_spur_compared"] = 1 if above >= COMPARE_MARGIN_DB else 0
 
     # Phase error over the span: mean, drift of a line fit, even-odd pattern
     # The drift is fitted to the means of cycle pairs, which the halvers'
@@ -223,14 +259,6 @@ def spur_figures(table, kvco, reference_hz, ratio, start, cycles, vdd, c1, relea
     figures["even_odd_ps"] = (errors[0::2].mean() - errors[1::2].mean()) * 1e12
     figures["error_cycles"] = len(errors)
 
-    # Servo's offset over the last four held cycles, and its move from the four before
-    if release is not None:
-        _, held = cycle_errors(table, vdd / 2, release - 8 * period, release)
-        if len(held) != 8:
-            raise SpurError(f"{len(held)} reference edges in the last eight held cycles")
-        figures["hold_offset_ps"] = held[4:].mean() * 1e12
-        figures["hold_drift_ps"] = (held[4:].mean() - held[:4].mean()) * 1e12
-
     # Integral node: a steady slope is a DC current into C1
     inside = (time >= start) & (time <= stop)
     slope, _ = line_fit(time[inside], table["vzero"][inside])
@@ -240,7 +268,7 @@ def spur_figures(table, kvco, reference_hz, ratio, start, cycles, vdd, c1, relea
     return figures
 
 
-FORMATS = {"error_cycles": "%d"}
+FORMATS = {"error_cycles": "%d", "ref_spur_compared": "%d"}
 
 
 def print_figures(figures):
@@ -263,7 +291,7 @@ def main(argv=None):
     figures.add_argument("--cycles", type=int, required=True)
     figures.add_argument("--vdd", type=float, required=True)
     figures.add_argument("--c1", type=float, required=True)
-    figures.add_argument("--release-ns", type=float, help="end of the held run")
+    figures.add_argument("--lead-tau-ns", type=float, help="time constant of a leaky phase observer")
     arguments = parser.parse_args(argv)
 
     try:
@@ -281,7 +309,7 @@ def main(argv=None):
             table = read_table(arguments.table)
             print_figures(spur_figures(table, arguments.kvco, arguments.reference_hz, arguments.ratio,
                                        arguments.start_ns * 1e-9, arguments.cycles, arguments.vdd, arguments.c1,
-                                       None if arguments.release_ns is None else arguments.release_ns * 1e-9))
+                                       None if arguments.lead_tau_ns is None else arguments.lead_tau_ns * 1e-9))
     except SpurError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
