@@ -1724,6 +1724,35 @@ Varactor charge at the tank's start
    30 nA enters vctrl that the equilibrium's linear vctrl load does not
    carry. The varactors' gate current is the likely source; it was not
    measured, and the equilibrium stage does not yet carry it.
+Loop gain over the model at slow (bisection, open)
+   The loop bench at slow (``signoff sim`` at commit 0bdc617, extracted PFD
+   and pump) gave a fitted gain of 1.178 (row model_agreement 17.8%, met),
+   with the transistor error falling from 20.24 ps to -1.43 ps at cycle 40
+   against a settled +0.23 ps. The first two cycles net 3.92 fC, where the
+   model's pump with the measured detector gain (0.947) puts 3.98 fC, and
+   the model starts within 4 uV of its own rest (vzero 0.634276 V against
+   the lock point 0.634272 V), so neither the charge nor the start is the
+   cause. Held runs of the whole PLL (pump open, vctrl held 25 mV either
+   side of the lock point for 45 ns, design runs on that run's netlists)
+   give 621 MHz/V from the fb edges after 12 ns and after 24 ns, within
+   1.3% of the oscillator's 628.6 MHz/V, so the static tuning slope is
+   not the cause either.
+
+   The same detector, pump, window, bias and filter against the fitted
+   phase accumulator (the equilibrium stage with the reference 20 ps early
+   for 40 cycles from the settled state, design run on the same netlists)
+   fits a gain of 1.10, or 1.05 when the model starts at its own rest. Run
+   with the equilibrium's 50 ps time step, that loop carries about 2 ps of
+   cycle-to-cycle error and an offset 2 ps from the 5 ps run, so its steps
+   are too coarse for this comparison. In the model, a vctrl load of zero
+   brings the fitted gain only to 1.13, the pump's own capacitance on vctrl
+   (0.085 pF, AC run of the extracted pump) is about 4% of the shunt, and
+   the fit reaches 1.0 with Kvco, R or the pump current about 17% higher.
+   About half of the excess therefore lies in the detector, pump and filter
+   path and half in the whole PLL beyond it, where the oscillator's
+   response to a moving vctrl is the remaining suspect. A held run with a
+   10 mV, 4 ns pulse on vctrl against a flat one (a dynamic tuning slope)
+   was started and not finished. No bench or model was changed.
 Free loop from the preset
    The settle stage was run once past lock, to 249 cycles at typ and 275 at
    slow from the preset with a 150 ps first error (design runs with
