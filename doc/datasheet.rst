@@ -721,7 +721,7 @@ with the phase detector's shorter reset.
      - extracted PFD and pump
    * - Model against the transistors on the step (%)
      - 7.0
-     - 24.8
+     - 17.8 (commit 0bdc617)
      - 2.8
      - extracted and model
    * - Power at 7.5 GHz, output buffer included (mW)
@@ -758,9 +758,8 @@ loop bench fails when the cycles before the step move more than 0.1 ps a
 cycle. After the 20 ps step the loop holds every cycle within 30 ps with
 the right count at every corner, the pump's net charge takes the error's
 sign. The model, carrying the settled error before the step and the
-measured detector gain, agrees within 7% at typ and 3% at fast, but at
-slow the transistor loop settles about a quarter faster than the model, so
-row model_agreement is open there. vctrl still first dips before the step's charge arrives. The
+measured detector gain, agrees within 7% at typ, 18% at slow and 3% at
+fast. vctrl still first dips before the step's charge arrives. The
 dip is the pump's own at the start of each pulse, where the switch nodes'
 recovery is drawn from vctrl (see the pump above), so row lock_correction
 stays open. One sample of the spur run,
