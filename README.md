@@ -31,9 +31,9 @@ Every figure below comes from ngspice or from the phase-domain model, from the b
 | Static phase offset at code 1 (high band), vctrl 0.6 V | ±5 ps | +0.33 ps | +1.22 ps | +0.94 ps | offset bench, extracted (signoff run of `signoff/pfd_pump.toml`, commit 4c551f5) |
 | Static phase offset at code 0 (low band), vctrl 0.6 V | ±5 ps | +1.14 ps | +2.68 ps | +1.45 ps | offset bench, extracted (signoff run of `signoff/pfd_pump.toml`, commit 4c551f5) |
 | PFD and pump: DRC, LVS, layout fault | clean, match, caught | clean, match, caught | | | `signoff/pfd_pump.toml` |
-| Pump charge per ps of error over its DC current, least of both codes | 0.9 or more | 0.936 | 0.938 | 0.987 | pump bench, extracted |
-| vctrl excursion within a cycle in the pump's equilibrium, code 1, 0.6 V | 0.5 mV or less | 0.527 mV | 0.562 mV | 0.298 mV | pump bench, extracted |
-| ±20 ps steps move vctrl and net charge the error's way, 0.3 to 0.9 V | 1 | 1 | 1 | 1 | pump bench, extracted |
+| Pump charge per ps of error over its DC current, least of both codes | 0.9 or more | 0.946 | 0.954 | 0.992 | pump bench, extracted (signoff sim, commit 0396d67, nand2_2 reset) |
+| vctrl excursion within a cycle in the pump's equilibrium, code 1, 0.6 V | 0.5 mV or less | 0.607 mV | 0.629 mV | 0.378 mV | pump bench, extracted (signoff sim, commit 0396d67, nand2_2 reset) |
+| ±20 ps steps move vctrl and net charge the error's way, 0.3 to 0.9 V | 1 | 1 | 0 | 1 | pump bench, extracted (signoff sim, commit 0396d67, nand2_2 reset) |
 | Settling from the preset reaches and holds lock | 1 | 1 (0.87 µs) | 1 (1.25 µs) | 1 (0.80 µs) | settle bench, extracted, fitted oscillator |
 | Reference spur at 7.5 GHz, ten mismatch samples | −40 dBc or less | | −68.7 to −88.1 dBc (one sample's bench check failed) | | spur bench, extracted |
 | Reference cycles held within 30 ps after a 20 ps step | 40 | 40 | 40 | 40 | loop bench from the equilibrium (signoff sim, commit 3505701), extracted |
