@@ -373,9 +373,15 @@ equilibrium at both codes and vctrl 0.3, 0.6 and 0.9 V. On the drawn blocks
      - 82 / 81
      - 54 / 56
 
-A ±20 ps step held for three cycles moves vctrl first and nets its charge
-the error's way at vctrl 0.3, 0.6 and 0.9 V at every corner. The vctrl
-excursion misses the 0.5 mV of the project's row at typ and slow. It comes
+These figures are from the earlier reset, a nand2_1 with two delay
+inverters. With the nand2_2 reset the charge per picosecond is 0.946,
+0.954 and 0.992 and the vctrl excursion 0.607, 0.629 and 0.378 mV at typ,
+slow and fast (``signoff sim`` runs of the pump bench at commit 0396d67,
+extracted). With the earlier reset a ±20 ps step held for three cycles
+moved vctrl first and netted its charge the error's way at vctrl 0.3, 0.6
+and 0.9 V at every corner. With the nand2_2 reset the +20 ps step at code
+1 and 0.3 and 0.6 V first moves vctrl down at slow, although its net
+charge is right, so row pump_step_sign is open. The vctrl excursion misses the 0.5 mV of the project's row at typ and slow. It comes
 at the start of each pulse, where both switches of a pair pass mid-rail
 together, so sn falls and sp rises, and their recovery is drawn from vctrl.
 The same dip makes vctrl's first move after the loop bench's step go the
