@@ -1,6 +1,7 @@
 # Divider chain bench
 
 source [file join [file dirname [info script]] lib sim.tcl]
+source [file join [file dirname [info script]] lib counts.tcl]
 sim::setup $argv
 
 set vdd_value [sim::vdd]
@@ -121,18 +122,6 @@ set cases {
     wrong_high_4400 4.4    30 low  0
     over_8100       8.1    30 high 0
     over_8600       8.6    30 high 0
-}
-
-# Periods that miss ratio input periods, missing periods included
-proc miscounts {times frequency ratio window} {
-    set expected [expr {int(floor($window * $frequency / $ratio + 1e-6)) - 1}]
-    set good 0
-    foreach a [lrange $times 0 end-1] b [lrange $times 1 end] {
-        if {abs(($b - $a) * $frequency - $ratio) < 0.25} {
-            incr good
-        }
-    }
-    return [expr {max(0, $expected - $good) + max(0, [llength $times] - 1 - $good)}]
 }
 
 # Run every case as one deck with its own tran. The chain's dynamic nodes

@@ -1,21 +1,10 @@
 # Clock halver bench
 
 source [file join [file dirname [info script]] lib sim.tcl]
+source [file join [file dirname [info script]] lib counts.tcl]
 sim::setup $argv
 
 set mid [expr {[sim::vdd] / 2.0}]
-
-# Periods that miss ratio input periods, missing periods included
-proc miscounts {times frequency ratio window} {
-    set expected [expr {int(floor($window * $frequency / $ratio + 1e-6)) - 1}]
-    set good 0
-    foreach a [lrange $times 0 end-1] b [lrange $times 1 end] {
-        if {abs(($b - $a) * $frequency - $ratio) < 0.25} {
-            incr good
-        }
-    }
-    return [expr {max(0, $expected - $good) + max(0, [llength $times] - 1 - $good)}]
-}
 
 # Clock halver alone behind a kit inverter, 100 MHz up
 set points {100 300 600 800}

@@ -385,26 +385,39 @@ gives the test or run that covers each case and its state here.
      - blocking
      - The model takes the measured charge per picosecond at each band's
        code (key ``detector_gain``, required) in every figure.
-     - Model done: unit tests check the crossover and margin against the
-       loop equation at gains of 1, 0.936 and 0.5. With the pump bench's
-       gains the crossover is 2.11 to 2.84 MHz and the margin 63.7 to 66.4°
-       over both bands and the corners (model, with the parameters of a
-       model bench run at typ and corner files built from the CI run of
-       commit 0b1cf4c, design notes, Model detector gain). Open until the
-       benches write the gain and a CI run gives rows bandwidth_low and
-       bandwidth_high with it. The pump bench's row detector_gain is met at
-       every corner (0.936 to 0.987).
+     - The model bench measures the gain in each band's equilibrium (four
+       copies of the detector fixture at ±10 and ±20 ps) and the model
+       takes it in every figure. Model bench, ``signoff sim`` runs at
+       commit a0c7e37, extracted PFD and pump: gains 0.946 to 0.993,
+       crossover 2.13 to 2.86 MHz and margin 63.7 to 66.5° over both bands
+       and the three corners, so rows bandwidth_low and bandwidth_high are
+       met at slow with the measured gain. Unit tests check the crossover
+       and margin against the loop equation at gains of 1, 0.936 and 0.5,
+       and a missing gain fails. Closed.
    * - D7
      - The 40-cycle run started from a held-vctrl detector run 8 to 12 ps
        from the free loop, so the first error at typ was 32 ps.
      - blocking
      - An equilibrium stage with vctrl free starts the whole PLL.
-     - Open, the loop's equilibrium item.
+     - Loop bench, ``signoff sim`` runs at commit 3505701, extracted PFD
+       and pump, from the equilibrium stage (195 nodes as initial
+       conditions, 20 ns of tank warm-up): 40 cycles held at typ, slow and
+       fast, drift before the step +0.084, −0.012 and +0.044 ps a cycle
+       against the bench's 0.1, first errors 20.3, 21.5 and 20.1 ps. Row
+       model_agreement 7.0% and 2.8% at typ and fast there, and 17.8% at
+       slow on the shorter reset (commit 0bdc617). Row lock_correction is
+       still missed on vctrl's first move, the pump's start-of-pulse dip
+       (D3). Fix made; lock_correction open with D3.
    * - D8
      - The spur bench's hold and release can't pass its own settling check.
      - serious
      - Each sample starts from its own equilibrium, with no hold.
-     - Open, the loop's equilibrium item.
+     - Spur bench, ``signoff sim`` run at slow with ten samples at commit
+       12e2ef6, extracted PFD and pump: every sample rested from its own
+       equilibrium and passed its slope check (−0.030 to +0.096 ps a
+       cycle), spur at 250 MHz −87.3 to −67.2 dBc and at 125 MHz −102.7 to
+       −76.8 dBc, so row reference_spur is met (design notes, Spur from
+       each sample's equilibrium). Closed.
    * - D9
      - The lock time of 3.096 µs is the earliest the lock rule can give, and
        a 2.5% preset error makes it 4.12 µs.
@@ -412,12 +425,14 @@ gives the test or run that covers each case and its state here.
      - The lock time is printed for the largest preset error the search can
        leave, half a bank step over 0.8 for the Kvco spread, with the
        measured gain, and row lock_time is judged on it.
-     - Model done: 3.096 µs at the worst preset (0.28 to 0.63%) in both
-       bands at every corner, and the lock time first rises at a 2.0%
-       preset error (model, the same parameters as D6, design notes, Lock
-       time at the worst preset). A unit test checks that the lock time
-       rises with the preset error. Open until the model bench writes
-       ``bank_step_hz`` and a CI run gives the row.
+     - The model bench writes ``bank_step_hz`` from its search, and the
+       model prints the lock time at the worst preset of each band and
+       judges row lock_time on the later one: 3.096 µs at typ, slow and
+       fast (model bench, ``signoff sim`` runs at commit a0c7e37). The lock
+       time first rises at a 2.0% preset error (design notes, Lock time at
+       the worst preset), and a unit test checks that it rises with the
+       preset error. The settle bench prints its settling time beside the
+       model's from the same start (datasheet, Loop). Closed.
    * - D10
      - The loop benches are one 1578-line Tcl file, the fixture is written
        four times, and the bank search runs in every bench.

@@ -350,7 +350,8 @@ def reset_pulses(time, up, dn, ref, period, vdd):
     return np.array(pulses)
 
 
-def measure_settle(table, vdd, hold=SETTLE_HOLD):
+def whole_cycles(table, vdd):
+    # Edges of ref and fb, and the ref edges of the cycles whose middle lies in the table
     if vdd <= 0:
         raise MeasureError("vdd must be positive")
     time = table["time"]
@@ -359,9 +360,11 @@ def measure_settle(table, vdd, hold=SETTLE_HOLD):
     if ref.size < 2:
         raise MeasureError(f"{ref.size} ref edges in the table, at least 2 needed")
     period = float(np.median(np.diff(ref)))
+    return time, ref[ref + period / 2 <= time[-1]], fb, period
 
-    # Keep the cycles whose middle lies in the table
-    ref = ref[ref + period / 2 <= time[-1]]
+
+def measure_settle(table, vdd, hold=SETTLE_HOLD):
+    time, ref, fb, period = whole_cycles(table, vdd)
     errors = nearest_errors(ref, fb)
 
     # Sample the filter half a period after each ref edge, between pulses
@@ -415,19 +418,9 @@ def even_odd_line(values):
 
 def measure_equilibrium(table, vdd, cycles=EQUILIBRIUM_CYCLES):
     # Error and vzero over the last cycles of a free loop, for its stop rule
-    if vdd <= 0:
-        raise MeasureError("vdd must be positive")
     if cycles < 4 or cycles % 2:
         raise MeasureError(f"the fit needs an even number of at least 4 cycles, not {cycles}")
-    time = table["time"]
-    ref = rising_edges(time, table["ref"], vdd / 2, 0.4 * vdd)
-    fb = rising_edges(time, table["fb"], vdd / 2, 0.4 * vdd)
-    if ref.size < 2:
-        raise MeasureError(f"{ref.size} ref edges in the table, at least 2 needed")
-    period = float(np.median(np.diff(ref)))
-
-    # Keep the cycles whose middle lies in the table
-    ref = ref[ref + period / 2 <= time[-1]]
+    time, ref, fb, period = whole_cycles(table, vdd)
     if ref.size < cycles:
         raise MeasureError(f"{ref.size} whole cycles in the table, {cycles} needed")
     errors = nearest_errors(ref, fb)
