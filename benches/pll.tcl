@@ -35,10 +35,11 @@ set prestep_drift_limit 0.1
 # then moves the frequency by about 0.1%, which the lock-point search takes
 # out because it runs the same steps as the loop run. The gain estimate
 # only places the two points that measure the gain, and the bench fails
-# when the lock point falls outside them.
+# when the lock point falls outside them. The code step estimate only
+# places the search's second code, and a wrong one costs a point or two.
 set bands {
-    low  {ratio 16 band 0 en_low 1 en_high 0 pump_code 0 step 6.2p gain_estimate 550e6}
-    high {ratio 30 band 1 en_low 0 en_high 1 pump_code 1 step 3.3p gain_estimate 900e6}
+    low  {ratio 16 band 0 en_low 1 en_high 0 pump_code 0 step 6.2p gain_estimate 550e6 code_step_estimate 18e6}
+    high {ratio 30 band 1 en_low 0 en_high 1 pump_code 1 step 3.3p gain_estimate 900e6 code_step_estimate 25e6}
 }
 set loop_band high
 set step [dict get $bands $loop_band step]
@@ -196,33 +197,30 @@ proc period_average {path column times from to} {
     return [list [expr {$area / ($end - $begin)}] [expr {$final - $first}] [expr {$end - $begin}]]
 }
 
-# Oscillator with its loads and the idle pump on vctrl, one transient from
-# its own operating point for each point (code, vctrl at the start, vctrl at
-# the end of a ramp)
+# Oscillator with its loads and the idle pump on vctrl, on the code and
+# vctrl of its .param lines
 # A code change inside a transient takes far longer to settle than a start
 # from the operating point, because the switched capacitors' nodes are held
-# by weak devices, so every point starts afresh.
+# by weak devices, so every point starts afresh with alterparam and reset.
 set point_stop 5e-9
 set ramp_start 5e-9
 set ramp_stop 8e-9
 set settle_from 2.5e-9
-proc oscillator_deck {name band points {stop ""}} {
-    global dir vdd point_stop ramp_start ramp_stop
-    if {$stop eq ""} {
-        set stop $point_stop
-    }
-    set deck [deck_start "oscillator for the lock point, $band band"]
+proc oscillator_circuit {title band} {
+    set deck [deck_start "$title, $band band"]
     append deck "\nvsupply vdd 0 {vdd}\n"
-    append deck "[logic_levels $band 0]\n"
+    foreach line [split [logic_levels $band 0] \n] {
+        if {![regexp {^vbank} $line]} {
+            append deck "$line\n"
+        }
+    }
 
     # Bank bits and vctrl from parameters, set for each point
     append deck ".param bit4=0 bit3=0 bit2=0 bit1=0 bit0=0 vstart=0.6 vend=0.6\n"
     foreach bit {4 3 2 1 0} {
-        regsub "vbank$bit bank$bit 0 \\S+\n" $deck "" deck
         append deck "vbank$bit bank$bit 0 {bit$bit*vdd}\n"
     }
-    append deck "vcontrol vctrl 0 pwl(0 {vstart} $ramp_start {vstart} $ramp_stop {vend})\n"
-
+    append deck "vcontrol vctrl 0 pwl(0 {vstart} $::ramp_start {vstart} $::ramp_stop {vend})\n"
     append deck "xbias en_bias ib_gm_low ib_gm_high ib_divbuf ib_outbuf iref_cp vdd 0 bias\n"
     append deck "xvco a_p a_n b_p b_n vctrl bank4 bank3 bank2 bank1 bank0 en_low en_high ib_gm_low ib_gm_high vdd 0 vco\n"
     append deck "xdivbuf a_p a_n b_p b_n band ib_divbuf div_p div_n vdd 0 div_buffer\n"
@@ -231,24 +229,217 @@ proc oscillator_deck {name band points {stop ""}} {
     append deck "vloop_open loop_open 0 0\n"
     append deck "xpump 0 vdd 0 vdd vctrl icp2 icp1 icp0 loop_open iref_cp vdd 0 charge_pump\n"
     append deck "[kick {} 0.02]\n"
-    append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
-    set section [expr {[band_value $band band] ? "b" : "a"}]
-    set paths {}
-    set index 0
-    foreach {code from to} $points {
-        foreach bit {4 3 2 1 0} {
-            append deck "alterparam bit$bit=[expr {($code >> $bit) & 1}]\n"
-        }
-        append deck "alterparam vstart=$from\nalterparam vend=$to\nreset\n"
-        append deck "tran [band_value $band step] [format %.4gn [expr {$stop * 1e9}]]\n"
-        append deck "let osc_p = v(${section}_p)\nlet osc_n = v(${section}_n)\nlet control = i(vcontrol)\n"
-        set path [file join $dir ${name}_[incr index].dat]
-        append deck "wrdata $path osc_p osc_n vctrl control\ndestroy all\n"
-        lappend paths $path
+    return $deck
+}
+
+proc section {band} {
+    return [expr {[band_value $band band] ? "b" : "a"}]
+}
+
+# Bank search at the preset, one run
+# The search steps up from the slowest code (31) and keeps the first code at
+# or above the target or the one below it, whichever is nearer. The deck
+# measures only the codes that the rule needs: code 15, then a guess from
+# the band's code step, then false position between the nearest codes
+# either side of the target until two neighbours bracket it, and with the
+# bank step the chosen code's other neighbour. Codes are taken to rise in
+# frequency as the code falls, as the rule does outside its bracket, since
+# a step between codes is negative only at a carry and then by far less
+# than a code's spacing (oscillator bench). Each frequency counts whole
+# periods from 2.5 ns to 5 ns, and its change between both halves is
+# printed as the point's drift.
+proc search_deck {band with_step} {
+    global preset point_stop settle_from
+    set deck [oscillator_circuit "bank search at the preset" $band]
+    set middle [expr {0.5 * ($settle_from + $point_stop)}]
+    set section [section $band]
+    set fmt {format %.6gn}
+    append deck "
+.control
+setplot const
+let target = [format %.10g [target_hz $band]]
+let code_step = [format %.6g [band_value $band code_step_estimate]]
+let with_step = $with_step
+let freq = vector(32) * 0
+let have = vector(32) * 0
+let slow = 32
+let fast = -1
+let chosen = -1
+let bracketed = 0
+let failed = 0
+let points = 0
+let measured = 0
+let drift = 0
+let next = 15
+alterparam vstart = $preset
+alterparam vend = $preset
+while next >= 0
+  let b4 = floor(next / 16)
+  let b3 = floor(next / 8) - 2 * floor(next / 16)
+  let b2 = floor(next / 4) - 2 * floor(next / 8)
+  let b1 = floor(next / 2) - 2 * floor(next / 4)
+  let b0 = next - 2 * floor(next / 2)
+  alterparam bit4 = \$&b4
+  alterparam bit3 = \$&b3
+  alterparam bit2 = \$&b2
+  alterparam bit1 = \$&b1
+  alterparam bit0 = \$&b0
+  reset
+  tran [band_value $band step] [{*}$fmt [expr {$point_stop * 1e9}]]
+  let osc = v(${section}_p) - v(${section}_n)
+  meas tran first when osc=0 rise=1 from=[{*}$fmt [expr {$settle_from * 1e9}]]
+  meas tran second when osc=0 rise=2 from=[{*}$fmt [expr {$settle_from * 1e9}]]
+  meas tran early_end when osc=0 rise=last from=[{*}$fmt [expr {$settle_from * 1e9}]] to=[{*}$fmt [expr {$middle * 1e9}]]
+  meas tran late_start when osc=0 rise=1 from=[{*}$fmt [expr {$middle * 1e9}]]
+  meas tran last when osc=0 rise=last
+  let period = second - first
+  let early = floor((early_end - first) / period + 0.5) / (early_end - first)
+  let late = floor((last - late_start) / period + 0.5) / (last - late_start)
+  let const.measured = floor((last - first) / period + 0.5) / (last - first)
+  let const.drift = late / early - 1
+  destroy all
+  let freq\[next\] = measured
+  let have\[next\] = 1
+  let points = points + 1
+  let code_\$&next = measured
+  let drift_\$&next = drift
+  print code_\$&next drift_\$&next
+  if measured < target
+    if next < slow
+      let slow = next
+    end
+  else
+    if next > fast
+      let fast = next
+    end
+  end
+  let next = -1
+
+  * next code of the search
+  if bracketed = 0
+    if slow - fast = 1
+      let bracketed = 1
+      let chosen = fast
+      if target - freq\[slow\] < freq\[fast\] - target
+        let chosen = slow
+      end
+    else
+      if fast >= 0 and slow <= 31
+        let next = floor(fast + (slow - fast) * (freq\[fast\] - target) / (freq\[fast\] - freq\[slow\]) + 0.5)
+        if next <= fast
+          let next = fast + 1
+        end
+        if next >= slow
+          let next = slow - 1
+        end
+      else
+        if fast < 0
+          if slow = 0
+            let failed = 1
+          end
+          let jump = floor((target - freq\[slow\]) / code_step + 0.5)
+          if jump < 1
+            let jump = 1
+          end
+          let next = slow - jump
+          if next < 0
+            let next = 0
+          end
+        else
+          if fast = 31
+            let failed = 1
+          end
+          let jump = floor((freq\[fast\] - target) / code_step + 0.5)
+          if jump < 1
+            let jump = 1
+          end
+          let next = fast + jump
+          if next > 31
+            let next = 31
+          end
+        end
+      end
+      if points >= 12
+        let failed = 1
+      end
+      if failed = 1
+        let next = -1
+      end
+    end
+  end
+
+  * the chosen code's neighbours, for the bank step
+  if bracketed = 1 and with_step = 1
+    if chosen < 31
+      if have\[chosen + 1\] = 0
+        let next = chosen + 1
+      end
+    end
+    if chosen > 0
+      if have\[chosen - 1\] = 0
+        let next = chosen - 1
+      end
+    end
+  end
+end
+print bracketed chosen points
+.endc
+.end
+"
+    return $deck
+}
+
+# Chosen code, its frequency at the preset and the bank step
+# The rule is applied again to the printed frequencies, and the code must
+# agree with the deck's.
+proc search_code {band {with_step 1}} {
+    set target [target_hz $band]
+    set values [sim::values [sim::run ${band}_search [search_deck $band $with_step]]]
+    if {[sim::value $values bracketed] != 1} {
+        sim::fail "$band band: codes 31 to 0 do not bracket [expr {$target / 1e6}] MHz at the preset"
     }
-    append deck ".endc\n.end\n"
-    sim::run $name $deck
-    return $paths
+    set measured {}
+    for {set code 31} {$code >= 0} {incr code -1} {
+        if {[dict exists $values code_$code]} {
+            set frequency [sim::value $values code_$code]
+            set drift [sim::value $values drift_$code]
+            puts [format "%s band code %2d at preset: %.2f MHz" $band $code [expr {$frequency / 1e6}]]
+            if {abs($drift) > 2e-4} {
+                sim::fail "$band band code $code: the oscillator moves [format %.1e $drift] within its window"
+            }
+            dict set measured $code $frequency
+        }
+    }
+    set chosen ""
+    foreach code [lsort -integer -decreasing [dict keys $measured]] {
+        set above [expr {$code - 1}]
+        if {[dict exists $measured $above] && [dict get $measured $code] < $target
+                && [dict get $measured $above] >= $target} {
+            set f_below [dict get $measured $code]
+            set f_above [dict get $measured $above]
+            set chosen [expr {$target - $f_below < $f_above - $target ? $code : $above}]
+        }
+    }
+    if {$chosen eq "" || $chosen != [sim::value $values chosen]} {
+        sim::fail "$band band: the search deck chose code [sim::value $values chosen], the rule code $chosen"
+    }
+    set f_preset [dict get $measured $chosen]
+    sim::figure ${band}_search_points [expr {round([sim::value $values points])}] %d
+    if {!$with_step} {
+        return [list $chosen $f_preset 0.0]
+    }
+
+    # Bank step: the larger spacing to the chosen code's neighbours
+    set bank_step 0.0
+    foreach neighbour [list [expr {$chosen - 1}] [expr {$chosen + 1}]] {
+        if {$neighbour >= 0 && $neighbour <= 31} {
+            if {![dict exists $measured $neighbour]} {
+                sim::fail "$band band: the search deck left out code $neighbour beside the chosen code"
+            }
+            set bank_step [expr {max($bank_step, abs([dict get $measured $neighbour] - $f_preset))}]
+        }
+    }
+    return [list $chosen $f_preset $bank_step]
 }
 
 # Settled frequency of each point, checked on both halves of its window
@@ -302,126 +493,40 @@ proc idle_detector {prefix} {
     return ".ic [join $lines " "]"
 }
 
-# Choose the code the bank search ends on, and the lock point on it
-# The search steps up from the slowest code (31) and keeps the first code at
-# or above the target or the one below it, whichever is nearer. Counts are
-# taken here without their one-count quantisation. A coarse run finds where
-# the target lies, and a fine one applies the rule to its neighbours. Codes
-# slower than the fine run's are taken to stay below the target, since a
-# step between codes is negative only at a carry and then by far less than
-# a code's spacing (oscillator bench).
-proc search_code {band {with_step 1}} {
-    global preset
-    set target [target_hz $band]
-    set coarse {31 15 0}
-    set points {}
-    foreach code $coarse {
-        lappend points $code $preset $preset
-    }
-    set frequencies [point_frequencies [oscillator_deck ${band}_code_coarse $band $points]]
-    set measured {}
-    foreach code $coarse frequency $frequencies {
-        puts [format "%s band code %2d at preset: %.2f MHz" $band $code [expr {$frequency / 1e6}]]
-        dict set measured $code $frequency
-    }
-    if {[lindex $frequencies 0] >= $target || [lindex $frequencies end] < $target} {
-        sim::fail "$band band codes 31 to 0 do not bracket [expr {$target / 1e6}] MHz at the preset"
-    }
-    foreach slow [lrange $coarse 0 end-1] fast [lrange $coarse 1 end] \
-            lower [lrange $frequencies 0 end-1] upper [lrange $frequencies 1 end] {
-        if {$lower < $target && $upper >= $target} {
-            set guess [expr {round($slow + ($fast - $slow) * ($target - $lower) / ($upper - $lower))}]
-        }
-    }
-
-    # Walk the fine run until the step from below target to above lies inside it
-    for {set attempt 1} {$attempt <= 3} {incr attempt} {
-        set guess [expr {min(max($guess, 1), 30)}]
-        set codes [list [expr {$guess + 1}] $guess [expr {$guess - 1}]]
-        set points {}
-        set new {}
-        foreach code $codes {
-            if {![dict exists $measured $code]} {
-                lappend points $code $preset $preset
-                lappend new $code
-            }
-        }
-        if {[llength $new]} {
-            foreach code $new frequency [point_frequencies [oscillator_deck ${band}_code_fine_$attempt $band $points]] {
-                puts [format "%s band code %2d at preset: %.2f MHz" $band $code [expr {$frequency / 1e6}]]
-                dict set measured $code $frequency
-            }
-        }
-        set fine {}
-        foreach code $codes {
-            lappend fine [dict get $measured $code]
-        }
-        if {[lindex $fine 0] >= $target} {
-            incr guess
-        } elseif {[lindex $fine end] < $target} {
-            incr guess -1
-        } else {
-            break
-        }
-    }
-    if {[lindex $fine 0] >= $target || [lindex $fine end] < $target} {
-        sim::fail "$band band: no step across the target near code $guess after three runs"
-    }
-    foreach below [lrange $codes 0 end-1] above [lrange $codes 1 end] \
-            f_below [lrange $fine 0 end-1] f_above [lrange $fine 1 end] {
-        if {$f_below < $target && $f_above >= $target} {
-            if {$target - $f_below < $f_above - $target} {
-                set chosen [list $below $f_below]
-            } else {
-                set chosen [list $above $f_above]
-            }
-            break
-        }
-    }
-    lassign $chosen code f_preset
-
-    if {!$with_step} {
-        return [list $code $f_preset 0.0]
-    }
-
-    # Bank step: the larger spacing to the chosen code's neighbours at the
-    # preset, from the runs above; a neighbour that they left out gets a run
-    set missing {}
-    foreach neighbour [list [expr {$code - 1}] [expr {$code + 1}]] {
-        if {$neighbour >= 0 && $neighbour <= 31 && ![dict exists $measured $neighbour]} {
-            lappend missing $neighbour $preset $preset
-        }
-    }
-    if {[llength $missing]} {
-        foreach {neighbour from to} $missing frequency [point_frequencies [oscillator_deck ${band}_code_neighbour $band $missing]] {
-            puts [format "%s band code %2d at preset: %.2f MHz" $band $neighbour [expr {$frequency / 1e6}]]
-            dict set measured $neighbour $frequency
-        }
-    }
-    set bank_step 0.0
-    foreach neighbour [list [expr {$code - 1}] [expr {$code + 1}]] {
-        if {[dict exists $measured $neighbour]} {
-            set bank_step [expr {max($bank_step, abs([dict get $measured $neighbour] - $f_preset))}]
-        }
-    }
-    return [list $code $f_preset $bank_step]
-}
-
-# Lock point, gain and vctrl load on the chosen code
+# Lock point, gain and vctrl load on the chosen code, one run
 # A point either side of the estimate gives the gain, and the lock point
-# lies between them. The first point then ramps to the second, and the load
-# is the ramp's charge over whole oscillator periods, less the steady
-# current before it, over the change of vctrl.
+# lies between them. The first point ramps to the second after 5 ns, so its
+# frequency before the ramp and its load come from one transient, and the
+# second point runs on its own. The load is the ramp's charge over whole
+# oscillator periods, less the steady current before it, over the change
+# of vctrl.
 proc lock_point {band code f_preset} {
-    global preset ramp_start ramp_stop settle_from
+    global preset ramp_start ramp_stop settle_from point_stop dir
     set target [target_hz $band]
     set delta 0.025
     set centre [expr {$preset + ($target - $f_preset) / [band_value $band gain_estimate]}]
     set low [expr {$centre - $delta}]
     set high [expr {$centre + $delta}]
-    set ramp_path [oscillator_deck ${band}_ramp $band [list $code $low $high] [expr {$ramp_stop + 0.3e-9}]]
-    lassign [point_frequencies $ramp_path $ramp_start] f_low
-    lassign [point_frequencies [oscillator_deck ${band}_lock $band [list $code $high $high]]] f_high
+    set deck [oscillator_circuit "oscillator gain and load at the lock point" $band]
+    set section [section $band]
+    append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
+    foreach bit {4 3 2 1 0} {
+        append deck "alterparam bit$bit = [expr {($code >> $bit) & 1}]\n"
+    }
+    set paths {}
+    foreach {name from to stop} [list ramp $low $high [expr {$ramp_stop + 0.3e-9}] lock $high $high $point_stop] {
+        set path [file join $dir ${band}_$name.dat]
+        append deck "alterparam vstart = $from\nalterparam vend = $to\nreset\n"
+        append deck "tran [band_value $band step] [format %.4gn [expr {$stop * 1e9}]]\n"
+        append deck "let osc_p = v(${section}_p)\nlet osc_n = v(${section}_n)\nlet control = i(vcontrol)\n"
+        append deck "wrdata $path osc_p osc_n vctrl control\ndestroy all\n"
+        lappend paths $path
+    }
+    append deck ".endc\n.end\n"
+    sim::run ${band}_lock $deck
+    lassign $paths ramp_path lock_path
+    lassign [point_frequencies [list $ramp_path] $ramp_start] f_low
+    lassign [point_frequencies [list $lock_path]] f_high
     set gain [expr {($f_high - $f_low) / (2 * $delta)}]
     if {$gain <= 0} {
         sim::fail "$band band: oscillator gain is not positive at code $code"
@@ -432,11 +537,10 @@ proc lock_point {band code f_preset} {
     }
 
     # Load from the ramp, current taken into the source
-    set path [lindex $ramp_path 0]
-    set times [crossings $path osc_p osc_n]
-    lassign [period_average $path control $times $settle_from $ramp_start] flat
-    lassign [period_average $path control $times [expr {$ramp_start + 0.2e-9}] [expr {$ramp_stop - 0.2e-9}]] ramp
-    lassign [period_average $path vctrl $times [expr {$ramp_start + 0.2e-9}] [expr {$ramp_stop - 0.2e-9}]] -> rise span
+    set times [crossings $ramp_path osc_p osc_n]
+    lassign [period_average $ramp_path control $times $settle_from $ramp_start] flat
+    lassign [period_average $ramp_path control $times [expr {$ramp_start + 0.2e-9}] [expr {$ramp_stop - 0.2e-9}]] ramp
+    lassign [period_average $ramp_path vctrl $times [expr {$ramp_start + 0.2e-9}] [expr {$ramp_stop - 0.2e-9}]] -> rise span
     set load [expr {-($ramp - $flat) * $span / $rise}]
     if {$load <= 0} {
         sim::fail "$band band: vctrl load [format %.3g $load] F is not positive"
@@ -627,90 +731,13 @@ proc path_lead {band vctrl} {
     return [sim::feedback_lead [sim::values [sim::run lead $deck]] $reference_period]
 }
 
-# Phase window of the lock_window cell, at the loop band's code
-# Each copy meets one feedback edge at a fixed error from a cleared start,
-# up leading for a late feedback edge, and its flag is read after the reset.
-# The window lies between the largest error that leaves the flag clear and
-# the smallest that sets it. The first round spans 0.2 to 0.95 of the reset
-# pulse, and each later round splits both brackets into four.
-set window_rounds 3
-proc window_values {band vctrl reset_pulse} {
-    global reference_period feedback_lead vdd window_rounds
-    set half [expr {$vdd / 2}]
-    set brackets {}
-
-    # The leading edge must come after the clear, which ends at 0.54 ns
-    set test_edge 1.5e-9
-    for {set round 1} {$round <= $window_rounds} {incr round} {
-        set deck [detector_deck_start "phase window, round $round" [list $test_edge] "pwl(0 {vdd} 0.5n {vdd} 0.54n 0)"]
-        set copies {}
-        set largest 0
-        foreach direction {up dn} {
-            if {$round == 1} {
-                set offsets {}
-                foreach fraction {0.2 0.45 0.7 0.95} {
-                    lappend offsets [expr {$fraction * $reset_pulse}]
-                }
-            } else {
-                lassign [dict get $brackets $direction] below above
-                set offsets {}
-                foreach part {1 2 3} {
-                    lappend offsets [expr {[lindex $below 0] + ([lindex $above 0] - [lindex $below 0]) * $part / 4.0}]
-                }
-            }
-            foreach offset $offsets {
-                set tag w${direction}_[llength $copies]
-                set sign [expr {$direction eq "up" ? 1 : -1}]
-                append deck "[detector_copy $tag $band $vctrl [list [expr {$test_edge + $sign * $offset - $feedback_lead}]]]\n"
-                lappend copies $tag $direction $offset
-                set largest [expr {max($largest, $offset)}]
-            }
-        }
-        set stop [expr {$test_edge + $largest + $reset_pulse + 0.8e-9}]
-        set measures {}
-        foreach {tag direction offset} $copies {
-            foreach node {ref fb} {
-                lappend measures "meas tran ${node}_$tag when v(${node}_${tag}_pfd)=$half rise=1"
-            }
-            lappend measures "meas tran flag_$tag find v(flag_$tag) at=[format %.5gn [expr {($stop - 0.1e-9) * 1e9}]]"
-        }
-        append deck [detector_deck_end $stop $measures]
-        set values [sim::values [sim::run window_$round $deck]]
-
-        # Narrow each bracket to its clear and set neighbours
-        foreach direction {up dn} {
-            lassign [expr {$round == 1 ? {{} {}} : [dict get $brackets $direction]}] below above
-            foreach {tag copy_direction offset} $copies {
-                if {$copy_direction ne $direction} {
-                    continue
-                }
-                set error [expr {abs([sim::value $values fb_$tag] - [sim::value $values ref_$tag])}]
-                set point [list $offset $error]
-                if {[sim::value $values flag_$tag] > $half} {
-                    if {$above eq "" || $offset < [lindex $above 0]} {
-                        set above $point
-                    }
-                } elseif {$below eq "" || $offset > [lindex $below 0]} {
-                    set below $point
-                }
-            }
-            if {$below eq "" || $above eq "" || [lindex $below 0] >= [lindex $above 0]} {
-                sim::fail "$direction leading: no clear and set errors bracket the window in round $round"
-            }
-            dict set brackets $direction [list $below $above]
-        }
-    }
-
-    set windows {}
-    foreach direction {up dn} {
-        lassign [dict get $brackets $direction] below above
-        set window [expr {0.5 * ([lindex $below 1] + [lindex $above 1])}]
-        sim::figure window_${direction}_ps [expr {$window * 1e12}] %.1f
-        sim::figure window_${direction}_bracket_ps [expr {([lindex $above 1] - [lindex $below 1]) * 1e12}] %.1f
-        lappend windows $window
-    }
-    return [tcl::mathfunc::min {*}$windows]
-}
+# Phase window of the model's lock detector
+# The lock_window cell's window lies between 100 and 400 ps over the corners
+# and both directions (lock_window bench). The model's lock time is the same
+# at both ends (3.096 us at typ, model run on this bench's parameters with
+# 100, 169 and 400 ps), so the model takes 100 ps, which flags the most
+# cycles and gives the later lock, in place of a detector run.
+set phase_window 100e-12
 
 proc json_number {value} {
     if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
@@ -778,11 +805,15 @@ set searches {}
 set locks {}
 set lock_vctrls {}
 foreach band $measured_bands {
+    set search_started [clock milliseconds]
     set search [search_code $band [expr {$stage in {model loop}}]]
     lassign $search code f_preset
     dict set searches $band $search
+    set lock_started [clock milliseconds]
     dict set locks $band [lock_point $band $code $f_preset]
     dict set lock_vctrls $band [lindex [dict get $locks $band] 0]
+    sim::figure time_${band}_search_s [expr {($lock_started - $search_started) / 1000.0}] %.1f
+    sim::figure time_${band}_lock_point_s [expr {([clock milliseconds] - $lock_started) / 1000.0}] %.1f
 }
 set blocks [block_values $lock_vctrls]
 set feedback_lead [path_lead [lindex $measured_bands 0] [dict get $lock_vctrls [lindex $measured_bands 0]]]
@@ -1514,17 +1545,15 @@ proc print_split {names} {
 }
 
 if {$stage eq "model"} {
-    set window [window_values $loop_band [dict get $lock_vctrls $loop_band] [dict get $parameters $loop_band reset_pulse_s]]
-    set split(window) [clock milliseconds]
-    sim::figure phase_window_ps [expr {$window * 1e12}] %.1f
+    sim::figure phase_window_ps [expr {$phase_window * 1e12}] %.1f
     foreach band $measured_bands {
-        dict set parameters $band phase_window_s $window
+        dict set parameters $band phase_window_s $phase_window
     }
     set parameter_path [file join $dir parameters.json]
     write_parameters $parameter_path $sim::corner $parameters
     python_step "the phase-domain model" -m model.loop figures --params $parameter_path
     set split(model) [clock milliseconds]
-    print_split {blocks equilibrium window model}
+    print_split {blocks equilibrium model}
     exit 0
 }
 
