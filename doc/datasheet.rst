@@ -746,7 +746,12 @@ is read. The model carries the half-reference-period sampling delay, the
 measured pump currents, the filter fitted from an AC run and the vctrl load
 measured with both tank sections. The lock time runs from closing the loop on
 a preset bank code to the logic's ``locked`` output, through the lock rule of
-the control logic, at the worst of eight phases of the first feedback edge.
+the control logic, at the worst of eight phases of the first feedback edge. The
+model's lock detector takes a phase window of 100 ps, the low end of the
+lock_window cell's 100 to 400 ps, which gives the later lock. The lock
+time is 3.096 µs at typ with a window of 100, 169 or 400 ps (model on the
+parameters of a ``signoff sim`` run of the model bench at typ, commit
+36f374b).
 
 The settling run replaces the oscillator and divider by a phase
 accumulator fitted to the oscillator's points at the lock code, whose

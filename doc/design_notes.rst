@@ -1825,35 +1825,44 @@ Cross-check floor of the spur
 Benches
 -------
 
-One script serves the loop, model, settle and spur benches.
-``tclsh benches/pll.tcl --stage model`` measures the blocks of both bands at
-the corner, runs each band's equilibrium and detector gain and the
-lock_window cell, and runs the phase-domain model on them. ``--stage loop``
-measures the high band's blocks only, because the step comparison uses no
-other, then runs 40 reference cycles on transistors from the loop's own
-equilibrium with a 20 ps step and compares the model with them.
-``--stage equilibrium`` runs the high band's equilibrium alone, for design
-runs. No result passes from one bench to another.
+Each closed-loop bench is its own script, ``benches/model.tcl``,
+``loop.tcl``, ``settle.tcl`` and ``spur.tcl``, and ``benches/equilibrium.tcl``
+runs the high band's equilibrium alone, for design runs. What several of
+them use lies in ``benches/lib/closed_loop.tcl``: the search, the lock
+point, the block values, the feedback lead, the equilibrium and the
+detector gain, and the parsing of what the decks print. Each deck is plain
+ngspice text with its own ``.control`` block and is kept as ``NAME.sp`` in
+the run folder, so you can run it again with ``ngspice -b NAME.sp`` there.
+The model bench measures the blocks of both bands at the corner, runs each
+band's equilibrium and detector gain, and runs the phase-domain model on
+them. The loop bench measures the high band's blocks only, because the step
+comparison uses no other, then runs 40 reference cycles on transistors from
+the loop's own equilibrium with a 20 ps step and compares the model with
+them. No result passes from one bench to another.
 
 .. list-table::
    :header-rows: 1
 
    * - Deck
      - What it gives
-   * - ``BAND_code_coarse``, ``BAND_code_fine_N``, ``BAND_code_neighbour``
-     - frequency at the preset of codes 31, 15 and 0, then of the neighbours
-       of the interpolated code, each from its own operating point; the
-       chosen code's neighbours give the bank step (model and loop only)
-   * - ``BAND_ramp``, ``BAND_lock``
+   * - ``BAND_search``
+     - frequency at the preset of code 15, of a code guessed from the
+       band's code step, then of codes chosen by false position until two
+       neighbours bracket the target, each from its own operating point;
+       with the bank step (model and loop) the chosen code's other
+       neighbour too. The ``.control`` block chooses each code, and the
+       bench applies the rule again to the printed frequencies.
+   * - ``BAND_lock``
      - frequency 25 mV either side of the lock estimate (gain and lock
-       point), and the vctrl load from a 50 mV ramp
+       point), and the vctrl load from a 50 mV ramp after the first point
    * - ``blocks``
      - pump currents at each band's lock point (up, then dn asserted, bias
        from the bias cell), the filter fitted at 3 MHz, and the filter's C2
        with the detector fixture's vctrl loads
    * - ``lead``
-     - one phase detector copy for three cycles with no lead at the
-       sources: the feedback path's delay over the reference path's
+     - the detector fixture (``spice/pump_fixture.spice``) for three cycles
+       with no lead at the sources: the feedback path's delay over the
+       reference path's
    * - ``phase`` (loop only)
      - whole PLL with vctrl held at the lock point and the pump open for
        25 ns: fb edges, the delay from the reference source to the detector
@@ -1863,19 +1872,27 @@ runs. No result passes from one bench to another.
        accumulator, vctrl free, until settled: offset, reset pulse and every
        node of those blocks and both halvers at a fixed point of the cycle
    * - ``BAND_gain_g10`` and the like
-     - one detector fixture copy started in the equilibrium's state, one
-       cycle at the offset and two at 10 or 20 ps either side: the detector
-       gain with vctrl free
-   * - ``window_1`` to ``window_3`` (model only)
-     - the lock_window cell's window with up and with dn leading
-
+     - one detector fixture started in the equilibrium's state, one cycle
+       at the offset and two at 10 or 20 ps either side: the detector gain
+       with vctrl free
    * - ``loop`` (loop only)
      - the 40-cycle run from the equilibrium, measured by
        ``python3 -m model.measure loop``
 
-The bench prints its time split as ``time_NAME_s`` (oscillator points and
-blocks, held run, equilibrium, detector gain, loop run, window, model,
-comparison) and the whole as ``bench_seconds``.
+Each bench prints the time of each band's search and lock point as
+``time_BAND_search_s`` and ``time_BAND_lock_point_s``, its stages as
+``time_NAME_s`` (blocks, held run, equilibrium, detector gain, loop run,
+model, comparison, as the bench has them) and the whole as
+``bench_seconds``.
+
+The model's lock detector takes a phase window of 100 ps. The lock_window
+cell's window lies between 119 and 361 ps over the corners and both
+directions (lock_window bench, design runs), within 100 to 400 ps, and the
+model gives a lock time of 3.096 µs in both bands with 100, 169 and 400 ps
+(the model on the parameters of a ``signoff sim`` run of the model bench at
+typ, commit 36f374b). The 100 ps end flags the most cycles and gives the
+later lock, so the three detector runs that measured the window for the
+model are gone.
 
 Loop bench time (findings L5 and P5)
    ngspice's rusage report of the 40-cycle run at typ (``signoff sim``, on the
