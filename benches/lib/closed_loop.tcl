@@ -519,11 +519,9 @@ proc pll::idle_detector {prefix} {
 # A point either side of the estimate gives the gain, and the lock point
 # lies between them. The first point ramps to the second after 5 ns, so its
 # frequency before the ramp and its load come from one transient, and the
-# second point runs on its own. Each runs in its own ngspice process,
-# because a second transient after reset in the same process moved the
-# frequency by up to 8 ppm. The load is the ramp's charge over whole
-# oscillator periods, less the steady current before it, over the change
-# of vctrl.
+# second point runs on its own deck. The load is the ramp's charge over
+# whole oscillator periods, less the steady current before it, over the
+# change of vctrl.
 proc pll::lock_point {band code f_preset} {
     variable preset
     variable ramp_start
@@ -1053,6 +1051,13 @@ proc pll::fixture_state {state tag} {
     return [state_lines $pairs]
 }
 
+# Detector gain with vctrl free at a band's code and lock point
+# Each copy of the detector fixture starts in the equilibrium's state and
+# meets one reference cycle at the settled offset, then two at an error
+# about it. The mean of the two, which cancels the halvers' even-odd
+# pattern, gives a point of net charge against error, and the slope of the
+# points over the mean DC current is the gain. Copies run one a deck, as
+# every copy's edges would cut the others' time steps.
 proc pll::detector_gain {band offset start blocks feedback_lead} {
     variable gain_errors
     variable gain_first_edge
