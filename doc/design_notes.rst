@@ -1361,6 +1361,78 @@ Phase window of the model
    The detector and window runs take the model bench from about 4 to 8.6
    minutes at typ (263 and 109 s of its 518 s).
 
+Bench work
+   The bank search now runs as one deck whose ``.control`` block measures
+   only the codes that the search rule needs (four points in each band at
+   typ, against six or seven in three decks), the model's lock detector
+   takes the 100 ps end of the window in place of three detector runs, and
+   the four closed-loop benches are scripts of their own over one library.
+   The table gives each bench's time in ``signoff sim`` runs at typ on the
+   shared machine beside other work, before (commit 36f374b) and after
+   (commit ba6442e). The load changed during the runs, so a stage that does
+   the same work took up to 20% more or less time, and the settle bench's
+   cut lies within that spread.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Corners and samples in CI
+        - Before (s)
+        - After (s)
+        - Cut
+      * - model
+        - typ, slow, fast
+        - 673
+        - 437
+        - search 4 points a band instead of 6 or 7; three window runs (198 s)
+          gone
+      * - loop
+        - typ, slow, fast
+        - 1816
+        - 1660
+        - search 4 points instead of 7 (blocks 162 to 137 s); the equilibrium
+          took 29 cycles instead of 60 (134 to 80 s) from the slightly moved
+          lock point, and the 40-cycle run 1309 to 1216 s on the same work
+      * - settle
+        - typ, slow, fast
+        - 910
+        - 919
+        - search 4 points instead of 7 (blocks 165 to 134 s); the settling
+          run did the same 284 cycles in 619 and 660 s
+      * - spur
+        - slow, 10 samples
+        - 339, 355 (two samples)
+        - 282, 268
+        - search 4 points instead of 7 (blocks 204 to 137 s)
+
+   Every printed figure was compared with the run before. The search's
+   frequencies agree within 10 kHz, and the chosen codes and bank steps
+   are the same. The chosen code's frequency moved by 1 to 10 kHz, which
+   moves both lock-point runs by 2 to 20 µV, and their frequencies then
+   moved by up to
+   8 ppm: the Kvco by up to 0.5% (712.0 to 710.8 MHz/V in the high band
+   at typ, 699.2 to 696.0 MHz/V in a spur sample) and the lock point by up
+   to 40 µV. The equilibria start there, so their offsets
+   moved by 0.2 to 0.35 ps, and every figure that follows them moved a
+   little: the bandwidth by 0.2%, the margin by 0.004°, the detector gain
+   by 0.0004, and the lock time not at all (3.096 µs). The settling time
+   moved from 0.928 to 0.780 µs, though the per-cycle errors of both runs
+   lie within 2 ps of each other throughout, because the error's tail
+   crosses the 2 ps hold band near cycle 200 and a small shift moves the
+   first held cycle by 37 cycles; the model's settling time stayed 0.912
+   µs, and the lock row is met in both. In the loop bench the 40-cycle
+   run's errors agree within 1.1 ps in every cycle and the rows keep their
+   verdicts, with ``model_step_error_pct`` at 7.8% against 5.6% (row 20%).
+   The feedback lead now comes from the detector fixture and is the same
+   62.3 ps at typ; in a mismatch sample the fixture's devices take other
+   draws, and the lead moved from 63.8 to 65.0 ps and from 57.6 to 59.4
+   ps in the two spur samples, whose reference spur agrees within 0.07 dB.
+   The time-outs are set from these runs: the loop bench 46 minutes (1.5
+   times the 1816 s run) and the model bench 14 minutes (1.5 times a 505 s
+   run); the settle and spur benches keep theirs, which their slow runs in
+   CI set.
+
 Layouts
 -------
 
@@ -1852,9 +1924,9 @@ them. No result passes from one bench to another.
        with the bank step (model and loop) the chosen code's other
        neighbour too. The ``.control`` block chooses each code, and the
        bench applies the rule again to the printed frequencies.
-   * - ``BAND_lock``
+   * - ``BAND_ramp``, ``BAND_lock``
      - frequency 25 mV either side of the lock estimate (gain and lock
-       point), and the vctrl load from a 50 mV ramp after the first point
+       point), and the vctrl load from a 50 mV ramp
    * - ``blocks``
      - pump currents at each band's lock point (up, then dn asserted, bias
        from the bias cell), the filter fitted at 3 MHz, and the filter's C2
