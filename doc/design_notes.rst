@@ -1361,6 +1361,78 @@ Phase window of the model
    The detector and window runs take the model bench from about 4 to 8.6
    minutes at typ (263 and 109 s of its 518 s).
 
+Bench work
+   The bank search now runs as one deck whose ``.control`` block measures
+   only the codes that the search rule needs (four points in each band at
+   typ, against six or seven in three decks), the model's lock detector
+   takes the 100 ps end of the window in place of three detector runs, and
+   the four closed-loop benches are scripts of their own over one library.
+   The table gives each bench's time in ``signoff sim`` runs at typ on the
+   shared machine beside other work, before (commit 36f374b) and after
+   (commit ba6442e). The load changed during the runs, so a stage that does
+   the same work took up to 20% more or less time, and the settle bench's
+   cut lies within that spread.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Corners and samples in CI
+        - Before (s)
+        - After (s)
+        - Cut
+      * - model
+        - typ, slow, fast
+        - 673
+        - 437
+        - search 4 points a band instead of 6 or 7; three window runs (198 s)
+          gone
+      * - loop
+        - typ, slow, fast
+        - 1816
+        - 1660
+        - search 4 points instead of 7 (blocks 162 to 137 s); the equilibrium
+          took 29 cycles instead of 60 (134 to 80 s) from the slightly moved
+          lock point, and the 40-cycle run 1309 to 1216 s on the same work
+      * - settle
+        - typ, slow, fast
+        - 910
+        - 919
+        - search 4 points instead of 7 (blocks 165 to 134 s); the settling
+          run did the same 284 cycles in 619 and 660 s
+      * - spur
+        - slow, 10 samples
+        - 339, 355 (two samples)
+        - 282, 268
+        - search 4 points instead of 7 (blocks 204 to 137 s)
+
+   Every printed figure was compared with the run before. The search's
+   frequencies agree within 10 kHz, and the chosen codes and bank steps
+   are the same. The chosen code's frequency moved by 1 to 10 kHz, which
+   moves both lock-point runs by 2 to 20 µV, and their frequencies then
+   moved by up to
+   8 ppm: the Kvco by up to 0.5% (712.0 to 710.8 MHz/V in the high band
+   at typ, 699.2 to 696.0 MHz/V in a spur sample) and the lock point by up
+   to 40 µV. The equilibria start there, so their offsets
+   moved by 0.2 to 0.35 ps, and every figure that follows them moved a
+   little: the bandwidth by 0.2%, the margin by 0.004°, the detector gain
+   by 0.0004, and the lock time not at all (3.096 µs). The settling time
+   moved from 0.928 to 0.780 µs, though the per-cycle errors of both runs
+   lie within 2 ps of each other throughout, because the error's tail
+   crosses the 2 ps hold band near cycle 200 and a small shift moves the
+   first held cycle by 37 cycles; the model's settling time stayed 0.912
+   µs, and the lock row is met in both. In the loop bench the 40-cycle
+   run's errors agree within 1.1 ps in every cycle and the rows keep their
+   verdicts, with ``model_step_error_pct`` at 7.8% against 5.6% (row 20%).
+   The feedback lead now comes from the detector fixture and is the same
+   62.3 ps at typ; in a mismatch sample the fixture's devices take other
+   draws, and the lead moved from 63.8 to 65.0 ps and from 57.6 to 59.4
+   ps in the two spur samples, whose reference spur agrees within 0.07 dB.
+   The time-outs are set from these runs: the loop bench 46 minutes (1.5
+   times the 1816 s run) and the model bench 14 minutes (1.5 times a 505 s
+   run); the settle and spur benches keep theirs, which their slow runs in
+   CI set.
+
 Layouts
 -------
 
@@ -1825,25 +1897,33 @@ Cross-check floor of the spur
 Benches
 -------
 
-One script serves the loop, model, settle and spur benches.
-``tclsh benches/pll.tcl --stage model`` measures the blocks of both bands at
-the corner, runs each band's equilibrium and detector gain and the
-lock_window cell, and runs the phase-domain model on them. ``--stage loop``
-measures the high band's blocks only, because the step comparison uses no
-other, then runs 40 reference cycles on transistors from the loop's own
-equilibrium with a 20 ps step and compares the model with them.
-``--stage equilibrium`` runs the high band's equilibrium alone, for design
-runs. No result passes from one bench to another.
+Each closed-loop bench is its own script, ``benches/model.tcl``,
+``loop.tcl``, ``settle.tcl`` and ``spur.tcl``, and ``benches/equilibrium.tcl``
+runs the high band's equilibrium alone, for design runs. What several of
+them use lies in ``benches/lib/closed_loop.tcl``: the search, the lock
+point, the block values, the feedback lead, the equilibrium and the
+detector gain, and the parsing of what the decks print. Each deck is plain
+ngspice text with its own ``.control`` block and is kept as ``NAME.sp`` in
+the run folder, so you can run it again with ``ngspice -b NAME.sp`` there.
+The model bench measures the blocks of both bands at the corner, runs each
+band's equilibrium and detector gain, and runs the phase-domain model on
+them. The loop bench measures the high band's blocks only, because the step
+comparison uses no other, then runs 40 reference cycles on transistors from
+the loop's own equilibrium with a 20 ps step and compares the model with
+them. No result passes from one bench to another.
 
 .. list-table::
    :header-rows: 1
 
    * - Deck
      - What it gives
-   * - ``BAND_code_coarse``, ``BAND_code_fine_N``, ``BAND_code_neighbour``
-     - frequency at the preset of codes 31, 15 and 0, then of the neighbours
-       of the interpolated code, each from its own operating point; the
-       chosen code's neighbours give the bank step (model and loop only)
+   * - ``BAND_search``
+     - frequency at the preset of code 15, of a code guessed from the
+       band's code step, then of codes chosen by false position until two
+       neighbours bracket the target, each from its own operating point;
+       with the bank step (model and loop) the chosen code's other
+       neighbour too. The ``.control`` block chooses each code, and the
+       bench applies the rule again to the printed frequencies.
    * - ``BAND_ramp``, ``BAND_lock``
      - frequency 25 mV either side of the lock estimate (gain and lock
        point), and the vctrl load from a 50 mV ramp
@@ -1852,8 +1932,9 @@ runs. No result passes from one bench to another.
        from the bias cell), the filter fitted at 3 MHz, and the filter's C2
        with the detector fixture's vctrl loads
    * - ``lead``
-     - one phase detector copy for three cycles with no lead at the
-       sources: the feedback path's delay over the reference path's
+     - the detector fixture (``spice/pump_fixture.spice``) for three cycles
+       with no lead at the sources: the feedback path's delay over the
+       reference path's
    * - ``phase`` (loop only)
      - whole PLL with vctrl held at the lock point and the pump open for
        25 ns: fb edges, the delay from the reference source to the detector
@@ -1863,19 +1944,27 @@ runs. No result passes from one bench to another.
        accumulator, vctrl free, until settled: offset, reset pulse and every
        node of those blocks and both halvers at a fixed point of the cycle
    * - ``BAND_gain_g10`` and the like
-     - one detector fixture copy started in the equilibrium's state, one
-       cycle at the offset and two at 10 or 20 ps either side: the detector
-       gain with vctrl free
-   * - ``window_1`` to ``window_3`` (model only)
-     - the lock_window cell's window with up and with dn leading
-
+     - one detector fixture started in the equilibrium's state, one cycle
+       at the offset and two at 10 or 20 ps either side: the detector gain
+       with vctrl free
    * - ``loop`` (loop only)
      - the 40-cycle run from the equilibrium, measured by
        ``python3 -m model.measure loop``
 
-The bench prints its time split as ``time_NAME_s`` (oscillator points and
-blocks, held run, equilibrium, detector gain, loop run, window, model,
-comparison) and the whole as ``bench_seconds``.
+Each bench prints the time of each band's search and lock point as
+``time_BAND_search_s`` and ``time_BAND_lock_point_s``, its stages as
+``time_NAME_s`` (blocks, held run, equilibrium, detector gain, loop run,
+model, comparison, as the bench has them) and the whole as
+``bench_seconds``.
+
+The model's lock detector takes a phase window of 100 ps. The lock_window
+cell's window lies between 119 and 361 ps over the corners and both
+directions (lock_window bench, design runs), within 100 to 400 ps, and the
+model gives a lock time of 3.096 µs in both bands with 100, 169 and 400 ps
+(the model on the parameters of a ``signoff sim`` run of the model bench at
+typ, commit 36f374b). The 100 ps end flags the most cycles and gives the
+later lock, so the three detector runs that measured the window for the
+model are gone.
 
 Loop bench time (findings L5 and P5)
    ngspice's rusage report of the 40-cycle run at typ (``signoff sim``, on the
