@@ -490,23 +490,10 @@ proc slope_fit {names} {
     foreach name $names {
         lappend points {*}[pair_point $name]
     }
-    set count [expr {[llength $points] / 2}]
-    set mean_error 0.0
-    set mean_charge 0.0
-    foreach {error charge} $points {
-        set mean_error [expr {$mean_error + $error / $count}]
-        set mean_charge [expr {$mean_charge + $charge / $count}]
-    }
-    set sxx 0.0
-    set sxy 0.0
-    foreach {error charge} $points {
-        set sxx [expr {$sxx + ($error - $mean_error) ** 2}]
-        set sxy [expr {$sxy + ($error - $mean_error) * ($charge - $mean_charge)}]
-    }
-    if {$sxx <= 0} {
+    lassign [sim::line_fit $points] mean_error mean_charge slope
+    if {$slope eq ""} {
         sim::fail "the errors of [join $names ", "] do not differ"
     }
-    set slope [expr {$sxy / $sxx}]
     if {$slope <= 0} {
         puts "the net charge of [join $names ", "] does not rise with a late feedback edge, so it has no static offset"
         return [list $slope ""]

@@ -439,8 +439,16 @@ gives the test or run that covers each case and its state here.
      - serious
      - One file a bench, fixtures as SPICE subcircuits, one search deck, no
        run that no row uses.
-     - Open, the loop's equilibrium item. The pump bench's fixture is the
-       first SPICE subcircuit deck (``spice/pump_fixture.spice``).
+     - The four closed-loop benches are scripts of their own over one
+       library, the bank search is one deck of the codes the rule needs,
+       and the model's three window runs are gone (design notes, Bench
+       work, with each bench's time before and after at typ). The pump,
+       offset and detector-gain runs include the fixture subcircuit
+       (``spice/pump_fixture.spice``). The equilibrium, settle and spur
+       decks still write their own detector, pump and filter lines, since
+       their states name the pll level's nodes, and the fixture's vctrl load
+       is a fixed 1.4 pF rather than each band's measured load. Partly
+       closed.
    * - D11
      - The high band's wrong mode counts inside the valid window, so the
        logic never flags it.

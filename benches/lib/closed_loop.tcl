@@ -1124,20 +1124,10 @@ wrdata $table ${tag}_ref ${tag}_fb ${tag}_vctrl ${tag}_vzero
     }
 
     # Least-squares slope of charge against error
-    set count [expr {[llength $points] / 2}]
-    set mean_error 0.0
-    set mean_charge 0.0
-    foreach {error charge} $points {
-        set mean_error [expr {$mean_error + $error / $count}]
-        set mean_charge [expr {$mean_charge + $charge / $count}]
+    set slope [lindex [sim::line_fit $points] 2]
+    if {$slope eq ""} {
+        sim::fail "$band band: the errors of the gain runs do not differ"
     }
-    set sxx 0.0
-    set sxy 0.0
-    foreach {error charge} $points {
-        set sxx [expr {$sxx + ($error - $mean_error) ** 2}]
-        set sxy [expr {$sxy + ($error - $mean_error) * ($charge - $mean_charge)}]
-    }
-    set slope [expr {$sxy / $sxx}]
     set current [expr {0.5 * ([sim::value $blocks icp_up_$band] + [sim::value $blocks icp_dn_$band])}]
     if {$slope <= 0} {
         sim::fail "$band band: the net charge does not rise with a late feedback edge"

@@ -373,3 +373,22 @@ proc sim::feedback_lead {values period} {
     sim::figure feedback_lead_ps [expr {$lead * 1e12}] %.1f
     return $lead
 }
+
+# Least-squares line through x y pairs: the mean of x, the mean of y and the
+# slope, or an empty slope when the x values do not differ
+proc sim::line_fit {points} {
+    set count [expr {[llength $points] / 2}]
+    set mean_x 0.0
+    set mean_y 0.0
+    foreach {x y} $points {
+        set mean_x [expr {$mean_x + double($x) / $count}]
+        set mean_y [expr {$mean_y + double($y) / $count}]
+    }
+    set sxx 0.0
+    set sxy 0.0
+    foreach {x y} $points {
+        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
+        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
+    }
+    return [list $mean_x $mean_y [expr {$sxx > 0 ? $sxy / $sxx : ""}]]
+}
