@@ -459,12 +459,105 @@ vctrl excursion within a cycle
    2 mV. Cross-coupled nor2 gates on the up side and nand2 gates on the dn
    side, which lower the PMOS pair's crossing and raise the NMOS pair's,
    moved sn by only 5 mV and gave 1.53 mV with −20 ps of offset. inv_4 and
-   buf_4 drivers with an inv_8 latch gave 1.00 mV. The recorded attempts
-   are the first redesign (2.76 mV at typ), the matched drivers (1.00 mV)
-   and the crossing latches (1.53 mV), so the row is open. A cascode
-   between the sources and the switches would leave sp and sn with a few
-   femtofarads instead of the source arrays' drains, and it would also
-   raise the sources' output resistance that limits the dummy buffer.
+   buf_4 drivers with an inv_8 latch gave 1.00 mV. These were the first
+   three attempts: the first redesign (2.76 mV at typ), the matched
+   drivers (1.00 mV) and the crossing latches (1.53 mV).
+
+   The NMOS output switch is saturated at 0.6 V. sn rests 0.84 V below
+   its gate (0.30 V at slow), so while the gates cross it follows the
+   lower of them and then recovers through the switch's transconductance.
+   At slow vctrl's dip peaks at 0.96 mV about 160 ps after the crossing,
+   with sn still 16 mV low 200 ps after it (pump bench waveforms,
+   schematic).
+   The charge that sn and sp draw back scales with the capacitance of
+   their nodes, and most of it is the source arrays' drains.
+
+   A cascode between the sources and the switches, the fourth attempt,
+   does not fit the vctrl window at slow. In DC runs of the schematic at
+   slow with the switches on, the PMOS base source has 0.167 V across it
+   at vctrl 0.9 V against its saturation voltage of 0.173 V (the header
+   drops 5 mV and the switch 68 mV), and the NMOS base source has 0.195 V
+   against 0.190 V at vctrl 0.3 V (the switch drops 102 mV). A cascode
+   needs 0.16 to 0.18 V more. An NMOS cascode of 10 µm and 0.13 µm on the
+   base group and 4 µm on the icp0 group and the replica, with its gate
+   on a 5 µA diode, was run in the pump bench on the schematic's netlist
+   with those devices added. It halved the excursion at 0.6 V (0.60, 0.45
+   and 0.55 mV at typ, slow and fast), but both devices sat in triode. The
+   code 1 current at 0.6 V fell from 127.1, 105.3 and 154.6 µA to 90.3,
+   85.6 and 99.2 µA, the up/down mismatch rose to −1.13, −0.76 and
+   −1.26%, mismatch times the reset pulse was 4.24, 3.98 and 3.45 ps at
+   code 1 against 2.5 ps, the +20 ps step at code 1 and 0.3 V first moved
+   vctrl down at slow, and the offset bench at slow gave −6.55 ps at code
+   1 and 0.6 V. A DC sweep of the cascode's gate from 0.50 to 0.75 V at
+   slow found no voltage that holds both devices in saturation at 0.6 V.
+
+   Source arrays a quarter as long and a quarter as wide (NMOS 0.5 µm,
+   PMOS 0.25 µm), with the reference diode and the tail mirrors at the
+   NMOS unit's length, keep W/L and the saturation voltage and cut the
+   drain capacitance on sp and sn to about a quarter. The runs of this
+   attempt are listed below (pump bench at code 1, schematic, design runs
+   at commit 36f374b with the named change in the netlist).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Pump
+        - Excursion at 0.3 / 0.6 / 0.9 V, typ (mV)
+        - slow
+        - fast
+      * - Before
+        - 0.63 / 1.06 / 1.47
+        - 0.51 / 0.91 / 1.38
+        - 0.65 / 0.97 / 1.35
+      * - NMOS cascode
+        - 0.70 / 0.60 / 0.58
+        - 0.62 / 0.45 / 0.58
+        - 0.87 / 0.55 / 0.43
+      * - Sources half as long and wide
+        - 0.59 / 0.81 / 1.21
+        - 0.50 / 0.68 / 1.10
+        - not run
+      * - Sources a quarter as long and wide
+        - 0.70 / 0.29 / 0.99
+        - 0.52 / 0.30 / 0.91
+        - 0.93 / 0.19 / 0.88
+      * - NMOS switches three times as wide
+        - 0.78 / 1.60 / 1.83
+        - 0.69 / 1.51 / 1.76
+        - not run
+      * - 30 fF more on sn, 12 fF on sn0
+        - not run
+        - 0.41 / 0.73 / 1.49
+        - not run
+
+   With the shorter sources the +20 and −20 ps steps take the error's
+   sign at every corner, the detector gain is 1.004, 1.024 and 1.078, and mismatch
+   times the reset pulse is 0.47, 0.72 and 0.44 ps at code 1 (pump bench,
+   schematic). The offset bench on the schematic gives +0.45, −2.25 and
+   +1.16 ps at code 1 and +0.82, −1.78 and +1.42 ps at code 0 at typ, slow
+   and fast. The code 1 current at 0.6 V is 2 to 4% lower (123.7, 100.9 and 153.1 µA), and the
+   shorter sources' lower output resistance moves the current by up to
+   1.1% over 0.3 to 0.9 V at slow, against 0.83% before. vdum comes
+   within 0.1 mV after a kick in 28, 50 and 15 ns instead of 54, 76 and
+   39 ns. The sources' area is a sixteenth of what it was, so their
+   random mismatch is about four times larger and their flicker noise
+   about 12 dB higher. The pump bench simulates neither, and they would
+   show in the spur bench's mismatch samples and in the jitter estimate.
+   The excursion at 0.3 and 0.9 V, which the row prints and does not
+   judge, is still 0.5 to 1.0 mV.
+
+   These sources were drawn (the same arrays with shorter units, DRC and
+   LVS clean, 129.78 × 75.33 µm, 46.6 fF and 31.1 fF of wiring on sp and
+   sn). In ``signoff sim`` runs of the pump bench on that drawing the
+   excursion at code 1 and 0.6 V was 0.388, 0.394 and 0.209 mV at typ,
+   slow and fast, and the detector gain 0.957, 0.954 and 0.998, but the
+   +20 ps step at code 1 and 0.9 V first moved vctrl down at slow
+   (pump_step_sign 0), where the excursion at 0.9 V is 1.10 mV. The
+   signoff run of the drawn PFD and pump was not made in the time
+   available, so the drawing was not kept, and the pump stays as it was.
+   The shorter sources are the next step, with the dip at 0.9 V at slow
+   still to be found and the cost in random mismatch and flicker noise to
+   be weighed.
 
 Offset of the drawn blocks
    On the first drawing of the redesigned pump, with inv_2 and buf_2
