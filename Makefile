@@ -37,14 +37,14 @@ oscillator-table: cells
 	tclsh tb/oscillator_table.tcl
 
 # Datasheet plots, from design runs of the oscillator and loop benches at typ
-plots: cells python
+plots: cells layout python
 	signoff sim signoff/pll.toml oscillator --corner typ
 	python3 doc/plot.py tuning --log build/signoff/pll.sim.oscillator/spec/oscillator/typ/command.log \
 	  --run "oscillator bench, typ, schematic" --output doc/plots/tuning_typ.png
 	signoff sim signoff/pll.toml loop --corner typ
 	python3 doc/plot.py lock --table build/signoff/pll.sim.loop/spec/loop/typ/loop.dat \
 	  --log build/signoff/pll.sim.loop/spec/loop/typ/command.log --vdd 1.2 \
-	  --run "loop bench, typ, schematic" --output doc/plots/lock_typ.png
+	  --run "typ, extracted PFD and pump" --output doc/plots/lock_typ.png
 
 # Datasheet layout plots, from the drawn cells; klayout's Python module reads the GDS
 layout-plots: layout python

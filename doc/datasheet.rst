@@ -650,16 +650,10 @@ Loop
 ----
 
 The loop figures come from the loop, model, settle and spur benches in the
-CI script's ``signoff run`` on a clean clone of commit 0b1cf4c, at each
+CI script's ``signoff run`` on a clean clone of commit b18c215, at each
 corner, with every block on transistors, the PFD and the charge pump as
 their extracted layouts, and the phase-domain model fed by the block
-measurements of the same run. The rows of the 40-cycle run and the high
-model against the transistors come instead from ``signoff sim`` runs of the
-loop bench at each corner at commit 3505701, which start the loop in its own
-equilibrium, compared again with the model of the measured detector gain.
-The bandwidth, phase margin, detector gain and lock time come from
-``signoff sim`` runs of the model bench at each corner at commit a0c7e37,
-with the phase detector's shorter reset.
+measurements of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -670,9 +664,9 @@ with the phase detector's shorter reset.
      - fast
      - Source
    * - Bandwidth (open-loop crossover), low / high (MHz)
-     - 2.68 / 2.68
+     - 2.69 / 2.68
      - 2.18 / 2.13
-     - 2.85 / 2.86
+     - 2.85 / 2.85
      - model
    * - Phase margin with the sampling delay, low / high (°)
      - 65.1 / 65.0
@@ -683,7 +677,7 @@ with the phase detector's shorter reset.
        current, low / high
      - 0.975 / 0.990
      - 0.946 / 0.947
-     - 0.989 / 0.993
+     - 0.989 / 0.992
      - extracted PFD and pump, from each band's equilibrium
    * - Lock time from the searched and the worst preset bank code (µs)
      - 3.096
@@ -691,13 +685,13 @@ with the phase detector's shorter reset.
      - 3.096
      - model
    * - Settling from the preset vctrl: time / cycles
-     - 0.872 µs / 218
-     - 1.252 µs / 313
-     - 0.800 µs / 200
+     - 0.780 µs / 195
+     - 1.332 µs / 333
+     - 0.724 µs / 181
      - extracted PFD and pump, fitted oscillator
    * - The model's settling time from the same start (µs)
      - 0.912
-     - 1.344
+     - 1.340
      - 0.796
      - model
    * - Reference cycles held within 30 ps after a 20 ps step at 7.5 GHz
@@ -706,29 +700,34 @@ with the phase detector's shorter reset.
      - 40
      - extracted PFD and pump
    * - First error after the step / mean of the last five cycles (ps)
-     - 20.3 / 0.3
-     - 21.5 / 0.3
-     - 20.1 / 2.2
+     - 20.0 / 1.1
+     - 20.5 / 1.1
+     - 19.0 / 3.1
      - extracted PFD and pump
    * - Net charge of the first two cycles (fC) / first move of vctrl
-     - +5.2 / down
+     - +5.4 / down
      - +4.0 / down
-     - +6.6 / down
+     - +6.5 / down
      - extracted PFD and pump
    * - Settled error before the step, which the model carries (ps)
-     - +0.24
-     - +1.46
-     - −0.03
+     - −0.15
+     - +0.50
+     - −1.11
      - extracted PFD and pump
    * - Drift of the cycles before the step (ps a cycle)
-     - +0.084
-     - −0.012
-     - +0.044
+     - +0.042
+     - +0.006
+     - +0.028
      - extracted PFD and pump
    * - Model against the transistors on the step (%)
-     - 7.0
-     - 17.8 (commit 0bdc617)
-     - 2.8
+     - 7.8
+     - 23.6
+     - 4.5
+     - extracted and model
+   * - Loop gain fitted to the transistors over the model's
+     - 0.922
+     - 1.236
+     - 0.993
      - extracted and model
    * - Power at 7.5 GHz, output buffer included (mW)
      - 12.5
@@ -758,7 +757,12 @@ accumulator fitted to the oscillator's points at the lock code, whose
 feedback edge passes a kit inverter, and runs the drawn PFD and pump with
 the transistor filter from the preset vctrl of 0.6 V until the error and
 vctrl have held within 2 ps and 0.5 mV for 20 cycles. It locks at every
-corner, and the model settles within 8% of it.
+corner. The settling time is read at the first of the 20 held cycles, and
+the error's tail runs along the 2 ps band, so a shift of a fraction of a
+picosecond moves it by tens of cycles: at typ the same run on the commit
+before the one-deck search gave 0.928 µs with every cycle's error within
+2 ps of this one. The model's settling time is read by the same rule and
+lies 1% to 15% above the transistors'.
 
 The 40-cycle run starts in the loop's own equilibrium: the drawn PFD and
 pump, the lock window, the bias and the filter run against a phase
@@ -767,24 +771,23 @@ stop moving, and every node of those blocks and both halvers starts the
 whole PLL, whose tank warms up for 20 ns before the counted window. The
 loop bench fails when the cycles before the step move more than 0.1 ps a
 cycle. After the 20 ps step the loop holds every cycle within 30 ps with
-the right count at every corner, the pump's net charge takes the error's
-sign. The model, carrying the settled error before the step and the
-measured detector gain, agrees within 7% at typ, 18% at slow and 3% at
-fast. vctrl still first dips before the step's charge arrives. The
-dip is the pump's own at the start of each pulse, where the switch nodes'
-recovery is drawn from vctrl (see the pump above), so row lock_correction
-stays open. One sample of the spur run,
-whose spur is near −118 dBc, failed the bench's own check that the spur from
-vctrl and from the integrated phase agree within 1 dB, so row
-reference_spur is open although every sample's figure is far under
-−40 dBc. These rows are listed in ``signoff/pending``.
+the right count at every corner, and the pump's net charge takes the
+error's sign. The model, carrying the settled error before the step and
+the measured detector gain, agrees within 8% at typ and 5% at fast. At
+slow the loop gain fitted to the transistors is 1.24 times the model's,
+so row model_agreement is missed there (23.6%), although the waveforms
+agree within 11.6%. vctrl still first dips before the step's charge
+arrives. The dip is the pump's own at the start of each pulse, where the
+switch nodes' recovery is drawn from vctrl (see the pump above), so row
+lock_correction stays open. These rows are listed in ``signoff/pending``.
 
 .. image:: plots/tuning_typ.png
 
 .. image:: plots/lock_typ.png
 
 Both plots are made by ``make plots`` (``doc/plot.py``) from runs of the
-oscillator and loop benches at typ. The lock plot shown is from a ``signoff
-sim`` run of the loop bench at typ on the schematics of an earlier release,
-and it has not been made again on the drawn PFD and pump.
+oscillator and loop benches at typ. The lock plot shown was made by
+``doc/plot.py`` from the loop bench's table at typ in the CI run of commit
+b18c215, on the extracted PFD and pump. Its vctrl trace is the raw node,
+with the tank's ripple on it.
 

@@ -1521,10 +1521,22 @@ Bench work
    62.3 ps at typ; in a mismatch sample the fixture's devices take other
    draws, and the lead moved from 63.8 to 65.0 ps and from 57.6 to 59.4
    ps in the two spur samples, whose reference spur agrees within 0.07 dB.
-   The time-outs are set from these runs: the loop bench 46 minutes (1.5
-   times the 1816 s run) and the model bench 14 minutes (1.5 times a 505 s
-   run); the settle and spur benches keep theirs, which their slow runs in
-   CI set.
+   The time-outs are set from the CI run of commit b18c215 below.
+
+   The CI script's ``signoff run`` on a clean clone of commit b18c215 took
+   3187 s, and its benches summed 26,385 core-seconds on the same eight
+   cores, against about 32,800 in the review's run before the equilibrium
+   item, so the cut is 20% and not the half aimed at. By bench, in
+   core-seconds over all corners and samples: spur 6279 (ten samples at
+   slow, 257 to 989 s each), loop 5460 (1776 to 1879 s a corner), settle
+   3012, offset 2889, start-up 2189 (fifteen samples), oscillator 1740,
+   pump 1678, model 1452 (443 to 546 s a corner, against 949 to 1023 s in
+   the CI run of commit 0b1cf4c), divider 1287, out_buffer 374 and logic
+   24. The loop bench's 40-cycle transient and the spur samples' rest are
+   the largest shares left. In that run three spur samples failed their
+   settling check and the model missed the loop's gain at slow (both in
+   ``signoff/pending``). The time-outs are 1.5 times the slowest run there:
+   loop 47 minutes, model 14 and spur 25.
 
 Layouts
 -------

@@ -477,7 +477,10 @@ gives the test or run that covers each case and its state here.
      - serious
      - A measured budget of every bench against 14,400 core-seconds, with
        the cut each takes.
-     - Open, the loop's equilibrium item (ci_time in ``signoff/pending``).
+     - The CI script prints each run's time and the total. The CI run of
+       commit b18c215 summed 26,385 core-seconds of benches and took 3187 s,
+       against about 32,800 before (design notes, Bench work, with each
+       bench's share). Open (ci_time in ``signoff/pending``).
    * - Q2
      - A reset pulse of 150 to 300 ps can't be had with the kit flip-flop,
        whose own reset path takes 379 ps at slow.
