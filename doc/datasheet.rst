@@ -736,7 +736,7 @@ measurements of the same run.
      - extracted PFD and pump
    * - Reference spur at 250 MHz, ten mismatch samples (dBc)
      - not run
-     - −68.7 to −88.1 (nine samples)
+     - −67.1 to −86.9 (three samples failed the settling check)
      - not run
      - extracted PFD and pump, phase integrator
 
