@@ -34,16 +34,16 @@ Every figure below comes from ngspice or from the phase-domain model, from the b
 | Pump charge per ps of error over its DC current, least of both codes | 0.9 or more | 0.946 | 0.954 | 0.992 | pump bench, extracted (signoff sim, commit 0396d67, nand2_2 reset) |
 | vctrl excursion within a cycle in the pump's equilibrium, code 1, 0.6 V | 0.5 mV or less | 0.607 mV | 0.629 mV | 0.378 mV | pump bench, extracted (signoff sim, commit 0396d67, nand2_2 reset) |
 | ±20 ps steps move vctrl and net charge the error's way, 0.3 to 0.9 V | 1 | 1 | 0 | 1 | pump bench, extracted (signoff sim, commit 0396d67, nand2_2 reset) |
-| Settling from the preset reaches and holds lock | 1 | 1 (0.87 µs) | 1 (1.25 µs) | 1 (0.80 µs) | settle bench, extracted, fitted oscillator |
-| Reference spur at 7.5 GHz, ten mismatch samples | −40 dBc or less | | −68.7 to −88.1 dBc (one sample's bench check failed) | | spur bench, extracted |
-| Reference cycles held within 30 ps after a 20 ps step | 40 | 40 | 40 | 40 | loop bench from the equilibrium (signoff sim, commit 3505701), extracted |
-| Correction with the right sign | 1 | 0 | 0 | 0 | loop bench from the equilibrium (signoff sim, commit 3505701), extracted |
-| Drift of the cycles before the step | 0.1 ps a cycle or less | +0.084 | −0.012 | +0.044 | loop bench from the equilibrium (signoff sim, commit 3505701), extracted |
-| Power at 7.5 GHz, output buffer included | 30 mW or less at typ | 12.5 mW | 11.3 mW | 15.0 mW | loop bench, extracted |
-| Model against the transistors on the step, with the measured detector gain | 20% or less | 7.0% | 17.8% | 2.8% | loop bench from the equilibrium, extracted: slow from a signoff sim run of commit 0bdc617 (shorter reset), typ and fast from those of commit 3505701 compared again with the model of that commit |
-| Bandwidth (crossover) with the measured detector gain, low / high band | 2 to 5 MHz | 2.68 / 2.68 | 2.18 / 2.13 | 2.85 / 2.86 | model bench (signoff sim, commit a0c7e37), model |
-| Phase margin, low / high band | 55° or more | 65.1 / 65.0° | 66.4 / 66.5° | 63.8 / 63.7° | model bench (signoff sim, commit a0c7e37), model |
-| Lock time, searched and worst preset (half a bank step over 0.8) | 4 µs or less | 3.096 µs | 3.096 µs | 3.096 µs | model bench (signoff sim, commit a0c7e37), model |
+| Settling from the preset reaches and holds lock | 1 | 1 (0.78 µs) | 1 (1.33 µs) | 1 (0.72 µs) | settle bench, extracted, fitted oscillator (CI run of commit b18c215) |
+| Reference spur at 7.5 GHz, ten mismatch samples | −40 dBc or less | | −67.1 to −86.9 dBc (three samples failed the settling check) | | spur bench, extracted (CI run of commit b18c215) |
+| Reference cycles held within 30 ps after a 20 ps step | 40 | 40 | 40 | 40 | loop bench from the equilibrium, extracted (CI run of commit b18c215) |
+| Correction with the right sign | 1 | 0 | 0 | 0 | loop bench from the equilibrium, extracted (CI run of commit b18c215) |
+| Drift of the cycles before the step | 0.1 ps a cycle or less | +0.042 | +0.006 | +0.028 | loop bench from the equilibrium, extracted (CI run of commit b18c215) |
+| Power at 7.5 GHz, output buffer included | 30 mW or less at typ | 12.5 mW | 11.3 mW | 15.0 mW | loop bench, extracted (CI run of commit b18c215) |
+| Model against the transistors on the step, with the measured detector gain | 20% or less | 7.8% | 23.6% | 4.5% | loop bench from the equilibrium, extracted, and model (CI run of commit b18c215) |
+| Bandwidth (crossover) with the measured detector gain, low / high band | 2 to 5 MHz | 2.69 / 2.68 | 2.18 / 2.13 | 2.85 / 2.85 | model bench (CI run of commit b18c215), model |
+| Phase margin, low / high band | 55° or more | 65.1 / 65.0° | 66.4 / 66.5° | 63.8 / 63.7° | model bench (CI run of commit b18c215), model |
+| Lock time, searched and worst preset (half a bank step over 0.8) | 4 µs or less | 3.096 µs | 3.096 µs | 3.096 µs | model bench (CI run of commit b18c215), model |
 | Low band covers 3.900 to 4.100 GHz (MHz) | covered | 3689 to 4491 | 3669 to 4513 | 3702 to 4440 | oscillator bench, schematic |
 | High band covers 7.3125 to 7.6875 GHz (MHz) | covered | 7005 to 8121 | 6944 to 8108 | 7027 to 8060 | oscillator bench, schematic |
 | Overlap of neighbouring codes, low / high | 0.4% or more | 4.77 / 3.33% | 4.16 / 2.96% | 4.95 / 3.27% | oscillator bench, schematic |
@@ -51,7 +51,7 @@ Every figure below comes from ngspice or from the phase-domain model, from the b
 | Control logic bench: failed checks, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 18, 0 | | | logic bench (RTL, no corners) |
 | Jitter, logic slack and routing | see the specification | not built | | | |
 
-The pump steers each side between vctrl and a dummy node. Its phase detector drives every steering pair with true complements from one driver a side, each node driven one stage after one flip-flop output and two after the other, so the kit flip-flop's lead of Q_N over Q no longer widens one pulse. The switches are sized for codes 0 and 1, each current group has its own switch pair, and each switch has a half-width partner gated by its complement. At each pulse's start both switches of a pair still pass mid-rail together, and the switch nodes' recovery, drawn from vctrl, is the 0.53 to 0.56 mV excursion and vctrl's wrong first move after the step. The 40-cycle run starts in the loop's own equilibrium, so the cycles before the step move under 0.1 ps a cycle (signoff sim runs of the loop bench at commit 3505701). With the measured detector gain in the model, the transistor loop at slow settles about a sixth faster than the model (17.8%, within the 20% row); the design notes trace part of it. The spur bench's check that its two spur estimates agree within 1 dB failed on one sample whose spur is near −118 dBc.
+The pump steers each side between vctrl and a dummy node. Its phase detector drives every steering pair with true complements from one driver a side, each node driven one stage after one flip-flop output and two after the other, so the kit flip-flop's lead of Q_N over Q no longer widens one pulse. The switches are sized for codes 0 and 1, each current group has its own switch pair, and each switch has a half-width partner gated by its complement. At each pulse's start both switches of a pair still pass mid-rail together, and the switch nodes' recovery, drawn from vctrl, is the 0.53 to 0.56 mV excursion and vctrl's wrong first move after the step. The 40-cycle run starts in the loop's own equilibrium, so the cycles before the step move under 0.1 ps a cycle. With the measured detector gain in the model, the loop gain fitted to the transistors at slow is 1.24 times the model's (23.6%, over the 20% row), and the design notes trace part of it. Three of the ten spur samples wander about their rest by up to 0.25 ps a cycle and fail the bench's settling check; the cause is not found. A cascode and shorter source arrays were tried against the pump's start-of-pulse dip (design notes); neither was kept.
 
 ![Phase error and vctrl after the step](doc/plots/lock_typ.png)
 
@@ -61,7 +61,7 @@ The pump steers each side between vctrl and a dummy node. Its phase detector dri
 
 ![Drawn charge pump](doc/plots/charge_pump_layout.png)
 
-The first two plots are made by `make plots` (`doc/plot.py`, which needs Matplotlib), and the layouts by `make layout-plots` (`doc/layout_png.py`). The tuning plot is from a `signoff sim` run of the oscillator bench at typ, and the lock plot from a `signoff sim` run of the loop bench at typ on the schematics of the previous release; it has not been made again on the drawn PFD and pump.
+The first two plots are made by `make plots` (`doc/plot.py`, which needs Matplotlib), and the layouts by `make layout-plots` (`doc/layout_png.py`). The tuning plot is from a `signoff sim` run of the oscillator bench at typ, and the lock plot from the loop bench's table at typ in the CI run of commit b18c215, on the extracted PFD and pump.
 
 ## Using it
 
