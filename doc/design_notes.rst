@@ -1535,8 +1535,9 @@ Bench work
    24. The loop bench's 40-cycle transient and the spur samples' rest are
    the largest shares left. In that run three spur samples failed their
    settling check and the model missed the loop's gain at slow (both in
-   ``signoff/pending``). The time-outs are 1.5 times the slowest run there:
-   loop 47 minutes, model 14 and spur 25.
+   ``signoff/pending``). In the next CI run, of commit 77465d9, the same
+   benches ran about 20% slower (loop 2123 to 2254 s), so the time-outs are
+   loop 57 minutes (1.5 times 2254 s), model 14 and spur 30.
 
 Layouts
 -------
