@@ -47,11 +47,11 @@ proc tag {code level} {
 }
 
 proc nano {seconds} {
-    return [format %.6gn [expr {$seconds * 1e9}]]
+    return [sim::time $seconds]
 }
 
 proc pico {seconds} {
-    return [format %.1fp [expr {round($seconds * 1e13) / 10.0}]]
+    return [sim::time $seconds]
 }
 
 proc python {what args} {

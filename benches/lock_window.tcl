@@ -11,7 +11,7 @@ set period 4e-9
 # Build a deck of the detector, window, pump and filter at the loop's code
 proc window_deck {name offsets {clear "0 {vdd} 0.5n {vdd} 0.54n 0"}} {
     global period
-    set stop [format %.4gn [expr {(1 + [llength $offsets]) * $period * 1e9}]]
+    set stop [sim::time [expr {(1 + [llength $offsets]) * $period}]]
     set table [file join $sim::dir $name.dat]
     return "* phase window
 [sim::includes stdcells]

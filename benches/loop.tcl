@@ -69,21 +69,6 @@ proc pll_deck {title band code} {
     return $deck
 }
 
-# Reference edges: a PWL with 40 ps ramps behind the source resistance
-proc reference_source {edges} {
-    namespace upvar pll vdd vdd reference_period reference_period
-    set ramp 40e-12
-    set points [list "0 0"]
-    foreach edge $edges {
-        set rise [expr {max($edge - $ramp / 2, 1e-12)}]
-        set fall [expr {$rise + $reference_period / 2}]
-        foreach {time high} [list $rise 0 [expr {$rise + $ramp}] $vdd $fall $vdd [expr {$fall + $ramp}] 0] {
-            lappend points [format "%.6gp %g" [expr {$time * 1e12}] $high]
-        }
-    }
-    return "vreference ref_source 0 pwl([join $points " "])"
-}
-
 # Rising edges of a rail-to-rail column
 proc edges {path column} {
     namespace upvar pll vdd vdd
@@ -161,12 +146,12 @@ proc held_run {name title band code vctrl_value edges stop measures} {
     set step [pll::band_value $band step]
     set deck [pll_deck $title $band $code]
     regsub {(?n)^vloop_open loop_open 0 0$} $deck "vloop_open loop_open 0 {vdd}" deck
-    append deck "vhold vctrl 0 $vctrl_value\n[reference_source $edges]\n"
+    append deck "vhold vctrl 0 $vctrl_value\n[pll::reference_source $edges]\n"
     append deck "[pll::kick xpll.]\n"
     append deck ".ic v(xpll.xfilter.vzero)=$vctrl_value\n"
     append deck "[pll::idle_detector xpll.xpfd.]\n"
     append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
-    append deck "tran $step [format %.4gn [expr {$stop * 1e9}]]\n"
+    append deck "tran $step [sim::time $stop]\n"
     append deck "[join $measures \n]\n"
     append deck "let fb = v(xpll.fb_pfd)\nlet ref = v(xpll.ref_pfd)\nlet hold = i(vhold)\n"
     append deck "wrdata [file join $dir $name.dat] fb ref hold\n.endc\n.end\n"
@@ -296,11 +281,11 @@ if {$leak >= 0.5} {
 set vctrl_start [expr {[dict get [lindex [dict get $state states] 0] vctrl] - $startup_charge / $shunt / (1 - $leak)}]
 sim::figure tran_vctrl_start_v $vctrl_start %.6f
 set deck [pll_deck "40 reference cycles from the equilibrium with a phase step" $band $code]
-append deck "[reference_source $reference_edges]\n"
+append deck "[pll::reference_source $reference_edges]\n"
 append deck "[pll::kick xpll.]\n"
 append deck "[pll_state [lindex [dict get $state states] 0] $vctrl_start]\n"
 append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
-append deck "tran $step [format %.4gn [expr {$stop * 1e9}]]\n"
+append deck "tran $step [sim::time $stop]\n"
 append deck "rusage all\n"
 append deck "let ref = v(xpll.ref_pfd)\nlet fb = v(xpll.fb_pfd)\nlet osc_p = v(xpll.b_p)\nlet osc_n = v(xpll.b_n)\n"
 append deck "let vzero = v(xpll.xfilter.vzero)\nlet supply = -i(vsupply)\n"
@@ -329,7 +314,7 @@ set filter [dict get $parameters $band]
 set run_path [file join $dir run.json]
 set measured [pll::python_step "the loop measurement" -m model.measure loop --table [file join $dir loop.dat] --vdd $pll::vdd \
     --ratio $ratio --c1 [dict get $filter c1_f] --c2 [expr {[dict get $filter c2_f] + [dict get $filter c_load_f]}] \
-    --cycles $cycles --start-ns [format %.4f [expr {$window_start * 1e9}]] \
+    --cycles $cycles --start-ns [format %.12g [expr {$window_start * 1e9}]] \
     --step-ps [expr {$step_error * 1e12}] --lock-error-ps [expr {$offset * 1e12}] --run-json $run_path]
 set drift [sim::value $measured tran_prestep_drift_ps]
 

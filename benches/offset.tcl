@@ -46,7 +46,7 @@ if {$pump_body eq ""} {
 set has_vdum [regexp -nocase {\mvdum\M} $pump_body]
 
 proc nano {seconds} {
-    return [format %.6gn [expr {$seconds * 1e9}]]
+    return [sim::time $seconds]
 }
 
 proc deck_end {stop measures} {

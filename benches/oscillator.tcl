@@ -49,7 +49,7 @@ proc pwl_points {levels} {
         set level [lindex $levels $k]
         if {$level != $previous} {
             set time [lindex [window_bounds $k] 0]
-            lappend points [format %.6g $time] $previous [format %.6g [expr {$time + $edge}]] $level
+            lappend points [sim::time $time] $previous [sim::time [expr {$time + $edge}]] $level
             set previous $level
         }
     }
@@ -158,7 +158,7 @@ proc transient {band name chains} {
         set stop [lindex [window_bounds [expr {[llength $chain] - 1}]] 1]
         lappend lines [format "tran %g %g 0 %g" $step $stop $step]
         lappend lines "let vda = v(a_p)-v(a_n)" "let vdb = v(b_p)-v(b_n)" "wrdata ${name}_$index.dat vda vdb"
-        lappend lines "meas tran supply_$index avg i(vdd) from=2n to=[format %g $stop]"
+        lappend lines "meas tran supply_$index avg i(vdd) from=2n to=[sim::time $stop]"
         lappend lines "let phase = (time - $first_window)/$window" "let fraction = phase - floor(phase)"
         lappend lines "let steady = (fraction gt $fraction) * (time gt $first_window) + (time gt $first_start) * (time lt $first_window)"
         lappend lines "let starting = (time gt 1e-9) * (time lt $first_start)"

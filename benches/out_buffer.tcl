@@ -43,7 +43,7 @@ proc deck {band title codes windows} {
         set time 0
         foreach code $codes length $windows {
             set level [expr {($code >> $bit) & 1 ? $vdd : 0}]
-            lappend points [format %.6g $time] $level [format %.6g [expr {$time + $length - 20e-12}]] $level
+            lappend points [sim::time $time] $level [sim::time [expr {$time + $length - 20e-12}]] $level
             set time [expr {$time + $length}]
         }
         lappend lines "vbank$bit bank${bit}_drive 0 PWL([join $points " "])" "rbank$bit bank${bit}_drive bank$bit 200"
@@ -65,7 +65,7 @@ proc deck {band title codes windows} {
     set stop [tcl::mathop::+ {*}$windows]
     set step [dict get $settings step]
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames"
-    lappend lines "tran [format %.4g $step] [format %.6g $stop] 0 [format %.4g $step]"
+    lappend lines "tran [sim::time $step] [sim::time $stop] 0 [sim::time $step]"
     lappend lines "let tank = v([dict get $settings section]_p) - v([dict get $settings section]_n)"
     lappend lines "let idle = v([dict get $settings other]_p) - v([dict get $settings other]_n)"
     lappend lines "let out = v(clk_out)" "let out_b = v(clk_out_b)" "let current = -i(vbuffer)"

@@ -8,7 +8,7 @@ proc clock_points {edges high low} {
     foreach edge $edges {
         foreach {time level} [list $edge $low [expr {$edge + 40e-12}] $high \
                 [expr {$edge + 2e-9}] $high [expr {$edge + 2.04e-9}] $low] {
-            lappend points [format "%.6gp %s" [expr {round($time * 1e13) / 10.0}] $level]
+            lappend points "[sim::time $time] $level"
         }
     }
     return [join $points " "]

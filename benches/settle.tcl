@@ -74,7 +74,7 @@ sim::send "stop after $points"
 # The code model makes ngspice lower trtol from 7 to 1 for the whole deck.
 # That is kept, because trtol 7 moved the errors by up to 8 ps, and the
 # 50 ps step limit keeps them within 0.7 ps of a run limited to 10 ps.
-sim::send "tran 10p [format %.6gn [expr {$stop * 1e9}]] 0 50p"
+sim::send "tran 10p [sim::time $stop] 0 50p"
 while {1} {
     set values {}
     sim::send "let ref = v(ref_pfd)"

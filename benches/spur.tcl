@@ -81,7 +81,7 @@ proc spur_stage {band search lock blocks wire feedback_lead} {
     sim::send "set wr_vecnames"
     set points $equilibrium_chunk_points
     sim::send "stop after $points"
-    sim::send "tran 10p [format %.6gn [expr {$stop * 1e9}]] 0 50p"
+    sim::send "tran 10p [sim::time $stop] 0 50p"
     set window_start ""
     while {1} {
         sim::send "let ref = v(ref_pfd)"
@@ -142,7 +142,7 @@ proc spur_stage {band search lock blocks wire feedback_lead} {
 
     set figures [pll::python_step "the spur measurement" -m model.spur figures --table $data \
         --kvco $gain --reference-hz [expr {1 / $reference_period}] --ratio [pll::band_value $band ratio] \
-        --start-ns [format %.6f [expr {$window_start * 1e9}]] --cycles $spur_window_cycles --vdd $vdd \
+        --start-ns [format %.12g [expr {$window_start * 1e9}]] --cycles $spur_window_cycles --vdd $vdd \
         --c1 [sim::value $blocks c1_$band] --lead-tau-ns [expr {$spur_observer_tau * 1e9}]]
 
     # Judge settling by the error's slope over the window

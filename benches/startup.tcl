@@ -298,7 +298,7 @@ proc start_band {band} {
     sim::send "set wr_vecnames"
     set points $chunk
     sim::send "stop after $points"
-    sim::send [format "tran %g %g 0 %g" $step $stop $step]
+    sim::send "tran [sim::time $step] [sim::time $stop] 0 [sim::time $step]"
 
     # Grow the waveform and its cycle peaks with each pause
     set wave [dict create times {} values {} crossings {} peaks {}]
@@ -349,7 +349,7 @@ proc start_band {band} {
     sim::send "let vda = v(a_p)-v(a_n)"
     sim::send "let vdb = v(b_p)-v(b_n)"
     sim::send "wrdata $name.dat vda vdb"
-    set measures [list [format "meas tran supply avg i(vdd) from=%g to=%g" [expr {$end_time - 10e-9}] $end_time]]
+    set measures [list "meas tran supply avg i(vdd) from=[sim::time [expr {$end_time - 10e-9}]] to=[sim::time $end_time]"]
     foreach node {a_p a_n b_p b_n} {
         lappend measures "meas tran node_$node max v($node)"
     }

@@ -41,7 +41,7 @@ def test_search_deck_is_plain_ngspice(tmp_path):
     assert "let target = 7500000000" in control
     assert "let next = 15" in control
     assert "alterparam bit4 = $&b4" in control
-    assert control.count("tran 3.3p 5n") == 1
+    assert control.count("tran 3.3p 5e-09") == 1
     assert deck.rstrip().endswith(".end")
 
 

@@ -274,7 +274,7 @@ proc pll::search_deck {band with_step} {
     set deck [oscillator_circuit "bank search at the preset" $band]
     set middle [expr {0.5 * ($settle_from + $point_stop)}]
     set section [section $band]
-    set fmt {format %.6gn}
+    set fmt sim::time
     append deck "
 .control
 setplot const
@@ -306,12 +306,12 @@ while next >= 0
   alterparam bit1 = \$&b1
   alterparam bit0 = \$&b0
   reset
-  tran [band_value $band step] [{*}$fmt [expr {$point_stop * 1e9}]]
+  tran [band_value $band step] [{*}$fmt $point_stop]
   let osc = v(${section}_p) - v(${section}_n)
-  meas tran first when osc=0 rise=1 from=[{*}$fmt [expr {$settle_from * 1e9}]]
-  meas tran second when osc=0 rise=2 from=[{*}$fmt [expr {$settle_from * 1e9}]]
-  meas tran early_end when osc=0 rise=last from=[{*}$fmt [expr {$settle_from * 1e9}]] to=[{*}$fmt [expr {$middle * 1e9}]]
-  meas tran late_start when osc=0 rise=1 from=[{*}$fmt [expr {$middle * 1e9}]]
+  meas tran first when osc=0 rise=1 from=[{*}$fmt $settle_from]
+  meas tran second when osc=0 rise=2 from=[{*}$fmt $settle_from]
+  meas tran early_end when osc=0 rise=last from=[{*}$fmt $settle_from] to=[{*}$fmt $middle]
+  meas tran late_start when osc=0 rise=1 from=[{*}$fmt $middle]
   meas tran last when osc=0 rise=last
   let period = second - first
   let early = floor((early_end - first) / period + 0.5) / (early_end - first)
@@ -545,7 +545,7 @@ proc pll::lock_point {band code f_preset} {
         }
         set path [file join $dir ${band}_$name.dat]
         append deck "alterparam vstart = $from\nalterparam vend = $to\nreset\n"
-        append deck "tran [band_value $band step] [format %.4gn [expr {$stop * 1e9}]]\n"
+        append deck "tran [band_value $band step] [sim::time $stop]\n"
         append deck "let osc_p = v(${section}_p)\nlet osc_n = v(${section}_n)\nlet control = i(vcontrol)\n"
         append deck "wrdata $path osc_p osc_n vctrl control\n.endc\n.end\n"
         sim::run ${band}_$name $deck
@@ -676,10 +676,26 @@ proc pll::clock_points {edges high low} {
     foreach edge $edges {
         foreach {time level} [list $edge $low [expr {$edge + 40e-12}] $high \
                 [expr {$edge + $reference_period / 2}] $high [expr {$edge + $reference_period / 2 + 40e-12}] $low] {
-            lappend points [format "%.6gp %s" [expr {round($time * 1e13) / 10.0}] $level]
+            lappend points "[sim::time $time] $level"
         }
     }
     return [join $points " "]
+}
+
+# Reference edges of the whole PLL: a PWL with 40 ps ramps behind the source resistance
+proc pll::reference_source {edges} {
+    variable vdd
+    variable reference_period
+    set ramp 40e-12
+    set points [list "0 0"]
+    foreach edge $edges {
+        set rise [expr {max($edge - $ramp / 2, 1e-12)}]
+        set fall [expr {$rise + $reference_period / 2}]
+        foreach {time high} [list $rise 0 [expr {$rise + $ramp}] $vdd $fall $vdd [expr {$fall + $ramp}] 0] {
+            lappend points "[sim::time $time] $high"
+        }
+    }
+    return "vreference ref_source 0 pwl([join $points " "])"
 }
 
 # Pump code of a band as the logic drives it
@@ -706,7 +722,7 @@ proc pll::path_lead {band} {
         lappend edges [expr {1e-9 + $cycle * $reference_period}]
     }
     set half [expr {$vdd / 2}]
-    set from [format %.5gn [expr {([lindex $edges 1] - 1e-9) * 1e9}]]
+    set from [sim::time [expr {[lindex $edges 1] - 1e-9}]]
     set stop [expr {[lindex $edges end] + $reference_period - 1e-9}]
     set deck "* phase detector paths, delay of the feedback path, $band band
 [sim::includes stdcells]
@@ -723,7 +739,7 @@ xfix ref_source fb_source lock_clear icp2 icp1 icp0 loop_open en_bias
 [idle_detector xfix.xpfd.]
 .option method=trap klu
 .control
-tran 1p [format %.5gn [expr {$stop * 1e9}]] 0 10p
+tran 1p [sim::time $stop] 0 10p
 "
     foreach node {ref fb} {
         foreach count {1 2} {
@@ -862,7 +878,7 @@ proc pll::settle_deck {title band table phase c_load wire ref_edges start saves}
     append deck "vref ref_source 0 pwl([clock_points $ref_edges {{vdd}} 0])\nrref ref_source ref 50\n"
     append deck "aaccumulator vctrl fb_state accumulator\n"
     append deck ".model accumulator d_osc(cntl_array=\[$controls\] freq_array=\[$frequencies\] duty_cycle=0.5\n"
-    append deck "+ init_phase=[format %.6f [expr {$phase * 360}]] rise_delay=1e-12 fall_delay=1e-12)\n"
+    append deck "+ init_phase=[format %.12g [expr {$phase * 360}]] rise_delay=1e-12 fall_delay=1e-12)\n"
     append deck "abridge \[fb_state\] \[fb_source\] fb_bridge\n"
     append deck ".model fb_bridge dac_bridge(out_low=0 out_high=$vdd t_rise=40e-12 t_fall=40e-12)\n"
     append deck "rfb fb_source fb_in 100\nxfb_drive fb fb_in vdd 0 sg13g2_inv_2\n"
@@ -928,7 +944,7 @@ proc pll::equilibrium {name band table c_load wire start leads feedback_lead} {
     sim::send "set wr_vecnames"
     set points $equilibrium_chunk_points
     sim::send "stop after $points"
-    sim::send "tran 10p [format %.6gn [expr {$stop * 1e9}]] 0 50p"
+    sim::send "tran 10p [sim::time $stop] 0 50p"
     set settled 0
     while {1} {
         sim::send "wrdata $data [join $columns]"
@@ -990,7 +1006,7 @@ proc pll::equilibrium {name band table c_load wire start leads feedback_lead} {
         set measures {}
         set index 0
         foreach node $nodes {
-            lappend measures "meas tran state_[incr index] find v($node) at=[format %.6gn [expr {$read * 1e9}]]"
+            lappend measures "meas tran state_[incr index] find v($node) at=[sim::time $read]"
         }
         set found [sim::values [join [sim::send [join $measures \n]] \n]]
         set state {}
@@ -1099,7 +1115,7 @@ xfix_$tag ref_source fb_source_$tag lock_clear icp2 icp1 icp0 loop_open en_bias
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p [format %.6gn [expr {$stop * 1e9}]] 0 10p
+tran 1p [sim::time $stop] 0 10p
 let ${tag}_ref = v(ref_pfd_$tag)
 let ${tag}_fb = v(fb_pfd_$tag)
 let ${tag}_vctrl = v(vctrl_$tag)

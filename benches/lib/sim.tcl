@@ -199,6 +199,15 @@ proc sim::crossings {path column threshold start} {
     return $times
 }
 
+# Time in seconds as a deck writes it, to the full precision of a double
+# Six significant digits round an edge past 100 ns to the picosecond.
+proc sim::time {seconds} {
+    if {![string is double -strict $seconds]} {
+        sim::fail "time $seconds is not a number"
+    }
+    return [format %.15g $seconds]
+}
+
 # Values printed by ngspice as 'name = number'
 proc sim::values {log} {
     set found [dict create]
