@@ -357,7 +357,7 @@ set detector_state [python "the detector state" state --raw $raw --prefix xfix_l
 # Run one fixture copy in a deck of its own and measure its cycles
 # Copies share no deck, because every copy's edges would cut the time
 # steps of every other copy.
-proc run_copy {name code level offset size cycles from first detail} {
+proc run_copy {name code level offset size cycles from first detail {against ""}} {
     global includes period first_edge ramp vdd c1 c2 half_period
     set vectors [list ref v(ref_pfd_$name) fb v(fb_pfd_$name) vctrl v(vctrl_$name) vzero v(xfix_$name.xlf.vzero)]
     if {$detail} {
@@ -394,8 +394,8 @@ wrdata $table [join $names " "]
     if {$detail} {
         lappend options --detail $name
     }
-    if {$from < $cycles} {
-        lappend options --step-cycle $from
+    if {$against ne ""} {
+        lappend options --step-cycle $from --against [file join $sim::dir pump_$against.dat] --against-tag $against
     }
     return [python "the cycle measurement of $name" {*}$options]
 }
@@ -469,7 +469,7 @@ foreach copy $copies {
     set base [tag $code $level]
     set offset [expr {[dict get $guess $base] - [dict get $source_lead $base]}]
     set figures [dict merge $figures [run_copy $name $code $level $offset $size $length $settle $settle \
-        [expr {$kind eq "eq"}]]]
+        [expr {$kind eq "eq"}] [expr {$kind eq "eq" ? "" : "${base}eq"}]]]
 }
 
 # Mean error and charge of a copy over the first two step cycles, which
@@ -590,7 +590,10 @@ foreach code $codes {
 sim::figure pump_feedthrough_mv [tcl::mathfunc::max {*}$feedthrough_row] %.4f
 
 # Step sign: the first move of vctrl and the net charge of the three held
-# cycles both take the sign of the step about the static offset
+# cycles both take the sign of the step about the static offset. The first
+# move is read against the unstepped copy at the same code and level, so the
+# pump's dip at every pulse's start cancels; the raw move, read against the
+# step cycle's own start, is printed beside it.
 set right 1
 foreach copy $copies {
     lassign $copy name code level kind size
@@ -606,10 +609,15 @@ foreach copy $copies {
     set move [sim::value $figures ${name}_first_move]
     set wanted [expr {$size > 0 ? 1 : -1}]
     set case [expr {$error * $wanted > 0 && $charge * $wanted > 0 && $move * $wanted > 0}]
-    puts [format "step %s: error %+.1f ps about the offset, first move %+d, net charge %+.3f fC, %s" \
-        $name [expr {$error * 1e12}] $move $charge [expr {$case ? "right" : "wrong"}]]
+    set raw [sim::value $figures ${name}_first_move_raw]
+    puts [format "step %s: error %+.1f ps about the offset, first move %+d (raw %+d), net charge %+.3f fC, %s" \
+        $name [expr {$error * 1e12}] $move $raw $charge [expr {$case ? "right" : "wrong"}]]
     sim::figure step_charge_${name}_fc $charge %.3f
     sim::figure step_move_$name $move %d
+    sim::figure step_move_raw_$name $raw %d
+    if {[dict exists $figures ${name}_first_move_ps]} {
+        sim::figure step_move_${name}_ps [dict get $figures ${name}_first_move_ps] %.1f
+    }
     set right [expr {$right && $case}]
 }
 sim::figure pump_step_sign $right %d

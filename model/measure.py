@@ -199,9 +199,25 @@ def measure_loop(table, vdd, ratio, c1, c2, cycles=40, start=0.0, kvco_sign=1, m
     charge = c1 * (vzero[1] - vzero[0]) + c2 * (vctrl[1] - vctrl[0])
     wanted = np.sign(error[0]) * kvco_sign
 
-    # Find the first move of vctrl
-    away = np.flatnonzero((time >= begin) & (np.abs(vctrl_mean - vctrl[0]) > move))
-    direction = int(np.sign(vctrl_mean[away[0]] - vctrl[0])) if away.size else 0
+    # Find the first move of vctrl against the loop's own cycle
+    # The pump dips vctrl at every pulse's start, so each point is compared
+    # with the point one reference edge earlier, aligned on the actual edge
+    # spacing (3,980 ps where the reference steps 20 ps early), and the dip
+    # cancels. The raw reading against the value at the step is kept beside it.
+    if ref_before.size == 0:
+        raise MeasureError("no ref edge before the window, so the first move has no cycle to be read against")
+    edges = np.concatenate((ref_before[-1:], ref))
+    bounds = edges - period / 2
+    if bounds[0] - osc_period / 4 < time[0]:
+        raise MeasureError("the table starts after the cycle before the step")
+    read = np.flatnonzero(time >= begin)
+    owner = np.clip(np.searchsorted(bounds, time[read], "right") - 1, 1, edges.size - 1)
+    earlier = time[read] - (edges[owner] - edges[owner - 1])
+    change = vctrl_mean[read] - np.interp(earlier, time, vctrl_mean)
+    away = np.flatnonzero(np.abs(change) > move)
+    direction = int(np.sign(change[away[0]])) if away.size else 0
+    raw = np.flatnonzero((time >= begin) & (np.abs(vctrl_mean - vctrl[0]) > move))
+    raw_direction = int(np.sign(vctrl_mean[raw[0]] - vctrl[0])) if raw.size else 0
 
     # Judge the sign
     # A zero first error has no sign to correct, so it never counts as right.
@@ -210,8 +226,6 @@ def measure_loop(table, vdd, ratio, c1, c2, cycles=40, start=0.0, kvco_sign=1, m
 
     # Errors before the window, each ref edge against its nearest fb edge,
     # taken from the error at which the loop is in lock
-    if ref_before.size == 0:
-        raise MeasureError("no ref edge before the window, so the start in lock cannot be judged")
     after = np.clip(np.searchsorted(fb, ref_before), 1, fb.size - 1)
     nearest = np.where(np.abs(fb[after] - ref_before) < np.abs(fb[after - 1] - ref_before), after, after - 1)
     before_errors = fb[nearest] - ref_before
@@ -254,6 +268,8 @@ def measure_loop(table, vdd, ratio, c1, c2, cycles=40, start=0.0, kvco_sign=1, m
         "tran_error_max_ps": np.max(np.abs(error)) * 1e12,
         "tran_charge_fc": charge * 1e15,
         "tran_vctrl_move": direction,
+        "tran_vctrl_move_raw": raw_direction,
+        "tran_step_spacing_ps": (ref[0] - ref_before[-1]) * 1e12,
         "tran_power_mw": mean_current * vdd * 1e3,
         "tran_prewindow_cycles": int(ref_before.size),
         "tran_prewindow_max_ps": np.max(np.abs(before_errors - lock_error)) * 1e12,
@@ -272,6 +288,12 @@ def measure_loop(table, vdd, ratio, c1, c2, cycles=40, start=0.0, kvco_sign=1, m
         last_pair = np.mean(before_errors[-2:])
         figures["tran_prestep_offset_ps"] = last_pair * 1e12
         figures["tran_prestep_drift_ps"] = (last_pair - np.mean(before_errors[-4:-2])) / 2 * 1e12
+    # Time of each first move after the step's reference edge, where there is one
+    if away.size:
+        figures["tran_vctrl_move_ps"] = (time[read[away[0]]] - ref[0]) * 1e12
+    if raw.size:
+        figures["tran_vctrl_move_raw_ps"] = (time[raw[0]] - ref[0]) * 1e12
+
     width = max(2, len(str(cycles)))
     for k, value in enumerate(error, start=1):
         figures[f"tran_error_ps_{k:0{width}d}"] = value * 1e12

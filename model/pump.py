@@ -73,6 +73,24 @@ def first_move(time, vctrl_mean, start, move=MOVE):
     return int(np.sign(vctrl_mean[away[0]] - level)), float(time[away[0]] - start)
 
 
+def first_move_against(time, vctrl_mean, other_time, other_mean, start, move=MOVE):
+    # Sign of the first departure of vctrl from an unstepped copy's vctrl,
+    # each taken from its value at the start; both copies share their
+    # reference edges, so the pump's periodic dip cancels
+    if move <= 0:
+        raise MeasureError("the move must be positive")
+    if not other_time[0] <= start <= other_time[-1]:
+        raise MeasureError("the unstepped copy does not cover the step")
+    after = np.flatnonzero((time >= start) & (time <= other_time[-1]))
+    own = vctrl_mean[after] - np.interp(start, time, vctrl_mean)
+    other = np.interp(time[after], other_time, other_mean) - np.interp(start, other_time, other_mean)
+    away = np.flatnonzero(np.abs(own - other) > move)
+    if away.size == 0:
+        return 0, float("nan")
+    index = away[0]
+    return int(np.sign(own[index] - other[index])), float(time[after[index]] - start)
+
+
 def excursion(time, value, start, stop):
     # Largest distance from the value at the window's start
     inside = (time >= start) & (time <= stop)
@@ -140,7 +158,8 @@ def detector_slope(errors, charges):
     return float(slope), float(-intercept / slope)
 
 
-def measure_copies(table, tags, vdd, c1, c2, period, half, count, first, step_cycle, detail):
+def measure_copies(table, tags, vdd, c1, c2, period, half, count, first, step_cycle, detail, against=None):
+    # against: the unstepped copy's time and vctrl, read against the stepped ones
     time = table["time"]
     figures = {}
     for tag in tags:
@@ -156,8 +175,16 @@ def measure_copies(table, tags, vdd, c1, c2, period, half, count, first, step_cy
         if step_cycle is not None:
             if not first <= step_cycle < count:
                 raise MeasureError(f"the step cycle {step_cycle} lies outside cycles {first} to {count - 1}")
-            direction, delay = first_move(time, vctrl_mean, starts[step_cycle])
+            raw, _ = first_move(time, vctrl_mean, starts[step_cycle])
+            figures[f"{tag}_first_move_raw"] = raw
+            if against is None:
+                raise MeasureError("a stepped copy needs the unstepped copy to be read against")
+            other_time, other_vctrl = against
+            direction, delay = first_move_against(time, vctrl_mean, other_time, period_mean(other_time, other_vctrl, half),
+                                                  starts[step_cycle])
             figures[f"{tag}_first_move"] = direction
+            if direction:
+                figures[f"{tag}_first_move_ps"] = (starts[step_cycle] + delay - ref_edges[step_cycle]) * 1e12
             figures[f"{tag}_vctrl_start_v"] = float(np.interp(starts[step_cycle], time, vctrl_mean))
         if tag in detail:
             vctrl = table[f"{tag}_vctrl"]
@@ -195,8 +222,15 @@ def cycles_main(options):
         raise MeasureError("vdd, c1, c2, the period and the half period must be positive")
     if not 0 <= options.first < options.cycles:
         raise MeasureError(f"the first measured cycle {options.first} lies outside {options.cycles} cycles")
+    against = None
+    if options.against:
+        name = f"{options.against_tag}_vctrl"
+        other = read_table(options.against, ["time", name], ["time", name])
+        against = (other["time"], other[name])
+    elif options.step_cycle is not None:
+        raise MeasureError("give the unstepped copy's table with --against for a stepped copy")
     return measure_copies(table, tags, options.vdd, options.c1, options.c2, options.period * 1e-9,
-                          options.half * 1e-12, options.cycles, options.first, options.step_cycle, detail)
+                          options.half * 1e-12, options.cycles, options.first, options.step_cycle, detail, against)
 
 
 def settle_main(options):
@@ -285,6 +319,8 @@ def main(argv=None):
     cycles.add_argument("--cycles", type=int, required=True, help="reference edges in the run")
     cycles.add_argument("--first", type=int, default=0, help="first cycle to report")
     cycles.add_argument("--step-cycle", type=int, help="cycle from whose start the first move is read")
+    cycles.add_argument("--against", help="table of the unstepped copy that the first move is read against")
+    cycles.add_argument("--against-tag", default="", help="that copy's tag")
     settle = commands.add_parser("settle", help="static error and settling of nodes after vctrl steps")
     settle.add_argument("--table", required=True)
     settle.add_argument("--pairs", required=True, help="node:reference, comma separated")

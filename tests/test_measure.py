@@ -17,7 +17,7 @@ C1 = 49e-12
 C2 = 1.6e-12
 CYCLES = 40
 REF_PERIOD = 4e-9
-FIRST_EDGE = 2e-9
+FIRST_EDGE = 3e-9
 START = 4e-9
 END = FIRST_EDGE + CYCLES * REF_PERIOD + 2e-9
 RISE = 30e-12
@@ -46,7 +46,7 @@ def square(time, edges):
 
 def make_run(errors=None, periods=None, fb_shift=None, vzero_step=VZERO_STEP,
              vctrl_step=VCTRL_STEP, vctrl_dip=0.0, supply_scale=1.0, vctrl_offset=0.0,
-             vctrl_ripple=0.0, ripple_phase=0.0):
+             vctrl_ripple=0.0, ripple_phase=0.0, ref_step=0.0, pulse_dip=0.0, pulse_dip_width=100 * PICO):
     errors = decaying() if errors is None else np.asarray(errors, dtype=float)
     periods = np.full(CYCLES + 1, RATIO) if periods is None else periods
     shift = np.zeros(CYCLES + 1) if fb_shift is None else fb_shift
@@ -57,8 +57,9 @@ def make_run(errors=None, periods=None, fb_shift=None, vzero_step=VZERO_STEP,
     time = np.concatenate(([0.0], np.cumsum(steps)))
     time = time[time < END]
 
-    # Place ref and fb edges
+    # Place ref and fb edges; a stepped reference comes early from the window on
     ref_edges = FIRST_EDGE + REF_PERIOD * np.arange(CYCLES + 1)
+    ref_edges[1:] -= ref_step
     fb_edges = ref_edges + errors
 
     # Place oscillator edges, periods[k] of them before fb edge k
@@ -75,6 +76,10 @@ def make_run(errors=None, periods=None, fb_shift=None, vzero_step=VZERO_STEP,
     vzero = 0.6 + vzero_step * (1 - np.exp(-settle / VZERO_TAU))
     vctrl = 0.6 + vctrl_offset + vctrl_step * (1 - np.exp(-settle / VCTRL_TAU))
     vctrl -= vctrl_dip * np.clip(1 - np.abs(time - ref_edges[1] - 50 * PICO) / (50 * PICO), 0, 1)
+
+    # The pump's start-of-pulse dip, 300 ps after every reference edge
+    for edge in ref_edges:
+        vctrl -= pulse_dip * np.clip(1 - np.abs(time - edge - 300 * PICO) / pulse_dip_width, 0, 1)
 
     # The tank's ripple on vctrl runs at twice its frequency
     vctrl += vctrl_ripple * np.sin(2 * phase + ripple_phase)
@@ -600,3 +605,56 @@ def test_startup_charge_outside_the_table_fails():
     time = np.linspace(0, 10e-9, 101)
     with pytest.raises(measure.MeasureError, match="span"):
         measure.startup_charge(time, np.zeros_like(time), 5e-9, 12e-9)
+
+
+# First move against the loop's own cycle
+
+
+def stepped(sign, **options):
+    # The reference steps 20 ps early (late for sign -1) from the window on,
+    # the loop starts in lock, and the error then decays
+    errors = sign * decaying()
+    errors[0] = 0.0
+    settings = dict(errors=errors, ref_step=sign * 20 * PICO, vzero_step=sign * VZERO_STEP,
+                    vctrl_step=sign * VCTRL_STEP, pulse_dip=0.5e-3)
+    settings.update(options)
+    return make_run(**settings)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("width", [100 * PICO, 50 * PICO])
+def test_periodic_dip_cancels_against_the_cycle_before(sign, width):
+    figures = run_measure(stepped(sign, pulse_dip_width=width))
+    assert figures["tran_step_spacing_ps"] == pytest.approx(4000 - sign * 20, abs=0.1)
+    assert figures["tran_vctrl_move"] == sign
+    assert figures["tran_right_sign"] == 1
+    assert figures["tran_vctrl_move_ps"] > 300
+
+
+def test_raw_reading_takes_the_dip():
+    figures = run_measure(stepped(1))
+    assert figures["tran_vctrl_move_raw"] == -1
+    assert figures["tran_vctrl_move_raw_ps"] < 300
+    assert figures["tran_vctrl_move"] == 1
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_swapped_pump_is_the_wrong_sign(sign):
+    figures = run_measure(stepped(sign, vzero_step=-sign * VZERO_STEP, vctrl_step=-sign * VCTRL_STEP))
+    assert figures["tran_vctrl_move"] == -sign
+    assert figures["tran_right_sign"] == 0
+
+
+def test_early_wrong_move_of_the_stepped_cycle_alone():
+    figures = run_measure(stepped(1, vctrl_dip=0.5e-3))
+    assert figures["tran_vctrl_move"] == -1
+    assert figures["tran_right_sign"] == 0
+
+
+def test_no_cycle_before_the_step_fails():
+    run = stepped(1)
+    for begin in (FIRST_EDGE + REF_PERIOD / 2, FIRST_EDGE - 1e-9):
+        kept = run["time"] >= begin
+        cut = {name: values[kept] for name, values in run.items()}
+        with pytest.raises(measure.MeasureError):
+            run_measure(cut)

@@ -69,14 +69,42 @@ def test_feedthrough_leaves_out_a_steady_drift():
     assert pump.feedthrough(time, value, 0.5e-9, 3.5e-9) < 1e-6
 
 
-def test_first_move_takes_the_step_sign_and_a_dip_turns_it():
+def read_stepped(errors, dip=0.0, extra_dip=0.0):
+    # A stepped copy read against the unstepped copy of the same level; both
+    # dip at every pulse's start, and extra_dip adds a dip of the stepped
+    # copy's step cycle alone, ahead of its reference edge
+    stepped = copy_table(errors, dip=dip)
+    if extra_dip:
+        edge = FIRST + 2 * PERIOD
+        inside = (stepped["time"] >= edge - 300e-12) & (stepped["time"] < edge - 100e-12)
+        stepped["t_vctrl"] = stepped["t_vctrl"] - np.where(inside, extra_dip, 0)
+    still = copy_table([0.0] * 5, dip=dip)
+    return pump.measure_copies(stepped, ["t"], VDD, C1, C2, PERIOD, HALF, 5, 1, 2, [],
+                               against=(still["time"], still["t_vctrl"]))
+
+
+@pytest.mark.parametrize("dip", [0.0, 0.5e-3, 1e-3])
+def test_first_move_takes_the_step_sign_under_the_periodic_dip(dip):
     for error, sign in ((20e-12, 1), (-20e-12, -1)):
-        table = copy_table([0, 0, error, error, error])
-        figures = pump.measure_copies(table, ["t"], VDD, C1, C2, PERIOD, HALF, 5, 1, 2, [])
+        figures = read_stepped([0, 0, error, error, error], dip=dip)
         assert figures["t_first_move"] == sign
-    table = copy_table([0, 0, 20e-12, 20e-12, 20e-12], dip=1e-3)
-    figures = pump.measure_copies(table, ["t"], VDD, C1, C2, PERIOD, HALF, 5, 1, 2, [])
+    figures = read_stepped([0, 0, 20e-12, 20e-12, 20e-12], dip=dip)
+    assert figures["t_first_move_raw"] == (-1 if dip >= 1e-3 else 1)
+
+
+def test_first_move_of_a_dip_only_the_stepped_copy_has():
+    figures = read_stepped([0, 0, 20e-12, 20e-12, 20e-12], dip=0.5e-3, extra_dip=0.5e-3)
     assert figures["t_first_move"] == -1
+
+
+def test_stepped_copy_needs_its_unstepped_copy():
+    table = copy_table([0, 0, 20e-12, 20e-12, 20e-12])
+    with pytest.raises(MeasureError):
+        pump.measure_copies(table, ["t"], VDD, C1, C2, PERIOD, HALF, 5, 1, 2, [])
+    short = copy_table([0.0], cycles=1)
+    with pytest.raises(MeasureError):
+        pump.measure_copies(table, ["t"], VDD, C1, C2, PERIOD, HALF, 5, 1, 2, [],
+                            against=(short["time"], short["t_vctrl"]))
 
 
 def test_excursion_is_the_largest_either_way():
@@ -139,3 +167,30 @@ def test_state_reads_the_last_point_under_the_prefix(tmp_path):
                    "\t2\tv(n.x.m#gp)\tvoltage\n\t3\tv(y)\tvoltage\nValues:\n"
                    "0\t0\n\t1.2\n\t0.3\n\t0.1\n1\t1e-9\n\t0.0\n\t0.4\n\t0.2\n")
     assert pump.read_state(str(raw), "x.") == {"a": 0.0}
+
+
+def write_copy(path, table, tag):
+    names = ["time"] + [f"{tag}_{column}" for column in ("ref", "fb", "vctrl", "vzero")]
+    rows = np.column_stack([table[name] for name in names])
+    np.savetxt(path, rows, header=" ".join(names), comments="")
+
+
+def test_stepped_copy_command_reads_against_the_unstepped_table(tmp_path, capsys):
+    stepped = tmp_path / "stepped.dat"
+    still = tmp_path / "still.dat"
+    write_copy(stepped, copy_table([0, 0, 20e-12, 20e-12, 20e-12], dip=1e-3), "t")
+    renamed = {f"s_{key[2:]}" if key.startswith("t_") else key: value
+               for key, value in copy_table([0.0] * 5, dip=1e-3).items()}
+    write_copy(still, renamed, "s")
+    options = ["cycles", "--table", str(stepped), "--tags", "t", "--vdd", "1.2", "--c1", "49e-12",
+               "--c2", "2.4e-12", "--period", "4", "--half", "66.7", "--cycles", "5", "--first", "1",
+               "--step-cycle", "2"]
+    assert pump.main(options + ["--against", str(still), "--against-tag", "s"]) == 0
+    printed = capsys.readouterr().out
+    assert "t_first_move = 1" in printed
+    assert "t_first_move_raw = -1" in printed
+
+    # Without the unstepped copy, or with a wrong tag, the reading fails
+    assert pump.main(options) == 1
+    assert pump.main(options + ["--against", str(still), "--against-tag", "t"]) == 1
+    assert pump.main(options + ["--against", str(tmp_path / "none.dat"), "--against-tag", "s"]) == 1
