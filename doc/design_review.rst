@@ -515,3 +515,56 @@ gives the test or run that covers each case and its state here.
        FO4 at slow against the half period with three recorded attempts.
      - Open, the jitter and output buffer item (out_buffer_levels in
        ``signoff/pending``).
+
+Review of the redesigned pump and the equilibrium start
+-------------------------------------------------------
+
+The redesigned PFD and pump and the loop's equilibrium start were reviewed
+after they had landed, from one whole CI run on a clean clone (commit
+f0de9d9), the pump and detector netlists, the loop, equilibrium and spur
+tables of that run at every corner, the loop measure, and a hand model of
+the loop held apart from the project. The last column gives the test or run
+that covers each case and its state here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R1
+     - The first move of vctrl was its first excursion of more than 0.2 mV
+       from its value at the step, so for any pump within the 0.5 mV
+       feedthrough bound it read the pump's start-of-pulse dip, which comes
+       some 300 ps after every reference edge whatever the step's sign. Rows
+       lock_correction and pump_step_sign were missed on the dip alone.
+     - blocking
+     - The first move is read against the loop's own cycle: the first
+       excursion of more than 0.2 mV of vctrl's half-period mean from its
+       value one reference edge earlier, aligned on the actual edge spacing
+       (3,980 ps at the step). The pump bench reads each stepped copy against
+       the unstepped copy at the same code and level. The raw reading is
+       printed beside it.
+     - Unit tests of the loop measure and the pump measure: a periodic
+       0.5 mV dip that moves with the stepped edge, for steps of both signs
+       and twice as steep, reads the right sign, and a swapped pump, an early
+       wrong-signed move of the stepped cycle alone and a table with no cycle
+       before the step do not. Pump bench, extracted (signoff sim runs of
+       commit 9c0b78f): pump_step_sign 1 at typ, slow and fast, every first
+       move right at 313 to 356, 475 to 515 and 204 to 247 ps after the
+       reference edge, where at slow the raw reading gives −1 at code 1 and
+       vctrl 0.3 and 0.6 V.
+   * - R6
+     - The loop bench wrote its reference edges with six significant digits,
+       so past 100 ns they were rounded to the picosecond: at typ an extra
+       0.4 ps step at cycle 21 moved the fitted gain from 0.922 to 0.941. The
+       state read at the window's start had the same limit.
+     - lesser
+     - Every time a bench writes into a deck passes through one formatter at
+       the full precision of a double (``sim::time``).
+     - Unit tests of deck times: an edge at 100,000.4 ps keeps its tenth of
+       a picosecond in the loop's reference source and in both clock-point
+       writers, and no bench formats a time to six digits. Closed.
