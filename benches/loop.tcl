@@ -16,6 +16,16 @@ set settled 20e-9
 set warmup 12e-9
 set cycles 40
 set prestep_drift_limit 0.1
+set amplitude_drift_limit 0.02
+
+# The enabled Gm stage's tail gate is filtered by a capacitor that its
+# diode charges with a time constant of about 40 ns, and the tank's start-up
+# lifts it by about 3 mV through the tail device, so the amplitude and with
+# it the frequency settle that slowly. A run of the oscillator alone gives
+# the lift, and the loop runs start the gate that much below its operating
+# point, so that the start-up leaves it at rest.
+set kick_stop 25e-9
+set kick_fit {6e-9 24e-9}
 
 # Net and bench element of each pll port that the logic levels don't drive
 # lock_clear stays low, as the logic leaves it in lock.
@@ -141,13 +151,13 @@ proc pll_state {state vctrl} {
 # With loop_open high the pump's sources are off and its switch ties vctrl
 # to the preset, so the holding source takes only a steady current and the
 # charge that the varactors push onto vctrl while the tank's amplitude builds.
-proc held_run {name title band code vctrl_value edges stop measures} {
+proc held_run {name title band code vctrl_value edges stop measures gate_start} {
     namespace upvar pll dir dir
     set step [pll::band_value $band step]
     set deck [pll_deck $title $band $code]
     regsub {(?n)^vloop_open loop_open 0 0$} $deck "vloop_open loop_open 0 {vdd}" deck
     append deck "vhold vctrl 0 $vctrl_value\n[pll::reference_source $edges]\n"
-    append deck "[pll::kick xpll.]\n"
+    append deck "[pll::kick xpll.]\n$gate_start\n"
     append deck ".ic v(xpll.xfilter.vzero)=$vctrl_value\n"
     append deck "[pll::idle_detector xpll.xpfd.]\n"
     append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
@@ -157,6 +167,38 @@ proc held_run {name title band code vctrl_value edges stop measures} {
     append deck "wrdata [file join $dir $name.dat] fb ref hold\n.endc\n.end\n"
     set values [sim::values [sim::run $name $deck]]
     return [list [edges [file join $dir $name.dat] fb] [edges [file join $dir $name.dat] ref] $values]
+}
+
+# Tail gate of the band's Gm stage
+proc gate_node {band} {
+    return xvco.xgm_$band.gate
+}
+
+# Lift that the tank's start-up leaves on the Gm stage's tail gate, from the
+# oscillator alone at the code and vctrl of the loop
+proc gate_kick {band code vctrl} {
+    global kick_stop kick_fit
+    namespace upvar pll dir dir reference_period reference_period
+    set deck [pll::oscillator_circuit "tail gate after start-up" $band]
+    regsub {(?n)^\.ic v\(a_p\).*$} $deck [pll::kick {}] deck
+    append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
+    foreach bit {4 3 2 1 0} {
+        append deck "alterparam bit$bit = [expr {($code >> $bit) & 1}]\n"
+    }
+    append deck "alterparam vstart = $vctrl\nalterparam vend = $vctrl\nreset\n"
+    append deck "tran [pll::band_value $band step] [sim::time $kick_stop]\n"
+    append deck "let gate = v([gate_node $band])\n"
+    append deck "wrdata [file join $dir kick.dat] gate\n.endc\n.end\n"
+    sim::run kick $deck
+    set values [pll::python_values -m model.measure kick --table [file join $dir kick.dat] --column gate \
+        --period-ns [expr {$reference_period * 1e9}] --from-ns [expr {[lindex $kick_fit 0] * 1e9}] \
+        --to-ns [expr {[lindex $kick_fit 1] * 1e9}]]
+    set start [expr {[sim::value $values operating_point_v] - 1e-3 * [sim::value $values kick_mv]}]
+    sim::figure tran_gate_kick_mv [sim::value $values kick_mv] %.3f
+    if {[dict exists $values kick_tau_ns]} {
+        sim::figure tran_gate_tau_ns [sim::value $values kick_tau_ns] %.1f
+    }
+    return ".ic v(xpll.[gate_node $band])=[format %.8g $start]"
 }
 
 # Measure the loop band's blocks at 7.5 GHz
@@ -185,7 +227,10 @@ for {set edge 1e-9} {$edge < $phase_stop - 1e-9} {set edge [expr {$edge + $pll::
     lappend probe_edges $edge
 }
 set held_vctrl $lock_vctrl
-lassign [held_run phase "feedback edges with vctrl held" $band $code $held_vctrl $probe_edges $phase_stop {}] phase_edges pin_edges
+set gate_start [gate_kick $band $code $held_vctrl]
+lappend ends kick [clock milliseconds]
+lassign [held_run phase "feedback edges with vctrl held" $band $code $held_vctrl $probe_edges $phase_stop {} \
+    $gate_start] phase_edges pin_edges
 lappend ends phase [clock milliseconds]
 if {[llength $pin_edges] != [llength $probe_edges]} {
     sim::fail "[llength $pin_edges] reference edges at the detector for [llength $probe_edges] source edges"
@@ -282,7 +327,7 @@ set vctrl_start [expr {[dict get [lindex [dict get $state states] 0] vctrl] - $s
 sim::figure tran_vctrl_start_v $vctrl_start %.6f
 set deck [pll_deck "40 reference cycles from the equilibrium with a phase step" $band $code]
 append deck "[pll::reference_source $reference_edges]\n"
-append deck "[pll::kick xpll.]\n"
+append deck "[pll::kick xpll.]\n$gate_start\n"
 append deck "[pll_state [lindex [dict get $state states] 0] $vctrl_start]\n"
 append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
 append deck "tran $step [sim::time $stop]\n"
@@ -329,7 +374,11 @@ pll::python_step "the model comparison" -m model.loop compare --params $comparis
 lappend ends compare [clock milliseconds]
 pll::print_split $started $ends
 
-# The start must be the loop's own rest
+# The start must be the loop's own rest, the tank's amplitude too
 if {abs($drift) > $prestep_drift_limit} {
     sim::fail "the cycles before the step move [format %.3f $drift] ps a cycle, more than $prestep_drift_limit"
+}
+set amplitude_drift [sim::value $measured tran_amplitude_prestep_drift_mv]
+if {abs($amplitude_drift) > $amplitude_drift_limit} {
+    sim::fail "the tank's amplitude moves [format %.3f $amplitude_drift] mV a cycle before the step, more than $amplitude_drift_limit"
 }

@@ -244,6 +244,15 @@ def measure_loop(table, vdd, ratio, c1, c2, cycles=40, start=0.0, kvco_sign=1, m
     odd = error[last[(last + 1) % 2 == 1]]
     even_odd = np.mean(even) - np.mean(odd)
 
+    # Tank amplitude, the swing's rms over each reference cycle
+    # A peak read at the loop's step errs by up to about 2 mV; the rms of a
+    # whole cycle does not. The frequency follows the amplitude (about
+    # -70 kHz per mV at slow), so a tank that still settles moves the loop.
+    edges_all = np.concatenate((ref_before, ref))
+    amplitude = cycle_rms(time, swing, edges_all)
+    before_amplitude = amplitude[:ref_before.size]
+    window_amplitude = amplitude[ref_before.size:]
+
     # Average the supply power
     inside = time > window_start
     t = np.concatenate(([window_start], time[inside]))
@@ -288,6 +297,12 @@ def measure_loop(table, vdd, ratio, c1, c2, cycles=40, start=0.0, kvco_sign=1, m
         last_pair = np.mean(before_errors[-2:])
         figures["tran_prestep_offset_ps"] = last_pair * 1e12
         figures["tran_prestep_drift_ps"] = (last_pair - np.mean(before_errors[-4:-2])) / 2 * 1e12
+    figures["tran_amplitude_mv"] = window_amplitude[0] * 1e3
+    figures["tran_amplitude_window_drift_mv"] = line_slope(window_amplitude) * 1e3
+    figures["tran_amplitude_window_change_mv"] = (window_amplitude[-1] - window_amplitude[0]) * 1e3
+    if before_amplitude.size >= PRESTEP_CYCLES:
+        figures["tran_amplitude_prestep_drift_mv"] = line_slope(before_amplitude[-PRESTEP_CYCLES:]) * 1e3
+
     # Time of each first move after the step's reference edge, where there is one
     if away.size:
         figures["tran_vctrl_move_ps"] = (time[read[away[0]]] - ref[0]) * 1e12
@@ -298,6 +313,48 @@ def measure_loop(table, vdd, ratio, c1, c2, cycles=40, start=0.0, kvco_sign=1, m
     for k, value in enumerate(error, start=1):
         figures[f"tran_error_ps_{k:0{width}d}"] = value * 1e12
     return figures
+
+
+def cycle_rms(time, value, edges):
+    # Root mean square of value between each pair of neighbouring edges
+    integral = np.concatenate(([0.0], np.cumsum(0.5 * (value[1:] ** 2 + value[:-1] ** 2) * np.diff(time))))
+    if edges.size < 2 or edges[0] < time[0] or edges[-1] > time[-1]:
+        raise MeasureError("the table does not hold the cycles whose rms is asked for")
+    at = np.interp(edges, time, integral)
+    return np.sqrt(np.diff(at) / np.diff(edges))
+
+
+def line_slope(values):
+    # Least-squares slope a step of a sequence
+    values = np.asarray(values, dtype=float)
+    if values.size < 2:
+        raise MeasureError("a slope needs at least two values")
+    return float(np.polyfit(np.arange(values.size), values, 1)[0])
+
+
+def gate_kick(time, value, period, start, stop):
+    # Displacement that the tank's start-up leaves on a slow bias node, as
+    # the exponential through its cycle means from start to stop, taken back
+    # to the table's start, and its time constant. The node relaxes to its
+    # operating point, the table's first value.
+    if not time[0] < start < stop <= time[-1] or period <= 0:
+        raise MeasureError("the fit's span does not lie in the table")
+    edges = np.arange(start, stop + period / 2, period)
+    edges = edges[edges <= stop]
+    if edges.size < 4:
+        raise MeasureError("the fit needs at least three whole cycles")
+    integral = np.concatenate(([0.0], np.cumsum(0.5 * (value[1:] + value[:-1]) * np.diff(time))))
+    means = np.diff(np.interp(edges, time, integral)) / period
+    middles = edges[:-1] + period / 2
+    away = means - value[0]
+    if np.all(np.abs(away) < 20e-6):
+        return 0.0, float("inf")
+    if not (np.all(away > 0) or np.all(away < 0)):
+        raise MeasureError("the node crosses its operating point within the fit, so no single exponential fits it")
+    slope, intercept = np.polyfit(middles, np.log(np.abs(away)), 1)
+    if slope >= 0:
+        raise MeasureError("the node's displacement does not decay within the fit")
+    return float(np.sign(away[0]) * np.exp(intercept)), float(-1 / slope)
 
 
 def run_record(figures, cycles, step):
@@ -523,6 +580,12 @@ def main(argv=None):
     equilibrium.add_argument("--cycles", type=int, default=EQUILIBRIUM_CYCLES, help="cycles of the fit, even")
     equilibrium.add_argument("--columns", default=",".join(SETTLE_COLUMNS),
                              help="column names in the order " + ",".join(SETTLE_COLUMNS))
+    kick = commands.add_parser("kick", help="start-up displacement of a slow bias node")
+    kick.add_argument("--table", required=True, help="ngspice wrdata table")
+    kick.add_argument("--column", required=True, help="the node's voltage")
+    kick.add_argument("--period-ns", type=float, required=True, help="reference period of the cycle means")
+    kick.add_argument("--from-ns", type=float, required=True)
+    kick.add_argument("--to-ns", type=float, required=True)
     charge = commands.add_parser("charge", help="start-up charge into a held node")
     charge.add_argument("--table", required=True, help="ngspice wrdata table")
     charge.add_argument("--column", required=True, help="the holding source's current, into the node's side")
@@ -540,6 +603,18 @@ def main(argv=None):
             return 1
         print(f"startup_charge_fc = {total * 1e15:.6g}\nsteady_current_ua = {steady * 1e6:.6g}\n"
               f"startup_lag_ns = {lag * 1e9:.6g}")
+        return 0
+    if options.command == "kick":
+        try:
+            table = read_table(options.table, ("time", options.column), ("time", "value"))
+            size, tau = gate_kick(table["time"], table["value"], options.period_ns * 1e-9, options.from_ns * 1e-9,
+                                  options.to_ns * 1e-9)
+        except MeasureError as error:
+            print(f"measure failed: {error}", file=sys.stderr)
+            return 1
+        print(f"operating_point_v = {table['value'][0]:.8g}\nkick_mv = {size * 1e3:.6g}")
+        if np.isfinite(tau):
+            print(f"kick_tau_ns = {tau * 1e9:.6g}")
         return 0
     if options.command == "settle":
         return settle_main(options)

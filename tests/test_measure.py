@@ -658,3 +658,70 @@ def test_no_cycle_before_the_step_fails():
         cut = {name: values[kept] for name, values in run.items()}
         with pytest.raises(measure.MeasureError):
             run_measure(cut)
+
+
+# Tank amplitude and the tail gate's start-up lift
+
+
+def late_window(run):
+    # Four lead-in cycles, so the cycles before the step have a drift
+    return run_measure(run, start=FIRST_EDGE + 4 * REF_PERIOD + 1e-9, cycles=CYCLES - 4)
+
+
+def test_amplitude_of_a_settled_tank(clean_figures):
+    # The swing is 0.8 V peak, so its rms is 0.8 / sqrt(2)
+    assert clean_figures["tran_amplitude_mv"] == pytest.approx(800 / np.sqrt(2), rel=2e-3)
+    assert "tran_amplitude_prestep_drift_mv" not in clean_figures
+    figures = late_window(make_run(errors=np.full(CYCLES + 1, 0.5 * PICO)))
+    assert abs(figures["tran_amplitude_prestep_drift_mv"]) < 0.01
+    assert abs(figures["tran_amplitude_window_drift_mv"]) < 0.01
+
+
+@pytest.mark.parametrize("rate", [0.05, -0.05])
+def test_amplitude_drift_a_cycle(rate):
+    # A swing whose peak moves by rate mV each reference period
+    run = make_run(errors=np.full(CYCLES + 1, 0.5 * PICO))
+    scale = 1 + rate * 1e-3 * run["time"] / REF_PERIOD / 0.8
+    run["osc_p"] = 0.6 + (run["osc_p"] - 0.6) * scale
+    run["osc_n"] = 0.6 + (run["osc_n"] - 0.6) * scale
+    figures = late_window(run)
+    expected = rate / np.sqrt(2)
+    assert figures["tran_amplitude_prestep_drift_mv"] == pytest.approx(expected, abs=0.005)
+    assert figures["tran_amplitude_window_drift_mv"] == pytest.approx(expected, abs=0.005)
+
+
+def test_cycle_rms_and_slope():
+    time = np.linspace(0.0, 8e-9, 80001)
+    value = 0.5 * np.sin(2 * np.pi * 7.5e9 * time)
+    assert measure.cycle_rms(time, value, np.array([0.0, 4e-9, 8e-9])) == pytest.approx([0.5 / np.sqrt(2)] * 2,
+                                                                                         rel=1e-4)
+    assert measure.line_slope([3.0, 1.0]) == pytest.approx(-2.0)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_rms(time, value, np.array([0.0, 9e-9]))
+    with pytest.raises(measure.MeasureError):
+        measure.line_slope([1.0])
+
+
+@pytest.mark.parametrize("size", [3.2e-3, -1.5e-3])
+def test_gate_kick_taken_back_to_the_start(size):
+    # A node lifted by size at the start that relaxes with 40 ns, under a ripple
+    time = np.arange(0.0, 25e-9, 2e-12)
+    value = 0.66 + size * np.exp(-time / 40e-9) + 1e-3 * np.sin(2 * np.pi * 15e9 * time)
+    value[0] = 0.66
+    kick, tau = measure.gate_kick(time, value, 4e-9, 6e-9, 24e-9)
+    assert kick == pytest.approx(size, rel=0.01)
+    assert tau == pytest.approx(40e-9, rel=0.02)
+
+
+def test_gate_kick_refuses_a_node_that_does_not_relax():
+    time = np.arange(0.0, 25e-9, 2e-12)
+    growing = 0.66 + 1e-3 * (1 - np.exp(-time / 40e-9))
+    with pytest.raises(measure.MeasureError):
+        measure.gate_kick(time, growing, 4e-9, 6e-9, 24e-9)
+    crossing = 0.66 + 1e-3 * np.cos(2 * np.pi * time / 30e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.gate_kick(time, crossing, 4e-9, 6e-9, 24e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.gate_kick(time, growing, 4e-9, 6e-9, 30e-9)
+    still = np.full_like(time, 0.66)
+    assert measure.gate_kick(time, still, 4e-9, 6e-9, 24e-9)[0] == 0.0
