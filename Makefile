@@ -10,7 +10,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(basename $(notdir $(wildcard layout/*.tcl)))))
 
-.PHONY: all cells layout layout-plots python loop logic oscillator-table unit signoff test plots clean
+.PHONY: all cells layout layout-plots python loop logic offset-levels oscillator-table unit signoff test plots clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -31,6 +31,10 @@ logic:
 	verilator --lint-only -Wall rtl/pll_ctrl.sv
 	yosys -q -p "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl"
 	signoff sim signoff/pll.toml logic
+
+# Static offset at the ends of the vctrl window, a design run at every corner
+offset-levels: cells layout python
+	for corner in typ slow fast; do tclsh benches/offset.tcl --corner $$corner --levels 0.3,0.6,0.9 || exit 1; done
 
 # Oscillator table of the logic bench, from a run of the oscillator bench at typ
 oscillator-table: cells

@@ -2,17 +2,31 @@
 
 source [file join [file dirname [info script]] lib sim.tcl]
 source [file join [file dirname [info script]] pump_fixture.tcl]
-sim::setup $argv {--cycles 16}
+sim::setup $argv {--cycles 16 --levels 0.6}
 
-# Codes and filter starts: each band's code at 0.6 V for the rows, and
-# both at the ends of the vctrl window, printed
-set points {
+# Codes and filter starts: each band's code at 0.6 V for the rows. The ends
+# of the vctrl window are a design run (--levels 0.3,0.6,0.9), since no row
+# reads them.
+set all_points {
     1 0.6 ""
     0 0.6 _code0
     1 0.3 _03
     1 0.9 _09
     0 0.3 _code0_03
     0 0.9 _code0_09
+}
+set levels [split [sim::option --levels] ,]
+if {"0.6" ni $levels} {
+    sim::fail "--levels must hold 0.6, where the rows are read"
+}
+set points {}
+foreach {code vctrl suffix} $all_points {
+    if {$vctrl in $levels} {
+        lappend points $code $vctrl $suffix
+    }
+}
+if {[llength $points] != 6 * [llength $levels]} {
+    sim::fail "--levels takes 0.3, 0.6 and 0.9 only"
 }
 set row_suffixes {"" _code0}
 set period 4e-9

@@ -164,9 +164,11 @@ proc sim::run {name text} {
     set started [clock milliseconds]
     puts "running $name"
     flush stdout
-    # Keep stderr apart, because its notes can split a printed line
+    # Keep stderr apart, because its notes can split a printed line. The
+    # shell's times builtin writes ngspice's own CPU time beside the log.
     set errors [file join $dir $name.stderr]
-    if {[catch {exec -ignorestderr sh -c "cd '$dir' && ngspice -b '$deck' >'$log' 2>'$errors'"} message]} {
+    set command "cd '$dir' && { ngspice -b '$deck' >'$log' 2>'$errors'; status=\$?; times >'$name.cpu'; exit \$status; }"
+    if {[catch {exec -ignorestderr sh -c $command} message]} {
         sim::fail "ngspice failed on $name: $message; see $log and $errors"
     }
     set output [sim::read $log]
@@ -287,7 +289,8 @@ proc sim::open_session {name text} {
     sim::write $deck $text
     puts "running $name"
     flush stdout
-    set channel [open |[list sh -c "cd '$dir' && exec ngspice -p '$deck' 2>'$errors'"] r+]
+    set command "cd '$dir' && { ngspice -p '$deck' 2>'$errors'; status=\$?; times >'$name.cpu'; exit \$status; }"
+    set channel [open |[list sh -c $command] r+]
     fconfigure $channel -buffering line
     set session [dict create name $name channel $channel log [open [file join $dir $name.log] w] \
         errors $errors marker 0 started [clock milliseconds]]
