@@ -5,8 +5,7 @@ Each note gives a failure met while the PLL was built, with the run that
 showed it, its cause, and the fix or each recorded attempt. A note that
 names no other run gives a design run (``tclsh benches/NAME.tcl --corner
 C``) of its section's block bench on the schematic at typ, with no
-mismatch. A failure that is still open has its row in the list of unmet
-rows.
+mismatch.
 
 Oscillator
 ----------
