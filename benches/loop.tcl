@@ -175,12 +175,18 @@ proc gate_node {band} {
 }
 
 # Lift that the tank's start-up leaves on the Gm stage's tail gate, from the
-# oscillator alone at the code and vctrl of the loop
-proc gate_kick {band code vctrl} {
-    global kick_stop kick_fit
-    namespace upvar pll dir dir reference_period reference_period
+# oscillator alone at the code and vctrl of the loop, and the gate's start
+# that cancels it. A gate started low slows the start-up and changes its
+# lift, so a second run from the first start measures what is left, and the
+# start is corrected by it once.
+proc kick_run {name band code vctrl gate_start} {
+    global kick_stop
+    namespace upvar pll dir dir
     set deck [pll::oscillator_circuit "tail gate after start-up" $band]
     regsub {(?n)^\.ic v\(a_p\).*$} $deck [pll::kick {}] deck
+    if {$gate_start ne ""} {
+        append deck ".ic v([gate_node $band])=[format %.8g $gate_start]\n"
+    }
     append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
     foreach bit {4 3 2 1 0} {
         append deck "alterparam bit$bit = [expr {($code >> $bit) & 1}]\n"
@@ -188,17 +194,35 @@ proc gate_kick {band code vctrl} {
     append deck "alterparam vstart = $vctrl\nalterparam vend = $vctrl\nreset\n"
     append deck "tran [pll::band_value $band step] [sim::time $kick_stop]\n"
     append deck "let gate = v([gate_node $band])\n"
-    append deck "wrdata [file join $dir kick.dat] gate\n.endc\n.end\n"
-    sim::run kick $deck
-    set values [pll::python_values -m model.measure kick --table [file join $dir kick.dat] --column gate \
-        --period-ns [expr {$reference_period * 1e9}] --from-ns [expr {[lindex $kick_fit 0] * 1e9}] \
+    append deck "wrdata [file join $dir $name.dat] gate\n.endc\n.end\n"
+    sim::run $name $deck
+    return [file join $dir $name.dat]
+}
+
+proc gate_kick {band code vctrl} {
+    global kick_fit
+    namespace upvar pll reference_period reference_period
+    set fit [list --period-ns [expr {$reference_period * 1e9}] --from-ns [expr {[lindex $kick_fit 0] * 1e9}] \
         --to-ns [expr {[lindex $kick_fit 1] * 1e9}]]
-    set start [expr {[sim::value $values operating_point_v] - 1e-3 * [sim::value $values kick_mv]}]
-    sim::figure tran_gate_kick_mv [sim::value $values kick_mv] %.3f
-    if {[dict exists $values kick_tau_ns]} {
-        sim::figure tran_gate_tau_ns [sim::value $values kick_tau_ns] %.1f
+    set values [pll::python_values -m model.measure kick --table [kick_run kick $band $code $vctrl ""] \
+        --column gate {*}$fit]
+    set rest [sim::value $values operating_point_v]
+    set kick [expr {1e-3 * [sim::value $values kick_mv]}]
+    sim::figure tran_gate_kick_mv [expr {$kick * 1e3}] %.3f
+    if {![dict exists $values kick_tau_ns]} {
+        return ""
     }
-    return ".ic v(xpll.[gate_node $band])=[format %.8g $start]"
+    set tau [sim::value $values kick_tau_ns]
+    sim::figure tran_gate_tau_ns $tau %.1f
+
+    # Start low by the lift, and correct by what the start-up then leaves
+    set table [kick_run kick_started $band $code $vctrl [expr {$rest - $kick}]]
+    set left [pll::python_values -m model.measure kick --table $table --column gate {*}$fit \
+        --operating-point $rest --tau-ns $tau]
+    set kick [expr {$kick + 1e-3 * [sim::value $left kick_mv]}]
+    sim::figure tran_gate_kick_left_mv [sim::value $left kick_mv] %.3f
+    sim::figure tran_gate_start_mv [expr {-$kick * 1e3}] %.3f
+    return ".ic v(xpll.[gate_node $band])=[format %.8g [expr {$rest - $kick}]]"
 }
 
 # Measure the loop band's blocks at 7.5 GHz

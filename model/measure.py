@@ -249,7 +249,7 @@ def measure_loop(table, vdd, ratio, c1, c2, cycles=40, start=0.0, kvco_sign=1, m
     # whole cycle does not. The frequency follows the amplitude (about
     # -70 kHz per mV at slow), so a tank that still settles moves the loop.
     edges_all = np.concatenate((ref_before, ref))
-    amplitude = cycle_rms(time, swing, edges_all)
+    amplitude = cycle_rms(time, swing, edges_all, osc)
     before_amplitude = amplitude[:ref_before.size]
     window_amplitude = amplitude[ref_before.size:]
 
@@ -315,13 +315,18 @@ def measure_loop(table, vdd, ratio, c1, c2, cycles=40, start=0.0, kvco_sign=1, m
     return figures
 
 
-def cycle_rms(time, value, edges):
-    # Root mean square of value between each pair of neighbouring edges
+def cycle_rms(time, value, edges, periods):
+    # Root mean square of value over the whole periods (between rising edges
+    # in periods) that lie between each pair of neighbouring edges, since a
+    # reference cycle that the step shortens holds no whole number of them
     integral = np.concatenate(([0.0], np.cumsum(0.5 * (value[1:] ** 2 + value[:-1] ** 2) * np.diff(time))))
     if edges.size < 2 or edges[0] < time[0] or edges[-1] > time[-1]:
         raise MeasureError("the table does not hold the cycles whose rms is asked for")
-    at = np.interp(edges, time, integral)
-    return np.sqrt(np.diff(at) / np.diff(edges))
+    first = periods[np.minimum(np.searchsorted(periods, edges[:-1]), periods.size - 1)]
+    last = periods[np.maximum(np.searchsorted(periods, edges[1:], "right") - 1, 0)]
+    if np.any(last <= first):
+        raise MeasureError("a cycle holds no whole period of the swing")
+    return np.sqrt((np.interp(last, time, integral) - np.interp(first, time, integral)) / (last - first))
 
 
 def line_slope(values):
@@ -332,11 +337,12 @@ def line_slope(values):
     return float(np.polyfit(np.arange(values.size), values, 1)[0])
 
 
-def gate_kick(time, value, period, start, stop):
+def gate_kick(time, value, period, start, stop, tau=None):
     # Displacement that the tank's start-up leaves on a slow bias node, as
     # the exponential through its cycle means from start to stop, taken back
     # to the table's start, and its time constant. The node relaxes to its
-    # operating point, the table's first value.
+    # operating point, the table's first value, or with a known time
+    # constant to the operating point given in place of the first value.
     if not time[0] < start < stop <= time[-1] or period <= 0:
         raise MeasureError("the fit's span does not lie in the table")
     edges = np.arange(start, stop + period / 2, period)
@@ -346,6 +352,12 @@ def gate_kick(time, value, period, start, stop):
     integral = np.concatenate(([0.0], np.cumsum(0.5 * (value[1:] + value[:-1]) * np.diff(time))))
     means = np.diff(np.interp(edges, time, integral)) / period
     middles = edges[:-1] + period / 2
+    if tau is not None:
+        operating_point, tau = tau
+        if tau <= 0:
+            raise MeasureError("the time constant must be positive")
+        decay = np.exp(-middles / tau)
+        return float(np.dot(means - operating_point, decay) / np.dot(decay, decay)), float(tau)
     away = means - value[0]
     if np.all(np.abs(away) < 20e-6):
         return 0.0, float("inf")
@@ -586,6 +598,8 @@ def main(argv=None):
     kick.add_argument("--period-ns", type=float, required=True, help="reference period of the cycle means")
     kick.add_argument("--from-ns", type=float, required=True)
     kick.add_argument("--to-ns", type=float, required=True)
+    kick.add_argument("--operating-point", type=float, help="V, with --tau-ns: the node's rest for a run started off it")
+    kick.add_argument("--tau-ns", type=float, help="known time constant, with --operating-point")
     charge = commands.add_parser("charge", help="start-up charge into a held node")
     charge.add_argument("--table", required=True, help="ngspice wrdata table")
     charge.add_argument("--column", required=True, help="the holding source's current, into the node's side")
@@ -607,8 +621,13 @@ def main(argv=None):
     if options.command == "kick":
         try:
             table = read_table(options.table, ("time", options.column), ("time", "value"))
+            known = None
+            if (options.operating_point is None) != (options.tau_ns is None):
+                raise MeasureError("give both --operating-point and --tau-ns, or neither")
+            if options.tau_ns is not None:
+                known = (options.operating_point, options.tau_ns * 1e-9)
             size, tau = gate_kick(table["time"], table["value"], options.period_ns * 1e-9, options.from_ns * 1e-9,
-                                  options.to_ns * 1e-9)
+                                  options.to_ns * 1e-9, known)
         except MeasureError as error:
             print(f"measure failed: {error}", file=sys.stderr)
             return 1

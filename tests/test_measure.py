@@ -693,11 +693,15 @@ def test_amplitude_drift_a_cycle(rate):
 def test_cycle_rms_and_slope():
     time = np.linspace(0.0, 8e-9, 80001)
     value = 0.5 * np.sin(2 * np.pi * 7.5e9 * time)
-    assert measure.cycle_rms(time, value, np.array([0.0, 4e-9, 8e-9])) == pytest.approx([0.5 / np.sqrt(2)] * 2,
-                                                                                         rel=1e-4)
+    periods = np.arange(0.0, 8e-9, 1 / 7.5e9)
+    # A cycle of 3.98 ns holds 29.85 periods, and only the 29 whole ones count
+    edges = np.array([0.0, 3.98e-9, 8e-9 - 1e-12])
+    assert measure.cycle_rms(time, value, edges, periods) == pytest.approx([0.5 / np.sqrt(2)] * 2, rel=1e-5)
     assert measure.line_slope([3.0, 1.0]) == pytest.approx(-2.0)
     with pytest.raises(measure.MeasureError):
-        measure.cycle_rms(time, value, np.array([0.0, 9e-9]))
+        measure.cycle_rms(time, value, np.array([0.0, 9e-9]), periods)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_rms(time, value, np.array([0.0, 0.1e-9]), periods)
     with pytest.raises(measure.MeasureError):
         measure.line_slope([1.0])
 
@@ -725,3 +729,16 @@ def test_gate_kick_refuses_a_node_that_does_not_relax():
         measure.gate_kick(time, growing, 4e-9, 6e-9, 30e-9)
     still = np.full_like(time, 0.66)
     assert measure.gate_kick(time, still, 4e-9, 6e-9, 24e-9)[0] == 0.0
+
+
+@pytest.mark.parametrize("rest", [-0.4e-3, 0.3e-3])
+def test_gate_kick_left_after_a_start_off_the_operating_point(rest):
+    # A run started below its rest, whose start-up leaves rest on the node
+    time = np.arange(0.0, 25e-9, 2e-12)
+    value = 0.66 + rest * np.exp(-time / 40e-9) + 1e-3 * np.sin(2 * np.pi * 15e9 * time)
+    value[0] = 0.657
+    kick, tau = measure.gate_kick(time, value, 4e-9, 6e-9, 24e-9, (0.66, 40e-9))
+    assert kick == pytest.approx(rest, abs=0.01e-3)
+    assert tau == 40e-9
+    with pytest.raises(measure.MeasureError):
+        measure.gate_kick(time, value, 4e-9, 6e-9, 24e-9, (0.66, 0.0))
