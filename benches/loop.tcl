@@ -8,11 +8,13 @@ set dir [pll::setup $argv]
 # Run settings
 set step_error 20e-12
 
-# The tank warms up for 20 ns before the window, and the phase fit takes
+# The tank warms up for 32 ns before the window, and the phase fit takes
 # only the held run's edges after 12 ns, because the feedback period of the
 # whole PLL is still 6e-4 short near 5.6 to 9.6 ns at typ while the tank's
-# amplitude settles
-set settled 20e-9
+# amplitude settles. With the tail gate started settled, the output buffer's
+# bias still settles with about 7 ns after the start-up, and at a warm-up of
+# 20 ns the amplitude rose 0.06 mV a cycle before the step at slow.
+set settled 32e-9
 set warmup 12e-9
 set cycles 40
 set prestep_drift_limit 0.1
