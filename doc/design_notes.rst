@@ -702,7 +702,34 @@ detector, pump and filter against the phase accumulator fit 1.10 (at a
 50 ps step, coarse for this), so about half the excess lies in that path
 and half in the whole PLL, where the oscillator's response to a moving
 vctrl is the remaining suspect. A held run with a 10 mV, 4 ns pulse on
-vctrl was started and not finished. Open.
+vctrl was started and not finished.
+
+The cause is the tank's amplitude, which was still settling when the window
+opened. In a ``signoff sim`` run at slow (commit 9c0b78f, extracted PFD and
+pump, fitted gain 1.242) the amplitude fell from 622.8 to 617.9 mV peak
+across the window with a tail of about 48 ns. A fit of each fb period's
+frequency on that run's own waveforms gives 657 MHz/V against vctrl and
+−70.5 kHz per mV against the amplitude, with 13 kHz rms left, where vctrl
+alone gives 611 MHz/V and 109 kHz rms. The tail is gm_high's tail gate, on
+its 0.2 pF capacitor fed from the bias diode through the enable switch: the
+tank's start-up lifts it 3.2 mV through the tail device, and it relaxes
+with 42 ns (oscillator alone at slow, code 16, vctrl 0.634 V, 160 ns,
+design run). The loop bench now runs the oscillator alone for 25 ns at the
+loop's code and vctrl, fits the gate's lift, and starts the gate below its
+operating point by that lift, corrected once by a second run from that
+start. Attempts:
+
+1. Gate started 3.20 mV low, warm-up 20 ns: the window's amplitude moved
+   +0.05 mV in 40 cycles and the model fitted 1.028 (model_agreement
+   4.96%), but the amplitude (rms) still rose 0.071 mV a cycle over the
+   last four cycles before the step (``signoff sim`` at slow, commit
+   979c839, read again over whole oscillator periods).
+2. Start corrected by the second run (3.15 mV low), warm-up 20 ns: the
+   gate held within 0.01 mV, but the output buffer's bias (ib_outbuf)
+   settled from 406.1 to 404.9 mV with about 7 ns and the amplitude rose
+   0.064 mV a cycle over the last four cycles before the step (whole-PLL
+   design run of the first 40 ns at slow, commit bf4fcbe).
+3. Warm-up of 32 ns (commit cd10e3f): see the loop bench's figures.
 
 Spur from each sample's equilibrium
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
