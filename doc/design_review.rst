@@ -568,3 +568,49 @@ that covers each case and its state here.
      - Unit tests of deck times: an edge at 100,000.4 ps keeps its tenth of
        a picosecond in the loop's reference source and in both clock-point
        writers, and no bench formats a time to six digits. Closed.
+   * - R3
+     - At slow the tank was still settling when the 40-cycle window opened:
+       its amplitude fell about 5 mV across the window with a tail of about
+       48 ns, the frequency followed it at about −70 kHz per mV, and the
+       model fitted the transistors with 1.24 times its loop gain (row
+       model_agreement 23.6%).
+     - serious
+     - The tail is the Gm stage's tail gate, which the tank's start-up lifts
+       by about 3.2 mV. The loop bench measures the lift on the oscillator
+       alone and starts the gate below its operating point by it, warms up
+       32 ns, prints the amplitude (the swing's rms over each reference
+       cycle) and its drift before and across the window, and fails when it
+       moves more than 0.02 mV a cycle before the step.
+     - The split on the run's own waveforms and the attempts are in the
+       design notes (Loop gain over the model at slow). Loop bench at slow
+       with the gate started settled: model_agreement 4.96%, fitted gain
+       1.028 (signoff sim, commit 979c839). Row model_agreement at every
+       corner in CI.
+   * - R4
+     - CI's time table summed wall seconds while both configurations ran at
+       once, so up to 16 ngspice runs shared 8 cores and the same work read
+       26,385 or 35,743 seconds.
+     - serious
+     - Every ngspice run writes its own CPU time (the shell's ``times``)
+       beside its log, and CI sums it by bench. The offset bench's 0.3 and
+       0.9 V levels are a design run (``make offset-levels``).
+     - Unit tests of the time table (a known sum, a garbled or missing
+       entry fails). The bench-work table with every bench's CPU time is in
+       the design notes (Bench work); ci_time stays open.
+   * - R5
+     - The design notes had grown to 2,200 lines retelling attempts run by
+       run.
+     - lesser
+     - One short note a failure: what failed, the cause, the fix or each
+       attempt in a line, and the run.
+     - The notes are about 900 lines, with every attempt that the open list
+       counts kept on its own line. Closed.
+   * - R7
+     - The slow high band crosses over at 2.13 MHz against the 2 MHz row, a
+       6% margin.
+     - lesser
+     - No detector figure is taken one-sided: the model's gain is the slope
+       through errors of −20, −10, +10 and +20 ps about the offset. The
+       margin is written in the datasheet.
+     - Row bandwidth_high at slow, model bench. Open to the pump's sources
+       being revisited with the jitter estimate.
