@@ -12,7 +12,7 @@ from scipy.optimize import brentq, minimize_scalar
 from model.measure import SETTLE_HOLD, MeasureError, format_figures, nearest_errors, settling
 
 BANDS = ("low", "high")
-WINDOW_CLOCKS = 128
+WINDOW_CLOCKS = 64
 LOCK_WAIT_WINDOWS = 16
 CLOSE_PHASES = 8
 OPEN_CYCLES = 2

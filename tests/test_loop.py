@@ -20,6 +20,12 @@ REFERENCE = 250e6
 PERIOD = 1 / REFERENCE
 PICO = 1e-12
 
+# Lock rule: each window counts W fb_half edges in 2 W reference periods,
+# and lock comes at the end of window 3 at the earliest, then the logic's
+# three clocks
+W = loop.WINDOW_CLOCKS
+EARLIEST = (3 * 2 * W + 2 * 3) * PERIOD
+
 
 def make_band(**changes):
     values = dict(name="high", ratio=30, code=15, lock_vctrl=0.58, kvco=931e6, f_preset=7.51862e9,
@@ -271,48 +277,57 @@ def test_vctrl_stays_inside_the_pump_window():
 
 # Lock rule
 
-@pytest.mark.parametrize("case, counts, flagged, window", [
-    ("clean", [128] * 16, [], 3),
-    ("one ahead", [129] + [128] * 15, [], 3),
-    ("sampling jitter", [128, 129, 127, 129, 127] + [128] * 11, [], 3),
-    ("two ahead", [130] + [128] * 15, [], None),
-    ("drift", [128, 129, 129] + [128] * 13, [], None),
-    ("late window 3", [128, 128, 130, 126] + [128] * 12, [], 5),
-    ("flag in window 1", [128] * 16, [1], 3),
-    ("flag in window 2", [128] * 16, [2], 4),
-    ("flag in window 3", [128] * 16, [3], 5),
-    ("flag every window", [128] * 16, list(range(1, 17)), None),
-    ("late return", [131] + [128] * 10 + [125] + [128] * 4, [], 13),
+@pytest.mark.parametrize("case, offsets, flagged, window", [
+    ("clean", [0] * 16, [], 3),
+    ("one ahead", [1] + [0] * 15, [], 3),
+    ("sampling jitter", [0, 1, -1, 1, -1] + [0] * 11, [], 3),
+    ("two ahead", [2] + [0] * 15, [], None),
+    ("drift", [0, 1, 1] + [0] * 13, [], None),
+    ("late window 3", [0, 0, 2, -2] + [0] * 12, [], 5),
+    ("flag in window 1", [0] * 16, [1], 3),
+    ("flag in window 2", [0] * 16, [2], 4),
+    ("flag in window 3", [0] * 16, [3], 5),
+    ("flag every window", [0] * 16, list(range(1, 17)), None),
+    ("late return", [3] + [0] * 10 + [-3] + [0] * 4, [], 13),
 ])
-def test_lock_rule(case, counts, flagged, window):
+def test_lock_rule(case, offsets, flagged, window):
     print(f"case: {case}")
+    counts = [W + offset for offset in offsets]
     flags = [k + 1 in flagged for k in range(len(counts))]
     assert loop.lock_window(counts, flags) == window
 
 
+def test_window_stays_at_least_32_clocks():
+    # A loop railed 0.2% off walks 16 ps a logic cycle, so two windows must
+    # walk further than the 800 ps between the widest window's edges
+    assert W >= 32
+    assert 2 * W * 16e-12 > 2 * 400e-12
+
+
 def test_window_counts_take_every_second_edge():
     # An fb_half edge just after a window's end counts in the next window
-    window = 256 * PERIOD
-    edges = PERIOD * np.arange(1, 3 * 256 + 1)
+    window = 2 * W * PERIOD
+    edges = PERIOD * np.arange(1, 3 * 2 * W + 1)
     for parity in (0, 1):
-        assert list(loop.window_counts(edges - PICO, window, 3, parity)) == [128, 128, 128]
-    assert list(loop.window_counts(edges + PICO, window, 3, 0)) == [128, 128, 128]
-    assert list(loop.window_counts(edges + PICO, window, 3, 1)) == [127, 128, 128]
+        assert list(loop.window_counts(edges - PICO, window, 3, parity)) == [W, W, W]
+    assert list(loop.window_counts(edges + PICO, window, 3, 0)) == [W, W, W]
+    assert list(loop.window_counts(edges + PICO, window, 3, 1)) == [W - 1, W, W]
 
 
 @pytest.mark.parametrize("extra, locked", [(3, (4, 3)), (-3, (3, 4))])
 def test_lock_instant_takes_the_worse_halver_state(extra, locked):
     # fb runs three edges fast (or slow) in window 2 and back in window 3,
     # which takes |S| to 2 in window 2 for one halver state only
-    window = 256 * PERIOD
-    edges = list(PERIOD * np.arange(1, 16 * 256 + 1) - PICO)
-    middle = 384 - 1
+    window = 2 * W * PERIOD
+    edges = list(PERIOD * np.arange(1, 16 * 2 * W + 1) - PICO)
+    middle = 3 * W - 1
+    later = 5 * W
     if extra > 0:
         edges += [edges[middle] + PERIOD * (k + 1) / 4 for k in range(extra)]
-        del edges[640:640 + extra]
+        del edges[later:later + extra]
     else:
         del edges[middle:middle - extra]
-        edges += [edges[640] + PERIOD * (k + 1) / 4 for k in range(-extra)]
+        edges += [edges[later] + PERIOD * (k + 1) / 4 for k in range(-extra)]
     edges = sorted(edges)
 
     found = [loop.lock_window(loop.window_counts(edges, window, 16, parity), [False] * 16) for parity in (0, 1)]
@@ -368,7 +383,7 @@ def test_window_flags_cover_each_span():
 def test_example_locks_at_the_third_window():
     # Third window, then three clock cycles of the logic's synchronisers
     band = make_band()
-    assert loop.acquire(make_loop(high=band), band) == pytest.approx((3 * 256 + 2 * 3) * PERIOD)
+    assert loop.acquire(make_loop(high=band), band) == pytest.approx(EARLIEST)
 
 
 def test_lock_time_rises_with_the_preset_error():
@@ -381,8 +396,8 @@ def test_lock_time_rises_with_the_preset_error():
         series = [loop.acquire(lock, replace(band, f_preset=7.5e9 * (1 + side * error))) for error in errors]
         print(side, [round(time * 1e6, 3) for time in series])
         assert all(later >= earlier for earlier, later in zip(series, series[1:]))
-        assert series[0] == pytest.approx((3 * 256 + 2 * 3) * PERIOD)
-        assert series[-1] > series[0] + 128 * PERIOD
+        assert series[0] == pytest.approx(EARLIEST)
+        assert series[-1] > series[0] + W * PERIOD
 
 
 def test_worst_preset_is_half_a_step_over_the_kvco_spread(monkeypatch):
@@ -669,7 +684,11 @@ def test_command_prints_the_example_figures():
         assert figures[f"f3db_{name}_mhz"] > figures[f"bw_{name}_mhz"]
         assert 55 < figures[f"pm_{name}_deg"] < 63
     assert figures["worst_preset_high_pct"] == pytest.approx(68e6 / 2 / 0.8 / 7.5e9 * 100)
-    assert figures["lock_time_us"] == pytest.approx(3.096)
+    # The worst preset of the high band sets the flag in window 2
+    assert figures["lock_time_high_us"] == pytest.approx(EARLIEST * 1e6)
+    assert figures["lock_time_worst_preset_high_us"] == pytest.approx((EARLIEST + 2 * W * PERIOD) * 1e6)
+    assert figures["lock_time_us"] == pytest.approx(figures["lock_time_worst_preset_high_us"])
+    assert figures["lock_time_us"] < 3.5
     assert figures["locked_bands"] == 2
 
 
