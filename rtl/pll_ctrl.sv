@@ -51,20 +51,21 @@ module pll_ctrl (
     localparam logic [8:0] START_CYCLES  = 9'd128;
     localparam logic [8:0] SETTLE_CYCLES = 9'd64;
     localparam logic [8:0] COUNT_CYCLES  = 9'd256;
-    localparam logic [8:0] WINDOW_CYCLES = 9'd128;
+    localparam logic [8:0] WINDOW_CYCLES = 9'd64;
 
     // Search and lock limits
     localparam logic [4:0] SLOWEST_CODE = 5'd31;
     localparam logic [9:0] COUNT_TARGET = 10'd256;
     localparam logic [9:0] COUNT_MIN    = 10'd192;
     localparam logic [9:0] COUNT_MAX    = 10'd336;
+    localparam logic [9:0] COUNT_RISE   = 10'd8;
     localparam logic [7:0] LOCK_WINDOWS = 8'd16;
     localparam logic [1:0] RESEARCHES   = 2'd2;
 
     // Fail causes
-    localparam logic [1:0] CAUSE_NONE  = 2'd0;
-    localparam logic [1:0] CAUSE_COUNT = 2'd1;
-    localparam logic [1:0] CAUSE_LOCK  = 2'd2;
+    localparam logic [1:0] CAUSE_NONE = 2'd0;
+    localparam logic [1:0] CAUSE_MODE = 2'd1;
+    localparam logic [1:0] CAUSE_LOCK = 2'd2;
 
     // Release reset on a clock edge
     logic [1:0] reset_sync;
@@ -89,26 +90,32 @@ module pll_ctrl (
         return binary;
     endfunction
 
-    // Count feedback edges in their own domain, Gray coded. Reset turns the
-    // Gm stages off, so no fb_half edge meets the release of this reset.
-    logic [9:0] fb_gray;
-    logic [9:0] fb_next;
+    // Count feedback edges in their own domain, with a Gray copy registered
+    // for the crossing. Reset turns the Gm stages off, so no fb_half edge
+    // meets the release of this reset.
+    logic [9:0]            fb_count;
+    logic [9:0]            fb_next;
+    (* keep *) logic [9:0] fb_gray;
 
-    assign fb_next = gray_to_binary(fb_gray) + 10'd1;
+    assign fb_next = fb_count + 10'd1;
 
     always_ff @(posedge fb_half or negedge rst_n) begin
         if (!rst_n) begin
-            fb_gray <= 10'd0;
+            fb_count <= 10'd0;
+            fb_gray  <= 10'd0;
         end else begin
-            fb_gray <= fb_next ^ (fb_next >> 1);
+            fb_count <= fb_next;
+            fb_gray  <= fb_next ^ (fb_next >> 1);
         end
     end
 
-    // Synchronise the Gray count and the phase flag
-    logic [9:0] gray_meta;
-    logic [9:0] gray_sync;
-    logic       flag_meta;
-    logic       flag_sync;
+    // Synchronise the Gray count and the phase flag. The flow bounds the
+    // delay from each Gray flop to gray_meta, and keep holds both stages
+    // apart through synthesis.
+    (* keep *) logic [9:0] gray_meta;
+    (* keep *) logic [9:0] gray_sync;
+    (* keep *) logic       flag_meta;
+    (* keep *) logic       flag_sync;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -195,6 +202,7 @@ module pll_ctrl (
     logic [8:0]         timer;
     logic               window_ended;
     logic [9:0]         previous_count;
+    logic [9:0]         first_count;
     logic [9:0]         search_count;
     logic [7:0]         window;
     logic signed [14:0] lock_sum;
@@ -204,6 +212,7 @@ module pll_ctrl (
     logic [1:0]         researches;
     logic               restarted;
     logic               wrong_mode;
+    logic               flat_search;
     logic               osc_restarted;
     logic               bank_end;
     logic               lock_lost;
@@ -211,14 +220,21 @@ module pll_ctrl (
     logic               window_good;
     logic               count_valid;
     logic               slower_nearer;
+    logic               count_flat;
     logic               band_change;
 
     assign window_ended = timer == 9'd0;
-    assign sum_next = lock_sum + $signed({5'd0, window_count}) - 15'sd128;
+    assign sum_next = lock_sum + $signed({5'd0, window_count}) - $signed({6'd0, WINDOW_CYCLES});
     assign window_good = window >= 8'd2 && sum_next >= -15'sd1 && sum_next <= 15'sd1 && !flag_late;
     assign count_valid = window_count >= COUNT_MIN && window_count <= COUNT_MAX;
     assign slower_nearer = bank != SLOWEST_CODE
                            && COUNT_TARGET - previous_count < window_count - COUNT_TARGET;
+
+    // The bank spans over 10% at every corner, so a count that rises by
+    // fewer than COUNT_RISE from the slowest code to the fastest follows no
+    // code. That is the high band's wrong mode, in which the prescaler runs
+    // free and counts inside the valid window.
+    assign count_flat = window_count < first_count + COUNT_RISE;
     assign band_change = band_request != band
                          && state != OFF && state != BIAS && state != OSC_STOP;
 
@@ -238,6 +254,7 @@ module pll_ctrl (
             locked         <= 1'b0;
             fail           <= 1'b0;
             previous_count <= 10'd0;
+            first_count    <= 10'd0;
             search_count   <= 10'd0;
             window         <= 8'd0;
             lock_sum       <= 15'sd0;
@@ -246,6 +263,7 @@ module pll_ctrl (
             researches     <= 2'd0;
             restarted      <= 1'b0;
             wrong_mode     <= 1'b0;
+            flat_search    <= 1'b0;
             osc_restarted  <= 1'b0;
             bank_end       <= 1'b0;
             lock_lost      <= 1'b0;
@@ -288,6 +306,7 @@ module pll_ctrl (
                 researches    <= 2'd0;
                 restarted     <= 1'b0;
                 wrong_mode    <= 1'b0;
+                flat_search   <= 1'b0;
                 osc_restarted <= 1'b0;
                 bank_end      <= 1'b0;
                 lock_lost     <= 1'b0;
@@ -301,6 +320,7 @@ module pll_ctrl (
                         researches    <= 2'd0;
                         restarted     <= 1'b0;
                         wrong_mode    <= 1'b0;
+                        flat_search   <= 1'b0;
                         osc_restarted <= 1'b0;
                         bank_end      <= 1'b0;
                         lock_lost     <= 1'b0;
@@ -343,9 +363,15 @@ module pll_ctrl (
                     CHECK: begin
                         if (measure) begin
                             search_count <= window_count;
-                            if (!count_valid) begin
+                            if (bank == SLOWEST_CODE) begin
+                                first_count <= window_count;
+                            end
+                            if (!count_valid || (bank == 5'd0 && window_count < COUNT_TARGET && count_flat)) begin
                                 // Restart the oscillator once on a wrong mode or a dead one
                                 wrong_mode <= 1'b1;
+                                if (count_valid) begin
+                                    flat_search <= 1'b1;
+                                end
                                 if (!restarted) begin
                                     state         <= OSC_STOP;
                                     timer         <= STOP_CYCLES - 9'd1;
@@ -356,7 +382,7 @@ module pll_ctrl (
                                 end else begin
                                     state      <= FAIL;
                                     fail       <= 1'b1;
-                                    fail_cause <= CAUSE_COUNT;
+                                    fail_cause <= CAUSE_MODE;
                                 end
                             end else if (window_count >= COUNT_TARGET) begin
                                 // Keep the nearer of the first code at or above the target and the slower one
@@ -417,20 +443,21 @@ module pll_ctrl (
                                         researches <= 2'd0;
                                         restarted  <= 1'b0;
                                     end else if (window >= LOCK_WINDOWS) begin
-                                        // Search again after a time-out, or give up
+                                        // Restart the oscillator and search again after a
+                                        // time-out, or give up
+                                        loop_open  <= 1'b1;
+                                        lock_clear <= 1'b1;
                                         if (researches == RESEARCHES) begin
                                             state      <= FAIL;
                                             fail       <= 1'b1;
                                             fail_cause <= CAUSE_LOCK;
-                                            loop_open  <= 1'b1;
-                                            lock_clear <= 1'b1;
                                         end else begin
-                                            state      <= SETTLE;
-                                            timer      <= SETTLE_CYCLES - 9'd1;
-                                            researches <= researches + 2'd1;
-                                            loop_open  <= 1'b1;
-                                            lock_clear <= 1'b1;
-                                            bank       <= SLOWEST_CODE;
+                                            state         <= OSC_STOP;
+                                            timer         <= STOP_CYCLES - 9'd1;
+                                            researches    <= researches + 2'd1;
+                                            osc_restarted <= 1'b1;
+                                            en_low        <= 1'b0;
+                                            en_high       <= 1'b0;
                                         end
                                     end
                                 end else if (sum_next >= 15'sd3 || sum_next <= -15'sd3
@@ -475,7 +502,7 @@ module pll_ctrl (
             case (reg_addr)
                 ADDR_CONTROL: reg_rdata <= {13'd0, 1'b0, band_request, enable};
                 ADDR_PUMP:    reg_rdata <= {9'd0, icp_high, 1'b0, icp_low};
-                ADDR_STATUS:  reg_rdata <= {state, 1'b0, lock_lost, fail_cause, researches, band,
+                ADDR_STATUS:  reg_rdata <= {state, flat_search, lock_lost, fail_cause, researches, band,
                                             bank_end, osc_restarted, wrong_mode, fail, locked};
                 ADDR_CODE:    reg_rdata <= {11'd0, bank};
                 ADDR_COUNT:   reg_rdata <= {6'd0, search_count};
