@@ -54,6 +54,7 @@ def main():
     parser.add_argument("--cell", help="top cell (default: the GDS's only top cell)")
     parser.add_argument("--output", required=True)
     parser.add_argument("--width", type=float, default=6.0, help="inches, at 100 dpi")
+    parser.add_argument("--layers", help="names of the layers to draw, comma-separated (default: all)")
     args = parser.parse_args()
 
     layout = db.Layout()
@@ -68,7 +69,10 @@ def main():
     aspect = box.height() / box.width()
     figure, axes = plt.subplots(figsize=(args.width, args.width * 0.8 * aspect * 1.16 + 0.6), dpi=100)
     legend = []
+    chosen = args.layers.split(",") if args.layers else [name for name, _, _, _ in LAYERS]
     for name, layer, colour, alpha in LAYERS:
+        if name not in chosen:
+            continue
         shapes = polygons(layout, cell, layer)
         if not shapes:
             continue
