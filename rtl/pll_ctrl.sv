@@ -230,10 +230,10 @@ module pll_ctrl (
     assign slower_nearer = bank != SLOWEST_CODE
                            && COUNT_TARGET - previous_count < window_count - COUNT_TARGET;
 
-    // The bank spans over 10% at every corner, so a count that rises by
-    // fewer than COUNT_RISE from the slowest code to the fastest follows no
-    // code. That is the high band's wrong mode, in which the prescaler runs
-    // free and counts inside the valid window.
+    // The bank spans over 9% at every corner, 23 counts or more, so a
+    // count that rises by fewer than COUNT_RISE from the slowest code to the
+    // fastest follows no code. That is the high band's wrong mode, in which
+    // the prescaler runs free and counts inside the valid window.
     assign count_flat = window_count < first_count + COUNT_RISE;
     assign band_change = band_request != band
                          && state != OFF && state != BIAS && state != OSC_STOP;
