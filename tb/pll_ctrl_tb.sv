@@ -686,6 +686,12 @@ module pll_ctrl_tb;
         range_valid[0] = armed && dut.reset_n === 1'b1;
     end
 
+    // A count is right within one, and within the share of an fb_half period
+    // by which the crossing's bit delays and sampling window move its ends
+    function automatic real count_tolerance(input real count);
+        return 1.0 + (GRAY_DELAY_MAX_PS + SETUP_PS + HOLD_PS) * count * 125.0 / 256.0 * 1.0e-6;
+    endfunction
+
     task automatic clear_crossing();
         crossing_samples = 0;
         crossing_misses = 0;
@@ -975,7 +981,7 @@ module pll_ctrl_tb;
         @(posedge clk);
         read_register(ADDR_COUNT, value);
         expected = wrong_count(table_band, 31);
-        check(value >= expected - 1.0 && value <= expected + 1.0,
+        check(value >= expected - count_tolerance(expected) && value <= expected + count_tolerance(expected),
               $sformatf("band %0d: other mode counted %0d at code 31, %0.1f from the divider's counts", table_band,
                         value, expected));
         lock_and_check(table_band, table_band, $sformatf("band %0d after the restart", table_band), ok);
@@ -1365,8 +1371,9 @@ module pll_ctrl_tb;
 
     // True lock at the narrowest window, held 1000 windows, with fb_half
     // rising with clk in odd start phases and with its falling edge in even
-    // ones. Where it rises with clk, the synchroniser takes the edge in flight
-    // at random and windows count 63 or 65; otherwise never.
+    // ones. Where it rises with clk and the Gray bits have no delay, the
+    // synchroniser takes the edge in flight at random and windows count 63 or
+    // 65; with the falling edge, never.
     task automatic true_lock_1000_windows();
         bit ok;
         int falls;
@@ -1378,7 +1385,14 @@ module pll_ctrl_tb;
         apply_reset();
         lock_and_check(0, 0, "narrowest window", ok);
         if (!ok) return;
+
+        // Bits with no delay of their own, so that the edge on clk is in flight
         set_halves(phase_index % 2);
+        if (phase_index % 2) begin
+            for (int i = 0; i < 10; i++) begin
+                bit_delay_ps[i] = 0.0;
+            end
+        end
         wait_cycles(2 * WINDOW_CLOCKS);
         locked_windows = 0;
         odd_windows = 0;
@@ -1422,7 +1436,8 @@ module pll_ctrl_tb;
             count = value;
             expected = 256.0 * rates[index] / 125.0;
             read_register(ADDR_STATUS, value);
-            check(count >= expected - 1.0 && count <= expected + 1.0 && value[STATUS_WRONG_MODE] == (expected > 336.0),
+            check(count >= expected - count_tolerance(expected) && count <= expected + count_tolerance(expected)
+                  && value[STATUS_WRONG_MODE] == (expected > 336.0),
                   $sformatf("fb_half %0.0f MHz: count %0d, expected %0.1f, wrong mode %0d", rates[index], count,
                             expected, value[STATUS_WRONG_MODE]));
         end
