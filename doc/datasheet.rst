@@ -195,8 +195,9 @@ block of the same names.
      - ro
      - [0] locked, [1] fail, [2] wrong mode seen, [3] oscillator restarted,
        [4] search ended at an end of the bank, [5] band in use, [7:6]
-       re-searches since the last lock, [9:8] fail cause (1: count outside
-       192 to 336 twice, 2: no lock after two re-searches), [10] lock lost,
+       re-searches since the last lock, [9:8] fail cause (1: the mode check
+       failed again after the restart, 2: no lock after two re-searches),
+       [10] lock lost, [11] search ended at code 0 with a flat count,
        [15:12] state
      - 0x0000
    * - 3
@@ -241,26 +242,45 @@ No code past the channel's top is ever tried, so the divider is never
 overdriven. A whole search of 32 codes takes 82.7 µs.
 
 Every count is also a mode check. A count outside 192 to 336 means that the
-oscillator started in the wrong mode (about 137 in the high band, 480 in the
-low band) or is not running. The logic sets the wrong-mode flag, stops the
-oscillator for 64 cycles and starts it again. A second count outside the
-range gives the fail state.
+oscillator started in the wrong mode of the low band (389 to 544 over the
+corners) or is not running. In the high band the wrong mode reaches the
+divider through section B with about 6% of the swing, and the prescaler then
+runs free and counts inside the window (202 to 251 over the corners) without
+following the code. The bank spans more than 9% (23 counts) at every
+corner, so a search that ends at code 0 below 256 with a count that rose by
+fewer than 8 from code 31 is also the wrong mode. On either, the logic sets the
+wrong-mode flag, stops the oscillator for 64 cycles and starts it again. A
+second failed mode check gives the fail state. A lock restored after a
+restart allows one more restart later.
 
 The loop is closed 64 cycles after the chosen code is set. Lock is judged
-over 128-cycle windows from the close, on the sum S of (count − 128) and on
-the phase flag. Window 1 is ignored. A window is good when \|S\| ≤ 1 and the
-flag stayed clear, and lock is declared when two windows running are good,
-from window 3 on. ``locked`` rises 3.096 µs after closing at the earliest.
+over 64-cycle windows (512 ns) from the close, on the sum S of (count − 64)
+and on the phase flag. Window 1 is ignored. A window is good when \|S\| ≤ 1
+and the flag stayed clear, and lock is declared when two windows running are
+good, from window 3 on. ``locked`` rises 1.560 µs after closing at the
+earliest. A loop railed 0.2% off the target walks 16 ps a logic cycle, which
+is 2048 ps over two windows, more than the 800 ps between the edges of the
+widest phase window (400 ps), so the flag keeps such a loop from locking.
 Once locked, \|S\| ≥ 3, or the flag in two windows running, is a loss of lock,
-and the logic opens the loop and searches again. If 16 windows pass without
-lock the logic searches again, and after two such re-searches it enters the
-fail state. In the fail state the loop stays open at the preset, and the
-bias and the Gm stage stay on so that you can read COUNT and CODE. A restart,
-a band change, clearing enable or a reset leaves it.
+and the logic opens the loop and searches again. If 16 windows (8.19 µs) pass
+without lock, the logic stops the oscillator, starts it again and searches
+again, and after two such re-searches it enters the fail state. A loss of
+lock counts as a re-search, and lock clears the count. In the fail state the
+loop stays open at the preset, and the bias and the Gm stage stay on so that
+you can read COUNT and CODE. A restart, a band change, clearing enable or a
+reset leaves it.
+
+The feedback count crosses into the clk domain as a Gray copy of a binary
+counter, registered on fb_half, through a two-flop synchroniser whose flops
+are kept through synthesis. The flow bounds the path from each Gray flop to
+its first synchroniser flop to 1 ns, short against fb_half's fastest period
+of 3.5 ns, so no sample sees two bits in flight.
 
 In the logic bench (RTL in Icarus, around a behavioural loop with the
-oscillator table of the oscillator bench at typ), lock came 49.6 µs after
-reset. A search that runs to code 0 takes about 88 µs.
+oscillator tables of the oscillator bench and the divider's wrong-mode counts
+at typ, slow and fast), lock came 40 to 48 µs after reset in the low band. A
+search that runs to code 0 takes about 88 µs, so the high band's wrong mode
+costs one such search before the restart.
 
 Oscillator
 ----------
@@ -447,6 +467,40 @@ capacitors over the arrays' corner.
 
 Both images are made by ``make layout-plots`` (``doc/layout_png.py``) from
 the built layouts.
+
+``pll_ctrl`` is synthesised from ``rtl/pll_ctrl.sv`` and placed and routed by
+the kit's stock OpenROAD flow (``flow/``, run by ``flow/run.sh`` in the flow
+testbench) with the kit's standard cells, timed at the slow (1.08 V, 125 °C)
+and fast (1.32 V, −40 °C) Liberty corners with a 5% derate. clk is
+constrained at 8 ns and fb_half at 3.5 ns. The figures below come from a
+``signoff sim`` run of the flow testbench on the sources of commit 0ed731d,
+routed layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Block size
+     - 240.37 × 240.37 µm (57,778 µm²)
+   * - Standard cells, without fill
+     - 1517 cells of 22,393 µm², of which 186 are flip-flops
+   * - Worst setup slack, slow / fast
+     - 0.450 / 0.782 ns
+   * - Worst hold slack, slow / fast
+     - 0.256 / 0.109 ns
+   * - Worst slack of the Gray bits against their 1 ns bound, slow / fast
+     - 0.450 / 0.782 ns
+   * - Routing violations after detailed routing
+     - 0
+
+.. image:: plots/pll_ctrl_layout.png
+
+The image shows Metal2 and above. It is made by ``doc/layout_png.py`` from
+the flow's GDS (``tclsh benches/flow.tcl``, then ``$PYTHON_EXE
+doc/layout_png.py build/flow/results/ihp-sg13g2/pll_ctrl/base/6_final.gds
+--width 5 --layers Metal2,Metal3,Metal4,Metal5,TopMetal1,TopMetal2 --output
+doc/plots/pll_ctrl_layout.png``).
 
 Deviations from the specification's device list
 ------------------------------------------------
@@ -680,10 +734,11 @@ measurements of the same run.
      - 0.989 / 0.992
      - extracted PFD and pump, from each band's equilibrium
    * - Lock time from the searched and the worst preset bank code (µs)
-     - 3.096
-     - 3.096
-     - 3.096
-     - model
+     - 2.072
+     - 2.072
+     - 2.072
+     - model, 64-cycle windows (``signoff sim`` of the model bench at
+       commit e56d451)
    * - Settling from the preset vctrl: time / cycles
      - 0.780 µs / 195
      - 1.332 µs / 333
@@ -747,10 +802,13 @@ measured with both tank sections. The lock time runs from closing the loop on
 a preset bank code to the logic's ``locked`` output, through the lock rule of
 the control logic, at the worst of eight phases of the first feedback edge. The
 model's lock detector takes a phase window of 100 ps, the low end of the
-lock_window cell's 100 to 400 ps, which gives the later lock. The lock
-time is 3.096 µs at typ with a window of 100, 169 or 400 ps (model on the
-parameters of a ``signoff sim`` run of the model bench at typ, commit
-36f374b).
+lock_window cell's 100 to 400 ps, which gives the later lock. With the
+64-cycle windows the lock time is 2.072 µs in both bands, from the searched
+and the worst preset, at typ, slow and fast: at the worst phase the flag
+still sets in window 2, so lock comes one window after the earliest of
+1.560 µs. The worst presets are 0.28 / 0.50% at typ, 0.33 / 0.56% at slow
+and 0.26 / 0.49% at fast (low / high band). Lock stays within 3.5 µs as
+long as the flag is clear from window 5 on, 2.072 µs after closing.
 
 The settling run replaces the oscillator and divider by a phase
 accumulator fitted to the oscillator's points at the lock code, whose

@@ -1065,6 +1065,62 @@ Between-codes case after the oscillator table was regenerated
    neighbour lies more than two counts away, and all 18 cases pass (logic
    bench, RTL in Icarus).
 
+High band's wrong mode inside the valid window (finding D11)
+   The prescaler runs free in the high band's wrong mode and counts 202 to
+   251 over the corners (divider bench), so the search ran to code 0 and the
+   lock-wait time-out searched again on the same oscillator until the fail
+   state. Every lock-wait time-out now restarts the oscillator, and a search
+   that ends at code 0 below 256 with a count that rose by fewer than 8 from
+   code 31 is judged wrong mode. The bank spans more than 9% (at least 23
+   counts) at every corner, against at most 2 counts of drift in the
+   divider's free-running counts. The cases of both bands' wrong modes, with
+   the divider's counts at each corner, lock after one restart (logic bench).
+
+Lock sum taken against 128 after the windows were shortened
+   The first bench run of the 64-cycle windows never locked: every window
+   read S = −64, because the sum still subtracted 128. The sum now subtracts
+   the window length itself (logic bench, case lock_low_from_reset).
+
+Gray count too slow for fb_half at slow
+   With the count kept in Gray code, its increment (Gray to binary, add,
+   binary to Gray) left 65 ps of setup slack at 3.5 ns at the slow Liberty
+   corner (flow bench, design run). The count is now binary, with a Gray copy
+   registered from the next value, and the worst setup slack of the block is
+   0.450 ns at slow, on the crossing.
+
+Hold repair padded the Gray bits
+   With the crossing's maximum and minimum delays timed from the clock
+   trees, the minimum delay of 0 asked each bit to arrive after the capture
+   clock's latency, and hold repair put a 0.64 ns delay cell on one bit,
+   which then missed the 1 ns bound by 0.19 ns. Both bounds now leave the
+   clock latency out (flow bench, design runs).
+
+Search cases that passed on the count's rounding
+   The bench took the code nearest 256 at the preset, with either neighbour
+   within one count of a tie. A count carries one either way, so a search
+   can stop one code early where that code's count lies within a count
+   below 256: a run stopped at code 25 (255.3 counts) against 24 or 23 at
+   fast. The bench now accepts every code within two counts of the nearest
+   code's distance, and the search cases widen the step near code 16 to at
+   least three counts, so that they still have one answer.
+
+Lock time with little margin (finding D9)
+   Three 1.024 µs windows gave 3.096 µs only when the loop settled within
+   window 1, and the settle bench needed 1.23 µs at slow, so a flag in
+   window 2 gave 4.12 µs. The windows are now 64 logic cycles. A loop railed
+   0.2% off walks 16 ps a logic cycle, 2048 ps over two windows, more than
+   the 800 ps between the edges of a 400 ps phase window, so it still never
+   locks, and 32 cycles would be the shortest such window. The model gives
+   2.072 µs at typ, slow and fast, from the searched and the worst preset of
+   both bands (model bench, signoff sim runs at commit e56d451).
+
+Lock rule cases with fb_half on clk's edge
+   Where fb_half rises with clk, the synchroniser takes the edge in flight at
+   random and the sum reads one high or low, so a sum held at −2 could read
+   −3 or −1. The cases of the lock rule's edges drop one halver toggle first
+   where needed, so that fb_half rises with clk's falling edge. Case
+   true_lock_1000_windows runs in both alignments.
+
 Closed loop
 -----------
 
