@@ -36,7 +36,8 @@ logic:
 offset-levels: cells layout python
 	for corner in typ slow fast; do tclsh benches/offset.tcl --corner $$corner --levels 0.3,0.6,0.9 || exit 1; done
 
-# Oscillator table of the logic bench, from a run of the oscillator bench at typ
+# Oscillator tables of the logic bench, from runs of the oscillator and
+# divider benches at typ, slow and fast (about 45 minutes)
 oscillator-table: cells
 	tclsh tb/oscillator_table.tcl
 

@@ -40,10 +40,12 @@ this repository yet, and where.
      - A lock flag after four 256-cycle windows takes 8.19 µs against the
        4 µs row.
      - blocking
-     - Σ(count − 128) over 128-cycle windows from loop close, lock after 1 µs
-       and two windows with \|Σ\| ≤ 1, loss at \|Σ\| ≥ 3.
-     - Row lock_time: 3.096 µs at typ, slow and fast (model, through the
-       logic's rule). The logic bench's cases on the lock rule pass.
+     - Σ(count − window) over count windows from loop close, lock after
+       1 µs and two windows with \|Σ\| ≤ 1, loss at \|Σ\| ≥ 3. The
+       windows are 64 logic cycles since finding D9.
+     - Row lock_time: 2.072 µs at typ, slow and fast (model, through the
+       logic's rule, signoff sim runs of the model bench at commit
+       e56d451). The logic bench's cases on the lock rule pass.
    * - R4
      - A binary search over 3.1% steps can end a full step from lock, and the
        re-search returns the same code, so the sequencer hangs.
