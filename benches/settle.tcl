@@ -19,6 +19,7 @@ set settle_cycles 600
 set settle_hold 20
 set settle_chunk_points 6000
 set settle_drift_mv 0.05
+set settle_fit 30
 
 # Figures of the measure on the table so far, or none while it can't read
 # them yet (a cycle without both pulses while the loop still slips)
@@ -82,7 +83,7 @@ while {1} {
     sim::send "let vzero = v(xfilter.vzero)"
     sim::send "wrdata $data ref fb vctrl vzero up dn"
     set reached [sim::ask "time\[length(time) - 1\]"]
-    if {$reached > $first_ref + ($settle_hold + 12) * $pll::reference_period} {
+    if {$reached > $first_ref + ($settle_fit + 2) * $pll::reference_period} {
         set values [settle_progress $data]
     }
     if {[dict size $values]} {
@@ -124,8 +125,9 @@ sim::figure settle_run_s [expr {($split(settle) - $split(blocks)) / 1000.0}] %.1
 # Measure the detector gain as the loop bench does: the band's
 # equilibrium from the lock point, then the detector fixture's copies
 # from its state. The settling run keeps too few nodes to start them.
+set filter [list [sim::value $blocks c1_$band] [expr {[sim::value $blocks c2_$band] + $load + $wire}]]
 set state [pll::equilibrium equilibrium $band $table $load $wire $lock_vctrl [list [expr {$pll::gain_first_edge + 20e-12}]] \
-    $feedback_lead]
+    $feedback_lead $filter]
 set split(equilibrium) [clock milliseconds]
 set detector_gain [pll::detector_gain $band [dict get $state offset_s] [lindex [dict get $state states] 0] $blocks \
     $feedback_lead]

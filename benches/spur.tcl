@@ -25,128 +25,58 @@ proc spur_extraction {} {
 }
 
 # Reference spur in lock at 7.5 GHz, from the loop's own equilibrium
-# The equilibrium deck runs from the lock point with vctrl free and nothing
-# held, so every sample settles with its own mismatch. Once the error and
-# vzero slopes pass the equilibrium's limits, the same run goes on through
-# a lead-in and a window of whole, even reference cycles that start half a
-# period before an edge, where both switches are idle. An observer
-# integrates the accumulator's phase lead for the cross-check; it drives
-# nothing. It leaks with a 10 ns time constant, so a small vctrl offset
-# settles the node before the window instead of ramping it, and the
+# The rest run (pll::rest) starts from the lock point with vctrl free and
+# nothing held, so every sample settles with its own mismatch, and moves
+# the accumulator to the sample's own error of no net charge after a few
+# cycles. The spur is read over the fine deck's last equilibrium_fit
+# cycles, the same whole cycles on which its rule passed, which start half
+# a period before a reference edge, where both switches are idle. An
+# observer integrates the accumulator's phase lead for the cross-check; it
+# drives nothing. It leaks with a 10 ns time constant, so a small vctrl
+# offset settles the node before the window instead of ramping it, and the
 # measure divides its known gain out (0.992 at 125 MHz). A 100 ns leak
 # left its start-up tail in the window, 18 dB over its floor at slow.
 set spur_observer_tau 10e-9
-set spur_lead_in_cycles 2
-set spur_window_cycles 12
 set spur_slope_limit 0.1
 
 proc spur_stage {band search lock blocks wire feedback_lead} {
-    global spur_lead_in_cycles spur_window_cycles spur_slope_limit spur_observer_tau
-    namespace upvar pll reference_period reference_period dir dir vdd vdd equilibrium_limit equilibrium_limit \
-        equilibrium_fit equilibrium_fit equilibrium_chunk_points equilibrium_chunk_points \
-        equilibrium_error_drift equilibrium_error_drift equilibrium_vzero_drift equilibrium_vzero_drift
+    global spur_slope_limit spur_observer_tau
+    namespace upvar pll reference_period reference_period dir dir vdd vdd equilibrium_fit equilibrium_fit \
+        session_cpu session_cpu
     lassign $lock lock_vctrl gain load
     set table [pll::accumulator_points $search $lock]
     set started [clock milliseconds]
 
-    # Accumulator phase, which must start in the low half of a cycle
-    set fb_frequency [expr {[pll::accumulator_frequency $table $lock_vctrl] / [pll::band_value $band ratio]}]
-    set first_ref 3e-9
-    set phase [expr {1 - $fb_frequency * ($first_ref - $feedback_lead)}]
-    if {$phase < 0.02 || $phase > 0.48} {
-        sim::fail "the accumulator's start phase [format %.3f $phase] is outside its low half"
-    }
-    set limit [expr {$equilibrium_limit + $spur_lead_in_cycles + $spur_window_cycles + 1}]
-    set ref_edges {}
-    for {set cycle 0} {$cycle <= $limit} {incr cycle} {
-        lappend ref_edges [expr {$first_ref + $cycle * $reference_period}]
-    }
-    set stop [expr {[lindex $ref_edges end] + $reference_period / 2}]
-
-    # Equilibrium deck with the phase observer
+    # Phase observer, which starts at zero from the lock point
     set f_lock [pll::target_hz $band]
     set observer "blead 0 lead i = (v(vctrl) - $lock_vctrl) * [format %.8g [expr {$gain * 1e3 / $f_lock}]]\n"
-    append observer "clead lead 0 1n\nrlead lead 0 [format %.6g [expr {$spur_observer_tau / 1e-9}]]\n.ic v(lead)=0\n"
-    set deck [pll::settle_deck "reference spur from the lock point" $band $table $phase $load $wire $ref_edges \
-        $lock_vctrl {v(ref_pfd) v(fb_pfd) v(vctrl) v(xfilter.vzero) v(up) v(dn) v(lead)}]
-    if {![regsub {\.end\n$} $deck "$observer.end\n" deck]} {
-        sim::fail "the equilibrium deck has no .end line"
-    }
+    append observer "clead lead 0 1n\nrlead lead 0 [format %.6g [expr {$spur_observer_tau / 1e-9}]]\n"
 
-    # Run in parts until settled, then on to the window's end
+    # Run to rest, then read the window from the fine deck's table
     set data [file join $dir spur.dat]
-    set columns {ref fb vctrl vzero up dn lead}
-    sim::open_session spur $deck
-    sim::send "set wr_singlescale"
-    sim::send "set wr_vecnames"
-    set points $equilibrium_chunk_points
-    sim::send "stop after $points"
-    sim::send "tran 10p [sim::time $stop] 0 50p"
-    set window_start ""
-    while {1} {
-        sim::send "let ref = v(ref_pfd)"
-        sim::send "let fb = v(fb_pfd)"
-        sim::send "let vzero = v(xfilter.vzero)"
-        sim::send "wrdata $data [join $columns]"
-        set reached [sim::ask "time\[length(time) - 1\]"]
-        if {$window_start ne ""} {
-            if {$reached >= $window_stop} {
-                break
-            }
-        } elseif {$reached > $first_ref + 2 * $equilibrium_fit * $reference_period} {
-            set values [pll::python_values -m model.measure equilibrium --table $data --vdd $vdd \
-                --cycles $equilibrium_fit --columns time,ref,fb,vctrl,vzero,up,dn]
-            puts [format "spur: %d cycles, offset %.3f ps, error %+.4f ps and vzero %+.3f uV a cycle" \
-                [expr {int([sim::value $values eq_cycles])}] [sim::value $values eq_offset_ps] \
-                [sim::value $values eq_error_drift_ps] [sim::value $values eq_vzero_drift_uv]]
-            flush stdout
-            if {abs([sim::value $values eq_error_drift_ps]) < $equilibrium_error_drift
-                    && abs([sim::value $values eq_vzero_drift_uv]) < $equilibrium_vzero_drift} {
-                set settled $values
-                foreach edge $ref_edges {
-                    if {$edge > $reached} {
-                        break
-                    }
-                }
-                set index [expr {[lsearch -exact $ref_edges $edge] + $spur_lead_in_cycles}]
-                set window_start [expr {[lindex $ref_edges $index] - $reference_period / 2}]
-                set window_stop [expr {$window_start + $spur_window_cycles * $reference_period + 0.1e-9}]
-                if {$window_stop > $stop} {
-                    break
-                }
-                puts [format "spur: settled, window from %.3f ns" [expr {$window_start * 1e9}]]
-                flush stdout
-            }
-        }
-        if {$reached > $stop - $reference_period / 4} {
-            break
-        }
-        incr points $equilibrium_chunk_points
-        sim::send "stop after $points"
-        sim::send "resume"
-    }
-    sim::close_session
-    if {$window_start eq "" || $reached < $window_stop} {
-        sim::fail "$band band: no equilibrium and window within $limit cycles"
-    }
+    set filter [list [sim::value $blocks c1_$band] [expr {[sim::value $blocks c2_$band] + $load + $wire}]]
+    set settled [pll::rest spur $band $table $load $wire $lock_vctrl $feedback_lead $data $filter $observer {lead}]
+    pll::close_counted
+    set window_stop [expr {[sim::value $settled eq_last_ref_ns] * 1e-9 + $reference_period / 2}]
+    set window_start [expr {$window_stop - $equilibrium_fit * $reference_period}]
 
     sim::figure kvco_mhz_per_v [expr {$gain / 1e6}] %.1f
     sim::figure lock_vctrl_v $lock_vctrl %.5f
     sim::figure vctrl_load_pf [expr {($load + $wire) * 1e12}] %.4f
     sim::figure icp_ua [expr {0.5e6 * ([sim::value $blocks icp_up_$band] + [sim::value $blocks icp_dn_$band])}] %.3f
-    sim::figure spur_equilibrium_cycles [sim::value $settled eq_cycles] %d
     sim::figure spur_equilibrium_error_drift_ps [sim::value $settled eq_error_drift_ps] %.4f
     sim::figure spur_equilibrium_vzero_drift_uv [sim::value $settled eq_vzero_drift_uv] %.3f
     sim::figure spur_equilibrium_offset_ps [sim::value $settled eq_offset_ps] %.3f
+    sim::figure spur_ngspice_cpu_s $session_cpu %.1f
     sim::figure time_spur_run_s [expr {([clock milliseconds] - $started) / 1000.0}] %.1f
 
     set figures [pll::python_step "the spur measurement" -m model.spur figures --table $data \
         --kvco $gain --reference-hz [expr {1 / $reference_period}] --ratio [pll::band_value $band ratio] \
-        --start-ns [format %.12g [expr {$window_start * 1e9}]] --cycles $spur_window_cycles --vdd $vdd \
+        --start-ns [format %.12g [expr {$window_start * 1e9}]] --cycles $equilibrium_fit --vdd $vdd \
         --c1 [sim::value $blocks c1_$band] --lead-tau-ns [expr {$spur_observer_tau * 1e9}]]
 
     # Judge settling by the error's slope over the window
-    set slope [expr {[sim::value $figures error_drift_ps] / $spur_window_cycles}]
+    set slope [expr {[sim::value $figures error_drift_ps] / $equilibrium_fit}]
     sim::figure spur_settle_slope_ps $slope %.4f
     if {abs($slope) > $spur_slope_limit} {
         sim::fail "the phase error moves [format %.3f $slope] ps a cycle over the spur's window"

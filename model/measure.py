@@ -20,7 +20,10 @@ SETTLE_DRIFT = 0.05e-3
 SETTLE_HOLD = 20
 FINAL_CYCLES = 10
 PRESTEP_CYCLES = 4
-EQUILIBRIUM_CYCLES = 12
+EQUILIBRIUM_CYCLES = 30
+DRIFT_CYCLES = 30
+REST_SKIP = 12
+REST_CYCLES = 12
 
 
 class MeasureError(Exception):
@@ -309,8 +312,8 @@ def settling(errors, vctrl, hold=SETTLE_HOLD):
     vctrl = np.asarray(vctrl, dtype=float)
     if errors.size != vctrl.size:
         raise MeasureError(f"{errors.size} errors and {vctrl.size} vctrl samples")
-    if errors.size < max(hold, FINAL_CYCLES):
-        raise MeasureError(f"{errors.size} cycles, at least {max(hold, FINAL_CYCLES)} needed")
+    if errors.size < max(hold, FINAL_CYCLES, DRIFT_CYCLES):
+        raise MeasureError(f"{errors.size} cycles, at least {max(hold, FINAL_CYCLES, DRIFT_CYCLES)} needed")
     final_error = float(np.mean(errors[-FINAL_CYCLES:]))
     final_vctrl = float(np.mean(vctrl[-FINAL_CYCLES:]))
     near = (np.abs(errors - final_error) <= SETTLE_ERROR) & (np.abs(vctrl - final_vctrl) <= SETTLE_VCTRL)
@@ -319,11 +322,15 @@ def settling(errors, vctrl, hold=SETTLE_HOLD):
     return first, errors.size - first, final_error, final_vctrl
 
 
-def drift(values, hold=SETTLE_HOLD):
-    # Change of a straight-line fit over the last cycles
-    tail = np.asarray(values[-hold:], dtype=float)
+def drift(values, hold=SETTLE_HOLD, cycles=DRIFT_CYCLES):
+    # Change over the hold of a straight line fitted to the last cycles,
+    # never fewer than DRIFT_CYCLES of them
+    count = max(hold, cycles)
+    if len(values) < count:
+        raise MeasureError(f"{len(values)} cycles, {count} needed for the drift")
+    tail = np.asarray(values[-count:], dtype=float)
     index = np.arange(tail.size)
-    return float(np.polyfit(index, tail, 1)[0] * (tail.size - 1))
+    return float(np.polyfit(index, tail, 1)[0] * (hold - 1))
 
 
 def reset_pulses(time, up, dn, ref, period, vdd):
@@ -379,6 +386,7 @@ def measure_settle(table, vdd, hold=SETTLE_HOLD):
     pulse = reset_pulses(time, table["up"], table["dn"], ref[-FINAL_CYCLES:], period, vdd)
     last = errors[-FINAL_CYCLES:]
     even_odd = float(np.mean(last[::2]) - np.mean(last[1::2]))
+    *_, scatter = even_odd_line(errors[-DRIFT_CYCLES:])
 
     figures = {
         "settle_locked": locked,
@@ -393,6 +401,7 @@ def measure_settle(table, vdd, hold=SETTLE_HOLD):
         "settle_vzero_drift_mv": vzero_drift * 1e3,
         "settle_error_drift_ps": drift(errors, hold) * 1e12,
         "settle_even_odd_ps": even_odd * 1e12,
+        "settle_error_scatter_ps": scatter * 1e12,
         "settle_reset_pulse_ps": float(np.mean(pulse)) * 1e12,
     }
     record = {
@@ -408,26 +417,40 @@ def measure_settle(table, vdd, hold=SETTLE_HOLD):
 
 def even_odd_line(values):
     # Straight line with an even-odd term, fitted by least squares: the
-    # slope a cycle, the line's value at the last cycle and the pattern's size
+    # slope a cycle, the line's value at the last cycle, the pattern's size
+    # and the rms scatter about the fit, over the points less the three terms
     values = np.asarray(values, dtype=float)
+    if values.size < 4:
+        raise MeasureError(f"{values.size} cycles, at least 4 needed for a line with an even-odd term")
     index = np.arange(values.size)
     basis = np.column_stack((np.ones(values.size), index, np.where(index % 2, -1.0, 1.0)))
     (level, slope, pattern), *_ = np.linalg.lstsq(basis, values, rcond=None)
-    return float(slope), float(level + slope * index[-1]), float(2 * pattern)
+    residual = values - basis @ np.array([level, slope, pattern])
+    scatter = np.sqrt(np.sum(residual**2) / (values.size - 3))
+    return float(slope), float(level + slope * index[-1]), float(2 * pattern), float(scatter)
+
+
+def cycle_charges(time, ref, period, vzero, vctrl, c1, c_vctrl):
+    # Net charge of each cycle but the first, from the filter half a period
+    # after each ref edge, where both switches are idle
+    middle = ref + period / 2
+    zero = np.interp(middle, time, vzero)
+    control = np.interp(middle, time, vctrl)
+    return c1 * np.diff(zero) + c_vctrl * np.diff(control)
 
 
 def measure_equilibrium(table, vdd, cycles=EQUILIBRIUM_CYCLES):
     # Error and vzero over the last cycles of a free loop, for its stop rule
-    if cycles < 4 or cycles % 2:
-        raise MeasureError(f"the fit needs an even number of at least 4 cycles, not {cycles}")
+    if cycles < 30 or cycles % 2:
+        raise MeasureError(f"the fit needs an even number of at least 30 cycles, not {cycles}")
     time, ref, fb, period = whole_cycles(table, vdd)
     if ref.size < cycles:
         raise MeasureError(f"{ref.size} whole cycles in the table, {cycles} needed")
     errors = nearest_errors(ref, fb)
     vzero = np.interp(ref + period / 2, time, table["vzero"])
     vctrl = np.interp(ref + period / 2, time, table["vctrl"])
-    error_slope, offset, even_odd = even_odd_line(errors[-cycles:])
-    vzero_slope, _, _ = even_odd_line(vzero[-cycles:])
+    error_slope, offset, even_odd, scatter = even_odd_line(errors[-cycles:])
+    vzero_slope, *_ = even_odd_line(vzero[-cycles:])
     pulse = reset_pulses(time, table["up"], table["dn"], ref[-cycles:], period, vdd)
     return {
         "eq_cycles": int(ref.size),
@@ -436,10 +459,34 @@ def measure_equilibrium(table, vdd, cycles=EQUILIBRIUM_CYCLES):
         "eq_vzero_drift_uv": vzero_slope * 1e6,
         "eq_offset_ps": offset * 1e12,
         "eq_even_odd_ps": even_odd * 1e12,
+        "eq_error_scatter_ps": scatter * 1e12,
         "eq_error_max_ps": float(np.max(np.abs(errors))) * 1e12,
         "eq_vctrl_v": float(np.mean(vctrl[-2:])),
         "eq_vzero_v": float(np.mean(vzero[-2:])),
         "eq_reset_pulse_ps": float(np.mean(pulse)) * 1e12,
+    }
+
+
+def measure_rest(table, vdd, c1, c_vctrl, skip=REST_SKIP):
+    # Error at which the cycles of a free loop would put no net charge on
+    # the filter: a line of each cycle's charge against its error, fitted
+    # to the cycles after the pump's own start, crosses zero there
+    if c1 <= 0 or c_vctrl < 0:
+        raise MeasureError("c1 must be positive and c_vctrl not negative")
+    time, ref, fb, period = whole_cycles(table, vdd)
+    if ref.size < skip + REST_CYCLES + 1:
+        raise MeasureError(f"{ref.size} whole cycles in the table, {skip + REST_CYCLES + 1} needed")
+    errors = nearest_errors(ref, fb)[skip + 1:]
+    charges = cycle_charges(time, ref, period, table["vzero"], table["vctrl"], c1, c_vctrl)[skip:]
+    slope, intercept = np.polyfit(errors, charges, 1)
+    if slope <= 0:
+        raise MeasureError(f"the charge does not rise with the error ({slope * 1e3:.3g} fC a ps)")
+    return {
+        "rest_offset_ps": -intercept / slope * 1e12,
+        "rest_gain_fc_per_ps": slope * 1e3,
+        "rest_error_spread_ps": float(np.ptp(errors)) * 1e12,
+        "rest_error_last_ps": float(errors[-1]) * 1e12,
+        "rest_cycles": int(errors.size),
     }
 
 
@@ -501,6 +548,14 @@ def main(argv=None):
     equilibrium.add_argument("--cycles", type=int, default=EQUILIBRIUM_CYCLES, help="cycles of the fit, even")
     equilibrium.add_argument("--columns", default=",".join(SETTLE_COLUMNS),
                              help="column names in the order " + ",".join(SETTLE_COLUMNS))
+    rest = commands.add_parser("rest", help="error of no net charge, from a free loop's cycles")
+    rest.add_argument("--table", required=True, help="ngspice wrdata table")
+    rest.add_argument("--vdd", type=float, required=True, help="supply voltage, V")
+    rest.add_argument("--c1", type=float, required=True, help="filter C1, F")
+    rest.add_argument("--c-vctrl", type=float, required=True, help="capacitance on vctrl, F")
+    rest.add_argument("--skip", type=int, default=REST_SKIP, help="cycles of the pump's own start left out")
+    rest.add_argument("--columns", default=",".join(SETTLE_COLUMNS),
+                      help="column names in the order " + ",".join(SETTLE_COLUMNS))
     charge = commands.add_parser("charge", help="start-up charge into a held node")
     charge.add_argument("--table", required=True, help="ngspice wrdata table")
     charge.add_argument("--column", required=True, help="the holding source's current, into the node's side")
@@ -521,10 +576,13 @@ def main(argv=None):
         return 0
     if options.command == "settle":
         return settle_main(options)
-    if options.command == "equilibrium":
+    if options.command in ("equilibrium", "rest"):
         try:
             table = read_table(options.table, options.columns.split(","), SETTLE_COLUMNS)
-            figures = measure_equilibrium(table, options.vdd, options.cycles)
+            if options.command == "rest":
+                figures = measure_rest(table, options.vdd, options.c1, options.c_vctrl, options.skip)
+            else:
+                figures = measure_equilibrium(table, options.vdd, options.cycles)
         except MeasureError as error:
             print(f"measure failed: {error}", file=sys.stderr)
             return 1

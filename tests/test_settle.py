@@ -100,8 +100,8 @@ def test_lock_needs_twenty_held_cycles(cycle, locked):
 
 
 def test_sloping_integral_node_is_not_locked():
-    # 0.2 mV over the last 20 cycles is a DC current into C1
-    vzero = FINAL_VCTRL + 0.2e-3 * np.clip(np.arange(CYCLES) - (CYCLES - 20), 0, None) / 19
+    # 0.2 mV over 20 cycles, on a slope over the last 30, is a DC current into C1
+    vzero = FINAL_VCTRL + 0.2e-3 * np.clip(np.arange(CYCLES) - (CYCLES - 30), 0, None) / 19
     figures, _ = measure.measure_settle(make_settle(settled_at(37), vzero=vzero), VDD)
     assert figures["settle_vzero_drift_mv"] == pytest.approx(0.2, rel=0.05)
     assert figures["settle_locked"] == 0
@@ -109,7 +109,7 @@ def test_sloping_integral_node_is_not_locked():
 
 def test_error_drift_is_the_fitted_change_over_the_hold():
     errors = settled_at(37)
-    errors[-20:] += 0.05 * PICO * np.arange(20)
+    errors[-30:] += 0.05 * PICO * np.arange(30)
     figures, _ = measure.measure_settle(make_settle(errors), VDD)
     assert figures["settle_error_drift_ps"] == pytest.approx(0.95, abs=0.01)
     assert figures["settle_locked"] == 1
@@ -145,8 +145,8 @@ def test_even_odd_pattern():
 
 
 def test_too_short_run_fails():
-    with pytest.raises(MeasureError, match="at least 20"):
-        measure.measure_settle(make_settle(cycles=15), VDD)
+    with pytest.raises(MeasureError, match="at least 30"):
+        measure.measure_settle(make_settle(cycles=25), VDD)
 
 
 def test_missing_pulse_fails():

@@ -39,19 +39,33 @@ namespace eval pll {
     variable phase_window 100e-12
 
     # Equilibrium of the drawn detector, pump, window, bias and filter
-    # The settling deck runs from the lock point, vctrl free, with the first
-    # fb edge on the first reference edge at the detector, until over the
-    # last equilibrium_fit cycles the error moves under 0.05 ps a cycle and
-    # vzero under 2 uV a cycle. Both slopes come from a line with an even-odd
-    # term, so the halvers' pattern is not taken for a drift. Every node is
-    # kept, and the state is read at each asked lead before a reference edge
-    # at the source, where both switches are idle, for a run whose first
-    # reference edge comes that lead after its start.
+    # The rule and its limits, the cycles of each fit and the deck's chunks
+    # (pll::rest)
     variable equilibrium_limit 400
-    variable equilibrium_fit 12
+    variable equilibrium_fit 30
     variable equilibrium_chunk_points 5000
     variable equilibrium_error_drift 0.05
     variable equilibrium_vzero_drift 2.0
+
+    # Fine step of the judged cycles and the scatter they may show
+    # At the coarse step of 50 ps the table holds points about 25 ps apart
+    # across the 30 to 40 ps edges, and the settled error scatters 0.6 to
+    # 1.1 ps rms about its trend.
+    variable rest_fine_step 5p
+    variable rest_fine_points 10000
+    variable rest_fine_limit 150
+    variable rest_scatter_limit 0.1e-12
+
+    # Restart at the error of no net charge, and the first reference edge
+    # of every rest deck, whose accumulator then starts in its low half
+    variable rest_check 24
+    variable rest_margin 2e-12
+    variable rest_first_ref 2.5e-9
+
+    # CPU account of the rest decks and names of their measures
+    variable clock_ticks [exec getconf CLK_TCK]
+    variable session_cpu 0.0
+    variable measure_count 0
 
     # Nodes of the state: the blocks and halvers by their instances, and the
     # nets between them
@@ -859,8 +873,9 @@ proc pll::accumulator_frequency {table vctrl} {
 # turns that into the rising fb edge. The 100 ohm, the halvers, buffers and
 # wire loads are those of the detector runs. Instances and nets take the
 # pll level's names, so that a state read here names the same nodes there.
-# An empty save list keeps every node.
-proc pll::settle_deck {title band table phase c_load wire ref_edges start saves} {
+# An empty save list keeps every node. A deck that starts from a state
+# starts with the reference high until ref_fall.
+proc pll::settle_deck {title band table phase c_load wire ref_edges start saves {state {}} {ref_fall ""}} {
     variable vdd
     set ratio [band_value $band ratio]
     set controls {}
@@ -869,13 +884,14 @@ proc pll::settle_deck {title band table phase c_load wire ref_edges start saves}
         lappend controls [format %.6f $vctrl]
         lappend frequencies [format %.10g [expr {$frequency / $ratio}]]
     }
-    set bits {}
-    foreach bit {2 1 0} {
-        lappend bits [expr {([band_value $band pump_code] >> $bit) & 1 ? "{vdd}" : 0}]
-    }
     set deck "* $title, $band band, fitted phase accumulator\n[sim::includes stdcells]\n"
     append deck "vdd vdd 0 {vdd}\nven en_bias 0 {vdd}\nvloop_open loop_open 0 0\nvclear lock_clear 0 0\n"
-    append deck "vref ref_source 0 pwl([clock_points $ref_edges {{vdd}} 0])\nrref ref_source ref 50\n"
+    append deck "[pump_code_lines $band]\n"
+    set points [clock_points $ref_edges {{vdd}} 0]
+    if {[llength $state]} {
+        set points "0 {vdd} [sim::time $ref_fall] {vdd} [sim::time [expr {$ref_fall + 40e-12}]] 0[string range $points 3 end]"
+    }
+    append deck "vref ref_source 0 pwl($points)\nrref ref_source ref 50\n"
     append deck "aaccumulator vctrl fb_state accumulator\n"
     append deck ".model accumulator d_osc(cntl_array=\[$controls\] freq_array=\[$frequencies\] duty_cycle=0.5\n"
     append deck "+ init_phase=[format %.12g [expr {$phase * 360}]] rise_delay=1e-12 fall_delay=1e-12)\n"
@@ -894,12 +910,24 @@ proc pll::settle_deck {title band table phase c_load wire ref_edges start saves}
     foreach output $outputs {
         append deck "xload_$output $output $output 0 0 sg13_lv_nmos w=10u l=0.5u ng=2\n"
     }
-    append deck "xpump up up_b dn dn_b vctrl [join $bits] loop_open iref_cp vdd 0 charge_pump\n"
+    append deck "xpump up up_b dn dn_b vctrl icp2 icp1 icp0 loop_open iref_cp vdd 0 charge_pump\n"
     append deck "xfilter vctrl 0 loop_filter\n"
 
     # The oscillator's measured vctrl load and the pll level's wire
     append deck "cvco_load vctrl 0 [format %.6g $c_load]\ncwire_vctrl vctrl 0 [format %.6g $wire]\n"
-    append deck ".ic v(vctrl)=$start v(xfilter.vzero)=$start\n[idle_detector xpfd.]\n"
+    # The bias is left to the operating point, which sets it as the state
+    # had it, because KLU takes no .ic on two of its nodes
+    if {[llength $state]} {
+        set pairs {}
+        foreach {node value} $state {
+            if {![string match xbias.* $node]} {
+                lappend pairs "v($node)=[format %.10g $value]"
+            }
+        }
+        append deck "[state_lines $pairs]\n"
+    } else {
+        append deck ".ic v(vctrl)=$start v(xfilter.vzero)=$start\n[idle_detector xpfd.]\n"
+    }
     append deck ".option method=trap klu\n"
     if {[llength $saves]} {
         append deck ".save [join $saves]\n"
@@ -908,58 +936,233 @@ proc pll::settle_deck {title band table phase c_load wire ref_edges start saves}
     return $deck
 }
 
-# Equilibrium from the lock point, and its state at each lead
-proc pll::equilibrium {name band table c_load wire start leads feedback_lead} {
-    variable reference_period
-    variable dir
-    variable vdd
+# Session's own CPU time so far, from the kernel's account of the ngspice
+# process, since this build's 'rusage totalcputime' gives the wall time
+proc pll::session_cpu {} {
+    set path /proc/[lindex [pid [dict get $sim::session channel]] 0]/stat
+    if {[catch {sim::read $path} stat]} {
+        sim::fail "cannot read the ngspice session's CPU time from $path"
+    }
+    set fields [split [string range $stat [expr {[string last ")" $stat] + 2}] end]]
+    return [expr {([lindex $fields 11] + [lindex $fields 12]) / double($pll::clock_ticks)}]
+}
+
+proc pll::close_counted {} {
+    variable session_cpu
+    set session_cpu [expr {$session_cpu + [session_cpu]}]
+    sim::close_session
+}
+
+# Nodes of the state that the run keeps: the blocks', the nets between
+# them and any extra nodes asked for
+proc pll::state_nodes {{extra {}}} {
     variable state_instances
     variable state_nets
+    set nodes {}
+    foreach line [sim::send "display"] {
+        if {[regexp {^\s*(\S+)\s*:\s*voltage} $line -> node] && [string first # $node] < 0} {
+            set node [string tolower $node]
+            if {$node in $state_nets || $node in $extra
+                    || [lindex [split $node .] 0] in $state_instances && [string first . $node] > 0} {
+                lappend nodes $node
+            }
+        }
+    }
+    if {[llength $nodes] < 20} {
+        sim::fail "only [llength $nodes] nodes of the blocks in the run"
+    }
+    return $nodes
+}
+
+# Node values at one time of the running session, as node value pairs
+proc pll::read_state {nodes time} {
+    set measures {}
+    set index 0
+    foreach node $nodes {
+        lappend measures "meas tran state_[incr index] find v($node) at=[sim::time $time]"
+    }
+    set found [sim::values [join [sim::send [join $measures \n]] \n]]
+    set state {}
+    set index 0
+    foreach node $nodes {
+        lappend state $node [sim::value $found state_[incr index]]
+    }
+    return $state
+}
+
+# First fall of the accumulator's bridge output after a time; each measure
+# takes a name of its own, because a failed one keeps its old value
+proc pll::bridge_fall {after} {
+    variable vdd
+    variable measure_count
+    set name fall_[incr measure_count]
+    set values [sim::values [join [sim::send \
+        "meas tran $name when v(fb_source)=[expr {$vdd / 2}] fall=1 from=[sim::time $after]"] \n]]
+    if {![dict exists $values $name]} {
+        sim::fail "the accumulator's output does not fall after [format %.3f [expr {$after * 1e9}]] ns"
+    }
+    return [dict get $values $name]
+}
+
+# Reference edges of a deck that starts first_ref before an edge
+proc pll::rest_edges {cycles} {
+    variable reference_period
+    variable rest_first_ref
+    set edges {}
+    for {set cycle 0} {$cycle <= $cycles} {incr cycle} {
+        lappend edges [expr {$rest_first_ref + $cycle * $reference_period}]
+    }
+    return $edges
+}
+
+# Open one deck of the rest run: from the lock point with its first fb
+# edge on the first reference edge at the detector, or from a state with
+# the accumulator at the phase given
+proc pll::rest_session {name title band table c_load wire start phase cycles step extra {state {}}} {
+    variable reference_period
+    variable rest_first_ref
+    if {$phase < 0.02 || $phase > 0.48} {
+        sim::fail "the accumulator's start phase [format %.3f $phase] is outside its low half"
+    }
+    set ref_edges [rest_edges $cycles]
+    set ref_fall [expr {[llength $state] ? $rest_first_ref - $reference_period / 2 : ""}]
+    set deck [settle_deck $title $band $table $phase $c_load $wire $ref_edges $start {} $state $ref_fall]
+    if {![regsub {\.end\n$} $deck "$extra.end\n" deck]} {
+        sim::fail "the rest deck has no .end line"
+    }
+    sim::open_session $name $deck
+    sim::send "set wr_singlescale"
+    sim::send "set wr_vecnames"
+    sim::send "stop after [expr {$step eq "fine" ? $pll::rest_fine_points : $pll::equilibrium_chunk_points}]"
+    set stop [expr {[lindex $ref_edges end] + $reference_period / 2}]
+    if {$step eq "fine"} {
+        sim::send "tran 10p [sim::time $stop] 0 $pll::rest_fine_step"
+    } else {
+        sim::send "tran 10p [sim::time $stop] 0 50p"
+    }
+    return $stop
+}
+
+# Write the table of the running session and return the time reached
+proc pll::rest_table {path extra_columns} {
+    sim::send "let ref = v(ref_pfd)"
+    sim::send "let fb = v(fb_pfd)"
+    sim::send "let vzero = v(xfilter.vzero)"
+    sim::send "wrdata $path [join [concat {ref fb vctrl vzero up dn} $extra_columns]]"
+    return [sim::ask "time\[length(time) - 1\]"]
+}
+
+# State for a deck that goes on from the running one first_ref before its
+# last reference edge that allows it, the accumulator's next fall there and
+# the time read
+proc pll::rest_state {ref_edges reached nodes bridge_delay} {
+    variable rest_first_ref
+    variable reference_period
+    set edge ""
+    foreach candidate $ref_edges {
+        if {$candidate > $reached - $reference_period / 4} {
+            break
+        }
+        set edge $candidate
+    }
+    if {$edge eq "" || $edge - $rest_first_ref < $rest_first_ref} {
+        sim::fail "no reference edge to go on from"
+    }
+    set read [expr {$edge - $rest_first_ref}]
+    return [list [read_state $nodes $read] [expr {[bridge_fall $read] - $bridge_delay}] $read $edge]
+}
+
+# Accumulator phase that puts its first fall a time after the start, at
+# the frequency of vctrl, which the idle pump leaves alone until then
+proc pll::rest_phase {band table vctrl after} {
+    return [expr {1 - [accumulator_frequency $table $vctrl] / [band_value $band ratio] * $after}]
+}
+
+# Run the loop's blocks to rest from the lock point
+# A coarse deck at a 50 ps step runs from the lock point until over the
+# last equilibrium_fit cycles the error moves under 0.05 ps a cycle and
+# vzero under 2 uV a cycle, both fitted as a line with an even-odd term so
+# that the halvers' pattern is not taken for a drift. Its state then starts
+# a fine deck at a step of rest_fine_step, whose own cycles alone are
+# judged by the same rule, so every judged cycle runs at the fine step.
+# With the filter's C1 and the capacitance on vctrl given, the coarse deck
+# is restarted once, after rest_check cycles, from its state with the
+# accumulator moved to the error at which a cycle's net charge is zero and
+# the filter at the lock point, where the loop rests, when that error lies
+# more than rest_margin from the last one: a sample whose offset is 30 ps
+# from the lock point's start takes some 300 cycles to rest from there.
+# Returns the fine run's figures, with the fine session left open.
+proc pll::rest {name band table c_load wire start feedback_lead data {filter {}} {extra ""} {extra_nodes {}}} {
+    variable reference_period
+    variable vdd
+    variable rest_first_ref
     variable equilibrium_limit
     variable equilibrium_fit
     variable equilibrium_chunk_points
     variable equilibrium_error_drift
     variable equilibrium_vzero_drift
-    set started [clock milliseconds]
+    variable rest_check
+    variable rest_margin
+    variable rest_fine_limit
+    variable session_cpu
+    set session_cpu 0.0
+    set columns [lmap node $extra_nodes {string map {. _} $node}]
+    foreach node $extra_nodes column $columns {
+        if {$node ne $column} {
+            sim::fail "extra node $node must be a plain net"
+        }
+    }
+    set equilibrium_args [list --vdd $vdd --cycles $equilibrium_fit]
 
-    # Accumulator phase, which must start in the low half of a cycle
+    # Coarse deck from the lock point, the first fb edge on the first ref edge
+    set phase [rest_phase $band $table $start [expr {$rest_first_ref - $feedback_lead}]]
+    set stop [rest_session ${name}_coarse "$name, coarse step from the lock point" $band $table $c_load $wire $start \
+        $phase $equilibrium_limit coarse $extra]
     set fb_frequency [expr {[accumulator_frequency $table $start] / [band_value $band ratio]}]
-    set first_ref 3e-9
-    set phase [expr {1 - $fb_frequency * ($first_ref - $feedback_lead)}]
-    if {$phase < 0.02 || $phase > 0.48} {
-        sim::fail "the accumulator's start phase [format %.3f $phase] is outside its low half"
-    }
-    set ref_edges {}
-    for {set cycle 0} {$cycle <= $equilibrium_limit} {incr cycle} {
-        lappend ref_edges [expr {$first_ref + $cycle * $reference_period}]
-    }
-    set stop [expr {[lindex $ref_edges end] + $reference_period / 2}]
-
-    # Run in parts until both slopes are under their limits
-    set data [file join $dir $name.dat]
-    set columns {ref_pfd fb_pfd vctrl xfilter.vzero up dn}
-    sim::open_session $name [settle_deck "equilibrium from the lock point" $band $table $phase $c_load $wire \
-        $ref_edges $start {}]
-    sim::send "set wr_singlescale"
-    sim::send "set wr_vecnames"
+    set bridge_delay [expr {[bridge_fall 0] - (1 - $phase) / $fb_frequency}]
+    set nodes [state_nodes $extra_nodes]
+    set ref_edges [rest_edges $equilibrium_limit]
     set points $equilibrium_chunk_points
-    sim::send "stop after $points"
-    sim::send "tran 10p [sim::time $stop] 0 50p"
+    set restarted [expr {![llength $filter]}]
+    set coarse_cycles 0
     set settled 0
     while {1} {
-        sim::send "wrdata $data [join $columns]"
-        set reached [sim::ask "time\[length(time) - 1\]"]
-        if {$reached > $first_ref + 2 * $equilibrium_fit * $reference_period} {
-            set values [python_values -m model.measure equilibrium --table $data --vdd $vdd \
-                --cycles $equilibrium_fit --columns time,[join $columns ,]]
-            puts [format "equilibrium: %d cycles, offset %.3f ps, error %+.4f ps and vzero %+.3f uV a cycle" \
-                [expr {int([sim::value $values eq_cycles])}] [sim::value $values eq_offset_ps] \
+        set reached [rest_table $data $columns]
+        set cycles [expr {int(($reached - $rest_first_ref) / $reference_period)}]
+        if {$cycles > $equilibrium_fit + 1} {
+            set values [python_values -m model.measure equilibrium --table $data {*}$equilibrium_args]
+            puts [format "%s, coarse: %d cycles, offset %.3f ps, error %+.4f ps and vzero %+.3f uV a cycle" $name \
+                [expr {$coarse_cycles + int([sim::value $values eq_cycles])}] [sim::value $values eq_offset_ps] \
                 [sim::value $values eq_error_drift_ps] [sim::value $values eq_vzero_drift_uv]]
             flush stdout
             if {abs([sim::value $values eq_error_drift_ps]) < $equilibrium_error_drift
                     && abs([sim::value $values eq_vzero_drift_uv]) < $equilibrium_vzero_drift} {
                 set settled 1
                 break
+            }
+        }
+
+        # Restart once at the error of no net charge, if it lies far off
+        if {!$restarted && $cycles >= $rest_check} {
+            set restarted 1
+            lassign $filter c1 c_vctrl
+            set rest [python_values -m model.measure rest --table $data --vdd $vdd --c1 $c1 --c-vctrl $c_vctrl]
+            set away [expr {[sim::value $rest rest_offset_ps] - [sim::value $rest rest_error_last_ps]}]
+            puts [format "%s: no net charge at %+.2f ps, %+.2f ps from the last error, gain %.4f fC a ps" $name \
+                [sim::value $rest rest_offset_ps] $away [sim::value $rest rest_gain_fc_per_ps]]
+            if {abs($away) > $rest_margin * 1e12} {
+                lassign [rest_state $ref_edges $reached $nodes $bridge_delay] state fall read edge
+                set phase [rest_phase $band $table $start [expr {$fall + $away * 1e-12 - $read}]]
+                set held {}
+                foreach {node value} $state {
+                    lappend held $node [expr {$node eq "vctrl" || [string match xfilter.* $node] ? $start : $value}]
+                }
+                set coarse_cycles [expr {int(round(($edge - $rest_first_ref) / $reference_period))}]
+                close_counted
+                set stop [rest_session ${name}_rest "$name, coarse step from the error of no net charge" $band $table \
+                    $c_load $wire $start $phase [expr {$equilibrium_limit - $coarse_cycles}] coarse $extra $held]
+                set points $equilibrium_chunk_points
+                continue
             }
         }
         if {$reached > $stop - $reference_period / 4} {
@@ -970,56 +1173,94 @@ proc pll::equilibrium {name band table c_load wire start leads feedback_lead} {
         sim::send "resume"
     }
     if {!$settled} {
-        sim::close_session
+        close_counted
         sim::fail "$band band: no equilibrium within $equilibrium_limit cycles"
     }
+    incr coarse_cycles [expr {int([sim::value $values eq_cycles])}]
+    sim::figure ${name}_coarse_cycles $coarse_cycles %d
+    sim::figure ${name}_coarse_scatter_ps [sim::value $values eq_error_scatter_ps] %.3f
 
-    # Nodes of the state, from the vectors that the run keeps
-    set nodes {}
-    foreach line [sim::send "display"] {
-        if {[regexp {^\s*(\S+)\s*:\s*voltage} $line -> node] && [string first # $node] < 0} {
-            set node [string tolower $node]
-            if {$node in $state_nets || [lindex [split $node .] 0] in $state_instances && [string first . $node] > 0} {
-                lappend nodes $node
+    # Fine deck from the coarse deck's state
+    lassign [rest_state $ref_edges $reached $nodes $bridge_delay] state fall read
+    set phase [rest_phase $band $table [dict get $state vctrl] [expr {$fall - $read}]]
+    close_counted
+    rest_session ${name}_fine "$name, fine step from the coarse deck's state" $band $table $c_load $wire $start $phase \
+        $rest_fine_limit fine $extra $state
+    set points $pll::rest_fine_points
+    while {1} {
+        set reached [rest_table $data $columns]
+        set cycles [expr {int(($reached - $rest_first_ref) / $reference_period)}]
+        if {$cycles > $equilibrium_fit + 1} {
+            set values [python_values -m model.measure equilibrium --table $data {*}$equilibrium_args]
+            puts [format "%s, fine: %d cycles, offset %.3f ps, error %+.4f ps and vzero %+.3f uV a cycle, scatter %.3f ps" \
+                $name [sim::value $values eq_cycles] [sim::value $values eq_offset_ps] \
+                [sim::value $values eq_error_drift_ps] [sim::value $values eq_vzero_drift_uv] \
+                [sim::value $values eq_error_scatter_ps]]
+            flush stdout
+            if {abs([sim::value $values eq_error_drift_ps]) < $equilibrium_error_drift
+                    && abs([sim::value $values eq_vzero_drift_uv]) < $equilibrium_vzero_drift} {
+                break
             }
         }
+        if {$cycles >= $rest_fine_limit} {
+            close_counted
+            sim::fail "$band band: no equilibrium within $rest_fine_limit cycles at the fine step"
+        }
+        incr points $pll::rest_fine_points
+        sim::send "stop after $points"
+        sim::send "resume"
     }
-    if {[llength $nodes] < 20} {
-        sim::fail "$band band: only [llength $nodes] nodes of the blocks in the equilibrium run"
+    sim::figure ${name}_fine_cycles [sim::value $values eq_cycles] %d
+    sim::figure ${name}_error_scatter_ps [sim::value $values eq_error_scatter_ps] %.3f
+    if {[sim::value $values eq_error_scatter_ps] > $pll::rest_scatter_limit * 1e12} {
+        close_counted
+        sim::fail "$band band: the settled error scatters [format %.3f [sim::value $values eq_error_scatter_ps]] ps rms about its trend, more than [expr {$pll::rest_scatter_limit * 1e12}] ps"
     }
+    dict set values reached $reached
+    dict set values ref_edges [rest_edges $rest_fine_limit]
+    dict set values nodes $nodes
+    return $values
+}
+
+# Equilibrium from the lock point, and its state at each lead
+# The state is read at each asked lead before a reference edge at the
+# source, where both switches are idle, for a run whose first reference
+# edge comes that lead after its start.
+proc pll::equilibrium {name band table c_load wire start leads feedback_lead {filter {}}} {
+    variable dir
+    variable session_cpu
+    set started [clock milliseconds]
+
+    # Filter of the band for the restart at the error of no net charge
+    if {![llength $filter]} {
+        set blocks [block_values [dict create $band $start]]
+        set filter [list [sim::value $blocks c1_$band] [expr {[sim::value $blocks c2_$band] + $c_load + $wire}]]
+    }
+    set values [rest $name $band $table $c_load $wire $start $feedback_lead [file join $dir $name.dat] $filter]
+    set reached [dict get $values reached]
 
     # Read each state at its lead before the last reference edge that allows it
     set offset [expr {[sim::value $values eq_offset_ps] * 1e-12}]
     set states {}
     foreach lead $leads {
         set read ""
-        foreach edge $ref_edges {
+        foreach edge [dict get $values ref_edges] {
             set time [expr {$edge + 20e-12 - $lead}]
             if {$time > $reached - 10e-12} {
                 break
             }
             set read $time
         }
-        if {$read eq "" || $read < $first_ref} {
+        if {$read eq "" || $read < 0} {
             sim::fail "$band band: no reference edge to read the equilibrium state before"
         }
-        set measures {}
-        set index 0
-        foreach node $nodes {
-            lappend measures "meas tran state_[incr index] find v($node) at=[sim::time $read]"
-        }
-        set found [sim::values [join [sim::send [join $measures \n]] \n]]
-        set state {}
-        set index 0
-        foreach node $nodes {
-            lappend state $node [sim::value $found state_[incr index]]
-        }
-        lappend states $state
+        lappend states [read_state [dict get $values nodes] $read]
     }
-    sim::close_session
+    close_counted
 
     sim::figure ${name}_cycles [sim::value $values eq_cycles] %d
     sim::figure ${name}_s [expr {([clock milliseconds] - $started) / 1000.0}] %.1f
+    sim::figure ${name}_ngspice_cpu_s $session_cpu %.1f
     sim::figure ${name}_offset_ps [sim::value $values eq_offset_ps] %.3f
     sim::figure ${name}_error_drift_ps [sim::value $values eq_error_drift_ps] %.4f
     sim::figure ${name}_vzero_drift_uv [sim::value $values eq_vzero_drift_uv] %.3f
@@ -1027,7 +1268,7 @@ proc pll::equilibrium {name band table c_load wire start leads feedback_lead} {
     sim::figure ${name}_vctrl_v [sim::value $values eq_vctrl_v] %.6f
     sim::figure ${name}_vzero_v [sim::value $values eq_vzero_v] %.6f
     sim::figure ${name}_reset_pulse_ps [sim::value $values eq_reset_pulse_ps] %.1f
-    sim::figure ${name}_nodes [llength $nodes] %d
+    sim::figure ${name}_nodes [llength [dict get $values nodes]] %d
     return [dict create offset_s $offset reset_pulse_s [expr {[sim::value $values eq_reset_pulse_ps] * 1e-12}] \
         cycles [sim::value $values eq_cycles] states $states]
 }
