@@ -125,7 +125,7 @@ sim::figure settle_run_s [expr {($split(settle) - $split(blocks)) / 1000.0}] %.1
 # Measure the detector gain as the loop bench does: the band's
 # equilibrium from the lock point, then the detector fixture's copies
 # from its state. The settling run keeps too few nodes to start them.
-set filter [list [sim::value $blocks c1_$band] [expr {[sim::value $blocks c2_$band] + $load + $wire}]]
+set filter [pll::rest_filter $blocks $band $load $wire]
 set state [pll::equilibrium equilibrium $band $table $load $wire $lock_vctrl [list [expr {$pll::gain_first_edge + 20e-12}]] \
     $feedback_lead $filter]
 set split(equilibrium) [clock milliseconds]

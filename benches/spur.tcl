@@ -54,7 +54,7 @@ proc spur_stage {band search lock blocks wire feedback_lead} {
 
     # Run to rest, then read the window from the fine deck's table
     set data [file join $dir spur.dat]
-    set filter [list [sim::value $blocks c1_$band] [expr {[sim::value $blocks c2_$band] + $load + $wire}]]
+    set filter [pll::rest_filter $blocks $band $load $wire]
     set settled [pll::rest spur $band $table $load $wire $lock_vctrl $feedback_lead $data $filter $observer {lead}]
     pll::close_counted
     set window_stop [expr {[sim::value $settled eq_last_ref_ns] * 1e-9 + $reference_period / 2}]

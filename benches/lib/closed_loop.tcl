@@ -59,7 +59,6 @@ namespace eval pll {
     # Restart at the error of no net charge, and the first reference edge
     # of every rest deck, whose accumulator then starts in its low half
     variable rest_check 24
-    variable rest_margin 2e-12
     variable rest_first_ref 2.5e-9
 
     # CPU account of the rest decks and names of their measures
@@ -1085,12 +1084,12 @@ proc pll::rest_phase {band table vctrl after} {
 # that the halvers' pattern is not taken for a drift. Its state then starts
 # a fine deck at a step of rest_fine_step, whose own cycles alone are
 # judged by the same rule, so every judged cycle runs at the fine step.
-# With the filter's C1 and the capacitance on vctrl given, the coarse deck
-# is restarted once, after rest_check cycles, from its state with the
+# With the filter given (rest_filter), a coarse deck that has not settled
+# after rest_check cycles is restarted once from its state with the
 # accumulator moved to the error at which a cycle's net charge is zero and
-# the filter at the lock point, where the loop rests, when that error lies
-# more than rest_margin from the last one: a sample whose offset is 30 ps
-# from the lock point's start takes some 300 cycles to rest from there.
+# the filter at the lock point, where the loop rests: a sample whose offset
+# is 30 ps from the lock point's start takes some 300 cycles to rest from
+# there, most of them in the filter zero's slow tail.
 # Returns the fine run's figures, with the fine session left open.
 proc pll::rest {name band table c_load wire start feedback_lead data {filter {}} {extra ""} {extra_nodes {}}} {
     variable reference_period
@@ -1102,7 +1101,6 @@ proc pll::rest {name band table c_load wire start feedback_lead data {filter {}}
     variable equilibrium_error_drift
     variable equilibrium_vzero_drift
     variable rest_check
-    variable rest_margin
     variable rest_fine_limit
     variable session_cpu
     set session_cpu 0.0
@@ -1142,15 +1140,18 @@ proc pll::rest {name band table c_load wire start feedback_lead data {filter {}}
             }
         }
 
-        # Restart once at the error of no net charge, if it lies far off
+        # Restart once at the error of no net charge with the filter at the
+        # lock point, unless the fitted charge a picosecond lies outside half
+        # to twice the pump current's, which a run that has barely moved gives
         if {!$restarted && $cycles >= $rest_check} {
             set restarted 1
-            lassign $filter c1 c_vctrl
+            lassign $filter c1 c_vctrl current
             set rest [python_values -m model.measure rest --table $data --vdd $vdd --c1 $c1 --c-vctrl $c_vctrl]
             set away [expr {[sim::value $rest rest_offset_ps] - [sim::value $rest rest_error_last_ps]}]
-            puts [format "%s: no net charge at %+.2f ps, %+.2f ps from the last error, gain %.4f fC a ps" $name \
-                [sim::value $rest rest_offset_ps] $away [sim::value $rest rest_gain_fc_per_ps]]
-            if {abs($away) > $rest_margin * 1e12} {
+            set ratio [expr {[sim::value $rest rest_gain_fc_per_ps] * 1e-3 / $current}]
+            puts [format "%s: no net charge at %+.2f ps, %+.2f ps from the last error, %.2f times the pump current a ps" \
+                $name [sim::value $rest rest_offset_ps] $away $ratio]
+            if {$ratio > 0.5 && $ratio < 2} {
                 lassign [rest_state $ref_edges $reached $nodes $bridge_delay] state fall read edge
                 set phase [rest_phase $band $table $start [expr {$fall + $away * 1e-12 - $read}]]
                 set held {}
@@ -1222,6 +1223,12 @@ proc pll::rest {name band table c_load wire start feedback_lead data {filter {}}
     return $values
 }
 
+# C1, the capacitance on vctrl and the mean pump current, for pll::rest
+proc pll::rest_filter {blocks band c_load wire} {
+    return [list [sim::value $blocks c1_$band] [expr {[sim::value $blocks c2_$band] + $c_load + $wire}] \
+        [expr {0.5 * ([sim::value $blocks icp_up_$band] + [sim::value $blocks icp_dn_$band])}]]
+}
+
 # Equilibrium from the lock point, and its state at each lead
 # The state is read at each asked lead before a reference edge at the
 # source, where both switches are idle, for a run whose first reference
@@ -1231,10 +1238,10 @@ proc pll::equilibrium {name band table c_load wire start leads feedback_lead {fi
     variable session_cpu
     set started [clock milliseconds]
 
-    # Filter of the band for the restart at the error of no net charge
+    # Filter and pump current of the band for the restart at the error of
+    # no net charge
     if {![llength $filter]} {
-        set blocks [block_values [dict create $band $start]]
-        set filter [list [sim::value $blocks c1_$band] [expr {[sim::value $blocks c2_$band] + $c_load + $wire}]]
+        set filter [rest_filter [block_values [dict create $band $start]] $band $c_load $wire]
     }
     set values [rest $name $band $table $c_load $wire $start $feedback_lead [file join $dir $name.dat] $filter]
     set reached [dict get $values reached]
