@@ -1982,11 +1982,57 @@ Spur from each sample's equilibrium (finding D8)
    sample took 245 to 714 s. Samples 3 and 8 rest at +32.4 and +29.4 ps,
    at or past the 30 ps hold window, which the spur row does not judge.
    The time-out is 18 minutes, 1.5 times the slowest sample.
+Judged cycles at a 50 ps step (finding R2)
+   The equilibrium stage, the spur samples and the settle run stepped at up
+   to 50 ps, so their tables held points about 25 ps apart across the 30
+   to 40 ps edges. A settled error scattered 0.44 to 0.46 ps rms about its
+   trend (equilibrium and spur design runs at slow, schematic, commit
+   d091fb9), which spreads a 12-cycle slope by about 0.05 ps a cycle. Every
+   slope is now fitted over 30 cycles, and only cycles run at a 5 ps step
+   are judged. ngspice can't change the maximum step on ``resume``, and a
+   pulse source re-timed with ``alter`` in a paused session set no
+   breakpoints, so the fine cycles run as a deck of their own
+   (``pll::rest``). The coarse deck's state is read 2.5 ns before a
+   reference edge, where both switches are idle, and starts the fine deck
+   as ``.ic`` lines. The accumulator's phase comes from the bridge's next
+   fall in the coarse deck. The bias is left to the operating point, since
+   KLU takes no ``.ic`` on two of its nodes. The fine deck rests about 2 ps
+   from where the coarse deck rested, so it runs 12 to 20 cycles before
+   its 30 judged ones. In the same design runs the fine scatter was
+   0.061 ps rms. The scatter is printed as ``NAME_error_scatter_ps`` and
+   fails the bench above 0.1 ps.
+Start at each sample's own rest (finding R2)
+   A sample whose static offset lies 30 ps from the lock point took up to
+   265 cycles to rest, most of them in the filter zero's slow tail. A
+   coarse deck that has not settled after 24 cycles now restarts once from
+   its state with the accumulator at the error of no net charge and the
+   filter at the lock point. That error is where a line of each cycle's
+   charge (C1 times vzero's step plus the vctrl capacitance times vctrl's
+   step) against its error crosses zero, over the cycles after the 12th.
+   A first version restarted only when that error lay more than 2 ps from
+   the last one, which missed samples that had reached their offset with
+   the filter still away from the lock point (sample 3 at slow reached
+   +28.7 ps by cycle 30 and still moved 0.16 ps a cycle at cycle 65).
+Floating pump code in the accumulator decks
+   The first fine deck pumped 4 to 9 fC a cycle up with balanced pulses.
+   The accumulator decks wrote the pump's code bits as ``{vdd}`` on the
+   pump's instance line, which ngspice reads as a node of that name, so
+   bit 0 of code 1 was a floating gate (0.78 V at one operating point) and
+   the pump ran between codes 0 and 1 as that node drifted. The bits now
+   come from sources on icp2 to icp0, as in the loop bench. Every
+   equilibrium, spur and settling figure before commit d091fb9 ran on the
+   floating bit.
+ngspice work in CPU seconds
+   This build's ``rusage totalcputime`` prints the elapsed time: one deck
+   beside a busy loop on its core read 2.88 s against 1.31 s alone. The
+   rest decks' work is therefore read from the kernel's account of each
+   ngspice process before it quits, and printed as
+   ``NAME_ngspice_cpu_s``.
 Cross-check floor of the spur
    Sample 4 of ten at slow failed the 1 dB agreement of the two spur
    estimates with a spur near −118 dBc, where neither estimate is above
    its numerical floor. A loop at rest repeats every two reference cycles,
-   so in a window of 12 cycles the bins at one and two twelfths of the
+   so in a window of N cycles the bins at one and two N-ths of the
    reference either side of it hold only what the time steps, the
    interpolation and the residue of the drift removal leave. The largest
    of those four bins is each estimate's floor. Such an error can add in

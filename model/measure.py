@@ -519,6 +519,16 @@ def format_figures(figures):
     return lines
 
 
+def settle_table_command(commands, name, summary):
+    # Command on a table of the accumulator decks
+    command = commands.add_parser(name, help=summary)
+    command.add_argument("--table", required=True, help="ngspice wrdata table")
+    command.add_argument("--vdd", type=float, required=True, help="supply voltage, V")
+    command.add_argument("--columns", default=",".join(SETTLE_COLUMNS),
+                         help="column names in the order " + ",".join(SETTLE_COLUMNS))
+    return command
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.measure")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -536,26 +546,14 @@ def main(argv=None):
     loop.add_argument("--lock-error-ps", type=float, default=0.0, help="error in lock, the static offset, ps")
     loop.add_argument("--run-json", help="write the errors and the state at the step here, for the model")
     loop.add_argument("--step-ps", type=float, help="applied phase step, ps, for --run-json")
-    settle = commands.add_parser("settle", help="settling run from the preset")
-    settle.add_argument("--table", required=True, help="ngspice wrdata table")
-    settle.add_argument("--vdd", type=float, required=True, help="supply voltage, V")
-    settle.add_argument("--columns", default=",".join(SETTLE_COLUMNS),
-                        help="column names in the order " + ",".join(SETTLE_COLUMNS))
+    settle = settle_table_command(commands, "settle", "settling run from the preset")
     settle.add_argument("--run-json", help="write the errors and the final state here, for the model")
-    equilibrium = commands.add_parser("equilibrium", help="drift of a free loop over its last cycles")
-    equilibrium.add_argument("--table", required=True, help="ngspice wrdata table")
-    equilibrium.add_argument("--vdd", type=float, required=True, help="supply voltage, V")
+    equilibrium = settle_table_command(commands, "equilibrium", "drift of a free loop over its last cycles")
     equilibrium.add_argument("--cycles", type=int, default=EQUILIBRIUM_CYCLES, help="cycles of the fit, even")
-    equilibrium.add_argument("--columns", default=",".join(SETTLE_COLUMNS),
-                             help="column names in the order " + ",".join(SETTLE_COLUMNS))
-    rest = commands.add_parser("rest", help="error of no net charge, from a free loop's cycles")
-    rest.add_argument("--table", required=True, help="ngspice wrdata table")
-    rest.add_argument("--vdd", type=float, required=True, help="supply voltage, V")
+    rest = settle_table_command(commands, "rest", "error of no net charge, from a free loop's cycles")
     rest.add_argument("--c1", type=float, required=True, help="filter C1, F")
     rest.add_argument("--c-vctrl", type=float, required=True, help="capacitance on vctrl, F")
     rest.add_argument("--skip", type=int, default=REST_SKIP, help="cycles of the pump's own start left out")
-    rest.add_argument("--columns", default=",".join(SETTLE_COLUMNS),
-                      help="column names in the order " + ",".join(SETTLE_COLUMNS))
     charge = commands.add_parser("charge", help="start-up charge into a held node")
     charge.add_argument("--table", required=True, help="ngspice wrdata table")
     charge.add_argument("--column", required=True, help="the holding source's current, into the node's side")
