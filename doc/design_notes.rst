@@ -2000,7 +2000,15 @@ Judged cycles at a 50 ps step (finding R2)
    from where the coarse deck rested, so it runs 12 to 20 cycles before
    its 30 judged ones. In the same design runs the fine scatter was
    0.061 ps rms. The scatter is printed as ``NAME_error_scatter_ps`` and
-   fails the bench above 0.1 ps.
+   fails the bench above 0.1 ps. In the spur bench at slow with ten
+   samples (``signoff sim``, commit a2f10e7, extracted) eight samples
+   scattered 0.060 to 0.094 ps, while samples 3 and 9 failed at 0.102 and
+   0.127 ps: their residuals about the line are a smooth curve of the slow
+   tail (lag-one correlation 0.95), and successive differences give 0.021
+   and 0.028 ps, so the gate counts settling as scatter. The passing
+   samples' rest decks took 448 to 583 s of ngspice CPU against 158 to
+   643 s at commit a63e2de, so the fine cycles (48 a sample) cost more
+   than the restart saves.
 Start at each sample's own rest (finding R2)
    A sample whose static offset lies 30 ps from the lock point took up to
    265 cycles to rest, most of them in the filter zero's slow tail. A

@@ -515,3 +515,36 @@ gives the test or run that covers each case and its state here.
        FO4 at slow against the half period with three recorded attempts.
      - Open, the jitter and output buffer item (out_buffer_levels in
        ``signoff/pending``).
+
+Review of the redesigned pump and the loop's equilibrium start
+--------------------------------------------------------------
+
+The redesigned pump and the equilibrium start were reviewed after they had
+landed, from one whole CI run on a clean clone (commit f0de9d9) and the
+loop, equilibrium and spur tables of that run. The last column gives the
+test or run that covers each case and its state here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R2
+     - The accumulator decks step at up to 50 ps, so a settled error
+       scatters 0.59 to 1.07 ps rms about its trend, and 12-cycle slopes
+       pass or fail the 0.05 and 0.1 ps-a-cycle bounds by chance.
+     - blocking
+     - Every slope over 30 cycles, judged only on a deck at a 5 ps step
+       started from the coarse deck's state, the scatter printed and gated
+       at 0.1 ps, and each run restarted at its error of no net charge.
+     - Unit tests of the scatter, the 30-cycle fits and the rest estimate
+       (``tests/test_rest.py``). Settle bench at typ (signoff sim, commit
+       d091fb9): equilibrium scatter 0.060 ps against 0.50 ps on its coarse
+       deck, settle row met. Spur bench at slow, ten samples (commit
+       a2f10e7): eight pass with 0.060 to 0.094 ps, samples 3 and 9 fail
+       at 0.102 and 0.127 ps on a still-settling curve. The loop bench was
+       not run. Open (reference_spur in ``signoff/pending``).
