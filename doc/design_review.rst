@@ -603,6 +603,21 @@ that covers each case and its state here.
        move right at 313 to 356, 475 to 515 and 204 to 247 ps after the
        reference edge, where at slow the raw reading gives −1 at code 1 and
        vctrl 0.3 and 0.6 V.
+   * - R2
+     - The accumulator decks step at up to 50 ps, so a settled error
+       scatters 0.59 to 1.07 ps rms about its trend, and 12-cycle slopes
+       pass or fail the 0.05 and 0.1 ps-a-cycle bounds by chance.
+     - blocking
+     - Every slope over 30 cycles, judged only on a deck at a 5 ps step
+       started from the coarse deck's state, the scatter printed and gated
+       at 0.1 ps, and each run restarted at its error of no net charge.
+     - Unit tests of the scatter, the 30-cycle fits and the rest estimate
+       (``tests/test_rest.py``). Settle bench at typ (signoff sim, commit
+       d091fb9): equilibrium scatter 0.060 ps against 0.50 ps on its coarse
+       deck, settle row met. Spur bench at slow, ten samples (commit
+       a2f10e7): eight pass with 0.060 to 0.094 ps, samples 3 and 9 fail
+       at 0.102 and 0.127 ps on a still-settling curve. The loop bench was
+       not run. Open (reference_spur in ``signoff/pending``).
    * - R6
      - The loop bench wrote its reference edges with six significant digits,
        so past 100 ns they were rounded to the picosecond: at typ an extra
