@@ -1198,8 +1198,11 @@ proc pll::rest {name band table c_load wire start feedback_lead data {filter {}}
                 [sim::value $values eq_error_drift_ps] [sim::value $values eq_vzero_drift_uv] \
                 [sim::value $values eq_error_scatter_ps]]
             flush stdout
+            # A run whose 30 cycles still curve reads the curve as scatter,
+            # so it has not settled until the scatter passes too
             if {abs([sim::value $values eq_error_drift_ps]) < $equilibrium_error_drift
-                    && abs([sim::value $values eq_vzero_drift_uv]) < $equilibrium_vzero_drift} {
+                    && abs([sim::value $values eq_vzero_drift_uv]) < $equilibrium_vzero_drift
+                    && [sim::value $values eq_error_scatter_ps] <= $pll::rest_scatter_limit * 1e12} {
                 break
             }
         }
