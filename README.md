@@ -53,7 +53,7 @@ Every figure below comes from ngspice or from the phase-domain model, from the b
 | Routed logic: setup and hold slack at slow and fast, 5% derate, routing violations, Gray crossing's slack against 1 ns | 0 ns or more, 0 | 0.450 ns, 0.109 ns, 0, 0.450 ns | | | flow bench, stock ORFS flow (design run of commit 0ed731d) |
 | Jitter | 1.5 ps rms or less at slow | not built | | | |
 
-The pump steers each side between vctrl and a dummy node. Its phase detector drives every steering pair with true complements from one driver a side, each node driven one stage after one flip-flop output and two after the other, so the kit flip-flop's lead of Q_N over Q no longer widens one pulse. The switches are sized for codes 0 and 1, each current group has its own switch pair, and each switch has a half-width partner gated by its complement. At each pulse's start both switches of a pair still pass mid-rail together, and the switch nodes' recovery, drawn from vctrl, is the 0.53 to 0.56 mV excursion and vctrl's wrong first move after the step. The 40-cycle run starts in the loop's own equilibrium, so the cycles before the step move under 0.1 ps a cycle. With the measured detector gain in the model, the loop gain fitted to the transistors at slow is 1.24 times the model's (23.6%, over the 20% row), and the design notes trace part of it. Three of the ten spur samples wander about their rest by up to 0.25 ps a cycle and fail the bench's settling check; the cause is not found. A cascode and shorter source arrays were tried against the pump's start-of-pulse dip (design notes); neither was kept.
+The pump steers each side between vctrl and a dummy node. Its phase detector drives every steering pair with true complements from one driver a side, each node driven one stage after one flip-flop output and two after the other, so the kit flip-flop's lead of Q_N over Q no longer widens one pulse. The switches are sized for codes 0 and 1, each current group has its own switch pair, and each switch has a half-width partner gated by its complement. At each pulse's start both switches of a pair still pass mid-rail together, and the switch nodes' recovery, drawn from vctrl, dips vctrl by 0.6 mV some 300 ps after every reference edge. The benches read vctrl's first move after a step against the loop's own cycle before it (the pump bench against an unstepped copy), so that periodic dip cancels and the move is the correction's own; the raw move from the value at the step is printed beside it. The 40-cycle run starts in the loop's own equilibrium, with the Gm stage's tail gate started below its operating point by the lift that the tank's start-up gives it, so the amplitude no longer drifts across the window and the model fits the transistors' loop gain within 3% at slow (design notes, Loop gain over the model at slow). The equilibrium, spur and settling decks judge only cycles run at a 5 ps step, with every slope fitted over 30 cycles and the error's scatter printed. A cascode and shorter source arrays were tried against the pump's start-of-pulse dip (design notes); neither was kept.
 
 ![Phase error and vctrl after the step](doc/plots/lock_typ.png)
 
