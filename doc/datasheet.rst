@@ -825,19 +825,25 @@ lies 1% to 15% above the transistors'.
 The 40-cycle run starts in the loop's own equilibrium: the drawn PFD and
 pump, the lock window, the bias and the filter run against a phase
 accumulator fitted to the oscillator and divider until the error and vzero
-stop moving, and every node of those blocks and both halvers starts the
-whole PLL, whose tank warms up for 20 ns before the counted window. The
-loop bench fails when the cycles before the step move more than 0.1 ps a
-cycle. After the 20 ps step the loop holds every cycle within 30 ps with
-the right count at every corner, and the pump's net charge takes the
-error's sign. The model, carrying the settled error before the step and
-the measured detector gain, agrees within 8% at typ and 5% at fast. At
-slow the loop gain fitted to the transistors is 1.24 times the model's,
-so row model_agreement is missed there (23.6%), although the waveforms
-agree within 11.6%. vctrl still first dips before the step's charge
-arrives. The dip is the pump's own at the start of each pulse, where the
-switch nodes' recovery is drawn from vctrl (see the pump above), so row
-lock_correction stays open. These rows are listed in ``signoff/pending``.
+stop moving over 30 cycles run at a 5 ps step, and every node of those
+blocks and both halvers starts the whole PLL, whose tank warms up for 32 ns
+before the counted window. The tank's start-up lifts the enabled Gm stage's
+tail gate, which then relaxes with about 42 ns at slow, so the bench
+measures that lift on the oscillator alone at the corner and starts the
+gate below its operating point by it. The loop bench fails when the cycles
+before the step move more than 0.1 ps a cycle, or the tank's amplitude (the
+swing's rms over the whole oscillator periods of each reference cycle) more
+than 0.02 mV a cycle. After the 20 ps step the loop holds every cycle within
+30 ps with the right count at every corner, the pump's net charge takes the
+error's sign, and vctrl's first move, read against the loop's own cycle
+before the step so that the pump's dip at every pulse's start cancels,
+takes it too. The raw move, read from vctrl's value at the step, is the
+dip and is printed beside it. The model, carrying the settled error before
+the step and the measured detector gain, agrees within 8% at every corner.
+
+At slow the high band crosses over at 2.13 MHz, 6% above the 2 MHz row.
+The detector gain that sets it is the slope of the net charge through
+errors of −20, −10, +10 and +20 ps about the offset, never one error alone.
 
 .. image:: plots/tuning_typ.png
 
