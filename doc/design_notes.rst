@@ -833,10 +833,14 @@ samples (``signoff sim``, commit a2f10e7, extracted) eight samples
 scattered 0.060 to 0.094 ps, while samples 3 and 9 failed at 0.102 and
 0.127 ps: their residuals about the line are a smooth curve of the slow
 tail (lag-one correlation 0.95), and successive differences give 0.021
-and 0.028 ps, so the gate counts settling as scatter. The passing
-samples' rest decks took 448 to 583 s of ngspice CPU against 158 to
-643 s at commit a63e2de, so the fine cycles (48 a sample) cost more
-than the restart saves.
+and 0.028 ps, so the gate counted settling as scatter. A run still curving
+has not settled, so the fine deck now runs on until its scatter passes as
+well as its slopes: in the next ``signoff sim`` run at slow (commit a961529
+with that change) every sample passed after 48 to 60 fine cycles, with
+0.046 to 0.094 ps, error slopes of +0.018 to +0.048 ps a cycle and spurs of
+−67.1 to −85.0 dBc. Each sample took 523 to 651 s of ngspice CPU in all,
+against 158 to 643 s in the rest decks at commit a63e2de, so the fine
+cycles cost more than the restart saves.
 
 Start at each sample's own rest
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

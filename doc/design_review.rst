@@ -616,8 +616,11 @@ that covers each case and its state here.
        d091fb9): equilibrium scatter 0.060 ps against 0.50 ps on its coarse
        deck, settle row met. Spur bench at slow, ten samples (commit
        a2f10e7): eight pass with 0.060 to 0.094 ps, samples 3 and 9 fail
-       at 0.102 and 0.127 ps on a still-settling curve. The loop bench was
-       not run. Open (reference_spur in ``signoff/pending``).
+       at 0.102 and 0.127 ps on a still-settling curve. With the fine deck
+       run on until its scatter passes too, all ten samples settle after 48
+       to 60 fine cycles with 0.046 to 0.094 ps, and row reference_spur is
+       met with −67.1 to −85.0 dBc (signoff sim, commit a961529 with that
+       change, extracted). Closed.
    * - R6
      - The loop bench wrote its reference edges with six significant digits,
        so past 100 ns they were rounded to the picosecond: at typ an extra

@@ -62,7 +62,6 @@ namespace eval pll {
     variable rest_first_ref 2.5e-9
 
     # CPU account of the rest decks and names of their measures
-    variable clock_ticks [exec getconf CLK_TCK]
     variable session_cpu 0.0
     variable measure_count 0
 
@@ -935,21 +934,12 @@ proc pll::settle_deck {title band table phase c_load wire ref_edges start saves 
     return $deck
 }
 
-# Session's own CPU time so far, from the kernel's account of the ngspice
-# process, since this build's 'rusage totalcputime' gives the wall time
-proc pll::session_cpu {} {
-    set path /proc/[lindex [pid [dict get $sim::session channel]] 0]/stat
-    if {[catch {sim::read $path} stat]} {
-        sim::fail "cannot read the ngspice session's CPU time from $path"
-    }
-    set fields [split [string range $stat [expr {[string last ")" $stat] + 2}] end]]
-    return [expr {([lindex $fields 11] + [lindex $fields 12]) / double($pll::clock_ticks)}]
-}
-
+# Close the session and add ngspice's own CPU time to the stage's
 proc pll::close_counted {} {
     variable session_cpu
-    set session_cpu [expr {$session_cpu + [session_cpu]}]
+    set name [dict get $sim::session name]
     sim::close_session
+    set session_cpu [expr {$session_cpu + [sim::cpu_seconds $name]}]
 }
 
 # Nodes of the state that the run keeps: the blocks', the nets between

@@ -350,6 +350,22 @@ proc sim::close_session {} {
     return [sim::read [file join $sim::dir $name.log]]
 }
 
+# ngspice's own CPU seconds in a run, user and system, from the shell's
+# times output that the run left beside its log
+proc sim::cpu_seconds {name} {
+    variable dir
+    set path [file join $dir $name.cpu]
+    if {![file readable $path]} {
+        sim::fail "no CPU time of $name in $path"
+    }
+    set lines [split [string trim [sim::read $path]] \n]
+    if {[llength $lines] != 2
+            || ![regexp {^(\d+)m([\d.]+)s\s+(\d+)m([\d.]+)s$} [string trim [lindex $lines 1]] -> um us sm ss]} {
+        sim::fail "cannot read the CPU time of $name in $path"
+    }
+    return [expr {60 * $um + $us + 60 * $sm + $ss}]
+}
+
 # Name of a net inside a kit cell of a block, as the netlist spells it
 # An extracted block is flat, so the net net5 of its instance xup is xup_net5
 # there, and xup.net5 in the schematic.

@@ -35,7 +35,7 @@ Every figure below comes from ngspice or from the phase-domain model, from the b
 | vctrl excursion within a cycle in the pump's equilibrium, code 1, 0.6 V | 0.5 mV or less | 0.607 mV | 0.629 mV | 0.378 mV | pump bench, extracted (signoff sim, commit 0396d67, nand2_2 reset) |
 | ±20 ps steps move vctrl (against the unstepped copy) and net charge the error's way, 0.3 to 0.9 V | 1 | 1 | 1 | 1 | pump bench, extracted (signoff sim runs of commit 9c0b78f) |
 | Settling from the preset reaches and holds lock | 1 | 1 (0.78 µs) | 1 (1.33 µs) | 1 (0.72 µs) | settle bench, extracted, fitted oscillator (CI run of commit b18c215) |
-| Reference spur at 7.5 GHz, ten mismatch samples | −40 dBc or less | | −67.1 to −86.9 dBc (three samples failed the settling check) | | spur bench, extracted (CI run of commit b18c215) |
+| Reference spur at 7.5 GHz, ten mismatch samples | −40 dBc or less | | −67.1 to −85.0 dBc | | spur bench, extracted, judged cycles at a 5 ps step (signoff sim at slow, commit a961529 with the fine deck run until its scatter passes) |
 | Reference cycles held within 30 ps after a 20 ps step | 40 | 40 | 40 | 40 | loop bench from the equilibrium, extracted (CI run of commit b18c215) |
 | Correction with the right sign (first move against the cycle before) | 1 | 1 (346 ps) | 1 (495 ps) | 1 (239 ps) | loop bench from the equilibrium, extracted (signoff sim runs: typ of commit bf4fcbe, slow and fast of commit cd10e3f) |
 | Drift of the cycles before the step | 0.1 ps a cycle or less | +0.039 | +0.071 | +0.046 | loop bench from the equilibrium, extracted (the same runs) |
