@@ -569,16 +569,19 @@ def measure_rest(table, vdd, c1, c_vctrl, skip=REST_SKIP):
         raise MeasureError(f"{ref.size} whole cycles in the table, {skip + REST_CYCLES + 1} needed")
     errors = nearest_errors(ref, fb)[skip + 1:]
     charges = cycle_charges(time, ref, period, table["vzero"], table["vctrl"], c1, c_vctrl)[skip:]
+    # A run that has barely moved gives a slope near zero or below it, and
+    # then no error of no net charge: the gain is printed alone, and the
+    # caller does not restart on it
     slope, intercept = np.polyfit(errors, charges, 1)
-    if slope <= 0:
-        raise MeasureError(f"the charge does not rise with the error ({slope * 1e3:.3g} fC a ps)")
-    return {
-        "rest_offset_ps": -intercept / slope * 1e12,
+    figures = {
         "rest_gain_fc_per_ps": slope * 1e3,
         "rest_error_spread_ps": float(np.ptp(errors)) * 1e12,
         "rest_error_last_ps": float(errors[-1]) * 1e12,
         "rest_cycles": int(errors.size),
     }
+    if slope > 0:
+        figures["rest_offset_ps"] = -intercept / slope * 1e12
+    return figures
 
 
 def startup_charge(time, current, start, stop, step=1e-12):

@@ -74,12 +74,13 @@ def test_rest_with_half_the_capacitance_halves_the_gain():
     assert figures["rest_offset_ps"] == pytest.approx(20.0, abs=0.01)
 
 
-def test_rest_of_a_charge_that_falls_with_the_error_fails():
+def test_rest_of_a_charge_that_falls_with_the_error_has_no_offset():
     table = free_loop(20 * PICO)
     table["vzero"] = 2 * FINAL_VCTRL - table["vzero"]
     table["vctrl"] = 2 * FINAL_VCTRL - table["vctrl"]
-    with pytest.raises(MeasureError, match="does not rise"):
-        measure.measure_rest(table, VDD, C1, C_VCTRL)
+    figures = measure.measure_rest(table, VDD, C1, C_VCTRL)
+    assert figures["rest_gain_fc_per_ps"] == pytest.approx(-0.1, rel=1e-3)
+    assert "rest_offset_ps" not in figures
 
 
 def test_rest_of_a_short_run_fails():

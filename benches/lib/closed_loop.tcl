@@ -1137,10 +1137,14 @@ proc pll::rest {name band table c_load wire start feedback_lead data {filter {}}
             set restarted 1
             lassign $filter c1 c_vctrl current
             set rest [python_values -m model.measure rest --table $data --vdd $vdd --c1 $c1 --c-vctrl $c_vctrl]
-            set away [expr {[sim::value $rest rest_offset_ps] - [sim::value $rest rest_error_last_ps]}]
             set ratio [expr {[sim::value $rest rest_gain_fc_per_ps] * 1e-3 / $current}]
-            puts [format "%s: no net charge at %+.2f ps, %+.2f ps from the last error, %.2f times the pump current a ps" \
-                $name [sim::value $rest rest_offset_ps] $away $ratio]
+            if {$ratio > 0.5 && $ratio < 2} {
+                set away [expr {[sim::value $rest rest_offset_ps] - [sim::value $rest rest_error_last_ps]}]
+                puts [format "%s: no net charge at %+.2f ps, %+.2f ps from the last error, %.2f times the pump current a ps" \
+                    $name [sim::value $rest rest_offset_ps] $away $ratio]
+            } else {
+                puts [format "%s: the charge a picosecond is %.2f times the pump current's, so no restart" $name $ratio]
+            }
             if {$ratio > 0.5 && $ratio < 2} {
                 lassign [rest_state $ref_edges $reached $nodes $bridge_delay] state fall read edge
                 set phase [rest_phase $band $table $start [expr {$fall + $away * 1e-12 - $read}]]
