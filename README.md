@@ -24,33 +24,33 @@ This release calibrates itself and draws its PFD and charge pump. The control lo
 
 ## Results
 
-Every figure below comes from ngspice or from the phase-domain model, from the bench named beside it, at the corners of the locked limits: typ (tt, 1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C). The oscillator, divider, start-up and output figures are from schematics, and every loop, pump and offset figure is from the extracted PFD and pump with the other blocks as schematics. The figures come from the CI script's `signoff run` on a clean clone of commit 0b1cf4c (3333 s): `signoff/pll.toml` gave SIGNOFF OPEN and `signoff/pfd_pump.toml` SIGNOFF PASS, except where a row names a later run. Rows that are not met stand in `signoff/pending`.
+Every figure below comes from ngspice or from the phase-domain model, from the bench named beside it, at the corners of the locked limits: typ (tt, 1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C). The oscillator, divider, start-up and output figures are from schematics, and every loop, pump and offset figure is from the extracted PFD and pump with the other blocks as schematics. Each row names its run. The CI script's `signoff run` on a clean clone of commit ff9ec06 took 3686 s: `signoff/pfd_pump.toml` gave SIGNOFF PASS, and `signoff/pll.toml` every row but the model bench's at fast, whose equilibrium stopped on a restart estimate that a later commit mends (the model bench's figures at fast are from earlier runs, named in their rows). Rows that are not met stand in `signoff/pending`.
 
 | Row | Limit | typ | slow | fast | Run |
 |---|---|---|---|---|---|
 | Static phase offset at code 1 (high band), vctrl 0.6 V | ±5 ps | +0.33 ps | +1.22 ps | +0.94 ps | offset bench, extracted (signoff run of `signoff/pfd_pump.toml`, commit 4c551f5) |
 | Static phase offset at code 0 (low band), vctrl 0.6 V | ±5 ps | +1.14 ps | +2.68 ps | +1.45 ps | offset bench, extracted (signoff run of `signoff/pfd_pump.toml`, commit 4c551f5) |
 | PFD and pump: DRC, LVS, layout fault | clean, match, caught | clean, match, caught | | | `signoff/pfd_pump.toml` |
-| Pump charge per ps of error over its DC current, least of both codes | 0.9 or more | 0.946 | 0.954 | 0.992 | pump bench, extracted (signoff sim, commit 0396d67, nand2_2 reset) |
-| vctrl excursion within a cycle in the pump's equilibrium, code 1, 0.6 V | 0.5 mV or less | 0.607 mV | 0.629 mV | 0.378 mV | pump bench, extracted (signoff sim, commit 0396d67, nand2_2 reset) |
-| ±20 ps steps move vctrl (against the unstepped copy) and net charge the error's way, 0.3 to 0.9 V | 1 | 1 | 1 | 1 | pump bench, extracted (signoff sim runs of commit 9c0b78f) |
-| Settling from the preset reaches and holds lock | 1 | 1 (0.78 µs) | 1 (1.33 µs) | 1 (0.72 µs) | settle bench, extracted, fitted oscillator (CI run of commit b18c215) |
-| Reference spur at 7.5 GHz, ten mismatch samples | −40 dBc or less | | −67.1 to −85.0 dBc | | spur bench, extracted, judged cycles at a 5 ps step (signoff sim at slow, commit a961529 with the fine deck run until its scatter passes) |
-| Reference cycles held within 30 ps after a 20 ps step | 40 | 40 | 40 | 40 | loop bench from the equilibrium, extracted (CI run of commit b18c215) |
-| Correction with the right sign (first move against the cycle before) | 1 | 1 (346 ps) | 1 (495 ps) | 1 (239 ps) | loop bench from the equilibrium, extracted (signoff sim runs: typ of commit bf4fcbe, slow and fast of commit cd10e3f) |
-| Drift of the cycles before the step | 0.1 ps a cycle or less | +0.039 | +0.071 | +0.046 | loop bench from the equilibrium, extracted (the same runs) |
-| Tank amplitude's drift before the step | 0.02 mV a cycle or less | | +0.008 | +0.000 | loop bench, extracted (signoff sim runs of commit cd10e3f) |
-| Power at 7.5 GHz, output buffer included | 30 mW or less at typ | 12.5 mW | 11.3 mW | 15.0 mW | loop bench, extracted (the same runs) |
-| Model against the transistors on the step, with the measured detector gain | 20% or less | 4.5% | 7.2% | 3.4% | loop bench from the equilibrium, extracted, and model (the same runs) |
-| Bandwidth (crossover) with the measured detector gain, low / high band | 2 to 5 MHz | 2.69 / 2.68 | 2.18 / 2.13 | 2.85 / 2.85 | model bench (CI run of commit b18c215), model |
-| Phase margin, low / high band | 55° or more | 65.1 / 65.0° | 66.4 / 66.5° | 63.8 / 63.7° | model bench (CI run of commit b18c215), model |
-| Lock time, searched and worst preset (half a bank step over 0.8), 64-cycle windows | 4 µs or less | 2.072 µs | 2.072 µs | 2.072 µs | model bench (signoff sim runs of commit e56d451), model |
+| Pump charge per ps of error over its DC current, least of both codes | 0.9 or more | 0.946 | 0.954 | 0.994 | pump bench, extracted (CI run of commit ff9ec06) |
+| vctrl excursion within a cycle in the pump's equilibrium, code 1, 0.6 V | 0.5 mV or less | 0.608 mV | 0.629 mV | 0.378 mV | pump bench, extracted (CI run of commit ff9ec06) |
+| ±20 ps steps move vctrl (against the unstepped copy) and net charge the error's way, 0.3 to 0.9 V | 1 | 1 | 1 | 1 | pump bench, extracted (CI run of commit ff9ec06) |
+| Settling from the preset reaches and holds lock | 1 | 1 (0.836 µs) | 1 (1.292 µs) | 1 (0.752 µs) | settle bench, extracted, fitted oscillator (CI run of commit ff9ec06) |
+| Reference spur at 7.5 GHz, ten mismatch samples | −40 dBc or less | | −67.1 to −85.0 dBc | | spur bench, extracted, judged cycles at a 5 ps step (CI run of commit ff9ec06) |
+| Reference cycles held within 30 ps after a 20 ps step | 40 | 40 | 40 | 40 | loop bench from the equilibrium, extracted (CI run of commit ff9ec06) |
+| Correction with the right sign (first move against the cycle before) | 1 | 1 (346 ps) | 1 (495 ps) | 1 (238 ps) | loop bench from the equilibrium, extracted (CI run of commit ff9ec06) |
+| Drift of the cycles before the step | 0.1 ps a cycle or less | +0.072 | +0.016 | +0.099 | loop bench from the equilibrium, extracted (CI run of commit ff9ec06) |
+| Tank amplitude's drift before the step (project bound) | 0.02 mV a cycle or less | +0.005 | +0.009 | +0.002 | loop bench, extracted (CI run of commit ff9ec06) |
+| Power at 7.5 GHz, output buffer included | 30 mW or less at typ | 12.5 mW | 11.3 mW | 15.0 mW | loop bench, extracted (CI run of commit ff9ec06) |
+| Model against the transistors on the step, with the measured detector gain | 20% or less | 3.3% | 11.3% | 5.2% | loop bench from the equilibrium, extracted, and model (CI run of commit ff9ec06) |
+| Bandwidth (crossover) with the measured detector gain, low / high band | 2 to 5 MHz | 2.69 / 2.68 | 2.18 / 2.13 | 2.85 / 2.85 | model bench (CI run of commit ff9ec06; fast from the CI run of commit b18c215), model |
+| Phase margin, low / high band | 55° or more | 65.1 / 65.0° | 66.4 / 66.5° | 63.8 / 63.7° | model bench (CI run of commit ff9ec06; fast from the CI run of commit b18c215), model |
+| Lock time, searched and worst preset (half a bank step over 0.8), 64-cycle windows | 4 µs or less | 2.072 µs | 2.072 µs | 2.072 µs | model bench (CI run of commit ff9ec06 at typ and slow, signoff sim of commit e56d451 at fast), model |
 | Low band covers 3.900 to 4.100 GHz (MHz) | covered | 3689 to 4491 | 3669 to 4513 | 3702 to 4440 | oscillator bench, schematic |
 | High band covers 7.3125 to 7.6875 GHz (MHz) | covered | 7005 to 8121 | 6944 to 8108 | 7027 to 8060 | oscillator bench, schematic |
 | Overlap of neighbouring codes, low / high | 0.4% or more | 4.77 / 3.33% | 4.16 / 2.96% | 4.95 / 3.27% | oscillator bench, schematic |
 | Miscounted divider periods at the band edges | 0 | 0 | 0 | 0 | divider bench, schematic |
-| Control logic bench: failed checks, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 156, 0 | | | logic bench (RTL, no corners, three oscillator tables and two start phases a case) |
-| Routed logic: setup and hold slack at slow and fast, 5% derate, routing violations, Gray crossing's slack against 1 ns | 0 ns or more, 0 | 0.450 ns, 0.109 ns, 0, 0.450 ns | | | flow bench, stock ORFS flow (design run of commit 0ed731d) |
+| Control logic bench: failed checks, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 156, 0 | | | logic bench (RTL, no corners, three oscillator tables and two start phases a case, CI run of commit ff9ec06) |
+| Routed logic: setup and hold slack at slow and fast, 5% derate, routing violations, Gray crossing's slack against 1 ns | 0 ns or more, 0 | 0.450 ns, 0.109 ns, 0, 0.450 ns | | | flow bench, stock ORFS flow (CI run of commit ff9ec06) |
 | Jitter | 1.5 ps rms or less at slow | not built | | | |
 
 The pump steers each side between vctrl and a dummy node. Its phase detector drives every steering pair with true complements from one driver a side, each node driven one stage after one flip-flop output and two after the other, so the kit flip-flop's lead of Q_N over Q no longer widens one pulse. The switches are sized for codes 0 and 1, each current group has its own switch pair, and each switch has a half-width partner gated by its complement. At each pulse's start both switches of a pair still pass mid-rail together, and the switch nodes' recovery, drawn from vctrl, dips vctrl by 0.6 mV some 300 ps after every reference edge. The benches read vctrl's first move after a step against the loop's own cycle before it (the pump bench against an unstepped copy), so that periodic dip cancels and the move is the correction's own; the raw move from the value at the step is printed beside it. The 40-cycle run starts in the loop's own equilibrium, with the Gm stage's tail gate started below its operating point by the lift that the tank's start-up gives it, so the amplitude no longer drifts across the window and the model fits the transistors' loop gain within 3% at slow (design notes, Loop gain over the model at slow). The equilibrium, spur and settling decks judge only cycles run at a 5 ps step, with every slope fitted over 30 cycles and the error's scatter printed. A cascode and shorter source arrays were tried against the pump's start-of-pulse dip (design notes); neither was kept.
