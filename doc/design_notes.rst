@@ -985,7 +985,82 @@ against about 32,800 in the review's run, a cut of 20% and not the half
 aimed at. The core-seconds by bench are spur 6279 (257 to 989 s a sample),
 loop 5460 (1776 to 1879 s a corner), settle 3012, offset 2889, start-up
 2189, oscillator 1740, pump 1678, model 1452 (443 to 546 s a corner),
-divider 1287, out_buffer 374 and logic 24. Open.
+divider 1287, out_buffer 374 and logic 24.
+
+Work is now counted as ngspice's own CPU time: every run writes the shell's
+``times`` beside its log, and ``benches/lib/bench_times.py`` sums it by bench
+in CI, where wall seconds under two configurations at once overstated it.
+In the CI run of commit ff9ec06 (3686 s on eight cores) the benches took:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - ngspice CPU (s)
+   * - loop
+     - 3 corners
+     - 6528 (1999 to 2282 a corner)
+   * - spur
+     - 10 samples at slow
+     - 6096 (539 to 688 a sample)
+   * - settle
+     - 3 corners
+     - 3699
+   * - model
+     - 3 corners
+     - 2499 at typ and slow; about 1250 more at fast, which stopped early
+   * - start-up
+     - 15 samples
+     - 1594
+   * - oscillator
+     - 3 corners
+     - 1240
+   * - pump
+     - 3 corners
+     - 1231
+   * - divider
+     - 3 corners
+     - 894
+   * - offset (drawn blocks)
+     - 3 corners, 0.6 V only
+     - 770, against 2889 wall seconds with three levels
+   * - out_buffer
+     - 3 corners
+     - 298
+   * - logic, flow and the logic fault
+     - no ngspice
+     - 685 wall seconds
+
+That is about 26,300 CPU seconds with the model bench whole and 27,000 with
+the logic's runs, against the 14,000 that a two-core CI machine holds in its
+120 minutes. The items still to build add about 1,500 s of noise runs at
+slow (20 to 50 kicks at 200 steps a cycle on the oscillator, and ``.noise``
+at its bias points), about 3,800 s for a fault on a model row (the model
+bench again at three corners) and about 300 s for a block-bench fault on the
+output buffer bench, so about 31,600 s in all. Cuts that would bring it to
+14,000 s, none of them made, each with its saving:
+
+- The model bench's two fine equilibria per corner (about 900 s each
+  corner): read the detector gain and offset from the coarse deck, whose
+  figures no rule judges there, saving about 2,700 s.
+- The fine decks stop on the 0.05 ps a cycle rule while still drifting
+  +0.02 to +0.05 ps a cycle toward a rest 2 to 4 ps from the coarse deck's,
+  so they run 48 to 60 cycles; starting them from the coarse deck's rest
+  estimate at the fine step would save about 20 cycles a deck, about 2,500 s
+  over the spur samples, the loop, settle and model benches.
+- The settle bench runs its own equilibrium only for the model comparison
+  of its settling time (about 450 s a corner), saving 1,350 s if the
+  comparison took the model bench's equilibrium figures.
+- The start-up bench's 15 samples (1,594 s) and the oscillator bench
+  (1,240 s) repeat the tank's settling; a shared settled state per corner
+  would save about 1,000 s.
+- The loop bench's 40-cycle run is 1,000 to 1,200 s a corner and 88% device
+  load; a second extraction of the drawn pump without its dummy devices
+  would cut about 15% of it, about 500 s.
+
+Together these reach about 23,500 s, still over 14,000, so ``ci_time`` stays
+open in ``signoff/pending``.
 
 Work of the oscillator, divider and start-up benches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
