@@ -704,10 +704,12 @@ Loop
 ----
 
 The loop figures come from the loop, model, settle and spur benches in the
-CI script's ``signoff run`` on a clean clone of commit b18c215, at each
+CI script's ``signoff run`` on a clean clone of commit ff9ec06, at each
 corner, with every block on transistors, the PFD and the charge pump as
 their extracted layouts, and the phase-domain model fed by the block
-measurements of the same run.
+measurements of the same run. The model bench stopped at fast in that run
+(a restart estimate that a later commit mends), so its fast column comes
+from the CI run of commit b18c215.
 
 .. list-table::
    :header-rows: 1
@@ -740,12 +742,12 @@ measurements of the same run.
      - model, 64-cycle windows (``signoff sim`` of the model bench at
        commit e56d451)
    * - Settling from the preset vctrl: time / cycles
-     - 0.780 µs / 195
-     - 1.332 µs / 333
-     - 0.724 µs / 181
+     - 0.836 µs / 209
+     - 1.292 µs / 323
+     - 0.752 µs / 188
      - extracted PFD and pump, fitted oscillator
    * - The model's settling time from the same start (µs)
-     - 0.912
+     - 0.916
      - 1.340
      - 0.796
      - model
@@ -755,34 +757,40 @@ measurements of the same run.
      - 40
      - extracted PFD and pump
    * - First error after the step / mean of the last five cycles (ps)
-     - 20.0 / 1.1
-     - 20.5 / 1.1
-     - 19.0 / 3.1
+     - 20.5 / 0.9
+     - 21.7 / 1.7
+     - 19.6 / 3.0
      - extracted PFD and pump
    * - Net charge of the first two cycles (fC) / first move of vctrl
-     - +5.4 / down
-     - +4.0 / down
-     - +6.5 / down
+       against the cycle before, and after the reference edge (ps)
+     - +5.4 / up, 346
+     - +4.2 / up, 495
+     - +6.7 / up, 238
      - extracted PFD and pump
    * - Settled error before the step, which the model carries (ps)
-     - −0.15
-     - +0.50
-     - −1.11
+     - +0.47
+     - +1.75
+     - −0.45
      - extracted PFD and pump
    * - Drift of the cycles before the step (ps a cycle)
-     - +0.042
-     - +0.006
-     - +0.028
+     - +0.072
+     - +0.016
+     - +0.099
+     - extracted PFD and pump
+   * - Tank amplitude's drift before the step (mV a cycle, rms)
+     - +0.005
+     - +0.009
+     - +0.002
      - extracted PFD and pump
    * - Model against the transistors on the step (%)
-     - 7.8
-     - 23.6
-     - 4.5
+     - 3.3
+     - 11.3
+     - 5.2
      - extracted and model
    * - Loop gain fitted to the transistors over the model's
-     - 0.922
-     - 1.236
-     - 0.993
+     - 1.016
+     - 1.113
+     - 1.052
      - extracted and model
    * - Power at 7.5 GHz, output buffer included (mW)
      - 12.5
@@ -791,7 +799,7 @@ measurements of the same run.
      - extracted PFD and pump
    * - Reference spur at 250 MHz, ten mismatch samples (dBc)
      - not run
-     - −67.1 to −86.9 (three samples failed the settling check)
+     - −67.1 to −85.0
      - not run
      - extracted PFD and pump, phase integrator
 
