@@ -785,7 +785,25 @@ start. Attempts:
    settled from 406.1 to 404.9 mV with about 7 ns and the amplitude rose
    0.064 mV a cycle over the last four cycles before the step (whole-PLL
    design run of the first 40 ns at slow, commit bf4fcbe).
-3. Warm-up of 32 ns (commit cd10e3f): see the loop bench's figures.
+3. Warm-up of 32 ns: the amplitude moved +0.008 and +0.000 mV a cycle
+   before the step at slow and fast and the model agreed within 7.2% and
+   3.4% (``signoff sim``, commit cd10e3f), and in the CI run of commit
+   ff9ec06 +0.005, +0.009 and +0.002 mV a cycle and 3.3%, 11.3% and 5.2%
+   at typ, slow and fast (fitted gain 1.016, 1.113 and 1.052).
+
+Drift before the step near its bound
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the CI run of commit ff9ec06 the cycles before the step moved +0.072,
++0.016 and +0.099 ps a cycle at typ, slow and fast, against the bench's
+0.1, where the equilibrium at a 50 ps step had left +0.039 to +0.071
+(``signoff sim`` runs of commits bf4fcbe and cd10e3f). The fine equilibrium
+deck stops once its 30-cycle slope falls under 0.05 ps a cycle, and every
+fine deck so far stopped while still moving +0.02 to +0.05 ps a cycle
+toward a rest 2 to 4 ps from the coarse deck's (slow: coarse −2.09 ps, fine
++1.80 ps), so the whole PLL starts on that slope. Not mended: a fine deck
+that starts at the coarse deck's estimate of its own rest, or runs until
+its slope has stopped falling, is the next step.
 
 Spur from each sample's equilibrium
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
