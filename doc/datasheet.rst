@@ -709,7 +709,8 @@ corner, with every block on transistors, the PFD and the charge pump as
 their extracted layouts, and the phase-domain model fed by the block
 measurements of the same run. The model bench stopped at fast in that run
 (a restart estimate that a later commit mends), so its fast column comes
-from the CI run of commit b18c215.
+from a ``signoff sim`` run of the model bench at commit 61ecae1, which
+gives 2.85 / 2.86 MHz, 63.8 / 63.7° and a detector gain of 0.991 / 0.995.
 
 .. list-table::
    :header-rows: 1

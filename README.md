@@ -24,7 +24,7 @@ This release calibrates itself and draws its PFD and charge pump. The control lo
 
 ## Results
 
-Every figure below comes from ngspice or from the phase-domain model, from the bench named beside it, at the corners of the locked limits: typ (tt, 1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C). The oscillator, divider, start-up and output figures are from schematics, and every loop, pump and offset figure is from the extracted PFD and pump with the other blocks as schematics. Each row names its run. The CI script's `signoff run` on a clean clone of commit ff9ec06 took 3686 s: `signoff/pfd_pump.toml` gave SIGNOFF PASS, and `signoff/pll.toml` every row but the model bench's at fast, whose equilibrium stopped on a restart estimate that a later commit mends (the model bench's figures at fast are from earlier runs, named in their rows). Rows that are not met stand in `signoff/pending`.
+Every figure below comes from ngspice or from the phase-domain model, from the bench named beside it, at the corners of the locked limits: typ (tt, 1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C). The oscillator, divider, start-up and output figures are from schematics, and every loop, pump and offset figure is from the extracted PFD and pump with the other blocks as schematics. Each row names its run. The CI script's `signoff run` on a clean clone of commit ff9ec06 took 3686 s: `signoff/pfd_pump.toml` gave SIGNOFF PASS, and `signoff/pll.toml` every row but the model bench's at fast, whose equilibrium stopped on a restart estimate that a later commit mends (the model bench's figures at fast are from a `signoff sim` run after that mend, named in their rows). Rows that are not met stand in `signoff/pending`.
 
 | Row | Limit | typ | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -42,9 +42,9 @@ Every figure below comes from ngspice or from the phase-domain model, from the b
 | Tank amplitude's drift before the step (project bound) | 0.02 mV a cycle or less | +0.005 | +0.009 | +0.002 | loop bench, extracted (CI run of commit ff9ec06) |
 | Power at 7.5 GHz, output buffer included | 30 mW or less at typ | 12.5 mW | 11.3 mW | 15.0 mW | loop bench, extracted (CI run of commit ff9ec06) |
 | Model against the transistors on the step, with the measured detector gain | 20% or less | 3.3% | 11.3% | 5.2% | loop bench from the equilibrium, extracted, and model (CI run of commit ff9ec06) |
-| Bandwidth (crossover) with the measured detector gain, low / high band | 2 to 5 MHz | 2.69 / 2.68 | 2.18 / 2.13 | 2.85 / 2.85 | model bench (CI run of commit ff9ec06; fast from the CI run of commit b18c215), model |
-| Phase margin, low / high band | 55° or more | 65.1 / 65.0° | 66.4 / 66.5° | 63.8 / 63.7° | model bench (CI run of commit ff9ec06; fast from the CI run of commit b18c215), model |
-| Lock time, searched and worst preset (half a bank step over 0.8), 64-cycle windows | 4 µs or less | 2.072 µs | 2.072 µs | 2.072 µs | model bench (CI run of commit ff9ec06 at typ and slow, signoff sim of commit e56d451 at fast), model |
+| Bandwidth (crossover) with the measured detector gain, low / high band | 2 to 5 MHz | 2.69 / 2.68 | 2.18 / 2.13 | 2.85 / 2.86 | model bench (CI run of commit ff9ec06; fast from a signoff sim run of commit 61ecae1), model |
+| Phase margin, low / high band | 55° or more | 65.1 / 65.0° | 66.4 / 66.5° | 63.8 / 63.7° | model bench (CI run of commit ff9ec06; fast from a signoff sim run of commit 61ecae1), model |
+| Lock time, searched and worst preset (half a bank step over 0.8), 64-cycle windows | 4 µs or less | 2.072 µs | 2.072 µs | 2.072 µs | model bench (CI run of commit ff9ec06 at typ and slow, signoff sim of commit 61ecae1 at fast), model |
 | Low band covers 3.900 to 4.100 GHz (MHz) | covered | 3689 to 4491 | 3669 to 4513 | 3702 to 4440 | oscillator bench, schematic |
 | High band covers 7.3125 to 7.6875 GHz (MHz) | covered | 7005 to 8121 | 6944 to 8108 | 7027 to 8060 | oscillator bench, schematic |
 | Overlap of neighbouring codes, low / high | 0.4% or more | 4.77 / 3.33% | 4.16 / 2.96% | 4.95 / 3.27% | oscillator bench, schematic |
