@@ -723,7 +723,7 @@ gives 2.85 / 2.86 MHz, 63.8 / 63.7° and a detector gain of 0.991 / 0.995.
    * - Bandwidth (open-loop crossover), low / high (MHz)
      - 2.69 / 2.68
      - 2.18 / 2.13
-     - 2.85 / 2.85
+     - 2.85 / 2.86
      - model
    * - Phase margin with the sampling delay, low / high (°)
      - 65.1 / 65.0
@@ -733,8 +733,8 @@ gives 2.85 / 2.86 MHz, 63.8 / 63.7° and a detector gain of 0.991 / 0.995.
    * - Detector gain with vctrl free, charge per picosecond over the DC
        current, low / high
      - 0.975 / 0.990
-     - 0.946 / 0.947
-     - 0.989 / 0.992
+     - 0.947 / 0.948
+     - 0.991 / 0.995
      - extracted PFD and pump, from each band's equilibrium
    * - Lock time from the searched and the worst preset bank code (µs)
      - 2.072
