@@ -732,7 +732,7 @@ gives 2.85 / 2.86 MHz, 63.8 / 63.7° and a detector gain of 0.991 / 0.995.
      - model
    * - Detector gain with vctrl free, charge per picosecond over the DC
        current, low / high
-     - 0.975 / 0.990
+     - 0.976 / 0.990
      - 0.947 / 0.948
      - 0.991 / 0.995
      - extracted PFD and pump, from each band's equilibrium
