@@ -70,8 +70,8 @@ The control logic sets the band, the bank code and the pump code, enables the
 bias and one Gm stage, and holds ``loop_open`` while it searches for the bank
 code. The pump code is 0 (about 91 µA at typ) in the low band and 1 (about
 127 µA) in the high band, which holds the crossover of both bands between
-2.2 and 2.9 MHz over the corners with the measured oscillator gain and the
-measured detector gain.
+2.1 and 2.9 MHz at typ, slow and fast with the measured oscillator gain and
+the measured detector gain.
 
 The loop filter is a second-order network of rppd and cap_cmim: 5.9 kΩ in
 series with C1 (49 pF) from vctrl to ground, and C2 (1.0 pF) across them.
@@ -224,8 +224,9 @@ Start-up and calibration
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 After reset the logic starts on its own in the low band. The pump code is 0
-in the low band and 1 in the high band, which centres the bandwidth of each
-band over the corners with the measured oscillator gain. To start in the high band, or with other pump codes, write PUMP
+in the low band and 1 in the high band, which holds the bandwidth of each
+band inside its 2 to 5 MHz row at typ, slow and fast with the measured
+oscillator gain. To start in the high band, or with other pump codes, write PUMP
 and then CONTROL within the first microsecond, while the bias settles.
 Writes are taken from the third rising edge of clk after rst_n rises. Hold
 rst_n low for at least 100 ns, so that the oscillator has stopped before the
@@ -851,6 +852,9 @@ dip and is printed beside it. The model, carrying the settled error before
 the step and the measured detector gain, agrees within 8% at every corner.
 
 At slow the high band crosses over at 2.13 MHz, 6% above the 2 MHz row.
+At slow transistors with fast passives (ss, 1.14 V, 125 °C, bcs passives)
+the crossover falls below 2 MHz in both bands, so that crossing misses the
+bandwidth row.
 The detector gain that sets it is the slope of the net charge through
 errors of −20, −10, +10 and +20 ps about the offset, never one error alone.
 

@@ -678,3 +678,9 @@ that covers each case and its state here.
        margin is written in the datasheet.
      - Row bandwidth_high at slow, model bench. Open to the pump's sources
        being revisited with the jitter estimate.
+   * - R8
+     - At slow transistors with fast passives the crossover falls below
+       2 MHz in both bands.
+     - serious
+     - Not mended.
+     - No bench run there; the open list's crossings item states it.

@@ -2,7 +2,7 @@
 
 Leeward-Tank is the transmit clock of a serial-link PHY on IHP SG13G2. It is one integer-N charge-pump PLL that multiplies a 250 MHz reference by 16 or 30, to give 4.0 GHz or 7.5 GHz from a single LC oscillator, at 1.2 V ±5% and −40 to 125 °C. The oscillator has a switchless fourth-order resonator: two coil sections coupled through cap_cmim capacitors, whose two resonant modes are the two bands. You choose the band by enabling one of two cross-coupled NMOS negative-Gm stages, so no switch sits in the tank.
 
-This release calibrates itself and draws its PFD and charge pump. The control logic searches the bank code, closes the loop and judges lock, and the phase-domain model gives the bandwidth, phase margin and lock time of both bands. The PFD and pump are redesigned and redrawn: each steering pair of the pump is driven by true complements from one driver a side, the switches are sized for the two codes that the loop uses and have half-width partners that take back their charge, and the pump is a third of its earlier area. Drawn and extracted, they meet the ±5 ps static offset at both bands' codes at every corner, and every loop bench simulates them extracted. On them the loop holds every cycle within 30 ps after the 20 ps step, corrects with the right sign and agrees with the phase-domain model within 8% at every corner, and it settles from the preset. The control logic flags either band's wrong mode, passes its fb_half count through a Gray crossing that the flow bounds, declares lock 2.07 µs after closing the loop, and is routed through the kit's stock OpenROAD flow with positive slack at slow and fast. The pump's within-cycle vctrl excursion still misses its 0.5 mV row at typ and slow (see [Results](#results)). The jitter estimate, the output buffer's CMOS levels, the crossings and two circuit faults are not built (see [Open items](#open-items)).
+This release calibrates itself and draws its PFD and charge pump. The control logic searches the bank code, closes the loop and judges lock, and the phase-domain model gives the bandwidth, phase margin and lock time of both bands. The PFD and pump are redesigned and redrawn: each steering pair of the pump is driven by true complements from one driver a side, the switches are sized for the two codes that the loop uses and have half-width partners that take back their charge, and the pump is a third of its earlier area. Drawn and extracted, they meet the ±5 ps static offset at both bands' codes at every corner, and every loop bench simulates them extracted. On them the loop holds every cycle within 30 ps after the 20 ps step, corrects with the right sign and agrees with the phase-domain model within 8% at every corner, and it settles from the preset. The control logic flags either band's wrong mode, passes its fb_half count through a Gray crossing that the flow bounds, declares lock 2.07 µs after closing the loop, and is routed through the kit's stock OpenROAD flow with positive slack at slow and fast. The pump's within-cycle vctrl excursion still misses its 0.5 mV row at typ and slow (see [Results](#results)). The jitter estimate, the output buffer's CMOS levels and two circuit faults are not built, and the crossings of the ranges are partly run; at slow transistors with fast passives the loop's crossover falls below the 2 MHz bandwidth row in both bands, so that crossing misses the row (see [Open items](#open-items)).
 
 ## Block diagram
 
